@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------
+# Makefile  cinder-shift sweeps, libraries, sign-off and tests
+# ----------------------------------------------------------------------
+
+PYTHON   ?= python3
+VENV     := .venv
+BIN      := $(VENV)/bin
+CLI      := $(BIN)/cinder-shift
+DVTH     := 0:0.200:0.010
+SHIFTS   := 000 050 155
+CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
+
+.PHONY: all venv netlists sweep fit lib ci-sample signoff test pending clean
+
+all: lib signoff
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------
+# Full libraries
+# ----------------------------------------------------------------------
+
+netlists: venv
+	$(CLI) netlist --kit sky130A --cells cells/sky130.txt
+	$(CLI) netlist --kit ihp-sg13g2 --cells cells/sg13g2.txt
+
+# The two kits sweep side by side, each on half the cores.
+sweep: venv
+	$(CLI) sweep --kit sky130A --cells cells/sky130.txt --dvth $(DVTH) --jobs $(HALF) & \
+	sky=$$!; \
+	$(CLI) sweep --kit ihp-sg13g2 --cells cells/sg13g2.txt --dvth $(DVTH) --jobs $(HALF); \
+	sg=$$?; wait $$sky && test $$sg -eq 0
+
+HALF = $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+
+fit: sweep
+	$(CLI) fit --method quadratic --anchored
+
+lib: fit ci-sample
+	for shift in $(SHIFTS); do \
+	  $(CLI) write --kit sky130A --dvth 0.$$shift --out lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \
+	  $(CLI) write --kit ihp-sg13g2 --dvth 0.$$shift --out lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
+	done
+	mkdir -p lib/ci
+	cp build/ci/lib/*.lib lib/ci/
+
+# ----------------------------------------------------------------------
+# CI sample, built afresh
+# ----------------------------------------------------------------------
+
+ci-sample: venv
+	rm -rf build/ci
+	$(CLI) --build build/ci sweep --kit sky130A --cells cells/sky130_ci.txt --dvth $(DVTH) --jobs $(HALF) & \
+	sky=$$!; \
+	$(CLI) --build build/ci sweep --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt --dvth $(DVTH) --jobs $(HALF); \
+	sg=$$?; wait $$sky && test $$sg -eq 0
+	$(CLI) --build build/ci fit --method quadratic --anchored
+	for shift in $(SHIFTS); do \
+	  $(CLI) --build build/ci write --kit sky130A --dvth 0.$$shift --out build/ci/lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \
+	  $(CLI) --build build/ci write --kit ihp-sg13g2 --dvth 0.$$shift --out build/ci/lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
+	done
+
+# ----------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------
+
+# Only a last line of SIGNOFF PASS is signed off; OPEN means every failure
+# stands on signoff/pending.
+signoff: netlists
+	@mkdir -p build; status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; code=$$?; \
+	  tail -n 1 build/signoff-$$config.txt; \
+	  if [ $$code -ne 0 ] || ! tail -n 1 build/signoff-$$config.txt | grep -qE '^SIGNOFF (PASS|OPEN)'; then \
+	    cat build/signoff-$$config.txt; status=1; fi; \
+	done; exit $$status
+
+test: venv
+	$(BIN)/pytest
+	$(MAKE) ci-sample
+	$(MAKE) signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

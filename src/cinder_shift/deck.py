@@ -1,0 +1,292 @@
+# ----------------------------------------------------------------------
+# deck.py  ngspice arc decks rendered from templates
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+from . import PROJECT_ROOT
+from .logic import NEGATIVE_UNATE, Arc, SideState
+
+TEMPLATES = PROJECT_ROOT / "templates"
+
+# Numerical options of every deck, chosen against signoff's re-simulation
+# (reports/performance.md, section 3).
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+
+LEAD_S          = 20e-12     # quiet time before the first edge
+SETTLE_S        = 1.0e-9     # fixed part of the settling time
+SETTLE_OHM      = 20e3       # settling time per farad of load
+POINTS_PER_EDGE = 40         # largest time step, as a share of a half window
+
+
+class DeckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Thresholds and stimulus
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Liberty's thresholds as fractions of the swing."""
+    input_rise:  float
+    input_fall:  float
+    output_rise: float
+    output_fall: float
+    lower_rise:  float
+    lower_fall:  float
+    upper_rise:  float
+    upper_fall:  float
+    slew_derate: float
+
+    @classmethod
+    def from_header(cls, header) -> "Thresholds":
+        return cls(
+            input_rise  = header.input_threshold_pct_rise / 100,
+            input_fall  = header.input_threshold_pct_fall / 100,
+            output_rise = header.output_threshold_pct_rise / 100,
+            output_fall = header.output_threshold_pct_fall / 100,
+            lower_rise  = header.slew_lower_threshold_pct_rise / 100,
+            lower_fall  = header.slew_lower_threshold_pct_fall / 100,
+            upper_rise  = header.slew_upper_threshold_pct_rise / 100,
+            upper_fall  = header.slew_upper_threshold_pct_fall / 100,
+            slew_derate = header.slew_derate_from_library,
+        )
+
+    def ramp_s(self, slew_s: float, rising: bool) -> float:
+        """Full rail-to-rail time of a straight ramp with this Liberty slew."""
+        lower, upper = (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
+        return slew_s * self.slew_derate / (upper - lower)
+
+    def ramp_start_s(self, slew_s: float, rising: bool) -> float:
+        """Time from the ramp's start to its input threshold crossing."""
+        share = self.input_rise if rising else 1 - self.input_fall
+        return share * self.ramp_s(slew_s, rising)
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One input ramp, placed by its input threshold crossing."""
+    time_s: float
+    slew_s: float
+    rising: bool
+
+
+def ramp_sum(start_level: int, edges: Sequence[Edge], thresholds: Thresholds,
+             vdd_v: float) -> list[tuple[float, float]]:
+    """PWL points of a clipped sum of ramps, with strictly rising times.
+
+    A pulse shorter than its edges stops short of the rail instead of giving
+    a PWL with times out of order, which ngspice would only warn about.
+    """
+    shapes = []
+    for edge in edges:
+        ramp = thresholds.ramp_s(edge.slew_s, edge.rising)
+        start = edge.time_s - thresholds.ramp_start_s(edge.slew_s, edge.rising)
+        if start < 0:
+            raise DeckError(f"edge at {edge.time_s:.4g} s starts before time zero")
+        shapes.append((start, start + ramp, 1.0 if edge.rising else -1.0))
+
+    times = sorted({0.0, *(t for start, end, _ in shapes for t in (start, end))})
+    times = np.array(times)
+    share = np.full(times.shape, float(start_level))
+    for start, end, sign in shapes:
+        share += sign * np.clip((times - start) / (end - start), 0.0, 1.0)
+    share = np.clip(share, 0.0, 1.0)
+
+    points = [(float(t), float(s * vdd_v)) for t, s in zip(times, share)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise DeckError("PWL times do not rise")
+    return points
+
+
+def pwl_text(points: Sequence[tuple[float, float]]) -> str:
+    return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DelayRun:
+    """One transient: the related pin rises, then falls, under one side state."""
+    arc:         Arc
+    state_index: int
+    i:           int
+    j:           int
+    slew_s:      float
+    load_f:      float
+    capacitance: bool = False
+
+    @property
+    def state(self) -> SideState:
+        return self.arc.states[self.state_index]
+
+
+@dataclass
+class Timeline:
+    rise_s:  float     # input threshold crossing of the rising edge
+    fall_s:  float     # input threshold crossing of the falling edge
+    stop_s:  float
+    step_s:  float
+
+
+def timeline(run: DelayRun, thresholds: Thresholds) -> Timeline:
+    ramp = max(thresholds.ramp_s(run.slew_s, True), thresholds.ramp_s(run.slew_s, False))
+    settle = SETTLE_S + SETTLE_OHM * run.load_f + ramp
+    rise = LEAD_S + thresholds.ramp_start_s(run.slew_s, True)
+    fall = rise + ramp + settle
+    stop = fall + ramp + settle
+    return Timeline(rise, fall, stop, (stop - fall) / POINTS_PER_EDGE)
+
+
+def node(pin: str) -> str:
+    return re.sub(r"\W", "_", pin.lower())
+
+
+@dataclass
+class DeckPlan:
+    name:       str
+    cell:       str
+    netlist:    Path
+    ports:      list[str]
+    inputs:     list[str]
+    outputs:    list[str]
+    runs:       list[DelayRun]
+    dvth_v:     list[float]
+    supplies:   dict[str, float] = field(default_factory=dict)
+    options:    str = OPTIONS
+
+    @property
+    def transients(self) -> int:
+        return len(self.runs) * len(self.dvth_v)
+
+
+def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
+                  vdd_v: float) -> list[str]:
+    arc, times = run.arc, timeline(run, thresholds)
+    pin_in, pin_out = node(arc.related_pin), node(arc.output)
+    inverting = arc.timing_sense == NEGATIVE_UNATE
+    label = f"{plan.cell} {arc.name} s{run.state_index}"
+    lines = []
+
+    # input rising then falling; the output edge names the table
+    for rising_in in (True, False):
+        rising_out = rising_in != inverting
+        edge_in = "rise" if rising_in else "fall"
+        edge_out = "rise" if rising_out else "fall"
+        level_in = (thresholds.input_rise if rising_in else thresholds.input_fall) * vdd_v
+        level_out = (thresholds.output_rise if rising_out else thresholds.output_fall) * vdd_v
+        lower = (thresholds.lower_rise if rising_out else thresholds.lower_fall) * vdd_v
+        upper = (thresholds.upper_rise if rising_out else thresholds.upper_fall) * vdd_v
+        first, second = (lower, upper) if rising_out else (upper, lower)
+        delay, slew = f"d{number}{edge_out[0]}", f"t{number}{edge_out[0]}"
+        lines += [
+            f"meas tran {delay} trig v({pin_in}) val={level_in:.6g} {edge_in}=1 "
+            f"targ v({pin_out}) val={level_out:.6g} {edge_out}=1",
+            f"meas tran {slew} trig v({pin_out}) val={first:.6g} {edge_out}=1 "
+            f"targ v({pin_out}) val={second:.6g} {edge_out}=1",
+            f"echo RESULT delay {label} {edge_out} {run.i} {run.j} $dvth_v ok $&{delay} $&{slew}",
+        ]
+
+    # output settled before the second edge and at the end
+    fall_from = times.fall_s - thresholds.ramp_start_s(run.slew_s, False)
+    lines += [
+        f"meas tran v{number}a find v({pin_out}) at={fall_from:.6e}",
+        f"meas tran v{number}b find v({pin_out}) at={times.stop_s - times.step_s:.6e}",
+        f"echo RESULT settle {label} both {run.i} {run.j} $dvth_v ok $&v{number}a $&v{number}b",
+    ]
+
+    # input charge on both edges
+    if run.capacitance:
+        rise_from = times.rise_s - thresholds.ramp_start_s(run.slew_s, True)
+        fall_from = times.fall_s - thresholds.ramp_start_s(run.slew_s, False)
+        lines += [
+            f"meas tran q{number}r integ i(vin_{pin_in}) from={rise_from:.6e} to={fall_from:.6e}",
+            f"meas tran q{number}f integ i(vin_{pin_in}) from={fall_from:.6e} to={times.stop_s:.6e}",
+            f"echo RESULT charge {label} rise {run.i} {run.j} $dvth_v ok $&q{number}r {vdd_v:.6g}",
+            f"echo RESULT charge {label} fall {run.i} {run.j} $dvth_v ok $&q{number}f {vdd_v:.6g}",
+        ]
+    return lines
+
+
+def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
+              vdd_v: float) -> list[str]:
+    times = timeline(run, thresholds)
+    levels = run.arc.input_levels(run.state, 0)
+    lines = []
+    for pin in plan.inputs:
+        if pin == run.arc.related_pin:
+            edges = [Edge(times.rise_s, run.slew_s, True), Edge(times.fall_s, run.slew_s, False)]
+            points = ramp_sum(0, edges, thresholds, vdd_v)
+        else:
+            points = [(0.0, levels[pin] * vdd_v), (times.stop_s, levels[pin] * vdd_v)]
+        lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+    for pin in plan.outputs:
+        load = run.load_f if pin == run.arc.output else 0.0
+        lines.append(f"alter cload_{node(pin)} = {max(load, 1e-18):.6e}")
+    lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
+    lines += measure_lines(plan, run, number, thresholds, vdd_v)
+    lines.append("destroy all")
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Rendering
+# ----------------------------------------------------------------------
+
+def render_template(name: str, values: dict[str, object]) -> str:
+    text = (TEMPLATES / name).read_text()
+
+    def substitute(match: re.Match) -> str:
+        key = match.group(1)
+        if key not in values:
+            raise DeckError(f"template {name} names {key}, which the deck does not give")
+        return str(values[key])
+
+    rendered = re.sub(r"\{\{\s*(\w+)\s*\}\}", substitute, text)
+    return rendered
+
+
+def render_arc_deck(plan: DeckPlan, kit) -> str:
+    thresholds = Thresholds.from_header(kit.header)
+    vdd_v = kit.vdd_v
+    supplies = []
+    for port, volts in plan.supplies.items():
+        supplies.append(f"Vsupply_{node(port)} {node(port)} 0 {volts:.6g}")
+    sources = [f"Vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in plan.inputs]
+    loads = [f"Cload_{node(pin)} {node(pin)} 0 1f" for pin in plan.outputs]
+    related = [pin for pin in plan.inputs if any(run.arc.related_pin == pin for run in plan.runs)]
+    measured = [pin for pin in plan.outputs if any(run.arc.output == pin for run in plan.runs)]
+    saved = " ".join([*(f"v({node(pin)})" for pin in related + measured),
+                      *(f"i(vin_{node(pin)})" for pin in related)])
+    body = []
+    for number, run in enumerate(plan.runs):
+        body += run_lines(plan, run, number, thresholds, vdd_v)
+    return render_template("arc.sp", {
+        "deck":          plan.name,
+        "cell":          plan.cell,
+        "kit":           kit.name,
+        "transients":    plan.transients,
+        "shifts":        len(plan.dvth_v),
+        "models":        "\n".join(kit.model_lines),
+        "netlist":       plan.netlist,
+        "temperature_c": f"{kit.temperature_c:g}",
+        "options":       plan.options,
+        "nodes":         " ".join(node(port) for port in plan.ports),
+        "supplies":      "\n".join(supplies),
+        "sources":       "\n".join(sources),
+        "loads":         "\n".join(loads),
+        "saved":         saved,
+        "dvth_list":     " ".join(f"{value:.4f}" for value in plan.dvth_v),
+        "runs":          "\n".join(body),
+    })

@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------
+# grid.py  index points added where bilinear interpolation misses
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+from .sweep import TABLE_KINDS, ArcGroup, CellJob, Point, plan_decks, run_plans
+
+ARC_ERROR_SHARE  = 0.05      # arc bound, share of ngspice
+ARC_ERROR_S      = 2e-12     # arc bound floor
+CHECK_SHARE      = 0.5       # a midpoint must meet half the arc bound
+ROUNDS           = 5         # simulation rounds, the last one only checks
+
+
+def arc_bound(measured: np.ndarray) -> np.ndarray:
+    return np.maximum(ARC_ERROR_SHARE * np.abs(measured), ARC_ERROR_S)
+
+
+@dataclass
+class GroupGrid:
+    job:       CellJob
+    group:     ArcGroup
+    index_1_s: list[float]
+    index_2_f: list[float]
+    added:     list[dict] = field(default_factory=list)
+    rounds:    list[dict] = field(default_factory=list)
+    labels:    dict[tuple[float, float], int] = field(default_factory=dict)
+    values:    dict[int, dict] = field(default_factory=dict)
+
+    def label(self, slew_s: float, load_f: float) -> int:
+        key = (round(slew_s, 18), round(load_f, 21))
+        if key not in self.labels:
+            self.labels[key] = len(self.labels)
+        return self.labels[key]
+
+    def wanted(self) -> list[Point]:
+        """Grid points, edge midpoints and centres of the current index."""
+        first, second = self.index_1_s, self.index_2_f
+        slews = sorted({*first, *((a + b) / 2 for a, b in zip(first, first[1:]))})
+        loads = sorted({*second, *((a + b) / 2 for a, b in zip(second, second[1:]))})
+        points = []
+        for slew in slews:
+            for load in loads:
+                number = self.label(slew, load)
+                if number not in self.values:
+                    points.append(Point(number, 0, slew, load))
+        return points
+
+    def value(self, slew_s: float, load_f: float) -> np.ndarray:
+        """Every series at one point: (arc, state, kind, end shift) flattened."""
+        return self.values[self.label(slew_s, load_f)]
+
+    def check(self) -> tuple[set[int], set[int], float, str]:
+        """Intervals to split on each axis, the worst error over half the bound, and where."""
+        first, second = self.index_1_s, self.index_2_f
+        split_1, split_2, worst, where = set(), set(), 0.0, ""
+
+        def judge(corners: list[np.ndarray], measured: np.ndarray, text: str) -> bool:
+            nonlocal worst, where
+            guess = np.mean(corners, axis=0)
+            ratio = np.abs(guess - measured) / (CHECK_SHARE * arc_bound(measured))
+            if ratio.max() > worst:
+                worst, where = float(ratio.max()), text
+            return bool(ratio.max() > 1.0)
+
+        for a in range(len(first) - 1):
+            middle = (first[a] + first[a + 1]) / 2
+            for b in range(len(second)):
+                if judge([self.value(first[a], second[b]), self.value(first[a + 1], second[b])],
+                         self.value(middle, second[b]), f"slew {middle * 1e12:.4g} ps, load {second[b] * 1e15:.4g} fF"):
+                    split_1.add(a)
+        for b in range(len(second) - 1):
+            middle = (second[b] + second[b + 1]) / 2
+            for a in range(len(first)):
+                if judge([self.value(first[a], second[b]), self.value(first[a], second[b + 1])],
+                         self.value(first[a], middle), f"slew {first[a] * 1e12:.4g} ps, load {middle * 1e15:.4g} fF"):
+                    split_2.add(b)
+        for a in range(len(first) - 1):
+            for b in range(len(second) - 1):
+                slew, load = (first[a] + first[a + 1]) / 2, (second[b] + second[b + 1]) / 2
+                corners = [self.value(first[a + da], second[b + db]) for da in (0, 1) for db in (0, 1)]
+                if judge(corners, self.value(slew, load), f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF") \
+                        and a not in split_1 and b not in split_2:
+                    split_1.add(a)
+                    split_2.add(b)
+        return split_1, split_2, worst, where
+
+
+def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[float]) -> None:
+    """Files each result under its point label, as one flat vector."""
+    by_label: dict[int, dict] = {point.i: {} for point in points}
+    for result in results:
+        if result.kind == "delay" and result.i in by_label:
+            by_label[result.i][(result.arc, result.state, f"cell_{result.edge}", result.dvth_v)] = result.first
+            by_label[result.i][(result.arc, result.state, f"{result.edge}_transition", result.dvth_v)] = result.second
+    order = [(arc.name, state, kind, round(end, 6)) for arc in grid.group.arcs
+             for state in range(len(arc.states)) for kind in TABLE_KINDS for end in ends]
+    for label, found in by_label.items():
+        rounded = {(arc, state, kind, round(dvth, 6)): value for (arc, state, kind, dvth), value in found.items()}
+        grid.values[label] = np.array([rounded[key] for key in order])
+
+
+def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, workers: int,
+           decks: dict[str, dict[str, int]], options: str) -> list[GroupGrid]:
+    """Adds index points until every midpoint meets half the arc bound, or the rounds run out."""
+    grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f)) for job in jobs for group in job.groups]
+    for number in range(ROUNDS):
+        work, asked = [], []
+        for grid in grids:
+            points = grid.wanted()
+            if points:
+                for plan in plan_decks(grid.job, grid.group, points, list(ends), f"grid{number}", False, workers, options):
+                    work.append((grid.job, plan))
+                asked.append((grid, points))
+        for job, plan in work:
+            decks.setdefault(job.name, {})[plan.name] = plan.transients
+        found = run_plans(work, build, workers, f"grid round {number}") if work else {}
+        for grid, points in asked:
+            results = [result for name, items in found.items()
+                       if name.startswith(f"{grid.job.name}/grid{number}_{grid.group.name}_") for result in items]
+            store(grid, results, points, ends)
+
+        more = False
+        for grid in grids:
+            split_1, split_2, worst, where = grid.check()
+            grid.rounds.append({"round": number, "worst_over_half_bound": round(worst, 3), "at": where,
+                                "index_1_points": len(grid.index_1_s), "index_2_points": len(grid.index_2_f)})
+            if number == ROUNDS - 1 or not (split_1 or split_2):
+                continue
+            more = True
+            for a in sorted(split_1):
+                value = (grid.index_1_s[a] + grid.index_1_s[a + 1]) / 2
+                grid.added.append({"axis": "index_1", "value_s": value, "round": number,
+                                   "reason": f"the group's worst midpoint missed by {worst:.2f} x half the arc bound, at {where}"})
+            for b in sorted(split_2):
+                value = (grid.index_2_f[b] + grid.index_2_f[b + 1]) / 2
+                grid.added.append({"axis": "index_2", "value_f": value, "round": number,
+                                   "reason": f"the group's worst midpoint missed by {worst:.2f} x half the arc bound, at {where}"})
+            grid.index_1_s = sorted({*grid.index_1_s, *((grid.index_1_s[a] + grid.index_1_s[a + 1]) / 2 for a in split_1)})
+            grid.index_2_f = sorted({*grid.index_2_f, *((grid.index_2_f[b] + grid.index_2_f[b + 1]) / 2 for b in split_2)})
+        if not more:
+            break
+    return grids

@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------
+# liberty.py  aged NLDM libraries from the timing database
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import numpy as np
+from liberty.types import Attribute, EscapedString, Group
+
+from . import fit, logic
+from .sweep import capacitance_scale, time_scale
+
+# Kit header attributes carried over as written; values about cells,
+# wire loads and power are left behind with the kit's tables.
+HEADER_ATTRIBUTES = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit", "bus_naming_style", "in_place_swap_mode",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature",
+    "default_operating_conditions",
+)
+
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DIGITS      = 7
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value: float) -> str:
+    return f"{value:.{DIGITS}g}"
+
+
+def row(values) -> EscapedString:
+    return EscapedString(", ".join(number(value) for value in values))
+
+
+def library_name(kit, dvth_v: float) -> str:
+    return f"{kit.library_prefix}_aged_{kit.process}_{round(dvth_v * 1000):03d}mV"
+
+
+def template_name(shape: tuple[int, int]) -> str:
+    return f"cinder_delay_{shape[0]}x{shape[1]}"
+
+
+# ----------------------------------------------------------------------
+# Values at one shift
+# ----------------------------------------------------------------------
+
+def arc_tables(arc: dict, method: str, dvth_v: float) -> dict[str, np.ndarray]:
+    """Worst side state per point, each delay with its own state's transition."""
+    coefficients = arc["coefficients"][method]
+    evaluated = {kind: fit.evaluate(method, {name: np.asarray(value) for name, value in coefficients[kind].items()}, dvth_v)
+                 for kind in fit.TABLE_KINDS}
+    tables = {}
+    for edge in ("rise", "fall"):
+        delay, transition, _ = logic.worst_side_state(evaluated[f"cell_{edge}"], evaluated[f"{edge}_transition"])
+        tables[f"cell_{edge}"], tables[f"{edge}_transition"] = delay, transition
+    return tables
+
+
+def capacitance_at(record: dict, method: str, dvth_v: float) -> float:
+    coefficients = {name: np.asarray(value) for name, value in record[method].items()}
+    return float(fit.evaluate(method, coefficients, dvth_v))
+
+
+# ----------------------------------------------------------------------
+# Groups
+# ----------------------------------------------------------------------
+
+def header_group(kit, name: str, comment: str, shapes: dict[tuple[int, int], None]) -> Group:
+    header = kit.header
+    written = dict(header.attributes)
+    attributes = [Attribute("comment", EscapedString(comment))]
+    for key in HEADER_ATTRIBUTES:
+        if key in written:
+            attributes.append(Attribute(key, written[key]))
+    value, unit = header.capacitive_load_unit
+    attributes.append(Attribute("capacitive_load_unit", [number(value), unit]))
+    for supply, volts in header.voltage_map:
+        attributes.append(Attribute("voltage_map", [supply, number(volts)]))
+
+    groups = []
+    for condition, values in header.operating_conditions.items():
+        groups.append(Group("operating_conditions", [EscapedString(condition)], [
+            Attribute(key, values[key] if isinstance(values[key], str) else number(values[key]))
+            for key in ("voltage", "process", "temperature", "tree_type") if key in values]))
+    for shape in shapes:
+        groups.append(Group("lu_table_template", [template_name(shape)], [
+            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_2", "total_output_net_capacitance"),
+            Attribute("index_1", [row(range(1, shape[0] + 1))]),
+            Attribute("index_2", [row(range(1, shape[1] + 1))])]))
+    return Group("library", [name], attributes, groups)
+
+
+def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Group:
+    info = kit.cell(cell)
+    seconds, farads = time_scale(kit), capacitance_scale(kit)
+    attributes = [Attribute("area", number(record["area_um2"]))]
+    if info.cell_footprint:
+        attributes.append(Attribute("cell_footprint", EscapedString(info.cell_footprint)))
+    groups = []
+    for pg_pin in info.pg_pins:
+        groups.append(Group("pg_pin", [pg_pin.name], [Attribute(key, value) for key, value in pg_pin.attributes]))
+
+    slews = [slew for group in record["groups"] for slew in group["index_1_s"]]
+    for pin in record["inputs"]:
+        kit_pin = info.pins[pin]
+        capacitance = {edge: capacitance_at(record["capacitance_f"][pin][edge], method, dvth_v) / farads
+                       for edge in ("rise", "fall")}
+        pin_attributes = [
+            Attribute("direction", "input"),
+            Attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2)),
+            Attribute("rise_capacitance", number(capacitance["rise"])),
+            Attribute("fall_capacitance", number(capacitance["fall"])),
+            Attribute("max_transition", number(max(slews) / seconds)),
+        ]
+        if kit_pin.clock:
+            pin_attributes.append(Attribute("clock", "true"))
+        pin_attributes += related_supplies(kit_pin)
+        groups.append(Group("pin", [pin], pin_attributes))
+
+    for pin in record["outputs"]:
+        kit_pin = info.pins[pin]
+        own = [group for group in record["groups"] if group["output"] == pin]
+        loads = [load for group in own for load in group["index_2_f"]]
+        pin_slews = [slew for group in own for slew in group["index_1_s"]]
+        pin_attributes = [Attribute("direction", "output"),
+                          Attribute("function", EscapedString(kit_pin.function))]
+        if kit_pin.three_state:
+            pin_attributes.append(Attribute("three_state", EscapedString(kit_pin.three_state)))
+        pin_attributes += [Attribute("max_capacitance", number(max(loads) / farads)),
+                           Attribute("max_transition", number(max(pin_slews) / seconds))]
+        pin_attributes += related_supplies(kit_pin)
+        timing_groups = []
+        for group in own:
+            index_1 = [slew / seconds for slew in group["index_1_s"]]
+            index_2 = [load / farads for load in group["index_2_f"]]
+            shape = (len(index_1), len(index_2))
+            for arc in group["arcs"]:
+                tables = arc_tables(arc, method, dvth_v)
+                table_groups = [Group(kind, [template_name(shape)], [
+                    Attribute("index_1", [row(index_1)]),
+                    Attribute("index_2", [row(index_2)]),
+                    Attribute("values", [row(line / seconds) for line in tables[kind]])]) for kind in TABLE_ORDER]
+                timing_groups.append(Group("timing", [], [
+                    Attribute("related_pin", EscapedString(group["related_pin"])),
+                    Attribute("timing_sense", arc["timing_sense"]),
+                    Attribute("timing_type", group["timing_type"])], table_groups))
+        groups.append(Group("pin", [pin], pin_attributes, timing_groups))
+    return Group("cell", [EscapedString(cell)], attributes, groups)
+
+
+def related_supplies(kit_pin) -> list[Attribute]:
+    found = []
+    if kit_pin.related_power_pin:
+        found.append(Attribute("related_power_pin", EscapedString(kit_pin.related_power_pin)))
+    if kit_pin.related_ground_pin:
+        found.append(Attribute("related_ground_pin", EscapedString(kit_pin.related_ground_pin)))
+    return found
+
+
+# ----------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------
+
+def write_library(kit, database: dict, dvth_v: float, command: str, held_out: bool,
+                  left_out: dict[str, str] | None = None) -> tuple[str, list[str]]:
+    """The library text and the cells written."""
+    shifts = database["dvth_v"]
+    if not min(shifts) <= dvth_v <= max(shifts):
+        raise LibertyError(f"dvth {dvth_v:g} V lies outside the swept range {min(shifts):g} to {max(shifts):g} V")
+    left_out = left_out or {}
+    method = database["method"]
+    name = library_name(kit, dvth_v)
+    checked = ("each written arc met the held-out gate" if held_out
+               else "no held-out check has been run on this library")
+    comment = (f"cinder-shift {method.replace('_', ' ')} fit, PMOS dVth {dvth_v * 1000:g} mV "
+               f"through a gate source on every PMOS, {checked}")
+
+    cells = [cell for cell in database["cells"] if cell not in left_out]
+    shapes = {}
+    for cell in cells:
+        for group in database["cells"][cell]["groups"]:
+            shapes[(len(group["index_1_s"]), len(group["index_2_f"]))] = None
+    library = header_group(kit, name, comment, shapes)
+    library.groups += [cell_group(kit, cell, database["cells"][cell], method, dvth_v) for cell in cells]
+
+    lines = [
+        "/* Generated by cinder-shift; do not edit. Made from its own ngspice runs by:",
+        f"   {command}",
+        f"   kit {kit.name}, sweep {database['sweep_hash']}, method {method}, dVth {dvth_v:g} V.",
+        f"   Ageing: V(gate) + dVth on every PMOS, NMOS untouched. {checked[0].upper()}{checked[1:]}.",
+    ]
+    for cell, reason in left_out.items():
+        lines.append(f"   Left out: {cell}, {reason}.")
+    lines.append("*/")
+    return "\n".join(lines) + "\n" + str(library) + "\n", cells

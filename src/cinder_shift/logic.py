@@ -1,0 +1,351 @@
+# ----------------------------------------------------------------------
+# logic.py  Liberty functions, timing arcs and worst side states
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from typing import Mapping, Sequence
+
+import numpy as np
+
+POSITIVE_UNATE = "positive_unate"
+NEGATIVE_UNATE = "negative_unate"
+NON_UNATE      = "non_unate"
+
+
+# ----------------------------------------------------------------------
+# Tokens
+# ----------------------------------------------------------------------
+
+_OPERATORS = {
+    "!":  "not",
+    "'":  "postfix_not",
+    "*":  "and",
+    "&":  "and",
+    "+":  "or",
+    "|":  "or",
+    "^":  "xor",
+    "(":  "open",
+    ")":  "close",
+}
+
+# tokens that can start an operand, so two operands side by side are an AND
+_OPERAND_STARTS = {"name", "constant", "open", "not"}
+
+
+@dataclass(frozen=True)
+class _Token:
+    kind: str
+    text: str
+    position: int
+
+
+def _tokenize(function: str) -> list[_Token]:
+    tokens = []
+    position = 0
+    while position < len(function):
+        character = function[position]
+
+        if character.isspace():
+            position += 1
+            continue
+
+        if character in _OPERATORS:
+            tokens.append(_Token(_OPERATORS[character], character, position))
+            position += 1
+            continue
+
+        if character.isascii() and (character.isalnum() or character == "_"):
+            end = position
+            while end < len(function) and function[end].isascii() and (
+                    function[end].isalnum() or function[end] == "_"):
+                end += 1
+            word = function[position:end]
+            if word[0].isdigit():
+                if word not in ("0", "1"):
+                    raise ValueError(
+                        f"function {function!r}: {word!r} at position {position} "
+                        f"is neither a pin name nor the constant 0 or 1")
+                tokens.append(_Token("constant", word, position))
+            else:
+                tokens.append(_Token("name", word, position))
+            position = end
+            continue
+
+        raise ValueError(
+            f"function {function!r}: unknown character {character!r} at position {position}")
+
+    tokens.append(_Token("end", "", len(function)))
+    return tokens
+
+
+# ----------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------
+
+# Trees are nested tuples: ("constant", 0|1), ("pin", name), ("not", node),
+# and ("and" | "or" | "xor", left, right).
+
+class _Parser:
+    def __init__(self, function: str):
+        self.function = function
+        self.tokens = _tokenize(function)
+        self.index = 0
+
+    def peek(self) -> _Token:
+        return self.tokens[self.index]
+
+    def take(self) -> _Token:
+        token = self.tokens[self.index]
+        self.index += 1
+        return token
+
+    def fail(self, problem: str, position: int) -> ValueError:
+        return ValueError(f"function {self.function!r}: {problem} at position {position}")
+
+    def parse(self) -> tuple:
+        tree = self.parse_or()
+        # every other token is taken by the levels below
+        token = self.peek()
+        if token.kind != "end":
+            raise self.fail("unbalanced ')'", token.position)
+        return tree
+
+    def parse_or(self) -> tuple:
+        tree = self.parse_and()
+        while self.peek().kind == "or":
+            self.take()
+            tree = ("or", tree, self.parse_and())
+        return tree
+
+    def parse_and(self) -> tuple:
+        tree = self.parse_xor()
+        while True:
+            kind = self.peek().kind
+            if kind == "and":
+                self.take()
+            elif kind not in _OPERAND_STARTS:
+                return tree
+            tree = ("and", tree, self.parse_xor())
+
+    def parse_xor(self) -> tuple:
+        tree = self.parse_unary()
+        while self.peek().kind == "xor":
+            self.take()
+            tree = ("xor", tree, self.parse_unary())
+        return tree
+
+    def parse_unary(self) -> tuple:
+        if self.peek().kind == "not":
+            self.take()
+            return ("not", self.parse_unary())
+
+        tree = self.parse_primary()
+        while self.peek().kind == "postfix_not":
+            self.take()
+            tree = ("not", tree)
+        return tree
+
+    def parse_primary(self) -> tuple:
+        token = self.take()
+
+        if token.kind == "name":
+            return ("pin", token.text)
+
+        if token.kind == "constant":
+            return ("constant", int(token.text))
+
+        if token.kind == "open":
+            if self.peek().kind == "close":
+                raise self.fail("empty parentheses", token.position)
+            tree = self.parse_or()
+            if self.peek().kind != "close":
+                raise self.fail("unbalanced '('", token.position)
+            self.take()
+            return tree
+
+        previous = self.tokens[self.index - 2] if self.index >= 2 else None
+        found = "end of text" if token.kind == "end" else repr(token.text)
+        if previous is None:
+            raise self.fail(f"operand expected, found {found}", token.position)
+        raise self.fail(
+            f"operand expected after {previous.text!r}, found {found}", token.position)
+
+
+def _pins(tree: tuple) -> set[str]:
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "constant":
+        return set()
+    return set().union(*(_pins(child) for child in tree[1:]))
+
+
+def _evaluate(tree: tuple, levels: Mapping[str, int]) -> int:
+    kind = tree[0]
+    if kind == "pin":
+        return levels[tree[1]]
+    if kind == "constant":
+        return tree[1]
+    if kind == "not":
+        return 1 - _evaluate(tree[1], levels)
+
+    left = _evaluate(tree[1], levels)
+    right = _evaluate(tree[2], levels)
+    if kind == "and":
+        return left & right
+    if kind == "or":
+        return left | right
+    return left ^ right
+
+
+@dataclass(frozen=True)
+class Expression:
+    text: str
+    tree: tuple
+    inputs: tuple[str, ...]
+
+    def evaluate(self, levels: Mapping[str, int]) -> int:
+        missing = [name for name in self.inputs if name not in levels]
+        if missing:
+            raise ValueError(
+                f"function {self.text!r}: no level given for {', '.join(missing)}")
+        for name in self.inputs:
+            if levels[name] not in (0, 1):
+                raise ValueError(
+                    f"function {self.text!r}: level of {name} is {levels[name]!r}, "
+                    f"not 0 or 1")
+        return int(_evaluate(self.tree, {name: int(levels[name]) for name in self.inputs}))
+
+
+def parse(function: str) -> Expression:
+    """Parse a Liberty function, next_state, clear or preset string."""
+    if not isinstance(function, str):
+        raise ValueError(f"function must be a string, got {function!r}")
+    if not function.strip():
+        raise ValueError(f"empty function {function!r}")
+
+    tree = _Parser(function).parse()
+    return Expression(function, tree, tuple(sorted(_pins(tree))))
+
+
+# ----------------------------------------------------------------------
+# Arcs and side states
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SideState:
+    levels: tuple[tuple[str, int], ...]
+
+    def as_dict(self) -> dict[str, int]:
+        return dict(self.levels)
+
+    @property
+    def when(self) -> str:
+        return "&".join(name if level else f"!{name}" for name, level in self.levels)
+
+
+@dataclass(frozen=True)
+class Arc:
+    output: str
+    related_pin: str
+    timing_sense: str
+    states: tuple[SideState, ...]
+
+    def input_levels(self, state: SideState, related_level: int) -> dict[str, int]:
+        if state not in self.states:
+            raise ValueError(f"arc {self.name}: side state {state.when!r} is not one of its own")
+        if related_level not in (0, 1):
+            raise ValueError(
+                f"arc {self.name}: related level is {related_level!r}, not 0 or 1")
+        levels = state.as_dict()
+        levels[self.related_pin] = int(related_level)
+        return levels
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}_to_{self.output}_{self.timing_sense}"
+
+
+def derive_arcs(output: str, function: str, inputs: Sequence[str]) -> list[Arc]:
+    """Split each related pin of an output into one arc per timing sense."""
+    expression = parse(function)
+    inputs = list(inputs)
+
+    duplicates = sorted({name for name in inputs if inputs.count(name) > 1})
+    if duplicates:
+        raise ValueError(f"output {output}: input pins listed twice: {', '.join(duplicates)}")
+
+    unknown = [name for name in expression.inputs if name not in inputs]
+    if unknown:
+        raise ValueError(
+            f"output {output}: function {function!r} names {', '.join(unknown)}, "
+            f"which is not among the inputs {inputs}")
+
+    arcs = []
+    for related_pin in inputs:
+        others = [name for name in inputs if name != related_pin]
+        states = {POSITIVE_UNATE: [], NEGATIVE_UNATE: []}
+
+        # side states in binary order, first other input most significant
+        for vector in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, vector))
+            low = expression.evaluate({**side, related_pin: 0})
+            high = expression.evaluate({**side, related_pin: 1})
+            if low == high:
+                continue
+            sense = POSITIVE_UNATE if high > low else NEGATIVE_UNATE
+            states[sense].append(SideState(tuple(zip(others, vector))))
+
+        for sense in (POSITIVE_UNATE, NEGATIVE_UNATE):
+            if states[sense]:
+                arcs.append(Arc(output, related_pin, sense, tuple(states[sense])))
+
+    return arcs
+
+
+def kit_sense(arcs_for_pin: Sequence[Arc]) -> str:
+    """The timing_sense a kit writes for a pin in a single timing group."""
+    if not arcs_for_pin:
+        raise ValueError("kit_sense needs at least one arc")
+
+    pairs = {(arc.output, arc.related_pin) for arc in arcs_for_pin}
+    if len(pairs) != 1:
+        names = ", ".join(sorted(f"{pin}->{output}" for output, pin in pairs))
+        raise ValueError(f"kit_sense needs the arcs of one pin and one output, got {names}")
+
+    senses = {arc.timing_sense for arc in arcs_for_pin}
+    if senses == {POSITIVE_UNATE, NEGATIVE_UNATE}:
+        return NON_UNATE
+    if not senses <= {POSITIVE_UNATE, NEGATIVE_UNATE}:
+        raise ValueError(f"kit_sense: unexpected timing senses {sorted(senses)}")
+    return senses.pop()
+
+
+# ----------------------------------------------------------------------
+# Worst side state
+# ----------------------------------------------------------------------
+
+def worst_side_state(delays: np.ndarray,
+                     transitions: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Largest delay over the side states (axis 0) with that state's own transition."""
+    delays = np.asarray(delays, dtype=float)
+    transitions = np.asarray(transitions, dtype=float)
+
+    if delays.shape != transitions.shape:
+        raise ValueError(
+            f"delays have shape {delays.shape} but transitions have shape {transitions.shape}")
+    if delays.ndim == 0 or delays.shape[0] == 0:
+        raise ValueError(f"no side states: delays have shape {delays.shape}")
+    for label, values in (("delays", delays), ("transitions", transitions)):
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{label} hold {np.count_nonzero(~np.isfinite(values))} "
+                             f"NaN or infinite values")
+
+    # argmax keeps the first maximum, so ties go to the lower state index
+    index = np.argmax(delays, axis=0)
+    picked = index[np.newaxis, ...]
+    delay = np.take_along_axis(delays, picked, axis=0)[0]
+    transition = np.take_along_axis(transitions, picked, axis=0)[0]
+    return delay, transition, index.astype(int)

@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------
+# spice.py  ngspice sessions, verdicts, result cache
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import functools
+import hashlib
+import math
+import os
+import re
+import shlex
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable, Iterable
+
+RESULT_FIELDS = 12
+MAX_TRANSIENTS = 2000        # one session's budget: 16 min at 0.47 s a transient
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Result lines
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Result:
+    kind:   str
+    cell:   str
+    arc:    str
+    state:  int
+    edge:   str
+    i:      int
+    j:      int
+    dvth_v: float
+    status: str
+    first:  float
+    second: float
+
+    @property
+    def key(self) -> tuple:
+        return (self.kind, self.arc, self.state, self.edge, self.i, self.j, round(self.dvth_v, 6))
+
+
+def parse_result(line: str, where: str) -> Result:
+    words = line.split()
+    if len(words) != RESULT_FIELDS or words[0] != "RESULT":
+        raise SpiceError(f"{where}: garbled result line: {line.strip()!r}")
+    try:
+        state = words[4]
+        if not state.startswith("s"):
+            raise ValueError(state)
+        result = Result(words[1], words[2], words[3], int(state[1:]), words[5], int(words[6]),
+                        int(words[7]), float(words[8]), words[9], float(words[10]), float(words[11]))
+    except ValueError:
+        raise SpiceError(f"{where}: garbled result line: {line.strip()!r}") from None
+    if result.status != "ok":
+        raise SpiceError(f"{where}: run reports {result.status}: {line.strip()!r}")
+    if not all(map(math.isfinite, (result.dvth_v, result.first, result.second))):
+        raise SpiceError(f"{where}: result is not a finite number: {line.strip()!r}")
+    return result
+
+
+def parse_results(lines: Iterable[str], where: str) -> list[Result]:
+    return [parse_result(line, where) for line in lines if line.startswith("RESULT")]
+
+
+# ngspice reports most trouble on lines of these forms
+_TROUBLE = re.compile(
+    r"^\s*(error|fatal)\b|failed!|no such (vector|variable)|timestep too small|"
+    r"singular matrix|aborted|could not find|can't find|cannot find|unknown (model|subckt|parameter)|"
+    r"pwl.*(warning|increas|monoton)|warning.*pwl|not converged|gmin stepping failed",
+    re.IGNORECASE)
+
+
+def trouble(lines: Iterable[str]) -> list[str]:
+    return [line.strip() for line in lines if _TROUBLE.search(line)]
+
+
+def judge(lines: list[str], exit_code: int, where: str, expected: set[tuple]) -> list[Result]:
+    """The verdict on one session: every expected line, no error, no PWL warning."""
+    if exit_code != 0:
+        raise SpiceError(f"{where}: ngspice exited with {exit_code}")
+    found = trouble(lines)
+    if found:
+        raise SpiceError(f"{where}: ngspice reported: {found[0]!r}" + (f" and {len(found) - 1} more" if len(found) > 1 else ""))
+    results = parse_results(lines, where)
+    keys = [result.key for result in results]
+    if len(set(keys)) != len(keys):
+        raise SpiceError(f"{where}: a result line is repeated")
+    missing = expected - set(keys)
+    if missing:
+        raise SpiceError(f"{where}: {len(missing)} result lines missing, first {sorted(missing)[0]}")
+    extra = set(keys) - expected
+    if extra:
+        raise SpiceError(f"{where}: unexpected result line {sorted(extra)[0]}")
+    return results
+
+
+# ----------------------------------------------------------------------
+# Cache key
+# ----------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    text = done.stdout + done.stderr
+    if "ngspice" not in text:
+        raise SpiceError(f"ngspice -v printed no version: {text[:200]!r}")
+    return text
+
+
+@functools.lru_cache(maxsize=None)
+def _file_digest(path: Path, size: int, mtime_ns: int) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def file_digest(path: Path) -> str:
+    status = path.stat()
+    return _file_digest(path, status.st_size, status.st_mtime_ns)
+
+
+# a one-word .lib opens a section and reaches no file
+_INCLUDE = re.compile(r"^\s*\.(?:lib\s+(\S+)\s+\S+|include\s+(\S+)|inc\s+(\S+))", re.IGNORECASE)
+_OSDI = re.compile(r"^\s*(?:pre_)?osdi\s+(\S+)", re.IGNORECASE)
+
+
+def expand(text: str, environment: dict[str, str]) -> str:
+    return re.sub(r"\$\{?(\w+)\}?", lambda match: environment.get(match.group(1), match.group(0)), text)
+
+
+def included_files(lines: Iterable[str], search: list[Path], environment: dict[str, str]) -> list[Path]:
+    """Every file that .lib and .include lines reach, in every section."""
+    found: dict[Path, None] = {}
+    pending = [(line, None) for line in lines]
+    while pending:
+        line, folder = pending.pop()
+        match = _INCLUDE.match(line)
+        if not match:
+            continue
+        word = next(group for group in match.groups() if group)
+        name = expand(word.strip("\"'"), environment)
+        if name.startswith(("$", "{")):
+            raise SpiceError(f"cannot resolve {word} in {line.strip()!r}")
+        candidates = [Path(name)] if Path(name).is_absolute() else [
+            place / name for place in ([folder] if folder else []) + search]
+        path = next((candidate.resolve() for candidate in candidates if candidate.is_file()), None)
+        if path is None:
+            raise SpiceError(f"included file {name} not found (from {line.strip()!r})")
+        if path in found:
+            continue
+        found[path] = None
+        text = path.read_text(errors="replace")
+        if ".lib" in text.lower() or ".inc" in text.lower():
+            pending += [(inner, path.parent) for inner in text.splitlines() if _INCLUDE.match(inner)]
+    return list(found)
+
+
+def osdi_files(spiceinit: str, environment: dict[str, str]) -> list[Path]:
+    paths = []
+    for line in spiceinit.splitlines():
+        match = _OSDI.match(line)
+        if match:
+            path = Path(expand(match.group(1).strip("\"'"), environment))
+            if not path.is_file():
+                raise SpiceError(f"OSDI library {path} not found")
+            paths.append(path)
+    return paths
+
+
+def search_path(spiceinit: str, environment: dict[str, str]) -> list[Path]:
+    """Folders of the start-up file's sourcepath, where .lib finds bare names."""
+    folders = []
+    for line in spiceinit.splitlines():
+        if re.match(r"^\s*setcs\s+sourcepath", line, re.IGNORECASE):
+            for word in shlex.split(line.split("(", 1)[-1].rsplit(")", 1)[0]):
+                if not word.startswith("$sourcepath"):
+                    folders.append(Path(expand(word, environment)))
+    return folders
+
+
+def session_key(deck: str, netlist: Path, spiceinit: str, model_lines: list[str],
+                environment: dict[str, str]) -> str:
+    digest = hashlib.sha256()
+    for part in (deck, spiceinit, ngspice_version()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    digest.update(file_digest(netlist).encode())
+    search = search_path(spiceinit, environment)
+    for path in included_files(model_lines, search, environment) + osdi_files(spiceinit, environment):
+        digest.update(f"{path}:{file_digest(path)}".encode())
+    return digest.hexdigest()
+
+
+# ----------------------------------------------------------------------
+# Sessions
+# ----------------------------------------------------------------------
+
+@dataclass
+class Session:
+    name:       str
+    deck:       str
+    netlist:    Path
+    run_dir:    Path
+    expected:   set[tuple]
+    transients: int
+
+
+@dataclass
+class Outcome:
+    name:        str
+    results:     list[Result]
+    cached:      bool
+    wall_s:      float
+    cpu_s:       float
+    peak_mb:     float
+    transients:  int
+
+
+def kit_environment(kit) -> dict[str, str]:
+    environment = dict(os.environ)
+    environment.update(kit.environment)
+    if "PDK_ROOT" not in environment:
+        raise SpiceError("PDK_ROOT is not set")
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment
+
+
+def spiceinit_text(kit) -> str:
+    lines = []
+    if kit.spiceinit_file is not None:
+        lines.append(Path(kit.spiceinit_file).read_text())
+    lines += list(kit.spiceinit_lines)
+    return "\n".join(lines) + "\n"
+
+
+def run_session(session: Session, kit, cache_dir: Path,
+                on_result: Callable[[Result], None] | None = None) -> Outcome:
+    """Runs one deck in its own folder, or reads its raw lines from the cache."""
+    if session.transients > MAX_TRANSIENTS:
+        raise SpiceError(f"{session.name}: {session.transients} transients, above the session budget of {MAX_TRANSIENTS}")
+    environment = kit_environment(kit)
+    spiceinit = spiceinit_text(kit)
+    key = session_key(session.deck, session.netlist, spiceinit, list(kit.model_lines), environment)
+    cache_file = cache_dir / f"{key}.txt"
+    deck_path = session.run_dir / "deck.sp"
+
+    if cache_file.is_file():
+        lines = cache_file.read_text().splitlines()
+        results = judge(lines, 0, f"{deck_path} (cached)", session.expected)
+        if on_result:
+            for result in results:
+                on_result(result)
+        return Outcome(session.name, results, True, 0.0, 0.0, 0.0, session.transients)
+
+    session.run_dir.mkdir(parents=True, exist_ok=True)
+    deck_path.write_text(session.deck)
+    (session.run_dir / ".spiceinit").write_text(spiceinit)
+    log_path = session.run_dir / "ngspice.log"
+    started = time.monotonic()
+    lines = []
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=session.run_dir, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   text=True, errors="replace")
+        for line in process.stdout:
+            log.write(line)
+            lines.append(line.rstrip("\n"))
+            if on_result and line.startswith("RESULT"):
+                try:
+                    on_result(parse_result(line, str(deck_path)))
+                except SpiceError:
+                    pass  # judged below with the whole log
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - started
+    results = judge(lines, process.returncode, str(deck_path), session.expected)
+
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    temporary = cache_file.with_suffix(".tmp")
+    temporary.write_text("\n".join(line for line in lines if line.startswith("RESULT")) + "\n")
+    temporary.replace(cache_file)
+    return Outcome(session.name, results, False, wall, usage.ru_utime + usage.ru_stime,
+                   usage.ru_maxrss / 1024, session.transients)

@@ -1,0 +1,34 @@
+* cinder-shift arc deck {{deck}}
+* cell {{cell}}, kit {{kit}}, {{transients}} transients over {{shifts}} shifts
+
+* ----------------------------------------------------------------------
+* Models and cell
+* ----------------------------------------------------------------------
+{{models}}
+.include "{{netlist}}"
+.temp {{temperature_c}}
+.param dvth_pmos = 0
+.option {{options}}
+
+* ----------------------------------------------------------------------
+* Fixture
+* ----------------------------------------------------------------------
+Xdut {{nodes}} {{cell}}
+{{supplies}}
+{{sources}}
+{{loads}}
+
+* ----------------------------------------------------------------------
+* Runs, one tran each, both input edges
+* ----------------------------------------------------------------------
+.control
+set noaskquit
+save {{saved}}
+foreach dvth_v {{dvth_list}}
+alterparam dvth_pmos = $dvth_v
+reset
+{{runs}}
+end
+quit
+.endc
+.end

@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------
+# test_libraries.py  committed aged libraries against their contract
+# ----------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from cinder_shift import PROJECT_ROOT
+from cinder_shift.kit import load_kit
+
+LIB = PROJECT_ROOT / "lib"
+SHIFTS = ("000", "050", "155")
+LIBRARIES = [LIB / f"{prefix}_aged_tt_{shift}mV.lib" for prefix in ("sky130_hd", "sg13g2") for shift in SHIFTS]
+KITS = {"sky130_hd": "sky130A", "sg13g2": "ihp-sg13g2"}
+
+
+def tables(path: Path) -> dict:
+    """{(cell, related pin, table kind): (index_1, index_2, values)} of one library."""
+    library = parse_liberty(path.read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                for table in timing.groups:
+                    found[(str(cell.args[0]).strip('"'), related, table.group_name)] = (
+                        table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values"))
+    return found
+
+
+def middle(values: np.ndarray) -> float:
+    return float(values[values.shape[0] // 2, values.shape[1] // 2])
+
+
+# ----------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.name)
+def test_opensta_reads_without_warning(path, tmp_path):
+    assert path.is_file(), f"{path} missing; run make lib"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs cinder-read-done\nexit\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert "cinder-read-done" in output, output
+    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.name)
+def test_yosys_reads(path):
+    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert not re.search(r"warning|error", done.stdout + done.stderr, re.IGNORECASE), done.stdout + done.stderr
+
+
+# ----------------------------------------------------------------------
+# Ageing
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("prefix", ["sky130_hd", "sg13g2"])
+def test_rise_slows_and_fall_holds_at_the_middle_entry(prefix):
+    fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
+    aged = tables(LIB / f"{prefix}_aged_tt_155mV.lib")
+    checked = 0
+    for key, (_, _, values) in fresh.items():
+        cell, related, kind = key
+        grown = middle(aged[key][2]) / middle(values) - 1
+        if kind == "cell_rise":
+            assert grown > 0.03, f"{cell} {related} cell_rise grew {grown:.2%} from 0 to 155 mV"
+            checked += 1
+        elif kind == "cell_fall":
+            assert grown < 0.02, f"{cell} {related} cell_fall grew {grown:.2%} from 0 to 155 mV"
+            checked += 1
+    assert checked >= 2
+
+
+@pytest.mark.parametrize("prefix", ["sky130_hd", "sg13g2"])
+def test_no_fresh_table_equals_the_kits(prefix):
+    kit = load_kit(KITS[prefix])
+    fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
+    for (cell, related, kind), (index_1, index_2, values) in fresh.items():
+        timing = next(t for t in kit.cell(cell).timings if t.related_pin == related and kind in t.tables)
+        table = timing.tables[kind]
+
+        # the written grid holds the kit's points and more
+        rows = [int(np.argmin(np.abs(index_1 - value))) for value in table.index_1]
+        columns = [int(np.argmin(np.abs(index_2 - value))) for value in table.index_2]
+        assert np.allclose(index_1[rows], table.index_1, rtol=1e-6)
+        assert np.allclose(index_2[columns], table.index_2, rtol=1e-6)
+
+        # the kit's own values are read here only to show that none was copied
+        shipped = kit_values(kit.liberty_path, cell, related, kind)
+        written = values[np.ix_(rows, columns)]
+        assert not np.allclose(written, shipped, rtol=1e-4, atol=0), f"{cell} {related} {kind} equals the kit's table"
+
+
+def kit_values(path: Path, cell: str, related: str, kind: str) -> np.ndarray:
+    text = path.read_text()
+    start = text.index(f'cell ("{cell}")') if f'cell ("{cell}")' in text else text.index(f"cell ({cell})")
+    depth, end = 0, start
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    group = parse_liberty("library (x) {\n" + text[start:end + 1] + "\n}")
+    for pin in group.get_groups("cell")[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if str(timing["related_pin"]).strip('"') == related:
+                for table in timing.groups:
+                    if table.group_name == kind:
+                        return table.get_array("values")
+    raise AssertionError(f"{cell} {related} {kind} not in {path}")

@@ -1,0 +1,318 @@
+# ----------------------------------------------------------------------
+# test_logic.py  function parser, arc split and worst side state
+# ----------------------------------------------------------------------
+
+import itertools
+
+import numpy as np
+import pytest
+
+from cinder_shift.logic import (Arc, SideState, derive_arcs, kit_sense, parse,
+                                worst_side_state)
+
+
+def vectors(names):
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        yield dict(zip(names, levels))
+
+
+def when_strings(arc):
+    return [state.when for state in arc.states]
+
+
+# ----------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------
+
+KIT_FUNCTIONS = [
+    ("(!A)",                    lambda v: 1 - v["A"]),
+    ("!(A*B*C)",                lambda v: 1 - (v["A"] & v["B"] & v["C"])),
+    ("(!A1&!B1) | (!A2&!B1)",   lambda v: (1 - v["B1"]) & (1 - (v["A1"] & v["A2"]))),
+    ("(A2&!S) | (A1&S)",        lambda v: v["A1"] if v["S"] else v["A2"]),
+    ("(!A&B) | (A&!B)",         lambda v: v["A"] ^ v["B"]),
+]
+
+
+@pytest.mark.parametrize("function, reference", KIT_FUNCTIONS)
+def test_kit_functions_on_every_vector(function, reference):
+    expression = parse(function)
+    for levels in vectors(expression.inputs):
+        assert expression.evaluate(levels) == reference(levels), levels
+
+
+def test_inputs_are_sorted_names():
+    assert parse("(A2&!S) | (A1&S)").inputs == ("A1", "A2", "S")
+    assert parse("!(TE_B & A_N) | GATE").inputs == ("A_N", "GATE", "TE_B")
+    assert parse("1").inputs == ()
+
+
+@pytest.mark.parametrize("function, reference", [
+    ("A B",        lambda v: v["A"] & v["B"]),
+    ("A B + C",    lambda v: (v["A"] & v["B"]) | v["C"]),
+    ("A (B + C)",  lambda v: v["A"] & (v["B"] | v["C"])),
+    ("A !B",       lambda v: v["A"] & (1 - v["B"])),
+    ("A'",         lambda v: 1 - v["A"]),
+    ("A' B",       lambda v: (1 - v["A"]) & v["B"]),
+    ("(A+B)'",     lambda v: 1 - (v["A"] | v["B"])),
+    ("A''",        lambda v: v["A"]),
+    ("!!A",        lambda v: v["A"]),
+    ("A | B & C",  lambda v: v["A"] | (v["B"] & v["C"])),
+    ("A+B*C",      lambda v: v["A"] | (v["B"] & v["C"])),
+])
+def test_juxtaposition_postfix_and_precedence(function, reference):
+    expression = parse(function)
+    for levels in vectors(expression.inputs):
+        assert expression.evaluate(levels) == reference(levels), levels
+
+
+def test_xor_binds_tighter_than_and():
+    expression = parse("A^B*C")
+    for levels in vectors(("A", "B", "C")):
+        assert expression.evaluate(levels) == (levels["A"] ^ levels["B"]) & levels["C"]
+
+    # the vector on which A^(B*C) would differ
+    assert expression.evaluate({"A": 1, "B": 0, "C": 0}) == 0
+    assert parse("C*A^B").evaluate({"A": 1, "B": 0, "C": 0}) == 0
+    assert parse("A^B+C").evaluate({"A": 1, "B": 1, "C": 1}) == 1
+
+
+def test_constants():
+    assert parse("0").evaluate({}) == 0
+    assert parse("1").evaluate({}) == 1
+    assert parse("A&1").evaluate({"A": 1}) == 1
+    assert parse("A|0").evaluate({"A": 0}) == 0
+
+
+@pytest.mark.parametrize("function, problem", [
+    ("",          r"empty function ''"),
+    ("   ",       r"empty function '   '"),
+    ("(A&B",      r"'\(A&B': unbalanced '\(' at position 0"),
+    ("A&B)",      r"'A&B\)': unbalanced '\)' at position 3"),
+    ("((A)",      r"'\(\(A\)': unbalanced '\(' at position 0"),
+    ("A&",        r"'A&': operand expected after '&', found end of text at position 2"),
+    ("A +",       r"'A \+': operand expected after '\+', found end of text at position 3"),
+    ("!",         r"'!': operand expected after '!', found end of text at position 1"),
+    ("A&&B",      r"'A&&B': operand expected after '&', found '&' at position 2"),
+    ("|A",        r"'\|A': operand expected, found '\|' at position 0"),
+    ("()",        r"'\(\)': empty parentheses at position 0"),
+    ("A $ B",     r"'A \$ B': unknown character '\$' at position 2"),
+    ("A[0]",      r"'A\[0\]': unknown character '\[' at position 1"),
+    ("A&2",       r"'A&2': '2' at position 2 is neither a pin name nor the constant 0 or 1"),
+    ("10",        r"'10': '10' at position 0 is neither a pin name"),
+    ("1A",        r"'1A': '1A' at position 0 is neither a pin name"),
+])
+def test_garbled_function_fails(function, problem):
+    with pytest.raises(ValueError, match=problem):
+        parse(function)
+
+
+def test_evaluate_rejects_missing_and_bad_levels():
+    expression = parse("A&B")
+    with pytest.raises(ValueError, match=r"'A&B': no level given for B"):
+        expression.evaluate({"A": 1})
+    with pytest.raises(ValueError, match=r"level of B is 2, not 0 or 1"):
+        expression.evaluate({"A": 1, "B": 2})
+    with pytest.raises(ValueError, match=r"level of A is -1, not 0 or 1"):
+        expression.evaluate({"A": -1, "B": 0})
+
+
+# ----------------------------------------------------------------------
+# Arcs
+# ----------------------------------------------------------------------
+
+def test_inverter_has_one_negative_arc_without_side_inputs():
+    arcs = derive_arcs("Y", "(!A)", ["A"])
+
+    assert len(arcs) == 1
+    arc = arcs[0]
+    assert (arc.output, arc.related_pin, arc.timing_sense) == ("Y", "A", "negative_unate")
+    assert arc.states == (SideState(()),)
+    assert arc.states[0].when == ""
+    assert arc.name == "A_to_Y_negative_unate"
+    assert arc.input_levels(arc.states[0], 1) == {"A": 1}
+
+
+def test_nand3_has_three_negative_arcs_with_other_inputs_high():
+    arcs = derive_arcs("Y", "!(A*B*C)", ["A", "B", "C"])
+
+    assert [(arc.related_pin, arc.timing_sense) for arc in arcs] == [
+        ("A", "negative_unate"), ("B", "negative_unate"), ("C", "negative_unate")]
+    assert [when_strings(arc) for arc in arcs] == [["B&C"], ["A&C"], ["A&B"]]
+    assert arcs[1].states[0].as_dict() == {"A": 1, "C": 1}
+    assert arcs[1].input_levels(arcs[1].states[0], 0) == {"A": 1, "B": 0, "C": 1}
+
+
+def test_a21oi_b1_has_three_side_states_in_binary_order():
+    arcs = derive_arcs("Y", "!((A1&A2) | B1)", ["A1", "A2", "B1"])
+    by_pin = {arc.related_pin: arc for arc in arcs}
+
+    assert [arc.name for arc in arcs] == [
+        "A1_to_Y_negative_unate", "A2_to_Y_negative_unate", "B1_to_Y_negative_unate"]
+    assert [state.levels for state in by_pin["B1"].states] == [
+        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+    assert when_strings(by_pin["B1"]) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert by_pin["A1"].states == (SideState((("A2", 1), ("B1", 0))),)
+    assert when_strings(by_pin["A1"]) == ["A2&!B1"]
+
+
+def test_mux2_select_is_positive_and_negative_unate():
+    arcs = derive_arcs("X", "(A0&!S) | (A1&S)", ["A0", "A1", "S"])
+    select = [arc for arc in arcs if arc.related_pin == "S"]
+
+    assert [arc.timing_sense for arc in select] == ["positive_unate", "negative_unate"]
+    assert [state.as_dict() for state in select[0].states] == [{"A0": 0, "A1": 1}]
+    assert [state.as_dict() for state in select[1].states] == [{"A0": 1, "A1": 0}]
+    assert kit_sense(select) == "non_unate"
+
+    data = [arc for arc in arcs if arc.related_pin == "A0"]
+    assert [arc.timing_sense for arc in data] == ["positive_unate"]
+    assert when_strings(data[0]) == ["!A1&!S", "A1&!S"]
+    assert kit_sense(data) == "positive_unate"
+
+
+def test_xor2_gives_two_arcs_per_pin():
+    arcs = derive_arcs("X", "(!A&B) | (A&!B)", ["A", "B"])
+
+    assert [arc.name for arc in arcs] == [
+        "A_to_X_positive_unate", "A_to_X_negative_unate",
+        "B_to_X_positive_unate", "B_to_X_negative_unate"]
+    assert [when_strings(arc) for arc in arcs] == [["!B"], ["B"], ["!A"], ["A"]]
+    assert kit_sense(arcs[:2]) == "non_unate"
+    assert kit_sense(arcs[2:]) == "non_unate"
+
+
+def test_input_the_output_ignores_gives_no_arc():
+    arcs = derive_arcs("Y", "!A | (A & B & !B)", ["A", "B"])
+    assert [arc.name for arc in arcs] == ["A_to_Y_negative_unate"]
+    assert kit_sense(arcs) == "negative_unate"
+
+    assert derive_arcs("Y", "A", ["A", "B"])[0].states == (
+        SideState((("B", 0),)), SideState((("B", 1),)))
+
+
+def test_unknown_pin_fails():
+    with pytest.raises(ValueError, match=r"names C, which is not among the inputs"):
+        derive_arcs("Y", "A&C", ["A", "B"])
+
+
+def test_repeated_input_fails():
+    with pytest.raises(ValueError, match=r"input pins listed twice: A"):
+        derive_arcs("Y", "A&B", ["A", "B", "A"])
+
+
+def test_garbled_function_fails_in_derive_arcs():
+    with pytest.raises(ValueError, match=r"unbalanced '\(' at position 0"):
+        derive_arcs("Y", "(A&B", ["A", "B"])
+
+
+def test_input_levels_rejects_foreign_state_and_bad_level():
+    arc = derive_arcs("Y", "!(A*B*C)", ["A", "B", "C"])[0]
+    with pytest.raises(ValueError, match=r"side state '!B&C' is not one of its own"):
+        arc.input_levels(SideState((("B", 0), ("C", 1))), 1)
+    with pytest.raises(ValueError, match=r"related level is 2, not 0 or 1"):
+        arc.input_levels(arc.states[0], 2)
+
+
+def test_kit_sense_rejects_empty_and_mixed_pins():
+    arcs = derive_arcs("X", "(!A&B) | (A&!B)", ["A", "B"])
+    with pytest.raises(ValueError, match=r"at least one arc"):
+        kit_sense([])
+    with pytest.raises(ValueError, match=r"one pin and one output, got A->X, B->X"):
+        kit_sense([arcs[0], arcs[2]])
+    with pytest.raises(ValueError, match=r"unexpected timing senses \['rising_edge'\]"):
+        kit_sense([Arc("Q", "CLK", "rising_edge", ())])
+
+
+# ----------------------------------------------------------------------
+# Worst side state
+# ----------------------------------------------------------------------
+
+# two side states over a 2x2 table, the larger delay swaps between them
+FIRST_DELAYS       = np.array([[1.0, 4.0], [2.5, 3.0]])
+SECOND_DELAYS      = np.array([[2.0, 3.0], [2.0, 3.5]])
+FIRST_TRANSITIONS  = np.array([[10.0, 40.0], [25.0, 30.0]])
+SECOND_TRANSITIONS = np.array([[200.0, 300.0], [200.0, 350.0]])
+
+
+def test_worst_side_state_picks_largest_delay_with_its_own_transition():
+    delays = np.stack([FIRST_DELAYS, SECOND_DELAYS])
+    transitions = np.stack([FIRST_TRANSITIONS, SECOND_TRANSITIONS])
+
+    delay, transition, index = worst_side_state(delays, transitions)
+
+    assert delay.tolist() == [[2.0, 4.0], [2.5, 3.5]]
+    assert transition.tolist() == [[200.0, 40.0], [25.0, 350.0]]
+    assert index.tolist() == [[1, 0], [0, 1]]
+
+
+def test_worst_side_state_follows_the_state_when_order_is_swapped():
+    delays = np.stack([SECOND_DELAYS, FIRST_DELAYS])
+    transitions = np.stack([SECOND_TRANSITIONS, FIRST_TRANSITIONS])
+
+    delay, transition, index = worst_side_state(delays, transitions)
+
+    assert delay.tolist() == [[2.0, 4.0], [2.5, 3.5]]
+    assert transition.tolist() == [[200.0, 40.0], [25.0, 350.0]]
+    assert index.tolist() == [[0, 1], [1, 0]]
+
+
+def test_worst_side_state_tie_goes_to_lower_index():
+    delays = np.array([[1.0, 5.0], [5.0, 5.0], [5.0, 2.0]])
+    transitions = np.array([[7.0, 11.0], [13.0, 17.0], [19.0, 23.0]])
+
+    delay, transition, index = worst_side_state(delays, transitions)
+
+    assert delay.tolist() == [5.0, 5.0]
+    assert transition.tolist() == [13.0, 11.0]
+    assert index.tolist() == [1, 0]
+
+
+def test_worst_side_state_single_state_passes_through():
+    delays = np.array([[[1.0, 2.0], [3.0, 4.0]]])
+    transitions = np.array([[[5.0, 6.0], [7.0, 8.0]]])
+
+    delay, transition, index = worst_side_state(delays, transitions)
+
+    assert delay.tolist() == [[1.0, 2.0], [3.0, 4.0]]
+    assert transition.tolist() == [[5.0, 6.0], [7.0, 8.0]]
+    assert index.tolist() == [[0, 0], [0, 0]]
+
+
+def test_worst_side_state_on_a_seven_by_seven_table():
+    rng = np.random.default_rng(7)
+    delays = rng.uniform(0.1, 1.0, size=(3, 7, 7))
+    transitions = rng.uniform(0.1, 1.0, size=(3, 7, 7))
+
+    delay, transition, index = worst_side_state(delays, transitions)
+
+    assert delay.shape == transition.shape == index.shape == (7, 7)
+    for row, column in itertools.product(range(7), range(7)):
+        state = int(np.argmax(delays[:, row, column]))
+        assert index[row, column] == state
+        assert delay[row, column] == delays[state, row, column]
+        assert transition[row, column] == transitions[state, row, column]
+
+
+@pytest.mark.parametrize("where", ["delays", "transitions"])
+def test_worst_side_state_rejects_nan(where):
+    delays = np.ones((2, 3))
+    transitions = np.ones((2, 3))
+    {"delays": delays, "transitions": transitions}[where][1, 2] = np.nan
+    with pytest.raises(ValueError, match=rf"{where} hold 1 NaN or infinite values"):
+        worst_side_state(delays, transitions)
+
+
+def test_worst_side_state_rejects_shape_mismatch():
+    with pytest.raises(ValueError, match=r"delays have shape \(3, 7, 7\) but transitions "
+                                         r"have shape \(3, 7, 6\)"):
+        worst_side_state(np.ones((3, 7, 7)), np.ones((3, 7, 6)))
+    with pytest.raises(ValueError, match=r"shape \(2, 7, 7\) but transitions have shape "
+                                         r"\(3, 7, 7\)"):
+        worst_side_state(np.ones((2, 7, 7)), np.ones((3, 7, 7)))
+
+
+def test_worst_side_state_rejects_zero_states():
+    with pytest.raises(ValueError, match=r"no side states: delays have shape \(0, 7, 7\)"):
+        worst_side_state(np.ones((0, 7, 7)), np.ones((0, 7, 7)))
+    with pytest.raises(ValueError, match=r"no side states: delays have shape \(\)"):
+        worst_side_state(np.float64(1.0), np.float64(1.0))

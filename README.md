@@ -1,0 +1,72 @@
+# cinder-shift
+
+cinder-shift characterises standard cells under NBTI ageing and writes aged NLDM Liberty for
+sky130_fd_sc_hd and sg13g2_stdcell. Every PMOS gate of a cell's netlist is driven through a
+source of dVth volts, so the device sees V(gate) + dVth and its threshold magnitude grows by
+dVth. ngspice sweeps dVth from 0 to 200 mV in 10 mV steps over each timing table's grid, and
+every table point gets an anchored linear and an anchored quadratic function of dVth that
+returns the fresh value exactly at zero shift, as in "Timing Degradation of CMOS Logic Gates",
+section 6.2. Every number in a written library comes from the project's own ngspice runs. The
+kits supply netlists, layouts, device models and Liberty conventions, and nothing else.
+
+## 1. Use
+
+Two commands cover the project. Both make their own virtual environment and install the
+package on a fresh machine.
+
+    make          # both kits' cells, fresh and aged libraries in lib/, and signoff
+    make test     # the tests, then CI's sample built afresh in build/ci and signed off
+
+The stages can also be run one at a time.
+
+    cinder-shift sweep --kit sky130A --cells cells/sky130.txt --dvth 0:0.200:0.010
+    cinder-shift sweep --kit ihp-sg13g2 --cells cells/sg13g2.txt --dvth 0:0.200:0.010
+    cinder-shift fit --method quadratic --anchored
+    cinder-shift write --dvth 0.050 --out build/sky130_hd_aged_50mV.lib
+
+sweep extracts or copies each cell's netlist into build/KIT/netlists, adds grid points where
+bilinear interpolation misses (build/KIT/grid.json), runs every ngspice session and writes
+build/KIT/sweep.json. fit writes build/KIT/fit.json with every method, and --method with
+--anchored selects the one that write uses. write takes dVth in volts within the swept range,
+and takes the kit from the file name when it names one fitted kit (sky130 or sg13g2).
+
+## 2. Tools
+
+The tools below must be on PATH. They are used as installed on the machine and are not
+installed by the project.
+
+| Tool          | Use                                                                  |
+|---------------|----------------------------------------------------------------------|
+| ngspice 45    | every simulation, one thread a session                               |
+| Magic         | C-only extraction of the sky130 cells                                |
+| Yosys         | reading the written libraries, and the adder when it is built        |
+| OpenSTA (sta) | reading the written libraries, and timing the adder                  |
+| signoff       | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+
+The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). The Python packages are numpy,
+liberty-parser, tqdm and pytest, all served by PyPI. matplotlib is named by the plan for the
+holdout histograms, which are not built yet, so it is not installed.
+
+## 3. Sign-off
+
+signoff judges four configurations in signoff/. The two _aged ones judge the committed
+libraries in lib/, and the two _ci ones judge the libraries that `make test` has just built in
+build/ci/lib, with lib/ci as their committed copy. A last line of SIGNOFF OPEN means that
+every failure stands on signoff/pending, the list of everything the specification names that
+is not built yet or that misses. Only SIGNOFF PASS is signed off, and no release is made
+while signoff/pending holds a row.
+
+## 4. Layout
+
+| Path                 | Contents                                                   |
+|----------------------|------------------------------------------------------------|
+| cells/               | cell lists of the full build and of CI's sample            |
+| kits/                | what no Liberty says: models, supplies, PMOS names, corner |
+| templates/           | ngspice deck templates                                     |
+| tcl/magic/           | the extraction script                                      |
+| src/cinder_shift/    | the package                                                |
+| signoff/             | configurations, locked limits and the pending list         |
+| lib/                 | committed aged libraries, lib/ci for CI's sample           |
+| reports/             | performance.md                                             |
+| doc/                 | design_review.rst                                          |
+| tests/               | pytest, with inputs in tests/cases                         |
