@@ -10,7 +10,7 @@ DVTH     := 0:0.200:0.010
 SHIFTS   := 000 050 155
 CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
-.PHONY: all venv netlists sweep fit lib ci-sample signoff test pending clean
+.PHONY: all venv netlists sweep fit lib ci-sample signoff test pending candidate clean
 
 all: lib signoff
 
@@ -91,6 +91,32 @@ test: venv
 
 pending:
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Options comparison
+# ----------------------------------------------------------------------
+
+# One candidate setting swept in full, written, and judged by signoff's
+# arcs check: make candidate NAME=B OPTIONS="klu method=gear ..."
+CANDIDATE = build/options/$(NAME)
+
+candidate: venv
+	@test -n "$(NAME)" && test -n "$(OPTIONS)" || { echo "give NAME and OPTIONS"; exit 1; }
+	$(CLI) --build $(CANDIDATE) sweep --kit sky130A --cells cells/sky130.txt --dvth $(DVTH) --jobs $(HALF) --options "$(OPTIONS)" & \
+	sky=$$!; \
+	$(CLI) --build $(CANDIDATE) sweep --kit ihp-sg13g2 --cells cells/sg13g2.txt --dvth $(DVTH) --jobs $(HALF) --options "$(OPTIONS)"; \
+	sg=$$?; wait $$sky && test $$sg -eq 0
+	$(CLI) --build $(CANDIDATE) fit --method quadratic --anchored
+	for shift in $(SHIFTS); do \
+	  $(CLI) --build $(CANDIDATE) write --kit sky130A --dvth 0.$$shift --out $(CANDIDATE)/lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \
+	  $(CLI) --build $(CANDIDATE) write --kit ihp-sg13g2 --dvth 0.$$shift --out $(CANDIDATE)/lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
+	done
+	for config in sky130_hd_aged sg13g2_aged; do \
+	  sed -e 's#"build/#"$(CANDIDATE)/#' -e 's#"lib/#"$(CANDIDATE)/lib/#' signoff/$$config.toml > $(CANDIDATE)/$$config.toml; \
+	  signoff run $(CANDIDATE)/$$config.toml --only arcs > $(CANDIDATE)/signoff-$$config.txt 2>&1; \
+	  tail -n 1 $(CANDIDATE)/signoff-$$config.txt; \
+	  cp build/signoff/$$config/report.json $(CANDIDATE)/signoff-$$config.json || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -28,10 +28,9 @@ The findings of the design review are listed below with their severity as the re
    * - R1
      - The sg13g2 sweep fails at its first deck when PDK=sky130A is exported
      - high
-     - spice.kit_environment sets PDK from the kit file, and PDK_ROOT, for every ngspice run. The
-       cache key hashes the .spiceinit text and the OSDI libraries it loads.
-     - Not covered yet (step 1), by an sg13g2 deck run with PDK=sky130A in the caller's
-       environment
+     - spice.kit_environment sets PDK from the kit file, and passes PDK_ROOT, for every ngspice
+       run. The cache key hashes the .spiceinit text and the OSDI libraries it loads.
+     - tests/test_spice.py::test_sg13g2_ignores_callers_pdk
    * - R2
      - Yosys cannot map the adder to either aged library
      - high
@@ -44,20 +43,19 @@ The findings of the design review are listed below with their severity as the re
      - write uses holdout.json when it is present and refuses one whose sweep hash differs. Without
        it, write warns and the library comment says that no held-out check has been run. holdout
        itself is not built.
-     - Not covered yet (step 2)
+     - tests/test_liberty.py::test_comment_says_no_holdout, and step 2 for holdout.json
    * - R4
      - holdout needs every method, and fit made only one
      - medium
      - fit computes every polynomial method into one fit.json, and --method with --anchored only
        selects the one that write uses. The Taylor expansion joins in step 2.
-     - Not covered yet (step 2)
+     - tests/test_fit.py::test_fit_database_holds_every_method_whichever_is_selected
    * - R5
      - CI cannot end within 60 minutes with the full sweep
      - high
-     - CI is to build the sample of sky130_hd_ci and sg13g2_ci afresh into build/ci and sign it
-       off with [[rebuilt]] against lib/ci. sky130_hd_ci carries that entry. The CI script and
-       sg13g2_ci are not written yet.
-     - Not covered yet (step 1)
+     - make test builds the built cells of sky130_hd_ci and sg13g2_ci afresh into build/ci with
+       all 21 shifts and signs them off, with [[rebuilt]] against the committed lib/ci.
+     - .ci/run, and its time in reports/performance.md
    * - R6
      - The dfrbp_1 session was never counted
      - high
@@ -67,10 +65,11 @@ The findings of the design review are listed below with their severity as the re
    * - R7
      - Added grid points multiply the longest session
      - medium
-     - grid.json records every sweep deck's transient count. sweep.plan_decks splits sessions by
-       shift block and point, so no point is dropped. spice refuses a session above
-       MAX_TRANSIENTS (6000).
-     - Not covered yet (steps 3 and 7)
+     - grid.json records the transient count of every grid and sweep deck. sweep.plan_decks
+       splits the work into sessions of 200 transients by shift block and point, so no point is
+       dropped, and spice refuses a session above MAX_TRANSIENTS (2000).
+     - tests/test_sweep.py::test_split_keeps_every_run_and_shift_once and
+       tests/test_spice.py::test_session_past_budget_is_refused
    * - R8
      - Planted faults re-run whole checks and sweeps in their copies
      - medium
@@ -79,22 +78,28 @@ The findings of the design review are listed below with their severity as the re
    * - R9
      - ngspice keeps every run's vectors in memory
      - medium
-     - The deck saves only pin voltages and input currents, and runs destroy all after each run.
-       sessions.json records each session's peak memory (wait4), which caps the default --jobs.
-     - Not covered yet (step 7)
+     - The deck saves only the measured pins' voltages and the related pins' source currents,
+       and runs destroy all after each run. sessions.json records each session's peak memory
+       (wait4), which caps the default --jobs.
+     - tests/test_deck.py::test_deck_saves_only_measured_vectors and
+       tests/test_deck.py::test_deck_destroys_after_each_run
    * - R10
      - min_pulse_width comes out too short at large slews
      - high
-     - Inputs are clipped sums of ramps (deck.ramp_sum), so a short pulse becomes a triangle. A
-       PWL warning fails the session (spice.trouble). The min_pulse_width comparison is step 6.
-     - Not covered yet (step 6)
+     - Inputs are clipped sums of ramps (deck.ramp_sum), so a pulse shorter than its edges stops
+       short of the rail and the PWL times always rise. A PWL warning fails the session
+       (spice.trouble). The min_pulse_width comparison is step 6.
+     - tests/test_deck.py::test_short_pulse_is_clipped_below_rail and
+       tests/test_spice.py::test_pwl_warning_is_the_one_ngspice_prints, step 6 for the pulse
    * - R11
      - The reject rules fail normal three-state and sequential outcomes
      - high
      - sweep.check_results fails an output crossing before the input edge starts and an output
        that has not settled by the end of the window. A negative delay inside the window is
        accepted. Constraint probes judged by meas find at= are step 6.
-     - Not covered yet (steps 4 and 6)
+     - tests/test_sweep.py::test_crossing_before_the_edge_starts_fails,
+       tests/test_sweep.py::test_negative_delay_inside_the_edge_passes and
+       tests/test_sweep.py::test_unsettled_output_fails; steps 4 and 6 for the rest
    * - R12
      - The anchor-dropped fault cannot fail on a value
      - high
@@ -107,7 +112,8 @@ The findings of the design review are listed below with their severity as the re
      - medium
      - The cache holds raw RESULT lines, parsed on every read. The key hashes the deck, the
        netlist, every included model file, .spiceinit, the OSDI libraries and ngspice -v.
-     - Not covered yet (step 2)
+     - tests/test_spice.py::test_cached_lines_are_parsed_afresh and
+       tests/test_spice.py::test_key_follows_nested_include
 
 3. Second review
 ================
@@ -127,16 +133,19 @@ of 5% of the ngspice value and 2 ps.
    * - C1
      - The dfrbp_1 session exceeds its budget
      - yes
-     - Not built yet (the split is built). sweep.plan_decks splits the work of each cell by arc
-       group, shift block and point. dfrbp_1 keeps its pending rows, and its sessions must be
-       split this way and budgeted at 0.47 s a transient before step 5.
-     - Not covered yet (steps 5 and 6)
+     - Not built yet (the split is built). sweep.plan_decks splits the work of each cell into
+       sessions of 200 transients by arc group, shift block and point, so a cell's sweep is no
+       longer one session. dfrbp_1 keeps its pending rows, and its budget is to be redone at 0.47
+       s a transient before step 5.
+     - tests/test_sweep.py::test_split_keeps_every_run_and_shift_once for the split
    * - C2
      - A fit error above 155 mV, past the highest holdout shift, goes unseen
      - yes
      - Fixed. fit.fit_database records for every method the worst fit error over every swept
        shift, as a multiple of the arc bound. fit.misses lists each arc whose selected fit exceeds
-       the bound, and write leaves that cell out.
+       the bound, and write leaves that cell out. The case held on real data: in the sweep of
+       sg13g2_nand3_1 the anchored quadratic's worst cell_fall error on A to Y lies at 200 mV, at
+       0.88 of the bound, and the anchored linear fit misses there by 7.8 times.
      - tests/test_fit.py::test_misses_catch_a_cubic_bend_at_the_largest_shift and
        tests/test_fit.py::test_misses_pass_a_quadratic_series
    * - C3
@@ -150,4 +159,4 @@ of 5% of the ngspice value and 2 ps.
      - yes
      - Fixed for the fit gate. cli.command_write collects the misses by cell and leaves the whole
        cell out when any of its arcs misses. The holdout gate will use the same rule.
-     - Not covered yet (step 2)
+     - tests/test_liberty.py::test_write_leaves_out_a_cell_whose_arc_misses

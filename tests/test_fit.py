@@ -215,3 +215,12 @@ def test_misses_pass_a_quadratic_series():
 def test_fit_database_refuses_an_unknown_method():
     with pytest.raises(ValueError, match="cubic"):
         fit.fit_database(_sweep_with(np.full(21, 1e-10)), "cubic")
+
+
+@pytest.mark.parametrize("method", METHODS)
+def test_fit_database_holds_every_method_whichever_is_selected(method):
+    series = 60e-12 + 1e-10 * np.array(_sweep_with(np.zeros(21))["dvth_v"])
+    database = fit.fit_database(_sweep_with(series), method)
+    arc = database["cells"]["sky130_fd_sc_hd__inv_8"]["groups"][0]["arcs"][0]
+    assert database["method"] == method
+    assert set(arc["coefficients"]) == set(METHODS) == set(arc["fit_error"])

@@ -174,7 +174,7 @@ def command_performance(arguments) -> None:
     from .performance import write_report
 
     write_report(Path(arguments.build), arguments.kit, [Path(path) for path in arguments.signoff],
-                 arguments.ci_seconds, Path(arguments.out))
+                 arguments.ci_seconds, Path(arguments.out), [Path(path) for path in arguments.candidate], arguments.remark)
     print(f"performance: {arguments.out}")
 
 
@@ -215,6 +215,9 @@ def parser() -> argparse.ArgumentParser:
     performance.add_argument("--kit", action="append", required=True)
     performance.add_argument("--signoff", action="append", default=[], help="a signoff report.json")
     performance.add_argument("--ci-seconds", type=float)
+    performance.add_argument("--candidate", action="append", default=[],
+                             help="a build folder swept with other options, holding signoff-CONFIG.json reports")
+    performance.add_argument("--remark", action="append", default=[], help="a sentence for the options section")
     performance.add_argument("--out", default="reports/performance.md")
     performance.set_defaults(run=command_performance)
     return top

@@ -17,8 +17,9 @@ from .logic import NEGATIVE_UNATE, Arc, SideState
 TEMPLATES = PROJECT_ROOT / "templates"
 
 # Numerical options of every deck, chosen against signoff's re-simulation
-# (reports/performance.md, section 3).
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+# (cinder-shift performance report, section 3). trtol=1 ran 20% faster a
+# transient but needed more grid points and missed signoff by up to 1.4%.
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 LEAD_S          = 20e-12     # quiet time before the first edge
 SETTLE_S        = 1.0e-9     # fixed part of the settling time

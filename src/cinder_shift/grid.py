@@ -115,7 +115,7 @@ def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, workers: int
         for grid in grids:
             points = grid.wanted()
             if points:
-                for plan in plan_decks(grid.job, grid.group, points, list(ends), f"grid{number}", False, workers, options):
+                for plan in plan_decks(grid.job, grid.group, points, list(ends), f"grid{number}", False, options):
                     work.append((grid.job, plan))
                 asked.append((grid, points))
         for job, plan in work:

@@ -45,8 +45,8 @@ def session_rows(build: Path, kit: str) -> list[dict]:
     return fresh
 
 
-def signoff_agreement(report: Path) -> dict:
-    """Library against signoff's own ngspice at the grid points of tt_fresh."""
+def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
+    """Library against signoff's own ngspice at grid points, of tt_fresh or of every corner."""
     if not report.is_file():
         raise ReportError(f"{report} not found; run signoff first")
     data = json.loads(report.read_text())
@@ -56,7 +56,7 @@ def signoff_agreement(report: Path) -> dict:
     errors = []
     for item in arcs.get("items", []):
         name = item.get("name", "")
-        if "/tt_fresh/" not in name or "/between" in name or "/bend" in name or "table_ps" not in item:
+        if (not every_corner and "/tt_fresh/" not in name) or "/between" in name or "/bend" in name or "table_ps" not in item:
             continue
         table, measured = item["table_ps"], item["ngspice_ps"]
         worst = max(measured, key=lambda value: abs(value - table))
@@ -69,7 +69,31 @@ def signoff_agreement(report: Path) -> dict:
             "worst_item": max(errors)[2]}
 
 
-def write_report(build: Path, kits: list[str], reports: list[Path], ci_seconds: float | None, out: Path) -> None:
+def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
+    """One table row per kit of a candidate build: options, cost, signoff agreement."""
+    rows = []
+    for kit in kits:
+        sweep = folder / kit / "sweep.json"
+        if not sweep.is_file():
+            raise ReportError(f"{sweep} not found")
+        options = json.loads(sweep.read_text()).get("options")
+        if not options:
+            raise ReportError(f"{sweep} does not record its options")
+        sessions = session_rows(folder, kit)
+        swept = [row for row in sessions if stage(row["deck"]) == "sweep"]
+        cost = 1000 * sum(row["cpu_s"] for row in swept) / sum(row["transients"] for row in swept)
+        reports = sorted(folder.glob(f"signoff-*{'sky130' if kit == 'sky130A' else 'sg13g2'}*.json"))
+        if not reports:
+            raise ReportError(f"no signoff report for {kit} in {folder}")
+        for report in reports:
+            agreement = signoff_agreement(report, every_corner=True)
+            rows.append(f"| `{options}` | {kit} | {cost:.0f} | {agreement['count']} | {agreement['median_pct']:.2f} | "
+                        f"{agreement['worst_pct']:.2f} | {agreement['worst_ps']:.2f} |")
+    return rows
+
+
+def write_report(build: Path, kits: list[str], reports: list[Path], ci_seconds: float | None, out: Path,
+                 candidates: list[Path] = (), remarks: list[str] = ()) -> None:
     lines = [
         "# cinder-shift performance",
         "",
@@ -124,6 +148,16 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_seconds: 
         agreement = signoff_agreement(report)
         lines.append(f"| {report.parent.name} | {agreement['count']} | {agreement['median_pct']:.2f} | "
                      f"{agreement['worst_pct']:.2f} | {agreement['worst_ps']:.2f} | {agreement['worst_item']} |")
+    if candidates:
+        lines += ["", "The candidates below were swept in full, written and judged by signoff's arcs check at every",
+                  "corner. Their grid-point items compare the library, swept value or fit, with signoff's own",
+                  "ngspice run; the cost is CPU time a transient in the sweep stage.", "",
+                  "| Options | Kit | ms a transient | Grid points | Median difference (%) | Worst (%) | Worst (ps) |",
+                  "|---------|-----|---------------:|------------:|----------------------:|----------:|-----------:|"]
+        for folder in candidates:
+            lines += candidate_rows(folder, kits)
+    for remark in remarks:
+        lines += ["", remark]
     lines += ["", "signoff's reference check compares the fresh tables with the kit's own at tt_fresh.", "",
               "| Configuration | Figure | Median error (%) |", "|---------------|--------|-----------------:|"]
     for report in reports:

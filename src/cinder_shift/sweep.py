@@ -21,8 +21,9 @@ from .deck import OPTIONS, DeckPlan, DelayRun, Thresholds, render_arc_deck
 from .netlist import build_netlist
 from .spice import Outcome, Result, Session, SpiceError, run_session
 
-DECK_TRANSIENTS  = 400       # most of one session, in transients
-DECK_LEAST       = 120       # least worth a model load
+# A fixed session size keeps every deck, and so every cache key and every
+# value, the same whatever the number of cores.
+DECK_TRANSIENTS  = 200       # one session, in transients
 SETTLED_SHARE    = 0.02      # output within this share of a rail
 DEFAULT_PEAK_MB  = 600       # memory of one session before one was measured
 TABLE_KINDS      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -147,7 +148,7 @@ class Point:
 
 
 def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: Sequence[float],
-               stage: str, capacitance: bool, workers: int = 1, options: str = OPTIONS) -> list[DeckPlan]:
+               stage: str, capacitance: bool, options: str = OPTIONS) -> list[DeckPlan]:
     """Sessions of one arc group, split by shift block and then by point."""
     runs = []
     light = min(points, key=lambda point: (point.slew_s, point.load_f))
@@ -156,9 +157,7 @@ def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: S
             for point in points:
                 runs.append(DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f,
                                      capacitance and point == light))
-    total = len(runs) * len(dvth_v)
-    target = min(DECK_TRANSIENTS, max(DECK_LEAST, -(-total // workers)))
-    decks = -(-total // target)
+    decks = -(-len(runs) * len(dvth_v) // DECK_TRANSIENTS)
     blocks = min(len(dvth_v), decks)
     chunks = -(-decks // blocks)
     plans = []
@@ -342,7 +341,7 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, w
         for group in job.groups:
             points = [Point(i, j, slew, load) for i, slew in enumerate(group.index_1_s)
                       for j, load in enumerate(group.index_2_f)]
-            for plan in plan_decks(job, group, points, dvth_v, "sweep", True, workers, options):
+            for plan in plan_decks(job, group, points, dvth_v, "sweep", True, options):
                 work.append((job, plan))
     for job, plan in work:
         decks.setdefault(job.name, {})[plan.name] = plan.transients
