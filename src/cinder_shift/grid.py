@@ -10,16 +10,11 @@ from typing import Sequence
 
 import numpy as np
 
+from .fit import arc_bound
 from .sweep import TABLE_KINDS, ArcGroup, CellJob, Point, plan_decks, run_plans
 
-ARC_ERROR_SHARE  = 0.05      # arc bound, share of ngspice
-ARC_ERROR_S      = 2e-12     # arc bound floor
 CHECK_SHARE      = 0.5       # a midpoint must meet half the arc bound
 ROUNDS           = 5         # simulation rounds, the last one only checks
-
-
-def arc_bound(measured: np.ndarray) -> np.ndarray:
-    return np.maximum(ARC_ERROR_SHARE * np.abs(measured), ARC_ERROR_S)
 
 
 @dataclass

@@ -246,7 +246,7 @@ def run_plans(jobs_by_plan: list[tuple[CellJob, DeckPlan]], build: Path, jobs: i
     sessions.sort(key=lambda item: -item[2].transients)
     total = sum(session.transients for _, _, session in sessions)
     for _, plan, session in sessions:
-        print(f"  deck {plan.cell}/{plan.name}: {session.transients} transients")
+        print(f"  deck {plan.cell}/{plan.name}: {session.transients} transients", flush=True)
     lock = threading.Lock()
     bar = tqdm(total=total, desc=label, unit="tran", mininterval=2.0, disable=None)
 
