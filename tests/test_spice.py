@@ -16,7 +16,7 @@ from cinder_shift.spice import SpiceError, judge, parse_result, run_session, ses
 from cinder_shift.sweep import Point, plan_decks, prepare_cell, session_for
 
 CASES       = PROJECT_ROOT / "tests" / "cases" / "spice"
-CLEAN_LOG   = CASES / "inv_8_clean.log"
+CLEAN_LOG   = CASES / "inv_8_clean.txt"
 DECK        = "build/sky130A/runs/sky130_fd_sc_hd__inv_8/test_A_to_Y_0_0/deck.sp"
 CELL        = "sky130_fd_sc_hd__inv_8"
 ARC         = "A_to_Y_negative_unate"
