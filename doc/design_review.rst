@@ -143,9 +143,10 @@ of 5% of the ngspice value and 2 ps.
      - yes
      - Fixed. fit.fit_database records for every method the worst fit error over every swept
        shift, as a multiple of the arc bound. fit.misses lists each arc whose selected fit exceeds
-       the bound, and write leaves that cell out. The case held on real data: in the sweep of
-       sg13g2_nand3_1 the anchored quadratic's worst cell_fall error on A to Y lies at 200 mV, at
-       0.88 of the bound, and the anchored linear fit misses there by 7.8 times.
+       the bound, and write leaves that cell out. The case held on real data: in the sweep behind the
+       committed libraries (make lib, 2026-12-19), the anchored quadratic's worst cell_fall error
+       of sg13g2_nand3_1 A to Y lies at 200 mV, at 0.51 of the bound, and the anchored linear fit
+       misses there by 7.5 times.
      - tests/test_fit.py::test_misses_catch_a_cubic_bend_at_the_largest_shift and
        tests/test_fit.py::test_misses_pass_a_quadratic_series
    * - C3

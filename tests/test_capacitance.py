@@ -175,7 +175,7 @@ def test_library_capacitance_matches_second_simulation(case, tmp_path):
     lines, exit_code = run_deck(kit, deck, tmp_path / "run")
     charges = read_charges(lines, exit_code, f"{job.name} pin {case.pin}")
 
-    # Units by hand: integ of i(vin) over seconds is coulomb, coulomb over
+    # Units: integ of i(vin) over seconds is coulomb, coulomb over
     # volts is farad, and the library's 1 pF unit is 1e-12 F.
     simulated = {edge: abs(charge) / kit.vdd_v for edge, charge in charges.items()}
     written = library_capacitance(case.library, job.name, case.pin)
@@ -265,7 +265,8 @@ def test_non_zero_exit_fails():
 # ----------------------------------------------------------------------
 
 def test_library_values_are_read_in_farad():
-    values = library_capacitance(CASES[0].library, "sky130_fd_sc_hd__inv_8", "A")
+    values = library_capacitance(PROJECT_ROOT / "tests" / "cases" / "liberty" / "capacitance_case.lib",
+                                 "sky130_fd_sc_hd__inv_8", "A")
     assert values["rise"] == pytest.approx(0.01913233e-12, rel=1e-12)
     assert values["fall"] == pytest.approx(0.01910333e-12, rel=1e-12)
 

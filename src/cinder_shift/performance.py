@@ -106,7 +106,7 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_seconds: 
         "| Item            | Value |",
         "|-----------------|-------|",
         f"| date            | {datetime.now(timezone.utc).strftime('%Y-%m-%d %H:%M UTC')} |",
-        f"| commit          | {commit()} |",
+        f"| written at      | commit {commit()} |",
         f"| ngspice         | {ngspice_version().splitlines()[1].strip('* ').strip() if len(ngspice_version().splitlines()) > 1 else ngspice_version().strip()} |",
         f"| cores           | {os.cpu_count()} ({platform.machine()}) |",
         f"| options         | `{OPTIONS}` |",
