@@ -9,7 +9,7 @@ The figures below come from one run of the sweeps and of signoff on this machine
 | Item            | Value |
 |-----------------|-------|
 | date            | 2026-12-19 23:25 UTC |
-| commit          | 6bfae67 with uncommitted changes |
+| written at      | commit 48bde99 |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
