@@ -112,3 +112,42 @@ def test_collect_files_each_result_by_state_point_and_shift():
     assert np.isnan(tables["cell_rise"][0, 0, 0, 0])
     # 3.6 fC over 1.8 V is 2 fF
     assert tables["charge_rise"][0, 0] == pytest.approx(2e-15, rel=1e-12)
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance over side states and arcs
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_capacitance_takes_the_largest_state_in_either_order(order):
+    states = np.array([[2e-15, 2e-15], [3e-15, 1e-15]])[list(order)]
+    pin = {}
+    sweep.merge_capacitance(pin, {"charge_rise": states, "charge_fall": states * 0.5}, "test")
+    assert pin["rise"].tolist() == [3e-15, 2e-15]
+    assert pin["fall"].tolist() == [1.5e-15, 1e-15]
+
+
+def test_capacitance_takes_the_largest_arc_in_either_order():
+    small, large = np.array([[1e-15, 4e-15]]), np.array([[2e-15, 3e-15]])
+    for first, second in ((small, large), (large, small)):
+        pin = {}
+        for charge in (first, second):
+            sweep.merge_capacitance(pin, {"charge_rise": charge, "charge_fall": charge}, "test")
+        assert pin["rise"].tolist() == [2e-15, 4e-15]
+
+
+def test_missing_charge_fails():
+    with pytest.raises(sweep.SweepError, match="rise input charge missing"):
+        sweep.merge_capacitance({}, {"charge_rise": np.array([[np.nan]]), "charge_fall": np.array([[1e-15]])}, "test")
+
+
+# ----------------------------------------------------------------------
+# Workers
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("record", ['[{"peak_mb": 100.0}, {"peak_mb": 4000.0}]', '[{"peak_mb": 4000.0}, {"peak_mb": 100.0}]'])
+def test_jobs_are_capped_by_the_largest_measured_session(tmp_path, monkeypatch, record):
+    monkeypatch.setattr(sweep.os, "cpu_count", lambda: 64)
+    (tmp_path / "sessions.json").write_text(record)
+    memory = sweep.available_mb()
+    assert sweep.default_jobs(tmp_path) == max(1, min(64, int(memory // (1.25 * 4000.0))))

@@ -11,7 +11,7 @@ from typing import Sequence
 import numpy as np
 
 from .fit import arc_bound
-from .sweep import TABLE_KINDS, ArcGroup, CellJob, Point, plan_decks, run_plans
+from .sweep import TABLE_KINDS, ArcGroup, CellJob, Point, SweepError, plan_decks, run_plans
 
 CHECK_SHARE      = 0.5       # a midpoint must meet half the arc bound
 ROUNDS           = 5         # simulation rounds, the last one only checks
@@ -49,7 +49,11 @@ class GroupGrid:
 
     def value(self, slew_s: float, load_f: float) -> np.ndarray:
         """Every series at one point: (arc, state, kind, end shift) flattened."""
-        return self.values[self.label(slew_s, load_f)]
+        number = self.label(slew_s, load_f)
+        if number not in self.values:
+            raise SweepError(f"{self.group.name}: no simulated value at slew {slew_s * 1e12:.4g} ps, "
+                             f"load {load_f * 1e15:.4g} fF")
+        return self.values[number]
 
     def check(self) -> tuple[set[int], set[int], float, str]:
         """Intervals to split on each axis, the worst error over half the bound, and where."""
@@ -98,6 +102,9 @@ def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[floa
              for state in range(len(arc.states)) for kind in TABLE_KINDS for end in ends]
     for label, found in by_label.items():
         rounded = {(arc, state, kind, round(dvth, 6)): value for (arc, state, kind, dvth), value in found.items()}
+        missing = [key for key in order if key not in rounded]
+        if missing:
+            raise SweepError(f"{grid.group.name}: point {label} has no result for {missing[0]}")
         grid.values[label] = np.array([rounded[key] for key in order])
 
 

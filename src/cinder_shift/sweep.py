@@ -25,7 +25,7 @@ from .spice import Outcome, Result, Session, SpiceError, run_session
 # value, the same whatever the number of cores.
 DECK_TRANSIENTS  = 200       # one session, in transients
 SETTLED_SHARE    = 0.02      # output within this share of a rail
-DEFAULT_PEAK_MB  = 600       # memory of one session before one was measured
+DEFAULT_PEAK_MB  = 600       # job cap before any session was measured
 TABLE_KINDS      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -221,7 +221,15 @@ def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
 # Pool
 # ----------------------------------------------------------------------
 
+def available_mb() -> float:
+    for line in Path("/proc/meminfo").read_text().splitlines():
+        if line.startswith("MemAvailable:"):
+            return int(line.split()[1]) / 1024
+    raise SweepError("/proc/meminfo gives no MemAvailable")
+
+
 def default_jobs(build: Path) -> int:
+    """The cores, capped by memory at the largest session measured so far."""
     cores = os.cpu_count() or 1
     peak = DEFAULT_PEAK_MB
     record = build / "sessions.json"
@@ -229,14 +237,7 @@ def default_jobs(build: Path) -> int:
         peaks = [entry["peak_mb"] for entry in json.loads(record.read_text()) if entry["peak_mb"] > 0]
         if peaks:
             peak = max(peaks)
-    available = cores * 4096
-    try:
-        for line in Path("/proc/meminfo").read_text().splitlines():
-            if line.startswith("MemAvailable:"):
-                available = int(line.split()[1]) / 1024
-    except OSError:
-        pass
-    return max(1, min(cores, int(available // (1.25 * peak))))
+    return max(1, min(cores, int(available_mb() // (1.25 * peak))))
 
 
 def run_plans(jobs_by_plan: list[tuple[CellJob, DeckPlan]], build: Path, jobs: int,
@@ -311,6 +312,16 @@ def collect(group: ArcGroup, results: list[Result], shape: tuple[int, int], dvth
     return arcs
 
 
+def merge_capacitance(pin: dict[str, np.ndarray], tables: dict, where: str) -> None:
+    """Largest charge over swing of any side state, per edge and shift."""
+    for edge in ("rise", "fall"):
+        charge = tables[f"charge_{edge}"]
+        if np.isnan(charge).any():
+            raise SweepError(f"{where}: {edge} input charge missing")
+        worst = charge.max(axis=0)
+        pin[edge] = worst if edge not in pin else np.maximum(pin[edge], worst)
+
+
 # ----------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------
@@ -369,13 +380,7 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, w
                     "name": arc.name, "timing_sense": arc.timing_sense,
                     "states": [state.when for state in arc.states],
                     **{kind: tables[kind].tolist() for kind in TABLE_KINDS}})
-                for edge in ("rise", "fall"):
-                    charge = tables[f"charge_{edge}"]
-                    if np.isnan(charge).any():
-                        raise SweepError(f"{job.name} {arc.name}: {edge} input charge missing")
-                    worst = charge.max(axis=0)
-                    pin = capacitance.setdefault(group.related_pin, {})
-                    pin[edge] = worst if edge not in pin else np.maximum(pin[edge], worst)
+                merge_capacitance(capacitance.setdefault(group.related_pin, {}), tables, f"{job.name} {arc.name}")
             groups_out.append({
                 "output": group.output, "related_pin": group.related_pin, "timing_type": group.timing_type,
                 "index_1_s": group.index_1_s, "index_2_f": group.index_2_f, "arcs": arcs_out})

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------
+# test_grid.py  midpoint checks that add index points
+# ----------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from cinder_shift.grid import GroupGrid
+from cinder_shift.sweep import SweepError
+
+PS = 1e-12
+SLEWS = [10e-12, 110e-12, 210e-12]
+LOADS = [1e-15, 3e-15]
+
+
+def grid_with(values: dict[tuple[float, float], float]) -> GroupGrid:
+    """A 3 x 2 grid whose every wanted point holds 100 ps unless given."""
+    grid = GroupGrid(None, SimpleNamespace(name="A_to_Y"), list(SLEWS), list(LOADS))
+    for point in grid.wanted():
+        grid.values[point.i] = np.array([values.get((point.slew_s, point.load_f), 100 * PS)])
+    return grid
+
+
+def test_flat_table_needs_no_point():
+    split_1, split_2, worst, _ = grid_with({}).check()
+    assert (split_1, split_2, worst) == (set(), set(), 0.0)
+
+
+@pytest.mark.parametrize("measured_ps, split", [(97.6, False), (97.55, True)])
+def test_slew_midpoint_just_inside_and_past_half_the_bound(measured_ps, split):
+    # corners at 100 ps guess 100 ps; half the bound is 2.5% of ngspice:
+    # 97.6 ps misses by 2.40 ps against 2.44 ps, 97.55 ps by 2.45 ps against 2.439 ps
+    grid = grid_with({(60e-12, 1e-15): measured_ps * PS})
+    split_1, split_2, worst, where = grid.check()
+    assert split_1 == ({0} if split else set())
+    assert split_2 == set()
+    assert worst == pytest.approx((100 - measured_ps) / (0.025 * measured_ps), rel=1e-9)
+    assert "slew 60 ps" in where
+
+
+def test_load_midpoint_past_half_the_bound_splits_the_load_axis():
+    grid = grid_with({(210e-12, 2e-15): 97.5 * PS})
+    split_1, split_2, _, where = grid.check()
+    assert (split_1, split_2) == (set(), {0})
+    assert "load 2 fF" in where
+
+
+def test_centre_alone_splits_both_axes():
+    # 2.5 ps off against 2.4375 ps, 1.0256 times half the bound
+    grid = grid_with({(160e-12, 2e-15): 97.5 * PS})
+    split_1, split_2, worst, _ = grid.check()
+    assert (split_1, split_2) == ({1}, {0})
+    assert worst == pytest.approx(2.5 / 2.4375, rel=1e-9)
+
+
+def test_floor_of_2_ps_holds_for_short_delays():
+    # at 10 ps the bound is the 2 ps floor, so half of it is 1 ps
+    values = {point: 10 * PS for point in [(s, l) for s in (10e-12, 60e-12, 110e-12, 160e-12, 210e-12)
+                                            for l in (1e-15, 2e-15, 3e-15)]}
+    inside = grid_with(values | {(60e-12, 1e-15): 9.05 * PS}).check()
+    past = grid_with(values | {(60e-12, 1e-15): 8.95 * PS}).check()
+    assert inside[0] == set() and past[0] == {0}
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_worst_is_the_larger_miss_in_either_order(larger_first):
+    misses = [96.0, 97.0] if larger_first else [97.0, 96.0]
+    grid = grid_with({(60e-12, 1e-15): misses[0] * PS, (160e-12, 1e-15): misses[1] * PS})
+    split_1, _, worst, where = grid.check()
+    assert split_1 == {0, 1}
+    assert worst == pytest.approx(4.0 / (0.025 * 96.0), rel=1e-9)
+    assert ("slew 60 ps" if larger_first else "slew 160 ps") in where
+
+
+def test_missing_value_fails():
+    grid = grid_with({})
+    grid.values.pop(grid.label(60e-12, 1e-15))
+    with pytest.raises(SweepError, match="no simulated value at slew 60 ps"):
+        grid.check()
