@@ -2,7 +2,7 @@
 # Makefile  cinder-shift sweeps, libraries, sign-off and tests
 # ----------------------------------------------------------------------
 
-PYTHON   ?= python3
+PYTHON   ?= $(shell command -v python3.11 || echo python3)
 VENV     := .venv
 BIN      := $(VENV)/bin
 CLI      := $(BIN)/cinder-shift
