@@ -44,7 +44,7 @@ installed by the project.
 | signoff       | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 
 The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). The Python packages are numpy,
-liberty-parser, tqdm and pytest, all served by PyPI. matplotlib is named by the plan for the
+liberty-parser, tqdm and pytest, all served by PyPI. matplotlib is named by the architecture for the
 holdout histograms, which are not built yet, so it is not installed.
 
 ## 3. Sign-off
