@@ -256,7 +256,7 @@ def run_plans(jobs_by_plan: list[tuple[CellJob, DeckPlan]], build: Path, jobs: i
             with lock:
                 bar.update(1)
 
-    def one(item) -> tuple[str, Outcome]:
+    def one(item) -> tuple[str, str, Outcome]:
         job, plan, session = item
         outcome = run_session(session, job.kit, build / "cache", counted)
         check_results(job, plan, outcome.results)
