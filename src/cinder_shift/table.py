@@ -22,7 +22,7 @@ ArrayLike = Sequence[float] | Sequence[Sequence[float]] | np.ndarray
 # Input checks
 # ----------------------------------------------------------------------
 
-def _axis(name: str, index: ArrayLike) -> np.ndarray:
+def _points(name: str, index: ArrayLike) -> np.ndarray:
     try:
         points = np.asarray(index, dtype=float)
     except (TypeError, ValueError) as error:
@@ -36,7 +36,11 @@ def _axis(name: str, index: ArrayLike) -> np.ndarray:
         raise ValueError(f"{name} contains NaN")
     if not np.isfinite(points).all():
         raise ValueError(f"{name} contains an infinite point")
+    return points
 
+
+def _axis(name: str, index: ArrayLike) -> np.ndarray:
+    points = _points(name, index)
     steps = np.diff(points)
     if (steps <= 0.0).any():
         position = int(np.argmax(steps <= 0.0))
@@ -74,21 +78,6 @@ def _query(name: str, value: float) -> float:
     if not math.isfinite(point):
         raise ValueError(f"{name} must be finite, got {point!r}")
     return point
-
-
-def _query_points(name: str, points: ArrayLike) -> np.ndarray:
-    try:
-        array = np.asarray(points, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not a list of numbers") from error
-
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size == 0:
-        raise ValueError(f"{name} is an empty axis")
-    if not np.isfinite(array).all():
-        raise ValueError(f"{name} contains NaN or an infinite point")
-    return array
 
 
 # ----------------------------------------------------------------------
@@ -160,8 +149,8 @@ def interpolate_grid(index_1: ArrayLike, index_2: ArrayLike, values: ArrayLike,
     axis_1 = _axis("index_1", index_1)
     axis_2 = _axis("index_2", index_2)
     table = _values("values", values, (axis_1.size, axis_2.size))
-    targets_1 = _query_points("points_1", points_1)
-    targets_2 = _query_points("points_2", points_2)
+    targets_1 = _points("points_1", points_1)
+    targets_2 = _points("points_2", points_2)
 
     grid = np.empty((targets_1.size, targets_2.size))
     for row, x1 in enumerate(targets_1):
