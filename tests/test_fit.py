@@ -202,7 +202,7 @@ def test_misses_catch_a_cubic_bend_at_the_largest_shift():
     assert worst["dvth_v"] == 0.2
     assert worst["over_bound"] > 1.0
     found = fit.misses(database)
-    assert found and "200 mV" in found[0] and "sky130_fd_sc_hd__inv_8" in found[0]
+    assert found and found[0][0] == "sky130_fd_sc_hd__inv_8" and "200 mV" in found[0][1]
 
 
 def test_misses_pass_a_quadratic_series():

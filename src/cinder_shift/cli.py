@@ -121,8 +121,8 @@ def command_fit(arguments) -> None:
         database = fit.fit_database(json.loads(sweep_path.read_text()), method)
         (folder / "fit.json").write_text(json.dumps(database) + "\n")
         print(f"fit: {folder / 'fit.json'} ({method})")
-        for miss in fit.misses(database):
-            print(f"fit: miss: {miss}")
+        for cell, miss in fit.misses(database):
+            print(f"fit: miss: {cell} {miss}")
 
 
 def kit_for_output(arguments) -> str:
@@ -148,9 +148,8 @@ def command_write(arguments) -> None:
 
     held_out = False
     left_out = {}
-    for miss in fit.misses(database):
-        cell = miss.split()[0]
-        left_out.setdefault(cell, f"its fit misses the arc bound ({miss.split(' ', 1)[1]})")
+    for cell, miss in fit.misses(database):
+        left_out.setdefault(cell, f"its fit misses the arc bound ({miss})")
     holdout_path = folder / "holdout.json"
     if holdout_path.is_file():
         verdicts = json.loads(holdout_path.read_text())

@@ -261,8 +261,8 @@ def fit_database(sweep: dict, method: str) -> dict:
             "method": method, "methods": list(METHODS), "cells": cells}
 
 
-def misses(database: dict) -> list[str]:
-    """Arcs whose selected fit misses the arc bound at some swept shift."""
+def misses(database: dict) -> list[tuple[str, str]]:
+    """(cell, what missed) for each arc whose selected fit misses the arc bound at a swept shift."""
     found = []
     method = database["method"]
     for cell, record in database["cells"].items():
@@ -270,6 +270,6 @@ def misses(database: dict) -> list[str]:
             for arc in group["arcs"]:
                 for kind, worst in arc["fit_error"][method].items():
                     if worst["over_bound"] > 1.0:
-                        found.append(f"{cell} {arc['name']} {kind}: fit error {worst['over_bound']:.2f} x the arc bound "
-                                     f"at {worst['dvth_v'] * 1000:.0f} mV, point {worst['i']},{worst['j']}")
+                        found.append((cell, f"{arc['name']} {kind}: fit error {worst['over_bound']:.2f} x the arc bound "
+                                            f"at {worst['dvth_v'] * 1000:.0f} mV, point {worst['i']},{worst['j']}"))
     return found

@@ -17,6 +17,7 @@ import numpy as np
 from tqdm import tqdm
 
 from . import logic
+from .fit import TABLE_KINDS
 from .deck import OPTIONS, DeckPlan, DelayRun, Thresholds, render_arc_deck
 from .netlist import build_netlist
 from .spice import Outcome, Result, Session, SpiceError, run_session
@@ -26,7 +27,6 @@ from .spice import Outcome, Result, Session, SpiceError, run_session
 DECK_TRANSIENTS  = 200       # one session, in transients
 SETTLED_SHARE    = 0.02      # output within this share of a rail
 DEFAULT_PEAK_MB  = 600       # job cap before any session was measured
-TABLE_KINDS      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class SweepError(Exception):
