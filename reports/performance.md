@@ -8,8 +8,8 @@ The figures below come from one run of the sweeps and of signoff on this machine
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-19 23:25 UTC |
-| written at      | commit 48bde99 |
+| date            | 2026-12-19 23:47 UTC |
+| written at      | commit f566ab9 |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
@@ -185,7 +185,7 @@ ngspice run; the cost is CPU time a transient in the sweep stage.
 
 A third candidate, `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=7`, was dropped while it ran: its timestep noise exceeded half the arc bound at the grid midpoints, so the grid of sg13g2_nand3_1 grew to 27 by 23 points (35,250 grid transients) without settling, and that of inv_8 reached 22,936 transients in its fifth round before the run was stopped.
 
-The options `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` were chosen. They cost about 25% more a transient than trtol=1, and about 10% more CPU time in all because their grid settled in fewer points, and they lie about ten times closer to signoff's re-simulation.
+The options `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` were chosen. A transient costs about 25% more than with trtol=1, but the grid settled in fewer points, so the whole sweep cost only about 10% more CPU time. They lie about ten times closer to signoff's re-simulation.
 
 signoff's reference check compares the fresh tables with the kit's own at tt_fresh.
 
@@ -196,4 +196,4 @@ signoff's reference check compares the fresh tables with the kit's own at tt_fre
 
 ## 4. CI
 
-`bash .ci/run` on a clean clone took 6.8 minutes on 8 cores, against CI's limit of 60 minutes.
+`bash .ci/run` on a clean clone took 6.2 minutes on 8 cores, against CI's limit of 60 minutes.
