@@ -7,10 +7,11 @@ VENV     := .venv
 BIN      := $(VENV)/bin
 CLI      := $(BIN)/cinder-shift
 DVTH     := 0:0.200:0.010
+DVTH_CI  := 0:0.200:0.040
 SHIFTS   := 000 050 155
 CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
-.PHONY: all venv netlists sweep fit lib ci-sample signoff test pending candidate clean
+.PHONY: all venv netlists sweep fit lib ci-sample signoff test pending cost candidate clean
 
 all: lib signoff
 
@@ -43,6 +44,9 @@ sweep: venv
 
 HALF = $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
+# Wall and CPU time of a step, for the CI budget of the performance report
+timed = /usr/bin/time -f "time: $(1) %e s wall, %U s user, %S s system"
+
 fit: sweep
 	$(CLI) fit --method quadratic --anchored
 
@@ -58,11 +62,13 @@ lib: fit ci-sample
 # CI sample, built afresh
 # ----------------------------------------------------------------------
 
+# CI's own shift list keeps the locked sample within 60 minutes on 2 cores;
+# lib/ci is built by this same recipe.
 ci-sample: venv
 	rm -rf build/ci
-	$(CLI) --build build/ci sweep --kit sky130A --cells cells/sky130_ci.txt --dvth $(DVTH) --jobs $(HALF) & \
+	$(CLI) --build build/ci sweep --kit sky130A --cells cells/sky130_ci.txt --dvth $(DVTH_CI) --jobs $(HALF) & \
 	sky=$$!; \
-	$(CLI) --build build/ci sweep --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt --dvth $(DVTH) --jobs $(HALF); \
+	$(CLI) --build build/ci sweep --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt --dvth $(DVTH_CI) --jobs $(HALF); \
 	sg=$$?; wait $$sky && test $$sg -eq 0
 	$(CLI) --build build/ci fit --method quadratic --anchored
 	for shift in $(SHIFTS); do \
@@ -78,19 +84,31 @@ ci-sample: venv
 # stands on signoff/pending.
 signoff: netlists
 	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-	  signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; code=$$?; \
+	  /usr/bin/time -o build/time-signoff-$$config.txt -f "time: signoff $$config %e s wall, %U s user, %S s system" \
+	    signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; code=$$?; \
+	  cat build/time-signoff-$$config.txt; \
 	  tail -n 1 build/signoff-$$config.txt; \
 	  if [ $$code -ne 0 ] || ! tail -n 1 build/signoff-$$config.txt | grep -qE '^SIGNOFF (PASS|OPEN)'; then \
 	    cat build/signoff-$$config.txt; status=1; fi; \
 	done; exit $$status
 
 test: venv
-	$(BIN)/pytest
-	$(MAKE) ci-sample
-	$(MAKE) signoff
+	$(call timed,pytest) $(BIN)/pytest
+	$(call timed,ci-sample) $(MAKE) ci-sample
+	$(call timed,signoff) $(MAKE) signoff
 
 pending:
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------
+# Session costs
+# ----------------------------------------------------------------------
+
+# Model load, transient cost and the ratio to one process a transient,
+# into build/KIT/cost.json for the performance report
+cost: venv
+	$(CLI) cost --kit sky130A --cell inv_8 --sample 16 --jobs $(HALF)
+	$(CLI) cost --kit ihp-sg13g2 --cell nand3_1 --sample 16 --jobs $(HALF) --flop dfrbp_1
 
 # ----------------------------------------------------------------------
 # Options comparison

@@ -7,9 +7,10 @@ Design review findings
 1. Purpose
 ==========
 
-This table holds the findings of the design review held before design work (R1 to R13) and the
-cases of a second review of the plan (C1 to C4), with how each is handled and what covers it.
-Step numbers refer to the build order in the cinder-shift architecture, section 16.
+This table holds the findings of the design review held before design work (R1 to R13), the
+cases raised against step 1 (C1 to C4) and the findings of the second review of the plan (R14 to
+R18), with how each is handled and what covers it. Step numbers refer to the build order in the
+cinder-shift architecture, section 16.
 
 2. Design review
 ================
@@ -36,45 +37,46 @@ The findings of the design review are listed below with their severity as the re
      - high
      - Not built. The adder is to be mapped with abc -g, then by a techmap per kit with tied pins
        and extract_fa onto fa_1, and no cell may lie outside the library.
-     - Not covered yet (step 3)
+     - Not covered yet (step 5)
    * - R3
      - write runs before holdout but needs its verdicts
      - medium
      - write uses holdout.json when it is present and refuses one whose sweep hash differs. Without
        it, write warns and the library comment says that no held-out check has been run. holdout
        itself is not built.
-     - tests/test_liberty.py::test_comment_says_no_holdout, and step 2 for holdout.json
+     - tests/test_liberty.py::test_comment_says_no_holdout, and step 3 for holdout.json
    * - R4
      - holdout needs every method, and fit made only one
      - medium
      - fit computes every polynomial method into one fit.json, and --method with --anchored only
-       selects the one that write uses. The Taylor expansion joins in step 2.
+       selects the one that write uses. The Taylor expansion joins in step 3.
      - tests/test_fit.py::test_fit_database_holds_every_method_whichever_is_selected
    * - R5
      - CI cannot end within 60 minutes with the full sweep
      - high
      - make test builds the built cells of sky130_hd_ci and sg13g2_ci afresh into build/ci with
-       all 21 shifts and signs them off, with [[rebuilt]] against the committed lib/ci.
-     - .ci/run, and its time in reports/performance.md
+       CI's own shift list (0 to 200 mV in 40 mV steps) and signs them off, with [[rebuilt]]
+       against the committed lib/ci, which make lib builds by the same recipe.
+     - .ci/run, and its time on 2 cores in the performance report, section 6
    * - R6
      - The dfrbp_1 session was never counted
      - high
      - The constraint search is not built. Every deck states its transient count in its title
        comment, and the sweep prints each deck's count before it starts.
-     - Not covered yet (step 6)
+     - Not covered yet (step 8)
    * - R7
      - Added grid points multiply the longest session
      - medium
-     - grid.json records the transient count of every grid and sweep deck. sweep.plan_decks
-       splits the work into sessions of 200 transients by shift block and point, so no point is
-       dropped, and spice refuses a session above MAX_TRANSIENTS (2000).
-     - tests/test_sweep.py::test_split_keeps_every_run_and_shift_once and
-       tests/test_spice.py::test_session_past_budget_is_refused
+     - grid.json records the transient count of every grid and sweep deck. sessions.plan_decks
+       splits each arc group's work into as few decks as the kit's session size allows, each at
+       most that size, so no point is dropped, and spice.run_session refuses a deck above it.
+     - tests/test_sessions.py::test_split_keeps_every_run_and_shift_once_within_the_size and
+       tests/test_spice.py::test_session_past_the_size_is_refused
    * - R8
      - Planted faults re-run whole checks and sweeps in their copies
      - medium
      - Not built. Each [[fault]] build is to remake only what it touches, with --jobs 1.
-     - Not covered yet (step 2)
+     - Not covered yet (step 3)
    * - R9
      - ngspice keeps every run's vectors in memory
      - medium
@@ -88,25 +90,25 @@ The findings of the design review are listed below with their severity as the re
      - high
      - Inputs are clipped sums of ramps (deck.ramp_sum), so a pulse shorter than its edges stops
        short of the rail and the PWL times always rise. A PWL warning fails the session
-       (spice.trouble). The min_pulse_width comparison is step 6.
+       (spice.trouble). The min_pulse_width comparison is step 8.
      - tests/test_deck.py::test_short_pulse_is_clipped_below_rail and
-       tests/test_spice.py::test_pwl_warning_is_the_one_ngspice_prints, step 6 for the pulse
+       tests/test_spice.py::test_pwl_warning_is_the_one_ngspice_prints, step 8 for the pulse
    * - R11
      - The reject rules fail normal three-state and sequential outcomes
      - high
-     - sweep.check_results fails an output crossing before the input edge starts and an output
+     - sessions.check_results fails an output crossing before the input edge starts and an output
        that has not settled by the end of the window. A negative delay inside the window is
-       accepted. Constraint probes judged by meas find at= are step 6.
-     - tests/test_sweep.py::test_crossing_before_the_edge_starts_fails,
-       tests/test_sweep.py::test_negative_delay_inside_the_edge_passes and
-       tests/test_sweep.py::test_unsettled_output_fails; steps 4 and 6 for the rest
+       accepted. Constraint probes judged by meas find at= are step 8.
+     - tests/test_sessions.py::test_crossing_before_the_edge_starts_fails,
+       tests/test_sessions.py::test_negative_delay_inside_the_edge_passes and
+       tests/test_sessions.py::test_unsettled_output_fails; steps 6 and 8 for the rest
    * - R12
      - The anchor-dropped fault cannot fail on a value
      - high
      - The zero-shift test checks that both anchored fits return y0 exactly on a cubic series
        that the free quadratic misses by more than 1%. The report check of write --dvth 0 against
-       the swept values is step 2.
-     - tests/test_fit.py::test_anchored_methods_return_y0_exactly, and step 2 for the report
+       the swept values is step 3.
+     - tests/test_fit.py::test_anchored_methods_return_y0_exactly, and step 3 for the report
    * - R13
      - A warm cache hides faults in the parser
      - medium
@@ -115,10 +117,10 @@ The findings of the design review are listed below with their severity as the re
      - tests/test_spice.py::test_cached_lines_are_parsed_afresh and
        tests/test_spice.py::test_key_follows_nested_include
 
-3. Second review
-================
+3. Cases raised against step 1
+==============================
 
-A second review of the plan raised the four cases below. The arc bound named in C2 is the larger
+The four cases below were raised against step 1 as built. The arc bound named in C2 is the larger
 of 5% of the ngspice value and 2 ps.
 
 .. list-table::
@@ -133,11 +135,12 @@ of 5% of the ngspice value and 2 ps.
    * - C1
      - The dfrbp_1 session exceeds its budget
      - yes
-     - Not built yet (the split is built). sweep.plan_decks splits the work of each cell into
-       sessions of 200 transients by arc group, shift block and point, so a cell's sweep is no
-       longer one session. dfrbp_1 keeps its pending rows, and its budget is to be redone at 0.47
-       s a transient before step 5.
-     - tests/test_sweep.py::test_split_keeps_every_run_and_shift_once for the split
+     - Not built yet (the split is built). sessions.plan_decks splits the work of each arc group
+       into decks of at most the kit's session size, so a cell's sweep is not one session.
+       dfrbp_1 keeps its pending rows. Its CI cost is estimated in the performance report,
+       section 6, from clock edge transients measured at the kit's smallest and largest slew.
+     - tests/test_sessions.py::test_split_keeps_every_run_and_shift_once_within_the_size for the
+       split
    * - C2
      - A fit error above 155 mV, past the highest holdout shift, goes unseen
      - yes
@@ -157,10 +160,61 @@ of 5% of the ngspice value and 2 ps.
        in a one-off ngspice run of the kit netlist (tt, 25 C, 100 ps slew, 20 fF, 2026-12-19, deck
        not kept): with A and B tied, the rise delay was 81 ps against 113 ps for A alone, and the
        fall delay 206 ps against 186 ps.
-     - Not covered yet (step 3)
+     - Not covered yet (step 5)
    * - C4
      - Dropping one arc keeps the cell
      - yes
      - Fixed for the fit gate. cli.command_write collects the misses by cell and leaves the whole
        cell out when any of its arcs misses. The holdout gate will use the same rule.
      - tests/test_liberty.py::test_write_leaves_out_a_cell_whose_arc_misses
+
+4. Second review of the plan
+============================
+
+The second review of the plan, after step 1, raised the findings below. R14 belongs to step 2,
+and the others stand with the step that builds what they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - CI cannot end within 60 minutes on 2 cores once the locked CI sample is built
+     - high
+     - Every session runs one ngspice thread (spice.spiceinit_text ends every run folder's
+       .spiceinit with set num_threads=1) and holds the kit's session size, set so that loading
+       the models is at most 5% of its CPU time (kits/KIT.toml, held by load_kit). CI sweeps its
+       sample at 0 to 200 mV in 40 mV steps, and lib/ci is built the same way. The budget of the
+       whole locked sample on 2 cores, with the dfrbp_1 transient measured at the kit's smallest
+       and largest slew, and the levers it needs, are in the performance report, section 6.
+     - tests/test_spice.py::test_live_sky130_session_runs_one_thread,
+       tests/test_sessions.py::test_session_size_is_the_fewest_transients_at_five_percent, make
+       cost, and taskset -c 0,1 bash .ci/run on a clean clone (performance report, section 6)
+   * - R15
+     - The sky130 adder mapping crashes Yosys with abc -g AOI3,MUX
+     - high
+     - Not built. NAND joins the gate list and maps onto a21oi_1 with B1 tied to 0.
+     - Not covered yet (step 5)
+   * - R16
+     - A fixed techmap fails whenever a library lacks one of its cells
+     - medium
+     - Not built. The gate list and techmap rules are to be built from the cells each library
+       holds, failing with the library's name only when no complete set remains.
+     - Not covered yet (step 5)
+   * - R17
+     - No wired check catches the dropped-anchor fault
+     - medium
+     - Not built. anchor-check compares write --dvth 0 with the swept fresh values to the written
+       digits, and holdout.json is to be keyed by the hashes of sweep.json and fit.json.
+     - Not covered yet (step 3)
+   * - R18
+     - The fit gate leaves inv_8 out before signoff's arcs can catch swapped coefficients
+     - medium
+     - Not built. Each fault entry names the check that fires, and the fit gate is not weakened.
+     - Not covered yet (step 3)
+

@@ -1,5 +1,8 @@
 * cinder-shift arc deck {{deck}}
-* cell {{cell}}, kit {{kit}}, {{transients}} transients over {{shifts}} shifts
+* ----------------------------------------------------------------------
+* arc.sp  delay, slew and input charge of one cell's arcs
+* ----------------------------------------------------------------------
+* cell {{cell}}, kit {{kit}}, {{transients}} transients
 
 * ----------------------------------------------------------------------
 * Models and cell
@@ -24,11 +27,7 @@ Xdut {{nodes}} {{cell}}
 .control
 set noaskquit
 save {{saved}}
-foreach dvth_v {{dvth_list}}
-alterparam dvth_pmos = $dvth_v
-reset
-{{runs}}
-end
+{{blocks}}
 quit
 .endc
 .end

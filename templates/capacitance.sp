@@ -1,4 +1,7 @@
 * cinder-shift capacitance deck, cell {{cell}} pin {{pin}}
+* ----------------------------------------------------------------------
+* capacitance.sp  pin capacitance cross-check, rendered only by test_capacitance.py
+* ----------------------------------------------------------------------
 * kit {{kit}}, dvth {{dvth_v}} V, one tran over a rising and a falling input edge
 
 * ----------------------------------------------------------------------

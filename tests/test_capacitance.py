@@ -13,7 +13,7 @@ from liberty.parser import parse_liberty
 from cinder_shift import PROJECT_ROOT, spice
 from cinder_shift.deck import node, render_template
 from cinder_shift.kit import load_kit
-from cinder_shift.sweep import CellJob, prepare_cell
+from cinder_shift.cells import CellJob, prepare_cell
 
 LIB          = PROJECT_ROOT / "lib"
 RISE_START_S = 0.1e-9

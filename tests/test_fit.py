@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from cinder_shift.fit import METHODS, evaluate, fit_series, residuals
+from cinder_shift.fit import METHODS, FitError, evaluate, fit_series, residuals
 from cinder_shift import fit
 
 SWEEP_V = np.arange(21) * 0.010
@@ -121,19 +121,19 @@ def test_residuals_are_model_minus_swept():
 # ----------------------------------------------------------------------
 
 def test_no_zero_shift():
-    with pytest.raises(ValueError, match="no zero shift"):
+    with pytest.raises(FitError, match="no zero shift"):
         fit_series([0.01, 0.02, 0.03], [1.0, 1.1, 1.2])
 
 
 def test_repeated_shift():
-    with pytest.raises(ValueError, match="repeated shift: 0.01"):
+    with pytest.raises(FitError, match="repeated shift: 0.01"):
         fit_series([0.0, 0.01, 0.01, 0.02], [1.0, 1.1, 1.1, 1.2])
-    with pytest.raises(ValueError, match="repeated shift: 0.0"):
+    with pytest.raises(FitError, match="repeated shift: 0.0"):
         fit_series([0.0, 0.01, 0.0], [1.0, 1.1, 1.0])
 
 
 def test_too_few_shifts():
-    with pytest.raises(ValueError, match="2 shifts, fewer than the 3"):
+    with pytest.raises(FitError, match="2 shifts, fewer than the 3"):
         fit_series([0.0, 0.01], [1.0, 1.1])
 
     # three shifts are just enough
@@ -142,36 +142,44 @@ def test_too_few_shifts():
 
 
 def test_nan_or_inf_in_values():
-    with pytest.raises(ValueError, match="values contains NaN"):
+    with pytest.raises(FitError, match="values contains NaN"):
         fit_series([0.0, 0.01, 0.02], [1.0, math.nan, 1.2])
-    with pytest.raises(ValueError, match="values contains inf"):
+    with pytest.raises(FitError, match="values contains inf"):
         fit_series([0.0, 0.01, 0.02], [1.0, 1.1, math.inf])
-    with pytest.raises(ValueError, match="dvth_v contains NaN or inf"):
+    with pytest.raises(FitError, match="dvth_v contains NaN or inf"):
         fit_series([0.0, math.nan, 0.02], [1.0, 1.1, 1.2])
 
 
 def test_shape_mismatch():
-    with pytest.raises(ValueError, match="shape mismatch"):
+    with pytest.raises(FitError, match="shape mismatch"):
         fit_series([0.0, 0.01, 0.02], [[1.0, 1.1], [1.0, 1.2]])
-    with pytest.raises(ValueError, match="shape mismatch"):
+    with pytest.raises(FitError, match="shape mismatch"):
         fit_series([0.0, 0.01, 0.02], 1.0)
 
     fits = fit_series(SWEEP_V, np.ones((2, SWEEP_V.size)))
-    with pytest.raises(ValueError, match="shape mismatch"):
+    with pytest.raises(FitError, match="shape mismatch"):
         residuals("quadratic_free", fits["quadratic_free"], SWEEP_V, np.ones((3, SWEEP_V.size)))
 
 
 def test_unknown_method():
     fits = fit_series([0.0, 0.01, 0.02], [1.0, 1.1, 1.3])
-    with pytest.raises(ValueError, match="unknown method 'cubic_anchored'"):
+    with pytest.raises(FitError, match="unknown method 'cubic_anchored'"):
         evaluate("cubic_anchored", fits["quadratic_anchored"], 0.01)
-    with pytest.raises(ValueError, match="unknown method 'taylor'"):
+    with pytest.raises(FitError, match="unknown method 'taylor'"):
         residuals("taylor", fits["quadratic_anchored"], [0.0, 0.01, 0.02], [1.0, 1.1, 1.3])
+
+
+def test_evaluate_refuses_a_shift_that_is_not_one_number():
+    fits = fit_series([0.0, 0.01, 0.02], [1.0, 1.1, 1.3])
+    with pytest.raises(FitError, match="must be one number"):
+        evaluate("quadratic_anchored", fits["quadratic_anchored"], "fifty")
+    with pytest.raises(FitError, match="must be finite"):
+        evaluate("quadratic_anchored", fits["quadratic_anchored"], math.inf)
 
 
 def test_missing_coefficient():
     fits = fit_series([0.0, 0.01, 0.02], [1.0, 1.1, 1.3])
-    with pytest.raises(ValueError, match="quadratic_anchored lack b"):
+    with pytest.raises(FitError, match="quadratic_anchored lack b"):
         evaluate("quadratic_anchored", fits["linear_anchored"], 0.01)
 
 
@@ -194,8 +202,8 @@ def _sweep_with(series: np.ndarray) -> dict:
 
 def test_misses_catch_a_cubic_bend_at_the_largest_shift():
     shifts = np.array([0.01 * k for k in range(21)])
-    # 60 ps fresh, 76 ps at 200 mV; the anchored quadratic leaves about 5 ps
-    # of the cubic term at 200 mV, above the 3.8 ps arc bound there
+    # 60 ps fresh and 76 ps at 200 mV. The anchored quadratic leaves about
+    # 5 ps of the cubic term at 200 mV, above the 3.8 ps arc bound there.
     series = 60e-12 + 12e-9 * shifts**3 - 2e-9 * shifts**2
     database = fit.fit_database(_sweep_with(series), "quadratic_anchored")
     worst = database["cells"]["sky130_fd_sc_hd__inv_8"]["groups"][0]["arcs"][0]["fit_error"]["quadratic_anchored"]["cell_rise"]
@@ -213,7 +221,7 @@ def test_misses_pass_a_quadratic_series():
 
 
 def test_fit_database_refuses_an_unknown_method():
-    with pytest.raises(ValueError, match="cubic"):
+    with pytest.raises(FitError, match="cubic"):
         fit.fit_database(_sweep_with(np.full(21, 1e-10)), "cubic")
 
 

@@ -7,8 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from cinder_shift.grid import GroupGrid
-from cinder_shift.sweep import SweepError
+from cinder_shift.grid import GridError, GroupGrid
 
 PS = 1e-12
 SLEWS = [10e-12, 110e-12, 210e-12]
@@ -77,5 +76,5 @@ def test_worst_is_the_larger_miss_in_either_order(larger_first):
 def test_missing_value_fails():
     grid = grid_with({})
     grid.values.pop(grid.label(60e-12, 1e-15))
-    with pytest.raises(SweepError, match="no simulated value at slew 60 ps"):
+    with pytest.raises(GridError, match="no simulated value at slew 60 ps"):
         grid.check()

@@ -83,7 +83,7 @@ def test_sky130_kit_file(sky130, pdk_root):
     assert sky130.nmos_models == ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
     assert sky130.environment == {"PDK": "sky130A", "PDK_ROOT": str(pdk_root)}
     assert sky130.model_lines == [f'.lib "{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice" tt']
-    assert sky130.spiceinit_lines == ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+    assert sky130.spiceinit_lines == ["set ngbehavior=hsa", "set ng_nomodcheck"]
     assert sky130.spiceinit_file is None
     assert sky130.supplies == {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
     assert sky130.toml_path == KITS_DIR / "sky130A.toml"
@@ -101,7 +101,7 @@ def test_sg13g2_kit_file(sg13g2, pdk_root):
     assert sg13g2.environment == {"PDK": "ihp-sg13g2", "PDK_ROOT": str(pdk_root)}
     assert sg13g2.model_lines == [".lib cornerMOSlv.lib mos_tt"]
     assert sg13g2.spiceinit_file == pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    assert sg13g2.spiceinit_lines == ["set num_threads=1", "set ng_nomodcheck"]
+    assert sg13g2.spiceinit_lines == ["set ng_nomodcheck"]
     assert sg13g2.supplies == {"VDD": 1.2, "VSS": 0.0}
 
 

@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------
-# test_performance.py  agreement with signoff's re-simulation
+# test_performance.py  signoff agreement, CI log and CI budget
 # ----------------------------------------------------------------------
 
 import json
 
 import pytest
 
-from cinder_shift.performance import ReportError, session_rows, signoff_agreement
+from cinder_shift.performance import (ReportError, Step, budget_rows, cost_record, flop_transient_s, session_rows,
+                                      signoff_agreement, timed_steps)
 
 
 def report(tmp_path, items, figures=None):
@@ -62,3 +63,105 @@ def test_sessions_of_only_cache_hits_fail(tmp_path):
     (tmp_path / "sky130A" / "sessions.json").write_text(json.dumps([{"cached": True}]))
     with pytest.raises(ReportError, match="only cache hits"):
         session_rows(tmp_path, "sky130A")
+
+
+# ----------------------------------------------------------------------
+# CI log
+# ----------------------------------------------------------------------
+
+CI_LOG = """\
+time: pytest 300.50 s wall, 250.00 s user, 20.00 s system
+ci: something else
+time: ci-sample 600.00 s wall, 1100.00 s user, 40.00 s system
+time: signoff sky130_hd_ci 60.00 s wall, 90.00 s user, 6.00 s system
+time: signoff 200.00 s wall, 300.00 s user, 12.00 s system
+time: ci 1200.00 s wall, 1800.00 s user, 90.00 s system
+"""
+
+
+def test_ci_log_steps_are_read_with_user_and_system_time(tmp_path):
+    (tmp_path / "ci.log").write_text(CI_LOG)
+
+    steps = timed_steps(tmp_path / "ci.log")
+
+    assert steps["ci"].wall_s == 1200.0 and steps["ci"].cpu_s == 1890.0
+    assert steps["signoff sky130_hd_ci"].cpu_s == 96.0
+    assert list(steps) == ["pytest", "ci-sample", "signoff sky130_hd_ci", "signoff", "ci"]
+
+
+@pytest.mark.parametrize("bad", ["time: pytest 300.50 s wall, 250.00 s user",
+                                 "time: pytest abc s wall, 250.00 s user, 20.00 s system"])
+def test_garbled_time_line_fails(tmp_path, bad):
+    (tmp_path / "ci.log").write_text(CI_LOG.replace(CI_LOG.splitlines()[0], bad))
+    with pytest.raises(ReportError, match="garbled time line"):
+        timed_steps(tmp_path / "ci.log")
+
+
+def test_ci_log_without_a_step_or_file_fails(tmp_path):
+    (tmp_path / "ci.log").write_text(CI_LOG.replace("time: ci-sample", "tame: ci-sample"))
+    with pytest.raises(ReportError, match="no time line for step ci-sample"):
+        timed_steps(tmp_path / "ci.log")
+    with pytest.raises(ReportError, match="not found"):
+        timed_steps(tmp_path / "missing.log")
+
+
+def test_step_timed_twice_fails(tmp_path):
+    (tmp_path / "ci.log").write_text(CI_LOG + CI_LOG.splitlines()[0] + "\n")
+    with pytest.raises(ReportError, match="timed twice"):
+        timed_steps(tmp_path / "ci.log")
+
+
+# ----------------------------------------------------------------------
+# Budget
+# ----------------------------------------------------------------------
+
+def test_budget_rows_against_a_hand_calculation():
+    # inv_8: 1 arc-state, 600 grid and 1200 sweep transients; nand3_1: 3 arc-states,
+    # 900 grid and 1800 sweep transients
+    sessions = {
+        "sky130A": [{"cell": "sky130_fd_sc_hd__inv_8", "deck": "grid0_A_to_Y_0", "transients": 600, "cpu_s": 60.0},
+                    {"cell": "sky130_fd_sc_hd__inv_8", "deck": "sweep_A_to_Y_0", "transients": 1200, "cpu_s": 120.0}],
+        "ihp-sg13g2": [{"cell": "sg13g2_nand3_1", "deck": "grid0_A_to_Y_0", "transients": 900, "cpu_s": 45.0},
+                       {"cell": "sg13g2_nand3_1", "deck": "sweep_A_to_Y_0", "transients": 1800, "cpu_s": 90.0}]}
+    costs = {"sky130A": {"transient_s": 0.1, "load_median_s": 10.0, "session_transients": 4000},
+             "ihp-sg13g2": {"transient_s": 0.05, "load_median_s": 0.5, "session_transients": 100,
+                            "flop": {"corners": [{"transient_median_s": 0.5}, {"transient_median_s": 1.0},
+                                                 {"transient_median_s": 2.0}, {"transient_median_s": 2.5}]}}}
+    steps = {"pytest": Step("pytest", 60.0, 120.0),
+             **{f"signoff {config}": Step(config, 60.0, 60.0 * cells) for config, cells in
+                (("sky130_hd_aged", 1), ("sky130_hd_ci", 1), ("sg13g2_aged", 1), ("sg13g2_ci", 1))}}
+    cells = {"sky130_hd_aged": 1, "sky130_hd_ci": 1, "sg13g2_aged": 1, "sg13g2_ci": 1}
+
+    rows = {item: minutes for item, minutes, _ in
+            budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells)}
+
+    assert rows["sky130_fd_sc_hd__inv_8"] == pytest.approx(3.0)
+    # a21oi_1: 5 x 1800 = 9000 transients x 0.1 s + 3 loads of 10 s = 930 s
+    assert rows["sky130_fd_sc_hd__a21oi_1"] == pytest.approx(930.0 / 60)
+    # dfrbp_1: 2 x (300 + 600) = 1800 transients x 1.5 s + 18 loads of 0.5 s = 2709 s
+    assert rows["sg13g2_dfrbp_1"] == pytest.approx(2709.0 / 60)
+    # 108 points x (13 + 5 x 4) probes x 1.5 s
+    assert rows["sg13g2_dfrbp_1 constraints"] == pytest.approx(108 * 33 * 1.5 / 60)
+    # signoff: 1 min a cell x (5 + 3 + 3 + 2) cells; faults: 2 runs of 3 cells
+    assert rows["signoff"] == pytest.approx(13.0)
+    assert rows["planted faults"] == pytest.approx(6.0)
+    assert rows["pytest"] == pytest.approx(2.0)
+
+
+def test_budget_without_a_signoff_time_fails():
+    with pytest.raises(ReportError, match="no time line for signoff sky130_hd_aged"):
+        budget_rows({"sky130A": [], "ihp-sg13g2": []}, {}, {}, {}, {"sky130_hd_aged": 1})
+
+
+def test_budget_without_flip_flop_corners_fails():
+    with pytest.raises(ReportError, match="no flip-flop corners"):
+        flop_transient_s({"kit": "ihp-sg13g2", "flop": {"corners": []}})
+
+
+def test_cost_record_without_a_figure_fails(tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    (tmp_path / "sky130A" / "cost.json").write_text(json.dumps({"load_median_s": 9.0}))
+    with pytest.raises(ReportError, match="no figure transient_s"):
+        cost_record(tmp_path, "sky130A")
+    with pytest.raises(ReportError, match="run make cost first"):
+        cost_record(tmp_path, "ihp-sg13g2")

@@ -5,6 +5,8 @@
 import dataclasses
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -12,12 +14,13 @@ import pytest
 
 from cinder_shift import PROJECT_ROOT, spice
 from cinder_shift.kit import load_kit
-from cinder_shift.spice import SpiceError, judge, parse_result, run_session, session_key
-from cinder_shift.sweep import Point, plan_decks, prepare_cell, session_for
+from cinder_shift.cells import prepare_cell
+from cinder_shift.sessions import Point, plan_decks, session_for
+from cinder_shift.spice import SpiceError, judge, parse_result, result_echo, run_session, session_key, spiceinit_text
 
 CASES       = PROJECT_ROOT / "tests" / "cases" / "spice"
 CLEAN_LOG   = CASES / "inv_8_clean.txt"
-DECK        = "build/sky130A/runs/sky130_fd_sc_hd__inv_8/test_A_to_Y_0_0/deck.sp"
+DECK        = "build/sky130A/runs/sky130_fd_sc_hd__inv_8/test_A_to_Y_0/deck.sp"
 CELL        = "sky130_fd_sc_hd__inv_8"
 ARC         = "A_to_Y_negative_unate"
 
@@ -216,7 +219,7 @@ def one_point_session(kit, cell: str, build: Path):
     job = prepare_cell(kit, kit.cell_name(cell), build)
     group = job.groups[0]
     point = Point(0, 0, group.index_1_s[0], group.index_2_f[0])
-    plans = plan_decks(job, group, [point], [0.0], "test", False)
+    plans = plan_decks(job, group, [point], [0.0], "test", False, kit.session_transients)
     assert len(plans) == 1
     return session_for(job, plans[0], build)
 
@@ -270,28 +273,76 @@ def test_sg13g2_ignores_callers_pdk(tmp_path, monkeypatch):
 
 
 # ----------------------------------------------------------------------
-# Session budget
+# Threads
 # ----------------------------------------------------------------------
 
-def test_session_past_budget_is_refused(inv_8, tmp_path, monkeypatch):
+def test_live_sky130_session_runs_one_thread(tmp_path, monkeypatch):
+    kit = load_kit("sky130A")
+    session = one_point_session(kit, "inv_8", tmp_path)
+    seen = []
+    started = subprocess.Popen
+
+    def watched(*arguments, **options):
+        process = started(*arguments, **options)
+
+        def sample():
+            status = Path(f"/proc/{process.pid}/status")
+            while process.poll() is None:
+                try:
+                    threads = [line for line in status.read_text().splitlines() if line.startswith("Threads:")]
+                except OSError:
+                    break
+                seen.extend(int(line.split()[1]) for line in threads)
+                time.sleep(0.05)
+
+        threading.Thread(target=sample, daemon=True).start()
+        return process
+
+    monkeypatch.setattr(spice.subprocess, "Popen", watched)
+    run_session(session, kit, tmp_path / "cache")
+
+    assert len(seen) > 10
+    assert set(seen) == {1}
+
+
+def test_sg13g2_run_folder_keeps_the_kit_lines_then_one_thread():
+    kit = load_kit("ihp-sg13g2")
+    text = spiceinit_text(kit)
+    lines = text.splitlines()
+
+    assert text.startswith(kit.spiceinit_file.read_text())
+    assert any(line.startswith("osdi") for line in lines)
+    assert lines[-1] == "set num_threads=1"
+
+
+def test_sky130_run_folder_sets_one_thread():
+    assert spiceinit_text(load_kit("sky130A")).splitlines()[-1] == "set num_threads=1"
+
+
+# ----------------------------------------------------------------------
+# Session size
+# ----------------------------------------------------------------------
+
+def test_session_past_the_size_is_refused(inv_8, tmp_path, monkeypatch):
     def no_ngspice(*arguments, **options):
-        raise AssertionError("ngspice started for a session above the budget")
+        raise AssertionError("ngspice started for a session above the size")
 
     monkeypatch.setattr(spice.subprocess, "Popen", no_ngspice)
-    session = dataclasses.replace(inv_8.session, run_dir=tmp_path / "run",
-                                  transients=spice.MAX_TRANSIENTS + 1)
+    size = inv_8.kit.session_transients
+    session = dataclasses.replace(inv_8.session, run_dir=tmp_path / "run", transients=size + 1)
 
-    with pytest.raises(SpiceError, match="above the session budget") as raised:
+    with pytest.raises(SpiceError, match="above the session size") as raised:
         run_session(session, inv_8.kit, inv_8.cache)
-    assert f"{spice.MAX_TRANSIENTS + 1} transients" in str(raised.value)
+    assert f"{size + 1} transients" in str(raised.value)
     assert not session.run_dir.exists()
 
 
-def test_session_at_budget_is_run(inv_8):
-    session = dataclasses.replace(inv_8.session, transients=spice.MAX_TRANSIENTS)
+def test_session_at_the_size_is_run(inv_8):
+    size = inv_8.kit.session_transients
+    session = dataclasses.replace(inv_8.session, transients=size)
 
     outcome = run_session(session, inv_8.kit, inv_8.cache)
 
     assert outcome.cached
-    assert outcome.transients == spice.MAX_TRANSIENTS
+    assert outcome.transients == size
     assert outcome.results == inv_8.first.results

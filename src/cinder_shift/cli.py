@@ -82,7 +82,8 @@ def read_cells(path: Path) -> list[str]:
 # ----------------------------------------------------------------------
 
 def command_sweep(arguments) -> None:
-    from .sweep import default_jobs, run_sweep
+    from .sessions import default_jobs
+    from .sweep import run_sweep
 
     kit = load_kit(arguments.kit)
     shifts = parse_range(arguments.dvth)
@@ -169,11 +170,21 @@ def command_write(arguments) -> None:
     print(f"write: {out}: {len(cells)} cells" + (f", left out {', '.join(left_out)}" if left_out else ""))
 
 
+def command_cost(arguments) -> None:
+    from .cost import measure
+
+    kit = load_kit(arguments.kit)
+    path = measure(kit, arguments.cell, Path(arguments.build) / kit.name, arguments.transients,
+                   arguments.repeats, arguments.sample, arguments.jobs, arguments.flop)
+    print(f"cost: {path}")
+
+
 def command_performance(arguments) -> None:
     from .performance import write_report
 
     write_report(Path(arguments.build), arguments.kit, [Path(path) for path in arguments.signoff],
-                 arguments.ci_seconds, Path(arguments.out), [Path(path) for path in arguments.candidate], arguments.remark)
+                 Path(arguments.ci_log), Path(arguments.ci_build), Path(arguments.out),
+                 [Path(path) for path in arguments.candidate])
     print(f"performance: {arguments.out}")
 
 
@@ -210,13 +221,24 @@ def parser() -> argparse.ArgumentParser:
     write.add_argument("--out", required=True)
     write.add_argument("--kit", help="kit (default: the one the file name names)")
     write.set_defaults(run=command_write)
-    performance = commands.add_parser("performance", help="session costs and agreement with signoff")
+
+    cost = commands.add_parser("cost", help="model load, transient cost and the ratio to one process a transient")
+    cost.add_argument("--kit", required=True)
+    cost.add_argument("--cell", required=True, help="cell whose kit grid is simulated")
+    cost.add_argument("--transients", type=int, default=196, help="transients of the cost deck")
+    cost.add_argument("--repeats", type=int, default=3, help="runs of the empty deck")
+    cost.add_argument("--sample", type=int, default=16, help="lone transients of the ratio run, 0 for none")
+    cost.add_argument("--jobs", type=int, default=2, help="parallel sessions of the ratio run")
+    cost.add_argument("--flop", help="flip-flop whose clock edge transient is measured too")
+    cost.set_defaults(run=command_cost)
+
+    performance = commands.add_parser("performance", help="session costs, CI budget and agreement with signoff")
     performance.add_argument("--kit", action="append", required=True)
     performance.add_argument("--signoff", action="append", default=[], help="a signoff report.json")
-    performance.add_argument("--ci-seconds", type=float)
+    performance.add_argument("--ci-log", required=True, help="output of a timed bash .ci/run on 2 cores")
+    performance.add_argument("--ci-build", required=True, help="build/ci folder of that run")
     performance.add_argument("--candidate", action="append", default=[],
                              help="a build folder swept with other options, holding signoff-CONFIG.json reports")
-    performance.add_argument("--remark", action="append", default=[], help="a sentence for the options section")
     performance.add_argument("--out", default="reports/performance.md")
     performance.set_defaults(run=command_performance)
     return top
@@ -226,7 +248,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (UsageError, KitError, LibertyError, ReportError, ValueError) as error:
+    except (UsageError, KitError, LibertyError, ReportError, fit.FitError, ValueError) as error:
         print(f"cinder-shift {arguments.command}: error: {error}", file=sys.stderr)
         return 2
     except Exception as error:  # every stage error names its deck or file

@@ -13,12 +13,15 @@ import numpy as np
 
 from . import PROJECT_ROOT
 from .logic import NEGATIVE_UNATE, Arc, SideState
+from .spice import result_echo
 
 TEMPLATES = PROJECT_ROOT / "templates"
 
 # Numerical options of every deck, chosen against signoff's re-simulation
-# (cinder-shift performance report, section 3). trtol=1 ran 20% faster a
-# transient but needed more grid points and missed signoff by up to 1.4%.
+# (performance report, section 3). trtol=1 ran 20% faster a transient but
+# needed more grid points and missed signoff by up to 1.4%. The sg13g2 kit
+# leaves klu off as not working for every simulation, but here it gives the
+# same results to the printed digits on both kits and runs nand3_1 faster.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 LEAD_S          = 20e-12     # quiet time before the first edge
@@ -66,6 +69,10 @@ class Thresholds:
         """Full rail-to-rail time of a straight ramp with this Liberty slew."""
         lower, upper = (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
         return slew_s * self.slew_derate / (upper - lower)
+
+    def table_transition_s(self, measured_s: float) -> float:
+        """Liberty transition of a measured lower-to-upper threshold time."""
+        return measured_s / self.slew_derate
 
     def ramp_start_s(self, slew_s: float, rising: bool) -> float:
         """Time from the ramp's start to its input threshold crossing."""
@@ -154,6 +161,13 @@ def node(pin: str) -> str:
     return re.sub(r"\W", "_", pin.lower())
 
 
+@dataclass(frozen=True)
+class ShiftBlock:
+    """Runs repeated at each of a list of shifts."""
+    dvth_v: tuple[float, ...]
+    runs:   tuple[DelayRun, ...]
+
+
 @dataclass
 class DeckPlan:
     name:       str
@@ -162,14 +176,21 @@ class DeckPlan:
     ports:      list[str]
     inputs:     list[str]
     outputs:    list[str]
-    runs:       list[DelayRun]
-    dvth_v:     list[float]
+    blocks:     list[ShiftBlock]
     supplies:   dict[str, float] = field(default_factory=dict)
     options:    str = OPTIONS
 
     @property
     def transients(self) -> int:
-        return len(self.runs) * len(self.dvth_v)
+        return sum(len(block.runs) * len(block.dvth_v) for block in self.blocks)
+
+    @property
+    def runs(self) -> list[DelayRun]:
+        return list(dict.fromkeys(run for block in self.blocks for run in block.runs))
+
+
+def shift_text(dvth_v: float) -> str:
+    return f"{dvth_v:.4f}"
 
 
 def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
@@ -177,10 +198,10 @@ def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresh
     arc, times = run.arc, timeline(run, thresholds)
     pin_in, pin_out = node(arc.related_pin), node(arc.output)
     inverting = arc.timing_sense == NEGATIVE_UNATE
-    label = f"{plan.cell} {arc.name} s{run.state_index}"
+    fields = dict(cell=plan.cell, arc=arc.name, state=run.state_index, i=run.i, j=run.j, dvth_v="$dvth_v")
     lines = []
 
-    # input rising then falling; the output edge names the table
+    # delay and slew, input rising then falling
     for rising_in in (True, False):
         rising_out = rising_in != inverting
         edge_in = "rise" if rising_in else "fall"
@@ -196,35 +217,39 @@ def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresh
             f"targ v({pin_out}) val={level_out:.6g} {edge_out}=1",
             f"meas tran {slew} trig v({pin_out}) val={first:.6g} {edge_out}=1 "
             f"targ v({pin_out}) val={second:.6g} {edge_out}=1",
-            f"echo RESULT delay {label} {edge_out} {run.i} {run.j} $dvth_v ok $&{delay} $&{slew}",
+            result_echo(kind="delay", edge=edge_out, first=f"$&{delay}", second=f"$&{slew}", **fields),
         ]
 
-    # output settled before the second edge and at the end
+    # settled output
     fall_from = times.fall_s - thresholds.ramp_start_s(run.slew_s, False)
     lines += [
         f"meas tran v{number}a find v({pin_out}) at={fall_from:.6e}",
         f"meas tran v{number}b find v({pin_out}) at={times.stop_s - times.step_s:.6e}",
-        f"echo RESULT settle {label} both {run.i} {run.j} $dvth_v ok $&v{number}a $&v{number}b",
+        result_echo(kind="settle", edge="both", first=f"$&v{number}a", second=f"$&v{number}b", **fields),
     ]
 
-    # input charge on both edges
+    # input charge
     if run.capacitance:
         rise_from = times.rise_s - thresholds.ramp_start_s(run.slew_s, True)
-        fall_from = times.fall_s - thresholds.ramp_start_s(run.slew_s, False)
         lines += [
             f"meas tran q{number}r integ i(vin_{pin_in}) from={rise_from:.6e} to={fall_from:.6e}",
             f"meas tran q{number}f integ i(vin_{pin_in}) from={fall_from:.6e} to={times.stop_s:.6e}",
-            f"echo RESULT charge {label} rise {run.i} {run.j} $dvth_v ok $&q{number}r {vdd_v:.6g}",
-            f"echo RESULT charge {label} fall {run.i} {run.j} $dvth_v ok $&q{number}f {vdd_v:.6g}",
+            result_echo(kind="charge", edge="rise", first=f"$&q{number}r", second=f"{vdd_v:.6g}", **fields),
+            result_echo(kind="charge", edge="fall", first=f"$&q{number}f", second=f"{vdd_v:.6g}", **fields),
         ]
     return lines
+
+
+def run_label(run: DelayRun, number: int) -> str:
+    return (f"* run {number}: {run.arc.name} state {run.state_index}, point {run.i},{run.j}, "
+            f"slew {run.slew_s * 1e12:.5g} ps, load {run.load_f * 1e15:.5g} fF")
 
 
 def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
               vdd_v: float) -> list[str]:
     times = timeline(run, thresholds)
     levels = run.arc.input_levels(run.state, 0)
-    lines = []
+    lines = [run_label(run, number)]
     for pin in plan.inputs:
         if pin == run.arc.related_pin:
             edges = [Edge(times.rise_s, run.slew_s, True), Edge(times.fall_s, run.slew_s, False)]
@@ -238,6 +263,18 @@ def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds
     lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
     lines += measure_lines(plan, run, number, thresholds, vdd_v)
     lines.append("destroy all")
+    return lines
+
+
+def block_lines(plan: DeckPlan, block: ShiftBlock, first_number: int, thresholds: Thresholds,
+                vdd_v: float) -> list[str]:
+    """One loop over the block's shifts, every run inside it."""
+    lines = [f"foreach dvth_v {' '.join(shift_text(value) for value in block.dvth_v)}",
+             "alterparam dvth_pmos = $dvth_v",
+             "reset"]
+    for number, run in enumerate(block.runs, first_number):
+        lines += run_lines(plan, run, number, thresholds, vdd_v)
+    lines.append("end")
     return lines
 
 
@@ -261,24 +298,24 @@ def render_template(name: str, values: dict[str, object]) -> str:
 def render_arc_deck(plan: DeckPlan, kit) -> str:
     thresholds = Thresholds.from_header(kit.header)
     vdd_v = kit.vdd_v
-    supplies = []
-    for port, volts in plan.supplies.items():
-        supplies.append(f"Vsupply_{node(port)} {node(port)} 0 {volts:.6g}")
+    supplies = [f"Vsupply_{node(port)} {node(port)} 0 {volts:.6g}" for port, volts in plan.supplies.items()]
     sources = [f"Vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in plan.inputs]
     loads = [f"Cload_{node(pin)} {node(pin)} 0 1f" for pin in plan.outputs]
-    related = [pin for pin in plan.inputs if any(run.arc.related_pin == pin for run in plan.runs)]
-    measured = [pin for pin in plan.outputs if any(run.arc.output == pin for run in plan.runs)]
+    runs = plan.runs
+    related = [pin for pin in plan.inputs if any(run.arc.related_pin == pin for run in runs)]
+    measured = [pin for pin in plan.outputs if any(run.arc.output == pin for run in runs)]
     saved = " ".join([*(f"v({node(pin)})" for pin in related + measured),
                       *(f"i(vin_{node(pin)})" for pin in related)])
-    body = []
-    for number, run in enumerate(plan.runs):
-        body += run_lines(plan, run, number, thresholds, vdd_v)
+
+    body, number = [], 0
+    for block in plan.blocks:
+        body += block_lines(plan, block, number, thresholds, vdd_v)
+        number += len(block.runs)
     return render_template("arc.sp", {
         "deck":          plan.name,
         "cell":          plan.cell,
         "kit":           kit.name,
         "transients":    plan.transients,
-        "shifts":        len(plan.dvth_v),
         "models":        "\n".join(kit.model_lines),
         "netlist":       plan.netlist,
         "temperature_c": f"{kit.temperature_c:g}",
@@ -288,6 +325,5 @@ def render_arc_deck(plan: DeckPlan, kit) -> str:
         "sources":       "\n".join(sources),
         "loads":         "\n".join(loads),
         "saved":         saved,
-        "dvth_list":     " ".join(f"{value:.4f}" for value in plan.dvth_v),
-        "runs":          "\n".join(body),
+        "blocks":        "\n".join(body),
     })

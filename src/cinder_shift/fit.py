@@ -25,6 +25,10 @@ COEFFICIENT_NAMES = {
 Coefficients = Mapping[str, np.ndarray]
 
 
+class FitError(Exception):
+    """Shifts, values or coefficients that cannot be fitted or evaluated."""
+
+
 # ----------------------------------------------------------------------
 # Input checks
 # ----------------------------------------------------------------------
@@ -33,12 +37,12 @@ def _shift_list(dvth_v: Sequence[float] | np.ndarray) -> np.ndarray:
     try:
         shifts = np.asarray(dvth_v, dtype=float)
     except (TypeError, ValueError) as error:
-        raise ValueError("dvth_v is not a list of numbers") from error
+        raise FitError("dvth_v is not a list of numbers") from error
 
     if shifts.ndim != 1:
-        raise ValueError(f"dvth_v must be one-dimensional, got shape {shifts.shape}")
+        raise FitError(f"dvth_v must be one-dimensional, got shape {shifts.shape}")
     if not np.isfinite(shifts).all():
-        raise ValueError("dvth_v contains NaN or inf")
+        raise FitError("dvth_v contains NaN or inf")
     return shifts
 
 
@@ -48,15 +52,15 @@ def _swept_shifts(dvth_v: Sequence[float] | np.ndarray) -> tuple[np.ndarray, int
     unique, counts = np.unique(shifts, return_counts=True)
     if (counts > 1).any():
         repeated = ", ".join(repr(float(shift)) for shift in unique[counts > 1])
-        raise ValueError(f"dvth_v has a repeated shift: {repeated}")
+        raise FitError(f"dvth_v has a repeated shift: {repeated}")
 
     zeros = np.flatnonzero(shifts == 0.0)
     if zeros.size == 0:
-        raise ValueError("dvth_v has no zero shift (0.0), so there is no y0 to anchor to")
+        raise FitError("dvth_v has no zero shift (0.0), so there is no y0 to anchor to")
 
-    # Two nonzero shifts for the anchored quadratic, three points for the free one
+    # The anchored quadratic needs two nonzero shifts and the free one three points.
     if shifts.size < 3:
-        raise ValueError(
+        raise FitError(
             f"dvth_v has {shifts.size} shifts, fewer than the 3 a quadratic fit needs"
         )
     return shifts, int(zeros[0])
@@ -66,34 +70,34 @@ def _series(values: Sequence | np.ndarray, count: int) -> np.ndarray:
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
-        raise ValueError("values is not a rectangular array of numbers") from error
+        raise FitError("values is not a rectangular array of numbers") from error
 
     if array.ndim == 0 or array.shape[-1] != count:
-        raise ValueError(
+        raise FitError(
             f"shape mismatch: values has shape {array.shape}, its last axis must "
             f"hold the {count} shifts of dvth_v"
         )
     if np.isnan(array).any():
-        raise ValueError("values contains NaN")
+        raise FitError("values contains NaN")
     if not np.isfinite(array).all():
-        raise ValueError("values contains inf")
+        raise FitError("values contains inf")
     return array
 
 
 def _coefficients(method: str, coefficients: Coefficients) -> list[np.ndarray]:
     if method not in COEFFICIENT_NAMES:
-        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(METHODS)}")
+        raise FitError(f"unknown method {method!r}, expected one of {', '.join(METHODS)}")
 
     missing = [name for name in COEFFICIENT_NAMES[method] if name not in coefficients]
     if missing:
-        raise ValueError(f"coefficients of {method} lack {', '.join(missing)}")
+        raise FitError(f"coefficients of {method} lack {', '.join(missing)}")
 
     arrays = [np.asarray(coefficients[name], dtype=float)
               for name in COEFFICIENT_NAMES[method]]
     if any(array.shape != arrays[0].shape for array in arrays):
         shapes = ", ".join(f"{name} {array.shape}"
                            for name, array in zip(COEFFICIENT_NAMES[method], arrays))
-        raise ValueError(f"shape mismatch between coefficients of {method}: {shapes}")
+        raise FitError(f"shape mismatch between coefficients of {method}: {shapes}")
     return arrays
 
 
@@ -102,13 +106,12 @@ def _coefficients(method: str, coefficients: Coefficients) -> list[np.ndarray]:
 # ----------------------------------------------------------------------
 
 def _least_squares(design: np.ndarray, targets: np.ndarray) -> np.ndarray:
-    # Scale each column to unit peak before the solve, because dVth^2 in
-    # volts is far smaller than dVth and the columns would otherwise
-    # differ widely in size.
+    # Each column is scaled to unit peak before the solve. In volts dVth^2 is
+    # far smaller than dVth, and unscaled columns would differ widely in size.
     scale = np.abs(design).max(axis=0)
     solution, _, rank, _ = np.linalg.lstsq(design / scale, targets, rcond=None)
     if rank < design.shape[1]:
-        raise ValueError(f"dvth_v gives a rank-deficient fit ({rank} of {design.shape[1]})")
+        raise FitError(f"dvth_v gives a rank-deficient fit ({rank} of {design.shape[1]})")
     return solution / scale[:, None]
 
 
@@ -119,18 +122,18 @@ def fit_series(dvth_v: Sequence[float] | np.ndarray,
     array = _series(values, shifts.size)
     leading = array.shape[:-1]
 
-    # one column per series
+    # Series as columns
     columns = array.reshape(-1, shifts.size).T
     others = np.arange(shifts.size) != zero
     offsets = shifts[others]
     y0 = columns[zero]
     rise = columns[others] - y0
 
-    # anchored
+    # Anchored fits
     linear = _least_squares(offsets[:, None], rise)
     quadratic = _least_squares(np.column_stack([offsets, offsets**2]), rise)
 
-    # free
+    # Free fit
     free = _least_squares(
         np.column_stack([np.ones_like(shifts), shifts, shifts**2]), columns
     )
@@ -169,15 +172,14 @@ def _model(method: str, arrays: list[np.ndarray], dvth_v: np.ndarray | float) ->
 
 
 def evaluate(method: str, coefficients: Coefficients, dvth_v: float) -> np.ndarray:
-    """The fitted model at one shift, one value per series."""
     arrays = _coefficients(method, coefficients)
 
     try:
         shift = float(dvth_v)
     except (TypeError, ValueError) as error:
-        raise ValueError(f"dvth_v must be one number, got {dvth_v!r}") from error
+        raise FitError(f"dvth_v must be one number, got {dvth_v!r}") from error
     if not np.isfinite(shift):
-        raise ValueError(f"dvth_v must be finite, got {shift!r}")
+        raise FitError(f"dvth_v must be finite, got {shift!r}")
 
     return np.asarray(_model(method, arrays, shift))
 
@@ -191,7 +193,7 @@ def residuals(method: str, coefficients: Coefficients,
     array = _series(values, shifts.size)
 
     if array.shape[:-1] != arrays[0].shape:
-        raise ValueError(
+        raise FitError(
             f"shape mismatch: values has shape {array.shape}, the coefficients "
             f"of {method} have shape {arrays[0].shape}"
         )
@@ -225,15 +227,19 @@ def fit_database(sweep: dict, method: str) -> dict:
     shifts is still caught.
     """
     if method not in METHODS:
-        raise ValueError(f"unknown method {method!r}; known: {', '.join(METHODS)}")
+        raise FitError(f"unknown method {method!r}; known: {', '.join(METHODS)}")
     shifts = np.asarray(sweep["dvth_v"], dtype=float)
+
     cells = {}
     for cell, record in sweep["cells"].items():
+        # Timing arcs
         groups = []
         for group in record["groups"]:
             arcs = []
             for arc in group["arcs"]:
-                fresh, coefficients, worst = {}, {name: {} for name in METHODS}, {name: {} for name in METHODS}
+                fresh = {}
+                coefficients = {name: {} for name in METHODS}
+                worst = {name: {} for name in METHODS}
                 for kind in TABLE_KINDS:
                     values = np.asarray(arc[kind], dtype=float)
                     fitted = fit_series(shifts, values)
@@ -249,14 +255,18 @@ def fit_database(sweep: dict, method: str) -> dict:
                              "fresh": fresh, "coefficients": coefficients, "fit_error": worst})
             groups.append({key: group[key] for key in ("output", "related_pin", "timing_type", "index_1_s", "index_2_f")}
                           | {"arcs": arcs})
+
+        # Pin capacitance
         capacitance = {}
         for pin, edges in record["capacitance_f"].items():
             capacitance[pin] = {}
             for edge, values in edges.items():
                 fitted = fit_series(shifts, np.asarray(values, dtype=float))
                 capacitance[pin][edge] = {name: _encode(fitted[name]) for name in METHODS}
+
         cells[cell] = {"area_um2": record["area_um2"], "inputs": record["inputs"], "outputs": record["outputs"],
                        "groups": groups, "capacitance_f": capacitance}
+
     return {"kit": sweep["kit"], "sweep_hash": sweep["hash"], "dvth_v": sweep["dvth_v"],
             "method": method, "methods": list(METHODS), "cells": cells}
 

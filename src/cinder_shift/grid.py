@@ -10,11 +10,17 @@ from typing import Sequence
 
 import numpy as np
 
-from .fit import arc_bound
-from .sweep import TABLE_KINDS, ArcGroup, CellJob, Point, SweepError, plan_decks, run_plans
+from .cells import ArcGroup, CellJob
+from .deck import Thresholds
+from .fit import TABLE_KINDS, arc_bound
+from .sessions import Point, plan_decks, run_plans
 
 CHECK_SHARE      = 0.5       # a midpoint must meet half the arc bound
 ROUNDS           = 5         # simulation rounds, the last one only checks
+
+
+class GridError(Exception):
+    pass
 
 
 @dataclass
@@ -51,7 +57,7 @@ class GroupGrid:
         """Every series at one point: (arc, state, kind, end shift) flattened."""
         number = self.label(slew_s, load_f)
         if number not in self.values:
-            raise SweepError(f"{self.group.name}: no simulated value at slew {slew_s * 1e12:.4g} ps, "
+            raise GridError(f"{self.group.name}: no simulated value at slew {slew_s * 1e12:.4g} ps, "
                              f"load {load_f * 1e15:.4g} fF")
         return self.values[number]
 
@@ -91,20 +97,22 @@ class GroupGrid:
         return split_1, split_2, worst, where
 
 
-def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[float]) -> None:
-    """Files each result under its point label, as one flat vector."""
+def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[float],
+          thresholds: Thresholds) -> None:
+    """Files each result under its point label, as one flat vector in Liberty's terms."""
     by_label: dict[int, dict] = {point.i: {} for point in points}
     for result in results:
         if result.kind == "delay" and result.i in by_label:
+            transition = thresholds.table_transition_s(result.second)
             by_label[result.i][(result.arc, result.state, f"cell_{result.edge}", result.dvth_v)] = result.first
-            by_label[result.i][(result.arc, result.state, f"{result.edge}_transition", result.dvth_v)] = result.second
+            by_label[result.i][(result.arc, result.state, f"{result.edge}_transition", result.dvth_v)] = transition
     order = [(arc.name, state, kind, round(end, 6)) for arc in grid.group.arcs
              for state in range(len(arc.states)) for kind in TABLE_KINDS for end in ends]
     for label, found in by_label.items():
         rounded = {(arc, state, kind, round(dvth, 6)): value for (arc, state, kind, dvth), value in found.items()}
         missing = [key for key in order if key not in rounded]
         if missing:
-            raise SweepError(f"{grid.group.name}: point {label} has no result for {missing[0]}")
+            raise GridError(f"{grid.group.name}: point {label} has no result for {missing[0]}")
         grid.values[label] = np.array([rounded[key] for key in order])
 
 
@@ -113,21 +121,24 @@ def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, workers: int
     """Adds index points until every midpoint meets half the arc bound, or the rounds run out."""
     grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f)) for job in jobs for group in job.groups]
     for number in range(ROUNDS):
+
+        # midpoints and centres not simulated yet
         work, asked = [], []
         for grid in grids:
             points = grid.wanted()
             if points:
-                for plan in plan_decks(grid.job, grid.group, points, list(ends), f"grid{number}", False, options):
-                    work.append((grid.job, plan))
-                asked.append((grid, points))
+                plans = plan_decks(grid.job, grid.group, points, list(ends), f"grid{number}", False,
+                                   grid.job.kit.session_transients, options)
+                work += [(grid.job, plan) for plan in plans]
+                asked.append((grid, points, plans))
         for job, plan in work:
             decks.setdefault(job.name, {})[plan.name] = plan.transients
         found = run_plans(work, build, workers, f"grid round {number}") if work else {}
-        for grid, points in asked:
-            results = [result for name, items in found.items()
-                       if name.startswith(f"{grid.job.name}/grid{number}_{grid.group.name}_") for result in items]
-            store(grid, results, points, ends)
+        for grid, points, plans in asked:
+            results = [result for plan in plans for result in found[(grid.job.name, plan.name)]]
+            store(grid, results, points, ends, Thresholds.from_header(grid.job.kit.header))
 
+        # checks and new index points
         more = False
         for grid in grids:
             split_1, split_2, worst, where = grid.check()

@@ -56,13 +56,14 @@ FF_ATTRIBUTES = (
 
 NETLIST_SOURCES = ("magic", "spice")
 
-# keys each kit file section may hold, None for free-form sections
+# Allowed keys, None if free-form
 KIT_SCHEMA: dict[str, set[str] | None] = {
     "kit":      {"name", "library_prefix", "signoff_kit", "cell_prefix"},
     "corner":   {"process", "vdd_v", "temperature_c", "liberty"},
     "layout":   {"lef"},
     "netlist":  {"source", "mag_dir", "magicrc", "spice", "pmos_models", "nmos_models"},
     "spice":    {"environment", "models", "spiceinit", "spiceinit_file"},
+    "session":  {"transients", "load_s", "transient_s"},
     "supplies": None,
 }
 
@@ -158,7 +159,7 @@ class LibraryHeader:
     delay_model: str
     attributes: list[tuple[str, str]]
     templates: dict[str, tuple[str, str | None, str | None]]
-    # template axes, used only for a table that carries no index of its own
+    # Template axes are used only for a table that carries no index of its own.
     template_indices: dict[str, tuple[tuple[float, ...] | None, ...]]
 
 
@@ -187,6 +188,7 @@ class Kit:
     model_lines: list[str]
     spiceinit_lines: list[str]
     spiceinit_file: Path | None
+    session_transients: int
     supplies: dict[str, float]
     toml_path: Path
     _cells: dict[str, KitCell] = field(default_factory=dict, init=False, repr=False, compare=False)
@@ -218,6 +220,7 @@ class Kit:
         group = _liberty_file(self.liberty_path).cell_group(name)
         where = f"{self.liberty_path}: cell {name}"
 
+        # Pins and timing groups
         pins: dict[str, KitPin] = {}
         timings: list[KitTiming] = []
         for pin_group in group.get_groups("pin"):
@@ -226,9 +229,11 @@ class Kit:
             for timing_group in pin_group.get_groups("timing"):
                 timings.append(_read_timing(timing_group, pin.name, header, f"{where} pin {pin.name}"))
 
+        # Supply pins and flip-flops
         pg_pins = [_read_pg_pin(pg_group, where) for pg_group in group.get_groups("pg_pin")]
         ffs = [_read_ff(ff_group, where) for ff_group in group.get_groups("ff")]
 
+        # Area from the LEF
         width_um, height_um = _lef_size(self.lef_path, name)
         return KitCell(
             name=name,
@@ -246,12 +251,12 @@ class Kit:
 # ----------------------------------------------------------------------
 
 def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
+    # Kit file
     kits_dir = PROJECT_ROOT / "kits" if kits_dir is None else Path(kits_dir)
     known = sorted(path.stem for path in kits_dir.glob("*.toml"))
     if name not in known:
         raise KitError(f"unknown kit {name!r} (known kits in {kits_dir}: {', '.join(known) or 'none'})")
     toml_path = kits_dir / f"{name}.toml"
-
     try:
         with toml_path.open("rb") as handle:
             data = tomllib.load(handle)
@@ -259,16 +264,17 @@ def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
         raise KitError(f"{toml_path}: {error}") from error
     reader = _KitFile(toml_path, data)
 
+    # PDK root
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError(f"PDK_ROOT is not set, and kit {name} ({toml_path}) names its files under it")
 
-    # identity
+    # Kit identity
     kit_name = reader.text("kit", "name")
     if kit_name != name:
         raise KitError(f"{toml_path}: [kit] name is {kit_name!r}, expected {name!r}")
 
-    # netlist source
+    # Netlist source
     source = reader.text("netlist", "source")
     if source not in NETLIST_SOURCES:
         raise KitError(f"{toml_path}: [netlist] source {source!r} is not one of {', '.join(NETLIST_SOURCES)}")
@@ -279,14 +285,14 @@ def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
     else:
         spice_path = reader.path("netlist", "spice", pdk_root)
 
-    # simulation
+    # Simulation environment
     environment = reader.text_table("spice", "environment")
     environment["PDK_ROOT"] = pdk_root
     spiceinit_file = None
     if "spiceinit_file" in reader.section("spice"):
         spiceinit_file = reader.path("spice", "spiceinit_file", pdk_root)
 
-    # supplies
+    # Supply levels
     vdd_v = reader.number("corner", "vdd_v")
     supplies: dict[str, float] = {}
     for port, level in reader.section("supplies").items():
@@ -314,9 +320,27 @@ def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
         model_lines=[_expand(line, pdk_root) for line in reader.text_list("spice", "models")],
         spiceinit_lines=reader.text_list("spice", "spiceinit"),
         spiceinit_file=spiceinit_file,
+        session_transients=_session_transients(reader),
         supplies=supplies,
         toml_path=toml_path,
     )
+
+
+def _session_transients(reader: "_KitFile") -> int:
+    """The kit's session size, held to the load-share rule by its own figures."""
+    from .sessions import SessionError, session_size
+
+    count = reader.value("session", "transients")
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise KitError(f"{reader.file}: [session] transients must be a whole number above zero, got {count!r}")
+    try:
+        least = session_size(reader.number("session", "load_s"), reader.number("session", "transient_s"))
+    except SessionError as error:
+        raise KitError(f"{reader.file}: [session] {error}") from None
+    if count < least:
+        raise KitError(f"{reader.file}: [session] transients {count} is below {least}, the fewest that keep "
+                       f"the model load at 5% of a session")
+    return count
 
 
 class _KitFile:
@@ -408,6 +432,7 @@ _STRING_OR_COMMENT = re.compile(r'"[^"\\]*(?:\\.[^"\\]*)*"|/\*.*?\*/', re.DOTALL
 _CELL_OPENING = re.compile(r'\bcell\s*\(\s*"?([^"()\s]+)"?\s*\)\s*$')
 _SIMPLE_ATTRIBUTE = re.compile(r"^([A-Za-z_]\w*)\s*:\s*(.*?)\s*$", re.DOTALL)
 
+# A Liberty edited in place is read again, because its key holds mtime and size.
 _LIBERTY_FILES: dict[tuple[Path, int, int], _LibertyFile] = {}
 
 
@@ -433,6 +458,7 @@ class _LibertyFile:
         self.header_end: int | None = None
         self._header: LibraryHeader | None = None
 
+        # Cell spans by brace depth
         depth = 0
         cell_name = None
         cell_start = 0
@@ -456,6 +482,8 @@ class _LibertyFile:
                         raise KitError(f"{path}: cell {cell_name} is defined twice")
                     self.cell_spans[cell_name] = (cell_start, lexeme.end())
                     cell_name = None
+
+        # Whole-file checks
         if depth != 0:
             raise KitError(f"{path}: {depth} group(s) left open at the end of the file")
         if self.header_end is None:
@@ -493,10 +521,13 @@ class _LibertyFile:
 
 def _written_attributes(header_text: str) -> list[tuple[str, str]]:
     """Simple attributes at library level, values exactly as written."""
+    # Comments blanked, strings kept
     blanked = _STRING_OR_COMMENT.sub(
         lambda lexeme: lexeme.group() if lexeme.group().startswith('"') else " " * len(lexeme.group()),
         header_text,
     )
+
+    # Statements at depth one
     attributes = []
     depth = 0
     start = 0
@@ -521,6 +552,7 @@ def _written_attributes(header_text: str) -> list[tuple[str, str]]:
 # ----------------------------------------------------------------------
 
 def _read_header(library: Group, written: list[tuple[str, str]], path: Path) -> LibraryHeader:
+    # Scan agrees with the parser
     parsed_names = [attribute.name for attribute in library.attributes if not isinstance(attribute.value, list)]
     if parsed_names != [name for name, _ in written]:
         raise KitError(f"{path}: library attributes scanned as written do not match liberty-parser's")
@@ -537,6 +569,7 @@ def _read_header(library: Group, written: list[tuple[str, str]], path: Path) -> 
         require(name)
         return written_values[name].strip('"')
 
+    # Load unit and voltage map
     load_unit = require("capacitive_load_unit")
     if len(load_unit) != 2:
         raise KitError(f"{where}: capacitive_load_unit {load_unit} is not (scale, unit)")
@@ -547,6 +580,7 @@ def _read_header(library: Group, written: list[tuple[str, str]], path: Path) -> 
             raise KitError(f"{where}: voltage_map {mapping} is not (name, volts)")
         voltage_map.append((_text(mapping[0]), _number(mapping[1], f"{where} voltage_map {_text(mapping[0])}")))
 
+    # Operating conditions
     conditions: dict[str, dict[str, float | str]] = {}
     for group in library.get_groups("operating_conditions"):
         condition_name = _text(group.args[0])
@@ -563,6 +597,7 @@ def _read_header(library: Group, written: list[tuple[str, str]], path: Path) -> 
         raise KitError(f"{where}: default_operating_conditions {default_conditions} has no "
                        f"operating_conditions group")
 
+    # Table templates
     templates: dict[str, tuple[str, str | None, str | None]] = {}
     template_indices: dict[str, tuple[tuple[float, ...] | None, ...]] = {}
     for group in library.get_groups("lu_table_template"):
@@ -578,6 +613,7 @@ def _read_header(library: Group, written: list[tuple[str, str]], path: Path) -> 
             for axis in (1, 2, 3)
         )
 
+    # Thresholds and nominal corner
     numbers = {
         name: _number(require(name), f"{where} {name}")
         for name in THRESHOLD_NAMES + ("slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature")
@@ -608,7 +644,7 @@ def _read_pin(group: Group, where: str) -> KitPin:
     if "direction" not in group:
         raise KitError(f"{where} has no direction")
 
-    # absent clock means false, which is Liberty's own default
+    # Clock flag, false when absent
     clock = False
     if "clock" in group:
         written = _text(group["clock"]).lower()
@@ -762,6 +798,7 @@ _LEF_SIZES: dict[Path, dict[str, tuple[float, float]]] = {}
 
 
 def _lef_size(path: Path, cell: str) -> tuple[float, float]:
+    # MACRO sizes, once per file
     key = path.resolve()
     if key not in _LEF_SIZES:
         if not path.is_file():

@@ -31,7 +31,8 @@ _OPERATORS = {
     ")":  "close",
 }
 
-# tokens that can start an operand, so two operands side by side are an AND
+# Tokens that can start an operand. Such a token right after an operand
+# begins an implied AND.
 _OPERAND_STARTS = {"name", "constant", "open", "not"}
 
 
@@ -48,15 +49,18 @@ def _tokenize(function: str) -> list[_Token]:
     while position < len(function):
         character = function[position]
 
+        # Whitespace
         if character.isspace():
             position += 1
             continue
 
+        # Operators and parentheses
         if character in _OPERATORS:
             tokens.append(_Token(_OPERATORS[character], character, position))
             position += 1
             continue
 
+        # Pin names and constants
         if character.isascii() and (character.isalnum() or character == "_"):
             end = position
             while end < len(function) and function[end].isascii() and (
@@ -107,7 +111,7 @@ class _Parser:
 
     def parse(self) -> tuple:
         tree = self.parse_or()
-        # every other token is taken by the levels below
+        # A token left over here can only be a ')' that closes nothing.
         token = self.peek()
         if token.kind != "end":
             raise self.fail("unbalanced ')'", token.position)
@@ -273,6 +277,7 @@ def derive_arcs(output: str, function: str, inputs: Sequence[str]) -> list[Arc]:
     expression = parse(function)
     inputs = list(inputs)
 
+    # Pin list checks
     duplicates = sorted({name for name in inputs if inputs.count(name) > 1})
     if duplicates:
         raise ValueError(f"output {output}: input pins listed twice: {', '.join(duplicates)}")
@@ -283,12 +288,14 @@ def derive_arcs(output: str, function: str, inputs: Sequence[str]) -> list[Arc]:
             f"output {output}: function {function!r} names {', '.join(unknown)}, "
             f"which is not among the inputs {inputs}")
 
+    # Arcs per related pin
     arcs = []
     for related_pin in inputs:
         others = [name for name in inputs if name != related_pin]
         states = {POSITIVE_UNATE: [], NEGATIVE_UNATE: []}
 
-        # side states in binary order, first other input most significant
+        # Side states go in binary order, with the first other input as the
+        # most significant bit.
         for vector in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, vector))
             low = expression.evaluate({**side, related_pin: 0})
@@ -333,6 +340,7 @@ def worst_side_state(delays: np.ndarray,
     delays = np.asarray(delays, dtype=float)
     transitions = np.asarray(transitions, dtype=float)
 
+    # Shape and value checks
     if delays.shape != transitions.shape:
         raise ValueError(
             f"delays have shape {delays.shape} but transitions have shape {transitions.shape}")
@@ -343,7 +351,7 @@ def worst_side_state(delays: np.ndarray,
             raise ValueError(f"{label} hold {np.count_nonzero(~np.isfinite(values))} "
                              f"NaN or infinite values")
 
-    # argmax keeps the first maximum, so ties go to the lower state index
+    # Ties go to the lower state index, because argmax keeps the first maximum.
     index = np.argmax(delays, axis=0)
     picked = index[np.newaxis, ...]
     delay = np.take_along_axis(delays, picked, axis=0)[0]

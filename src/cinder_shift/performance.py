@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# performance.py  session costs and signoff agreement report
+# performance.py  session costs, CI budget and signoff agreement
 # ----------------------------------------------------------------------
 
 from __future__ import annotations
@@ -7,14 +7,30 @@ from __future__ import annotations
 import json
 import os
 import platform
+import re
 import statistics
 import subprocess
 from collections import defaultdict
+from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
 from .deck import OPTIONS
 from .spice import ngspice_version
+
+CI_LIMIT_MIN     = 60        # CI's wall time on 2 cores
+CI_CPU_LIMIT_MIN = 120       # the same on both cores
+CI_SHIFTS        = 6         # 0 to 200 mV in 40 mV steps
+HOLDOUT_SHIFTS   = 3         # 15, 85 and 155 mV
+HOLDOUT_EXTRA    = 17        # 16 off-grid points and the worst midpoint, per arc
+SUMMARY_LABELS   = (
+    "ratio to one ngspice process per transient, inv_8",
+    "model load share of a session, sky130A (%)",
+    "model load share of a session, ihp-sg13g2 (%)",
+    "CI on 2 cores, wall (min)",
+    "CI on 2 cores, CPU (min)",
+    "locked CI sample on 2 cores, estimate (CPU min)",
+)
 
 
 class ReportError(Exception):
@@ -34,6 +50,10 @@ def stage(deck: str) -> str:
     return deck.split("_", 1)[0]
 
 
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
 def session_rows(build: Path, kit: str) -> list[dict]:
     path = build / kit / "sessions.json"
     if not path.is_file():
@@ -43,6 +63,48 @@ def session_rows(build: Path, kit: str) -> list[dict]:
     if not fresh:
         raise ReportError(f"{path} holds only cache hits; clear build/{kit}/cache and sweep again to measure")
     return fresh
+
+
+def cost_record(build: Path, kit: str) -> dict:
+    path = build / kit / "cost.json"
+    if not path.is_file():
+        raise ReportError(f"{path} not found; run make cost first")
+    record = json.loads(path.read_text())
+    for key in ("load_median_s", "transient_s", "rule_transients", "session_transients", "load_share_pct"):
+        if not isinstance(record.get(key), (int, float)):
+            raise ReportError(f"{path} has no figure {key}")
+    return record
+
+
+_TIME_LINE = re.compile(r"^time: (\S+)(?: (\S+))? ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
+
+
+@dataclass(frozen=True)
+class Step:
+    name:   str
+    wall_s: float
+    cpu_s:  float
+
+
+def timed_steps(log: Path) -> dict[str, Step]:
+    """Steps timed by /usr/bin/time in a CI log; any other time: line fails."""
+    if not log.is_file():
+        raise ReportError(f"{log} not found")
+    steps = {}
+    for line in log.read_text(errors="replace").splitlines():
+        if not line.startswith("time:"):
+            continue
+        match = _TIME_LINE.match(line.strip())
+        if not match:
+            raise ReportError(f"{log}: garbled time line {line.strip()!r}")
+        name = " ".join(word for word in match.group(1, 2) if word)
+        if name in steps:
+            raise ReportError(f"{log}: step {name} is timed twice")
+        steps[name] = Step(name, float(match.group(3)), float(match.group(4)) + float(match.group(5)))
+    for wanted in ("ci", "pytest", "ci-sample", "signoff"):
+        if wanted not in steps:
+            raise ReportError(f"{log}: no time line for step {wanted}")
+    return steps
 
 
 def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
@@ -69,6 +131,16 @@ def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
             "worst_item": max(errors)[2]}
 
 
+def arc_states(build: Path, kit: str) -> dict[str, int]:
+    """Side-state arcs of every swept cell, from build/KIT/sweep.json."""
+    path = build / kit / "sweep.json"
+    if not path.is_file():
+        raise ReportError(f"{path} not found")
+    cells = json.loads(path.read_text())["cells"]
+    return {cell: sum(len(arc["states"]) for group in record["groups"] for arc in group["arcs"])
+            for cell, record in cells.items()}
+
+
 def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
     """One table row per kit of a candidate build: options, cost, signoff agreement."""
     rows = []
@@ -79,8 +151,7 @@ def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
         options = json.loads(sweep.read_text()).get("options")
         if not options:
             raise ReportError(f"{sweep} does not record its options")
-        sessions = session_rows(folder, kit)
-        swept = [row for row in sessions if stage(row["deck"]) == "sweep"]
+        swept = [row for row in session_rows(folder, kit) if stage(row["deck"]) == "sweep"]
         cost = 1000 * sum(row["cpu_s"] for row in swept) / sum(row["transients"] for row in swept)
         reports = sorted(folder.glob(f"signoff-*{'sky130' if kit == 'sky130A' else 'sg13g2'}*.json"))
         if not reports:
@@ -92,29 +163,200 @@ def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
     return rows
 
 
-def write_report(build: Path, kits: list[str], reports: list[Path], ci_seconds: float | None, out: Path,
-                 candidates: list[Path] = (), remarks: list[str] = ()) -> None:
-    lines = [
-        "# cinder-shift performance",
-        "",
-        "<!-- Generated by `cinder-shift performance`; do not edit. -->",
-        "",
+# ----------------------------------------------------------------------
+# CI budget of the locked sample
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Planned:
+    """A locked CI cell not built yet, costed from a built cell of its kit."""
+    cell:        str
+    kit:         str
+    arc_states:  int
+    like:        str          # built cell whose grid and sweep per arc-state it follows
+    cost:        str          # "own" cost.json figure or "flop"
+    basis:       str
+
+
+# Delay arc-states from the kits' Liberty: a21oi_1 has one state on A1 and
+# on A2 and three on B1; ebufn_2 has A to Z and TE_B to Z with A at each
+# level; dfrbp_1 measures Q and Q_N in the same transient, one arc-state
+# for CLK and one for RESET_B.
+PLANNED = (
+    Planned("sky130_fd_sc_hd__a21oi_1", "sky130A", 5, "sky130_fd_sc_hd__inv_8", "own",
+            "5 arc-states, grid and sweep per arc-state as inv_8"),
+    Planned("sky130_fd_sc_hd__ebufn_2", "sky130A", 3, "sky130_fd_sc_hd__inv_8", "own",
+            "3 arc-states, grid and sweep per arc-state as inv_8"),
+    Planned("sg13g2_dfrbp_1", "ihp-sg13g2", 2, "sg13g2_nand3_1", "flop",
+            "2 arc-states (CLK and RESET_B, Q and Q_N in one transient), grid and sweep per arc-state as nand3_1"),
+)
+
+CONSTRAINT_POINTS   = 108    # dfrbp_1 setup, hold, recovery, removal and pulse width points
+PROBES_COLD         = 13     # first shift, from a 2.5 ns bracket
+PROBES_WARM         = 4      # each later shift, from the previous shift's value
+FAULT_SIGNOFF_RUNS  = 2      # fault copies that run a signoff check
+
+
+def flop_transient_s(cost: dict) -> float:
+    """Mean of the flip-flop's corner medians, standing for a transient of its grid."""
+    corners = (cost.get("flop") or {}).get("corners")
+    if not corners:
+        raise ReportError(f"{cost.get('kit', 'the kit')}: cost.json has no flip-flop corners")
+    return statistics.mean(corner["transient_median_s"] for corner in corners)
+
+
+def per_arc_state(ci_sessions: list[dict], cell: str, arc_states: int) -> tuple[float, float]:
+    """Grid and sweep transients per arc-state of a built CI cell."""
+    grid = sum(row["transients"] for row in ci_sessions if row["cell"] == cell and stage(row["deck"]) != "sweep")
+    sweep = sum(row["transients"] for row in ci_sessions if row["cell"] == cell and stage(row["deck"]) == "sweep")
+    if not sweep:
+        raise ReportError(f"the CI build has no sweep sessions of {cell}")
+    return grid / arc_states, sweep / arc_states
+
+
+def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, int], costs: dict[str, dict],
+                steps: dict[str, Step], signoff_cells: dict[str, int]) -> list[tuple[str, float, str]]:
+    """(item, CPU minutes, basis) of the whole locked CI sample on 2 cores."""
+    rows = []
+
+    # signoff CPU a cell of each configuration
+    per_cell = {}
+    for config, cells in signoff_cells.items():
+        step = steps.get(f"signoff {config}")
+        if step is None:
+            raise ReportError(f"no time line for signoff {config}")
+        per_cell[config] = step.cpu_s / cells
+
+    # built cells, measured
+    for kit, rows_of_kit in ci_sessions.items():
+        cells = sorted({row["cell"] for row in rows_of_kit})
+        for cell in cells:
+            cpu = sum(row["cpu_s"] for row in rows_of_kit if row["cell"] == cell)
+            count = sum(row["transients"] for row in rows_of_kit if row["cell"] == cell)
+            rows.append((cell, cpu / 60, f"measured, {count} transients"))
+
+    # planned cells, from per-arc-state counts and measured transient costs
+    holdout = 0.0
+    for plan in PLANNED:
+        grid, sweep = per_arc_state(ci_sessions[plan.kit], plan.like, built_arc_states[plan.like])
+        cost = costs[plan.kit]
+        transient = flop_transient_s(cost) if plan.cost == "flop" else cost["transient_s"]
+        transients = plan.arc_states * (grid + sweep)
+        load = cost["load_median_s"] * -(-transients // cost["session_transients"])
+        rows.append((plan.cell, (transients * transient + load) / 60,
+                     f"estimate, {transients:.0f} transients at {transient * 1000:.0f} ms, {plan.basis}"))
+        holdout += plan.arc_states * HOLDOUT_SHIFTS * (sweep / CI_SHIFTS + HOLDOUT_EXTRA) * transient
+
+    # dfrbp_1 constraints
+    probe = flop_transient_s(costs["ihp-sg13g2"])
+    probes = CONSTRAINT_POINTS * (PROBES_COLD + (CI_SHIFTS - 1) * PROBES_WARM)
+    rows.append(("sg13g2_dfrbp_1 constraints", probes * probe / 60,
+                 f"estimate, {probes} probes at {probe * 1000:.0f} ms, a two-edge transient each"))
+
+    # holdout of the built cells
+    for kit, rows_of_kit in ci_sessions.items():
+        for cell in sorted({row["cell"] for row in rows_of_kit}):
+            _, sweep = per_arc_state(rows_of_kit, cell, built_arc_states[cell])
+            holdout += (built_arc_states[cell] * HOLDOUT_SHIFTS * (sweep / CI_SHIFTS + HOLDOUT_EXTRA)
+                        * costs[kit]["transient_s"])
+    rows.append(("holdout", holdout / 60, f"estimate, {HOLDOUT_SHIFTS} shifts on every grid point and "
+                                          f"{HOLDOUT_EXTRA} more points an arc-state"))
+
+    # signoff scaled from measured runs by cells, faults as signoff runs
+    locked = {"sky130_hd_aged": 5, "sky130_hd_ci": 3, "sg13g2_aged": 3, "sg13g2_ci": 2}
+    signoff = sum(per_cell[config] * locked[config] for config in locked)
+    rows.append(("signoff", signoff / 60, "estimate, measured CPU a cell of each configuration times its locked cells"))
+    rows.append(("planted faults", FAULT_SIGNOFF_RUNS * per_cell["sky130_hd_ci"] * locked["sky130_hd_ci"] / 60,
+                 f"estimate, {FAULT_SIGNOFF_RUNS} signoff runs of sky130_hd_ci in fault copies"))
+    rows.append(("pytest", steps["pytest"].cpu_s / 60, "measured"))
+    return rows
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def run_section() -> list[str]:
+    version = ngspice_version().splitlines()
+    return [
         "## 1. Run",
         "",
-        "The figures below come from one run of the sweeps and of signoff on this machine.",
+        "The figures below come from one run of each command named beside them on this machine.",
         "",
         "| Item            | Value |",
         "|-----------------|-------|",
         f"| date            | {datetime.now(timezone.utc).strftime('%Y-%m-%d %H:%M UTC')} |",
         f"| written at      | commit {commit()} |",
-        f"| ngspice         | {ngspice_version().splitlines()[1].strip('* ').strip() if len(ngspice_version().splitlines()) > 1 else ngspice_version().strip()} |",
+        f"| ngspice         | {version[1].strip('* ').strip() if len(version) > 1 else version[0].strip()} |",
         f"| cores           | {os.cpu_count()} ({platform.machine()}) |",
         f"| options         | `{OPTIONS}` |",
         "",
-        "## 2. Sessions",
+    ]
+
+
+def cost_section(costs: dict[str, dict]) -> list[str]:
+    lines = [
+        "## 2. Session size",
         "",
-        "Each stage of each cell is split into ngspice sessions of one thread. The table sums them;",
-        "core-minutes are the sessions' own CPU time, and the wall time is that of the longest session.",
+        "Each kit's decks hold at most a fixed count of transients, set in its kit file so that loading",
+        "the models takes at most 5% of a session's CPU time. The model load is the CPU time of a deck",
+        "with the models, netlist and fixture and no transient, taken as the median of its runs. The",
+        "transient cost is that of a deck over the kit grid of the cell's first arc group, less the load.",
+        "Both come from `make cost` (`cinder-shift cost`).",
+        "",
+        "| Kit | Cell | Model load (s) | Load runs (s) | Transient (ms) | Fewest at 5% | Session size | Load share (%) |",
+        "|-----|------|---------------:|---------------|---------------:|-------------:|-------------:|---------------:|",
+    ]
+    for kit, cost in costs.items():
+        runs = ", ".join(f"{value:.2f}" for value in cost["load_s"])
+        lines.append(f"| {kit} | {cost['cell']} | {cost['load_median_s']:.2f} | {runs} | {1000 * cost['transient_s']:.1f} | "
+                     f"{cost['rule_transients']} | {cost['session_transients']} | {cost['load_share_pct']:.2f} |")
+
+    lines += ["", "The ratio run takes a sample of transients from one session of the kit's size, with a fixed",
+              "seed, and runs each alone in its own ngspice process, as one process a transient would. The",
+              "ceiling is the model load plus one transient over one transient.", "",
+              "| Kit | Cell | Lone transients | CPU a lone process (s) | Session transients | CPU a transient in the session (ms) | Ratio | Ceiling |",
+              "|-----|------|----------------:|-----------------------:|-------------------:|------------------------------------:|------:|--------:|"]
+    for kit, cost in costs.items():
+        ratio = cost.get("ratio")
+        if not ratio:
+            raise ReportError(f"{kit}: cost.json has no ratio run")
+        ceiling = (cost["load_median_s"] + cost["transient_s"]) / cost["transient_s"]
+        lines.append(f"| {kit} | {cost['cell']} | {ratio['sample']} | {ratio['lone_mean_s']:.2f} | "
+                     f"{ratio['session_transients']} | {1000 * ratio['in_session_s']:.1f} | {ratio['ratio']:.1f} | "
+                     f"{ceiling:.0f} |")
+
+    lines += ["", "The same cost deck was run with klu and with ngspice's default sparse solver. The difference",
+              "is the largest over every delay and slew it printed.", "",
+              "| Kit | Cell | Transients | klu CPU (s) | Sparse CPU (s) | Largest difference (%) |",
+              "|-----|------|-----------:|------------:|---------------:|-----------------------:|"]
+    for kit, cost in costs.items():
+        solvers = cost["solvers"]
+        lines.append(f"| {kit} | {cost['cell']} | {solvers['transients']} | {solvers['klu_cpu_s']:.2f} | "
+                     f"{solvers['sparse_cpu_s']:.2f} | {solvers['largest_difference_pct']:.4f} |")
+
+    flops = [(kit, cost["flop"]) for kit, cost in costs.items() if cost.get("flop")]
+    if flops:
+        lines += ["", "The flip-flop transient carries two rising clock edges, at the kit's smallest and largest",
+                  "clock slew and at the smallest and largest load of its clock to Q table, in a window that",
+                  "holds both whole ramps and the settling of Q. The mean of the four corners stands for a",
+                  "transient of the grid in section 6.", "",
+                  "| Kit | Cell | Slew (ps) | Load (fF) | Window (ns) | CPU a transient, runs (s) | Median (s) |",
+                  "|-----|------|----------:|----------:|------------:|---------------------------|-----------:|"]
+        for kit, flop in flops:
+            for corner in flop["corners"]:
+                runs = ", ".join(f"{value:.2f}" for value in corner["transient_s"])
+                lines.append(f"| {kit} | {flop['cell']} | {corner['slew_ps']:g} | {corner['load_ff']:g} | "
+                             f"{corner['window_ns']:.2f} | {runs} | {corner['transient_median_s']:.2f} |")
+    return lines + [""]
+
+
+def sessions_section(build: Path, kits: list[str]) -> list[str]:
+    lines = [
+        "## 4. Sessions of the full build",
+        "",
+        "Each stage of each cell is split into ngspice sessions of one thread. The table sums them.",
+        "Core-minutes are the sessions' own CPU time, and the wall time is that of the longest session.",
         "",
         "| Kit | Cell | Stage | Sessions | Transients | Core-minutes | Longest session (s) | Peak memory (MB) | ms a transient |",
         "|-----|------|-------|---------:|-----------:|-------------:|--------------------:|-----------------:|---------------:|",
@@ -137,13 +379,17 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_seconds: 
     for kit, row in per_deck:
         lines.append(f"| {kit} | {row['cell']} | {row['deck']} | {row['transients']} | {row['cpu_s'] / 60:.2f} | "
                      f"{row['wall_s']:.0f} | {row['peak_mb']:.0f} |")
+    return lines + [""]
 
-    lines += ["", "## 3. Numerical options", "",
-              "The options above hold for every deck. Each signoff run below re-simulates grid points",
-              "with its own options, so the difference at tt_fresh, where the written table is the swept",
-              "value itself, measures the project's options against signoff's re-simulation.", "",
-              "| Configuration | Grid points | Median difference (%) | Worst (%) | Worst (ps) | Worst item |",
-              "|---------------|------------:|----------------------:|----------:|-----------:|------------|"]
+
+def options_section(reports: list[Path], candidates: list[Path], kits: list[str]) -> list[str]:
+    lines = ["## 5. Numerical options", "",
+             "The options above hold for every deck, chosen by the options comparison report. Each signoff",
+             "run below re-simulates grid points with its own options, so the difference at tt_fresh, where",
+             "the written table is the swept value itself, measures the project's options against signoff's",
+             "re-simulation.", "",
+             "| Configuration | Grid points | Median difference (%) | Worst (%) | Worst (ps) | Worst item |",
+             "|---------------|------------:|----------------------:|----------:|-----------:|------------|"]
     for report in reports:
         agreement = signoff_agreement(report)
         lines.append(f"| {report.parent.name} | {agreement['count']} | {agreement['median_pct']:.2f} | "
@@ -151,23 +397,86 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_seconds: 
     if candidates:
         lines += ["", "The candidates below were swept in full, written and judged by signoff's arcs check at every",
                   "corner. Their grid-point items compare the library, swept value or fit, with signoff's own",
-                  "ngspice run; the cost is CPU time a transient in the sweep stage.", "",
+                  "ngspice run. The cost is CPU time a transient in the sweep stage.", "",
                   "| Options | Kit | ms a transient | Grid points | Median difference (%) | Worst (%) | Worst (ps) |",
                   "|---------|-----|---------------:|------------:|----------------------:|----------:|-----------:|"]
         for folder in candidates:
             lines += candidate_rows(folder, kits)
-    for remark in remarks:
-        lines += ["", remark]
     lines += ["", "signoff's reference check compares the fresh tables with the kit's own at tt_fresh.", "",
               "| Configuration | Figure | Median error (%) |", "|---------------|--------|-----------------:|"]
     for report in reports:
         for name, value in signoff_agreement(report)["medians"].items():
             lines.append(f"| {report.parent.name} | {name} | {value:.2f} |")
-    lines += ["", "## 4. CI", ""]
-    if ci_seconds is None:
-        lines.append("CI's wall time was not measured in this run.")
-    else:
-        lines.append(f"`bash .ci/run` on a clean clone took {ci_seconds / 60:.1f} minutes on {os.cpu_count()} cores, "
-                     "against CI's limit of 60 minutes.")
+    return lines + [""]
+
+
+def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, float, str]]) -> list[str]:
+    lines = ["## 6. CI on 2 cores", "",
+             "`taskset -c 0,1 bash .ci/run` ran on a clean clone, pinned to two cores. make test timed each",
+             "of its steps with /usr/bin/time, and the whole run was timed the same way.", "",
+             "| Step | Wall (min) | CPU (min) |", "|------|-----------:|----------:|"]
+    for step in steps.values():
+        lines.append(f"| {step.name} | {step.wall_s / 60:.1f} | {step.cpu_s / 60:.1f} |")
+
+    lines += ["", "The CI sample's sessions in that run are summed below by cell and stage.", "",
+              "| Kit | Cell | Stage | Sessions | Transients | Core-minutes |",
+              "|-----|------|-------|---------:|-----------:|-------------:|"]
+    for kit in ("sky130A", "ihp-sg13g2"):
+        groups = defaultdict(list)
+        for row in session_rows(ci_build, kit):
+            groups[(row["cell"], stage(row["deck"]))].append(row)
+        for (cell, name), rows in sorted(groups.items()):
+            lines.append(f"| {kit} | {cell} | {name} | {len(rows)} | {sum(row['transients'] for row in rows)} | "
+                         f"{sum(row['cpu_s'] for row in rows) / 60:.1f} |")
+
+    total = sum(minutes for _, minutes, _ in budget)
+    lines += ["", "The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on",
+              "sg13g2) is costed below on 2 cores. Built cells are measured in the run above. The others are",
+              "estimated from the grid and sweep transients per arc-state of a built cell of the same kit and",
+              "from transient costs measured by `make cost`.", "",
+              "| Item | CPU (min) | Basis |", "|------|----------:|-------|"]
+    for item, minutes, basis in budget:
+        lines.append(f"| {item} | {minutes:.1f} | {basis} |")
+    lines.append(f"| total | {total:.1f} | against {CI_CPU_LIMIT_MIN} CPU-minutes, {CI_LIMIT_MIN} minutes on 2 cores |")
+    return lines + [""]
+
+
+def summary_section(costs: dict[str, dict], steps: dict[str, Step], budget_total: float) -> list[str]:
+    values = (
+        f"{costs['sky130A']['ratio']['ratio']:.1f}",
+        f"{costs['sky130A']['load_share_pct']:.2f}",
+        f"{costs['ihp-sg13g2']['load_share_pct']:.2f}",
+        f"{steps['ci'].wall_s / 60:.1f}",
+        f"{steps['ci'].cpu_s / 60:.1f}",
+        f"{budget_total:.1f}",
+    )
+    lines = ["## 3. Summary", "",
+             "The figures that step 2 of the build order asks for are gathered below from sections 2 and 6.", "",
+             "| Figure | Value |", "|--------|------:|"]
+    lines += [f"| {label} | {value} |" for label, value in zip(SUMMARY_LABELS, values)]
+    return lines + [""]
+
+
+SIGNOFF_BUILDS = {"sky130_hd_aged": ("full", "sky130A"), "sky130_hd_ci": ("ci", "sky130A"),
+                  "sg13g2_aged": ("full", "ihp-sg13g2"), "sg13g2_ci": ("ci", "ihp-sg13g2")}
+
+
+def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path, ci_build: Path, out: Path,
+                 candidates: list[Path] = ()) -> None:
+    costs = {kit: cost_record(build, kit) for kit in kits}
+    steps = timed_steps(ci_log)
+    ci_sessions = {kit: session_rows(ci_build, kit) for kit in kits}
+    built_arc_states = {cell: count for kit in kits for cell, count in arc_states(ci_build, kit).items()}
+    signoff_cells = {config: len(arc_states(build if which == "full" else ci_build, kit))
+                     for config, (which, kit) in SIGNOFF_BUILDS.items()}
+    budget = budget_rows(ci_sessions, built_arc_states, costs, steps, signoff_cells)
+    lines = ["# cinder-shift performance", "",
+             "<!-- Generated by `cinder-shift performance`; do not edit. -->", ""]
+    lines += run_section()
+    lines += cost_section(costs)
+    lines += summary_section(costs, steps, sum(minutes for _, minutes, _ in budget))
+    lines += sessions_section(build, kits)
+    lines += options_section(reports, list(candidates), kits)
+    lines += ci_section(steps, ci_build, budget)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
+    out.write_text("\n".join(lines).rstrip() + "\n")

@@ -16,8 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Iterable
 
-RESULT_FIELDS = 12
-MAX_TRANSIENTS = 2000        # one session's budget: 16 min at 0.47 s a transient
+THREAD_LINE = "set num_threads=1"
 
 
 class SpiceError(Exception):
@@ -27,6 +26,31 @@ class SpiceError(Exception):
 # ----------------------------------------------------------------------
 # Result lines
 # ----------------------------------------------------------------------
+
+def side_state(word: str) -> int:
+    if not word.startswith("s"):
+        raise ValueError(word)
+    return int(word[1:])
+
+
+# The one declaration of a RESULT line: the deck's echo, the parser and the
+# expected keys all read it.
+RESULT_FIELDS = ("kind", "cell", "arc", "state", "edge", "i", "j", "dvth_v", "status", "first", "second")
+RESULT_TYPES  = {"state": side_state, "i": int, "j": int, "dvth_v": float, "first": float, "second": float}
+KEY_FIELDS    = ("kind", "arc", "state", "edge", "i", "j", "dvth_v")
+
+
+def result_key(kind: str, arc: str, state: int, edge: str, i: int, j: int, dvth_v: float) -> tuple:
+    return (kind, arc, state, edge, i, j, round(dvth_v, 6))
+
+
+def result_echo(**words: object) -> str:
+    """The echo line a deck prints; state is the side state's index."""
+    words = dict(words, status="ok", state=f"s{words['state']}")
+    if set(words) != set(RESULT_FIELDS):
+        raise SpiceError(f"result line fields {sorted(words)} are not {', '.join(RESULT_FIELDS)}")
+    return "echo RESULT " + " ".join(str(words[name]) for name in RESULT_FIELDS)
+
 
 @dataclass(frozen=True)
 class Result:
@@ -44,19 +68,15 @@ class Result:
 
     @property
     def key(self) -> tuple:
-        return (self.kind, self.arc, self.state, self.edge, self.i, self.j, round(self.dvth_v, 6))
+        return result_key(*(getattr(self, name) for name in KEY_FIELDS))
 
 
 def parse_result(line: str, where: str) -> Result:
     words = line.split()
-    if len(words) != RESULT_FIELDS or words[0] != "RESULT":
+    if len(words) != len(RESULT_FIELDS) + 1 or words[0] != "RESULT":
         raise SpiceError(f"{where}: garbled result line: {line.strip()!r}")
     try:
-        state = words[4]
-        if not state.startswith("s"):
-            raise ValueError(state)
-        result = Result(words[1], words[2], words[3], int(state[1:]), words[5], int(words[6]),
-                        int(words[7]), float(words[8]), words[9], float(words[10]), float(words[11]))
+        result = Result(**{name: RESULT_TYPES.get(name, str)(word) for name, word in zip(RESULT_FIELDS, words[1:])})
     except ValueError:
         raise SpiceError(f"{where}: garbled result line: {line.strip()!r}") from None
     if result.status != "ok":
@@ -235,24 +255,36 @@ def kit_environment(kit) -> dict[str, str]:
 
 
 def spiceinit_text(kit) -> str:
+    """The kit's start-up lines, then one thread for the session.
+
+    ngspice evaluates BSIM4 devices on two threads unless told otherwise,
+    whatever OMP_NUM_THREADS says, so the thread line always comes last.
+    """
     lines = []
     if kit.spiceinit_file is not None:
         lines.append(Path(kit.spiceinit_file).read_text())
-    lines += list(kit.spiceinit_lines)
+    lines += [*kit.spiceinit_lines, THREAD_LINE]
     return "\n".join(lines) + "\n"
 
 
 def run_session(session: Session, kit, cache_dir: Path,
-                on_result: Callable[[Result], None] | None = None) -> Outcome:
-    """Runs one deck in its own folder, or reads its raw lines from the cache."""
-    if session.transients > MAX_TRANSIENTS:
-        raise SpiceError(f"{session.name}: {session.transients} transients, above the session budget of {MAX_TRANSIENTS}")
+                on_result: Callable[[Result], None] | None = None, limit: int | None = None) -> Outcome:
+    """Runs one deck in its own folder, or reads its raw lines from the cache.
+
+    A deck above the kit's session size is refused; only a cost measurement
+    gives its own limit.
+    """
+    limit = kit.session_transients if limit is None else limit
+    if session.transients > limit:
+        raise SpiceError(f"{session.name}: {session.transients} transients, above the session size "
+                         f"of {limit} for {kit.name}")
     environment = kit_environment(kit)
     spiceinit = spiceinit_text(kit)
     key = session_key(session.deck, session.netlist, spiceinit, list(kit.model_lines), environment)
     cache_file = cache_dir / f"{key}.txt"
     deck_path = session.run_dir / "deck.sp"
 
+    # cache hit
     if cache_file.is_file():
         lines = cache_file.read_text().splitlines()
         results = judge(lines, 0, f"{deck_path} (cached)", session.expected)
@@ -261,10 +293,13 @@ def run_session(session: Session, kit, cache_dir: Path,
                 on_result(result)
         return Outcome(session.name, results, True, 0.0, 0.0, 0.0, session.transients)
 
+    # run folder
     session.run_dir.mkdir(parents=True, exist_ok=True)
     deck_path.write_text(session.deck)
     (session.run_dir / ".spiceinit").write_text(spiceinit)
     log_path = session.run_dir / "ngspice.log"
+
+    # ngspice
     started = time.monotonic()
     lines = []
     with open(log_path, "w") as log:
@@ -283,8 +318,11 @@ def run_session(session: Session, kit, cache_dir: Path,
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - started
+
+    # verdict
     results = judge(lines, process.returncode, str(deck_path), session.expected)
 
+    # cache, raw lines only
     cache_dir.mkdir(parents=True, exist_ok=True)
     temporary = cache_file.with_suffix(".tmp")
     temporary.write_text("\n".join(line for line in lines if line.startswith("RESULT")) + "\n")

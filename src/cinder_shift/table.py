@@ -93,7 +93,7 @@ def _bracket(points: np.ndarray, x: float) -> tuple[int, int, float]:
     if points.size == 1:
         return 0, 0, 0.0
 
-    # searchsorted finds the interval, then clamp to the end intervals
+    # Interval, clamped to the ends
     lower = int(np.searchsorted(points, x, side="right")) - 1
     lower = min(max(lower, 0), points.size - 2)
     upper = lower + 1
@@ -107,11 +107,13 @@ def _lookup(index_1: np.ndarray, index_2: np.ndarray, table: np.ndarray,
     lower_1, upper_1, fraction_1 = _bracket(index_1, x1)
     lower_2, upper_2, fraction_2 = _bracket(index_2, x2)
 
+    # Corner values
     y00 = table[lower_1, lower_2]
     y01 = table[lower_1, upper_2]
     y10 = table[upper_1, lower_2]
     y11 = table[upper_1, upper_2]
 
+    # Bilinear blend
     return float(
         (1.0 - fraction_1) * (1.0 - fraction_2) * y00
         + fraction_1 * (1.0 - fraction_2) * y10
@@ -135,7 +137,6 @@ def interpolate(index_1: ArrayLike, index_2: ArrayLike, values: ArrayLike,
 
 
 def interpolate_1d(index: ArrayLike, values: ArrayLike, x: float) -> float:
-    """Value of a one-axis table at x."""
     axis = _axis("index", index)
     table = _values("values", values, (axis.size,))
 

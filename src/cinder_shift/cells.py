@@ -1,0 +1,128 @@
+# ----------------------------------------------------------------------
+# cells.py  cell ports, pins and arc groups from the kit
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import logic
+from .netlist import build_netlist
+
+
+class CellError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Cells and arc groups
+# ----------------------------------------------------------------------
+
+@dataclass
+class ArcGroup:
+    """The arcs of one output and related pin, one per sense."""
+    output:      str
+    related_pin: str
+    timing_type: str
+    arcs:        list[logic.Arc]
+    index_1_s:   list[float]
+    index_2_f:   list[float]
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}_to_{self.output}"
+
+
+@dataclass
+class CellJob:
+    kit:      object
+    name:     str
+    info:     object
+    netlist:  Path
+    ports:    list[str]
+    inputs:   list[str]
+    outputs:  list[str]
+    groups:   list[ArcGroup] = field(default_factory=list)
+
+    @property
+    def supplies(self) -> dict[str, float]:
+        return {port: self.kit.supplies[port] for port in self.ports if port in self.kit.supplies}
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CellError(f"{netlist}: no .subckt {cell}")
+
+
+# ----------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------
+
+def time_scale(kit) -> float:
+    unit = kit.header.time_unit.strip().lower()
+    scales = {"1ns": 1e-9, "1ps": 1e-12, "1us": 1e-6, "10ps": 1e-11, "100ps": 1e-10}
+    if unit not in scales:
+        raise CellError(f"kit {kit.name}: time_unit {unit!r} is not understood")
+    return scales[unit]
+
+
+def capacitance_scale(kit) -> float:
+    value, unit = kit.header.capacitive_load_unit
+    scales = {"pf": 1e-12, "ff": 1e-15, "nf": 1e-9}
+    if unit.lower() not in scales:
+        raise CellError(f"kit {kit.name}: capacitive_load_unit {unit!r} is not understood")
+    return float(value) * scales[unit.lower()]
+
+
+# ----------------------------------------------------------------------
+# Preparation
+# ----------------------------------------------------------------------
+
+def prepare_cell(kit, name: str, build: Path) -> CellJob:
+    """Netlist, pins and arc groups of one cell, with the kit's index points."""
+    name = kit.cell_name(name)
+    info = kit.cell(name)
+    netlist = build_netlist(kit, name, build / "netlists" / f"{name}.sp", build / "extract" / name)
+
+    # pins against ports
+    ports = subckt_ports(netlist, name)
+    signals = [port for port in ports if port not in kit.supplies]
+    inputs = [pin for pin in info.inputs if pin in signals]
+    outputs = [pin for pin in info.outputs if pin in signals]
+    missing = [pin for pin in info.inputs + info.outputs if pin not in ports]
+    if missing:
+        raise CellError(f"{name}: Liberty pins {missing} are not ports of {netlist}")
+    strangers = [port for port in signals if port not in inputs + outputs]
+    if strangers:
+        raise CellError(f"{name}: netlist ports {strangers} are neither supplies nor Liberty pins")
+    job = CellJob(kit, name, info, netlist, ports, inputs, outputs)
+
+    # arc groups on the kit's index points
+    seconds, farads = time_scale(kit), capacitance_scale(kit)
+    for output in outputs:
+        function = info.pins[output].function
+        if not function:
+            raise CellError(f"{name}: output {output} has no function")
+        arcs = logic.derive_arcs(output, function, inputs)
+        for related in inputs:
+            own = [arc for arc in arcs if arc.related_pin == related]
+            if not own:
+                continue
+            timings = [timing for timing in info.timings
+                       if timing.pin == output and timing.related_pin == related and "cell_rise" in timing.tables]
+            if not timings:
+                raise CellError(f"{name}: the kit Liberty has no cell_rise table for {related} to {output}")
+            table = timings[0].tables["cell_rise"]
+            variables = table.variables
+            if variables[:2] != ("input_net_transition", "total_output_net_capacitance"):
+                raise CellError(f"{name}: {related} to {output} table variables {variables} are not slew then load")
+            job.groups.append(ArcGroup(output, related, timings[0].timing_type, own,
+                                       [value * seconds for value in table.index_1],
+                                       [value * farads for value in table.index_2]))
+    if not job.groups:
+        raise CellError(f"{name}: no timing arc follows from its functions")
+    return job

@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------
+# sessions.py  deck plans, session verdicts and the worker pool
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import json
+import os
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from itertools import groupby
+from pathlib import Path
+from typing import Sequence
+
+from tqdm import tqdm
+
+from . import logic
+from .cells import ArcGroup, CellJob
+from .deck import OPTIONS, DeckPlan, DelayRun, ShiftBlock, Thresholds, render_arc_deck
+from .spice import Outcome, Result, Session, result_key, run_session
+
+SETTLED_SHARE    = 0.02      # output within this share of a rail
+DEFAULT_PEAK_MB  = 600       # job cap before any session was measured
+
+
+class SessionError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Session size
+# ----------------------------------------------------------------------
+
+LOAD_SHARE = 0.05            # model load, largest share of a session's CPU
+
+
+def load_share(load_s: float, transient_s: float, transients: int) -> float:
+    return load_s / (load_s + transients * transient_s)
+
+
+def session_size(load_s: float | None, transient_s: float | None, share: float = LOAD_SHARE) -> int:
+    """Fewest transients a session for which the model load is at most share of its CPU."""
+    for name, value in (("model load", load_s), ("transient cost", transient_s)):
+        if value is None or not value > 0:
+            raise SessionError(f"session size: the {name} must be a measured time above zero, got {value!r}")
+    count = max(1, int(load_s * (1 - share) / (share * transient_s)))
+    while load_share(load_s, transient_s, count) > share:
+        count += 1
+    while count > 1 and load_share(load_s, transient_s, count - 1) <= share:
+        count -= 1
+    return count
+
+
+# ----------------------------------------------------------------------
+# Plans
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    i:      int
+    j:      int
+    slew_s: float
+    load_f: float
+
+
+def shift_blocks(pairs: Sequence[tuple[float, DelayRun]]) -> list[ShiftBlock]:
+    """Consecutive (shift, run) pairs as loops, shifts with equal runs sharing one."""
+    blocks: list[ShiftBlock] = []
+    for shift, items in groupby(pairs, key=lambda pair: pair[0]):
+        runs = tuple(run for _, run in items)
+        if blocks and blocks[-1].runs == runs:
+            blocks[-1] = ShiftBlock((*blocks[-1].dvth_v, shift), runs)
+        else:
+            blocks.append(ShiftBlock((shift,), runs))
+    return blocks
+
+
+def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: Sequence[float],
+               stage: str, capacitance: bool, size: int, options: str = OPTIONS) -> list[DeckPlan]:
+    """Sessions of one arc group at most size transients each, as even as the count allows.
+
+    The split depends on the work and the kit's session size alone, so decks,
+    cache keys and values are the same whatever the number of workers.
+    """
+    if size < 1:
+        raise SessionError(f"session size {size} is not a positive transient count")
+    light = min(points, key=lambda point: (point.slew_s, point.load_f))
+    runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, capacitance and point == light)
+            for arc in group.arcs for state in range(len(arc.states)) for point in points]
+    pairs = [(round(float(shift), 6), run) for shift in dvth_v for run in runs]
+    count = -(-len(pairs) // size)
+    plans = []
+    for number in range(count):
+        part = pairs[number * len(pairs) // count:(number + 1) * len(pairs) // count]
+        plans.append(DeckPlan(f"{stage}_{group.name}_{number}", job.name, job.netlist.resolve(), job.ports,
+                              job.inputs, job.outputs, shift_blocks(part), job.supplies, options))
+    return plans
+
+
+def expected_keys(plan: DeckPlan) -> set[tuple]:
+    keys = set()
+    for block in plan.blocks:
+        for dvth in block.dvth_v:
+            for run in block.runs:
+                where = (run.arc.name, run.state_index)
+                keys.add(result_key("delay", *where, "rise", run.i, run.j, dvth))
+                keys.add(result_key("delay", *where, "fall", run.i, run.j, dvth))
+                keys.add(result_key("settle", *where, "both", run.i, run.j, dvth))
+                if run.capacitance:
+                    keys.add(result_key("charge", *where, "rise", run.i, run.j, dvth))
+                    keys.add(result_key("charge", *where, "fall", run.i, run.j, dvth))
+    return keys
+
+
+def session_for(job: CellJob, plan: DeckPlan, build: Path) -> Session:
+    return Session(plan.name, render_arc_deck(plan, job.kit), job.netlist.resolve(),
+                   build / "runs" / job.name / plan.name, expected_keys(plan), plan.transients)
+
+
+# ----------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------
+
+def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
+    """Verdicts the deck cannot give: settled outputs and crossings inside the window."""
+    thresholds = Thresholds.from_header(job.kit.header)
+    vdd = job.kit.vdd_v
+    arcs = {run.arc.name: run.arc for run in plan.runs}
+    slews = {(run.arc.name, run.state_index, run.i, run.j): run.slew_s for run in plan.runs}
+    where = f"{job.name} deck {plan.name}"
+    for result in results:
+        arc = arcs[result.arc]
+
+        # settled levels
+        if result.kind == "settle":
+            low_first = arc.timing_sense == logic.NEGATIVE_UNATE
+            wanted = (0.0, vdd) if low_first else (vdd, 0.0)
+            for measured, target, moment in zip((result.first, result.second), wanted,
+                                                ("before the falling input", "at the end")):
+                if abs(measured - target) > SETTLED_SHARE * vdd:
+                    raise SessionError(f"{where}: {result.arc} state {result.state} point {result.i},{result.j} "
+                                       f"dvth {result.dvth_v:g} V: output at {measured:.4g} V {moment}, "
+                                       f"not settled at {target:g} V")
+
+        # crossings
+        elif result.kind == "delay":
+            slew = slews[(result.arc, result.state, result.i, result.j)]
+            rising_input = (result.edge == "rise") != (arc.timing_sense == logic.NEGATIVE_UNATE)
+            lead = thresholds.ramp_start_s(slew, rising_input)
+            if result.first < -lead:
+                raise SessionError(f"{where}: {result.arc} {result.edge} at point {result.i},{result.j}: "
+                                   f"output crossed {-result.first:.4g} s before the input threshold, "
+                                   f"before the edge began")
+            if result.second <= 0:
+                raise SessionError(f"{where}: {result.arc} {result.edge}: transition {result.second:.4g} s "
+                                   f"is not positive")
+
+
+# ----------------------------------------------------------------------
+# Pool
+# ----------------------------------------------------------------------
+
+def available_mb() -> float:
+    for line in Path("/proc/meminfo").read_text().splitlines():
+        if line.startswith("MemAvailable:"):
+            return int(line.split()[1]) / 1024
+    raise SessionError("/proc/meminfo gives no MemAvailable")
+
+
+def default_jobs(build: Path) -> int:
+    """The cores, capped by memory at the largest session measured so far."""
+    cores = os.cpu_count() or 1
+    peak = DEFAULT_PEAK_MB
+    record = build / "sessions.json"
+    if record.is_file():
+        peaks = [entry["peak_mb"] for entry in json.loads(record.read_text()) if entry["peak_mb"] > 0]
+        if peaks:
+            peak = max(peaks)
+    return max(1, min(cores, int(available_mb() // (1.25 * peak))))
+
+
+def run_plans(work: list[tuple[CellJob, DeckPlan]], build: Path, jobs: int,
+              label: str) -> dict[tuple[str, str], list[Result]]:
+    """Every deck, longest first; checked results by cell and deck name."""
+    sessions = [(job, plan, session_for(job, plan, build)) for job, plan in work]
+    sessions.sort(key=lambda item: -item[2].transients)
+    for _, plan, session in sessions:
+        print(f"  deck {plan.cell}/{plan.name}: {session.transients} transients", flush=True)
+
+    # progress by settled outputs, one a transient
+    total = sum(session.transients for _, _, session in sessions)
+    lock = threading.Lock()
+    bar = tqdm(total=total, desc=label, unit="tran", mininterval=2.0, disable=None)
+
+    def counted(result: Result) -> None:
+        if result.kind == "settle":
+            with lock:
+                bar.update(1)
+
+    def one(item) -> tuple[CellJob, Outcome]:
+        job, plan, session = item
+        outcome = run_session(session, job.kit, build / "cache", counted)
+        check_results(job, plan, outcome.results)
+        return job, outcome
+
+    found: dict[tuple[str, str], list[Result]] = {}
+    outcomes = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for job, outcome in pool.map(one, sessions):
+            found[(job.name, outcome.name)] = outcome.results
+            outcomes.append((job.name, outcome))
+    bar.close()
+    record_sessions(build, outcomes)
+    return found
+
+
+def record_sessions(build: Path, outcomes) -> None:
+    record = build / "sessions.json"
+    entries = json.loads(record.read_text()) if record.is_file() else []
+    by_name = {(entry["cell"], entry["deck"]): entry for entry in entries}
+    for cell, outcome in outcomes:
+        if outcome.cached and (cell, outcome.name) in by_name:
+            continue
+        by_name[(cell, outcome.name)] = {
+            "cell": cell, "deck": outcome.name, "transients": outcome.transients, "cached": outcome.cached,
+            "wall_s": round(outcome.wall_s, 2), "cpu_s": round(outcome.cpu_s, 2), "peak_mb": round(outcome.peak_mb, 1)}
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps(list(by_name.values()), indent=1) + "\n")

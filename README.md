@@ -16,6 +16,7 @@ package on a fresh machine.
 
     make          # both kits' cells, fresh and aged libraries in lib/, and signoff
     make test     # the tests, then CI's sample built afresh in build/ci and signed off
+    make cost     # model load, transient cost and session ratio, into build/KIT/cost.json
 
 The stages can also be run one at a time.
 
@@ -26,7 +27,10 @@ The stages can also be run one at a time.
 
 sweep extracts or copies each cell's netlist into build/KIT/netlists, adds grid points where
 bilinear interpolation misses (build/KIT/grid.json), runs every ngspice session and writes
-build/KIT/sweep.json. fit writes build/KIT/fit.json with every method, and --method with
+build/KIT/sweep.json. Every session runs one ngspice thread and holds at most the kit's session
+size in transients (kits/KIT.toml), chosen so that loading the models takes at most 5% of its CPU
+time. CI's sample is swept at 0 to 200 mV in 40 mV steps (0:0.200:0.040), and lib/ci is built by
+that same recipe. The full libraries keep 10 mV steps. fit writes build/KIT/fit.json with every method, and --method with
 --anchored selects the one that write uses. write takes dVth in volts within the swept range,
 and takes the kit from the file name when it names one fitted kit (sky130 or sg13g2).
 
@@ -42,6 +46,7 @@ installed by the project.
 | Yosys         | reading the written libraries, and the adder when it is built        |
 | OpenSTA (sta) | reading the written libraries, and timing the adder                  |
 | signoff       | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| GNU time      | /usr/bin/time, the wall and CPU time of each step of make test (installed by .ci/run) |
 
 The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). The Python packages are numpy,
 liberty-parser, tqdm and pytest, all served by PyPI. matplotlib is named by the architecture for the
@@ -67,6 +72,6 @@ while signoff/pending holds a row.
 | src/cinder_shift/    | the package                                                |
 | signoff/             | configurations, locked limits and the pending list         |
 | lib/                 | committed aged libraries, lib/ci for CI's sample           |
-| reports/             | performance.md                                             |
+| reports/             | performance.md, options.md                                 |
 | doc/                 | design_review.rst                                          |
 | tests/               | pytest, with inputs in tests/cases                         |
