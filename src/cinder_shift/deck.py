@@ -18,10 +18,11 @@ from .spice import result_echo
 TEMPLATES = PROJECT_ROOT / "templates"
 
 # Numerical options of every deck, chosen against signoff's re-simulation
-# (performance report, section 3). trtol=1 ran 20% faster a transient but
-# needed more grid points and missed signoff by up to 1.4%. The sg13g2 kit
-# leaves klu off as not working for every simulation, but here it gives the
-# same results to the printed digits on both kits and runs nand3_1 faster.
+# (options comparison report, section 1). trtol=1 ran 20% faster a transient
+# but needed more grid points and missed signoff by up to 1.4%. The sg13g2
+# kit leaves klu off as not working for every simulation, but here klu gives
+# the same delays and slews to the printed digits as the default solver on
+# both kits, at about the same CPU time (performance report, section 2).
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 LEAD_S          = 20e-12     # quiet time before the first edge

@@ -36,8 +36,8 @@ and takes the kit from the file name when it names one fitted kit (sky130 or sg1
 
 ## 2. Tools
 
-The tools below must be on PATH. They are used as installed on the machine and are not
-installed by the project.
+The tools below must be on PATH. They are used as installed on the machine, except make and
+GNU time, which .ci/run installs from Debian's packages where they are missing.
 
 | Tool          | Use                                                                  |
 |---------------|----------------------------------------------------------------------|
@@ -46,7 +46,7 @@ installed by the project.
 | Yosys         | reading the written libraries, and the adder when it is built        |
 | OpenSTA (sta) | reading the written libraries, and timing the adder                  |
 | signoff       | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| GNU time      | /usr/bin/time, the wall and CPU time of each step of make test (installed by .ci/run) |
+| GNU time      | /usr/bin/time, the wall and CPU time of each step of make test       |
 
 The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). The Python packages are numpy,
 liberty-parser, tqdm and pytest, all served by PyPI. matplotlib is named by the architecture for the
