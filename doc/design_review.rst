@@ -194,7 +194,11 @@ and the others stand with the step that builds what they name.
        and largest slew, and the levers it needs, are in the performance report, section 6.
      - tests/test_spice.py::test_live_sky130_session_runs_one_thread,
        tests/test_sessions.py::test_session_size_is_the_fewest_transients_at_five_percent, make
-       cost, and taskset -c 0,1 bash .ci/run on a clean clone (performance report, section 6)
+       cost, and taskset -c 0,1 bash .ci/run on a clean clone, which took 9.6 minutes and 15.9
+       CPU-minutes with inv_8 and nand3_1 built (performance report, section 6). The whole
+       locked sample is estimated there at 223 CPU-minutes as planned today, and at 115 with four
+       levers of dfrbp_1's constraint searches and shift list that are not built yet, so the
+       finding stays open until dfrbp_1 is built
    * - R15
      - The sky130 adder mapping crashes Yosys with abc -g AOI3,MUX
      - high

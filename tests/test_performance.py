@@ -6,8 +6,9 @@ import json
 
 import pytest
 
-from cinder_shift.performance import (ReportError, Step, budget_rows, cost_record, flop_transient_s, session_rows,
-                                      signoff_agreement, timed_steps)
+from cinder_shift.performance import (Levers, ReportError, Step, budget_rows, chosen_estimate, cost_record,
+                                      flop_grid_points, flop_transient_s, session_rows, signoff_agreement,
+                                      timed_steps)
 
 
 def report(tmp_path, items, figures=None):
@@ -126,7 +127,8 @@ def test_budget_rows_against_a_hand_calculation():
     costs = {"sky130A": {"transient_s": 0.1, "load_median_s": 10.0, "session_transients": 4000},
              "ihp-sg13g2": {"transient_s": 0.05, "load_median_s": 0.5, "session_transients": 100,
                             "flop": {"corners": [{"transient_median_s": 0.5}, {"transient_median_s": 1.0},
-                                                 {"transient_median_s": 2.0}, {"transient_median_s": 2.5}]}}}
+                                                 {"transient_median_s": 2.0}, {"transient_median_s": 2.5}]},
+                            "flop_grid": {"kit_index_1": 7, "kit_index_2": 7, "split_index_1": 1, "split_index_2": 1}}}
     steps = {"pytest": Step("pytest", 60.0, 120.0),
              **{f"signoff {config}": Step(config, 60.0, 60.0 * cells) for config, cells in
                 (("sky130_hd_aged", 1), ("sky130_hd_ci", 1), ("sg13g2_aged", 1), ("sg13g2_ci", 1))}}
@@ -138,14 +140,41 @@ def test_budget_rows_against_a_hand_calculation():
     assert rows["sky130_fd_sc_hd__inv_8"] == pytest.approx(3.0)
     # a21oi_1: 5 x 1800 = 9000 transients x 0.1 s + 3 loads of 10 s = 930 s
     assert rows["sky130_fd_sc_hd__a21oi_1"] == pytest.approx(930.0 / 60)
-    # dfrbp_1: 2 x (300 + 600) = 1800 transients x 1.5 s + 18 loads of 0.5 s = 2709 s
-    assert rows["sg13g2_dfrbp_1"] == pytest.approx(2709.0 / 60)
-    # 108 points x (13 + 5 x 4) probes x 1.5 s
-    assert rows["sg13g2_dfrbp_1 constraints"] == pytest.approx(108 * 33 * 1.5 / 60)
+    # dfrbp_1 at 1.5 s a transient on an 8 x 8 grid checked at 15 x 15 points:
+    # 2 x (2 x 225 + 64 x 6) = 1668 transients
+    assert rows["sg13g2_dfrbp_1"] == pytest.approx(1668 * 1.5 / 60)
+    # 108 cold searches of 13 probes and 540 warm ones of 9, two-edge probes
+    assert rows["sg13g2_dfrbp_1 constraints"] == pytest.approx((108 * 13 + 540 * 9) * 1.5 / 60)
     # signoff: 1 min a cell x (5 + 3 + 3 + 2) cells; faults: 2 runs of 3 cells
     assert rows["signoff"] == pytest.approx(13.0)
     assert rows["planted faults"] == pytest.approx(6.0)
     assert rows["pytest"] == pytest.approx(2.0)
+
+    levered = {item: minutes for item, minutes, _ in
+               budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells,
+                           Levers(flop_shifts=3, cold_per_table=True, warm_probes=4, probe_edges=1))}
+    # 2 x (450 + 64 x 3) = 1284 transients; 9 cold and 315 warm searches of one-edge probes
+    assert levered["sg13g2_dfrbp_1"] == pytest.approx(1284 * 1.5 / 60)
+    assert levered["sg13g2_dfrbp_1 constraints"] == pytest.approx((9 * 13 + 315 * 4) * 0.75 / 60)
+    assert levered["sky130_fd_sc_hd__a21oi_1"] == rows["sky130_fd_sc_hd__a21oi_1"]
+
+    halved = {item: minutes for item, minutes, _ in
+              budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells,
+                          Levers(sweep_shifts=3))}
+    # inv_8: 60 s of grid and half of 120 s of sweep; a21oi_1: 5 x (600 + 600) transients x 0.1 s + 2 loads
+    assert halved["sky130_fd_sc_hd__inv_8"] == pytest.approx(2.0)
+    assert halved["sky130_fd_sc_hd__a21oi_1"] == pytest.approx(620.0 / 60)
+
+
+@pytest.mark.parametrize("baseline, totals, expected", [
+    (120.0, [150.0, 100.0], (120.0, [])),
+    (120.1, [120.0, 100.0], (120.0, ["first"])),
+    (130.0, [125.0, 119.9], (119.9, ["first", "second"])),
+    (130.0, [125.0, 120.1], (120.1, ["first", "second"])),
+])
+def test_estimate_takes_the_fewest_levers_that_bring_it_under(baseline, totals, expected):
+    named = [(name, "", total) for name, total in zip(("first", "second"), totals)]
+    assert chosen_estimate(baseline, named) == expected
 
 
 def test_budget_without_a_signoff_time_fails():
@@ -165,3 +194,8 @@ def test_cost_record_without_a_figure_fails(tmp_path):
         cost_record(tmp_path, "sky130A")
     with pytest.raises(ReportError, match="run make cost first"):
         cost_record(tmp_path, "ihp-sg13g2")
+
+
+def test_budget_without_the_flip_flop_grid_probe_fails():
+    with pytest.raises(ReportError, match="no flip-flop grid probe"):
+        flop_grid_points({"kit": "ihp-sg13g2", "flop": {"corners": [{"transient_median_s": 1.0}]}})

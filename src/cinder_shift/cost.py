@@ -10,15 +10,20 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
 
 from .cells import CellJob, prepare_cell
-from .deck import OPTIONS, DeckPlan
-from .flop import prepare_flop, transient_cost_s
+from .deck import OPTIONS, DeckPlan, Thresholds
+from .flop import clock_timeline, prepare_flop, read_delays, render_clock_deck, run_deck, transient_cost_s
+from .grid import GroupGrid
 from .sessions import Point, load_share, plan_decks, session_for, session_size, shift_blocks
 from .spice import Outcome, Session, run_session
 
-SAMPLE_SEED   = 2026         # lone-process sample of the ratio run
-SHIFT_STEP_V  = 0.001        # shifts that fill a session of the chosen size
+SAMPLE_SEED     = 2026       # lone-process sample of the ratio run
+SHIFT_STEP_V    = 0.001      # shifts that fill a session of the chosen size
+FLOP_GRID_END_V = 0.200      # largest shift, the far end of every grid round
 
 
 class CostError(Exception):
@@ -134,6 +139,38 @@ def flop_cost(kit, cell: str, build: Path, count: int, repeats: int) -> dict:
     return {"cell": flop.name, "transients_a_deck": count, "corners": corners}
 
 
+def flop_grid(kit, cell: str, build: Path, workers: int) -> dict:
+    """The flip-flop's clock to Q grid check of the first grid round, at zero and the largest shift.
+
+    Every kit grid point, edge midpoint and centre gets one clock edge
+    transient a shift, and the midpoints are judged as grid.py judges them,
+    so the estimate of its grid growth rests on a measurement.
+    """
+    flop = prepare_flop(kit, cell, build)
+    grid = GroupGrid(None, SimpleNamespace(name=f"{flop.clock}_to_{flop.output}"), flop.slews_s, flop.loads_f)
+    shifts = [0.0, FLOP_GRID_END_V]
+    thresholds = Thresholds.from_header(kit.header)
+
+    def one(point: Point) -> tuple[Point, list[tuple[float, float]], float]:
+        name = f"grid_{point.i}"
+        folder = build / "cost" / "flop_grid" / name
+        lines, code, cpu = run_deck(kit, render_clock_deck(flop, point.slew_s, point.load_f, shifts, 1, name), folder)
+        stop = clock_timeline(thresholds, point.slew_s, min(flop.slews_s), point.load_f).stop_s
+        return point, read_delays(lines, code, str(folder / "deck.sp"), shifts, 1, stop), cpu
+
+    points = grid.wanted()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(one, points))
+    for point, delays, _ in found:
+        grid.values[point.i] = np.array(delays).ravel()
+    split_1, split_2, worst, where = grid.check()
+    return {"points": len(points), "transients": len(points) * len(shifts),
+            "cpu_s": round(sum(cpu for _, _, cpu in found), 1),
+            "kit_index_1": len(flop.slews_s), "kit_index_2": len(flop.loads_f),
+            "split_index_1": len(split_1), "split_index_2": len(split_2),
+            "worst_over_half_bound": round(worst, 3), "at": where}
+
+
 def measure(kit, cell: str, build: Path, transients: int, repeats: int, sample: int, workers: int,
             flop: str | None = None) -> Path:
     """build/KIT/cost.json: load, transient cost, the size rule, and the ratio at the kit's size."""
@@ -151,6 +188,7 @@ def measure(kit, cell: str, build: Path, transients: int, repeats: int, sample: 
         "ratio": ratio(job, build, kit.session_transients, sample, workers) if sample else None,
         "solvers": solvers(job, build, transients),
         "flop": flop_cost(kit, flop, build, 5, repeats) if flop else None,
+        "flop_grid": flop_grid(kit, flop, build, workers) if flop else None,
     }
     path = build / "cost.json"
     path.write_text(json.dumps(record, indent=1) + "\n")

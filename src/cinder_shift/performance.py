@@ -37,10 +37,12 @@ class ReportError(Exception):
     pass
 
 
-def commit() -> str:
+def commit(folder: Path | None = None) -> str:
     try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True,
+                              cwd=folder)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, cwd=folder)
         return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git)"
@@ -169,32 +171,72 @@ def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
 
 @dataclass(frozen=True)
 class Planned:
-    """A locked CI cell not built yet, costed from a built cell of its kit."""
+    """A locked CI combinational cell not built yet, costed from a built cell of its kit."""
     cell:        str
     kit:         str
     arc_states:  int
     like:        str          # built cell whose grid and sweep per arc-state it follows
-    cost:        str          # "own" cost.json figure or "flop"
-    basis:       str
 
 
 # Delay arc-states from the kits' Liberty: a21oi_1 has one state on A1 and
 # on A2 and three on B1; ebufn_2 has A to Z and TE_B to Z with A at each
-# level; dfrbp_1 measures Q and Q_N in the same transient, one arc-state
-# for CLK and one for RESET_B.
+# level.
 PLANNED = (
-    Planned("sky130_fd_sc_hd__a21oi_1", "sky130A", 5, "sky130_fd_sc_hd__inv_8", "own",
-            "5 arc-states, grid and sweep per arc-state as inv_8"),
-    Planned("sky130_fd_sc_hd__ebufn_2", "sky130A", 3, "sky130_fd_sc_hd__inv_8", "own",
-            "3 arc-states, grid and sweep per arc-state as inv_8"),
-    Planned("sg13g2_dfrbp_1", "ihp-sg13g2", 2, "sg13g2_nand3_1", "flop",
-            "2 arc-states (CLK and RESET_B, Q and Q_N in one transient), grid and sweep per arc-state as nand3_1"),
+    Planned("sky130_fd_sc_hd__a21oi_1", "sky130A", 5, "sky130_fd_sc_hd__inv_8"),
+    Planned("sky130_fd_sc_hd__ebufn_2", "sky130A", 3, "sky130_fd_sc_hd__inv_8"),
 )
 
-CONSTRAINT_POINTS   = 108    # dfrbp_1 setup, hold, recovery, removal and pulse width points
-PROBES_COLD         = 13     # first shift, from a 2.5 ns bracket
-PROBES_WARM         = 4      # each later shift, from the previous shift's value
+# dfrbp_1 measures Q and Q_N in one transient, one arc-state for CLK and
+# one for RESET_B.
+FLOP                = "sg13g2_dfrbp_1"
+FLOP_ARC_STATES     = 2
+CONSTRAINT_POINTS   = 108    # setup, hold, recovery, removal and pulse width points of dfrbp_1
+CONSTRAINT_TABLES   = 9
+PROBES_COLD         = 13     # a search from a cold 2.5 ns bracket
+PROBES_WARM         = 9      # a bisection from a warm bracket, the most seen
+PROBES_INTERPOLATED = 4      # a search on the push-out curve from a neighbouring value
 FAULT_SIGNOFF_RUNS  = 2      # fault copies that run a signoff check
+
+
+@dataclass(frozen=True)
+class Levers:
+    """How the work not built yet is done in CI."""
+    cold_per_table:   bool = False                # a cold search once a table, not once a point
+    warm_probes:      int  = PROBES_WARM          # probes of a search that is not cold
+    probe_edges:      int  = 2                    # clock edges a constraint probe simulates
+    flop_shifts:      int  = CI_SHIFTS            # shifts of dfrbp_1's sweep and searches
+    sweep_shifts:     int  = CI_SHIFTS            # shifts of every other cell's sweep
+
+
+def added(*changes: dict) -> list[Levers]:
+    """Each lever with every lever before it."""
+    found, settings = [], {}
+    for change in changes:
+        settings.update(change)
+        found.append(Levers(**settings))
+    return found
+
+
+LEVERS = tuple(zip(
+    ("warm starts across points", "interpolated searches", "one-edge probes", "dfrbp_1 shift list",
+     "CI shift list"),
+    ("each constraint search starts from the previous point's value, so a table has one cold search",
+     f"a search interpolates on the push-out curve, {PROBES_INTERPOLATED} probes in place of {PROBES_WARM}",
+     "a constraint probe simulates one clock edge, half the measured two-edge transient",
+     "dfrbp_1's CI sweep and searches at 0, 100 and 200 mV",
+     "every CI sweep at 0, 100 and 200 mV, lib/ci built the same way"),
+    added({"cold_per_table": True}, {"warm_probes": PROBES_INTERPOLATED}, {"probe_edges": 1},
+          {"flop_shifts": 3}, {"sweep_shifts": 3}),
+))
+
+# build order step that builds each lever
+LEVER_STEPS = {
+    "warm starts across points": "with dfrbp_1's constraints in step 8",
+    "interpolated searches":     "with dfrbp_1's constraints in step 8",
+    "one-edge probes":           "with dfrbp_1's constraints in step 8",
+    "dfrbp_1 shift list":        "with dfrbp_1 in step 7",
+    "CI shift list":             "before a21oi_1 joins CI in step 4",
+}
 
 
 def flop_transient_s(cost: dict) -> float:
@@ -203,6 +245,20 @@ def flop_transient_s(cost: dict) -> float:
     if not corners:
         raise ReportError(f"{cost.get('kit', 'the kit')}: cost.json has no flip-flop corners")
     return statistics.mean(corner["transient_median_s"] for corner in corners)
+
+
+def flop_grid_points(cost: dict) -> tuple[int, int]:
+    """Grid points of every checked round and of the final grid, after the measured first-round splits.
+
+    The grid is taken to settle after the rows and columns that the first
+    round asked for.
+    """
+    grid = cost.get("flop_grid")
+    if not grid:
+        raise ReportError(f"{cost.get('kit', 'the kit')}: cost.json has no flip-flop grid probe")
+    rows = grid["kit_index_1"] + grid["split_index_1"]
+    columns = grid["kit_index_2"] + grid["split_index_2"]
+    return (2 * rows - 1) * (2 * columns - 1), rows * columns
 
 
 def per_arc_state(ci_sessions: list[dict], cell: str, arc_states: int) -> tuple[float, float]:
@@ -215,7 +271,8 @@ def per_arc_state(ci_sessions: list[dict], cell: str, arc_states: int) -> tuple[
 
 
 def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, int], costs: dict[str, dict],
-                steps: dict[str, Step], signoff_cells: dict[str, int]) -> list[tuple[str, float, str]]:
+                steps: dict[str, Step], signoff_cells: dict[str, int],
+                levers: Levers = Levers()) -> list[tuple[str, float, str]]:
     """(item, CPU minutes, basis) of the whole locked CI sample on 2 cores."""
     rows = []
 
@@ -227,42 +284,53 @@ def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, 
             raise ReportError(f"no time line for signoff {config}")
         per_cell[config] = step.cpu_s / cells
 
-    # built cells, measured
-    for kit, rows_of_kit in ci_sessions.items():
-        cells = sorted({row["cell"] for row in rows_of_kit})
-        for cell in cells:
-            cpu = sum(row["cpu_s"] for row in rows_of_kit if row["cell"] == cell)
-            count = sum(row["transients"] for row in rows_of_kit if row["cell"] == cell)
-            rows.append((cell, cpu / 60, f"measured, {count} transients"))
-
-    # planned cells, from per-arc-state counts and measured transient costs
+    # built cells, measured, their sweep scaled to the shift list
     holdout = 0.0
-    for plan in PLANNED:
-        grid, sweep = per_arc_state(ci_sessions[plan.kit], plan.like, built_arc_states[plan.like])
-        cost = costs[plan.kit]
-        transient = flop_transient_s(cost) if plan.cost == "flop" else cost["transient_s"]
-        transients = plan.arc_states * (grid + sweep)
-        load = cost["load_median_s"] * -(-transients // cost["session_transients"])
-        rows.append((plan.cell, (transients * transient + load) / 60,
-                     f"estimate, {transients:.0f} transients at {transient * 1000:.0f} ms, {plan.basis}"))
-        holdout += plan.arc_states * HOLDOUT_SHIFTS * (sweep / CI_SHIFTS + HOLDOUT_EXTRA) * transient
-
-    # dfrbp_1 constraints
-    probe = flop_transient_s(costs["ihp-sg13g2"])
-    probes = CONSTRAINT_POINTS * (PROBES_COLD + (CI_SHIFTS - 1) * PROBES_WARM)
-    rows.append(("sg13g2_dfrbp_1 constraints", probes * probe / 60,
-                 f"estimate, {probes} probes at {probe * 1000:.0f} ms, a two-edge transient each"))
-
-    # holdout of the built cells
+    scale = levers.sweep_shifts / CI_SHIFTS
     for kit, rows_of_kit in ci_sessions.items():
         for cell in sorted({row["cell"] for row in rows_of_kit}):
+            own = [row for row in rows_of_kit if row["cell"] == cell]
+            cpu = sum(row["cpu_s"] * (scale if stage(row["deck"]) == "sweep" else 1.0) for row in own)
+            count = sum(row["transients"] for row in own)
+            rows.append((cell, cpu / 60, f"measured, {count} transients" if scale == 1.0
+                         else f"measured, sweep scaled to {levers.sweep_shifts} shifts"))
             _, sweep = per_arc_state(rows_of_kit, cell, built_arc_states[cell])
             holdout += (built_arc_states[cell] * HOLDOUT_SHIFTS * (sweep / CI_SHIFTS + HOLDOUT_EXTRA)
                         * costs[kit]["transient_s"])
+
+    # combinational cells not built, from a built cell's transients per arc-state
+    for plan in PLANNED:
+        grid, sweep = per_arc_state(ci_sessions[plan.kit], plan.like, built_arc_states[plan.like])
+        cost = costs[plan.kit]
+        transients = plan.arc_states * (grid + sweep * scale)
+        load = cost["load_median_s"] * -(-transients // cost["session_transients"])
+        rows.append((plan.cell, (transients * cost["transient_s"] + load) / 60,
+                     f"estimate, {transients:.0f} transients at {cost['transient_s'] * 1000:.0f} ms, "
+                     f"{plan.arc_states} arc-states with the grid and sweep of {plan.like} each"))
+        holdout += plan.arc_states * HOLDOUT_SHIFTS * (sweep / CI_SHIFTS + HOLDOUT_EXTRA) * cost["transient_s"]
+
+    # dfrbp_1 delay arcs, on the grid its probe measured
+    cost = costs["ihp-sg13g2"]
+    transient = flop_transient_s(cost)
+    checked, final = flop_grid_points(cost)
+    transients = FLOP_ARC_STATES * (2 * checked + final * levers.flop_shifts)
+    rows.append((FLOP, transients * transient / 60,
+                 f"estimate, {transients} transients at {transient * 1000:.0f} ms, {FLOP_ARC_STATES} arc-states, "
+                 f"{checked} grid points at 2 shifts and {final} at {levers.flop_shifts}"))
+    holdout += FLOP_ARC_STATES * HOLDOUT_SHIFTS * (final + HOLDOUT_EXTRA) * transient
+
+    # dfrbp_1 constraint searches
+    searches = CONSTRAINT_POINTS * levers.flop_shifts
+    cold = CONSTRAINT_TABLES if levers.cold_per_table else CONSTRAINT_POINTS
+    probes = cold * PROBES_COLD + (searches - cold) * levers.warm_probes
+    probe = transient * levers.probe_edges / 2
+    rows.append((f"{FLOP} constraints", probes * probe / 60,
+                 f"estimate, {probes} probes at {probe * 1000:.0f} ms, {levers.probe_edges} clock edges each, "
+                 f"{cold} cold searches of {PROBES_COLD} probes and {searches - cold} of {levers.warm_probes}"))
+
+    # holdout, signoff, faults and tests
     rows.append(("holdout", holdout / 60, f"estimate, {HOLDOUT_SHIFTS} shifts on every grid point and "
                                           f"{HOLDOUT_EXTRA} more points an arc-state"))
-
-    # signoff scaled from measured runs by cells, faults as signoff runs
     locked = {"sky130_hd_aged": 5, "sky130_hd_ci": 3, "sg13g2_aged": 3, "sg13g2_ci": 2}
     signoff = sum(per_cell[config] * locked[config] for config in locked)
     rows.append(("signoff", signoff / 60, "estimate, measured CPU a cell of each configuration times its locked cells"))
@@ -314,7 +382,8 @@ def cost_section(costs: dict[str, dict]) -> list[str]:
 
     lines += ["", "The ratio run takes a sample of transients from one session of the kit's size, with a fixed",
               "seed, and runs each alone in its own ngspice process, as one process a transient would. The",
-              "ceiling is the model load plus one transient over one transient.", "",
+              "ceiling is the model load plus one transient over one transient, from the figures above. A",
+              "ratio can pass it by the run-to-run spread of the model load that the load runs show.", "",
               "| Kit | Cell | Lone transients | CPU a lone process (s) | Session transients | CPU a transient in the session (ms) | Ratio | Ceiling |",
               "|-----|------|----------------:|-----------------------:|-------------------:|------------------------------------:|------:|--------:|"]
     for kit, cost in costs.items():
@@ -348,6 +417,20 @@ def cost_section(costs: dict[str, dict]) -> list[str]:
                 runs = ", ".join(f"{value:.2f}" for value in corner["transient_s"])
                 lines.append(f"| {kit} | {flop['cell']} | {corner['slew_ps']:g} | {corner['load_ff']:g} | "
                              f"{corner['window_ns']:.2f} | {runs} | {corner['transient_median_s']:.2f} |")
+
+    grids = [(kit, cost["flop"]["cell"], cost["flop_grid"]) for kit, cost in costs.items() if cost.get("flop_grid")]
+    if grids:
+        lines += ["", "The flip-flop's first grid round was simulated too: clock edge transients at every point,",
+                  "edge midpoint and centre of the kit's clock to Q grid, at 0 and 200 mV, judged as grid.py",
+                  "judges a round. The splits are the rows and columns that round would add.", "",
+                  "| Kit | Cell | Kit grid | Points | Transients | CPU (min) | Rows added | Columns added | "
+                  "Worst over half the bound | At |",
+                  "|-----|------|----------|-------:|-----------:|----------:|-----------:|--------------:|"
+                  "--------------------------:|----|"]
+        for kit, cell, grid in grids:
+            lines.append(f"| {kit} | {cell} | {grid['kit_index_1']} by {grid['kit_index_2']} | {grid['points']} | "
+                         f"{grid['transients']} | {grid['cpu_s'] / 60:.1f} | {grid['split_index_1']} | "
+                         f"{grid['split_index_2']} | {grid['worst_over_half_bound']:.2f} | {grid['at']} |")
     return lines + [""]
 
 
@@ -410,10 +493,28 @@ def options_section(reports: list[Path], candidates: list[Path], kits: list[str]
     return lines + [""]
 
 
-def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, float, str]]) -> list[str]:
+def lever_totals(budget_inputs: tuple) -> list[tuple[str, str, float]]:
+    """(lever, what it does, total CPU minutes) with each lever added to those before it."""
+    return [(name, text, sum(minutes for _, minutes, _ in budget_rows(*budget_inputs, levers=levers)))
+            for name, text, levers in LEVERS]
+
+
+def chosen_estimate(baseline: float, totals: list[tuple[str, str, float]]) -> tuple[float, list[str]]:
+    """The estimate with the fewest levers that bring it under CI's CPU limit, and those levers."""
+    if baseline <= CI_CPU_LIMIT_MIN:
+        return baseline, []
+    for count, (_, _, total) in enumerate(totals, 1):
+        if total <= CI_CPU_LIMIT_MIN:
+            return total, [name for name, _, _ in totals[:count]]
+    return totals[-1][2], [name for name, _, _ in totals]
+
+
+def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, float, str]],
+               totals: list[tuple[str, str, float]]) -> list[str]:
     lines = ["## 6. CI on 2 cores", "",
-             "`taskset -c 0,1 bash .ci/run` ran on a clean clone, pinned to two cores. make test timed each",
-             "of its steps with /usr/bin/time, and the whole run was timed the same way.", "",
+             f"`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit {commit(ci_build.parent.parent)}, "
+             "pinned to two cores, with an empty HOME.",
+             "make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.", "",
              "| Step | Wall (min) | CPU (min) |", "|------|-----------:|----------:|"]
     for step in steps.values():
         lines.append(f"| {step.name} | {step.wall_s / 60:.1f} | {step.cpu_s / 60:.1f} |")
@@ -429,26 +530,47 @@ def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, f
             lines.append(f"| {kit} | {cell} | {name} | {len(rows)} | {sum(row['transients'] for row in rows)} | "
                          f"{sum(row['cpu_s'] for row in rows) / 60:.1f} |")
 
-    total = sum(minutes for _, minutes, _ in budget)
+    baseline = sum(minutes for _, minutes, _ in budget)
     lines += ["", "The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on",
-              "sg13g2) is costed below on 2 cores. Built cells are measured in the run above. The others are",
-              "estimated from the grid and sweep transients per arc-state of a built cell of the same kit and",
-              "from transient costs measured by `make cost`.", "",
+              "sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in",
+              "the run above. a21oi_1 and ebufn_2 are estimated from inv_8's grid and sweep transients per",
+              "arc-state and the kit's transient cost. dfrbp_1 is estimated from the mean of its four measured",
+              "clock edge transients on the grid that its probe asked for (both in section 2). A cold",
+              "constraint search takes 13 probes and a warm one 9, the most that the architecture, section 9,",
+              "records for dfrbp_1.", "",
               "| Item | CPU (min) | Basis |", "|------|----------:|-------|"]
     for item, minutes, basis in budget:
         lines.append(f"| {item} | {minutes:.1f} | {basis} |")
-    lines.append(f"| total | {total:.1f} | against {CI_CPU_LIMIT_MIN} CPU-minutes, {CI_LIMIT_MIN} minutes on 2 cores |")
+    lines.append(f"| total | {baseline:.1f} | against {CI_CPU_LIMIT_MIN} CPU-minutes, {CI_LIMIT_MIN} minutes "
+                 f"on 2 cores |")
+
+    estimate, chosen = chosen_estimate(baseline, totals)
+    if baseline > CI_CPU_LIMIT_MIN:
+        lines += ["", "The total is over the limit, so the levers below are costed, each added to those above it.",
+                  "None of them drops a cell, a grid point or a held-out point.", "",
+                  "| Lever | What it does | Total with it (CPU min) |", "|-------|--------------|------------------------:|"]
+        lines += [f"| {name} | {text} | {total:.1f} |" for name, text, total in totals]
+        if estimate <= CI_CPU_LIMIT_MIN:
+            named = chosen[0] if len(chosen) == 1 else f"{', '.join(chosen[:-1])} and {chosen[-1]}"
+            steps = list(dict.fromkeys(LEVER_STEPS[name] for name in chosen))
+            when = steps[0] if len(steps) == 1 else f"{', '.join(steps[:-1])} and {steps[-1]}"
+            lines += ["", f"With {named}, the estimate is {estimate:.1f} CPU-minutes, under the limit. None of "
+                          f"these levers is built yet. They are to be built {when}, and the budget is measured "
+                          "again on 2 cores there."]
+        else:
+            lines += ["", f"Even with every lever above the estimate is {estimate:.1f} CPU-minutes, over the "
+                          "limit, so CI on 2 cores does not fit the whole locked sample yet."]
     return lines + [""]
 
 
-def summary_section(costs: dict[str, dict], steps: dict[str, Step], budget_total: float) -> list[str]:
+def summary_section(costs: dict[str, dict], steps: dict[str, Step], estimate: float) -> list[str]:
     values = (
         f"{costs['sky130A']['ratio']['ratio']:.1f}",
         f"{costs['sky130A']['load_share_pct']:.2f}",
         f"{costs['ihp-sg13g2']['load_share_pct']:.2f}",
         f"{steps['ci'].wall_s / 60:.1f}",
         f"{steps['ci'].cpu_s / 60:.1f}",
-        f"{budget_total:.1f}",
+        f"{estimate:.1f}",
     )
     lines = ["## 3. Summary", "",
              "The figures that step 2 of the build order asks for are gathered below from sections 2 and 6.", "",
@@ -469,14 +591,17 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path
     built_arc_states = {cell: count for kit in kits for cell, count in arc_states(ci_build, kit).items()}
     signoff_cells = {config: len(arc_states(build if which == "full" else ci_build, kit))
                      for config, (which, kit) in SIGNOFF_BUILDS.items()}
-    budget = budget_rows(ci_sessions, built_arc_states, costs, steps, signoff_cells)
+    budget_inputs = (ci_sessions, built_arc_states, costs, steps, signoff_cells)
+    budget = budget_rows(*budget_inputs)
+    totals = lever_totals(budget_inputs)
+    estimate, _ = chosen_estimate(sum(minutes for _, minutes, _ in budget), totals)
     lines = ["# cinder-shift performance", "",
              "<!-- Generated by `cinder-shift performance`; do not edit. -->", ""]
     lines += run_section()
     lines += cost_section(costs)
-    lines += summary_section(costs, steps, sum(minutes for _, minutes, _ in budget))
+    lines += summary_section(costs, steps, estimate)
     lines += sessions_section(build, kits)
     lines += options_section(reports, list(candidates), kits)
-    lines += ci_section(steps, ci_build, budget)
+    lines += ci_section(steps, ci_build, budget, totals)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")

@@ -4,188 +4,208 @@
 
 ## 1. Run
 
-The figures below come from one run of the sweeps and of signoff on this machine.
+The figures below come from one run of each command named beside them on this machine.
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-19 23:47 UTC |
-| written at      | commit f566ab9 |
+| date            | 2026-12-20 02:01 UTC |
+| written at      | commit c0b547c with uncommitted changes |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
 
-## 2. Sessions
+## 2. Session size
 
-Each stage of each cell is split into ngspice sessions of one thread. The table sums them;
-core-minutes are the sessions' own CPU time, and the wall time is that of the longest session.
+Each kit's decks hold at most a fixed count of transients, set in its kit file so that loading
+the models takes at most 5% of a session's CPU time. The model load is the CPU time of a deck
+with the models, netlist and fixture and no transient, taken as the median of its runs. The
+transient cost is that of a deck over the kit grid of the cell's first arc group, less the load.
+Both come from `make cost` (`cinder-shift cost`).
+
+| Kit | Cell | Model load (s) | Load runs (s) | Transient (ms) | Fewest at 5% | Session size | Load share (%) |
+|-----|------|---------------:|---------------|---------------:|-------------:|-------------:|---------------:|
+| sky130A | sky130_fd_sc_hd__inv_8 | 9.76 | 9.99, 9.61, 9.76 | 77.7 | 2388 | 4000 | 3.05 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 0.21 | 0.30, 0.20, 0.21 | 51.2 | 79 | 150 | 2.69 |
+
+The ratio run takes a sample of transients from one session of the kit's size, with a fixed
+seed, and runs each alone in its own ngspice process, as one process a transient would. The
+ceiling is the model load plus one transient over one transient, from the figures above. A
+ratio can pass it by the run-to-run spread of the model load that the load runs show.
+
+| Kit | Cell | Lone transients | CPU a lone process (s) | Session transients | CPU a transient in the session (ms) | Ratio | Ceiling |
+|-----|------|----------------:|-----------------------:|-------------------:|------------------------------------:|------:|--------:|
+| sky130A | sky130_fd_sc_hd__inv_8 | 16 | 10.05 | 4000 | 75.7 | 132.9 | 127 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 16 | 0.34 | 150 | 56.1 | 6.1 | 5 |
+
+The same cost deck was run with klu and with ngspice's default sparse solver. The difference
+is the largest over every delay and slew it printed.
+
+| Kit | Cell | Transients | klu CPU (s) | Sparse CPU (s) | Largest difference (%) |
+|-----|------|-----------:|------------:|---------------:|-----------------------:|
+| sky130A | sky130_fd_sc_hd__inv_8 | 196 | 25.73 | 23.98 | 0.0000 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 196 | 10.70 | 11.11 | 0.0000 |
+
+The flip-flop transient carries two rising clock edges, at the kit's smallest and largest
+clock slew and at the smallest and largest load of its clock to Q table, in a window that
+holds both whole ramps and the settling of Q. The mean of the four corners stands for a
+transient of the grid in section 6.
+
+| Kit | Cell | Slew (ps) | Load (fF) | Window (ns) | CPU a transient, runs (s) | Median (s) |
+|-----|------|----------:|----------:|------------:|---------------------------|-----------:|
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.29 | 1.00, 0.80, 0.73 | 0.80 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.25 | 0.91, 1.04, 1.16 | 1.04 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 27.11 | 1.44, 1.32, 1.28 | 1.32 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 39.07 | 1.20, 1.20, 1.31 | 1.20 |
+
+The flip-flop's first grid round was simulated too: clock edge transients at every point,
+edge midpoint and centre of the kit's clock to Q grid, at 0 and 200 mV, judged as grid.py
+judges a round. The splits are the rows and columns that round would add.
+
+| Kit | Cell | Kit grid | Points | Transients | CPU (min) | Rows added | Columns added | Worst over half the bound | At |
+|-----|------|----------|-------:|-----------:|----------:|-----------:|--------------:|--------------------------:|----|
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 8.2 | 1 | 1 | 1.07 | slew 1885 ps, load 12.2 fF |
+
+## 3. Summary
+
+The figures that step 2 of the build order asks for are gathered below from sections 2 and 6.
+
+| Figure | Value |
+|--------|------:|
+| ratio to one ngspice process per transient, inv_8 | 132.9 |
+| model load share of a session, sky130A (%) | 3.05 |
+| model load share of a session, ihp-sg13g2 (%) | 2.69 |
+| CI on 2 cores, wall (min) | 9.6 |
+| CI on 2 cores, CPU (min) | 15.9 |
+| locked CI sample on 2 cores, estimate (CPU min) | 114.9 |
+
+## 4. Sessions of the full build
+
+Each stage of each cell is split into ngspice sessions of one thread. The table sums them.
+Core-minutes are the sessions' own CPU time, and the wall time is that of the longest session.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes | Longest session (s) | Peak memory (MB) | ms a transient |
 |-----|------|-------|---------:|-----------:|-------------:|--------------------:|-----------------:|---------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 2 | 338 | 0.7 | 24 | 98 | 128 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 4 | 544 | 1.2 | 20 | 107 | 132 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 4 | 684 | 1.3 | 22 | 109 | 113 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 4 | 604 | 1.2 | 19 | 110 | 118 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 42 | 6048 | 14.2 | 23 | 124 | 141 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 6 | 1014 | 1.0 | 12 | 84 | 62 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 0.8 | 9 | 85 | 68 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 5 | 752 | 0.8 | 11 | 86 | 65 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.3 | 6 | 86 | 66 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 2 | 276 | 0.3 | 12 | 86 | 63 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 45 | 8610 | 9.7 | 24 | 107 | 67 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 | 34 | 98 | 101 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.8 | 47 | 98 | 87 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.9 | 52 | 98 | 77 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.9 | 56 | 100 | 93 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 7.3 | 222 | 104 | 73 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.3 | 10 | 85 | 77 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 0.9 | 10 | 86 | 78 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 7 | 752 | 0.9 | 10 | 87 | 70 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.3 | 7 | 87 | 71 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.3 | 8 | 87 | 73 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 59 | 8610 | 9.7 | 12 | 112 | 67 |
 
 The sessions one by one are listed below.
 
 | Kit | Cell | Deck | Transients | Core-minutes | Wall (s) | Peak memory (MB) |
 |-----|------|------|-----------:|-------------:|---------:|-----------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0_0 | 169 | 0.40 | 24 | 98 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_1_0 | 169 | 0.32 | 19 | 98 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0_0 | 136 | 0.30 | 18 | 107 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0_1 | 136 | 0.28 | 17 | 107 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_1_0 | 136 | 0.29 | 18 | 107 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_1_1 | 136 | 0.33 | 20 | 107 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0_0 | 171 | 0.36 | 22 | 109 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0_1 | 171 | 0.31 | 18 | 109 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_1_0 | 171 | 0.32 | 19 | 109 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_1_1 | 171 | 0.30 | 18 | 109 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0_0 | 151 | 0.26 | 16 | 110 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0_1 | 151 | 0.32 | 19 | 110 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_1_0 | 151 | 0.31 | 19 | 110 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_1_1 | 151 | 0.30 | 18 | 110 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0_0 | 144 | 0.31 | 19 | 114 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0_1 | 144 | 0.31 | 19 | 114 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1_0 | 144 | 0.34 | 21 | 114 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1_1 | 144 | 0.30 | 18 | 114 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_2_0 | 144 | 0.34 | 23 | 114 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_2_1 | 144 | 0.33 | 20 | 114 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_3_0 | 144 | 0.36 | 23 | 115 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_3_1 | 144 | 0.32 | 20 | 115 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_4_0 | 144 | 0.35 | 21 | 115 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_4_1 | 144 | 0.34 | 21 | 116 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_5_0 | 144 | 0.36 | 22 | 116 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_5_1 | 144 | 0.34 | 21 | 116 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_6_0 | 144 | 0.34 | 21 | 116 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_6_1 | 144 | 0.32 | 19 | 117 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_7_0 | 144 | 0.30 | 18 | 117 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_7_1 | 144 | 0.31 | 19 | 117 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_8_0 | 144 | 0.32 | 19 | 118 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_8_1 | 144 | 0.31 | 19 | 118 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_9_0 | 144 | 0.34 | 21 | 118 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_9_1 | 144 | 0.29 | 17 | 118 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_10_0 | 144 | 0.33 | 20 | 119 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_10_1 | 144 | 0.34 | 21 | 119 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_11_0 | 144 | 0.30 | 18 | 119 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_11_1 | 144 | 0.35 | 21 | 119 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_12_0 | 144 | 0.35 | 21 | 119 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_12_1 | 144 | 0.34 | 20 | 120 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_13_0 | 144 | 0.37 | 22 | 120 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_13_1 | 144 | 0.33 | 20 | 120 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_14_0 | 144 | 0.35 | 21 | 120 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_14_1 | 144 | 0.34 | 21 | 120 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_15_0 | 144 | 0.35 | 21 | 121 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_15_1 | 144 | 0.35 | 21 | 121 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_16_0 | 144 | 0.36 | 22 | 122 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_16_1 | 144 | 0.37 | 22 | 122 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_17_0 | 144 | 0.37 | 22 | 122 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_17_1 | 144 | 0.36 | 22 | 122 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_18_0 | 144 | 0.35 | 21 | 122 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_18_1 | 144 | 0.36 | 21 | 123 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_19_0 | 144 | 0.35 | 21 | 123 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_19_1 | 144 | 0.36 | 22 | 123 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_20_0 | 144 | 0.36 | 22 | 123 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_20_1 | 144 | 0.37 | 22 | 124 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0_0 | 169 | 0.16 | 9 | 81 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1_0 | 169 | 0.14 | 9 | 81 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_0_0 | 169 | 0.19 | 12 | 81 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1_0 | 169 | 0.18 | 11 | 81 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0_0 | 169 | 0.19 | 11 | 84 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1_0 | 169 | 0.18 | 11 | 84 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0_0 | 116 | 0.11 | 7 | 85 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1_0 | 116 | 0.11 | 6 | 85 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0_0 | 116 | 0.13 | 8 | 85 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1_0 | 116 | 0.15 | 9 | 85 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0_0 | 116 | 0.14 | 9 | 85 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1_0 | 116 | 0.15 | 9 | 85 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0_0 | 152 | 0.17 | 10 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_1_0 | 152 | 0.14 | 9 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0_0 | 152 | 0.19 | 11 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_1_0 | 152 | 0.16 | 10 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0_0 | 144 | 0.15 | 9 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0_0 | 92 | 0.09 | 6 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0_0 | 92 | 0.10 | 6 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_C_to_Y_0_0 | 84 | 0.11 | 6 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0_0 | 184 | 0.19 | 12 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0_0 | 92 | 0.10 | 6 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0_0 | 312 | 0.33 | 20 | 92 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1_0 | 312 | 0.35 | 21 | 92 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2_0 | 312 | 0.40 | 24 | 92 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3_0 | 312 | 0.34 | 20 | 92 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0_0 | 288 | 0.27 | 16 | 96 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1_0 | 288 | 0.29 | 17 | 96 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2_0 | 288 | 0.28 | 17 | 97 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3_0 | 288 | 0.31 | 19 | 97 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4_0 | 288 | 0.29 | 18 | 98 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0_0 | 220 | 0.27 | 17 | 98 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1_0 | 220 | 0.29 | 18 | 98 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2_0 | 220 | 0.29 | 18 | 99 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3_0 | 220 | 0.28 | 17 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4_0 | 220 | 0.26 | 16 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5_0 | 220 | 0.28 | 17 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6_0 | 220 | 0.27 | 17 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7_0 | 220 | 0.27 | 16 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8_0 | 220 | 0.25 | 15 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4_0 | 156 | 0.19 | 11 | 101 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5_0 | 156 | 0.18 | 11 | 101 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6_0 | 156 | 0.18 | 11 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7_0 | 156 | 0.18 | 11 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8_0 | 156 | 0.17 | 10 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9_0 | 156 | 0.17 | 10 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10_0 | 156 | 0.19 | 11 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11_0 | 156 | 0.17 | 10 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12_0 | 156 | 0.17 | 11 | 103 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13_0 | 156 | 0.18 | 11 | 103 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14_0 | 156 | 0.19 | 12 | 103 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15_0 | 156 | 0.16 | 10 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16_0 | 156 | 0.16 | 10 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5_0 | 144 | 0.14 | 8 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6_0 | 144 | 0.15 | 9 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7_0 | 144 | 0.14 | 9 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8_0 | 144 | 0.15 | 9 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9_0 | 144 | 0.15 | 9 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10_0 | 144 | 0.15 | 9 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11_0 | 144 | 0.15 | 9 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12_0 | 144 | 0.14 | 9 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13_0 | 144 | 0.16 | 9 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14_0 | 144 | 0.15 | 9 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15_0 | 144 | 0.16 | 9 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9_0 | 110 | 0.14 | 8 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10_0 | 110 | 0.16 | 10 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11_0 | 110 | 0.14 | 9 | 107 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0 | 338 | 0.57 | 34 | 98 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0 | 544 | 0.79 | 47 | 98 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0 | 684 | 0.87 | 52 | 98 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.94 | 56 | 100 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 3.69 | 222 | 104 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 3.64 | 219 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1 | 113 | 0.12 | 7 | 82 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_2 | 113 | 0.13 | 8 | 82 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1 | 113 | 0.15 | 9 | 82 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_2 | 113 | 0.16 | 10 | 82 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1 | 113 | 0.16 | 10 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_2 | 113 | 0.16 | 10 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0 | 112 | 0.13 | 8 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_0 | 112 | 0.15 | 9 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0 | 112 | 0.15 | 9 | 85 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0 | 116 | 0.13 | 8 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1 | 116 | 0.13 | 8 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0 | 116 | 0.15 | 9 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1 | 116 | 0.16 | 10 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0 | 116 | 0.17 | 10 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1 | 116 | 0.17 | 10 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0 | 144 | 0.17 | 10 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_2 | 102 | 0.11 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_2 | 102 | 0.14 | 9 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0 | 101 | 0.12 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_1 | 101 | 0.10 | 6 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0 | 101 | 0.12 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_1 | 101 | 0.11 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0 | 92 | 0.10 | 6 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0 | 92 | 0.11 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_C_to_Y_0 | 84 | 0.10 | 6 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0 | 92 | 0.09 | 6 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 92 | 0.12 | 8 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_1 | 92 | 0.12 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 149 | 0.17 | 10 | 96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 149 | 0.18 | 11 | 96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.16 | 10 | 96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 149 | 0.17 | 10 | 96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.17 | 10 | 98 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 149 | 0.17 | 10 | 99 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.17 | 10 | 99 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 149 | 0.14 | 9 | 99 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.18 | 11 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 149 | 0.19 | 11 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 149 | 0.18 | 11 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.17 | 11 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 149 | 0.19 | 11 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.18 | 11 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 149 | 0.15 | 9 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_17 | 149 | 0.17 | 10 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_18 | 149 | 0.15 | 9 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_19 | 149 | 0.16 | 10 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_20 | 149 | 0.16 | 9 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_21 | 149 | 0.15 | 9 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 148 | 0.19 | 12 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 148 | 0.17 | 10 | 103 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 145 | 0.18 | 11 | 103 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 145 | 0.18 | 11 | 103 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 145 | 0.17 | 10 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 145 | 0.16 | 10 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 145 | 0.16 | 10 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_15 | 145 | 0.16 | 10 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 144 | 0.14 | 8 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 144 | 0.14 | 8 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 144 | 0.13 | 8 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 144 | 0.14 | 9 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 144 | 0.14 | 8 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 144 | 0.14 | 8 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 144 | 0.11 | 7 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 144 | 0.12 | 7 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 144 | 0.12 | 7 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 144 | 0.16 | 10 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 144 | 0.13 | 8 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 144 | 0.15 | 9 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 144 | 0.16 | 10 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 144 | 0.14 | 9 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 144 | 0.17 | 10 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 144 | 0.15 | 9 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 144 | 0.16 | 9 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_17 | 144 | 0.16 | 9 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_18 | 144 | 0.17 | 10 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_19 | 144 | 0.15 | 9 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_20 | 144 | 0.16 | 10 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 144 | 0.19 | 12 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 144 | 0.19 | 12 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 144 | 0.18 | 11 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 144 | 0.19 | 12 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 144 | 0.19 | 12 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 144 | 0.17 | 10 | 111 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 144 | 0.19 | 11 | 111 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 144 | 0.18 | 11 | 111 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 144 | 0.19 | 11 | 111 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_14 | 144 | 0.19 | 11 | 112 |
 
-## 3. Numerical options
+## 5. Numerical options
 
-The options above hold for every deck. Each signoff run below re-simulates grid points
-with its own options, so the difference at tt_fresh, where the written table is the swept
-value itself, measures the project's options against signoff's re-simulation.
+The options above hold for every deck, chosen by the options comparison report. Each signoff
+run below re-simulates grid points with its own options, so the difference at tt_fresh, where
+the written table is the swept value itself, measures the project's options against signoff's
+re-simulation.
 
 | Configuration | Grid points | Median difference (%) | Worst (%) | Worst (ps) | Worst item |
 |---------------|------------:|----------------------:|----------:|-----------:|------------|
 | sky130_hd_aged | 4 | 0.07 | 0.20 | 0.99 | sky130_fd_sc_hd__inv_8/tt_fresh/slew/A-Y/rise |
 | sg13g2_aged | 12 | 0.04 | 0.15 | 1.86 | sg13g2_nand3_1/tt_fresh/slew/C-Y/fall |
-
-The candidates below were swept in full, written and judged by signoff's arcs check at every
-corner. Their grid-point items compare the library, swept value or fit, with signoff's own
-ngspice run; the cost is CPU time a transient in the sweep stage.
-
-| Options | Kit | ms a transient | Grid points | Median difference (%) | Worst (%) | Worst (ps) |
-|---------|-----|---------------:|------------:|----------------------:|----------:|-----------:|
-| `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1` | sky130A | 113 | 12 | 0.66 | 1.29 | 3.38 |
-| `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1` | ihp-sg13g2 | 52 | 36 | 0.28 | 1.41 | 13.11 |
-| `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` | sky130A | 141 | 12 | 0.05 | 0.20 | 0.99 |
-| `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` | ihp-sg13g2 | 72 | 36 | 0.05 | 0.38 | 1.98 |
-
-A third candidate, `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=7`, was dropped while it ran: its timestep noise exceeded half the arc bound at the grid midpoints, so the grid of sg13g2_nand3_1 grew to 27 by 23 points (35,250 grid transients) without settling, and that of inv_8 reached 22,936 transients in its fifth round before the run was stopped.
-
-The options `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` were chosen. A transient costs about 25% more than with trtol=1, but the grid settled in fewer points, so the whole sweep cost only about 10% more CPU time. They lie about ten times closer to signoff's re-simulation.
 
 signoff's reference check compares the fresh tables with the kit's own at tt_fresh.
 
@@ -194,6 +214,69 @@ signoff's reference check compares the fresh tables with the kit's own at tt_fre
 | sky130_hd_aged | kit_median_error_tt_fresh_extracted_pct | 3.77 |
 | sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 3.89 |
 
-## 4. CI
+## 6. CI on 2 cores
 
-`bash .ci/run` on a clean clone took 6.2 minutes on 8 cores, against CI's limit of 60 minutes.
+`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit c0b547c, pinned to two cores, with an empty HOME.
+make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.
+
+| Step | Wall (min) | CPU (min) |
+|------|-----------:|----------:|
+| pytest | 0.8 | 0.8 |
+| ci-sample | 7.5 | 13.7 |
+| signoff sky130_hd_aged | 0.1 | 0.2 |
+| signoff sky130_hd_ci | 0.1 | 0.1 |
+| signoff sg13g2_aged | 0.1 | 0.1 |
+| signoff sg13g2_ci | 0.1 | 0.1 |
+| signoff | 0.4 | 0.6 |
+| ci | 9.6 | 15.9 |
+
+The CI sample's sessions in that run are summed below by cell and stage.
+
+| Kit | Cell | Stage | Sessions | Transients | Core-minutes |
+|-----|------|-------|---------:|-----------:|-------------:|
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.9 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.1 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 1.0 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 2.4 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.2 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 0.9 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 7 | 752 | 1.1 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.4 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.4 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 3.1 |
+
+The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on
+sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in
+the run above. a21oi_1 and ebufn_2 are estimated from inv_8's grid and sweep transients per
+arc-state and the kit's transient cost. dfrbp_1 is estimated from the mean of its four measured
+clock edge transients on the grid that its probe asked for (both in section 2). A cold
+constraint search takes 13 probes and a warm one 9, the most that the architecture, section 9,
+records for dfrbp_1.
+
+| Item | CPU (min) | Basis |
+|------|----------:|-------|
+| sky130_fd_sc_hd__inv_8 | 6.0 | measured, 3898 transients |
+| sg13g2_nand3_1 | 7.1 | measured, 5466 transients |
+| sky130_fd_sc_hd__a21oi_1 | 26.0 | estimate, 19490 transients at 78 ms, 5 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
+| sky130_fd_sc_hd__ebufn_2 | 15.6 | estimate, 11694 transients at 78 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
+| sg13g2_dfrbp_1 | 30.3 | estimate, 1668 transients at 1089 ms, 2 arc-states, 225 grid points at 2 shifts and 64 at 6 |
+| sg13g2_dfrbp_1 constraints | 113.7 | estimate, 6264 probes at 1089 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
+| holdout | 20.7 | estimate, 3 shifts on every grid point and 17 more points an arc-state |
+| signoff | 1.9 | estimate, measured CPU a cell of each configuration times its locked cells |
+| planted faults | 0.9 | estimate, 2 signoff runs of sky130_hd_ci in fault copies |
+| pytest | 0.8 | measured |
+| total | 223.1 | against 120 CPU-minutes, 60 minutes on 2 cores |
+
+The total is over the limit, so the levers below are costed, each added to those above it.
+None of them drops a cell, a grid point or a held-out point.
+
+| Lever | What it does | Total with it (CPU min) |
+|-------|--------------|------------------------:|
+| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 215.9 |
+| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 157.9 |
+| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 133.6 |
+| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 114.9 |
+| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 103.0 |
+
+With warm starts across points, interpolated searches, one-edge probes and dfrbp_1 shift list, the estimate is 114.9 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8 and with dfrbp_1 in step 7, and the budget is measured again on 2 cores there.
