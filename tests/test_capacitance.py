@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,9 +10,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from cinder_shift import PROJECT_ROOT, spice
+from cinder_shift.cells import CellJob, prepare_cell
 from cinder_shift.deck import node, render_template
 from cinder_shift.kit import load_kit
-from cinder_shift.cells import CellJob, prepare_cell
 
 LIB          = PROJECT_ROOT / "lib"
 RISE_START_S = 0.1e-9
@@ -21,7 +20,6 @@ FALL_START_S = 6.0e-9
 STOP_S       = 12.0e-9
 RAMP_S       = 1.0e-9
 STEP_S       = 5e-12
-TIMEOUT_S    = 300
 OPTIONS      = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18"
 LOAD_UNITS   = {"ff": 1e-15, "pf": 1e-12}
 EDGES        = ("rise", "fall")
@@ -154,13 +152,8 @@ def capacitance_deck(kit, job: CellJob, case: Case, ramp_s: float) -> str:
 
 
 def run_deck(kit, deck: str, folder: Path) -> tuple[list[str], int]:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "capacitance.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spice.spiceinit_text(kit))
-    done = subprocess.run(["ngspice", "-b", "capacitance.sp"], cwd=folder, env=spice.kit_environment(kit),
-                          capture_output=True, text=True, errors="replace", stdin=subprocess.DEVNULL,
-                          timeout=TIMEOUT_S)
-    return (done.stdout + done.stderr).splitlines(), done.returncode
+    run = spice.run_ngspice(deck, folder, spice.spiceinit_text(kit), spice.kit_environment(kit))
+    return run.lines, run.exit_code
 
 
 # ----------------------------------------------------------------------

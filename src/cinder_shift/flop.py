@@ -5,17 +5,15 @@
 from __future__ import annotations
 
 import math
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
 from .deck import (LEAD_S, OPTIONS, POINTS_PER_EDGE, SETTLE_OHM, SETTLE_S, DeckError, Edge, Thresholds,
                    node, pwl_text, ramp_sum, render_template)
-from .netlist import build_netlist
-from .spice import kit_environment, spiceinit_text, trouble
 from .cells import CellError, capacitance_scale, subckt_ports, time_scale
+from .netlist import build_netlist
+from .spice import kit_environment, run_ngspice, spiceinit_text, trouble
 
 QUIET_S    = 1.0e-9     # side inputs settled this long before a clock ramp starts
 TAG        = "CLOCK_TO_Q"
@@ -252,22 +250,8 @@ def render_clock_deck(flop: Flop, slew_s: float, load_f: float, dvth_v: Sequence
 
 def run_deck(kit, text: str, folder: Path) -> tuple[list[str], int, float]:
     """Runs one deck in its own folder; returns its lines, exit code and CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "deck.sp"
-    deck_path.write_text(text)
-    (folder / ".spiceinit").write_text(spiceinit_text(kit))
-    lines = []
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=kit_environment(kit),
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                   text=True, errors="replace")
-        for line in process.stdout:
-            log.write(line)
-            lines.append(line.rstrip("\n"))
-        process.stdout.close()
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return lines, process.returncode, usage.ru_utime + usage.ru_stime
+    run = run_ngspice(text, folder, spiceinit_text(kit), kit_environment(kit))
+    return run.lines, run.exit_code, run.cpu_s
 
 
 def read_delays(lines: list[str], exit_code: int, where: str, dvth_v: Sequence[float], count: int,

@@ -267,6 +267,38 @@ def spiceinit_text(kit) -> str:
     return "\n".join(lines) + "\n"
 
 
+@dataclass
+class Run:
+    lines:     list[str]
+    exit_code: int
+    wall_s:    float
+    cpu_s:     float
+    peak_mb:   float
+
+
+def run_ngspice(deck: str, run_dir: Path, spiceinit: str, environment: dict[str, str],
+                on_line: Callable[[str], None] | None = None) -> Run:
+    """ngspice -b on one deck in its own folder, with its log, CPU time and peak memory."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "deck.sp").write_text(deck)
+    (run_dir / ".spiceinit").write_text(spiceinit)
+    started = time.monotonic()
+    lines = []
+    with open(run_dir / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   text=True, errors="replace")
+        for line in process.stdout:
+            log.write(line)
+            lines.append(line.rstrip("\n"))
+            if on_line:
+                on_line(line)
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+    return Run(lines, os.waitstatus_to_exitcode(status), time.monotonic() - started,
+               usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024)
+
+
 def run_session(session: Session, kit, cache_dir: Path,
                 on_result: Callable[[Result], None] | None = None, limit: int | None = None) -> Outcome:
     """Runs one deck in its own folder, or reads its raw lines from the cache.
@@ -293,39 +325,22 @@ def run_session(session: Session, kit, cache_dir: Path,
                 on_result(result)
         return Outcome(session.name, results, True, 0.0, 0.0, 0.0, session.transients)
 
-    # run folder
-    session.run_dir.mkdir(parents=True, exist_ok=True)
-    deck_path.write_text(session.deck)
-    (session.run_dir / ".spiceinit").write_text(spiceinit)
-    log_path = session.run_dir / "ngspice.log"
+    # ngspice in its own folder
+    def stream(line: str) -> None:
+        if on_result and line.startswith("RESULT"):
+            try:
+                on_result(parse_result(line, str(deck_path)))
+            except SpiceError:
+                pass  # judged below with the whole log
 
-    # ngspice
-    started = time.monotonic()
-    lines = []
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=session.run_dir, env=environment,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                   text=True, errors="replace")
-        for line in process.stdout:
-            log.write(line)
-            lines.append(line.rstrip("\n"))
-            if on_result and line.startswith("RESULT"):
-                try:
-                    on_result(parse_result(line, str(deck_path)))
-                except SpiceError:
-                    pass  # judged below with the whole log
-        process.stdout.close()
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    wall = time.monotonic() - started
+    run = run_ngspice(session.deck, session.run_dir, spiceinit, environment, stream)
 
     # verdict
-    results = judge(lines, process.returncode, str(deck_path), session.expected)
+    results = judge(run.lines, run.exit_code, str(deck_path), session.expected)
 
     # cache, raw lines only
     cache_dir.mkdir(parents=True, exist_ok=True)
     temporary = cache_file.with_suffix(".tmp")
-    temporary.write_text("\n".join(line for line in lines if line.startswith("RESULT")) + "\n")
+    temporary.write_text("\n".join(line for line in run.lines if line.startswith("RESULT")) + "\n")
     temporary.replace(cache_file)
-    return Outcome(session.name, results, False, wall, usage.ru_utime + usage.ru_stime,
-                   usage.ru_maxrss / 1024, session.transients)
+    return Outcome(session.name, results, False, run.wall_s, run.cpu_s, run.peak_mb, session.transients)
