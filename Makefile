@@ -6,14 +6,21 @@ PYTHON   ?= $(shell command -v python3.11 || echo python3)
 VENV     := .venv
 BIN      := $(VENV)/bin
 CLI      := $(BIN)/cinder-shift
+CI_CLI   := $(CLI) --build build/ci
 DVTH     := 0:0.200:0.010
 DVTH_CI  := 0:0.200:0.040
 SHIFTS   := 000 050 155
 CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
-.PHONY: all venv netlists sweep fit lib ci-sample signoff test pending cost candidate clean
+.PHONY: all venv netlists sweep fit holdout lib ci-sample ci-fit ci-holdout ci-checks ci-write \
+        ci-netlist-inv_8 ci-vth-check ci-anchor-check signoff compare-signoff ci-compare-signoff \
+        test pending cost candidate clean
 
-all: lib signoff
+# The package of this tree comes first, also in a copy of the project
+# whose virtual environment still points at the original sources.
+export PYTHONPATH := $(CURDIR)/src
+
+all: lib signoff compare-signoff
 
 # ----------------------------------------------------------------------
 # Environment
@@ -50,11 +57,18 @@ timed = /usr/bin/time -f "time: $(1) %e s wall, %U s user, %S s system"
 fit: sweep
 	$(CLI) fit --method quadratic --anchored
 
-lib: fit ci-sample
+# Held-out runs decide the cells written, so they come before write.
+holdout: fit
+	$(CLI) vth-check
+	$(CLI) holdout --report reports/holdout.md
+	$(CLI) anchor-check
+
+lib: holdout ci-sample
 	for shift in $(SHIFTS); do \
 	  $(CLI) write --kit sky130A --dvth 0.$$shift --out lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \
 	  $(CLI) write --kit ihp-sg13g2 --dvth 0.$$shift --out lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
 	done
+	$(CLI) holdout --check lib/*.lib
 	mkdir -p lib/ci
 	cp build/ci/lib/*.lib lib/ci/
 
@@ -66,15 +80,40 @@ lib: fit ci-sample
 # lib/ci is built by this same recipe.
 ci-sample: venv
 	rm -rf build/ci
-	$(CLI) --build build/ci sweep --kit sky130A --cells cells/sky130_ci.txt --dvth $(DVTH_CI) --jobs $(HALF) & \
+	$(CI_CLI) sweep --kit sky130A --cells cells/sky130_ci.txt --dvth $(DVTH_CI) --jobs $(HALF) & \
 	sky=$$!; \
-	$(CLI) --build build/ci sweep --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt --dvth $(DVTH_CI) --jobs $(HALF); \
+	$(CI_CLI) sweep --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt --dvth $(DVTH_CI) --jobs $(HALF); \
 	sg=$$?; wait $$sky && test $$sg -eq 0
-	$(CLI) --build build/ci fit --method quadratic --anchored
+	$(MAKE) ci-fit ci-checks ci-write
+	$(CI_CLI) holdout --check build/ci/lib/*.lib
+
+# Stages of the CI sample, each alone, for the planted faults' builds
+JOBS ?= 0
+
+ci-fit:
+	$(CI_CLI) fit --method quadratic --anchored
+
+ci-holdout:
+	$(CI_CLI) holdout --jobs $(JOBS)
+
+ci-checks: ci-vth-check
+	$(CI_CLI) holdout --jobs $(JOBS) --report build/ci/holdout.md
+	$(CI_CLI) anchor-check
+
+ci-write:
 	for shift in $(SHIFTS); do \
-	  $(CLI) --build build/ci write --kit sky130A --dvth 0.$$shift --out build/ci/lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \
-	  $(CLI) --build build/ci write --kit ihp-sg13g2 --dvth 0.$$shift --out build/ci/lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
+	  $(CI_CLI) write --kit sky130A --dvth 0.$$shift --out build/ci/lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \
+	  $(CI_CLI) write --kit ihp-sg13g2 --dvth 0.$$shift --out build/ci/lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
 	done
+
+ci-netlist-inv_8:
+	$(CI_CLI) netlist --kit sky130A --cell inv_8
+
+ci-vth-check:
+	$(CI_CLI) vth-check
+
+ci-anchor-check:
+	$(CI_CLI) anchor-check
 
 # ----------------------------------------------------------------------
 # Sign-off and tests
@@ -96,6 +135,16 @@ test: venv
 	$(call timed,pytest) $(BIN)/pytest
 	$(call timed,ci-sample) $(MAKE) ci-sample
 	$(call timed,signoff) $(MAKE) signoff
+	$(MAKE) ci-compare-signoff
+
+# Held-out ngspice against signoff's own re-simulation at 155 mV
+compare-signoff:
+	$(CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_aged/report.json
+	$(CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_aged/report.json
+
+ci-compare-signoff:
+	$(CI_CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_ci/report.json
+	$(CI_CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_ci/report.json
 
 pending:
 	@cat signoff/pending

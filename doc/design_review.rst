@@ -41,15 +41,16 @@ The findings of the design review are listed below with their severity as the re
    * - R3
      - write runs before holdout but needs its verdicts
      - medium
-     - write uses holdout.json when it is present and refuses one whose sweep hash differs. Without
-       it, write warns and the library comment says that no held-out check has been run. holdout
-       itself is not built.
-     - tests/test_liberty.py::test_comment_says_no_holdout, and step 3 for holdout.json
+     - write uses holdout.json when it is present and refuses one whose sweep or fit hash is not
+       the current one. Without it, write warns and the library comment says that no held-out
+       check has been run. make runs holdout before it writes lib/ and build/ci/lib.
+     - tests/test_liberty.py::test_comment_says_no_holdout, tests/test_holdout.py::test_holdout_of_another_sweep_is_stale
+       and tests/test_holdout.py::test_holdout_of_another_fit_is_stale
    * - R4
      - holdout needs every method, and fit made only one
      - medium
-     - fit computes every polynomial method into one fit.json, and --method with --anchored only
-       selects the one that write uses. The Taylor expansion joins in step 3.
+     - fit computes every polynomial method and the second-order Taylor expansion into one
+       fit.json, and --method with --anchored only selects the one that write uses.
      - tests/test_fit.py::test_fit_database_holds_every_method_whichever_is_selected
    * - R5
      - CI cannot end within 60 minutes with the full sweep
@@ -75,15 +76,24 @@ The findings of the design review are listed below with their severity as the re
    * - R8
      - Planted faults re-run whole checks and sweeps in their copies
      - medium
-     - Not built. Each [[fault]] build is to remake only what it touches, with --jobs 1.
-     - Not covered yet (step 3)
+     - Each [[fault]] of signoff/sky130_hd_ci.toml remakes only what its patch touches, from the
+       copied cache, through the Makefile's ci-fit, ci-holdout, ci-write and ci-netlist-inv_8
+       targets with JOBS=1. The NMOS fault rebuilds inv_8's netlist alone and is caught by
+       vth-check.
+     - signoff's faults check in make test, which plants the four patches of tests/faults
    * - R9
      - ngspice keeps every run's vectors in memory
      - medium
      - The deck saves only the measured pins' voltages and the related pins' source currents,
-       and runs destroy all after each run. sessions.json records each session's peak memory
+       and runs destroy all after each run. ngspice's reset drops the save list, so the deck
+       gives it again after every reset (it was given once before the loop until step 3, and
+       every transient then saved every node). The make lib run of 2026-12-20 gave the same sweep
+       hashes and the same peak memory as before (inv_8 sweep sessions 105 MB, 104 MB before),
+       because destroy all already freed each run's vectors. sessions.json records each session's peak memory
        (wait4), which caps the default --jobs.
-     - tests/test_deck.py::test_deck_saves_only_measured_vectors and
+     - tests/test_deck.py::test_deck_saves_only_measured_vectors,
+       tests/test_deck.py::test_every_reset_is_followed_by_the_save_list,
+       tests/test_deck.py::test_ngspice_reset_drops_the_save_list and
        tests/test_deck.py::test_deck_destroys_after_each_run
    * - R10
      - min_pulse_width comes out too short at large slews
@@ -106,9 +116,12 @@ The findings of the design review are listed below with their severity as the re
      - The anchor-dropped fault cannot fail on a value
      - high
      - The zero-shift test checks that both anchored fits return y0 exactly on a cubic series
-       that the free quadratic misses by more than 1%. The report check of write --dvth 0 against
-       the swept values is step 3.
-     - tests/test_fit.py::test_anchored_methods_return_y0_exactly, and step 3 for the report
+       that the free quadratic misses by more than 1%. cinder-shift anchor-check writes every
+       fitted cell at dVth = 0 and compares it with the swept fresh values to the written digits,
+       and the held-out report gives its result.
+     - tests/test_fit.py::test_anchored_methods_return_y0_exactly,
+       tests/test_holdout.py::test_anchor_check_fails_on_one_written_digit and the
+       anchor_dropped fault
    * - R13
      - A warm cache hides faults in the parser
      - medium
@@ -164,15 +177,16 @@ of 5% of the ngspice value and 2 ps.
    * - C4
      - Dropping one arc keeps the cell
      - yes
-     - Fixed for the fit gate. cli.command_write collects the misses by cell and leaves the whole
-       cell out when any of its arcs misses. The holdout gate will use the same rule.
-     - tests/test_liberty.py::test_write_leaves_out_a_cell_whose_arc_misses
+     - Fixed. cli.command_write collects the misses of the fit gate and of the holdout gate by
+       cell and leaves the whole cell out when any of its arcs misses.
+     - tests/test_liberty.py::test_write_leaves_out_a_cell_whose_arc_misses and
+       tests/test_holdout.py::test_a_cell_over_the_bound_is_missed_with_its_error
 
 4. Second review of the plan
 ============================
 
 The second review of the plan, after step 1, raised the findings below. R14 belongs to step 2,
-and the others stand with the step that builds what they name.
+R17 and R18 to step 3, and R15 and R16 to step 5.
 
 .. list-table::
    :header-rows: 1
@@ -213,12 +227,18 @@ and the others stand with the step that builds what they name.
    * - R17
      - No wired check catches the dropped-anchor fault
      - medium
-     - Not built. anchor-check compares write --dvth 0 with the swept fresh values to the written
-       digits, and holdout.json is to be keyed by the hashes of sweep.json and fit.json.
-     - Not covered yet (step 3)
+     - cinder-shift anchor-check writes every fitted cell at dVth = 0 and exits non-zero when any
+       written digit differs from the swept fresh value. holdout.json carries the hashes of
+       sweep.json and fit.json, and write and holdout --check refuse a stale one. The
+       anchor_dropped fault entry names anchor-check.
+     - tests/test_holdout.py::test_anchor_check_fails_on_one_written_digit,
+       tests/test_holdout.py::test_holdout_of_another_fit_is_stale and the anchor_dropped fault
+       in signoff's faults check
    * - R18
      - The fit gate leaves inv_8 out before signoff's arcs can catch swapped coefficients
      - medium
-     - Not built. Each fault entry names the check that fires, and the fit gate is not weakened.
-     - Not covered yet (step 3)
+     - The swapped_rise_fall fault entry names signoff's liberty item for inv_8 at
+       tt_aged_155mV, because the fit gate leaves inv_8 out of every library. The fit gate is
+       unchanged.
+     - the swapped_rise_fall fault in signoff's faults check
 

@@ -26,7 +26,6 @@ Xdut {{nodes}} {{cell}}
 * ----------------------------------------------------------------------
 .control
 set noaskquit
-save {{saved}}
 {{blocks}}
 quit
 .endc

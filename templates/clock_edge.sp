@@ -26,10 +26,11 @@ Xdut {{nodes}} {{cell}}
 * ----------------------------------------------------------------------
 .control
 set noaskquit
-save {{saved}}
 foreach dvth_v {{dvth_list}}
 alterparam dvth_pmos = $dvth_v
+* reset drops the save list, so it is given after it
 reset
+save {{saved}}
 echo SHIFT $dvth_v
 {{runs}}
 end

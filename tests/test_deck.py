@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -208,9 +209,46 @@ def test_deck_destroys_after_each_run(inv_8):
 
 
 def test_deck_saves_only_measured_vectors(inv_8):
-    saves = [line for line in inv_8.lines if line.startswith("save")]
+    saves = {line for line in inv_8.lines if line.startswith("save")}
 
-    assert saves == ["save v(a) v(y) i(vin_a)"]
+    assert saves == {"save v(a) v(y) i(vin_a)"}
+
+
+def test_every_reset_is_followed_by_the_save_list(inv_8):
+    # reset drops the save list, so a save given once before the loop would
+    # leave every later run saving every node
+    after = [inv_8.lines[number + 1] for number, line in enumerate(inv_8.lines) if line == "reset"]
+
+    assert after and all(line == "save v(a) v(y) i(vin_a)" for line in after)
+
+
+def test_ngspice_reset_drops_the_save_list(tmp_path):
+    deck = "\n".join([
+        "* reset and save",
+        ".param rv = 1k",
+        "V1 in 0 pulse(0 1 0 1n 1n 5n 10n)",
+        "R1 in mid {rv}",
+        "R2 mid out 1k",
+        "C1 out 0 1p",
+        ".control",
+        "save v(out)",
+        "alterparam rv = 2k",
+        "reset",
+        "tran 0.1n 5n",
+        "display",
+        "destroy all",
+        "reset",
+        "save v(out)",
+        "tran 0.1n 5n",
+        "display",
+        ".endc",
+        ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    listings = done.stdout.split("Here are the vectors currently active")[1:]
+
+    assert len(listings) == 2
+    assert " mid " in listings[0] and " mid " not in listings[1]
 
 
 # ----------------------------------------------------------------------

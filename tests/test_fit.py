@@ -188,12 +188,13 @@ def test_missing_coefficient():
 # ----------------------------------------------------------------------
 
 def _sweep_with(series: np.ndarray) -> dict:
-    """One cell, one arc, one state, a 1 x 2 table; every kind carries the series."""
-    tables = np.stack([series, series * 0 + 50e-12])[None, None, :, :]
+    """One cell, one arc, one state, a 3 x 3 table; every kind carries the series at its first point."""
+    tables = np.full((1, 3, 3, series.size), 50e-12)
+    tables[0, 0, 0] = series
     arc = {"name": "A_to_Y_negative_unate", "timing_sense": "negative_unate", "states": [""]}
     arc |= {kind: tables.tolist() for kind in fit.TABLE_KINDS}
     group = {"output": "Y", "related_pin": "A", "timing_type": "combinational",
-             "index_1_s": [1e-11], "index_2_f": [1e-15, 2e-15], "arcs": [arc]}
+             "index_1_s": [1e-11, 2e-11, 3e-11], "index_2_f": [1e-15, 2e-15, 3e-15], "arcs": [arc]}
     cell = {"area_um2": 1.0, "inputs": ["A"], "outputs": ["Y"], "groups": [group],
             "capacitance_f": {"A": {"rise": [2e-15] * 21, "fall": [2e-15] * 21}}}
     return {"kit": "sky130A", "hash": "0", "dvth_v": [round(0.01 * k, 6) for k in range(21)],
@@ -232,3 +233,4 @@ def test_fit_database_holds_every_method_whichever_is_selected(method):
     arc = database["cells"]["sky130_fd_sc_hd__inv_8"]["groups"][0]["arcs"][0]
     assert database["method"] == method
     assert set(arc["coefficients"]) == set(METHODS) == set(arc["fit_error"])
+    assert set(arc["taylor"]) == set(fit.TABLE_KINDS)

@@ -36,14 +36,14 @@ def test_slew_midpoint_just_inside_and_past_half_the_bound(measured_ps, split):
     assert split_1 == ({0} if split else set())
     assert split_2 == set()
     assert worst == pytest.approx((100 - measured_ps) / (0.025 * measured_ps), rel=1e-9)
-    assert "slew 60 ps" in where
+    assert where == pytest.approx((60e-12, 1e-15))
 
 
 def test_load_midpoint_past_half_the_bound_splits_the_load_axis():
     grid = grid_with({(210e-12, 2e-15): 97.5 * PS})
     split_1, split_2, _, where = grid.check()
     assert (split_1, split_2) == (set(), {0})
-    assert "load 2 fF" in where
+    assert where == pytest.approx((210e-12, 2e-15))
 
 
 def test_centre_alone_splits_both_axes():
@@ -70,7 +70,7 @@ def test_worst_is_the_larger_miss_in_either_order(larger_first):
     split_1, _, worst, where = grid.check()
     assert split_1 == {0, 1}
     assert worst == pytest.approx(4.0 / (0.025 * 96.0), rel=1e-9)
-    assert ("slew 60 ps" if larger_first else "slew 160 ps") in where
+    assert where[0] == pytest.approx(60e-12 if larger_first else 160e-12)
 
 
 def test_missing_value_fails():

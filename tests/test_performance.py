@@ -121,7 +121,8 @@ def test_budget_rows_against_a_hand_calculation():
     # 900 grid and 1800 sweep transients
     sessions = {
         "sky130A": [{"cell": "sky130_fd_sc_hd__inv_8", "deck": "grid0_A_to_Y_0", "transients": 600, "cpu_s": 60.0},
-                    {"cell": "sky130_fd_sc_hd__inv_8", "deck": "sweep_A_to_Y_0", "transients": 1200, "cpu_s": 120.0}],
+                    {"cell": "sky130_fd_sc_hd__inv_8", "deck": "sweep_A_to_Y_0", "transients": 1200, "cpu_s": 120.0},
+                    {"cell": "sky130_fd_sc_hd__inv_8", "deck": "holdout_A_to_Y_0", "transients": 300, "cpu_s": 30.0}],
         "ihp-sg13g2": [{"cell": "sg13g2_nand3_1", "deck": "grid0_A_to_Y_0", "transients": 900, "cpu_s": 45.0},
                        {"cell": "sg13g2_nand3_1", "deck": "sweep_A_to_Y_0", "transients": 1800, "cpu_s": 90.0}]}
     costs = {"sky130A": {"transient_s": 0.1, "load_median_s": 10.0, "session_transients": 4000},
@@ -135,7 +136,7 @@ def test_budget_rows_against_a_hand_calculation():
     cells = {"sky130_hd_aged": 1, "sky130_hd_ci": 1, "sg13g2_aged": 1, "sg13g2_ci": 1}
 
     rows = {item: minutes for item, minutes, _ in
-            budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells)}
+            budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells, 30.0)}
 
     assert rows["sky130_fd_sc_hd__inv_8"] == pytest.approx(3.0)
     # a21oi_1: 5 x 1800 = 9000 transients x 0.1 s + 3 loads of 10 s = 930 s
@@ -145,13 +146,16 @@ def test_budget_rows_against_a_hand_calculation():
     assert rows["sg13g2_dfrbp_1"] == pytest.approx(1668 * 1.5 / 60)
     # 108 cold searches of 13 probes and 540 warm ones of 9, two-edge probes
     assert rows["sg13g2_dfrbp_1 constraints"] == pytest.approx((108 * 13 + 540 * 9) * 1.5 / 60)
-    # signoff: 1 min a cell x (5 + 3 + 3 + 2) cells; faults: 2 runs of 3 cells
-    assert rows["signoff"] == pytest.approx(13.0)
-    assert rows["planted faults"] == pytest.approx(6.0)
+    # signoff: 1 min a cell x (5 + 3 + 2) cells, and sky130_hd_ci's 60 s less 30 s of faults x 3 cells
+    assert rows["signoff"] == pytest.approx(11.5)
+    assert rows["planted faults"] == pytest.approx(0.5)
+    # holdout: inv_8's 30 s measured; a21oi_1 5 x 3 shifts x (1200 / 6 + 17) points x 0.1 s = 325.5 s,
+    # ebufn_2 3 x 3 x 217 x 0.1 s = 195.3 s, dfrbp_1 2 x 3 x (64 + 17) x 1.5 s = 729 s
+    assert rows["holdout"] == pytest.approx((30.0 + 325.5 + 195.3 + 729.0) / 60)
     assert rows["pytest"] == pytest.approx(2.0)
 
     levered = {item: minutes for item, minutes, _ in
-               budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells,
+               budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells, 30.0,
                            Levers(flop_shifts=3, cold_per_table=True, warm_probes=4, probe_edges=1))}
     # 2 x (450 + 64 x 3) = 1284 transients; 9 cold and 315 warm searches of one-edge probes
     assert levered["sg13g2_dfrbp_1"] == pytest.approx(1284 * 1.5 / 60)
@@ -159,7 +163,7 @@ def test_budget_rows_against_a_hand_calculation():
     assert levered["sky130_fd_sc_hd__a21oi_1"] == rows["sky130_fd_sc_hd__a21oi_1"]
 
     halved = {item: minutes for item, minutes, _ in
-              budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells,
+              budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells, 30.0,
                           Levers(sweep_shifts=3))}
     # inv_8: 60 s of grid and half of 120 s of sweep; a21oi_1: 5 x (600 + 600) transients x 0.1 s + 2 loads
     assert halved["sky130_fd_sc_hd__inv_8"] == pytest.approx(2.0)
@@ -179,7 +183,7 @@ def test_estimate_takes_the_fewest_levers_that_bring_it_under(baseline, totals, 
 
 def test_budget_without_a_signoff_time_fails():
     with pytest.raises(ReportError, match="no time line for signoff sky130_hd_aged"):
-        budget_rows({"sky130A": [], "ihp-sg13g2": []}, {}, {}, {}, {"sky130_hd_aged": 1})
+        budget_rows({"sky130A": [], "ihp-sg13g2": []}, {}, {}, {}, {"sky130_hd_aged": 1}, 0.0)
 
 
 def test_budget_without_flip_flop_corners_fails():

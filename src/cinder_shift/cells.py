@@ -85,8 +85,21 @@ def capacitance_scale(kit) -> float:
 def prepare_cell(kit, name: str, build: Path) -> CellJob:
     """Netlist, pins and arc groups of one cell, with the kit's index points."""
     name = kit.cell_name(name)
-    info = kit.cell(name)
     netlist = build_netlist(kit, name, build / "netlists" / f"{name}.sp", build / "extract" / name)
+    return cell_job(kit, name, netlist)
+
+
+def swept_cell(kit, name: str, build: Path) -> CellJob:
+    """The same for a cell already swept, on the very netlist the sweep simulated."""
+    name = kit.cell_name(name)
+    netlist = build / "netlists" / f"{name}.sp"
+    if not netlist.is_file():
+        raise CellError(f"{name}: netlist {netlist} not found; run cinder-shift sweep first")
+    return cell_job(kit, name, netlist)
+
+
+def cell_job(kit, name: str, netlist: Path) -> CellJob:
+    info = kit.cell(name)
 
     # pins against ports
     ports = subckt_ports(netlist, name)

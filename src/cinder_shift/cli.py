@@ -13,8 +13,9 @@ from pathlib import Path
 
 from . import fit
 from .deck import OPTIONS
+from .holdout import HoldoutError, file_hash, load_holdout
 from .kit import KitError, load_kit
-from .liberty import LibertyError, write_library
+from .liberty import LibertyError, anchor_differences, write_library
 from .performance import ReportError
 
 MAX_DVTH_V   = 0.200        # largest shift of the first release
@@ -98,7 +99,9 @@ def command_netlist(arguments) -> None:
 
     kit = load_kit(arguments.kit)
     build = Path(arguments.build) / kit.name
-    for cell in read_cells(Path(arguments.cells)):
+    if bool(arguments.cells) == bool(arguments.cell):
+        raise UsageError("give either --cells or --cell")
+    for cell in arguments.cell or read_cells(Path(arguments.cells)):
         name = kit.cell_name(cell)
         path = build_netlist(kit, name, build / "netlists" / f"{name}.sp", build / "extract" / name)
         print(f"netlist: {path}")
@@ -126,6 +129,111 @@ def command_fit(arguments) -> None:
             print(f"fit: miss: {cell} {miss}")
 
 
+def kit_folders(arguments) -> list[Path]:
+    folders = [Path(arguments.build) / arguments.kit] if arguments.kit else fitted_kits(Path(arguments.build))
+    if not folders:
+        raise UsageError(f"no sweep.json under {arguments.build}/; run cinder-shift sweep first")
+    return folders
+
+
+def command_holdout(arguments) -> None:
+    from .holdout import check_library, run_holdout
+    from .holdout_report import write_report
+
+    # library check only
+    if arguments.check:
+        problems = [problem for path in arguments.check for problem in check_library(Path(path), Path(arguments.build))]
+        for problem in problems:
+            print(f"holdout: miss: {problem}")
+        if problems:
+            raise HoldoutError(f"{len(problems)} problems in {len(arguments.check)} libraries")
+        print(f"holdout: {len(arguments.check)} libraries hold only arcs within the held-out bound")
+        return
+
+    # runs, then the report
+    from .sessions import default_jobs
+    folders = kit_folders(arguments)
+    for folder in folders:
+        kit = load_kit(folder.name)
+        path = run_holdout(kit, folder, arguments.jobs or default_jobs(folder))
+        record = json.loads(path.read_text())
+        print(f"holdout: {path}: {len(record['arcs'])} arcs, gated {record['method']}")
+        for cell, worst in record["worst"].items():
+            print(f"holdout: {cell}: worst {worst['share']:.2f} x the arc bound")
+        for cell, reason in record["missed"].items():
+            print(f"holdout: miss: {cell} {reason}")
+    if arguments.report:
+        write_report(Path(arguments.build), [folder.name for folder in folders], Path(arguments.report))
+        print(f"holdout: {arguments.report}")
+
+
+def command_anchor_check(arguments) -> None:
+    problems = []
+    for folder in kit_folders(arguments):
+        kit = load_kit(folder.name)
+        for name in ("sweep.json", "fit.json"):
+            if not (folder / name).is_file():
+                raise UsageError(f"{folder / name} not found; run cinder-shift sweep and fit first")
+        found = anchor_differences(kit, json.loads((folder / "fit.json").read_text()),
+                                   json.loads((folder / "sweep.json").read_text()), file_hash(folder / "fit.json"))
+        for problem in found:
+            print(f"anchor-check: {kit.name}: differs: {problem}")
+        print(f"anchor-check: {kit.name}: " + ("every written fresh value equals the sweep" if not found
+                                                else f"{len(found)} tables differ from the sweep at zero shift"))
+        problems += found
+    if problems:
+        raise fit.FitError(f"the library written at zero shift differs from the swept fresh values in "
+                           f"{len(problems)} tables")
+
+
+def command_vth_check(arguments) -> None:
+    from .vth_check import VthCheckError, run_vth_check
+
+    kit = load_kit(arguments.kit)
+    folder = Path(arguments.build) / kit.name
+    netlist = folder / "netlists" / f"{kit.cell_name(arguments.cell)}.sp"
+    if not netlist.is_file():
+        raise UsageError(f"{netlist} not found; run cinder-shift sweep or netlist first")
+    try:
+        check = run_vth_check(kit, netlist, folder)
+    except VthCheckError as error:
+        raise UsageError(f"vth-check could not run: {error}") from None
+    record = {"netlist": str(netlist), "netlist_hash": file_hash(netlist), "check": check.as_dict()}
+    (folder / "vth_check.json").write_text(json.dumps(record, indent=1) + "\n")
+    rise = {name: (getattr(check, name).rise_s - check.fresh.rise_s) * 1e12 for name in ("gate", "model")}
+    fall = {name: (getattr(check, name).fall_s - check.fresh.fall_s) * 1e12 for name in ("gate", "model")}
+    print(f"vth-check: {check.cell} at slew {check.slew_s * 1e12:.4g} ps, load {check.load_f * 1e15:.4g} fF, "
+          f"{check.dvth_v * 1000:g} mV; {check.parameter} = {check.sw_vth0:.5g} moves the threshold by "
+          f"{check.threshold_shift_v * 1000:.2f} mV")
+    print(f"vth-check: rise delay +{rise['gate']:.3f} ps by the gate source, +{rise['model']:.3f} ps by the model; "
+          f"fall delay {fall['gate']:+.3f} ps and {fall['model']:+.3f} ps")
+    if not check.passed:
+        raise fit.FitError("vth-check failed: " + "; ".join(check.reasons))
+    print("vth-check: passed")
+
+
+def command_compare_signoff(arguments) -> None:
+    from .holdout import AGREEMENT_SHARE, signoff_agreement
+
+    kit = load_kit(arguments.kit)
+    report_path = Path(arguments.report)
+    if not report_path.is_file():
+        raise UsageError(f"{report_path} not found; run signoff first")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise UsageError(f"{report_path} is not JSON: {error}") from None
+    rows = signoff_agreement(load_holdout(Path(arguments.build) / kit.name), report, arguments.corner)
+    for row in rows:
+        print(f"compare-signoff: {row['item']}: holdout {row['held_ps']:.4f} ps, signoff {row['signoff_ps']:.4f} ps, "
+              f"{100 * row['share']:.3f}%")
+    misses = [row for row in rows if row["share"] > AGREEMENT_SHARE]
+    if misses:
+        raise HoldoutError(f"{len(misses)} of {len(rows)} values differ from signoff's re-simulation by more "
+                           f"than {AGREEMENT_SHARE:.0%}")
+    print(f"compare-signoff: {len(rows)} values within {AGREEMENT_SHARE:.0%} of signoff's re-simulation")
+
+
 def kit_for_output(arguments) -> str:
     if arguments.kit:
         return arguments.kit
@@ -147,23 +255,18 @@ def command_write(arguments) -> None:
         raise UsageError(f"{fit_path} not found; run cinder-shift fit first")
     database = json.loads(fit_path.read_text())
 
-    held_out = False
     left_out = {}
     for cell, miss in fit.misses(database):
         left_out.setdefault(cell, f"its fit misses the arc bound ({miss})")
-    holdout_path = folder / "holdout.json"
-    if holdout_path.is_file():
-        verdicts = json.loads(holdout_path.read_text())
-        if verdicts.get("sweep_hash") != database["sweep_hash"]:
-            raise UsageError(f"{holdout_path} belongs to another sweep; run cinder-shift holdout again")
-        held_out = True
-        for cell, reason in verdicts.get("missed", {}).items():
+    held_out = (folder / "holdout.json").is_file()
+    if held_out:
+        for cell, reason in load_holdout(folder)["missed"].items():
             left_out.setdefault(cell, reason)
     else:
         print(f"write: warning: no held-out check has been run for {kit.name}; every arc is written", file=sys.stderr)
 
     command = "cinder-shift " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    text, cells = write_library(kit, database, dvth, command, held_out, left_out)
+    text, cells = write_library(kit, database, dvth, command, held_out, left_out, fit_hash=file_hash(fit_path))
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -207,7 +310,8 @@ def parser() -> argparse.ArgumentParser:
 
     netlist = commands.add_parser("netlist", help="aged netlists only")
     netlist.add_argument("--kit", required=True)
-    netlist.add_argument("--cells", required=True, help="file with one cell name a line")
+    netlist.add_argument("--cells", help="file with one cell name a line")
+    netlist.add_argument("--cell", action="append", help="one cell, instead of a list")
     netlist.set_defaults(run=command_netlist)
 
     fitting = commands.add_parser("fit", help="fit every series by every method")
@@ -221,6 +325,29 @@ def parser() -> argparse.ArgumentParser:
     write.add_argument("--out", required=True)
     write.add_argument("--kit", help="kit (default: the one the file name names)")
     write.set_defaults(run=command_write)
+
+    holdout = commands.add_parser("holdout", help="held-out ngspice runs, the arc gate and the report")
+    holdout.add_argument("--kit", help="one kit (default: every fitted kit)")
+    holdout.add_argument("--jobs", type=int, default=0, help="parallel sessions (default: cores, capped by memory)")
+    holdout.add_argument("--report", help="Markdown report; its histograms are written beside it")
+    holdout.add_argument("--check", nargs="+", metavar="LIB", help="fail when a written library holds an arc "
+                         "over the held-out bound, or its holdout.json is missing or stale")
+    holdout.set_defaults(run=command_holdout)
+
+    anchor = commands.add_parser("anchor-check", help="the library written at zero shift against the swept fresh values")
+    anchor.add_argument("--kit", help="one kit (default: every fitted kit)")
+    anchor.set_defaults(run=command_anchor_check)
+
+    vth = commands.add_parser("vth-check", help="gate-source ageing against the model's own threshold parameter")
+    vth.add_argument("--kit", default="sky130A")
+    vth.add_argument("--cell", default="inv_8", help="cell whose swept netlist is checked")
+    vth.set_defaults(run=command_vth_check)
+
+    compare = commands.add_parser("compare-signoff", help="holdout's ngspice against signoff's re-simulation")
+    compare.add_argument("--kit", required=True)
+    compare.add_argument("--report", required=True, help="signoff's report.json of that kit's configuration")
+    compare.add_argument("--corner", default="tt_aged_155mV", help="a corner at a held-out shift")
+    compare.set_defaults(run=command_compare_signoff)
 
     cost = commands.add_parser("cost", help="model load, transient cost and the ratio to one process a transient")
     cost.add_argument("--kit", required=True)
@@ -248,7 +375,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (UsageError, KitError, LibertyError, ReportError, fit.FitError, ValueError) as error:
+    except (UsageError, KitError, LibertyError, ReportError, HoldoutError, fit.FitError, ValueError) as error:
         print(f"cinder-shift {arguments.command}: error: {error}", file=sys.stderr)
         return 2
     except Exception as error:  # every stage error names its deck or file

@@ -17,7 +17,7 @@ import numpy as np
 from .cells import CellJob, prepare_cell
 from .deck import OPTIONS, DeckPlan, Thresholds
 from .flop import clock_timeline, prepare_flop, read_delays, render_clock_deck, run_deck, transient_cost_s
-from .grid import GroupGrid
+from .grid import GroupGrid, point_text
 from .sessions import Point, load_share, plan_decks, session_for, session_size, shift_blocks
 from .spice import Outcome, Session, run_session
 
@@ -163,12 +163,12 @@ def flop_grid(kit, cell: str, build: Path, workers: int) -> dict:
         found = list(pool.map(one, points))
     for point, delays, _ in found:
         grid.values[point.i] = np.array(delays).ravel()
-    split_1, split_2, worst, where = grid.check()
+    split_1, split_2, worst, (slew, load) = grid.check()
     return {"points": len(points), "transients": len(points) * len(shifts),
             "cpu_s": round(sum(cpu for _, _, cpu in found), 1),
             "kit_index_1": len(flop.slews_s), "kit_index_2": len(flop.loads_f),
             "split_index_1": len(split_1), "split_index_2": len(split_2),
-            "worst_over_half_bound": round(worst, 3), "at": where}
+            "worst_over_half_bound": round(worst, 3), "at": point_text(slew, load)}
 
 
 def measure(kit, cell: str, build: Path, transients: int, repeats: int, sample: int, workers: int,

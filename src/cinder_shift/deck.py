@@ -194,6 +194,18 @@ def shift_text(dvth_v: float) -> str:
     return f"{dvth_v:.4f}"
 
 
+def delay_measure(name: str, pin_in: str, pin_out: str, rising_in: bool, inverting: bool,
+                  thresholds: Thresholds, vdd_v: float) -> tuple[str, str]:
+    """Output edge and the meas line from the input threshold to the output threshold."""
+    rising_out = rising_in != inverting
+    edge_in = "rise" if rising_in else "fall"
+    edge_out = "rise" if rising_out else "fall"
+    level_in = (thresholds.input_rise if rising_in else thresholds.input_fall) * vdd_v
+    level_out = (thresholds.output_rise if rising_out else thresholds.output_fall) * vdd_v
+    return edge_out, (f"meas tran {name} trig v({pin_in}) val={level_in:.6g} {edge_in}=1 "
+                      f"targ v({pin_out}) val={level_out:.6g} {edge_out}=1")
+
+
 def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
                   vdd_v: float) -> list[str]:
     arc, times = run.arc, timeline(run, thresholds)
@@ -205,17 +217,14 @@ def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresh
     # delay and slew, input rising then falling
     for rising_in in (True, False):
         rising_out = rising_in != inverting
-        edge_in = "rise" if rising_in else "fall"
         edge_out = "rise" if rising_out else "fall"
-        level_in = (thresholds.input_rise if rising_in else thresholds.input_fall) * vdd_v
-        level_out = (thresholds.output_rise if rising_out else thresholds.output_fall) * vdd_v
         lower = (thresholds.lower_rise if rising_out else thresholds.lower_fall) * vdd_v
         upper = (thresholds.upper_rise if rising_out else thresholds.upper_fall) * vdd_v
         first, second = (lower, upper) if rising_out else (upper, lower)
         delay, slew = f"d{number}{edge_out[0]}", f"t{number}{edge_out[0]}"
+        _, delay_line = delay_measure(delay, pin_in, pin_out, rising_in, inverting, thresholds, vdd_v)
         lines += [
-            f"meas tran {delay} trig v({pin_in}) val={level_in:.6g} {edge_in}=1 "
-            f"targ v({pin_out}) val={level_out:.6g} {edge_out}=1",
+            delay_line,
             f"meas tran {slew} trig v({pin_out}) val={first:.6g} {edge_out}=1 "
             f"targ v({pin_out}) val={second:.6g} {edge_out}=1",
             result_echo(kind="delay", edge=edge_out, first=f"$&{delay}", second=f"$&{slew}", **fields),
@@ -268,11 +277,13 @@ def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds
 
 
 def block_lines(plan: DeckPlan, block: ShiftBlock, first_number: int, thresholds: Thresholds,
-                vdd_v: float) -> list[str]:
+                vdd_v: float, saved: str) -> list[str]:
     """One loop over the block's shifts, every run inside it."""
+    # reset drops the save list, so it is given again after every reset
     lines = [f"foreach dvth_v {' '.join(shift_text(value) for value in block.dvth_v)}",
              "alterparam dvth_pmos = $dvth_v",
-             "reset"]
+             "reset",
+             f"save {saved}"]
     for number, run in enumerate(block.runs, first_number):
         lines += run_lines(plan, run, number, thresholds, vdd_v)
     lines.append("end")
@@ -310,7 +321,7 @@ def render_arc_deck(plan: DeckPlan, kit) -> str:
 
     body, number = [], 0
     for block in plan.blocks:
-        body += block_lines(plan, block, number, thresholds, vdd_v)
+        body += block_lines(plan, block, number, thresholds, vdd_v, saved)
         number += len(block.runs)
     return render_template("arc.sp", {
         "deck":          plan.name,
@@ -325,6 +336,5 @@ def render_arc_deck(plan: DeckPlan, kit) -> str:
         "supplies":      "\n".join(supplies),
         "sources":       "\n".join(sources),
         "loads":         "\n".join(loads),
-        "saved":         saved,
         "blocks":        "\n".join(body),
     })

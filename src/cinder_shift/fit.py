@@ -14,6 +14,8 @@ from collections.abc import Mapping, Sequence
 
 import numpy as np
 
+from . import taylor
+
 METHODS = ("linear_anchored", "quadratic_anchored", "quadratic_free")
 
 COEFFICIENT_NAMES = {
@@ -237,12 +239,17 @@ def fit_database(sweep: dict, method: str) -> dict:
         for group in record["groups"]:
             arcs = []
             for arc in group["arcs"]:
-                fresh = {}
+                fresh, expansion = {}, {}
                 coefficients = {name: {} for name in METHODS}
                 worst = {name: {} for name in METHODS}
                 for kind in TABLE_KINDS:
                     values = np.asarray(arc[kind], dtype=float)
                     fitted = fit_series(shifts, values)
+                    try:
+                        expansion[kind] = taylor.encode(taylor.expand(group["index_1_s"], group["index_2_f"],
+                                                                      shifts, values))
+                    except taylor.TaylorError as error:
+                        raise FitError(f"{cell} {arc['name']} {kind}: {error}") from None
                     fresh[kind] = values[..., list(shifts).index(0.0)].tolist()
                     for name in METHODS:
                         coefficients[name][kind] = _encode(fitted[name])
@@ -252,7 +259,7 @@ def fit_database(sweep: dict, method: str) -> dict:
                                              "state": int(at[0]), "i": int(at[1]), "j": int(at[2]),
                                              "dvth_v": float(shifts[at[3]])}
                 arcs.append({"name": arc["name"], "timing_sense": arc["timing_sense"], "states": arc["states"],
-                             "fresh": fresh, "coefficients": coefficients, "fit_error": worst})
+                             "fresh": fresh, "coefficients": coefficients, "taylor": expansion, "fit_error": worst})
             groups.append({key: group[key] for key in ("output", "related_pin", "timing_type", "index_1_s", "index_2_f")}
                           | {"arcs": arcs})
 

@@ -23,6 +23,10 @@ class GridError(Exception):
     pass
 
 
+def point_text(slew_s: float, load_f: float) -> str:
+    return f"slew {slew_s * 1e12:.4g} ps, load {load_f * 1e15:.4g} fF"
+
+
 @dataclass
 class GroupGrid:
     job:       CellJob
@@ -61,36 +65,36 @@ class GroupGrid:
                              f"load {load_f * 1e15:.4g} fF")
         return self.values[number]
 
-    def check(self) -> tuple[set[int], set[int], float, str]:
-        """Intervals to split on each axis, the worst error over half the bound, and where."""
+    def check(self) -> tuple[set[int], set[int], float, tuple[float, float]]:
+        """Intervals to split on each axis, the worst error over half the bound, and its point."""
         first, second = self.index_1_s, self.index_2_f
-        split_1, split_2, worst, where = set(), set(), 0.0, ""
+        split_1, split_2, worst, where = set(), set(), 0.0, (0.0, 0.0)
 
-        def judge(corners: list[np.ndarray], measured: np.ndarray, text: str) -> bool:
+        def judge(corners: list[np.ndarray], measured: np.ndarray, slew_s: float, load_f: float) -> bool:
             nonlocal worst, where
             guess = np.mean(corners, axis=0)
             ratio = np.abs(guess - measured) / (CHECK_SHARE * arc_bound(measured))
             if ratio.max() > worst:
-                worst, where = float(ratio.max()), text
+                worst, where = float(ratio.max()), (slew_s, load_f)
             return bool(ratio.max() > 1.0)
 
         for a in range(len(first) - 1):
             middle = (first[a] + first[a + 1]) / 2
             for b in range(len(second)):
                 if judge([self.value(first[a], second[b]), self.value(first[a + 1], second[b])],
-                         self.value(middle, second[b]), f"slew {middle * 1e12:.4g} ps, load {second[b] * 1e15:.4g} fF"):
+                         self.value(middle, second[b]), middle, second[b]):
                     split_1.add(a)
         for b in range(len(second) - 1):
             middle = (second[b] + second[b + 1]) / 2
             for a in range(len(first)):
                 if judge([self.value(first[a], second[b]), self.value(first[a], second[b + 1])],
-                         self.value(first[a], middle), f"slew {first[a] * 1e12:.4g} ps, load {middle * 1e15:.4g} fF"):
+                         self.value(first[a], middle), first[a], middle):
                     split_2.add(b)
         for a in range(len(first) - 1):
             for b in range(len(second) - 1):
                 slew, load = (first[a] + first[a + 1]) / 2, (second[b] + second[b + 1]) / 2
                 corners = [self.value(first[a + da], second[b + db]) for da in (0, 1) for db in (0, 1)]
-                if judge(corners, self.value(slew, load), f"slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF") \
+                if judge(corners, self.value(slew, load), slew, load) \
                         and a not in split_1 and b not in split_2:
                     split_1.add(a)
                     split_2.add(b)
@@ -141,8 +145,10 @@ def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, workers: int
         # checks and new index points
         more = False
         for grid in grids:
-            split_1, split_2, worst, where = grid.check()
+            split_1, split_2, worst, (slew, load) = grid.check()
+            where = point_text(slew, load)
             grid.rounds.append({"round": number, "worst_over_half_bound": round(worst, 3), "at": where,
+                                "at_slew_s": slew, "at_load_f": load,
                                 "index_1_points": len(grid.index_1_s), "index_2_points": len(grid.index_2_f)})
             if number == ROUNDS - 1 or not (split_1 or split_2):
                 continue

@@ -195,7 +195,6 @@ CONSTRAINT_TABLES   = 9
 PROBES_COLD         = 13     # a search from a cold 2.5 ns bracket
 PROBES_WARM         = 9      # a bisection from a warm bracket, the most seen
 PROBES_INTERPOLATED = 4      # a search on the push-out curve from a neighbouring value
-FAULT_SIGNOFF_RUNS  = 2      # fault copies that run a signoff check
 
 
 @dataclass(frozen=True)
@@ -263,7 +262,7 @@ def flop_grid_points(cost: dict) -> tuple[int, int]:
 
 def per_arc_state(ci_sessions: list[dict], cell: str, arc_states: int) -> tuple[float, float]:
     """Grid and sweep transients per arc-state of a built CI cell."""
-    grid = sum(row["transients"] for row in ci_sessions if row["cell"] == cell and stage(row["deck"]) != "sweep")
+    grid = sum(row["transients"] for row in ci_sessions if row["cell"] == cell and stage(row["deck"]).startswith("grid"))
     sweep = sum(row["transients"] for row in ci_sessions if row["cell"] == cell and stage(row["deck"]) == "sweep")
     if not sweep:
         raise ReportError(f"the CI build has no sweep sessions of {cell}")
@@ -271,32 +270,32 @@ def per_arc_state(ci_sessions: list[dict], cell: str, arc_states: int) -> tuple[
 
 
 def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, int], costs: dict[str, dict],
-                steps: dict[str, Step], signoff_cells: dict[str, int],
+                steps: dict[str, Step], signoff_cells: dict[str, int], faults_s: float,
                 levers: Levers = Levers()) -> list[tuple[str, float, str]]:
     """(item, CPU minutes, basis) of the whole locked CI sample on 2 cores."""
     rows = []
 
-    # signoff CPU a cell of each configuration
+    # signoff CPU a cell of each configuration, the planted faults apart
     per_cell = {}
     for config, cells in signoff_cells.items():
         step = steps.get(f"signoff {config}")
         if step is None:
             raise ReportError(f"no time line for signoff {config}")
-        per_cell[config] = step.cpu_s / cells
+        per_cell[config] = (step.cpu_s - (faults_s if config == "sky130_hd_ci" else 0.0)) / cells
 
     # built cells, measured, their sweep scaled to the shift list
-    holdout = 0.0
+    holdout, held_measured = 0.0, 0.0
     scale = levers.sweep_shifts / CI_SHIFTS
     for kit, rows_of_kit in ci_sessions.items():
         for cell in sorted({row["cell"] for row in rows_of_kit}):
-            own = [row for row in rows_of_kit if row["cell"] == cell]
+            own = [row for row in rows_of_kit if row["cell"] == cell and stage(row["deck"]) != "holdout"]
             cpu = sum(row["cpu_s"] * (scale if stage(row["deck"]) == "sweep" else 1.0) for row in own)
             count = sum(row["transients"] for row in own)
             rows.append((cell, cpu / 60, f"measured, {count} transients" if scale == 1.0
                          else f"measured, sweep scaled to {levers.sweep_shifts} shifts"))
-            _, sweep = per_arc_state(rows_of_kit, cell, built_arc_states[cell])
-            holdout += (built_arc_states[cell] * HOLDOUT_SHIFTS * (sweep / CI_SHIFTS + HOLDOUT_EXTRA)
-                        * costs[kit]["transient_s"])
+            held_measured += sum(row["cpu_s"] for row in rows_of_kit
+                                 if row["cell"] == cell and stage(row["deck"]) == "holdout")
+    holdout += held_measured
 
     # combinational cells not built, from a built cell's transients per arc-state
     for plan in PLANNED:
@@ -329,13 +328,14 @@ def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, 
                  f"{cold} cold searches of {PROBES_COLD} probes and {searches - cold} of {levers.warm_probes}"))
 
     # holdout, signoff, faults and tests
-    rows.append(("holdout", holdout / 60, f"estimate, {HOLDOUT_SHIFTS} shifts on every grid point and "
+    rows.append(("holdout", holdout / 60, f"measured for the built cells ({held_measured / 60:.1f} min), estimate "
+                                          f"for the rest, {HOLDOUT_SHIFTS} shifts on every grid point and "
                                           f"{HOLDOUT_EXTRA} more points an arc-state"))
     locked = {"sky130_hd_aged": 5, "sky130_hd_ci": 3, "sg13g2_aged": 3, "sg13g2_ci": 2}
     signoff = sum(per_cell[config] * locked[config] for config in locked)
     rows.append(("signoff", signoff / 60, "estimate, measured CPU a cell of each configuration times its locked cells"))
-    rows.append(("planted faults", FAULT_SIGNOFF_RUNS * per_cell["sky130_hd_ci"] * locked["sky130_hd_ci"] / 60,
-                 f"estimate, {FAULT_SIGNOFF_RUNS} signoff runs of sky130_hd_ci in fault copies"))
+    rows.append(("planted faults", faults_s / 60,
+                 "measured, wall time of signoff's faults check, whose builds run one job, taken as CPU"))
     rows.append(("pytest", steps["pytest"].cpu_s / 60, "measured"))
     return rows
 
@@ -583,6 +583,15 @@ SIGNOFF_BUILDS = {"sky130_hd_aged": ("full", "sky130A"), "sky130_hd_ci": ("ci", 
                   "sg13g2_aged": ("full", "ihp-sg13g2"), "sg13g2_ci": ("ci", "ihp-sg13g2")}
 
 
+def faults_seconds(ci_build: Path) -> float:
+    """Wall time of signoff's faults check in the CI run of ci_build."""
+    path = ci_build.parent / "signoff" / "sky130_hd_ci" / "report.json"
+    try:
+        return float(json.loads(path.read_text())["checks"]["faults"]["seconds"])
+    except (OSError, KeyError, TypeError, ValueError, json.JSONDecodeError):
+        raise ReportError(f"{path} gives no time of the faults check") from None
+
+
 def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path, ci_build: Path, out: Path,
                  candidates: list[Path] = ()) -> None:
     costs = {kit: cost_record(build, kit) for kit in kits}
@@ -591,7 +600,7 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path
     built_arc_states = {cell: count for kit in kits for cell, count in arc_states(ci_build, kit).items()}
     signoff_cells = {config: len(arc_states(build if which == "full" else ci_build, kit))
                      for config, (which, kit) in SIGNOFF_BUILDS.items()}
-    budget_inputs = (ci_sessions, built_arc_states, costs, steps, signoff_cells)
+    budget_inputs = (ci_sessions, built_arc_states, costs, steps, signoff_cells, faults_seconds(ci_build))
     budget = budget_rows(*budget_inputs)
     totals = lever_totals(budget_inputs)
     estimate, _ = chosen_estimate(sum(minutes for _, minutes, _ in budget), totals)

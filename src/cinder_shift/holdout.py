@@ -1,0 +1,419 @@
+# ----------------------------------------------------------------------
+# holdout.py  held-out ngspice runs and the arc gate
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import hashlib
+import json
+import re
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import fit, logic, table, taylor
+from .cells import CellError, capacitance_scale, swept_cell, time_scale
+from .deck import Thresholds
+from .liberty import arc_tables
+from .sessions import Point, plan_decks, run_plans
+from .sweep import collect
+
+HOLDOUT_DVTH_V  = (0.015, 0.085, 0.155)
+OFF_GRID_POINTS = 16
+SEED            = 2026
+INSIDE_SHARE    = (0.15, 0.85)       # off-grid points keep this far from the index points
+REPORT_METHODS  = (*fit.METHODS, "taylor")
+EDGES           = ("rise", "fall")
+
+
+class HoldoutError(Exception):
+    pass
+
+
+def file_hash(path: Path) -> str:
+    if not path.is_file():
+        raise HoldoutError(f"{path} not found")
+    return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
+
+
+def group_name(group: dict) -> str:
+    return f"{group['related_pin']}_to_{group['output']}"
+
+
+# ----------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class HeldPoint:
+    number: int
+    kind:   str          # grid, off_grid or midpoint
+    slew_s: float
+    load_f: float
+
+
+def group_seed(cell: str, group: str) -> int:
+    return SEED + zlib.crc32(f"{cell}/{group}".encode())
+
+
+def off_grid_points(index_1_s: Sequence[float], index_2_f: Sequence[float], count: int,
+                    seed: int) -> list[tuple[float, float]]:
+    """Points inside grid intervals on both axes; the first two sit in the last interval of each axis."""
+    axes = [np.asarray(index_1_s, dtype=float), np.asarray(index_2_f, dtype=float)]
+    for name, axis in zip(("index_1", "index_2"), axes):
+        if axis.size < 2 or not np.all(np.diff(axis) > 0):
+            raise HoldoutError(f"{name} needs two or more increasing points to hold points between them")
+    generator = np.random.default_rng(seed)
+    points = []
+    for number in range(count):
+        intervals = [int(generator.integers(axis.size - 1)) for axis in axes]
+        shares = generator.uniform(*INSIDE_SHARE, size=2)
+        if number < 2:
+            intervals[number] = axes[number].size - 2
+        points.append(tuple(float(axis[k] + share * (axis[k + 1] - axis[k]))
+                            for axis, k, share in zip(axes, intervals, shares)))
+    return points
+
+
+def worst_midpoint(grid_record: dict, cell: str, group: str) -> tuple[float, float]:
+    try:
+        last = grid_record[cell][group]["rounds"][-1]
+        return float(last["at_slew_s"]), float(last["at_load_f"])
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise HoldoutError(f"grid.json records no worst midpoint for {cell} {group}; "
+                           f"run cinder-shift sweep again") from None
+
+
+def held_points(cell: str, group: dict, grid_record: dict) -> list[HeldPoint]:
+    """Every grid point, the off-grid points of the group's seed and its worst midpoint."""
+    index_1, index_2 = group["index_1_s"], group["index_2_f"]
+    name = group_name(group)
+    places = [("grid", slew, load) for slew in index_1 for load in index_2]
+    places += [("off_grid", slew, load)
+               for slew, load in off_grid_points(index_1, index_2, OFF_GRID_POINTS, group_seed(cell, name))]
+    places.append(("midpoint", *worst_midpoint(grid_record, cell, name)))
+    return [HeldPoint(number, kind, slew, load) for number, (kind, slew, load) in enumerate(places)]
+
+
+def held_shifts(shifts: Sequence[float], swept: Sequence[float]) -> list[float]:
+    """Held-out shifts, refused when swept or outside the swept range."""
+    swept_set = {round(value, 6) for value in swept}
+    chosen = []
+    for shift in shifts:
+        value = round(float(shift), 6)
+        if value in swept_set:
+            raise HoldoutError(f"shift {value * 1000:g} mV was swept, so it holds nothing out")
+        if not min(swept) < value < max(swept):
+            raise HoldoutError(f"shift {value * 1000:g} mV lies outside the swept range "
+                               f"{min(swept) * 1000:g} to {max(swept) * 1000:g} mV")
+        chosen.append(value)
+    return chosen
+
+
+# ----------------------------------------------------------------------
+# Predictions
+# ----------------------------------------------------------------------
+
+def worst_state(delays: np.ndarray, transitions: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    delay, transition, _ = logic.worst_side_state(delays, transitions)
+    return delay, transition
+
+
+def predictions(arc_fit: dict, group: dict, method: str, points: Sequence[HeldPoint],
+                shifts: Sequence[float]) -> dict[str, np.ndarray]:
+    """(point, shift) arrays per table kind, the worst side state taken as write takes it."""
+    found = {kind: np.empty((len(points), len(shifts))) for kind in fit.TABLE_KINDS}
+    for k, shift in enumerate(shifts):
+        if method == "taylor":
+            coefficients = {kind: taylor.decode(arc_fit["taylor"][kind]) for kind in fit.TABLE_KINDS}
+            for n, point in enumerate(points):
+                values = {kind: taylor.evaluate(coefficients[kind], point.slew_s, point.load_f, shift)
+                          for kind in fit.TABLE_KINDS}
+                for edge in EDGES:
+                    delay, transition = worst_state(values[f"cell_{edge}"], values[f"{edge}_transition"])
+                    found[f"cell_{edge}"][n, k], found[f"{edge}_transition"][n, k] = delay, transition
+            continue
+        tables = arc_tables(arc_fit, method, shift)
+        for kind in fit.TABLE_KINDS:
+            for n, point in enumerate(points):
+                found[kind][n, k] = table.interpolate(group["index_1_s"], group["index_2_f"], tables[kind],
+                                                      point.slew_s, point.load_f)
+    return found
+
+
+def measured_worst(tables: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
+    """ngspice's (point, shift) values per kind, worst side state per edge."""
+    found = {}
+    for edge in EDGES:
+        delay, transition = worst_state(tables[f"cell_{edge}"][:, :, 0, :], tables[f"{edge}_transition"][:, :, 0, :])
+        found[f"cell_{edge}"], found[f"{edge}_transition"] = delay, transition
+    return found
+
+
+def share_of_bound(predicted: np.ndarray, measured: np.ndarray) -> np.ndarray:
+    return np.abs(np.asarray(predicted) - np.asarray(measured)) / fit.arc_bound(np.asarray(measured))
+
+
+# ----------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------
+
+def worst_point(arcs: list[dict], method: str) -> dict | None:
+    """The held-out value with the largest share of the arc bound; ties keep the first found."""
+    worst = None
+    for arc in arcs:
+        for kind in fit.TABLE_KINDS:
+            measured = np.asarray(arc["measured"][kind])
+            predicted = np.asarray(arc["predicted"][method][kind])
+            shares = share_of_bound(predicted, measured)
+            n, k = np.unravel_index(int(np.argmax(shares)), shares.shape)
+            if worst is None or shares[n, k] > worst["share"]:
+                number, point_kind, slew, load = arc["points"][n]
+                worst = {"share": float(shares[n, k]), "cell": arc["cell"], "arc": arc["arc"], "kind": kind,
+                         "point": point_kind, "slew_s": slew, "load_f": load, "dvth_v": arc["dvth_v"][k],
+                         "measured_s": float(measured[n, k]), "predicted_s": float(predicted[n, k])}
+    return worst
+
+
+def describe(worst: dict) -> str:
+    error = worst["predicted_s"] - worst["measured_s"]
+    return (f"held-out error {worst['share']:.2f} x the arc bound ({error * 1e12:+.3g} ps, "
+            f"{100 * error / abs(worst['measured_s']):+.2f}%) on {worst['arc']} {worst['kind']} "
+            f"at slew {worst['slew_s'] * 1e12:.4g} ps, load {worst['load_f'] * 1e15:.4g} fF, "
+            f"dVth {worst['dvth_v'] * 1000:g} mV")
+
+
+def verdicts(arcs: list[dict], method: str) -> tuple[dict[str, dict], dict[str, str]]:
+    """Worst point of each cell under the gated method, and the cells that missed."""
+    worst, missed = {}, {}
+    for cell in dict.fromkeys(arc["cell"] for arc in arcs):
+        found = worst_point([arc for arc in arcs if arc["cell"] == cell], method)
+        worst[cell] = found
+        if found["share"] > 1.0:
+            missed[cell] = describe(found)
+    return worst, missed
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOUT_DVTH_V) -> Path:
+    """ngspice at the held-out points and shifts, every method's prediction, build/KIT/holdout.json."""
+    sweep_path, fit_path, grid_path = build / "sweep.json", build / "fit.json", build / "grid.json"
+    for path in (sweep_path, fit_path, grid_path):
+        if not path.is_file():
+            raise HoldoutError(f"{path} not found; run cinder-shift sweep and fit first")
+    sweep = json.loads(sweep_path.read_text())
+    database = json.loads(fit_path.read_text())
+    grid_record = json.loads(grid_path.read_text())
+    if database["sweep_hash"] != sweep["hash"]:
+        raise HoldoutError(f"{fit_path} was fitted on another sweep; run cinder-shift fit again")
+    shifts = held_shifts(shifts, sweep["dvth_v"])
+    thresholds = Thresholds.from_header(kit.header)
+
+    # sessions, split as in the sweep
+    work, asked = [], []
+    for cell, record in database["cells"].items():
+        try:
+            job = swept_cell(kit, cell, build)
+        except CellError as error:
+            raise HoldoutError(str(error)) from None
+        groups = {group.name: group for group in job.groups}
+        for group in record["groups"]:
+            name = group_name(group)
+            if name not in groups:
+                raise HoldoutError(f"{cell}: fit.json group {name} is not an arc group of the cell")
+            points = held_points(cell, group, grid_record)
+            plans = plan_decks(job, groups[name], [Point(p.number, 0, p.slew_s, p.load_f) for p in points],
+                               shifts, "holdout", False, kit.session_transients, sweep["options"])
+            work += [(job, plan) for plan in plans]
+            asked.append((job, groups[name], group, points, plans))
+    found = run_plans(work, build, workers, f"holdout {kit.name}")
+
+    # measured against predicted
+    arcs = []
+    for job, arc_group, group, points, plans in asked:
+        results = [result for plan in plans for result in found[(job.name, plan.name)]]
+        measured = collect(arc_group, results, (len(points), 1), shifts, thresholds)
+        for arc_fit in group["arcs"]:
+            tables = measured[arc_fit["name"]]
+            for kind in fit.TABLE_KINDS:
+                if np.isnan(tables[kind]).any():
+                    raise HoldoutError(f"{job.name} {arc_fit['name']}: {kind} has held-out points without a result")
+            arcs.append({
+                "cell": job.name, "group": group_name(group), "arc": arc_fit["name"], "dvth_v": shifts,
+                "points": [[p.number, p.kind, p.slew_s, p.load_f] for p in points],
+                "measured": {kind: values.tolist() for kind, values in measured_worst(tables).items()},
+                "predicted": {method: {kind: values.tolist() for kind, values in
+                                       predictions(arc_fit, group, method, points, shifts).items()}
+                              for method in REPORT_METHODS}})
+
+    worst, missed = verdicts(arcs, database["method"])
+    record = {"kit": kit.name, "sweep_hash": sweep["hash"], "fit_hash": file_hash(fit_path),
+              "method": database["method"], "dvth_v": shifts, "seed": SEED, "off_grid_points": OFF_GRID_POINTS,
+              "arcs": arcs, "worst": worst, "missed": missed}
+    path = build / "holdout.json"
+    path.write_text(json.dumps(record) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------
+# Verdicts on file
+# ----------------------------------------------------------------------
+
+REQUIRED_KEYS = ("kit", "sweep_hash", "fit_hash", "method", "dvth_v", "arcs", "worst", "missed")
+
+
+def load_holdout(build: Path) -> dict:
+    """build/KIT/holdout.json, refused when missing, garbled or stale against sweep.json and fit.json."""
+    path = build / "holdout.json"
+    if not path.is_file():
+        raise HoldoutError(f"{path} not found; run cinder-shift holdout")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise HoldoutError(f"{path} is not JSON: {error}") from None
+    if not isinstance(record, dict) or any(key not in record for key in REQUIRED_KEYS):
+        raise HoldoutError(f"{path} lacks one of {', '.join(REQUIRED_KEYS)}")
+    sweep = json.loads((build / "sweep.json").read_text()) if (build / "sweep.json").is_file() else {}
+    if record["sweep_hash"] != sweep.get("hash"):
+        raise HoldoutError(f"{path} is stale: it belongs to sweep {record['sweep_hash']}, "
+                           f"not {sweep.get('hash')}; run cinder-shift holdout again")
+    fit_hash = file_hash(build / "fit.json")
+    if record["fit_hash"] != fit_hash:
+        raise HoldoutError(f"{path} is stale: it belongs to fit {record['fit_hash']}, not {fit_hash}; "
+                           f"run cinder-shift holdout again")
+    return record
+
+
+_PROVENANCE = re.compile(r"kit (\S+), sweep (\w+), fit (\w+), method (\w+), dVth ([0-9.eE+-]+) V\.")
+
+
+def check_library(path: Path, build_root: Path) -> list[str]:
+    """Problems of one written library against its kit's held-out verdicts; empty when it passes."""
+    if not path.is_file():
+        return [f"{path}: not found"]
+    text = path.read_text()
+    match = _PROVENANCE.search(text.split("*/", 1)[0])
+    if not match:
+        return [f"{path}: no cinder-shift provenance line naming kit, sweep, fit, method and dVth"]
+    kit_name, sweep_hash, fit_hash, method, dvth_text = match.groups()
+    try:
+        record = load_holdout(build_root / kit_name)
+    except HoldoutError as error:
+        return [f"{path}: {error}"]
+    if (sweep_hash, fit_hash) != (record["sweep_hash"], record["fit_hash"]):
+        return [f"{path}: written from sweep {sweep_hash} and fit {fit_hash}, but holdout.json judged "
+                f"sweep {record['sweep_hash']} and fit {record['fit_hash']}"]
+    if method != record["method"]:
+        return [f"{path}: written with {method}, but holdout.json gated {record['method']}"]
+
+    from .kit import load_kit
+    kit = load_kit(kit_name)
+    library = parse_liberty(text.split("*/", 1)[1])
+    problems = []
+    held_cells = {arc["cell"] for arc in record["arcs"]}
+    dvth_v = round(float(dvth_text), 6)
+    for cell_group in library.get_groups("cell"):
+        cell = str(cell_group.args[0]).strip('"')
+        if cell not in held_cells:
+            problems.append(f"{path}: {cell} was never held out")
+        elif cell in record["missed"]:
+            problems.append(f"{path}: {cell} is written but missed the held-out gate, {record['missed'][cell]}")
+        elif dvth_v in [round(value, 6) for value in record["dvth_v"]]:
+            problems += written_against_held(path, kit, cell_group, cell, record, dvth_v)
+    return problems
+
+
+def written_against_held(path: Path, kit, cell_group, cell: str, record: dict, dvth_v: float) -> list[str]:
+    """The written tables of one cell at a held-out shift, against ngspice at every held-out point."""
+    seconds, problems = time_scale(kit), []
+    k = [round(value, 6) for value in record["dvth_v"]].index(dvth_v)
+    arcs = {(arc["group"], arc["arc"]): arc for arc in record["arcs"] if arc["cell"] == cell}
+    seen = set()
+    for pin in cell_group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            sense = str(timing["timing_sense"])
+            group = f"{related}_to_{pin.args[0]}"
+            matches = [arc for (name, _), arc in arcs.items() if name == group and arc["arc"].endswith(sense)]
+            if len(matches) != 1:
+                problems.append(f"{path}: {cell} {group} {sense} matches {len(matches)} held-out arcs")
+                continue
+            arc = matches[0]
+            seen.add((arc["group"], arc["arc"]))
+            for kind in fit.TABLE_KINDS:
+                written = timing.get_group(kind)
+                index_1 = written.get_array("index_1")[0] * seconds
+                index_2 = written.get_array("index_2")[0] * capacitance_scale(kit)
+                values = written.get_array("values") * seconds
+                for (number, point_kind, slew, load), measured in zip(arc["points"], np.asarray(arc["measured"][kind])[:, k]):
+                    value = table.interpolate(index_1, index_2, values, slew, load)
+                    share = float(share_of_bound(value, measured))
+                    if share > 1.0:
+                        problems.append(f"{path}: {cell} {arc['arc']} {kind} at slew {slew * 1e12:.4g} ps, "
+                                        f"load {load * 1e15:.4g} fF ({point_kind}): written {value * 1e12:.4g} ps "
+                                        f"against ngspice {measured * 1e12:.4g} ps, {share:.2f} x the arc bound")
+    missing = set(arcs) - seen
+    if missing:
+        problems.append(f"{path}: {cell} lacks held-out arcs {sorted(missing)}")
+    return problems
+
+
+# ----------------------------------------------------------------------
+# Second simulation
+# ----------------------------------------------------------------------
+
+AGREEMENT_SHARE = 0.01       # holdout's ngspice against signoff's, same point and shift
+_SIGNOFF_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/"
+                           r"(?P<related>[^-/]+)-(?P<output>[^/]+)/(?P<edge>rise|fall)$")
+_SIGNOFF_POINT = re.compile(r"at slew (?P<slew>[0-9.eE+-]+) ps \(.*?\), load (?P<load>[0-9.eE+-]+) fF; ngspice")
+
+
+def same_digits(value: float, text: str) -> bool:
+    """value printed to as many significant digits as text carries equals text."""
+    digits = len(text.replace(".", "").replace("-", "").lstrip("0")) or 1
+    return float(f"{value:.{digits}g}") == float(text)
+
+
+def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
+    """signoff's re-simulated delays and slews at grid points of one corner against holdout's ngspice."""
+    try:
+        items = report["checks"]["arcs"]["items"]
+    except (KeyError, TypeError):
+        raise HoldoutError("the signoff report has no arcs items") from None
+    shift = float(re.search(r"(\d+)mV", corner).group(1)) / 1000 if "mV" in corner else None
+    shifts = [round(value, 6) for value in record["dvth_v"]]
+    if shift is None or round(shift, 6) not in shifts:
+        raise HoldoutError(f"corner {corner} is not at a held-out shift ({', '.join(f'{v * 1000:g}' for v in shifts)} mV)")
+    k = shifts.index(round(shift, 6))
+    rows = []
+    for item in items:
+        name = _SIGNOFF_ITEM.match(item.get("name", ""))
+        if not name or name["corner"] != corner:
+            continue
+        point = _SIGNOFF_POINT.search(item.get("text", ""))
+        if not point or not item.get("ngspice_ps"):
+            raise HoldoutError(f"signoff item {item.get('name')} gives no point or ngspice value: {item.get('text')!r}")
+        kind = f"cell_{name['edge']}" if name["quantity"] == "delay" else f"{name['edge']}_transition"
+        arcs = [arc for arc in record["arcs"]
+                if arc["cell"] == name["cell"] and arc["group"] == f"{name['related']}_to_{name['output']}"]
+        matches = [(arc, n) for arc in arcs for n, held in enumerate(arc["points"])
+                   if held[1] == "grid" and same_digits(held[2] * 1e12, point["slew"])
+                   and same_digits(held[3] * 1e15, point["load"])]
+        if len(matches) != 1:
+            raise HoldoutError(f"signoff item {item['name']}: {len(matches)} held-out grid points at slew "
+                               f"{point['slew']} ps, load {point['load']} fF")
+        arc, n = matches[0]
+        held_ps = arc["measured"][kind][n][k] * 1e12
+        signoff_ps = float(np.max(item["ngspice_ps"]))
+        rows.append({"item": item["name"], "held_ps": held_ps, "signoff_ps": signoff_ps,
+                     "share": abs(held_ps - signoff_ps) / abs(signoff_ps)})
+    if not rows:
+        raise HoldoutError(f"the signoff report has no grid-point delay or slew item at {corner}")
+    return rows

@@ -1,0 +1,287 @@
+# ----------------------------------------------------------------------
+# holdout_report.py  error statistics and the held-out report
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import datetime
+import json
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+from . import fit
+from .holdout import REPORT_METHODS, HoldoutError, file_hash, load_holdout, share_of_bound
+from .kit import load_kit
+from .liberty import anchor_differences
+from .performance import commit
+from .spice import ngspice_version
+
+BIN_EDGES_PCT = (0.0, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0)     # last bin is open above
+METHOD_TITLES = {
+    "linear_anchored":    "anchored linear",
+    "quadratic_anchored": "anchored quadratic",
+    "quadratic_free":     "unanchored quadratic",
+    "taylor":             "second-order Taylor",
+}
+VTH_CHECK_KIT = "sky130A"
+
+
+# ----------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------
+
+def median(values: Sequence[float]) -> float:
+    if len(values) == 0:
+        raise HoldoutError("median of no values")
+    return float(np.median(np.asarray(values, dtype=float)))
+
+
+def percentile_95(values: Sequence[float]) -> float:
+    """Nearest rank: the smallest value with at least 95% of the values at or below it."""
+    if len(values) == 0:
+        raise HoldoutError("95th percentile of no values")
+    ordered = np.sort(np.asarray(values, dtype=float))
+    return float(ordered[math.ceil(0.95 * ordered.size) - 1])
+
+
+def histogram(values: Sequence[float], edges: Sequence[float] = BIN_EDGES_PCT) -> list[int]:
+    """Counts in [edge, next edge), the last bin open above; values below the first edge fail."""
+    array = np.asarray(values, dtype=float)
+    if np.isnan(array).any() or (array < edges[0]).any():
+        raise HoldoutError(f"histogram values must be numbers at or above {edges[0]}")
+    slots = np.searchsorted(np.asarray(edges, dtype=float), array, side="right") - 1
+    return [int(np.count_nonzero(slots == k)) for k in range(len(edges))]
+
+
+def bin_labels(edges: Sequence[float] = BIN_EDGES_PCT) -> list[str]:
+    labels = [f"{low:g} to {high:g}" for low, high in zip(edges, edges[1:])]
+    return labels + [f"{edges[-1]:g} and above"]
+
+
+# ----------------------------------------------------------------------
+# Errors of one kit and method
+# ----------------------------------------------------------------------
+
+@dataclass
+class Errors:
+    relative_pct: np.ndarray
+    absolute_s:   np.ndarray
+    share:        np.ndarray
+    where:        list[dict]
+
+
+def errors(record: dict, method: str, cells: Sequence[str] | None = None) -> Errors:
+    """Every held-out value of the given cells: point, shift and table kind."""
+    relative, absolute, share, where = [], [], [], []
+    for arc in record["arcs"]:
+        if cells is not None and arc["cell"] not in cells:
+            continue
+        for kind in fit.TABLE_KINDS:
+            measured = np.asarray(arc["measured"][kind])
+            predicted = np.asarray(arc["predicted"][method][kind])
+            error = predicted - measured
+            relative.append((100 * np.abs(error) / np.abs(measured)).ravel())
+            absolute.append(np.abs(error).ravel())
+            share.append(share_of_bound(predicted, measured).ravel())
+            for n, point in enumerate(arc["points"]):
+                for k, shift in enumerate(arc["dvth_v"]):
+                    where.append({"cell": arc["cell"], "arc": arc["arc"], "kind": kind, "point": point[1],
+                                  "slew_s": point[2], "load_f": point[3], "dvth_v": shift,
+                                  "measured_s": float(measured[n, k]), "predicted_s": float(predicted[n, k])})
+    if not relative:
+        raise HoldoutError(f"{record['kit']}: no held-out values for {method}")
+    return Errors(np.concatenate(relative), np.concatenate(absolute), np.concatenate(share), where)
+
+
+def worst_index(found: Errors) -> int:
+    """The value with the largest share of the arc bound; the first of equal ones."""
+    return int(np.argmax(found.share))
+
+
+def summary_row(kit: str, method: str, found: Errors) -> str:
+    worst = worst_index(found)
+    return (f"| {kit} | {method} | {found.share.size} | {median(found.relative_pct):.3f} | "
+            f"{percentile_95(found.relative_pct):.3f} | {found.relative_pct[worst]:.3f} | "
+            f"{found.absolute_s[worst] * 1e12:.3f} | {found.share[worst]:.3f} |")
+
+
+# ----------------------------------------------------------------------
+# Histogram pictures
+# ----------------------------------------------------------------------
+
+def draw_histograms(kit: str, counts: dict[str, list[int]], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    labels = bin_labels()
+    columns = 2
+    rows = -(-len(counts) // columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=(8, 3.2 * rows), sharey=True, squeeze=False)
+    for axis in axes.ravel()[len(counts):]:
+        axis.set_visible(False)
+    for axis, (method, values) in zip(axes.ravel(), counts.items()):
+        axis.bar(range(len(values)), values, color="0.35")
+        axis.set_xticks(range(len(values)), labels, rotation=45, ha="right", fontsize=7)
+        axis.set_title(METHOD_TITLES[method], fontsize=9)
+        axis.set_xlabel("relative error (%)", fontsize=8)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("held-out values", fontsize=8)
+    figure.suptitle(f"{kit}: held-out relative error per method", fontsize=10)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def run_lines(build: Path, kits: list[str], records: dict[str, dict]) -> list[str]:
+    version = ngspice_version().strip().splitlines()
+    version = next((line.strip("* ").strip() for line in version if "ngspice" in line), version[0])
+    first = next(iter(records.values()))
+    rows = [
+        ("Date (UTC)", datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")),
+        ("Commit", commit()),
+        ("ngspice", version),
+        ("Cores", str(os.cpu_count())),
+        ("Build folder", str(build)),
+        ("Kits", ", ".join(kits)),
+        ("Held-out shifts (mV)", ", ".join(f"{value * 1000:g}" for value in first["dvth_v"])),
+        ("Off-grid points an arc group, seed", f"{first['off_grid_points']}, {first['seed']}"),
+        ("Gated method", first["method"]),
+    ]
+    lines = ["The report was made by the run below, with `cinder-shift holdout --report`.", "",
+             "| Item | Value |", "|---|---|"]
+    lines += [f"| {name} | {value} |" for name, value in rows]
+    return lines
+
+
+def vth_check_lines(build: Path, kits: list[str]) -> list[str]:
+    if VTH_CHECK_KIT not in kits:
+        return [f"vth_check runs on sky130 inv_8, and {VTH_CHECK_KIT} is not in this report, so it was not run."]
+    path = build / VTH_CHECK_KIT / "vth_check.json"
+    if not path.is_file():
+        raise HoldoutError(f"{path} not found; run cinder-shift vth-check before the report")
+    record = json.loads(path.read_text())
+    netlist = Path(record["netlist"])
+    if record.get("netlist_hash") != file_hash(netlist):
+        raise HoldoutError(f"{path} was run on another netlist than {netlist}; run cinder-shift vth-check again")
+    check = record["check"]
+    verdict = "passed" if check["passed"] else "failed: " + "; ".join(check["reasons"])
+    rows = [
+        ("Table point", f"slew {check['slew_s'] * 1e12:.4g} ps, load {check['load_f'] * 1e15:.4g} fF"),
+        ("Constant-current threshold, fresh (V)", f"{check['threshold_fresh_v']:.4f}"),
+        (f"{check['parameter']} set to", f"{check['sw_vth0']:.5g}"),
+        ("Threshold shift it gives (mV)", f"{check['threshold_shift_v'] * 1000:.2f}"),
+        ("Rise delay increase, gate source (ps)", f"{(check['gate']['rise_s'] - check['fresh']['rise_s']) * 1e12:.3f}"),
+        ("Rise delay increase, sw_vth0 (ps)", f"{(check['model']['rise_s'] - check['fresh']['rise_s']) * 1e12:.3f}"),
+        ("Fall delay change, gate source (ps)", f"{(check['gate']['fall_s'] - check['fresh']['fall_s']) * 1e12:.3f}"),
+        ("Fall delay change, sw_vth0 (ps)", f"{(check['model']['fall_s'] - check['fresh']['fall_s']) * 1e12:.3f}"),
+        ("Verdict", verdict),
+    ]
+    lines = [f"vth_check ran on {netlist.name} at {check['dvth_v'] * 1000:g} mV, once through the gate "
+             f"sources and once through the model's own threshold parameter. The rise delay must grow, the "
+             f"two rise-delay increases must agree within 25%, and the two fall-delay changes within 25% or "
+             f"1 ps. Its results are listed below.", "", "| Item | Value |", "|---|---|"]
+    lines += [f"| {name} | {value} |" for name, value in rows]
+    return lines
+
+
+def anchor_lines(build: Path, kits: list[str]) -> list[str]:
+    rows = []
+    for kit_name in kits:
+        folder = build / kit_name
+        problems = anchor_differences(load_kit(kit_name), json.loads((folder / "fit.json").read_text()),
+                                      json.loads((folder / "sweep.json").read_text()), file_hash(folder / "fit.json"))
+        rows.append(f"| {kit_name} | " + ("every value equal" if not problems else
+                                         f"{len(problems)} tables differ, first {problems[0]}") + " |")
+    return ["The library written at dVth = 0 was compared with the swept fresh values to the written digits "
+            "(`cinder-shift anchor-check`), on every fitted cell, every table and every pin capacitance.", "",
+            "| Kit | Result |", "|---|---|", *rows]
+
+
+def write_report(build: Path, kits: list[str], out: Path) -> None:
+    records = {kit: load_holdout(build / kit) for kit in kits}
+    pictures = {kit: out.parent / f"holdout_{kit}.png" for kit in kits}
+
+    # summary over written cells
+    summary, worst_rows, histogram_lines, gate_rows = [], [], [], []
+    for kit, record in records.items():
+        written = [cell for cell in record["worst"] if cell not in record["missed"]]
+        counts = {}
+        for method in REPORT_METHODS:
+            found = errors(record, method, written) if written else None
+            if found is None:
+                summary.append(f"| {kit} | {method} | 0 | no written cell | | | | |")
+                continue
+            summary.append(summary_row(kit, method, found))
+            point = found.where[worst_index(found)]
+            worst_rows.append(
+                f"| {kit} | {method} | {point['cell']} | {point['arc']} | {point['kind']} | {point['point']} | "
+                f"{point['slew_s'] * 1e12:.4g} | {point['load_f'] * 1e15:.4g} | {point['dvth_v'] * 1000:g} | "
+                f"{point['measured_s'] * 1e12:.3f} | {point['predicted_s'] * 1e12:.3f} |")
+            counts[method] = histogram(found.relative_pct)
+        if counts:
+            draw_histograms(kit, counts, pictures[kit])
+            histogram_lines += [f"The counts of {kit} are below, and drawn in {pictures[kit].name}.", "",
+                                "| Relative error (%) | " + " | ".join(counts) + " |",
+                                "|---|" + "---:|" * len(counts)]
+            for k, label in enumerate(bin_labels()):
+                histogram_lines.append(f"| {label} | " + " | ".join(str(values[k]) for values in counts.values()) + " |")
+            histogram_lines += ["", f"![{kit} histograms]({pictures[kit].name})", ""]
+        for cell, worst in record["worst"].items():
+            verdict = "left out" if cell in record["missed"] else "written"
+            gate_rows.append(f"| {kit} | {cell} | {worst['share']:.3f} | {worst['arc']} {worst['kind']} | "
+                             f"{worst['slew_s'] * 1e12:.4g} | {worst['load_f'] * 1e15:.4g} | "
+                             f"{worst['dvth_v'] * 1000:g} | {verdict} |")
+    left_out = [f"- {cell} ({kit}): {reason}." for kit, record in records.items()
+                for cell, reason in record["missed"].items()]
+
+    lines = [
+        "# Held-out accuracy of the aged libraries", "",
+        "<!-- Generated by `cinder-shift holdout --report`; do not edit. -->", "",
+        "Every PMOS gate of a cell's netlist is driven through a series source of dVth volts, so the device "
+        "sees V(gate) + dVth and its threshold magnitude grows by dVth. NMOS gates are untouched. Each table "
+        "point is fitted against dVth by three methods, and a second-order Taylor expansion in slew, load and "
+        "dVth about the table's centre at zero shift is computed beside them. This report compares each "
+        "method with ngspice at shifts that were never swept, on the same netlists and deck templates as the "
+        "sweep, at every grid point, 16 off-grid points an arc group (both axes off the grid, the last "
+        "interval of each axis included) and the worst midpoint that the grid search recorded. Each "
+        "prediction is the method's table at that shift, interpolated as OpenSTA does, with the worst side "
+        "state taken as write takes it.", "",
+        "## 1. Run", "", *run_lines(build, kits, records), "",
+        "## 2. Summary", "",
+        "The table below gives per kit and method the relative error of every held-out delay and transition "
+        "of the written cells. A point is one held-out value, so each held-out place counts once per shift "
+        "and table kind. The worst value is the one with the largest share of the arc bound, and its "
+        "relative and absolute errors are given.", "",
+        "| KIT | METHOD | points | median (%) | 95th percentile (%) | worst (%) | worst (ps) | worst share of the bound |",
+        "|---|---|---:|---:|---:|---:|---:|---:|", *summary, "",
+        "The 95th percentile is the nearest-rank value.", "",
+        "## 3. Gate", "",
+        f"The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, for the method that "
+        f"write uses. A cell with any value over it is left out of every written library whole and stands on "
+        f"signoff/pending with its worst error. The worst value of each cell under the gated method is "
+        f"listed below.", "",
+        "| Kit | Cell | worst share of the bound | arc and table | slew (ps) | load (fF) | dVth (mV) | verdict |",
+        "|---|---|---:|---|---:|---:|---:|---|", *gate_rows, "",
+        *(["Cells left out by the gate:", "", *left_out] if left_out else ["No cell missed the gate."]), "",
+        "## 4. Worst points", "",
+        "The worst held-out value of each kit and method is given below with its place. Times are in ps.", "",
+        "| Kit | Method | Cell | Arc | Table | Place | slew (ps) | load (fF) | dVth (mV) | ngspice | predicted |",
+        "|---|---|---|---|---|---|---:|---:|---:|---:|---:|", *worst_rows, "",
+        "## 5. Histograms", "", *histogram_lines,
+        "## 6. Checks of the ageing method", "",
+        *anchor_lines(build, kits), "",
+        *vth_check_lines(build, kits), "",
+    ]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines).rstrip() + "\n")

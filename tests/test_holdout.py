@@ -1,0 +1,362 @@
+# ----------------------------------------------------------------------
+# test_holdout.py  held-out points, the arc gate and stale verdicts
+# ----------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+
+from cinder_shift import cli, holdout
+from cinder_shift.holdout import HoldoutError
+from cinder_shift.holdout_report import histogram, median, percentile_95
+from cinder_shift.kit import load_kit
+from cinder_shift.liberty import anchor_differences, write_library
+
+from test_liberty import CELL, database
+
+PS = 1e-12
+SLEWS = [10e-12, 40e-12, 160e-12, 640e-12]
+LOADS = [1e-15, 5e-15, 25e-15]
+
+
+# ----------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------
+
+def test_same_seed_gives_the_same_points():
+    first = holdout.off_grid_points(SLEWS, LOADS, 16, 7)
+    assert first == holdout.off_grid_points(SLEWS, LOADS, 16, 7)
+    assert first != holdout.off_grid_points(SLEWS, LOADS, 16, 8)
+
+
+def test_every_off_grid_point_is_off_the_grid_in_both_axes():
+    for seed in range(20):
+        for slew, load in holdout.off_grid_points(SLEWS, LOADS, 16, seed):
+            assert SLEWS[0] < slew < SLEWS[-1] and slew not in SLEWS
+            assert LOADS[0] < load < LOADS[-1] and load not in LOADS
+            assert min(abs(slew - point) for point in SLEWS) > 0.1 * 30e-12
+
+
+def test_the_last_interval_of_each_axis_is_used():
+    points = holdout.off_grid_points(SLEWS, LOADS, 16, 2026)
+    assert SLEWS[-2] < points[0][0] < SLEWS[-1]
+    assert LOADS[-2] < points[1][1] < LOADS[-1]
+
+
+def test_an_axis_of_one_point_has_no_off_grid_point():
+    with pytest.raises(HoldoutError, match="index_1"):
+        holdout.off_grid_points([10e-12], LOADS, 16, 1)
+
+
+def test_held_points_are_grid_off_grid_and_the_worst_midpoint():
+    group = {"related_pin": "A", "output": "Y", "index_1_s": SLEWS, "index_2_f": LOADS}
+    grid = {CELL: {"A_to_Y": {"rounds": [{"at_slew_s": 25e-12, "at_load_f": 3e-15}]}}}
+    points = holdout.held_points(CELL, group, grid)
+    kinds = [point.kind for point in points]
+    assert kinds.count("grid") == 12 and kinds.count("off_grid") == 16 and kinds[-1] == "midpoint"
+    assert (points[-1].slew_s, points[-1].load_f) == (25e-12, 3e-15)
+    assert [point.number for point in points] == list(range(29))
+
+
+def test_a_grid_record_without_its_worst_midpoint_fails():
+    group = {"related_pin": "A", "output": "Y", "index_1_s": SLEWS, "index_2_f": LOADS}
+    with pytest.raises(HoldoutError, match="no worst midpoint"):
+        holdout.held_points(CELL, group, {CELL: {"A_to_Y": {"rounds": [{"at": "slew 25 ps"}]}}})
+
+
+def test_a_swept_shift_is_refused():
+    swept = [round(0.04 * k, 6) for k in range(6)]
+    assert holdout.held_shifts([0.015, 0.085, 0.155], swept) == [0.015, 0.085, 0.155]
+    with pytest.raises(HoldoutError, match="120 mV was swept"):
+        holdout.held_shifts([0.015, 0.120], swept)
+    with pytest.raises(HoldoutError, match="outside the swept range"):
+        holdout.held_shifts([0.210], swept)
+
+
+# ----------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("measured_ps, predicted_ps, over", [
+    (100.0, 104.99, False), (100.0, 105.01, True),     # 5% of ngspice
+    (100.0, 95.01, False), (100.0, 94.99, True),
+    (20.0, 21.99, False), (20.0, 22.01, True),         # 2 ps floor
+    (20.0, 18.01, False), (20.0, 17.99, True),
+])
+def test_gate_just_inside_and_past_the_bound(measured_ps, predicted_ps, over):
+    share = float(holdout.share_of_bound(predicted_ps * PS, measured_ps * PS))
+    assert (share > 1.0) is over
+
+
+def arc_record(cell: str, name: str, miss_ps: float) -> dict:
+    """One held-out arc of two points and one shift, its cell_rise off by miss_ps at point 1."""
+    measured = [[100 * PS], [100 * PS]]
+    predicted = {kind: [[100 * PS], [100 * PS]] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    predicted["cell_rise"] = [[100 * PS], [(100 + miss_ps) * PS]]
+    return {"cell": cell, "group": "A_to_Y", "arc": name, "dvth_v": [0.155],
+            "points": [[0, "grid", 10e-12, 1e-15], [1, "off_grid", 20e-12, 2e-15]],
+            "measured": {kind: measured for kind in predicted},
+            "predicted": {"quadratic_anchored": predicted}}
+
+
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_worst_point_is_the_larger_miss_in_either_order(larger_first):
+    arcs = [arc_record("cell", "A_to_Y_negative_unate", 4.0), arc_record("cell", "B_to_Y_negative_unate", 6.0)]
+    if not larger_first:
+        arcs.reverse()
+    worst = holdout.worst_point(arcs, "quadratic_anchored")
+    assert worst["arc"] == "B_to_Y_negative_unate"
+    assert worst["share"] == pytest.approx(6.0 / 5.0)
+    assert worst["point"] == "off_grid" and worst["dvth_v"] == 0.155
+
+
+def test_a_cell_over_the_bound_is_missed_with_its_error():
+    arcs = [arc_record("good", "A_to_Y_negative_unate", 4.9), arc_record("bad", "A_to_Y_negative_unate", 5.1)]
+    worst, missed = holdout.verdicts(arcs, "quadratic_anchored")
+    assert set(worst) == {"good", "bad"} and list(missed) == ["bad"]
+    assert "1.02 x the arc bound" in missed["bad"] and "+5.1 ps" in missed["bad"] and "155 mV" in missed["bad"]
+
+
+# ----------------------------------------------------------------------
+# Verdicts on file
+# ----------------------------------------------------------------------
+
+def held_folder(tmp_path, **changes) -> object:
+    folder = tmp_path / "sky130A"
+    folder.mkdir()
+    (folder / "sweep.json").write_text(json.dumps({"hash": "sweep1"}))
+    (folder / "fit.json").write_text("{}\n")
+    record = {"kit": "sky130A", "sweep_hash": "sweep1", "fit_hash": holdout.file_hash(folder / "fit.json"),
+              "method": "quadratic_anchored", "dvth_v": [0.155], "arcs": [], "worst": {}, "missed": {}}
+    record.update(changes)
+    (folder / "holdout.json").write_text(json.dumps(record))
+    return folder
+
+
+def test_current_holdout_is_read(tmp_path):
+    assert holdout.load_holdout(held_folder(tmp_path))["sweep_hash"] == "sweep1"
+
+
+def test_missing_holdout_fails(tmp_path):
+    with pytest.raises(HoldoutError, match="not found"):
+        holdout.load_holdout(tmp_path)
+
+
+def test_garbled_holdout_fails(tmp_path):
+    folder = held_folder(tmp_path)
+    (folder / "holdout.json").write_text('{"kit": "sky130A", ')
+    with pytest.raises(HoldoutError, match="not JSON"):
+        holdout.load_holdout(folder)
+
+
+def test_holdout_without_its_keys_fails(tmp_path):
+    folder = held_folder(tmp_path)
+    (folder / "holdout.json").write_text('{"kit": "sky130A"}')
+    with pytest.raises(HoldoutError, match="lacks"):
+        holdout.load_holdout(folder)
+
+
+def test_holdout_of_another_sweep_is_stale(tmp_path):
+    with pytest.raises(HoldoutError, match="stale.*sweep"):
+        holdout.load_holdout(held_folder(tmp_path, sweep_hash="sweep0"))
+
+
+def test_holdout_of_another_fit_is_stale(tmp_path):
+    folder = held_folder(tmp_path)
+    (folder / "fit.json").write_text('{"refitted": true}\n')
+    with pytest.raises(HoldoutError, match="stale.*fit"):
+        holdout.load_holdout(folder)
+
+
+# ----------------------------------------------------------------------
+# Library check
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130A")
+
+
+def library_folder(tmp_path, kit, missed: dict, measured_offset_ps: float = 0.0) -> tuple:
+    """A build holding inv_8's fit and a holdout of its grid points at 155 mV, and its library."""
+    built = database()
+    folder = tmp_path / "sky130A"
+    folder.mkdir()
+    (folder / "sweep.json").write_text(json.dumps({"hash": built["sweep_hash"]}))
+    (folder / "fit.json").write_text(json.dumps(built) + "\n")
+    fit_hash = holdout.file_hash(folder / "fit.json")
+    group = built["cells"][CELL]["groups"][0]
+    points = [holdout.HeldPoint(n, "grid", slew, load) for n, (slew, load) in
+              enumerate((slew, load) for slew in group["index_1_s"] for load in group["index_2_f"])]
+    predicted = holdout.predictions(group["arcs"][0], group, "quadratic_anchored", points, [0.155])
+    arc = {"cell": CELL, "group": "A_to_Y", "arc": "A_to_Y_negative_unate", "dvth_v": [0.155],
+           "points": [[p.number, p.kind, p.slew_s, p.load_f] for p in points],
+           "measured": {kind: (values + measured_offset_ps * PS).tolist() for kind, values in predicted.items()},
+           "predicted": {"quadratic_anchored": {kind: values.tolist() for kind, values in predicted.items()}}}
+    record = {"kit": "sky130A", "sweep_hash": built["sweep_hash"], "fit_hash": fit_hash,
+              "method": "quadratic_anchored", "dvth_v": [0.155], "arcs": [arc], "worst": {}, "missed": missed}
+    (folder / "holdout.json").write_text(json.dumps(record))
+    text, _ = write_library(kit, built, 0.155, "test", True, fit_hash=fit_hash)
+    library = tmp_path / "sky130_hd_aged_tt_155mV.lib"
+    library.write_text(text)
+    return library, folder
+
+
+def test_a_library_within_the_bound_passes(tmp_path, kit):
+    library, _ = library_folder(tmp_path, kit, {})
+    assert holdout.check_library(library, tmp_path) == []
+
+
+def test_a_library_holding_a_missed_cell_fails(tmp_path, kit):
+    library, _ = library_folder(tmp_path, kit, {CELL: "held-out error 1.20 x the arc bound"})
+    problems = holdout.check_library(library, tmp_path)
+    assert len(problems) == 1 and "missed the held-out gate" in problems[0]
+
+
+def test_written_tables_past_the_bound_at_a_held_out_shift_fail(tmp_path, kit):
+    # every measured value sits 2.1 ps off the written table, past the 2 ps floor
+    library, _ = library_folder(tmp_path, kit, {}, measured_offset_ps=2.1)
+    problems = holdout.check_library(library, tmp_path)
+    assert problems and all("x the arc bound" in problem for problem in problems)
+
+
+def test_a_library_of_a_stale_fit_fails(tmp_path, kit):
+    library, folder = library_folder(tmp_path, kit, {})
+    (folder / "fit.json").write_text((folder / "fit.json").read_text() + " ")
+    problems = holdout.check_library(library, tmp_path)
+    assert len(problems) == 1 and "stale" in problems[0]
+
+
+def test_a_library_without_provenance_fails(tmp_path, kit):
+    library, _ = library_folder(tmp_path, kit, {})
+    library.write_text(library.read_text().replace(", fit ", ", fitted "))
+    assert "no cinder-shift provenance" in holdout.check_library(library, tmp_path)[0]
+
+
+def test_check_command_fails_on_a_missing_library(tmp_path, capsys):
+    code = cli.main(["--build", str(tmp_path), "holdout", "--check", str(tmp_path / "absent.lib")])
+    assert code == 2
+    assert "not found" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------
+# Statistics
+# ----------------------------------------------------------------------
+
+ERRORS_PCT = [0.2, 3.0, 0.7, 12.0, 0.1, 25.0, 1.5, 0.4, 0.9, 6.0,
+              0.3, 0.5, 2.0, 0.05, 0.8, 1.0, 4.0, 0.6, 0.2, 9.0]
+
+
+def test_median_by_hand():
+    # sorted: 0.05 0.1 0.2 0.2 0.3 0.4 0.5 0.6 0.7 0.8 | 0.9 1.0 ...; mean of 10th and 11th
+    assert median(ERRORS_PCT) == pytest.approx((0.8 + 0.9) / 2)
+
+
+def test_95th_percentile_by_hand():
+    # nearest rank: ceil(0.95 x 20) = 19th smallest of 20, which is 12.0
+    assert percentile_95(ERRORS_PCT) == 12.0
+    assert percentile_95([5.0]) == 5.0
+
+
+def test_histogram_counts_by_hand():
+    # [0, 0.5): 0.2 0.1 0.4 0.3 0.05 0.2; [0.5, 1): 0.7 0.9 0.5 0.8 0.6;
+    # [1, 2): 1.5 1.0; [2, 5): 3.0 2.0 4.0; [5, 10): 6.0 9.0; [10, 20): 12.0; 20 and above: 25.0
+    assert histogram(ERRORS_PCT) == [6, 5, 2, 3, 2, 1, 1]
+
+
+def test_statistics_of_nothing_or_garbage_fail():
+    with pytest.raises(HoldoutError):
+        median([])
+    with pytest.raises(HoldoutError):
+        percentile_95([])
+    with pytest.raises(HoldoutError):
+        histogram([1.0, float("nan")])
+    with pytest.raises(HoldoutError):
+        histogram([-0.1])
+
+
+# ----------------------------------------------------------------------
+# Zero-shift check
+# ----------------------------------------------------------------------
+
+def fresh_sweep() -> dict:
+    """The sweep behind test_liberty's database, rebuilt from its fresh values."""
+    built = database()
+    arc = built["cells"][CELL]["groups"][0]["arcs"][0]
+    shifts = built["dvth_v"]
+    tables = {kind: np.repeat(np.asarray(arc["fresh"][kind])[..., None], len(shifts), axis=-1).tolist()
+              for kind in arc["fresh"]}
+    group = dict(built["cells"][CELL]["groups"][0])
+    group["arcs"] = [{"name": arc["name"], "timing_sense": arc["timing_sense"], "states": arc["states"], **tables}]
+    return {"hash": built["sweep_hash"], "dvth_v": shifts, "cells": {CELL: {
+        "groups": [group], "capacitance_f": {"A": {"rise": [19e-15] * 21, "fall": [18e-15] * 21}}}}}
+
+
+def test_anchor_check_passes_the_anchored_fit(kit):
+    assert anchor_differences(kit, database(), fresh_sweep(), "0123456789abcdef") == []
+
+
+def test_anchor_check_fails_on_one_written_digit(kit):
+    sweep = fresh_sweep()
+    rise = np.asarray(sweep["cells"][CELL]["groups"][0]["arcs"][0]["cell_rise"])
+    rise[0, 2, 1, 0] *= 1 + 3e-7          # 40 ps moves by 0.012 fs, the seventh digit
+    sweep["cells"][CELL]["groups"][0]["arcs"][0]["cell_rise"] = rise.tolist()
+    problems = anchor_differences(kit, database(), sweep, "0123456789abcdef")
+    assert len(problems) == 1
+    assert "cell_rise at (2, 1)" in problems[0]
+
+
+def test_anchor_check_fails_on_a_capacitance_digit(kit):
+    sweep = fresh_sweep()
+    sweep["cells"][CELL]["capacitance_f"]["A"]["fall"][0] = 18.00001e-15
+    problems = anchor_differences(kit, database(), sweep, "0123456789abcdef")
+    assert any("fall_capacitance" in problem for problem in problems)
+
+
+# ----------------------------------------------------------------------
+# Second simulation
+# ----------------------------------------------------------------------
+
+def held_record(rise_ps: float) -> dict:
+    """inv_8 held out at one grid point and one off-grid point, at 15 and 155 mV."""
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    measured = {kind: [[30 * PS, 40 * PS], [31 * PS, 41 * PS]] for kind in kinds}
+    measured["cell_rise"] = [[50 * PS, rise_ps * PS], [51 * PS, 61 * PS]]
+    return {"dvth_v": [0.015, 0.155], "arcs": [{
+        "cell": CELL, "group": "A_to_Y", "arc": "A_to_Y_negative_unate", "dvth_v": [0.015, 0.155],
+        "points": [[0, "grid", 23.0487e-12, 22.7538e-15], [1, "off_grid", 23.0487e-12, 22.7538e-15]],
+        "measured": measured}]}
+
+
+def signoff_report(ngspice_ps: float, text: str | None = None) -> dict:
+    text = text or f"the table gives 56.85 ps at slew 23.05 ps (a straight ramp), load 22.75 fF; ngspice {ngspice_ps} ps"
+    return {"checks": {"arcs": {"items": [
+        {"name": f"{CELL}/tt_aged_050mV/delay/A-Y/rise", "text": text, "ngspice_ps": [1.0]},
+        {"name": f"{CELL}/tt_aged_155mV/delay/A-Y/rise", "text": text, "ngspice_ps": [ngspice_ps, ngspice_ps]},
+        {"name": f"{CELL}/tt_aged_155mV/delay/A-Y/rise/between", "text": text, "ngspice_ps": [99.0]}]}}}
+
+
+@pytest.mark.parametrize("signoff_ps, within", [(100.0, True), (101.009, True), (101.011, False),
+                                                  (99.01, True), (99.0099, False)])
+def test_holdout_against_signoff_just_inside_and_past_one_percent(signoff_ps, within):
+    # holdout 100 ps against signoff; 1% of signoff's value is the limit
+    rows = holdout.signoff_agreement(held_record(100.0), signoff_report(signoff_ps), "tt_aged_155mV")
+    assert [row["item"] for row in rows] == [f"{CELL}/tt_aged_155mV/delay/A-Y/rise"]
+    assert rows[0]["held_ps"] == pytest.approx(100.0)
+    assert (rows[0]["share"] <= holdout.AGREEMENT_SHARE) is within
+
+
+def test_signoff_item_without_its_point_fails():
+    with pytest.raises(HoldoutError, match="gives no point"):
+        holdout.signoff_agreement(held_record(100.0), signoff_report(100.0, "ngspice 100 ps"), "tt_aged_155mV")
+
+
+def test_signoff_report_without_arcs_fails():
+    with pytest.raises(HoldoutError, match="no arcs items"):
+        holdout.signoff_agreement(held_record(100.0), {"checks": {}}, "tt_aged_155mV")
+
+
+def test_signoff_corner_at_a_swept_shift_fails():
+    with pytest.raises(HoldoutError, match="not at a held-out shift"):
+        holdout.signoff_agreement(held_record(100.0), signoff_report(100.0), "tt_aged_050mV")

@@ -14,8 +14,8 @@ kits supply netlists, layouts, device models and Liberty conventions, and nothin
 Two commands cover the project. Both make their own virtual environment and install the
 package on a fresh machine.
 
-    make          # both kits' cells, fresh and aged libraries in lib/, and signoff
-    make test     # the tests, then CI's sample built afresh in build/ci and signed off
+    make          # both kits' cells, the held-out report, aged libraries in lib/, and signoff
+    make test     # the tests, then CI's sample built afresh in build/ci, held out and signed off
     make cost     # model load, transient cost and session ratio, into build/KIT/cost.json
 
 The stages can also be run one at a time.
@@ -23,7 +23,11 @@ The stages can also be run one at a time.
     cinder-shift sweep --kit sky130A --cells cells/sky130.txt --dvth 0:0.200:0.010
     cinder-shift sweep --kit ihp-sg13g2 --cells cells/sg13g2.txt --dvth 0:0.200:0.010
     cinder-shift fit --method quadratic --anchored
+    cinder-shift vth-check
+    cinder-shift holdout --report reports/holdout.md
+    cinder-shift anchor-check
     cinder-shift write --dvth 0.050 --out build/sky130_hd_aged_50mV.lib
+    cinder-shift holdout --check build/sky130_hd_aged_50mV.lib
 
 sweep extracts or copies each cell's netlist into build/KIT/netlists, adds grid points where
 bilinear interpolation misses (build/KIT/grid.json), runs every ngspice session and writes
@@ -33,6 +37,16 @@ time. CI's sample is swept at 0 to 200 mV in 40 mV steps (0:0.200:0.040), and li
 that same recipe. The full libraries keep 10 mV steps. fit writes build/KIT/fit.json with every method, and --method with
 --anchored selects the one that write uses. write takes dVth in volts within the swept range,
 and takes the kit from the file name when it names one fitted kit (sky130 or sg13g2).
+
+holdout runs ngspice at 15, 85 and 155 mV, which no sweep uses, on every grid point, 16 off-grid
+points an arc group and the worst midpoint of the grid search, and compares every method with it.
+A cell with any held-out value past the arc bound, the larger of 5% of ngspice and 2 ps, for the
+anchored quadratic is left out of every library that write makes, and it must stand on
+signoff/pending with its error. build/KIT/holdout.json carries the hashes of sweep.json and
+fit.json, so write and holdout --check refuse one that is stale. vth-check compares the gate
+source with the model's own threshold parameter on inv_8 at 100 mV, anchor-check compares the
+library written at zero shift with the swept fresh values to the written digits, and
+compare-signoff compares holdout's ngspice with signoff's own re-simulation at 155 mV.
 
 ## 2. Tools
 
@@ -49,8 +63,7 @@ GNU time, which .ci/run installs from Debian's packages where they are missing.
 | GNU time      | /usr/bin/time, the wall and CPU time of each step of make test       |
 
 The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). The Python packages are numpy,
-liberty-parser, tqdm and pytest, all served by PyPI. matplotlib is named by the architecture for the
-holdout histograms, which are not built yet, so it is not installed.
+liberty-parser, matplotlib (the held-out histograms), tqdm and pytest, all served by PyPI.
 
 ## 3. Sign-off
 
@@ -59,7 +72,9 @@ libraries in lib/, and the two _ci ones judge the libraries that `make test` has
 build/ci/lib, with lib/ci as their committed copy. A last line of SIGNOFF OPEN means that
 every failure stands on signoff/pending, the list of everything the specification names that
 is not built yet or that misses. Only SIGNOFF PASS is signed off, and no release is made
-while signoff/pending holds a row.
+while signoff/pending holds a row. sky130_hd_ci also plants the four faults of tests/faults in a
+copy of the project, and each must be caught by the check its entry names. The held-out gate
+never stands on the list, and .ci/run fails when a cinder:holdout row is there.
 
 ## 4. Layout
 
@@ -72,6 +87,6 @@ while signoff/pending holds a row.
 | src/cinder_shift/    | the package                                                |
 | signoff/             | configurations, locked limits and the pending list         |
 | lib/                 | committed aged libraries, lib/ci for CI's sample           |
-| reports/             | performance.md, options.md                                 |
+| reports/             | holdout.md with its histograms, performance.md, options.md |
 | doc/                 | design_review.rst                                          |
-| tests/               | pytest, with inputs in tests/cases                         |
+| tests/               | pytest, inputs in tests/cases, planted faults in tests/faults |
