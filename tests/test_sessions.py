@@ -189,10 +189,17 @@ def test_non_positive_transition_fails(inverter):
 @pytest.mark.parametrize("record", ['[{"peak_mb": 100.0}, {"peak_mb": 4000.0}]',
                                     '[{"peak_mb": 4000.0}, {"peak_mb": 100.0}]'])
 def test_jobs_are_capped_by_the_largest_measured_session(tmp_path, monkeypatch, record):
-    monkeypatch.setattr(sessions.os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(sessions.os, "sched_getaffinity", lambda pid: set(range(64)))
     (tmp_path / "sessions.json").write_text(record)
     memory = sessions.available_mb()
     assert sessions.default_jobs(tmp_path) == max(1, min(64, int(memory // (1.25 * 4000.0))))
+
+
+def test_jobs_follow_the_cores_the_process_may_use(tmp_path, monkeypatch):
+    # taskset -c 0,1 on an 8-core machine leaves two
+    monkeypatch.setattr(sessions.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(sessions.os, "cpu_count", lambda: 8)
+    assert sessions.default_jobs(tmp_path) == 2
 
 
 def test_decks_are_the_same_for_one_and_eight_workers(inverter, tmp_path, monkeypatch):

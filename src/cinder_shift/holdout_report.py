@@ -19,6 +19,7 @@ from .holdout import REPORT_METHODS, HoldoutError, file_hash, load_holdout, shar
 from .kit import load_kit
 from .liberty import anchor_differences
 from .performance import commit
+from .sessions import usable_cores
 from .spice import ngspice_version
 
 BIN_EDGES_PCT = (0.0, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0)     # last bin is open above
@@ -151,7 +152,7 @@ def run_lines(build: Path, kits: list[str], records: dict[str, dict]) -> list[st
         ("Date (UTC)", datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")),
         ("Commit", commit()),
         ("ngspice", version),
-        ("Cores", str(os.cpu_count())),
+        ("Cores", f"{usable_cores()} of {os.cpu_count()}"),
         ("Build folder", str(build)),
         ("Kits", ", ".join(kits)),
         ("Held-out shifts (mV)", ", ".join(f"{value * 1000:g}" for value in first["dvth_v"])),

@@ -168,9 +168,14 @@ def available_mb() -> float:
     raise SessionError("/proc/meminfo gives no MemAvailable")
 
 
+def usable_cores() -> int:
+    """Cores this process may run on, which taskset can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def default_jobs(build: Path) -> int:
     """The cores, capped by memory at the largest session measured so far."""
-    cores = os.cpu_count() or 1
+    cores = usable_cores()
     peak = DEFAULT_PEAK_MB
     record = build / "sessions.json"
     if record.is_file():
