@@ -10,10 +10,10 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 03:16 |
-| Commit | 5244bf2 with uncommitted changes |
+| Date (UTC) | 2026-12-20 03:47 |
+| Commit | 9b765a3 |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| Cores | 8 |
+| Cores | 8 of 8 |
 | Build folder | build |
 | Kits | ihp-sg13g2, sky130A |
 | Held-out shifts (mV) | 15, 85, 155 |
