@@ -8,8 +8,8 @@ The figures below come from one run of each command named beside them on this ma
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-20 02:01 UTC |
-| written at      | commit c0b547c with uncommitted changes |
+| date            | 2026-12-20 03:48 UTC |
+| written at      | commit 29d12c5 with uncommitted changes |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
@@ -24,8 +24,8 @@ Both come from `make cost` (`cinder-shift cost`).
 
 | Kit | Cell | Model load (s) | Load runs (s) | Transient (ms) | Fewest at 5% | Session size | Load share (%) |
 |-----|------|---------------:|---------------|---------------:|-------------:|-------------:|---------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 9.76 | 9.99, 9.61, 9.76 | 77.7 | 2388 | 4000 | 3.05 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 0.21 | 0.30, 0.20, 0.21 | 51.2 | 79 | 150 | 2.69 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 9.69 | 9.69, 9.99, 9.54 | 71.5 | 2574 | 4000 | 3.28 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 0.24 | 0.24, 0.24, 0.14 | 46.8 | 97 | 150 | 3.29 |
 
 The ratio run takes a sample of transients from one session of the kit's size, with a fixed
 seed, and runs each alone in its own ngspice process, as one process a transient would. The
@@ -34,16 +34,16 @@ ratio can pass it by the run-to-run spread of the model load that the load runs 
 
 | Kit | Cell | Lone transients | CPU a lone process (s) | Session transients | CPU a transient in the session (ms) | Ratio | Ceiling |
 |-----|------|----------------:|-----------------------:|-------------------:|------------------------------------:|------:|--------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 16 | 10.05 | 4000 | 75.7 | 132.9 | 127 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 16 | 0.34 | 150 | 56.1 | 6.1 | 5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 16 | 9.33 | 4000 | 68.5 | 136.3 | 136 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 16 | 0.31 | 150 | 50.5 | 6.1 | 6 |
 
 The same cost deck was run with klu and with ngspice's default sparse solver. The difference
 is the largest over every delay and slew it printed.
 
 | Kit | Cell | Transients | klu CPU (s) | Sparse CPU (s) | Largest difference (%) |
 |-----|------|-----------:|------------:|---------------:|-----------------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 196 | 25.73 | 23.98 | 0.0000 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 196 | 10.70 | 11.11 | 0.0000 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 196 | 20.44 | 16.46 | 0.0000 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 196 | 8.92 | 9.17 | 0.0000 |
 
 The flip-flop transient carries two rising clock edges, at the kit's smallest and largest
 clock slew and at the smallest and largest load of its clock to Q table, in a window that
@@ -52,10 +52,10 @@ transient of the grid in section 6.
 
 | Kit | Cell | Slew (ps) | Load (fF) | Window (ns) | CPU a transient, runs (s) | Median (s) |
 |-----|------|----------:|----------:|------------:|---------------------------|-----------:|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.29 | 1.00, 0.80, 0.73 | 0.80 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.25 | 0.91, 1.04, 1.16 | 1.04 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 27.11 | 1.44, 1.32, 1.28 | 1.32 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 39.07 | 1.20, 1.20, 1.31 | 1.20 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.29 | 0.75, 0.81, 0.72 | 0.75 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.25 | 1.02, 0.93, 1.02 | 1.02 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 27.11 | 1.14, 1.20, 1.11 | 1.14 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 39.07 | 1.03, 0.87, 1.37 | 1.03 |
 
 The flip-flop's first grid round was simulated too: clock edge transients at every point,
 edge midpoint and centre of the kit's clock to Q grid, at 0 and 200 mV, judged as grid.py
@@ -63,7 +63,7 @@ judges a round. The splits are the rows and columns that round would add.
 
 | Kit | Cell | Kit grid | Points | Transients | CPU (min) | Rows added | Columns added | Worst over half the bound | At |
 |-----|------|----------|-------:|-----------:|----------:|-----------:|--------------:|--------------------------:|----|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 8.2 | 1 | 1 | 1.07 | slew 1885 ps, load 12.2 fF |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 7.9 | 1 | 1 | 1.07 | slew 1885 ps, load 12.2 fF |
 
 ## 3. Summary
 
@@ -71,12 +71,12 @@ The figures that step 2 of the build order asks for are gathered below from sect
 
 | Figure | Value |
 |--------|------:|
-| ratio to one ngspice process per transient, inv_8 | 132.9 |
-| model load share of a session, sky130A (%) | 3.05 |
-| model load share of a session, ihp-sg13g2 (%) | 2.69 |
-| CI on 2 cores, wall (min) | 9.6 |
-| CI on 2 cores, CPU (min) | 15.9 |
-| locked CI sample on 2 cores, estimate (CPU min) | 114.9 |
+| ratio to one ngspice process per transient, inv_8 | 136.3 |
+| model load share of a session, sky130A (%) | 3.28 |
+| model load share of a session, ihp-sg13g2 (%) | 3.29 |
+| CI on 2 cores, wall (min) | 14.3 |
+| CI on 2 cores, CPU (min) | 21.6 |
+| locked CI sample on 2 cores, estimate (CPU min) | 111.2 |
 
 ## 4. Sessions of the full build
 
@@ -85,115 +85,129 @@ Core-minutes are the sessions' own CPU time, and the wall time is that of the lo
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes | Longest session (s) | Peak memory (MB) | ms a transient |
 |-----|------|-------|---------:|-----------:|-------------:|--------------------:|-----------------:|---------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 | 34 | 98 | 101 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.8 | 47 | 98 | 87 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.9 | 52 | 98 | 77 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.9 | 56 | 100 | 93 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 7.3 | 222 | 104 | 73 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.3 | 10 | 85 | 77 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 0.9 | 10 | 86 | 78 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 7 | 752 | 0.9 | 10 | 87 | 70 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.3 | 7 | 87 | 71 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.3 | 8 | 87 | 73 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 59 | 8610 | 9.7 | 12 | 112 | 67 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.5 | 28 | 99 | 84 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.7 | 42 | 99 | 77 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.9 | 57 | 99 | 83 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.9 | 54 | 100 | 89 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.2 | 71 | 122 | 78 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 7.6 | 232 | 105 | 75 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.1 | 10 | 84 | 68 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 0.8 | 8 | 86 | 68 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 7 | 752 | 0.8 | 10 | 86 | 60 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.3 | 7 | 87 | 70 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.4 | 7 | 87 | 76 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 1.6 | 11 | 96 | 68 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 59 | 8610 | 9.8 | 13 | 111 | 68 |
 
 The sessions one by one are listed below.
 
 | Kit | Cell | Deck | Transients | Core-minutes | Wall (s) | Peak memory (MB) |
 |-----|------|------|-----------:|-------------:|---------:|-----------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0 | 338 | 0.57 | 34 | 98 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0 | 544 | 0.79 | 47 | 98 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0 | 684 | 0.87 | 52 | 98 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.94 | 56 | 100 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 3.69 | 222 | 104 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 3.64 | 219 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1 | 113 | 0.12 | 7 | 82 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_2 | 113 | 0.13 | 8 | 82 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1 | 113 | 0.15 | 9 | 82 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0 | 338 | 0.47 | 28 | 99 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0 | 544 | 0.70 | 42 | 99 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0 | 684 | 0.94 | 57 | 99 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.89 | 54 | 100 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 3.71 | 223 | 105 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 3.84 | 232 | 105 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout_A_to_Y_0 | 915 | 1.19 | 71 | 122 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1 | 113 | 0.11 | 7 | 82 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_2 | 113 | 0.11 | 7 | 82 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1 | 113 | 0.13 | 8 | 82 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_2 | 113 | 0.16 | 10 | 82 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1 | 113 | 0.16 | 10 | 84 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_2 | 113 | 0.16 | 10 | 84 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0 | 112 | 0.13 | 8 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1 | 113 | 0.11 | 7 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_2 | 113 | 0.13 | 8 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0 | 112 | 0.11 | 7 | 84 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_0 | 112 | 0.15 | 9 | 84 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0 | 112 | 0.15 | 9 | 85 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0 | 116 | 0.13 | 8 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1 | 116 | 0.13 | 8 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0 | 116 | 0.15 | 9 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1 | 116 | 0.16 | 10 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0 | 116 | 0.17 | 10 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1 | 116 | 0.17 | 10 | 86 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0 | 144 | 0.17 | 10 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_2 | 102 | 0.11 | 7 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_2 | 102 | 0.14 | 9 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0 | 101 | 0.12 | 7 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_1 | 101 | 0.10 | 6 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0 | 101 | 0.12 | 7 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_1 | 101 | 0.11 | 7 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0 | 92 | 0.10 | 6 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0 | 92 | 0.11 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0 | 112 | 0.14 | 8 | 84 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0 | 116 | 0.13 | 8 | 85 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1 | 116 | 0.14 | 8 | 85 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0 | 116 | 0.13 | 8 | 85 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1 | 116 | 0.12 | 7 | 85 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0 | 116 | 0.13 | 8 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1 | 116 | 0.13 | 8 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0 | 144 | 0.16 | 10 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_2 | 102 | 0.09 | 6 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_2 | 102 | 0.12 | 7 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0 | 101 | 0.08 | 5 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_1 | 101 | 0.09 | 5 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0 | 101 | 0.09 | 6 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_1 | 101 | 0.12 | 7 | 86 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0 | 92 | 0.09 | 5 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0 | 92 | 0.12 | 7 | 87 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid3_C_to_Y_0 | 84 | 0.10 | 6 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0 | 92 | 0.09 | 6 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 92 | 0.12 | 8 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0 | 92 | 0.11 | 7 | 87 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 92 | 0.12 | 7 | 87 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_1 | 92 | 0.12 | 7 | 87 |
 | ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 149 | 0.17 | 10 | 96 |
 | ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 149 | 0.18 | 11 | 96 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.16 | 10 | 96 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 149 | 0.17 | 10 | 96 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.17 | 10 | 98 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 149 | 0.17 | 10 | 99 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.17 | 10 | 99 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 149 | 0.14 | 9 | 99 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.18 | 11 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 149 | 0.19 | 11 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 149 | 0.18 | 11 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.17 | 11 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 149 | 0.19 | 11 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.18 | 11 | 101 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 149 | 0.15 | 9 | 101 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_17 | 149 | 0.17 | 10 | 101 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_18 | 149 | 0.15 | 9 | 101 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_19 | 149 | 0.16 | 10 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_20 | 149 | 0.16 | 9 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_21 | 149 | 0.15 | 9 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 148 | 0.19 | 12 | 102 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 148 | 0.17 | 10 | 103 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 145 | 0.18 | 11 | 103 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 145 | 0.18 | 11 | 103 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 145 | 0.17 | 10 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 145 | 0.16 | 10 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 145 | 0.16 | 10 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_15 | 145 | 0.16 | 10 | 104 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 144 | 0.14 | 8 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 144 | 0.14 | 8 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 144 | 0.13 | 8 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 144 | 0.14 | 9 | 105 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 144 | 0.14 | 8 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 144 | 0.14 | 8 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 144 | 0.11 | 7 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 144 | 0.12 | 7 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 144 | 0.12 | 7 | 106 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 144 | 0.16 | 10 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 144 | 0.13 | 8 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 144 | 0.15 | 9 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 144 | 0.16 | 10 | 107 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 144 | 0.14 | 9 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 144 | 0.17 | 10 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 144 | 0.15 | 9 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 144 | 0.16 | 9 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_17 | 144 | 0.16 | 9 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_18 | 144 | 0.17 | 10 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_19 | 144 | 0.15 | 9 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_20 | 144 | 0.16 | 10 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 144 | 0.19 | 12 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 144 | 0.19 | 12 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 144 | 0.18 | 11 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 144 | 0.19 | 12 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 144 | 0.19 | 12 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 144 | 0.17 | 10 | 111 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 144 | 0.19 | 11 | 111 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 144 | 0.18 | 11 | 111 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 144 | 0.19 | 11 | 111 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_14 | 144 | 0.19 | 11 | 112 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.18 | 11 | 96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 149 | 0.19 | 11 | 96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.15 | 9 | 98 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 149 | 0.18 | 11 | 98 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.14 | 9 | 98 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 149 | 0.20 | 12 | 98 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.17 | 10 | 98 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 149 | 0.19 | 12 | 99 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 149 | 0.19 | 12 | 99 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.18 | 11 | 99 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 149 | 0.18 | 11 | 99 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.20 | 12 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 149 | 0.16 | 10 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_17 | 149 | 0.17 | 10 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_18 | 149 | 0.14 | 9 | 100 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_19 | 149 | 0.16 | 10 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_20 | 149 | 0.20 | 12 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_21 | 149 | 0.21 | 13 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 148 | 0.17 | 10 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 148 | 0.18 | 11 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 145 | 0.18 | 11 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 145 | 0.16 | 10 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 145 | 0.17 | 10 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 145 | 0.17 | 10 | 103 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 145 | 0.17 | 10 | 103 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_15 | 145 | 0.16 | 10 | 103 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 144 | 0.14 | 8 | 103 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 144 | 0.15 | 9 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 144 | 0.12 | 7 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 144 | 0.15 | 9 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 144 | 0.15 | 9 | 104 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 144 | 0.14 | 8 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 144 | 0.15 | 9 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 144 | 0.15 | 9 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 144 | 0.15 | 9 | 105 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 144 | 0.15 | 9 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 144 | 0.15 | 9 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 144 | 0.16 | 10 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 144 | 0.17 | 10 | 106 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 144 | 0.15 | 9 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 144 | 0.15 | 9 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 144 | 0.16 | 10 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 144 | 0.15 | 9 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_17 | 144 | 0.14 | 8 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_18 | 144 | 0.15 | 9 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_19 | 144 | 0.16 | 10 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_20 | 144 | 0.15 | 9 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 144 | 0.19 | 11 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 144 | 0.19 | 12 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 144 | 0.19 | 11 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 144 | 0.19 | 11 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 144 | 0.15 | 9 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 144 | 0.18 | 11 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 144 | 0.17 | 10 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 144 | 0.17 | 10 | 110 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 144 | 0.16 | 9 | 111 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_14 | 144 | 0.16 | 10 | 111 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_1 | 130 | 0.16 | 10 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_2 | 130 | 0.18 | 11 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_3 | 130 | 0.15 | 9 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_0 | 129 | 0.14 | 9 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_0 | 127 | 0.16 | 10 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_1 | 127 | 0.15 | 9 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_2 | 127 | 0.14 | 9 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_1 | 121 | 0.12 | 8 | 92 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_2 | 121 | 0.12 | 7 | 95 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_3 | 121 | 0.12 | 7 | 96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_0 | 120 | 0.11 | 7 | 96 |
 
 ## 5. Numerical options
 
@@ -216,35 +230,37 @@ signoff's reference check compares the fresh tables with the kit's own at tt_fre
 
 ## 6. CI on 2 cores
 
-`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit c0b547c, pinned to two cores, with an empty HOME.
+`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 216f13c, pinned to two cores, with an empty HOME.
 make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.
 
 | Step | Wall (min) | CPU (min) |
 |------|-----------:|----------:|
-| pytest | 0.8 | 0.8 |
-| ci-sample | 7.5 | 13.7 |
-| signoff sky130_hd_aged | 0.1 | 0.2 |
-| signoff sky130_hd_ci | 0.1 | 0.1 |
+| pytest | 1.5 | 1.5 |
+| ci-sample | 8.3 | 14.0 |
+| signoff sky130_hd_aged | 0.1 | 0.1 |
+| signoff sky130_hd_ci | 3.3 | 4.8 |
 | signoff sg13g2_aged | 0.1 | 0.1 |
 | signoff sg13g2_ci | 0.1 | 0.1 |
-| signoff | 0.4 | 0.6 |
-| ci | 9.6 | 15.9 |
+| signoff | 3.6 | 5.2 |
+| ci | 14.3 | 21.6 |
 
 The CI sample's sessions in that run are summed below by cell and stage.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes |
 |-----|------|-------|---------:|-----------:|-------------:|
 | sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.9 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.1 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 1.0 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 2.4 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.2 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 0.9 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 7 | 752 | 1.1 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.4 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.4 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 3.1 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.8 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.8 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.9 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.0 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 1.7 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.1 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 0.7 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 7 | 752 | 0.8 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.3 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.3 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 1.6 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 2.3 |
 
 The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on
 sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in
@@ -256,27 +272,27 @@ records for dfrbp_1.
 
 | Item | CPU (min) | Basis |
 |------|----------:|-------|
-| sky130_fd_sc_hd__inv_8 | 6.0 | measured, 3898 transients |
-| sg13g2_nand3_1 | 7.1 | measured, 5466 transients |
-| sky130_fd_sc_hd__a21oi_1 | 26.0 | estimate, 19490 transients at 78 ms, 5 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
-| sky130_fd_sc_hd__ebufn_2 | 15.6 | estimate, 11694 transients at 78 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
-| sg13g2_dfrbp_1 | 30.3 | estimate, 1668 transients at 1089 ms, 2 arc-states, 225 grid points at 2 shifts and 64 at 6 |
-| sg13g2_dfrbp_1 constraints | 113.7 | estimate, 6264 probes at 1089 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
-| holdout | 20.7 | estimate, 3 shifts on every grid point and 17 more points an arc-state |
-| signoff | 1.9 | estimate, measured CPU a cell of each configuration times its locked cells |
-| planted faults | 0.9 | estimate, 2 signoff runs of sky130_hd_ci in fault copies |
-| pytest | 0.8 | measured |
-| total | 223.1 | against 120 CPU-minutes, 60 minutes on 2 cores |
+| sky130_fd_sc_hd__inv_8 | 4.7 | measured, 3898 transients |
+| sg13g2_nand3_1 | 5.5 | measured, 5466 transients |
+| sky130_fd_sc_hd__a21oi_1 | 24.0 | estimate, 19490 transients at 72 ms, 5 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
+| sky130_fd_sc_hd__ebufn_2 | 14.4 | estimate, 11694 transients at 72 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
+| sg13g2_dfrbp_1 | 27.4 | estimate, 1668 transients at 986 ms, 2 arc-states, 225 grid points at 2 shifts and 64 at 6 |
+| sg13g2_dfrbp_1 constraints | 103.0 | estimate, 6264 probes at 986 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
+| holdout | 19.3 | measured for the built cells (2.6 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
+| signoff | 6.2 | estimate, measured CPU a cell of each configuration times its locked cells |
+| planted faults | 3.2 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
+| pytest | 1.5 | measured |
+| total | 209.2 | against 120 CPU-minutes, 60 minutes on 2 cores |
 
 The total is over the limit, so the levers below are costed, each added to those above it.
 None of them drops a cell, a grid point or a held-out point.
 
 | Lever | What it does | Total with it (CPU min) |
 |-------|--------------|------------------------:|
-| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 215.9 |
-| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 157.9 |
-| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 133.6 |
-| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 114.9 |
-| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 103.0 |
+| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 202.7 |
+| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 150.2 |
+| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 128.2 |
+| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 111.2 |
+| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 100.8 |
 
-With warm starts across points, interpolated searches, one-edge probes and dfrbp_1 shift list, the estimate is 114.9 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8 and with dfrbp_1 in step 7, and the budget is measured again on 2 cores there.
+With warm starts across points, interpolated searches, one-edge probes and dfrbp_1 shift list, the estimate is 111.2 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8 and with dfrbp_1 in step 7, and the budget is measured again on 2 cores there.
