@@ -23,8 +23,9 @@ def grid_with(values: dict[tuple[float, float], float]) -> GroupGrid:
 
 
 def test_flat_table_needs_no_point():
-    split_1, split_2, worst, _ = grid_with({}).check()
+    split_1, split_2, worst, where = grid_with({}).check()
     assert (split_1, split_2, worst) == (set(), set(), 0.0)
+    assert where == pytest.approx((60e-12, 1e-15))     # the first midpoint judged, never (0, 0)
 
 
 @pytest.mark.parametrize("measured_ps, split", [(97.6, False), (97.55, True)])

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from cinder_shift import PROJECT_ROOT
+from cinder_shift import PROJECT_ROOT, vth_check
 from cinder_shift.kit import load_kit
 from cinder_shift.netlist import GATE_SUFFIX, build_netlist, pmos_gate_count
 from cinder_shift.vth_check import (
@@ -106,6 +106,12 @@ def test_fall_changes_past_a_quarter_and_a_picosecond_fail():
 
     assert len(reasons) == 1
     assert "fall changes differ" in reasons[0]
+
+
+@pytest.mark.parametrize("shift_mv, passes", [(101.99, True), (102.01, False), (98.01, True), (97.99, False)])
+def test_confirmed_shift_just_inside_and_past_two_millivolts(shift_mv, passes):
+    reasons = vth_check.shift_reasons("sw_vth0_x", "-0.035", shift_mv * 1e-3, 0.100)
+    assert (reasons == []) is passes
 
 
 def test_rise_that_does_not_grow_fails():

@@ -68,7 +68,8 @@ class GroupGrid:
     def check(self) -> tuple[set[int], set[int], float, tuple[float, float]]:
         """Intervals to split on each axis, the worst error over half the bound, and its point."""
         first, second = self.index_1_s, self.index_2_f
-        split_1, split_2, worst, where = set(), set(), 0.0, (0.0, 0.0)
+        # the first midpoint judged is recorded even when every error is zero
+        split_1, split_2, worst, where = set(), set(), -1.0, (0.0, 0.0)
 
         def judge(corners: list[np.ndarray], measured: np.ndarray, slew_s: float, load_f: float) -> bool:
             nonlocal worst, where

@@ -134,6 +134,14 @@ def agree(first: float, second: float, floor: float = 0.0) -> bool:
     return abs(first - second) <= max(AGREEMENT_SHARE * max(abs(first), abs(second)), floor)
 
 
+def shift_reasons(parameter: str, setting: str, shift_v: float, dvth_v: float) -> list[str]:
+    """The confirming DC run must move the threshold by dvth_v within SHIFT_TOLERANCE_V."""
+    if abs(shift_v - dvth_v) <= SHIFT_TOLERANCE_V:
+        return []
+    return [f"{parameter} = {setting} moves the threshold by {shift_v * 1e3:.2f} mV, "
+            f"not within {SHIFT_TOLERANCE_V * 1e3:g} mV of {dvth_v * 1e3:g} mV"]
+
+
 def judge(fresh: Delays, gate: Delays, model: Delays) -> list[str]:
     """Reasons the gate-source run and the sw_vth0 run disagree; empty when they agree."""
     by_gate, by_model = gate - fresh, model - fresh
@@ -461,10 +469,6 @@ def run_vth_check(kit, netlist: Path, build: Path, dvth_v: float = 0.100) -> Vth
     fresh, gate, model = (Delays(delays[kind, "rise"], delays[kind, "fall"]) for kind in ("fresh", "gate", "model"))
 
     # verdict
-    reasons = []
-    if abs(shift_v - dvth_v) > SHIFT_TOLERANCE_V:
-        reasons.append(f"{parameter} = {found} moves the threshold by {shift_v * 1e3:.2f} mV, "
-                       f"not within {SHIFT_TOLERANCE_V * 1e3:g} mV of {dvth_v * 1e3:g} mV")
-    reasons += judge(fresh, gate, model)
+    reasons = shift_reasons(parameter, found, shift_v, dvth_v) + judge(fresh, gate, model)
     return VthCheck(cell_netlist.cell, run.i, run.j, run.slew_s, run.load_f, dvth_v, parameter, sw_vth0,
                     fresh_v, shift_v, fresh, gate, model, not reasons, reasons)
