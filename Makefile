@@ -14,13 +14,13 @@ CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
 .PHONY: all venv netlists sweep fit holdout lib ci-sample ci-fit ci-holdout ci-checks ci-write \
         ci-netlist-inv_8 ci-vth-check ci-anchor-check signoff compare-signoff ci-compare-signoff \
-        test pending cost candidate clean
+        capacitance-study reference test pending cost candidate clean
 
 # The package of this tree comes first, also in a copy of the project
 # whose virtual environment still points at the original sources.
 export PYTHONPATH := $(CURDIR)/src
 
-all: lib signoff compare-signoff
+all: lib signoff compare-signoff reference
 
 # ----------------------------------------------------------------------
 # Environment
@@ -145,6 +145,17 @@ compare-signoff:
 ci-compare-signoff:
 	$(CI_CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_ci/report.json
 	$(CI_CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_ci/report.json
+
+# Input charge windows on swept cells against the kits' pin capacitances,
+# and the fresh tables against the kits' own, into reports/reference.md
+capacitance-study: venv
+	$(CLI) capacitance-study --kit sky130A --cell inv_8 --cell a21oi_1 --jobs $(HALF)
+	$(CLI) capacitance-study --kit ihp-sg13g2 --cell nand3_1 --jobs $(HALF)
+
+reference: capacitance-study
+	$(CLI) reference --report reports/reference.md \
+	  --signoff build/signoff/sky130_hd_aged --signoff build/signoff/sg13g2_aged \
+	  --capacitance build/sky130A/capacitance_study.json --capacitance build/ihp-sg13g2/capacitance_study.json
 
 pending:
 	@cat signoff/pending

@@ -8,9 +8,9 @@ Design review findings
 ==========
 
 This table holds the findings of the design review held before design work (R1 to R13), the
-cases raised against step 1 (C1 to C4) and the findings of the second review of the plan (R14 to
-R18), with how each is handled and what covers it. Step numbers refer to the build order in the
-cinder-shift architecture, section 16.
+cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
+R18) and those of step 4 (S1 to S7), with how each is handled and what covers it. Step numbers
+refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
 ================
@@ -85,7 +85,7 @@ The findings of the design review are listed below with their severity as the re
      - ngspice keeps every run's vectors in memory
      - medium
      - The deck saves only the measured pins' voltages and the related pins' source currents,
-       and runs destroy all after each run. ngspice's reset drops the save list, so the deck
+       and runs destroy all after each tran. ngspice's reset drops the save list, so the deck
        gives it again after every reset (it was given once before the loop until step 3, and
        every transient then saved every node). The make lib run of 2026-12-20 gave the same sweep
        hashes and the same peak memory as before (inv_8 sweep sessions 105 MB, 104 MB before),
@@ -242,3 +242,112 @@ R17 and R18 to step 3, and R15 and R16 to step 5.
        unchanged.
      - the swapped_rise_fall fault in signoff's faults check
 
+
+5. Findings of step 4
+=====================
+
+The findings below came up while a21oi_1, mux2_1, fa_1 and xor2_1 were built. Each was seen on
+this machine in the runs named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - a21oi_1's output does not settle inside the window at 200 mV
+     - high
+     - The settling time after each edge was 1 ns plus 20 kohm times the load. At 200 mV, B1
+       falling in side state A1 = 0, A2 = 1 at 10 ps and 53.2 fF gave a rise delay of 1.24 ns,
+       and the output stood at 1.40 V (78% of VDD) when the window closed 2.05 ns after the
+       edge. The settling time is now 1 ns plus the larger of 20 kohm times the load and 20 ns
+       times the load over the arc group's largest load, which a kit sizes to the cell's drive.
+       inv_8's decks are unchanged by it.
+     - tests/test_deck.py::test_settling_takes_the_longer_term,
+       tests/test_deck.py::test_plan_gives_every_run_its_groups_largest_load and the full sweep
+       of a21oi_1 behind the committed libraries
+   * - S2
+     - rise_capacitance equals fall_capacitance by construction
+     - medium
+     - Input charge was integrated from one settled level to the next, so charge conservation
+       made both edges equal (inv_8 A 19.147 fF each, against the kit's 18.467 and 16.840 fF).
+       Five windows were compared with the kits' values on inv_8, a21oi_1 and nand3_1, and the
+       arc decks now integrate over each input ramp and 10 ps past its end. The second deck of
+       templates/capacitance.sp measures every studied window in one transient.
+     - tests/test_deck.py::test_charge_windows_are_the_second_decks_chosen_window,
+       tests/test_capacitance.py (library against the second deck) and the reference report,
+       section 3
+   * - S3
+     - Magic writes the parasitic capacitors in a different order on each run
+     - medium
+     - Each extraction gave the same devices and capacitors in another order, so every cache key
+       changed with each sweep, and signoff simulated a netlist that differed in order from the
+       one swept. netlist.canonical_capacitors sorts the capacitors by nodes and value and numbers
+       them afresh.
+     - tests/test_netlist.py::test_capacitors_in_either_order_give_one_text and
+       tests/test_netlist.py::test_sky130_coupling_capacitors_kept
+   * - S4
+     - The kit's grouping differs by kit and cell
+     - medium
+     - cells.timing_groups reads each kit's timing groups for a pin (timing_sense and when) and
+       logic.kit_grouping maps them onto the side states of the function. A group with a when
+       holds that one state and is written with when and sdf_cond. A group without one holds
+       every state of its sense, or every state when it is non_unate. A state that no kit group
+       holds, a when that allows more or fewer than one state, or a sense that the function does
+       not give, fails.
+     - tests/test_logic.py::test_grouping_matches_the_shipped_liberty and the other kit grouping
+       tests, tests/test_liberty.py::test_xor2_when_reads_back_to_its_side_state and
+       tests/test_liberty.py::test_worst_of_three_side_states_carries_its_own_transition
+   * - S5
+     - A group of several side states cannot meet the held-out gate on its transitions where
+       their delays cross
+     - high
+     - Open. A group holds at each point the slowest side state's delay with that state's own
+       transition, as section 6 of the architecture asks. Where two states' delays cross, the
+       written transition jumps from one state's to the other's, which no table can follow, and
+       where they tie to within the fit's error the fit and ngspice can pick different states.
+       mux2_1 A1 to X missed by 2.52 times the bound on rise_transition at the grid point 1500 ps,
+       1.325 fF and 85 mV. There the two states' rise delays cross between 80 mV (291.53 and
+       291.21 ps) and 90 mV (292.45 and 292.84 ps), and their transitions are 64.3 and 73.5 ps.
+       The default A to X group of xor2_1 missed by 18.9 times on rise_transition at 2188 ps,
+       9.225 fF and 15 mV, off the grid. There the state B = 0 was slower by 3.4 ps (440.48
+       against 437.07 ps), with a transition of 124.6 ps against 360.7 ps, but the grid corners
+       around the point had not all picked it. The default B to X group missed by 14.8 times on
+       fall_transition in the same way. Every delay table met the gate, as did every group of one
+       side state. mux2_1 and xor2_1 are left out whole and stand on signoff/pending with their
+       errors.
+     - the holdout of the full build (reports/holdout.md), and
+       tests/test_liberty.py::test_worst_of_three_side_states_carries_its_own_transition and
+       tests/test_liberty.py::test_xor2_default_group_holds_the_slower_sense for the definition
+   * - S6
+     - The second input edge of a transient depends on the settling window
+     - high
+     - Each run carried the rising and then the falling input edge in one tran, so the second edge
+       started from the internal node levels that the first edge and the settling time left, and
+       leakage moves those for microseconds. On a21oi_1 A1 to Y rise at 155 mV (slew 23.05 ps,
+       load 6.09 fF, A2 = 1, B1 = 0) the delay was 210.9 ps after a 1.2 ns window, 212.0 ps after
+       the decks' 2.7 ns and 214.6 ps after 100 ns, and 216.5 ps from the operating point, where
+       signoff's re-simulation gave 216.8 ps. compare-signoff then found 6 of 52 values of
+       a21oi_1 and fa_1 past 1%, up to 2.2%, every one on the falling input edge. Each input
+       edge now runs in a tran of its own from the operating point of the level before it. A
+       transient in the session counts is still one run of a point, side state and shift with
+       both its edges, so the session sizes stand.
+     - tests/test_deck.py::test_deck_has_a_tran_for_each_input_edge,
+       tests/test_deck.py::test_each_edge_starts_from_the_other_level and compare-signoff on the
+       full build and on build/ci
+   * - S7
+     - A cell with two outputs is loaded differently from signoff's re-simulation
+     - medium
+     - The decks loaded only the measured output and left the other at 1e-18 F, where signoff
+       loads every output with the point's load. On fa_1 the loaded COUT stage feeds back on the
+       node that the SUM stage shares, so CIN to SUM rise at 155 mV (53.13 ps, 155.7 fF, A = 0,
+       B = 1) gave 2106 ps against signoff's 2073 ps for the same state, a difference that
+       reltol from 1e-3 to 1e-5 and signoff's abstol left within 1 ps. compare-signoff found 4
+       of 52 values past 1%, all on fa_1. Every output now carries the point's load, as in
+       signoff's stimulus. Single-output decks are unchanged.
+     - tests/test_deck.py::test_every_output_carries_the_points_load and compare-signoff on the
+       full build

@@ -22,7 +22,7 @@ Xdut {{nodes}} {{cell}}
 {{loads}}
 
 * ----------------------------------------------------------------------
-* Runs, one tran each, both input edges
+* Runs, a tran for each input edge from its own operating point
 * ----------------------------------------------------------------------
 .control
 set noaskquit

@@ -1,6 +1,6 @@
 * cinder-shift capacitance deck, cell {{cell}} pin {{pin}}
 * ----------------------------------------------------------------------
-* capacitance.sp  pin capacitance cross-check, rendered only by test_capacitance.py
+* capacitance.sp  input charge of one pin over several windows
 * ----------------------------------------------------------------------
 * kit {{kit}}, dvth {{dvth_v}} V, one tran over a rising and a falling input edge
 
@@ -19,20 +19,17 @@
 Xdut {{nodes}} {{cell}}
 {{supplies}}
 {{sides}}
-Vin_{{pin}} {{pin}} 0 pwl(0 0 {{rise_start_s}} 0 {{rise_end_s}} {{vdd_v}} {{fall_start_s}} {{vdd_v}} {{fall_end_s}} 0 {{stop_s}} 0)
-Cload_{{output}} {{output}} 0 {{load_f}}
+Vin_{{pin}} {{pin}} 0 pwl({{input_pwl}})
+{{loads}}
 
 * ----------------------------------------------------------------------
-* Input charge, settled level to settled level on each edge
+* Input charge, one integral per window and edge
 * ----------------------------------------------------------------------
 .control
 set noaskquit
-save i(vin_{{pin}}) v({{pin}}) v({{output}})
-tran {{step_s}} {{stop_s}} 0 {{step_s}}
-meas tran charge_rise integ i(vin_{{pin}}) from={{rise_start_s}} to={{fall_start_s}}
-meas tran charge_fall integ i(vin_{{pin}}) from={{fall_start_s}} to={{stop_s}}
-echo CAPACITANCE rise $&charge_rise
-echo CAPACITANCE fall $&charge_fall
+save {{saved}}
+tran {{step_s}} {{stop_s}} 0 {{max_step_s}}
+{{measures}}
 quit
 .endc
 .end

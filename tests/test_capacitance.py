@@ -10,19 +10,23 @@ import pytest
 from liberty.parser import parse_liberty
 
 from cinder_shift import PROJECT_ROOT, spice
-from cinder_shift.cells import CellJob, prepare_cell
-from cinder_shift.deck import node, render_template
+from cinder_shift.capacitance import (
+    CHOSEN_WINDOW, CapacitanceError, Stimulus, capacitances, largest_over_states, read_log, render_deck,
+    window_named)
+from cinder_shift.cells import prepare_cell
+from cinder_shift.deck import Thresholds
 from cinder_shift.kit import load_kit
+from cinder_shift.logic import NEGATIVE_UNATE
 
-LIB          = PROJECT_ROOT / "lib"
-RISE_START_S = 0.1e-9
-FALL_START_S = 6.0e-9
-STOP_S       = 12.0e-9
-RAMP_S       = 1.0e-9
-STEP_S       = 5e-12
-OPTIONS      = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18"
-LOAD_UNITS   = {"ff": 1e-15, "pf": 1e-12}
-EDGES        = ("rise", "fall")
+LIB            = PROJECT_ROOT / "lib"
+LIBRARY_WINDOW = CHOSEN_WINDOW   # window of the arc decks that wrote lib/
+RISE_START_S   = 0.1e-9
+FALL_START_S   = 6.0e-9
+STOP_S         = 12.0e-9
+STEP_S         = 5e-12
+OPTIONS        = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18"
+LOAD_UNITS     = {"ff": 1e-15, "pf": 1e-12}
+EDGES          = ("rise", "fall")
 
 
 class CheckError(Exception):
@@ -34,14 +38,12 @@ class Case:
     kit:     str
     cell:    str
     pin:     str
-    sides:   tuple[tuple[str, float], ...]     # held inputs, as a share of vdd
-    load_f:  float
     library: Path
 
 
 CASES = [
-    Case("sky130A", "sky130_fd_sc_hd__inv_8", "A", (), 0.5e-15, LIB / "sky130_hd_aged_tt_000mV.lib"),
-    Case("ihp-sg13g2", "sg13g2_nand3_1", "A", (("B", 1.0), ("C", 1.0)), 1e-15, LIB / "sg13g2_aged_tt_000mV.lib"),
+    Case("sky130A", "sky130_fd_sc_hd__inv_8", "A", LIB / "sky130_hd_aged_tt_000mV.lib"),
+    Case("ihp-sg13g2", "sg13g2_nand3_1", "A", LIB / "sg13g2_aged_tt_000mV.lib"),
 ]
 
 
@@ -54,37 +56,6 @@ def agrees(library_f: float, simulated_f: float, share: float = 0.10) -> bool:
         if not (math.isfinite(value) and value > 0):
             raise CheckError(f"capacitance {value!r} F is not a positive number")
     return abs(library_f - simulated_f) <= share * simulated_f
-
-
-def read_charges(lines: list[str], exit_code: int, where: str) -> dict[str, float]:
-    """Input charge in coulomb of each edge, from one ngspice log."""
-    if exit_code != 0:
-        raise CheckError(f"{where}: ngspice exited with {exit_code}")
-    found = spice.trouble(lines)
-    if found:
-        raise CheckError(f"{where}: ngspice reported: {found[0]!r}")
-
-    charges = {}
-    for line in lines:
-        words = line.split()
-        if not words or words[0] != "CAPACITANCE":
-            continue
-        if len(words) != 3 or words[1] not in EDGES:
-            raise CheckError(f"{where}: garbled capacitance line: {line.strip()!r}")
-        if words[1] in charges:
-            raise CheckError(f"{where}: capacitance line for {words[1]} is repeated")
-        try:
-            charge = float(words[2])
-        except ValueError:
-            raise CheckError(f"{where}: garbled capacitance line: {line.strip()!r}") from None
-        if not math.isfinite(charge):
-            raise CheckError(f"{where}: charge is not a finite number: {line.strip()!r}")
-        charges[words[1]] = charge
-
-    missing = [edge for edge in EDGES if edge not in charges]
-    if missing:
-        raise CheckError(f"{where}: no CAPACITANCE {missing[0]} line")
-    return charges
 
 
 def library_capacitance(path: Path, cell: str, pin: str) -> dict[str, float]:
@@ -112,70 +83,42 @@ def library_capacitance(path: Path, cell: str, pin: str) -> dict[str, float]:
 
 
 # ----------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------
-
-def capacitance_deck(kit, job: CellJob, case: Case, ramp_s: float) -> str:
-    if len(job.outputs) != 1:
-        raise CheckError(f"{job.name}: {len(job.outputs)} outputs, the deck loads exactly one")
-    if case.pin not in job.inputs:
-        raise CheckError(f"{job.name}: {case.pin} is not an input")
-    loose = sorted(set(job.inputs) - {case.pin} - {pin for pin, _ in case.sides})
-    if loose:
-        raise CheckError(f"{job.name}: pin {case.pin} leaves {loose} undriven")
-
-    vdd_v = kit.vdd_v
-    supplies = [f"Vsupply_{node(port)} {node(port)} 0 {volts:.6g}" for port, volts in job.supplies.items()]
-    sides = [f"Vside_{node(pin)} {node(pin)} 0 {share * vdd_v:.6g}" for pin, share in case.sides]
-    return render_template("capacitance.sp", {
-        "cell":          job.name,
-        "pin":           node(case.pin),
-        "kit":           kit.name,
-        "dvth_v":        0,
-        "models":        "\n".join(kit.model_lines),
-        "netlist":       job.netlist.resolve(),
-        "temperature_c": f"{kit.temperature_c:g}",
-        "options":       OPTIONS,
-        "nodes":         " ".join(node(port) for port in job.ports),
-        "supplies":      "\n".join(supplies),
-        "sides":         "\n".join(sides),
-        "vdd_v":         f"{vdd_v:.6g}",
-        "rise_start_s":  f"{RISE_START_S:.6e}",
-        "rise_end_s":    f"{RISE_START_S + ramp_s:.6e}",
-        "fall_start_s":  f"{FALL_START_S:.6e}",
-        "fall_end_s":    f"{FALL_START_S + ramp_s:.6e}",
-        "stop_s":        f"{STOP_S:.6e}",
-        "step_s":        f"{STEP_S:.6e}",
-        "output":        node(job.outputs[0]),
-        "load_f":        f"{case.load_f:.6e}",
-    })
-
-
-def run_deck(kit, deck: str, folder: Path) -> tuple[list[str], int]:
-    run = spice.run_ngspice(deck, folder, spice.spiceinit_text(kit), spice.kit_environment(kit))
-    return run.lines, run.exit_code
-
-
-# ----------------------------------------------------------------------
 # Second simulation
 # ----------------------------------------------------------------------
+
+def simulated_capacitance(kit, job, pin: str, folder: Path) -> dict[str, float]:
+    """Largest charge over swing of any side state, at the sweep's point, on an own timeline."""
+    group = next(group for group in job.groups if group.related_pin == pin)
+    thresholds = Thresholds.from_header(kit.header)
+    slew_s, load_f = group.index_1_s[0], group.index_2_f[0]
+    stimulus = Stimulus(RISE_START_S, thresholds.ramp_s(slew_s, True), FALL_START_S,
+                        thresholds.ramp_s(slew_s, False), STOP_S, STEP_S)
+    window = window_named(LIBRARY_WINDOW)
+
+    runs = []
+    for arc in group.arcs:
+        for number, state in enumerate(arc.states):
+            levels = arc.input_levels(state, 0)
+            sides = {side: level * kit.vdd_v for side, level in levels.items() if side != pin}
+            deck = render_deck(kit, job, pin, arc.output, arc.timing_sense == NEGATIVE_UNATE, sides, stimulus,
+                               load_f, [window], OPTIONS)
+            where = folder / f"{arc.name}_s{number}"
+            run = spice.run_ngspice(deck, where, spice.spiceinit_text(kit), spice.kit_environment(kit))
+            charges, _ = read_log(run.lines, run.exit_code, str(where), [window.name])
+            runs.append({"capacitance_f": capacitances(charges, kit.vdd_v, str(where))})
+    return largest_over_states(runs)[window.name]
+
 
 @pytest.mark.parametrize("case", CASES, ids=lambda case: case.cell)
 def test_library_capacitance_matches_second_simulation(case, tmp_path):
     kit = load_kit(case.kit)
     job = prepare_cell(kit, case.cell, tmp_path / "build")
-    deck = capacitance_deck(kit, job, case, RAMP_S)
-    lines, exit_code = run_deck(kit, deck, tmp_path / "run")
-    charges = read_charges(lines, exit_code, f"{job.name} pin {case.pin}")
-
-    # Units: integ of i(vin) over seconds is coulomb, coulomb over
-    # volts is farad, and the library's 1 pF unit is 1e-12 F.
-    simulated = {edge: abs(charge) / kit.vdd_v for edge, charge in charges.items()}
+    simulated = simulated_capacitance(kit, job, case.pin, tmp_path / "run")
     written = library_capacitance(case.library, job.name, case.pin)
     for edge in EDGES:
         assert agrees(written[edge], simulated[edge]), (
             f"{job.name} pin {case.pin} {edge}_capacitance {written[edge]:.4e} F in {case.library.name}, "
-            f"{simulated[edge]:.4e} F simulated")
+            f"{simulated[edge]:.4e} F simulated over the {LIBRARY_WINDOW} window")
 
 
 # ----------------------------------------------------------------------
@@ -214,43 +157,64 @@ def test_comparison_refuses_a_value_that_is_no_capacitance(value):
 # Log
 # ----------------------------------------------------------------------
 
+WINDOWS   = ["ramp", "settled"]
 CLEAN_LOG = [
-    "charge_rise         =  -3.44765e-14 from=  1.00000e-10 to=  6.00000e-09",
-    "charge_fall         =  3.44728e-14 from=  6.00000e-09 to=  1.20000e-08",
-    "CAPACITANCE rise -3.44765E-14",
-    "CAPACITANCE fall 3.44728E-14",
+    "q_ramp_rise         =  -2.90250e-14 from=  2.00000e-11 to=  3.66667e-11",
+    "CAPACITANCE ramp rise -2.90250E-14",
+    "CAPACITANCE ramp fall 2.70090E-14",
+    "CAPACITANCE settled rise -3.44765E-14",
+    "CAPACITANCE settled fall 3.44728E-14",
+    "OUTPUT rise 4.35000E-11",
+    "OUTPUT fall 1.10200E-09",
     "ngspice-45 done",
 ]
 
 
-def test_clean_log_gives_both_charges():
-    assert read_charges(CLEAN_LOG, 0, "deck") == {"rise": -3.44765e-14, "fall": 3.44728e-14}
+def test_clean_log_gives_every_charge_and_output_time():
+    charges, output_s = read_log(CLEAN_LOG, 0, "deck", WINDOWS)
+    assert charges == {("ramp", "rise"): -2.9025e-14, ("ramp", "fall"): 2.7009e-14,
+                       ("settled", "rise"): -3.44765e-14, ("settled", "fall"): 3.44728e-14}
+    assert output_s == {"rise": 4.35e-11, "fall": 1.102e-09}
 
 
-def test_missing_line_fails():
-    with pytest.raises(CheckError, match="deck: no CAPACITANCE fall line"):
-        read_charges(CLEAN_LOG[:3], 0, "deck")
+@pytest.mark.parametrize("dropped, missing", [(2, "CAPACITANCE ramp fall"), (6, "OUTPUT fall")])
+def test_missing_line_fails(dropped, missing):
+    with pytest.raises(CapacitanceError, match=f"deck: no {missing} line"):
+        read_log(CLEAN_LOG[:dropped] + CLEAN_LOG[dropped + 1:], 0, "deck", WINDOWS)
 
 
-@pytest.mark.parametrize("line", ["CAPACITANCE fall $&charge_fall", "CAPACITANCE fall", "CAPACITANCE edge 3.4e-14"])
-def test_garbled_line_fails(line):
-    with pytest.raises(CheckError, match="garbled capacitance line"):
-        read_charges([*CLEAN_LOG[:3], line], 0, "deck")
+@pytest.mark.parametrize("position, line", [(2, "CAPACITANCE ramp fall $&q_ramp_fall"), (2, "CAPACITANCE ramp fall"),
+                                            (2, "CAPACITANCE ramp_10ps fall 3.4e-14"),
+                                            (2, "CAPACITANCE ramp edge 3.4e-14"), (6, "OUTPUT both 1e-11")])
+def test_garbled_line_fails(position, line):
+    with pytest.raises(CapacitanceError, match="garbled"):
+        read_log([*CLEAN_LOG[:position], line, *CLEAN_LOG[position + 1:]], 0, "deck", WINDOWS)
 
 
 def test_repeated_line_fails():
-    with pytest.raises(CheckError, match="fall is repeated"):
-        read_charges([*CLEAN_LOG, CLEAN_LOG[3]], 0, "deck")
+    with pytest.raises(CapacitanceError, match="ramp fall is repeated"):
+        read_log([*CLEAN_LOG, CLEAN_LOG[2]], 0, "deck", WINDOWS)
+
+
+def test_non_finite_charge_fails():
+    with pytest.raises(CapacitanceError, match="not a finite number"):
+        read_log([*CLEAN_LOG[:2], "CAPACITANCE ramp fall nan", *CLEAN_LOG[3:]], 0, "deck", WINDOWS)
 
 
 def test_error_line_fails():
-    with pytest.raises(CheckError, match="ngspice reported: 'Error: no such vector charge_fall'"):
-        read_charges([*CLEAN_LOG, "Error: no such vector charge_fall"], 0, "deck")
+    with pytest.raises(CapacitanceError, match="ngspice reported: 'Error: no such vector q_ramp_fall'"):
+        read_log([*CLEAN_LOG, "Error: no such vector q_ramp_fall"], 0, "deck", WINDOWS)
+
+
+def test_failed_measure_fails():
+    line = " meas tran o_rise when v(y)=0.18 fall=1 td=2.000000e-11 failed!"
+    with pytest.raises(CapacitanceError, match="ngspice reported"):
+        read_log([*CLEAN_LOG, line], 0, "deck", WINDOWS)
 
 
 def test_non_zero_exit_fails():
-    with pytest.raises(CheckError, match="ngspice exited with 1"):
-        read_charges(CLEAN_LOG, 1, "deck")
+    with pytest.raises(CapacitanceError, match="ngspice exited with 1"):
+        read_log(CLEAN_LOG, 1, "deck", WINDOWS)
 
 
 # ----------------------------------------------------------------------
@@ -286,6 +250,6 @@ def test_unknown_load_unit_fails(tmp_path):
 def test_undriven_side_input_fails(tmp_path):
     kit = load_kit("ihp-sg13g2")
     job = prepare_cell(kit, "sg13g2_nand3_1", tmp_path / "build")
-    case = Case("ihp-sg13g2", "sg13g2_nand3_1", "A", (("B", 1.0),), 1e-15, CASES[1].library)
-    with pytest.raises(CheckError, match=r"leaves \['C'\] undriven"):
-        capacitance_deck(kit, job, case, RAMP_S)
+    stimulus = Stimulus(RISE_START_S, 31e-12, FALL_START_S, 31e-12, STOP_S, STEP_S)
+    with pytest.raises(CapacitanceError, match=r"leaves \['C'\] undriven"):
+        render_deck(kit, job, "A", "Y", True, {"B": kit.vdd_v}, stimulus, 1e-15)

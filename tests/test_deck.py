@@ -2,13 +2,14 @@
 # test_deck.py  input ramps, templates and arc deck layout
 # ----------------------------------------------------------------------
 
+import dataclasses
 import os
 import subprocess
 from types import SimpleNamespace
 
 import pytest
 
-from cinder_shift import PROJECT_ROOT, deck
+from cinder_shift import PROJECT_ROOT, capacitance, deck
 from cinder_shift.cells import prepare_cell
 from cinder_shift.deck import DeckError, Edge, Thresholds, ramp_sum, render_arc_deck, render_template
 from cinder_shift.kit import load_kit
@@ -182,13 +183,20 @@ def test_deck_loops_over_shifts(inv_8):
     assert inv_8.loop[:2] == ["alterparam dvth_pmos = $dvth_v", "reset"]
 
 
-def test_deck_has_one_tran_per_run(inv_8):
+def test_deck_has_a_tran_for_each_input_edge(inv_8):
     trans = [line for line in inv_8.lines if line.startswith("tran ")]
     looped = [line for line in inv_8.loop if line.startswith("tran ")]
 
     assert len(inv_8.plan.runs) == 1
-    assert len(looped) == len(inv_8.plan.runs)
+    assert len(looped) == 2 * len(inv_8.plan.runs)
     assert trans == looped
+
+
+def test_each_edge_starts_from_the_other_level(inv_8):
+    # the rising edge's tran starts low and the falling edge's high, each from its operating point
+    ramps = [line for line in inv_8.loop if line.startswith("alter @vin_a[pwl]")]
+    assert [line.split()[5] for line in ramps] == ["0", "1.8"]
+    assert [line.split()[-2] for line in ramps] == ["1.8", "0"]
 
 
 def test_every_run_is_labelled_by_arc_state_and_point(inv_8):
@@ -263,3 +271,49 @@ if __name__ == "__main__":
     GOLDEN_DECK.parent.mkdir(parents=True, exist_ok=True)
     GOLDEN_DECK.write_text(golden_text(fixture.text, fixture.build))
     print(f"wrote {GOLDEN_DECK}")
+
+
+# ----------------------------------------------------------------------
+# Settling window
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("load_f, largest_load_f, expected_s", [
+    # a21oi_1's 53.2 fF point of its 74.168 fF range: 20 ns x 53.2 / 74.168 beats 20 kohm x 53.2 fF
+    (53.2e-15, 74.168e-15, 1e-9 + 20e-9 * 53.2 / 74.168),
+    # inv_8's largest load: 20 kohm x 1.0355 pF beats 20 ns
+    (1035.5e-15, 1035.5e-15, 1e-9 + 20e3 * 1035.5e-15),
+    # no largest load given: the resistive term alone
+    (53.2e-15, 0.0, 1e-9 + 20e3 * 53.2e-15),
+])
+def test_settling_takes_the_longer_term(load_f, largest_load_f, expected_s):
+    assert deck.settle_s(load_f, largest_load_f) == pytest.approx(expected_s, rel=1e-12)
+
+
+def test_plan_gives_every_run_its_groups_largest_load(inv_8):
+    assert {run.largest_load_f for run in inv_8.plan.runs} == {max(load_kit("sky130A").cell(
+        "sky130_fd_sc_hd__inv_8").timings[0].tables["cell_rise"].index_2) * 1e-12}
+
+
+def test_charge_windows_are_the_second_decks_chosen_window(inv_8):
+    kit = load_kit("sky130A")
+    thresholds = Thresholds.from_header(kit.header)
+    (run,) = inv_8.plan.runs
+    run = dataclasses.replace(run, capacitance=True)
+    window = capacitance.window_named(capacitance.CHOSEN_WINDOW)
+    for rising in (True, False):
+        lines = deck.measure_lines(inv_8.plan, run, 0, thresholds, kit.vdd_v, rising)
+        (line,) = [line for line in lines if line.startswith("meas tran q0")]
+        start = deck.LEAD_S
+        end = start + thresholds.ramp_s(run.slew_s, rising) + window.after_s
+        assert f"integ i(vin_a) from={start:.6e} to={end:.6e}" in line
+
+
+def test_every_output_carries_the_points_load(tmp_path):
+    kit = load_kit("sky130A")
+    job = prepare_cell(kit, kit.cell_name("fa_1"), tmp_path)
+    group = next(group for group in job.groups if group.name == "CIN_to_SUM")
+    point = Point(1, 2, group.index_1_s[1], group.index_2_f[2])
+    (plan,) = plan_decks(job, group, [point], [0.0], "test", False, kit.session_transients)
+    loads = [line for line in render_arc_deck(plan, kit).splitlines() if line.startswith("alter cload_")]
+    assert sorted(set(loads)) == [f"alter cload_cout = {group.index_2_f[2]:.6e}",
+                                  f"alter cload_sum = {group.index_2_f[2]:.6e}"]

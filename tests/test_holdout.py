@@ -11,7 +11,7 @@ from cinder_shift import cli, holdout
 from cinder_shift.holdout import HoldoutError
 from cinder_shift.holdout_report import histogram, median, percentile_95
 from cinder_shift.kit import load_kit
-from cinder_shift.liberty import anchor_differences, write_library
+from cinder_shift.liberty import anchor_differences, write_library, written_timings
 
 from test_liberty import CELL, database
 
@@ -189,8 +189,10 @@ def library_folder(tmp_path, kit, missed: dict, measured_offset_ps: float = 0.0)
     group = built["cells"][CELL]["groups"][0]
     points = [holdout.HeldPoint(n, "grid", slew, load) for n, (slew, load) in
               enumerate((slew, load) for slew in group["index_1_s"] for load in group["index_2_f"])]
-    predicted = holdout.predictions(group["arcs"][0], group, "quadratic_anchored", points, [0.155])
-    arc = {"cell": CELL, "group": "A_to_Y", "arc": "A_to_Y_negative_unate", "dvth_v": [0.155],
+    (timing,) = written_timings(kit, CELL, group)
+    predicted = holdout.predictions(group, timing, "quadratic_anchored", points, [0.155])
+    arc = {"cell": CELL, "group": "A_to_Y", "arc": timing.name, "timing_sense": timing.timing_sense,
+           "when": timing.when, "dvth_v": [0.155],
            "points": [[p.number, p.kind, p.slew_s, p.load_f] for p in points],
            "measured": {kind: (values + measured_offset_ps * PS).tolist() for kind, values in predicted.items()},
            "predicted": {"quadratic_anchored": {kind: values.tolist() for kind, values in predicted.items()}}}
@@ -324,7 +326,8 @@ def held_record(rise_ps: float) -> dict:
     measured = {kind: [[30 * PS, 40 * PS], [31 * PS, 41 * PS]] for kind in kinds}
     measured["cell_rise"] = [[50 * PS, rise_ps * PS], [51 * PS, 61 * PS]]
     return {"dvth_v": [0.015, 0.155], "arcs": [{
-        "cell": CELL, "group": "A_to_Y", "arc": "A_to_Y_negative_unate", "dvth_v": [0.015, 0.155],
+        "cell": CELL, "group": "A_to_Y", "arc": "A_to_Y_negative_unate", "timing_sense": "negative_unate",
+        "when": None, "dvth_v": [0.015, 0.155],
         "points": [[0, "grid", 23.0487e-12, 22.7538e-15], [1, "off_grid", 23.0487e-12, 22.7538e-15]],
         "measured": measured}]}
 
@@ -360,3 +363,43 @@ def test_signoff_report_without_arcs_fails():
 def test_signoff_corner_at_a_swept_shift_fails():
     with pytest.raises(HoldoutError, match="not at a held-out shift"):
         holdout.signoff_agreement(held_record(100.0), signoff_report(100.0), "tt_aged_050mV")
+
+
+POINT_TEXT = "the table gives 1 ps at slew 23.05 ps (a straight ramp), load 22.75 fF; ngspice 1 ps"
+
+
+def split_record() -> dict:
+    """A select pin held out in two senses, the negative one slower to rise at 155 mV."""
+    record = held_record(100.0)
+    positive = json.loads(json.dumps(record["arcs"][0]))
+    positive.update(group="S_to_X", arc="S_to_X_positive_unate", timing_sense="positive_unate")
+    negative = json.loads(json.dumps(positive))
+    negative.update(arc="S_to_X_negative_unate", timing_sense="negative_unate")
+    negative["measured"]["cell_rise"][0][1] = 120 * PS
+    negative["measured"]["rise_transition"][0][1] = 45 * PS
+    record["arcs"] = [positive, negative]
+    return record
+
+
+def test_sense_suffix_picks_its_own_group():
+    items = [{"name": f"{CELL}/tt_aged_155mV/delay/S-X~pos/rise", "text": POINT_TEXT, "ngspice_ps": [100.0]},
+             {"name": f"{CELL}/tt_aged_155mV/delay/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": [120.0]}]
+    rows = holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
+    assert [row["held_ps"] for row in rows] == pytest.approx([100.0, 120.0])
+
+
+@pytest.mark.parametrize("states", [[(120.0, 45.0), (90.0, 33.0)], [(90.0, 33.0), (120.0, 45.0)]])
+def test_slew_is_the_slowest_states_in_either_order(states):
+    # each state is (delay, slew); the slowest state's slew is 45 ps in either order
+    delays_ps, slews_ps = [list(values) for values in zip(*states)]
+    items = [{"name": f"{CELL}/tt_aged_155mV/delay/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": delays_ps},
+             {"name": f"{CELL}/tt_aged_155mV/slew/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": slews_ps}]
+    rows = holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
+    assert rows[1]["signoff_ps"] == 45.0
+    assert rows[1]["held_ps"] == pytest.approx(45.0)
+
+
+def test_slew_item_without_its_delay_item_fails():
+    items = [{"name": f"{CELL}/tt_aged_155mV/slew/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": [45.0]}]
+    with pytest.raises(HoldoutError, match="no delay item at the same point"):
+        holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")

@@ -2,6 +2,7 @@
 # test_liberty.py  aged library writer and its cell verdicts
 # ----------------------------------------------------------------------
 
+import itertools
 import json
 
 import numpy as np
@@ -10,32 +11,48 @@ from liberty.parser import parse_liberty
 
 from cinder_shift import cli, fit
 from cinder_shift.kit import load_kit
+from cinder_shift.cells import timing_groups
 from cinder_shift.liberty import LibertyError, library_name, write_library
+from cinder_shift.logic import parse, state_of
 
 CELL   = "sky130_fd_sc_hd__inv_8"
 SHIFTS = [round(0.01 * k, 6) for k in range(21)]
+PS     = 1e-12
 
 
-def database(slow_state: int = 1, miss: bool = False) -> dict:
-    """inv_8 with two side states on a 3 x 3 grid; slow_state is slower at point 0,0 only."""
+def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = False) -> dict:
+    """Every arc of a kit cell on a 3 x 3 grid.
+
+    State k's transition is 30 + 10 k ps, and offsets_ps[k] is added to its
+    delays at point 0,0 in arcs with that many side states.
+    """
+    kit = load_kit("ihp-sg13g2" if cell.startswith("sg13g2_") else "sky130A")
     shifts = np.array(SHIFTS)
-    delay = np.empty((2, 3, 3, 21))
-    transition = np.empty((2, 3, 3, 21))
-    for state in range(2):
-        delay[state] = 40e-12 + 100e-12 * shifts + 200e-12 * shifts**2
-        transition[state] = 30e-12 + 10e-12 * state
-    delay[slow_state, 0, 0] += 5e-12
-    arc = {"name": "A_to_Y_negative_unate", "timing_sense": "negative_unate", "states": ["", ""],
-           "cell_rise": delay.tolist(), "cell_fall": delay.tolist(),
-           "rise_transition": transition.tolist(), "fall_transition": transition.tolist()}
-    group = {"output": "Y", "related_pin": "A", "timing_type": "combinational",
-             "index_1_s": [1e-11, 2e-11, 3e-11], "index_2_f": [1e-15, 2e-15, 3e-15], "arcs": [arc]}
-    sweep = {"kit": "sky130A", "hash": "test", "dvth_v": SHIFTS, "cells": {CELL: {
-        "area_um2": 11.2608, "inputs": ["A"], "outputs": ["Y"], "groups": [group],
-        "capacitance_f": {"A": {"rise": [19e-15] * 21, "fall": [18e-15] * 21}}}}}
+    groups = []
+    for (output, related), (arcs, _, _) in timing_groups(kit, cell).items():
+        records = []
+        for arc in arcs:
+            count = len(arc.states)
+            delay = np.empty((count, 3, 3, 21))
+            transition = np.empty((count, 3, 3, 21))
+            for state in range(count):
+                delay[state] = 40e-12 + 100e-12 * shifts + 200e-12 * shifts**2
+                transition[state] = 30e-12 + 10e-12 * state
+                if len(offsets_ps) == count:
+                    delay[state, 0, 0] += offsets_ps[state] * PS
+            records.append({"name": arc.name, "timing_sense": arc.timing_sense,
+                            "states": [state.when for state in arc.states],
+                            "cell_rise": delay.tolist(), "cell_fall": delay.tolist(),
+                            "rise_transition": transition.tolist(), "fall_transition": transition.tolist()})
+        groups.append({"output": output, "related_pin": related, "timing_type": "combinational",
+                       "index_1_s": [1e-11, 2e-11, 3e-11], "index_2_f": [1e-15, 2e-15, 3e-15], "arcs": records})
+    info = kit.cell(cell)
+    sweep = {"kit": kit.name, "hash": "test", "dvth_v": SHIFTS, "cells": {cell: {
+        "area_um2": info.area_um2, "inputs": info.inputs, "outputs": info.outputs, "groups": groups,
+        "capacitance_f": {pin: {"rise": [19e-15] * 21, "fall": [18e-15] * 21} for pin in info.inputs}}}}
     built = fit.fit_database(sweep, "quadratic_anchored")
     if miss:
-        built["cells"][CELL]["groups"][0]["arcs"][0]["fit_error"]["quadratic_anchored"]["cell_rise"]["over_bound"] = 1.01
+        built["cells"][cell]["groups"][0]["arcs"][0]["fit_error"]["quadratic_anchored"]["cell_rise"]["over_bound"] = 1.01
     return built
 
 
@@ -68,16 +85,67 @@ def test_values_are_the_anchored_quadratic_in_ns(kit):
     assert cell_table(text, "cell_rise")[1, 1] == pytest.approx(0.0455, rel=1e-6)
 
 
-@pytest.mark.parametrize("slow_state", [0, 1])
-def test_worst_side_state_carries_its_own_transition(kit, slow_state):
-    text, _ = write_library(kit, database(slow_state), 0.0, "test", False, fit_hash="0123456789abcdef")
-    delay = cell_table(text, "cell_rise")
-    transition = cell_table(text, "rise_transition")
+def timing_of(text: str, output: str, related: str, sense: str, when: str | None = None):
+    library = parse_liberty(text.split("*/", 1)[1])
+    (pin,) = [pin for pin in library.get_groups("cell")[0].get_groups("pin") if pin.args[0] == output]
+    found = [timing for timing in pin.get_groups("timing")
+             if str(timing["related_pin"]).strip('"') == related and str(timing["timing_sense"]) == sense
+             and (str(timing["when"]).strip('"') if timing.get("when") is not None else None) == when]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("offsets_ps", list(itertools.permutations((1.0, 3.0, 5.0))))
+def test_worst_of_three_side_states_carries_its_own_transition(kit, offsets_ps):
+    cell = "sky130_fd_sc_hd__a21oi_1"
+    text, _ = write_library(kit, database(cell, offsets_ps), 0.0, "test", False, fit_hash="0123456789abcdef")
+    timing = timing_of(text, "Y", "B1", "negative_unate")
+    delay = timing.get_group("cell_rise").get_array("values")
+    transition = timing.get_group("rise_transition").get_array("values")
+    slow = offsets_ps.index(5.0)
     # 40 ps + 5 ps at point 0,0 in the slow state, whose transition is 30 + 10 x state ps
     assert delay[0, 0] == pytest.approx(0.045, rel=1e-6)
-    assert transition[0, 0] == pytest.approx(0.030 + 0.010 * slow_state, rel=1e-6)
+    assert transition[0, 0] == pytest.approx(0.030 + 0.010 * slow, rel=1e-6)
     # elsewhere the states tie on delay and the lower index wins
     assert transition[1, 1] == pytest.approx(0.030, rel=1e-6)
+
+
+def test_xor2_when_reads_back_to_its_side_state():
+    cell, kit = "sg13g2_xor2_1", load_kit("ihp-sg13g2")
+    text, _ = write_library(kit, database(cell), 0.0, "test", False, fit_hash="0123456789abcdef")
+    library = parse_liberty(text.split("*/", 1)[1])
+    (pin,) = [pin for pin in library.get_groups("cell")[0].get_groups("pin") if pin.args[0] == "X"]
+    groupings = timing_groups(kit, cell)
+    seen = []
+    for timing in pin.get_groups("timing"):
+        related = str(timing["related_pin"]).strip('"')
+        if timing.get("when") is None:
+            assert str(timing["timing_sense"]) == "non_unate" and timing.get("sdf_cond") is None
+            continue
+        when = str(timing["when"]).strip('"')
+        arc, index = state_of(groupings[("X", related)][0], when)
+        side = arc.states[index].as_dict()
+        assert str(timing["timing_sense"]) == arc.timing_sense
+        assert parse(when).evaluate(side) == 1
+        (other,) = side
+        assert str(timing["sdf_cond"]).strip('"') == f"({other} == 1'b{side[other]})"
+        seen.append((related, when))
+    assert sorted(seen) == [("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+
+
+@pytest.mark.parametrize("offsets_ps", [(5.0, 1.0), (1.0, 5.0)])
+def test_xor2_default_group_holds_the_slower_sense(offsets_ps):
+    cell, kit = "sg13g2_xor2_1", load_kit("ihp-sg13g2")
+    built = database(cell)
+    # the positive-unate state of A gets offsets_ps[0], the negative-unate one offsets_ps[1]
+    for arc, offset in zip(built["cells"][cell]["groups"][0]["arcs"], offsets_ps):
+        arc["coefficients"]["quadratic_anchored"]["cell_rise"]["y0"][0][0][0] += offset * PS
+    text, _ = write_library(kit, built, 0.0, "test", False, fit_hash="0123456789abcdef")
+    sense = "positive_unate" if offsets_ps[0] > offsets_ps[1] else "negative_unate"
+    default = timing_of(text, "X", "A", "non_unate")
+    slow = timing_of(text, "X", "A", sense, "!B" if sense == "positive_unate" else "B")
+    assert default.get_group("cell_rise").get_array("values")[0, 0] == pytest.approx(0.045, rel=1e-6)
+    assert slow.get_group("cell_rise").get_array("values")[0, 0] == pytest.approx(0.045, rel=1e-6)
 
 
 def test_capacitance_in_pf(kit):
@@ -117,3 +185,11 @@ def test_write_leaves_out_a_cell_whose_arc_misses(tmp_path, miss, capsys):
     assert written is not miss
     if miss:
         assert "1.01 x the arc bound" in out.read_text()
+
+
+def test_swept_arcs_other_than_the_functions_fail(kit):
+    built = database("sky130_fd_sc_hd__a21oi_1")
+    group = built["cells"]["sky130_fd_sc_hd__a21oi_1"]["groups"][2]
+    group["arcs"][0]["states"] = group["arcs"][0]["states"][:2]
+    with pytest.raises(LibertyError, match="differ from the function's"):
+        write_library(kit, built, 0.05, "test", False, fit_hash="0123456789abcdef")

@@ -20,15 +20,16 @@ KITS = {"sky130_hd": "sky130A", "sg13g2": "ihp-sg13g2"}
 
 
 def tables(path: Path) -> dict:
-    """{(cell, related pin, table kind): (index_1, index_2, values)} of one library."""
+    """{(cell, related pin, table kind, output, sense, when): (index_1, index_2, values)} of one library."""
     library = parse_liberty(path.read_text())
     found = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
+                group = (str(pin.args[0]), str(timing["timing_sense"]), str(timing.get("when")))
                 for table in timing.groups:
-                    found[(str(cell.args[0]).strip('"'), related, table.group_name)] = (
+                    found[(str(cell.args[0]).strip('"'), related, table.group_name, *group)] = (
                         table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values"))
     return found
 
@@ -66,13 +67,20 @@ def test_yosys_reads(path):
 # Ageing
 # ----------------------------------------------------------------------
 
+# Cells whose output is driven by the stage the input drives, so only the
+# PMOS pull-up, the output's rise, sees the shift
+SINGLE_STAGE = ("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1", "sg13g2_nand3_1")
+
+
 @pytest.mark.parametrize("prefix", ["sky130_hd", "sg13g2"])
 def test_rise_slows_and_fall_holds_at_the_middle_entry(prefix):
     fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
     aged = tables(LIB / f"{prefix}_aged_tt_155mV.lib")
     checked = 0
     for key, (_, _, values) in fresh.items():
-        cell, related, kind = key
+        cell, related, kind = key[:3]
+        if cell not in SINGLE_STAGE:
+            continue
         grown = middle(aged[key][2]) / middle(values) - 1
         if kind == "cell_rise":
             assert grown > 0.03, f"{cell} {related} cell_rise grew {grown:.2%} from 0 to 155 mV"
@@ -84,11 +92,24 @@ def test_rise_slows_and_fall_holds_at_the_middle_entry(prefix):
 
 
 @pytest.mark.parametrize("prefix", ["sky130_hd", "sg13g2"])
+def test_every_group_slows_on_one_edge_at_the_middle_entry(prefix):
+    fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
+    aged = tables(LIB / f"{prefix}_aged_tt_155mV.lib")
+    for key in fresh:
+        if key[2] != "cell_rise":
+            continue
+        fall = (*key[:2], "cell_fall", *key[3:])
+        grown = max(middle(aged[key][2]) / middle(fresh[key][2]), middle(aged[fall][2]) / middle(fresh[fall][2])) - 1
+        assert grown > 0.03, f"{key}: neither edge grew past 3% from 0 to 155 mV ({grown:.2%})"
+
+
+@pytest.mark.parametrize("prefix", ["sky130_hd", "sg13g2"])
 def test_no_fresh_table_equals_the_kits(prefix):
     kit = load_kit(KITS[prefix])
     fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
-    for (cell, related, kind), (index_1, index_2, values) in fresh.items():
-        timing = next(t for t in kit.cell(cell).timings if t.related_pin == related and kind in t.tables)
+    for (cell, related, kind, output, sense, when), (index_1, index_2, values) in fresh.items():
+        timing = next(t for t in kit.cell(cell).timings
+                      if (t.pin, t.related_pin) == (output, related) and kind in t.tables)
         table = timing.tables[kind]
 
         # the written grid holds the kit's points and more
@@ -98,12 +119,12 @@ def test_no_fresh_table_equals_the_kits(prefix):
         assert np.allclose(index_2[columns], table.index_2, rtol=1e-6)
 
         # the kit's own values are read here only to show that none was copied
-        shipped = kit_values(kit.liberty_path, cell, related, kind)
+        shipped = kit_values(kit.liberty_path, cell, related, kind, output, sense)
         written = values[np.ix_(rows, columns)]
         assert not np.allclose(written, shipped, rtol=1e-4, atol=0), f"{cell} {related} {kind} equals the kit's table"
 
 
-def kit_values(path: Path, cell: str, related: str, kind: str) -> np.ndarray:
+def kit_values(path: Path, cell: str, related: str, kind: str, output: str, sense: str) -> np.ndarray:
     text = path.read_text()
     start = text.index(f'cell ("{cell}")') if f'cell ("{cell}")' in text else text.index(f"cell ({cell})")
     depth, end = 0, start
@@ -113,8 +134,10 @@ def kit_values(path: Path, cell: str, related: str, kind: str) -> np.ndarray:
             break
     group = parse_liberty("library (x) {\n" + text[start:end + 1] + "\n}")
     for pin in group.get_groups("cell")[0].get_groups("pin"):
+        if str(pin.args[0]).strip('"') != output:
+            continue
         for timing in pin.get_groups("timing"):
-            if str(timing["related_pin"]).strip('"') == related:
+            if str(timing["related_pin"]).strip('"') == related and str(timing["timing_sense"]).strip('"') == sense:
                 for table in timing.groups:
                     if table.group_name == kind:
                         return table.get_array("values")

@@ -7,7 +7,9 @@ import itertools
 import numpy as np
 import pytest
 
-from cinder_shift.logic import (Arc, SideState, derive_arcs, kit_sense, parse,
+from cinder_shift.cells import timing_groups
+from cinder_shift.kit import load_kit
+from cinder_shift.logic import (Arc, SideState, derive_arcs, kit_grouping, kit_sense, parse,
                                 worst_side_state)
 
 
@@ -316,3 +318,92 @@ def test_worst_side_state_rejects_zero_states():
         worst_side_state(np.ones((0, 7, 7)), np.ones((0, 7, 7)))
     with pytest.raises(ValueError, match=r"no side states: delays have shape \(\)"):
         worst_side_state(np.float64(1.0), np.float64(1.0))
+
+
+# ----------------------------------------------------------------------
+# Kit grouping
+# ----------------------------------------------------------------------
+
+XOR_ARCS = derive_arcs("X", "(A^B)", ["A", "B"])
+A_XOR    = [arc for arc in XOR_ARCS if arc.related_pin == "A"]
+
+
+def test_grouping_by_when_holds_one_state_each():
+    groups = kit_grouping(A_XOR, [("positive_unate", "!B"), ("non_unate", None), ("negative_unate", "B")])
+    assert [(group.timing_sense, group.when, group.sdf_cond) for group in groups] == [
+        ("positive_unate", "!B", "(B == 1'b0)"), ("non_unate", None, None), ("negative_unate", "B", "(B == 1'b1)")]
+    assert groups[0].members == (("A_to_X_positive_unate", 0),)
+    assert groups[1].members == (("A_to_X_positive_unate", 0), ("A_to_X_negative_unate", 0))
+
+
+def test_grouping_by_sense_holds_every_state_of_it():
+    arcs = derive_arcs("Y", "(!A1&!B1) | (!A2&!B1)", ["A1", "A2", "B1"])
+    b1 = [arc for arc in arcs if arc.related_pin == "B1"]
+    (group,) = kit_grouping(b1, [("negative_unate", None)])
+    assert group.members == tuple(("B1_to_Y_negative_unate", k) for k in range(3))
+
+
+def test_a_state_no_kit_group_holds_fails():
+    with pytest.raises(ValueError, match="no kit timing group holds A_to_X_negative_unate B"):
+        kit_grouping(A_XOR, [("positive_unate", "!B")])
+
+
+def test_a_when_of_the_wrong_sense_fails():
+    with pytest.raises(ValueError, match="makes that state positive_unate"):
+        kit_grouping(A_XOR, [("negative_unate", "!B"), ("non_unate", None)])
+
+
+def test_a_when_allowing_two_states_fails():
+    mux = [arc for arc in derive_arcs("X", "(A0&!S) | (A1&S)", ["A0", "A1", "S"]) if arc.related_pin == "A0"]
+    with pytest.raises(ValueError, match="allows 2 side states"):
+        kit_grouping(mux, [("positive_unate", "!S")])
+
+
+def test_a_garbled_when_fails():
+    with pytest.raises(ValueError, match="unbalanced"):
+        kit_grouping(A_XOR, [("positive_unate", "(!B"), ("non_unate", None)])
+
+
+def test_a_when_naming_a_stranger_fails():
+    with pytest.raises(ValueError, match="names C, which is not a side pin"):
+        kit_grouping(A_XOR, [("positive_unate", "C"), ("non_unate", None)])
+
+
+def test_a_sense_the_function_lacks_fails():
+    nand = derive_arcs("Y", "!(A&B)", ["A", "B"])[:1]
+    with pytest.raises(ValueError, match="writes a positive_unate group"):
+        kit_grouping(nand, [("positive_unate", None)])
+
+
+# Counts and conditions of the shipped Liberty, read from the kit
+KIT_GROUPS = [
+    ("sky130A",    "sky130_fd_sc_hd__a21oi_1", 3, {("Y", "B1"): 3}),
+    ("sky130A",    "sky130_fd_sc_hd__mux2_1",  4, {("X", "S"): 1, ("X", "A0"): 2}),
+    ("sky130A",    "sky130_fd_sc_hd__fa_1",    9, {("SUM", "CIN"): 2, ("COUT", "A"): 2}),
+    ("ihp-sg13g2", "sg13g2_xor2_1",            6, {("X", "A"): 1}),
+]
+
+
+@pytest.mark.parametrize("kit_name, cell, count, states", KIT_GROUPS)
+def test_grouping_matches_the_shipped_liberty(kit_name, cell, count, states):
+    kit = load_kit(kit_name)
+    shipped = sorted((timing.pin, timing.related_pin, timing.timing_sense, timing.when or "")
+                     for timing in kit.cell(cell).timings if "cell_rise" in timing.tables)
+    groupings = timing_groups(kit, cell)
+    written = sorted((output, related, group.timing_sense, group.when or "")
+                     for (output, related), (_, groups, _) in groupings.items() for group in groups)
+    assert written == shipped
+    assert len(written) == count
+
+    # side states in the first group of the pin
+    for key, members in states.items():
+        assert len(groupings[key][1][0].members) == members
+
+
+def test_mux2_writes_select_twice_and_fa_sum_twice_a_pin():
+    mux = timing_groups(load_kit("sky130A"), "sky130_fd_sc_hd__mux2_1")
+    assert [group.timing_sense for group in mux[("X", "S")][1]] == ["positive_unate", "negative_unate"]
+    adder = timing_groups(load_kit("sky130A"), "sky130_fd_sc_hd__fa_1")
+    for pin in ("A", "B", "CIN"):
+        assert [group.timing_sense for group in adder[("SUM", pin)][1]] == ["positive_unate", "negative_unate"]
+        assert [group.timing_sense for group in adder[("COUT", pin)][1]] == ["positive_unate"]

@@ -14,6 +14,7 @@ from cinder_shift.netlist import (
     NetlistError,
     age_subckt,
     build_netlist,
+    canonical_capacitors,
     extract_magic,
     kit_subckt,
     pmos_gate_count,
@@ -114,7 +115,8 @@ def test_sky130_coupling_capacitors_kept(inv_8):
     raw = [line for line in inv_8.raw.splitlines() if line.startswith("C")]
     aged = [line for line in inv_8.aged.splitlines() if line.startswith("C")]
     assert len(raw) > 0
-    assert aged == raw
+    assert [line.split()[1:] for line in aged] == sorted(line.split()[1:] for line in raw)
+    assert [line.split()[0] for line in aged] == [f"C{number}" for number in range(len(raw))]
     assert any(line.split()[1:3] == ["Y", "VPB"] for line in aged)
 
 
@@ -247,3 +249,23 @@ def test_refuses_unknown_netlist_source(tmp_path):
     kit = sg13g2_kit(netlist_source="gds")
     with pytest.raises(NetlistError, match=r"kit ihp-sg13g2: netlist source 'gds'"):
         build_netlist(kit, NAND3_1, tmp_path / f"{NAND3_1}.sp", tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Capacitor order
+# ----------------------------------------------------------------------
+
+CAPACITORS = ["C0 Y VPWR 0.78026f", "C1 Y A 0.82932f", "C2 A VPB 0.25409f"]
+
+
+def test_capacitors_in_either_order_give_one_text():
+    head, tail = ".subckt inv A Y VPWR VPB\nX0 Y A VPWR VPB pfet w=1 l=0.15", ".ends"
+    first = canonical_capacitors("\n".join([head, *CAPACITORS, tail]))
+    second = canonical_capacitors("\n".join([head, *reversed(CAPACITORS), tail]))
+    assert first == second
+    assert first.splitlines()[2:5] == ["C0 A VPB 0.25409f", "C1 Y A 0.82932f", "C2 Y VPWR 0.78026f"]
+
+
+def test_garbled_capacitor_line_fails():
+    with pytest.raises(NetlistError, match="is not NAME NODE NODE VALUE"):
+        canonical_capacitors(".subckt inv A Y\nC0 Y A\n.ends")

@@ -152,16 +152,18 @@ def result(arc, kind, edge, first, second) -> Result:
 
 def test_settled_outputs_pass(inverter):
     job, plan, arc = inverter
-    sessions.check_results(job, plan, [result(arc, "settle", "both", 0.001, 1.799),
+    sessions.check_results(job, plan, [result(arc, "settle", "rise", 0.001, 1.799),
+                                       result(arc, "settle", "fall", 1.799, 0.001),
                                        result(arc, "delay", "fall", 20e-12, 15e-12)])
 
 
-@pytest.mark.parametrize("before, after", [(0.037, 1.8), (0.0, 1.763)])
-def test_unsettled_output_fails(inverter, before, after):
+@pytest.mark.parametrize("edge, before, after", [("rise", 0.037, 1.8), ("rise", 0.0, 1.763),
+                                                 ("fall", 1.763, 0.0), ("fall", 1.8, 0.037)])
+def test_unsettled_output_fails(inverter, edge, before, after):
     # 2% of 1.8 V is 36 mV; each case is 1 mV past it
     job, plan, arc = inverter
     with pytest.raises(SessionError, match="not settled"):
-        sessions.check_results(job, plan, [result(arc, "settle", "both", before, after)])
+        sessions.check_results(job, plan, [result(arc, "settle", edge, before, after)])
 
 
 def test_negative_delay_inside_the_edge_passes(inverter):

@@ -28,6 +28,7 @@ class ArcGroup:
     arcs:        list[logic.Arc]
     index_1_s:   list[float]
     index_2_f:   list[float]
+    timings:     list[logic.TimingGroup] = field(default_factory=list)
 
     @property
     def name(self) -> str:
@@ -114,9 +115,28 @@ def cell_job(kit, name: str, netlist: Path) -> CellJob:
         raise CellError(f"{name}: netlist ports {strangers} are neither supplies nor Liberty pins")
     job = CellJob(kit, name, info, netlist, ports, inputs, outputs)
 
-    # arc groups on the kit's index points
+    # arc groups on the kit's index points, in the kit's grouping
     seconds, farads = time_scale(kit), capacitance_scale(kit)
+    groupings = timing_groups(kit, name, inputs)
     for output in outputs:
+        for related in inputs:
+            if (output, related) not in groupings:
+                continue
+            arcs, timings, table = groupings[(output, related)]
+            job.groups.append(ArcGroup(output, related, "combinational", arcs,
+                                       [value * seconds for value in table.index_1],
+                                       [value * farads for value in table.index_2], timings))
+    if not job.groups:
+        raise CellError(f"{name}: no timing arc follows from its functions")
+    return job
+
+
+def timing_groups(kit, name: str, inputs: list[str] | None = None) -> dict[tuple[str, str], tuple]:
+    """(arcs, written timing groups, kit cell_rise table) for each output and related pin."""
+    info = kit.cell(name)
+    inputs = inputs if inputs is not None else info.inputs
+    found = {}
+    for output in info.outputs:
         function = info.pins[output].function
         if not function:
             raise CellError(f"{name}: output {output} has no function")
@@ -129,13 +149,21 @@ def cell_job(kit, name: str, netlist: Path) -> CellJob:
                        if timing.pin == output and timing.related_pin == related and "cell_rise" in timing.tables]
             if not timings:
                 raise CellError(f"{name}: the kit Liberty has no cell_rise table for {related} to {output}")
+            kinds = {timing.timing_type for timing in timings}
+            if kinds != {"combinational"}:
+                raise CellError(f"{name}: {related} to {output} has timing types {sorted(kinds)}, "
+                                f"not combinational alone")
             table = timings[0].tables["cell_rise"]
-            variables = table.variables
-            if variables[:2] != ("input_net_transition", "total_output_net_capacitance"):
-                raise CellError(f"{name}: {related} to {output} table variables {variables} are not slew then load")
-            job.groups.append(ArcGroup(output, related, timings[0].timing_type, own,
-                                       [value * seconds for value in table.index_1],
-                                       [value * farads for value in table.index_2]))
-    if not job.groups:
-        raise CellError(f"{name}: no timing arc follows from its functions")
-    return job
+            if table.variables[:2] != ("input_net_transition", "total_output_net_capacitance"):
+                raise CellError(f"{name}: {related} to {output} table variables {table.variables} "
+                                f"are not slew then load")
+            for timing in timings[1:]:
+                other = timing.tables["cell_rise"]
+                if (other.index_1, other.index_2) != (table.index_1, table.index_2):
+                    raise CellError(f"{name}: the kit's {related} to {output} groups differ in index points")
+            try:
+                written = logic.kit_grouping(own, [(timing.timing_sense, timing.when) for timing in timings])
+            except ValueError as error:
+                raise CellError(f"{name}: {error}") from None
+            found[(output, related)] = (own, written, table)
+    return found

@@ -11,7 +11,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import fit
+from . import fit, read_json
 from .deck import OPTIONS
 from .holdout import HoldoutError, file_hash, load_holdout
 from .kit import KitError, load_kit
@@ -216,13 +216,7 @@ def command_compare_signoff(arguments) -> None:
     from .holdout import AGREEMENT_SHARE, signoff_agreement
 
     kit = load_kit(arguments.kit)
-    report_path = Path(arguments.report)
-    if not report_path.is_file():
-        raise UsageError(f"{report_path} not found; run signoff first")
-    try:
-        report = json.loads(report_path.read_text())
-    except json.JSONDecodeError as error:
-        raise UsageError(f"{report_path} is not JSON: {error}") from None
+    report = read_json(Path(arguments.report), UsageError, "run signoff first")
     rows = signoff_agreement(load_holdout(Path(arguments.build) / kit.name), report, arguments.corner)
     for row in rows:
         print(f"compare-signoff: {row['item']}: holdout {row['held_ps']:.4f} ps, signoff {row['signoff_ps']:.4f} ps, "
@@ -289,6 +283,51 @@ def command_performance(arguments) -> None:
                  Path(arguments.ci_log), Path(arguments.ci_build), Path(arguments.out),
                  [Path(path) for path in arguments.candidate])
     print(f"performance: {arguments.out}")
+
+
+# ----------------------------------------------------------------------
+# Pin capacitance study and reference report
+# ----------------------------------------------------------------------
+
+def command_capacitance_study(arguments) -> None:
+    from .capacitance import run_study
+    from .sessions import default_jobs
+
+    kit = load_kit(arguments.kit)
+    build = Path(arguments.build) / kit.name
+    runs = Path(arguments.runs) if arguments.runs else build / "runs" / "capacitance_study"
+    path = run_study(kit, arguments.cell, build, runs, arguments.jobs or default_jobs(build), arguments.options)
+    for window, row in json.loads(path.read_text())["comparison"].items():
+        print(f"capacitance-study: {window}: mean ratio to the kit {row['mean_ratio']:.3f}, worst "
+              f"{row['worst_ratio']:.3f} ({row['worst_place']}), rise above fall on {row['rise_above_fall']} "
+              f"of {row['pins']} pins")
+    print(f"capacitance-study: {path}")
+
+
+def command_reference(arguments) -> None:
+    from .capacitance import CHOSEN_WINDOW
+    from .reference import write_report
+
+    write_report([Path(path) for path in arguments.signoff], [Path(path) for path in arguments.capacitance],
+                 arguments.window or CHOSEN_WINDOW, Path(arguments.report))
+    print(f"reference: {arguments.report}")
+
+
+def add_study_commands(commands) -> None:
+    study = commands.add_parser("capacitance-study", help="input charge windows against the kit's pin capacitances")
+    study.add_argument("--kit", required=True)
+    study.add_argument("--cell", action="append", required=True, help="a swept cell; repeat for more")
+    study.add_argument("--runs", help="folder for the ngspice runs (default BUILD/KIT/runs/capacitance_study)")
+    study.add_argument("--jobs", type=int, default=0, help="parallel runs (default: cores, capped by memory)")
+    study.add_argument("--options", default=OPTIONS, help="ngspice options (default: the project's)")
+    study.set_defaults(run=command_capacitance_study)
+
+    reference = commands.add_parser("reference", help="error against the kits' tables and the capacitance windows")
+    reference.add_argument("--report", default="reports/reference.md")
+    reference.add_argument("--signoff", action="append", required=True, help="a signoff output folder")
+    reference.add_argument("--capacitance", action="append", default=[], help="a capacitance_study.json")
+    reference.add_argument("--window", help="the chosen capacitance window (default: capacitance.CHOSEN_WINDOW)")
+    reference.set_defaults(run=command_reference)
 
 
 # ----------------------------------------------------------------------
@@ -368,6 +407,8 @@ def parser() -> argparse.ArgumentParser:
                              help="a build folder swept with other options, holding signoff-CONFIG.json reports")
     performance.add_argument("--out", default="reports/performance.md")
     performance.set_defaults(run=command_performance)
+
+    add_study_commands(commands)
     return top
 
 

@@ -28,7 +28,14 @@ OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 LEAD_S          = 20e-12     # quiet time before the first edge
 SETTLE_S        = 1.0e-9     # fixed part of the settling time
 SETTLE_OHM      = 20e3       # settling time per farad of load
+SETTLE_FULL_S   = 20e-9      # least settling time at a group's largest load
 POINTS_PER_EDGE = 40         # largest time step, as a share of a half window
+
+# Input charge is integrated over each input ramp and this long past it.
+# A window from one settled level to the next makes rise and fall equal by
+# charge conservation. This one came nearest the kits' own rise and fall
+# values of the windows studied (reference report, section 3).
+CHARGE_AFTER_S  = 10e-12
 
 
 class DeckError(Exception):
@@ -128,13 +135,14 @@ def pwl_text(points: Sequence[tuple[float, float]]) -> str:
 @dataclass(frozen=True)
 class DelayRun:
     """One transient: the related pin rises, then falls, under one side state."""
-    arc:         Arc
-    state_index: int
-    i:           int
-    j:           int
-    slew_s:      float
-    load_f:      float
-    capacitance: bool = False
+    arc:            Arc
+    state_index:    int
+    i:              int
+    j:              int
+    slew_s:         float
+    load_f:         float
+    capacitance:    bool  = False
+    largest_load_f: float = 0.0
 
     @property
     def state(self) -> SideState:
@@ -149,9 +157,20 @@ class Timeline:
     step_s:  float
 
 
+def settle_s(load_f: float, largest_load_f: float) -> float:
+    """Settling time after an edge, less the ramp.
+
+    A kit sizes a cell's largest load to its drive, so the second term
+    gives weak cells (a21oi_1 through two aged series PMOS) the time that
+    SETTLE_OHM alone gives strong ones.
+    """
+    scaled = SETTLE_FULL_S * load_f / largest_load_f if largest_load_f > 0 else 0.0
+    return SETTLE_S + max(SETTLE_OHM * load_f, scaled)
+
+
 def timeline(run: DelayRun, thresholds: Thresholds) -> Timeline:
     ramp = max(thresholds.ramp_s(run.slew_s, True), thresholds.ramp_s(run.slew_s, False))
-    settle = SETTLE_S + SETTLE_OHM * run.load_f + ramp
+    settle = settle_s(run.load_f, run.largest_load_f) + ramp
     rise = LEAD_S + thresholds.ramp_start_s(run.slew_s, True)
     fall = rise + ramp + settle
     stop = fall + ramp + settle
@@ -206,46 +225,60 @@ def delay_measure(name: str, pin_in: str, pin_out: str, rising_in: bool, inverti
                       f"targ v({pin_out}) val={level_out:.6g} {edge_out}=1")
 
 
+@dataclass
+class EdgeTimeline:
+    """One input edge in its own tran, from the operating point of the level before it."""
+    start_s: float     # the ramp begins
+    cross_s: float     # input threshold crossing
+    ramp_s:  float
+    stop_s:  float
+    step_s:  float
+
+
+def edge_timeline(run: DelayRun, thresholds: Thresholds, rising: bool) -> EdgeTimeline:
+    ramp = thresholds.ramp_s(run.slew_s, rising)
+    cross = LEAD_S + thresholds.ramp_start_s(run.slew_s, rising)
+    stop = LEAD_S + ramp + settle_s(run.load_f, run.largest_load_f) + ramp
+    return EdgeTimeline(LEAD_S, cross, ramp, stop, (stop - cross) / POINTS_PER_EDGE)
+
+
 def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
-                  vdd_v: float) -> list[str]:
-    arc, times = run.arc, timeline(run, thresholds)
+                  vdd_v: float, rising_in: bool) -> list[str]:
+    """Delay, slew, settled levels and input charge of one input edge's tran."""
+    arc, times = run.arc, edge_timeline(run, thresholds, rising_in)
     pin_in, pin_out = node(arc.related_pin), node(arc.output)
     inverting = arc.timing_sense == NEGATIVE_UNATE
     fields = dict(cell=plan.cell, arc=arc.name, state=run.state_index, i=run.i, j=run.j, dvth_v="$dvth_v")
-    lines = []
+    edge_in = "rise" if rising_in else "fall"
 
-    # delay and slew, input rising then falling
-    for rising_in in (True, False):
-        rising_out = rising_in != inverting
-        edge_out = "rise" if rising_out else "fall"
-        lower = (thresholds.lower_rise if rising_out else thresholds.lower_fall) * vdd_v
-        upper = (thresholds.upper_rise if rising_out else thresholds.upper_fall) * vdd_v
-        first, second = (lower, upper) if rising_out else (upper, lower)
-        delay, slew = f"d{number}{edge_out[0]}", f"t{number}{edge_out[0]}"
-        _, delay_line = delay_measure(delay, pin_in, pin_out, rising_in, inverting, thresholds, vdd_v)
-        lines += [
-            delay_line,
-            f"meas tran {slew} trig v({pin_out}) val={first:.6g} {edge_out}=1 "
-            f"targ v({pin_out}) val={second:.6g} {edge_out}=1",
-            result_echo(kind="delay", edge=edge_out, first=f"$&{delay}", second=f"$&{slew}", **fields),
-        ]
-
-    # settled output
-    fall_from = times.fall_s - thresholds.ramp_start_s(run.slew_s, False)
-    lines += [
-        f"meas tran v{number}a find v({pin_out}) at={fall_from:.6e}",
-        f"meas tran v{number}b find v({pin_out}) at={times.stop_s - times.step_s:.6e}",
-        result_echo(kind="settle", edge="both", first=f"$&v{number}a", second=f"$&v{number}b", **fields),
+    # delay and slew
+    rising_out = rising_in != inverting
+    edge_out = "rise" if rising_out else "fall"
+    lower = (thresholds.lower_rise if rising_out else thresholds.lower_fall) * vdd_v
+    upper = (thresholds.upper_rise if rising_out else thresholds.upper_fall) * vdd_v
+    first, second = (lower, upper) if rising_out else (upper, lower)
+    label = f"{number}{edge_out[0]}"
+    _, delay_line = delay_measure(f"d{label}", pin_in, pin_out, rising_in, inverting, thresholds, vdd_v)
+    lines = [
+        delay_line,
+        f"meas tran t{label} trig v({pin_out}) val={first:.6g} {edge_out}=1 "
+        f"targ v({pin_out}) val={second:.6g} {edge_out}=1",
+        result_echo(kind="delay", edge=edge_out, first=f"$&d{label}", second=f"$&t{label}", **fields),
     ]
 
-    # input charge
+    # settled output, before the ramp and at the end
+    lines += [
+        f"meas tran v{label}a find v({pin_out}) at={times.start_s / 2:.6e}",
+        f"meas tran v{label}b find v({pin_out}) at={times.stop_s - times.step_s:.6e}",
+        result_echo(kind="settle", edge=edge_out, first=f"$&v{label}a", second=f"$&v{label}b", **fields),
+    ]
+
+    # input charge, the ramp and CHARGE_AFTER_S past its end
     if run.capacitance:
-        rise_from = times.rise_s - thresholds.ramp_start_s(run.slew_s, True)
         lines += [
-            f"meas tran q{number}r integ i(vin_{pin_in}) from={rise_from:.6e} to={fall_from:.6e}",
-            f"meas tran q{number}f integ i(vin_{pin_in}) from={fall_from:.6e} to={times.stop_s:.6e}",
-            result_echo(kind="charge", edge="rise", first=f"$&q{number}r", second=f"{vdd_v:.6g}", **fields),
-            result_echo(kind="charge", edge="fall", first=f"$&q{number}f", second=f"{vdd_v:.6g}", **fields),
+            f"meas tran q{label} integ i(vin_{pin_in}) from={times.start_s:.6e} "
+            f"to={times.start_s + times.ramp_s + CHARGE_AFTER_S:.6e}",
+            result_echo(kind="charge", edge=edge_in, first=f"$&q{label}", second=f"{vdd_v:.6g}", **fields),
         ]
     return lines
 
@@ -257,22 +290,25 @@ def run_label(run: DelayRun, number: int) -> str:
 
 def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
               vdd_v: float) -> list[str]:
-    times = timeline(run, thresholds)
+    """The rising and the falling input edge, each in a tran of its own."""
     levels = run.arc.input_levels(run.state, 0)
     lines = [run_label(run, number)]
-    for pin in plan.inputs:
-        if pin == run.arc.related_pin:
-            edges = [Edge(times.rise_s, run.slew_s, True), Edge(times.fall_s, run.slew_s, False)]
-            points = ramp_sum(0, edges, thresholds, vdd_v)
-        else:
-            points = [(0.0, levels[pin] * vdd_v), (times.stop_s, levels[pin] * vdd_v)]
-        lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+    # every output carries the point's load, as signoff's re-simulation loads them
     for pin in plan.outputs:
-        load = run.load_f if pin == run.arc.output else 0.0
-        lines.append(f"alter cload_{node(pin)} = {max(load, 1e-18):.6e}")
-    lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
-    lines += measure_lines(plan, run, number, thresholds, vdd_v)
-    lines.append("destroy all")
+        lines.append(f"alter cload_{node(pin)} = {run.load_f:.6e}")
+    for rising_in in (True, False):
+        times = edge_timeline(run, thresholds, rising_in)
+        for pin in plan.inputs:
+            if pin == run.arc.related_pin:
+                points = ramp_sum(0 if rising_in else 1, [Edge(times.cross_s, run.slew_s, rising_in)],
+                                  thresholds, vdd_v)
+                points.append((times.stop_s, points[-1][1]))
+            else:
+                points = [(0.0, levels[pin] * vdd_v), (times.stop_s, levels[pin] * vdd_v)]
+            lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+        lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
+        lines += measure_lines(plan, run, number, thresholds, vdd_v, rising_in)
+        lines.append("destroy all")
     return lines
 
 

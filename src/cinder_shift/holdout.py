@@ -15,10 +15,10 @@ from typing import Sequence
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import fit, logic, table, taylor
+from . import fit, logic, read_json, table, taylor
 from .cells import CellError, capacitance_scale, swept_cell, time_scale
 from .deck import Thresholds
-from .liberty import arc_tables
+from .liberty import group_tables, member_states, worst_of, written_identity
 from .sessions import Point, plan_decks, run_plans
 from .sweep import collect
 
@@ -123,35 +123,34 @@ def worst_state(delays: np.ndarray, transitions: np.ndarray) -> tuple[np.ndarray
     return delay, transition
 
 
-def predictions(arc_fit: dict, group: dict, method: str, points: Sequence[HeldPoint],
+def predictions(group_fit: dict, timing: logic.TimingGroup, method: str, points: Sequence[HeldPoint],
                 shifts: Sequence[float]) -> dict[str, np.ndarray]:
-    """(point, shift) arrays per table kind, the worst side state taken as write takes it."""
+    """(point, shift) arrays per table kind of one written timing group, its worst member state taken as write takes it."""
+    arcs = {arc["name"]: arc for arc in group_fit["arcs"]}
     found = {kind: np.empty((len(points), len(shifts))) for kind in fit.TABLE_KINDS}
     for k, shift in enumerate(shifts):
         if method == "taylor":
-            coefficients = {kind: taylor.decode(arc_fit["taylor"][kind]) for kind in fit.TABLE_KINDS}
+            coefficients = {name: {kind: taylor.decode(arcs[name]["taylor"][kind]) for kind in fit.TABLE_KINDS}
+                            for name, _ in timing.members}
             for n, point in enumerate(points):
-                values = {kind: taylor.evaluate(coefficients[kind], point.slew_s, point.load_f, shift)
-                          for kind in fit.TABLE_KINDS}
-                for edge in EDGES:
-                    delay, transition = worst_state(values[f"cell_{edge}"], values[f"{edge}_transition"])
-                    found[f"cell_{edge}"][n, k], found[f"{edge}_transition"][n, k] = delay, transition
+                states = member_states(arcs, timing, lambda arc: {
+                    kind: taylor.evaluate(coefficients[arc["name"]][kind], point.slew_s, point.load_f, shift)
+                    for kind in fit.TABLE_KINDS})
+                for kind, values in worst_of(states).items():
+                    found[kind][n, k] = values
             continue
-        tables = arc_tables(arc_fit, method, shift)
+        tables = group_tables(group_fit, timing, method, shift)
         for kind in fit.TABLE_KINDS:
             for n, point in enumerate(points):
-                found[kind][n, k] = table.interpolate(group["index_1_s"], group["index_2_f"], tables[kind],
+                found[kind][n, k] = table.interpolate(group_fit["index_1_s"], group_fit["index_2_f"], tables[kind],
                                                       point.slew_s, point.load_f)
     return found
 
 
-def measured_worst(tables: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
-    """ngspice's (point, shift) values per kind, worst side state per edge."""
-    found = {}
-    for edge in EDGES:
-        delay, transition = worst_state(tables[f"cell_{edge}"][:, :, 0, :], tables[f"{edge}_transition"][:, :, 0, :])
-        found[f"cell_{edge}"], found[f"{edge}_transition"] = delay, transition
-    return found
+def measured_worst(measured: dict[str, dict[str, np.ndarray]], timing: logic.TimingGroup) -> dict[str, np.ndarray]:
+    """ngspice's (point, shift) values per kind of one timing group, its worst member state per edge."""
+    return worst_of(member_states(measured, timing, lambda tables: {
+        kind: tables[kind][:, :, 0, :] for kind in fit.TABLE_KINDS}))
 
 
 def share_of_bound(predicted: np.ndarray, measured: np.ndarray) -> np.ndarray:
@@ -235,22 +234,23 @@ def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOU
             asked.append((job, groups[name], group, points, plans))
     found = run_plans(work, build, workers, f"holdout {kit.name}")
 
-    # measured against predicted
+    # measured against predicted, per written timing group
     arcs = []
     for job, arc_group, group, points, plans in asked:
         results = [result for plan in plans for result in found[(job.name, plan.name)]]
         measured = collect(arc_group, results, (len(points), 1), shifts, thresholds)
-        for arc_fit in group["arcs"]:
-            tables = measured[arc_fit["name"]]
+        for name, tables in measured.items():
             for kind in fit.TABLE_KINDS:
                 if np.isnan(tables[kind]).any():
-                    raise HoldoutError(f"{job.name} {arc_fit['name']}: {kind} has held-out points without a result")
+                    raise HoldoutError(f"{job.name} {name}: {kind} has held-out points without a result")
+        for timing in arc_group.timings:
             arcs.append({
-                "cell": job.name, "group": group_name(group), "arc": arc_fit["name"], "dvth_v": shifts,
+                "cell": job.name, "group": group_name(group), "arc": timing.name,
+                "timing_sense": timing.timing_sense, "when": timing.when, "dvth_v": shifts,
                 "points": [[p.number, p.kind, p.slew_s, p.load_f] for p in points],
-                "measured": {kind: values.tolist() for kind, values in measured_worst(tables).items()},
+                "measured": {kind: values.tolist() for kind, values in measured_worst(measured, timing).items()},
                 "predicted": {method: {kind: values.tolist() for kind, values in
-                                       predictions(arc_fit, group, method, points, shifts).items()}
+                                       predictions(group, timing, method, points, shifts).items()}
                               for method in REPORT_METHODS}})
 
     worst, missed = verdicts(arcs, database["method"])
@@ -267,19 +267,19 @@ def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOU
 # ----------------------------------------------------------------------
 
 REQUIRED_KEYS = ("kit", "sweep_hash", "fit_hash", "method", "dvth_v", "arcs", "worst", "missed")
+ARC_KEYS      = ("cell", "group", "arc", "timing_sense", "when", "dvth_v", "points", "measured", "predicted")
 
 
 def load_holdout(build: Path) -> dict:
     """build/KIT/holdout.json, refused when missing, garbled or stale against sweep.json and fit.json."""
     path = build / "holdout.json"
-    if not path.is_file():
-        raise HoldoutError(f"{path} not found; run cinder-shift holdout")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise HoldoutError(f"{path} is not JSON: {error}") from None
+    record = read_json(path, HoldoutError, "run cinder-shift holdout")
     if not isinstance(record, dict) or any(key not in record for key in REQUIRED_KEYS):
         raise HoldoutError(f"{path} lacks one of {', '.join(REQUIRED_KEYS)}")
+    for arc in record["arcs"]:
+        if not isinstance(arc, dict) or any(key not in arc for key in ARC_KEYS):
+            raise HoldoutError(f"{path}: a timing group lacks one of {', '.join(ARC_KEYS)}; "
+                               f"run cinder-shift holdout again")
     sweep = json.loads((build / "sweep.json").read_text()) if (build / "sweep.json").is_file() else {}
     if record["sweep_hash"] != sweep.get("hash"):
         raise HoldoutError(f"{path} is stale: it belongs to sweep {record['sweep_hash']}, "
@@ -339,11 +339,13 @@ def written_against_held(path: Path, kit, cell_group, cell: str, record: dict, d
     for pin in cell_group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
-            sense = str(timing["timing_sense"])
+            identity = written_identity(timing)
             group = f"{related}_to_{pin.args[0]}"
-            matches = [arc for (name, _), arc in arcs.items() if name == group and arc["arc"].endswith(sense)]
+            matches = [arc for (name, _), arc in arcs.items()
+                       if name == group and (arc["timing_sense"], arc["when"]) == identity]
             if len(matches) != 1:
-                problems.append(f"{path}: {cell} {group} {sense} matches {len(matches)} held-out arcs")
+                problems.append(f"{path}: {cell} {group} {identity[0]} when {identity[1]} matches "
+                                f"{len(matches)} held-out timing groups")
                 continue
             arc = matches[0]
             seen.add((arc["group"], arc["arc"]))
@@ -361,7 +363,7 @@ def written_against_held(path: Path, kit, cell_group, cell: str, record: dict, d
                                         f"against ngspice {measured * 1e12:.4g} ps, {share:.2f} x the arc bound")
     missing = set(arcs) - seen
     if missing:
-        problems.append(f"{path}: {cell} lacks held-out arcs {sorted(missing)}")
+        problems.append(f"{path}: {cell} lacks held-out timing groups {sorted(missing)}")
     return problems
 
 
@@ -371,7 +373,8 @@ def written_against_held(path: Path, kit, cell_group, cell: str, record: dict, d
 
 AGREEMENT_SHARE = 0.01       # holdout's ngspice against signoff's, same point and shift
 _SIGNOFF_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/"
-                           r"(?P<related>[^-/]+)-(?P<output>[^/]+)/(?P<edge>rise|fall)$")
+                           r"(?P<related>[^-/]+)-(?P<output>[^/~]+)(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)$")
+_SIGNOFF_SENSES = {"pos": logic.POSITIVE_UNATE, "neg": logic.NEGATIVE_UNATE}
 _SIGNOFF_POINT = re.compile(r"at slew (?P<slew>[0-9.eE+-]+) ps \(.*?\), load (?P<load>[0-9.eE+-]+) fF; ngspice")
 
 
@@ -382,7 +385,11 @@ def same_digits(value: float, text: str) -> bool:
 
 
 def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
-    """signoff's re-simulated delays and slews at grid points of one corner against holdout's ngspice."""
+    """signoff's re-simulated delays and slews at grid points of one corner against holdout's ngspice.
+
+    signoff gives one value a side state. A delay is compared as the slowest
+    state's, and a slew as the slew of the state slowest in its delay item.
+    """
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
@@ -392,7 +399,9 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
     if shift is None or round(shift, 6) not in shifts:
         raise HoldoutError(f"corner {corner} is not at a held-out shift ({', '.join(f'{v * 1000:g}' for v in shifts)} mV)")
     k = shifts.index(round(shift, 6))
-    rows = []
+
+    # grid-point items of the corner
+    chosen = []
     for item in items:
         name = _SIGNOFF_ITEM.match(item.get("name", ""))
         if not name or name["corner"] != corner:
@@ -400,18 +409,36 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
         point = _SIGNOFF_POINT.search(item.get("text", ""))
         if not point or not item.get("ngspice_ps"):
             raise HoldoutError(f"signoff item {item.get('name')} gives no point or ngspice value: {item.get('text')!r}")
-        kind = f"cell_{name['edge']}" if name["quantity"] == "delay" else f"{name['edge']}_transition"
+        chosen.append((item, name, point))
+    slowest = {(name["cell"], name["related"], name["output"], name["sense"], name["edge"], point.group(0)):
+               int(np.argmax(item["ngspice_ps"])) for item, name, point in chosen if name["quantity"] == "delay"}
+
+    rows = []
+    for item, name, point in chosen:
         arcs = [arc for arc in record["arcs"]
-                if arc["cell"] == name["cell"] and arc["group"] == f"{name['related']}_to_{name['output']}"]
-        matches = [(arc, n) for arc in arcs for n, held in enumerate(arc["points"])
+                if arc["cell"] == name["cell"] and arc["group"] == f"{name['related']}_to_{name['output']}"
+                and (name["sense"] is None or arc["timing_sense"] == _SIGNOFF_SENSES[name["sense"]])]
+        if not arcs:
+            raise HoldoutError(f"signoff item {item['name']}: no held-out timing group")
+        matches = [n for n, held in enumerate(arcs[0]["points"])
                    if held[1] == "grid" and same_digits(held[2] * 1e12, point["slew"])
                    and same_digits(held[3] * 1e15, point["load"])]
         if len(matches) != 1:
             raise HoldoutError(f"signoff item {item['name']}: {len(matches)} held-out grid points at slew "
                                f"{point['slew']} ps, load {point['load']} fF")
-        arc, n = matches[0]
-        held_ps = arc["measured"][kind][n][k] * 1e12
-        signoff_ps = float(np.max(item["ngspice_ps"]))
+
+        # the slowest held-out timing group, and signoff's slowest state
+        n, edge = matches[0], name["edge"]
+        arc = max(arcs, key=lambda arc: arc["measured"][f"cell_{edge}"][n][k])
+        if name["quantity"] == "delay":
+            held_ps = arc["measured"][f"cell_{edge}"][n][k] * 1e12
+            signoff_ps = float(np.max(item["ngspice_ps"]))
+        else:
+            key = (name["cell"], name["related"], name["output"], name["sense"], edge, point.group(0))
+            if key not in slowest:
+                raise HoldoutError(f"signoff item {item['name']}: no delay item at the same point")
+            held_ps = arc["measured"][f"{edge}_transition"][n][k] * 1e12
+            signoff_ps = float(item["ngspice_ps"][slowest[key]])
         rows.append({"item": item["name"], "held_ps": held_ps, "signoff_ps": signoff_ps,
                      "share": abs(held_ps - signoff_ps) / abs(signoff_ps)})
     if not rows:

@@ -103,6 +103,9 @@ class KitPin:
     related_power_pin: str | None
     related_ground_pin: str | None
     clock: bool
+    capacitance_f: float | None = None
+    rise_capacitance_f: float | None = None
+    fall_capacitance_f: float | None = None
 
 
 @dataclass(frozen=True)
@@ -223,8 +226,9 @@ class Kit:
         # Pins and timing groups
         pins: dict[str, KitPin] = {}
         timings: list[KitTiming] = []
+        farads = _load_unit_f(header, where)
         for pin_group in group.get_groups("pin"):
-            pin = _read_pin(pin_group, where)
+            pin = _read_pin(pin_group, where, farads)
             pins[pin.name] = pin
             for timing_group in pin_group.get_groups("timing"):
                 timings.append(_read_timing(timing_group, pin.name, header, f"{where} pin {pin.name}"))
@@ -638,7 +642,15 @@ def _read_header(library: Group, written: list[tuple[str, str]], path: Path) -> 
 # Liberty cell
 # ----------------------------------------------------------------------
 
-def _read_pin(group: Group, where: str) -> KitPin:
+def _load_unit_f(header: LibraryHeader, where: str) -> float:
+    scale, unit = header.capacitive_load_unit
+    units = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+    if unit.lower() not in units:
+        raise KitError(f"{where}: capacitive_load_unit {unit!r} is not ff, pf or nf")
+    return scale * units[unit.lower()]
+
+
+def _read_pin(group: Group, where: str, farads: float = 1.0) -> KitPin:
     name = _text(group.args[0])
     where = f"{where} pin {name}"
     if "direction" not in group:
@@ -660,6 +672,8 @@ def _read_pin(group: Group, where: str) -> KitPin:
         related_power_pin=_optional_text(group, "related_power_pin", where),
         related_ground_pin=_optional_text(group, "related_ground_pin", where),
         clock=clock,
+        **{f"{attribute}_f": _optional_number(group, attribute, where, farads)
+           for attribute in ("capacitance", "rise_capacitance", "fall_capacitance")},
     )
 
 
@@ -775,6 +789,13 @@ def _optional_text(group: Group, name: str, where: str) -> str | None:
     if len(values) > 1:
         raise KitError(f"{where} has {len(values)} {name} attributes, expected at most one")
     return _text(values[0]) if values else None
+
+
+def _optional_number(group: Group, name: str, where: str, scale: float) -> float | None:
+    values = group.get_attributes(name)
+    if len(values) > 1:
+        raise KitError(f"{where} has {len(values)} {name} attributes, expected at most one")
+    return _number(values[0], f"{where} {name}") * scale if values else None
 
 
 def _index(group: Group, name: str, where: str) -> tuple[float, ...]:

@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from . import fit, logic
-from .cells import capacitance_scale, time_scale
+from .cells import capacitance_scale, time_scale, timing_groups
 
 # Kit header attributes carried over as written; values about cells,
 # wire loads and power are left behind with the kit's tables.
@@ -52,16 +52,50 @@ def template_name(shape: tuple[int, int]) -> str:
 # Values at one shift
 # ----------------------------------------------------------------------
 
-def arc_tables(arc: dict, method: str, dvth_v: float) -> dict[str, np.ndarray]:
-    """Worst side state per point, each delay with its own state's transition."""
+def state_tables(arc: dict, method: str, dvth_v: float) -> dict[str, np.ndarray]:
+    """(state, i, j) arrays of one fitted arc at one shift, per table kind."""
     coefficients = arc["coefficients"][method]
-    evaluated = {kind: fit.evaluate(method, {name: np.asarray(value) for name, value in coefficients[kind].items()}, dvth_v)
-                 for kind in fit.TABLE_KINDS}
+    return {kind: fit.evaluate(method, {name: np.asarray(value) for name, value in coefficients[kind].items()}, dvth_v)
+            for kind in fit.TABLE_KINDS}
+
+
+def worst_of(states: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
+    """Worst side state per point, each delay with its own state's transition."""
     tables = {}
     for edge in ("rise", "fall"):
-        delay, transition, _ = logic.worst_side_state(evaluated[f"cell_{edge}"], evaluated[f"{edge}_transition"])
+        delay, transition, _ = logic.worst_side_state(states[f"cell_{edge}"], states[f"{edge}_transition"])
         tables[f"cell_{edge}"], tables[f"{edge}_transition"] = delay, transition
     return tables
+
+
+def member_states(arcs: dict[str, dict], timing: logic.TimingGroup, tables_of) -> dict[str, np.ndarray]:
+    """The member side states of a timing group stacked on axis 0, per table kind."""
+    missing = [name for name, _ in timing.members if name not in arcs]
+    if missing:
+        raise LibertyError(f"{timing.name}: arcs {missing} were not swept")
+    evaluated = {name: tables_of(arcs[name]) for name in dict.fromkeys(name for name, _ in timing.members)}
+    return {kind: np.stack([np.asarray(evaluated[name][kind])[index] for name, index in timing.members])
+            for kind in fit.TABLE_KINDS}
+
+
+def group_tables(group: dict, timing: logic.TimingGroup, method: str, dvth_v: float) -> dict[str, np.ndarray]:
+    """A written timing group's tables at one shift, its worst member state at each point."""
+    arcs = {arc["name"]: arc for arc in group["arcs"]}
+    return worst_of(member_states(arcs, timing, lambda arc: state_tables(arc, method, dvth_v)))
+
+
+def written_timings(kit, cell: str, group: dict) -> list[logic.TimingGroup]:
+    """The kit's grouping of one swept arc group, checked against the arcs swept."""
+    found = timing_groups(kit, cell, None)
+    key = (group["output"], group["related_pin"])
+    if key not in found:
+        raise LibertyError(f"{cell}: the kit has no timing group for {key[1]} to {key[0]}")
+    arcs, timings, _ = found[key]
+    swept = {arc["name"]: arc["states"] for arc in group["arcs"]}
+    derived = {arc.name: [state.when for state in arc.states] for arc in arcs}
+    if swept != derived:
+        raise LibertyError(f"{cell}: swept arcs {swept} differ from the function's {derived}")
+    return timings
 
 
 def capacitance_at(record: dict, method: str, dvth_v: float) -> float:
@@ -147,22 +181,26 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
         pin_attributes += [Attribute("max_capacitance", number(max(loads) / farads)),
                            Attribute("max_transition", number(max(pin_slews) / seconds))]
         pin_attributes += related_supplies(kit_pin)
-        timing_groups = []
+        written = []
         for group in own:
             index_1 = [slew / seconds for slew in group["index_1_s"]]
             index_2 = [load / farads for load in group["index_2_f"]]
             shape = (len(index_1), len(index_2))
-            for arc in group["arcs"]:
-                tables = arc_tables(arc, method, dvth_v)
+            for timing in written_timings(kit, cell, group):
+                tables = group_tables(group, timing, method, dvth_v)
                 table_groups = [Group(kind, [template_name(shape)], [
                     Attribute("index_1", [row(index_1)]),
                     Attribute("index_2", [row(index_2)]),
                     Attribute("values", [row(line / seconds) for line in tables[kind]])]) for kind in TABLE_ORDER]
-                timing_groups.append(Group("timing", [], [
-                    Attribute("related_pin", EscapedString(group["related_pin"])),
-                    Attribute("timing_sense", arc["timing_sense"]),
-                    Attribute("timing_type", group["timing_type"])], table_groups))
-        groups.append(Group("pin", [pin], pin_attributes, timing_groups))
+                timing_attributes = [Attribute("related_pin", EscapedString(group["related_pin"]))]
+                if timing.sdf_cond:
+                    timing_attributes.append(Attribute("sdf_cond", EscapedString(timing.sdf_cond)))
+                timing_attributes += [Attribute("timing_sense", timing.timing_sense),
+                                      Attribute("timing_type", group["timing_type"])]
+                if timing.when:
+                    timing_attributes.append(Attribute("when", EscapedString(timing.when)))
+                written.append(Group("timing", [], timing_attributes, table_groups))
+        groups.append(Group("pin", [pin], pin_attributes, written))
     return Group("cell", [EscapedString(cell)], attributes, groups)
 
 
@@ -221,6 +259,12 @@ def write_library(kit, database: dict, dvth_v: float, command: str, held_out: bo
 # Zero-shift check
 # ----------------------------------------------------------------------
 
+def written_identity(timing: Group) -> tuple[str, str | None]:
+    """(timing_sense, when) of a written timing group, the key among one pin's groups."""
+    when = timing.get("when")
+    return str(timing["timing_sense"]), str(when).strip('"') if when is not None else None
+
+
 def written_digits(values) -> np.ndarray:
     return np.vectorize(lambda value: float(number(value)))(np.asarray(values, dtype=float))
 
@@ -262,17 +306,17 @@ def anchor_differences(kit, database: dict, sweep: dict, fit_hash: str) -> list[
         for group in swept["groups"]:
             timings = [timing for timing in pins[group["output"]].get_groups("timing")
                        if str(timing["related_pin"]).strip('"') == group["related_pin"]]
-            for arc in group["arcs"]:
-                matches = [timing for timing in timings if str(timing["timing_sense"]) == arc["timing_sense"]]
+            arcs = {arc["name"]: arc for arc in group["arcs"]}
+            for timing in written_timings(kit, cell, group):
+                matches = [written for written in timings if written_identity(written) == (timing.timing_sense, timing.when)]
                 if len(matches) != 1:
-                    problems.append(f"{cell} {arc['name']}: {len(matches)} written timing groups")
+                    problems.append(f"{cell} {timing.name}: {len(matches)} written timing groups")
                     continue
-                for edge in ("rise", "fall"):
-                    delay, transition, _ = logic.worst_side_state(np.asarray(arc[f"cell_{edge}"])[..., zero],
-                                                                  np.asarray(arc[f"{edge}_transition"])[..., zero])
-                    for kind, fresh in ((f"cell_{edge}", delay), (f"{edge}_transition", transition)):
-                        compare(f"{cell} {arc['name']} {kind}", matches[0].get_group(kind).get_array("values"),
-                                fresh / seconds)
+                fresh = worst_of(member_states(arcs, timing, lambda arc: {
+                    kind: np.asarray(arc[kind])[..., zero] for kind in fit.TABLE_KINDS}))
+                for kind in fit.TABLE_KINDS:
+                    compare(f"{cell} {timing.name} {kind}", matches[0].get_group(kind).get_array("values"),
+                            fresh[kind] / seconds)
 
         # pin capacitance
         for pin, edges in swept["capacitance_f"].items():

@@ -331,6 +331,101 @@ def kit_sense(arcs_for_pin: Sequence[Arc]) -> str:
 
 
 # ----------------------------------------------------------------------
+# Written timing groups
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class TimingGroup:
+    """One timing group as written, and the side states whose worst it holds."""
+    output:       str
+    related_pin:  str
+    timing_sense: str
+    when:         str | None
+    sdf_cond:     str | None
+    members:      tuple[tuple[str, int], ...]     # (arc name, side state index)
+
+    @property
+    def name(self) -> str:
+        label = f"{self.related_pin}_to_{self.output}_{self.timing_sense}"
+        return f"{label} when {self.when}" if self.when else label
+
+
+def sdf_condition(state: SideState) -> str:
+    """The SDF form of a side state, as the kits write it."""
+    terms = " && ".join(f"{name} == 1'b{level}" for name, level in state.levels)
+    return f"({terms})"
+
+
+def state_of(arcs: Sequence[Arc], when: str) -> tuple[Arc, int]:
+    """The one side state that a when condition allows."""
+    condition = parse(when)
+    found = []
+    for arc in arcs:
+        for index, state in enumerate(arc.states):
+            levels = state.as_dict()
+            unknown = [name for name in condition.inputs if name not in levels]
+            if unknown:
+                raise ValueError(f"when {when!r} names {', '.join(unknown)}, "
+                                 f"which is not a side pin of {arc.related_pin} to {arc.output}")
+            if condition.evaluate(levels):
+                found.append((arc, index))
+    if len(found) != 1:
+        raise ValueError(f"when {when!r} allows {len(found)} side states of "
+                         f"{arcs[0].related_pin} to {arcs[0].output}, not one")
+    return found[0]
+
+
+def kit_grouping(arcs: Sequence[Arc], kit_groups: Sequence[tuple[str | None, str | None]]) -> list[TimingGroup]:
+    """Timing groups of one related pin and output, in the kit's grouping.
+
+    kit_groups holds the (timing_sense, when) of each of the kit's groups for
+    the pin. A group with a when holds that side state alone; one without
+    holds every state of its sense, or of every sense when it is non_unate.
+    """
+    if not arcs:
+        raise ValueError("kit_grouping needs at least one arc")
+    pairs = {(arc.output, arc.related_pin) for arc in arcs}
+    if len(pairs) != 1:
+        raise ValueError(f"kit_grouping needs the arcs of one pin and one output, got {sorted(pairs)}")
+    if not kit_groups:
+        raise ValueError(f"the kit writes no timing group for {arcs[0].related_pin} to {arcs[0].output}")
+    output, related = arcs[0].output, arcs[0].related_pin
+    where = f"{related} to {output}"
+
+    groups, covered = [], set()
+    for sense, when in kit_groups:
+        if sense not in (POSITIVE_UNATE, NEGATIVE_UNATE, NON_UNATE):
+            raise ValueError(f"{where}: kit timing_sense {sense!r} is not one this method writes")
+
+        # one side state, named by when
+        if when:
+            arc, index = state_of(arcs, when)
+            if sense != arc.timing_sense:
+                raise ValueError(f"{where}: the kit writes {sense} when {when!r}, "
+                                 f"but the function makes that state {arc.timing_sense}")
+            members = ((arc.name, index),)
+            groups.append(TimingGroup(output, related, sense, arc.states[index].when,
+                                      sdf_condition(arc.states[index]), members))
+
+        # every state of the sense
+        else:
+            chosen = [arc for arc in arcs if sense in (NON_UNATE, arc.timing_sense)]
+            if not chosen:
+                raise ValueError(f"{where}: the kit writes a {sense} group, but the function gives "
+                                 f"{kit_sense(arcs)}")
+            members = tuple((arc.name, index) for arc in chosen for index in range(len(arc.states)))
+            groups.append(TimingGroup(output, related, sense, None, None, members))
+        covered.update(members)
+
+    # every side state written somewhere
+    missing = [f"{arc.name} {arc.states[index].when or 'alone'}" for arc in arcs
+               for index in range(len(arc.states)) if (arc.name, index) not in covered]
+    if missing:
+        raise ValueError(f"{where}: no kit timing group holds {', '.join(missing)}")
+    return groups
+
+
+# ----------------------------------------------------------------------
 # Worst side state
 # ----------------------------------------------------------------------
 

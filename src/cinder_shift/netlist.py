@@ -78,6 +78,26 @@ def _subckt_block(cell: str, text: str, source: str) -> str:
     raise NetlistError(f"cell {cell} has no .ends in {source}")
 
 
+def canonical_capacitors(block: str) -> str:
+    """Capacitors of a .subckt block sorted by nodes and value and numbered afresh.
+
+    Magic writes the same parasitic capacitors in a different order from one
+    run to the next, which would change every cache key and signoff's netlist.
+    """
+    lines = block.splitlines()
+    places = [index for index, line in enumerate(lines) if _keyword(line).startswith("c")]
+    capacitors = []
+    for index in places:
+        fields = lines[index].split()
+        if len(fields) != 4:
+            raise NetlistError(f"capacitor line {lines[index]!r} is not NAME NODE NODE VALUE")
+        capacitors.append(fields[1:])
+    capacitors.sort()
+    for number, (index, (first, second, value)) in enumerate(zip(places, capacitors)):
+        lines[index] = f"C{number} {first} {second} {value}"
+    return "\n".join(lines) + "\n"
+
+
 # ----------------------------------------------------------------------
 # Sources of the raw subcircuit
 # ----------------------------------------------------------------------
@@ -129,7 +149,7 @@ def extract_magic(cell: str, mag_dir: str | Path, magicrc: str | Path,
     if not text.strip():
         raise NetlistError(f"cell {cell}: magic wrote an empty {spice_path}, see {log_path}")
 
-    return _subckt_block(cell, text, str(spice_path))
+    return canonical_capacitors(_subckt_block(cell, text, str(spice_path)))
 
 
 def kit_subckt(cell: str, spice_path: str | Path) -> str:

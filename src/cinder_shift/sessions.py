@@ -86,7 +86,9 @@ def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: S
     if size < 1:
         raise SessionError(f"session size {size} is not a positive transient count")
     light = min(points, key=lambda point: (point.slew_s, point.load_f))
-    runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, capacitance and point == light)
+    largest_load_f = max(group.index_2_f)
+    runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, capacitance and point == light,
+                     largest_load_f)
             for arc in group.arcs for state in range(len(arc.states)) for point in points]
     pairs = [(round(float(shift), 6), run) for shift in dvth_v for run in runs]
     count = -(-len(pairs) // size)
@@ -104,9 +106,9 @@ def expected_keys(plan: DeckPlan) -> set[tuple]:
         for dvth in block.dvth_v:
             for run in block.runs:
                 where = (run.arc.name, run.state_index)
-                keys.add(result_key("delay", *where, "rise", run.i, run.j, dvth))
-                keys.add(result_key("delay", *where, "fall", run.i, run.j, dvth))
-                keys.add(result_key("settle", *where, "both", run.i, run.j, dvth))
+                for edge in ("rise", "fall"):
+                    keys.add(result_key("delay", *where, edge, run.i, run.j, dvth))
+                    keys.add(result_key("settle", *where, edge, run.i, run.j, dvth))
                 if run.capacitance:
                     keys.add(result_key("charge", *where, "rise", run.i, run.j, dvth))
                     keys.add(result_key("charge", *where, "fall", run.i, run.j, dvth))
@@ -132,12 +134,11 @@ def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
     for result in results:
         arc = arcs[result.arc]
 
-        # settled levels
+        # settled levels, before the input ramp and at the end of its tran
         if result.kind == "settle":
-            low_first = arc.timing_sense == logic.NEGATIVE_UNATE
-            wanted = (0.0, vdd) if low_first else (vdd, 0.0)
+            wanted = (0.0, vdd) if result.edge == "rise" else (vdd, 0.0)
             for measured, target, moment in zip((result.first, result.second), wanted,
-                                                ("before the falling input", "at the end")):
+                                                ("before the input edge", "at the end")):
                 if abs(measured - target) > SETTLED_SHARE * vdd:
                     raise SessionError(f"{where}: {result.arc} state {result.state} point {result.i},{result.j} "
                                        f"dvth {result.dvth_v:g} V: output at {measured:.4g} V {moment}, "
@@ -193,10 +194,10 @@ def run_plans(work: list[tuple[CellJob, DeckPlan]], build: Path, jobs: int,
     for _, plan, session in sessions:
         print(f"  deck {plan.cell}/{plan.name}: {session.transients} transients", flush=True)
 
-    # progress by settled outputs, one a transient
-    total = sum(session.transients for _, _, session in sessions)
+    # progress by settled outputs, one an input edge
+    total = 2 * sum(session.transients for _, _, session in sessions)
     lock = threading.Lock()
-    bar = tqdm(total=total, desc=label, unit="tran", mininterval=2.0, disable=None)
+    bar = tqdm(total=total, desc=label, unit="edge", mininterval=2.0, disable=None)
 
     def counted(result: Result) -> None:
         if result.kind == "settle":

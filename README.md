@@ -14,7 +14,7 @@ kits supply netlists, layouts, device models and Liberty conventions, and nothin
 Two commands cover the project. Both make their own virtual environment and install the
 package on a fresh machine.
 
-    make          # both kits' cells, the held-out report, aged libraries in lib/, and signoff
+    make          # both kits' cells, the held-out report, aged libraries in lib/, signoff and reports
     make test     # the tests, then CI's sample built afresh in build/ci, held out and signed off
     make cost     # model load, transient cost and session ratio, into build/KIT/cost.json
 
@@ -28,6 +28,18 @@ The stages can also be run one at a time.
     cinder-shift anchor-check
     cinder-shift write --dvth 0.050 --out build/sky130_hd_aged_50mV.lib
     cinder-shift holdout --check build/sky130_hd_aged_50mV.lib
+
+The full build characterises inv_8, a21oi_1, mux2_1 and fa_1 of sky130_fd_sc_hd and nand3_1
+and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated, and each
+written timing group holds, at each point, the delay of its slowest side state with that state's
+own transition. The written libraries keep each kit's grouping: sky130 writes one group per
+related pin and sense (mux2_1 writes S twice, fa_1 writes SUM twice for each input), and
+sg13g2 xor2_1 writes a group per side state with when and sdf_cond beside a default non_unate
+group.
+
+Each run of a point, side state and shift simulates the rising and the falling input edge, each
+in a tran of its own from the operating point of the level before it, so no edge depends on the
+internal node levels that another edge left.
 
 sweep extracts or copies each cell's netlist into build/KIT/netlists, adds grid points where
 bilinear interpolation misses (build/KIT/grid.json), runs every ngspice session and writes
@@ -47,6 +59,16 @@ fit.json, so write and holdout --check refuse one that is stale. vth-check compa
 source with the model's own threshold parameter on inv_8 at 100 mV, anchor-check compares the
 library written at zero shift with the swept fresh values to the written digits, and
 compare-signoff compares holdout's ngspice with signoff's own re-simulation at 155 mV.
+
+Pin capacitance is the input charge over the swing at the lightest grid point, integrated over
+each input ramp and 10 ps past its end, and the largest over side states. capacitance-study
+compares that window and four others with the kits' own rise and fall values, and reference
+writes reports/reference.md from it and from signoff's comparison of the fresh tables with the
+kits' tables at tt_fresh.
+
+    cinder-shift capacitance-study --kit sky130A --cell inv_8 --cell a21oi_1
+    cinder-shift reference --report reports/reference.md --signoff build/signoff/sky130_hd_aged \
+        --signoff build/signoff/sg13g2_aged --capacitance build/sky130A/capacitance_study.json
 
 ## 2. Tools
 
@@ -78,15 +100,15 @@ never stands on the list, and .ci/run fails when a cinder:holdout row is there.
 
 ## 4. Layout
 
-| Path                 | Contents                                                   |
-|----------------------|------------------------------------------------------------|
-| cells/               | cell lists of the full build and of CI's sample            |
-| kits/                | what no Liberty says: models, supplies, PMOS names, corner |
-| templates/           | ngspice deck templates                                     |
-| tcl/magic/           | the extraction script                                      |
-| src/cinder_shift/    | the package                                                |
-| signoff/             | configurations, locked limits and the pending list         |
-| lib/                 | committed aged libraries, lib/ci for CI's sample           |
-| reports/             | holdout.md with its histograms, performance.md, options.md |
-| doc/                 | design_review.rst                                          |
-| tests/               | pytest, inputs in tests/cases, planted faults in tests/faults |
+| Path              | Contents                                                                 |
+|-------------------|--------------------------------------------------------------------------|
+| cells/            | cell lists of the full build and of CI's sample                          |
+| kits/             | what no Liberty says: models, supplies, PMOS names, corner               |
+| templates/        | ngspice deck templates                                                   |
+| tcl/magic/        | the extraction script                                                    |
+| src/cinder_shift/ | the package                                                              |
+| signoff/          | configurations, locked limits and the pending list                       |
+| lib/              | committed aged libraries, lib/ci for CI's sample                         |
+| reports/          | holdout.md with its histograms, performance.md, options.md, reference.md |
+| doc/              | design_review.rst                                                        |
+| tests/            | pytest, inputs in tests/cases, planted faults in tests/faults            |

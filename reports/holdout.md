@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 03:47 |
-| Commit | 9b765a3 |
+| Date (UTC) | 2026-12-20 06:30 |
+| Commit | 6f7b1c1 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 8 of 8 |
 | Build folder | build |
@@ -26,14 +26,14 @@ The table below gives per kit and method the relative error of every held-out de
 
 | KIT | METHOD | points | median (%) | 95th percentile (%) | worst (%) | worst (ps) | worst share of the bound |
 |---|---|---:|---:|---:|---:|---:|---:|
-| ihp-sg13g2 | linear_anchored | 5532 | 0.132 | 2.957 | 7.470 | 13.786 | 1.494 |
-| ihp-sg13g2 | quadratic_anchored | 5532 | 0.054 | 0.503 | 2.357 | 4.883 | 0.471 |
-| ihp-sg13g2 | quadratic_free | 5532 | 0.045 | 0.495 | 2.343 | 4.855 | 0.469 |
-| ihp-sg13g2 | taylor | 5532 | 15.503 | 152.817 | 492.027 | 1374.380 | 98.405 |
-| sky130A | linear_anchored | 3660 | 0.108 | 1.628 | 11.747 | 2.806 | 1.403 |
-| sky130A | quadratic_anchored | 3660 | 0.042 | 0.235 | 3.764 | 0.837 | 0.418 |
-| sky130A | quadratic_free | 3660 | 0.034 | 0.227 | 3.856 | 0.857 | 0.429 |
-| sky130A | taylor | 3660 | 13.976 | 595.711 | 1922.410 | 8230.893 | 384.482 |
+| ihp-sg13g2 | linear_anchored | 5532 | 0.133 | 2.967 | 7.482 | 13.806 | 1.496 |
+| ihp-sg13g2 | quadratic_anchored | 5532 | 0.054 | 0.517 | 2.356 | 4.881 | 0.471 |
+| ihp-sg13g2 | quadratic_free | 5532 | 0.044 | 0.503 | 2.343 | 4.854 | 0.469 |
+| ihp-sg13g2 | taylor | 5532 | 13.159 | 138.830 | 494.476 | 1378.605 | 98.895 |
+| sky130A | linear_anchored | 17136 | 0.191 | 1.571 | 11.731 | 2.802 | 1.401 |
+| sky130A | quadratic_anchored | 17136 | 0.047 | 0.450 | 3.499 | 1.650 | 0.700 |
+| sky130A | quadratic_free | 17136 | 0.034 | 0.443 | 3.494 | 1.648 | 0.699 |
+| sky130A | taylor | 17136 | 7.065 | 175.534 | 1929.888 | 8262.914 | 385.978 |
 
 The 95th percentile is the nearest-rank value.
 
@@ -44,9 +44,16 @@ The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, 
 | Kit | Cell | worst share of the bound | arc and table | slew (ps) | load (fF) | dVth (mV) | verdict |
 |---|---|---:|---|---:|---:|---:|---|
 | ihp-sg13g2 | sg13g2_nand3_1 | 0.471 | C_to_Y_negative_unate cell_fall | 1574 | 2.4 | 155 | written |
-| sky130A | sky130_fd_sc_hd__inv_8 | 0.418 | A_to_Y_negative_unate rise_transition | 34.27 | 8.034 | 15 | written |
+| ihp-sg13g2 | sg13g2_xor2_1 | 18.902 | A_to_X_non_unate rise_transition | 2188 | 9.225 | 15 | left out |
+| sky130A | sky130_fd_sc_hd__inv_8 | 0.424 | A_to_Y_negative_unate rise_transition | 34.27 | 8.034 | 15 | written |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | 0.482 | A2_to_Y_negative_unate cell_fall | 1288 | 23.12 | 155 | written |
+| sky130A | sky130_fd_sc_hd__mux2_1 | 2.520 | A1_to_X_positive_unate rise_transition | 1500 | 1.325 | 85 | left out |
+| sky130A | sky130_fd_sc_hd__fa_1 | 0.700 | CIN_to_COUT_positive_unate rise_transition | 412.7 | 1.162 | 85 | written |
 
-No cell missed the gate.
+Cells left out by the gate:
+
+- sg13g2_xor2_1 (ihp-sg13g2): held-out error 18.90 x the arc bound (+118 ps, +94.51%) on A_to_X_non_unate rise_transition at slew 2188 ps, load 9.225 fF, dVth 15 mV.
+- sky130_fd_sc_hd__mux2_1 (sky130A): held-out error 2.52 x the arc bound (-9.26 ps, -12.60%) on A1_to_X_positive_unate rise_transition at slew 1500 ps, load 1.325 fF, dVth 85 mV.
 
 ## 4. Worst points
 
@@ -54,14 +61,14 @@ The worst held-out value of each kit and method is given below with its place. T
 
 | Kit | Method | Cell | Arc | Table | Place | slew (ps) | load (fF) | dVth (mV) | ngspice | predicted |
 |---|---|---|---|---|---|---:|---:|---:|---:|---:|
-| ihp-sg13g2 | linear_anchored | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | grid | 2507 | 1 | 85 | 184.537 | 198.323 |
-| ihp-sg13g2 | quadratic_anchored | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | midpoint | 1574 | 2.4 | 155 | 207.172 | 202.289 |
-| ihp-sg13g2 | quadratic_free | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | midpoint | 1574 | 2.4 | 155 | 207.172 | 202.317 |
-| ihp-sg13g2 | taylor | sg13g2_nand3_1 | C_to_Y_negative_unate | rise_transition | grid | 2507 | 1 | 15 | 279.330 | 1653.710 |
-| sky130A | linear_anchored | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 1500 | 10.47 | 85 | -23.886 | -21.080 |
-| sky130A | quadratic_anchored | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | rise_transition | off_grid | 34.27 | 8.034 | 15 | 22.238 | 23.075 |
-| sky130A | quadratic_free | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | rise_transition | off_grid | 34.27 | 8.034 | 15 | 22.238 | 23.095 |
-| sky130A | taylor | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 10 | 1035 | 15 | 428.155 | -7802.738 |
+| ihp-sg13g2 | linear_anchored | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | grid | 2507 | 1 | 85 | 184.518 | 198.324 |
+| ihp-sg13g2 | quadratic_anchored | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | midpoint | 1574 | 2.4 | 155 | 207.171 | 202.290 |
+| ihp-sg13g2 | quadratic_free | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | midpoint | 1574 | 2.4 | 155 | 207.171 | 202.317 |
+| ihp-sg13g2 | taylor | sg13g2_nand3_1 | C_to_Y_negative_unate | rise_transition | grid | 2507 | 1 | 15 | 278.801 | 1657.406 |
+| sky130A | linear_anchored | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 1500 | 10.47 | 85 | -23.886 | -21.084 |
+| sky130A | quadratic_anchored | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | rise_transition | off_grid | 412.7 | 1.162 | 85 | 47.160 | 48.810 |
+| sky130A | quadratic_free | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | rise_transition | off_grid | 412.7 | 1.162 | 85 | 47.160 | 48.808 |
+| sky130A | taylor | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 10 | 1035 | 15 | 428.155 | -7834.759 |
 
 ## 5. Histograms
 
@@ -69,13 +76,13 @@ The counts of ihp-sg13g2 are below, and drawn in holdout_ihp-sg13g2.png.
 
 | Relative error (%) | linear_anchored | quadratic_anchored | quadratic_free | taylor |
 |---|---:|---:|---:|---:|
-| 0 to 0.5 | 3917 | 5254 | 5258 | 297 |
-| 0.5 to 1 | 596 | 186 | 180 | 218 |
-| 1 to 2 | 541 | 87 | 90 | 338 |
-| 2 to 5 | 473 | 5 | 4 | 679 |
-| 5 to 10 | 5 | 0 | 0 | 721 |
-| 10 to 20 | 0 | 0 | 0 | 832 |
-| 20 and above | 0 | 0 | 0 | 2447 |
+| 0 to 0.5 | 3907 | 5249 | 5254 | 352 |
+| 0.5 to 1 | 621 | 201 | 196 | 189 |
+| 1 to 2 | 524 | 77 | 79 | 330 |
+| 2 to 5 | 475 | 5 | 3 | 757 |
+| 5 to 10 | 5 | 0 | 0 | 819 |
+| 10 to 20 | 0 | 0 | 0 | 821 |
+| 20 and above | 0 | 0 | 0 | 2264 |
 
 ![ihp-sg13g2 histograms](holdout_ihp-sg13g2.png)
 
@@ -83,13 +90,13 @@ The counts of sky130A are below, and drawn in holdout_sky130A.png.
 
 | Relative error (%) | linear_anchored | quadratic_anchored | quadratic_free | taylor |
 |---|---:|---:|---:|---:|
-| 0 to 0.5 | 2794 | 3566 | 3568 | 265 |
-| 0.5 to 1 | 431 | 48 | 48 | 167 |
-| 1 to 2 | 306 | 24 | 21 | 258 |
-| 2 to 5 | 74 | 19 | 21 | 447 |
-| 5 to 10 | 27 | 2 | 1 | 456 |
-| 10 to 20 | 10 | 0 | 0 | 443 |
-| 20 and above | 18 | 1 | 1 | 1624 |
+| 0 to 0.5 | 11867 | 16403 | 16419 | 1906 |
+| 0.5 to 1 | 2648 | 550 | 532 | 1124 |
+| 1 to 2 | 2353 | 123 | 123 | 1669 |
+| 2 to 5 | 197 | 55 | 56 | 2740 |
+| 5 to 10 | 34 | 4 | 5 | 2377 |
+| 10 to 20 | 15 | 0 | 0 | 2248 |
+| 20 and above | 22 | 1 | 1 | 5072 |
 
 ![sky130A histograms](holdout_sky130A.png)
 
