@@ -10,10 +10,10 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 06:30 |
-| Commit | 6f7b1c1 with uncommitted changes |
+| Date (UTC) | 2026-12-20 07:10 |
+| Commit | b2aa753 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| Cores | 8 of 8 |
+| Cores | 6 of 8 |
 | Build folder | build |
 | Kits | ihp-sg13g2, sky130A |
 | Held-out shifts (mV) | 15, 85, 155 |
@@ -30,10 +30,10 @@ The table below gives per kit and method the relative error of every held-out de
 | ihp-sg13g2 | quadratic_anchored | 5532 | 0.054 | 0.517 | 2.356 | 4.881 | 0.471 |
 | ihp-sg13g2 | quadratic_free | 5532 | 0.044 | 0.503 | 2.343 | 4.854 | 0.469 |
 | ihp-sg13g2 | taylor | 5532 | 13.159 | 138.830 | 494.476 | 1378.605 | 98.895 |
-| sky130A | linear_anchored | 17136 | 0.191 | 1.571 | 11.731 | 2.802 | 1.401 |
-| sky130A | quadratic_anchored | 17136 | 0.047 | 0.450 | 3.499 | 1.650 | 0.700 |
-| sky130A | quadratic_free | 17136 | 0.034 | 0.443 | 3.494 | 1.648 | 0.699 |
-| sky130A | taylor | 17136 | 7.065 | 175.534 | 1929.888 | 8262.914 | 385.978 |
+| sky130A | linear_anchored | 17136 | 0.190 | 1.567 | 11.731 | 2.802 | 1.401 |
+| sky130A | quadratic_anchored | 17136 | 0.047 | 0.451 | 3.488 | 1.645 | 0.698 |
+| sky130A | quadratic_free | 17136 | 0.035 | 0.442 | 3.482 | 1.642 | 0.696 |
+| sky130A | taylor | 17136 | 6.796 | 174.138 | 1929.888 | 8262.914 | 385.978 |
 
 The 95th percentile is the nearest-rank value.
 
@@ -48,7 +48,7 @@ The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, 
 | sky130A | sky130_fd_sc_hd__inv_8 | 0.424 | A_to_Y_negative_unate rise_transition | 34.27 | 8.034 | 15 | written |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | 0.482 | A2_to_Y_negative_unate cell_fall | 1288 | 23.12 | 155 | written |
 | sky130A | sky130_fd_sc_hd__mux2_1 | 2.520 | A1_to_X_positive_unate rise_transition | 1500 | 1.325 | 85 | left out |
-| sky130A | sky130_fd_sc_hd__fa_1 | 0.700 | CIN_to_COUT_positive_unate rise_transition | 412.7 | 1.162 | 85 | written |
+| sky130A | sky130_fd_sc_hd__fa_1 | 0.698 | CIN_to_COUT_positive_unate rise_transition | 412.7 | 1.162 | 85 | written |
 
 Cells left out by the gate:
 
@@ -66,8 +66,8 @@ The worst held-out value of each kit and method is given below with its place. T
 | ihp-sg13g2 | quadratic_free | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | midpoint | 1574 | 2.4 | 155 | 207.171 | 202.317 |
 | ihp-sg13g2 | taylor | sg13g2_nand3_1 | C_to_Y_negative_unate | rise_transition | grid | 2507 | 1 | 15 | 278.801 | 1657.406 |
 | sky130A | linear_anchored | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 1500 | 10.47 | 85 | -23.886 | -21.084 |
-| sky130A | quadratic_anchored | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | rise_transition | off_grid | 412.7 | 1.162 | 85 | 47.160 | 48.810 |
-| sky130A | quadratic_free | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | rise_transition | off_grid | 412.7 | 1.162 | 85 | 47.160 | 48.808 |
+| sky130A | quadratic_anchored | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | rise_transition | off_grid | 412.7 | 1.162 | 85 | 47.164 | 48.809 |
+| sky130A | quadratic_free | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | rise_transition | off_grid | 412.7 | 1.162 | 85 | 47.164 | 48.806 |
 | sky130A | taylor | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 10 | 1035 | 15 | 428.155 | -7834.759 |
 
 ## 5. Histograms
@@ -90,13 +90,13 @@ The counts of sky130A are below, and drawn in holdout_sky130A.png.
 
 | Relative error (%) | linear_anchored | quadratic_anchored | quadratic_free | taylor |
 |---|---:|---:|---:|---:|
-| 0 to 0.5 | 11867 | 16403 | 16419 | 1906 |
-| 0.5 to 1 | 2648 | 550 | 532 | 1124 |
-| 1 to 2 | 2353 | 123 | 123 | 1669 |
-| 2 to 5 | 197 | 55 | 56 | 2740 |
-| 5 to 10 | 34 | 4 | 5 | 2377 |
-| 10 to 20 | 15 | 0 | 0 | 2248 |
-| 20 and above | 22 | 1 | 1 | 5072 |
+| 0 to 0.5 | 11855 | 16402 | 16426 | 1950 |
+| 0.5 to 1 | 2657 | 552 | 528 | 1096 |
+| 1 to 2 | 2355 | 122 | 120 | 1720 |
+| 2 to 5 | 198 | 55 | 56 | 2772 |
+| 5 to 10 | 34 | 4 | 5 | 2315 |
+| 10 to 20 | 15 | 0 | 0 | 2123 |
+| 20 and above | 22 | 1 | 1 | 5160 |
 
 ![sky130A histograms](holdout_sky130A.png)
 
