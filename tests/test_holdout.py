@@ -10,6 +10,7 @@ import pytest
 from cinder_shift import cli, holdout
 from cinder_shift.holdout import HoldoutError
 from cinder_shift.holdout_report import histogram, median, percentile_95
+from cinder_shift.cells import timing_groups
 from cinder_shift.kit import load_kit
 from cinder_shift.liberty import anchor_differences, write_library, written_timings
 
@@ -189,7 +190,7 @@ def library_folder(tmp_path, kit, missed: dict, measured_offset_ps: float = 0.0)
     group = built["cells"][CELL]["groups"][0]
     points = [holdout.HeldPoint(n, "grid", slew, load) for n, (slew, load) in
               enumerate((slew, load) for slew in group["index_1_s"] for load in group["index_2_f"])]
-    (timing,) = written_timings(kit, CELL, group)
+    (timing,) = written_timings(timing_groups(kit, CELL), CELL, group)
     predicted = holdout.predictions(group, timing, "quadratic_anchored", points, [0.155])
     arc = {"cell": CELL, "group": "A_to_Y", "arc": timing.name, "timing_sense": timing.timing_sense,
            "when": timing.when, "dvth_v": [0.155],

@@ -343,30 +343,19 @@ def test_grouping_by_sense_holds_every_state_of_it():
     assert group.members == tuple(("B1_to_Y_negative_unate", k) for k in range(3))
 
 
-def test_a_state_no_kit_group_holds_fails():
-    with pytest.raises(ValueError, match="no kit timing group holds A_to_X_negative_unate B"):
-        kit_grouping(A_XOR, [("positive_unate", "!B")])
+MUX_A0 = [arc for arc in derive_arcs("X", "(A0&!S) | (A1&S)", ["A0", "A1", "S"]) if arc.related_pin == "A0"]
 
 
-def test_a_when_of_the_wrong_sense_fails():
-    with pytest.raises(ValueError, match="makes that state positive_unate"):
-        kit_grouping(A_XOR, [("negative_unate", "!B"), ("non_unate", None)])
-
-
-def test_a_when_allowing_two_states_fails():
-    mux = [arc for arc in derive_arcs("X", "(A0&!S) | (A1&S)", ["A0", "A1", "S"]) if arc.related_pin == "A0"]
-    with pytest.raises(ValueError, match="allows 2 side states"):
-        kit_grouping(mux, [("positive_unate", "!S")])
-
-
-def test_a_garbled_when_fails():
-    with pytest.raises(ValueError, match="unbalanced"):
-        kit_grouping(A_XOR, [("positive_unate", "(!B"), ("non_unate", None)])
-
-
-def test_a_when_naming_a_stranger_fails():
-    with pytest.raises(ValueError, match="names C, which is not a side pin"):
-        kit_grouping(A_XOR, [("positive_unate", "C"), ("non_unate", None)])
+@pytest.mark.parametrize("arcs, kit_groups, message", [
+    (A_XOR,  [("positive_unate", "!B")],                         "no kit timing group holds A_to_X_negative_unate B"),
+    (A_XOR,  [("negative_unate", "!B"), ("non_unate", None)],   "makes that state positive_unate"),
+    (MUX_A0, [("positive_unate", "!S")],                         "allows 2 side states"),
+    (A_XOR,  [("positive_unate", "(!B"), ("non_unate", None)],  "unbalanced"),
+    (A_XOR,  [("positive_unate", "C"), ("non_unate", None)],    "names C, which is not a side pin"),
+], ids=["unheld state", "wrong sense", "two states", "garbled when", "stranger pin"])
+def test_a_grouping_the_function_cannot_take_fails(arcs, kit_groups, message):
+    with pytest.raises(ValueError, match=message):
+        kit_grouping(arcs, kit_groups)
 
 
 def test_a_sense_the_function_lacks_fails():

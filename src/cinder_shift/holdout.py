@@ -27,7 +27,6 @@ OFF_GRID_POINTS = 16
 SEED            = 2026
 INSIDE_SHARE    = (0.15, 0.85)       # off-grid points keep this far from the index points
 REPORT_METHODS  = (*fit.METHODS, "taylor")
-EDGES           = ("rise", "fall")
 
 
 class HoldoutError(Exception):
@@ -117,11 +116,6 @@ def held_shifts(shifts: Sequence[float], swept: Sequence[float]) -> list[float]:
 # ----------------------------------------------------------------------
 # Predictions
 # ----------------------------------------------------------------------
-
-def worst_state(delays: np.ndarray, transitions: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    delay, transition, _ = logic.worst_side_state(delays, transitions)
-    return delay, transition
-
 
 def predictions(group_fit: dict, timing: logic.TimingGroup, method: str, points: Sequence[HeldPoint],
                 shifts: Sequence[float]) -> dict[str, np.ndarray]:

@@ -84,13 +84,12 @@ def group_tables(group: dict, timing: logic.TimingGroup, method: str, dvth_v: fl
     return worst_of(member_states(arcs, timing, lambda arc: state_tables(arc, method, dvth_v)))
 
 
-def written_timings(kit, cell: str, group: dict) -> list[logic.TimingGroup]:
-    """The kit's grouping of one swept arc group, checked against the arcs swept."""
-    found = timing_groups(kit, cell, None)
+def written_timings(groupings: dict, cell: str, group: dict) -> list[logic.TimingGroup]:
+    """The kit's grouping of one swept arc group (from cells.timing_groups), checked against the arcs swept."""
     key = (group["output"], group["related_pin"])
-    if key not in found:
+    if key not in groupings:
         raise LibertyError(f"{cell}: the kit has no timing group for {key[1]} to {key[0]}")
-    arcs, timings, _ = found[key]
+    arcs, timings, _ = groupings[key]
     swept = {arc["name"]: arc["states"] for arc in group["arcs"]}
     derived = {arc.name: [state.when for state in arc.states] for arc in arcs}
     if swept != derived:
@@ -168,7 +167,8 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
         pin_attributes += related_supplies(kit_pin)
         groups.append(Group("pin", [pin], pin_attributes))
 
-    # Output pins and timing
+    # Output pins and timing, in the kit's grouping
+    groupings = timing_groups(kit, cell)
     for pin in record["outputs"]:
         kit_pin = info.pins[pin]
         own = [group for group in record["groups"] if group["output"] == pin]
@@ -186,7 +186,7 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
             index_1 = [slew / seconds for slew in group["index_1_s"]]
             index_2 = [load / farads for load in group["index_2_f"]]
             shape = (len(index_1), len(index_2))
-            for timing in written_timings(kit, cell, group):
+            for timing in written_timings(groupings, cell, group):
                 tables = group_tables(group, timing, method, dvth_v)
                 table_groups = [Group(kind, [template_name(shape)], [
                     Attribute("index_1", [row(index_1)]),
@@ -300,6 +300,7 @@ def anchor_differences(kit, database: dict, sweep: dict, fit_hash: str) -> list[
 
     for cell in cells:
         swept, written = sweep["cells"][cell], written_cells[cell]
+        groupings = timing_groups(kit, cell)
         pins = {str(pin.args[0]).strip('"'): pin for pin in written.get_groups("pin")}
 
         # timing tables
@@ -307,7 +308,7 @@ def anchor_differences(kit, database: dict, sweep: dict, fit_hash: str) -> list[
             timings = [timing for timing in pins[group["output"]].get_groups("timing")
                        if str(timing["related_pin"]).strip('"') == group["related_pin"]]
             arcs = {arc["name"]: arc for arc in group["arcs"]}
-            for timing in written_timings(kit, cell, group):
+            for timing in written_timings(groupings, cell, group):
                 matches = [written for written in timings if written_identity(written) == (timing.timing_sense, timing.when)]
                 if len(matches) != 1:
                     problems.append(f"{cell} {timing.name}: {len(matches)} written timing groups")
