@@ -301,7 +301,7 @@ this machine in the runs named beside it.
        not give, fails.
      - tests/test_logic.py::test_grouping_matches_the_shipped_liberty and the other kit grouping
        tests, tests/test_liberty.py::test_xor2_when_reads_back_to_its_side_state and
-       tests/test_liberty.py::test_worst_of_three_side_states_carries_its_own_transition
+       tests/test_liberty.py::test_each_table_of_three_side_states_is_their_largest
    * - S5
      - A group of several side states cannot meet the held-out gate on its transitions where
        their delays cross
@@ -351,3 +351,80 @@ this machine in the runs named beside it.
        signoff's stimulus. Single-output decks are unchanged.
      - tests/test_deck.py::test_every_output_carries_the_points_load and compare-signoff on the
        full build
+
+6. Third review of the plan
+===========================
+
+The third review of the plan, after step 4, changed the rule of section 6 of the architecture
+and raised the findings below. R19, R22 and R24 belong to step 4a, R20, R21 and R23 to steps 6
+and 7, and R25 to the budgets of step 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - holdout and grid judge other tables than the one OpenSTA reads
+     - high
+     - holdout predicts from the written table (the largest over the group's states at each grid
+       point, then interpolated by table.interpolate) and holds it against the largest ngspice
+       value over the group's states at each point. grid.store adds each written group table of
+       several states to the values that grid.check judges, at 0 V and the largest shift, so a
+       bend of the written table adds index points where no state's own table bends.
+       holdout.state_swap_centres adds the centre of every grid cell whose corners disagree at
+       some swept shift on which state is largest for a table.
+     - tests/test_grid.py::test_written_table_bend_at_an_end_shift_splits_the_slew_axis,
+       tests/test_grid.py::test_each_state_alone_is_a_straight_line_and_adds_nothing,
+       tests/test_holdout.py::test_written_table_misses_the_largest_ngspice_value_at_the_centre,
+       tests/test_holdout.py::test_a_swap_at_a_middle_shift_adds_the_cell_centre and
+       tests/test_holdout.py::test_held_ngspice_value_of_two_states_is_the_larger_per_table
+   * - R20
+     - CI's budget was counted in CPU-minutes, but CI does not keep two cores busy
+     - high
+     - The performance report gives each step's wall time beside its CPU time from a run pinned
+       to two cores. The 50-minute wall budget for the whole locked sample is steps 6 and 7's.
+     - taskset -c 0,1 bash .ci/run (performance report, section 6); steps 6 and 7 for the
+       whole sample
+   * - R21
+     - The constraint-search savings were counted at figures the plan's own measurements
+       contradict
+     - high
+     - Not built. Step 7 measures a warm search at 100 mV steps and one probe of the constraint
+       deck, and the budget counts the held-out searches.
+     - Not covered yet (step 7)
+   * - R22
+     - holdout.json's keys do not change when the combining rule does
+     - medium
+     - holdout.json carries holdout.sources_hash, a hash of every source file of the package,
+       beside the hashes of sweep.json and fit.json. load_holdout refuses a record whose sources
+       differ, naming the stale key, so write and holdout --check refuse it. The planted faults
+       that patch a source run holdout again in their copy from the cached sessions.
+     - tests/test_holdout.py::test_holdout_made_before_a_source_change_is_stale and
+       tests/test_holdout.py::test_a_package_without_sources_fails
+   * - R23
+     - dfrbp_1's delay-arc cost assumed a grid that barely grows
+     - medium
+     - Not built. Step 7 runs dfrbp_1's grid rounds first and costs its arcs from the grid they
+       end with.
+     - Not covered yet (step 7)
+   * - R24
+     - The table-by-table rule meets groups whose states each drive one output edge
+     - low
+     - logic.largest_over_states takes each table over the states that drive its output edge,
+       given per member by TimingGroup.drives, and fails naming the group when no state drives
+       a table. Combinational states drive both edges. The enable groups of step 6 are the
+       first to name one edge a state.
+     - tests/test_logic.py::test_states_that_each_drive_one_edge_give_their_own_tables and
+       tests/test_logic.py::test_a_table_that_no_state_drives_fails_naming_the_group
+   * - R25
+     - A stale speed ceiling and a model-load rule stated for every session
+     - low
+     - The ceiling of the ratio to one process a transient is (load + transient) over transient,
+       127 for inv_8 at 9.7 s and 77 ms. The 5% load rule holds for sweep sessions, which fill
+       the kit's size, and the load of grid and holdout sessions is counted as measured.
+     - make cost and the performance report, section 2; the budgets of steps 6 and 7

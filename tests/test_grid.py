@@ -7,7 +7,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from cinder_shift.grid import GridError, GroupGrid
+from cinder_shift.grid import GridError, GroupGrid, store
+from cinder_shift.logic import TimingGroup
+from cinder_shift.spice import Result
 
 PS = 1e-12
 SLEWS = [10e-12, 110e-12, 210e-12]
@@ -79,3 +81,61 @@ def test_missing_value_fails():
     grid.values.pop(grid.label(60e-12, 1e-15))
     with pytest.raises(GridError, match="no simulated value at slew 60 ps"):
         grid.check()
+
+
+# ----------------------------------------------------------------------
+# Written group tables
+# ----------------------------------------------------------------------
+
+ARC       = "A1_to_X_positive_unate"
+R19_SLEWS = [1000e-12, 2000e-12]
+R19_LOADS = [1e-15, 3e-15]
+
+# rise and fall transitions (ps) of two states at slews 1000, 1500 and 2000 ps,
+# each a straight line; at 200 mV the largest state swaps between the ends
+TRANSITIONS_PS = {0.0: ([80.0, 95.0, 110.0], [70.0, 81.0, 92.0]),
+                  0.2: ([64.0, 84.0, 104.0], [76.0, 84.0, 92.0])}
+
+
+def r19_grid(written: bool) -> GroupGrid:
+    timing = TimingGroup("X", "A1", "positive_unate", None, None, ((ARC, 0), (ARC, 1)))
+    group = SimpleNamespace(name="A1_to_X", arcs=[SimpleNamespace(name=ARC, states=(0, 1))],
+                            timings=[timing] if written else [])
+    grid = GroupGrid(None, group, list(R19_SLEWS), list(R19_LOADS))
+    points = grid.wanted()
+    results = []
+    for point in points:
+        column = round((point.slew_s - 1000e-12) / 500e-12)
+        for end, states in TRANSITIONS_PS.items():
+            for state, values in enumerate(states):
+                for edge in ("rise", "fall"):
+                    results.append(Result("delay", "cell", ARC, state, edge, point.i, 0, end, "ok",
+                                          100 * PS, values[column] * PS))
+    store(grid, results, points, [0.0, 0.2], SimpleNamespace(table_transition_s=lambda measured_s: measured_s))
+    return grid
+
+
+def test_written_table_bend_at_an_end_shift_splits_the_slew_axis():
+    # written corners 76 and 104 ps guess 90 ps at 1500 ps, where both states give 84 ps:
+    # 6 ps against half of the 4.2 ps bound
+    split_1, split_2, worst, where = r19_grid(written=True).check()
+    assert (split_1, split_2) == ({0}, set())
+    assert worst == pytest.approx(6.0 / (0.5 * 0.05 * 84.0), rel=1e-9)
+    assert where[0] == pytest.approx(1500e-12)
+
+
+def test_each_state_alone_is_a_straight_line_and_adds_nothing():
+    split_1, split_2, worst, _ = r19_grid(written=False).check()
+    assert (split_1, split_2) == (set(), set())
+    assert worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_point_without_every_state_fails():
+    timing = TimingGroup("X", "A1", "positive_unate", None, None, ((ARC, 0), (ARC, 1)))
+    group = SimpleNamespace(name="A1_to_X", arcs=[SimpleNamespace(name=ARC, states=(0, 1))], timings=[timing])
+    grid = GroupGrid(None, group, list(R19_SLEWS), list(R19_LOADS))
+    point = grid.wanted()[0]
+    results = [Result("delay", "cell", ARC, 0, edge, point.i, 0, end, "ok", 100 * PS, 50 * PS)
+               for edge in ("rise", "fall") for end in (0.0, 0.2)]
+    with pytest.raises(GridError, match="A1_to_X: point 0 has no result for"):
+        store(grid, results, [point], [0.0, 0.2], SimpleNamespace(table_transition_s=lambda measured_s: measured_s))

@@ -3,16 +3,18 @@
 # ----------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cinder_shift import cli, holdout
+from cinder_shift import cli, holdout, table
 from cinder_shift.holdout import HoldoutError
 from cinder_shift.holdout_report import histogram, median, percentile_95
 from cinder_shift.cells import timing_groups
 from cinder_shift.kit import load_kit
 from cinder_shift.liberty import anchor_differences, write_library, written_timings
+from cinder_shift.logic import TimingGroup
 
 from test_liberty import CELL, database
 
@@ -76,6 +78,79 @@ def test_a_swept_shift_is_refused():
 
 
 # ----------------------------------------------------------------------
+# Written tables and state swaps
+# ----------------------------------------------------------------------
+
+ARC       = "A1_to_X_positive_unate"
+TWO_STATE = TimingGroup("X", "A1", "positive_unate", None, None, ((ARC, 0), (ARC, 1)))
+KINDS     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_held_ngspice_value_of_two_states_is_the_larger_per_table(order):
+    # one point, one shift; the first state is slower, the second has the larger transitions
+    first = {"cell_rise": 120.0, "cell_fall": 90.0, "rise_transition": 33.0, "fall_transition": 40.0}
+    second = {"cell_rise": 110.0, "cell_fall": 95.0, "rise_transition": 45.0, "fall_transition": 38.0}
+    states = [first, second]
+    measured = {ARC: {kind: np.array([[[[states[k][kind] * PS]]] for k in order]) for kind in KINDS}}
+    found = holdout.measured_largest(measured, TWO_STATE)
+    for kind in KINDS:
+        assert found[kind][0, 0] == pytest.approx(max(first[kind], second[kind]) * PS)
+
+
+# R19 as numbers: rise_transition (ps) of two states at slews 1000 and 2000 ps
+# and the centre 1500 ps, flat in load, at 0, 100 and 200 mV. The largest
+# state swaps between the two slews at 100 mV alone.
+R19_SLEWS = [1000e-12, 2000e-12]
+R19_LOADS = [1e-15, 3e-15]
+R19_PS    = {0: [(80.0, 110.0), (70.0, 92.0)], 1: [(64.0, 104.0), (76.0, 92.0)], 2: [(80.0, 110.0), (70.0, 92.0)]}
+
+
+def r19_group() -> dict:
+    rise = np.empty((2, 2, 2, 3))
+    for shift, states in R19_PS.items():
+        for state, (slow, fast) in enumerate(states):
+            rise[state, 0, :, shift], rise[state, 1, :, shift] = slow * PS, fast * PS
+    tables = {kind: np.full((2, 2, 2, 3), 100 * PS) for kind in KINDS}
+    tables["rise_transition"] = rise
+    return {"index_1_s": R19_SLEWS, "index_2_f": R19_LOADS,
+            "arcs": [{"name": ARC, **{kind: values.tolist() for kind, values in tables.items()}}]}
+
+
+def test_written_table_misses_the_largest_ngspice_value_at_the_centre():
+    group = r19_group()
+    at_middle = np.asarray(group["arcs"][0]["rise_transition"])[:, :, :, 1]
+    written = at_middle.max(axis=0)
+    predicted = table.interpolate(R19_SLEWS, R19_LOADS, written, 1500e-12, 2e-15)
+    assert predicted == pytest.approx(90 * PS)
+    # both states give 84 ps at the centre: 6 ps against the 4.2 ps bound
+    assert float(holdout.share_of_bound(predicted, 84 * PS)) == pytest.approx(6.0 / 4.2)
+
+
+def test_a_swap_at_a_middle_shift_adds_the_cell_centre():
+    assert holdout.state_swap_centres(r19_group(), [TWO_STATE]) == [pytest.approx((1500e-12, 2e-15))]
+
+
+def test_no_swap_or_one_state_adds_no_centre():
+    group = r19_group()
+    rise = np.asarray(group["arcs"][0]["rise_transition"])
+    rise[:, :, :, 1] = rise[:, :, :, 0]
+    group["arcs"][0]["rise_transition"] = rise.tolist()
+    assert holdout.state_swap_centres(group, [TWO_STATE]) == []
+    alone = TimingGroup("X", "A1", "positive_unate", "!A0&S", "(A0 == 1'b0 && S == 1'b1)", ((ARC, 1),))
+    assert holdout.state_swap_centres(r19_group(), [alone]) == []
+
+
+def test_state_swap_centres_join_the_held_points_once():
+    group = {"related_pin": "A", "output": "Y", "index_1_s": SLEWS, "index_2_f": LOADS}
+    grid = {CELL: {"A_to_Y": {"rounds": [{"at_slew_s": 25e-12, "at_load_f": 3e-15}]}}}
+    points = holdout.held_points(CELL, group, grid, [(25e-12, 3e-15), (100e-12, 15e-15)])
+    assert [point.kind for point in points[-2:]] == ["midpoint", "state_swap"]
+    assert (points[-1].slew_s, points[-1].load_f) == (100e-12, 15e-15)
+    assert [point.number for point in points] == list(range(30))
+
+
+# ----------------------------------------------------------------------
 # Gate
 # ----------------------------------------------------------------------
 
@@ -129,7 +204,8 @@ def held_folder(tmp_path, **changes) -> object:
     (folder / "sweep.json").write_text(json.dumps({"hash": "sweep1"}))
     (folder / "fit.json").write_text("{}\n")
     record = {"kit": "sky130A", "sweep_hash": "sweep1", "fit_hash": holdout.file_hash(folder / "fit.json"),
-              "method": "quadratic_anchored", "dvth_v": [0.155], "arcs": [], "worst": {}, "missed": {}}
+              "sources_hash": holdout.sources_hash(), "method": "quadratic_anchored", "dvth_v": [0.155],
+              "arcs": [], "worst": {}, "missed": {}}
     record.update(changes)
     (folder / "holdout.json").write_text(json.dumps(record))
     return folder
@@ -170,6 +246,27 @@ def test_holdout_of_another_fit_is_stale(tmp_path):
         holdout.load_holdout(folder)
 
 
+def test_holdout_made_before_a_source_change_is_stale(tmp_path):
+    package = tmp_path / "package"
+    package.mkdir()
+    for source in Path(holdout.__file__).parent.glob("*.py"):
+        (package / source.name).write_bytes(source.read_bytes())
+    before = holdout.sources_hash(package)
+    assert before == holdout.sources_hash()
+    table_source = package / "table.py"
+    table_source.write_text(table_source.read_text().replace("fraction_1 * fraction_2 * y11", "fraction_2 * y11"))
+    after = holdout.sources_hash(package)
+    assert after != before
+
+    with pytest.raises(HoldoutError, match=f"stale: it belongs to sources {after}, not {before}"):
+        holdout.load_holdout(held_folder(tmp_path, sources_hash=after))
+
+
+def test_a_package_without_sources_fails(tmp_path):
+    with pytest.raises(HoldoutError, match="holds no Python sources"):
+        holdout.sources_hash(tmp_path)
+
+
 # ----------------------------------------------------------------------
 # Library check
 # ----------------------------------------------------------------------
@@ -198,7 +295,8 @@ def library_folder(tmp_path, kit, missed: dict, measured_offset_ps: float = 0.0)
            "measured": {kind: (values + measured_offset_ps * PS).tolist() for kind, values in predicted.items()},
            "predicted": {"quadratic_anchored": {kind: values.tolist() for kind, values in predicted.items()}}}
     record = {"kit": "sky130A", "sweep_hash": built["sweep_hash"], "fit_hash": fit_hash,
-              "method": "quadratic_anchored", "dvth_v": [0.155], "arcs": [arc], "worst": {}, "missed": missed}
+              "sources_hash": holdout.sources_hash(), "method": "quadratic_anchored", "dvth_v": [0.155],
+              "arcs": [arc], "worst": {}, "missed": missed}
     (folder / "holdout.json").write_text(json.dumps(record))
     text, _ = write_library(kit, built, 0.155, "test", True, fit_hash=fit_hash)
     library = tmp_path / "sky130_hd_aged_tt_155mV.lib"
@@ -389,18 +487,12 @@ def test_sense_suffix_picks_its_own_group():
     assert [row["held_ps"] for row in rows] == pytest.approx([100.0, 120.0])
 
 
-@pytest.mark.parametrize("states", [[(120.0, 45.0), (90.0, 33.0)], [(90.0, 33.0), (120.0, 45.0)]])
-def test_slew_is_the_slowest_states_in_either_order(states):
-    # each state is (delay, slew); the slowest state's slew is 45 ps in either order
+@pytest.mark.parametrize("states", [[(120.0, 33.0), (90.0, 45.0)], [(90.0, 45.0), (120.0, 33.0)]])
+def test_slew_is_the_largest_over_states_in_either_order(states):
+    # each state is (delay, slew); the slower state has the smaller slew, and 45 ps is compared
     delays_ps, slews_ps = [list(values) for values in zip(*states)]
     items = [{"name": f"{CELL}/tt_aged_155mV/delay/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": delays_ps},
              {"name": f"{CELL}/tt_aged_155mV/slew/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": slews_ps}]
     rows = holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
-    assert rows[1]["signoff_ps"] == 45.0
-    assert rows[1]["held_ps"] == pytest.approx(45.0)
-
-
-def test_slew_item_without_its_delay_item_fails():
-    items = [{"name": f"{CELL}/tt_aged_155mV/slew/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": [45.0]}]
-    with pytest.raises(HoldoutError, match="no delay item at the same point"):
-        holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
+    assert [row["signoff_ps"] for row in rows] == [120.0, 45.0]
+    assert [row["held_ps"] for row in rows] == pytest.approx([120.0, 45.0])

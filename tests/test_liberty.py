@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from cinder_shift import cli, fit
 from cinder_shift.kit import load_kit
 from cinder_shift.cells import timing_groups
-from cinder_shift.liberty import LibertyError, library_name, write_library
+from cinder_shift.liberty import LibertyError, group_tables, library_name, write_library, written_timings
 from cinder_shift.logic import parse, state_of
 
 CELL   = "sky130_fd_sc_hd__inv_8"
@@ -20,11 +20,12 @@ SHIFTS = [round(0.01 * k, 6) for k in range(21)]
 PS     = 1e-12
 
 
-def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = False) -> dict:
+def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = False, series=None) -> dict:
     """Every arc of a kit cell on a 3 x 3 grid.
 
     State k's transition is 30 + 10 k ps, and offsets_ps[k] is added to its
-    delays at point 0,0 in arcs with that many side states.
+    delays at point 0,0 in arcs with that many side states. series(k, shifts)
+    gives state k's delay and transition over the shifts instead.
     """
     kit = load_kit("ihp-sg13g2" if cell.startswith("sg13g2_") else "sky130A")
     shifts = np.array(SHIFTS)
@@ -38,6 +39,8 @@ def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = 
             for state in range(count):
                 delay[state] = 40e-12 + 100e-12 * shifts + 200e-12 * shifts**2
                 transition[state] = 30e-12 + 10e-12 * state
+                if series:
+                    delay[state], transition[state] = series(state, shifts)
                 if len(offsets_ps) == count:
                     delay[state, 0, 0] += offsets_ps[state] * PS
             records.append({"name": arc.name, "timing_sense": arc.timing_sense,
@@ -96,18 +99,38 @@ def timing_of(text: str, output: str, related: str, sense: str, when: str | None
 
 
 @pytest.mark.parametrize("offsets_ps", list(itertools.permutations((1.0, 3.0, 5.0))))
-def test_worst_of_three_side_states_carries_its_own_transition(kit, offsets_ps):
+def test_each_table_of_three_side_states_is_their_largest(kit, offsets_ps):
     cell = "sky130_fd_sc_hd__a21oi_1"
     text, _ = write_library(kit, database(cell, offsets_ps), 0.0, "test", False, fit_hash="0123456789abcdef")
     timing = timing_of(text, "Y", "B1", "negative_unate")
     delay = timing.get_group("cell_rise").get_array("values")
     transition = timing.get_group("rise_transition").get_array("values")
-    slow = offsets_ps.index(5.0)
-    # 40 ps + 5 ps at point 0,0 in the slow state, whose transition is 30 + 10 x state ps
+    # 40 ps + 5 ps at point 0,0 in the slowest state
     assert delay[0, 0] == pytest.approx(0.045, rel=1e-6)
-    assert transition[0, 0] == pytest.approx(0.030 + 0.010 * slow, rel=1e-6)
-    # elsewhere the states tie on delay and the lower index wins
-    assert transition[1, 1] == pytest.approx(0.030, rel=1e-6)
+    # state 2's 50 ps everywhere, whichever state is slowest
+    assert transition == pytest.approx(np.full((3, 3), 0.050), rel=1e-6)
+
+
+def crossing(state: int, shifts: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Two states whose delays cross at 100 mV while their transitions stay apart."""
+    if state == 0:
+        return 40e-12 + 100e-12 * shifts, np.full_like(shifts, 30e-12)
+    return 45e-12 + 50e-12 * shifts, np.full_like(shifts, 40e-12)
+
+
+def test_written_transition_is_continuous_where_two_delays_cross(kit):
+    cell = "sky130_fd_sc_hd__mux2_1"
+    built = database(cell, series=crossing)
+    (group,) = [group for group in built["cells"][cell]["groups"] if group["related_pin"] == "A1"]
+    (timing,) = written_timings(timing_groups(kit, cell), cell, group)
+    assert len(timing.members) == 2
+    for dvth_v in (0.09, 0.10, 0.11):
+        own = [crossing(state, np.array([dvth_v])) for state in (0, 1)]
+        tables = group_tables(group, timing, "quadratic_anchored", dvth_v)
+        for kind in ("cell_rise", "cell_fall"):
+            assert tables[kind] == pytest.approx(np.full((3, 3), max(own[0][0][0], own[1][0][0])), rel=1e-9)
+        for kind in ("rise_transition", "fall_transition"):
+            assert tables[kind] == pytest.approx(np.full((3, 3), 40e-12), rel=1e-9)
 
 
 def test_xor2_when_reads_back_to_its_side_state():

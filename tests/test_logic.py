@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_logic.py  function parser, arc split and worst side state
+# test_logic.py  function parser, arc split and side states
 # ----------------------------------------------------------------------
 
 import itertools
@@ -9,8 +9,8 @@ import pytest
 
 from cinder_shift.cells import timing_groups
 from cinder_shift.kit import load_kit
-from cinder_shift.logic import (Arc, SideState, derive_arcs, kit_grouping, kit_sense, parse,
-                                worst_side_state)
+from cinder_shift.logic import (TABLE_EDGES, Arc, SideState, derive_arcs, kit_grouping, kit_sense,
+                                largest_over_states, parse)
 
 
 def vectors(names):
@@ -226,98 +226,82 @@ def test_kit_sense_rejects_empty_and_mixed_pins():
 
 
 # ----------------------------------------------------------------------
-# Worst side state
+# Largest over side states
 # ----------------------------------------------------------------------
 
-# two side states over a 2x2 table, the larger delay swaps between them
-FIRST_DELAYS       = np.array([[1.0, 4.0], [2.5, 3.0]])
-SECOND_DELAYS      = np.array([[2.0, 3.0], [2.0, 3.5]])
-FIRST_TRANSITIONS  = np.array([[10.0, 40.0], [25.0, 30.0]])
-SECOND_TRANSITIONS = np.array([[200.0, 300.0], [200.0, 350.0]])
+# two side states over a 2x2 table; the first is slower, the second has the
+# larger transitions everywhere but at one point
+FIRST  = {"cell_rise": [[4.0, 5.0], [6.0, 7.0]], "rise_transition": [[10.0, 20.0], [30.0, 90.0]],
+          "cell_fall": [[3.0, 3.0], [3.0, 3.0]], "fall_transition": [[8.0, 8.0], [8.0, 8.0]]}
+SECOND = {"cell_rise": [[1.0, 2.0], [3.0, 8.0]], "rise_transition": [[40.0, 50.0], [60.0, 70.0]],
+          "cell_fall": [[2.0, 4.0], [2.0, 2.0]], "fall_transition": [[9.0, 7.0], [9.0, 7.0]]}
+LARGEST = {"cell_rise": [[4.0, 5.0], [6.0, 8.0]], "rise_transition": [[40.0, 50.0], [60.0, 90.0]],
+           "cell_fall": [[3.0, 4.0], [3.0, 3.0]], "fall_transition": [[9.0, 8.0], [9.0, 8.0]]}
 
 
-def test_worst_side_state_picks_largest_delay_with_its_own_transition():
-    delays = np.stack([FIRST_DELAYS, SECOND_DELAYS])
-    transitions = np.stack([FIRST_TRANSITIONS, SECOND_TRANSITIONS])
-
-    delay, transition, index = worst_side_state(delays, transitions)
-
-    assert delay.tolist() == [[2.0, 4.0], [2.5, 3.5]]
-    assert transition.tolist() == [[200.0, 40.0], [25.0, 350.0]]
-    assert index.tolist() == [[1, 0], [0, 1]]
+def stacked(*states):
+    return {kind: np.array([state[kind] for state in states]) for kind in FIRST}
 
 
-def test_worst_side_state_follows_the_state_when_order_is_swapped():
-    delays = np.stack([SECOND_DELAYS, FIRST_DELAYS])
-    transitions = np.stack([SECOND_TRANSITIONS, FIRST_TRANSITIONS])
-
-    delay, transition, index = worst_side_state(delays, transitions)
-
-    assert delay.tolist() == [[2.0, 4.0], [2.5, 3.5]]
-    assert transition.tolist() == [[200.0, 40.0], [25.0, 350.0]]
-    assert index.tolist() == [[0, 1], [1, 0]]
+@pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_each_table_is_the_largest_over_states_in_either_order(order):
+    found = largest_over_states("A_to_Y", stacked(*order))
+    assert {kind: values.tolist() for kind, values in found.items()} == LARGEST
 
 
-def test_worst_side_state_tie_goes_to_lower_index():
-    delays = np.array([[1.0, 5.0], [5.0, 5.0], [5.0, 2.0]])
-    transitions = np.array([[7.0, 11.0], [13.0, 17.0], [19.0, 23.0]])
-
-    delay, transition, index = worst_side_state(delays, transitions)
-
-    assert delay.tolist() == [5.0, 5.0]
-    assert transition.tolist() == [13.0, 11.0]
-    assert index.tolist() == [1, 0]
+def test_one_state_passes_through():
+    found = largest_over_states("A_to_Y", stacked(FIRST))
+    assert {kind: values.tolist() for kind, values in found.items()} == FIRST
 
 
-def test_worst_side_state_single_state_passes_through():
-    delays = np.array([[[1.0, 2.0], [3.0, 4.0]]])
-    transitions = np.array([[[5.0, 6.0], [7.0, 8.0]]])
-
-    delay, transition, index = worst_side_state(delays, transitions)
-
-    assert delay.tolist() == [[1.0, 2.0], [3.0, 4.0]]
-    assert transition.tolist() == [[5.0, 6.0], [7.0, 8.0]]
-    assert index.tolist() == [[0, 0], [0, 0]]
+def test_a_tie_is_taken_once():
+    found = largest_over_states("A_to_Y", stacked(FIRST, FIRST, FIRST))
+    assert {kind: values.tolist() for kind, values in found.items()} == FIRST
 
 
-def test_worst_side_state_on_a_seven_by_seven_table():
-    rng = np.random.default_rng(7)
-    delays = rng.uniform(0.1, 1.0, size=(3, 7, 7))
-    transitions = rng.uniform(0.1, 1.0, size=(3, 7, 7))
-
-    delay, transition, index = worst_side_state(delays, transitions)
-
-    assert delay.shape == transition.shape == index.shape == (7, 7)
-    for row, column in itertools.product(range(7), range(7)):
-        state = int(np.argmax(delays[:, row, column]))
-        assert index[row, column] == state
-        assert delay[row, column] == delays[state, row, column]
-        assert transition[row, column] == transitions[state, row, column]
-
-
-@pytest.mark.parametrize("where", ["delays", "transitions"])
-def test_worst_side_state_rejects_nan(where):
-    delays = np.ones((2, 3))
-    transitions = np.ones((2, 3))
-    {"delays": delays, "transitions": transitions}[where][1, 2] = np.nan
-    with pytest.raises(ValueError, match=rf"{where} hold 1 NaN or infinite values"):
-        worst_side_state(delays, transitions)
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_states_that_each_drive_one_edge_give_their_own_tables(order):
+    # Z rises in the first state and falls in the second; the other edge is never measured
+    never = np.full((2, 2), np.nan)
+    rising = {kind: FIRST[kind] if TABLE_EDGES[kind] == "rise" else never for kind in FIRST}
+    falling = {kind: SECOND[kind] if TABLE_EDGES[kind] == "fall" else never for kind in FIRST}
+    states, edges = [rising, falling], [("rise",), ("fall",)]
+    found = largest_over_states("TE_B_to_Z", stacked(*[states[k] for k in order]), [edges[k] for k in order])
+    assert found["cell_rise"].tolist() == FIRST["cell_rise"]
+    assert found["rise_transition"].tolist() == FIRST["rise_transition"]
+    assert found["cell_fall"].tolist() == SECOND["cell_fall"]
+    assert found["fall_transition"].tolist() == SECOND["fall_transition"]
 
 
-def test_worst_side_state_rejects_shape_mismatch():
-    with pytest.raises(ValueError, match=r"delays have shape \(3, 7, 7\) but transitions "
-                                         r"have shape \(3, 7, 6\)"):
-        worst_side_state(np.ones((3, 7, 7)), np.ones((3, 7, 6)))
-    with pytest.raises(ValueError, match=r"shape \(2, 7, 7\) but transitions have shape "
-                                         r"\(3, 7, 7\)"):
-        worst_side_state(np.ones((2, 7, 7)), np.ones((3, 7, 7)))
+def test_a_table_that_no_state_drives_fails_naming_the_group():
+    with pytest.raises(ValueError, match="TE_B_to_Z: no side state drives cell_fall"):
+        largest_over_states("TE_B_to_Z", stacked(FIRST, SECOND), [("rise",), ("rise",)])
 
 
-def test_worst_side_state_rejects_zero_states():
-    with pytest.raises(ValueError, match=r"no side states: delays have shape \(0, 7, 7\)"):
-        worst_side_state(np.ones((0, 7, 7)), np.ones((0, 7, 7)))
-    with pytest.raises(ValueError, match=r"no side states: delays have shape \(\)"):
-        worst_side_state(np.float64(1.0), np.float64(1.0))
+@pytest.mark.parametrize("kind", ["cell_rise", "fall_transition"])
+def test_nan_in_a_driving_state_fails_naming_the_group(kind):
+    tables = stacked(FIRST, SECOND)
+    tables[kind][1, 0, 1] = np.nan
+    with pytest.raises(ValueError, match=f"A_to_Y: {kind} holds 1 NaN or infinite values"):
+        largest_over_states("A_to_Y", tables)
+
+
+def test_delay_and_transition_of_different_shapes_fail_naming_the_group():
+    tables = stacked(FIRST, SECOND)
+    tables["rise_transition"] = tables["rise_transition"][:, :, :1]
+    with pytest.raises(ValueError, match=r"A_to_Y: tables differ in shape \(.*rise_transition \(2, 2, 1\)"):
+        largest_over_states("A_to_Y", tables)
+
+
+def test_no_states_no_tables_or_a_stranger_table_fail():
+    with pytest.raises(ValueError, match="A_to_Y: no side states"):
+        largest_over_states("A_to_Y", {kind: np.ones((0, 2, 2)) for kind in FIRST})
+    with pytest.raises(ValueError, match="A_to_Y: no tables given"):
+        largest_over_states("A_to_Y", {})
+    with pytest.raises(ValueError, match="A_to_Y: rise_power is not a timing table"):
+        largest_over_states("A_to_Y", {"rise_power": np.ones((1, 2))})
+    with pytest.raises(ValueError, match="A_to_Y: 1 driven edge lists for 2 side states"):
+        largest_over_states("A_to_Y", stacked(FIRST, SECOND), [("rise", "fall")])
 
 
 # ----------------------------------------------------------------------

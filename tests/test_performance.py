@@ -23,15 +23,21 @@ def item(name, table_ps, ngspice_ps):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_difference_in_either_order(tmp_path, order):
-    # 101 against 100 ps is 1%; 204 against 200 ps is 2% and 4 ps
-    items = [item("c/tt_fresh/delay/A-Y/rise", 101.0, [100.0, 100.5]),
-             item("c/tt_fresh/slew/A-Y/rise", 204.0, [200.0, 203.0])]
+    # each table against the largest state: 101 against 100 ps is 1%; 204 against 200 ps is 2% and 4 ps
+    states = [[100.0, 60.0], [200.0, 150.0]]
+    items = [item("c/tt_fresh/delay/A-Y/rise", 101.0, [states[0][k] for k in order]),
+             item("c/tt_fresh/slew/A-Y/rise", 204.0, [states[1][k] for k in order])]
     found = signoff_agreement(report(tmp_path, [items[k] for k in order]))
     assert found["count"] == 2
     assert found["worst_pct"] == pytest.approx(2.0, rel=1e-9)
     assert found["worst_ps"] == pytest.approx(4.0, rel=1e-9)
     assert found["median_pct"] == pytest.approx(1.5, rel=1e-9)
     assert found["worst_item"] == "c/tt_fresh/slew/A-Y/rise"
+
+
+def test_a_table_equal_to_its_largest_state_agrees_however_far_the_others_lie(tmp_path):
+    found = signoff_agreement(report(tmp_path, [item("c/tt_fresh/delay/CIN-SUM~pos/fall", 516.931, [330.4, 516.923])]))
+    assert found["worst_ps"] == pytest.approx(0.008, rel=1e-6)
 
 
 def test_between_points_and_other_corners_left_out_unless_asked(tmp_path):

@@ -13,6 +13,7 @@ import numpy as np
 from .cells import ArcGroup, CellJob
 from .deck import Thresholds
 from .fit import TABLE_KINDS, arc_bound
+from .logic import largest_over_states
 from .sessions import Point, plan_decks, run_plans
 
 CHECK_SHARE      = 0.5       # a midpoint must meet half the arc bound
@@ -58,7 +59,7 @@ class GroupGrid:
         return points
 
     def value(self, slew_s: float, load_f: float) -> np.ndarray:
-        """Every series at one point: (arc, state, kind, end shift) flattened."""
+        """Every series and written table at one point, flattened as store files them."""
         number = self.label(slew_s, load_f)
         if number not in self.values:
             raise GridError(f"{self.group.name}: no simulated value at slew {slew_s * 1e12:.4g} ps, "
@@ -104,21 +105,35 @@ class GroupGrid:
 
 def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[float],
           thresholds: Thresholds) -> None:
-    """Files each result under its point label, as one flat vector in Liberty's terms."""
+    """Files each result under its point label, as one flat vector in Liberty's terms.
+
+    The vector holds every series, (arc, state, kind, end shift), and then
+    each written group table of several states, (timing, kind, end shift),
+    the largest over its states. The written table can bend between points
+    where no state's own table does, so both are judged.
+    """
     by_label: dict[int, dict] = {point.i: {} for point in points}
     for result in results:
         if result.kind == "delay" and result.i in by_label:
             transition = thresholds.table_transition_s(result.second)
             by_label[result.i][(result.arc, result.state, f"cell_{result.edge}", result.dvth_v)] = result.first
             by_label[result.i][(result.arc, result.state, f"{result.edge}_transition", result.dvth_v)] = transition
-    order = [(arc.name, state, kind, round(end, 6)) for arc in grid.group.arcs
+    ends = [round(end, 6) for end in ends]
+    order = [(arc.name, state, kind, end) for arc in grid.group.arcs
              for state in range(len(arc.states)) for kind in TABLE_KINDS for end in ends]
+    written = [timing for timing in getattr(grid.group, "timings", []) if len(timing.members) > 1]
     for label, found in by_label.items():
         rounded = {(arc, state, kind, round(dvth, 6)): value for (arc, state, kind, dvth), value in found.items()}
         missing = [key for key in order if key not in rounded]
         if missing:
             raise GridError(f"{grid.group.name}: point {label} has no result for {missing[0]}")
-        grid.values[label] = np.array([rounded[key] for key in order])
+        vector = [rounded[key] for key in order]
+        for timing in written:
+            states = {kind: [[rounded[(arc, state, kind, end)] for end in ends] for arc, state in timing.members]
+                      for kind in TABLE_KINDS}
+            largest = largest_over_states(timing.name, states, timing.member_edges)
+            vector += [value for kind in TABLE_KINDS for value in largest[kind]]
+        grid.values[label] = np.array(vector)
 
 
 def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, workers: int,

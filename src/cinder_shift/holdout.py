@@ -18,7 +18,7 @@ from liberty.parser import parse_liberty
 from . import fit, logic, read_json, table, taylor
 from .cells import CellError, capacitance_scale, swept_cell, time_scale
 from .deck import Thresholds
-from .liberty import group_tables, member_states, worst_of, written_identity
+from .liberty import group_tables, member_states, written_identity
 from .sessions import Point, plan_decks, run_plans
 from .sweep import collect
 
@@ -39,6 +39,22 @@ def file_hash(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()[:16]
 
 
+def sources_hash(package: Path = Path(__file__).parent) -> str:
+    """Hash of the package's sources.
+
+    How tables are evaluated, combined and interpolated lives in code alone,
+    so a verdict made by other code must be refused although no data file
+    changed.
+    """
+    files = sorted(package.glob("*.py"))
+    if not files:
+        raise HoldoutError(f"{package} holds no Python sources")
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:16]
+
+
 def group_name(group: dict) -> str:
     return f"{group['related_pin']}_to_{group['output']}"
 
@@ -50,7 +66,7 @@ def group_name(group: dict) -> str:
 @dataclass(frozen=True)
 class HeldPoint:
     number: int
-    kind:   str          # grid, off_grid or midpoint
+    kind:   str          # grid, off_grid, midpoint or state_swap
     slew_s: float
     load_f: float
 
@@ -87,14 +103,46 @@ def worst_midpoint(grid_record: dict, cell: str, group: str) -> tuple[float, flo
                            f"run cinder-shift sweep again") from None
 
 
-def held_points(cell: str, group: dict, grid_record: dict) -> list[HeldPoint]:
-    """Every grid point, the off-grid points of the group's seed and its worst midpoint."""
+def state_swap_centres(swept_group: dict, timings: Sequence[logic.TimingGroup]) -> list[tuple[float, float]]:
+    """Centres of the grid cells whose corners disagree, at some swept shift, on a table's largest state.
+
+    The written table bends inside such a cell where no state's own table
+    does, so its interpolation can miss there alone.
+    """
+    index_1, index_2 = swept_group["index_1_s"], swept_group["index_2_f"]
+    arcs = {arc["name"]: arc for arc in swept_group["arcs"]}
+    swapped = set()
+    for timing in timings:
+        if len(timing.members) < 2:
+            continue
+        states = member_states(arcs, timing, lambda arc: {kind: np.asarray(arc[kind], dtype=float)
+                                                          for kind in fit.TABLE_KINDS})
+        for kind in fit.TABLE_KINDS:
+            driving = [n for n, edges in enumerate(timing.member_edges) if logic.TABLE_EDGES[kind] in edges]
+            values = states[kind][driving]
+            if values.shape[1:3] != (len(index_1), len(index_2)):
+                raise HoldoutError(f"{timing.name}: swept {kind} has shape {values.shape[1:3]}, "
+                                   f"the index points {len(index_1)} x {len(index_2)}")
+            largest = np.argmax(values, axis=0)
+            for a in range(len(index_1) - 1):
+                for b in range(len(index_2) - 1):
+                    corners = largest[a:a + 2, b:b + 2].reshape(4, -1)
+                    if np.any(corners.min(axis=0) != corners.max(axis=0)):
+                        swapped.add((a, b))
+    return [((index_1[a] + index_1[a + 1]) / 2, (index_2[b] + index_2[b + 1]) / 2) for a, b in sorted(swapped)]
+
+
+def held_points(cell: str, group: dict, grid_record: dict,
+                swap_centres: Sequence[tuple[float, float]] = ()) -> list[HeldPoint]:
+    """Every grid point, the off-grid points of the group's seed, its worst midpoint and the state-swap centres."""
     index_1, index_2 = group["index_1_s"], group["index_2_f"]
     name = group_name(group)
     places = [("grid", slew, load) for slew in index_1 for load in index_2]
     places += [("off_grid", slew, load)
                for slew, load in off_grid_points(index_1, index_2, OFF_GRID_POINTS, group_seed(cell, name))]
     places.append(("midpoint", *worst_midpoint(grid_record, cell, name)))
+    taken = {(slew, load) for _, slew, load in places}
+    places += [("state_swap", slew, load) for slew, load in swap_centres if (slew, load) not in taken]
     return [HeldPoint(number, kind, slew, load) for number, (kind, slew, load) in enumerate(places)]
 
 
@@ -119,7 +167,7 @@ def held_shifts(shifts: Sequence[float], swept: Sequence[float]) -> list[float]:
 
 def predictions(group_fit: dict, timing: logic.TimingGroup, method: str, points: Sequence[HeldPoint],
                 shifts: Sequence[float]) -> dict[str, np.ndarray]:
-    """(point, shift) arrays per table kind of one written timing group, its worst member state taken as write takes it."""
+    """(point, shift) arrays per table kind of one written timing group, its table taken as write takes it."""
     arcs = {arc["name"]: arc for arc in group_fit["arcs"]}
     found = {kind: np.empty((len(points), len(shifts))) for kind in fit.TABLE_KINDS}
     for k, shift in enumerate(shifts):
@@ -130,7 +178,7 @@ def predictions(group_fit: dict, timing: logic.TimingGroup, method: str, points:
                 states = member_states(arcs, timing, lambda arc: {
                     kind: taylor.evaluate(coefficients[arc["name"]][kind], point.slew_s, point.load_f, shift)
                     for kind in fit.TABLE_KINDS})
-                for kind, values in worst_of(states).items():
+                for kind, values in logic.largest_over_states(timing.name, states, timing.member_edges).items():
                     found[kind][n, k] = values
             continue
         tables = group_tables(group_fit, timing, method, shift)
@@ -141,10 +189,10 @@ def predictions(group_fit: dict, timing: logic.TimingGroup, method: str, points:
     return found
 
 
-def measured_worst(measured: dict[str, dict[str, np.ndarray]], timing: logic.TimingGroup) -> dict[str, np.ndarray]:
-    """ngspice's (point, shift) values per kind of one timing group, its worst member state per edge."""
-    return worst_of(member_states(measured, timing, lambda tables: {
-        kind: tables[kind][:, :, 0, :] for kind in fit.TABLE_KINDS}))
+def measured_largest(measured: dict[str, dict[str, np.ndarray]], timing: logic.TimingGroup) -> dict[str, np.ndarray]:
+    """ngspice's (point, shift) values per kind of one timing group, each the largest over its member states."""
+    states = member_states(measured, timing, lambda tables: {kind: tables[kind][:, :, 0, :] for kind in fit.TABLE_KINDS})
+    return logic.largest_over_states(timing.name, states, timing.member_edges)
 
 
 def share_of_bound(predicted: np.ndarray, measured: np.ndarray) -> np.ndarray:
@@ -217,11 +265,13 @@ def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOU
         except CellError as error:
             raise HoldoutError(str(error)) from None
         groups = {group.name: group for group in job.groups}
+        swept_groups = {group_name(group): group for group in sweep["cells"][cell]["groups"]}
         for group in record["groups"]:
             name = group_name(group)
-            if name not in groups:
+            if name not in groups or name not in swept_groups:
                 raise HoldoutError(f"{cell}: fit.json group {name} is not an arc group of the cell")
-            points = held_points(cell, group, grid_record)
+            centres = state_swap_centres(swept_groups[name], groups[name].timings)
+            points = held_points(cell, group, grid_record, centres)
             plans = plan_decks(job, groups[name], [Point(p.number, 0, p.slew_s, p.load_f) for p in points],
                                shifts, "holdout", False, kit.session_transients, sweep["options"])
             work += [(job, plan) for plan in plans]
@@ -242,15 +292,15 @@ def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOU
                 "cell": job.name, "group": group_name(group), "arc": timing.name,
                 "timing_sense": timing.timing_sense, "when": timing.when, "dvth_v": shifts,
                 "points": [[p.number, p.kind, p.slew_s, p.load_f] for p in points],
-                "measured": {kind: values.tolist() for kind, values in measured_worst(measured, timing).items()},
+                "measured": {kind: values.tolist() for kind, values in measured_largest(measured, timing).items()},
                 "predicted": {method: {kind: values.tolist() for kind, values in
                                        predictions(group, timing, method, points, shifts).items()}
                               for method in REPORT_METHODS}})
 
     worst, missed = verdicts(arcs, database["method"])
     record = {"kit": kit.name, "sweep_hash": sweep["hash"], "fit_hash": file_hash(fit_path),
-              "method": database["method"], "dvth_v": shifts, "seed": SEED, "off_grid_points": OFF_GRID_POINTS,
-              "arcs": arcs, "worst": worst, "missed": missed}
+              "sources_hash": sources_hash(), "method": database["method"], "dvth_v": shifts, "seed": SEED,
+              "off_grid_points": OFF_GRID_POINTS, "arcs": arcs, "worst": worst, "missed": missed}
     path = build / "holdout.json"
     path.write_text(json.dumps(record) + "\n")
     return path
@@ -260,7 +310,7 @@ def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOU
 # Verdicts on file
 # ----------------------------------------------------------------------
 
-REQUIRED_KEYS = ("kit", "sweep_hash", "fit_hash", "method", "dvth_v", "arcs", "worst", "missed")
+REQUIRED_KEYS = ("kit", "sweep_hash", "fit_hash", "sources_hash", "method", "dvth_v", "arcs", "worst", "missed")
 ARC_KEYS      = ("cell", "group", "arc", "timing_sense", "when", "dvth_v", "points", "measured", "predicted")
 
 
@@ -281,6 +331,10 @@ def load_holdout(build: Path) -> dict:
     fit_hash = file_hash(build / "fit.json")
     if record["fit_hash"] != fit_hash:
         raise HoldoutError(f"{path} is stale: it belongs to fit {record['fit_hash']}, not {fit_hash}; "
+                           f"run cinder-shift holdout again")
+    sources = sources_hash()
+    if record["sources_hash"] != sources:
+        raise HoldoutError(f"{path} is stale: it belongs to sources {record['sources_hash']}, not {sources}; "
                            f"run cinder-shift holdout again")
     return record
 
@@ -381,8 +435,8 @@ def same_digits(value: float, text: str) -> bool:
 def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
     """signoff's re-simulated delays and slews at grid points of one corner against holdout's ngspice.
 
-    signoff gives one value a side state. A delay is compared as the slowest
-    state's, and a slew as the slew of the state slowest in its delay item.
+    signoff gives one value a side state, and a written table holds the
+    largest over its states, so each item is compared as its largest value.
     """
     try:
         items = report["checks"]["arcs"]["items"]
@@ -394,8 +448,7 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
         raise HoldoutError(f"corner {corner} is not at a held-out shift ({', '.join(f'{v * 1000:g}' for v in shifts)} mV)")
     k = shifts.index(round(shift, 6))
 
-    # grid-point items of the corner
-    chosen = []
+    rows = []
     for item in items:
         name = _SIGNOFF_ITEM.match(item.get("name", ""))
         if not name or name["corner"] != corner:
@@ -403,12 +456,6 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
         point = _SIGNOFF_POINT.search(item.get("text", ""))
         if not point or not item.get("ngspice_ps"):
             raise HoldoutError(f"signoff item {item.get('name')} gives no point or ngspice value: {item.get('text')!r}")
-        chosen.append((item, name, point))
-    slowest = {(name["cell"], name["related"], name["output"], name["sense"], name["edge"], point.group(0)):
-               int(np.argmax(item["ngspice_ps"])) for item, name, point in chosen if name["quantity"] == "delay"}
-
-    rows = []
-    for item, name, point in chosen:
         arcs = [arc for arc in record["arcs"]
                 if arc["cell"] == name["cell"] and arc["group"] == f"{name['related']}_to_{name['output']}"
                 and (name["sense"] is None or arc["timing_sense"] == _SIGNOFF_SENSES[name["sense"]])]
@@ -421,18 +468,10 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
             raise HoldoutError(f"signoff item {item['name']}: {len(matches)} held-out grid points at slew "
                                f"{point['slew']} ps, load {point['load']} fF")
 
-        # the slowest held-out timing group, and signoff's slowest state
-        n, edge = matches[0], name["edge"]
-        arc = max(arcs, key=lambda arc: arc["measured"][f"cell_{edge}"][n][k])
-        if name["quantity"] == "delay":
-            held_ps = arc["measured"][f"cell_{edge}"][n][k] * 1e12
-            signoff_ps = float(np.max(item["ngspice_ps"]))
-        else:
-            key = (name["cell"], name["related"], name["output"], name["sense"], edge, point.group(0))
-            if key not in slowest:
-                raise HoldoutError(f"signoff item {item['name']}: no delay item at the same point")
-            held_ps = arc["measured"][f"{edge}_transition"][n][k] * 1e12
-            signoff_ps = float(item["ngspice_ps"][slowest[key]])
+        # the largest over the held-out timing groups and over signoff's states
+        kind = f"cell_{name['edge']}" if name["quantity"] == "delay" else f"{name['edge']}_transition"
+        held_ps = max(arc["measured"][kind][matches[0]][k] for arc in arcs) * 1e12
+        signoff_ps = float(np.max(item["ngspice_ps"]))
         rows.append({"item": item["name"], "held_ps": held_ps, "signoff_ps": signoff_ps,
                      "share": abs(held_ps - signoff_ps) / abs(signoff_ps)})
     if not rows:

@@ -59,15 +59,6 @@ def state_tables(arc: dict, method: str, dvth_v: float) -> dict[str, np.ndarray]
             for kind in fit.TABLE_KINDS}
 
 
-def worst_of(states: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
-    """Worst side state per point, each delay with its own state's transition."""
-    tables = {}
-    for edge in ("rise", "fall"):
-        delay, transition, _ = logic.worst_side_state(states[f"cell_{edge}"], states[f"{edge}_transition"])
-        tables[f"cell_{edge}"], tables[f"{edge}_transition"] = delay, transition
-    return tables
-
-
 def member_states(arcs: dict[str, dict], timing: logic.TimingGroup, tables_of) -> dict[str, np.ndarray]:
     """The member side states of a timing group stacked on axis 0, per table kind."""
     missing = [name for name, _ in timing.members if name not in arcs]
@@ -79,9 +70,10 @@ def member_states(arcs: dict[str, dict], timing: logic.TimingGroup, tables_of) -
 
 
 def group_tables(group: dict, timing: logic.TimingGroup, method: str, dvth_v: float) -> dict[str, np.ndarray]:
-    """A written timing group's tables at one shift, its worst member state at each point."""
+    """A written timing group's tables at one shift, each the largest over its member states."""
     arcs = {arc["name"]: arc for arc in group["arcs"]}
-    return worst_of(member_states(arcs, timing, lambda arc: state_tables(arc, method, dvth_v)))
+    states = member_states(arcs, timing, lambda arc: state_tables(arc, method, dvth_v))
+    return logic.largest_over_states(timing.name, states, timing.member_edges)
 
 
 def written_timings(groupings: dict, cell: str, group: dict) -> list[logic.TimingGroup]:
@@ -313,8 +305,8 @@ def anchor_differences(kit, database: dict, sweep: dict, fit_hash: str) -> list[
                 if len(matches) != 1:
                     problems.append(f"{cell} {timing.name}: {len(matches)} written timing groups")
                     continue
-                fresh = worst_of(member_states(arcs, timing, lambda arc: {
-                    kind: np.asarray(arc[kind])[..., zero] for kind in fit.TABLE_KINDS}))
+                fresh = logic.largest_over_states(timing.name, member_states(arcs, timing, lambda arc: {
+                    kind: np.asarray(arc[kind])[..., zero] for kind in fit.TABLE_KINDS}), timing.member_edges)
                 for kind in fit.TABLE_KINDS:
                     compare(f"{cell} {timing.name} {kind}", matches[0].get_group(kind).get_array("values"),
                             fresh[kind] / seconds)

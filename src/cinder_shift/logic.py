@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# logic.py  Liberty functions, timing arcs and worst side states
+# logic.py  Liberty functions, timing arcs and side states
 # ----------------------------------------------------------------------
 
 from __future__ import annotations
@@ -13,6 +13,9 @@ import numpy as np
 POSITIVE_UNATE = "positive_unate"
 NEGATIVE_UNATE = "negative_unate"
 NON_UNATE      = "non_unate"
+
+TABLE_EDGES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+BOTH_EDGES  = ("rise", "fall")
 
 
 # ----------------------------------------------------------------------
@@ -336,13 +339,18 @@ def kit_sense(arcs_for_pin: Sequence[Arc]) -> str:
 
 @dataclass(frozen=True)
 class TimingGroup:
-    """One timing group as written, and the side states whose worst it holds."""
+    """One timing group as written, and the side states whose largest values it holds."""
     output:       str
     related_pin:  str
     timing_sense: str
     when:         str | None
     sdf_cond:     str | None
-    members:      tuple[tuple[str, int], ...]     # (arc name, side state index)
+    members:      tuple[tuple[str, int], ...]       # (arc name, side state index)
+    drives:       tuple[tuple[str, ...], ...] = ()  # edges each member drives, empty for both
+
+    @property
+    def member_edges(self) -> list[tuple[str, ...]]:
+        return list(self.drives) if self.drives else [BOTH_EDGES] * len(self.members)
 
     @property
     def name(self) -> str:
@@ -426,29 +434,45 @@ def kit_grouping(arcs: Sequence[Arc], kit_groups: Sequence[tuple[str | None, str
 
 
 # ----------------------------------------------------------------------
-# Worst side state
+# Largest over side states
 # ----------------------------------------------------------------------
 
-def worst_side_state(delays: np.ndarray,
-                     transitions: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """Largest delay over the side states (axis 0) with that state's own transition."""
-    delays = np.asarray(delays, dtype=float)
-    transitions = np.asarray(transitions, dtype=float)
+def largest_over_states(group: str, tables: Mapping[str, np.ndarray],
+                        drives: Sequence[Sequence[str]] | None = None) -> dict[str, np.ndarray]:
+    """Each table the largest over the side states (axis 0) that drive its output edge.
 
-    # Shape and value checks
-    if delays.shape != transitions.shape:
-        raise ValueError(
-            f"delays have shape {delays.shape} but transitions have shape {transitions.shape}")
-    if delays.ndim == 0 or delays.shape[0] == 0:
-        raise ValueError(f"no side states: delays have shape {delays.shape}")
-    for label, values in (("delays", delays), ("transitions", transitions)):
-        if not np.all(np.isfinite(values)):
-            raise ValueError(f"{label} hold {np.count_nonzero(~np.isfinite(values))} "
+    Every table is taken on its own, so a group's transition can come from
+    another state than its delay. drives names the edges each state drives,
+    and by default every state drives both.
+    """
+    if not tables:
+        raise ValueError(f"{group}: no tables given")
+    unknown = [kind for kind in tables if kind not in TABLE_EDGES]
+    if unknown:
+        raise ValueError(f"{group}: {', '.join(unknown)} is not a timing table")
+    arrays = {kind: np.asarray(values, dtype=float) for kind, values in tables.items()}
+
+    # Shapes
+    shapes = {kind: values.shape for kind, values in arrays.items()}
+    if len(set(shapes.values())) != 1:
+        listed = ", ".join(f"{kind} {shape}" for kind, shape in shapes.items())
+        raise ValueError(f"{group}: tables differ in shape ({listed})")
+    shape = next(iter(shapes.values()))
+    if not shape or shape[0] == 0:
+        raise ValueError(f"{group}: no side states, the tables have shape {shape}")
+    drives = [BOTH_EDGES] * shape[0] if drives is None else [tuple(edges) for edges in drives]
+    if len(drives) != shape[0]:
+        raise ValueError(f"{group}: {len(drives)} driven edge lists for {shape[0]} side states")
+
+    # Largest over the driving states
+    largest = {}
+    for kind, values in arrays.items():
+        driving = [state for state, edges in enumerate(drives) if TABLE_EDGES[kind] in edges]
+        if not driving:
+            raise ValueError(f"{group}: no side state drives {kind}")
+        chosen = values[driving]
+        if not np.all(np.isfinite(chosen)):
+            raise ValueError(f"{group}: {kind} holds {np.count_nonzero(~np.isfinite(chosen))} "
                              f"NaN or infinite values")
-
-    # Ties go to the lower state index, because argmax keeps the first maximum.
-    index = np.argmax(delays, axis=0)
-    picked = index[np.newaxis, ...]
-    delay = np.take_along_axis(delays, picked, axis=0)[0]
-    transition = np.take_along_axis(transitions, picked, axis=0)[0]
-    return delay, transition, index.astype(int)
+        largest[kind] = chosen.max(axis=0)
+    return largest

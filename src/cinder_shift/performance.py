@@ -122,9 +122,9 @@ def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
         name = item.get("name", "")
         if (not every_corner and "/tt_fresh/" not in name) or "/between" in name or "/bend" in name or "table_ps" not in item:
             continue
-        table, measured = item["table_ps"], item["ngspice_ps"]
-        worst = max(measured, key=lambda value: abs(value - table))
-        errors.append((abs(table - worst) / max(abs(worst), 1e-3), abs(table - worst), name))
+        # a written table holds the largest value over its side states
+        table, largest = item["table_ps"], max(item["ngspice_ps"])
+        errors.append((abs(table - largest) / max(abs(largest), 1e-3), abs(table - largest), name))
     if not errors:
         raise ReportError(f"{report} has no arcs items at tt_fresh grid points")
     medians = {name: figure for name, figure in data.get("figures", {}).items() if name.startswith("kit_median_error")}

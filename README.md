@@ -30,9 +30,11 @@ The stages can also be run one at a time.
     cinder-shift holdout --check build/sky130_hd_aged_50mV.lib
 
 The full build characterises inv_8, a21oi_1, mux2_1 and fa_1 of sky130_fd_sc_hd and nand3_1
-and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated, and each
-written timing group holds, at each point, the delay of its slowest side state with that state's
-own transition. The written libraries keep each kit's grouping: sky130 writes one group per
+and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated and fitted,
+and each of a written timing group's four tables holds, at each point and shift, the largest
+value over the group's side states, taken table by table after each state's fit is evaluated.
+A group's transition can therefore come from another state than its delay, as OpenSTA would
+take it from one group per state. The written libraries keep each kit's grouping: sky130 writes one group per
 related pin and sense (mux2_1 writes S twice, fa_1 writes SUM twice for each input), and
 sg13g2 xor2_1 writes a group per side state with when and sdf_cond beside a default non_unate
 group.
@@ -42,20 +44,24 @@ in a tran of its own from the operating point of the level before it, so no edge
 internal node levels that another edge left.
 
 sweep extracts or copies each cell's netlist into build/KIT/netlists, adds grid points where
-bilinear interpolation misses (build/KIT/grid.json), runs every ngspice session and writes
-build/KIT/sweep.json. Every session runs one ngspice thread and holds at most the kit's session
-size in transients (kits/KIT.toml), chosen so that loading the models takes at most 5% of its CPU
-time. CI's sample is swept at 0 to 200 mV in 40 mV steps (0:0.200:0.040), and lib/ci is built by
-that same recipe. The full libraries keep 10 mV steps. fit writes build/KIT/fit.json with every method, and --method with
+bilinear interpolation misses, on each side state's tables and on each written group table
+(build/KIT/grid.json), runs every ngspice session and writes build/KIT/sweep.json. Every session
+runs one ngspice thread and holds at most the kit's session size in transients (kits/KIT.toml),
+chosen so that loading the models takes at most 5% of its CPU time. CI's sample is swept at 0 to
+200 mV in 40 mV steps (0:0.200:0.040), and lib/ci is built by that same recipe. The full
+libraries keep 10 mV steps. fit writes build/KIT/fit.json with every method, and --method with
 --anchored selects the one that write uses. write takes dVth in volts within the swept range,
 and takes the kit from the file name when it names one fitted kit (sky130 or sg13g2).
 
 holdout runs ngspice at 15, 85 and 155 mV, which no sweep uses, on every grid point, 16 off-grid
-points an arc group and the worst midpoint of the grid search, and compares every method with it.
+points an arc group, the worst midpoint of the grid search, and the centre of every grid cell
+whose corners disagree at some swept shift on which side state is largest for a table. It
+compares the written table of every method, interpolated as OpenSTA does, with the largest
+ngspice value over the group's side states.
 A cell with any held-out value past the arc bound, the larger of 5% of ngspice and 2 ps, for the
 anchored quadratic is left out of every library that write makes, and it must stand on
-signoff/pending with its error. build/KIT/holdout.json carries the hashes of sweep.json and
-fit.json, so write and holdout --check refuse one that is stale. vth-check compares the gate
+signoff/pending with its error. build/KIT/holdout.json carries the hashes of sweep.json,
+fit.json and the package's sources, so write and holdout --check refuse one that is stale. vth-check compares the gate
 source with the model's own threshold parameter on inv_8 at 100 mV, anchor-check compares the
 library written at zero shift with the swept fresh values to the written digits, and
 compare-signoff compares holdout's ngspice with signoff's own re-simulation at 155 mV.
