@@ -147,7 +147,8 @@ ci-compare-signoff:
 	$(CI_CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_ci/report.json
 
 # Input charge windows on swept cells against the kits' pin capacitances,
-# and the fresh tables against the kits' own, into reports/reference.md
+# the fresh tables against the kits' own, and xor2_1's default groups
+# beside the kit's, into reports/reference.md
 capacitance-study: venv
 	$(CLI) capacitance-study --kit sky130A --cell inv_8 --cell a21oi_1 --jobs $(HALF)
 	$(CLI) capacitance-study --kit ihp-sg13g2 --cell nand3_1 --jobs $(HALF)
@@ -155,7 +156,8 @@ capacitance-study: venv
 reference: capacitance-study
 	$(CLI) reference --report reports/reference.md \
 	  --signoff build/signoff/sky130_hd_aged --signoff build/signoff/sg13g2_aged \
-	  --capacitance build/sky130A/capacitance_study.json --capacitance build/ihp-sg13g2/capacitance_study.json
+	  --capacitance build/sky130A/capacitance_study.json --capacitance build/ihp-sg13g2/capacitance_study.json \
+	  --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib
 
 pending:
 	@cat signoff/pending

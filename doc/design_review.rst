@@ -9,7 +9,8 @@ Design review findings
 
 This table holds the findings of the design review held before design work (R1 to R13), the
 cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
-R18) and those of step 4 (S1 to S7), with how each is handled and what covers it. Step numbers
+R18), those of step 4 (S1 to S7) and those of the third review of the plan (R19 to R25), with
+how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -306,23 +307,27 @@ this machine in the runs named beside it.
      - A group of several side states cannot meet the held-out gate on its transitions where
        their delays cross
      - high
-     - Open. A group holds at each point the slowest side state's delay with that state's own
-       transition, as section 6 of the architecture asks. Where two states' delays cross, the
-       written transition jumps from one state's to the other's, which no table can follow, and
-       where they tie to within the fit's error the fit and ngspice can pick different states.
-       mux2_1 A1 to X missed by 2.52 times the bound on rise_transition at the grid point 1500 ps,
+     - Fixed in step 4a. The rule was that a group holds at each point the slowest side state's
+       delay with that state's own transition. Where two states' delays cross, the written
+       transition jumped from one state's to the other's, which no table can follow, and where
+       they tie to within the fit's error the fit and ngspice can pick different states. mux2_1
+       A1 to X missed by 2.52 times the bound on rise_transition at the grid point 1500 ps,
        1.325 fF and 85 mV. There the two states' rise delays cross between 80 mV (291.53 and
        291.21 ps) and 90 mV (292.45 and 292.84 ps), and their transitions are 64.3 and 73.5 ps.
        The default A to X group of xor2_1 missed by 18.9 times on rise_transition at 2188 ps,
-       9.225 fF and 15 mV, off the grid. There the state B = 0 was slower by 3.4 ps (440.48
-       against 437.07 ps), with a transition of 124.6 ps against 360.7 ps, but the grid corners
-       around the point had not all picked it. The default B to X group missed by 14.8 times on
-       fall_transition in the same way. Every delay table met the gate, as did every group of one
-       side state. mux2_1 and xor2_1 are left out whole and stand on signoff/pending with their
-       errors.
-     - the holdout of the full build (reports/holdout.md), and
-       tests/test_liberty.py::test_worst_of_three_side_states_carries_its_own_transition and
-       tests/test_liberty.py::test_xor2_default_group_holds_the_slower_sense for the definition
+       9.225 fF and 15 mV, off the grid, and the default B to X group by 14.8 times on
+       fall_transition. Each of a group's four tables now holds the largest value over the
+       group's side states at each point and shift, taken table by table after each state's fit
+       is evaluated (logic.largest_over_states), which is the maximum of smooth functions of
+       dVth. write, anchor-check, holdout's predictions and ngspice values, holdout --check and
+       the grid check all use it. In the full build of 2026-12-20 (reports/holdout.md) mux2_1
+       met the held-out gate at 0.37 of the bound and xor2_1 at 0.63, and both are written at
+       every corner.
+     - tests/test_logic.py::test_each_table_is_the_largest_over_states_in_either_order,
+       tests/test_liberty.py::test_written_transition_is_continuous_where_two_delays_cross,
+       tests/test_liberty.py::test_each_table_of_three_side_states_is_their_largest,
+       tests/test_liberty.py::test_xor2_default_group_holds_the_slower_sense and the holdout of
+       the full build (reports/holdout.md)
    * - S6
      - The second input edge of a transient depends on the settling window
      - high

@@ -7,12 +7,14 @@ import shutil
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from cinder_shift import PROJECT_ROOT
 from cinder_shift.capacitance import compare, load_study, pin_values
 from cinder_shift.cli import main
 from cinder_shift.reference import (
-    REFERENCE_CSV, ReferenceError, cell_errors, checked_median, read_entries, read_signoff, reason, write_report)
+    REFERENCE_CSV, ReferenceError, cell_errors, checked_median, default_group_rows, read_entries, read_signoff,
+    reason, write_report)
 
 CASES  = PROJECT_ROOT / "tests" / "cases"
 CONFIG = CASES / "reference" / "config_case"
@@ -266,3 +268,68 @@ def test_command_fails_on_a_missing_csv(tmp_path, capsys):
     (folder / REFERENCE_CSV).unlink()
     assert main(["reference", "--report", str(tmp_path / "reference.md"), "--signoff", str(folder)]) != 0
     assert "reference.tt_fresh.csv not found" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Default groups beside the kit's
+# ----------------------------------------------------------------------
+
+def timing_text(when: str | None, rise: list[list[float]], index: str = "1, 2") -> str:
+    """A timing group of A to X whose four tables all hold the rise values."""
+    rows = ", ".join('"' + ", ".join(f"{value:g}" for value in row) + '"' for row in rise)
+    tables = "".join(f'{kind} (t) {{ index_1 ("{index}"); index_2 ("{index}"); values ({rows}); }}\n'
+                     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    condition = f'when : "{when}";\n' if when else ""
+    return f'timing () {{\nrelated_pin : "A";\n{condition}{tables}}}\n'
+
+
+def cell_of(*timings: str):
+    text = 'library (test) {\ncell (xor) {\npin (X) {\ndirection : output;\n' + "".join(timings) + "}\n}\n}\n"
+    return parse_liberty(text).get_groups("cell")[0]
+
+
+KIT_B       = [[1.0, 2.0], [3.0, 4.0]]
+KIT_NOT_B   = [[2.0, 1.0], [1.0, 5.0]]
+OWN_B       = [[1.0, 1.5, 2.0], [2.0, 2.5, 3.0], [3.0, 3.5, 4.0]]
+OWN_NOT_B   = [[2.0, 1.5, 1.0], [1.5, 2.0, 3.0], [1.0, 3.0, 5.0]]
+OWN_DEFAULT = [[2.0, 1.5, 2.0], [2.0, 2.5, 3.0], [3.0, 3.5, 5.0]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_groups_against_their_when_groups_in_either_order(order):
+    kit_whens = [timing_text("B", KIT_B), timing_text("!B", KIT_NOT_B)]
+    own_whens = [timing_text("B", OWN_B, "1, 1.5, 2"), timing_text("!B", OWN_NOT_B, "1, 1.5, 2")]
+    kit = cell_of(timing_text(None, KIT_B), *[kit_whens[k] for k in order])
+    own = cell_of(timing_text(None, OWN_DEFAULT, "1, 1.5, 2"), *[own_whens[k] for k in order])
+    rows = default_group_rows(kit, own, "X", ["A"], "xor")
+    assert len(rows) == 4
+    row = rows[0]
+    assert (row.kit_copies, row.kit_copied_points, row.kit_points) == ("B", 4, 4)
+    assert (row.written_points, row.points) == (9, 9)
+    # the ties at (0, 1) and (1, 2) go to the first name in sorted order, !B
+    assert row.supplied == "!B 4, B 5"
+    # at the kit's points the written default is 2, 2, 3, 5: against the kit's default 1, 2, 3, 4
+    # the errors are 100, 0, 0, 25 %, and against the largest when group 2, 2, 3, 5 all zero
+    assert row.kit_median_pct == pytest.approx(12.5)
+    assert row.largest_median_pct == pytest.approx(0.0)
+
+
+def test_a_written_default_below_the_largest_state_is_counted():
+    lower = [row[:] for row in OWN_DEFAULT]
+    lower[2][2] = 4.0
+    kit = cell_of(timing_text(None, KIT_B), timing_text("B", KIT_B), timing_text("!B", KIT_NOT_B))
+    own = cell_of(timing_text(None, lower, "1, 1.5, 2"), timing_text("B", OWN_B, "1, 1.5, 2"),
+                  timing_text("!B", OWN_NOT_B, "1, 1.5, 2"))
+    assert default_group_rows(kit, own, "X", ["A"], "xor")[0].written_points == 8
+
+
+def test_a_cell_without_its_default_group_or_a_table_fails():
+    whens = [timing_text("B", KIT_B), timing_text("!B", KIT_NOT_B)]
+    with pytest.raises(ReferenceError, match="needs a default group and when groups"):
+        default_group_rows(cell_of(*whens), cell_of(timing_text(None, KIT_B), *whens), "X", ["A"], "xor")
+    garbled = timing_text(None, KIT_B).replace("cell_fall", "cell_fell")
+    with pytest.raises(ReferenceError, match="has 0 cell_fall tables"):
+        default_group_rows(cell_of(garbled, *whens), cell_of(timing_text(None, KIT_B), *whens), "X", ["A"], "xor")
+    with pytest.raises(ReferenceError, match="when groups differ"):
+        default_group_rows(cell_of(timing_text(None, KIT_B), *whens),
+                           cell_of(timing_text(None, KIT_B), whens[0]), "X", ["A"], "xor")

@@ -308,8 +308,9 @@ def command_reference(arguments) -> None:
     from .capacitance import CHOSEN_WINDOW
     from .reference import write_report
 
+    defaults = [(load_kit(kit), cell, Path(library)) for kit, cell, library in arguments.default_group]
     write_report([Path(path) for path in arguments.signoff], [Path(path) for path in arguments.capacitance],
-                 arguments.window or CHOSEN_WINDOW, Path(arguments.report))
+                 arguments.window or CHOSEN_WINDOW, Path(arguments.report), defaults)
     print(f"reference: {arguments.report}")
 
 
@@ -327,6 +328,8 @@ def add_study_commands(commands) -> None:
     reference.add_argument("--signoff", action="append", required=True, help="a signoff output folder")
     reference.add_argument("--capacitance", action="append", default=[], help="a capacitance_study.json")
     reference.add_argument("--window", help="the chosen capacitance window (default: capacitance.CHOSEN_WINDOW)")
+    reference.add_argument("--default-group", nargs=3, action="append", default=[], metavar=("KIT", "CELL", "LIB"),
+                           help="a cell whose default timing groups are set beside the kit's, in a written library")
     reference.set_defaults(run=command_reference)
 
 

@@ -255,9 +255,11 @@ def write_report(build: Path, kits: list[str], out: Path) -> None:
         "dVth about the table's centre at zero shift is computed beside them. This report compares each "
         "method with ngspice at shifts that were never swept, on the same netlists and deck templates as the "
         "sweep, at every grid point, 16 off-grid points an arc group (both axes off the grid, the last "
-        "interval of each axis included) and the worst midpoint that the grid search recorded. Each "
-        "prediction is the method's table at that shift, interpolated as OpenSTA does, with the worst side "
-        "state taken as write takes it.", "",
+        "interval of each axis included), the worst midpoint that the grid search recorded and the centre "
+        "of every grid cell whose corners disagree at some swept shift on which side state is largest. "
+        "Each prediction is the method's written table at that shift, each table the largest over the "
+        "group's side states at every grid point as write takes it, interpolated as OpenSTA does. It is "
+        "held against the largest ngspice value over the same states at that point, table by table.", "",
         "## 1. Run", "", *run_lines(build, kits, records), "",
         "## 2. Summary", "",
         "The table below gives per kit and method the relative error of every held-out delay and transition "

@@ -218,6 +218,10 @@ class Kit:
             self._cells[full_name] = self._read_cell(full_name)
         return self._cells[full_name]
 
+    def shipped_cell(self, name: str) -> Group:
+        """The shipped Liberty's cell group as parsed, for comparisons with the kit's own tables."""
+        return _liberty_file(self.liberty_path).cell_group(self.cell_name(name))
+
     def _read_cell(self, name: str) -> KitCell:
         header = self.header
         group = _liberty_file(self.liberty_path).cell_group(name)

@@ -14,9 +14,13 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
+import numpy as np
+from liberty.parser import parse_liberty
+
 from . import capacitance, read_json
 from .capacitance import EDGES, SWEEP_SLEW, WINDOWS, CapacitanceError, compare, load_study, pin_values
 from .performance import commit
+from .table import interpolate_grid
 
 REFERENCE_CSV = Path("models") / "reference.tt_fresh.csv"
 COLUMNS       = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
@@ -292,6 +296,136 @@ def capacitance_lines(studies: Sequence[tuple[Path, dict]], chosen: str) -> list
 
 
 # ----------------------------------------------------------------------
+# Default groups beside the kit's
+# ----------------------------------------------------------------------
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values:  np.ndarray
+
+
+@dataclass(frozen=True)
+class DefaultGroupRow:
+    related_pin:        str
+    table:              str
+    kit_copies:         str      # the when group the kit's default equals at most points
+    kit_copied_points:  int
+    kit_points:         int
+    written_points:     int      # where the written default equals the largest when group
+    points:             int
+    supplied:           str      # which when group gives the written default, by points
+    kit_median_pct:     float    # written default against the kit's default
+    largest_median_pct: float    # written default against the largest of the kit's when groups
+
+
+def pin_tables(cell_group, output: str, related: str, where: str) -> tuple[dict[str, Table], dict[str, dict[str, Table]]]:
+    """The default group's tables and each when group's, of one output and related pin."""
+    pins = [pin for pin in cell_group.get_groups("pin") if str(pin.args[0]).strip('"') == output]
+    if len(pins) != 1:
+        raise ReferenceError(f"{where}: {len(pins)} pins named {output}")
+    default, whens = None, {}
+    for timing in pins[0].get_groups("timing"):
+        if str(timing.get("related_pin", "")).strip('"') != related:
+            continue
+        tables = {}
+        for kind in TIMING_TABLES:
+            found = timing.get_groups(kind)
+            if len(found) != 1:
+                raise ReferenceError(f"{where}: a {related} to {output} group has {len(found)} {kind} tables")
+            tables[kind] = Table(np.asarray(found[0].get_array("index_1"), dtype=float)[0],
+                                 np.asarray(found[0].get_array("index_2"), dtype=float)[0],
+                                 np.asarray(found[0].get_array("values"), dtype=float))
+        when = timing.get("when")
+        if when is None:
+            if default is not None:
+                raise ReferenceError(f"{where}: {related} to {output} has two groups without when")
+            default = tables
+        else:
+            whens[str(when).strip('"')] = tables
+    if default is None or not whens:
+        raise ReferenceError(f"{where}: {related} to {output} needs a default group and when groups, found "
+                             f"{'one' if default else 'no'} default and {len(whens)} when groups")
+    return default, whens
+
+
+def at_points(table: Table, index_1: np.ndarray, index_2: np.ndarray) -> np.ndarray:
+    return interpolate_grid(table.index_1, table.index_2, table.values, index_1, index_2)
+
+
+def default_group_rows(kit_cell, written_cell, output: str, related_pins: Sequence[str],
+                       where: str) -> list[DefaultGroupRow]:
+    """Each default group of the kit and of the written library against its when groups."""
+    rows = []
+    for related in related_pins:
+        kit_default, kit_whens = pin_tables(kit_cell, output, related, f"{where} kit")
+        own_default, own_whens = pin_tables(written_cell, output, related, f"{where} written")
+        if set(kit_whens) != set(own_whens):
+            raise ReferenceError(f"{where}: {related} to {output} when groups differ, kit {sorted(kit_whens)}, "
+                                 f"written {sorted(own_whens)}")
+        names = sorted(kit_whens)
+        for kind in TIMING_TABLES:
+            kit_table = kit_default[kind]
+
+            # the kit's default against each of its when groups
+            copies = {name: int(np.count_nonzero(kit_whens[name][kind].values == kit_table.values)) for name in names}
+            copied = max(names, key=lambda name: copies[name])
+
+            # the written default against the largest of its when groups
+            stacked = np.stack([own_whens[name][kind].values for name in names])
+            own = own_default[kind].values
+            if stacked.shape[1:] != own.shape:
+                raise ReferenceError(f"{where}: written {related} to {output} {kind} tables differ in shape")
+            supplier = np.argmax(stacked, axis=0)
+            supplied = ", ".join(f"{name} {int(np.count_nonzero(supplier == k))}" for k, name in enumerate(names))
+
+            # both at the kit's points
+            own_at_kit = at_points(own_default[kind], kit_table.index_1, kit_table.index_2)
+            kit_largest = np.max([kit_whens[name][kind].values for name in names], axis=0)
+            if np.any(kit_table.values == 0) or np.any(kit_largest == 0):
+                raise ReferenceError(f"{where}: the kit's {related} to {output} {kind} holds a zero")
+            rows.append(DefaultGroupRow(
+                related, kind, copied, copies[copied], kit_table.values.size,
+                int(np.count_nonzero(own == stacked.max(axis=0))), own.size, supplied,
+                float(np.median(100 * np.abs(own_at_kit - kit_table.values) / np.abs(kit_table.values))),
+                float(np.median(100 * np.abs(own_at_kit - kit_largest) / np.abs(kit_largest)))))
+    return rows
+
+
+def default_group_lines(kit, cell: str, library: Path) -> list[str]:
+    """reports/reference.md lines on one cell's default groups."""
+    if not library.is_file():
+        raise ReferenceError(f"{library} not found")
+    try:
+        written = parse_liberty(library.read_text().split("*/", 1)[-1])
+    except Exception as error:
+        raise ReferenceError(f"{library}: liberty-parser failed: {error}") from None
+    cells = [group for group in written.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        raise ReferenceError(f"{library}: {len(cells)} cells named {cell}")
+    info = kit.cell(cell)
+    output = info.outputs[0]
+    rows = default_group_rows(kit.shipped_cell(cell), cells[0], output, info.inputs, f"{cell}")
+
+    lines = [f"The default timing groups of {cell} in {library} (zero shift) are compared below with the "
+             f"kit's at the kit's own points. The kit's default group copies the tables of one side state, "
+             f"while the written one holds the largest value over every side state at each point, so the "
+             f"kit median of that group compares a bound with one state.", "",
+             "| Related pin | Table | kit default equals | written default equals the largest when group | "
+             "when group giving it (points) | median against the kit's default (%) | median against the "
+             "kit's largest when group (%) |", "|---|---|---|---|---|---:|---:|"]
+    for row in rows:
+        lines.append(f"| {row.related_pin} | {row.table} | {row.kit_copies} at {row.kit_copied_points} of "
+                     f"{row.kit_points} points | at {row.written_points} of {row.points} points | {row.supplied} | "
+                     f"{row.kit_median_pct:.3f} | {row.largest_median_pct:.3f} |")
+    return lines
+
+
+# ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
 
@@ -310,7 +444,8 @@ def run_lines(signoffs: Sequence[Signoff], studies: Sequence[tuple[Path, dict]])
     return lines + [f"| {name} | {value} |" for name, value in rows]
 
 
-def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: str, out: Path) -> None:
+def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: str, out: Path,
+                 default_groups: Sequence[tuple[object, str, Path]] = ()) -> None:
     if not folders:
         raise ReferenceError("no signoff folder given")
     signoffs = [read_signoff(Path(folder)) for folder in folders]
@@ -353,5 +488,9 @@ def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: s
         "|---|---|---:|---:|---|---:|---|", *cell_rows, "",
         "## 4. Pin capacitance", "", *capacitance_lines(studies, chosen), "",
     ]
+    if default_groups:
+        lines += ["## 5. Default groups", ""]
+        for kit, cell, library in default_groups:
+            lines += [*default_group_lines(kit, cell, Path(library)), ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")
