@@ -121,7 +121,7 @@ def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[floa
     ends = [round(end, 6) for end in ends]
     order = [(arc.name, state, kind, end) for arc in grid.group.arcs
              for state in range(len(arc.states)) for kind in TABLE_KINDS for end in ends]
-    written = [timing for timing in getattr(grid.group, "timings", []) if len(timing.members) > 1]
+    written = [timing for timing in grid.group.timings if len(timing.members) > 1]
     for label, found in by_label.items():
         rounded = {(arc, state, kind, round(dvth, 6)): value for (arc, state, kind, dvth), value in found.items()}
         missing = [key for key in order if key not in rounded]
