@@ -496,3 +496,33 @@ def test_slew_is_the_largest_over_states_in_either_order(states):
     rows = holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
     assert [row["signoff_ps"] for row in rows] == [120.0, 45.0]
     assert [row["held_ps"] for row in rows] == pytest.approx([120.0, 45.0])
+
+
+def when_record() -> dict:
+    """xor2_1's A to X held out as a default group and two when groups, rising at 155 mV."""
+    record = held_record(100.0)
+    groups = []
+    for when, sense, rise_ps in ((None, "non_unate", 130.0), ("!B", "positive_unate", 100.0),
+                                 ("B", "negative_unate", 130.0)):
+        arc = json.loads(json.dumps(record["arcs"][0]))
+        arc.update(cell="sg13g2_xor2_1", group="A_to_X", arc=f"A_to_X_{sense}", timing_sense=sense, when=when)
+        arc["measured"]["cell_rise"][0][1] = rise_ps * PS
+        groups.append(arc)
+    record["arcs"] = groups
+    return record
+
+
+@pytest.mark.parametrize("suffix, held_ps", [("", 130.0), ("@!B", 100.0), ("@B", 130.0)])
+def test_an_item_with_a_when_is_its_own_group(suffix, held_ps):
+    items = [{"name": f"sg13g2_xor2_1/tt_aged_155mV/delay/A-X{suffix}/rise", "text": POINT_TEXT,
+              "ngspice_ps": [held_ps]},
+             {"name": f"sg13g2_xor2_1/tt_aged_155mV/delay/A-X{suffix}/rise/between", "text": POINT_TEXT,
+              "ngspice_ps": [1.0]}]
+    rows = holdout.signoff_agreement(when_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
+    assert [row["held_ps"] for row in rows] == pytest.approx([held_ps])
+
+
+def test_an_item_name_not_understood_fails():
+    items = [{"name": "sg13g2_xor2_1/tt_aged_155mV/delay/A-X#B/rise", "text": POINT_TEXT, "ngspice_ps": [100.0]}]
+    with pytest.raises(HoldoutError, match="name not understood"):
+        holdout.signoff_agreement(when_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")

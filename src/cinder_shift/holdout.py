@@ -420,10 +420,11 @@ def written_against_held(path: Path, kit, cell_group, cell: str, record: dict, d
 # ----------------------------------------------------------------------
 
 AGREEMENT_SHARE = 0.01       # holdout's ngspice against signoff's, same point and shift
-_SIGNOFF_ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/"
-                           r"(?P<related>[^-/]+)-(?P<output>[^/~]+)(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)$")
+_SIGNOFF_ITEM   = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/"
+                             r"(?P<related>\w+)-(?P<output>\w+)(?:~(?P<sense>pos|neg))?(?:@(?P<when>[^/]+))?"
+                             r"/(?P<edge>rise|fall)(?P<between>/between)?$")
 _SIGNOFF_SENSES = {"pos": logic.POSITIVE_UNATE, "neg": logic.NEGATIVE_UNATE}
-_SIGNOFF_POINT = re.compile(r"at slew (?P<slew>[0-9.eE+-]+) ps \(.*?\), load (?P<load>[0-9.eE+-]+) fF; ngspice")
+_SIGNOFF_POINT  = re.compile(r"at slew (?P<slew>[0-9.eE+-]+) ps \(.*?\), load (?P<load>[0-9.eE+-]+) fF; ngspice")
 
 
 def same_digits(value: float, text: str) -> bool:
@@ -437,6 +438,8 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
 
     signoff gives one value a side state, and a written table holds the
     largest over its states, so each item is compared as its largest value.
+    An item names a timing group by its sense (~pos, ~neg) where a pin has
+    one of each, and by its when (@!B) where the group has one.
     """
     try:
         items = report["checks"]["arcs"]["items"]
@@ -450,15 +453,21 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
 
     rows = []
     for item in items:
-        name = _SIGNOFF_ITEM.match(item.get("name", ""))
-        if not name or name["corner"] != corner:
+        parts = str(item.get("name", "")).split("/")
+        if len(parts) < 3 or parts[1] != corner or parts[2] not in ("delay", "slew"):
+            continue
+        name = _SIGNOFF_ITEM.match(item["name"])
+        if not name:
+            raise HoldoutError(f"signoff item {item['name']}: name not understood")
+        if name["between"]:
             continue
         point = _SIGNOFF_POINT.search(item.get("text", ""))
         if not point or not item.get("ngspice_ps"):
             raise HoldoutError(f"signoff item {item.get('name')} gives no point or ngspice value: {item.get('text')!r}")
         arcs = [arc for arc in record["arcs"]
                 if arc["cell"] == name["cell"] and arc["group"] == f"{name['related']}_to_{name['output']}"
-                and (name["sense"] is None or arc["timing_sense"] == _SIGNOFF_SENSES[name["sense"]])]
+                and (name["sense"] is None or arc["timing_sense"] == _SIGNOFF_SENSES[name["sense"]])
+                and arc["when"] == name["when"]]
         if not arcs:
             raise HoldoutError(f"signoff item {item['name']}: no held-out timing group")
         matches = [n for n, held in enumerate(arcs[0]["points"])
