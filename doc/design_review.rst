@@ -433,3 +433,28 @@ and 7, and R25 to the budgets of step 2.
        127 for inv_8 at 9.7 s and 77 ms. The 5% load rule holds for sweep sessions, which fill
        the kit's size, and the load of grid and holdout sessions is counted as measured.
      - make cost and the performance report, section 2; the budgets of steps 6 and 7
+
+7. Findings of step 4a
+======================
+
+The finding below came up when xor2_1 was first written, in the full build of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - S8
+     - compare-signoff did not read signoff's item names for groups with a when
+     - medium
+     - signoff names the item of a group with a when by the condition after an at sign
+       (sg13g2_xor2_1/tt_aged_155mV/delay/A-X@!B/fall), and the item of the default group without
+       it. compare-signoff read A-X@!B as the output X@!B and stopped on it, and it passed over any
+       delay or slew item whose name it could not read. It now matches the when against the held-out
+       group's own, and fails on a delay or slew item name that it does not understand.
+     - tests/test_holdout.py::test_an_item_with_a_when_is_its_own_group and
+       tests/test_holdout.py::test_an_item_name_not_understood_fails
