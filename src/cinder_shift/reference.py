@@ -411,10 +411,17 @@ def default_group_lines(kit, cell: str, library: Path) -> list[str]:
     output = info.outputs[0]
     rows = default_group_rows(kit.shipped_cell(cell), cells[0], output, info.inputs, f"{cell}")
 
+    copies = all(row.kit_copied_points == row.kit_points for row in rows)
+    bounds = all(row.written_points == row.points for row in rows)
+    kit_text = ("copies the tables of one side state in every table" if copies else
+                "does not copy one side state's tables in every table")
+    own_text = ("holds the largest value over every side state at each point" if bounds else
+                "falls below the largest side state at some points")
     lines = [f"The default timing groups of {cell} in {library} (zero shift) are compared below with the "
-             f"kit's at the kit's own points. The kit's default group copies the tables of one side state, "
-             f"while the written one holds the largest value over every side state at each point, so the "
-             f"kit median of that group compares a bound with one state.", "",
+             f"kit's at the kit's own points. The kit's default group {kit_text}, while the written one "
+             f"{own_text}"
+             + (", so the kit median of that group compares a bound with one state." if copies and bounds else "."),
+             "",
              "| Related pin | Table | kit default equals | written default equals the largest when group | "
              "when group giving it (points) | median against the kit's default (%) | median against the "
              "kit's largest when group (%) |", "|---|---|---|---|---|---:|---:|"]

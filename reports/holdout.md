@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 17:42 |
-| Commit | e2cdff6 |
+| Date (UTC) | 2026-12-20 17:59 |
+| Commit | 99f0b38 |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 8 of 8 |
 | Build folder | build |
