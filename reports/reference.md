@@ -10,12 +10,12 @@ The report was made by `cinder-shift reference` from the inputs below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-20 07:11 |
-| Commit | b2aa753 with uncommitted changes |
-| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 2a11025f1edfb128, no date in report.json |
-| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict OPEN, report.json 0529fa6068c6419e, no date in report.json |
-| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-20 05:56 UTC, commit 6f7b1c1 with uncommitted changes, ngspice-45 : Circuit level simulation program |
-| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-20 05:58 UTC, commit 6f7b1c1 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Written (UTC) | 2026-12-20 18:14 |
+| Commit | 7f684fd with uncommitted changes |
+| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 2f163814598499d1, no date in report.json |
+| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict OPEN, report.json 2d9436e10668c484, no date in report.json |
+| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-20 18:08 UTC, commit 99f0b38 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-20 18:09 UTC, commit 99f0b38 with uncommitted changes, ngspice-45 : Circuit level simulation program |
 
 ## 2. Error by configuration
 
@@ -23,8 +23,8 @@ The median error of each configuration is below beside signoff's own figure. The
 
 | Configuration | netlists | entries | median (%) | signoff's median (%) | signoff's item |
 |---|---|---:|---:|---:|---|
-| sky130_hd_aged | extracted | 4828 | 6.448 | 6.448 | 6.4481 % (at most 10), the median of 4828 entries; sky130_fd_sc_hd__fa_1 is furthest, at 8.48% |
-| sg13g2_aged | plain | 1640 | 3.827 | 3.828 | 3.8276 % (at most 25), the median of 1640 entries; sg13g2_nand3_1 is furthest, at 3.83% |
+| sky130_hd_aged | extracted | 5948 | 6.888 | 6.888 | 6.8877 % (at most 10), the median of 5948 entries; sky130_fd_sc_hd__mux2_1 is furthest, at 9.53% |
+| sg13g2_aged | plain | 5504 | 2.287 | 2.287 | 2.2872 % (at most 25), the median of 5504 entries; sg13g2_nand3_1 is furthest, at 3.83% |
 
 ## 3. Error by cell
 
@@ -33,9 +33,11 @@ The median error of each cell is below with its worst table, the table whose med
 | Configuration | Cell | entries | median (%) | worst table | its median (%) | largest (%) |
 |---|---|---:|---:|---|---:|---|
 | sky130_hd_aged | sky130_fd_sc_hd__a21oi_1 | 1548 | 5.532 | A1-Y combinational rise_transition | 9.791 | 380.408 (B1-Y combinational cell_fall, point 13 0) |
-| sky130_hd_aged | sky130_fd_sc_hd__fa_1 | 2128 | 8.480 | CIN-SUM combinational cell_rise | 11.722 | 19.525 (CIN-SUM combinational cell_rise, point 7 0) |
+| sky130_hd_aged | sky130_fd_sc_hd__fa_1 | 2128 | 8.976 | CIN-SUM combinational cell_rise | 11.722 | 19.525 (CIN-SUM combinational cell_rise, point 7 0) |
 | sky130_hd_aged | sky130_fd_sc_hd__inv_8 | 1152 | 3.775 | A-Y combinational cell_fall | 7.688 | 689.481 (A-Y combinational cell_fall, point 12 3) |
+| sky130_hd_aged | sky130_fd_sc_hd__mux2_1 | 1120 | 9.534 | S-X combinational rise_transition | 22.867 | 23.835 (S-X combinational rise_transition, point 0 3) |
 | sg13g2_aged | sg13g2_nand3_1 | 1640 | 3.827 | A-Y combinational rise_transition | 6.453 | 21.072 (A-Y combinational cell_rise, point 10 3) |
+| sg13g2_aged | sg13g2_xor2_1 | 3864 | 1.920 | B-X combinational fall_transition | 4.996 | 18.000 (B-X@A combinational cell_rise, point 12 3) |
 
 ## 4. Pin capacitance
 
@@ -98,3 +100,18 @@ The ratios of the ramp_10ps window to the kit at each studied slew are below, as
 At the sweep point the output came within 10% of its final rail between 6.8 ps (sky130_fd_sc_hd__inv_8 A rise) and 141.2 ps (sky130_fd_sc_hd__a21oi_1 A2 fall) after the end of the input ramp, which the fixed windows bracket.
 
 The window chosen for the arc decks is ramp_10ps (ramp start to 10 ps past the ramp end). Over the 7 pins, ramp_10ps has a mean ratio to the kit of 0.976, the closest to one of the 5 windows, and a worst ratio of 1.122 (sg13g2_nand3_1 A fall), the closest to one. Its rise value exceeds its fall value on 5 of 7 pins, where the kits' do on 7, and its mean rise-to-fall ratio is 1.035 against the kits' 1.083. The closest of the other windows by mean ratio is ramp, with a mean of 0.903 and a worst of 0.860. The settled window runs from one settled level to the next, so its rise and fall charges are equal apart from leakage and integration error.
+
+## 5. Default groups
+
+The default timing groups of sg13g2_xor2_1 in lib/sg13g2_aged_tt_000mV.lib (zero shift) are compared below with the kit's at the kit's own points. The kit's default group copies the tables of one side state in every table, while the written one holds the largest value over every side state at each point, so the kit median of that group compares a bound with one state.
+
+| Related pin | Table | kit default equals | written default equals the largest when group | when group giving it (points) | median against the kit's default (%) | median against the kit's largest when group (%) |
+|---|---|---|---|---|---:|---:|
+| A | cell_rise | B at 49 of 49 points | at 154 of 154 points | !B 100, B 54 | 2.553 | 1.532 |
+| A | cell_fall | B at 49 of 49 points | at 154 of 154 points | !B 46, B 108 | 3.805 | 2.241 |
+| A | rise_transition | B at 49 of 49 points | at 154 of 154 points | !B 0, B 154 | 1.787 | 1.787 |
+| A | fall_transition | B at 49 of 49 points | at 154 of 154 points | !B 0, B 154 | 2.993 | 2.993 |
+| B | cell_rise | A at 49 of 49 points | at 168 of 168 points | !A 126, A 42 | 2.779 | 1.757 |
+| B | cell_fall | A at 49 of 49 points | at 168 of 168 points | !A 63, A 105 | 5.514 | 3.444 |
+| B | rise_transition | A at 49 of 49 points | at 168 of 168 points | !A 90, A 78 | 2.552 | 1.270 |
+| B | fall_transition | A at 49 of 49 points | at 168 of 168 points | !A 0, A 168 | 3.734 | 3.734 |
