@@ -34,10 +34,10 @@ and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulate
 and each of a written timing group's four tables holds, at each point and shift, the largest
 value over the group's side states, taken table by table after each state's fit is evaluated.
 A group's transition can therefore come from another state than its delay, as OpenSTA would
-take it from one group per state. The written libraries keep each kit's grouping: sky130 writes one group per
-related pin and sense (mux2_1 writes S twice, fa_1 writes SUM twice for each input), and
-sg13g2 xor2_1 writes a group per side state with when and sdf_cond beside a default non_unate
-group.
+take it from one group per state. The written libraries keep each kit's grouping: sky130 writes
+one group per related pin and sense (mux2_1 writes S twice, fa_1 writes SUM twice for each
+input), and sg13g2 xor2_1 writes a group per side state with when and sdf_cond beside a default
+non_unate group.
 
 Each run of a point, side state and shift simulates the rising and the falling input edge, each
 in a tran of its own from the operating point of the level before it, so no edge depends on the
@@ -57,24 +57,26 @@ holdout runs ngspice at 15, 85 and 155 mV, which no sweep uses, on every grid po
 points an arc group, the worst midpoint of the grid search, and the centre of every grid cell
 whose corners disagree at some swept shift on which side state is largest for a table. It
 compares the written table of every method, interpolated as OpenSTA does, with the largest
-ngspice value over the group's side states.
-A cell with any held-out value past the arc bound, the larger of 5% of ngspice and 2 ps, for the
-anchored quadratic is left out of every library that write makes, and it must stand on
-signoff/pending with its error. build/KIT/holdout.json carries the hashes of sweep.json,
-fit.json and the package's sources, so write and holdout --check refuse one that is stale. vth-check compares the gate
-source with the model's own threshold parameter on inv_8 at 100 mV, anchor-check compares the
-library written at zero shift with the swept fresh values to the written digits, and
-compare-signoff compares holdout's ngspice with signoff's own re-simulation at 155 mV.
+ngspice value over the group's side states. A cell with any held-out value past the arc bound,
+the larger of 5% of ngspice and 2 ps, for the anchored quadratic is left out of every library
+that write makes, and it must stand on signoff/pending with its error. build/KIT/holdout.json
+carries the hashes of sweep.json, fit.json and the package's sources, so write and holdout
+--check refuse one that is stale. vth-check compares the gate source with the model's own
+threshold parameter on inv_8 at 100 mV, anchor-check compares the library written at zero shift
+with the swept fresh values to the written digits, and compare-signoff compares holdout's
+ngspice with signoff's own re-simulation at 155 mV.
 
 Pin capacitance is the input charge over the swing at the lightest grid point, integrated over
 each input ramp and 10 ps past its end, and the largest over side states. capacitance-study
 compares that window and four others with the kits' own rise and fall values, and reference
 writes reports/reference.md from it and from signoff's comparison of the fresh tables with the
-kits' tables at tt_fresh.
+kits' tables at tt_fresh. The same report sets xor2_1's default groups beside the kit's, whose
+default group copies the tables of one side state where the written one bounds them all.
 
     cinder-shift capacitance-study --kit sky130A --cell inv_8 --cell a21oi_1
     cinder-shift reference --report reports/reference.md --signoff build/signoff/sky130_hd_aged \
-        --signoff build/signoff/sg13g2_aged --capacitance build/sky130A/capacitance_study.json
+        --signoff build/signoff/sg13g2_aged --capacitance build/sky130A/capacitance_study.json \
+        --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib
 
 ## 2. Tools
 
