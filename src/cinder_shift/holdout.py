@@ -118,8 +118,7 @@ def state_swap_centres(swept_group: dict, timings: Sequence[logic.TimingGroup]) 
         states = member_states(arcs, timing, lambda arc: {kind: np.asarray(arc[kind], dtype=float)
                                                           for kind in fit.TABLE_KINDS})
         for kind in fit.TABLE_KINDS:
-            driving = [n for n, edges in enumerate(timing.member_edges) if logic.TABLE_EDGES[kind] in edges]
-            values = states[kind][driving]
+            values = states[kind][logic.driving_states(kind, timing.member_edges)]
             if values.shape[1:3] != (len(index_1), len(index_2)):
                 raise HoldoutError(f"{timing.name}: swept {kind} has shape {values.shape[1:3]}, "
                                    f"the index points {len(index_1)} x {len(index_2)}")

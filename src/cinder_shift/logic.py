@@ -437,6 +437,11 @@ def kit_grouping(arcs: Sequence[Arc], kit_groups: Sequence[tuple[str | None, str
 # Largest over side states
 # ----------------------------------------------------------------------
 
+def driving_states(kind: str, drives: Sequence[Sequence[str]]) -> list[int]:
+    """Indices of the states whose output edge is the one a table measures."""
+    return [state for state, edges in enumerate(drives) if TABLE_EDGES[kind] in edges]
+
+
 def largest_over_states(group: str, tables: Mapping[str, np.ndarray],
                         drives: Sequence[Sequence[str]] | None = None) -> dict[str, np.ndarray]:
     """Each table the largest over the side states (axis 0) that drive its output edge.
@@ -467,7 +472,7 @@ def largest_over_states(group: str, tables: Mapping[str, np.ndarray],
     # Largest over the driving states
     largest = {}
     for kind, values in arrays.items():
-        driving = [state for state, edges in enumerate(drives) if TABLE_EDGES[kind] in edges]
+        driving = driving_states(kind, drives)
         if not driving:
             raise ValueError(f"{group}: no side state drives {kind}")
         chosen = values[driving]
