@@ -42,12 +42,18 @@ netlists: venv
 	$(CLI) netlist --kit sky130A --cells cells/sky130.txt
 	$(CLI) netlist --kit ihp-sg13g2 --cells cells/sg13g2.txt
 
-# The two kits sweep side by side, each on half the cores.
+# One process sweeps both kits on one pool of every core, the largest
+# waiting session of either kit first, so that sg13g2's short sessions
+# fill the cores that sky130's grid rounds and last sessions leave idle.
+# Its wall time is the smaller: the performance report, section 7, times
+# it against each kit on every core in turn, and on 2 cores the CI
+# sample's sweeps took 7.5 minutes on one pool, 7.7 in turn and 9.9 side
+# by side on a core each (2026-12-20, from an empty build).
+KITS     = --kit sky130A --cells cells/sky130.txt --kit ihp-sg13g2 --cells cells/sg13g2.txt
+KITS_CI  = --kit sky130A --cells cells/sky130_ci.txt --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt
+
 sweep: venv
-	$(CLI) sweep --kit sky130A --cells cells/sky130.txt --dvth $(DVTH) --jobs $(HALF) & \
-	sky=$$!; \
-	$(CLI) sweep --kit ihp-sg13g2 --cells cells/sg13g2.txt --dvth $(DVTH) --jobs $(HALF); \
-	sg=$$?; wait $$sky && test $$sg -eq 0
+	$(call timed,sweep) $(CLI) sweep $(KITS) --dvth $(DVTH)
 
 HALF = $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
@@ -58,9 +64,10 @@ fit: sweep
 	$(CLI) fit --method quadratic --anchored
 
 # Held-out runs decide the cells written, so they come before write.
+# Both kits' held-out sessions share one pool, as the sweep's do.
 holdout: fit
 	$(CLI) vth-check
-	$(CLI) holdout --report reports/holdout.md
+	$(call timed,holdout) $(CLI) holdout --report reports/holdout.md
 	$(CLI) anchor-check
 
 lib: holdout ci-sample
@@ -80,10 +87,7 @@ lib: holdout ci-sample
 # lib/ci is built by this same recipe.
 ci-sample: venv
 	rm -rf build/ci
-	$(CI_CLI) sweep --kit sky130A --cells cells/sky130_ci.txt --dvth $(DVTH_CI) --jobs $(HALF) & \
-	sky=$$!; \
-	$(CI_CLI) sweep --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt --dvth $(DVTH_CI) --jobs $(HALF); \
-	sg=$$?; wait $$sky && test $$sg -eq 0
+	$(call timed,ci-sweep) $(CI_CLI) sweep $(KITS_CI) --dvth $(DVTH_CI)
 	$(MAKE) ci-fit ci-checks ci-write
 	$(CI_CLI) holdout --check build/ci/lib/*.lib
 
@@ -150,8 +154,8 @@ ci-compare-signoff:
 # the fresh tables against the kits' own, and xor2_1's default groups
 # beside the kit's, into reports/reference.md
 capacitance-study: venv
-	$(CLI) capacitance-study --kit sky130A --cell inv_8 --cell a21oi_1 --jobs $(HALF)
-	$(CLI) capacitance-study --kit ihp-sg13g2 --cell nand3_1 --jobs $(HALF)
+	$(CLI) capacitance-study --kit sky130A --cell inv_8 --cell a21oi_1
+	$(CLI) capacitance-study --kit ihp-sg13g2 --cell nand3_1
 
 reference: capacitance-study
 	$(CLI) reference --report reports/reference.md \
@@ -182,10 +186,7 @@ CANDIDATE = build/options/$(NAME)
 
 candidate: venv
 	@test -n "$(NAME)" && test -n "$(OPTIONS)" || { echo "give NAME and OPTIONS"; exit 1; }
-	$(CLI) --build $(CANDIDATE) sweep --kit sky130A --cells cells/sky130.txt --dvth $(DVTH) --jobs $(HALF) --options "$(OPTIONS)" & \
-	sky=$$!; \
-	$(CLI) --build $(CANDIDATE) sweep --kit ihp-sg13g2 --cells cells/sg13g2.txt --dvth $(DVTH) --jobs $(HALF) --options "$(OPTIONS)"; \
-	sg=$$?; wait $$sky && test $$sg -eq 0
+	$(CLI) --build $(CANDIDATE) sweep $(KITS) --dvth $(DVTH) --options "$(OPTIONS)"
 	$(CLI) --build $(CANDIDATE) fit --method quadratic --anchored
 	for shift in $(SHIFTS); do \
 	  $(CLI) --build $(CANDIDATE) write --kit sky130A --dvth 0.$$shift --out $(CANDIDATE)/lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \

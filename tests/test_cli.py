@@ -165,3 +165,65 @@ def test_kit_from_name_not_fitted(fitted):
 
     with pytest.raises(UsageError, match="names 0 fitted kits"):
         kit_for_output(output(fitted, "sg13g2_aged_0p050.lib"))
+
+
+# ----------------------------------------------------------------------
+# Sweep of several kits on one pool
+# ----------------------------------------------------------------------
+
+@pytest.fixture
+def recorded_sweeps(tmp_path, monkeypatch):
+    """run_sweep replaced by a record of the kit and pool it was given."""
+    from cinder_shift import sweep
+
+    calls = []
+
+    def fake_sweep(kit, cells, shifts, build, pool, options):
+        calls.append((kit.name, cells, build.name, pool))
+        return build / "sweep.json"
+
+    monkeypatch.setattr(sweep, "run_sweep", fake_sweep)
+    for word in ("sky130", "sg13g2"):
+        (tmp_path / f"{word}.txt").write_text("inv_8\n" if word == "sky130" else "nand3_1\n")
+    return tmp_path, calls
+
+
+def sweep_arguments(folder, kits, jobs):
+    cells = {"sky130A": "sky130", "ihp-sg13g2": "sg13g2"}
+    arguments = ["--build", str(folder), "sweep", "--dvth", "0:0.200:0.100", "--jobs", str(jobs)]
+    for kit in kits:
+        arguments += ["--kit", kit, "--cells", str(folder / f"{cells[kit]}.txt")]
+    return arguments
+
+
+@pytest.mark.parametrize("kits, jobs", [(["sky130A"], 4), (["sky130A", "ihp-sg13g2"], 4),
+                                        (["ihp-sg13g2", "sky130A"], 1)])
+def test_sweep_gives_every_kit_one_pool(recorded_sweeps, kits, jobs):
+    folder, calls = recorded_sweeps
+
+    assert main(sweep_arguments(folder, kits, jobs)) == 0
+
+    assert sorted(name for name, _, _, _ in calls) == sorted(kits)
+    assert all(build == name for name, _, build, _ in calls)
+    assert len({id(pool) for _, _, _, pool in calls}) == 1
+    assert calls[0][3].cores == jobs
+
+
+def test_sweep_cells_follow_their_kit(recorded_sweeps):
+    folder, calls = recorded_sweeps
+
+    assert main(sweep_arguments(folder, ["ihp-sg13g2", "sky130A"], 2)) == 0
+
+    assert {name: cells for name, cells, _, _ in calls} == {"ihp-sg13g2": ["nand3_1"], "sky130A": ["inv_8"]}
+
+
+@pytest.mark.parametrize("extra, words", [
+    (["--kit", "ihp-sg13g2"], "2 kits and 1 cell lists"),
+    (["--kit", "sky130A", "--cells", "x.txt"], "named twice"),
+])
+def test_sweep_kits_refused(recorded_sweeps, capsys, extra, words):
+    folder, calls = recorded_sweeps
+
+    assert main(sweep_arguments(folder, ["sky130A"], 2) + extra) == 2
+    assert words in capsys.readouterr().err
+    assert calls == []

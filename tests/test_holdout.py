@@ -10,6 +10,7 @@ import pytest
 
 from cinder_shift import cli, holdout, table
 from cinder_shift.holdout import HoldoutError
+from cinder_shift import holdout_report
 from cinder_shift.holdout_report import histogram, median, percentile_95
 from cinder_shift.cells import timing_groups
 from cinder_shift.kit import load_kit
@@ -378,6 +379,83 @@ def test_statistics_of_nothing_or_garbage_fail():
 
 
 # ----------------------------------------------------------------------
+# Delays and transitions
+# ----------------------------------------------------------------------
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def kind_arc(name: str, kind: str, miss_ps: float) -> dict:
+    """Two points at 100 ps, every method 1 ps high, one table of point 1 off by miss_ps."""
+    predicted = {one: [[101 * PS], [101 * PS]] for one in KINDS}
+    predicted[kind] = [[101 * PS], [(100 + miss_ps) * PS]]
+    return {"cell": "sky130_fd_sc_hd__a21oi_1", "group": name.rsplit("_", 2)[0], "arc": name, "dvth_v": [0.155],
+            "points": [[0, "grid", 10e-12, 1e-15], [1, "off_grid", 20e-12, 2e-15]],
+            "measured": {one: [[100 * PS], [100 * PS]] for one in KINDS},
+            "predicted": {method: predicted for method in holdout.REPORT_METHODS}}
+
+
+@pytest.mark.parametrize("delay_first", [True, False])
+def test_kind_rows_count_one_delay_and_one_transition_over_the_bound(delay_first):
+    arcs = [kind_arc("A1_to_Y_negative_unate", "cell_fall", 6.0),          # 1.2 x the 5 ps bound
+            kind_arc("B1_to_Y_negative_unate", "rise_transition", 7.0)]    # 1.4 x
+    if not delay_first:
+        arcs.reverse()
+    record = {"kit": "sky130A", "arcs": arcs}
+
+    rows = {kind: holdout_report.kind_row("sky130A", "taylor", kind,
+                                          holdout_report.errors(record, "taylor", None, tables))
+            for kind, tables in holdout_report.KIND_TABLES.items()}
+
+    # 8 values a kind: seven 1% high, one 6% or 7%
+    assert rows["delay"] == "| sky130A | taylor | delay | 8 | 1.000 | 1.200 | 1 |"
+    assert rows["transition"] == "| sky130A | taylor | transition | 8 | 1.000 | 1.400 | 1 |"
+
+
+def test_kind_row_just_inside_the_bound_counts_none():
+    record = {"kit": "sky130A", "arcs": [kind_arc("A1_to_Y_negative_unate", "cell_fall", 4.99)]}
+    found = holdout_report.errors(record, "taylor", None, holdout_report.KIND_TABLES["delay"])
+    assert holdout_report.over_bound(found) == 0
+
+
+def claims_of(arcs: list[dict]) -> str:
+    record = {"kit": "sky130A", "arcs": arcs}
+    by_kind = {("sky130A", method, kind): holdout_report.errors(record, method, None, tables)
+               for method in holdout.REPORT_METHODS for kind, tables in holdout_report.KIND_TABLES.items()}
+    return "\n".join(holdout_report.claim_lines(by_kind, ["sky130A"]))
+
+
+def test_claims_follow_the_figures():
+    text = claims_of([kind_arc("A1_to_Y_negative_unate", "cell_fall", 6.0),
+                      kind_arc("B1_to_Y_negative_unate", "rise_transition", 7.0)])
+    assert "passes the arc bound at 2 of 16 held-out delays and transitions" in text
+    assert "lets 1 of 8 sky130A transitions pass the bound, the worst at 1.40 of it" in text
+    assert "On delays it passes the bound at 1 of 8 values, the worst at 1.20 of it" in text
+    assert "which bears the claim out" in text
+
+    text = claims_of([kind_arc("A1_to_Y_negative_unate", "cell_fall", 2.0)])
+    assert "holds all 8 held-out delays and transitions within the arc bound" in text
+    assert "keeps every sky130A transition within the bound" in text
+    assert "On delays it stays within the bound too" in text
+    assert "which does not bear the claim out" in text
+
+
+def test_claims_without_a_method_fail():
+    with pytest.raises(HoldoutError, match="claims need"):
+        holdout_report.claim_lines({}, ["sky130A"])
+
+
+@pytest.mark.parametrize("text", ["", '{"kit": "sky130A", "arcs": ['])
+def test_report_of_an_empty_or_garbled_holdout_fails(tmp_path, text):
+    folder = held_folder(tmp_path)
+    (folder / "holdout.json").write_text(text)
+    out = tmp_path / "reports" / "holdout.md"
+    with pytest.raises(HoldoutError, match="not JSON"):
+        holdout_report.write_report(tmp_path, ["sky130A"], out)
+    assert not out.exists()
+
+
+# ----------------------------------------------------------------------
 # Zero-shift check
 # ----------------------------------------------------------------------
 
@@ -496,6 +574,23 @@ def test_slew_is_the_largest_over_states_in_either_order(states):
     rows = holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
     assert [row["signoff_ps"] for row in rows] == [120.0, 45.0]
     assert [row["held_ps"] for row in rows] == pytest.approx([120.0, 45.0])
+
+
+@pytest.mark.parametrize("states", [[90.0, 120.0], [120.0, 90.0]])
+@pytest.mark.parametrize("held_ps, difference_ps", [(120.0, 0.0), (90.0, 30.0)])
+def test_a_range_is_compared_at_its_larger_end_in_either_order(states, held_ps, difference_ps):
+    record = split_record()
+    record["arcs"][1]["measured"]["cell_rise"][0][1] = held_ps * PS
+    items = [{"name": f"{CELL}/tt_aged_155mV/delay/S-X~neg/rise", "text": POINT_TEXT, "ngspice_ps": states}]
+    rows = holdout.signoff_agreement(record, {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
+    assert abs(rows[0]["held_ps"] - rows[0]["signoff_ps"]) == pytest.approx(difference_ps)
+
+
+@pytest.mark.parametrize("changes", [{"ngspice_ps": []}, {"ngspice_ps": None}])
+def test_an_item_without_an_ngspice_value_fails(changes):
+    items = [{"name": f"{CELL}/tt_aged_155mV/slew/S-X~neg/rise", "text": POINT_TEXT, **changes}]
+    with pytest.raises(HoldoutError, match="gives no point or ngspice value"):
+        holdout.signoff_agreement(split_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
 
 
 def when_record() -> dict:

@@ -6,6 +6,8 @@ import json
 
 import pytest
 
+from cinder_shift import performance
+
 from cinder_shift.performance import (Levers, ReportError, Step, budget_rows, chosen_estimate, cost_record,
                                       flop_grid_points, flop_transient_s, session_rows, signoff_agreement,
                                       timed_steps)
@@ -38,6 +40,21 @@ def test_worst_difference_in_either_order(tmp_path, order):
 def test_a_table_equal_to_its_largest_state_agrees_however_far_the_others_lie(tmp_path):
     found = signoff_agreement(report(tmp_path, [item("c/tt_fresh/delay/CIN-SUM~pos/fall", 516.931, [330.4, 516.923])]))
     assert found["worst_ps"] == pytest.approx(0.008, rel=1e-6)
+
+
+@pytest.mark.parametrize("states", [[330.4, 516.9], [516.9, 330.4]])
+@pytest.mark.parametrize("table_ps, difference_ps", [(516.9, 0.0), (330.4, 186.5)])
+def test_a_range_is_compared_at_its_larger_end_in_either_order(tmp_path, states, table_ps, difference_ps):
+    found = signoff_agreement(report(tmp_path, [item("c/tt_fresh/delay/CIN-SUM~pos/fall", table_ps, states)]))
+    assert found["worst_ps"] == pytest.approx(difference_ps, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes", [{"ngspice_ps": []}, {"ngspice_ps": None}, {"ngspice_ps": ["x"]},
+                                     {"table_ps": None}])
+def test_an_item_without_its_values_fails(tmp_path, changes):
+    broken = {**item("c/tt_fresh/slew/A-Y/rise", 100.0, [100.0]), **changes}
+    with pytest.raises(ReportError, match="c/tt_fresh/slew/A-Y/rise gives no table or ngspice value"):
+        signoff_agreement(report(tmp_path, [broken]))
 
 
 def test_between_points_and_other_corners_left_out_unless_asked(tmp_path):
@@ -102,6 +119,62 @@ def test_garbled_time_line_fails(tmp_path, bad):
     (tmp_path / "ci.log").write_text(CI_LOG.replace(CI_LOG.splitlines()[0], bad))
     with pytest.raises(ReportError, match="garbled time line"):
         timed_steps(tmp_path / "ci.log")
+
+
+# ----------------------------------------------------------------------
+# Timed full builds
+# ----------------------------------------------------------------------
+
+BUILD_LOG = """\
+run: efbcf8c on 6 cores at 2026-12-20T19:11Z: kits in turn
+time: sweep sky130A 1800.00 s wall, 9000.00 s user, 360.00 s system
+time: sweep ihp-sg13g2 600.00 s wall, 3300.00 s user, 60.00 s system
+time: holdout 300.00 s wall, 1500.00 s user, 30.00 s system
+"""
+
+
+def test_a_stage_timed_in_parts_is_their_sum(tmp_path):
+    (tmp_path / "build.log").write_text(BUILD_LOG)
+
+    build = performance.timed_build(tmp_path / "build.log")
+
+    assert (build.commit, build.cores, build.label) == ("efbcf8c", 6, "kits in turn")
+    assert build.stages["sweep"].wall_s == 2400.0 and build.stages["sweep"].cpu_s == 12720.0
+    assert "make" not in build.stages
+    # 12720 CPU-s over 2400 s on 6 cores; 1530 over 300 s
+    assert performance.busy_pct(build.stages["sweep"], build.cores) == pytest.approx(88.333, abs=1e-3)
+    assert performance.busy_pct(build.stages["holdout"], build.cores) == pytest.approx(85.0)
+
+
+def test_build_rows_by_hand(tmp_path):
+    (tmp_path / "build.log").write_text(BUILD_LOG.replace("time: holdout", "time: make"))
+
+    row = performance.builds_section([tmp_path / "build.log"])[-2]
+
+    assert row == ("| kits in turn | efbcf8c | 2026-12-20T19:11Z | 6 | 40.0 | 212.0 | 88 | not run | not run | "
+                   "5.0 | 25.5 | 85 |")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("run: efbcf8c on 6 cores", "run: efbcf8c on six cores", "wants one line"),
+    ("run: efbcf8c on 6 cores", "ran: efbcf8c on 6 cores", "found 0"),
+    ("time: holdout", "time: signoff", "not sweep, holdout or make"),
+    ("time: sweep", "time: swept", "not sweep, holdout or make"),
+    ("run: efbcf8c on 6 cores", "run: efbcf8c on 0 cores", "no cores"),
+])
+def test_garbled_build_log_fails(tmp_path, old, new, words):
+    (tmp_path / "build.log").write_text(BUILD_LOG.replace(old, new))
+    with pytest.raises(ReportError, match=words):
+        performance.timed_build(tmp_path / "build.log")
+
+
+def test_build_log_without_a_sweep_or_file_fails(tmp_path):
+    (tmp_path / "build.log").write_text("run: efbcf8c on 6 cores at 2026-12-20T19:11Z: x\n"
+                                        "time: make 10.00 s wall, 1.00 s user, 0.00 s system\n")
+    with pytest.raises(ReportError, match="no sweep stage"):
+        performance.timed_build(tmp_path / "build.log")
+    with pytest.raises(ReportError, match="not found"):
+        performance.timed_build(tmp_path / "missing.log")
 
 
 def test_ci_log_without_a_step_or_file_fails(tmp_path):

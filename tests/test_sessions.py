@@ -2,6 +2,7 @@
 # test_sessions.py  session size, deck split, verdicts and workers
 # ----------------------------------------------------------------------
 
+import threading
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -227,3 +228,112 @@ def test_decks_are_the_same_for_one_and_eight_workers(inverter, tmp_path, monkey
 
     assert len(seen[1]) == 3
     assert sorted(seen[1]) == sorted(seen[8])
+
+
+# ----------------------------------------------------------------------
+# One pool of cores
+# ----------------------------------------------------------------------
+
+def waiting_for(pool, count):
+    """Blocks until count sessions wait on the pool."""
+    for _ in range(10000):
+        with pool.condition:
+            if len(pool.waiting) == count:
+                return
+        threading.Event().wait(0.001)
+    raise AssertionError(f"{count} sessions never waited on the pool")
+
+
+def test_pool_starts_the_largest_waiting_session_first():
+    pool, started = sessions.CorePool(1), []
+
+    def session(transients):
+        with pool.core(transients):
+            started.append(transients)
+
+    with pool.core(1):
+        threads = [threading.Thread(target=session, args=(size,)) for size in (150, 4000, 150, 1352)]
+        for count, thread in enumerate(threads, 1):
+            thread.start()
+            waiting_for(pool, count)
+    for thread in threads:
+        thread.join()
+
+    assert started == [4000, 1352, 150, 150]
+    assert pool.busy_most == 1
+
+
+def fake_sessions(monkeypatch, seen):
+    """run_session that holds its core briefly and records the cores busy."""
+    busy = {"now": 0}
+    lock = threading.Lock()
+
+    def fake_run(session, kit, cache, counted=None):
+        with lock:
+            busy["now"] += 1
+            seen.append((session.name, busy["now"]))
+        threading.Event().wait(0.05)
+        with lock:
+            busy["now"] -= 1
+        return Outcome(session.name, [], True, 0.0, 0.0, 0.0, session.transients)
+
+    monkeypatch.setattr(sessions, "run_session", fake_run)
+    monkeypatch.setattr(sessions, "check_results", lambda *arguments: None)
+    monkeypatch.setattr(sessions, "record_sessions", lambda *arguments: None)
+
+
+def plans_of(inverter, count):
+    kit, arc = inverter[0].kit, inverter[2]
+    group = ArcGroup("Y", "A", "combinational", [arc], [1e-11 * (k + 1) for k in range(count)], [1e-15])
+    job = SimpleNamespace(kit=kit, name="sky130_fd_sc_hd__inv_8", netlist=Path("x.sp"), ports=["A", "Y"],
+                          inputs=["A"], outputs=["Y"], supplies={})
+    points = [Point(i, 0, slew, 1e-15) for i, slew in enumerate(group.index_1_s)]
+    plans = plan_decks(job, group, points, [0.0], "grid0", False, 1)
+    assert len(plans) == count
+    return [(job, plan) for plan in plans]
+
+
+@pytest.mark.parametrize("kits, cores", [(1, 3), (2, 3), (2, 1)])
+def test_pool_holds_every_kit_to_its_cores(inverter, monkeypatch, tmp_path, kits, cores):
+    seen: list = []
+    fake_sessions(monkeypatch, seen)
+    pool = sessions.CorePool(cores)
+    work = plans_of(inverter, 6)
+
+    def flow(number):
+        return lambda pool: sessions.run_plans(work, tmp_path / str(number), pool, f"kit {number}")
+
+    found = sessions.run_together([(f"kit {number}", flow(number)) for number in range(kits)], pool)
+
+    assert len(found) == kits and all(len(one) == 6 for one in found)
+    assert len(seen) == 6 * kits
+    assert max(busy for _, busy in seen) <= cores
+    assert pool.busy_most == min(cores, 6 * kits)
+    assert pool.free == cores
+
+
+def test_pool_of_no_cores_fails():
+    with pytest.raises(SessionError, match="0 cores"):
+        sessions.CorePool(0)
+
+
+def test_a_failed_kit_stops_the_other_kits_sessions():
+    pool = sessions.CorePool(1)
+    closed = threading.Event()
+
+    def failing(pool):
+        raise SessionError("sky130_fd_sc_hd__inv_8/sweep_A_to_Y_0: no result")
+
+    def waiting(pool):
+        for _ in range(10000):
+            if pool.closed:
+                break
+            threading.Event().wait(0.001)
+        closed.set()
+        with pool.core(150):
+            raise AssertionError("a session started on a closed pool")
+
+    with pytest.raises(SessionError, match="no result"):
+        sessions.run_together([("sweep ihp-sg13g2", waiting), ("sweep sky130A", failing)], pool)
+    assert closed.is_set()
+    assert pool.closed == "sweep sky130A failed"

@@ -83,15 +83,26 @@ def read_cells(path: Path) -> list[str]:
 # ----------------------------------------------------------------------
 
 def command_sweep(arguments) -> None:
-    from .sessions import default_jobs
+    from .sessions import CorePool, default_jobs, run_together
     from .sweep import run_sweep
 
-    kit = load_kit(arguments.kit)
+    if len(arguments.kit) != len(arguments.cells):
+        raise UsageError(f"{len(arguments.kit)} kits and {len(arguments.cells)} cell lists; give one --cells a --kit")
+    if len(set(arguments.kit)) != len(arguments.kit):
+        raise UsageError("a kit is named twice")
     shifts = parse_range(arguments.dvth)
-    build = Path(arguments.build) / kit.name
-    jobs = arguments.jobs or default_jobs(build)
-    path = run_sweep(kit, read_cells(Path(arguments.cells)), shifts, build, jobs, arguments.options)
-    print(f"sweep: {path}")
+    kits = [load_kit(name) for name in arguments.kit]
+    cells = [read_cells(Path(path)) for path in arguments.cells]
+    builds = [Path(arguments.build) / kit.name for kit in kits]
+    pool = CorePool(arguments.jobs or default_jobs(*builds))
+
+    def flow(kit, kit_cells, build):
+        return lambda pool: run_sweep(kit, kit_cells, shifts, build, pool, arguments.options)
+
+    paths = run_together([(f"sweep {kit.name}", flow(kit, kit_cells, build))
+                          for kit, kit_cells, build in zip(kits, cells, builds)], pool)
+    for path in paths:
+        print(f"sweep: {path}")
 
 
 def command_netlist(arguments) -> None:
@@ -150,12 +161,16 @@ def command_holdout(arguments) -> None:
         print(f"holdout: {len(arguments.check)} libraries hold only arcs within the held-out bound")
         return
 
-    # runs, then the report
-    from .sessions import default_jobs
+    # runs on one pool, then the report
+    from .sessions import CorePool, default_jobs, run_together
     folders = kit_folders(arguments)
-    for folder in folders:
-        kit = load_kit(folder.name)
-        path = run_holdout(kit, folder, arguments.jobs or default_jobs(folder))
+    pool = CorePool(arguments.jobs or default_jobs(*folders))
+
+    def flow(folder):
+        return lambda pool: run_holdout(load_kit(folder.name), folder, pool)
+
+    paths = run_together([(f"holdout {folder.name}", flow(folder)) for folder in folders], pool)
+    for path in paths:
         record = json.loads(path.read_text())
         print(f"holdout: {path}: {len(record['arcs'])} arcs, gated {record['method']}")
         for cell, worst in record["worst"].items():
@@ -281,7 +296,7 @@ def command_performance(arguments) -> None:
 
     write_report(Path(arguments.build), arguments.kit, [Path(path) for path in arguments.signoff],
                  Path(arguments.ci_log), Path(arguments.ci_build), Path(arguments.out),
-                 [Path(path) for path in arguments.candidate])
+                 [Path(path) for path in arguments.candidate], [Path(path) for path in arguments.build_log])
     print(f"performance: {arguments.out}")
 
 
@@ -342,9 +357,10 @@ def parser() -> argparse.ArgumentParser:
     top.add_argument("--build", default="build", help="build folder (default build)")
     commands = top.add_subparsers(dest="command", required=True)
 
-    sweep = commands.add_parser("sweep", help="netlists, grid and every ngspice session of a kit")
-    sweep.add_argument("--kit", required=True)
-    sweep.add_argument("--cells", required=True, help="file with one cell name a line")
+    sweep = commands.add_parser("sweep", help="netlists, grid and every ngspice session of one or more kits")
+    sweep.add_argument("--kit", action="append", required=True, help="a kit; repeat, each with its --cells, "
+                       "to sweep several kits on one pool of cores")
+    sweep.add_argument("--cells", action="append", required=True, help="file with one cell name a line")
     sweep.add_argument("--dvth", required=True, help="START:STOP:STEP in volts, e.g. 0:0.200:0.010")
     sweep.add_argument("--jobs", type=int, default=0, help="parallel sessions (default: cores, capped by memory)")
     sweep.add_argument("--options", default=OPTIONS, help="ngspice options, to compare settings (default: the project's)")
@@ -408,6 +424,8 @@ def parser() -> argparse.ArgumentParser:
     performance.add_argument("--ci-build", required=True, help="build/ci folder of that run")
     performance.add_argument("--candidate", action="append", default=[],
                              help="a build folder swept with other options, holding signoff-CONFIG.json reports")
+    performance.add_argument("--build-log", action="append", default=[],
+                             help="a timed full build: its run: line and time: lines")
     performance.add_argument("--out", default="reports/performance.md")
     performance.set_defaults(run=command_performance)
 

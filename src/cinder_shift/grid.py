@@ -14,7 +14,7 @@ from .cells import ArcGroup, CellJob
 from .deck import Thresholds
 from .fit import TABLE_KINDS, arc_bound
 from .logic import largest_over_states
-from .sessions import Point, plan_decks, run_plans
+from .sessions import CorePool, Point, plan_decks, run_plans
 
 CHECK_SHARE      = 0.5       # a midpoint must meet half the arc bound
 ROUNDS           = 5         # simulation rounds, the last one only checks
@@ -136,7 +136,7 @@ def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[floa
         grid.values[label] = np.array(vector)
 
 
-def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, workers: int,
+def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, pool: CorePool | int,
            decks: dict[str, dict[str, int]], options: str) -> list[GroupGrid]:
     """Adds index points until every midpoint meets half the arc bound, or the rounds run out."""
     grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f)) for job in jobs for group in job.groups]
@@ -153,7 +153,7 @@ def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, workers: int
                 asked.append((grid, points, plans))
         for job, plan in work:
             decks.setdefault(job.name, {})[plan.name] = plan.transients
-        found = run_plans(work, build, workers, f"grid round {number}") if work else {}
+        found = run_plans(work, build, pool, f"grid round {number} {grids[0].job.kit.name}") if work else {}
         for grid, points, plans in asked:
             results = [result for plan in plans for result in found[(grid.job.name, plan.name)]]
             store(grid, results, points, ends, Thresholds.from_header(grid.job.kit.header))

@@ -19,7 +19,7 @@ from . import fit, logic, read_json, table, taylor
 from .cells import CellError, capacitance_scale, swept_cell, time_scale
 from .deck import Thresholds
 from .liberty import group_tables, member_states, written_identity
-from .sessions import Point, plan_decks, run_plans
+from .sessions import CorePool, Point, plan_decks, run_plans
 from .sweep import collect
 
 HOLDOUT_DVTH_V  = (0.015, 0.085, 0.155)
@@ -242,7 +242,7 @@ def verdicts(arcs: list[dict], method: str) -> tuple[dict[str, dict], dict[str, 
 # Runs
 # ----------------------------------------------------------------------
 
-def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOUT_DVTH_V) -> Path:
+def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] = HOLDOUT_DVTH_V) -> Path:
     """ngspice at the held-out points and shifts, every method's prediction, build/KIT/holdout.json."""
     sweep_path, fit_path, grid_path = build / "sweep.json", build / "fit.json", build / "grid.json"
     for path in (sweep_path, fit_path, grid_path):
@@ -275,7 +275,7 @@ def run_holdout(kit, build: Path, workers: int, shifts: Sequence[float] = HOLDOU
                                shifts, "holdout", False, kit.session_transients, sweep["options"])
             work += [(job, plan) for plan in plans]
             asked.append((job, groups[name], group, points, plans))
-    found = run_plans(work, build, workers, f"holdout {kit.name}")
+    found = run_plans(work, build, pool, f"holdout {kit.name}")
 
     # measured against predicted, per written timing group
     arcs = []

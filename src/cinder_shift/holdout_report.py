@@ -30,6 +30,11 @@ METHOD_TITLES = {
     "taylor":             "second-order Taylor",
 }
 VTH_CHECK_KIT = "sky130A"
+KIND_TABLES   = {
+    "delay":      ("cell_rise", "cell_fall"),
+    "transition": ("rise_transition", "fall_transition"),
+}
+THESIS        = '"Timing Degradation of CMOS Logic Gates", section 6.2'
 
 
 # ----------------------------------------------------------------------
@@ -76,13 +81,14 @@ class Errors:
     where:        list[dict]
 
 
-def errors(record: dict, method: str, cells: Sequence[str] | None = None) -> Errors:
-    """Every held-out value of the given cells: point, shift and table kind."""
+def errors(record: dict, method: str, cells: Sequence[str] | None = None,
+           kinds: Sequence[str] = fit.TABLE_KINDS) -> Errors:
+    """Every held-out value of the given cells and tables: point, shift and table kind."""
     relative, absolute, share, where = [], [], [], []
     for arc in record["arcs"]:
         if cells is not None and arc["cell"] not in cells:
             continue
-        for kind in fit.TABLE_KINDS:
+        for kind in kinds:
             measured = np.asarray(arc["measured"][kind])
             predicted = np.asarray(arc["predicted"][method][kind])
             error = predicted - measured
@@ -109,6 +115,74 @@ def summary_row(kit: str, method: str, found: Errors) -> str:
     return (f"| {kit} | {method} | {found.share.size} | {median(found.relative_pct):.3f} | "
             f"{percentile_95(found.relative_pct):.3f} | {found.relative_pct[worst]:.3f} | "
             f"{found.absolute_s[worst] * 1e12:.3f} | {found.share[worst]:.3f} |")
+
+
+def over_bound(found: Errors) -> int:
+    return int(np.count_nonzero(found.share > 1.0))
+
+
+def kind_row(kit: str, method: str, kind: str, found: Errors) -> str:
+    return (f"| {kit} | {method} | {kind} | {found.share.size} | {median(found.relative_pct):.3f} | "
+            f"{found.share[worst_index(found)]:.3f} | {over_bound(found)} |")
+
+
+# ----------------------------------------------------------------------
+# The thesis's claims
+# ----------------------------------------------------------------------
+
+def pooled(found: dict[tuple[str, str], Errors]) -> tuple[int, int, float, str, float, float]:
+    """Over the bound, values, worst share and where, least and greatest median."""
+    (kit, kind), worst = max(found.items(), key=lambda item: item[1].share[worst_index(item[1])])
+    medians = [median(one.relative_pct) for one in found.values()]
+    return (sum(over_bound(one) for one in found.values()), sum(one.share.size for one in found.values()),
+            float(worst.share[worst_index(worst)]), f"{kit} {kind}", min(medians), max(medians))
+
+
+def claim_lines(by_kind: dict[tuple[str, str, str], Errors], kits: Sequence[str]) -> list[str]:
+    """One sentence a claim, its verdict taken from the figures."""
+    def of(method: str, kinds: Sequence[str] = tuple(KIND_TABLES)) -> dict[tuple[str, str], Errors]:
+        return {(kit, kind): by_kind[(kit, method, kind)] for kit in kits for kind in kinds
+                if (kit, method, kind) in by_kind}
+
+    needed = [of(method, (kind,)) for method in ("quadratic_anchored", "linear_anchored", "taylor")
+              for kind in KIND_TABLES]
+    if not all(needed):
+        raise HoldoutError("the claims need every method's delays and transitions on a written cell")
+
+    # 1. quadratic
+    over, count, worst, where, low, high = pooled(of("quadratic_anchored"))
+    quadratic = (f"holds all {count} held-out delays and transitions within the arc bound" if not over else
+                 f"passes the arc bound at {over} of {count} held-out delays and transitions")
+    quadratic += f", the worst at {worst:.2f} of the bound ({where}), with medians of {low:.2f} to {high:.2f}%"
+
+    # 2. linear, transitions kit by kit
+    parts = []
+    for (kit, _), found in of("linear_anchored", ("transition",)).items():
+        share = found.share[worst_index(found)]
+        parts.append(f"keeps every {kit} transition within the bound, the worst at {share:.2f} of it"
+                     if not over_bound(found) else
+                     f"lets {over_bound(found)} of {found.share.size} {kit} transitions pass the bound, "
+                     f"the worst at {share:.2f} of it")
+    delay_over, delay_count, delay_worst, delay_where, _, _ = pooled(of("linear_anchored", ("delay",)))
+    delays = (f"it passes the bound at {delay_over} of {delay_count} values" if delay_over else
+              "it stays within the bound too") + f", the worst at {delay_worst:.2f} of it ({delay_where})"
+
+    # 3. Taylor
+    taylor_over, taylor_count, taylor_worst, _, taylor_low, taylor_high = pooled(of("taylor"))
+    verdict = "which bears the claim out" if taylor_over else "which does not bear the claim out"
+
+    return [
+        f"{THESIS}, keeps a fresh table and, at each condition, a quadratic or linear function of the PMOS "
+        "threshold shift, and finds a Taylor expansion unsuited. Each claim is set below beside the held-out "
+        "figures of section 3, over the written cells, against the arc bound of section 5.", "",
+        f"1. The quadratic regression characterises the degradation. The anchored quadratic fit {quadratic}.",
+        f"2. The linear regression \"may also be used as a precise abstraction of the slew rate degradation\". "
+        f"The anchored linear fit {', and '.join(parts)}. On delays {delays}.",
+        f"3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, "
+        f"load and dVth about the centre at zero shift passes the bound at {taylor_over} of {taylor_count} "
+        f"held-out values, with medians of {taylor_low:.2f} to {taylor_high:.2f}% and a worst of "
+        f"{taylor_worst:.0f} times the bound, {verdict}.",
+    ]
 
 
 # ----------------------------------------------------------------------
@@ -214,7 +288,8 @@ def write_report(build: Path, kits: list[str], out: Path) -> None:
     pictures = {kit: out.parent / f"holdout_{kit}.png" for kit in kits}
 
     # summary over written cells
-    summary, worst_rows, histogram_lines, gate_rows = [], [], [], []
+    summary, kind_rows, worst_rows, histogram_lines, gate_rows = [], [], [], [], []
+    by_kind: dict[tuple[str, str, str], Errors] = {}
     for kit, record in records.items():
         written = [cell for cell in record["worst"] if cell not in record["missed"]]
         counts = {}
@@ -222,8 +297,12 @@ def write_report(build: Path, kits: list[str], out: Path) -> None:
             found = errors(record, method, written) if written else None
             if found is None:
                 summary.append(f"| {kit} | {method} | 0 | no written cell | | | | |")
+                kind_rows += [f"| {kit} | {method} | {kind} | 0 | no written cell | | |" for kind in KIND_TABLES]
                 continue
             summary.append(summary_row(kit, method, found))
+            for kind, tables in KIND_TABLES.items():
+                by_kind[(kit, method, kind)] = errors(record, method, written, tables)
+                kind_rows.append(kind_row(kit, method, kind, by_kind[(kit, method, kind)]))
             point = found.where[worst_index(found)]
             worst_rows.append(
                 f"| {kit} | {method} | {point['cell']} | {point['arc']} | {point['kind']} | {point['point']} | "
@@ -269,7 +348,15 @@ def write_report(build: Path, kits: list[str], out: Path) -> None:
         "| KIT | METHOD | points | median (%) | 95th percentile (%) | worst (%) | worst (ps) | worst share of the bound |",
         "|---|---|---:|---:|---:|---:|---:|---:|", *summary, "",
         "The 95th percentile is the nearest-rank value.", "",
-        "## 3. Gate", "",
+        "## 3. Delays and transitions", "",
+        "The table below splits the same values by table kind. A delay is a cell_rise or cell_fall value and a "
+        "transition a rise_transition or fall_transition value. The last column counts the values over the arc "
+        "bound of section 5.", "",
+        "| KIT | METHOD | KIND | points | median (%) | worst share of the bound | over the bound |",
+        "|---|---|---|---:|---:|---:|---:|", *kind_rows, "",
+        "## 4. The thesis's claims", "",
+        *claim_lines(by_kind, list(records)), "",
+        "## 5. Gate", "",
         f"The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, for the method that "
         f"write uses. A cell with any value over it is left out of every written library whole and stands on "
         f"signoff/pending with its worst error. The worst value of each cell under the gated method is "
@@ -277,12 +364,12 @@ def write_report(build: Path, kits: list[str], out: Path) -> None:
         "| Kit | Cell | worst share of the bound | arc and table | slew (ps) | load (fF) | dVth (mV) | verdict |",
         "|---|---|---:|---|---:|---:|---:|---|", *gate_rows, "",
         *(["Cells left out by the gate:", "", *left_out] if left_out else ["No cell missed the gate."]), "",
-        "## 4. Worst points", "",
+        "## 6. Worst points", "",
         "The worst held-out value of each kit and method is given below with its place. Times are in ps.", "",
         "| Kit | Method | Cell | Arc | Table | Place | slew (ps) | load (fF) | dVth (mV) | ngspice | predicted |",
         "|---|---|---|---|---|---|---:|---:|---:|---:|---:|", *worst_rows, "",
-        "## 5. Histograms", "", *histogram_lines,
-        "## 6. Checks of the ageing method", "",
+        "## 7. Histograms", "", *histogram_lines,
+        "## 8. Checks of the ageing method", "",
         *anchor_lines(build, kits), "",
         *vth_check_lines(build, kits), "",
     ]

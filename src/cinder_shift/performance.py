@@ -88,8 +88,8 @@ class Step:
     cpu_s:  float
 
 
-def timed_steps(log: Path) -> dict[str, Step]:
-    """Steps timed by /usr/bin/time in a CI log; any other time: line fails."""
+def time_lines(log: Path) -> dict[str, Step]:
+    """Steps timed by /usr/bin/time in a log; a garbled or repeated time: line fails."""
     if not log.is_file():
         raise ReportError(f"{log} not found")
     steps = {}
@@ -103,10 +103,86 @@ def timed_steps(log: Path) -> dict[str, Step]:
         if name in steps:
             raise ReportError(f"{log}: step {name} is timed twice")
         steps[name] = Step(name, float(match.group(3)), float(match.group(4)) + float(match.group(5)))
+    return steps
+
+
+def timed_steps(log: Path) -> dict[str, Step]:
+    """Steps of a timed CI log, which must time the whole run and its three steps."""
+    steps = time_lines(log)
     for wanted in ("ci", "pytest", "ci-sample", "signoff"):
         if wanted not in steps:
             raise ReportError(f"{log}: no time line for step {wanted}")
     return steps
+
+
+_RUN_LINE = re.compile(r"^run: ([0-9a-f]{7,40}) on (\d+) cores at (\S+): (.+)$")
+BUILD_STAGES = ("sweep", "holdout", "make")
+
+
+@dataclass(frozen=True)
+class TimedBuild:
+    commit: str
+    cores:  int
+    date:   str
+    label:  str
+    stages: dict[str, Step]
+
+
+def timed_build(log: Path) -> TimedBuild:
+    """One run: its run: line and the sweep, holdout and make stages it timed.
+
+    A stage timed in parts, as 'sweep sky130A' and 'sweep ihp-sg13g2' one
+    after the other, is their sum.
+    """
+    steps = time_lines(log)
+    runs = [_RUN_LINE.match(line.strip()) for line in log.read_text(errors="replace").splitlines()
+            if line.startswith("run:")]
+    if len(runs) != 1 or runs[0] is None:
+        raise ReportError(f"{log}: wants one line 'run: COMMIT on N cores at DATE: WHAT', found {len(runs)}")
+    stages = {}
+    for stage_name in BUILD_STAGES:
+        parts = [step for name, step in steps.items() if name.split()[0] == stage_name]
+        if parts:
+            stages[stage_name] = Step(stage_name, sum(step.wall_s for step in parts), sum(step.cpu_s for step in parts))
+    unknown = [name for name in steps if name.split()[0] not in BUILD_STAGES]
+    if unknown or "sweep" not in stages:
+        raise ReportError(f"{log}: " + (f"steps {unknown} are not sweep, holdout or make" if unknown
+                                        else "no sweep stage timed"))
+    if int(runs[0].group(2)) < 1:
+        raise ReportError(f"{log}: a run on no cores")
+    return TimedBuild(runs[0].group(1), int(runs[0].group(2)), runs[0].group(3), runs[0].group(4), stages)
+
+
+def busy_pct(step: Step, cores: int) -> float:
+    """CPU time over the wall time of every core the run had."""
+    if step.wall_s <= 0:
+        raise ReportError(f"step {step.name} took no wall time")
+    return 100 * step.cpu_s / (step.wall_s * cores)
+
+
+def builds_section(logs: list[Path]) -> list[str]:
+    lines = ["## 7. Full build on every core", "",
+             "Each run below started from a clean clone with an empty HOME, pinned by taskset to the cores",
+             "given, and timed its stages with /usr/bin/time. The sweep stage runs the grid rounds and",
+             "sweep sessions of both kits. The busy share is the CPU time over the wall time of all those",
+             "cores. A stage the run did not time is marked not run.", "",
+             "| Run | Commit | Date | Cores | Sweep wall (min) | Sweep CPU (min) | Sweep busy (%) | "
+             "Holdout wall (min) | Holdout busy (%) | make wall (min) | make CPU (min) | make busy (%) |",
+             "|-----|--------|------|------:|-----------------:|----------------:|---------------:|"
+             "-------------------:|-----------------:|----------------:|---------------:|--------------:|"]
+    for log in logs:
+        build = timed_build(log)
+        cells = []
+        for stage_name in BUILD_STAGES:
+            step = build.stages.get(stage_name)
+            if step is None:
+                cells += ["not run"] * (2 if stage_name == "holdout" else 3)
+            elif stage_name == "holdout":
+                cells += [f"{step.wall_s / 60:.1f}", f"{busy_pct(step, build.cores):.0f}"]
+            else:
+                cells += [f"{step.wall_s / 60:.1f}", f"{step.cpu_s / 60:.1f}", f"{busy_pct(step, build.cores):.0f}"]
+        lines.append(f"| {build.label} | {build.commit} | {build.date} | {build.cores} | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 
 def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
@@ -119,11 +195,18 @@ def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
         raise ReportError(f"{report} has no arcs check")
     errors = []
     for item in arcs.get("items", []):
-        name = item.get("name", "")
-        if (not every_corner and "/tt_fresh/" not in name) or "/between" in name or "/bend" in name or "table_ps" not in item:
+        name = str(item.get("name", ""))
+        parts = name.split("/")
+        if len(parts) < 3 or parts[2] not in ("delay", "slew") or "/between" in name or "/bend" in name:
             continue
+        if not every_corner and parts[1] != "tt_fresh":
+            continue
+        table, states = item.get("table_ps"), item.get("ngspice_ps")
+        if not isinstance(table, (int, float)) or not isinstance(states, list) or not states \
+                or not all(isinstance(value, (int, float)) for value in states):
+            raise ReportError(f"{report}: item {name} gives no table or ngspice value")
         # a written table holds the largest value over its side states
-        table, largest = item["table_ps"], max(item["ngspice_ps"])
+        largest = max(states)
         errors.append((abs(table - largest) / max(abs(largest), 1e-3), abs(table - largest), name))
     if not errors:
         raise ReportError(f"{report} has no arcs items at tt_fresh grid points")
@@ -591,7 +674,7 @@ def faults_seconds(ci_build: Path) -> float:
 
 
 def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path, ci_build: Path, out: Path,
-                 candidates: list[Path] = ()) -> None:
+                 candidates: list[Path] = (), build_logs: list[Path] = ()) -> None:
     costs = {kit: cost_record(build, kit) for kit in kits}
     steps = timed_steps(ci_log)
     ci_sessions = {kit: session_rows(ci_build, kit) for kit in kits}
@@ -610,5 +693,7 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path
     lines += sessions_section(build, kits)
     lines += options_section(reports, list(candidates), kits)
     lines += ci_section(steps, ci_build, budget, totals)
+    if build_logs:
+        lines += builds_section(list(build_logs))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")

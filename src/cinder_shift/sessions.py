@@ -4,14 +4,17 @@
 
 from __future__ import annotations
 
+import heapq
+import itertools
 import json
 import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from itertools import groupby
 from pathlib import Path
-from typing import Sequence
+from typing import Callable, Sequence, TypeVar
 
 from tqdm import tqdm
 
@@ -174,21 +177,88 @@ def usable_cores() -> int:
     return len(os.sched_getaffinity(0)) or 1
 
 
-def default_jobs(build: Path) -> int:
-    """The cores, capped by memory at the largest session measured so far."""
+def default_jobs(*builds: Path) -> int:
+    """The cores, capped by memory at the largest session measured so far in any build."""
     cores = usable_cores()
     peak = DEFAULT_PEAK_MB
-    record = build / "sessions.json"
-    if record.is_file():
-        peaks = [entry["peak_mb"] for entry in json.loads(record.read_text()) if entry["peak_mb"] > 0]
-        if peaks:
-            peak = max(peaks)
+    peaks = [entry["peak_mb"] for build in builds if (build / "sessions.json").is_file()
+             for entry in json.loads((build / "sessions.json").read_text()) if entry["peak_mb"] > 0]
+    if peaks:
+        peak = max(peaks)
     return max(1, min(cores, int(available_mb() // (1.25 * peak))))
 
 
-def run_plans(work: list[tuple[CellJob, DeckPlan]], build: Path, jobs: int,
+class PoolClosed(SessionError):
+    pass
+
+
+class CorePool:
+    """Cores shared by every session of one process, the largest waiting session first."""
+
+    def __init__(self, cores: int):
+        if cores < 1:
+            raise SessionError(f"a pool of {cores} cores runs no session")
+        self.cores     = cores
+        self.free      = cores
+        self.busy_most = 0
+        self.closed    = ""
+        self.waiting: list[tuple[int, int]] = []
+        self.order     = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def core(self, transients: int):
+        ticket = (-transients, next(self.order))
+        with self.condition:
+            heapq.heappush(self.waiting, ticket)
+            while not self.closed and (self.free == 0 or self.waiting[0] != ticket):
+                self.condition.wait()
+            self.waiting.remove(ticket)
+            heapq.heapify(self.waiting)
+            if self.closed:
+                self.condition.notify_all()
+                raise PoolClosed(f"no session started after {self.closed}")
+            self.free -= 1
+            self.busy_most = max(self.busy_most, self.cores - self.free)
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+    def close(self, reason: str) -> None:
+        with self.condition:
+            self.closed = self.closed or reason
+            self.condition.notify_all()
+
+
+Result_T = TypeVar("Result_T")
+
+
+def run_together(flows: Sequence[tuple[str, Callable[[CorePool], Result_T]]], pool: CorePool) -> list[Result_T]:
+    """Each named flow in a thread of its own, all on one pool; the first failure stops the rest."""
+    def one(name: str, flow: Callable[[CorePool], Result_T]) -> Result_T:
+        try:
+            return flow(pool)
+        except BaseException:
+            pool.close(f"{name} failed")
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(flows)) as threads:
+        futures = [threads.submit(one, name, flow) for name, flow in flows]
+    errors = [future.exception() for future in futures if future.exception() is not None]
+    first = next((error for error in errors if not isinstance(error, PoolClosed)), errors[0] if errors else None)
+    if first is not None:
+        raise first
+    return [future.result() for future in futures]
+
+
+def run_plans(work: list[tuple[CellJob, DeckPlan]], build: Path, pool: CorePool | int,
               label: str) -> dict[tuple[str, str], list[Result]]:
-    """Every deck, longest first; checked results by cell and deck name."""
+    """Every deck, largest first; checked results by cell and deck name."""
+    pool = pool if isinstance(pool, CorePool) else CorePool(pool)
     sessions = [(job, plan, session_for(job, plan, build)) for job, plan in work]
     sessions.sort(key=lambda item: -item[2].transients)
     for _, plan, session in sessions:
@@ -206,14 +276,15 @@ def run_plans(work: list[tuple[CellJob, DeckPlan]], build: Path, jobs: int,
 
     def one(item) -> tuple[CellJob, Outcome]:
         job, plan, session = item
-        outcome = run_session(session, job.kit, build / "cache", counted)
+        with pool.core(session.transients):
+            outcome = run_session(session, job.kit, build / "cache", counted)
         check_results(job, plan, outcome.results)
         return job, outcome
 
     found: dict[tuple[str, str], list[Result]] = {}
     outcomes = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for job, outcome in pool.map(one, sessions):
+    with ThreadPoolExecutor(max_workers=pool.cores) as threads:
+        for job, outcome in threads.map(one, sessions):
             found[(job.name, outcome.name)] = outcome.results
             outcomes.append((job.name, outcome))
     bar.close()

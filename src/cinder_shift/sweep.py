@@ -15,7 +15,7 @@ from .cells import ArcGroup, CellJob, prepare_cell
 from .deck import OPTIONS, Thresholds
 from .fit import TABLE_KINDS
 from .grid import refine
-from .sessions import Point, plan_decks, run_plans
+from .sessions import CorePool, Point, plan_decks, run_plans
 from .spice import Result
 
 
@@ -65,7 +65,7 @@ def merge_capacitance(pin: dict[str, np.ndarray], tables: dict, where: str) -> N
 # Sweep
 # ----------------------------------------------------------------------
 
-def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, workers: int,
+def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, pool: CorePool | int,
               options: str = OPTIONS) -> Path:
     """Netlists, grid, every deck, then build/KIT/sweep.json."""
     dvth_v = [round(float(value), 6) for value in dvth_v]
@@ -77,7 +77,7 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, w
 
     # grid rounds at the ends of the shift range
     decks: dict[str, dict[str, int]] = {}
-    grids = refine(jobs, [0.0, max(dvth_v)], build, workers, decks, options)
+    grids = refine(jobs, [0.0, max(dvth_v)], build, pool, decks, options)
     grid_record = {}
     for grid in grids:
         grid_record.setdefault(grid.job.name, {})[grid.group.name] = {
@@ -102,7 +102,7 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, w
     (build / "grid.json").write_text(json.dumps(grid_record, indent=1) + "\n")
 
     # sessions
-    found = run_plans(work, build, workers, f"sweep {kit.name}")
+    found = run_plans(work, build, pool, f"sweep {kit.name}")
 
     # tables per cell
     cells_out = {}

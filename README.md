@@ -20,8 +20,8 @@ package on a fresh machine.
 
 The stages can also be run one at a time.
 
-    cinder-shift sweep --kit sky130A --cells cells/sky130.txt --dvth 0:0.200:0.010
-    cinder-shift sweep --kit ihp-sg13g2 --cells cells/sg13g2.txt --dvth 0:0.200:0.010
+    cinder-shift sweep --kit sky130A --cells cells/sky130.txt --kit ihp-sg13g2 --cells cells/sg13g2.txt \
+                       --dvth 0:0.200:0.010
     cinder-shift fit --method quadratic --anchored
     cinder-shift vth-check
     cinder-shift holdout --report reports/holdout.md
@@ -47,7 +47,10 @@ sweep extracts or copies each cell's netlist into build/KIT/netlists, adds grid 
 bilinear interpolation misses, on each side state's tables and on each written group table
 (build/KIT/grid.json), runs every ngspice session and writes build/KIT/sweep.json. Every session
 runs one ngspice thread and holds at most the kit's session size in transients (kits/KIT.toml),
-chosen so that loading the models takes at most 5% of its CPU time. CI's sample is swept at 0 to
+chosen so that loading the models takes at most 5% of its CPU time. Given several kits, each with
+its --cells, one sweep runs them on one pool of cores, which starts the largest waiting session
+of any kit first, and holdout does the same for every fitted kit. --jobs sets the pool's cores
+(by default those the process may run on, capped by memory). CI's sample is swept at 0 to
 200 mV in 40 mV steps (0:0.200:0.040), and lib/ci is built by that same recipe. The full
 libraries keep 10 mV steps. fit writes build/KIT/fit.json with every method, and --method with
 --anchored selects the one that write uses. write takes dVth in volts within the swept range,
@@ -64,7 +67,10 @@ carries the hashes of sweep.json, fit.json and the package's sources, so write a
 --check refuse one that is stale. vth-check compares the gate source with the model's own
 threshold parameter on inv_8 at 100 mV, anchor-check compares the library written at zero shift
 with the swept fresh values to the written digits, and compare-signoff compares holdout's
-ngspice with signoff's own re-simulation at 155 mV.
+ngspice with signoff's own re-simulation at 155 mV, taking each signoff item's largest value
+over its side states. The held-out report splits each method's errors into delays and
+transitions and sets the three claims of "Timing Degradation of CMOS Logic Gates", section 6.2,
+beside those figures.
 
 Pin capacitance is the input charge over the swing at the lightest grid point, integrated over
 each input ramp and 10 ps past its end, and the largest over side states. capacitance-study
