@@ -147,19 +147,20 @@ def test_a_stage_timed_in_parts_is_their_sum(tmp_path):
 
 
 def test_build_rows_by_hand(tmp_path):
-    (tmp_path / "build.log").write_text(BUILD_LOG.replace("time: holdout", "time: make"))
+    (tmp_path / "build.log").write_text(BUILD_LOG.replace("time: holdout", "time: make") +
+                                        "time: signoff sky130_hd_aged 60.00 s wall, 50.00 s user, 1.00 s system\n")
 
-    row = performance.builds_section([tmp_path / "build.log"])[-2]
+    rows = performance.builds_section([tmp_path / "build.log"])[-3:-1]
 
-    assert row == ("| kits in turn | efbcf8c | 2026-12-20T19:11Z | 6 | 40.0 | 212.0 | 88 | not run | not run | "
-                   "5.0 | 25.5 | 85 |")
+    assert rows == ["| kits in turn | efbcf8c | 2026-12-20T19:11Z | 6 | sweep | 40.0 | 212.0 | 88 |",
+                    "| kits in turn | efbcf8c | 2026-12-20T19:11Z | 6 | make | 5.0 | 25.5 | 85 |"]
 
 
 @pytest.mark.parametrize("old, new, words", [
     ("run: efbcf8c on 6 cores", "run: efbcf8c on six cores", "wants one line"),
     ("run: efbcf8c on 6 cores", "ran: efbcf8c on 6 cores", "found 0"),
-    ("time: holdout", "time: signoff", "not sweep, holdout or make"),
-    ("time: sweep", "time: swept", "not sweep, holdout or make"),
+    ("time: sweep", "time: swept", "no sweep stage"),
+    ("time: holdout 300.00 s wall", "time: holdout 300.00 s", "garbled time line"),
     ("run: efbcf8c on 6 cores", "run: efbcf8c on 0 cores", "no cores"),
 ])
 def test_garbled_build_log_fails(tmp_path, old, new, words):

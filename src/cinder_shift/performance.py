@@ -116,7 +116,7 @@ def timed_steps(log: Path) -> dict[str, Step]:
 
 
 _RUN_LINE = re.compile(r"^run: ([0-9a-f]{7,40}) on (\d+) cores at (\S+): (.+)$")
-BUILD_STAGES = ("sweep", "holdout", "make")
+BUILD_STAGES = ("sweep", "holdout", "ci-sweep", "make")
 
 
 @dataclass(frozen=True)
@@ -129,27 +129,25 @@ class TimedBuild:
 
 
 def timed_build(log: Path) -> TimedBuild:
-    """One run: its run: line and the sweep, holdout and make stages it timed.
+    """One run: its run: line and the stages of BUILD_STAGES it timed.
 
     A stage timed in parts, as 'sweep sky130A' and 'sweep ihp-sg13g2' one
-    after the other, is their sum.
+    after the other, is their sum. Other timed steps are read and not used.
     """
     steps = time_lines(log)
     runs = [_RUN_LINE.match(line.strip()) for line in log.read_text(errors="replace").splitlines()
             if line.startswith("run:")]
     if len(runs) != 1 or runs[0] is None:
         raise ReportError(f"{log}: wants one line 'run: COMMIT on N cores at DATE: WHAT', found {len(runs)}")
+    if int(runs[0].group(2)) < 1:
+        raise ReportError(f"{log}: a run on no cores")
     stages = {}
     for stage_name in BUILD_STAGES:
         parts = [step for name, step in steps.items() if name.split()[0] == stage_name]
         if parts:
             stages[stage_name] = Step(stage_name, sum(step.wall_s for step in parts), sum(step.cpu_s for step in parts))
-    unknown = [name for name in steps if name.split()[0] not in BUILD_STAGES]
-    if unknown or "sweep" not in stages:
-        raise ReportError(f"{log}: " + (f"steps {unknown} are not sweep, holdout or make" if unknown
-                                        else "no sweep stage timed"))
-    if int(runs[0].group(2)) < 1:
-        raise ReportError(f"{log}: a run on no cores")
+    if "sweep" not in stages:
+        raise ReportError(f"{log}: no sweep stage timed")
     return TimedBuild(runs[0].group(1), int(runs[0].group(2)), runs[0].group(3), runs[0].group(4), stages)
 
 
@@ -164,24 +162,16 @@ def builds_section(logs: list[Path]) -> list[str]:
     lines = ["## 7. Full build on every core", "",
              "Each run below started from a clean clone with an empty HOME, pinned by taskset to the cores",
              "given, and timed its stages with /usr/bin/time. The sweep stage runs the grid rounds and",
-             "sweep sessions of both kits. The busy share is the CPU time over the wall time of all those",
-             "cores. A stage the run did not time is marked not run.", "",
-             "| Run | Commit | Date | Cores | Sweep wall (min) | Sweep CPU (min) | Sweep busy (%) | "
-             "Holdout wall (min) | Holdout busy (%) | make wall (min) | make CPU (min) | make busy (%) |",
-             "|-----|--------|------|------:|-----------------:|----------------:|---------------:|"
-             "-------------------:|-----------------:|----------------:|---------------:|--------------:|"]
+             "sweep sessions of both kits, holdout the held-out sessions of both, ci-sweep the CI sample's",
+             "sweeps inside make, and make the whole build. The busy share is the CPU time over the wall",
+             "time of all the run's cores.", "",
+             "| Run | Commit | Date | Cores | Stage | Wall (min) | CPU (min) | Busy (%) |",
+             "|-----|--------|------|------:|-------|-----------:|----------:|---------:|"]
     for log in logs:
         build = timed_build(log)
-        cells = []
-        for stage_name in BUILD_STAGES:
-            step = build.stages.get(stage_name)
-            if step is None:
-                cells += ["not run"] * (2 if stage_name == "holdout" else 3)
-            elif stage_name == "holdout":
-                cells += [f"{step.wall_s / 60:.1f}", f"{busy_pct(step, build.cores):.0f}"]
-            else:
-                cells += [f"{step.wall_s / 60:.1f}", f"{step.cpu_s / 60:.1f}", f"{busy_pct(step, build.cores):.0f}"]
-        lines.append(f"| {build.label} | {build.commit} | {build.date} | {build.cores} | " + " | ".join(cells) + " |")
+        for step in build.stages.values():
+            lines.append(f"| {build.label} | {build.commit} | {build.date} | {build.cores} | {step.name} | "
+                         f"{step.wall_s / 60:.1f} | {step.cpu_s / 60:.1f} | {busy_pct(step, build.cores):.0f} |")
     return lines + [""]
 
 
