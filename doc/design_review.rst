@@ -9,8 +9,8 @@ Design review findings
 
 This table holds the findings of the design review held before design work (R1 to R13), the
 cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
-R18), those of step 4 (S1 to S7) and those of the third review of the plan (R19 to R25), with
-how each is handled and what covers it. Step numbers
+R18), those of step 4 (S1 to S7), those of the third review of the plan (R19 to R25) and those of
+steps 4a and 4b (S8 to S11), with how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -458,3 +458,50 @@ The finding below came up when xor2_1 was first written, in the full build of 20
        group's own, and fails on a delay or slew item name that it does not understand.
      - tests/test_holdout.py::test_an_item_with_a_when_is_its_own_group and
        tests/test_holdout.py::test_an_item_name_not_understood_fails
+
+8. Findings of step 4b
+======================
+
+The findings below came from a timed full build of fa91f6e on 6 cores and from the held-out
+report as it stood after step 4a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - S9
+     - The two kits swept side by side on half the cores each, so half of them idled once the
+       sg13g2 sweep ended
+     - medium
+     - One process sweeps every kit named on one pool of cores (sessions.CorePool), which starts
+       the largest waiting session of any kit first. A kit that fails closes the pool, so no
+       other kit's session starts after it. holdout runs every fitted kit on one pool, and the
+       CI sample's sweeps run the same way.
+     - tests/test_sessions.py::test_pool_starts_the_largest_waiting_session_first,
+       tests/test_sessions.py::test_pool_holds_every_kit_to_its_cores,
+       tests/test_sessions.py::test_a_failed_kit_stops_the_other_kits_sessions,
+       tests/test_cli.py::test_sweep_gives_every_kit_one_pool and the timed runs of the
+       performance report, section 7
+   * - S10
+     - The performance report's signoff agreement passed over a delay or slew item with no table
+       value and stopped with a Python error on one with no ngspice value
+     - low
+     - Each delay and slew item must give its table value and its ngspice values over side
+       states, and the report fails naming the item otherwise. The item is compared at the
+       largest of its values, which is what the written group holds (step 4a).
+     - tests/test_performance.py::test_a_range_is_compared_at_its_larger_end_in_either_order and
+       tests/test_performance.py::test_an_item_without_its_values_fails
+   * - S11
+     - The held-out report gave each method's errors over delays and transitions together, so
+       the thesis's claim on slews could not be read from it
+     - low
+     - The report splits each method's values by table kind, with the count over the arc bound,
+       and sets each of the three claims of "Timing Degradation of CMOS Logic Gates", section
+       6.2, beside those figures in a sentence whose verdict follows them.
+     - tests/test_holdout.py::test_kind_rows_count_one_delay_and_one_transition_over_the_bound
+       and tests/test_holdout.py::test_claims_follow_the_figures
