@@ -14,7 +14,7 @@ CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
 .PHONY: all venv netlists sweep fit holdout lib ci-sample ci-fit ci-holdout ci-checks ci-write \
         ci-netlist-inv_8 ci-vth-check ci-anchor-check signoff compare-signoff ci-compare-signoff \
-        capacitance-study reference test pending cost candidate clean
+        capacitance-study reference test pending cost performance candidate clean
 
 # The package of this tree comes first, also in a copy of the project
 # whose virtual environment still points at the original sources.
@@ -45,10 +45,12 @@ netlists: venv
 # One process sweeps both kits on one pool of every core, the largest
 # waiting session of either kit first, so that sg13g2's short sessions
 # fill the cores that sky130's grid rounds and last sessions leave idle.
-# Its wall time is the smaller: the performance report, section 7, times
-# it against each kit on every core in turn, and on 2 cores the CI
-# sample's sweeps took 7.5 minutes on one pool, 7.7 in turn and 9.9 side
-# by side on a core each (2026-12-20, from an empty build).
+# On 6 cores from an empty build it took 24.9 minutes at 99% of the cores
+# busy, where each kit on every core in turn took 29.3 at 86% and the
+# kits side by side on half the cores 34.9 at 63% (performance report,
+# section 7). The CI sample's sweeps on 2 cores keep 97% busy on one
+# pool and 92% in turn; their wall times differ by less than their CPU
+# time does from run to run.
 KITS     = --kit sky130A --cells cells/sky130.txt --kit ihp-sg13g2 --cells cells/sg13g2.txt
 KITS_CI  = --kit sky130A --cells cells/sky130_ci.txt --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt
 
@@ -64,7 +66,9 @@ fit: sweep
 	$(CLI) fit --method quadratic --anchored
 
 # Held-out runs decide the cells written, so they come before write.
-# Both kits' held-out sessions share one pool, as the sweep's do.
+# Both kits' held-out sessions share one pool, as the sweep's do: on 6
+# cores 3.4 minutes at 95% busy, against 5.1 at 85% with each kit on
+# every core in turn (performance report, section 7).
 holdout: fit
 	$(CLI) vth-check
 	$(call timed,holdout) $(CLI) holdout --report reports/holdout.md
@@ -175,6 +179,15 @@ pending:
 cost: venv
 	$(CLI) cost --kit sky130A --cell inv_8 --sample 16 --jobs $(HALF)
 	$(CLI) cost --kit ihp-sg13g2 --cell nand3_1 --sample 16 --jobs $(HALF) --flop dfrbp_1
+
+# reports/performance.md from the full build, make cost, a timed 2-core CI
+# run and the timed runs in reports/timing:
+#   make performance CI_LOG=ci.log CI_BUILD=/tmp/clone/build/ci
+performance: venv
+	@test -n "$(CI_LOG)" -a -n "$(CI_BUILD)" || { echo "give CI_LOG and CI_BUILD"; exit 1; }
+	$(CLI) performance --kit sky130A --kit ihp-sg13g2 \
+	  --signoff build/signoff/sky130_hd_aged/report.json --signoff build/signoff/sg13g2_aged/report.json \
+	  --ci-log $(CI_LOG) --ci-build $(CI_BUILD) $(foreach log,$(sort $(wildcard reports/timing/*.txt)),--build-log $(log))
 
 # ----------------------------------------------------------------------
 # Options comparison

@@ -10,7 +10,7 @@ Design review findings
 This table holds the findings of the design review held before design work (R1 to R13), the
 cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
 R18), those of step 4 (S1 to S7), those of the third review of the plan (R19 to R25) and those of
-steps 4a and 4b (S8 to S11), with how each is handled and what covers it. Step numbers
+steps 4a and 4b (S8 to S12), with how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -505,3 +505,12 @@ report as it stood after step 4a.
        6.2, beside those figures in a sentence whose verdict follows them.
      - tests/test_holdout.py::test_kind_rows_count_one_delay_and_one_transition_over_the_bound
        and tests/test_holdout.py::test_claims_follow_the_figures
+   * - S12
+     - A session's peak memory counts the Python process that started it
+     - low
+     - Not fixed. wait4 gives ru_maxrss from the Python process's size at the start of the
+       session, so sg13g2's sessions read about 236 MB where they read 89 to 94 MB before one
+       process swept both kits (performance report, section 4). The figure only caps the pool
+       by memory, where too high a figure gives fewer cores, never more. A peak of ngspice's own
+       needs a process between Python and ngspice, such as /usr/bin/time.
+     - Not covered yet; the performance report, section 4, says what the figure is

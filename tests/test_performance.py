@@ -150,10 +150,10 @@ def test_build_rows_by_hand(tmp_path):
     (tmp_path / "build.log").write_text(BUILD_LOG.replace("time: holdout", "time: make") +
                                         "time: signoff sky130_hd_aged 60.00 s wall, 50.00 s user, 1.00 s system\n")
 
-    rows = performance.builds_section([tmp_path / "build.log"])[-3:-1]
+    lines = performance.builds_section([tmp_path / "build.log"])
 
-    assert rows == ["| kits in turn | efbcf8c | 2026-12-20T19:11Z | 6 | sweep | 40.0 | 212.0 | 88 |",
-                    "| kits in turn | efbcf8c | 2026-12-20T19:11Z | 6 | make | 5.0 | 25.5 | 85 |"]
+    assert "| 1 | kits in turn | efbcf8c | 2026-12-20T19:11Z | 6 | build.log |" in lines
+    assert lines[-3:-1] == ["| 1 | sweep | 40.0 | 212.0 | 88 |", "| 1 | make | 5.0 | 25.5 | 85 |"]
 
 
 @pytest.mark.parametrize("old, new, words", [

@@ -159,19 +159,26 @@ def busy_pct(step: Step, cores: int) -> float:
 
 
 def builds_section(logs: list[Path]) -> list[str]:
-    lines = ["## 7. Full build on every core", "",
-             "Each run below started from a clean clone with an empty HOME, pinned by taskset to the cores",
-             "given, and timed its stages with /usr/bin/time. The sweep stage runs the grid rounds and",
-             "sweep sessions of both kits, holdout the held-out sessions of both, ci-sweep the CI sample's",
-             "sweeps inside make, and make the whole build. The busy share is the CPU time over the wall",
-             "time of all the run's cores.", "",
-             "| Run | Commit | Date | Cores | Stage | Wall (min) | CPU (min) | Busy (%) |",
-             "|-----|--------|------|------:|-------|-----------:|----------:|---------:|"]
-    for log in logs:
-        build = timed_build(log)
+    lines = ["## 7. Cores shared among the kits", "",
+             "Each run below started from a clean clone and an empty build folder, pinned by taskset to the",
+             "cores given, and timed its stages with /usr/bin/time. The full builds ran make with an empty",
+             "HOME. The sweep stage runs the grid rounds and sweep sessions of both kits, holdout the",
+             "held-out sessions of both, ci-sweep the CI sample's sweeps inside make, and make the whole",
+             "build. The busy share is the CPU time over the wall time of all the run's cores. Other runs",
+             "shared the machine on the cores left over, and the CPU time of the same sessions moves with",
+             "that load, so the busy share compares runs more steadily than the wall time alone.", "",
+             "| Run | What ran | Commit | Date | Cores | Log |",
+             "|----:|----------|--------|------|------:|-----|"]
+    builds = [timed_build(log) for log in logs]
+    for number, (log, build) in enumerate(zip(logs, builds), 1):
+        lines.append(f"| {number} | {build.label} | {build.commit} | {build.date} | {build.cores} | {log.name} |")
+    lines += ["", "The stages each run timed are below.", "",
+              "| Run | Stage | Wall (min) | CPU (min) | Busy (%) |",
+              "|----:|-------|-----------:|----------:|---------:|"]
+    for number, build in enumerate(builds, 1):
         for step in build.stages.values():
-            lines.append(f"| {build.label} | {build.commit} | {build.date} | {build.cores} | {step.name} | "
-                         f"{step.wall_s / 60:.1f} | {step.cpu_s / 60:.1f} | {busy_pct(step, build.cores):.0f} |")
+            lines.append(f"| {number} | {step.name} | {step.wall_s / 60:.1f} | {step.cpu_s / 60:.1f} | "
+                         f"{busy_pct(step, build.cores):.0f} |")
     return lines + [""]
 
 
@@ -511,6 +518,9 @@ def sessions_section(build: Path, kits: list[str]) -> list[str]:
         "",
         "Each stage of each cell is split into ngspice sessions of one thread. The table sums them.",
         "Core-minutes are the sessions' own CPU time, and the wall time is that of the longest session.",
+        "Peak memory is the ru_maxrss that wait4 gives for a session's process. Linux counts it from the",
+        "Python process that started the session, so it is never below that process's size, which holds",
+        "both kits' records when one process sweeps both.",
         "",
         "| Kit | Cell | Stage | Sessions | Transients | Core-minutes | Longest session (s) | Peak memory (MB) | ms a transient |",
         "|-----|------|-------|---------:|-----------:|-------------:|--------------------:|-----------------:|---------------:|",

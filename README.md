@@ -11,12 +11,13 @@ kits supply netlists, layouts, device models and Liberty conventions, and nothin
 
 ## 1. Use
 
-Two commands cover the project. Both make their own virtual environment and install the
+The make targets below cover the project. Each makes its own virtual environment and installs the
 package on a fresh machine.
 
     make          # both kits' cells, the held-out report, aged libraries in lib/, signoff and reports
     make test     # the tests, then CI's sample built afresh in build/ci, held out and signed off
     make cost     # model load, transient cost and session ratio, into build/KIT/cost.json
+    make performance CI_LOG=LOG CI_BUILD=DIR   # reports/performance.md, from a timed 2-core CI run
 
 The stages can also be run one at a time.
 
@@ -124,5 +125,6 @@ never stands on the list, and .ci/run fails when a cinder:holdout row is there.
 | signoff/          | configurations, locked limits and the pending list                       |
 | lib/              | committed aged libraries, lib/ci for CI's sample                         |
 | reports/          | holdout.md with its histograms, performance.md, options.md, reference.md |
+| reports/timing/   | the run and time lines of the timed runs in performance.md, section 7    |
 | doc/              | design_review.rst                                                        |
 | tests/            | pytest, inputs in tests/cases, planted faults in tests/faults            |

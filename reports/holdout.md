@@ -10,10 +10,10 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 17:59 |
-| Commit | 99f0b38 |
+| Date (UTC) | 2026-12-20 21:03 |
+| Commit | e22f11c |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| Cores | 8 of 8 |
+| Cores | 6 of 8 |
 | Build folder | build |
 | Kits | ihp-sg13g2, sky130A |
 | Held-out shifts (mV) | 15, 85, 155 |
@@ -37,7 +37,38 @@ The table below gives per kit and method the relative error of every held-out de
 
 The 95th percentile is the nearest-rank value.
 
-## 3. Gate
+## 3. Delays and transitions
+
+The table below splits the same values by table kind. A delay is a cell_rise or cell_fall value and a transition a rise_transition or fall_transition value. The last column counts the values over the arc bound of section 5.
+
+| KIT | METHOD | KIND | points | median (%) | worst share of the bound | over the bound |
+|---|---|---|---:|---:|---:|---:|
+| ihp-sg13g2 | linear_anchored | delay | 13260 | 0.272 | 1.496 | 5 |
+| ihp-sg13g2 | linear_anchored | transition | 13260 | 0.219 | 1.292 | 5 |
+| ihp-sg13g2 | quadratic_anchored | delay | 13260 | 0.092 | 0.627 | 0 |
+| ihp-sg13g2 | quadratic_anchored | transition | 13260 | 0.121 | 0.619 | 0 |
+| ihp-sg13g2 | quadratic_free | delay | 13260 | 0.068 | 0.626 | 0 |
+| ihp-sg13g2 | quadratic_free | transition | 13260 | 0.103 | 0.610 | 0 |
+| ihp-sg13g2 | taylor | delay | 13260 | 6.176 | 138.842 | 7319 |
+| ihp-sg13g2 | taylor | transition | 13260 | 8.056 | 132.043 | 8025 |
+| sky130A | linear_anchored | delay | 12624 | 0.240 | 1.401 | 17 |
+| sky130A | linear_anchored | transition | 12624 | 0.294 | 0.816 | 0 |
+| sky130A | quadratic_anchored | delay | 12624 | 0.045 | 0.482 | 0 |
+| sky130A | quadratic_anchored | transition | 12624 | 0.072 | 0.628 | 0 |
+| sky130A | quadratic_free | delay | 12624 | 0.032 | 0.482 | 0 |
+| sky130A | quadratic_free | transition | 12624 | 0.056 | 0.627 | 0 |
+| sky130A | taylor | delay | 12624 | 4.448 | 385.978 | 6056 |
+| sky130A | taylor | transition | 12624 | 6.811 | 151.936 | 7161 |
+
+## 4. The thesis's claims
+
+"Timing Degradation of CMOS Logic Gates", section 6.2, keeps a fresh table and, at each condition, a quadratic or linear function of the PMOS threshold shift, and finds a Taylor expansion unsuited. Each claim is set below beside the held-out figures of section 3, over the written cells, against the arc bound of section 5.
+
+1. The quadratic regression characterises the degradation. The anchored quadratic fit holds all 51768 held-out delays and transitions within the arc bound, the worst at 0.63 of the bound (sky130A transition), with medians of 0.05 to 0.12%.
+2. The linear regression "may also be used as a precise abstraction of the slew rate degradation". The anchored linear fit lets 5 of 13260 ihp-sg13g2 transitions pass the bound, the worst at 1.29 of it, and keeps every sky130A transition within the bound, the worst at 0.82 of it. On delays it passes the bound at 22 of 25884 values, the worst at 1.50 of it (ihp-sg13g2 delay).
+3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, load and dVth about the centre at zero shift passes the bound at 28561 of 51768 held-out values, with medians of 4.45 to 8.06% and a worst of 386 times the bound, which bears the claim out.
+
+## 5. Gate
 
 The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, for the method that write uses. A cell with any value over it is left out of every written library whole and stands on signoff/pending with its worst error. The worst value of each cell under the gated method is listed below.
 
@@ -52,7 +83,7 @@ The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, 
 
 No cell missed the gate.
 
-## 4. Worst points
+## 6. Worst points
 
 The worst held-out value of each kit and method is given below with its place. Times are in ps.
 
@@ -67,7 +98,7 @@ The worst held-out value of each kit and method is given below with its place. T
 | sky130A | quadratic_free | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | fall_transition | state_swap | 863.1 | 0.9015 | 85 | 68.795 | 70.953 |
 | sky130A | taylor | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 10 | 1035 | 15 | 428.155 | -7834.759 |
 
-## 5. Histograms
+## 7. Histograms
 
 The counts of ihp-sg13g2 are below, and drawn in holdout_ihp-sg13g2.png.
 
@@ -97,7 +128,7 @@ The counts of sky130A are below, and drawn in holdout_sky130A.png.
 
 ![sky130A histograms](holdout_sky130A.png)
 
-## 6. Checks of the ageing method
+## 8. Checks of the ageing method
 
 The library written at dVth = 0 was compared with the swept fresh values to the written digits (`cinder-shift anchor-check`), on every fitted cell, every table and every pin capacitance.
 

@@ -8,8 +8,8 @@ The figures below come from one run of each command named beside them on this ma
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-20 07:25 UTC |
-| written at      | commit b2aa753 with uncommitted changes |
+| date            | 2026-12-20 21:15 UTC |
+| written at      | commit 260219a with uncommitted changes |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
@@ -24,8 +24,8 @@ Both come from `make cost` (`cinder-shift cost`).
 
 | Kit | Cell | Model load (s) | Load runs (s) | Transient (ms) | Fewest at 5% | Session size | Load share (%) |
 |-----|------|---------------:|---------------|---------------:|-------------:|-------------:|---------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 9.69 | 9.69, 9.18, 10.12 | 76.7 | 2402 | 4000 | 3.06 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 0.25 | 0.19, 0.27, 0.25 | 64.4 | 74 | 150 | 2.50 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 5.19 | 5.19, 5.60, 5.11 | 42.5 | 2321 | 4000 | 2.96 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 0.22 | 0.22, 0.22, 0.21 | 54.6 | 76 | 150 | 2.57 |
 
 The ratio run takes a sample of transients from one session of the kit's size, with a fixed
 seed, and runs each alone in its own ngspice process, as one process a transient would. The
@@ -34,16 +34,16 @@ ratio can pass it by the run-to-run spread of the model load that the load runs 
 
 | Kit | Cell | Lone transients | CPU a lone process (s) | Session transients | CPU a transient in the session (ms) | Ratio | Ceiling |
 |-----|------|----------------:|-----------------------:|-------------------:|------------------------------------:|------:|--------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 16 | 9.64 | 4000 | 73.1 | 131.9 | 127 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 16 | 0.34 | 150 | 65.7 | 5.1 | 5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 16 | 5.74 | 4000 | 50.3 | 114.1 | 123 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 16 | 0.30 | 150 | 60.7 | 4.9 | 5 |
 
 The same cost deck was run with klu and with ngspice's default sparse solver. The difference
 is the largest over every delay and slew it printed.
 
 | Kit | Cell | Transients | klu CPU (s) | Sparse CPU (s) | Largest difference (%) |
 |-----|------|-----------:|------------:|---------------:|-----------------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 196 | 23.64 | 22.00 | 0.0002 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 196 | 12.48 | 12.26 | 0.0000 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 196 | 15.97 | 18.58 | 0.0002 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 196 | 12.13 | 11.19 | 0.0000 |
 
 The flip-flop transient carries two rising clock edges, at the kit's smallest and largest
 clock slew and at the smallest and largest load of its clock to Q table, in a window that
@@ -52,10 +52,10 @@ transient of the grid in section 6.
 
 | Kit | Cell | Slew (ps) | Load (fF) | Window (ns) | CPU a transient, runs (s) | Median (s) |
 |-----|------|----------:|----------:|------------:|---------------------------|-----------:|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.29 | 1.04, 1.06, 1.06 | 1.06 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.25 | 1.14, 1.26, 1.09 | 1.14 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 27.11 | 1.06, 1.11, 1.13 | 1.11 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 39.07 | 1.20, 1.16, 1.23 | 1.20 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.29 | 0.98, 0.99, 0.94 | 0.98 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.25 | 0.98, 0.87, 0.91 | 0.91 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 27.11 | 0.95, 1.02, 0.84 | 0.95 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 39.07 | 1.23, 1.00, 1.02 | 1.02 |
 
 The flip-flop's first grid round was simulated too: clock edge transients at every point,
 edge midpoint and centre of the kit's clock to Q grid, at 0 and 200 mV, judged as grid.py
@@ -63,7 +63,7 @@ judges a round. The splits are the rows and columns that round would add.
 
 | Kit | Cell | Kit grid | Points | Transients | CPU (min) | Rows added | Columns added | Worst over half the bound | At |
 |-----|------|----------|-------:|-----------:|----------:|-----------:|--------------:|--------------------------:|----|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 8.0 | 1 | 1 | 1.07 | slew 1885 ps, load 12.2 fF |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 5.8 | 1 | 1 | 1.07 | slew 1885 ps, load 12.2 fF |
 
 ## 3. Summary
 
@@ -71,354 +71,384 @@ The figures that step 2 of the build order asks for are gathered below from sect
 
 | Figure | Value |
 |--------|------:|
-| ratio to one ngspice process per transient, inv_8 | 131.9 |
-| model load share of a session, sky130A (%) | 3.06 |
-| model load share of a session, ihp-sg13g2 (%) | 2.50 |
-| CI on 2 cores, wall (min) | 26.7 |
-| CI on 2 cores, CPU (min) | 38.4 |
-| locked CI sample on 2 cores, estimate (CPU min) | 101.7 |
+| ratio to one ngspice process per transient, inv_8 | 114.1 |
+| model load share of a session, sky130A (%) | 2.96 |
+| model load share of a session, ihp-sg13g2 (%) | 2.57 |
+| CI on 2 cores, wall (min) | 18.4 |
+| CI on 2 cores, CPU (min) | 33.1 |
+| locked CI sample on 2 cores, estimate (CPU min) | 100.5 |
 
 ## 4. Sessions of the full build
 
 Each stage of each cell is split into ngspice sessions of one thread. The table sums them.
 Core-minutes are the sessions' own CPU time, and the wall time is that of the longest session.
+Peak memory is the ru_maxrss that wait4 gives for a session's process. Linux counts it from the
+Python process that started the session, so it is never below that process's size, which holds
+both kits' records when one process sweeps both.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes | Longest session (s) | Peak memory (MB) | ms a transient |
 |-----|------|-------|---------:|-----------:|-------------:|--------------------:|-----------------:|---------------:|
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.6 | 51 | 197 | 57 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.9 | 85 | 199 | 52 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 1.1 | 33 | 199 | 70 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.5 | 33 | 199 | 54 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.0 | 75 | 189 | 47 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 5 | 15771 | 11.4 | 173 | 364 | 43 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0 | 6 | 6084 | 21.8 | 293 | 144 | 215 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1 | 6 | 1144 | 4.9 | 92 | 202 | 259 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid2 | 1 | 208 | 0.9 | 54 | 202 | 257 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout | 6 | 4110 | 15.6 | 210 | 152 | 228 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep | 9 | 22344 | 76.3 | 640 | 419 | 205 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 | 35 | 191 | 103 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.9 | 53 | 199 | 97 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.1 | 65 | 199 | 95 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.9 | 57 | 199 | 94 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.3 | 81 | 145 | 87 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 8.6 | 268 | 199 | 85 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0 | 3 | 2028 | 3.5 | 83 | 148 | 103 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1 | 3 | 624 | 1.4 | 32 | 199 | 134 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2 | 3 | 312 | 0.9 | 21 | 199 | 182 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout | 3 | 1566 | 2.5 | 58 | 171 | 97 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep | 3 | 8820 | 13.5 | 324 | 295 | 92 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.5 | 11 | 89 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 1.2 | 12 | 91 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 7 | 710 | 0.9 | 12 | 94 | 77 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.4 | 8 | 94 | 81 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.4 | 8 | 94 | 77 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 1.5 | 11 | 110 | 65 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 59 | 8610 | 10.2 | 15 | 167 | 71 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0 | 10 | 1352 | 3.8 | 25 | 87 | 170 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1 | 8 | 928 | 2.2 | 21 | 93 | 145 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2 | 7 | 760 | 1.8 | 20 | 94 | 139 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3 | 4 | 336 | 0.8 | 13 | 94 | 142 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4 | 6 | 627 | 1.5 | 18 | 94 | 144 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout | 13 | 1794 | 3.8 | 22 | 108 | 128 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep | 78 | 11577 | 25.4 | 29 | 155 | 132 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.1 | 27 | 226 | 38 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.5 | 61 | 236 | 39 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.7 | 20 | 236 | 42 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.3 | 19 | 236 | 31 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.0 | 37 | 247 | 25 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 5 | 15771 | 7.2 | 106 | 462 | 27 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0 | 6 | 6084 | 18.1 | 235 | 192 | 179 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1 | 6 | 1144 | 3.7 | 75 | 236 | 192 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid2 | 1 | 208 | 0.6 | 35 | 236 | 167 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout | 6 | 5454 | 10.5 | 141 | 222 | 115 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep | 9 | 22344 | 57.0 | 410 | 455 | 153 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.5 | 29 | 221 | 83 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.6 | 38 | 235 | 69 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.6 | 37 | 236 | 53 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.5 | 33 | 236 | 54 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 0.7 | 40 | 182 | 43 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 5.2 | 160 | 273 | 52 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0 | 3 | 2028 | 2.1 | 56 | 179 | 61 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1 | 3 | 624 | 1.0 | 23 | 236 | 96 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2 | 3 | 312 | 0.6 | 13 | 236 | 113 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout | 3 | 2190 | 1.6 | 36 | 236 | 45 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep | 3 | 8820 | 8.3 | 196 | 378 | 57 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.1 | 8 | 232 | 62 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 0.6 | 7 | 236 | 45 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 6 | 608 | 0.4 | 5 | 236 | 37 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.2 | 6 | 236 | 52 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.2 | 4 | 236 | 40 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 0.8 | 6 | 248 | 34 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 59 | 8610 | 6.8 | 11 | 472 | 47 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0 | 10 | 1352 | 1.9 | 16 | 220 | 83 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1 | 13 | 1808 | 2.7 | 18 | 236 | 88 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2 | 6 | 640 | 0.8 | 9 | 236 | 72 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3 | 4 | 368 | 0.5 | 8 | 236 | 74 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4 | 5 | 584 | 0.9 | 11 | 236 | 89 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout | 24 | 3498 | 3.8 | 14 | 248 | 65 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep | 92 | 13524 | 18.6 | 19 | 472 | 82 |
 
 The sessions one by one are listed below.
 
 | Kit | Cell | Deck | Transients | Core-minutes | Wall (s) | Peak memory (MB) |
 |-----|------|------|-----------:|-------------:|---------:|-----------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0 | 338 | 0.58 | 35 | 191 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0 | 544 | 0.88 | 53 | 199 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0 | 684 | 1.08 | 65 | 199 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.94 | 57 | 199 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 4.28 | 265 | 199 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 4.32 | 268 | 199 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout_A_to_Y_0 | 915 | 1.33 | 81 | 145 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_SUM_0 | 1352 | 4.86 | 293 | 138 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_SUM_0 | 1352 | 4.60 | 277 | 137 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_SUM_0 | 1352 | 4.38 | 264 | 137 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_B1_to_Y_0 | 1014 | 0.80 | 51 | 127 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A0_to_X_0 | 676 | 1.07 | 67 | 127 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A1_to_X_0 | 676 | 1.04 | 64 | 146 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_S_to_X_0 | 676 | 1.36 | 83 | 148 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_COUT_0 | 676 | 2.80 | 169 | 144 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_COUT_0 | 676 | 2.69 | 162 | 144 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_COUT_0 | 676 | 2.47 | 149 | 144 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A1_to_Y_0 | 338 | 0.38 | 23 | 195 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A2_to_Y_0 | 338 | 0.41 | 25 | 197 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_B1_to_Y_0 | 1884 | 1.39 | 85 | 199 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_SUM_0 | 416 | 1.52 | 92 | 202 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A1_to_Y_0 | 208 | 0.28 | 17 | 199 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A0_to_X_0 | 208 | 0.43 | 26 | 199 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A1_to_X_0 | 208 | 0.45 | 27 | 199 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_S_to_X_0 | 208 | 0.52 | 32 | 199 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_SUM_0 | 208 | 0.90 | 54 | 202 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_SUM_0 | 208 | 0.81 | 49 | 202 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A2_to_Y_0 | 156 | 0.29 | 17 | 199 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_COUT_0 | 104 | 0.57 | 34 | 202 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_COUT_0 | 104 | 0.59 | 35 | 202 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_COUT_0 | 104 | 0.56 | 34 | 202 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_B1_to_Y_0 | 552 | 0.54 | 33 | 199 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A1_to_Y_0 | 304 | 0.36 | 22 | 199 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid2_CIN_to_SUM_0 | 208 | 0.89 | 54 | 202 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A2_to_Y_0 | 136 | 0.25 | 15 | 199 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A0_to_X_0 | 104 | 0.30 | 18 | 199 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A1_to_X_0 | 104 | 0.30 | 18 | 199 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_0 | 3822 | 2.80 | 173 | 199 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_1 | 3822 | 2.75 | 170 | 199 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_2 | 3822 | 2.70 | 167 | 199 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A0_to_X_0 | 2940 | 4.11 | 258 | 281 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A1_to_X_0 | 2940 | 4.19 | 263 | 288 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_S_to_X_0 | 2940 | 5.19 | 324 | 295 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_0 | 2646 | 8.82 | 611 | 233 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_1 | 2646 | 8.87 | 602 | 233 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_0 | 2646 | 8.50 | 562 | 233 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_1 | 2646 | 8.46 | 611 | 233 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A1_to_Y_0 | 2457 | 1.87 | 120 | 305 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_COUT_0 | 2352 | 8.86 | 621 | 233 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_COUT_0 | 2352 | 8.85 | 640 | 242 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_COUT_0 | 2352 | 8.41 | 622 | 242 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_0 | 2352 | 7.59 | 459 | 414 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_1 | 2352 | 7.98 | 482 | 419 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A2_to_Y_0 | 1848 | 1.22 | 73 | 364 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_B1_to_Y_0 | 1791 | 1.22 | 75 | 145 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_SUM_0 | 960 | 3.48 | 210 | 143 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_SUM_0 | 960 | 3.31 | 200 | 143 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_SUM_0 | 876 | 3.33 | 201 | 143 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A0_to_X_0 | 522 | 0.76 | 46 | 145 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A1_to_X_0 | 522 | 0.82 | 49 | 145 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_S_to_X_0 | 522 | 0.96 | 58 | 171 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_COUT_0 | 438 | 1.91 | 116 | 151 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_COUT_0 | 438 | 1.74 | 105 | 152 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_COUT_0 | 438 | 1.83 | 111 | 152 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A1_to_Y_0 | 402 | 0.40 | 25 | 188 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A2_to_Y_0 | 315 | 0.35 | 21 | 189 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_S_to_X_0 | 104 | 0.35 | 21 | 199 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3_B1_to_Y_0 | 600 | 0.54 | 33 | 199 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1 | 113 | 0.14 | 9 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_2 | 113 | 0.14 | 8 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1 | 113 | 0.17 | 10 | 87 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_2 | 113 | 0.19 | 11 | 88 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1 | 113 | 0.17 | 10 | 88 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_2 | 113 | 0.18 | 11 | 88 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0 | 112 | 0.14 | 8 | 88 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_0 | 112 | 0.17 | 10 | 89 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0 | 112 | 0.19 | 11 | 89 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0 | 125 | 0.16 | 10 | 90 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1 | 125 | 0.17 | 11 | 90 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0 | 116 | 0.16 | 10 | 90 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1 | 116 | 0.16 | 10 | 91 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0 | 116 | 0.20 | 12 | 91 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1 | 116 | 0.18 | 11 | 91 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0 | 144 | 0.19 | 12 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_2 | 102 | 0.12 | 7 | 90 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_2 | 102 | 0.14 | 8 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0 | 80 | 0.10 | 6 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_1 | 80 | 0.09 | 6 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0 | 101 | 0.13 | 8 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_1 | 101 | 0.14 | 9 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0 | 92 | 0.11 | 7 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0 | 92 | 0.13 | 8 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_C_to_Y_0 | 84 | 0.12 | 7 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0 | 92 | 0.11 | 6 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 92 | 0.12 | 7 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_1 | 92 | 0.13 | 8 | 94 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 149 | 0.20 | 12 | 127 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 149 | 0.21 | 15 | 127 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.22 | 15 | 128 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 149 | 0.20 | 13 | 128 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.21 | 14 | 128 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 149 | 0.19 | 12 | 129 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.20 | 13 | 129 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 149 | 0.21 | 13 | 129 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.22 | 14 | 130 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 149 | 0.23 | 14 | 130 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 149 | 0.21 | 13 | 130 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.19 | 12 | 131 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 149 | 0.19 | 12 | 131 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.20 | 12 | 131 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 149 | 0.19 | 12 | 132 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_17 | 149 | 0.19 | 12 | 132 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_18 | 149 | 0.19 | 12 | 132 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_19 | 149 | 0.20 | 12 | 133 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_20 | 149 | 0.19 | 11 | 133 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_21 | 149 | 0.18 | 11 | 133 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 148 | 0.19 | 11 | 140 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 148 | 0.21 | 13 | 140 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 145 | 0.21 | 12 | 155 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 145 | 0.20 | 12 | 155 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 145 | 0.20 | 12 | 156 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 145 | 0.19 | 11 | 156 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 145 | 0.20 | 12 | 156 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_15 | 145 | 0.17 | 10 | 156 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 144 | 0.16 | 10 | 157 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 144 | 0.15 | 9 | 157 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 144 | 0.15 | 9 | 157 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 144 | 0.16 | 9 | 158 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 144 | 0.14 | 8 | 158 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 144 | 0.13 | 8 | 158 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 144 | 0.15 | 9 | 159 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 144 | 0.13 | 8 | 159 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 144 | 0.14 | 9 | 159 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 144 | 0.14 | 8 | 160 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 144 | 0.14 | 8 | 160 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 144 | 0.13 | 8 | 160 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 144 | 0.17 | 10 | 161 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 144 | 0.14 | 8 | 161 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 144 | 0.15 | 9 | 162 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 144 | 0.12 | 7 | 162 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 144 | 0.13 | 8 | 162 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_17 | 144 | 0.15 | 9 | 163 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_18 | 144 | 0.13 | 8 | 163 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_19 | 144 | 0.13 | 8 | 163 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_20 | 144 | 0.14 | 9 | 164 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 144 | 0.13 | 8 | 164 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 144 | 0.15 | 9 | 164 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 144 | 0.18 | 11 | 165 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 144 | 0.16 | 9 | 165 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 144 | 0.20 | 12 | 165 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 144 | 0.14 | 9 | 165 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 144 | 0.16 | 10 | 166 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 144 | 0.17 | 10 | 166 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 144 | 0.15 | 9 | 166 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_14 | 144 | 0.14 | 9 | 167 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_1 | 130 | 0.19 | 11 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_2 | 130 | 0.14 | 9 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_3 | 130 | 0.15 | 9 | 108 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_0 | 129 | 0.13 | 8 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_0 | 127 | 0.15 | 9 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_1 | 127 | 0.13 | 8 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_2 | 127 | 0.14 | 8 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_1 | 121 | 0.12 | 7 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_2 | 121 | 0.11 | 6 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_3 | 121 | 0.12 | 7 | 110 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_0 | 120 | 0.11 | 7 | 110 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_4 | 136 | 0.38 | 24 | 83 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_4 | 136 | 0.35 | 21 | 84 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_0 | 135 | 0.41 | 25 | 84 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_1 | 135 | 0.41 | 25 | 85 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_2 | 135 | 0.39 | 23 | 85 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_3 | 135 | 0.41 | 25 | 86 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_0 | 135 | 0.40 | 24 | 86 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_1 | 135 | 0.36 | 22 | 86 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_2 | 135 | 0.36 | 22 | 86 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_3 | 135 | 0.36 | 22 | 87 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_0 | 116 | 0.29 | 17 | 91 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_1 | 116 | 0.28 | 17 | 92 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_2 | 116 | 0.31 | 18 | 92 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_3 | 116 | 0.26 | 16 | 92 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_0 | 116 | 0.34 | 21 | 93 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_1 | 116 | 0.25 | 15 | 93 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_2 | 116 | 0.29 | 17 | 93 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_3 | 116 | 0.23 | 14 | 93 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_1 | 122 | 0.27 | 16 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_3 | 122 | 0.28 | 17 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_4 | 122 | 0.26 | 16 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_0 | 121 | 0.27 | 16 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_2 | 121 | 0.32 | 20 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_0 | 76 | 0.19 | 12 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_1 | 76 | 0.17 | 10 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_0 | 92 | 0.20 | 12 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_1 | 92 | 0.21 | 13 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_0 | 76 | 0.20 | 12 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_1 | 76 | 0.19 | 12 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_1 | 92 | 0.22 | 13 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_2 | 123 | 0.20 | 12 | 90 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_0 | 92 | 0.22 | 13 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_1 | 107 | 0.29 | 18 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_2 | 107 | 0.28 | 17 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_0 | 106 | 0.29 | 18 | 94 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_2 | 150 | 0.39 | 24 | 121 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_4 | 150 | 0.38 | 23 | 122 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_6 | 150 | 0.41 | 25 | 122 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_8 | 150 | 0.39 | 24 | 123 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_10 | 150 | 0.38 | 24 | 123 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_12 | 150 | 0.41 | 29 | 123 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_14 | 150 | 0.38 | 23 | 124 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_16 | 150 | 0.39 | 24 | 124 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_19 | 150 | 0.37 | 23 | 124 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_21 | 150 | 0.40 | 25 | 125 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_23 | 150 | 0.40 | 24 | 125 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_25 | 150 | 0.39 | 24 | 125 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_27 | 150 | 0.40 | 25 | 126 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_29 | 150 | 0.41 | 25 | 126 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_31 | 150 | 0.38 | 24 | 126 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_33 | 150 | 0.36 | 22 | 127 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_0 | 149 | 0.37 | 22 | 134 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_1 | 149 | 0.36 | 22 | 134 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_3 | 149 | 0.34 | 21 | 134 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_5 | 149 | 0.39 | 24 | 135 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_7 | 149 | 0.39 | 24 | 135 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_9 | 149 | 0.37 | 24 | 135 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_11 | 149 | 0.41 | 28 | 136 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_13 | 149 | 0.40 | 25 | 136 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_15 | 149 | 0.36 | 22 | 137 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_17 | 149 | 0.36 | 22 | 137 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_18 | 149 | 0.41 | 25 | 137 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_20 | 149 | 0.38 | 24 | 138 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_22 | 149 | 0.37 | 23 | 138 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_24 | 149 | 0.39 | 24 | 138 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_26 | 149 | 0.33 | 20 | 139 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_28 | 149 | 0.32 | 19 | 139 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_30 | 149 | 0.29 | 17 | 139 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_32 | 149 | 0.41 | 25 | 140 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_1 | 148 | 0.30 | 18 | 141 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_2 | 147 | 0.26 | 15 | 148 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_3 | 148 | 0.28 | 17 | 141 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_4 | 147 | 0.29 | 18 | 149 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_5 | 148 | 0.26 | 16 | 141 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_6 | 147 | 0.25 | 15 | 149 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_7 | 148 | 0.31 | 18 | 142 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_8 | 147 | 0.28 | 17 | 149 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_9 | 148 | 0.26 | 16 | 142 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_10 | 147 | 0.27 | 16 | 150 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_12 | 147 | 0.25 | 15 | 150 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_13 | 148 | 0.27 | 16 | 143 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_14 | 147 | 0.23 | 14 | 150 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_15 | 148 | 0.24 | 15 | 143 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_16 | 147 | 0.25 | 15 | 151 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_17 | 148 | 0.30 | 18 | 144 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_18 | 147 | 0.22 | 13 | 151 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_19 | 148 | 0.35 | 21 | 144 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_20 | 147 | 0.22 | 13 | 152 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_21 | 148 | 0.27 | 16 | 144 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_23 | 148 | 0.25 | 15 | 145 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_24 | 147 | 0.30 | 18 | 152 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_25 | 148 | 0.33 | 20 | 145 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_26 | 147 | 0.31 | 19 | 153 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_27 | 148 | 0.34 | 21 | 145 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_28 | 147 | 0.32 | 19 | 153 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_29 | 148 | 0.33 | 20 | 146 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_30 | 147 | 0.32 | 19 | 153 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_31 | 148 | 0.30 | 18 | 146 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_32 | 147 | 0.33 | 20 | 154 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_34 | 147 | 0.32 | 19 | 154 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_35 | 148 | 0.35 | 21 | 147 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_36 | 147 | 0.25 | 15 | 154 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_37 | 148 | 0.30 | 18 | 147 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_38 | 147 | 0.29 | 17 | 155 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_39 | 148 | 0.29 | 17 | 147 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_40 | 148 | 0.29 | 17 | 148 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_41 | 149 | 0.21 | 13 | 137 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_42 | 149 | 0.25 | 15 | 138 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_43 | 149 | 0.24 | 14 | 138 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_0 | 147 | 0.29 | 17 | 148 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_11 | 148 | 0.36 | 22 | 143 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_22 | 147 | 0.26 | 16 | 152 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_33 | 148 | 0.32 | 19 | 146 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_3 | 138 | 0.28 | 17 | 107 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_6 | 138 | 0.26 | 15 | 108 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_0 | 138 | 0.35 | 21 | 100 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_1 | 138 | 0.26 | 15 | 100 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_2 | 138 | 0.26 | 16 | 106 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_4 | 138 | 0.23 | 14 | 107 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_5 | 138 | 0.31 | 19 | 108 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_0 | 138 | 0.33 | 20 | 100 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_1 | 138 | 0.34 | 20 | 100 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_2 | 138 | 0.36 | 22 | 100 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_3 | 138 | 0.28 | 17 | 100 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_4 | 138 | 0.33 | 20 | 100 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_5 | 138 | 0.23 | 14 | 100 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_2 | 126 | 0.18 | 11 | 90 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_SUM_0 | 1352 | 3.86 | 235 | 138 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_SUM_0 | 1352 | 3.74 | 228 | 146 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_SUM_0 | 1352 | 3.50 | 214 | 146 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_B1_to_Y_0 | 1014 | 0.44 | 27 | 154 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A0_to_X_0 | 676 | 0.55 | 33 | 154 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A1_to_X_0 | 676 | 0.61 | 37 | 158 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_S_to_X_0 | 676 | 0.92 | 56 | 179 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_COUT_0 | 676 | 2.46 | 150 | 180 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_COUT_0 | 676 | 2.37 | 145 | 182 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_COUT_0 | 676 | 2.21 | 135 | 192 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0 | 338 | 0.47 | 29 | 221 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A1_to_Y_0 | 338 | 0.31 | 19 | 221 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A2_to_Y_0 | 338 | 0.31 | 19 | 226 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_B1_to_Y_0 | 1884 | 1.00 | 61 | 235 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0 | 544 | 0.62 | 38 | 235 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_SUM_0 | 416 | 1.25 | 75 | 235 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A1_to_Y_0 | 208 | 0.24 | 14 | 235 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A0_to_X_0 | 208 | 0.33 | 20 | 235 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A1_to_X_0 | 208 | 0.29 | 18 | 235 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_S_to_X_0 | 208 | 0.38 | 23 | 236 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_SUM_0 | 208 | 0.75 | 45 | 236 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_SUM_0 | 208 | 0.63 | 38 | 236 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A2_to_Y_0 | 156 | 0.21 | 13 | 236 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_COUT_0 | 104 | 0.38 | 23 | 236 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_COUT_0 | 104 | 0.34 | 20 | 236 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_COUT_0 | 104 | 0.31 | 19 | 236 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0 | 684 | 0.61 | 37 | 236 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_B1_to_Y_0 | 552 | 0.32 | 20 | 236 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A1_to_Y_0 | 304 | 0.20 | 12 | 236 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid2_CIN_to_SUM_0 | 208 | 0.58 | 35 | 236 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A2_to_Y_0 | 136 | 0.17 | 10 | 236 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A0_to_X_0 | 104 | 0.16 | 10 | 236 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A1_to_X_0 | 104 | 0.21 | 13 | 236 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_S_to_X_0 | 104 | 0.22 | 13 | 236 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.54 | 33 | 236 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3_B1_to_Y_0 | 600 | 0.31 | 19 | 236 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_0 | 3822 | 1.53 | 94 | 273 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_1 | 3822 | 1.67 | 103 | 273 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_2 | 3822 | 1.73 | 106 | 273 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 2.63 | 160 | 273 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 2.58 | 156 | 273 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A0_to_X_0 | 2940 | 2.55 | 155 | 273 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A1_to_X_0 | 2940 | 2.52 | 153 | 363 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_S_to_X_0 | 2940 | 3.23 | 196 | 378 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_0 | 2646 | 6.52 | 393 | 378 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_1 | 2646 | 6.79 | 410 | 393 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_0 | 2646 | 6.24 | 377 | 393 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_1 | 2646 | 6.30 | 380 | 393 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A1_to_Y_0 | 2457 | 1.19 | 73 | 393 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_COUT_0 | 2352 | 6.75 | 407 | 394 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_COUT_0 | 2352 | 6.41 | 387 | 394 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_COUT_0 | 2352 | 6.35 | 383 | 444 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_0 | 2352 | 5.82 | 352 | 455 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_1 | 2352 | 5.79 | 349 | 455 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A2_to_Y_0 | 1848 | 1.10 | 67 | 462 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_B1_to_Y_0 | 1791 | 0.61 | 37 | 163 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_SUM_0 | 1260 | 2.33 | 141 | 163 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_SUM_0 | 1236 | 2.29 | 138 | 163 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_SUM_0 | 984 | 1.70 | 102 | 171 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout_A_to_Y_0 | 915 | 0.66 | 40 | 182 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A0_to_X_0 | 834 | 0.57 | 35 | 182 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A1_to_X_0 | 834 | 0.59 | 36 | 210 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_COUT_0 | 690 | 1.39 | 84 | 212 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_COUT_0 | 660 | 1.43 | 86 | 214 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_COUT_0 | 624 | 1.35 | 81 | 222 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_S_to_X_0 | 522 | 0.48 | 29 | 236 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A1_to_Y_0 | 402 | 0.22 | 13 | 240 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A2_to_Y_0 | 315 | 0.21 | 13 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_4 | 136 | 0.15 | 10 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_4 | 136 | 0.13 | 8 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_0 | 135 | 0.18 | 11 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_1 | 135 | 0.16 | 10 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_2 | 135 | 0.17 | 11 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_3 | 135 | 0.19 | 12 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_0 | 135 | 0.17 | 10 | 178 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_1 | 135 | 0.21 | 13 | 181 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_2 | 135 | 0.25 | 16 | 192 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_3 | 135 | 0.26 | 16 | 220 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1 | 113 | 0.11 | 6 | 226 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_2 | 113 | 0.11 | 7 | 227 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1 | 113 | 0.13 | 8 | 230 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_2 | 113 | 0.13 | 8 | 230 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1 | 113 | 0.13 | 8 | 231 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_2 | 113 | 0.11 | 7 | 232 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0 | 112 | 0.09 | 6 | 232 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_0 | 112 | 0.10 | 6 | 232 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0 | 112 | 0.13 | 8 | 232 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_0 | 148 | 0.29 | 18 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_1 | 148 | 0.27 | 16 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_2 | 148 | 0.23 | 14 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_3 | 148 | 0.21 | 13 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_4 | 148 | 0.19 | 11 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_5 | 148 | 0.20 | 12 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_2 | 132 | 0.18 | 11 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_4 | 132 | 0.17 | 10 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_6 | 132 | 0.16 | 10 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_0 | 131 | 0.20 | 12 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_1 | 131 | 0.20 | 12 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_3 | 131 | 0.20 | 12 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_5 | 131 | 0.16 | 10 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_2 | 126 | 0.08 | 5 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0 | 125 | 0.11 | 7 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1 | 125 | 0.08 | 5 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0 | 116 | 0.09 | 6 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1 | 116 | 0.08 | 5 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0 | 116 | 0.09 | 6 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1 | 116 | 0.10 | 6 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0 | 144 | 0.09 | 5 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_0 | 122 | 0.16 | 9 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_1 | 122 | 0.14 | 8 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_2 | 122 | 0.15 | 9 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_3 | 122 | 0.12 | 7 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_2 | 102 | 0.07 | 4 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0 | 101 | 0.06 | 4 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_1 | 101 | 0.07 | 4 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0 | 80 | 0.05 | 3 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_1 | 80 | 0.05 | 3 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_0 | 76 | 0.11 | 7 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_1 | 76 | 0.09 | 6 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_0 | 108 | 0.12 | 7 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_1 | 108 | 0.11 | 7 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0 | 92 | 0.10 | 6 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0 | 92 | 0.08 | 5 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_C_to_Y_0 | 84 | 0.06 | 4 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_0 | 76 | 0.09 | 6 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_1 | 76 | 0.13 | 8 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_1 | 123 | 0.18 | 11 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_2 | 123 | 0.17 | 10 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_0 | 122 | 0.18 | 11 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_0 | 108 | 0.16 | 10 | 236 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_1 | 108 | 0.17 | 10 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0 | 92 | 0.05 | 3 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 92 | 0.07 | 4 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_1 | 92 | 0.06 | 4 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 149 | 0.10 | 6 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 149 | 0.13 | 8 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.14 | 9 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 149 | 0.14 | 8 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.14 | 9 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 149 | 0.11 | 7 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.10 | 6 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 149 | 0.11 | 7 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.11 | 7 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 149 | 0.13 | 8 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 149 | 0.14 | 8 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.12 | 8 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 149 | 0.12 | 8 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.10 | 6 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 149 | 0.11 | 7 | 266 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_17 | 149 | 0.13 | 8 | 370 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_18 | 149 | 0.11 | 7 | 386 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_19 | 149 | 0.14 | 8 | 393 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_20 | 149 | 0.15 | 9 | 393 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_21 | 149 | 0.10 | 6 | 394 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 148 | 0.14 | 9 | 444 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 148 | 0.18 | 11 | 449 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_0 | 147 | 0.20 | 12 | 462 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_1 | 147 | 0.14 | 8 | 462 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_2 | 147 | 0.16 | 9 | 462 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_3 | 147 | 0.17 | 10 | 462 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_4 | 147 | 0.22 | 14 | 463 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_5 | 147 | 0.22 | 13 | 464 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_6 | 147 | 0.22 | 13 | 464 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_7 | 147 | 0.17 | 10 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_8 | 147 | 0.25 | 15 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_9 | 147 | 0.27 | 16 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_10 | 147 | 0.24 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_11 | 147 | 0.23 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_12 | 147 | 0.26 | 15 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_13 | 147 | 0.27 | 16 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_14 | 147 | 0.21 | 13 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_15 | 147 | 0.30 | 18 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_16 | 147 | 0.27 | 16 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_17 | 147 | 0.30 | 18 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_18 | 147 | 0.30 | 18 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_19 | 147 | 0.31 | 19 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_20 | 147 | 0.32 | 19 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_21 | 147 | 0.28 | 17 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_22 | 147 | 0.25 | 15 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_23 | 147 | 0.24 | 15 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_24 | 147 | 0.22 | 13 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_25 | 147 | 0.25 | 15 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_26 | 147 | 0.22 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_27 | 147 | 0.20 | 12 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_28 | 147 | 0.20 | 12 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_29 | 147 | 0.23 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_30 | 147 | 0.23 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_31 | 147 | 0.23 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_32 | 147 | 0.22 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_33 | 147 | 0.19 | 11 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_34 | 147 | 0.26 | 16 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_35 | 147 | 0.21 | 13 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_36 | 147 | 0.25 | 15 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_37 | 147 | 0.21 | 13 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_38 | 147 | 0.19 | 11 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_39 | 147 | 0.24 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_40 | 147 | 0.27 | 16 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_41 | 147 | 0.17 | 10 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_42 | 147 | 0.23 | 14 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_43 | 147 | 0.16 | 10 | 471 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_0 | 147 | 0.20 | 12 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_1 | 147 | 0.21 | 14 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_2 | 147 | 0.21 | 13 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_3 | 147 | 0.18 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_4 | 147 | 0.19 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_5 | 147 | 0.22 | 13 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_6 | 147 | 0.19 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_7 | 147 | 0.24 | 14 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_8 | 147 | 0.16 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_9 | 147 | 0.20 | 12 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_10 | 147 | 0.15 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_11 | 147 | 0.19 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_12 | 147 | 0.20 | 12 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_13 | 147 | 0.16 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_14 | 147 | 0.17 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_15 | 147 | 0.17 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_16 | 147 | 0.21 | 13 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_17 | 147 | 0.14 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_18 | 147 | 0.19 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_19 | 147 | 0.16 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_20 | 147 | 0.15 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_21 | 147 | 0.16 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_22 | 147 | 0.17 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_23 | 147 | 0.16 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_24 | 147 | 0.16 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_25 | 147 | 0.20 | 12 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_26 | 147 | 0.14 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_27 | 147 | 0.18 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_28 | 147 | 0.17 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_29 | 147 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_30 | 147 | 0.15 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_31 | 147 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_32 | 147 | 0.18 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_33 | 147 | 0.17 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_34 | 147 | 0.17 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_35 | 147 | 0.19 | 12 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_36 | 147 | 0.16 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_37 | 147 | 0.19 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_38 | 147 | 0.17 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_39 | 147 | 0.19 | 12 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_40 | 147 | 0.16 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_41 | 147 | 0.16 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_42 | 147 | 0.18 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_43 | 147 | 0.16 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_44 | 147 | 0.21 | 13 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_45 | 147 | 0.15 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_46 | 147 | 0.18 | 11 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_47 | 147 | 0.16 | 10 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 145 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 145 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 145 | 0.10 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 145 | 0.10 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 145 | 0.15 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_15 | 145 | 0.15 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 144 | 0.08 | 5 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 144 | 0.09 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 144 | 0.10 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 144 | 0.11 | 7 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 144 | 0.09 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 144 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 144 | 0.10 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 144 | 0.09 | 5 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 144 | 0.12 | 7 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 144 | 0.10 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 144 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 144 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 144 | 0.07 | 4 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 144 | 0.10 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 144 | 0.09 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 144 | 0.11 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 144 | 0.09 | 5 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_17 | 144 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_18 | 144 | 0.13 | 8 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_19 | 144 | 0.12 | 7 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_20 | 144 | 0.07 | 4 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 144 | 0.09 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 144 | 0.09 | 5 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 144 | 0.09 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 144 | 0.10 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 144 | 0.16 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 144 | 0.15 | 9 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 144 | 0.11 | 7 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 144 | 0.09 | 5 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 144 | 0.11 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_14 | 144 | 0.09 | 6 | 472 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_1 | 149 | 0.23 | 14 | 153 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_3 | 149 | 0.16 | 10 | 153 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_5 | 149 | 0.23 | 14 | 153 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_7 | 149 | 0.12 | 7 | 209 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_9 | 149 | 0.16 | 10 | 238 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_11 | 149 | 0.14 | 8 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_0 | 148 | 0.15 | 9 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_2 | 148 | 0.13 | 8 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_4 | 148 | 0.16 | 10 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_6 | 148 | 0.15 | 9 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_8 | 148 | 0.16 | 10 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_10 | 148 | 0.14 | 8 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_0 | 143 | 0.17 | 10 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_1 | 143 | 0.16 | 10 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_2 | 143 | 0.14 | 9 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_3 | 143 | 0.15 | 9 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_4 | 143 | 0.15 | 9 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_5 | 143 | 0.17 | 11 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_6 | 143 | 0.16 | 11 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_7 | 143 | 0.14 | 9 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_8 | 143 | 0.16 | 10 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_9 | 143 | 0.16 | 10 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_10 | 143 | 0.16 | 12 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_11 | 143 | 0.15 | 9 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_1 | 130 | 0.08 | 5 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_2 | 130 | 0.09 | 6 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_3 | 130 | 0.08 | 5 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_0 | 129 | 0.07 | 5 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_0 | 127 | 0.07 | 5 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_1 | 127 | 0.07 | 4 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_2 | 127 | 0.07 | 5 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_1 | 121 | 0.06 | 4 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_2 | 121 | 0.06 | 4 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_3 | 121 | 0.06 | 4 | 248 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_0 | 120 | 0.06 | 4 | 248 |
 
 ## 5. Numerical options
 
@@ -429,55 +459,56 @@ re-simulation.
 
 | Configuration | Grid points | Median difference (%) | Worst (%) | Worst (ps) | Worst item |
 |---------------|------------:|----------------------:|----------:|-----------:|------------|
-| sky130_hd_aged | 52 | 2.22 | 56.47 | 203.63 | sky130_fd_sc_hd__fa_1/tt_fresh/delay/CIN-SUM~pos/fall |
-| sg13g2_aged | 12 | 0.03 | 0.15 | 1.14 | sg13g2_nand3_1/tt_fresh/slew/B-Y/rise |
+| sky130_hd_aged | 68 | 0.01 | 0.24 | 4.39 | sky130_fd_sc_hd__mux2_1/tt_fresh/slew/S-X~neg/rise |
+| sg13g2_aged | 36 | 0.02 | 0.19 | 1.24 | sg13g2_xor2_1/tt_fresh/slew/A-X/rise |
 
 signoff's reference check compares the fresh tables with the kit's own at tt_fresh.
 
 | Configuration | Figure | Median error (%) |
 |---------------|--------|-----------------:|
-| sky130_hd_aged | kit_median_error_tt_fresh_extracted_pct | 6.45 |
-| sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 3.83 |
+| sky130_hd_aged | kit_median_error_tt_fresh_extracted_pct | 6.89 |
+| sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 2.29 |
 
 ## 6. CI on 2 cores
 
-`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit b2aa753, pinned to two cores, with an empty HOME.
+`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 260219a, pinned to two cores, with an empty HOME.
 make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.
 
 | Step | Wall (min) | CPU (min) |
 |------|-----------:|----------:|
-| pytest | 1.7 | 1.7 |
-| ci-sample | 17.4 | 27.0 |
-| signoff sky130_hd_aged | 0.4 | 0.7 |
-| signoff sky130_hd_ci | 6.1 | 7.7 |
-| signoff sg13g2_aged | 0.1 | 0.1 |
+| pytest | 1.3 | 1.2 |
+| ci-sweep | 8.3 | 16.3 |
+| ci-sample | 10.6 | 20.1 |
+| signoff sky130_hd_aged | 0.4 | 0.8 |
+| signoff sky130_hd_ci | 5.3 | 10.1 |
+| signoff sg13g2_aged | 0.1 | 0.2 |
 | signoff sg13g2_ci | 0.1 | 0.1 |
-| signoff | 6.7 | 8.7 |
-| ci | 26.7 | 38.4 |
+| signoff | 6.0 | 11.2 |
+| ci | 18.4 | 33.1 |
 
 The CI sample's sessions in that run are summed below by cell and stage.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes |
 |-----|------|-------|---------:|-----------:|-------------:|
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.6 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.9 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 1.1 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.5 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.9 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 2.7 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.9 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.0 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.9 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.3 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 2.1 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 0.9 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.0 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.2 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.8 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.4 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.1 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 2.5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.4 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.8 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.8 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 0.9 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 1.9 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 0.8 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 0.8 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 6 | 608 | 0.7 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.4 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 1.8 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 3.2 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.3 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 1.1 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 2.4 |
 
 The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on
 sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in
@@ -489,27 +520,62 @@ records for dfrbp_1.
 
 | Item | CPU (min) | Basis |
 |------|----------:|-------|
-| sky130_fd_sc_hd__a21oi_1 | 7.8 | measured, 10036 transients |
-| sky130_fd_sc_hd__inv_8 | 5.4 | measured, 3898 transients |
-| sg13g2_nand3_1 | 6.9 | measured, 5466 transients |
-| sky130_fd_sc_hd__ebufn_2 | 15.4 | estimate, 11694 transients at 77 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
-| sg13g2_dfrbp_1 | 31.3 | estimate, 1668 transients at 1126 ms, 2 arc-states, 225 grid points at 2 shifts and 64 at 6 |
-| sg13g2_dfrbp_1 constraints | 117.6 | estimate, 6264 probes at 1126 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
-| holdout | 17.6 | measured for the built cells (5.0 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
-| signoff | 3.9 | estimate, measured CPU a cell of each configuration times its locked cells |
-| planted faults | 6.0 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
-| pytest | 1.7 | measured |
-| total | 213.5 | against 120 CPU-minutes, 60 minutes on 2 cores |
+| sky130_fd_sc_hd__a21oi_1 | 6.0 | measured, 10036 transients |
+| sky130_fd_sc_hd__inv_8 | 4.4 | measured, 3898 transients |
+| sg13g2_nand3_1 | 5.3 | measured, 5466 transients |
+| sky130_fd_sc_hd__ebufn_2 | 8.5 | estimate, 11694 transients at 42 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
+| sg13g2_dfrbp_1 | 26.8 | estimate, 1668 transients at 965 ms, 2 arc-states, 225 grid points at 2 shifts and 64 at 6 |
+| sg13g2_dfrbp_1 constraints | 100.8 | estimate, 6264 probes at 965 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
+| holdout | 12.8 | measured for the built cells (3.0 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
+| signoff | 8.8 | estimate, measured CPU a cell of each configuration times its locked cells |
+| planted faults | 5.2 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
+| pytest | 1.2 | measured |
+| total | 179.8 | against 120 CPU-minutes, 60 minutes on 2 cores |
 
 The total is over the limit, so the levers below are costed, each added to those above it.
 None of them drops a cell, a grid point or a held-out point.
 
 | Lever | What it does | Total with it (CPU min) |
 |-------|--------------|------------------------:|
-| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 206.1 |
-| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 146.1 |
-| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 121.0 |
-| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 101.7 |
-| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 94.4 |
+| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 173.4 |
+| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 122.0 |
+| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 100.5 |
+| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 83.9 |
+| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 78.7 |
 
-With warm starts across points, interpolated searches, one-edge probes and dfrbp_1 shift list, the estimate is 101.7 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8 and with dfrbp_1 in step 7, and the budget is measured again on 2 cores there.
+With warm starts across points, interpolated searches and one-edge probes, the estimate is 100.5 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8, and the budget is measured again on 2 cores there.
+
+## 7. Cores shared among the kits
+
+Each run below started from a clean clone and an empty build folder, pinned by taskset to the
+cores given, and timed its stages with /usr/bin/time. The full builds ran make with an empty
+HOME. The sweep stage runs the grid rounds and sweep sessions of both kits, holdout the
+held-out sessions of both, ci-sweep the CI sample's sweeps inside make, and make the whole
+build. The busy share is the CPU time over the wall time of all the run's cores. Other runs
+shared the machine on the cores left over, and the CPU time of the same sessions moves with
+that load, so the busy share compares runs more steadily than the wall time alone.
+
+| Run | What ran | Commit | Date | Cores | Log |
+|----:|----------|--------|------|------:|-----|
+| 1 | before, the kits side by side on half the cores each, its Makefile with the sweep and holdout stages timed | efbcf8c | 2026-12-20T19:41Z | 6 | 1-full-build-before.txt |
+| 2 | the kits in turn on every core, the sweep stage alone | efbcf8c | 2026-12-20T19:11Z | 6 | 2-sweep-kits-in-turn.txt |
+| 3 | after, both kits on one pool of every core | e22f11c | 2026-12-20T20:34Z | 6 | 3-full-build-after.txt |
+| 4 | CI sample, the kits side by side on a core each | e22f11c | 2026-12-20T19:58Z | 2 | 4-ci-sweep-side-by-side.txt |
+| 5 | CI sample, each kit on both cores in turn | e22f11c | 2026-12-20T19:52Z | 2 | 5-ci-sweep-kits-in-turn.txt |
+| 6 | CI sample, both kits on one pool | e22f11c | 2026-12-20T19:45Z | 2 | 6-ci-sweep-one-pool.txt |
+
+The stages each run timed are below.
+
+| Run | Stage | Wall (min) | CPU (min) | Busy (%) |
+|----:|-------|-----------:|----------:|---------:|
+| 1 | sweep | 34.9 | 132.8 | 63 |
+| 1 | holdout | 5.1 | 25.8 | 85 |
+| 1 | make | 52.9 | 192.5 | 61 |
+| 2 | sweep | 29.3 | 150.7 | 86 |
+| 3 | sweep | 24.9 | 147.1 | 99 |
+| 3 | holdout | 3.4 | 19.0 | 95 |
+| 3 | ci-sweep | 3.3 | 11.1 | 55 |
+| 3 | make | 38.1 | 192.2 | 84 |
+| 4 | sweep | 9.3 | 13.6 | 73 |
+| 5 | sweep | 6.3 | 11.6 | 92 |
+| 6 | sweep | 6.7 | 12.9 | 97 |
