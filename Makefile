@@ -14,7 +14,7 @@ CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
 .PHONY: all venv netlists sweep fit holdout lib ci-sample ci-fit ci-holdout ci-checks ci-write \
         ci-netlist-inv_8 ci-vth-check ci-anchor-check signoff compare-signoff ci-compare-signoff \
-        capacitance-study reference test pending cost performance candidate clean
+        capacitance-study reference paths ci-paths committed-paths test pending cost performance candidate clean
 
 # The package of this tree comes first, also in a copy of the project
 # whose virtual environment still points at the original sources.
@@ -74,12 +74,19 @@ holdout: fit
 	$(call timed,holdout) $(CLI) holdout --report reports/holdout.md
 	$(CLI) anchor-check
 
-lib: holdout ci-sample
+# The adder is timed on each library as write would make it, so that write
+# can leave out the cells of a path that misses; the gate is then run on
+# the libraries written.
+paths: holdout ci-sample
+	$(CLI) paths --report reports/paths.md --also build/ci
+
+lib: holdout paths ci-sample
 	for shift in $(SHIFTS); do \
 	  $(CLI) write --kit sky130A --dvth 0.$$shift --out lib/sky130_hd_aged_tt_$${shift}mV.lib || exit 1; \
 	  $(CLI) write --kit ihp-sg13g2 --dvth 0.$$shift --out lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
 	done
 	$(CLI) holdout --check lib/*.lib
+	$(CLI) paths --check 'lib/*.lib'
 	mkdir -p lib/ci
 	cp build/ci/lib/*.lib lib/ci/
 
@@ -92,8 +99,9 @@ lib: holdout ci-sample
 ci-sample: venv
 	rm -rf build/ci
 	$(call timed,ci-sweep) $(CI_CLI) sweep $(KITS_CI) --dvth $(DVTH_CI)
-	$(MAKE) ci-fit ci-checks ci-write
+	$(MAKE) ci-fit ci-checks ci-paths ci-write
 	$(CI_CLI) holdout --check build/ci/lib/*.lib
+	$(CI_CLI) paths --check 'build/ci/lib/*.lib'
 
 # Stages of the CI sample, each alone, for the planted faults' builds
 JOBS ?= 0
@@ -107,6 +115,9 @@ ci-holdout:
 ci-checks: ci-vth-check
 	$(CI_CLI) holdout --jobs $(JOBS) --report build/ci/holdout.md
 	$(CI_CLI) anchor-check
+
+ci-paths:
+	$(call timed,ci-paths) $(CI_CLI) paths --jobs $(JOBS) --report build/ci/paths.md
 
 ci-write:
 	for shift in $(SHIFTS); do \
@@ -144,15 +155,18 @@ test: venv
 	$(call timed,ci-sample) $(MAKE) ci-sample
 	$(call timed,signoff) $(MAKE) signoff
 	$(MAKE) ci-compare-signoff
+	$(call timed,committed-paths) $(MAKE) committed-paths
 
 # Held-out ngspice against signoff's own re-simulation at 155 mV
 compare-signoff:
 	$(CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_aged/report.json
 	$(CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_aged/report.json
 
+# nand3_1, the CI sample's one sg13g2 cell so far, is left out at 155 mV,
+# the one held-out shift that is also a signoff corner, so sg13g2_ci has
+# nothing to compare; signoff/pending names it.
 ci-compare-signoff:
 	$(CI_CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_ci/report.json
-	$(CI_CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_ci/report.json
 
 # Input charge windows on swept cells against the kits' pin capacitances,
 # the fresh tables against the kits' own, and xor2_1's default groups
@@ -166,6 +180,10 @@ reference: capacitance-study
 	  --signoff build/signoff/sky130_hd_aged --signoff build/signoff/sg13g2_aged \
 	  --capacitance build/sky130A/capacitance_study.json --capacitance build/ihp-sg13g2/capacitance_study.json \
 	  --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib
+
+# The committed libraries' adder on the full build's netlists
+committed-paths: netlists
+	$(CLI) paths --check 'lib/*.lib'
 
 pending:
 	@cat signoff/pending

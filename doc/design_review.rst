@@ -10,7 +10,8 @@ Design review findings
 This table holds the findings of the design review held before design work (R1 to R13), the
 cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
 R18), those of step 4 (S1 to S7), those of the third review of the plan (R19 to R25) and those of
-steps 4a and 4b (S8 to S12), with how each is handled and what covers it. Step numbers
+steps 4a and 4b (S8 to S12), the repeated-input case of the second review (C5) and those of
+step 5 (S13 to S15), with how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -36,9 +37,14 @@ The findings of the design review are listed below with their severity as the re
    * - R2
      - Yosys cannot map the adder to either aged library
      - high
-     - Not built. The adder is to be mapped with abc -g, then by a techmap per kit with tied pins
-       and extract_fa onto fa_1, and no cell may lie outside the library.
-     - Not covered yet (step 5)
+     - tcl/yosys/map_adder.tcl maps adders/adder4.v with abc -g to Yosys's own gates, then
+       techmap rules that mapping.py builds from the library's cells put each gate onto a cell
+       with tied pins, after extract_fa has put full adders onto fa_1 where the library holds it.
+       The script asserts that no Yosys cell is left and that every cell is the library's, and
+       mapping.check_netlist checks the netlist Yosys writes the same way.
+     - tests/test_mapping.py::test_the_adder_maps_onto_each_committed_library,
+       tests/test_mapping.py::test_the_mapped_adder_adds_on_every_input_vector and
+       tests/test_mapping.py::test_a_cell_outside_the_library_fails_naming_the_library
    * - R3
      - write runs before holdout but needs its verdicts
      - medium
@@ -217,14 +223,20 @@ R17 and R18 to step 3, and R15 and R16 to step 5.
    * - R15
      - The sky130 adder mapping crashes Yosys with abc -g AOI3,MUX
      - high
-     - Not built. NAND joins the gate list and maps onto a21oi_1 with B1 tied to 0.
-     - Not covered yet (step 5)
+     - NAND is on every gate list (mapping.REQUIRED_GATES) and maps onto a21oi_1 with B1 tied to
+       0, the side state A1 and A2 were characterised in, or onto nand3_1 with C tied to 1.
+     - tests/test_mapping.py::test_the_adder_maps_onto_each_committed_library, and CI maps the
+       adder with every library written (paths --check on lib/*.lib and build/ci/lib/*.lib)
    * - R16
      - A fixed techmap fails whenever a library lacks one of its cells
      - medium
-     - Not built. The gate list and techmap rules are to be built from the cells each library
-       holds, failing with the library's name only when no complete set remains.
-     - Not covered yet (step 5)
+     - mapping.map_rules builds the gate list, extract_fa and the techmap rules from the cells
+       the library holds, taking each gate's first rule whose cell is there. NOT falls back to
+       a21oi_1 with A2 = 1 and B1 = 0 where inv_8 is absent. A library without a cell for NAND
+       and NOT fails with its name and path.
+     - tests/test_mapping.py::test_each_complete_subset_maps_onto_its_own_cells_only and
+       tests/test_mapping.py::test_a_subset_without_a_nand_cell_fails_naming_the_library, on
+       both CI samples and each full library less one cell
    * - R17
      - No wired check catches the dropped-anchor fault
      - medium
@@ -514,3 +526,74 @@ report as it stood after step 4a.
        by memory, where too high a figure gives fewer cores, never more. A peak of ngspice's own
        needs a process between Python and ngspice, such as /usr/bin/time.
      - Not covered yet; the performance report, section 4, says what the figure is
+
+9. Findings of step 5
+=====================
+
+The repeated-input case below was raised in the second review of the plan beside R15 and R16.
+The findings after it came from timing the adder with every written library and with the
+libraries as write would make them (reports/paths.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - A repeated signal in place of a tie (NOT as nand3_1 with A, B and C on one net) switches
+       every input at once, a state no arc was characterised in
+     - medium
+     - Each NOT and NAND rule ties its spare pins to the levels of the characterised side state
+       (a21oi_1 B1 = 0, nand3_1 C = 1 or B = C = 1). mapping.check_rule refuses a rule that drives
+       two pins from one gate port, and mapping.check_netlist refuses a mapped instance that
+       takes one net on two inputs.
+     - tests/test_mapping.py::test_one_gate_port_on_three_pins_is_refused,
+       tests/test_mapping.py::test_no_rule_drives_two_pins_from_one_gate_port,
+       tests/test_mapping.py::test_one_net_on_two_inputs_of_an_instance_fails and
+       tests/test_mapping.py::test_each_tie_holds_the_characterised_side_state
+   * - S13
+     - The CI sample's sg13g2 adder misses the timed-path gate at 155 mV
+     - high
+     - Mapped onto nand3_1 alone, the adder's worst true path runs through 14 nand3_1 stages.
+       ngspice gives 1216.08 ps where OpenSTA gives 1081.44 ps (+12.45%), against +5.80% at
+       0 mV and +8.14% at 50 mV. A stage whose output rises is about 20% slower in the path than
+       its table says. A lone nand3_1 at 155 mV and 5 fF gave 65.9 ps from a straight 50.8 ps
+       ramp on A, as its table does, and 77.9 ps from the falling edge of another nand3_1 with
+       the same 20% to 80% time, whose tail is far slower than a ramp's. The tables are taken
+       with straight ramps, as signoff re-simulates them by default and as the sky130 kit's
+       Liberty names its own driver waveform (ramp). The same nand3_1 model from the full build times this netlist at
+       1081.13 ps, so it is the model in this circuit that misses, and the full library's own
+       adder, through xor2_1 and six nand3_1 stages, is within the gate (+4.27%). paths times
+       every library as write would make it, and write leaves out the cells of a path that
+       misses at that shift, so the CI sample's library at 155 mV holds no cell, sg13g2_ci gives
+       that corner no library, and signoff/pending names it with the error. compare-signoff has
+       nothing to compare for sg13g2_ci at 155 mV and is listed as not run. Open until a
+       characterisation input closer to a cell's own edge is brought in with signoff's
+       agreement.
+     - reports/paths.md, tests/test_path_record.py::test_a_missed_row_leaves_its_path_cells_out_at_its_shift,
+       tests/test_path_record.py::test_the_gate_times_the_family_and_names_the_emptied_library and
+       paths --check in CI, which fails on any written library past the gate
+   * - S14
+     - OpenSTA's worst path can be false
+     - medium
+     - With the full sg13g2 library at 50 and 155 mV, OpenSTA's worst path takes a[0] through
+       xor2_1 into the carry chain, but with b[0] = 1 the carry does not change when a[0] does,
+       so no input vector sensitises it. OpenSTA reports its 100 worst paths, and the first that
+       some vector sensitises, every net with the edge OpenSTA gives it, is timed. The report
+       gives the count of worse false paths and OpenSTA's worst arrival.
+     - tests/test_paths.py::test_first_true_path_skips_a_false_path_and_counts_it, on the false
+       carry path through the XOR of tests/cases/paths/carry.v
+   * - S15
+     - KLU reports a singular matrix at the operating point of the mapped adder
+     - low
+     - A nand3_1 whose two lower inputs are low leaves the node between its series NMOS with no
+       DC path, which no arc deck sets up. KLU reported a singular matrix before gmin stepping
+       solved it, where ngspice's default solver reported nothing and gave the same delays to
+       0.01 ps on the CI sample's sg13g2 path, so path decks leave KLU off (paths.PATH_OPTIONS).
+       The verdict table is unchanged: any singular-matrix line still fails a run.
+     - every path deck of CI, judged by spice.judge
+

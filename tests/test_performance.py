@@ -99,6 +99,8 @@ ci: something else
 time: ci-sample 600.00 s wall, 1100.00 s user, 40.00 s system
 time: signoff sky130_hd_ci 60.00 s wall, 90.00 s user, 6.00 s system
 time: signoff 200.00 s wall, 300.00 s user, 12.00 s system
+time: ci-paths 100.00 s wall, 150.00 s user, 6.00 s system
+time: committed-paths 50.00 s wall, 45.00 s user, 3.00 s system
 time: ci 1200.00 s wall, 1800.00 s user, 90.00 s system
 """
 
@@ -110,7 +112,8 @@ def test_ci_log_steps_are_read_with_user_and_system_time(tmp_path):
 
     assert steps["ci"].wall_s == 1200.0 and steps["ci"].cpu_s == 1890.0
     assert steps["signoff sky130_hd_ci"].cpu_s == 96.0
-    assert list(steps) == ["pytest", "ci-sample", "signoff sky130_hd_ci", "signoff", "ci"]
+    assert list(steps) == ["pytest", "ci-sample", "signoff sky130_hd_ci", "signoff", "ci-paths", "committed-paths",
+                           "ci"]
 
 
 @pytest.mark.parametrize("bad", ["time: pytest 300.50 s wall, 250.00 s user",
@@ -210,7 +213,8 @@ def test_budget_rows_against_a_hand_calculation():
                             "flop": {"corners": [{"transient_median_s": 0.5}, {"transient_median_s": 1.0},
                                                  {"transient_median_s": 2.0}, {"transient_median_s": 2.5}]},
                             "flop_grid": {"kit_index_1": 7, "kit_index_2": 7, "split_index_1": 1, "split_index_2": 1}}}
-    steps = {"pytest": Step("pytest", 60.0, 120.0),
+    steps = {"pytest": Step("pytest", 60.0, 120.0), "ci-paths": Step("ci-paths", 60.0, 90.0),
+             "committed-paths": Step("committed-paths", 30.0, 30.0),
              **{f"signoff {config}": Step(config, 60.0, 60.0 * cells) for config, cells in
                 (("sky130_hd_aged", 1), ("sky130_hd_ci", 1), ("sg13g2_aged", 1), ("sg13g2_ci", 1))}}
     cells = {"sky130_hd_aged": 1, "sky130_hd_ci": 1, "sg13g2_aged": 1, "sg13g2_ci": 1}
@@ -233,6 +237,8 @@ def test_budget_rows_against_a_hand_calculation():
     # dfrbp_1 2 x 3 x (64 + 17) x 1.5 s = 729 s
     assert rows["holdout"] == pytest.approx((30.0 + 195.3 + 729.0) / 60)
     assert rows["pytest"] == pytest.approx(2.0)
+    # timed paths: 90 s and 30 s of CPU
+    assert rows["timed paths"] == pytest.approx(2.0)
 
     levered = {item: minutes for item, minutes, _ in
                budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells, 30.0,

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import fit, read_json
 from .deck import OPTIONS
-from .holdout import HoldoutError, file_hash, load_holdout
+from .holdout import HoldoutError, cells_left_out, file_hash, load_holdout
 from .kit import KitError, load_kit
 from .liberty import LibertyError, anchor_differences, write_library
 from .performance import ReportError
@@ -264,14 +264,18 @@ def command_write(arguments) -> None:
         raise UsageError(f"{fit_path} not found; run cinder-shift fit first")
     database = json.loads(fit_path.read_text())
 
-    left_out = {}
-    for cell, miss in fit.misses(database):
-        left_out.setdefault(cell, f"its fit misses the arc bound ({miss})")
+    # cells left out by the fit, held-out and timed-path gates
     held_out = (folder / "holdout.json").is_file()
     if held_out:
-        for cell, reason in load_holdout(folder)["missed"].items():
+        from .paths import path_left_out
+        left_out = cells_left_out(folder, database)
+        missed, warning = path_left_out(folder, dvth)
+        if warning:
+            print(f"write: warning: {warning}; no cell is left out for a timed path", file=sys.stderr)
+        for cell, reason in missed.items():
             left_out.setdefault(cell, reason)
     else:
+        left_out = {cell: f"its fit misses the arc bound ({miss})" for cell, miss in fit.misses(database)}
         print(f"write: warning: no held-out check has been run for {kit.name}; every arc is written", file=sys.stderr)
 
     command = "cinder-shift " + " ".join(shlex.quote(word) for word in sys.argv[1:])
@@ -280,6 +284,64 @@ def command_write(arguments) -> None:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"write: {out}: {len(cells)} cells" + (f", left out {', '.join(left_out)}" if left_out else ""))
+
+
+def command_paths(arguments) -> None:
+    import glob
+
+    from .paths import PathError, check_libraries, gate_problems, load_record, record_paths, write_report
+    from .sessions import default_jobs
+
+    build = Path(arguments.build)
+    kits = {name: load_kit(name) for name in KIT_WORDS}
+
+    # gate on written libraries
+    if arguments.check:
+        libraries = []
+        for pattern in arguments.check:
+            found = sorted(glob.glob(pattern)) if any(mark in pattern for mark in "*?[") else [pattern]
+            if not found:
+                raise UsageError(f"no library matches {pattern}")
+            libraries += [Path(path) for path in found]
+        jobs = arguments.jobs or default_jobs(*(build / name for name in kits))
+        checked = check_libraries(kits, libraries, build, jobs)
+        rows = [timing.row() for timing in checked.timings]
+        for row in rows:
+            print(f"paths: {row['label']}: OpenSTA {row['sta_ps']:.3f} ps, ngspice {row['ngspice_ps']:.3f} ps "
+                  f"({row['error_pct']:+.2f}%), table sum {row['table_ps']:.3f} ps")
+        for note in checked.left_out:
+            print(f"paths: {note}")
+        problems = gate_problems(rows)
+        for problem in problems:
+            print(f"paths: miss: {problem}")
+        if problems:
+            raise PathError(f"{len(problems)} problems in {len(libraries)} libraries")
+        print(f"paths: {len(rows)} libraries within the timed-path gate, {len(checked.left_out)} left out after "
+              f"a recorded miss")
+        return
+
+    # candidates before write, recorded
+    folders = kit_folders(arguments)
+    jobs = arguments.jobs or default_jobs(*folders)
+    rows = record_paths([kits[folder.name] for folder in folders], build, jobs)
+    for row in rows:
+        verdict = "within the gate" if row["passed"] else "miss, its path's cells are left out of write"
+        print(f"paths: {row['label']}: OpenSTA {row['sta_ps']:.3f} ps, ngspice {row['ngspice_ps']:.3f} ps "
+              f"({row['error_pct']:+.2f}%), {verdict}")
+    if arguments.report:
+        report_rows = list(rows)
+        for other in arguments.also:
+            records = sorted(Path(other).glob("*/paths.json"))
+            if not records:
+                raise UsageError(f"{other} holds no KIT/paths.json; run cinder-shift --build {other} paths first")
+            report_rows += [row for path in records for row in load_record(path.parent)["rows"]]
+        write_report(report_rows, Path(arguments.report), jobs)
+        print(f"paths: {arguments.report}")
+
+    # the second computation never stands aside
+    sums = [problem for problem in gate_problems(rows) if "table sum" in problem]
+    if sums:
+        raise PathError("; ".join(sums))
 
 
 def command_cost(arguments) -> None:
@@ -406,6 +468,16 @@ def parser() -> argparse.ArgumentParser:
     compare.add_argument("--report", required=True, help="signoff's report.json of that kit's configuration")
     compare.add_argument("--corner", default="tt_aged_155mV", help="a corner at a held-out shift")
     compare.set_defaults(run=command_compare_signoff)
+
+    paths = commands.add_parser("paths", help="the adder mapped and timed by OpenSTA against ngspice")
+    paths.add_argument("--kit", help="one kit (default: every fitted kit)")
+    paths.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: cores, capped by memory)")
+    paths.add_argument("--report", help="Markdown report of the candidate libraries")
+    paths.add_argument("--also", action="append", default=[], metavar="BUILD",
+                       help="another build folder whose recorded paths join the report")
+    paths.add_argument("--check", nargs="+", metavar="LIB", help="fail when a written library's timed path "
+                       "misses the gate; each kit needs libraries at 0, 50 and 155 mV")
+    paths.set_defaults(run=command_paths)
 
     cost = commands.add_parser("cost", help="model load, transient cost and the ratio to one process a transient")
     cost.add_argument("--kit", required=True)

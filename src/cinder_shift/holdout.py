@@ -338,6 +338,16 @@ def load_holdout(build: Path) -> dict:
     return record
 
 
+def cells_left_out(folder: Path, database: dict) -> dict[str, str]:
+    """Cells write leaves out for a fit or held-out miss, each with its reason."""
+    left_out = {}
+    for cell, miss in fit.misses(database):
+        left_out.setdefault(cell, f"its fit misses the arc bound ({miss})")
+    for cell, reason in load_holdout(folder)["missed"].items():
+        left_out.setdefault(cell, reason)
+    return left_out
+
+
 _PROVENANCE = re.compile(r"kit (\S+), sweep (\w+), fit (\w+), method (\w+), dVth ([0-9.eE+-]+) V\.")
 
 

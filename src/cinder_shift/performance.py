@@ -107,9 +107,9 @@ def time_lines(log: Path) -> dict[str, Step]:
 
 
 def timed_steps(log: Path) -> dict[str, Step]:
-    """Steps of a timed CI log, which must time the whole run and its three steps."""
+    """Steps of a timed CI log, which must time the whole run and each of its steps."""
     steps = time_lines(log)
-    for wanted in ("ci", "pytest", "ci-sample", "signoff"):
+    for wanted in ("ci", "pytest", "ci-sample", "signoff", "ci-paths", "committed-paths"):
         if wanted not in steps:
             raise ReportError(f"{log}: no time line for step {wanted}")
     return steps
@@ -414,6 +414,9 @@ def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, 
     rows.append(("signoff", signoff / 60, "estimate, measured CPU a cell of each configuration times its locked cells"))
     rows.append(("planted faults", faults_s / 60,
                  "measured, wall time of signoff's faults check, whose builds run one job, taken as CPU"))
+    rows.append(("timed paths", (steps["ci-paths"].cpu_s + steps["committed-paths"].cpu_s) / 60,
+                 "measured, the CI sample's libraries as write would make them and the committed libraries; "
+                 "the check of the sample's written libraries reads the same runs from the cache"))
     rows.append(("pytest", steps["pytest"].cpu_s / 60, "measured"))
     return rows
 

@@ -1,0 +1,697 @@
+# ----------------------------------------------------------------------
+# paths.py  the adder's worst path in ngspice against OpenSTA
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import datetime
+import itertools
+import json
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+from . import logic
+from .cells import subckt_ports
+from .deck import LEAD_S, OPTIONS, Thresholds, Edge, node, pwl_text, ramp_sum, render_template, shift_text
+from .holdout import cells_left_out, file_hash
+from .liberty import library_name, write_library
+from .mapping import ADDER_TOP, CELL_PREFIXES, CONSTANTS, HIGH, LOW, MapRules, MappingError, Netlist, map_adder, map_rules
+from .spice import Session, ngspice_version, result_echo, result_key, run_session
+from .sta import SUM_TOLERANCE_PS, StaPath, run_sta, table_sum
+from .written import Library, read_library
+
+INPUT_SLEW_PS   = 100.0      # every input port, OpenSTA and ngspice alike
+OUTPUT_LOAD_FF  = 5.0        # every output port
+PATH_SHARE      = 0.10       # ngspice within this share of OpenSTA's path delay
+GATE_SHIFTS_MV  = (0, 50, 155)
+PATHS_REPORTED  = 100        # OpenSTA's worst paths searched for a true one
+
+# The tran runs past the input edge for a fixed time plus a multiple of
+# OpenSTA's arrival, so a path that ngspice finds far slower fails its
+# settle check instead of passing on a truncated window.
+SETTLE_S        = 1.0e-9
+SETTLE_ARRIVALS = 3.0
+POINTS_PER_PATH = 40         # largest time step, as a share of the arrival
+SETTLED_SHARE   = 0.1        # endpoint within this share of the supply from its rail
+
+# A nand3_1 whose lower inputs are both low leaves the node between its
+# series NMOS with no DC path, which no arc deck sets up. KLU then reports
+# a singular matrix at the operating point before gmin stepping solves it,
+# where the default solver reports nothing and gives the same delays to
+# 0.01 ps on the CI sample's sg13g2 path, so path decks leave KLU off.
+PATH_OPTIONS    = OPTIONS.replace("klu ", "")
+
+
+class PathError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------
+
+def error_pct(sta_ps: float, ngspice_ps: float) -> float:
+    """ngspice against OpenSTA, in percent of OpenSTA's path delay."""
+    if not sta_ps > 0:
+        raise PathError(f"OpenSTA's path delay {sta_ps} ps is not positive")
+    return 100.0 * (ngspice_ps - sta_ps) / sta_ps
+
+
+def within_gate(sta_ps: float, ngspice_ps: float) -> bool:
+    return abs(error_pct(sta_ps, ngspice_ps)) <= 100.0 * PATH_SHARE
+
+
+# ----------------------------------------------------------------------
+# Logic and sensitising vectors
+# ----------------------------------------------------------------------
+
+def evaluate(netlist: Netlist, library: Library, levels: dict[str, int]) -> dict[str, int]:
+    """Every net's level for levels on the input ports."""
+    values = dict(levels)
+    values.update(CONSTANTS)
+    waiting = list(netlist.instances)
+    while waiting:
+        done = []
+        for instance in waiting:
+            cell = library.cells[instance.cell]
+            nets = {pin: instance.pins[pin] for pin in cell.inputs}
+            if all(net in values for net in nets.values()):
+                pin_levels = {pin: values[net] for pin, net in nets.items()}
+                for output in cell.outputs:
+                    values[instance.pins[output]] = logic.parse(cell.pins[output].function).evaluate(pin_levels)
+                done.append(instance)
+        if not done:
+            raise PathError(f"the mapped netlist has a loop or an undriven net at {waiting[0].name}")
+        waiting = [instance for instance in waiting if instance not in done]
+    return values
+
+
+def path_nets(netlist: Netlist, path: StaPath) -> list[tuple[str, str]]:
+    """Each net along the path with the edge OpenSTA gives it."""
+    instances = {instance.name: instance for instance in netlist.instances}
+    nets = [(path.startpoint, path.start_edge)]
+    for stage in path.stages:
+        instance = instances.get(stage.instance)
+        if instance is None:
+            raise PathError(f"OpenSTA's path names {stage.instance}, which the mapped netlist lacks")
+        if instance.pins[stage.from_pin] != nets[-1][0] or stage.from_edge != nets[-1][1]:
+            raise PathError(f"OpenSTA's path enters {stage.instance}/{stage.from_pin} off the net before it")
+        nets.append((instance.pins[stage.to_pin], stage.to_edge))
+    if nets[-1] != (path.endpoint, path.end_edge):
+        raise PathError(f"OpenSTA's path ends on {nets[-1]}, not on {path.endpoint} {path.end_edge}")
+    return nets
+
+
+def sensitising_vectors(netlist: Netlist, library: Library, path: StaPath) -> list[dict[str, int]]:
+    """Side inputs under which the start edge travels the whole path, each net with its own edge.
+
+    An empty list means a false path.
+    """
+    nets = path_nets(netlist, path)
+    others = [port for port in netlist.inputs if port != path.startpoint]
+    before = 0 if path.start_edge == "rise" else 1
+    vectors = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        first = evaluate(netlist, library, {**side, path.startpoint: before})
+        second = evaluate(netlist, library, {**side, path.startpoint: 1 - before})
+        if all((first[net], second[net]) == ((0, 1) if edge == "rise" else (1, 0)) for net, edge in nets):
+            vectors.append(side)
+    return vectors
+
+
+def first_true_path(netlist: Netlist, library: Library, paths: Sequence[StaPath]) -> tuple[int, StaPath, list[dict]]:
+    """OpenSTA's worst path that some vector sensitises, with how many worse ones are false."""
+    for number, path in enumerate(paths):
+        vectors = sensitising_vectors(netlist, library, path)
+        if vectors:
+            return number, path, vectors
+    raise PathError(f"none of OpenSTA's {len(paths)} worst paths with {library.name} is sensitised by any "
+                    f"input vector")
+
+
+# ----------------------------------------------------------------------
+# Netlist and deck
+# ----------------------------------------------------------------------
+
+def net_nodes(netlist: Netlist) -> dict[str, str]:
+    nets = {*netlist.inputs, *netlist.outputs,
+            *(net for instance in netlist.instances for net in instance.pins.values() if net not in CONSTANTS)}
+    nodes = {net: node(net) for net in sorted(nets)}
+    if len(set(nodes.values())) != len(nodes):
+        raise PathError("two nets of the mapped netlist give one ngspice node name")
+    return nodes
+
+
+def supply_ports(kit) -> tuple[list[str], str, str]:
+    """The kit's supply ports, and the ports that ties to 1 and 0 join."""
+    ports = list(kit.supplies)
+    high = [port for port in ports if kit.supplies[port] == kit.vdd_v]
+    low = [port for port in ports if kit.supplies[port] == 0]
+    if not high or not low:
+        raise PathError(f"kit {kit.name} names no supply at {kit.vdd_v} V or at 0 V")
+    return ports, node(high[0]), node(low[0])
+
+
+def spice_netlist(kit, library: Library, netlist: Netlist, cell_netlists: Path) -> str:
+    """The mapped adder as a subcircuit over the aged cell netlists the sweep simulated."""
+    nodes = net_nodes(netlist)
+    ports, high, low = supply_ports(kit)
+    ties = {HIGH: high, LOW: low}
+    lines = [f"* {netlist.top} mapped onto {library.name}, generated by cinder-shift from the aged cell netlists; "
+             f"do not edit", ""]
+    for cell in sorted({instance.cell for instance in netlist.instances}):
+        path = cell_netlists / f"{cell}.sp"
+        if not path.is_file():
+            raise PathError(f"{path} not found; run cinder-shift netlist or sweep first")
+        lines += [path.read_text().rstrip(), ""]
+    signals = [nodes[net] for net in netlist.inputs + netlist.outputs]
+    lines.append(f".subckt {netlist.top} {' '.join(signals + [node(port) for port in ports])}")
+    for instance in netlist.instances:
+        words = []
+        for port in subckt_ports(cell_netlists / f"{instance.cell}.sp", instance.cell):
+            if port in kit.supplies:
+                words.append(node(port))
+            elif port in instance.pins:
+                net = instance.pins[port]
+                words.append(ties[net] if net in CONSTANTS else nodes[net])
+            else:
+                raise PathError(f"{instance.name}: port {port} of {instance.cell} is neither a supply nor connected")
+        lines.append(f"X{node(instance.name)} {' '.join(words)} {instance.cell}")
+    lines += [f".ends {netlist.top}", ""]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class PathTimeline:
+    cross_s: float     # input threshold crossing of the start edge
+    stop_s:  float
+    step_s:  float
+
+
+def path_timeline(thresholds: Thresholds, slew_s: float, rising: bool, arrival_s: float) -> PathTimeline:
+    ramp = thresholds.ramp_s(slew_s, rising)
+    cross = LEAD_S + thresholds.ramp_start_s(slew_s, rising)
+    stop = LEAD_S + ramp + SETTLE_S + SETTLE_ARRIVALS * arrival_s
+    return PathTimeline(cross, stop, arrival_s / POINTS_PER_PATH)
+
+
+def arc_name(path: StaPath) -> str:
+    return f"{node(path.startpoint)}_to_{node(path.endpoint)}"
+
+
+def render_path_deck(kit, library: Library, netlist: Netlist, path: StaPath, vectors: Sequence[tuple[int, dict]],
+                     netlist_file: Path, name: str, dvth_v: float) -> tuple[str, set[tuple]]:
+    """One tran a vector at the library's shift; the deck and its expected result keys."""
+    thresholds = Thresholds.from_header(kit.header)
+    vdd_v = kit.vdd_v
+    nodes = net_nodes(netlist)
+    ports, _, _ = supply_ports(kit)
+    rising_in = path.start_edge == "rise"
+    rising_out = path.end_edge == "rise"
+    slew_s, load_f = path.input_slew_ps * 1e-12, OUTPUT_LOAD_FF * 1e-15
+    times = path_timeline(thresholds, slew_s, rising_in, path.arrival_ps * 1e-12)
+    start, end = nodes[path.startpoint], nodes[path.endpoint]
+    arc = arc_name(path)
+    fields = dict(cell=netlist.top, arc=arc, i=0, j=0, dvth_v="$dvth_v")
+
+    # thresholds
+    level_in = (thresholds.input_rise if rising_in else thresholds.input_fall) * vdd_v
+    level_out = (thresholds.output_rise if rising_out else thresholds.output_fall) * vdd_v
+    lower = (thresholds.lower_rise if rising_out else thresholds.lower_fall) * vdd_v
+    upper = (thresholds.upper_rise if rising_out else thresholds.upper_fall) * vdd_v
+    first, second = (lower, upper) if rising_out else (upper, lower)
+    edge_in, edge_out = path.start_edge, path.end_edge
+
+    body = [f"foreach dvth_v {shift_text(dvth_v)}", "alterparam dvth_pmos = $dvth_v", "reset",
+            f"save v({start}) v({end})"]
+    expected = set()
+    for number, side in vectors:
+        body.append(f"* vector {number}: " + " ".join(f"{port}={level}" for port, level in side.items()))
+        for port in netlist.inputs:
+            if port == path.startpoint:
+                points = ramp_sum(0 if rising_in else 1, [Edge(times.cross_s, slew_s, rising_in)], thresholds, vdd_v)
+                points.append((times.stop_s, points[-1][1]))
+            else:
+                points = [(0.0, side[port] * vdd_v), (times.stop_s, side[port] * vdd_v)]
+            body.append(f"alter @vin_{nodes[port]}[pwl] = [ {pwl_text(points)} ]")
+        body += [
+            f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}",
+            f"meas tran d{number} trig v({start}) val={level_in:.6g} {edge_in}=1 "
+            f"targ v({end}) val={level_out:.6g} {edge_out}=LAST",
+            f"meas tran t{number} trig v({end}) val={first:.6g} {edge_out}=LAST "
+            f"targ v({end}) val={second:.6g} {edge_out}=LAST",
+            result_echo(kind="path", state=number, edge=edge_out, first=f"$&d{number}", second=f"$&t{number}", **fields),
+            f"meas tran va{number} find v({end}) at={LEAD_S / 2:.6e}",
+            f"meas tran vb{number} find v({end}) at={times.stop_s - times.step_s:.6e}",
+            result_echo(kind="settle", state=number, edge=edge_out, first=f"$&va{number}", second=f"$&vb{number}",
+                        **fields),
+            "destroy all",
+        ]
+        for kind in ("path", "settle"):
+            expected.add(result_key(kind, arc, number, edge_out, 0, 0, dvth_v))
+    body.append("end")
+
+    supplies = [f"Vsupply_{node(port)} {node(port)} 0 {kit.supplies[port]:.6g}" for port in ports]
+    sources = [f"Vin_{nodes[port]} {nodes[port]} 0 pwl(0 0 1 0)" for port in netlist.inputs]
+    loads = [f"Cload_{nodes[port]} {nodes[port]} 0 {load_f:.6e}" for port in netlist.outputs]
+    deck = render_template("path.sp", {
+        "deck":          name,
+        "library":       library.name,
+        "transients":    len(vectors),
+        "path":          path.text(),
+        "models":        "\n".join(kit.model_lines),
+        "netlist":       netlist_file.resolve(),
+        "temperature_c": f"{kit.temperature_c:g}",
+        "options":       PATH_OPTIONS,
+        "nodes":         " ".join([nodes[port] for port in netlist.inputs + netlist.outputs]
+                                  + [node(port) for port in ports]),
+        "top":           netlist.top,
+        "supplies":      "\n".join(supplies),
+        "sources":       "\n".join(sources),
+        "loads":         "\n".join(loads),
+        "blocks":        "\n".join(body),
+    })
+    return deck, expected
+
+
+# ----------------------------------------------------------------------
+# One library
+# ----------------------------------------------------------------------
+
+@dataclass
+class PathTiming:
+    label:        str
+    library:      Library
+    rules:        MapRules
+    netlist:      Netlist
+    sta:          StaPath
+    table_ps:     float
+    worst_ps:     float
+    false_paths:  int
+    side_inputs:  list[dict] = field(default_factory=list)
+    vectors:      int = 0
+    ngspice_ps:   float = 0.0
+    fastest_ps:   float = 0.0
+    worst_vector: dict = field(default_factory=dict)
+
+    @property
+    def dvth_mv(self) -> float:
+        return round(self.library.dvth_v * 1000, 3)
+
+    @property
+    def error_pct(self) -> float:
+        return error_pct(self.sta.arrival_ps, self.ngspice_ps)
+
+    @property
+    def passed(self) -> bool:
+        return within_gate(self.sta.arrival_ps, self.ngspice_ps)
+
+    @property
+    def table_difference_ps(self) -> float:
+        return self.table_ps - self.sta.arrival_ps
+
+    @property
+    def path_cells(self) -> list[str]:
+        return sorted({stage.cell for stage in self.sta.stages})
+
+    def row(self) -> dict:
+        """The figures of the report and the record."""
+        counts: dict[str, int] = {}
+        for instance in self.netlist.instances:
+            counts[instance.cell] = counts.get(instance.cell, 0) + 1
+        return {"label": self.label, "library": self.library.name, "dvth_v": self.library.dvth_v,
+                "cells": sorted(self.library.cells), "gates": self.rules.gates, "full_adder": self.rules.full_adder,
+                "cell_counts": counts, "sta_ps": self.sta.arrival_ps, "worst_ps": self.worst_ps,
+                "false_paths": self.false_paths, "table_ps": self.table_ps, "ngspice_ps": self.ngspice_ps,
+                "fastest_ps": self.fastest_ps, "vectors": self.vectors, "worst_vector": self.worst_vector,
+                "error_pct": self.error_pct, "passed": self.passed, "path": self.sta.text(),
+                "path_ends": f"{self.sta.startpoint} {self.sta.start_edge} to {self.sta.endpoint} {self.sta.end_edge}",
+                "stages": len(self.sta.stages), "path_cells": self.path_cells}
+
+
+def time_library(kit, path: Path, build: Path, label: str) -> PathTiming:
+    """Mapping, OpenSTA, the first true path and its table sum, before any ngspice run."""
+    library = read_library(path)
+    if library.kit != kit.name:
+        raise PathError(f"{path} was written for {library.kit}, not {kit.name}")
+    folder = build / "paths" / library.name
+    netlist = map_adder(library, folder)
+    paths = run_sta(library, folder / f"{ADDER_TOP}.v", ADDER_TOP, INPUT_SLEW_PS, OUTPUT_LOAD_FF,
+                    folder / "sta.txt", PATHS_REPORTED)
+    false_paths, sta, vectors = first_true_path(netlist, library, paths)
+    stages = table_sum(library, netlist, sta, INPUT_SLEW_PS * 1e-12, OUTPUT_LOAD_FF * 1e-15)
+    table_ps = sum(stage.delay_s for stage in stages) * 1e12
+    return PathTiming(label, library, map_rules(library.kit, library), netlist, sta, table_ps,
+                      paths[0].arrival_ps, false_paths, vectors)
+
+
+def simulate_path(kit, timing: PathTiming, build: Path) -> PathTiming:
+    """Every sensitising vector of OpenSTA's path in ngspice; the slowest is the path delay.
+
+    The folders and decks follow the library's name alone, so a library
+    written after its candidate was timed finds every run in the cache.
+    """
+    library, netlist, path = timing.library, timing.netlist, timing.sta
+    folder = build / "paths" / library.name
+    netlist_file = folder / f"{netlist.top}.sp"
+    netlist_file.write_text(spice_netlist(kit, library, netlist, build / "netlists"))
+    vectors = list(enumerate(timing.side_inputs))
+    size = kit.session_transients
+    delays = {}
+    thresholds = Thresholds.from_header(kit.header)
+    for chunk_number, start in enumerate(range(0, len(vectors), size)):
+        chunk = vectors[start:start + size]
+        name = f"{library.name}_{chunk_number}"
+        deck, expected = render_path_deck(kit, library, netlist, path, chunk, netlist_file, name, library.dvth_v)
+        session = Session(name, deck, netlist_file.resolve(), build / "runs" / "paths" / name, expected, len(chunk))
+        outcome = run_session(session, kit, build / "cache")
+        settled = {result.state: result for result in outcome.results if result.kind == "settle"}
+        for result in outcome.results:
+            if result.kind != "path":
+                continue
+            check_run(result.state, result.first, settled[result.state], path, thresholds, kit.vdd_v, name)
+            delays[result.state] = result.first
+    worst = max(delays, key=lambda number: delays[number])
+    timing.vectors = len(vectors)
+    timing.ngspice_ps = delays[worst] * 1e12
+    timing.fastest_ps = min(delays.values()) * 1e12
+    timing.worst_vector = dict(vectors[worst][1])
+    return timing
+
+
+def check_run(number: int, delay_s: float, settle, path: StaPath, thresholds: Thresholds, vdd_v: float,
+              where: str) -> None:
+    """The endpoint starts and ends on its rails, and the delay is positive."""
+    before, after = (0.0, vdd_v) if path.end_edge == "rise" else (vdd_v, 0.0)
+    margin = SETTLED_SHARE * vdd_v
+    if abs(settle.first - before) > margin or abs(settle.second - after) > margin:
+        raise PathError(f"{where}: vector {number}: {path.endpoint} goes from {settle.first:.4g} V to "
+                        f"{settle.second:.4g} V, not from {before:g} V to {after:g} V")
+    if not delay_s > 0:
+        raise PathError(f"{where}: vector {number}: path delay {delay_s:.4g} s is not positive")
+
+
+def time_all(kits: dict, work: Sequence[tuple[Path, Path, str]], jobs: int) -> list[PathTiming]:
+    """Mapping and OpenSTA for every (library, kit build, label), then ngspice on jobs threads."""
+    timings = []
+    for path, build, label in work:
+        library = read_library(path)
+        if library.kit not in kits:
+            raise PathError(f"{path}: kit {library.kit} is not known")
+        timings.append(time_library(kits[library.kit], path, build, label))
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as threads:
+        futures = [threads.submit(simulate_path, kits[timing.library.kit], timing, build)
+                   for timing, (_, build, _) in zip(timings, work)]
+        return [future.result() for future in futures]
+
+
+# ----------------------------------------------------------------------
+# Record: candidate libraries timed before write
+# ----------------------------------------------------------------------
+
+RECORD   = "paths.json"
+ROW_KEYS = ("label", "library", "dvth_v", "sta_ps", "ngspice_ps", "table_ps", "error_pct", "passed", "path",
+            "path_ends", "stages", "path_cells")
+
+
+def record_keys(folder: Path) -> dict[str, str]:
+    for name in ("fit.json", "holdout.json"):
+        if not (folder / name).is_file():
+            raise PathError(f"{folder / name} not found; run cinder-shift fit and holdout first")
+    return {"fit_hash": file_hash(folder / "fit.json"), "holdout_hash": file_hash(folder / "holdout.json")}
+
+
+def candidate(kit, folder: Path, dvth_v: float) -> Path:
+    """The library write would make at this shift, before any timed-path verdict."""
+    database = json.loads((folder / "fit.json").read_text())
+    text, cells = write_library(kit, database, dvth_v, f"cinder-shift paths (candidate at {dvth_v:g} V)", True,
+                                cells_left_out(folder, database), fit_hash=file_hash(folder / "fit.json"))
+    path = folder / "paths" / "candidates" / f"{library_name(kit, dvth_v)}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def record_paths(kits: Sequence, build: Path, jobs: int) -> list[dict]:
+    """Times each kit's candidate libraries at the gate's shifts and records the rows in paths.json."""
+    work, keys = [], {}
+    for kit in kits:
+        folder = build / kit.name
+        keys[kit.name] = record_keys(folder)
+        for shift_mv in GATE_SHIFTS_MV:
+            path = candidate(kit, folder, shift_mv / 1000)
+            work.append((path, folder, f"{library_name(kit, shift_mv / 1000)} ({build})"))
+    timings = time_all({kit.name: kit for kit in kits}, work, jobs)
+    rows = []
+    for kit in kits:
+        kit_rows = [timing.row() for timing in timings if timing.library.kit == kit.name]
+        record = {"kit": kit.name, "build": str(build), **keys[kit.name], "rows": kit_rows}
+        (build / kit.name / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+        rows += kit_rows
+    return rows
+
+
+def load_record(folder: Path) -> dict | None:
+    """paths.json, or None where no timed path was recorded."""
+    path = folder / RECORD
+    if not path.is_file():
+        return None
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as problem:
+        raise PathError(f"{path} is not JSON: {problem}") from None
+    if not isinstance(record, dict) or any(key not in record for key in ("kit", "fit_hash", "holdout_hash", "rows")):
+        raise PathError(f"{path} lacks kit, fit_hash, holdout_hash or rows; run cinder-shift paths again")
+    rows = record["rows"]
+    if not isinstance(rows, list) or any(not isinstance(row, dict) or any(key not in row for key in ROW_KEYS)
+                                         for row in rows):
+        raise PathError(f"{path}: a row lacks one of {', '.join(ROW_KEYS)}; run cinder-shift paths again")
+    return record
+
+
+def miss_reason(row: dict) -> str:
+    return (f"its timed path misses the {PATH_SHARE:.0%} gate at {row['dvth_v'] * 1000:g} mV, ngspice "
+            f"{row['ngspice_ps']:.2f} ps against OpenSTA {row['sta_ps']:.2f} ps ({row['error_pct']:+.2f}%) from "
+            f"{row['path_ends']} through {row['stages']} cells")
+
+
+def path_left_out(folder: Path, dvth_v: float) -> tuple[dict[str, str], str | None]:
+    """Cells whose timed path missed at this shift, and a warning where the record is stale."""
+    record = load_record(folder)
+    if record is None:
+        return {}, f"no timed path is recorded in {folder / RECORD}"
+    try:
+        current = record_keys(folder)
+    except PathError as error:
+        return {}, str(error)
+    if {key: record[key] for key in current} != current:
+        return {}, f"{folder / RECORD} belongs to another fit or held-out run; its verdicts are not used"
+    left_out = {}
+    for row in record["rows"]:
+        if round(row["dvth_v"], 6) == round(dvth_v, 6) and not row["passed"]:
+            for cell in row["path_cells"]:
+                left_out.setdefault(cell, miss_reason(row))
+    return left_out, None
+
+
+# ----------------------------------------------------------------------
+# Gate on written libraries
+# ----------------------------------------------------------------------
+
+@dataclass
+class Checked:
+    timings:  list[PathTiming]
+    left_out: list[str]          # libraries not timed, with the recorded miss that left their cells out
+
+
+def check_shifts(libraries: Sequence[Library]) -> None:
+    """Each library family, one stem in one folder, is given at every shift of the gate."""
+    families: dict[str, set[float]] = {}
+    for library in libraries:
+        family = f"{library.kit} {Path(library.path).parent / library.stem}"
+        families.setdefault(family, set()).add(round(library.dvth_v * 1000, 3))
+    for family, shifts in families.items():
+        missing = [value for value in GATE_SHIFTS_MV if value not in shifts]
+        if missing:
+            raise PathError(f"{family}: no library at {', '.join(f'{value} mV' for value in missing)}; the gate "
+                            f"times every library at {', '.join(str(value) for value in GATE_SHIFTS_MV)} mV")
+
+
+def recorded_miss(library: Library, build: Path) -> str | None:
+    """Why a written library is not timed: its cells were left out after a recorded miss.
+
+    The library must name the miss among its left-out cells, and the kit's
+    paths.json, made from the same fit, must hold it.
+    """
+    if "its timed path misses" not in library.left_out_text:
+        return None
+    record = load_record(build / library.kit)
+    if record is None:
+        raise PathError(f"{library.path} leaves cells out for a timed-path miss, but {build / library.kit / RECORD} "
+                        f"is missing")
+    if record["kit"] != library.kit:
+        raise PathError(f"{build / library.kit / RECORD} records kit {record['kit']}, not {library.kit}")
+    if record["fit_hash"] != library.fit_hash:
+        raise PathError(f"{library.path} was written from fit {library.fit_hash}, but {build / library.kit / RECORD} "
+                        f"belongs to fit {record['fit_hash']}")
+    rows = [row for row in record["rows"] if round(row["dvth_v"], 6) == round(library.dvth_v, 6) and not row["passed"]]
+    named = set(re.findall(r"Left out: (\S+), its timed path misses", library.left_out_text))
+    recorded = {cell for row in rows for cell in row["path_cells"]}
+    if not rows or not named <= recorded:
+        raise PathError(f"{library.path} leaves {', '.join(sorted(named))} out for a timed-path miss that "
+                        f"{build / library.kit / RECORD} does not hold")
+    return f"{library.path}: not timed, {', '.join(rows[0]['path_cells'])} left out: {miss_reason(rows[0])}"
+
+
+def check_libraries(kits: dict, paths: Sequence[Path], build: Path, jobs: int) -> Checked:
+    """Times every written library; one left out after a recorded miss is named instead."""
+    if not paths:
+        raise PathError("no library given")
+    libraries = [read_library(path) for path in paths]
+    check_shifts(libraries)
+    names = [(library.kit, library.name) for library in libraries]
+    if len(set(names)) != len(names):
+        raise PathError("two libraries of one name share the work folders of one build; check each folder "
+                        "of libraries in a run of its own")
+    work, left_out = [], []
+    for path, library in zip(paths, libraries):
+        if library.kit not in kits:
+            raise PathError(f"{path}: kit {library.kit} is not known")
+        note = recorded_miss(library, build)
+        try:
+            map_rules(library.kit, library)
+        except MappingError:
+            if note is None:
+                raise
+            left_out.append(note)
+            continue
+        work.append((Path(path), build / library.kit, str(path)))
+    return Checked(time_all(kits, work, jobs), left_out)
+
+
+def gate_problems(rows: Sequence[dict]) -> list[str]:
+    problems = []
+    for row in rows:
+        if not row["passed"]:
+            problems.append(f"{row['label']}: ngspice {row['ngspice_ps']:.3f} ps against OpenSTA "
+                            f"{row['sta_ps']:.3f} ps, {row['error_pct']:+.2f}%, past {PATH_SHARE:.0%}")
+        if abs(row["table_ps"] - row["sta_ps"]) > SUM_TOLERANCE_PS:
+            problems.append(f"{row['label']}: table sum {row['table_ps']:.3f} ps against OpenSTA "
+                            f"{row['sta_ps']:.3f} ps, past {SUM_TOLERANCE_PS} ps")
+    return problems
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def tool_version(command: list[str]) -> str:
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise PathError(f"{command[0]} is not on PATH") from None
+    text = (done.stdout + done.stderr).strip()
+    return text.splitlines()[0] if text else "unknown"
+
+
+def commit() -> str:
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def short_cell(cell: str) -> str:
+    return next((cell[len(prefix):] for prefix in CELL_PREFIXES.values() if cell.startswith(prefix)), cell)
+
+
+def short_path(text: str) -> str:
+    for prefix in CELL_PREFIXES.values():
+        text = text.replace(prefix, "")
+    return text
+
+
+def report_lines(rows: Sequence[dict], jobs: int) -> list[str]:
+    version = next((line.strip(" *") for line in ngspice_version().splitlines() if "ngspice-" in line), "unknown")
+    run = [("Written (UTC)", datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")),
+           ("Commit", commit()),
+           ("ngspice", version),
+           ("OpenSTA", tool_version(["sta", "-version"])),
+           ("Yosys", tool_version(["yosys", "-V"])),
+           ("Input slew, every input port", f"{INPUT_SLEW_PS:g} ps"),
+           ("Output load, every output port", f"{OUTPUT_LOAD_FF:g} fF"),
+           ("OpenSTA paths searched for a true one", str(PATHS_REPORTED)),
+           ("Parallel ngspice runs", str(jobs))]
+
+    mapping_rows, path_rows, sum_rows, vector_rows = [], [], [], []
+    for row in rows:
+        mv = f"{row['dvth_v'] * 1000:g}"
+        counts = ", ".join(f"{count} {short_cell(cell)}" for cell, count in sorted(row["cell_counts"].items()))
+        mapping_rows.append(f"| {row['label']} | {', '.join(row['gates'])} | "
+                            f"{'yes' if row['full_adder'] else 'no'} | {counts} |")
+        path_rows.append(f"| {row['label']} | {mv} | {row['sta_ps']:.3f} | {row['ngspice_ps']:.3f} | "
+                         f"{row['error_pct']:+.2f} | {short_path(row['path'])} |")
+        sum_rows.append(f"| {row['label']} | {mv} | {row['sta_ps']:.3f} | {row['table_ps']:.3f} | "
+                        f"{row['table_ps'] - row['sta_ps']:+.4f} |")
+        vector_rows.append(f"| {row['label']} | {mv} | {row['false_paths']} | {row['worst_ps']:.3f} | "
+                           f"{row['vectors']} | {row['fastest_ps']:.3f} | {row['ngspice_ps']:.3f} | "
+                           f"{' '.join(f'{port}={level}' for port, level in row['worst_vector'].items())} |")
+    misses = [row for row in rows if not row["passed"]]
+    sum_misses = [row for row in rows if abs(row["table_ps"] - row["sta_ps"]) > SUM_TOLERANCE_PS]
+    verdict = (f"Every path delay in ngspice lies within {PATH_SHARE:.0%} of OpenSTA's." if not misses else
+               f"{len(misses)} of {len(rows)} paths miss the {PATH_SHARE:.0%} gate: "
+               + ", ".join(f"{row['label']} ({row['error_pct']:+.2f}%)" for row in misses)
+               + ". write leaves the cells of a missed path out of the library at that shift, and each stands "
+                 "on the pending list with its error.")
+    sum_verdict = (f"Every table sum lies within {SUM_TOLERANCE_PS} ps of OpenSTA's arrival." if not sum_misses else
+                   f"{len(sum_misses)} table sums differ from OpenSTA's arrival by more than {SUM_TOLERANCE_PS} ps.")
+
+    return [
+        "# Timed paths of the mapped adder", "",
+        "<!-- Generated by `cinder-shift paths`; do not edit. -->", "",
+        "Each kit's library, as write would make it at 0, 50 and 155 mV, maps adders/adder4.v, a 4-bit "
+        "ripple-carry adder, in Yosys with `abc -g` and techmap rules built from the cells that library "
+        "holds. OpenSTA times the mapped netlist with the library and reports its worst paths. The worst "
+        "path that some input vector sensitises is built from the aged cell netlists that the sweep "
+        "simulated, and ngspice drives its input port with the same ramp while the other inputs hold a "
+        "vector under which the edge travels the whole path, every net with the edge OpenSTA gives it. "
+        "Every such vector is simulated and the slowest is the path delay, because OpenSTA's tables hold "
+        "the largest value over a group's side states. Every output port carries the same load in both.", "",
+        "## 1. Run", "",
+        "The report was made by `cinder-shift paths` with the tools and settings below.", "",
+        "| Item | Value |", "|---|---|", *(f"| {name} | {value} |" for name, value in run), "",
+        "## 2. Mapping", "",
+        "The gate list that `abc -g` maps to, whether full adders are extracted onto fa_1, and the cells of "
+        "the mapped netlist are given below for each library.", "",
+        "| LIBRARY | gates | full adders | cells |", "|---|---|---|---|", *mapping_rows, "",
+        "## 3. Timed paths", "",
+        f"The path delay of ngspice must lie within {PATH_SHARE:.0%} of OpenSTA's at every shift. The error is "
+        "(ngspice - OpenSTA) / OpenSTA.", "",
+        "| LIBRARY | dVth (mV) | OpenSTA (ps) | ngspice (ps) | error (%) | path |",
+        "|---|---:|---:|---:|---:|---|", *path_rows, "",
+        verdict, "",
+        "## 4. Table sum", "",
+        "OpenSTA's arrival is computed a second time below, as the sum of the cell delays along its path "
+        "looked up by table.py. Each net's transition is the largest over every arc into it, and each "
+        "stage's delay is looked up at its input net's transition and its output net's pin and port "
+        f"loads, as OpenSTA takes them. The sum must agree within {SUM_TOLERANCE_PS} ps.", "",
+        "| LIBRARY | dVth (mV) | OpenSTA (ps) | table sum (ps) | difference (ps) |",
+        "|---|---:|---:|---:|---:|", *sum_rows, "",
+        sum_verdict, "",
+        "## 5. Sensitising vectors", "",
+        "A path that no input vector sensitises is false and is passed over. The table below gives the "
+        "number of OpenSTA's worse paths that were false, OpenSTA's worst arrival, the vectors simulated "
+        "for the path timed, the fastest and slowest ngspice delay among them and the side inputs of the "
+        "slowest.", "",
+        "| LIBRARY | dVth (mV) | false paths | worst arrival (ps) | vectors | fastest (ps) | slowest (ps) | "
+        "slowest vector |",
+        "|---|---:|---:|---:|---:|---:|---:|---|", *vector_rows,
+    ]
+
+
+def write_report(rows: Sequence[dict], out: Path, jobs: int) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(report_lines(rows, jobs)).rstrip() + "\n")

@@ -1,0 +1,220 @@
+# ----------------------------------------------------------------------
+# written.py  a written library read back for mapping and timing
+# ----------------------------------------------------------------------
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .logic import NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE
+
+TABLE_KINDS   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TIME_UNITS_S  = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}
+LOAD_UNITS_F  = {"pf": 1e-12, "ff": 1e-15}
+SENSES        = (POSITIVE_UNATE, NEGATIVE_UNATE, NON_UNATE)
+
+_PROVENANCE = re.compile(r"kit (\S+), sweep (\w+), fit (\w+), method (\w+), dVth ([0-9.eE+-]+) V\.")
+
+
+class WrittenError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Table:
+    """One NLDM table in seconds, on slew (s) and load (F) axes."""
+    index_1_s: tuple[float, ...]
+    index_2_f: tuple[float, ...]
+    values_s:  np.ndarray
+
+
+@dataclass
+class Timing:
+    related_pin:  str
+    timing_sense: str
+    timing_type:  str
+    when:         str | None
+    tables:       dict[str, Table]
+
+
+@dataclass
+class Pin:
+    name:               str
+    direction:          str
+    function:           str | None = None
+    capacitance_f:      float | None = None
+    rise_capacitance_f: float | None = None
+    fall_capacitance_f: float | None = None
+    timings:            list[Timing] = field(default_factory=list)
+
+    def capacitance_for(self, edge: str) -> float:
+        """Pin capacitance seen by a rising or falling net, as OpenSTA takes it."""
+        value = self.rise_capacitance_f if edge == "rise" else self.fall_capacitance_f
+        if value is None:
+            value = self.capacitance_f
+        if value is None:
+            raise WrittenError(f"pin {self.name} has no capacitance")
+        return value
+
+
+@dataclass
+class Cell:
+    name: str
+    pins: dict[str, Pin]
+
+    @property
+    def inputs(self) -> list[str]:
+        return [name for name, pin in self.pins.items() if pin.direction == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [name for name, pin in self.pins.items() if pin.direction == "output"]
+
+
+@dataclass
+class Library:
+    path:          Path
+    name:          str
+    kit:           str
+    dvth_v:        float
+    cells:         dict[str, Cell]
+    fit_hash:      str = ""
+    left_out_text: str = ""      # the provenance's Left out lines
+
+    @property
+    def stem(self) -> str:
+        """The library's name less its shift, e.g. sky130_hd_aged."""
+        return re.sub(r"_tt_\d+mV$", "", self.name)
+
+
+# ----------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------
+
+def _text(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _axis(group, name: str, scale: float, where: str) -> tuple[float, ...]:
+    try:
+        values = np.asarray(group.get_array(name), dtype=float)
+    except Exception:
+        raise WrittenError(f"{where}: no readable {name}") from None
+    if values.ndim != 2 or values.shape[0] != 1:
+        raise WrittenError(f"{where}: {name} is not one row")
+    return tuple(float(value) * scale for value in values[0])
+
+
+def _table(group, seconds: float, farads: float, templates: dict, where: str) -> Table:
+    template = _text(group.args[0]) if group.args else ""
+    variables = templates.get(template)
+    if variables is None:
+        raise WrittenError(f"{where}: template {template!r} is not in the library")
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
+        raise WrittenError(f"{where}: template {template} has variables {variables}")
+    index_1 = _axis(group, "index_1", seconds, where)
+    index_2 = _axis(group, "index_2", farads, where)
+    try:
+        values = np.asarray(group.get_array("values"), dtype=float) * seconds
+    except Exception:
+        raise WrittenError(f"{where}: no readable values") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise WrittenError(f"{where}: values of shape {values.shape} on a {len(index_1)} by {len(index_2)} index")
+    return Table(index_1, index_2, values)
+
+
+def _timing(group, seconds: float, farads: float, templates: dict, where: str) -> Timing:
+    related = group.get("related_pin")
+    if related is None:
+        raise WrittenError(f"{where}: timing group without related_pin")
+    sense = _text(group.get("timing_sense") or NON_UNATE)
+    if sense not in SENSES:
+        raise WrittenError(f"{where}: timing_sense {sense!r} is not understood")
+    when = group.get("when")
+    timing_type = _text(group.get("timing_type") or "combinational")
+    where = f"{where} related_pin {_text(related)}"
+    tables = {}
+    for kind in TABLE_KINDS:
+        found = group.get_groups(kind)
+        if len(found) != 1:
+            raise WrittenError(f"{where}: {len(found)} {kind} tables")
+        tables[kind] = _table(found[0], seconds, farads, templates, f"{where} {kind}")
+    return Timing(_text(related), sense, timing_type, _text(when) if when is not None else None, tables)
+
+
+def _capacitance(group, name: str, farads: float, where: str) -> float | None:
+    value = group.get(name)
+    if value is None:
+        return None
+    try:
+        return float(_text(value)) * farads
+    except ValueError:
+        raise WrittenError(f"{where}: {name} {value!r} is not a number") from None
+
+
+def read_library(path: Path) -> Library:
+    """A library written by cinder-shift, in seconds and farads."""
+    path = Path(path)
+    if not path.is_file():
+        raise WrittenError(f"{path} not found")
+    text = path.read_text()
+    if "*/" not in text:
+        raise WrittenError(f"{path}: no provenance comment")
+    comment, body = text.split("*/", 1)
+    match = _PROVENANCE.search(comment)
+    if not match:
+        raise WrittenError(f"{path}: no cinder-shift provenance line naming kit and dVth")
+    try:
+        library = parse_liberty(body)
+    except Exception as error:
+        raise WrittenError(f"{path}: liberty-parser failed: {error}") from None
+
+    # units
+    time_unit = _text(library.get("time_unit") or "").lower()
+    if time_unit not in TIME_UNITS_S:
+        raise WrittenError(f"{path}: time_unit {time_unit!r} is not understood")
+    load_unit = library.get("capacitive_load_unit")
+    try:
+        load_value, load_name = float(load_unit[0]), _text(load_unit[1]).lower()
+        farads = load_value * LOAD_UNITS_F[load_name]
+    except (TypeError, ValueError, IndexError, KeyError):
+        raise WrittenError(f"{path}: capacitive_load_unit {load_unit!r} is not understood") from None
+    seconds = TIME_UNITS_S[time_unit]
+
+    templates = {}
+    for template in library.get_groups("lu_table_template"):
+        templates[_text(template.args[0])] = tuple(
+            _text(template.get(name)) for name in ("variable_1", "variable_2") if template.get(name) is not None)
+
+    # cells, pins and timing groups
+    cells = {}
+    for cell_group in library.get_groups("cell"):
+        name = _text(cell_group.args[0])
+        pins = {}
+        for pin_group in cell_group.get_groups("pin"):
+            pin_name = _text(pin_group.args[0])
+            where = f"{path}: {name} pin {pin_name}"
+            direction = pin_group.get("direction")
+            if direction is None:
+                raise WrittenError(f"{where}: no direction")
+            function = pin_group.get("function")
+            pin = Pin(pin_name, _text(direction), _text(function) if function is not None else None,
+                      _capacitance(pin_group, "capacitance", farads, where),
+                      _capacitance(pin_group, "rise_capacitance", farads, where),
+                      _capacitance(pin_group, "fall_capacitance", farads, where))
+            pin.timings = [_timing(timing, seconds, farads, templates, where)
+                           for timing in pin_group.get_groups("timing")]
+            pins[pin_name] = pin
+        cells[name] = Cell(name, pins)
+    left_out = "\n".join(line.strip() for line in comment.splitlines() if line.strip().startswith("Left out:"))
+    return Library(path, _text(library.args[0]), match.group(1), round(float(match.group(5)), 6), cells,
+                   match.group(3), left_out)

@@ -1,0 +1,385 @@
+# ----------------------------------------------------------------------
+# test_paths.py  timed-path gate, vectors and path decks
+# ----------------------------------------------------------------------
+
+import dataclasses
+import itertools
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from cinder_shift import PROJECT_ROOT, mapping, paths, sta, written
+from cinder_shift.cells import cell_job
+from cinder_shift.kit import load_kit
+from cinder_shift.mapping import HIGH, LOW, Instance, Netlist
+from cinder_shift.netlist import build_netlist
+from cinder_shift.paths import PathError, PathTiming
+from cinder_shift.sessions import Point, plan_decks, session_for
+from cinder_shift.spice import Session, result_key, run_session
+from cinder_shift.sta import SUM_TOLERANCE_PS, Stage, StaPath
+
+LIB      = PROJECT_ROOT / "lib"
+CASES    = PROJECT_ROOT / "tests" / "cases" / "paths"
+SG13G2   = LIB / "sg13g2_aged_tt_050mV.lib"
+XOR      = "sg13g2_xor2_1"
+NAND     = "sg13g2_nand3_1"
+SHIFT_V  = 0.05
+VDD_V    = 1.2
+
+
+def hand_path(start: str, start_edge: str, hops, end: str, end_edge: str | None = None,
+              arrival_ps: float = 300.0) -> StaPath:
+    """An OpenSTA path from (instance, cell, from pin, to pin, output edge) hops."""
+    stages, edge = [], start_edge
+    for instance, cell, from_pin, to_pin, out_edge in hops:
+        stages.append(Stage(instance, cell, from_pin, to_pin, edge, out_edge, 100.0, 50.0, 5.0, 100.0))
+        edge = out_edge
+    return StaPath(start, start_edge, end, end_edge or edge, paths.INPUT_SLEW_PS, arrival_ps, stages)
+
+
+# carry.v: p = a ^ b, g = !(a b), h = !(p cin), cout = !(g h), s = p ^ cin
+THROUGH_XOR = hand_path("a", "rise", [("_0_", XOR, "A", "X", "rise"), ("_2_", NAND, "A", "Y", "fall"),
+                                      ("_3_", NAND, "B", "Y", "rise")], "cout")
+XOR_FALLING = hand_path("a", "rise", [("_0_", XOR, "A", "X", "fall"), ("_2_", NAND, "A", "Y", "rise"),
+                                      ("_3_", NAND, "B", "Y", "fall")], "cout")
+AGAINST     = hand_path("a", "rise", [("_1_", NAND, "A", "Y", "rise"), ("_3_", NAND, "A", "Y", "fall")], "cout")
+
+
+@pytest.fixture(scope="module")
+def library() -> written.Library:
+    return written.read_library(SG13G2)
+
+
+@pytest.fixture(scope="module")
+def carry(library) -> Netlist:
+    netlist = mapping.read_netlist(CASES / "carry.v", "carry")
+    mapping.check_netlist(netlist, library)
+    return netlist
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def build(kit, tmp_path_factory) -> Path:
+    """A build folder holding the aged netlists of both sg13g2 cells."""
+    folder = tmp_path_factory.mktemp("ihp-sg13g2")
+    for cell in (NAND, XOR):
+        build_netlist(kit, cell, folder / "netlists" / f"{cell}.sp", folder / "extract" / cell)
+    return folder
+
+
+# ----------------------------------------------------------------------
+# Gate
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("ngspice_ps, passes", [(110.0001, False), (109.9999, True), (89.9999, False), (90.0001, True)])
+def test_the_gate_is_ten_percent_either_side(ngspice_ps, passes):
+    assert paths.within_gate(100.0, ngspice_ps) is passes
+
+
+def test_a_slower_ngspice_gives_a_positive_error():
+    assert paths.error_pct(100.0, 112.5) == pytest.approx(12.5)
+    assert paths.error_pct(100.0, 87.5) == pytest.approx(-12.5)
+
+
+@pytest.mark.parametrize("sta_ps", [0.0, -50.0])
+def test_error_refuses_a_non_positive_opensta_delay(sta_ps):
+    with pytest.raises(PathError, match="is not positive"):
+        paths.error_pct(sta_ps, 100.0)
+
+
+# ----------------------------------------------------------------------
+# Logic and sensitising vectors
+# ----------------------------------------------------------------------
+
+def test_the_carry_case_adds_one_bit(carry, library):
+    for a, b, cin in itertools.product((0, 1), repeat=3):
+        levels = paths.evaluate(carry, library, {"a": a, "b": b, "cin": cin})
+        assert 2 * levels["cout"] + levels["s"] == a + b + cin
+
+
+def test_the_carry_through_the_xor_is_sensitised_by_b_low_and_cin_high(carry, library):
+    assert paths.sensitising_vectors(carry, library, THROUGH_XOR) == [{"b": 0, "cin": 1}]
+
+
+def test_a_rising_through_a_falling_xor_cannot_change_the_carry(carry, library):
+    # b = 1 makes p fall, but a b rises at once and holds cout high
+    assert paths.sensitising_vectors(carry, library, XOR_FALLING) == []
+
+
+def test_edges_against_the_cells_senses_give_no_vector(carry, library):
+    assert paths.sensitising_vectors(carry, library, AGAINST) == []
+
+
+def test_first_true_path_skips_a_false_path_and_counts_it(carry, library):
+    found = paths.first_true_path(carry, library, [XOR_FALLING, THROUGH_XOR, AGAINST])
+    assert found == (1, THROUGH_XOR, [{"b": 0, "cin": 1}])
+
+
+def test_first_true_path_takes_a_true_worst_path(carry, library):
+    assert paths.first_true_path(carry, library, [THROUGH_XOR, XOR_FALLING])[0] == 0
+
+
+def test_no_true_path_fails(carry, library):
+    with pytest.raises(PathError, match=f"none of OpenSTA's 2 worst paths with {library.name} is sensitised"):
+        paths.first_true_path(carry, library, [XOR_FALLING, AGAINST])
+
+
+# ----------------------------------------------------------------------
+# Path nets
+# ----------------------------------------------------------------------
+
+def test_path_nets_give_each_net_its_edge(carry):
+    assert paths.path_nets(carry, THROUGH_XOR) == [("a", "rise"), ("p", "rise"), ("h", "fall"), ("cout", "rise")]
+
+
+def test_a_stage_entering_off_the_previous_net_is_refused(carry):
+    skipped = hand_path("a", "rise", [("_2_", NAND, "A", "Y", "fall"), ("_3_", NAND, "B", "Y", "rise")], "cout")
+    with pytest.raises(PathError, match="enters _2_/A off the net before it"):
+        paths.path_nets(carry, skipped)
+
+
+def test_a_stage_entering_on_the_other_edge_is_refused(carry):
+    stages = list(THROUGH_XOR.stages)
+    stages[1] = dataclasses.replace(stages[1], from_edge="fall")
+    with pytest.raises(PathError, match="enters _2_/A off the net before it"):
+        paths.path_nets(carry, dataclasses.replace(THROUGH_XOR, stages=stages))
+
+
+@pytest.mark.parametrize("endpoint, end_edge", [("s", "rise"), ("cout", "fall")])
+def test_a_path_ending_elsewhere_than_its_endpoint_is_refused(carry, endpoint, end_edge):
+    moved = dataclasses.replace(THROUGH_XOR, endpoint=endpoint, end_edge=end_edge)
+    with pytest.raises(PathError, match=f"ends on \\('cout', 'rise'\\), not on {endpoint} {end_edge}"):
+        paths.path_nets(carry, moved)
+
+
+def test_a_path_through_an_unknown_instance_is_refused(carry):
+    stranger = hand_path("a", "rise", [("_9_", NAND, "A", "Y", "fall")], "cout")
+    with pytest.raises(PathError, match="names _9_, which the mapped netlist lacks"):
+        paths.path_nets(carry, stranger)
+
+
+# ----------------------------------------------------------------------
+# Shifts of each family
+# ----------------------------------------------------------------------
+
+def shifted(folder: str, stem: str, kit: str, dvth_v: float) -> written.Library:
+    name = f"{stem}_aged_tt_{round(dvth_v * 1000):03d}mV"
+    return written.Library(Path(folder) / f"{name}.lib", name, kit, dvth_v, {})
+
+
+def family(folder: str, stem: str, kit: str) -> list[written.Library]:
+    return [shifted(folder, stem, kit, mv / 1000) for mv in paths.GATE_SHIFTS_MV]
+
+
+def test_a_family_missing_155_mv_fails_naming_it():
+    libraries = [shifted("lib", "sg13g2", "ihp-sg13g2", 0.0), shifted("lib", "sg13g2", "ihp-sg13g2", 0.05)]
+    with pytest.raises(PathError, match="^ihp-sg13g2 lib/sg13g2_aged: no library at 155 mV;"):
+        paths.check_shifts(libraries)
+
+
+def test_complete_families_pass_and_an_incomplete_one_beside_them_fails():
+    complete = family("lib", "sg13g2", "ihp-sg13g2") + family("lib", "sky130_hd", "sky130A")
+    paths.check_shifts(complete)
+    incomplete = family("lib", "sg13g2", "ihp-sg13g2") + [shifted("lib/ci", "sky130_hd", "sky130A", 0.155)]
+    with pytest.raises(PathError, match="^sky130A lib/ci/sky130_hd_aged: no library at 0 mV, 50 mV;"):
+        paths.check_shifts(incomplete)
+
+
+def test_a_family_is_one_stem_of_one_kit_in_one_folder():
+    # lib/ci's lone 155 mV library is a family of its own beside lib's
+    with pytest.raises(PathError, match="^sky130A lib/ci/sky130_hd_aged: no library at 0 mV, 50 mV;"):
+        paths.check_shifts(family("lib", "sky130_hd", "sky130A") + [shifted("lib/ci", "sky130_hd", "sky130A", 0.155)])
+    with pytest.raises(PathError, match="^nokit lib/sky130_hd_aged: no library at 0 mV, 50 mV;"):
+        paths.check_shifts(family("lib", "sky130_hd", "sky130A") + [shifted("lib", "sky130_hd", "nokit", 0.155)])
+
+
+# ----------------------------------------------------------------------
+# Netlist and deck
+# ----------------------------------------------------------------------
+
+# a through nand3_1 as NOT (B, C high), b through xor2_1 as a buffer (B low)
+TIED = Netlist("tied", ["a", "b"], ["y", "z"], [
+    Instance("_0_", NAND, {"A": "a", "B": HIGH, "C": HIGH, "Y": "y"}),
+    Instance("_1_", XOR,  {"A": "b", "B": LOW, "X": "z"}),
+])
+ONE_STAGE = hand_path("a", "rise", [("_0_", NAND, "A", "Y", "fall")], "y", arrival_ps=60.0)
+
+
+@pytest.fixture(scope="module")
+def tied(kit, library, build) -> SimpleNamespace:
+    text = paths.spice_netlist(kit, library, TIED, build / "netlists")
+    netlist_file = build / "tied.sp"
+    netlist_file.write_text(text)
+    return SimpleNamespace(text=text, lines=text.splitlines(), file=netlist_file)
+
+
+def tied_deck(kit, library, tied, level: int) -> tuple[list[str], set]:
+    deck, expected = paths.render_path_deck(kit, library, TIED, ONE_STAGE, [(0, {"b": level})], tied.file,
+                                            "tied_0", SHIFT_V)
+    return deck.splitlines(), expected
+
+
+def test_the_spice_netlist_holds_each_cell_once_and_the_top(tied):
+    assert [line.split()[1] for line in tied.lines if line.lower().startswith(".subckt")] == [NAND, XOR, "tied"]
+    assert ".subckt tied a b y z vdd vss" in tied.lines
+    assert tied.lines[-1] == ".ends tied"
+
+
+def test_ties_join_the_supply_nodes_and_never_a_signal(tied):
+    # nand3_1 ports Y A B C VDD VSS, xor2_1 ports X A B VDD VSS
+    assert "X_0_ y a vdd vdd vdd vss sg13g2_nand3_1" in tied.lines
+    assert "X_1_ z b vss vdd vss sg13g2_xor2_1" in tied.lines
+    assert "1'b" not in tied.text
+
+
+def test_the_path_deck_drives_every_input_and_loads_every_output(kit, library, tied):
+    lines, _ = tied_deck(kit, library, tied, 0)
+    assert "Xadder a b y z vdd vss tied" in lines
+    for line in ["Vsupply_vdd vdd 0 1.2", "Vsupply_vss vss 0 0",
+                 "Vin_a a 0 pwl(0 0 1 0)", "Vin_b b 0 pwl(0 0 1 0)",
+                 "Cload_y y 0 5.000000e-15", "Cload_z z 0 5.000000e-15",
+                 f'.include "{tied.file.resolve()}"', "foreach dvth_v 0.0500", "alterparam dvth_pmos = $dvth_v"]:
+        assert line in lines, line
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_the_side_input_holds_its_vector_and_the_start_ramps(kit, library, tied, level):
+    lines, _ = tied_deck(kit, library, tied, level)
+    assert f"* vector 0: b={level}" in lines
+    held = next(line for line in lines if line.startswith("alter @vin_b[pwl]")).split()
+    ramp = next(line for line in lines if line.startswith("alter @vin_a[pwl]")).split()
+    assert {float(word) for word in held[5:-1:2]} == {level * VDD_V}
+    assert (float(ramp[5]), float(ramp[-2])) == (0.0, VDD_V)
+
+
+def test_the_path_deck_measures_the_start_rising_to_the_end_falling(kit, library, tied):
+    lines, expected = tied_deck(kit, library, tied, 0)
+    assert "meas tran d0 trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=LAST" in lines
+    assert "meas tran t0 trig v(y) val=0.96 fall=LAST targ v(y) val=0.24 fall=LAST" in lines
+    assert expected == {result_key("path", "a_to_y", 0, "fall", 0, 0, SHIFT_V),
+                        result_key("settle", "a_to_y", 0, "fall", 0, 0, SHIFT_V)}
+
+
+# ----------------------------------------------------------------------
+# One stage in ngspice, path deck against arc deck
+# ----------------------------------------------------------------------
+
+INVERTER = Netlist("inverter", ["a"], ["y"], [Instance("_0_", NAND, {"A": "a", "B": HIGH, "C": HIGH, "Y": "y"})])
+
+
+@pytest.fixture(scope="module")
+def one_stage(kit, library, build) -> SimpleNamespace:
+    """The nand3_1 NOT at 100 ps and 5 fF, once in a path deck and once in its arc deck."""
+    provisional = hand_path("a", "rise", [("_0_", NAND, "A", "Y", "fall")], "y")
+    stages = sta.table_sum(library, INVERTER, provisional, paths.INPUT_SLEW_PS * 1e-12, paths.OUTPUT_LOAD_FF * 1e-15)
+    path = dataclasses.replace(provisional, arrival_ps=stages[0].delay_s * 1e12)
+
+    # path deck, named and placed by the library's name as simulate_path does
+    folder = build / "paths" / library.name
+    folder.mkdir(parents=True)
+    netlist_file = folder / "inverter.sp"
+    netlist_file.write_text(paths.spice_netlist(kit, library, INVERTER, build / "netlists"))
+    name = f"{library.name}_0"
+    deck, expected = paths.render_path_deck(kit, library, INVERTER, path, [(0, {})], netlist_file, name,
+                                            library.dvth_v)
+    session = Session(name, deck, netlist_file.resolve(), build / "runs" / "paths" / name, expected, 1)
+    path_results = run_session(session, kit, build / "cache").results
+
+    # arc deck of the sweep at the same point and shift
+    job = cell_job(kit, NAND, build / "netlists" / f"{NAND}.sp")
+    group = next(group for group in job.groups if group.name == "A_to_Y")
+    point = Point(0, 0, paths.INPUT_SLEW_PS * 1e-12, paths.OUTPUT_LOAD_FF * 1e-15)
+    (plan,) = plan_decks(job, group, [point], [library.dvth_v], "arc", False, kit.session_transients)
+    arc_results = run_session(session_for(job, plan, build), kit, build / "cache").results
+    return SimpleNamespace(path=path, path_results=path_results, arc_results=arc_results)
+
+
+def test_a_rising_input_of_the_not_gives_a_falling_output(one_stage):
+    delays = [result for result in one_stage.path_results if result.kind == "path"]
+    (settle,) = [result for result in one_stage.path_results if result.kind == "settle"]
+    assert [result.edge for result in delays] == ["fall"]
+    assert settle.first == pytest.approx(VDD_V, abs=0.01)
+    assert settle.second == pytest.approx(0.0, abs=0.01)
+
+
+def test_the_path_deck_meets_the_arc_deck_within_one_percent(one_stage):
+    (path_delay,) = [result.first for result in one_stage.path_results if result.kind == "path"]
+    (arc_delay,) = [result.first for result in one_stage.arc_results if (result.kind, result.edge) == ("delay", "fall")]
+    assert path_delay == pytest.approx(arc_delay, rel=0.01)
+
+
+def test_the_one_stage_path_meets_its_library_within_the_gate(one_stage):
+    (path_delay,) = [result.first for result in one_stage.path_results if result.kind == "path"]
+    assert paths.within_gate(one_stage.path.arrival_ps, path_delay * 1e12)
+
+
+def test_simulate_path_gives_the_path_decks_delay_from_the_cache(kit, library, build, one_stage):
+    timing = PathTiming("inverter", library, None, INVERTER, one_stage.path, one_stage.path.arrival_ps,
+                        one_stage.path.arrival_ps, 0, [{}])
+    cached = sorted((build / "cache").iterdir())
+    paths.simulate_path(kit, timing, build)
+    (path_delay,) = [result.first for result in one_stage.path_results if result.kind == "path"]
+    assert (timing.vectors, timing.worst_vector) == (1, {})
+    assert timing.ngspice_ps == pytest.approx(path_delay * 1e12, rel=1e-9)
+    assert sorted((build / "cache").iterdir()) == cached
+
+
+# ----------------------------------------------------------------------
+# Report and gate problems
+# ----------------------------------------------------------------------
+
+HEADER = "| LIBRARY | dVth (mV) | OpenSTA (ps) | ngspice (ps) | error (%) | path |"
+
+
+@pytest.fixture(scope="module")
+def reported(carry) -> dict[str, dict]:
+    """Rows of one path missing the gate by 12% and one whose table sum is 0.06 ps off."""
+    rows = {}
+    for name, ngspice_ps, table_ps in [("miss", 336.0, 300.0), ("off", 310.0, 300.06)]:
+        label = f"lib/sg13g2_aged_tt_{'000' if name == 'miss' else '050'}mV"
+        library = written.read_library(PROJECT_ROOT / f"{label}.lib")
+        timing = PathTiming(label, library, mapping.map_rules(library.kit, library), carry, THROUGH_XOR,
+                            table_ps, THROUGH_XOR.arrival_ps, 0, [{"b": 0, "cin": 1}], 1, ngspice_ps,
+                            ngspice_ps, {"b": 0, "cin": 1})
+        rows[name] = timing.row()
+    return rows
+
+
+def test_a_row_holds_the_figures_of_its_timing(reported):
+    row = reported["miss"]
+    assert (row["label"], row["library"], row["dvth_v"]) == ("lib/sg13g2_aged_tt_000mV", "sg13g2_aged_tt_000mV", 0.0)
+    assert (row["sta_ps"], row["ngspice_ps"], row["table_ps"]) == (300.0, 336.0, 300.0)
+    assert row["error_pct"] == pytest.approx(12.0)
+    assert row["passed"] is False
+    assert (row["path_ends"], row["stages"], row["path_cells"]) == ("a rise to cout rise", 3, [NAND, XOR])
+    assert row["cell_counts"] == {NAND: 3, XOR: 2}
+    assert row["worst_vector"] == {"b": 0, "cin": 1}
+
+
+@pytest.mark.parametrize("order", [("miss", "off"), ("off", "miss")])
+def test_the_report_gives_one_row_per_library_under_the_header(reported, order, tmp_path):
+    out = tmp_path / "paths.md"
+    paths.write_report([reported[name] for name in order], out, 2)
+    lines = out.read_text().splitlines()
+    assert lines.count(HEADER) == 1
+    start = lines.index(HEADER) + 2
+    rows = lines[start:lines.index("", start)]
+    assert [row.split(" | ")[0] for row in rows] == [f"| {reported[name]['label']}" for name in order]
+    assert ("| lib/sg13g2_aged_tt_000mV | 0 | 300.000 | 336.000 | +12.00 | "
+            "a rise, xor2_1 A-X, nand3_1 A-Y, nand3_1 B-Y, cout rise |") in rows
+
+
+@pytest.mark.parametrize("order", [("miss", "off"), ("off", "miss")])
+def test_gate_problems_name_the_miss_and_the_table_sum(reported, order):
+    problems = paths.gate_problems([reported[name] for name in order])
+    expected = {
+        "miss": "lib/sg13g2_aged_tt_000mV: ngspice 336.000 ps against OpenSTA 300.000 ps, +12.00%, past 10%",
+        "off":  f"lib/sg13g2_aged_tt_050mV: table sum 300.060 ps against OpenSTA 300.000 ps, "
+                f"past {SUM_TOLERANCE_PS} ps",
+    }
+    assert problems == [expected[name] for name in order]

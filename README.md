@@ -14,7 +14,7 @@ kits supply netlists, layouts, device models and Liberty conventions, and nothin
 The make targets below cover the project. Each makes its own virtual environment and installs the
 package on a fresh machine.
 
-    make          # both kits' cells, the held-out report, aged libraries in lib/, signoff and reports
+    make          # both kits' cells, the held-out and timed-path reports, aged libraries in lib/, signoff
     make test     # the tests, then CI's sample built afresh in build/ci, held out and signed off
     make cost     # model load, transient cost and session ratio, into build/KIT/cost.json
     make performance CI_LOG=LOG CI_BUILD=DIR   # reports/performance.md, from a timed 2-core CI run
@@ -27,8 +27,10 @@ The stages can also be run one at a time.
     cinder-shift vth-check
     cinder-shift holdout --report reports/holdout.md
     cinder-shift anchor-check
+    cinder-shift paths --report reports/paths.md
     cinder-shift write --dvth 0.050 --out build/sky130_hd_aged_50mV.lib
     cinder-shift holdout --check build/sky130_hd_aged_50mV.lib
+    cinder-shift paths --check 'lib/*.lib'
 
 The full build characterises inv_8, a21oi_1, mux2_1 and fa_1 of sky130_fd_sc_hd and nand3_1
 and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated and fitted,
@@ -73,6 +75,23 @@ over its side states. The held-out report splits each method's errors into delay
 transitions and sets the three claims of "Timing Degradation of CMOS Logic Gates", section 6.2,
 beside those figures.
 
+paths times whole paths. Each fitted kit's library, as write would make it at 0, 50 and 155 mV,
+maps adders/adder4.v, a 4-bit ripple-carry adder, in Yosys (tcl/yosys/map_adder.tcl) with
+`abc -g` and techmap rules built from the cells that library holds. NAND is always on the gate
+list, because `abc -g AOI3,MUX` crashes ABC's mapper on this adder. NAND maps onto sky130
+a21oi_1 with B1 tied to 0 or sg13g2 nand3_1 with C tied to 1, NOT onto inv_8 (or a21oi_1 with
+A2 = 1 and B1 = 0 where inv_8 is absent) or nand3_1 with B = C = 1, AOI3 onto a21oi_1, MUX onto
+mux2_1, XOR onto xor2_1, and extract_fa puts full adders onto fa_1. Every tie holds a side state
+the cell was characterised in, and no cell takes one net on two inputs. A library without a
+cell for NAND and NOT fails, naming it. OpenSTA (tcl/sta/time_adder.tcl) times the netlist at a
+100 ps input slew and a 5 fF load on every output, and the worst path that some input vector
+sensitises is simulated in ngspice on the aged cell netlists, every such vector in turn, with
+the slowest taken. ngspice must lie within 10% of OpenSTA. The cells of a path that misses are
+left out of write at that shift and stand on signoff/pending with the error. OpenSTA's arrival
+is also summed from table.py's look-ups along the path, and must agree within 0.05 ps.
+paths --check runs the gate on written libraries, and CI runs it on lib/*.lib and on the CI
+sample's libraries.
+
 Pin capacitance is the input charge over the swing at the lightest grid point, integrated over
 each input ramp and 10 ps past its end, and the largest over side states. capacitance-study
 compares that window and four others with the kits' own rise and fall values, and reference
@@ -94,8 +113,8 @@ GNU time, which .ci/run installs from Debian's packages where they are missing.
 |---------------|----------------------------------------------------------------------|
 | ngspice 45    | every simulation, one thread a session                               |
 | Magic         | C-only extraction of the sky130 cells                                |
-| Yosys         | reading the written libraries, and the adder when it is built        |
-| OpenSTA (sta) | reading the written libraries, and timing the adder                  |
+| Yosys         | reading the written libraries, and mapping the adder onto them       |
+| OpenSTA (sta) | reading the written libraries, and timing the mapped adder           |
 | signoff       | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | GNU time      | /usr/bin/time, the wall and CPU time of each step of make test       |
 
@@ -110,8 +129,11 @@ build/ci/lib, with lib/ci as their committed copy. A last line of SIGNOFF OPEN m
 every failure stands on signoff/pending, the list of everything the specification names that
 is not built yet or that misses. Only SIGNOFF PASS is signed off, and no release is made
 while signoff/pending holds a row. sky130_hd_ci also plants the four faults of tests/faults in a
-copy of the project, and each must be caught by the check its entry names. The held-out gate
-never stands on the list, and .ci/run fails when a cinder:holdout row is there.
+copy of the project, and each must be caught by the check its entry names. The held-out and
+timed-path gates never stand on the list, and .ci/run fails when a cinder:holdout or
+cinder:timed_paths row is there. A cell or corner left out by a gate stands there instead,
+under a liberty row with its measured error. sg13g2_ci gives its tt_aged_155mV corner no
+library while nand3_1, its one cell so far, is left out there.
 
 ## 4. Layout
 
@@ -121,10 +143,14 @@ never stands on the list, and .ci/run fails when a cinder:holdout row is there.
 | kits/             | what no Liberty says: models, supplies, PMOS names, corner               |
 | templates/        | ngspice deck templates                                                   |
 | tcl/magic/        | the extraction script                                                    |
+| tcl/yosys/        | map_adder.tcl, the adder onto one library's cells                        |
+| tcl/sta/          | time_adder.tcl, the mapped adder's worst paths                           |
+| adders/           | adder4.v, the 4-bit ripple-carry adder                                   |
 | src/cinder_shift/ | the package                                                              |
 | signoff/          | configurations, locked limits and the pending list                       |
 | lib/              | committed aged libraries, lib/ci for CI's sample                         |
-| reports/          | holdout.md with its histograms, performance.md, options.md, reference.md |
+| reports/          | holdout.md with its histograms, paths.md, performance.md, options.md,    |
+|                   | reference.md                                                             |
 | reports/timing/   | the run and time lines of the timed runs in performance.md, section 7    |
 | doc/              | design_review.rst                                                        |
 | tests/            | pytest, inputs in tests/cases, planted faults in tests/faults            |

@@ -10,10 +10,10 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 21:03 |
-| Commit | e22f11c |
+| Date (UTC) | 2026-12-20 22:17 |
+| Commit | a6d7652 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| Cores | 6 of 8 |
+| Cores | 8 of 8 |
 | Build folder | build |
 | Kits | ihp-sg13g2, sky130A |
 | Held-out shifts (mV) | 15, 85, 155 |
