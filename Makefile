@@ -164,7 +164,7 @@ compare-signoff:
 
 # nand3_1, the CI sample's one sg13g2 cell so far, is left out at 155 mV,
 # the one held-out shift that is also a signoff corner, so sg13g2_ci has
-# nothing to compare; signoff/pending names it.
+# nothing to compare. signoff/pending names it.
 ci-compare-signoff:
 	$(CI_CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_ci/report.json
 

@@ -20,6 +20,7 @@ from .deck import LEAD_S, OPTIONS, Thresholds, Edge, node, pwl_text, ramp_sum, r
 from .holdout import cells_left_out, file_hash
 from .liberty import library_name, write_library
 from .mapping import ADDER_TOP, CELL_PREFIXES, CONSTANTS, HIGH, LOW, MapRules, MappingError, Netlist, map_adder, map_rules
+from .performance import commit
 from .spice import Session, ngspice_version, result_echo, result_key, run_session
 from .sta import SUM_TOLERANCE_PS, StaPath, run_sta, table_sum
 from .written import Library, read_library
@@ -599,11 +600,6 @@ def tool_version(command: list[str]) -> str:
     return text.splitlines()[0] if text else "unknown"
 
 
-def commit() -> str:
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
-
-
 def short_cell(cell: str) -> str:
     return next((cell[len(prefix):] for prefix in CELL_PREFIXES.values() if cell.startswith(prefix)), cell)
 
@@ -659,7 +655,9 @@ def report_lines(rows: Sequence[dict], jobs: int) -> list[str]:
         "simulated, and ngspice drives its input port with the same ramp while the other inputs hold a "
         "vector under which the edge travels the whole path, every net with the edge OpenSTA gives it. "
         "Every such vector is simulated and the slowest is the path delay, because OpenSTA's tables hold "
-        "the largest value over a group's side states. Every output port carries the same load in both.", "",
+        "the largest value over a group's side states. Every output port carries the same load in both. "
+        "A library named with (build) belongs to the full build, which write puts in lib/, and one named "
+        "with (build/ci) to the CI sample, which CI builds afresh and lib/ci keeps.", "",
         "## 1. Run", "",
         "The report was made by `cinder-shift paths` with the tools and settings below.", "",
         "| Item | Value |", "|---|---|", *(f"| {name} | {value} |" for name, value in run), "",

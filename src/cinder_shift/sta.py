@@ -246,7 +246,14 @@ class SumStage:
 
 
 def table_sum(library: Library, netlist: Netlist, path: StaPath, slew_s: float, load_f: float) -> list[SumStage]:
-    """The path's cell delays looked up by table.py, each stage's slew passed on."""
+    """The path's cell delays looked up by table.py, each stage's slew passed on.
+
+    Where several groups join the two pins with a fitting sense (xor2_1's
+    when groups beside its default group), the largest is taken. OpenSTA
+    reports a path through each, the one through the largest first, and
+    the same vectors sensitise them all, so the first true path is always
+    the one through the largest.
+    """
     loads = net_loads(library, netlist, load_f)
     slews = net_slews(library, netlist, slew_s, load_f)
     instances = {instance.name: instance for instance in netlist.instances}

@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 22:17 |
-| Commit | a6d7652 with uncommitted changes |
+| Date (UTC) | 2026-12-20 22:56 |
+| Commit | 5263d89 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 8 of 8 |
 | Build folder | build |

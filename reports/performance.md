@@ -8,8 +8,8 @@ The figures below come from one run of each command named beside them on this ma
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-20 21:15 UTC |
-| written at      | commit 260219a with uncommitted changes |
+| date            | 2026-12-20 22:54 UTC |
+| written at      | commit 5263d89 with uncommitted changes |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
@@ -75,8 +75,8 @@ The figures that step 2 of the build order asks for are gathered below from sect
 | model load share of a session, sky130A (%) | 2.96 |
 | model load share of a session, ihp-sg13g2 (%) | 2.57 |
 | CI on 2 cores, wall (min) | 18.4 |
-| CI on 2 cores, CPU (min) | 33.1 |
-| locked CI sample on 2 cores, estimate (CPU min) | 100.5 |
+| CI on 2 cores, CPU (min) | 32.9 |
+| locked CI sample on 2 cores, estimate (CPU min) | 100.3 |
 
 ## 4. Sessions of the full build
 
@@ -471,44 +471,46 @@ signoff's reference check compares the fresh tables with the kit's own at tt_fre
 
 ## 6. CI on 2 cores
 
-`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 260219a, pinned to two cores, with an empty HOME.
+`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 5263d89, pinned to two cores, with an empty HOME.
 make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.
 
 | Step | Wall (min) | CPU (min) |
 |------|-----------:|----------:|
-| pytest | 1.3 | 1.2 |
-| ci-sweep | 8.3 | 16.3 |
-| ci-sample | 10.6 | 20.1 |
-| signoff sky130_hd_aged | 0.4 | 0.8 |
-| signoff sky130_hd_ci | 5.3 | 10.1 |
+| pytest | 1.6 | 2.1 |
+| ci-sweep | 5.6 | 11.1 |
+| ci-paths | 2.8 | 4.8 |
+| ci-sample | 10.4 | 19.2 |
+| signoff sky130_hd_aged | 0.3 | 0.4 |
+| signoff sky130_hd_ci | 4.6 | 8.8 |
 | signoff sg13g2_aged | 0.1 | 0.2 |
-| signoff sg13g2_ci | 0.1 | 0.1 |
-| signoff | 6.0 | 11.2 |
-| ci | 18.4 | 33.1 |
+| signoff sg13g2_ci | 0.0 | 0.1 |
+| signoff | 5.1 | 9.6 |
+| committed-paths | 0.9 | 1.6 |
+| ci | 18.4 | 32.9 |
 
 The CI sample's sessions in that run are summed below by cell and stage.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes |
 |-----|------|-------|---------:|-----------:|-------------:|
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.0 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.2 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.8 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.4 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.1 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 2.5 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.4 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 0.8 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.1 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.5 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.3 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.0 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 1.7 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.3 |
 | sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.5 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.8 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.8 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 0.9 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 1.9 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 0.8 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 0.8 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 6 | 608 | 0.7 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 1.1 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 2.4 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 0.7 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 1.2 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 0.7 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 0.5 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 6 | 608 | 0.3 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.2 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.2 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 0.8 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 1.6 |
 
 The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on
 sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in
@@ -520,30 +522,31 @@ records for dfrbp_1.
 
 | Item | CPU (min) | Basis |
 |------|----------:|-------|
-| sky130_fd_sc_hd__a21oi_1 | 6.0 | measured, 10036 transients |
-| sky130_fd_sc_hd__inv_8 | 4.4 | measured, 3898 transients |
-| sg13g2_nand3_1 | 5.3 | measured, 5466 transients |
+| sky130_fd_sc_hd__a21oi_1 | 4.3 | measured, 10036 transients |
+| sky130_fd_sc_hd__inv_8 | 2.9 | measured, 3898 transients |
+| sg13g2_nand3_1 | 3.4 | measured, 5466 transients |
 | sky130_fd_sc_hd__ebufn_2 | 8.5 | estimate, 11694 transients at 42 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
 | sg13g2_dfrbp_1 | 26.8 | estimate, 1668 transients at 965 ms, 2 arc-states, 225 grid points at 2 shifts and 64 at 6 |
 | sg13g2_dfrbp_1 constraints | 100.8 | estimate, 6264 probes at 965 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
-| holdout | 12.8 | measured for the built cells (3.0 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
-| signoff | 8.8 | estimate, measured CPU a cell of each configuration times its locked cells |
-| planted faults | 5.2 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
-| pytest | 1.2 | measured |
-| total | 179.8 | against 120 CPU-minutes, 60 minutes on 2 cores |
+| holdout | 12.4 | measured for the built cells (2.6 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
+| signoff | 7.4 | estimate, measured CPU a cell of each configuration times its locked cells |
+| planted faults | 4.5 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
+| timed paths | 6.4 | measured, the CI sample's libraries as write would make them and the committed libraries; the check of the sample's written libraries reads the same runs from the cache |
+| pytest | 2.1 | measured |
+| total | 179.5 | against 120 CPU-minutes, 60 minutes on 2 cores |
 
 The total is over the limit, so the levers below are costed, each added to those above it.
 None of them drops a cell, a grid point or a held-out point.
 
 | Lever | What it does | Total with it (CPU min) |
 |-------|--------------|------------------------:|
-| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 173.4 |
-| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 122.0 |
-| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 100.5 |
-| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 83.9 |
-| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 78.7 |
+| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 173.2 |
+| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 121.8 |
+| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 100.3 |
+| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 83.7 |
+| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 79.6 |
 
-With warm starts across points, interpolated searches and one-edge probes, the estimate is 100.5 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8, and the budget is measured again on 2 cores there.
+With warm starts across points, interpolated searches and one-edge probes, the estimate is 100.3 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8, and the budget is measured again on 2 cores there.
 
 ## 7. Cores shared among the kits
 

@@ -10,12 +10,12 @@ The report was made by `cinder-shift reference` from the inputs below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-20 22:28 |
-| Commit | a6d7652 with uncommitted changes |
-| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 93e0ab82dd2cd147, no date in report.json |
-| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict OPEN, report.json 5bb81495ae15fa73, no date in report.json |
-| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-20 22:28 UTC, commit a6d7652 with uncommitted changes, ngspice-45 : Circuit level simulation program |
-| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-20 22:28 UTC, commit a6d7652 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Written (UTC) | 2026-12-20 23:07 |
+| Commit | 5263d89 with uncommitted changes |
+| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json f4b64059feed2900, no date in report.json |
+| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict OPEN, report.json f4ec89a7cee464d4, no date in report.json |
+| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-20 23:07 UTC, commit 5263d89 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-20 23:07 UTC, commit 5263d89 with uncommitted changes, ngspice-45 : Circuit level simulation program |
 
 ## 2. Error by configuration
 
