@@ -91,8 +91,8 @@ def simulated_capacitance(kit, job, pin: str, folder: Path) -> dict[str, float]:
     group = next(group for group in job.groups if group.related_pin == pin)
     thresholds = Thresholds.from_header(kit.header)
     slew_s, load_f = group.index_1_s[0], group.index_2_f[0]
-    stimulus = Stimulus(RISE_START_S, thresholds.ramp_s(slew_s, True), FALL_START_S,
-                        thresholds.ramp_s(slew_s, False), STOP_S, STEP_S)
+    stimulus = Stimulus(RISE_START_S, thresholds.edge_s(slew_s, True), FALL_START_S,
+                        thresholds.edge_s(slew_s, False), STOP_S, STEP_S)
     window = window_named(LIBRARY_WINDOW)
 
     runs = []

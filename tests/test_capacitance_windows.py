@@ -30,7 +30,7 @@ CAP_F    = 10e-15
 OHM      = 100e3
 
 # own stimulus: 0.1 ns lead, 100 ps ramps, 2 ns levels, 1 ps steps
-STIMULUS = Stimulus(rise_start_s=0.1e-9, rise_ramp_s=RAMP_S, fall_start_s=2.1e-9, fall_ramp_s=RAMP_S,
+STIMULUS = Stimulus(rise_start_s=0.1e-9, rise_edge_s=RAMP_S, fall_start_s=2.1e-9, fall_edge_s=RAMP_S,
                     stop_s=4.1e-9, step_s=1e-12)
 
 
@@ -91,8 +91,8 @@ def test_arc_deck_stimulus_by_hand():
     stimulus = arc_deck_stimulus(DelayRun(arc, 0, 0, 0, 10e-12, 0.5e-15, True, 1e-12), thresholds)
     ramp_s = 10e-12 / 0.6
     assert stimulus.rise_start_s == pytest.approx(LEAD_S)
-    assert stimulus.rise_ramp_s == pytest.approx(ramp_s)
-    assert stimulus.fall_ramp_s == pytest.approx(ramp_s)
+    assert stimulus.rise_edge_s == pytest.approx(ramp_s)
+    assert stimulus.fall_edge_s == pytest.approx(ramp_s)
     assert stimulus.span(window_named("ramp_10ps"), "fall")[1] - stimulus.fall_start_s == pytest.approx(ramp_s + 10e-12)
 
 

@@ -94,7 +94,7 @@ def test_flop_grid_splits_only_where_clock_to_q_bends(monkeypatch, tmp_path, ben
         return 1e-10 + 0.1 * slew_s + 1e3 * load_f + bump
 
     monkeypatch.setattr(cost, "prepare_flop", lambda *arguments: flop)
-    monkeypatch.setattr(cost, "Thresholds", SimpleNamespace(from_header=lambda header: None))
+    monkeypatch.setattr(cost, "Thresholds", SimpleNamespace(from_kit=lambda kit: None))
     monkeypatch.setattr(cost, "clock_timeline", lambda *arguments: SimpleNamespace(stop_s=1.0))
     monkeypatch.setattr(cost, "render_clock_deck", lambda flop, slew_s, load_f, *rest: f"{slew_s!r} {load_f!r}")
     monkeypatch.setattr(cost, "run_deck", lambda kit, text, folder: ([text], 0, 2.0))

@@ -11,7 +11,7 @@ import pytest
 
 from cinder_shift import PROJECT_ROOT, capacitance, deck
 from cinder_shift.cells import prepare_cell
-from cinder_shift.deck import DeckError, Edge, Thresholds, ramp_sum, render_arc_deck, render_template
+from cinder_shift.deck import DeckError, Edge, Thresholds, edge_sum, render_arc_deck, render_template
 from cinder_shift.kit import load_kit
 from cinder_shift.sessions import Point, plan_decks
 
@@ -43,7 +43,7 @@ def crossing_s(points, level_v: float, rising: bool) -> float:
 
 def test_ramp_20_80_full_derate():
     # 100 ps x 1.0 / (0.8 - 0.2) = 166.67 ps rail to rail
-    ramp = thresholds(0.2, 0.8, 1.0).ramp_s(100e-12, True)
+    ramp = thresholds(0.2, 0.8, 1.0).edge_s(100e-12, True)
 
     assert ramp == pytest.approx(100e-12 / 0.6, rel=1e-12)
     assert ramp == pytest.approx(166.6667e-12, rel=1e-6)
@@ -51,7 +51,7 @@ def test_ramp_20_80_full_derate():
 
 def test_ramp_30_70_half_derate():
     # 100 ps x 0.5 / (0.7 - 0.3) = 125 ps rail to rail
-    assert thresholds(0.3, 0.7, 0.5).ramp_s(100e-12, False) == pytest.approx(125e-12, rel=1e-12)
+    assert thresholds(0.3, 0.7, 0.5).edge_s(100e-12, False) == pytest.approx(125e-12, rel=1e-12)
 
 
 def test_ramp_picks_its_own_edge():
@@ -61,10 +61,10 @@ def test_ramp_picks_its_own_edge():
                             upper_rise=0.8, upper_fall=0.7, slew_derate=0.5)
 
     # 100 ps x 0.5 / 0.4 = 125 ps, and 100 ps x 0.5 / 0.6 = 83.33 ps
-    assert rise_30_70.ramp_s(100e-12, True) == pytest.approx(125e-12, rel=1e-12)
-    assert rise_30_70.ramp_s(100e-12, False) == pytest.approx(50e-12 / 0.6, rel=1e-12)
-    assert fall_30_70.ramp_s(100e-12, True) == pytest.approx(50e-12 / 0.6, rel=1e-12)
-    assert fall_30_70.ramp_s(100e-12, False) == pytest.approx(125e-12, rel=1e-12)
+    assert rise_30_70.edge_s(100e-12, True) == pytest.approx(125e-12, rel=1e-12)
+    assert rise_30_70.edge_s(100e-12, False) == pytest.approx(50e-12 / 0.6, rel=1e-12)
+    assert fall_30_70.edge_s(100e-12, True) == pytest.approx(50e-12 / 0.6, rel=1e-12)
+    assert fall_30_70.edge_s(100e-12, False) == pytest.approx(125e-12, rel=1e-12)
 
 
 # ----------------------------------------------------------------------
@@ -73,8 +73,8 @@ def test_ramp_picks_its_own_edge():
 
 def test_single_rising_edge():
     levels = thresholds(0.2, 0.8, 1.0)
-    points = ramp_sum(0, [Edge(1e-9, 100e-12, True)], levels, VDD_V)
-    ramp = levels.ramp_s(100e-12, True)
+    points = edge_sum(0, [Edge(1e-9, 100e-12, True)], levels, VDD_V)
+    ramp = levels.edge_s(100e-12, True)
 
     assert points[0] == (0.0, 0.0)
     assert points[-1][1] == VDD_V
@@ -87,7 +87,7 @@ def test_single_rising_edge():
 def test_edges_are_timed_from_input_threshold():
     levels = thresholds(0.2, 0.8, 1.0, input_rise=0.4, input_fall=0.6)
     edges = [Edge(1e-9, 100e-12, True), Edge(2e-9, 100e-12, False)]
-    points = ramp_sum(0, edges, levels, VDD_V)
+    points = edge_sum(0, edges, levels, VDD_V)
 
     assert crossing_s(points, 0.4 * VDD_V, True) == pytest.approx(1e-9, rel=1e-12)
     assert crossing_s(points, 0.6 * VDD_V, False) == pytest.approx(2e-9, rel=1e-12)
@@ -96,7 +96,7 @@ def test_edges_are_timed_from_input_threshold():
 def test_short_pulse_is_clipped_below_rail():
     levels = thresholds(0.2, 0.8, 1.0)
     edges = [Edge(1.00e-9, 100e-12, True), Edge(1.05e-9, 100e-12, False)]
-    points = ramp_sum(0, edges, levels, VDD_V)
+    points = edge_sum(0, edges, levels, VDD_V)
     times = [time for time, _ in points]
 
     # 50 ps between the crossings over a 166.67 ps ramp: peak 50 / 166.67 = 0.3 of the rail,
@@ -111,7 +111,7 @@ def test_short_pulse_is_clipped_below_rail():
 def test_falling_then_rising_from_high():
     levels = thresholds(0.2, 0.8, 1.0)
     edges = [Edge(1e-9, 100e-12, False), Edge(2e-9, 100e-12, True)]
-    points = ramp_sum(1, edges, levels, VDD_V)
+    points = edge_sum(1, edges, levels, VDD_V)
     times = [time for time, _ in points]
 
     assert points[0] == (0.0, VDD_V)
@@ -127,8 +127,8 @@ def test_edge_before_time_zero_fails():
     levels = thresholds(0.2, 0.8, 1.0)
 
     with pytest.raises(DeckError, match="before time zero"):
-        ramp_sum(0, [Edge(80e-12, 100e-12, True)], levels, VDD_V)
-    assert ramp_sum(0, [Edge(84e-12, 100e-12, True)], levels, VDD_V)[1][0] > 0
+        edge_sum(0, [Edge(80e-12, 100e-12, True)], levels, VDD_V)
+    assert edge_sum(0, [Edge(84e-12, 100e-12, True)], levels, VDD_V)[1][0] > 0
 
 
 # ----------------------------------------------------------------------
@@ -304,7 +304,7 @@ def test_charge_windows_are_the_second_decks_chosen_window(inv_8):
         lines = deck.measure_lines(inv_8.plan, run, 0, thresholds, kit.vdd_v, rising)
         (line,) = [line for line in lines if line.startswith("meas tran q0")]
         start = deck.LEAD_S
-        end = start + thresholds.ramp_s(run.slew_s, rising) + window.after_s
+        end = start + thresholds.edge_s(run.slew_s, rising) + window.after_s
         assert f"integ i(vin_a) from={start:.6e} to={end:.6e}" in line
 
 

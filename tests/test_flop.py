@@ -40,28 +40,39 @@ def stop_s(text: str) -> float:
 # Deck
 # ----------------------------------------------------------------------
 
-def test_window_at_largest_slew_holds_both_clock_ramps_and_settling(dfrbp):
+def test_window_at_largest_slew_holds_both_clock_edges_and_settling(dfrbp):
     slew_s, load_f = max(dfrbp.flop.slews_s), max(dfrbp.flop.loads_f)
     text = render_clock_deck(dfrbp.flop, slew_s, load_f, [0.0], 1)
     clock = sources(text)["clk"]
     vdd_v = dfrbp.kit.vdd_v
+    thresholds = Thresholds.from_kit(dfrbp.kit)
 
-    # rise, fall, rise: each ramp is 2.5074 ns / (0.8 - 0.2) = 4.179 ns rail to rail
-    ramps = [(start, end) for (start, low), (end, high) in zip(clock, clock[1:]) if low != high]
-    assert [end - start for start, end in ramps] == pytest.approx([4.179e-9] * 3, rel=1e-3)
-    assert stop_s(text) >= ramps[-1][1] + SETTLE_S + SETTLE_OHM * load_f
-    assert clock[-1] == (pytest.approx(ramps[-1][1]), vdd_v)
+    # rise, fall, rise: each edge runs rail to rail over the kit's shape
+    edges = []
+    for (start, low), (end, high) in zip(clock, clock[1:]):
+        if low == high:
+            continue
+        if edges and edges[-1][1] == start and (high > low) == edges[-1][2]:
+            edges[-1] = (edges[-1][0], end, high > low)
+        else:
+            edges.append((start, end, high > low))
+    assert [rising for _, _, rising in edges] == [True, False, True]
+    assert [end - start for start, end, _ in edges] == pytest.approx(
+        [thresholds.edge_s(slew_s, True), thresholds.edge_s(slew_s, False), thresholds.edge_s(slew_s, True)],
+        rel=1e-3)
+    assert stop_s(text) >= edges[-1][1] + SETTLE_S + SETTLE_OHM * load_f
+    assert clock[-1] == (pytest.approx(edges[-1][1]), vdd_v)
 
 
 def test_clock_high_time_and_data_quiet_time_are_kept(dfrbp):
-    thresholds = Thresholds.from_header(dfrbp.kit.header)
+    thresholds = Thresholds.from_kit(dfrbp.kit)
     slew_s, side_s = max(dfrbp.flop.slews_s), min(dfrbp.flop.slews_s)
     times = clock_timeline(thresholds, slew_s, side_s, max(dfrbp.flop.loads_f))
-    ramp_s = thresholds.ramp_s(slew_s, True)
+    edge_s = thresholds.edge_s(slew_s, True)
 
-    assert times.fall_s - times.first_s >= ramp_s + 0.5e-9
-    data_end = times.data_s + thresholds.ramp_s(side_s, False) - thresholds.ramp_start_s(side_s, False)
-    second_start = times.second_s - thresholds.ramp_start_s(slew_s, True)
+    assert times.fall_s - times.first_s >= edge_s + 0.5e-9
+    data_end = times.data_s + thresholds.edge_s(side_s, False) - thresholds.edge_lead_s(side_s, False)
+    second_start = times.second_s - thresholds.edge_lead_s(slew_s, True)
     assert second_start - data_end >= 1e-9 - 1e-15
     assert times.data_s > times.fall_s
 

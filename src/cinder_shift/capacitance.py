@@ -19,6 +19,7 @@ from .deck import CHARGE_AFTER_S, OPTIONS, DelayRun, Thresholds, node, render_te
 from .logic import NEGATIVE_UNATE, Arc
 from .performance import commit
 from .spice import kit_environment, ngspice_version, run_ngspice, spiceinit_text, trouble
+from .waveform import RAMP, EdgeShape
 
 EDGES        = ("rise", "fall")
 STUDY_SLEWS  = (0, 1, 3)        # kit index_1 positions, the first is the sweep's
@@ -74,52 +75,57 @@ def window_named(name: str) -> Window:
 class Stimulus:
     """Times of one transient: the pin rises, settles, falls and settles."""
     rise_start_s: float
-    rise_ramp_s:  float
+    rise_edge_s:  float
     fall_start_s: float
-    fall_ramp_s:  float
+    fall_edge_s:  float
     stop_s:       float
     step_s:       float         # largest time step
+    shape:        EdgeShape = RAMP
 
     def __post_init__(self):
-        times = (0.0, self.rise_start_s, self.rise_start_s + self.rise_ramp_s,
-                 self.fall_start_s, self.fall_start_s + self.fall_ramp_s, self.stop_s)
+        times = (0.0, self.rise_start_s, self.rise_start_s + self.rise_edge_s,
+                 self.fall_start_s, self.fall_start_s + self.fall_edge_s, self.stop_s)
         if any(later <= earlier for earlier, later in zip(times, times[1:])):
             raise CapacitanceError(f"stimulus times {times} do not rise")
 
     def edge(self, edge: str) -> tuple[float, float, float]:
-        """Ramp start, ramp length and the end of the level that follows."""
+        """Edge start, edge length and the end of the level that follows."""
         if edge == "rise":
-            return self.rise_start_s, self.rise_ramp_s, self.fall_start_s
+            return self.rise_start_s, self.rise_edge_s, self.fall_start_s
         if edge == "fall":
-            return self.fall_start_s, self.fall_ramp_s, self.stop_s
+            return self.fall_start_s, self.fall_edge_s, self.stop_s
         raise CapacitanceError(f"edge {edge!r} is neither rise nor fall")
 
     def span(self, window: Window, edge: str) -> tuple[float, float]:
-        start, ramp, level_end = self.edge(edge)
+        start, length, level_end = self.edge(edge)
         if window.after_s is None:
             return start, level_end
-        end = start + ramp + window.after_s
+        end = start + length + window.after_s
         if end > level_end:
             raise CapacitanceError(f"window {window.name} of the {edge} edge ends at {end:.4e} s, "
                                    f"past the next edge at {level_end:.4e} s")
         return start, end
 
     def pwl(self, vdd_v: float) -> str:
-        points = [(0.0, 0.0), (self.rise_start_s, 0.0), (self.rise_start_s + self.rise_ramp_s, vdd_v),
-                  (self.fall_start_s, vdd_v), (self.fall_start_s + self.fall_ramp_s, 0.0), (self.stop_s, 0.0)]
+        times, shares = self.shape.times / self.shape.times[-1], self.shape.shares
+        points = [(0.0, 0.0),
+                  *((self.rise_start_s + time * self.rise_edge_s, share * vdd_v) for time, share in zip(times, shares)),
+                  *((self.fall_start_s + time * self.fall_edge_s, (1 - share) * vdd_v) for time, share in zip(times, shares)),
+                  (self.stop_s, 0.0)]
         return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
 
 
 def arc_deck_stimulus(run: DelayRun, thresholds: Thresholds) -> Stimulus:
-    """Both edges in one transient, with the arc deck's ramps and settling time at the run's point."""
+    """Both edges in one transient, with the arc deck's edges and settling time at the run's point."""
     times = timeline(run, thresholds)
     return Stimulus(
-        rise_start_s = times.rise_s - thresholds.ramp_start_s(run.slew_s, True),
-        rise_ramp_s  = thresholds.ramp_s(run.slew_s, True),
-        fall_start_s = times.fall_s - thresholds.ramp_start_s(run.slew_s, False),
-        fall_ramp_s  = thresholds.ramp_s(run.slew_s, False),
+        rise_start_s = times.rise_s - thresholds.edge_lead_s(run.slew_s, True),
+        rise_edge_s  = thresholds.edge_s(run.slew_s, True),
+        fall_start_s = times.fall_s - thresholds.edge_lead_s(run.slew_s, False),
+        fall_edge_s  = thresholds.edge_s(run.slew_s, False),
         stop_s       = times.stop_s,
         step_s       = times.step_s,
+        shape        = thresholds.shape,
     )
 
 
@@ -296,7 +302,7 @@ def probes(job: CellJob, slews: Sequence[int] = STUDY_SLEWS) -> list[Probe]:
 
 
 def run_probe(kit, job: CellJob, probe: Probe, folder: Path, options: str = OPTIONS) -> dict:
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
     stimulus = arc_deck_stimulus(probe.delay_run(), thresholds)
     levels = probe.arc.input_levels(probe.arc.states[probe.state], 0)
     sides = {pin: level * kit.vdd_v for pin, level in levels.items() if pin != probe.pin}

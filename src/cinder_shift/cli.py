@@ -118,6 +118,14 @@ def command_netlist(arguments) -> None:
         print(f"netlist: {path}")
 
 
+def command_driver_waveform(arguments) -> None:
+    from .driver import rebuild
+
+    kit = load_kit(arguments.kit)
+    for line in rebuild(kit, Path(arguments.build) / kit.name, arguments.update):
+        print(line)
+
+
 def fitted_kits(build: Path) -> list[Path]:
     return sorted(path.parent for path in build.glob("*/sweep.json"))
 
@@ -500,6 +508,11 @@ def parser() -> argparse.ArgumentParser:
                              help="a timed full build: its run: line and time: lines")
     performance.add_argument("--out", default="reports/performance.md")
     performance.set_defaults(run=command_performance)
+
+    waveform = commands.add_parser("driver-waveform", help="the measured input edge of a kit that declares none")
+    waveform.add_argument("--kit", required=True)
+    waveform.add_argument("--update", action="store_true", help="replace the committed waveform file")
+    waveform.set_defaults(run=command_driver_waveform)
 
     add_study_commands(commands)
     return top

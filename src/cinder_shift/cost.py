@@ -149,7 +149,7 @@ def flop_grid(kit, cell: str, build: Path, workers: int) -> dict:
     flop = prepare_flop(kit, cell, build)
     grid = GroupGrid(None, SimpleNamespace(name=f"{flop.clock}_to_{flop.output}"), flop.slews_s, flop.loads_f)
     shifts = [0.0, FLOP_GRID_END_V]
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
 
     def one(point: Point) -> tuple[Point, list[tuple[float, float]], float]:
         name = f"grid_{point.i}"

@@ -14,6 +14,7 @@ import numpy as np
 from . import PROJECT_ROOT
 from .logic import NEGATIVE_UNATE, Arc, SideState
 from .spice import result_echo
+from .waveform import RAMP, EdgeShape
 
 TEMPLATES = PROJECT_ROOT / "templates"
 
@@ -31,7 +32,7 @@ SETTLE_OHM      = 20e3       # settling time per farad of load
 SETTLE_FULL_S   = 20e-9      # least settling time at a group's largest load
 POINTS_PER_EDGE = 40         # largest time step, as a share of a half window
 
-# Input charge is integrated over each input ramp and this long past it.
+# Input charge is integrated over each input edge and this long past its end.
 # A window from one settled level to the next makes rise and fall equal by
 # charge conservation. This one came nearest the kits' own rise and fall
 # values of the windows studied (reference report, section 3).
@@ -48,7 +49,7 @@ class DeckError(Exception):
 
 @dataclass(frozen=True)
 class Thresholds:
-    """Liberty's thresholds as fractions of the swing."""
+    """Liberty's thresholds as fractions of the swing, and the kit's input edge."""
     input_rise:  float
     input_fall:  float
     output_rise: float
@@ -58,9 +59,10 @@ class Thresholds:
     upper_rise:  float
     upper_fall:  float
     slew_derate: float
+    shape:       EdgeShape = RAMP
 
     @classmethod
-    def from_header(cls, header) -> "Thresholds":
+    def from_header(cls, header, shape: EdgeShape = RAMP) -> "Thresholds":
         return cls(
             input_rise  = header.input_threshold_pct_rise / 100,
             input_fall  = header.input_threshold_pct_fall / 100,
@@ -71,51 +73,70 @@ class Thresholds:
             upper_rise  = header.slew_upper_threshold_pct_rise / 100,
             upper_fall  = header.slew_upper_threshold_pct_fall / 100,
             slew_derate = header.slew_derate_from_library,
+            shape       = shape,
         )
 
-    def ramp_s(self, slew_s: float, rising: bool) -> float:
-        """Full rail-to-rail time of a straight ramp with this Liberty slew."""
-        lower, upper = (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
-        return slew_s * self.slew_derate / (upper - lower)
+    @classmethod
+    def from_kit(cls, kit) -> "Thresholds":
+        return cls.from_header(kit.header, kit.edge_shape)
+
+    def traversed(self, rising: bool) -> tuple[float, float, float]:
+        """Lower, upper and input threshold as shares of the swing an edge has crossed."""
+        if rising:
+            return self.lower_rise, self.upper_rise, self.input_rise
+        return 1 - self.upper_fall, 1 - self.lower_fall, 1 - self.input_fall
+
+    def time_scale_s(self, slew_s: float, rising: bool) -> float:
+        """Seconds per unit of the shape's time at this Liberty slew."""
+        if self.shape.is_ramp:
+            lower, upper = (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
+            return slew_s * self.slew_derate / (upper - lower)
+        lower, upper, _ = self.traversed(rising)
+        return slew_s * self.slew_derate / (self.shape.time_at(upper) - self.shape.time_at(lower))
+
+    def edge_s(self, slew_s: float, rising: bool) -> float:
+        """Time from the edge's start to its far rail at this Liberty slew."""
+        return self.time_scale_s(slew_s, rising) * self.shape.times[-1]
 
     def table_transition_s(self, measured_s: float) -> float:
         """Liberty transition of a measured lower-to-upper threshold time."""
         return measured_s / self.slew_derate
 
-    def ramp_start_s(self, slew_s: float, rising: bool) -> float:
-        """Time from the ramp's start to its input threshold crossing."""
-        share = self.input_rise if rising else 1 - self.input_fall
-        return share * self.ramp_s(slew_s, rising)
+    def edge_lead_s(self, slew_s: float, rising: bool) -> float:
+        """Time from the edge's start to its input threshold crossing."""
+        _, _, middle = self.traversed(rising)
+        return self.time_scale_s(slew_s, rising) * self.shape.time_at(middle)
 
 
 @dataclass(frozen=True)
 class Edge:
-    """One input ramp, placed by its input threshold crossing."""
+    """One input edge, placed by its input threshold crossing."""
     time_s: float
     slew_s: float
     rising: bool
 
 
-def ramp_sum(start_level: int, edges: Sequence[Edge], thresholds: Thresholds,
+def edge_sum(start_level: int, edges: Sequence[Edge], thresholds: Thresholds,
              vdd_v: float) -> list[tuple[float, float]]:
-    """PWL points of a clipped sum of ramps, with strictly rising times.
+    """PWL points of a clipped sum of edges, with strictly rising times.
 
     A pulse shorter than its edges stops short of the rail instead of giving
     a PWL with times out of order, which ngspice would only warn about.
     """
-    shapes = []
+    shape = thresholds.shape
+    placed = []
     for edge in edges:
-        ramp = thresholds.ramp_s(edge.slew_s, edge.rising)
-        start = edge.time_s - thresholds.ramp_start_s(edge.slew_s, edge.rising)
+        start = edge.time_s - thresholds.edge_lead_s(edge.slew_s, edge.rising)
         if start < 0:
             raise DeckError(f"edge at {edge.time_s:.4g} s starts before time zero")
-        shapes.append((start, start + ramp, 1.0 if edge.rising else -1.0))
+        scale = thresholds.time_scale_s(edge.slew_s, edge.rising)
+        placed.append((start, scale, 1.0 if edge.rising else -1.0))
 
-    times = sorted({0.0, *(t for start, end, _ in shapes for t in (start, end))})
-    times = np.array(times)
+    corners = [start + scale * shape.times for start, scale, _ in placed]
+    times = np.array(sorted({0.0, *(float(time) for edge_times in corners for time in edge_times)}))
     share = np.full(times.shape, float(start_level))
-    for start, end, sign in shapes:
-        share += sign * np.clip((times - start) / (end - start), 0.0, 1.0)
+    for edge_times, (_, _, sign) in zip(corners, placed):
+        share += sign * np.interp(times, edge_times, shape.shares, left=0.0, right=1.0)
     share = np.clip(share, 0.0, 1.0)
 
     points = [(float(t), float(s * vdd_v)) for t, s in zip(times, share)]
@@ -158,7 +179,7 @@ class Timeline:
 
 
 def settle_s(load_f: float, largest_load_f: float) -> float:
-    """Settling time after an edge, less the ramp.
+    """Settling time after an edge, less the edge itself.
 
     A kit sizes a cell's largest load to its drive, so the second term
     gives weak cells (a21oi_1 through two aged series PMOS) the time that
@@ -169,11 +190,11 @@ def settle_s(load_f: float, largest_load_f: float) -> float:
 
 
 def timeline(run: DelayRun, thresholds: Thresholds) -> Timeline:
-    ramp = max(thresholds.ramp_s(run.slew_s, True), thresholds.ramp_s(run.slew_s, False))
-    settle = settle_s(run.load_f, run.largest_load_f) + ramp
-    rise = LEAD_S + thresholds.ramp_start_s(run.slew_s, True)
-    fall = rise + ramp + settle
-    stop = fall + ramp + settle
+    edge = max(thresholds.edge_s(run.slew_s, True), thresholds.edge_s(run.slew_s, False))
+    settle = settle_s(run.load_f, run.largest_load_f) + edge
+    rise = LEAD_S + thresholds.edge_lead_s(run.slew_s, True)
+    fall = rise + edge + settle
+    stop = fall + edge + settle
     return Timeline(rise, fall, stop, (stop - fall) / POINTS_PER_EDGE)
 
 
@@ -228,18 +249,18 @@ def delay_measure(name: str, pin_in: str, pin_out: str, rising_in: bool, inverti
 @dataclass
 class EdgeTimeline:
     """One input edge in its own tran, from the operating point of the level before it."""
-    start_s: float     # the ramp begins
+    start_s: float     # the edge begins
     cross_s: float     # input threshold crossing
-    ramp_s:  float
+    edge_s:  float
     stop_s:  float
     step_s:  float
 
 
 def edge_timeline(run: DelayRun, thresholds: Thresholds, rising: bool) -> EdgeTimeline:
-    ramp = thresholds.ramp_s(run.slew_s, rising)
-    cross = LEAD_S + thresholds.ramp_start_s(run.slew_s, rising)
-    stop = LEAD_S + ramp + settle_s(run.load_f, run.largest_load_f) + ramp
-    return EdgeTimeline(LEAD_S, cross, ramp, stop, (stop - cross) / POINTS_PER_EDGE)
+    edge = thresholds.edge_s(run.slew_s, rising)
+    cross = LEAD_S + thresholds.edge_lead_s(run.slew_s, rising)
+    stop = LEAD_S + edge + settle_s(run.load_f, run.largest_load_f) + edge
+    return EdgeTimeline(LEAD_S, cross, edge, stop, (stop - cross) / POINTS_PER_EDGE)
 
 
 def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
@@ -266,18 +287,18 @@ def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresh
         result_echo(kind="delay", edge=edge_out, first=f"$&d{label}", second=f"$&t{label}", **fields),
     ]
 
-    # settled output, before the ramp and at the end
+    # settled output, before the edge and at the end
     lines += [
         f"meas tran v{label}a find v({pin_out}) at={times.start_s / 2:.6e}",
         f"meas tran v{label}b find v({pin_out}) at={times.stop_s - times.step_s:.6e}",
         result_echo(kind="settle", edge=edge_out, first=f"$&v{label}a", second=f"$&v{label}b", **fields),
     ]
 
-    # input charge, the ramp and CHARGE_AFTER_S past its end
+    # input charge, the edge and CHARGE_AFTER_S past its end
     if run.capacitance:
         lines += [
             f"meas tran q{label} integ i(vin_{pin_in}) from={times.start_s:.6e} "
-            f"to={times.start_s + times.ramp_s + CHARGE_AFTER_S:.6e}",
+            f"to={times.start_s + times.edge_s + CHARGE_AFTER_S:.6e}",
             result_echo(kind="charge", edge=edge_in, first=f"$&q{label}", second=f"{vdd_v:.6g}", **fields),
         ]
     return lines
@@ -300,7 +321,7 @@ def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds
         times = edge_timeline(run, thresholds, rising_in)
         for pin in plan.inputs:
             if pin == run.arc.related_pin:
-                points = ramp_sum(0 if rising_in else 1, [Edge(times.cross_s, run.slew_s, rising_in)],
+                points = edge_sum(0 if rising_in else 1, [Edge(times.cross_s, run.slew_s, rising_in)],
                                   thresholds, vdd_v)
                 points.append((times.stop_s, points[-1][1]))
             else:
@@ -344,7 +365,7 @@ def render_template(name: str, values: dict[str, object]) -> str:
 
 
 def render_arc_deck(plan: DeckPlan, kit) -> str:
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
     vdd_v = kit.vdd_v
     supplies = [f"Vsupply_{node(port)} {node(port)} 0 {volts:.6g}" for port, volts in plan.supplies.items()]
     sources = [f"Vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in plan.inputs]

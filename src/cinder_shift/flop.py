@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import Sequence
 
 from .deck import (LEAD_S, OPTIONS, POINTS_PER_EDGE, SETTLE_OHM, SETTLE_S, DeckError, Edge, Thresholds,
-                   node, pwl_text, ramp_sum, render_template)
+                   node, pwl_text, edge_sum, render_template)
 from .cells import CellError, capacitance_scale, subckt_ports, time_scale
 from .netlist import build_netlist
 from .spice import kit_environment, run_ngspice, spiceinit_text, trouble
@@ -131,21 +131,21 @@ class ClockTimeline:
 
 
 def clock_timeline(thresholds: Thresholds, slew_s: float, side_slew_s: float, load_f: float) -> ClockTimeline:
-    rise = thresholds.ramp_s(slew_s, True)
-    fall = thresholds.ramp_s(slew_s, False)
+    rise = thresholds.edge_s(slew_s, True)
+    fall = thresholds.edge_s(slew_s, False)
     settle = SETTLE_S + SETTLE_OHM * load_f + max(rise, fall)
 
     # clear released, then the first rising edge
-    release = LEAD_S + thresholds.ramp_start_s(side_slew_s, True)
-    first_start = LEAD_S + thresholds.ramp_s(side_slew_s, True) + QUIET_S
-    first = first_start + thresholds.ramp_start_s(slew_s, True)
+    release = LEAD_S + thresholds.edge_lead_s(side_slew_s, True)
+    first_start = LEAD_S + thresholds.edge_s(side_slew_s, True) + QUIET_S
+    first = first_start + thresholds.edge_lead_s(slew_s, True)
 
     # D falls once the clock is low, and settles QUIET_S before the second ramp starts
     clock_fall = first + rise + settle
-    data_start = clock_fall - thresholds.ramp_start_s(slew_s, False) + fall
-    data = data_start + thresholds.ramp_start_s(side_slew_s, False)
-    second_start = data_start + thresholds.ramp_s(side_slew_s, False) + QUIET_S
-    second = second_start + thresholds.ramp_start_s(slew_s, True)
+    data_start = clock_fall - thresholds.edge_lead_s(slew_s, False) + fall
+    data = data_start + thresholds.edge_lead_s(side_slew_s, False)
+    second_start = data_start + thresholds.edge_s(side_slew_s, False) + QUIET_S
+    second = second_start + thresholds.edge_lead_s(slew_s, True)
 
     # second edge and its settling
     stop = second + rise + settle
@@ -159,9 +159,9 @@ def input_points(flop: Flop, times: ClockTimeline, thresholds: Thresholds, slew_
     clock = [Edge(times.first_s, slew_s, True), Edge(times.fall_s, slew_s, False),
              Edge(times.second_s, slew_s, True)]
     points = {
-        flop.clock: ramp_sum(0, clock, thresholds, vdd_v),
-        flop.data:  ramp_sum(1, [Edge(times.data_s, side_slew_s, False)], thresholds, vdd_v),
-        flop.clear: ramp_sum(0, [Edge(times.release_s, side_slew_s, True)], thresholds, vdd_v),
+        flop.clock: edge_sum(0, clock, thresholds, vdd_v),
+        flop.data:  edge_sum(1, [Edge(times.data_s, side_slew_s, False)], thresholds, vdd_v),
+        flop.clear: edge_sum(0, [Edge(times.release_s, side_slew_s, True)], thresholds, vdd_v),
     }
     if flop.preset:
         points[flop.preset] = [(0.0, vdd_v), (times.stop_s, vdd_v)]
@@ -202,7 +202,7 @@ def render_clock_deck(flop: Flop, slew_s: float, load_f: float, dvth_v: Sequence
     if count < 0 or not dvth_v:
         raise FlopError(f"{flop.name}: {count} transients over {len(dvth_v)} shifts")
     kit = flop.kit
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
 
     # D and the clear take the kit's smallest slew, so only the clock's slew
     # stretches the window
@@ -311,7 +311,7 @@ def transient_cost_s(kit, cell: str, slew_s: float, load_f: float, build: Path, 
         raise FlopError(f"{cell}: the cost needs at least one transient, not {count}")
     build = Path(build)
     flop = prepare_flop(kit, cell, build)
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
     stop_s = clock_timeline(thresholds, slew_s, min(flop.slews_s), load_f).stop_s
     shifts = [0.0]
 

@@ -156,7 +156,7 @@ def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, pool: CorePo
         found = run_plans(work, build, pool, f"grid round {number} {grids[0].job.kit.name}") if work else {}
         for grid, points, plans in asked:
             results = [result for plan in plans for result in found[(grid.job.name, plan.name)]]
-            store(grid, results, points, ends, Thresholds.from_header(grid.job.kit.header))
+            store(grid, results, points, ends, Thresholds.from_kit(grid.job.kit))
 
         # checks and new index points
         more = False

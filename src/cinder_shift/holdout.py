@@ -254,7 +254,7 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
     if database["sweep_hash"] != sweep["hash"]:
         raise HoldoutError(f"{fit_path} was fitted on another sweep; run cinder-shift fit again")
     shifts = held_shifts(shifts, sweep["dvth_v"])
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
 
     # sessions, split as in the sweep
     work, asked = [], []

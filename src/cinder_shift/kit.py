@@ -16,6 +16,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
 from cinder_shift import PROJECT_ROOT
+from cinder_shift.waveform import EdgeShape, WaveformError, choose_edge
 
 TABLE_KINDS = (
     "cell_rise",
@@ -65,6 +66,7 @@ KIT_SCHEMA: dict[str, set[str] | None] = {
     "spice":    {"environment", "models", "spiceinit", "spiceinit_file"},
     "session":  {"transients", "load_s", "transient_s"},
     "supplies": None,
+    "driver":   {"cell", "pin", "sides", "stages"},
 }
 
 
@@ -194,6 +196,7 @@ class Kit:
     session_transients: int
     supplies: dict[str, float]
     toml_path: Path
+    driver: dict[str, Any] = field(default_factory=dict)
     _cells: dict[str, KitCell] = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def cell_name(self, short: str) -> str:
@@ -211,6 +214,23 @@ class Kit:
             raise KitError(f"{self.liberty_path}: nom_temperature {header.nom_temperature} differs "
                            f"from temperature_c {self.temperature_c} in {self.toml_path}")
         return header
+
+    @property
+    def waveform_path(self) -> Path:
+        """The measured input edge, for a kit whose Liberty declares none."""
+        return self.toml_path.with_name(f"{self.name}.waveform.toml")
+
+    @cached_property
+    def edge_shape(self) -> EdgeShape:
+        """The input edge of every deck, as the kit's Liberty declares it."""
+        liberty = _liberty_file(self.liberty_path)
+        header = self.header
+        try:
+            return choose_edge(self.name, liberty.parse("", "the library header"), liberty.text,
+                               header.slew_lower_threshold_pct_rise / 100,
+                               header.slew_upper_threshold_pct_rise / 100, self.waveform_path)
+        except WaveformError as error:
+            raise KitError(f"{self.liberty_path}: {error}") from None
 
     def cell(self, name: str) -> KitCell:
         full_name = self.cell_name(name)
@@ -331,6 +351,7 @@ def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
         session_transients=_session_transients(reader),
         supplies=supplies,
         toml_path=toml_path,
+        driver=dict(data.get("driver", {})),
     )
 
 

@@ -16,7 +16,7 @@ from typing import Sequence
 
 from . import logic
 from .cells import subckt_ports
-from .deck import LEAD_S, OPTIONS, Thresholds, Edge, node, pwl_text, ramp_sum, render_template, shift_text
+from .deck import LEAD_S, OPTIONS, Thresholds, Edge, node, pwl_text, edge_sum, render_template, shift_text
 from .holdout import cells_left_out, file_hash
 from .liberty import library_name, write_library
 from .mapping import ADDER_TOP, CELL_PREFIXES, CONSTANTS, HIGH, LOW, MapRules, MappingError, Netlist, map_adder, map_rules
@@ -195,9 +195,9 @@ class PathTimeline:
 
 
 def path_timeline(thresholds: Thresholds, slew_s: float, rising: bool, arrival_s: float) -> PathTimeline:
-    ramp = thresholds.ramp_s(slew_s, rising)
-    cross = LEAD_S + thresholds.ramp_start_s(slew_s, rising)
-    stop = LEAD_S + ramp + SETTLE_S + SETTLE_ARRIVALS * arrival_s
+    edge = thresholds.edge_s(slew_s, rising)
+    cross = LEAD_S + thresholds.edge_lead_s(slew_s, rising)
+    stop = LEAD_S + edge + SETTLE_S + SETTLE_ARRIVALS * arrival_s
     return PathTimeline(cross, stop, arrival_s / POINTS_PER_PATH)
 
 
@@ -208,7 +208,7 @@ def arc_name(path: StaPath) -> str:
 def render_path_deck(kit, library: Library, netlist: Netlist, path: StaPath, vectors: Sequence[tuple[int, dict]],
                      netlist_file: Path, name: str, dvth_v: float) -> tuple[str, set[tuple]]:
     """One tran a vector at the library's shift; the deck and its expected result keys."""
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
     vdd_v = kit.vdd_v
     nodes = net_nodes(netlist)
     ports, _, _ = supply_ports(kit)
@@ -235,7 +235,7 @@ def render_path_deck(kit, library: Library, netlist: Netlist, path: StaPath, vec
         body.append(f"* vector {number}: " + " ".join(f"{port}={level}" for port, level in side.items()))
         for port in netlist.inputs:
             if port == path.startpoint:
-                points = ramp_sum(0 if rising_in else 1, [Edge(times.cross_s, slew_s, rising_in)], thresholds, vdd_v)
+                points = edge_sum(0 if rising_in else 1, [Edge(times.cross_s, slew_s, rising_in)], thresholds, vdd_v)
                 points.append((times.stop_s, points[-1][1]))
             else:
                 points = [(0.0, side[port] * vdd_v), (times.stop_s, side[port] * vdd_v)]
@@ -364,7 +364,7 @@ def simulate_path(kit, timing: PathTiming, build: Path) -> PathTiming:
     vectors = list(enumerate(timing.side_inputs))
     size = kit.session_transients
     delays = {}
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
     for chunk_number, start in enumerate(range(0, len(vectors), size)):
         chunk = vectors[start:start + size]
         name = f"{library.name}_{chunk_number}"

@@ -129,7 +129,7 @@ def session_for(job: CellJob, plan: DeckPlan, build: Path) -> Session:
 
 def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
     """Verdicts the deck cannot give: settled outputs and crossings inside the window."""
-    thresholds = Thresholds.from_header(job.kit.header)
+    thresholds = Thresholds.from_kit(job.kit)
     vdd = job.kit.vdd_v
     arcs = {run.arc.name: run.arc for run in plan.runs}
     slews = {(run.arc.name, run.state_index, run.i, run.j): run.slew_s for run in plan.runs}
@@ -151,7 +151,7 @@ def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
         elif result.kind == "delay":
             slew = slews[(result.arc, result.state, result.i, result.j)]
             rising_input = (result.edge == "rise") != (arc.timing_sense == logic.NEGATIVE_UNATE)
-            lead = thresholds.ramp_start_s(slew, rising_input)
+            lead = thresholds.edge_lead_s(slew, rising_input)
             if result.first < -lead:
                 raise SessionError(f"{where}: {result.arc} {result.edge} at point {result.i},{result.j}: "
                                    f"output crossed {-result.first:.4g} s before the input threshold, "

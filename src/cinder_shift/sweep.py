@@ -73,7 +73,7 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
         raise SweepError("the shifts must include 0 V, the fresh cell")
     build.mkdir(parents=True, exist_ok=True)
     jobs = [prepare_cell(kit, kit.cell_name(cell), build) for cell in cells]
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
 
     # grid rounds at the ends of the shift range
     decks: dict[str, dict[str, int]] = {}

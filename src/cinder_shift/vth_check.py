@@ -13,7 +13,7 @@ import numpy as np
 
 from . import logic, spice
 from .cells import CellError, capacitance_scale, time_scale
-from .deck import (OPTIONS, DeckError, DelayRun, Edge, Thresholds, delay_measure, node, pwl_text, ramp_sum,
+from .deck import (OPTIONS, DeckError, DelayRun, Edge, Thresholds, delay_measure, node, pwl_text, edge_sum,
                    render_template, shift_text, timeline)
 from .kit import KitError
 from .netlist import DVTH_PARAMETER, pmos_gate_count
@@ -364,7 +364,7 @@ def render(kit, netlist: CellNetlist, setup: Fixture, name: str, runs: list[str]
     times = timeline(setup.run, thresholds)
     edges = [Edge(times.rise_s, setup.run.slew_s, True), Edge(times.fall_s, setup.run.slew_s, False)]
     try:
-        pwl = pwl_text(ramp_sum(0, edges, thresholds, kit.vdd_v))
+        pwl = pwl_text(edge_sum(0, edges, thresholds, kit.vdd_v))
     except DeckError as error:
         raise VthCheckError(f"{netlist.cell}: {error}") from error
     device = netlist.pmos[0]
@@ -433,7 +433,7 @@ def run_vth_check(kit, netlist: Path, build: Path, dvth_v: float = 0.100) -> Vth
         raise VthCheckError(f"shift {dvth_v!r} V is not a positive number of volts")
     cell_netlist = read_netlist(kit, Path(netlist))
     setup = cell_fixture(kit, cell_netlist)
-    thresholds = Thresholds.from_header(kit.header)
+    thresholds = Thresholds.from_kit(kit)
     device = cell_netlist.pmos[0]
     parameter = parameter_name(device.model)
     where = str(cell_netlist.path)
