@@ -12,7 +12,7 @@ DVTH_CI  := 0:0.200:0.040
 SHIFTS   := 000 050 155
 CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
-.PHONY: all venv netlists sweep fit holdout lib ci-sample ci-fit ci-holdout ci-checks ci-write \
+.PHONY: all venv netlists waveform waveform-study sweep fit holdout lib ci-sample ci-fit ci-holdout ci-checks ci-write \
         ci-netlist-inv_8 ci-vth-check ci-anchor-check signoff compare-signoff ci-compare-signoff \
         capacitance-study reference paths ci-paths committed-paths test pending cost performance candidate clean
 
@@ -54,8 +54,14 @@ netlists: venv
 KITS     = --kit sky130A --cells cells/sky130.txt --kit ihp-sg13g2 --cells cells/sg13g2.txt
 KITS_CI  = --kit sky130A --cells cells/sky130_ci.txt --kit ihp-sg13g2 --cells cells/sg13g2_ci.txt
 
-sweep: venv
+sweep: venv waveform
 	$(call timed,sweep) $(CLI) sweep $(KITS) --dvth $(DVTH)
+
+# sg13g2's Liberty declares no driver waveform, so its decks take the edge
+# measured on a nand3_1 chain. The rebuild fails where a point moved from
+# kits/ihp-sg13g2.waveform.toml by more than 0.005 of the 20 to 80% time.
+waveform: venv
+	$(CLI) driver-waveform --kit ihp-sg13g2
 
 HALF = $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
@@ -98,6 +104,7 @@ lib: holdout paths ci-sample
 # lib/ci is built by this same recipe.
 ci-sample: venv
 	rm -rf build/ci
+	$(CI_CLI) driver-waveform --kit ihp-sg13g2
 	$(call timed,ci-sweep) $(CI_CLI) sweep $(KITS_CI) --dvth $(DVTH_CI)
 	$(MAKE) ci-fit ci-checks ci-paths ci-write
 	$(CI_CLI) holdout --check build/ci/lib/*.lib
@@ -179,7 +186,8 @@ reference: capacitance-study
 	$(CLI) reference --report reports/reference.md \
 	  --signoff build/signoff/sky130_hd_aged --signoff build/signoff/sg13g2_aged \
 	  --capacitance build/sky130A/capacitance_study.json --capacitance build/ihp-sg13g2/capacitance_study.json \
-	  --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib
+	  --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib \
+	  --earlier 761f77d "the last one whose sg13g2 tables were taken with a straight input ramp"
 
 # The committed libraries' adder on the full build's netlists
 committed-paths: netlists

@@ -597,3 +597,82 @@ libraries as write would make them (reports/paths.md).
        The verdict table is unchanged: any singular-matrix line still fails a run.
      - every path deck of CI, judged by spice.judge
 
+
+10. Fourth review of the plan
+=============================
+
+The fourth review of the plan, after step 5, changed sections 8, 9.1, 9.2, 11, 13, 14 and 16
+of the architecture for the input edge (step 5a) and for step 8's constraint searches, and
+raised the findings below. R26 belongs to step 8 and is not built yet. R27 to R30 belong to
+step 5a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The constraint search never closes its bracket on a convex push-out curve
+     - high
+     - Planned for step 8: safeguarded interpolation (a bisection step whenever one end has been
+       kept twice), a failing probe without a switch counts as failing, removal and
+       min_pulse_width are bisected, and the probe cap allows bisection of the whole window to
+       0.2 ps.
+     - Not covered yet. Step 8 brings the search and its test on a convex curve whose failing
+       side never switches
+   * - R27
+     - The waveform file cannot be both signoff's include and the generator's record, and the
+       normalised points copied into a Liberty header would declare another edge
+     - medium
+     - kits/ihp-sg13g2.waveform.toml holds only ``[models] waveform``, with the generator, the
+       chain and the run in comments, and waveform.read_file refuses any other key. Times count
+       from share 0. write converts the shape to library units at each index_1 slew of the
+       library's tables (liberty.driver_waveform_groups), through the same scaling the decks use
+       (deck.Thresholds.time_scale_s).
+     - tests/test_waveform.py::test_bad_waveform_file_fails_naming_it (unknown_key and
+       unknown_table cases),
+       tests/test_liberty_waveform.py::test_middle_slew_row_holds_the_files_20_50_80_times_at_that_slew,
+       tests/test_liberty_waveform.py::test_reader_returns_the_waveform_in_seconds and the
+       sg13g2 signoff configurations, which include the file
+   * - R28
+     - Shares 0 and 1 of a measured edge are not measurable, and an exact rebuild check turns
+       solver noise into failures
+     - medium
+     - waveform.edge_times times each share from 0.01 to 0.99 at its first crossing after the
+       edge's last departure from its starting rail, close_shape extends the end segments to
+       shares 0 and 1, and a rebuilt point may move by at most 0.005 of the 20 to 80% time
+       (waveform.REBUILD_TOLERANCE). make and CI measure the waveform again before every sweep.
+     - tests/test_waveform.py::test_rail_noise_and_kick_before_the_departure_are_passed_over,
+       tests/test_waveform.py::test_rising_edge_closes_to_its_hand_rails,
+       tests/test_waveform.py::test_edge_that_never_reaches_the_upper_threshold_fails,
+       tests/test_waveform.py::test_rebuilt_point_just_inside_the_tolerance_passes,
+       tests/test_waveform.py::test_rebuilt_point_just_past_the_tolerance_fails and
+       tests/test_driver.py::test_rebuild_just_past_the_tolerance_fails, on the committed traces
+       of tests/cases/waveform, which start with a kick and end in an exponential tail
+   * - R29
+     - The CI sample's mapping fails CI on a cell already left out and listed
+     - medium
+     - mapping.ci_sample_mapping_cells takes the CI sample's cells that a mapping rule uses, and
+       paths maps each library onto those of them it holds, by the same rules, so a21oi_1 alone
+       maps where inv_8 is left out. A library that holds none of them has no second row, and
+       the report names the pending row of the cell left out.
+     - tests/test_paths.py::test_a_library_without_inv_8_maps_the_ci_sample_onto_a21oi_1_alone,
+       tests/test_paths.py::test_a_library_with_none_of_the_ci_cells_has_no_row_and_names_the_pending_row
+       and tests/test_paths.py::test_a_full_library_is_timed_on_its_own_and_the_ci_samples_cells
+   * - R30
+     - A kit that declares a curved driver waveform would be treated as declaring none
+     - medium
+     - waveform.choose_edge reads normalized_driver_waveform and the pins' driver_waveform,
+       driver_waveform_rise and driver_waveform_fall. A linear shape gives a ramp, one curved
+       shape under any number of names is used as declared, nothing declared takes the measured
+       file (whose absence fails, naming it), and shapes that differ, a pin naming an undeclared
+       waveform or a shape that changes with the slew fail naming the kit.
+     - tests/test_waveform.py::test_sky130_declared_ramp_gives_a_ramp,
+       tests/test_waveform.py::test_asap7_curved_shape_for_both_edges_is_taken_as_declared,
+       tests/test_waveform.py::test_rise_and_fall_shapes_that_differ_fail_naming_the_kit and
+       tests/test_waveform.py::test_sg13g2_header_without_its_measured_file_fails_naming_it, on
+       headers cut from the kits' files (tests/fixtures/liberty_headers)

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from cinder_shift import PROJECT_ROOT
+from cinder_shift import PROJECT_ROOT, written
+from cinder_shift.deck import Thresholds
 from cinder_shift.kit import load_kit
 
 LIB = PROJECT_ROOT / "lib"
@@ -61,6 +62,25 @@ def test_yosys_reads(path):
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"warning|error", done.stdout + done.stderr, re.IGNORECASE), done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.name)
+def test_only_sg13g2_declares_its_measured_edge_at_every_table_slew(path):
+    library = written.read_library(path)
+    kit = load_kit(library.kit)
+    waveform = library.driver_waveform
+    if kit.edge_shape.source != "measured":
+        assert waveform is None
+        return
+    assert waveform is not None, f"{path.name} declares no normalized_driver_waveform; run make lib"
+    slews = sorted({slew for cell in library.cells.values() for pin in cell.pins.values()
+                    for timing in pin.timings for table in timing.tables.values() for slew in table.index_1_s})
+    assert waveform.index_1_s == pytest.approx(slews, rel=1e-9)
+    shape, thresholds = kit.edge_shape, Thresholds.from_kit(kit)
+    assert waveform.index_2 == pytest.approx(shape.shares, abs=1e-12)
+    for slew_s, times_s in zip(waveform.index_1_s, waveform.values_s):
+        expected = (shape.times - shape.times[0]) * thresholds.time_scale_s(slew_s, rising=True)
+        assert times_s == pytest.approx(expected, rel=1e-5, abs=1e-21)
 
 
 # ----------------------------------------------------------------------

@@ -99,11 +99,11 @@ def mapped(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mapped")
     done = {}
 
-    def run(path: Path) -> tuple[written.Library, mapping.Netlist]:
-        if path not in done:
+    def run(path: Path, cells: tuple[str, ...] | None = None) -> tuple[written.Library, mapping.Netlist]:
+        if (path, cells) not in done:
             library = written.read_library(path)
-            done[path] = (library, mapping.map_adder(library, folder / str(len(done))))
-        return done[path]
+            done[path, cells] = (library, mapping.map_adder(library, folder / str(len(done)), cells=cells))
+        return done[path, cells]
     return run
 
 
@@ -173,6 +173,82 @@ def test_a_kit_without_rules_fails_naming_the_library():
     library = written.read_library(CI_SKY130)
     with pytest.raises(MappingError, match=f"{library.name}: no mapping rules for kit nokit"):
         mapping.map_rules("nokit", library)
+
+
+# ----------------------------------------------------------------------
+# The CI sample's cells
+# ----------------------------------------------------------------------
+
+CI_CELLS = {"sky130_hd": ("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"), "sg13g2": ("sg13g2_nand3_1",)}
+
+
+@pytest.mark.parametrize("stem", CI_CELLS)
+def test_the_ci_samples_mapping_cells_are_its_list_less_cells_no_rule_uses(stem, tmp_path, monkeypatch):
+    assert mapping.ci_sample_mapping_cells(KITS[stem]) == list(CI_CELLS[stem])
+    listed = tmp_path / "ci.txt"
+    listed.write_text("# sample\n" + "\n".join([*CI_CELLS[stem], PREFIXES[stem] + "ebufn_2"]) + "\n")
+    monkeypatch.setitem(mapping.CI_SAMPLES, KITS[stem], listed)
+    assert mapping.ci_sample(KITS[stem])[-1] == PREFIXES[stem] + "ebufn_2"
+    assert mapping.ci_sample_mapping_cells(KITS[stem]) == list(CI_CELLS[stem])
+
+
+@pytest.mark.parametrize("text, problem", [(None, "not found"), ("# nothing\n\n", "names no cell")],
+                         ids=["missing", "empty"])
+def test_a_missing_or_empty_ci_sample_list_fails(text, problem, tmp_path, monkeypatch):
+    listed = tmp_path / "ci.txt"
+    if text is not None:
+        listed.write_text(text)
+    monkeypatch.setitem(mapping.CI_SAMPLES, "ihp-sg13g2", listed)
+    with pytest.raises(MappingError, match=f"CI sample list {listed} {problem}"):
+        mapping.ci_sample_mapping_cells("ihp-sg13g2")
+
+
+def test_a_kit_without_a_ci_sample_fails():
+    with pytest.raises(MappingError, match="kit nokit has no CI sample"):
+        mapping.ci_sample("nokit")
+
+
+@pytest.mark.parametrize("stem", CI_CELLS)
+def test_the_ci_samples_rules_of_a_full_library_are_the_ci_librarys_own(stem):
+    full = written.read_library(LIB / f"{stem}_aged_tt_050mV.lib")
+    sample = written.read_library(LIB / "ci" / f"{stem}_aged_tt_050mV.lib")
+    restricted = mapping.map_rules(full.kit, full, CI_CELLS[stem])
+    own = mapping.map_rules(sample.kit, sample)
+    assert (restricted.gates, restricted.full_adder, restricted.rules) == (own.gates, own.full_adder, own.rules)
+
+
+def test_a_restriction_to_a21oi_1_alone_maps_every_gate_onto_it(subset):
+    library = written.read_library(subset("sky130_hd", less("sky130_hd", "inv_8")))
+    rules = mapping.map_rules(library.kit, library, CI_CELLS["sky130_hd"])
+    assert rules.gates == ["NAND", "AOI3"]
+    assert {gate: rule.cell for gate, rule in rules.rules.items()} == {"NAND": "a21oi_1", "NOT": "a21oi_1",
+                                                                       "AOI3": "a21oi_1"}
+
+
+def test_a_restriction_to_inv_8_alone_fails_naming_the_cells_allowed(subset):
+    path = subset("sky130_hd", FULL["sky130_hd"])
+    library = written.read_library(path)
+    with pytest.raises(MappingError, match=f"\\({path}\\) holds no complete set of cells for the adder among "
+                                           f"sky130_fd_sc_hd__inv_8: NAND needs a21oi_1"):
+        mapping.map_rules(library.kit, library, ["sky130_fd_sc_hd__inv_8"])
+
+
+@pytest.mark.parametrize("stem", CI_CELLS)
+def test_the_ci_samples_mapping_of_a_full_library_holds_its_cells_alone(stem, mapped):
+    library, netlist = mapped(LIB / f"{stem}_aged_tt_050mV.lib", CI_CELLS[stem])
+    assert {instance.cell for instance in netlist.instances} == set(CI_CELLS[stem])
+    _, own = mapped(LIB / "ci" / f"{stem}_aged_tt_050mV.lib")
+    assert [(instance.cell, instance.pins) for instance in netlist.instances] == \
+           [(instance.cell, instance.pins) for instance in own.instances]
+
+
+def test_a_mapping_onto_cells_outside_the_restriction_fails(monkeypatch, tmp_path):
+    # rules that ignore the restriction make Yosys place xor2_1 too
+    unrestricted = mapping.map_rules
+    monkeypatch.setattr(mapping, "map_rules", lambda kit, library, cells=None: unrestricted(kit, library))
+    library = written.read_library(LIB / "sg13g2_aged_tt_050mV.lib")
+    with pytest.raises(MappingError, match="onto sg13g2_nand3_1 holds sg13g2_xor2_1$"):
+        mapping.map_adder(library, tmp_path, cells=["sg13g2_nand3_1"])
 
 
 # ----------------------------------------------------------------------
@@ -364,14 +440,28 @@ def test_the_committed_library_emptied_by_a_timed_path_fails_naming_it(tmp_path)
     assert str(EMPTIED) in str(error.value)
 
 
-# Reaches the NOT tie onto a21oi_1, which no committed library maps
-FUNCTIONAL = MAPPED + [("sky130_hd", ("a21oi_1",))]
+# Reaches the NOT tie onto a21oi_1, which no committed library maps, and
+# the CI sample's mapping of each full library
+FUNCTIONAL = MAPPED + [("sky130_hd", ("a21oi_1",))] + [(LIB / f"{stem}_aged_tt_050mV.lib", CI_CELLS[stem])
+                                                        for stem in CI_CELLS]
 
 
-@pytest.mark.parametrize("case", FUNCTIONAL,
-                         ids=[library_id(case) if isinstance(case, Path) else case_id(case) for case in FUNCTIONAL])
+def functional_id(case) -> str:
+    if isinstance(case, Path):
+        return library_id(case)
+    if isinstance(case[0], Path):
+        return library_id(case[0]) + "-ci-sample"
+    return case_id(case)
+
+
+@pytest.mark.parametrize("case", FUNCTIONAL, ids=map(functional_id, FUNCTIONAL))
 def test_the_mapped_adder_adds_on_every_input_vector(case, mapped, subset):
-    library, netlist = mapped(case if isinstance(case, Path) else subset(*case))
+    if isinstance(case, Path):
+        library, netlist = mapped(case)
+    elif isinstance(case[0], Path):
+        library, netlist = mapped(*case)
+    else:
+        library, netlist = mapped(subset(*case))
     order = evaluation_order(netlist, library)
     for vector in range(512):
         a, b, carry = vector & 15, (vector >> 4) & 15, vector >> 8

@@ -28,7 +28,11 @@ FIT      = written.read_library(SHIFTED).fit_hash
 
 # the CI sample's adder path at 155 mV, as paths.json records it
 MISSED = {
-    "label":      "sg13g2_aged_tt_155mV",
+    "label":      "sg13g2_aged_tt_155mV (build/ci), own mapping = CI sample's",
+    "source":     "sg13g2_aged_tt_155mV (build/ci)",
+    "mapping":    "own = CI sample",
+    "kit":        KIT,
+    "edge":       "ramp",
     "library":    "sg13g2_aged_tt_155mV",
     "dvth_v":     0.155,
     "sta_ps":     1081.44,
@@ -45,14 +49,15 @@ REASON = ("its timed path misses the 10% gate at 155 mV, ngspice 1216.08 ps agai
           "(+12.45%) from b[0] rise to sum[3] rise through 14 cells")
 
 
-def at(dvth_v: float, passed: bool = False, cells: tuple[str, ...] = (NAND,)) -> dict:
+def at(dvth_v: float, passed: bool = False, cells: tuple[str, ...] = (NAND,), mapping: str = paths.BOTH) -> dict:
     mv = round(dvth_v * 1000)
-    return dict(MISSED, label=f"sg13g2_aged_tt_{mv:03d}mV", library=f"sg13g2_aged_tt_{mv:03d}mV",
-                dvth_v=dvth_v, passed=passed, path_cells=list(cells))
+    source = f"sg13g2_aged_tt_{mv:03d}mV (build/ci)"
+    return dict(MISSED, label=f"{source}, {paths.MAPPING_LABELS[mapping]}", source=source, mapping=mapping,
+                library=f"sg13g2_aged_tt_{mv:03d}mV", dvth_v=dvth_v, passed=passed, path_cells=list(cells))
 
 
 def write_record(folder: Path, rows: list[dict], **keys) -> Path:
-    record = {"kit": KIT, "build": str(folder.parent), "rows": rows}
+    record = {"kit": KIT, "build": str(folder.parent), "rows": rows, "no_ci_sample": []}
     if (folder / "fit.json").is_file():
         record |= {"fit_hash": file_hash(folder / "fit.json"), "holdout_hash": file_hash(folder / "holdout.json")}
     record |= keys
@@ -77,6 +82,11 @@ def kit_folder(tmp_path) -> Path:
 
 def test_the_reason_names_shift_delays_error_ends_and_stages():
     assert paths.miss_reason(MISSED) == REASON
+
+
+def test_the_reason_names_the_ci_samples_mapping_where_it_missed():
+    reason = paths.miss_reason(dict(MISSED, mapping=paths.CI_SAMPLE))
+    assert reason.startswith("its timed path misses the 10% gate at 155 mV on the CI sample's mapping, ngspice ")
 
 
 def test_a_faster_ngspice_gives_a_negative_error_in_the_reason():
@@ -126,10 +136,13 @@ def test_a_record_without_its_held_out_file_warns(kit_folder):
     assert warning.startswith(f"{kit_folder / 'holdout.json'} not found")
 
 
+LACKS = "lacks one of kit, fit_hash, holdout_hash, rows, no_ci_sample; run cinder-shift paths again"
+
+
 @pytest.mark.parametrize("text, problem", [
     ('{"fit_hash": "0123',                           "is not JSON"),
-    ('{"fit_hash": "0123", "holdout_hash": "4567"}', "lacks kit, fit_hash, holdout_hash or rows"),
-    ("[]",                                           "lacks kit, fit_hash, holdout_hash or rows"),
+    ('{"fit_hash": "0123", "holdout_hash": "4567"}', LACKS),
+    ("[]",                                           LACKS),
 ], ids=["truncated", "no-rows", "a-list"])
 def test_a_garbled_record_fails(kit_folder, text, problem):
     (kit_folder / paths.RECORD).write_text(text)
@@ -140,8 +153,102 @@ def test_a_garbled_record_fails(kit_folder, text, problem):
 @pytest.mark.parametrize("rows", [[{"dvth_v": 0.155}], 5], ids=["row-without-verdict", "rows-not-a-list"])
 def test_a_record_with_garbled_rows_fails(kit_folder, rows):
     write_record(kit_folder, rows)
-    with pytest.raises(PathError, match="a row lacks one of"):
+    with pytest.raises(PathError, match="an entry of rows lacks one of"):
         paths.path_left_out(kit_folder, 0.155)
+
+
+def test_a_record_from_before_the_second_mapping_fails_asking_for_paths_again(kit_folder):
+    old = {key: value for key, value in at(0.155).items() if key not in ("source", "mapping", "kit", "edge")}
+    write_record(kit_folder, [old])
+    with pytest.raises(PathError, match="an entry of rows lacks one of .*mapping.*; run cinder-shift paths again"):
+        paths.path_left_out(kit_folder, 0.155)
+
+
+def test_a_record_without_its_libraries_lacking_the_ci_cells_fails(kit_folder):
+    path = write_record(kit_folder, [at(0.155)])
+    record = json.loads(path.read_text())
+    del record["no_ci_sample"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(PathError, match=LACKS):
+        paths.path_left_out(kit_folder, 0.155)
+
+
+@pytest.mark.parametrize("entries", [[{"source": "x", "cells": [NAND]}], {"source": "x"}],
+                         ids=["no-pending", "not-a-list"])
+def test_a_record_with_garbled_entries_lacking_the_ci_cells_fails(kit_folder, entries):
+    write_record(kit_folder, [at(0.155)], no_ci_sample=entries)
+    with pytest.raises(PathError, match="an entry of no_ci_sample lacks one of"):
+        paths.path_left_out(kit_folder, 0.155)
+
+
+# ----------------------------------------------------------------------
+# Both mappings in one record
+# ----------------------------------------------------------------------
+
+FULL_LIB = PROJECT_ROOT / "lib"
+
+
+@pytest.fixture(scope="module")
+def recorded(tmp_path_factory) -> SimpleNamespace:
+    """record_paths on lib/'s full sg13g2 libraries, ngspice standing in: the CI sample's mapping misses at 155 mV."""
+    folder = tmp_path_factory.mktemp("recorded") / KIT
+    folder.mkdir()
+    (folder / "fit.json").write_text('{"stand-in": "fit"}\n')
+    (folder / "holdout.json").write_text('{"stand-in": "holdout"}\n')
+
+    def candidate(kit, kit_folder, dvth_v):
+        return FULL_LIB / f"sg13g2_aged_tt_{round(dvth_v * 1000):03d}mV.lib"
+
+    def simulate(kit, timing, build):
+        share = 1.12 if (timing.mapping, timing.library.dvth_v) == (paths.CI_SAMPLE, 0.155) else 1.02
+        timing.vectors, timing.worst_vector, timing.edge = len(timing.side_inputs), timing.side_inputs[0], "measured"
+        timing.ngspice_ps = timing.fastest_ps = share * timing.sta.arrival_ps
+        return timing
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(paths, "candidate", candidate)
+        patch.setattr(paths, "simulate_path", simulate)
+        (record,) = paths.record_paths([load_kit(KIT)], folder.parent, 2)
+    return SimpleNamespace(folder=folder, record=record)
+
+
+def test_the_record_holds_both_mappings_of_every_shift(recorded):
+    rows = recorded.record["rows"]
+    assert [(row["dvth_v"], row["mapping"]) for row in rows] == [(shift, mapping) for shift in (0.0, 0.05, 0.155)
+                                                                 for mapping in (paths.OWN, paths.CI_SAMPLE)]
+    assert [row["passed"] for row in rows] == [True] * 5 + [False]
+    assert recorded.record["no_ci_sample"] == []
+    assert paths.load_record(recorded.folder) == recorded.record
+
+
+def test_the_ci_samples_mapping_holds_nand3_1_alone(recorded):
+    for row in recorded.record["rows"]:
+        cells = {NAND} if row["mapping"] == paths.CI_SAMPLE else {NAND, XOR}
+        assert set(row["cell_counts"]) == cells, row["label"]
+        assert row["gates"] == (["NAND"] if row["mapping"] == paths.CI_SAMPLE else ["NAND", "XOR"])
+
+
+def test_a_miss_on_the_ci_samples_mapping_leaves_its_cells_out(recorded):
+    missed = recorded.record["rows"][-1]
+    left_out, warning = paths.path_left_out(recorded.folder, 0.155)
+    assert warning is None
+    assert left_out == {NAND: paths.miss_reason(missed)}
+    assert "at 155 mV on the CI sample's mapping, ngspice" in left_out[NAND]
+    assert paths.path_left_out(recorded.folder, 0.05) == ({}, None)
+
+
+def test_a_library_leaving_out_the_ci_samples_miss_is_recognised_by_the_gate(recorded, tmp_path):
+    reason = paths.path_left_out(recorded.folder, 0.155)[0][NAND]
+    library = written.Library(tmp_path / "sg13g2_aged_tt_155mV.lib", "sg13g2_aged_tt_155mV", KIT, 0.155, {},
+                              fit_hash=recorded.record["fit_hash"], left_out_text=f"Left out: {NAND}, {reason}.")
+    note = paths.recorded_miss(library, recorded.folder.parent)
+    assert note == f"{library.path}: not timed, {NAND} left out: {reason}"
+
+
+def test_the_gate_problems_name_the_ci_samples_miss(recorded):
+    (problem,) = paths.gate_problems(recorded.record["rows"])
+    assert problem.startswith("sg13g2_aged_tt_155mV (")
+    assert ", CI sample's mapping: ngspice " in problem
 
 
 # ----------------------------------------------------------------------
@@ -309,8 +416,15 @@ def gated(kits, tmp_path_factory) -> SimpleNamespace:
 
 
 def test_the_gate_times_the_family_and_names_the_emptied_library(gated):
-    assert [timing.label for timing in gated.checked.timings] == [str(path) for path in gated.libraries[:2]]
+    assert [timing.label for timing in gated.checked.timings] == [f"{path}, own mapping = CI sample's"
+                                                                  for path in gated.libraries[:2]]
     assert gated.checked.left_out == [f"{gated.libraries[2]}: not timed, {NAND} left out: {REASON}"]
+
+
+def test_the_gate_names_the_pending_row_of_the_emptied_librarys_cell(gated):
+    (entry,) = gated.checked.no_ci_sample
+    assert (entry["source"], entry["cells"]) == (str(gated.libraries[2]), [NAND])
+    assert entry["pending"] == [f"sg13g2_ci:liberty:{NAND}/*/present"]
 
 
 def test_the_timed_libraries_meet_the_gate(gated):
@@ -324,7 +438,10 @@ def test_paths_check_names_the_emptied_library_and_passes(gated, capsys):
     assert cli.main(arguments) == 0
     out = capsys.readouterr().out
     assert f"paths: {gated.libraries[2]}: not timed, {NAND} left out: " in out
-    assert "paths: 2 libraries within the timed-path gate, 1 left out after a recorded miss" in out
+    assert (f"paths: {gated.libraries[2]}: no row of the CI sample's mapping, its cells left out and pending: "
+            f"{NAND} (sg13g2_ci:liberty:{NAND}/*/present)") in out
+    assert ("paths: 2 timed paths within the timed-path gate, 2 libraries timed and 1 not timed, their cells "
+            "left out") in out
 
 
 def test_paths_check_fails_once_the_record_is_gone(gated, capsys, tmp_path):

@@ -19,11 +19,17 @@ from cinder_shift.sessions import Point, plan_decks, session_for
 from cinder_shift.spice import Session, result_key, run_session
 from cinder_shift.sta import SUM_TOLERANCE_PS, Stage, StaPath
 
+from test_mapping import drop_cells
+
 LIB      = PROJECT_ROOT / "lib"
 CASES    = PROJECT_ROOT / "tests" / "cases" / "paths"
 SG13G2   = LIB / "sg13g2_aged_tt_050mV.lib"
+SKY130   = LIB / "sky130_hd_aged_tt_050mV.lib"
+EMPTIED  = LIB / "ci" / "sg13g2_aged_tt_155mV.lib"
 XOR      = "sg13g2_xor2_1"
 NAND     = "sg13g2_nand3_1"
+INV_8    = "sky130_fd_sc_hd__inv_8"
+A21OI    = "sky130_fd_sc_hd__a21oi_1"
 SHIFT_V  = 0.05
 VDD_V    = 1.2
 
@@ -199,6 +205,142 @@ def test_a_family_is_one_stem_of_one_kit_in_one_folder():
 
 
 # ----------------------------------------------------------------------
+# Mappings of each library
+# ----------------------------------------------------------------------
+
+def without(source: Path, cells: list[str], folder: Path, listed: bool = True) -> Path:
+    """A copy of a committed library without the named cells, each listed as left out unless told."""
+    text = drop_cells(source.read_text(), cells)
+    if listed:
+        lines = "".join(f"   Left out: {cell}, its fit misses the arc bound (a stand-in).\n" for cell in cells)
+        text = text.replace("\n*/\n", f"\n{lines}*/\n", 1)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / source.name
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("source, ci_cells", [(SKY130, (INV_8, A21OI)), (SG13G2, (NAND,))], ids=["sky130", "sg13g2"])
+def test_a_full_library_is_timed_on_its_own_and_the_ci_samples_cells(source, ci_cells):
+    library = written.read_library(source)
+    assert paths.plan_mappings(library, str(source)) == ([(paths.OWN, None), (paths.CI_SAMPLE, ci_cells)], None)
+
+
+@pytest.mark.parametrize("name", ["sky130_hd_aged_tt_000mV.lib", "sg13g2_aged_tt_050mV.lib"])
+def test_a_ci_sample_library_has_one_mapping_serving_both(name):
+    library = written.read_library(LIB / "ci" / name)
+    assert paths.plan_mappings(library, name) == ([(paths.BOTH, None)], None)
+
+
+@pytest.fixture(scope="module")
+def without_inv_8(tmp_path_factory) -> SimpleNamespace:
+    """The full sky130 library with inv_8 left out and listed, mapped and timed in OpenSTA."""
+    folder = tmp_path_factory.mktemp("without_inv_8")
+    path = without(SKY130, [INV_8], folder / "lib")
+    timings, absent = paths.time_library(load_kit("sky130A"), path, folder / "sky130A", str(path))
+    return SimpleNamespace(path=path, library=written.read_library(path), timings=timings, absent=absent,
+                           build=folder / "sky130A")
+
+
+def test_a_library_without_inv_8_maps_the_ci_sample_onto_a21oi_1_alone(without_inv_8):
+    plan, absent = paths.plan_mappings(without_inv_8.library, str(without_inv_8.path))
+    assert (plan, absent) == ([(paths.OWN, None), (paths.CI_SAMPLE, (A21OI,))], None)
+    rules = mapping.map_rules("sky130A", without_inv_8.library, (A21OI,))
+    assert {gate: rule.cell for gate, rule in rules.rules.items()} == {"NAND": "a21oi_1", "NOT": "a21oi_1",
+                                                                       "AOI3": "a21oi_1"}
+
+
+def test_the_a21oi_1_mapping_is_timed_beside_the_own_one(without_inv_8):
+    own, sample = without_inv_8.timings
+    assert (own.mapping, sample.mapping, without_inv_8.absent) == (paths.OWN, paths.CI_SAMPLE, None)
+    assert {instance.cell for instance in sample.netlist.instances} == {A21OI}
+    assert {instance.cell for instance in own.netlist.instances} - {A21OI}
+    assert set(sample.path_cells) == {A21OI}
+    assert abs(sample.table_ps - sample.sta.arrival_ps) <= SUM_TOLERANCE_PS
+
+
+def test_the_two_mappings_keep_their_files_apart(without_inv_8):
+    folder = without_inv_8.build / "paths" / without_inv_8.library.name
+    own = mapping.read_netlist(folder / "adder4.v")
+    sample = mapping.read_netlist(folder / "ci_sample" / "adder4.v")
+    assert {instance.cell for instance in sample.instances} == {A21OI}
+    assert {instance.cell for instance in own.instances} != {A21OI}
+    assert (folder / "sta.txt").is_file() and (folder / "ci_sample" / "sta.txt").is_file()
+
+
+def test_a_library_holding_a_ci_cell_but_no_complete_set_fails_naming_it(tmp_path):
+    path = without(SKY130, [A21OI], tmp_path)
+    with pytest.raises(mapping.MappingError, match=f"sky130_hd_aged_tt_050mV \\({path}\\) holds no complete set"):
+        paths.plan_mappings(written.read_library(path), str(path))
+
+
+@pytest.mark.parametrize("case, pending", [
+    ("emptied", "sg13g2_ci:liberty:sg13g2_nand3_1/*/present"),
+    ("full",    "sg13g2_aged:liberty:sg13g2_nand3_1/*/present"),
+])
+def test_a_library_with_none_of_the_ci_cells_has_no_row_and_names_the_pending_row(case, pending, tmp_path):
+    path = EMPTIED if case == "emptied" else without(SG13G2, [NAND], tmp_path)
+    library = written.read_library(path)
+    plan, absent = paths.plan_mappings(library, str(path))
+    assert plan == []
+    assert absent == {"source": str(path), "kit": "ihp-sg13g2", "library": library.name, "dvth_v": library.dvth_v,
+                      "cells": [NAND], "pending": [pending]}
+    assert paths.absent_note(absent) == (f"{path}: no row of the CI sample's mapping, its cells left out and "
+                                         f"pending: {NAND} ({pending})")
+
+
+def test_a_library_lacking_the_ci_cells_without_listing_them_fails_mapping(tmp_path):
+    path = without(SG13G2, [NAND], tmp_path, listed=False)
+    with pytest.raises(mapping.MappingError, match="holds no complete set"):
+        paths.plan_mappings(written.read_library(path), str(path))
+
+
+def test_a_library_mapping_its_own_cells_but_no_ci_cell_has_its_own_row_only(tmp_path, monkeypatch):
+    # the rules give sg13g2 no CI cell off the NAND list, so xor2_1 stands in for one
+    monkeypatch.setattr(paths, "ci_sample_mapping_cells", lambda kit: [XOR])
+    path = without(SG13G2, [XOR], tmp_path)
+    plan, absent = paths.plan_mappings(written.read_library(path), str(path))
+    assert plan == [(paths.OWN, None)]
+    assert absent["pending"] == ["sg13g2_aged:liberty:sg13g2_xor2_1/*/present"]
+
+
+def test_a_ci_cell_missing_unlisted_from_a_library_that_maps_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "ci_sample_mapping_cells", lambda kit: [XOR])
+    path = without(SG13G2, [XOR], tmp_path, listed=False)
+    with pytest.raises(PathError, match=f"does not list {XOR} as left out"):
+        paths.plan_mappings(written.read_library(path), str(path))
+
+
+@pytest.mark.parametrize("source, expected", [
+    (SKY130,                                "sky130_hd_aged"),
+    (SG13G2,                                "sg13g2_aged"),
+    (LIB / "ci" / "sky130_hd_aged_tt_050mV.lib", "sky130_hd_ci"),
+    (LIB / "ci" / "sg13g2_aged_tt_050mV.lib",    "sg13g2_ci"),
+    (EMPTIED,                               "sg13g2_ci"),
+], ids=["sky130", "sg13g2", "sky130-ci", "sg13g2-ci", "sg13g2-ci-emptied"])
+def test_the_configuration_follows_the_cells_held_or_left_out(source, expected):
+    assert paths.configuration(written.read_library(source)) == expected
+
+
+def test_a_full_library_leaving_out_every_cell_off_the_ci_list_stays_full(tmp_path):
+    assert paths.configuration(written.read_library(without(SG13G2, [XOR], tmp_path))) == "sg13g2_aged"
+
+
+@pytest.mark.parametrize("kind, label, folder, stem", [
+    (paths.OWN,       "x.lib, own mapping",               "",           ""),
+    (paths.CI_SAMPLE, "x.lib, CI sample's mapping",       "/ci_sample", "_ci_sample"),
+    (paths.BOTH,      "x.lib, own mapping = CI sample's", "",           ""),
+], ids=["own", "ci-sample", "both"])
+def test_each_mapping_has_its_label_folder_and_deck_names(kind, label, folder, stem, library, carry, tmp_path):
+    timing = PathTiming("x.lib", library, mapping.map_rules(library.kit, library), carry, THROUGH_XOR, 300.0, 300.0,
+                        0, [{}], mapping=kind)
+    assert timing.label == label
+    assert (timing.row()["label"], timing.row()["mapping"], timing.row()["source"]) == (label, kind, "x.lib")
+    assert paths.work_folder(tmp_path, library, kind) == Path(f"{tmp_path}/paths/{library.name}{folder}")
+    assert paths.deck_stem(library, kind) == library.name + stem
+
+
+# ----------------------------------------------------------------------
 # Netlist and deck
 # ----------------------------------------------------------------------
 
@@ -329,11 +471,24 @@ def test_simulate_path_gives_the_path_decks_delay_from_the_cache(kit, library, b
     assert sorted((build / "cache").iterdir()) == cached
 
 
+def test_the_ci_samples_mapping_is_simulated_apart_with_the_same_delay(kit, library, build, one_stage):
+    timing = PathTiming("inverter", library, None, INVERTER, one_stage.path, one_stage.path.arrival_ps,
+                        one_stage.path.arrival_ps, 0, [{}], mapping=paths.CI_SAMPLE)
+    folder = build / "paths" / library.name / "ci_sample"
+    folder.mkdir(parents=True)
+    paths.simulate_path(kit, timing, build)
+    (path_delay,) = [result.first for result in one_stage.path_results if result.kind == "path"]
+    assert (folder / "inverter.sp").is_file()
+    assert (build / "runs" / "paths" / f"{library.name}_ci_sample_0").is_dir()
+    assert timing.ngspice_ps == pytest.approx(path_delay * 1e12, rel=1e-9)
+    assert timing.edge == "measured"
+
+
 # ----------------------------------------------------------------------
 # Report and gate problems
 # ----------------------------------------------------------------------
 
-HEADER = "| LIBRARY | dVth (mV) | OpenSTA (ps) | ngspice (ps) | error (%) | path |"
+HEADER = "| LIBRARY | mapping | dVth (mV) | OpenSTA (ps) | ngspice (ps) | error (%) | path |"
 
 
 @pytest.fixture(scope="module")
@@ -345,14 +500,17 @@ def reported(carry) -> dict[str, dict]:
         library = written.read_library(PROJECT_ROOT / f"{label}.lib")
         timing = PathTiming(label, library, mapping.map_rules(library.kit, library), carry, THROUGH_XOR,
                             table_ps, THROUGH_XOR.arrival_ps, 0, [{"b": 0, "cin": 1}], 1, ngspice_ps,
-                            ngspice_ps, {"b": 0, "cin": 1})
+                            ngspice_ps, {"b": 0, "cin": 1}, edge="measured")
         rows[name] = timing.row()
     return rows
 
 
 def test_a_row_holds_the_figures_of_its_timing(reported):
     row = reported["miss"]
-    assert (row["label"], row["library"], row["dvth_v"]) == ("lib/sg13g2_aged_tt_000mV", "sg13g2_aged_tt_000mV", 0.0)
+    assert (row["label"], row["source"], row["mapping"]) == ("lib/sg13g2_aged_tt_000mV, own mapping",
+                                                             "lib/sg13g2_aged_tt_000mV", "own")
+    assert (row["library"], row["kit"], row["dvth_v"], row["edge"]) == ("sg13g2_aged_tt_000mV", "ihp-sg13g2", 0.0,
+                                                                        "measured")
     assert (row["sta_ps"], row["ngspice_ps"], row["table_ps"]) == (300.0, 336.0, 300.0)
     assert row["error_pct"] == pytest.approx(12.0)
     assert row["passed"] is False
@@ -369,8 +527,8 @@ def test_the_report_gives_one_row_per_library_under_the_header(reported, order, 
     assert lines.count(HEADER) == 1
     start = lines.index(HEADER) + 2
     rows = lines[start:lines.index("", start)]
-    assert [row.split(" | ")[0] for row in rows] == [f"| {reported[name]['label']}" for name in order]
-    assert ("| lib/sg13g2_aged_tt_000mV | 0 | 300.000 | 336.000 | +12.00 | "
+    assert [row.split(" | ")[0] for row in rows] == [f"| {reported[name]['source']}" for name in order]
+    assert ("| lib/sg13g2_aged_tt_000mV | own | 0 | 300.000 | 336.000 | +12.00 | "
             "a rise, xor2_1 A-X, nand3_1 A-Y, nand3_1 B-Y, cout rise |") in rows
 
 
@@ -378,8 +536,76 @@ def test_the_report_gives_one_row_per_library_under_the_header(reported, order, 
 def test_gate_problems_name_the_miss_and_the_table_sum(reported, order):
     problems = paths.gate_problems([reported[name] for name in order])
     expected = {
-        "miss": "lib/sg13g2_aged_tt_000mV: ngspice 336.000 ps against OpenSTA 300.000 ps, +12.00%, past 10%",
-        "off":  f"lib/sg13g2_aged_tt_050mV: table sum 300.060 ps against OpenSTA 300.000 ps, "
+        "miss": "lib/sg13g2_aged_tt_000mV, own mapping: ngspice 336.000 ps against OpenSTA 300.000 ps, +12.00%, "
+                "past 10%",
+        "off":  f"lib/sg13g2_aged_tt_050mV, own mapping: table sum 300.060 ps against OpenSTA 300.000 ps, "
                 f"past {SUM_TOLERANCE_PS} ps",
     }
     assert problems == [expected[name] for name in order]
+
+
+@pytest.fixture(scope="module")
+def both(reported) -> list[dict]:
+    """The missed row on its own mapping, and a CI sample's row of the same library within the gate."""
+    own = reported["miss"]
+    sample = dict(own, mapping=paths.CI_SAMPLE, label=f"{own['source']}, CI sample's mapping", ngspice_ps=305.0,
+                  error_pct=paths.error_pct(300.0, 305.0), passed=True)
+    return [own, sample]
+
+
+ABSENT = {"source": "sg13g2_aged_tt_155mV (build)", "kit": "ihp-sg13g2", "library": "sg13g2_aged_tt_155mV",
+          "dvth_v": 0.155, "cells": [NAND], "pending": ["sg13g2_aged:liberty:sg13g2_nand3_1/*/present"]}
+SECTIONS = ["| LIBRARY | mapping | gates |", HEADER, "| LIBRARY | mapping | dVth (mV) | OpenSTA (ps) | table sum (ps)",
+            "| LIBRARY | mapping | dVth (mV) | false paths |"]
+
+
+def report(rows, tmp_path, absent=()) -> list[str]:
+    out = tmp_path / "paths.md"
+    paths.write_report(rows, out, 2, absent)
+    return out.read_text().splitlines()
+
+
+def test_every_section_gives_each_rows_mapping(both, tmp_path):
+    lines = report(both, tmp_path) + [""]
+    for header in SECTIONS:
+        start = next(number for number, line in enumerate(lines) if line.startswith(header)) + 2
+        rows = lines[start:lines.index("", start)]
+        assert [row.split(" | ")[:2] for row in rows] == [["| lib/sg13g2_aged_tt_000mV", "own"],
+                                                          ["| lib/sg13g2_aged_tt_000mV", "CI sample"]], header
+
+
+def test_the_verdict_names_the_mapping_that_missed(both, tmp_path):
+    lines = report(both, tmp_path)
+    assert any(line.startswith("1 of 2 paths miss the 10% gate: lib/sg13g2_aged_tt_000mV, own mapping (+12.00%)")
+               for line in lines)
+
+
+def test_the_report_names_the_pending_row_of_a_library_without_a_ci_row(both, tmp_path):
+    lines = report(both, tmp_path, [ABSENT])
+    assert ("| sg13g2_aged_tt_155mV (build) | 155 | no | nand3_1 | sg13g2_aged:liberty:sg13g2_nand3_1/*/present |"
+            in lines)
+
+
+def test_the_report_says_so_where_every_library_has_both_rows(both, tmp_path):
+    lines = report(both, tmp_path)
+    assert "Every library holds some of the CI sample's cells, so each is timed on both mappings." in lines
+    assert not any("pending row" in line for line in lines)
+
+
+def test_the_introduction_gives_the_kits_input_edge_and_ci_cells(both, tmp_path):
+    text = "\n".join(report(both, tmp_path))
+    assert "at the same 100 ps slew (the measured driver waveform for ihp-sg13g2)" in text
+    assert "those of the CI sample's cells that it holds (nand3_1 on ihp-sg13g2)" in text
+
+
+@pytest.mark.parametrize("edge", ["", "sawtooth"], ids=["not-recorded", "unknown"])
+def test_a_row_without_a_known_input_edge_fails_the_report(both, edge, tmp_path):
+    with pytest.raises(PathError, match=f"records input edge '{edge}', which is not known"):
+        report([dict(both[0], edge=edge)], tmp_path)
+
+
+def test_gate_problems_cover_the_ci_samples_mapping(both):
+    missed = dict(both[1], ngspice_ps=340.0, error_pct=paths.error_pct(300.0, 340.0), passed=False)
+    assert paths.gate_problems([missed]) == [
+        "lib/sg13g2_aged_tt_000mV, CI sample's mapping: ngspice 340.000 ps against OpenSTA 300.000 ps, +13.33%, "
+        "past 10%"]

@@ -13,8 +13,8 @@ from cinder_shift import PROJECT_ROOT
 from cinder_shift.capacitance import compare, load_study, pin_values
 from cinder_shift.cli import main
 from cinder_shift.reference import (
-    REFERENCE_CSV, ReferenceError, cell_errors, checked_median, default_group_rows, read_entries, read_signoff,
-    reason, write_report)
+    REFERENCE_CSV, ReferenceError, cell_errors, checked_median, default_group_rows, earlier_lines, parse_earlier,
+    read_earlier, read_entries, read_signoff, reason, write_report)
 
 CASES  = PROJECT_ROOT / "tests" / "cases"
 CONFIG = CASES / "reference" / "config_case"
@@ -333,3 +333,57 @@ def test_a_cell_without_its_default_group_or_a_table_fails():
     with pytest.raises(ReferenceError, match="when groups differ"):
         default_group_rows(cell_of(timing_text(None, KIT_B), *whens),
                            cell_of(timing_text(None, KIT_B), whens[0]), "X", ["A"], "xor")
+
+
+# ----------------------------------------------------------------------
+# An earlier report beside this run's
+# ----------------------------------------------------------------------
+
+EARLIER_TEXT = """# Reference error against the kits' tables
+
+## 1. Run
+
+| Item | Value |
+|---|---|
+| Commit | 0123abc |
+
+## 2. Error by configuration
+
+| Configuration | netlists | entries | median (%) | signoff's median (%) | signoff's item |
+|---|---|---:|---:|---:|---|
+| case_config | extracted | 7 | 12.500 | 12.500 | ... |
+
+## 3. Error by cell
+
+| Configuration | Cell | entries | median (%) | worst table | its median (%) | largest (%) |
+|---|---|---:|---:|---|---:|---|
+| case_config | case_inv | 4 | 20.000 | A-Y cell_rise | 30.000 | 30.000 (A-Y cell_rise, point 0 0) |
+"""
+
+
+def test_earlier_medians_are_read_by_configuration_and_cell():
+    earlier = parse_earlier(EARLIER_TEXT, "v1")
+    assert earlier.commit == "0123abc"
+    assert earlier.medians == {"case_config": 12.5}
+    assert earlier.cells == {("case_config", "case_inv"): 20.0}
+
+
+@pytest.mark.parametrize("cut", ["| Commit |", "| case_config | extracted", "| case_config | case_inv"])
+def test_an_earlier_report_without_a_section_fails(cut):
+    text = "\n".join(line for line in EARLIER_TEXT.splitlines() if not line.startswith(cut))
+    with pytest.raises(ReferenceError, match="v1"):
+        parse_earlier(text, "v1")
+
+
+def test_earlier_figures_stand_beside_this_runs_and_a_new_cell_is_blank():
+    signoff = read_signoff(CONFIG)
+    earlier = parse_earlier(EARLIER_TEXT.replace("case_config", signoff.name), "v1")
+    rows = [line for line in earlier_lines(earlier, [signoff], "before a change") if line.startswith(f"| {signoff.name}")]
+    assert rows[0] == f"| {signoff.name} | all | 12.500 | 10.000 |"
+    assert f"| {signoff.name} | case_inv | 20.000 | 17.500 |" in rows
+    assert f"| {signoff.name} | case_nand |  | 5.000 |" in rows
+
+
+def test_an_unknown_revision_fails_naming_it(tmp_path):
+    with pytest.raises(ReferenceError, match="no-such-revision"):
+        read_earlier("no-such-revision", PROJECT_ROOT / "reports" / "reference.md")

@@ -13,6 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
+import numpy as np
+
 from . import read_json
 from .cells import CellJob, swept_cell
 from .deck import CHARGE_AFTER_S, OPTIONS, DelayRun, Thresholds, node, render_template, timeline
@@ -81,6 +83,8 @@ class Stimulus:
     stop_s:       float
     step_s:       float         # largest time step
     shape:        EdgeShape = RAMP
+    rise_window_s: float | None = None   # start to the end of a ramp of the same slew
+    fall_window_s: float | None = None
 
     def __post_init__(self):
         times = (0.0, self.rise_start_s, self.rise_start_s + self.rise_edge_s,
@@ -89,11 +93,11 @@ class Stimulus:
             raise CapacitanceError(f"stimulus times {times} do not rise")
 
     def edge(self, edge: str) -> tuple[float, float, float]:
-        """Edge start, edge length and the end of the level that follows."""
+        """Edge start, the span its windows take as the ramp's, and the end of the level that follows."""
         if edge == "rise":
-            return self.rise_start_s, self.rise_edge_s, self.fall_start_s
+            return self.rise_start_s, self.rise_window_s or self.rise_edge_s, self.fall_start_s
         if edge == "fall":
-            return self.fall_start_s, self.fall_edge_s, self.stop_s
+            return self.fall_start_s, self.fall_window_s or self.fall_edge_s, self.stop_s
         raise CapacitanceError(f"edge {edge!r} is neither rise nor fall")
 
     def span(self, window: Window, edge: str) -> tuple[float, float]:
@@ -105,6 +109,13 @@ class Stimulus:
             raise CapacitanceError(f"window {window.name} of the {edge} edge ends at {end:.4e} s, "
                                    f"past the next edge at {level_end:.4e} s")
         return start, end
+
+    def swing_share(self, window: Window, edge: str) -> float:
+        """Share of the swing the input crosses within a window."""
+        start, end = self.span(window, edge)
+        full = self.rise_edge_s if edge == "rise" else self.fall_edge_s
+        elapsed = (end - start) / full * self.shape.times[-1]
+        return float(self.shape.share_at(np.array([elapsed]))[0])
 
     def pwl(self, vdd_v: float) -> str:
         times, shares = self.shape.times / self.shape.times[-1], self.shape.shares
@@ -126,6 +137,8 @@ def arc_deck_stimulus(run: DelayRun, thresholds: Thresholds) -> Stimulus:
         stop_s       = times.stop_s,
         step_s       = times.step_s,
         shape        = thresholds.shape,
+        rise_window_s = thresholds.charge_window_s(run.slew_s, True),
+        fall_window_s = thresholds.charge_window_s(run.slew_s, False),
     )
 
 
@@ -236,8 +249,9 @@ def read_log(lines: Sequence[str], exit_code: int, where: str, windows: Sequence
     return charges, {edge: time for (edge,), time in times.items()}
 
 
-def capacitances(charges: dict[tuple[str, str], float], vdd_v: float, where: str) -> dict[str, dict[str, float]]:
-    """Charge over swing per window and edge, in farad.
+def capacitances(charges: dict[tuple[str, str], float], vdd_v: float, where: str,
+                 shares: dict[tuple[str, str], float] | None = None) -> dict[str, dict[str, float]]:
+    """Charge over swing per window and edge, in farad; shares gives the swing crossed where not all.
 
     The source pushes charge into the pin on a rising edge, so ngspice's
     i(vin) integrates negative there and positive on a falling edge. A sign
@@ -245,7 +259,7 @@ def capacitances(charges: dict[tuple[str, str], float], vdd_v: float, where: str
     """
     values: dict[str, dict[str, float]] = {}
     for (window, edge), charge in charges.items():
-        value = (-charge if edge == "rise" else charge) / vdd_v
+        value = (-charge if edge == "rise" else charge) / (vdd_v * (shares or {}).get((window, edge), 1.0))
         if not value > 0:
             raise CapacitanceError(f"{where}: window {window} {edge} charge {charge:.4e} C has the wrong sign "
                                    f"for a {'rising' if edge == 'rise' else 'falling'} input")
@@ -320,7 +334,9 @@ def run_probe(kit, job: CellJob, probe: Probe, folder: Path, options: str = OPTI
         "slew_index":     probe.slew_index,
         "slew_s":         probe.slew_s,
         "load_f":         probe.load_f,
-        "capacitance_f":  capacitances(charges, kit.vdd_v, where),
+        "capacitance_f":  capacitances(charges, kit.vdd_v, where,
+                                       {(window.name, edge): stimulus.swing_share(window, edge)
+                                        for window in WINDOWS for edge in EDGES}),
         "output_after_s": output_after(stimulus, output_s),
     }
 

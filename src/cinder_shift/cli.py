@@ -297,7 +297,7 @@ def command_write(arguments) -> None:
 def command_paths(arguments) -> None:
     import glob
 
-    from .paths import PathError, check_libraries, gate_problems, load_record, record_paths, write_report
+    from .paths import PathError, absent_note, check_libraries, gate_problems, load_record, record_paths, write_report
     from .sessions import default_jobs
 
     build = Path(arguments.build)
@@ -319,31 +319,39 @@ def command_paths(arguments) -> None:
                   f"({row['error_pct']:+.2f}%), table sum {row['table_ps']:.3f} ps")
         for note in checked.left_out:
             print(f"paths: {note}")
+        for entry in checked.no_ci_sample:
+            print(f"paths: {absent_note(entry)}")
         problems = gate_problems(rows)
         for problem in problems:
             print(f"paths: miss: {problem}")
         if problems:
             raise PathError(f"{len(problems)} problems in {len(libraries)} libraries")
-        print(f"paths: {len(rows)} libraries within the timed-path gate, {len(checked.left_out)} left out after "
-              f"a recorded miss")
+        print(f"paths: {len(rows)} timed paths within the timed-path gate, {len(libraries) - len(checked.left_out)} "
+              f"libraries timed and {len(checked.left_out)} not timed, their cells left out")
         return
 
     # candidates before write, recorded
     folders = kit_folders(arguments)
     jobs = arguments.jobs or default_jobs(*folders)
-    rows = record_paths([kits[folder.name] for folder in folders], build, jobs)
+    records = record_paths([kits[folder.name] for folder in folders], build, jobs)
+    rows = [row for record in records for row in record["rows"]]
+    absent = [entry for record in records for entry in record["no_ci_sample"]]
+    for entry in absent:
+        print(f"paths: {absent_note(entry)}")
     for row in rows:
         verdict = "within the gate" if row["passed"] else "miss, its path's cells are left out of write"
         print(f"paths: {row['label']}: OpenSTA {row['sta_ps']:.3f} ps, ngspice {row['ngspice_ps']:.3f} ps "
               f"({row['error_pct']:+.2f}%), {verdict}")
     if arguments.report:
-        report_rows = list(rows)
+        report_rows, report_absent = list(rows), list(absent)
         for other in arguments.also:
-            records = sorted(Path(other).glob("*/paths.json"))
-            if not records:
+            found = sorted(Path(other).glob("*/paths.json"))
+            if not found:
                 raise UsageError(f"{other} holds no KIT/paths.json; run cinder-shift --build {other} paths first")
-            report_rows += [row for path in records for row in load_record(path.parent)["rows"]]
-        write_report(report_rows, Path(arguments.report), jobs)
+            others = [load_record(path.parent) for path in found]
+            report_rows += [row for record in others for row in record["rows"]]
+            report_absent += [entry for record in others for entry in record["no_ci_sample"]]
+        write_report(report_rows, Path(arguments.report), jobs, report_absent)
         print(f"paths: {arguments.report}")
 
     # the second computation never stands aside
@@ -395,8 +403,24 @@ def command_reference(arguments) -> None:
 
     defaults = [(load_kit(kit), cell, Path(library)) for kit, cell, library in arguments.default_group]
     write_report([Path(path) for path in arguments.signoff], [Path(path) for path in arguments.capacitance],
-                 arguments.window or CHOSEN_WINDOW, Path(arguments.report), defaults)
+                 arguments.window or CHOSEN_WINDOW, Path(arguments.report), defaults,
+                 tuple(arguments.earlier) if arguments.earlier else None)
     print(f"reference: {arguments.report}")
+
+
+def command_waveform_study(arguments) -> None:
+    from .waveform_study import STUDY_FILE, run_study, write_report
+
+    build = Path(arguments.build)
+    study = build / STUDY_FILE
+    if not arguments.report_only:
+        study = run_study([load_kit(name) for name in arguments.kit or ("ihp-sg13g2", "sky130A")], build,
+                          arguments.jobs)
+        print(f"waveform-study: {study}")
+    edge_kit = load_kit("ihp-sg13g2")
+    report = write_report(study, build / edge_kit.name / "driver_waveform.json", edge_kit.waveform_path,
+                          Path(arguments.report))
+    print(f"waveform-study: {report}")
 
 
 def add_study_commands(commands) -> None:
@@ -415,7 +439,16 @@ def add_study_commands(commands) -> None:
     reference.add_argument("--window", help="the chosen capacitance window (default: capacitance.CHOSEN_WINDOW)")
     reference.add_argument("--default-group", nargs=3, action="append", default=[], metavar=("KIT", "CELL", "LIB"),
                            help="a cell whose default timing groups are set beside the kit's, in a written library")
+    reference.add_argument("--earlier", nargs=2, metavar=("REVISION", "REASON"),
+                           help="set the medians beside those of the report committed at a git revision")
     reference.set_defaults(run=command_reference)
+
+    waveform = commands.add_parser("waveform-study", help="ramp, real driver and shaped input edges compared")
+    waveform.add_argument("--kit", action="append", help="a kit; repeat for more (default: ihp-sg13g2 and sky130A)")
+    waveform.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs (default 1)")
+    waveform.add_argument("--report", default="reports/waveform.md")
+    waveform.add_argument("--report-only", action="store_true", help="the report from the last study's record")
+    waveform.set_defaults(run=command_waveform_study)
 
 
 # ----------------------------------------------------------------------

@@ -32,10 +32,11 @@ SETTLE_OHM      = 20e3       # settling time per farad of load
 SETTLE_FULL_S   = 20e-9      # least settling time at a group's largest load
 POINTS_PER_EDGE = 40         # largest time step, as a share of a half window
 
-# Input charge is integrated over each input edge and this long past its end.
+# Input charge is integrated from the start of each input edge to this long
+# past the end of a ramp of the same slew and crossing, over the swing within.
 # A window from one settled level to the next makes rise and fall equal by
 # charge conservation. This one came nearest the kits' own rise and fall
-# values of the windows studied (reference report, section 3).
+# values of the windows studied (reference report, section 4).
 CHARGE_AFTER_S  = 10e-12
 
 
@@ -97,6 +98,25 @@ class Thresholds:
     def edge_s(self, slew_s: float, rising: bool) -> float:
         """Time from the edge's start to its far rail at this Liberty slew."""
         return self.time_scale_s(slew_s, rising) * self.shape.times[-1]
+
+    def charge_window_s(self, slew_s: float, rising: bool) -> float:
+        """Time from the edge's start to the end of a ramp of this slew crossing the input threshold with it.
+
+        The pin capacitance window was chosen on straight ramps against the
+        kits' own values. A shaped edge's tail would stretch it over much of
+        the output's transition and read the pin about 15% heavier, so the
+        window keeps the ramp's span about the input threshold crossing.
+        """
+        if self.shape.is_ramp:
+            return self.edge_s(slew_s, rising)
+        lower, upper = (self.lower_rise, self.upper_rise) if rising else (self.lower_fall, self.upper_fall)
+        ramp_s = slew_s * self.slew_derate / (upper - lower)
+        _, _, middle = self.traversed(rising)
+        return self.edge_lead_s(slew_s, rising) + (1 - middle) * ramp_s
+
+    def share_after_s(self, slew_s: float, rising: bool, elapsed_s: float) -> float:
+        """Share of the swing an edge has crossed this long after its start."""
+        return float(self.shape.share_at(np.array([elapsed_s / self.time_scale_s(slew_s, rising)]))[0])
 
     def table_transition_s(self, measured_s: float) -> float:
         """Liberty transition of a measured lower-to-upper threshold time."""
@@ -294,12 +314,14 @@ def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresh
         result_echo(kind="settle", edge=edge_out, first=f"$&v{label}a", second=f"$&v{label}b", **fields),
     ]
 
-    # input charge, the edge and CHARGE_AFTER_S past its end
+    # input charge over the swing within its window
     if run.capacitance:
+        window_s = thresholds.charge_window_s(run.slew_s, rising_in) + CHARGE_AFTER_S
+        swing_v = vdd_v * thresholds.share_after_s(run.slew_s, rising_in, window_s)
         lines += [
             f"meas tran q{label} integ i(vin_{pin_in}) from={times.start_s:.6e} "
-            f"to={times.start_s + times.edge_s + CHARGE_AFTER_S:.6e}",
-            result_echo(kind="charge", edge=edge_in, first=f"$&q{label}", second=f"{vdd_v:.6g}", **fields),
+            f"to={times.start_s + window_s:.6e}",
+            result_echo(kind="charge", edge=edge_in, first=f"$&q{label}", second=f"{swing_v:.6g}", **fields),
         ]
     return lines
 

@@ -55,16 +55,24 @@ def chain_of(kit) -> Chain:
         if key not in driver:
             raise DriverError(f"{kit.toml_path}: [driver] has no {key}")
     stages = driver["stages"]
-    if not isinstance(stages, int) or stages < 4:
+    if not isinstance(stages, int) or isinstance(stages, bool) or stages < 4:
         raise DriverError(f"{kit.toml_path}: [driver] stages must be 4 or more, so the third stage is loaded "
                           f"like the others")
+    sides = driver["sides"]
+    if not isinstance(sides, dict) or any(isinstance(level, bool) or level not in (0, 1) for level in sides.values()):
+        raise DriverError(f"{kit.toml_path}: [driver] sides must give each held pin 0 or 1, got {sides!r}")
+    if driver["pin"] in sides:
+        raise DriverError(f"{kit.toml_path}: [driver] holds {driver['pin']}, the switching pin, at a level")
     cell = kit.cell(driver["cell"])
+    strangers = sorted(pin for pin in [driver["pin"], *sides] if pin not in cell.inputs)
+    if strangers:
+        raise DriverError(f"{kit.toml_path}: [driver] names {strangers[0]}, which is not an input of {cell.name}")
     tables = [timing.tables["cell_rise"] for timing in cell.timings
               if timing.related_pin == driver["pin"] and "cell_rise" in timing.tables]
     if not tables:
         raise DriverError(f"{cell.name}: no cell_rise table from {driver['pin']} gives the chain's slew")
     index = tables[0].index_1
-    return Chain(cell.name, driver["pin"], {pin: int(level) for pin, level in driver["sides"].items()},
+    return Chain(cell.name, driver["pin"], {pin: int(level) for pin, level in sides.items()},
                  stages, index[len(index) // 2] * time_scale(kit))
 
 
@@ -234,6 +242,7 @@ def rebuild(kit, build: Path, update: bool = False) -> list[str]:
     """
     measured = measure(kit, build)
     text = file_text(measured.points, comments(kit, measured))
+    build.mkdir(parents=True, exist_ok=True)
     rebuilt_path = build / "waveform.toml"
     rebuilt_path.write_text(text)
     (build / "driver_waveform.json").write_text(json.dumps(record(kit, measured), indent=1) + "\n")
@@ -245,10 +254,14 @@ def rebuild(kit, build: Path, update: bool = False) -> list[str]:
         committed_path.write_text(text)
         return lines + [f"driver-waveform: wrote {committed_path}"]
     rebuilt = read_file(rebuilt_path)
+    if not committed_path.is_file():
+        raise DriverError(f"{committed_path} not found; run cinder-shift driver-waveform --kit {kit.name} --update "
+                          f"to make it")
     try:
         committed = read_file(committed_path)
     except WaveformError as error:
-        raise DriverError(f"{error}; run cinder-shift driver-waveform --update to make it") from None
+        raise DriverError(f"{error}; run cinder-shift driver-waveform --kit {kit.name} --update to replace "
+                          f"it") from None
     problems = rebuild_differences(committed, rebuilt)
     if problems:
         raise DriverError(f"{committed_path}: the rebuilt waveform differs by more than {REBUILD_TOLERANCE} of the "

@@ -10,6 +10,7 @@ from liberty.types import Attribute, EscapedString, Group
 
 from . import fit, logic
 from .cells import capacitance_scale, time_scale, timing_groups
+from .deck import Thresholds
 
 # Kit header attributes carried over as written; values about cells,
 # wire loads and power are left behind with the kit's tables.
@@ -24,8 +25,9 @@ HEADER_ATTRIBUTES = (
     "default_operating_conditions",
 )
 
-TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-DIGITS      = 7
+TABLE_ORDER       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DIGITS            = 7
+WAVEFORM_TEMPLATE = "driver_waveform_template"
 
 
 class LibertyError(Exception):
@@ -98,7 +100,8 @@ def capacitance_at(record: dict, method: str, dvth_v: float) -> float:
 # Groups
 # ----------------------------------------------------------------------
 
-def header_group(kit, name: str, comment: str, shapes: dict[tuple[int, int], None]) -> Group:
+def header_group(kit, name: str, comment: str, shapes: dict[tuple[int, int], None],
+                 slews_s: tuple[float, ...] = ()) -> Group:
     # Header attributes
     header = kit.header
     written = dict(header.attributes)
@@ -126,7 +129,38 @@ def header_group(kit, name: str, comment: str, shapes: dict[tuple[int, int], Non
             Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", [row(range(1, shape[0] + 1))]),
             Attribute("index_2", [row(range(1, shape[1] + 1))])]))
+    groups += driver_waveform_groups(kit, slews_s)
     return Group("library", [name], attributes, groups)
+
+
+def driver_waveform_groups(kit, slews_s: tuple[float, ...]) -> list[Group]:
+    """A measured input edge as the library's default waveform, one row per table slew.
+
+    The shape's times are in 20-80% times; Liberty wants library time units
+    at each slew, counted from share 0, so every row is scaled by its slew.
+    """
+    # A kit that declares its own edge keeps its header as before, and a
+    # library whose every cell was left out has no slew to index the rows by.
+    shape = kit.edge_shape
+    if shape.source != "measured" or not slews_s:
+        return []
+    seconds = time_scale(kit)
+    thresholds = Thresholds.from_kit(kit)
+    slews = sorted({float(number(slew / seconds)) for slew in slews_s})
+    times = shape.times - shape.times[0]
+    values = [row(times * thresholds.time_scale_s(slew * seconds, rising=True) / seconds) for slew in slews]
+
+    # Template, then the default waveform (no driver_waveform_name, so every pin takes it)
+    template = Group("lu_table_template", [WAVEFORM_TEMPLATE], [
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "normalized_voltage"),
+        Attribute("index_1", [row(range(1, len(slews) + 1))]),
+        Attribute("index_2", [row(range(1, len(times) + 1))])])
+    waveform = Group("normalized_driver_waveform", [WAVEFORM_TEMPLATE], [
+        Attribute("index_1", [row(slews)]),
+        Attribute("index_2", [row(shape.shares)]),
+        Attribute("values", values)])
+    return [template, waveform]
 
 
 def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Group:
@@ -227,11 +261,12 @@ def write_library(kit, database: dict, dvth_v: float, command: str, held_out: bo
 
     # Templates in use, then cells
     cells = [cell for cell in database["cells"] if cell not in left_out]
-    shapes = {}
+    shapes, slews = {}, set()
     for cell in cells:
         for group in database["cells"][cell]["groups"]:
             shapes[(len(group["index_1_s"]), len(group["index_2_f"]))] = None
-    library = header_group(kit, name, comment, shapes)
+            slews.update(group["index_1_s"])
+    library = header_group(kit, name, comment, shapes, tuple(sorted(slews)))
     library.groups += [cell_group(kit, cell, database["cells"][cell], method, dvth_v) for cell in cells]
 
     # Provenance block

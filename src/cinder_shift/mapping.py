@@ -68,6 +68,8 @@ RULES: dict[str, tuple[Rule, ...]] = {
 }
 
 CELL_PREFIXES = {"sky130A": "sky130_fd_sc_hd__", "ihp-sg13g2": "sg13g2_"}
+CI_SAMPLES    = {"sky130A": PROJECT_ROOT / "cells" / "sky130_ci.txt",
+                 "ihp-sg13g2": PROJECT_ROOT / "cells" / "sg13g2_ci.txt"}
 
 # abc -g AOI3,MUX crashes ABC's mapper on the adder (status 6), so NAND is
 # always on the gate list, and NOT comes with every list abc maps to.
@@ -170,12 +172,39 @@ def check_rule(rule: Rule, functions: MappingType[str, str], inputs: Iterable[st
                                    f"at {levels}, the gate {expected[pins[output]]}")
 
 
-def map_rules(kit: str, library: Library) -> MapRules:
-    """The rules a library's cells allow; fails, naming it, when no complete set remains."""
+def ci_sample(kit: str) -> list[str]:
+    """Every cell of the CI sample's list for a kit."""
+    path = CI_SAMPLES.get(kit)
+    if path is None:
+        raise MappingError(f"kit {kit} has no CI sample")
+    if not path.is_file():
+        raise MappingError(f"CI sample list {path} not found")
+    cells = [line.split("#")[0].strip() for line in path.read_text().splitlines()]
+    cells = [cell for cell in cells if cell]
+    if not cells:
+        raise MappingError(f"CI sample list {path} names no cell")
+    return cells
+
+
+def ci_sample_mapping_cells(kit: str) -> list[str]:
+    """The CI sample's cells that some rule of the kit maps onto."""
+    if kit not in RULES:
+        raise MappingError(f"no mapping rules for kit {kit}")
+    used = {CELL_PREFIXES[kit] + rule.cell for rule in RULES[kit]}
+    return [cell for cell in ci_sample(kit) if cell in used]
+
+
+def map_rules(kit: str, library: Library, cells: Iterable[str] | None = None) -> MapRules:
+    """The rules a library's cells allow, or those of the given cells it holds.
+
+    Fails, naming the library, when no complete set remains.
+    """
     if kit not in RULES:
         raise MappingError(f"{library.name}: no mapping rules for kit {kit}")
     prefix = CELL_PREFIXES[kit]
-    held = {name[len(prefix):]: cell for name, cell in library.cells.items() if name.startswith(prefix)}
+    allowed = None if cells is None else set(cells)
+    held = {name[len(prefix):]: cell for name, cell in library.cells.items()
+            if name.startswith(prefix) and (allowed is None or name in allowed)}
 
     chosen: dict[str, Rule] = {}
     for rule in RULES[kit]:
@@ -195,8 +224,9 @@ def map_rules(kit: str, library: Library) -> MapRules:
     if missing:
         wanted = "; ".join(f"{gate} needs " + " or ".join(rule.cell for rule in RULES[kit] if rule.gate == gate)
                            for gate in missing)
+        among = "" if allowed is None else f" among {', '.join(sorted(allowed)) or 'no cell'}"
         raise MappingError(f"library {library.name} ({library.path}) holds no complete set of cells for "
-                           f"the adder: {wanted}")
+                           f"the adder{among}: {wanted}")
     gates = [gate for gate in GATE_ORDER if gate in chosen]
     return MapRules(library.name, kit, gates, "FA" in chosen, chosen)
 
@@ -348,9 +378,13 @@ def check_netlist(netlist: Netlist, library: Library) -> None:
 # Yosys
 # ----------------------------------------------------------------------
 
-def map_adder(library: Library, folder: Path, design: Path = ADDER, top: str = ADDER_TOP) -> Netlist:
-    """Maps the adder onto one library with Yosys; the netlist and log go in folder."""
-    rules = map_rules(library.kit, library)
+def map_adder(library: Library, folder: Path, design: Path = ADDER, top: str = ADDER_TOP,
+              cells: Iterable[str] | None = None) -> Netlist:
+    """Maps the adder onto one library, or onto the given cells it holds, with Yosys.
+
+    The netlist, rules and log go in folder, so each mapping needs a folder of its own.
+    """
+    rules = map_rules(library.kit, library, cells)
     folder.mkdir(parents=True, exist_ok=True)
     techmap = folder / "techmap.v"
     techmap.write_text(rules.techmap_text())
@@ -374,4 +408,9 @@ def map_adder(library: Library, folder: Path, design: Path = ADDER, top: str = A
                            + (errors[-1] if errors else (done.stderr or done.stdout).strip()[-300:]))
     netlist = read_netlist(netlist_path, top)
     check_netlist(netlist, library)
+    if cells is not None:
+        outside = sorted({instance.cell for instance in netlist.instances} - set(cells))
+        if outside:
+            raise MappingError(f"the adder mapped with {library.name} onto {', '.join(sorted(cells))} holds "
+                               f"{', '.join(outside)}")
     return netlist

@@ -19,7 +19,8 @@ from .cells import subckt_ports
 from .deck import LEAD_S, OPTIONS, Thresholds, Edge, node, pwl_text, edge_sum, render_template, shift_text
 from .holdout import cells_left_out, file_hash
 from .liberty import library_name, write_library
-from .mapping import ADDER_TOP, CELL_PREFIXES, CONSTANTS, HIGH, LOW, MapRules, MappingError, Netlist, map_adder, map_rules
+from .mapping import (ADDER_TOP, CELL_PREFIXES, CONSTANTS, HIGH, LOW, MapRules, MappingError, Netlist, ci_sample,
+                      ci_sample_mapping_cells, map_adder, map_rules)
 from .performance import commit
 from .spice import Session, ngspice_version, result_echo, result_key, run_session
 from .sta import SUM_TOLERANCE_PS, StaPath, run_sta, table_sum
@@ -45,6 +46,19 @@ SETTLED_SHARE   = 0.1        # endpoint within this share of the supply from its
 # where the default solver reports nothing and gives the same delays to
 # 0.01 ps on the CI sample's sg13g2 path, so path decks leave KLU off.
 PATH_OPTIONS    = OPTIONS.replace("klu ", "")
+
+# Mappings of one library: onto its own cells, onto the CI sample's cells
+# that it holds, or one netlist serving both where those are the same rules.
+OWN             = "own"
+CI_SAMPLE       = "CI sample"
+BOTH            = "own = CI sample"
+MAPPING_LABELS  = {OWN: "own mapping", CI_SAMPLE: "CI sample's mapping", BOTH: "own mapping = CI sample's"}
+CI_FOLDER       = "ci_sample"
+
+# Sign-off configurations of the full libraries and of the CI sample
+CONFIGURATIONS  = {"sky130A": ("sky130_hd_aged", "sky130_hd_ci"), "ihp-sg13g2": ("sg13g2_aged", "sg13g2_ci")}
+EDGE_WORDS      = {"ramp": "a straight ramp", "declared": "the driver waveform its Liberty declares",
+                   "measured": "the measured driver waveform"}
 
 
 class PathError(Exception):
@@ -281,12 +295,86 @@ def render_path_deck(kit, library: Library, netlist: Netlist, path: StaPath, vec
 
 
 # ----------------------------------------------------------------------
+# Mappings of one library
+# ----------------------------------------------------------------------
+
+def left_out_cells(library: Library) -> list[str]:
+    """Cells the library's provenance lists as left out."""
+    return re.findall(r"^Left out: (\S+),", library.left_out_text, flags=re.MULTILINE)
+
+
+def configuration(library: Library) -> str:
+    """The sign-off configuration a library's cells stand under.
+
+    A library whose cells, held or left out, are all on the CI sample's
+    list is the CI sample's, and any other is a full library.
+    """
+    if library.kit not in CONFIGURATIONS:
+        raise PathError(f"{library.path}: kit {library.kit} has no sign-off configuration")
+    full, sample = CONFIGURATIONS[library.kit]
+    named = set(library.cells) | set(left_out_cells(library))
+    return sample if named <= set(ci_sample(library.kit)) else full
+
+
+def pending_row(library: Library, cell: str) -> str:
+    return f"{configuration(library)}:liberty:{cell}/*/present"
+
+
+def no_ci_sample(library: Library, source: str) -> dict:
+    """A library holding none of the CI sample's mapping cells: each cell and its pending row.
+
+    Every such cell must be listed as left out, because only a cell left
+    out stands on the pending list.
+    """
+    cells = ci_sample_mapping_cells(library.kit)
+    unlisted = [cell for cell in cells if cell not in left_out_cells(library)]
+    if unlisted:
+        raise PathError(f"{library.path} holds none of the CI sample's cells {', '.join(cells)}, and its "
+                        f"provenance does not list {', '.join(unlisted)} as left out")
+    return {"source": source, "kit": library.kit, "library": library.name, "dvth_v": library.dvth_v,
+            "cells": cells, "pending": [pending_row(library, cell) for cell in cells]}
+
+
+def plan_mappings(library: Library, source: str) -> tuple[list[tuple[str, tuple[str, ...] | None]], dict | None]:
+    """The mappings a library is timed on, each with its cells, and its entry where the CI sample's has no row.
+
+    Where the CI sample's cells that the library holds give the rules of
+    its own mapping, one netlist serves both. A library without a complete
+    set, whose every CI sample's mapping cell was left out, is timed on
+    neither.
+    """
+    held = tuple(cell for cell in ci_sample_mapping_cells(library.kit) if cell in library.cells)
+    try:
+        own = map_rules(library.kit, library)
+    except MappingError:
+        listed = left_out_cells(library)
+        if held or any(cell not in listed for cell in ci_sample_mapping_cells(library.kit)):
+            raise
+        return [], no_ci_sample(library, source)
+    if not held:
+        return [(OWN, None)], no_ci_sample(library, source)
+    sample = map_rules(library.kit, library, held)
+    if sample.rules == own.rules:
+        return [(BOTH, None)], None
+    return [(OWN, None), (CI_SAMPLE, held)], None
+
+
+def work_folder(build: Path, library: Library, mapping: str) -> Path:
+    folder = build / "paths" / library.name
+    return folder / CI_FOLDER if mapping == CI_SAMPLE else folder
+
+
+def deck_stem(library: Library, mapping: str) -> str:
+    return f"{library.name}_{CI_FOLDER}" if mapping == CI_SAMPLE else library.name
+
+
+# ----------------------------------------------------------------------
 # One library
 # ----------------------------------------------------------------------
 
 @dataclass
 class PathTiming:
-    label:        str
+    source:       str          # the library as given, a path or a name with its build
     library:      Library
     rules:        MapRules
     netlist:      Netlist
@@ -299,6 +387,12 @@ class PathTiming:
     ngspice_ps:   float = 0.0
     fastest_ps:   float = 0.0
     worst_vector: dict = field(default_factory=dict)
+    mapping:      str = OWN
+    edge:         str = ""     # the kit's input edge, ramp, declared or measured
+
+    @property
+    def label(self) -> str:
+        return f"{self.source}, {MAPPING_LABELS[self.mapping]}"
 
     @property
     def dvth_mv(self) -> float:
@@ -325,7 +419,8 @@ class PathTiming:
         counts: dict[str, int] = {}
         for instance in self.netlist.instances:
             counts[instance.cell] = counts.get(instance.cell, 0) + 1
-        return {"label": self.label, "library": self.library.name, "dvth_v": self.library.dvth_v,
+        return {"label": self.label, "source": self.source, "mapping": self.mapping, "kit": self.library.kit,
+                "edge": self.edge, "library": self.library.name, "dvth_v": self.library.dvth_v,
                 "cells": sorted(self.library.cells), "gates": self.rules.gates, "full_adder": self.rules.full_adder,
                 "cell_counts": counts, "sta_ps": self.sta.arrival_ps, "worst_ps": self.worst_ps,
                 "false_paths": self.false_paths, "table_ps": self.table_ps, "ngspice_ps": self.ngspice_ps,
@@ -335,30 +430,38 @@ class PathTiming:
                 "stages": len(self.sta.stages), "path_cells": self.path_cells}
 
 
-def time_library(kit, path: Path, build: Path, label: str) -> PathTiming:
-    """Mapping, OpenSTA, the first true path and its table sum, before any ngspice run."""
+def time_library(kit, path: Path, build: Path, source: str) -> tuple[list[PathTiming], dict | None]:
+    """Each mapping, OpenSTA, the first true path and its table sum, before any ngspice run.
+
+    Gives the library's entry too where the CI sample's mapping has no row.
+    """
     library = read_library(path)
     if library.kit != kit.name:
         raise PathError(f"{path} was written for {library.kit}, not {kit.name}")
-    folder = build / "paths" / library.name
-    netlist = map_adder(library, folder)
-    paths = run_sta(library, folder / f"{ADDER_TOP}.v", ADDER_TOP, INPUT_SLEW_PS, OUTPUT_LOAD_FF,
-                    folder / "sta.txt", PATHS_REPORTED)
-    false_paths, sta, vectors = first_true_path(netlist, library, paths)
-    stages = table_sum(library, netlist, sta, INPUT_SLEW_PS * 1e-12, OUTPUT_LOAD_FF * 1e-15)
-    table_ps = sum(stage.delay_s for stage in stages) * 1e12
-    return PathTiming(label, library, map_rules(library.kit, library), netlist, sta, table_ps,
-                      paths[0].arrival_ps, false_paths, vectors)
+    plan, absent = plan_mappings(library, source)
+    timings = []
+    for mapping, cells in plan:
+        folder = work_folder(build, library, mapping)
+        netlist = map_adder(library, folder, cells=cells)
+        paths = run_sta(library, folder / f"{ADDER_TOP}.v", ADDER_TOP, INPUT_SLEW_PS, OUTPUT_LOAD_FF,
+                        folder / "sta.txt", PATHS_REPORTED)
+        false_paths, sta, vectors = first_true_path(netlist, library, paths)
+        stages = table_sum(library, netlist, sta, INPUT_SLEW_PS * 1e-12, OUTPUT_LOAD_FF * 1e-15)
+        table_ps = sum(stage.delay_s for stage in stages) * 1e12
+        timings.append(PathTiming(source, library, map_rules(library.kit, library, cells), netlist, sta, table_ps,
+                                  paths[0].arrival_ps, false_paths, vectors, mapping=mapping))
+    return timings, absent
 
 
 def simulate_path(kit, timing: PathTiming, build: Path) -> PathTiming:
     """Every sensitising vector of OpenSTA's path in ngspice; the slowest is the path delay.
 
-    The folders and decks follow the library's name alone, so a library
-    written after its candidate was timed finds every run in the cache.
+    The folders and decks follow the library's name and the mapping alone,
+    so a library written after its candidate was timed finds every run in
+    the cache.
     """
     library, netlist, path = timing.library, timing.netlist, timing.sta
-    folder = build / "paths" / library.name
+    folder = work_folder(build, library, timing.mapping)
     netlist_file = folder / f"{netlist.top}.sp"
     netlist_file.write_text(spice_netlist(kit, library, netlist, build / "netlists"))
     vectors = list(enumerate(timing.side_inputs))
@@ -367,7 +470,7 @@ def simulate_path(kit, timing: PathTiming, build: Path) -> PathTiming:
     thresholds = Thresholds.from_kit(kit)
     for chunk_number, start in enumerate(range(0, len(vectors), size)):
         chunk = vectors[start:start + size]
-        name = f"{library.name}_{chunk_number}"
+        name = f"{deck_stem(library, timing.mapping)}_{chunk_number}"
         deck, expected = render_path_deck(kit, library, netlist, path, chunk, netlist_file, name, library.dvth_v)
         session = Session(name, deck, netlist_file.resolve(), build / "runs" / "paths" / name, expected, len(chunk))
         outcome = run_session(session, kit, build / "cache")
@@ -378,6 +481,7 @@ def simulate_path(kit, timing: PathTiming, build: Path) -> PathTiming:
             check_run(result.state, result.first, settled[result.state], path, thresholds, kit.vdd_v, name)
             delays[result.state] = result.first
     worst = max(delays, key=lambda number: delays[number])
+    timing.edge = thresholds.shape.source
     timing.vectors = len(vectors)
     timing.ngspice_ps = delays[worst] * 1e12
     timing.fastest_ps = min(delays.values()) * 1e12
@@ -397,27 +501,35 @@ def check_run(number: int, delay_s: float, settle, path: StaPath, thresholds: Th
         raise PathError(f"{where}: vector {number}: path delay {delay_s:.4g} s is not positive")
 
 
-def time_all(kits: dict, work: Sequence[tuple[Path, Path, str]], jobs: int) -> list[PathTiming]:
-    """Mapping and OpenSTA for every (library, kit build, label), then ngspice on jobs threads."""
-    timings = []
-    for path, build, label in work:
+def time_all(kits: dict, work: Sequence[tuple[Path, Path, str]], jobs: int) -> tuple[list[PathTiming], list[dict]]:
+    """Mappings and OpenSTA for every (library, kit build, source), then ngspice on jobs threads.
+
+    Gives the timings and the entries of libraries without a CI sample's row.
+    """
+    planned, absent = [], []
+    for path, build, source in work:
         library = read_library(path)
         if library.kit not in kits:
             raise PathError(f"{path}: kit {library.kit} is not known")
-        timings.append(time_library(kits[library.kit], path, build, label))
+        timings, missing = time_library(kits[library.kit], path, build, source)
+        planned += [(timing, build) for timing in timings]
+        if missing is not None:
+            absent.append(missing)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as threads:
         futures = [threads.submit(simulate_path, kits[timing.library.kit], timing, build)
-                   for timing, (_, build, _) in zip(timings, work)]
-        return [future.result() for future in futures]
+                   for timing, build in planned]
+        return [future.result() for future in futures], absent
 
 
 # ----------------------------------------------------------------------
 # Record: candidate libraries timed before write
 # ----------------------------------------------------------------------
 
-RECORD   = "paths.json"
-ROW_KEYS = ("label", "library", "dvth_v", "sta_ps", "ngspice_ps", "table_ps", "error_pct", "passed", "path",
-            "path_ends", "stages", "path_cells")
+RECORD      = "paths.json"
+RECORD_KEYS = ("kit", "fit_hash", "holdout_hash", "rows", "no_ci_sample")
+ROW_KEYS    = ("label", "source", "mapping", "kit", "edge", "library", "dvth_v", "sta_ps", "ngspice_ps", "table_ps",
+               "error_pct", "passed", "path", "path_ends", "stages", "path_cells")
+ABSENT_KEYS = ("source", "kit", "library", "dvth_v", "cells", "pending")
 
 
 def record_keys(folder: Path) -> dict[str, str]:
@@ -439,7 +551,10 @@ def candidate(kit, folder: Path, dvth_v: float) -> Path:
 
 
 def record_paths(kits: Sequence, build: Path, jobs: int) -> list[dict]:
-    """Times each kit's candidate libraries at the gate's shifts and records the rows in paths.json."""
+    """Times each kit's candidate libraries at the gate's shifts on both mappings; one paths.json a kit.
+
+    Gives the records written.
+    """
     work, keys = [], {}
     for kit in kits:
         folder = build / kit.name
@@ -447,14 +562,15 @@ def record_paths(kits: Sequence, build: Path, jobs: int) -> list[dict]:
         for shift_mv in GATE_SHIFTS_MV:
             path = candidate(kit, folder, shift_mv / 1000)
             work.append((path, folder, f"{library_name(kit, shift_mv / 1000)} ({build})"))
-    timings = time_all({kit.name: kit for kit in kits}, work, jobs)
-    rows = []
+    timings, absent = time_all({kit.name: kit for kit in kits}, work, jobs)
+    records = []
     for kit in kits:
-        kit_rows = [timing.row() for timing in timings if timing.library.kit == kit.name]
-        record = {"kit": kit.name, "build": str(build), **keys[kit.name], "rows": kit_rows}
+        record = {"kit": kit.name, "build": str(build), **keys[kit.name],
+                  "rows": [timing.row() for timing in timings if timing.library.kit == kit.name],
+                  "no_ci_sample": [entry for entry in absent if entry["kit"] == kit.name]}
         (build / kit.name / RECORD).write_text(json.dumps(record, indent=1) + "\n")
-        rows += kit_rows
-    return rows
+        records.append(record)
+    return records
 
 
 def load_record(folder: Path) -> dict | None:
@@ -466,17 +582,19 @@ def load_record(folder: Path) -> dict | None:
         record = json.loads(path.read_text())
     except json.JSONDecodeError as problem:
         raise PathError(f"{path} is not JSON: {problem}") from None
-    if not isinstance(record, dict) or any(key not in record for key in ("kit", "fit_hash", "holdout_hash", "rows")):
-        raise PathError(f"{path} lacks kit, fit_hash, holdout_hash or rows; run cinder-shift paths again")
-    rows = record["rows"]
-    if not isinstance(rows, list) or any(not isinstance(row, dict) or any(key not in row for key in ROW_KEYS)
-                                         for row in rows):
-        raise PathError(f"{path}: a row lacks one of {', '.join(ROW_KEYS)}; run cinder-shift paths again")
+    if not isinstance(record, dict) or any(key not in record for key in RECORD_KEYS):
+        raise PathError(f"{path} lacks one of {', '.join(RECORD_KEYS)}; run cinder-shift paths again")
+    for name, keys in (("rows", ROW_KEYS), ("no_ci_sample", ABSENT_KEYS)):
+        entries = record[name]
+        if not isinstance(entries, list) or any(not isinstance(entry, dict) or any(key not in entry for key in keys)
+                                                for entry in entries):
+            raise PathError(f"{path}: an entry of {name} lacks one of {', '.join(keys)}; run cinder-shift paths again")
     return record
 
 
 def miss_reason(row: dict) -> str:
-    return (f"its timed path misses the {PATH_SHARE:.0%} gate at {row['dvth_v'] * 1000:g} mV, ngspice "
+    where = " on the CI sample's mapping" if row["mapping"] == CI_SAMPLE else ""
+    return (f"its timed path misses the {PATH_SHARE:.0%} gate at {row['dvth_v'] * 1000:g} mV{where}, ngspice "
             f"{row['ngspice_ps']:.2f} ps against OpenSTA {row['sta_ps']:.2f} ps ({row['error_pct']:+.2f}%) from "
             f"{row['path_ends']} through {row['stages']} cells")
 
@@ -506,8 +624,9 @@ def path_left_out(folder: Path, dvth_v: float) -> tuple[dict[str, str], str | No
 
 @dataclass
 class Checked:
-    timings:  list[PathTiming]
-    left_out: list[str]          # libraries not timed, with the recorded miss that left their cells out
+    timings:      list[PathTiming]
+    left_out:     list[str]      # libraries not timed, with the miss that left their cells out
+    no_ci_sample: list[dict] = field(default_factory=list)
 
 
 def check_shifts(libraries: Sequence[Library]) -> None:
@@ -550,7 +669,7 @@ def recorded_miss(library: Library, build: Path) -> str | None:
 
 
 def check_libraries(kits: dict, paths: Sequence[Path], build: Path, jobs: int) -> Checked:
-    """Times every written library; one left out after a recorded miss is named instead."""
+    """Times every written library on both mappings; one whose cells were left out is named instead."""
     if not paths:
         raise PathError("no library given")
     libraries = [read_library(path) for path in paths]
@@ -559,20 +678,25 @@ def check_libraries(kits: dict, paths: Sequence[Path], build: Path, jobs: int) -
     if len(set(names)) != len(names):
         raise PathError("two libraries of one name share the work folders of one build; check each folder "
                         "of libraries in a run of its own")
-    work, left_out = [], []
+    work, left_out, unmapped = [], [], []
     for path, library in zip(paths, libraries):
         if library.kit not in kits:
             raise PathError(f"{path}: kit {library.kit} is not known")
         note = recorded_miss(library, build)
         try:
-            map_rules(library.kit, library)
+            plan, absent = plan_mappings(library, str(path))
         except MappingError:
             if note is None:
                 raise
-            left_out.append(note)
+            plan, absent = [], None
+        if plan:
+            work.append((Path(path), build / library.kit, str(path)))
             continue
-        work.append((Path(path), build / library.kit, str(path)))
-    return Checked(time_all(kits, work, jobs), left_out)
+        left_out.append(note or f"{path}: not timed, {'; '.join(library.left_out_text.splitlines())}")
+        if absent is not None:
+            unmapped.append(absent)
+    timings, absent = time_all(kits, work, jobs)
+    return Checked(timings, left_out, unmapped + absent)
 
 
 def gate_problems(rows: Sequence[dict]) -> list[str]:
@@ -610,7 +734,32 @@ def short_path(text: str) -> str:
     return text
 
 
-def report_lines(rows: Sequence[dict], jobs: int) -> list[str]:
+def edge_words(rows: Sequence[dict]) -> str:
+    """Each kit's input edge, as the rows record it."""
+    kits: dict[str, set[str]] = {}
+    for row in rows:
+        kits.setdefault(row["kit"], set()).add(row["edge"])
+    parts = []
+    for kit, edges in kits.items():
+        unknown = sorted(edge for edge in edges if edge not in EDGE_WORDS)
+        if unknown:
+            raise PathError(f"a row of {kit} records input edge {unknown[0]!r}, which is not known")
+        parts.append(" and ".join(EDGE_WORDS[edge] for edge in sorted(edges)) + f" for {kit}")
+    return ", ".join(parts)
+
+
+def ci_sample_words(kits: Sequence[str]) -> str:
+    return ", ".join(" and ".join(short_cell(cell) for cell in ci_sample_mapping_cells(kit)) + f" on {kit}"
+                     for kit in kits)
+
+
+def absent_note(entry: dict) -> str:
+    """A library without a CI sample's row, with the pending row of each cell left out."""
+    cells = ", ".join(f"{cell} ({row})" for cell, row in zip(entry["cells"], entry["pending"]))
+    return f"{entry['source']}: no row of the CI sample's mapping, its cells left out and pending: {cells}"
+
+
+def report_lines(rows: Sequence[dict], jobs: int, absent: Sequence[dict] = ()) -> list[str]:
     version = next((line.strip(" *") for line in ngspice_version().splitlines() if "ngspice-" in line), "unknown")
     run = [("Written (UTC)", datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")),
            ("Commit", commit()),
@@ -621,27 +770,39 @@ def report_lines(rows: Sequence[dict], jobs: int) -> list[str]:
            ("Output load, every output port", f"{OUTPUT_LOAD_FF:g} fF"),
            ("OpenSTA paths searched for a true one", str(PATHS_REPORTED)),
            ("Parallel ngspice runs", str(jobs))]
+    kits = list(dict.fromkeys([row["kit"] for row in rows] + [entry["kit"] for entry in absent]))
 
     mapping_rows, path_rows, sum_rows, vector_rows = [], [], [], []
     for row in rows:
         mv = f"{row['dvth_v'] * 1000:g}"
+        where = f"{row['source']} | {row['mapping']}"
         counts = ", ".join(f"{count} {short_cell(cell)}" for cell, count in sorted(row["cell_counts"].items()))
-        mapping_rows.append(f"| {row['label']} | {', '.join(row['gates'])} | "
+        mapping_rows.append(f"| {where} | {', '.join(row['gates'])} | "
                             f"{'yes' if row['full_adder'] else 'no'} | {counts} |")
-        path_rows.append(f"| {row['label']} | {mv} | {row['sta_ps']:.3f} | {row['ngspice_ps']:.3f} | "
+        path_rows.append(f"| {where} | {mv} | {row['sta_ps']:.3f} | {row['ngspice_ps']:.3f} | "
                          f"{row['error_pct']:+.2f} | {short_path(row['path'])} |")
-        sum_rows.append(f"| {row['label']} | {mv} | {row['sta_ps']:.3f} | {row['table_ps']:.3f} | "
+        sum_rows.append(f"| {where} | {mv} | {row['sta_ps']:.3f} | {row['table_ps']:.3f} | "
                         f"{row['table_ps'] - row['sta_ps']:+.4f} |")
-        vector_rows.append(f"| {row['label']} | {mv} | {row['false_paths']} | {row['worst_ps']:.3f} | "
+        vector_rows.append(f"| {where} | {mv} | {row['false_paths']} | {row['worst_ps']:.3f} | "
                            f"{row['vectors']} | {row['fastest_ps']:.3f} | {row['ngspice_ps']:.3f} | "
                            f"{' '.join(f'{port}={level}' for port, level in row['worst_vector'].items())} |")
+    timed = {row["source"] for row in rows}
+    absent_rows = [f"| {entry['source']} | {entry['dvth_v'] * 1000:g} | "
+                   f"{'yes' if entry['source'] in timed else 'no'} | {short_cell(cell)} | {pending} |"
+                   for entry in absent for cell, pending in zip(entry["cells"], entry["pending"])]
+    absent_lines = (["Every library holds some of the CI sample's cells, so each is timed on both mappings."]
+                    if not absent_rows else
+                    ["The libraries below hold none of the CI sample's cells, so they have no row of its mapping. "
+                     "Each cell left out stands on the pending list under the row given.", "",
+                     "| LIBRARY | dVth (mV) | own mapping timed | cell left out | pending row |",
+                     "|---|---:|---|---|---|", *absent_rows])
     misses = [row for row in rows if not row["passed"]]
     sum_misses = [row for row in rows if abs(row["table_ps"] - row["sta_ps"]) > SUM_TOLERANCE_PS]
     verdict = (f"Every path delay in ngspice lies within {PATH_SHARE:.0%} of OpenSTA's." if not misses else
                f"{len(misses)} of {len(rows)} paths miss the {PATH_SHARE:.0%} gate: "
                + ", ".join(f"{row['label']} ({row['error_pct']:+.2f}%)" for row in misses)
-               + ". write leaves the cells of a missed path out of the library at that shift, and each stands "
-                 "on the pending list with its error.")
+               + ". write leaves the cells of a missed path, on either mapping, out of the library at that shift, "
+                 "and each stands on the pending list with its error.")
     sum_verdict = (f"Every table sum lies within {SUM_TOLERANCE_PS} ps of OpenSTA's arrival." if not sum_misses else
                    f"{len(sum_misses)} table sums differ from OpenSTA's arrival by more than {SUM_TOLERANCE_PS} ps.")
 
@@ -650,46 +811,52 @@ def report_lines(rows: Sequence[dict], jobs: int) -> list[str]:
         "<!-- Generated by `cinder-shift paths`; do not edit. -->", "",
         "Each kit's library, as write would make it at 0, 50 and 155 mV, maps adders/adder4.v, a 4-bit "
         "ripple-carry adder, in Yosys with `abc -g` and techmap rules built from the cells that library "
-        "holds. OpenSTA times the mapped netlist with the library and reports its worst paths. The worst "
-        "path that some input vector sensitises is built from the aged cell netlists that the sweep "
-        "simulated, and ngspice drives its input port with the same ramp while the other inputs hold a "
-        "vector under which the edge travels the whole path, every net with the edge OpenSTA gives it. "
-        "Every such vector is simulated and the slowest is the path delay, because OpenSTA's tables hold "
-        "the largest value over a group's side states. Every output port carries the same load in both. "
-        "A library named with (build) belongs to the full build, which write puts in lib/, and one named "
-        "with (build/ci) to the CI sample, which CI builds afresh and lib/ci keeps.", "",
+        "holds. Every library is timed on its own mapping, onto every cell it holds, and on the CI sample's "
+        f"mapping, onto those of the CI sample's cells that it holds ({ci_sample_words(kits)}) by the same "
+        "rules, because its own mapping can miss the chain that shows a cell's error. OpenSTA times each "
+        "mapped netlist with the library and reports its worst paths. The worst path that some input vector "
+        "sensitises is built from the aged cell netlists that the sweep simulated. ngspice drives its input "
+        f"port with the kit's input edge at the same {INPUT_SLEW_PS:g} ps slew ({edge_words(rows)}), while "
+        "the other inputs hold a vector under which the edge travels the whole path, every net with the edge "
+        "OpenSTA gives it. Every such vector is simulated and the slowest is the path delay, because "
+        "OpenSTA's tables hold the largest value over a group's side states. Every output port carries the "
+        "same load in both. A library named with (build) belongs to the full build, which write puts in "
+        "lib/, and one named with (build/ci) to the CI sample, which CI builds afresh and lib/ci keeps.", "",
         "## 1. Run", "",
         "The report was made by `cinder-shift paths` with the tools and settings below.", "",
         "| Item | Value |", "|---|---|", *(f"| {name} | {value} |" for name, value in run), "",
         "## 2. Mapping", "",
         "The gate list that `abc -g` maps to, whether full adders are extracted onto fa_1, and the cells of "
-        "the mapped netlist are given below for each library.", "",
-        "| LIBRARY | gates | full adders | cells |", "|---|---|---|---|", *mapping_rows, "",
+        "the mapped netlist are given below for each library and mapping. Where the CI sample's cells that a "
+        "library holds give the rules of its own mapping, the two are one netlist, timed once, and its row "
+        f"reads {BOTH}.", "",
+        "| LIBRARY | mapping | gates | full adders | cells |", "|---|---|---|---|---|", *mapping_rows, "",
+        *absent_lines, "",
         "## 3. Timed paths", "",
-        f"The path delay of ngspice must lie within {PATH_SHARE:.0%} of OpenSTA's at every shift. The error is "
-        "(ngspice - OpenSTA) / OpenSTA.", "",
-        "| LIBRARY | dVth (mV) | OpenSTA (ps) | ngspice (ps) | error (%) | path |",
-        "|---|---:|---:|---:|---:|---|", *path_rows, "",
+        f"The path delay of ngspice must lie within {PATH_SHARE:.0%} of OpenSTA's at every shift on both "
+        "mappings. The error is (ngspice - OpenSTA) / OpenSTA.", "",
+        "| LIBRARY | mapping | dVth (mV) | OpenSTA (ps) | ngspice (ps) | error (%) | path |",
+        "|---|---|---:|---:|---:|---:|---|", *path_rows, "",
         verdict, "",
         "## 4. Table sum", "",
         "OpenSTA's arrival is computed a second time below, as the sum of the cell delays along its path "
         "looked up by table.py. Each net's transition is the largest over every arc into it, and each "
         "stage's delay is looked up at its input net's transition and its output net's pin and port "
         f"loads, as OpenSTA takes them. The sum must agree within {SUM_TOLERANCE_PS} ps.", "",
-        "| LIBRARY | dVth (mV) | OpenSTA (ps) | table sum (ps) | difference (ps) |",
-        "|---|---:|---:|---:|---:|", *sum_rows, "",
+        "| LIBRARY | mapping | dVth (mV) | OpenSTA (ps) | table sum (ps) | difference (ps) |",
+        "|---|---|---:|---:|---:|---:|", *sum_rows, "",
         sum_verdict, "",
         "## 5. Sensitising vectors", "",
         "A path that no input vector sensitises is false and is passed over. The table below gives the "
         "number of OpenSTA's worse paths that were false, OpenSTA's worst arrival, the vectors simulated "
         "for the path timed, the fastest and slowest ngspice delay among them and the side inputs of the "
         "slowest.", "",
-        "| LIBRARY | dVth (mV) | false paths | worst arrival (ps) | vectors | fastest (ps) | slowest (ps) | "
-        "slowest vector |",
-        "|---|---:|---:|---:|---:|---:|---:|---|", *vector_rows,
+        "| LIBRARY | mapping | dVth (mV) | false paths | worst arrival (ps) | vectors | fastest (ps) | "
+        "slowest (ps) | slowest vector |",
+        "|---|---|---:|---:|---:|---:|---:|---:|---|", *vector_rows,
     ]
 
 
-def write_report(rows: Sequence[dict], out: Path, jobs: int) -> None:
+def write_report(rows: Sequence[dict], out: Path, jobs: int, absent: Sequence[dict] = ()) -> None:
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(report_lines(rows, jobs)).rstrip() + "\n")
+    out.write_text("\n".join(report_lines(rows, jobs, absent)).rstrip() + "\n")

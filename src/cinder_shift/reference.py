@@ -10,6 +10,7 @@ import hashlib
 import math
 import re
 import statistics
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
@@ -17,7 +18,7 @@ from typing import Sequence
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import capacitance, read_json
+from . import PROJECT_ROOT, capacitance, read_json
 from .capacitance import EDGES, SWEEP_SLEW, WINDOWS, CapacitanceError, compare, load_study, pin_values
 from .performance import commit
 from .table import interpolate_grid
@@ -451,8 +452,74 @@ def run_lines(signoffs: Sequence[Signoff], studies: Sequence[tuple[Path, dict]])
     return lines + [f"| {name} | {value} |" for name, value in rows]
 
 
+# ----------------------------------------------------------------------
+# An earlier report
+# ----------------------------------------------------------------------
+
+_EARLIER_ROW = re.compile(r"^\| (\w+) \| (?:extracted|plain) \| (\d+) \| ([0-9.]+) \|")
+_EARLIER_CELL = re.compile(r"^\| (\w+) \| (\w+) \| (\d+) \| ([0-9.]+) \| ")
+_EARLIER_COMMIT = re.compile(r"^\| Commit \| (.+?) \|$")
+
+
+@dataclass
+class Earlier:
+    revision: str
+    commit:   str
+    medians:  dict[str, float]             # configuration
+    cells:    dict[tuple[str, str], float]  # configuration, cell
+
+
+def parse_earlier(text: str, revision: str) -> Earlier:
+    """Medians of a report this command wrote before, by configuration and by cell."""
+    medians, cells, made = {}, {}, None
+    section = ""
+    for line in text.splitlines():
+        if line.startswith("## "):
+            section = line
+        elif (found := _EARLIER_COMMIT.match(line)) and made is None:
+            made = found.group(1)
+        elif section.startswith("## 2.") and (found := _EARLIER_ROW.match(line)):
+            medians[found.group(1)] = float(found.group(3))
+        elif section.startswith("## 3.") and (found := _EARLIER_CELL.match(line)):
+            cells[(found.group(1), found.group(2))] = float(found.group(4))
+    if made is None or not medians or not cells:
+        raise ReferenceError(f"the reference report at {revision} has no commit line, configuration medians or "
+                             f"cell medians")
+    return Earlier(revision, made, medians, cells)
+
+
+def read_earlier(revision: str, out: Path) -> Earlier:
+    """The report as committed at revision, read from git."""
+    relative = Path(out).resolve().relative_to(PROJECT_ROOT)
+    try:
+        done = subprocess.run(["git", "show", f"{revision}:{relative.as_posix()}"], cwd=PROJECT_ROOT,
+                              capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise ReferenceError("git is not on PATH") from None
+    if done.returncode != 0:
+        raise ReferenceError(f"git show {revision}:{relative.as_posix()} failed: {done.stderr.strip()}")
+    return parse_earlier(done.stdout, revision)
+
+
+def earlier_lines(earlier: Earlier, signoffs: Sequence[Signoff], reason: str) -> list[str]:
+    rows = []
+    for signoff in signoffs:
+        now = median_pct(signoff.entries)
+        before = earlier.medians.get(signoff.name)
+        rows.append(f"| {signoff.name} | all | {'' if before is None else f'{before:.3f}'} | {now:.3f} |")
+        for row in cell_errors(signoff.entries):
+            before = earlier.cells.get((signoff.name, row.cell))
+            rows.append(f"| {signoff.name} | {row.cell} | {'' if before is None else f'{before:.3f}'} | "
+                        f"{row.median_pct:.3f} |")
+    return [f"The medians of this run are set below beside those of the report committed at {earlier.revision} "
+            f"(made at commit {earlier.commit}), {reason}. A blank earlier figure was not in that report.", "",
+            "| Configuration | Cell | earlier median (%) | this run's median (%) |",
+            "|---|---|---:|---:|", *rows]
+
+
 def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: str, out: Path,
-                 default_groups: Sequence[tuple[object, str, Path]] = ()) -> None:
+                 default_groups: Sequence[tuple[object, str, Path]] = (),
+                 earlier: tuple[str, str] | None = None) -> None:
     if not folders:
         raise ReferenceError("no signoff folder given")
     signoffs = [read_signoff(Path(folder)) for folder in folders]
@@ -460,6 +527,8 @@ def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: s
         studies = [(Path(path), load_study(Path(path))) for path in study_paths]
     except CapacitanceError as error:
         raise ReferenceError(str(error)) from None
+
+    before = read_earlier(earlier[0], out) if earlier else None
 
     # per configuration and per cell
     kit_rows, cell_rows = [], []
@@ -495,6 +564,9 @@ def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: s
         "|---|---|---:|---:|---|---:|---|", *cell_rows, "",
         "## 4. Pin capacitance", "", *capacitance_lines(studies, chosen), "",
     ]
+    if before is not None:
+        lines[lines.index("## 3. Error by cell"):lines.index("## 3. Error by cell")] = [
+            *earlier_lines(before, signoffs, earlier[1]), ""]
     if default_groups:
         lines += ["## 5. Default groups", ""]
         for kit, cell, library in default_groups:

@@ -47,6 +47,9 @@ class EdgeShape:
 
     def __post_init__(self):
         check_points(self.points, self.name or self.source)
+        if self.points[0][0] != 0.0:
+            raise WaveformError(f"{self.name or self.source}: times count from share 0, which stands at "
+                                f"{self.points[0][0]:g}")
 
     @property
     def times(self) -> np.ndarray:
@@ -164,13 +167,22 @@ def normalise_edge(times_s: Sequence[float], volts: Sequence[float], vdd_v: floa
 
 def close_shape(times: Sequence[float], shares: Sequence[float] = SHARES) -> list[tuple[float, float]]:
     """The shape closed to shares 0 and 1 along its end segments, counted from share 0."""
-    times = list(times)
-    shares = list(shares)
+    times = [float(time) for time in times]
+    shares = [float(share) for share in shares]
     if len(times) != len(shares) or len(times) < 2:
         raise WaveformError("a shape needs as many times as shares, two at least")
-    first = times[0] - shares[0] * (times[1] - times[0]) / (shares[1] - shares[0])
-    last = times[-1] + (1.0 - shares[-1]) * (times[-1] - times[-2]) / (shares[-1] - shares[-2])
-    points = [(first, 0.0), *zip(times, shares), (last, 1.0)]
+    if any(later <= earlier for earlier, later in zip(shares, shares[1:])) or not 0.0 <= shares[0] <= shares[-1] <= 1.0:
+        raise WaveformError("a shape's shares must rise within 0 to 1")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise WaveformError("a shape's times must rise")
+    points = list(zip(times, shares))
+
+    # End segments extended to the rails
+    if shares[0] > 0.0:
+        points.insert(0, (times[0] - shares[0] * (times[1] - times[0]) / (shares[1] - shares[0]), 0.0))
+    if shares[-1] < 1.0:
+        points.append((times[-1] + (1.0 - shares[-1]) * (times[-1] - times[-2]) / (shares[-1] - shares[-2]), 1.0))
+    first = points[0][0]
     return [(round(time - first, 6), share) for time, share in points]
 
 
@@ -198,8 +210,8 @@ def read_file(path: Path) -> EdgeShape:
     if not path.is_file():
         raise WaveformError(f"{path} not found; run cinder-shift driver-waveform for this kit")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise WaveformError(f"{path}: {error}") from None
     for key, value in data.items():
         if key not in FILE_KEYS:
@@ -212,13 +224,17 @@ def read_file(path: Path) -> EdgeShape:
     points = data.get("models", {}).get("waveform")
     if points is None:
         raise WaveformError(f"{path} holds no [models] waveform")
-    try:
-        return EdgeShape(tuple(tuple(float(value) for value in point) if isinstance(point, list) else point
-                               for point in points), "measured", str(path.name))
-    except WaveformError as error:
-        raise WaveformError(f"{path}: {error}") from None
-    except (TypeError, ValueError):
-        raise WaveformError(f"{path}: a point is not [time, share]") from None
+    if not isinstance(points, list):
+        raise WaveformError(f"{path}: [models] waveform is not a list of [time, share] points")
+    for point in points:
+        if (not isinstance(point, list) or len(point) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)):
+            raise WaveformError(f"{path}: point {point!r} is not [time, share]")
+    points = tuple((float(time), float(share)) for time, share in points)
+    check_points(points, str(path))
+    if points[0][0] != 0.0:
+        raise WaveformError(f"{path}: times count from share 0, which stands at {points[0][0]:g}")
+    return EdgeShape(points, "measured", path.name)
 
 
 def rebuild_differences(committed: EdgeShape, rebuilt: EdgeShape,
@@ -243,7 +259,8 @@ def rebuild_differences(committed: EdgeShape, rebuilt: EdgeShape,
 # The kit's declared edge
 # ----------------------------------------------------------------------
 
-_PIN_WAVEFORM = re.compile(r"\bdriver_waveform(?:_(rise|fall))?\s*:\s*\"?([^\";\s]+)\"?\s*;")
+_PIN_WAVEFORM = re.compile(r'\bdriver_waveform(?:_(rise|fall))?\s*:\s*(?:"([^"]*)"|([^";\s]+))\s*;')
+_COMMENT = re.compile(r'"[^"]*"|/\*.*?\*/', re.DOTALL)
 
 
 @dataclass(frozen=True)
@@ -274,25 +291,27 @@ def declared_waveforms(library) -> list[DeclaredWaveform]:
 
 def pin_waveforms(liberty_text: str) -> set[tuple[str, str]]:
     """(edge, name) of every driver_waveform attribute; edge is rise, fall or both."""
-    return {(edge or "both", name) for edge, name in _PIN_WAVEFORM.findall(liberty_text)}
+    text = _COMMENT.sub(lambda lexeme: lexeme.group() if lexeme.group().startswith('"') else " ", liberty_text)
+    return {(edge or "both", quoted or bare) for edge, quoted, bare in _PIN_WAVEFORM.findall(text)}
 
 
 def declared_shape(waveform: DeclaredWaveform, lower: float, upper: float) -> tuple[tuple[float, float], ...]:
     """One declared waveform normalised to its first slew row, from share 0."""
+    label = waveform.name or "(default)"
     shares = np.array(waveform.shares)
     shapes = []
-    for row in waveform.times:
+    for slew, row in zip(waveform.slews, waveform.times):
+        check_points(tuple(zip(row, waveform.shares)), f"normalized_driver_waveform {label} at slew {slew:g}")
         times = np.array(row) - row[0]
         span = np.interp(upper, shares, times) - np.interp(lower, shares, times)
         if not span > 0:
-            raise WaveformError(f"normalized_driver_waveform {waveform.name or '(default)'}: a row has no "
-                                f"positive lower-to-upper time")
+            raise WaveformError(f"normalized_driver_waveform {label}: a row has no positive lower-to-upper time")
         shapes.append(times / span)
     reference = shapes[0]
     for shape in shapes[1:]:
         if np.max(np.abs(shape - reference)) > 1e-3:
-            raise WaveformError(f"normalized_driver_waveform {waveform.name or '(default)'} changes shape with "
-                                f"the slew, which one edge a kit cannot give")
+            raise WaveformError(f"normalized_driver_waveform {label} changes shape with the slew, which one "
+                                f"edge a kit cannot give")
     return tuple((float(time), float(share)) for time, share in zip(reference, shares))
 
 
@@ -312,13 +331,11 @@ def choose_edge(kit_name: str, library, liberty_text: str, lower: float, upper: 
     lower and upper are the slew thresholds as shares of the swing.
     """
     declared = declared_waveforms(library)
-    shapes = {}
-    for waveform in declared:
-        shapes[waveform.name] = declared_shape(waveform, lower, upper)
+    shapes = [(waveform.name, declared_shape(waveform, lower, upper)) for waveform in declared]
 
     # Pins may only name declared waveforms
     names = pin_waveforms(liberty_text)
-    unknown = sorted(name for _, name in names if name not in shapes)
+    unknown = sorted({name for _, name in names} - {name for name, _ in shapes})
     if unknown:
         raise WaveformError(f"kit {kit_name}: pins name driver waveform {unknown[0]}, which the library does "
                             f"not declare")
@@ -333,15 +350,25 @@ def choose_edge(kit_name: str, library, liberty_text: str, lower: float, upper: 
 
     # One shape for both edges, however many names carry it
     distinct = []
-    for points in shapes.values():
-        if not any(np.allclose(np.array(points), np.array(other), atol=1e-3) for other in distinct):
+    for _, points in shapes:
+        if not any(same_shape(points, other) for other in distinct):
             distinct.append(points)
     if len(distinct) > 1:
-        raise WaveformError(f"kit {kit_name} declares {len(distinct)} different driver waveforms "
-                            f"({', '.join(sorted(name or '(default)' for name in shapes))}); one edge serves "
-                            f"every pin and both edges here, as in signoff")
+        listed = ", ".join(sorted({name or "(default)" for name, _ in shapes}))
+        raise WaveformError(f"kit {kit_name} declares {len(distinct)} different driver waveforms ({listed}); "
+                            f"one edge serves every pin and both edges here, as in signoff")
     points = distinct[0]
     if is_linear(points):
         return RAMP
-    name = next(iter(sorted(shapes))) or "(default)"
-    return EdgeShape(tuple((time, share) for time, share in points), "declared", name)
+
+    # Edge suffix dropped (PreDriver20.5:rise)
+    labels = sorted({re.sub(r":(rise|fall)$", "", name) for name, _ in shapes if name})
+    return EdgeShape(tuple(points), "declared", ", ".join(labels) or "(default)")
+
+
+def same_shape(first: Sequence[tuple[float, float]], second: Sequence[tuple[float, float]],
+               tolerance: float = 1e-3) -> bool:
+    """Equal times at every share either shape is given at."""
+    shapes = [EdgeShape(tuple(points), "declared") for points in (first, second)]
+    shares = sorted({*shapes[0].shares, *shapes[1].shares})
+    return all(abs(shapes[0].time_at(share) - shapes[1].time_at(share)) <= tolerance for share in shares)

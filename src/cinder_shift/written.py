@@ -80,15 +80,24 @@ class Cell:
         return [name for name, pin in self.pins.items() if pin.direction == "output"]
 
 
+@dataclass(frozen=True)
+class DriverWaveform:
+    """The library's default input edge: times (s) of each share, one row per slew (s)."""
+    index_1_s: tuple[float, ...]
+    index_2:   tuple[float, ...]
+    values_s:  np.ndarray
+
+
 @dataclass
 class Library:
-    path:          Path
-    name:          str
-    kit:           str
-    dvth_v:        float
-    cells:         dict[str, Cell]
-    fit_hash:      str = ""
-    left_out_text: str = ""      # the provenance's Left out lines
+    path:            Path
+    name:            str
+    kit:             str
+    dvth_v:          float
+    cells:           dict[str, Cell]
+    fit_hash:        str = ""
+    left_out_text:   str = ""      # the provenance's Left out lines
+    driver_waveform: DriverWaveform | None = None
 
     @property
     def stem(self) -> str:
@@ -161,6 +170,44 @@ def _capacitance(group, name: str, farads: float, where: str) -> float | None:
         raise WrittenError(f"{where}: {name} {value!r} is not a number") from None
 
 
+def _driver_waveform(library, seconds: float, templates: dict, where: str) -> DriverWaveform | None:
+    found = library.get_groups("normalized_driver_waveform")
+    if not found:
+        return None
+    if len(found) > 1:
+        raise WrittenError(f"{where}: {len(found)} normalized_driver_waveform groups, where one default is written")
+    group = found[0]
+    where = f"{where}: normalized_driver_waveform"
+    if group.get("driver_waveform_name") is not None:
+        raise WrittenError(f"{where}: named {_text(group.get('driver_waveform_name'))}, where the default is written")
+    template = _text(group.args[0]) if group.args else ""
+    variables = templates.get(template)
+    if variables != ("input_net_transition", "normalized_voltage"):
+        raise WrittenError(f"{where}: template {template!r} has variables {variables}")
+
+    # Axes and rows
+    index_1 = _axis(group, "index_1", seconds, where)
+    index_2 = _axis(group, "index_2", 1.0, where)
+    try:
+        values = np.asarray(group.get_array("values"), dtype=float) * seconds
+    except Exception:
+        raise WrittenError(f"{where}: no readable values") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise WrittenError(f"{where}: values of shape {values.shape} on a {len(index_1)} by {len(index_2)} index")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(index_1)) and np.all(np.isfinite(index_2))):
+        raise WrittenError(f"{where}: a value is not finite")
+    if min(index_1) <= 0 or np.any(np.diff(index_1) <= 0):
+        raise WrittenError(f"{where}: index_1 slews are not positive and rising")
+    if min(index_2) < 0 or max(index_2) > 1:
+        raise WrittenError(f"{where}: a share in index_2 lies outside 0 to 1")
+    if np.any(np.diff(index_2) <= 0):
+        raise WrittenError(f"{where}: index_2 shares do not rise")
+    for slew, times in zip(index_1, values):
+        if np.any(np.diff(times) <= 0):
+            raise WrittenError(f"{where}: times at slew {slew:.4g} s do not rise along the row")
+    return DriverWaveform(index_1, index_2, values)
+
+
 def read_library(path: Path) -> Library:
     """A library written by cinder-shift, in seconds and farads."""
     path = Path(path)
@@ -216,5 +263,6 @@ def read_library(path: Path) -> Library:
             pins[pin_name] = pin
         cells[name] = Cell(name, pins)
     left_out = "\n".join(line.strip() for line in comment.splitlines() if line.strip().startswith("Left out:"))
+    waveform = _driver_waveform(library, seconds, templates, str(path))
     return Library(path, _text(library.args[0]), match.group(1), round(float(match.group(5)), 6), cells,
-                   match.group(3), left_out)
+                   match.group(3), left_out, waveform)

@@ -1,0 +1,3 @@
+# Project-made waveform file case, see README.txt.
+
+[models]

@@ -21,6 +21,7 @@ package on a fresh machine.
 
 The stages can also be run one at a time.
 
+    cinder-shift driver-waveform --kit ihp-sg13g2
     cinder-shift sweep --kit sky130A --cells cells/sky130.txt --kit ihp-sg13g2 --cells cells/sg13g2.txt \
                        --dvth 0:0.200:0.010
     cinder-shift fit --method quadratic --anchored
@@ -45,6 +46,25 @@ non_unate group.
 Each run of a point, side state and shift simulates the rising and the falling input edge, each
 in a tran of its own from the operating point of the level before it, so no edge depends on the
 internal node levels that another edge left.
+
+Every input edge, in arc, grid, holdout, capacitance and path decks alike, takes the shape of
+the kit's driver waveform, scaled so that its lower-to-upper threshold time is index_1 times
+slew_derate_from_library and timed from its input_threshold crossing. The sky130 kit's Liberty
+declares a ramp (normalized_driver_waveform "ramp", driver_model "ramp"), so its edges are
+straight ramps. The sg13g2 kit's Liberty declares no waveform, so its edges take the shape that
+`cinder-shift driver-waveform` measures on a chain of four fresh nand3_1 (A switching,
+B = C = 1, each stage loaded by two A pins) driven by a ramp at the middle slew of nand3_1's
+index_1. Both edges at the third stage's input are timed at 25 shares of the swing from 0.01
+to 0.99, each at its first crossing after the edge's last departure from its starting rail,
+normalised to their 20 to 80% time, the falling edge mirrored, averaged and closed to shares 0
+and 1 along the end segments. kits/ihp-sg13g2.waveform.toml holds the result as `[models]
+waveform`, the only key signoff accepts there, and both sg13g2 signoff configurations include
+it. make and CI measure the waveform again and fail where a point has moved by more than 0.005
+of the 20 to 80% time. A kit header that declares one curved shape for both edges would be used
+as declared, and one that declares differing rise and fall shapes, or per-pin shapes, is refused
+naming the kit. Every written sg13g2 library declares the edge as its normalized_driver_waveform,
+in library units at each index_1 slew of its tables. reports/waveform.md compares the ramp, a
+real driver and the shaped edges on nand3_1 and a21oi_1.
 
 sweep extracts or copies each cell's netlist into build/KIT/netlists, adds grid points where
 bilinear interpolation misses, on each side state's tables and on each written group table
@@ -83,17 +103,23 @@ a21oi_1 with B1 tied to 0 or sg13g2 nand3_1 with C tied to 1, NOT onto inv_8 (or
 A2 = 1 and B1 = 0 where inv_8 is absent) or nand3_1 with B = C = 1, AOI3 onto a21oi_1, MUX onto
 mux2_1, XOR onto xor2_1, and extract_fa puts full adders onto fa_1. Every tie holds a side state
 the cell was characterised in, and no cell takes one net on two inputs. A library without a
-cell for NAND and NOT fails, naming it. OpenSTA (tcl/sta/time_adder.tcl) times the netlist at a
-100 ps input slew and a 5 fF load on every output, and the worst path that some input vector
-sensitises is simulated in ngspice on the aged cell netlists, every such vector in turn, with
-the slowest taken. ngspice must lie within 10% of OpenSTA. The cells of a path that misses are
+cell for NAND and NOT fails, naming it. Every library is mapped twice, onto all its cells and
+onto those of the CI sample's cells that it holds (nand3_1 on sg13g2, a21oi_1 and inv_8 on
+sky130, by the same rules, so a21oi_1 alone still maps), because a library's own mapping can
+miss the chain that shows a cell's error. Where both give the same rules, as on the CI sample's
+own libraries, one netlist serves both, and a library that holds none of those cells has no
+second row, the report naming the pending row of the cell left out. OpenSTA
+(tcl/sta/time_adder.tcl) times each netlist at a 100 ps input slew and a 5 fF load on every
+output, and the worst path that some input vector sensitises is simulated in ngspice on the
+aged cell netlists, every such vector in turn, with the slowest taken. The input port takes the
+kit's input edge at the same slew. ngspice must lie within 10% of OpenSTA. The cells of a path that misses are
 left out of write at that shift and stand on signoff/pending with the error. OpenSTA's arrival
 is also summed from table.py's look-ups along the path, and must agree within 0.05 ps.
 paths --check runs the gate on written libraries, and CI runs it on lib/*.lib and on the CI
 sample's libraries.
 
 Pin capacitance is the input charge over the swing at the lightest grid point, integrated over
-each input ramp and 10 ps past its end, and the largest over side states. capacitance-study
+each input edge and 10 ps past its end, and the largest over side states. capacitance-study
 compares that window and four others with the kits' own rise and fall values, and reference
 writes reports/reference.md from it and from signoff's comparison of the fresh tables with the
 kits' tables at tt_fresh. The same report sets xor2_1's default groups beside the kit's, whose

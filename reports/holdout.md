@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-20 22:56 |
-| Commit | 5263d89 with uncommitted changes |
+| Date (UTC) | 2026-12-21 02:08 |
+| Commit | a032774 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 8 of 8 |
 | Build folder | build |
@@ -26,10 +26,10 @@ The table below gives per kit and method the relative error of every held-out de
 
 | KIT | METHOD | points | median (%) | 95th percentile (%) | worst (%) | worst (ps) | worst share of the bound |
 |---|---|---:|---:|---:|---:|---:|---:|
-| ihp-sg13g2 | linear_anchored | 26520 | 0.238 | 3.242 | 7.482 | 13.806 | 1.496 |
-| ihp-sg13g2 | quadratic_anchored | 26520 | 0.106 | 0.707 | 3.133 | 5.441 | 0.627 |
-| ihp-sg13g2 | quadratic_free | 26520 | 0.085 | 0.706 | 3.128 | 5.432 | 0.626 |
-| ihp-sg13g2 | taylor | 26520 | 6.992 | 98.312 | 694.209 | 742.338 | 138.842 |
+| ihp-sg13g2 | linear_anchored | 23652 | 0.293 | 3.180 | 6.744 | 12.571 | 1.349 |
+| ihp-sg13g2 | quadratic_anchored | 23652 | 0.108 | 0.647 | 2.860 | 6.274 | 0.572 |
+| ihp-sg13g2 | quadratic_free | 23652 | 0.085 | 0.630 | 2.856 | 6.263 | 0.571 |
+| ihp-sg13g2 | taylor | 23652 | 5.049 | 44.427 | 414.055 | 395.922 | 82.811 |
 | sky130A | linear_anchored | 25248 | 0.263 | 1.543 | 11.731 | 2.802 | 1.401 |
 | sky130A | quadratic_anchored | 25248 | 0.058 | 0.692 | 3.141 | 2.161 | 0.628 |
 | sky130A | quadratic_free | 25248 | 0.044 | 0.686 | 3.137 | 2.158 | 0.627 |
@@ -43,14 +43,14 @@ The table below splits the same values by table kind. A delay is a cell_rise or 
 
 | KIT | METHOD | KIND | points | median (%) | worst share of the bound | over the bound |
 |---|---|---|---:|---:|---:|---:|
-| ihp-sg13g2 | linear_anchored | delay | 13260 | 0.272 | 1.496 | 5 |
-| ihp-sg13g2 | linear_anchored | transition | 13260 | 0.219 | 1.292 | 5 |
-| ihp-sg13g2 | quadratic_anchored | delay | 13260 | 0.092 | 0.627 | 0 |
-| ihp-sg13g2 | quadratic_anchored | transition | 13260 | 0.121 | 0.619 | 0 |
-| ihp-sg13g2 | quadratic_free | delay | 13260 | 0.068 | 0.626 | 0 |
-| ihp-sg13g2 | quadratic_free | transition | 13260 | 0.103 | 0.610 | 0 |
-| ihp-sg13g2 | taylor | delay | 13260 | 6.176 | 138.842 | 7319 |
-| ihp-sg13g2 | taylor | transition | 13260 | 8.056 | 132.043 | 8025 |
+| ihp-sg13g2 | linear_anchored | delay | 11826 | 0.417 | 1.349 | 5 |
+| ihp-sg13g2 | linear_anchored | transition | 11826 | 0.213 | 0.958 | 0 |
+| ihp-sg13g2 | quadratic_anchored | delay | 11826 | 0.108 | 0.572 | 0 |
+| ihp-sg13g2 | quadratic_anchored | transition | 11826 | 0.108 | 0.336 | 0 |
+| ihp-sg13g2 | quadratic_free | delay | 11826 | 0.079 | 0.571 | 0 |
+| ihp-sg13g2 | quadratic_free | transition | 11826 | 0.092 | 0.330 | 0 |
+| ihp-sg13g2 | taylor | delay | 11826 | 5.613 | 82.811 | 6256 |
+| ihp-sg13g2 | taylor | transition | 11826 | 4.516 | 33.745 | 5605 |
 | sky130A | linear_anchored | delay | 12624 | 0.240 | 1.401 | 17 |
 | sky130A | linear_anchored | transition | 12624 | 0.294 | 0.816 | 0 |
 | sky130A | quadratic_anchored | delay | 12624 | 0.045 | 0.482 | 0 |
@@ -64,9 +64,9 @@ The table below splits the same values by table kind. A delay is a cell_rise or 
 
 "Timing Degradation of CMOS Logic Gates", section 6.2, keeps a fresh table and, at each condition, a quadratic or linear function of the PMOS threshold shift, and finds a Taylor expansion unsuited. Each claim is set below beside the held-out figures of section 3, over the written cells, against the arc bound of section 5.
 
-1. The quadratic regression characterises the degradation. The anchored quadratic fit holds all 51768 held-out delays and transitions within the arc bound, the worst at 0.63 of the bound (sky130A transition), with medians of 0.05 to 0.12%.
-2. The linear regression "may also be used as a precise abstraction of the slew rate degradation". The anchored linear fit lets 5 of 13260 ihp-sg13g2 transitions pass the bound, the worst at 1.29 of it, and keeps every sky130A transition within the bound, the worst at 0.82 of it. On delays it passes the bound at 22 of 25884 values, the worst at 1.50 of it (ihp-sg13g2 delay).
-3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, load and dVth about the centre at zero shift passes the bound at 28561 of 51768 held-out values, with medians of 4.45 to 8.06% and a worst of 386 times the bound, which bears the claim out.
+1. The quadratic regression characterises the degradation. The anchored quadratic fit holds all 48900 held-out delays and transitions within the arc bound, the worst at 0.63 of the bound (sky130A transition), with medians of 0.05 to 0.11%.
+2. The linear regression "may also be used as a precise abstraction of the slew rate degradation". The anchored linear fit keeps every ihp-sg13g2 transition within the bound, the worst at 0.96 of it, and keeps every sky130A transition within the bound, the worst at 0.82 of it. On delays it passes the bound at 22 of 24450 values, the worst at 1.40 of it (sky130A delay).
+3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, load and dVth about the centre at zero shift passes the bound at 25078 of 48900 held-out values, with medians of 4.45 to 6.81% and a worst of 386 times the bound, which bears the claim out.
 
 ## 5. Gate
 
@@ -74,8 +74,8 @@ The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, 
 
 | Kit | Cell | worst share of the bound | arc and table | slew (ps) | load (fF) | dVth (mV) | verdict |
 |---|---|---:|---|---:|---:|---:|---|
-| ihp-sg13g2 | sg13g2_nand3_1 | 0.471 | C_to_Y_negative_unate cell_fall | 1574 | 2.4 | 155 | written |
-| ihp-sg13g2 | sg13g2_xor2_1 | 0.627 | B_to_X_non_unate cell_fall | 22.69 | 32.57 | 85 | written |
+| ihp-sg13g2 | sg13g2_nand3_1 | 0.448 | B_to_Y_negative_unate cell_rise | 31.93 | 1.893 | 15 | written |
+| ihp-sg13g2 | sg13g2_xor2_1 | 0.572 | B_to_X_non_unate cell_fall | 116 | 31.2 | 85 | written |
 | sky130A | sky130_fd_sc_hd__inv_8 | 0.424 | A_to_Y_negative_unate rise_transition | 34.27 | 8.034 | 15 | written |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | 0.482 | A2_to_Y_negative_unate cell_fall | 1288 | 23.12 | 155 | written |
 | sky130A | sky130_fd_sc_hd__mux2_1 | 0.370 | A1_to_X_positive_unate cell_rise | 202.4 | 0.9124 | 15 | written |
@@ -89,10 +89,10 @@ The worst held-out value of each kit and method is given below with its place. T
 
 | Kit | Method | Cell | Arc | Table | Place | slew (ps) | load (fF) | dVth (mV) | ngspice | predicted |
 |---|---|---|---|---|---|---:|---:|---:|---:|---:|
-| ihp-sg13g2 | linear_anchored | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | grid | 2507 | 1 | 85 | 184.518 | 198.324 |
-| ihp-sg13g2 | quadratic_anchored | sg13g2_xor2_1 | B_to_X_non_unate | cell_fall | off_grid | 22.69 | 32.57 | 85 | 173.683 | 179.124 |
-| ihp-sg13g2 | quadratic_free | sg13g2_xor2_1 | B_to_X_non_unate | cell_fall | off_grid | 22.69 | 32.57 | 85 | 173.683 | 179.115 |
-| ihp-sg13g2 | taylor | sg13g2_xor2_1 | B_to_X_negative_unate when A | cell_fall | grid | 2507 | 1 | 155 | 106.933 | 849.271 |
+| ihp-sg13g2 | linear_anchored | sg13g2_nand3_1 | C_to_Y_negative_unate | cell_fall | grid | 2507 | 1 | 85 | 186.385 | 198.956 |
+| ihp-sg13g2 | quadratic_anchored | sg13g2_xor2_1 | B_to_X_non_unate | cell_fall | state_swap | 116 | 31.2 | 85 | 219.339 | 225.613 |
+| ihp-sg13g2 | quadratic_free | sg13g2_xor2_1 | B_to_X_non_unate | cell_fall | state_swap | 116 | 31.2 | 85 | 219.339 | 225.602 |
+| ihp-sg13g2 | taylor | sg13g2_nand3_1 | A_to_Y_negative_unate | cell_fall | grid | 2507 | 1 | 155 | 95.621 | -300.301 |
 | sky130A | linear_anchored | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 1500 | 10.47 | 85 | -23.886 | -21.084 |
 | sky130A | quadratic_anchored | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | fall_transition | state_swap | 863.1 | 0.9015 | 85 | 68.795 | 70.956 |
 | sky130A | quadratic_free | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | fall_transition | state_swap | 863.1 | 0.9015 | 85 | 68.795 | 70.953 |
@@ -104,13 +104,13 @@ The counts of ihp-sg13g2 are below, and drawn in holdout_ihp-sg13g2.png.
 
 | Relative error (%) | linear_anchored | quadratic_anchored | quadratic_free | taylor |
 |---|---:|---:|---:|---:|
-| 0 to 0.5 | 16354 | 24105 | 24160 | 2497 |
-| 0.5 to 1 | 3475 | 1914 | 1853 | 1580 |
-| 1 to 2 | 3614 | 480 | 487 | 2413 |
-| 2 to 5 | 3067 | 21 | 20 | 4661 |
-| 5 to 10 | 10 | 0 | 0 | 4432 |
-| 10 to 20 | 0 | 0 | 0 | 3945 |
-| 20 and above | 0 | 0 | 0 | 6992 |
+| 0 to 0.5 | 13734 | 21682 | 21811 | 2792 |
+| 0.5 to 1 | 3369 | 1644 | 1543 | 1661 |
+| 1 to 2 | 3411 | 308 | 279 | 2385 |
+| 2 to 5 | 3133 | 18 | 19 | 4938 |
+| 5 to 10 | 5 | 0 | 0 | 4482 |
+| 10 to 20 | 0 | 0 | 0 | 3826 |
+| 20 and above | 0 | 0 | 0 | 3568 |
 
 ![ihp-sg13g2 histograms](holdout_ihp-sg13g2.png)
 
