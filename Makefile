@@ -20,7 +20,7 @@ CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 # whose virtual environment still points at the original sources.
 export PYTHONPATH := $(CURDIR)/src
 
-all: lib signoff compare-signoff reference
+all: lib signoff compare-signoff reference waveform-study
 
 # ----------------------------------------------------------------------
 # Environment
@@ -169,11 +169,9 @@ compare-signoff:
 	$(CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_aged/report.json
 	$(CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_aged/report.json
 
-# nand3_1, the CI sample's one sg13g2 cell so far, is left out at 155 mV,
-# the one held-out shift that is also a signoff corner, so sg13g2_ci has
-# nothing to compare. signoff/pending names it.
 ci-compare-signoff:
 	$(CI_CLI) compare-signoff --kit sky130A --report build/signoff/sky130_hd_ci/report.json
+	$(CI_CLI) compare-signoff --kit ihp-sg13g2 --report build/signoff/sg13g2_ci/report.json
 
 # Input charge windows on swept cells against the kits' pin capacitances,
 # the fresh tables against the kits' own, and xor2_1's default groups
@@ -181,6 +179,11 @@ ci-compare-signoff:
 capacitance-study: venv
 	$(CLI) capacitance-study --kit sky130A --cell inv_8 --cell a21oi_1
 	$(CLI) capacitance-study --kit ihp-sg13g2 --cell nand3_1
+
+# Ramp, real driver and shaped input edges on nand3_1 and a21oi_1, into
+# reports/waveform.md
+waveform-study: netlists waveform
+	$(CLI) waveform-study --report reports/waveform.md --jobs $(HALF)
 
 reference: capacitance-study
 	$(CLI) reference --report reports/reference.md \

@@ -10,8 +10,9 @@ Design review findings
 This table holds the findings of the design review held before design work (R1 to R13), the
 cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
 R18), those of step 4 (S1 to S7), those of the third review of the plan (R19 to R25) and those of
-steps 4a and 4b (S8 to S12), the repeated-input case of the second review (C5) and those of
-step 5 (S13 to S15), with how each is handled and what covers it. Step numbers
+steps 4a and 4b (S8 to S12), the repeated-input case of the second review (C5), those of
+step 5 (S13 to S15), those of the fourth review of the plan (R26 to R30) and those of step 5a
+(S16 to S18), with how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -571,10 +572,13 @@ libraries as write would make them (reports/paths.md).
        every library as write would make it, and write leaves out the cells of a path that
        misses at that shift, so the CI sample's library at 155 mV holds no cell, sg13g2_ci gives
        that corner no library, and signoff/pending names it with the error. compare-signoff has
-       nothing to compare for sg13g2_ci at 155 mV and is listed as not run. Open until a
-       characterisation input closer to a cell's own edge is brought in with signoff's
-       agreement.
-     - reports/paths.md, tests/test_path_record.py::test_a_missed_row_leaves_its_path_cells_out_at_its_shift,
+       nothing to compare for sg13g2_ci at 155 mV and is listed as not run. Fixed in step 5a:
+       every sg13g2 input edge takes the shape measured on a nand3_1 chain (architecture,
+       section 9.1), and signoff's re-simulation takes the same edge from the waveform file. In
+       the CI sample's build of 2026-12-21 the same 14-stage path gave ngspice 1035.52,
+       1086.84 and 1222.84 ps against OpenSTA's 1054.06, 1100.07 and 1229.37 ps (-1.76%,
+       -1.20% and -0.53%), so nand3_1 is written at 155 mV again and both pending rows are gone.
+     - reports/paths.md of the step 5a build, tests/test_path_record.py::test_a_missed_row_leaves_its_path_cells_out_at_its_shift,
        tests/test_path_record.py::test_the_gate_times_the_family_and_names_the_emptied_library and
        paths --check in CI, which fails on any written library past the gate
    * - S14
@@ -676,3 +680,60 @@ step 5a.
        tests/test_waveform.py::test_rise_and_fall_shapes_that_differ_fail_naming_the_kit and
        tests/test_waveform.py::test_sg13g2_header_without_its_measured_file_fails_naming_it, on
        headers cut from the kits' files (tests/fixtures/liberty_headers)
+
+11. Findings of step 5a
+=======================
+
+The findings below came from the rebuild of step 5a on 2026-12-21: the full build and the CI
+sample swept with the measured sg13g2 edge, the waveform study (reports/waveform.md) and the
+timed paths (reports/paths.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - S16
+     - A shaped edge's tail stretched the pin charge window, and OpenSTA timed the CI sample's
+       path 9% slow
+     - high
+     - The window ran from the start of the input edge to 10 ps past its end, which a ramp
+       reaches at 1.67 times its 20 to 80% time and the measured shape at 3.5 times. The charge
+       of much of the output's transition then fell inside it, nand3_1's A capacitance grew
+       from 2.94 to 3.48 fF, and the CI sample's 14-stage path read 1141.33 ps in OpenSTA
+       against ngspice's 1035.52 ps (-9.27%, inside the gate by 0.7 points). The window now
+       keeps the span of a ramp of the same slew and input threshold crossing
+       (deck.Thresholds.charge_window_s), and the charge is divided by the swing the input
+       crosses within it (Thresholds.share_after_s). A ramp's window and swing are unchanged,
+       so no sky130 deck changed. capacitance-study's ramp_10ps window came to a mean ratio of
+       0.995 against the sg13g2 kit's values, where it was 1.157 on the stretched window and
+       1.007 with ramps, and the path then read -1.76%.
+     - tests/test_edge.py::test_charge_window_of_a_shaped_edge_keeps_a_ramps_span_by_hand,
+       tests/test_edge.py::test_swing_within_the_window_is_the_shapes_share_by_hand,
+       tests/test_edge.py::test_a_sg13g2_capacitance_run_divides_its_charge_by_the_swing_within_the_window
+       and reports/reference.md, section 4
+   * - S17
+     - nand3_1's rising and falling edges differ in shape, and one shape serves both
+     - medium
+     - At the chain's third stage the rising edge's 20 to 80% time is 64.48 ps and the falling
+       edge's 101.83 ps. Normalised, they differ by 0.12 of that time at the 20% and 80%
+       shares and by 0.52 at 0.99, because the rising edge's tail is longer. The architecture
+       takes their mean, since signoff drives both edges with one waveform, and the mean is
+       what the decks, the libraries' normalized_driver_waveform and signoff use. Not changed;
+       reports/waveform.md, section 1, gives both edges beside the mean.
+     - reports/waveform.md, section 1, from build/ihp-sg13g2/driver_waveform.json
+   * - S18
+     - At slow index slews the measured edge reads nand3_1 a little faster than a real driver
+     - low
+     - The waveform study drives nand3_1 with a real nand3_1 whose load is searched to give
+       each index slew. At 329.4 and 1263 ps the project edge reads the delay 1.6% to 3.8%
+       short, where a ramp reads within -1.7% and +2.3%, because a driver loaded to such slow
+       edges is in another regime than the chain's. At the fast index slew, nearest the timed
+       paths' edges, the figures are in the study. The held-out gate compares tables with
+       ngspice under the same edge, so it does not see this, and the timed-path gate, which
+       uses real edges, passed on every library. Left as measured.
+     - reports/waveform.md, section 3

@@ -7,8 +7,10 @@ import re
 import numpy as np
 import pytest
 
-from cinder_shift.deck import Edge, Thresholds, edge_sum, pwl_text
+from cinder_shift.cells import prepare_cell
+from cinder_shift.deck import CHARGE_AFTER_S, Edge, Thresholds, edge_sum, pwl_text, render_arc_deck
 from cinder_shift.kit import load_kit
+from cinder_shift.sessions import Point, plan_decks
 from cinder_shift.spice import THREAD_LINE, run_ngspice, trouble
 from cinder_shift.waveform import EdgeShape
 
@@ -134,3 +136,52 @@ def test_sg13g2_shape_is_not_a_ramp_of_the_same_slew():
     assert levels.edge_s(slew_s, True) > 2 * ramp.edge_s(slew_s, True)
     assert abs(levels.edge_lead_s(slew_s, True) - ramp.edge_lead_s(slew_s, True)) > 10 * PS
     assert np.all(np.diff(levels.shape.times) > 0)
+
+
+# ----------------------------------------------------------------------
+# Pin charge window of a shaped edge
+# ----------------------------------------------------------------------
+
+def test_charge_window_of_a_shaped_edge_keeps_a_ramps_span_by_hand():
+    # BENT at 100 ps: 50% at 100 ps from the start; a 100 ps ramp is
+    # 100 / 0.6 = 166.7 ps long and ends 83.3 ps after its 50% crossing
+    levels = thresholds(BENT)
+    for rising in (True, False):
+        assert levels.charge_window_s(100 * PS, rising) == pytest.approx((100 + 100 / 0.6 / 2) * PS, rel=1e-12)
+
+
+def test_charge_window_of_a_ramp_is_the_ramp():
+    levels = thresholds(EdgeShape(((0.0, 0.0), (1.0, 1.0)), "ramp", "ramp"))
+    for rising in (True, False):
+        assert levels.charge_window_s(100 * PS, rising) == levels.edge_s(100 * PS, rising)
+
+
+def test_swing_within_the_window_is_the_shapes_share_by_hand():
+    # 183.3 ps + 10 ps over 50 ps a unit is 3.867 units: 0.8 + 0.2 x 0.867 / 2
+    levels = thresholds(BENT)
+    elapsed = levels.charge_window_s(100 * PS, True) + 10 * PS
+    assert levels.share_after_s(100 * PS, True, elapsed) == pytest.approx(0.8 + 0.2 * (3.8667 - 3.0) / 2.0,
+                                                                           abs=1e-4)
+    assert levels.share_after_s(100 * PS, True, 1e-9) == 1.0
+    assert levels.share_after_s(100 * PS, True, 0.0) == 0.0
+
+
+def test_a_sg13g2_capacitance_run_divides_its_charge_by_the_swing_within_the_window(tmp_path):
+    kit = load_kit("ihp-sg13g2")
+    levels = Thresholds.from_kit(kit)
+    job = prepare_cell(kit, kit.cell_name("nand3_1"), tmp_path)
+    group = job.groups[0]
+    point = Point(0, 0, group.index_1_s[0], group.index_2_f[0])
+    (plan,) = plan_decks(job, group, [point], [0.0], "test", True, kit.session_transients)
+    text = render_arc_deck(plan, kit)
+    slew = group.index_1_s[0]
+
+    window = levels.charge_window_s(slew, True) + CHARGE_AFTER_S
+    swing_v = kit.vdd_v * levels.share_after_s(slew, True, window)
+    # a rising input makes the output fall, so its measures carry an f
+    (integral,) = [line for line in text.splitlines() if line.startswith("meas tran q0f ")]
+    (echo,) = [line for line in text.splitlines() if line.startswith("echo RESULT charge") and " rise " in line]
+    start = float(re.search(r"from=(\S+)", integral).group(1))
+    assert float(re.search(r"to=(\S+)", integral).group(1)) - start == pytest.approx(window, rel=1e-5)
+    assert float(echo.split()[-1]) == pytest.approx(swing_v, rel=1e-5)
+    assert 0.8 * kit.vdd_v < swing_v < kit.vdd_v

@@ -128,14 +128,14 @@ def fixture(sg13g2, tmp_path):
 
 def middle_point(sg13g2, rising: bool, dvth_v: float = 0.0):
     case = waveform_study.CASES[0]
-    index, slew_s = waveform_study.study_slews(sg13g2, case)[0]
+    index, slew_s = waveform_study.study_slews(sg13g2, case)[1]
     return waveform_study.Point(case, dvth_v, index, slew_s, rising)
 
 
-def test_study_slews_are_the_middle_and_the_last_but_one_of_index_1(sg13g2):
+def test_study_slews_are_the_second_the_middle_and_the_last_but_one_of_index_1(sg13g2):
     slews = waveform_study.study_slews(sg13g2, waveform_study.CASES[0])
 
-    assert slews == [(3, pytest.approx(0.3294e-9)), (5, pytest.approx(1.263e-9))]
+    assert slews == [(1, pytest.approx(0.0966e-9)), (3, pytest.approx(0.3294e-9)), (5, pytest.approx(1.263e-9))]
 
 
 def test_driver_deck_drives_the_studied_pin_and_the_searched_load(sg13g2, fixture):

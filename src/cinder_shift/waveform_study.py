@@ -86,7 +86,11 @@ class Point:
 
 
 def study_slews(kit, case: Case) -> list[tuple[int, float]]:
-    """The middle and the last-but-one slew of the pin's index_1, in seconds."""
+    """The second, the middle and the last-but-one slew of the pin's index_1, in seconds.
+
+    The second is near the edges of the timed paths, where the shape
+    matters most; the other two are the middle and a slow slew.
+    """
     cell = kit.cell(case.cell)
     indices = {timing.tables[kind].index_1 for timing in cell.timings if timing.related_pin == case.pin
                for kind in ("cell_rise", "cell_fall") if kind in timing.tables}
@@ -98,7 +102,7 @@ def study_slews(kit, case: Case) -> list[tuple[int, float]]:
         raise StudyError(f"{cell.name}: index_1 of pin {case.pin} has {len(index)} points, too few for a "
                          f"middle and a slow slew")
     scale = time_scale(kit)
-    chosen = (len(index) // 2, len(index) - 2)
+    chosen = (1, len(index) // 2, len(index) - 2)
     return [(position, index[position] * scale) for position in chosen]
 
 
@@ -737,7 +741,7 @@ def report_text(study: dict, study_path: Path, driver_json: Path, waveform: Path
         f"the real edge's own normalised shape (own shape) and the project edge of the kit's decks are then "
         f"applied at the real edge's measured 20 to 80% time, each in a tran of its own from the operating "
         f"point, and timed with the kit's thresholds. Every input edge is an index slew of the pin's index_1 "
-        f"(the middle and the last but one) at dVth of 0 and 155 mV."
+        f"(the second, the middle and the last but one) at dVth of 0 and 155 mV."
     )
     lines = [
         "# Input edge waveform",

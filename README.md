@@ -32,6 +32,7 @@ The stages can also be run one at a time.
     cinder-shift write --dvth 0.050 --out build/sky130_hd_aged_50mV.lib
     cinder-shift holdout --check build/sky130_hd_aged_50mV.lib
     cinder-shift paths --check 'lib/*.lib'
+    cinder-shift waveform-study --report reports/waveform.md
 
 The full build characterises inv_8, a21oi_1, mux2_1 and fa_1 of sky130_fd_sc_hd and nand3_1
 and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated and fitted,
@@ -166,7 +167,8 @@ library while nand3_1, its one cell so far, is left out there.
 | Path              | Contents                                                                 |
 |-------------------|--------------------------------------------------------------------------|
 | cells/            | cell lists of the full build and of CI's sample                          |
-| kits/             | what no Liberty says: models, supplies, PMOS names, corner               |
+| kits/             | what no Liberty says: models, supplies, PMOS names, corner, the driver   |
+|                   | chain, and ihp-sg13g2.waveform.toml, the measured sg13g2 input edge      |
 | templates/        | ngspice deck templates                                                   |
 | tcl/magic/        | the extraction script                                                    |
 | tcl/yosys/        | map_adder.tcl, the adder onto one library's cells                        |
@@ -176,7 +178,8 @@ library while nand3_1, its one cell so far, is left out there.
 | signoff/          | configurations, locked limits and the pending list                       |
 | lib/              | committed aged libraries, lib/ci for CI's sample                         |
 | reports/          | holdout.md with its histograms, paths.md, performance.md, options.md,    |
-|                   | reference.md                                                             |
+|                   | reference.md, waveform.md                                                |
 | reports/timing/   | the run and time lines of the timed runs in performance.md, section 7    |
 | doc/              | design_review.rst                                                        |
-| tests/            | pytest, inputs in tests/cases, planted faults in tests/faults            |
+| tests/            | pytest, inputs in tests/cases, files cut from the kits in tests/fixtures,|
+|                   | planted faults in tests/faults                                           |

@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-21 02:08 |
-| Commit | a032774 with uncommitted changes |
+| Date (UTC) | 2026-12-21 02:37 |
+| Commit | 33881dd with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 8 of 8 |
 | Build folder | build |

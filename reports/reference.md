@@ -10,12 +10,12 @@ The report was made by `cinder-shift reference` from the inputs below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-20 23:07 |
-| Commit | 5263d89 with uncommitted changes |
-| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json f4b64059feed2900, no date in report.json |
-| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict OPEN, report.json f4ec89a7cee464d4, no date in report.json |
-| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-20 23:07 UTC, commit 5263d89 with uncommitted changes, ngspice-45 : Circuit level simulation program |
-| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-20 23:07 UTC, commit 5263d89 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Written (UTC) | 2026-12-21 03:02 |
+| Commit | 33881dd with uncommitted changes |
+| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 0668fdebc6482828, no date in report.json |
+| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict OPEN, report.json 40cf34e75dade004, no date in report.json |
+| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-21 03:01 UTC, commit 33881dd with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-21 03:01 UTC, commit 33881dd with uncommitted changes, ngspice-45 : Circuit level simulation program |
 
 ## 2. Error by configuration
 
@@ -24,7 +24,20 @@ The median error of each configuration is below beside signoff's own figure. The
 | Configuration | netlists | entries | median (%) | signoff's median (%) | signoff's item |
 |---|---|---:|---:|---:|---|
 | sky130_hd_aged | extracted | 5948 | 6.888 | 6.888 | 6.8877 % (at most 10), the median of 5948 entries; sky130_fd_sc_hd__mux2_1 is furthest, at 9.53% |
-| sg13g2_aged | plain | 5504 | 2.287 | 2.287 | 2.2872 % (at most 25), the median of 5504 entries; sg13g2_nand3_1 is furthest, at 3.83% |
+| sg13g2_aged | plain | 4800 | 1.456 | 1.456 | 1.4562 % (at most 25), the median of 4800 entries; sg13g2_nand3_1 is furthest, at 2.33% |
+
+The medians of this run are set below beside those of the report committed at 761f77d (made at commit 5263d89 with uncommitted changes), the last one whose sg13g2 tables were taken with a straight input ramp. A blank earlier figure was not in that report.
+
+| Configuration | Cell | earlier median (%) | this run's median (%) |
+|---|---|---:|---:|
+| sky130_hd_aged | all | 6.888 | 6.888 |
+| sky130_hd_aged | sky130_fd_sc_hd__a21oi_1 | 5.532 | 5.532 |
+| sky130_hd_aged | sky130_fd_sc_hd__fa_1 | 8.976 | 8.976 |
+| sky130_hd_aged | sky130_fd_sc_hd__inv_8 | 3.775 | 3.775 |
+| sky130_hd_aged | sky130_fd_sc_hd__mux2_1 | 9.534 | 9.534 |
+| sg13g2_aged | all | 2.287 | 1.456 |
+| sg13g2_aged | sg13g2_nand3_1 | 3.827 | 2.325 |
+| sg13g2_aged | sg13g2_xor2_1 | 1.920 | 1.245 |
 
 ## 3. Error by cell
 
@@ -36,8 +49,8 @@ The median error of each cell is below with its worst table, the table whose med
 | sky130_hd_aged | sky130_fd_sc_hd__fa_1 | 2128 | 8.976 | CIN-SUM combinational cell_rise | 11.722 | 19.525 (CIN-SUM combinational cell_rise, point 7 0) |
 | sky130_hd_aged | sky130_fd_sc_hd__inv_8 | 1152 | 3.775 | A-Y combinational cell_fall | 7.688 | 689.481 (A-Y combinational cell_fall, point 12 3) |
 | sky130_hd_aged | sky130_fd_sc_hd__mux2_1 | 1120 | 9.534 | S-X combinational rise_transition | 22.867 | 23.835 (S-X combinational rise_transition, point 0 3) |
-| sg13g2_aged | sg13g2_nand3_1 | 1640 | 3.827 | A-Y combinational rise_transition | 6.453 | 21.072 (A-Y combinational cell_rise, point 10 3) |
-| sg13g2_aged | sg13g2_xor2_1 | 3864 | 1.920 | B-X combinational fall_transition | 4.996 | 18.000 (B-X@A combinational cell_rise, point 12 3) |
+| sg13g2_aged | sg13g2_nand3_1 | 1368 | 2.325 | A-Y combinational cell_rise | 3.672 | 16.861 (A-Y combinational cell_rise, point 9 2) |
+| sg13g2_aged | sg13g2_xor2_1 | 3432 | 1.245 | A-X@B combinational cell_fall | 1.958 | 13.102 (B-X@A combinational cell_rise, point 10 3) |
 
 ## 4. Pin capacitance
 
@@ -59,9 +72,9 @@ The values at the sweep point are below, in fF, as rise / fall.
 | sky130A | sky130_fd_sc_hd__a21oi_1 | A1 | 10 | 0.5 | 2.426 / 2.279 | 2.098 / 2.110 | 2.170 / 2.158 | 2.526 / 2.332 | 2.590 / 2.591 | 2.599 / 2.597 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | A2 | 10 | 0.5 | 2.424 / 2.217 | 2.152 / 2.028 | 2.220 / 2.073 | 2.322 / 2.167 | 2.358 / 2.323 | 2.366 / 2.341 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | B1 | 10 | 0.5 | 2.477 / 2.169 | 2.136 / 1.964 | 2.387 / 2.033 | 2.566 / 2.335 | 2.566 / 2.565 | 2.566 / 2.565 |
-| ihp-sg13g2 | sg13g2_nand3_1 | A | 18.6 | 1 | 2.916 / 2.844 | 2.507 / 2.746 | 2.693 / 3.191 | 3.452 / 3.741 | 3.749 / 3.747 | 3.749 / 3.747 |
-| ihp-sg13g2 | sg13g2_nand3_1 | B | 18.6 | 1 | 3.115 / 2.904 | 2.685 / 2.706 | 2.944 / 3.006 | 3.366 / 3.544 | 3.691 / 3.592 | 3.691 / 3.615 |
-| ihp-sg13g2 | sg13g2_nand3_1 | C | 18.6 | 1 | 3.100 / 2.858 | 2.934 / 2.705 | 3.061 / 2.934 | 3.450 / 3.486 | 3.683 / 3.567 | 3.683 / 3.596 |
+| ihp-sg13g2 | sg13g2_nand3_1 | A | 18.6 | 1 | 2.916 / 2.844 | 2.563 / 2.764 | 2.688 / 3.110 | 3.408 / 3.739 | 3.747 / 3.749 | 3.747 / 3.749 |
+| ihp-sg13g2 | sg13g2_nand3_1 | B | 18.6 | 1 | 3.115 / 2.904 | 2.741 / 2.721 | 2.929 / 2.950 | 3.340 / 3.535 | 3.691 / 3.592 | 3.691 / 3.616 |
+| ihp-sg13g2 | sg13g2_nand3_1 | C | 18.6 | 1 | 3.100 / 2.858 | 2.961 / 2.716 | 3.053 / 2.889 | 3.429 / 3.473 | 3.681 / 3.566 | 3.681 / 3.597 |
 
 Each window's values are compared with the kit's below. A ratio is the own value over the kit's, for both edges of every pin, and the worst is the one furthest from one.
 
@@ -72,16 +85,16 @@ Each window's values are compared with the kit's below. A ratio is the own value
 | sky130A | ramp_50ps | 4 | 1.036 | 1.018 | 1.053 | 1.136 | sky130_fd_sc_hd__inv_8 A fall | 4 | 1.064 |
 | sky130A | ramp_200ps | 4 | 1.077 | 1.028 | 1.126 | 1.183 | sky130_fd_sc_hd__a21oi_1 B1 fall | 3 | 1.004 |
 | sky130A | settled | 4 | 1.079 | 1.030 | 1.129 | 1.183 | sky130_fd_sc_hd__a21oi_1 B1 fall | 4 | 1.003 |
-| ihp-sg13g2 | ramp | 3 | 0.919 | 0.889 | 0.948 | 0.860 | sg13g2_nand3_1 A rise | 1 | 0.997 |
-| ihp-sg13g2 | ramp_10ps | 3 | 1.007 | 0.952 | 1.061 | 1.122 | sg13g2_nand3_1 A fall | 1 | 0.955 |
-| ihp-sg13g2 | ramp_50ps | 3 | 1.189 | 1.126 | 1.252 | 1.316 | sg13g2_nand3_1 A fall | 0 | 0.954 |
-| ihp-sg13g2 | ramp_200ps | 3 | 1.244 | 1.220 | 1.268 | 1.318 | sg13g2_nand3_1 A fall | 3 | 1.020 |
-| ihp-sg13g2 | settled | 3 | 1.247 | 1.220 | 1.274 | 1.318 | sg13g2_nand3_1 A fall | 3 | 1.015 |
-| all | ramp | 7 | 0.903 | 0.879 | 0.926 | 0.860 | sg13g2_nand3_1 A rise | 4 | 1.030 |
-| all | ramp_10ps | 7 | 0.976 | 0.951 | 1.000 | 1.122 | sg13g2_nand3_1 A fall | 5 | 1.035 |
-| all | ramp_50ps | 7 | 1.101 | 1.064 | 1.138 | 1.316 | sg13g2_nand3_1 A fall | 4 | 1.017 |
-| all | ramp_200ps | 7 | 1.149 | 1.110 | 1.187 | 1.318 | sg13g2_nand3_1 A fall | 6 | 1.011 |
-| all | settled | 7 | 1.151 | 1.111 | 1.191 | 1.318 | sg13g2_nand3_1 A fall | 7 | 1.008 |
+| ihp-sg13g2 | ramp | 3 | 0.929 | 0.905 | 0.953 | 0.879 | sg13g2_nand3_1 A rise | 2 | 1.008 |
+| ihp-sg13g2 | ramp_10ps | 3 | 0.995 | 0.949 | 1.040 | 1.094 | sg13g2_nand3_1 A fall | 1 | 0.971 |
+| ihp-sg13g2 | ramp_50ps | 3 | 1.182 | 1.116 | 1.249 | 1.315 | sg13g2_nand3_1 A fall | 0 | 0.948 |
+| ihp-sg13g2 | ramp_200ps | 3 | 1.243 | 1.219 | 1.268 | 1.318 | sg13g2_nand3_1 A fall | 2 | 1.020 |
+| ihp-sg13g2 | settled | 3 | 1.247 | 1.219 | 1.274 | 1.318 | sg13g2_nand3_1 A fall | 2 | 1.014 |
+| all | ramp | 7 | 0.907 | 0.886 | 0.928 | 0.862 | sky130_fd_sc_hd__a21oi_1 B1 rise | 5 | 1.035 |
+| all | ramp_10ps | 7 | 0.971 | 0.950 | 0.991 | 0.894 | sky130_fd_sc_hd__a21oi_1 A1 rise | 5 | 1.042 |
+| all | ramp_50ps | 7 | 1.098 | 1.060 | 1.137 | 1.315 | sg13g2_nand3_1 A fall | 4 | 1.014 |
+| all | ramp_200ps | 7 | 1.148 | 1.110 | 1.187 | 1.318 | sg13g2_nand3_1 A fall | 5 | 1.011 |
+| all | settled | 7 | 1.151 | 1.111 | 1.191 | 1.318 | sg13g2_nand3_1 A fall | 6 | 1.008 |
 
 In the kits' Liberty, rise exceeds fall on 4 of 4 pins of sky130A (mean rise / fall 1.099) and 3 of 3 pins of ihp-sg13g2 (mean rise / fall 1.061).
 
@@ -93,13 +106,13 @@ The ratios of the ramp_10ps window to the kit at each studied slew are below, as
 | sky130A | sky130_fd_sc_hd__a21oi_1 | A1 | 10, 23.05, 122.5 | 0.894 / 0.947, 0.915 / 0.961, 1.058 / 1.039 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | A2 | 10, 23.05, 122.5 | 0.916 / 0.935, 0.922 / 0.943, 0.968 / 0.981 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | B1 | 10, 23.05, 122.5 | 0.964 / 0.937, 1.016 / 0.961, 1.036 / 1.096 |
-| ihp-sg13g2 | sg13g2_nand3_1 | A | 18.6, 96.6, 329.4 | 0.924 / 1.122, 1.174 / 1.311, 1.282 / 1.318 |
-| ihp-sg13g2 | sg13g2_nand3_1 | B | 18.6, 96.6, 329.4 | 0.945 / 1.035, 1.077 / 1.211, 1.184 / 1.232 |
-| ihp-sg13g2 | sg13g2_nand3_1 | C | 18.6, 96.6, 329.4 | 0.987 / 1.027, 1.110 / 1.208, 1.188 / 1.244 |
+| ihp-sg13g2 | sg13g2_nand3_1 | A | 18.6, 96.6, 329.4 | 0.922 / 1.094, 1.190 / 1.342, 1.331 / 1.360 |
+| ihp-sg13g2 | sg13g2_nand3_1 | B | 18.6, 96.6, 329.4 | 0.940 / 1.016, 1.091 / 1.231, 1.227 / 1.267 |
+| ihp-sg13g2 | sg13g2_nand3_1 | C | 18.6, 96.6, 329.4 | 0.985 / 1.011, 1.129 / 1.220, 1.230 / 1.277 |
 
 At the sweep point the output came within 10% of its final rail between 6.8 ps (sky130_fd_sc_hd__inv_8 A rise) and 141.2 ps (sky130_fd_sc_hd__a21oi_1 A2 fall) after the end of the input ramp, which the fixed windows bracket.
 
-The window chosen for the arc decks is ramp_10ps (ramp start to 10 ps past the ramp end). Over the 7 pins, ramp_10ps has a mean ratio to the kit of 0.976, the closest to one of the 5 windows, and a worst ratio of 1.122 (sg13g2_nand3_1 A fall), the closest to one. Its rise value exceeds its fall value on 5 of 7 pins, where the kits' do on 7, and its mean rise-to-fall ratio is 1.035 against the kits' 1.083. The closest of the other windows by mean ratio is ramp, with a mean of 0.903 and a worst of 0.860. The settled window runs from one settled level to the next, so its rise and fall charges are equal apart from leakage and integration error.
+The window chosen for the arc decks is ramp_10ps (ramp start to 10 ps past the ramp end). Over the 7 pins, ramp_10ps has a mean ratio to the kit of 0.971, the closest to one of the 5 windows, and a worst ratio of 0.894 (sky130_fd_sc_hd__a21oi_1 A1 rise), the closest to one. Its rise value exceeds its fall value on 5 of 7 pins, where the kits' do on 7, and its mean rise-to-fall ratio is 1.042 against the kits' 1.083. The closest of the other windows by mean ratio is ramp, with a mean of 0.907 and a worst of 0.862. The settled window runs from one settled level to the next, so its rise and fall charges are equal apart from leakage and integration error.
 
 ## 5. Default groups
 
@@ -107,11 +120,11 @@ The default timing groups of sg13g2_xor2_1 in lib/sg13g2_aged_tt_000mV.lib (zero
 
 | Related pin | Table | kit default equals | written default equals the largest when group | when group giving it (points) | median against the kit's default (%) | median against the kit's largest when group (%) |
 |---|---|---|---|---|---:|---:|
-| A | cell_rise | B at 49 of 49 points | at 154 of 154 points | !B 100, B 54 | 2.553 | 1.532 |
-| A | cell_fall | B at 49 of 49 points | at 154 of 154 points | !B 46, B 108 | 3.805 | 2.241 |
-| A | rise_transition | B at 49 of 49 points | at 154 of 154 points | !B 0, B 154 | 1.787 | 1.787 |
-| A | fall_transition | B at 49 of 49 points | at 154 of 154 points | !B 0, B 154 | 2.993 | 2.993 |
-| B | cell_rise | A at 49 of 49 points | at 168 of 168 points | !A 126, A 42 | 2.779 | 1.757 |
-| B | cell_fall | A at 49 of 49 points | at 168 of 168 points | !A 63, A 105 | 5.514 | 3.444 |
-| B | rise_transition | A at 49 of 49 points | at 168 of 168 points | !A 90, A 78 | 2.552 | 1.270 |
-| B | fall_transition | A at 49 of 49 points | at 168 of 168 points | !A 0, A 168 | 3.734 | 3.734 |
+| A | cell_rise | B at 49 of 49 points | at 130 of 130 points | !B 76, B 54 | 1.980 | 0.820 |
+| A | cell_fall | B at 49 of 49 points | at 130 of 130 points | !B 32, B 98 | 1.291 | 0.696 |
+| A | rise_transition | B at 49 of 49 points | at 130 of 130 points | !B 0, B 130 | 1.096 | 1.096 |
+| A | fall_transition | B at 49 of 49 points | at 130 of 130 points | !B 0, B 130 | 0.907 | 0.907 |
+| B | cell_rise | A at 49 of 49 points | at 156 of 156 points | !A 99, A 57 | 2.239 | 1.148 |
+| B | cell_fall | A at 49 of 49 points | at 156 of 156 points | !A 53, A 103 | 0.714 | 0.677 |
+| B | rise_transition | A at 49 of 49 points | at 156 of 156 points | !A 52, A 104 | 1.480 | 0.766 |
+| B | fall_transition | A at 49 of 49 points | at 156 of 156 points | !A 0, A 156 | 1.238 | 1.238 |
