@@ -728,12 +728,15 @@ timed paths (reports/paths.md).
      - reports/waveform.md, section 1, from build/ihp-sg13g2/driver_waveform.json
    * - S18
      - At slow index slews the measured edge reads nand3_1 a little faster than a real driver
+       does
      - low
      - The waveform study drives nand3_1 with a real nand3_1 whose load is searched to give
        each index slew. At 329.4 and 1263 ps the project edge reads the delay 1.6% to 3.8%
        short, where a ramp reads within -1.7% and +2.3%, because a driver loaded to such slow
-       edges is in another regime than the chain's. At the fast index slew, nearest the timed
-       paths' edges, the figures are in the study. The held-out gate compares tables with
-       ngspice under the same edge, so it does not see this, and the timed-path gate, which
-       uses real edges, passed on every library. Left as measured.
+       edges is in another regime than the chain's. At 96.6 ps, nearest the timed paths'
+       edges, the project edge reads the delay 1.4% to 2.0% short and the output transition
+       within -1.7% and +0.8%, where the ramp reads 4.7% to 12.5% short and the transition up
+       to 26.3% short. The held-out gate compares tables with ngspice under the same edge, so
+       it does not see this, and the timed-path gate, which uses real edges, passed on every
+       library. Left as measured.
      - reports/waveform.md, section 3

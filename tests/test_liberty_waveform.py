@@ -15,6 +15,7 @@ from cinder_shift.kit import load_kit
 from cinder_shift.liberty import write_library
 from cinder_shift.waveform import read_file
 from test_liberty import database
+from test_libraries import opensta_output
 
 CELL     = "sg13g2_xor2_1"
 FIT_HASH = "0123456789abcdef"
@@ -232,17 +233,6 @@ def test_reader_takes_a_last_share_just_inside_1(text, tmp_path, share):
 # ----------------------------------------------------------------------
 # Other readers
 # ----------------------------------------------------------------------
-
-def opensta_output(path, tmp_path) -> str:
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs cinder-read-done\nexit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert "cinder-read-done" in output, output
-    return output
-
 
 def test_opensta_reads_the_waveform_without_warning(text, tmp_path):
     output = opensta_output(saved(tmp_path, text), tmp_path)

@@ -43,9 +43,8 @@ def middle(values: np.ndarray) -> float:
 # Readers
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.name)
-def test_opensta_reads_without_warning(path, tmp_path):
-    assert path.is_file(), f"{path} missing; run make lib"
+def opensta_output(path, tmp_path) -> str:
+    """What OpenSTA prints reading one library, which it must read to the end."""
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nputs cinder-read-done\nexit\n")
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
@@ -53,6 +52,13 @@ def test_opensta_reads_without_warning(path, tmp_path):
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert "cinder-read-done" in output, output
+    return output
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.name)
+def test_opensta_reads_without_warning(path, tmp_path):
+    assert path.is_file(), f"{path} missing; run make lib"
+    output = opensta_output(path, tmp_path)
     assert not re.search(r"warning|error", output, re.IGNORECASE), output
 
 

@@ -15,7 +15,7 @@ LIB       = PROJECT_ROOT / "lib"
 CASES     = PROJECT_ROOT / "tests" / "cases" / "mapping"
 COMMITTED = sorted(LIB.glob("*.lib")) + sorted((LIB / "ci").glob("*.lib"))
 CI_SKY130 = LIB / "ci" / "sky130_hd_aged_tt_000mV.lib"
-EMPTIED   = LIB / "ci" / "sg13g2_aged_tt_155mV.lib"
+EMPTIED   = PROJECT_ROOT / "tests" / "cases" / "mapping" / "sg13g2_emptied_155mV.lib"
 MAPPED    = [path for path in COMMITTED if path != EMPTIED]
 
 KITS      = {"sky130_hd": "sky130A", "sg13g2": "ihp-sg13g2"}
@@ -428,9 +428,9 @@ def test_the_adder_maps_onto_each_committed_library(path, mapped):
     assert sorted(netlist.outputs) == sorted(OUTPUTS)
 
 
-def test_the_committed_library_emptied_by_a_timed_path_fails_naming_it(tmp_path):
-    # the CI sample's adder path misses the gate at 155 mV, so write left
-    # out nand3_1, the only sg13g2 cell lib/ci holds
+def test_a_library_emptied_by_a_timed_path_fails_naming_it(tmp_path):
+    # the CI sample's adder path once missed the gate at 155 mV, so write
+    # left out nand3_1, the only sg13g2 cell the sample holds
     library = written.read_library(EMPTIED)
     assert library.cells == {}
     assert "Left out: sg13g2_nand3_1, its timed path misses the 10% gate at 155 mV" in library.left_out_text

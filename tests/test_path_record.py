@@ -440,8 +440,8 @@ def test_paths_check_names_the_emptied_library_and_passes(gated, capsys):
     assert f"paths: {gated.libraries[2]}: not timed, {NAND} left out: " in out
     assert (f"paths: {gated.libraries[2]}: no row of the CI sample's mapping, its cells left out and pending: "
             f"{NAND} (sg13g2_ci:liberty:{NAND}/*/present)") in out
-    assert ("paths: 2 timed paths within the timed-path gate, 2 libraries timed and 1 not timed, their cells "
-            "left out") in out
+    assert ("paths: 2 timed paths within the timed-path gate from 2 libraries; 1 more not timed, their cells "
+            "left out after a recorded miss") in out
 
 
 def test_paths_check_fails_once_the_record_is_gone(gated, capsys, tmp_path):

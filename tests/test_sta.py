@@ -71,7 +71,7 @@ def timed(tmp_path_factory):
 
 def test_the_captured_report_gives_two_paths_worst_first(captured):
     paths = sta.parse_report(captured)
-    assert [path.arrival_ps for path in paths] == [999.244, 995.809]
+    assert [path.arrival_ps for path in paths] == [1100.069, 1094.493]
 
 
 def test_the_worst_captured_path_runs_from_b0_rising_to_sum3_rising(captured):
@@ -85,9 +85,9 @@ def test_the_worst_captured_path_runs_from_b0_rising_to_sum3_rising(captured):
 def test_the_first_and_last_stages_keep_every_figure_of_their_rows(captured):
     worst = sta.parse_report(captured)[0]
     assert worst.stages[0] == Stage("_51_", "sg13g2_nand3_1", "A", "Y", "rise", "fall",
-                                    100.0, 57.703, 2.923, 82.563)
+                                    100.0, 64.762, 2.865, 85.326)
     assert worst.stages[-1] == Stage("_80_", "sg13g2_nand3_1", "A", "Y", "fall", "rise",
-                                     52.634, 37.953, 5.0, 54.996)
+                                     57.4, 46.52, 5.0, 63.074)
 
 
 def test_the_captured_rows_add_up(captured):
@@ -158,9 +158,9 @@ GARBLED = [
      "names no path"),
     ("stray-line-first",       lambda text: "Error: no such pin\n" + text,
      "lines before its first path"),
-    ("stage-time-off",         lambda text: edited(text, "82.563   82.563 v _51_/Y", "82.563   83.563 v _51_/Y"),
+    ("stage-time-off",         lambda text: edited(text, "85.326   85.326 v _51_/Y", "85.326   86.326 v _51_/Y"),
      "times at _51_/Y do not add up"),
-    ("arrival-off",            lambda text: edited(text, "999.244   data arrival time", "999.344   data arrival time"),
+    ("arrival-off",            lambda text: edited(text, "1100.069   data arrival time", "1100.169   data arrival time"),
      "arrival time is not the time at its endpoint"),
     ("input-pin-dropped",      lambda text: without_line(text, "v _55_/B (sg13g2_nand3_1)"),
      "not a port, pairs of cell pins and a port"),

@@ -326,8 +326,8 @@ def command_paths(arguments) -> None:
             print(f"paths: miss: {problem}")
         if problems:
             raise PathError(f"{len(problems)} problems in {len(libraries)} libraries")
-        print(f"paths: {len(rows)} timed paths within the timed-path gate, {len(libraries) - len(checked.left_out)} "
-              f"libraries timed and {len(checked.left_out)} not timed, their cells left out")
+        print(f"paths: {len(rows)} timed paths within the timed-path gate from {len(libraries) - len(checked.left_out)} "
+              f"libraries; {len(checked.left_out)} more not timed, their cells left out after a recorded miss")
         return
 
     # candidates before write, recorded

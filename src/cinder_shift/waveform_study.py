@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, Sequence
 
+from . import read_json
 from .cells import subckt_ports, time_scale
 from .deck import OPTIONS, Edge, Thresholds, delay_measure, edge_sum, node, pwl_text, render_template
 from .driver import DriverError, read_trace
@@ -55,15 +56,20 @@ class Case:
     cell:   str
     pin:    str
     sides:  tuple[tuple[str, int], ...]
+    slews:  tuple[str, ...] = ("middle", "last but one")
 
     @property
     def side_text(self) -> str:
         return ", ".join(f"{pin} = {level}" for pin, level in self.sides)
 
 
+# Slews by position in the pin's index_1: the second, near the timed
+# paths' edges, the middle and the last but one. An a21oi_1 driver with no
+# added load already gives 89.6 ps, slower than sky130's second slew
+# (23.05 ps), so a21oi_1 is studied at the other two.
 CASES = (
-    Case("ihp-sg13g2", "nand3_1", "A",  (("B", 1), ("C", 1))),
-    Case("sky130A",    "a21oi_1", "A1", (("A2", 1), ("B1", 0))),
+    Case("ihp-sg13g2", "nand3_1", "A",  (("B", 1), ("C", 1)), ("second", "middle", "last but one")),
+    Case("sky130A",    "a21oi_1", "A1", (("A2", 1), ("B1", 0)), ("middle", "last but one")),
 )
 
 
@@ -86,11 +92,7 @@ class Point:
 
 
 def study_slews(kit, case: Case) -> list[tuple[int, float]]:
-    """The second, the middle and the last-but-one slew of the pin's index_1, in seconds.
-
-    The second is near the edges of the timed paths, where the shape
-    matters most; the other two are the middle and a slow slew.
-    """
+    """The case's slews of the pin's index_1, in seconds."""
     cell = kit.cell(case.cell)
     indices = {timing.tables[kind].index_1 for timing in cell.timings if timing.related_pin == case.pin
                for kind in ("cell_rise", "cell_fall") if kind in timing.tables}
@@ -102,8 +104,11 @@ def study_slews(kit, case: Case) -> list[tuple[int, float]]:
         raise StudyError(f"{cell.name}: index_1 of pin {case.pin} has {len(index)} points, too few for a "
                          f"middle and a slow slew")
     scale = time_scale(kit)
-    chosen = (1, len(index) // 2, len(index) - 2)
-    return [(position, index[position] * scale) for position in chosen]
+    positions = {"second": 1, "middle": len(index) // 2, "last but one": len(index) - 2}
+    unknown = [name for name in case.slews if name not in positions]
+    if unknown:
+        raise StudyError(f"{cell.name}: study slew {unknown[0]!r} is not one of {', '.join(positions)}")
+    return [(positions[name], index[positions[name]] * scale) for name in case.slews]
 
 
 def is_inverting(kit, case: Case) -> bool:
@@ -538,12 +543,7 @@ EDGE_KEYS = ("cell", "pin", "stages", "ramp_slew_s", "shares", "rise", "fall", "
 
 
 def load_json(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise StudyError(f"{path} not found; {what}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
+    return read_json(path, StudyError, what)
 
 
 def checked_rows(study: dict, where: Path) -> list[dict]:
@@ -741,7 +741,9 @@ def report_text(study: dict, study_path: Path, driver_json: Path, waveform: Path
         f"the real edge's own normalised shape (own shape) and the project edge of the kit's decks are then "
         f"applied at the real edge's measured 20 to 80% time, each in a tran of its own from the operating "
         f"point, and timed with the kit's thresholds. Every input edge is an index slew of the pin's index_1 "
-        f"(the second, the middle and the last but one) at dVth of 0 and 155 mV."
+        f"(the second for nand3_1, the middle and the last but one) at dVth of 0 and 155 mV. An a21oi_1 "
+        f"driver with no added load already gives 89.6 ps, slower than the second slew of its index (23.05 ps), "
+        f"so a21oi_1 is studied at the middle and the last but one."
     )
     lines = [
         "# Input edge waveform",

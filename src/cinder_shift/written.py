@@ -123,6 +123,19 @@ def _axis(group, name: str, scale: float, where: str) -> tuple[float, ...]:
     return tuple(float(value) * scale for value in values[0])
 
 
+def _grid(group, seconds: float, index_2_scale: float, where: str) -> tuple[tuple, tuple, np.ndarray]:
+    """index_1 in seconds, index_2 in its own scale, and values in seconds."""
+    index_1 = _axis(group, "index_1", seconds, where)
+    index_2 = _axis(group, "index_2", index_2_scale, where)
+    try:
+        values = np.asarray(group.get_array("values"), dtype=float) * seconds
+    except Exception:
+        raise WrittenError(f"{where}: no readable values") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise WrittenError(f"{where}: values of shape {values.shape} on a {len(index_1)} by {len(index_2)} index")
+    return index_1, index_2, values
+
+
 def _table(group, seconds: float, farads: float, templates: dict, where: str) -> Table:
     template = _text(group.args[0]) if group.args else ""
     variables = templates.get(template)
@@ -130,15 +143,7 @@ def _table(group, seconds: float, farads: float, templates: dict, where: str) ->
         raise WrittenError(f"{where}: template {template!r} is not in the library")
     if variables != ("input_net_transition", "total_output_net_capacitance"):
         raise WrittenError(f"{where}: template {template} has variables {variables}")
-    index_1 = _axis(group, "index_1", seconds, where)
-    index_2 = _axis(group, "index_2", farads, where)
-    try:
-        values = np.asarray(group.get_array("values"), dtype=float) * seconds
-    except Exception:
-        raise WrittenError(f"{where}: no readable values") from None
-    if values.shape != (len(index_1), len(index_2)):
-        raise WrittenError(f"{where}: values of shape {values.shape} on a {len(index_1)} by {len(index_2)} index")
-    return Table(index_1, index_2, values)
+    return Table(*_grid(group, seconds, farads, where))
 
 
 def _timing(group, seconds: float, farads: float, templates: dict, where: str) -> Timing:
@@ -186,14 +191,7 @@ def _driver_waveform(library, seconds: float, templates: dict, where: str) -> Dr
         raise WrittenError(f"{where}: template {template!r} has variables {variables}")
 
     # Axes and rows
-    index_1 = _axis(group, "index_1", seconds, where)
-    index_2 = _axis(group, "index_2", 1.0, where)
-    try:
-        values = np.asarray(group.get_array("values"), dtype=float) * seconds
-    except Exception:
-        raise WrittenError(f"{where}: no readable values") from None
-    if values.shape != (len(index_1), len(index_2)):
-        raise WrittenError(f"{where}: values of shape {values.shape} on a {len(index_1)} by {len(index_2)} index")
+    index_1, index_2, values = _grid(group, seconds, 1.0, where)
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(index_1)) and np.all(np.isfinite(index_2))):
         raise WrittenError(f"{where}: a value is not finite")
     if min(index_1) <= 0 or np.any(np.diff(index_1) <= 0):

@@ -119,8 +119,12 @@ is also summed from table.py's look-ups along the path, and must agree within 0.
 paths --check runs the gate on written libraries, and CI runs it on lib/*.lib and on the CI
 sample's libraries.
 
-Pin capacitance is the input charge over the swing at the lightest grid point, integrated over
-each input edge and 10 ps past its end, and the largest over side states. capacitance-study
+Pin capacitance is the input charge at the lightest grid point, integrated from the start of
+each input edge to 10 ps past the end of a ramp of the same slew and input threshold crossing,
+over the swing the input crosses within that window, and the largest over side states. For a
+ramp this is the ramp and 10 ps past its end, over the whole swing. A shaped edge reaches its
+rail only at 3.5 times its 20 to 80% time, and a window over its whole tail read nand3_1's pins
+about 18% heavier than the ramp's window did. capacitance-study
 compares that window and four others with the kits' own rise and fall values, and reference
 writes reports/reference.md from it and from signoff's comparison of the fresh tables with the
 kits' tables at tt_fresh. The same report sets xor2_1's default groups beside the kit's, whose
