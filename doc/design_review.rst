@@ -12,7 +12,7 @@ cases raised against step 1 (C1 to C4), the findings of the second review of the
 R18), those of step 4 (S1 to S7), those of the third review of the plan (R19 to R25) and those of
 steps 4a and 4b (S8 to S12), the repeated-input case of the second review (C5), those of
 step 5 (S13 to S15), those of the fourth review of the plan (R26 to R30) and those of step 5a
-(S16 to S18), with how each is handled and what covers it. Step numbers
+(S16 to S19), with how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -740,3 +740,19 @@ timed paths (reports/paths.md).
        it does not see this, and the timed-path gate, which uses real edges, passed on every
        library. Left as measured.
      - reports/waveform.md, section 3
+   * - S19
+     - CI on 2 cores came to 48.4 of its 50 planned minutes
+     - medium
+     - The measured edge reaches its rail at 3.5 times its 20 to 80% time where a ramp reaches
+       it at 1.67, so every sg13g2 window is longer. make cost put a nand3_1 transient at
+       118.1 ms against 64.4 ms on ramps. The CI sample's mapping of every committed library
+       adds six path runs to committed-paths, the same netlists as the CI sample's own
+       libraries under another library's name, so none is read from the cache (8.5 minutes in
+       that run). The same run also found this machine's transients about 2.2 times slower than
+       the machine of step 5 (inv_8 at 92.5 ms against 42.5 ms in make cost), which explains
+       most of the growth from 18.4 minutes. Not changed yet. The named lever is a path run
+       keyed by its netlist, vectors and shift alone, so the CI sample's mapping of a committed
+       library reads the CI sample's runs, and the performance report, section 6, costs the
+       rest of the locked sample.
+     - reports/performance.md, sections 2 and 6, from `taskset -c 0,1` .ci/run on a clean
+       clone of 4110f35

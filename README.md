@@ -163,8 +163,10 @@ while signoff/pending holds a row. sky130_hd_ci also plants the four faults of t
 copy of the project, and each must be caught by the check its entry names. The held-out and
 timed-path gates never stand on the list, and .ci/run fails when a cinder:holdout or
 cinder:timed_paths row is there. A cell or corner left out by a gate stands there instead,
-under a liberty row with its measured error. sg13g2_ci gives its tt_aged_155mV corner no
-library while nand3_1, its one cell so far, is left out there.
+under a liberty row with its measured error. A corner whose library would hold no cell is given
+no library, because OpenSTA refuses an empty one. The two sg13g2 configurations include
+kits/ihp-sg13g2.waveform.toml, so signoff re-simulates every sg13g2 table with the edge it was
+made with.
 
 ## 4. Layout
 

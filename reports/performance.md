@@ -8,8 +8,8 @@ The figures below come from one run of each command named beside them on this ma
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-20 22:54 UTC |
-| written at      | commit 5263d89 with uncommitted changes |
+| date            | 2026-12-21 04:06 UTC |
+| written at      | commit 4110f35 with uncommitted changes |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
@@ -24,8 +24,8 @@ Both come from `make cost` (`cinder-shift cost`).
 
 | Kit | Cell | Model load (s) | Load runs (s) | Transient (ms) | Fewest at 5% | Session size | Load share (%) |
 |-----|------|---------------:|---------------|---------------:|-------------:|-------------:|---------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 5.19 | 5.19, 5.60, 5.11 | 42.5 | 2321 | 4000 | 2.96 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 0.22 | 0.22, 0.22, 0.21 | 54.6 | 76 | 150 | 2.57 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 9.21 | 9.21, 9.16, 9.87 | 92.5 | 1894 | 4000 | 2.43 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 0.29 | 0.22, 0.29, 0.33 | 118.1 | 47 | 150 | 1.60 |
 
 The ratio run takes a sample of transients from one session of the kit's size, with a fixed
 seed, and runs each alone in its own ngspice process, as one process a transient would. The
@@ -34,16 +34,16 @@ ratio can pass it by the run-to-run spread of the model load that the load runs 
 
 | Kit | Cell | Lone transients | CPU a lone process (s) | Session transients | CPU a transient in the session (ms) | Ratio | Ceiling |
 |-----|------|----------------:|-----------------------:|-------------------:|------------------------------------:|------:|--------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 16 | 5.74 | 4000 | 50.3 | 114.1 | 123 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 16 | 0.30 | 150 | 60.7 | 4.9 | 5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 16 | 10.18 | 4000 | 83.1 | 122.5 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 16 | 0.41 | 150 | 119.5 | 3.5 | 3 |
 
 The same cost deck was run with klu and with ngspice's default sparse solver. The difference
 is the largest over every delay and slew it printed.
 
 | Kit | Cell | Transients | klu CPU (s) | Sparse CPU (s) | Largest difference (%) |
 |-----|------|-----------:|------------:|---------------:|-----------------------:|
-| sky130A | sky130_fd_sc_hd__inv_8 | 196 | 15.97 | 18.58 | 0.0002 |
-| ihp-sg13g2 | sg13g2_nand3_1 | 196 | 12.13 | 11.19 | 0.0000 |
+| sky130A | sky130_fd_sc_hd__inv_8 | 196 | 25.94 | 26.47 | 0.0002 |
+| ihp-sg13g2 | sg13g2_nand3_1 | 196 | 23.92 | 21.44 | 0.1338 |
 
 The flip-flop transient carries two rising clock edges, at the kit's smallest and largest
 clock slew and at the smallest and largest load of its clock to Q table, in a window that
@@ -52,10 +52,10 @@ transient of the grid in section 6.
 
 | Kit | Cell | Slew (ps) | Load (fF) | Window (ns) | CPU a transient, runs (s) | Median (s) |
 |-----|------|----------:|----------:|------------:|---------------------------|-----------:|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.29 | 0.98, 0.99, 0.94 | 0.98 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.25 | 0.98, 0.87, 0.91 | 0.91 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 27.11 | 0.95, 1.02, 0.84 | 0.95 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 39.07 | 1.23, 1.00, 1.02 | 1.02 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.54 | 1.53, 1.32, 1.86 | 1.53 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.50 | 1.68, 1.61, 1.54 | 1.61 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 50.65 | 1.84, 1.96, 2.08 | 1.96 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 62.60 | 1.84, 2.19, 1.73 | 1.84 |
 
 The flip-flop's first grid round was simulated too: clock edge transients at every point,
 edge midpoint and centre of the kit's clock to Q grid, at 0 and 200 mV, judged as grid.py
@@ -63,7 +63,7 @@ judges a round. The splits are the rows and columns that round would add.
 
 | Kit | Cell | Kit grid | Points | Transients | CPU (min) | Rows added | Columns added | Worst over half the bound | At |
 |-----|------|----------|-------:|-----------:|----------:|-----------:|--------------:|--------------------------:|----|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 5.8 | 1 | 1 | 1.07 | slew 1885 ps, load 12.2 fF |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 11.9 | 0 | 0 | 1.00 | slew 1885 ps, load 12.2 fF |
 
 ## 3. Summary
 
@@ -71,12 +71,12 @@ The figures that step 2 of the build order asks for are gathered below from sect
 
 | Figure | Value |
 |--------|------:|
-| ratio to one ngspice process per transient, inv_8 | 114.1 |
-| model load share of a session, sky130A (%) | 2.96 |
-| model load share of a session, ihp-sg13g2 (%) | 2.57 |
-| CI on 2 cores, wall (min) | 18.4 |
-| CI on 2 cores, CPU (min) | 32.9 |
-| locked CI sample on 2 cores, estimate (CPU min) | 100.3 |
+| ratio to one ngspice process per transient, inv_8 | 122.5 |
+| model load share of a session, sky130A (%) | 2.43 |
+| model load share of a session, ihp-sg13g2 (%) | 1.60 |
+| CI on 2 cores, wall (min) | 48.4 |
+| CI on 2 cores, CPU (min) | 84.9 |
+| locked CI sample on 2 cores, estimate (CPU min) | 158.0 |
 
 ## 4. Sessions of the full build
 
@@ -88,367 +88,335 @@ both kits' records when one process sweeps both.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes | Longest session (s) | Peak memory (MB) | ms a transient |
 |-----|------|-------|---------:|-----------:|-------------:|--------------------:|-----------------:|---------------:|
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.1 | 27 | 226 | 38 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.5 | 61 | 236 | 39 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.7 | 20 | 236 | 42 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.3 | 19 | 236 | 31 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.0 | 37 | 247 | 25 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 5 | 15771 | 7.2 | 106 | 462 | 27 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0 | 6 | 6084 | 18.1 | 235 | 192 | 179 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1 | 6 | 1144 | 3.7 | 75 | 236 | 192 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid2 | 1 | 208 | 0.6 | 35 | 236 | 167 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout | 6 | 5454 | 10.5 | 141 | 222 | 115 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep | 9 | 22344 | 57.0 | 410 | 455 | 153 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.5 | 29 | 221 | 83 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.6 | 38 | 235 | 69 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.6 | 37 | 236 | 53 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.5 | 33 | 236 | 54 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 0.7 | 40 | 182 | 43 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 5.2 | 160 | 273 | 52 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0 | 3 | 2028 | 2.1 | 56 | 179 | 61 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1 | 3 | 624 | 1.0 | 23 | 236 | 96 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2 | 3 | 312 | 0.6 | 13 | 236 | 113 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout | 3 | 2190 | 1.6 | 36 | 236 | 45 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep | 3 | 8820 | 8.3 | 196 | 378 | 57 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.1 | 8 | 232 | 62 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 0.6 | 7 | 236 | 45 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 6 | 608 | 0.4 | 5 | 236 | 37 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.2 | 6 | 236 | 52 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.2 | 4 | 236 | 40 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 0.8 | 6 | 248 | 34 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 59 | 8610 | 6.8 | 11 | 472 | 47 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0 | 10 | 1352 | 1.9 | 16 | 220 | 83 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1 | 13 | 1808 | 2.7 | 18 | 236 | 88 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2 | 6 | 640 | 0.8 | 9 | 236 | 72 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3 | 4 | 368 | 0.5 | 8 | 236 | 74 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4 | 5 | 584 | 0.9 | 11 | 236 | 89 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout | 24 | 3498 | 3.8 | 14 | 248 | 65 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep | 92 | 13524 | 18.6 | 19 | 472 | 82 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.5 | 45 | 204 | 52 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.9 | 81 | 216 | 51 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 1.1 | 31 | 216 | 69 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.6 | 35 | 216 | 58 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.1 | 122 | 243 | 50 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 5 | 15771 | 11.1 | 161 | 394 | 42 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0 | 6 | 6084 | 21.9 | 301 | 175 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1 | 6 | 1144 | 5.5 | 106 | 216 | 288 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid2 | 1 | 208 | 0.8 | 50 | 216 | 241 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout | 6 | 5454 | 21.8 | 354 | 237 | 240 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep | 9 | 22344 | 79.1 | 604 | 390 | 213 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.5 | 33 | 203 | 97 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.8 | 51 | 216 | 93 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.0 | 62 | 216 | 90 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 1.0 | 59 | 216 | 97 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.3 | 128 | 197 | 86 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 8.2 | 254 | 216 | 82 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0 | 3 | 2028 | 3.1 | 76 | 163 | 91 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1 | 3 | 624 | 1.3 | 30 | 216 | 126 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2 | 3 | 312 | 0.9 | 19 | 216 | 171 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout | 3 | 2190 | 3.3 | 115 | 239 | 91 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep | 3 | 8820 | 13.1 | 314 | 327 | 89 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.6 | 14 | 102 | 94 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 1.3 | 16 | 108 | 111 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 3 | 228 | 0.3 | 8 | 109 | 89 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 228 | 0.4 | 9 | 109 | 98 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 4 | 320 | 0.5 | 9 | 109 | 95 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 9 | 1179 | 2.5 | 20 | 267 | 126 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 48 | 7182 | 14.0 | 25 | 402 | 117 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0 | 10 | 1352 | 4.4 | 35 | 101 | 197 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1 | 12 | 1536 | 5.1 | 33 | 107 | 199 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2 | 6 | 624 | 2.0 | 32 | 109 | 192 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3 | 4 | 320 | 0.9 | 16 | 109 | 165 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4 | 3 | 368 | 1.0 | 25 | 109 | 160 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout | 22 | 3156 | 10.9 | 39 | 262 | 208 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep | 81 | 12012 | 41.7 | 37 | 402 | 208 |
 
 The sessions one by one are listed below.
 
 | Kit | Cell | Deck | Transients | Core-minutes | Wall (s) | Peak memory (MB) |
 |-----|------|------|-----------:|-------------:|---------:|-----------------:|
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_SUM_0 | 1352 | 3.86 | 235 | 138 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_SUM_0 | 1352 | 3.74 | 228 | 146 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_SUM_0 | 1352 | 3.50 | 214 | 146 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_B1_to_Y_0 | 1014 | 0.44 | 27 | 154 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A0_to_X_0 | 676 | 0.55 | 33 | 154 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A1_to_X_0 | 676 | 0.61 | 37 | 158 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_S_to_X_0 | 676 | 0.92 | 56 | 179 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_COUT_0 | 676 | 2.46 | 150 | 180 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_COUT_0 | 676 | 2.37 | 145 | 182 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_COUT_0 | 676 | 2.21 | 135 | 192 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0 | 338 | 0.47 | 29 | 221 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A1_to_Y_0 | 338 | 0.31 | 19 | 221 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A2_to_Y_0 | 338 | 0.31 | 19 | 226 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_B1_to_Y_0 | 1884 | 1.00 | 61 | 235 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0 | 544 | 0.62 | 38 | 235 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_SUM_0 | 416 | 1.25 | 75 | 235 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A1_to_Y_0 | 208 | 0.24 | 14 | 235 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A0_to_X_0 | 208 | 0.33 | 20 | 235 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A1_to_X_0 | 208 | 0.29 | 18 | 235 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_S_to_X_0 | 208 | 0.38 | 23 | 236 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_SUM_0 | 208 | 0.75 | 45 | 236 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_SUM_0 | 208 | 0.63 | 38 | 236 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A2_to_Y_0 | 156 | 0.21 | 13 | 236 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_COUT_0 | 104 | 0.38 | 23 | 236 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_COUT_0 | 104 | 0.34 | 20 | 236 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_COUT_0 | 104 | 0.31 | 19 | 236 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0 | 684 | 0.61 | 37 | 236 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_B1_to_Y_0 | 552 | 0.32 | 20 | 236 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A1_to_Y_0 | 304 | 0.20 | 12 | 236 |
-| sky130A | sky130_fd_sc_hd__fa_1 | grid2_CIN_to_SUM_0 | 208 | 0.58 | 35 | 236 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A2_to_Y_0 | 136 | 0.17 | 10 | 236 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A0_to_X_0 | 104 | 0.16 | 10 | 236 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A1_to_X_0 | 104 | 0.21 | 13 | 236 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_S_to_X_0 | 104 | 0.22 | 13 | 236 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.54 | 33 | 236 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3_B1_to_Y_0 | 600 | 0.31 | 19 | 236 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_0 | 3822 | 1.53 | 94 | 273 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_1 | 3822 | 1.67 | 103 | 273 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_2 | 3822 | 1.73 | 106 | 273 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 2.63 | 160 | 273 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 2.58 | 156 | 273 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A0_to_X_0 | 2940 | 2.55 | 155 | 273 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A1_to_X_0 | 2940 | 2.52 | 153 | 363 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_S_to_X_0 | 2940 | 3.23 | 196 | 378 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_0 | 2646 | 6.52 | 393 | 378 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_1 | 2646 | 6.79 | 410 | 393 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_0 | 2646 | 6.24 | 377 | 393 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_1 | 2646 | 6.30 | 380 | 393 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A1_to_Y_0 | 2457 | 1.19 | 73 | 393 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_COUT_0 | 2352 | 6.75 | 407 | 394 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_COUT_0 | 2352 | 6.41 | 387 | 394 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_COUT_0 | 2352 | 6.35 | 383 | 444 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_0 | 2352 | 5.82 | 352 | 455 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_1 | 2352 | 5.79 | 349 | 455 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A2_to_Y_0 | 1848 | 1.10 | 67 | 462 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_B1_to_Y_0 | 1791 | 0.61 | 37 | 163 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_SUM_0 | 1260 | 2.33 | 141 | 163 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_SUM_0 | 1236 | 2.29 | 138 | 163 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_SUM_0 | 984 | 1.70 | 102 | 171 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout_A_to_Y_0 | 915 | 0.66 | 40 | 182 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A0_to_X_0 | 834 | 0.57 | 35 | 182 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A1_to_X_0 | 834 | 0.59 | 36 | 210 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_COUT_0 | 690 | 1.39 | 84 | 212 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_COUT_0 | 660 | 1.43 | 86 | 214 |
-| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_COUT_0 | 624 | 1.35 | 81 | 222 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_S_to_X_0 | 522 | 0.48 | 29 | 236 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A1_to_Y_0 | 402 | 0.22 | 13 | 240 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A2_to_Y_0 | 315 | 0.21 | 13 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_4 | 136 | 0.15 | 10 | 96 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_4 | 136 | 0.13 | 8 | 96 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_0 | 135 | 0.18 | 11 | 96 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_1 | 135 | 0.16 | 10 | 96 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_2 | 135 | 0.17 | 11 | 96 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_3 | 135 | 0.19 | 12 | 96 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_0 | 135 | 0.17 | 10 | 178 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_1 | 135 | 0.21 | 13 | 181 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_2 | 135 | 0.25 | 16 | 192 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_3 | 135 | 0.26 | 16 | 220 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1 | 113 | 0.11 | 6 | 226 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_2 | 113 | 0.11 | 7 | 227 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1 | 113 | 0.13 | 8 | 230 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_2 | 113 | 0.13 | 8 | 230 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1 | 113 | 0.13 | 8 | 231 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_2 | 113 | 0.11 | 7 | 232 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0 | 112 | 0.09 | 6 | 232 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_0 | 112 | 0.10 | 6 | 232 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0 | 112 | 0.13 | 8 | 232 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_0 | 148 | 0.29 | 18 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_1 | 148 | 0.27 | 16 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_2 | 148 | 0.23 | 14 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_3 | 148 | 0.21 | 13 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_4 | 148 | 0.19 | 11 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_5 | 148 | 0.20 | 12 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_2 | 132 | 0.18 | 11 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_4 | 132 | 0.17 | 10 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_6 | 132 | 0.16 | 10 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_0 | 131 | 0.20 | 12 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_1 | 131 | 0.20 | 12 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_3 | 131 | 0.20 | 12 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_5 | 131 | 0.16 | 10 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_2 | 126 | 0.08 | 5 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0 | 125 | 0.11 | 7 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1 | 125 | 0.08 | 5 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0 | 116 | 0.09 | 6 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1 | 116 | 0.08 | 5 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0 | 116 | 0.09 | 6 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1 | 116 | 0.10 | 6 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0 | 144 | 0.09 | 5 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_0 | 122 | 0.16 | 9 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_1 | 122 | 0.14 | 8 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_2 | 122 | 0.15 | 9 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_3 | 122 | 0.12 | 7 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_2 | 102 | 0.07 | 4 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0 | 101 | 0.06 | 4 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_1 | 101 | 0.07 | 4 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0 | 80 | 0.05 | 3 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_1 | 80 | 0.05 | 3 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_0 | 76 | 0.11 | 7 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_1 | 76 | 0.09 | 6 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_0 | 108 | 0.12 | 7 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_1 | 108 | 0.11 | 7 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0 | 92 | 0.10 | 6 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0 | 92 | 0.08 | 5 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3_C_to_Y_0 | 84 | 0.06 | 4 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_0 | 76 | 0.09 | 6 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_1 | 76 | 0.13 | 8 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_1 | 123 | 0.18 | 11 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_2 | 123 | 0.17 | 10 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_A_to_X_0 | 122 | 0.18 | 11 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_0 | 108 | 0.16 | 10 | 236 |
-| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_1 | 108 | 0.17 | 10 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0 | 92 | 0.05 | 3 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 92 | 0.07 | 4 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_1 | 92 | 0.06 | 4 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 149 | 0.10 | 6 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 149 | 0.13 | 8 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.14 | 9 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 149 | 0.14 | 8 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.14 | 9 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 149 | 0.11 | 7 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.10 | 6 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 149 | 0.11 | 7 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.11 | 7 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 149 | 0.13 | 8 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 149 | 0.14 | 8 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.12 | 8 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 149 | 0.12 | 8 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.10 | 6 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 149 | 0.11 | 7 | 266 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_17 | 149 | 0.13 | 8 | 370 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_18 | 149 | 0.11 | 7 | 386 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_19 | 149 | 0.14 | 8 | 393 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_20 | 149 | 0.15 | 9 | 393 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_21 | 149 | 0.10 | 6 | 394 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 148 | 0.14 | 9 | 444 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 148 | 0.18 | 11 | 449 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_0 | 147 | 0.20 | 12 | 462 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_1 | 147 | 0.14 | 8 | 462 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_2 | 147 | 0.16 | 9 | 462 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_3 | 147 | 0.17 | 10 | 462 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_4 | 147 | 0.22 | 14 | 463 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_5 | 147 | 0.22 | 13 | 464 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_6 | 147 | 0.22 | 13 | 464 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_7 | 147 | 0.17 | 10 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_8 | 147 | 0.25 | 15 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_9 | 147 | 0.27 | 16 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_10 | 147 | 0.24 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_11 | 147 | 0.23 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_12 | 147 | 0.26 | 15 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_13 | 147 | 0.27 | 16 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_14 | 147 | 0.21 | 13 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_15 | 147 | 0.30 | 18 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_16 | 147 | 0.27 | 16 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_17 | 147 | 0.30 | 18 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_18 | 147 | 0.30 | 18 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_19 | 147 | 0.31 | 19 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_20 | 147 | 0.32 | 19 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_21 | 147 | 0.28 | 17 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_22 | 147 | 0.25 | 15 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_23 | 147 | 0.24 | 15 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_24 | 147 | 0.22 | 13 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_25 | 147 | 0.25 | 15 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_26 | 147 | 0.22 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_27 | 147 | 0.20 | 12 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_28 | 147 | 0.20 | 12 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_29 | 147 | 0.23 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_30 | 147 | 0.23 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_31 | 147 | 0.23 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_32 | 147 | 0.22 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_33 | 147 | 0.19 | 11 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_34 | 147 | 0.26 | 16 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_35 | 147 | 0.21 | 13 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_36 | 147 | 0.25 | 15 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_37 | 147 | 0.21 | 13 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_38 | 147 | 0.19 | 11 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_39 | 147 | 0.24 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_40 | 147 | 0.27 | 16 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_41 | 147 | 0.17 | 10 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_42 | 147 | 0.23 | 14 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_43 | 147 | 0.16 | 10 | 471 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_0 | 147 | 0.20 | 12 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_1 | 147 | 0.21 | 14 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_2 | 147 | 0.21 | 13 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_3 | 147 | 0.18 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_4 | 147 | 0.19 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_5 | 147 | 0.22 | 13 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_6 | 147 | 0.19 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_7 | 147 | 0.24 | 14 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_8 | 147 | 0.16 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_9 | 147 | 0.20 | 12 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_10 | 147 | 0.15 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_11 | 147 | 0.19 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_12 | 147 | 0.20 | 12 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_13 | 147 | 0.16 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_14 | 147 | 0.17 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_15 | 147 | 0.17 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_16 | 147 | 0.21 | 13 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_17 | 147 | 0.14 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_18 | 147 | 0.19 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_19 | 147 | 0.16 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_20 | 147 | 0.15 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_21 | 147 | 0.16 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_22 | 147 | 0.17 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_23 | 147 | 0.16 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_24 | 147 | 0.16 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_25 | 147 | 0.20 | 12 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_26 | 147 | 0.14 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_27 | 147 | 0.18 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_28 | 147 | 0.17 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_29 | 147 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_30 | 147 | 0.15 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_31 | 147 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_32 | 147 | 0.18 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_33 | 147 | 0.17 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_34 | 147 | 0.17 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_35 | 147 | 0.19 | 12 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_36 | 147 | 0.16 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_37 | 147 | 0.19 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_38 | 147 | 0.17 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_39 | 147 | 0.19 | 12 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_40 | 147 | 0.16 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_41 | 147 | 0.16 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_42 | 147 | 0.18 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_43 | 147 | 0.16 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_44 | 147 | 0.21 | 13 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_45 | 147 | 0.15 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_46 | 147 | 0.18 | 11 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_47 | 147 | 0.16 | 10 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 145 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 145 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 145 | 0.10 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 145 | 0.10 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 145 | 0.15 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_15 | 145 | 0.15 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 144 | 0.08 | 5 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 144 | 0.09 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 144 | 0.10 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 144 | 0.11 | 7 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 144 | 0.09 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 144 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 144 | 0.10 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 144 | 0.09 | 5 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 144 | 0.12 | 7 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 144 | 0.10 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 144 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 144 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 144 | 0.07 | 4 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 144 | 0.10 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 144 | 0.09 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 144 | 0.11 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 144 | 0.09 | 5 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_17 | 144 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_18 | 144 | 0.13 | 8 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_19 | 144 | 0.12 | 7 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_20 | 144 | 0.07 | 4 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 144 | 0.09 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 144 | 0.09 | 5 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 144 | 0.09 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 144 | 0.10 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 144 | 0.16 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 144 | 0.15 | 9 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 144 | 0.11 | 7 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 144 | 0.09 | 5 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 144 | 0.11 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_14 | 144 | 0.09 | 6 | 472 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_1 | 149 | 0.23 | 14 | 153 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_3 | 149 | 0.16 | 10 | 153 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_5 | 149 | 0.23 | 14 | 153 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_7 | 149 | 0.12 | 7 | 209 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_9 | 149 | 0.16 | 10 | 238 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_11 | 149 | 0.14 | 8 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_0 | 148 | 0.15 | 9 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_2 | 148 | 0.13 | 8 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_4 | 148 | 0.16 | 10 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_6 | 148 | 0.15 | 9 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_8 | 148 | 0.16 | 10 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_10 | 148 | 0.14 | 8 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_0 | 143 | 0.17 | 10 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_1 | 143 | 0.16 | 10 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_2 | 143 | 0.14 | 9 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_3 | 143 | 0.15 | 9 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_4 | 143 | 0.15 | 9 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_5 | 143 | 0.17 | 11 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_6 | 143 | 0.16 | 11 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_7 | 143 | 0.14 | 9 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_8 | 143 | 0.16 | 10 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_9 | 143 | 0.16 | 10 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_10 | 143 | 0.16 | 12 | 247 |
-| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_11 | 143 | 0.15 | 9 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_1 | 130 | 0.08 | 5 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_2 | 130 | 0.09 | 6 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_3 | 130 | 0.08 | 5 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_0 | 129 | 0.07 | 5 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_0 | 127 | 0.07 | 5 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_1 | 127 | 0.07 | 4 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_2 | 127 | 0.07 | 5 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_1 | 121 | 0.06 | 4 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_2 | 121 | 0.06 | 4 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_3 | 121 | 0.06 | 4 | 248 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_0 | 120 | 0.06 | 4 | 248 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_SUM_0 | 1352 | 5.00 | 301 | 138 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_SUM_0 | 1352 | 4.36 | 262 | 138 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_SUM_0 | 1352 | 4.33 | 261 | 138 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_B1_to_Y_0 | 1014 | 0.74 | 45 | 138 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A0_to_X_0 | 676 | 0.90 | 54 | 138 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_A1_to_X_0 | 676 | 0.92 | 56 | 138 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid0_S_to_X_0 | 676 | 1.26 | 76 | 163 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_A_to_COUT_0 | 676 | 2.79 | 167 | 164 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_B_to_COUT_0 | 676 | 2.80 | 168 | 165 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid0_CIN_to_COUT_0 | 676 | 2.62 | 157 | 175 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0_A_to_Y_0 | 338 | 0.55 | 33 | 203 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A1_to_Y_0 | 338 | 0.34 | 21 | 203 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0_A2_to_Y_0 | 338 | 0.37 | 22 | 204 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_B1_to_Y_0 | 1884 | 1.34 | 81 | 216 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1_A_to_Y_0 | 544 | 0.85 | 51 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_SUM_0 | 416 | 1.76 | 106 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A1_to_Y_0 | 208 | 0.29 | 17 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A0_to_X_0 | 208 | 0.41 | 25 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_A1_to_X_0 | 208 | 0.40 | 24 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid1_S_to_X_0 | 208 | 0.50 | 30 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_SUM_0 | 208 | 0.98 | 59 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_SUM_0 | 208 | 0.92 | 56 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1_A2_to_Y_0 | 156 | 0.28 | 17 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_A_to_COUT_0 | 104 | 0.64 | 39 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_B_to_COUT_0 | 104 | 0.63 | 38 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid1_CIN_to_COUT_0 | 104 | 0.56 | 34 | 216 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2_A_to_Y_0 | 684 | 1.03 | 62 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_B1_to_Y_0 | 552 | 0.51 | 31 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A1_to_Y_0 | 304 | 0.37 | 22 | 216 |
+| sky130A | sky130_fd_sc_hd__fa_1 | grid2_CIN_to_SUM_0 | 208 | 0.83 | 50 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2_A2_to_Y_0 | 136 | 0.26 | 16 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A0_to_X_0 | 104 | 0.29 | 18 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_A1_to_X_0 | 104 | 0.28 | 17 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | grid2_S_to_X_0 | 104 | 0.32 | 19 | 216 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.98 | 59 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3_B1_to_Y_0 | 600 | 0.58 | 35 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_0 | 3822 | 2.64 | 161 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_1 | 3822 | 2.63 | 161 | 216 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_2 | 3822 | 2.61 | 159 | 216 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 4.19 | 254 | 216 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 4.05 | 246 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A0_to_X_0 | 2940 | 3.92 | 238 | 216 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A1_to_X_0 | 2940 | 4.05 | 246 | 327 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_S_to_X_0 | 2940 | 5.16 | 314 | 327 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_0 | 2646 | 9.34 | 604 | 327 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_1 | 2646 | 9.25 | 602 | 332 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_0 | 2646 | 8.54 | 555 | 338 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_1 | 2646 | 8.87 | 581 | 338 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A1_to_Y_0 | 2457 | 1.78 | 116 | 338 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_COUT_0 | 2352 | 9.07 | 604 | 338 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_COUT_0 | 2352 | 8.80 | 595 | 338 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_COUT_0 | 2352 | 8.44 | 567 | 381 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_0 | 2352 | 8.16 | 549 | 384 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_1 | 2352 | 8.65 | 573 | 390 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A2_to_Y_0 | 1848 | 1.42 | 94 | 394 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_B1_to_Y_0 | 1791 | 1.24 | 122 | 197 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_SUM_0 | 1260 | 4.72 | 350 | 197 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_SUM_0 | 1236 | 4.83 | 354 | 197 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_SUM_0 | 984 | 3.44 | 267 | 197 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout_A_to_Y_0 | 915 | 1.31 | 128 | 197 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A0_to_X_0 | 834 | 1.14 | 112 | 197 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_A1_to_X_0 | 834 | 1.18 | 115 | 197 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_CIN_to_COUT_0 | 690 | 2.91 | 242 | 197 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_COUT_0 | 660 | 3.06 | 203 | 232 |
+| sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_COUT_0 | 624 | 2.83 | 187 | 237 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | holdout_S_to_X_0 | 522 | 0.99 | 76 | 239 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A1_to_Y_0 | 402 | 0.41 | 30 | 240 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A2_to_Y_0 | 315 | 0.42 | 25 | 243 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_4 | 136 | 0.49 | 33 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_4 | 136 | 0.43 | 31 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_0 | 135 | 0.47 | 31 | 96 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_1 | 135 | 0.50 | 34 | 98 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_2 | 135 | 0.51 | 34 | 99 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_3 | 135 | 0.50 | 35 | 99 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_0 | 135 | 0.41 | 28 | 100 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_1 | 135 | 0.38 | 26 | 100 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_2 | 135 | 0.36 | 25 | 100 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_3 | 135 | 0.38 | 26 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_1 | 113 | 0.16 | 11 | 101 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_2 | 113 | 0.18 | 12 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_1 | 113 | 0.16 | 11 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_2 | 113 | 0.17 | 11 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_1 | 113 | 0.18 | 12 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_2 | 113 | 0.20 | 14 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_A_to_Y_0 | 112 | 0.16 | 11 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_B_to_Y_0 | 112 | 0.19 | 12 | 102 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0_C_to_Y_0 | 112 | 0.18 | 11 | 102 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_2 | 132 | 0.43 | 29 | 103 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_4 | 132 | 0.42 | 28 | 103 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_6 | 132 | 0.39 | 27 | 103 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_0 | 131 | 0.46 | 30 | 104 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_1 | 131 | 0.47 | 33 | 105 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_3 | 131 | 0.44 | 30 | 105 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_A_to_X_5 | 131 | 0.44 | 29 | 106 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_4 | 124 | 0.39 | 28 | 106 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_0 | 123 | 0.43 | 30 | 106 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_1 | 123 | 0.41 | 28 | 106 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_2 | 123 | 0.42 | 28 | 106 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid1_B_to_X_3 | 123 | 0.42 | 28 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_0 | 116 | 0.20 | 14 | 107 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_A_to_Y_1 | 116 | 0.21 | 14 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_0 | 116 | 0.21 | 13 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_B_to_Y_1 | 116 | 0.22 | 16 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_0 | 116 | 0.21 | 15 | 108 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1_C_to_Y_1 | 116 | 0.23 | 15 | 108 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_0 | 118 | 0.41 | 32 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_1 | 118 | 0.37 | 28 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_2 | 118 | 0.39 | 30 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_B_to_X_3 | 118 | 0.30 | 20 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_A_to_Y_0 | 76 | 0.11 | 7 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_B_to_Y_0 | 76 | 0.11 | 7 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2_C_to_Y_0 | 76 | 0.12 | 8 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_0 | 76 | 0.27 | 17 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid2_A_to_X_1 | 76 | 0.25 | 16 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_0 | 84 | 0.23 | 15 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_B_to_X_1 | 84 | 0.23 | 16 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_A_to_Y_0 | 76 | 0.11 | 8 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_B_to_Y_0 | 76 | 0.13 | 9 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3_C_to_Y_0 | 76 | 0.13 | 9 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_0 | 76 | 0.21 | 13 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid3_A_to_X_1 | 76 | 0.21 | 13 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_1 | 123 | 0.32 | 25 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_2 | 123 | 0.32 | 23 | 109 |
+| ihp-sg13g2 | sg13g2_xor2_1 | grid4_B_to_X_0 | 122 | 0.34 | 23 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_0 | 80 | 0.11 | 7 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_1 | 80 | 0.12 | 8 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 80 | 0.13 | 9 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_1 | 80 | 0.15 | 9 | 109 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 150 | 0.28 | 23 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 150 | 0.28 | 22 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 150 | 0.29 | 19 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 150 | 0.29 | 20 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 150 | 0.28 | 20 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 150 | 0.28 | 21 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 150 | 0.29 | 23 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 150 | 0.27 | 21 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 150 | 0.32 | 23 | 331 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 150 | 0.35 | 25 | 331 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 150 | 0.33 | 24 | 331 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 150 | 0.35 | 25 | 331 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 150 | 0.33 | 25 | 331 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 150 | 0.34 | 24 | 331 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 150 | 0.29 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 150 | 0.26 | 18 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 150 | 0.29 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 150 | 0.29 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 150 | 0.32 | 21 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 150 | 0.32 | 21 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 150 | 0.29 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 150 | 0.31 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 150 | 0.29 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 150 | 0.29 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 149 | 0.27 | 18 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 149 | 0.29 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 149 | 0.29 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 149 | 0.26 | 17 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 149 | 0.27 | 17 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 149 | 0.29 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 149 | 0.28 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 149 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 149 | 0.26 | 18 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 149 | 0.26 | 17 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 149 | 0.29 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.29 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.30 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.29 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.29 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 149 | 0.31 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.29 | 20 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.26 | 17 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_1 | 149 | 0.45 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_2 | 149 | 0.50 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_3 | 149 | 0.46 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_4 | 149 | 0.51 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_5 | 149 | 0.49 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_6 | 149 | 0.51 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_7 | 149 | 0.53 | 36 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_8 | 149 | 0.53 | 36 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_9 | 149 | 0.47 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_10 | 149 | 0.47 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_12 | 149 | 0.50 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_13 | 149 | 0.51 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_14 | 149 | 0.44 | 29 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_15 | 149 | 0.54 | 37 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_16 | 149 | 0.50 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_17 | 149 | 0.55 | 36 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_18 | 149 | 0.50 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_19 | 149 | 0.56 | 37 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_20 | 149 | 0.51 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_21 | 149 | 0.50 | 30 | 172 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_23 | 149 | 0.54 | 35 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_24 | 149 | 0.48 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_25 | 149 | 0.54 | 35 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_26 | 149 | 0.50 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_27 | 149 | 0.53 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_28 | 149 | 0.52 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_29 | 149 | 0.52 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_30 | 149 | 0.55 | 35 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_31 | 149 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_32 | 149 | 0.54 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_34 | 149 | 0.53 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_35 | 149 | 0.50 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_36 | 149 | 0.55 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_37 | 149 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_38 | 149 | 0.53 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_39 | 149 | 0.49 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_40 | 149 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_41 | 149 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_42 | 149 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_43 | 149 | 0.47 | 28 | 180 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_1 | 148 | 0.52 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_3 | 148 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_5 | 148 | 0.50 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_7 | 148 | 0.57 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_8 | 148 | 0.52 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_10 | 148 | 0.50 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_12 | 148 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_14 | 148 | 0.48 | 29 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_15 | 148 | 0.52 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_17 | 148 | 0.50 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_19 | 148 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_21 | 148 | 0.49 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_22 | 148 | 0.49 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_24 | 148 | 0.51 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_26 | 148 | 0.51 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_28 | 148 | 0.54 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_29 | 148 | 0.49 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_31 | 148 | 0.55 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_33 | 148 | 0.53 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_35 | 148 | 0.56 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_36 | 148 | 0.49 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_0 | 148 | 0.50 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_11 | 148 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_22 | 148 | 0.46 | 28 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_33 | 148 | 0.46 | 28 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_0 | 147 | 0.55 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_2 | 147 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_4 | 147 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_6 | 147 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_9 | 147 | 0.52 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_11 | 147 | 0.52 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_13 | 147 | 0.52 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_16 | 147 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_18 | 147 | 0.53 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_20 | 147 | 0.50 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_23 | 147 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_25 | 147 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_27 | 147 | 0.51 | 31 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_30 | 147 | 0.57 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_32 | 147 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_34 | 147 | 0.53 | 32 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_0 | 144 | 0.51 | 39 | 230 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_1 | 144 | 0.50 | 32 | 241 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_2 | 144 | 0.56 | 34 | 244 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_3 | 144 | 0.50 | 30 | 247 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_4 | 144 | 0.57 | 35 | 251 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_5 | 144 | 0.40 | 24 | 251 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_6 | 144 | 0.38 | 23 | 252 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_7 | 144 | 0.47 | 29 | 255 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_8 | 144 | 0.47 | 29 | 255 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_9 | 144 | 0.46 | 28 | 255 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_0 | 143 | 0.50 | 31 | 256 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_1 | 143 | 0.57 | 34 | 256 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_2 | 143 | 0.43 | 26 | 256 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_3 | 143 | 0.45 | 27 | 257 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_4 | 143 | 0.54 | 33 | 259 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_5 | 143 | 0.55 | 33 | 259 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_6 | 143 | 0.50 | 31 | 260 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_7 | 143 | 0.48 | 30 | 260 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_8 | 143 | 0.57 | 35 | 260 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_9 | 143 | 0.57 | 36 | 261 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_10 | 143 | 0.48 | 31 | 261 |
+| ihp-sg13g2 | sg13g2_xor2_1 | holdout_B_to_X_11 | 143 | 0.47 | 31 | 262 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_0 | 138 | 0.27 | 18 | 262 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_1 | 138 | 0.28 | 18 | 265 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_A_to_Y_2 | 138 | 0.28 | 18 | 267 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_0 | 138 | 0.29 | 19 | 267 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_1 | 138 | 0.32 | 20 | 267 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_B_to_Y_2 | 138 | 0.32 | 20 | 267 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_0 | 117 | 0.24 | 15 | 267 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_1 | 117 | 0.22 | 14 | 267 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_2 | 117 | 0.26 | 16 | 267 |
 
 ## 5. Numerical options
 
@@ -460,57 +428,57 @@ re-simulation.
 | Configuration | Grid points | Median difference (%) | Worst (%) | Worst (ps) | Worst item |
 |---------------|------------:|----------------------:|----------:|-----------:|------------|
 | sky130_hd_aged | 68 | 0.01 | 0.24 | 4.39 | sky130_fd_sc_hd__mux2_1/tt_fresh/slew/S-X~neg/rise |
-| sg13g2_aged | 36 | 0.02 | 0.19 | 1.24 | sg13g2_xor2_1/tt_fresh/slew/A-X/rise |
+| sg13g2_aged | 36 | 0.00 | 0.07 | 0.78 | sg13g2_xor2_1/tt_fresh/slew/A-X@B/rise |
 
 signoff's reference check compares the fresh tables with the kit's own at tt_fresh.
 
 | Configuration | Figure | Median error (%) |
 |---------------|--------|-----------------:|
 | sky130_hd_aged | kit_median_error_tt_fresh_extracted_pct | 6.89 |
-| sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 2.29 |
+| sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 1.46 |
 
 ## 6. CI on 2 cores
 
-`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 5263d89, pinned to two cores, with an empty HOME.
+`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 4110f35, pinned to two cores, with an empty HOME.
 make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.
 
 | Step | Wall (min) | CPU (min) |
 |------|-----------:|----------:|
-| pytest | 1.6 | 2.1 |
-| ci-sweep | 5.6 | 11.1 |
-| ci-paths | 2.8 | 4.8 |
-| ci-sample | 10.4 | 19.2 |
-| signoff sky130_hd_aged | 0.3 | 0.4 |
-| signoff sky130_hd_ci | 4.6 | 8.8 |
-| signoff sg13g2_aged | 0.1 | 0.2 |
-| signoff sg13g2_ci | 0.0 | 0.1 |
-| signoff | 5.1 | 9.6 |
-| committed-paths | 0.9 | 1.6 |
-| ci | 18.4 | 32.9 |
+| pytest | 4.4 | 5.6 |
+| ci-sweep | 13.1 | 25.5 |
+| ci-paths | 7.2 | 12.9 |
+| ci-sample | 25.5 | 46.9 |
+| signoff sky130_hd_aged | 0.5 | 1.0 |
+| signoff sky130_hd_ci | 8.0 | 15.3 |
+| signoff sg13g2_aged | 0.2 | 0.4 |
+| signoff sg13g2_ci | 0.1 | 0.2 |
+| signoff | 9.0 | 17.0 |
+| committed-paths | 8.5 | 14.5 |
+| ci | 48.4 | 84.9 |
 
 The CI sample's sessions in that run are summed below by cell and stage.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes |
 |-----|------|-------|---------:|-----------:|-------------:|
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 0.8 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.1 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.5 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.3 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.0 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 1.7 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.3 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.5 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.5 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.5 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 0.7 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 1.2 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 0.7 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 7 | 840 | 0.5 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 6 | 608 | 0.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 268 | 0.2 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 3 | 276 | 0.2 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 11 | 1383 | 0.8 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 18 | 2460 | 1.6 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.7 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.9 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 1.1 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.6 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.3 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 3.6 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.9 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.1 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.8 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.5 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 2.3 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 2.1 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 1.3 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 3 | 228 | 0.5 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 228 | 0.5 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 4 | 320 | 0.8 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 9 | 1179 | 2.8 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 14 | 2052 | 4.7 |
 
 The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on
 sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in
@@ -522,31 +490,31 @@ records for dfrbp_1.
 
 | Item | CPU (min) | Basis |
 |------|----------:|-------|
-| sky130_fd_sc_hd__a21oi_1 | 4.3 | measured, 10036 transients |
-| sky130_fd_sc_hd__inv_8 | 2.9 | measured, 3898 transients |
-| sg13g2_nand3_1 | 3.4 | measured, 5466 transients |
-| sky130_fd_sc_hd__ebufn_2 | 8.5 | estimate, 11694 transients at 42 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
-| sg13g2_dfrbp_1 | 26.8 | estimate, 1668 transients at 965 ms, 2 arc-states, 225 grid points at 2 shifts and 64 at 6 |
-| sg13g2_dfrbp_1 constraints | 100.8 | estimate, 6264 probes at 965 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
-| holdout | 12.4 | measured for the built cells (2.6 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
-| signoff | 7.4 | estimate, measured CPU a cell of each configuration times its locked cells |
-| planted faults | 4.5 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
-| timed paths | 6.4 | measured, the CI sample's libraries as write would make them and the committed libraries; the check of the sample's written libraries reads the same runs from the cache |
-| pytest | 2.1 | measured |
-| total | 179.5 | against 120 CPU-minutes, 60 minutes on 2 cores |
+| sky130_fd_sc_hd__a21oi_1 | 8.9 | measured, 10036 transients |
+| sky130_fd_sc_hd__inv_8 | 5.7 | measured, 3898 transients |
+| sg13g2_nand3_1 | 9.8 | measured, 4538 transients |
+| sky130_fd_sc_hd__ebufn_2 | 18.5 | estimate, 11694 transients at 92 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
+| sg13g2_dfrbp_1 | 36.5 | estimate, 1264 transients at 1734 ms, 2 arc-states, 169 grid points at 2 shifts and 49 at 6 |
+| sg13g2_dfrbp_1 constraints | 181.0 | estimate, 6264 probes at 1734 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
+| holdout | 22.2 | measured for the built cells (6.5 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
+| signoff | 13.4 | estimate, measured CPU a cell of each configuration times its locked cells |
+| planted faults | 7.9 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
+| timed paths | 27.4 | measured, the CI sample's libraries as write would make them and the committed libraries; the check of the sample's written libraries reads the same runs from the cache |
+| pytest | 5.6 | measured |
+| total | 336.9 | against 120 CPU-minutes, 60 minutes on 2 cores |
 
 The total is over the limit, so the levers below are costed, each added to those above it.
 None of them drops a cell, a grid point or a held-out point.
 
 | Lever | What it does | Total with it (CPU min) |
 |-------|--------------|------------------------:|
-| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 173.2 |
-| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 121.8 |
-| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 100.3 |
-| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 83.7 |
-| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 79.6 |
+| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 325.4 |
+| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 233.1 |
+| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 194.5 |
+| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 167.2 |
+| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 158.0 |
 
-With warm starts across points, interpolated searches and one-edge probes, the estimate is 100.3 CPU-minutes, under the limit. None of these levers is built yet. They are to be built with dfrbp_1's constraints in step 8, and the budget is measured again on 2 cores there.
+Even with every lever above the estimate is 158.0 CPU-minutes, over the limit, so CI on 2 cores does not fit the whole locked sample yet.
 
 ## 7. Cores shared among the kits
 
