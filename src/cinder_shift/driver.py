@@ -16,7 +16,7 @@ from .deck import OPTIONS, Edge, Thresholds, edge_sum, node, pwl_text, render_te
 from .netlist import build_netlist
 from .performance import commit
 from .spice import kit_environment, ngspice_version, run_ngspice, spiceinit_text, trouble
-from .waveform import (REBUILD_TOLERANCE, SHARES, EdgeShape, WaveformError, average_edges, close_shape, file_text,
+from .waveform import (REBUILD_TOLERANCE, SHARES, WaveformError, average_edges, close_shape, file_text,
                        edge_times, normalise_edge, read_file, rebuild_differences)
 
 LEAD_S        = 50e-12      # quiet time before the chain's first input edge
@@ -183,15 +183,14 @@ def measure(kit, build: Path) -> Measured:
     times, volts = read_trace(run_dir / TRACE)
 
     thresholds = Thresholds.from_header(kit.header)
-    edges = {}
+    edges, spans = {}, {}
     for rising, window in ((True, times < fall_start), (False, times >= fall_start)):
         lower, upper, middle = thresholds.traversed(rising)
         try:
             edges[rising] = normalise_edge(times[window], volts[window], kit.vdd_v, rising, lower, upper, middle)
+            spans[rising] = span_s(times[window], volts[window], kit.vdd_v, thresholds, rising)
         except WaveformError as error:
             raise DriverError(f"{run_dir / TRACE}: {'rising' if rising else 'falling'} edge: {error}") from None
-    spans = {rising: span_s(times[window], volts[window], kit.vdd_v, thresholds, rising)
-             for rising, window in ((True, times < fall_start), (False, times >= fall_start))}
     points = close_shape(average_edges([edges[True], edges[False]]))
     return Measured(chain, edges[True], edges[False], spans[True], spans[False], points)
 
