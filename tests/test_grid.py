@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from cinder_shift.grid import GridError, GroupGrid, store
-from cinder_shift.logic import TimingGroup
+from cinder_shift.logic import TABLE_KINDS, TimingGroup
 from cinder_shift.spice import Result
 
 PS = 1e-12
@@ -99,7 +99,7 @@ TRANSITIONS_PS = {0.0: ([80.0, 95.0, 110.0], [70.0, 81.0, 92.0]),
 
 def r19_grid(written: bool) -> GroupGrid:
     timing = TimingGroup("X", "A1", "positive_unate", None, None, ((ARC, 0), (ARC, 1)))
-    group = SimpleNamespace(name="A1_to_X", arcs=[SimpleNamespace(name=ARC, states=(0, 1))],
+    group = SimpleNamespace(name="A1_to_X", kinds=TABLE_KINDS, arcs=[SimpleNamespace(name=ARC, states=(0, 1))],
                             timings=[timing] if written else [])
     grid = GroupGrid(None, group, list(R19_SLEWS), list(R19_LOADS))
     points = grid.wanted()
@@ -132,7 +132,7 @@ def test_each_state_alone_is_a_straight_line_and_adds_nothing():
 
 def test_a_point_without_every_state_fails():
     timing = TimingGroup("X", "A1", "positive_unate", None, None, ((ARC, 0), (ARC, 1)))
-    group = SimpleNamespace(name="A1_to_X", arcs=[SimpleNamespace(name=ARC, states=(0, 1))], timings=[timing])
+    group = SimpleNamespace(name="A1_to_X", kinds=TABLE_KINDS, arcs=[SimpleNamespace(name=ARC, states=(0, 1))], timings=[timing])
     grid = GroupGrid(None, group, list(R19_SLEWS), list(R19_LOADS))
     point = grid.wanted()[0]
     results = [Result("delay", "cell", ARC, 0, edge, point.i, 0, end, "ok", 100 * PS, 50 * PS)

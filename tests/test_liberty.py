@@ -30,7 +30,7 @@ def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = 
     kit = load_kit("ihp-sg13g2" if cell.startswith("sg13g2_") else "sky130A")
     shifts = np.array(SHIFTS)
     groups = []
-    for (output, related), (arcs, _, _) in timing_groups(kit, cell).items():
+    for (output, related, timing_type), (arcs, _, _) in timing_groups(kit, cell).items():
         records = []
         for arc in arcs:
             count = len(arc.states)
@@ -47,7 +47,7 @@ def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = 
                             "states": [state.when for state in arc.states],
                             "cell_rise": delay.tolist(), "cell_fall": delay.tolist(),
                             "rise_transition": transition.tolist(), "fall_transition": transition.tolist()})
-        groups.append({"output": output, "related_pin": related, "timing_type": "combinational",
+        groups.append({"output": output, "related_pin": related, "timing_type": timing_type,
                        "index_1_s": [1e-11, 2e-11, 3e-11], "index_2_f": [1e-15, 2e-15, 3e-15], "arcs": records})
     info = kit.cell(cell)
     sweep = {"kit": kit.name, "hash": "test", "dvth_v": SHIFTS, "cells": {cell: {
@@ -146,7 +146,7 @@ def test_xor2_when_reads_back_to_its_side_state():
             assert str(timing["timing_sense"]) == "non_unate" and timing.get("sdf_cond") is None
             continue
         when = str(timing["when"]).strip('"')
-        arc, index = state_of(groupings[("X", related)][0], when)
+        arc, index = state_of(groupings[("X", related, "combinational")][0], when)
         side = arc.states[index].as_dict()
         assert str(timing["timing_sense"]) == arc.timing_sense
         assert parse(when).evaluate(side) == 1

@@ -350,10 +350,12 @@ def test_a_sense_the_function_lacks_fails():
 
 # Counts and conditions of the shipped Liberty, read from the kit
 KIT_GROUPS = [
-    ("sky130A",    "sky130_fd_sc_hd__a21oi_1", 3, {("Y", "B1"): 3}),
-    ("sky130A",    "sky130_fd_sc_hd__mux2_1",  4, {("X", "S"): 1, ("X", "A0"): 2}),
-    ("sky130A",    "sky130_fd_sc_hd__fa_1",    9, {("SUM", "CIN"): 2, ("COUT", "A"): 2}),
-    ("ihp-sg13g2", "sg13g2_xor2_1",            6, {("X", "A"): 1}),
+    ("sky130A",    "sky130_fd_sc_hd__a21oi_1", 3, {("Y", "B1", "combinational"): 3}),
+    ("sky130A",    "sky130_fd_sc_hd__mux2_1",  4, {("X", "S", "combinational"): 1, ("X", "A0", "combinational"): 2}),
+    ("sky130A",    "sky130_fd_sc_hd__fa_1",    9, {("SUM", "CIN", "combinational"): 2, ("COUT", "A", "combinational"): 2}),
+    ("sky130A",    "sky130_fd_sc_hd__ebufn_2", 3, {("Z", "A", "combinational"): 1, ("Z", "TE_B", "three_state_enable"): 1,
+                                                   ("Z", "TE_B", "three_state_disable"): 1}),
+    ("ihp-sg13g2", "sg13g2_xor2_1",            6, {("X", "A", "combinational"): 1}),
 ]
 
 
@@ -364,7 +366,7 @@ def test_grouping_matches_the_shipped_liberty(kit_name, cell, count, states):
                      for timing in kit.cell(cell).timings if "cell_rise" in timing.tables)
     groupings = timing_groups(kit, cell)
     written = sorted((output, related, group.timing_sense, group.when or "")
-                     for (output, related), (_, groups, _) in groupings.items() for group in groups)
+                     for (output, related, _), (_, groups, _) in groupings.items() for group in groups)
     assert written == shipped
     assert len(written) == count
 
@@ -375,8 +377,8 @@ def test_grouping_matches_the_shipped_liberty(kit_name, cell, count, states):
 
 def test_mux2_writes_select_twice_and_fa_sum_twice_a_pin():
     mux = timing_groups(load_kit("sky130A"), "sky130_fd_sc_hd__mux2_1")
-    assert [group.timing_sense for group in mux[("X", "S")][1]] == ["positive_unate", "negative_unate"]
+    assert [group.timing_sense for group in mux[("X", "S", "combinational")][1]] == ["positive_unate", "negative_unate"]
     adder = timing_groups(load_kit("sky130A"), "sky130_fd_sc_hd__fa_1")
     for pin in ("A", "B", "CIN"):
-        assert [group.timing_sense for group in adder[("SUM", pin)][1]] == ["positive_unate", "negative_unate"]
-        assert [group.timing_sense for group in adder[("COUT", pin)][1]] == ["positive_unate"]
+        assert [group.timing_sense for group in adder[("SUM", pin, "combinational")][1]] == ["positive_unate", "negative_unate"]
+        assert [group.timing_sense for group in adder[("COUT", pin, "combinational")][1]] == ["positive_unate"]

@@ -21,7 +21,7 @@ class CellError(Exception):
 
 @dataclass
 class ArcGroup:
-    """The arcs of one output and related pin, one per sense."""
+    """The arcs of one output, related pin and timing type, one per sense."""
     output:      str
     related_pin: str
     timing_type: str
@@ -29,10 +29,25 @@ class ArcGroup:
     index_1_s:   list[float]
     index_2_f:   list[float]
     timings:     list[logic.TimingGroup] = field(default_factory=list)
+    own_load_f:  dict[str, float] = field(default_factory=dict)   # output pin's own, per output edge
 
     @property
     def name(self) -> str:
-        return f"{self.related_pin}_to_{self.output}"
+        return group_label(self.related_pin, self.output, self.timing_type)
+
+    @property
+    def kinds(self) -> tuple[str, ...]:
+        return logic.table_kinds(self.timing_type)
+
+    @property
+    def load_free(self) -> bool:
+        """A disable holds Z by a source, so its value does not depend on the load."""
+        return self.timing_type == logic.DISABLE
+
+
+def group_label(related_pin: str, output: str, timing_type: str = logic.COMBINATIONAL) -> str:
+    label = f"{related_pin}_to_{output}"
+    return label if timing_type == logic.COMBINATIONAL else f"{label}_{timing_type}"
 
 
 @dataclass
@@ -118,52 +133,76 @@ def cell_job(kit, name: str, netlist: Path) -> CellJob:
     # arc groups on the kit's index points, in the kit's grouping
     seconds, farads = time_scale(kit), capacitance_scale(kit)
     groupings = timing_groups(kit, name, inputs)
-    for output in outputs:
-        for related in inputs:
-            if (output, related) not in groupings:
-                continue
-            arcs, timings, table = groupings[(output, related)]
-            job.groups.append(ArcGroup(output, related, "combinational", arcs,
-                                       [value * seconds for value in table.index_1],
-                                       [value * farads for value in table.index_2], timings))
+    for (output, related, timing_type), (arcs, timings, table) in groupings.items():
+        job.groups.append(ArcGroup(output, related, timing_type, arcs,
+                                   [value * seconds for value in table.index_1],
+                                   [value * farads for value in table.index_2], timings))
     if not job.groups:
         raise CellError(f"{name}: no timing arc follows from its functions")
     return job
 
 
-def timing_groups(kit, name: str, inputs: list[str] | None = None) -> dict[tuple[str, str], tuple]:
-    """(arcs, written timing groups, kit cell_rise table) for each output and related pin."""
+def three_state_outputs(job: CellJob) -> list[str]:
+    return [pin for pin in job.outputs if job.info.pins[pin].three_state]
+
+
+def external_load_f(index_2_f: float, own_f: float, where: str) -> float:
+    """The load a deck hangs on an output whose own capacitance the index counts.
+
+    OpenSTA adds a three-state output's own pin capacitance to its net's
+    load, and the kit's index_2 includes it, so the simulated load is the
+    index point less the pin's own capacitance.
+    """
+    load = index_2_f - own_f
+    if load <= 0:
+        raise CellError(f"{where}: index_2 point {index_2_f * 1e15:.4g} fF is not above the output's own "
+                        f"capacitance {own_f * 1e15:.4g} fF, so no load is left to simulate")
+    return load
+
+
+def timing_groups(kit, name: str, inputs: list[str] | None = None) -> dict[tuple[str, str, str], tuple]:
+    """(arcs, written timing groups, kit cell_rise table) for each output, related pin and timing type."""
     info = kit.cell(name)
     inputs = inputs if inputs is not None else info.inputs
     found = {}
     for output in info.outputs:
         function = info.pins[output].function
+        three_state = info.pins[output].three_state
         if not function:
             raise CellError(f"{name}: output {output} has no function")
-        arcs = logic.derive_arcs(output, function, inputs)
+        try:
+            arcs = logic.derive_arcs(output, function, inputs, three_state)
+            if three_state:
+                arcs += logic.three_state_arcs(output, function, three_state, inputs)
+        except ValueError as error:
+            raise CellError(f"{name}: {error}") from None
         for related in inputs:
-            own = [arc for arc in arcs if arc.related_pin == related]
-            if not own:
-                continue
-            timings = [timing for timing in info.timings
-                       if timing.pin == output and timing.related_pin == related and "cell_rise" in timing.tables]
-            if not timings:
-                raise CellError(f"{name}: the kit Liberty has no cell_rise table for {related} to {output}")
-            kinds = {timing.timing_type for timing in timings}
-            if kinds != {"combinational"}:
-                raise CellError(f"{name}: {related} to {output} has timing types {sorted(kinds)}, "
-                                f"not combinational alone")
-            table = timings[0].tables["cell_rise"]
-            if table.variables[:2] != ("input_net_transition", "total_output_net_capacitance"):
-                raise CellError(f"{name}: {related} to {output} table variables {table.variables} "
-                                f"are not slew then load")
-            for timing in timings[1:]:
-                other = timing.tables["cell_rise"]
-                if (other.index_1, other.index_2) != (table.index_1, table.index_2):
-                    raise CellError(f"{name}: the kit's {related} to {output} groups differ in index points")
-            try:
-                written = logic.kit_grouping(own, [(timing.timing_sense, timing.when) for timing in timings])
-            except ValueError as error:
-                raise CellError(f"{name}: {error}") from None
-            found[(output, related)] = (own, written, table)
+            for timing_type in (logic.COMBINATIONAL, logic.ENABLE, logic.DISABLE):
+                own = [arc for arc in arcs if arc.related_pin == related and arc.timing_type == timing_type]
+                timings = [timing for timing in info.timings
+                           if timing.pin == output and timing.related_pin == related
+                           and timing.timing_type == timing_type and "cell_rise" in timing.tables]
+                if not own and not timings:
+                    continue
+                where = f"{name}: {related} to {output} {timing_type}"
+                if not timings:
+                    raise CellError(f"{where}: the kit Liberty has no cell_rise table")
+                if not own:
+                    raise CellError(f"{where}: the kit writes it, but the function and three_state give no such arc")
+                table = timings[0].tables["cell_rise"]
+                if table.variables[:2] != ("input_net_transition", "total_output_net_capacitance"):
+                    raise CellError(f"{where}: table variables {table.variables} are not slew then load")
+                for timing in timings[1:]:
+                    other = timing.tables["cell_rise"]
+                    if (other.index_1, other.index_2) != (table.index_1, table.index_2):
+                        raise CellError(f"{where}: the kit's groups differ in index points")
+                try:
+                    written = logic.kit_grouping(own, [(timing.timing_sense, timing.when) for timing in timings])
+                except ValueError as error:
+                    raise CellError(f"{name}: {error}") from None
+                found[(output, related, timing_type)] = (own, written, table)
+        kinds = {timing.timing_type for timing in info.timings if timing.pin == output}
+        unknown = kinds - {logic.COMBINATIONAL, logic.ENABLE, logic.DISABLE}
+        if unknown:
+            raise CellError(f"{name}: {output} has timing types {sorted(unknown)}, which this method does not write")
     return found

@@ -240,10 +240,16 @@ def command_compare_signoff(arguments) -> None:
 
     kit = load_kit(arguments.kit)
     report = read_json(Path(arguments.report), UsageError, "run signoff first")
-    rows = signoff_agreement(load_holdout(Path(arguments.build) / kit.name), report, arguments.corner)
-    for row in rows:
+    found = signoff_agreement(load_holdout(Path(arguments.build) / kit.name), report, arguments.corner)
+    rows = [row for row in found if "skipped" not in row]
+    for row in found:
+        if "skipped" in row:
+            print(f"compare-signoff: {row['item']}: not compared, {row['skipped']} (signoff/pending, tool: row)")
+            continue
         print(f"compare-signoff: {row['item']}: holdout {row['held_ps']:.4f} ps, signoff {row['signoff_ps']:.4f} ps, "
               f"{100 * row['share']:.3f}%")
+    if not rows:
+        raise HoldoutError("no signoff value could be compared")
     misses = [row for row in rows if row["share"] > AGREEMENT_SHARE]
     if misses:
         raise HoldoutError(f"{len(misses)} of {len(rows)} values differ from signoff's re-simulation by more "

@@ -12,7 +12,7 @@ from typing import Sequence
 import numpy as np
 
 from . import PROJECT_ROOT
-from .logic import NEGATIVE_UNATE, Arc, SideState
+from .logic import COMBINATIONAL, DISABLE, DRIVER_OFF, ENABLE, NEGATIVE_UNATE, Arc, SideState
 from .spice import result_echo
 from .waveform import RAMP, EdgeShape
 
@@ -38,6 +38,14 @@ POINTS_PER_EDGE = 40         # largest time step, as a share of a half window
 # charge conservation. This one came nearest the kits' own rise and fall
 # values of the windows studied (reference report, section 4).
 CHARGE_AFTER_S  = 10e-12
+
+# Three-state outputs. An enable starts Z at the other rail through a
+# resistor large against the driver; a disable holds Z at mid-rail by a
+# source and times its current falling to a share of the driven value
+# (definition chosen by the disable study, reference report).
+HOLD_OHM        = 1e6
+RELEASE_LEVEL   = 0.5        # share of VDD at which a disable holds Z
+RELEASE_SHARE   = 0.10       # share of the driven current that ends a disable
 
 
 class DeckError(Exception):
@@ -240,6 +248,24 @@ class DeckPlan:
     blocks:     list[ShiftBlock]
     supplies:   dict[str, float] = field(default_factory=dict)
     options:    str = OPTIONS
+    own_load_f: dict[str, float] = field(default_factory=dict)   # output's own capacitance, per output edge
+
+    @property
+    def timing_type(self) -> str:
+        kinds = {run.arc.timing_type for run in self.runs}
+        if len(kinds) != 1:
+            raise DeckError(f"deck {self.name} mixes timing types {sorted(kinds)}")
+        return kinds.pop()
+
+    def load_f(self, run: DelayRun, edge: str) -> float:
+        """The load hung on the output for one output edge of a run."""
+        if not self.own_load_f:
+            return run.load_f
+        load = run.load_f - self.own_load_f[edge]
+        if load <= 0:
+            raise DeckError(f"deck {self.name}: index_2 point {run.load_f * 1e15:.4g} fF is not above "
+                            f"{run.arc.output}'s own {edge} capacitance {self.own_load_f[edge] * 1e15:.4g} fF")
+        return load
 
     @property
     def transients(self) -> int:
@@ -326,6 +352,112 @@ def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresh
     return lines
 
 
+def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
+                      vdd_v: float) -> list[str]:
+    """An enable or disable edge of the related pin for each output edge, each in a tran of its own."""
+    arc = run.arc
+    pin_in, pin_out = node(arc.related_pin), node(arc.output)
+    rising_in = arc.related_rises("rise")
+    fields = dict(cell=plan.cell, arc=arc.name, state=run.state_index, i=run.i, j=run.j, dvth_v="$dvth_v")
+    edge_in = "rise" if rising_in else "fall"
+    lines = [run_label(run, number)]
+    for edge_out in ("rise", "fall"):
+        times = edge_timeline(run, thresholds, rising_in)
+        levels = arc.edge_levels(edge_out)
+
+        # inputs, the related pin from its released or driving level
+        for pin in plan.inputs:
+            if pin == arc.related_pin:
+                points = edge_sum(0 if rising_in else 1, [Edge(times.cross_s, run.slew_s, rising_in)],
+                                  thresholds, vdd_v)
+                points.append((times.stop_s, points[-1][1]))
+            else:
+                points = [(0.0, levels[pin] * vdd_v), (times.stop_s, levels[pin] * vdd_v)]
+            lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+
+        # Z starts at the other rail, or is held at mid-rail
+        rising_out = edge_out == "rise"
+        hold_v = (0.0 if rising_out else vdd_v) if arc.timing_type == ENABLE else RELEASE_LEVEL * vdd_v
+        lines.append(f"alter @vhold_{pin_out}[pwl] = [ 0 {hold_v:.6g} {times.stop_s:.6e} {hold_v:.6g} ]")
+        lines.append(f"alter cload_{pin_out} = {plan.load_f(run, edge_out):.6e}")
+        lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
+
+        label = f"{number}{edge_out[0]}"
+        level_in = (thresholds.input_rise if rising_in else thresholds.input_fall) * vdd_v
+        trigger = f"trig v({pin_in}) val={level_in:.6g} {edge_in}=1"
+        if arc.timing_type == ENABLE:
+            level_out = (thresholds.output_rise if rising_out else thresholds.output_fall) * vdd_v
+            lower = (thresholds.lower_rise if rising_out else thresholds.lower_fall) * vdd_v
+            upper = (thresholds.upper_rise if rising_out else thresholds.upper_fall) * vdd_v
+            first, second = (lower, upper) if rising_out else (upper, lower)
+            lines += [
+                f"meas tran d{label} {trigger} targ v({pin_out}) val={level_out:.6g} {edge_out}=1",
+                f"meas tran t{label} trig v({pin_out}) val={first:.6g} {edge_out}=1 "
+                f"targ v({pin_out}) val={second:.6g} {edge_out}=1",
+                result_echo(kind="delay", edge=edge_out, first=f"$&d{label}", second=f"$&t{label}", **fields),
+                f"meas tran v{label}a find v({pin_out}) at={times.start_s / 2:.6e}",
+                f"meas tran v{label}b find v({pin_out}) at={times.stop_s - times.step_s:.6e}",
+                result_echo(kind="settle", edge=edge_out, first=f"$&v{label}a", second=f"$&v{label}b", **fields),
+            ]
+        else:
+            # the last crossing, so that a kick of the released current does not end it early
+            lines += [
+                f"meas tran i{label}a find i(vhold_{pin_out}) at={times.start_s / 2:.6e}",
+                f"meas tran i{label}b find i(vhold_{pin_out}) at={times.stop_s - times.step_s:.6e}",
+                f"let r{label} = {RELEASE_SHARE:g} * i{label}a",
+                f"meas tran d{label} {trigger} targ i(vhold_{pin_out}) val=$&r{label} cross=LAST",
+                result_echo(kind="delay", edge=edge_out, first=f"$&d{label}", second=f"$&i{label}a", **fields),
+                result_echo(kind="settle", edge=edge_out, first=f"$&i{label}a", second=f"$&i{label}b", **fields),
+            ]
+
+        # Input charge of the related pin's edge, the larger of the two data
+        # levels. destroy drops the first tran's vectors, so its charge is kept
+        # in a variable.
+        if run.capacitance:
+            window_s = thresholds.charge_window_s(run.slew_s, rising_in) + CHARGE_AFTER_S
+            swing_v = vdd_v * thresholds.share_after_s(run.slew_s, rising_in, window_s)
+            lines.append(f"meas tran q{label} integ i(vin_{pin_in}) from={times.start_s:.6e} "
+                         f"to={times.start_s + window_s:.6e}")
+            if rising_out:
+                lines.append(f"set charge{number} = $&q{label}")
+            else:
+                lines += [f"let q{number}m = max(abs(q{label}), abs($charge{number}))",
+                          result_echo(kind="charge", edge=edge_in, first=f"$&q{number}m", second=f"{swing_v:.6g}",
+                                      **fields)]
+        lines.append("destroy all")
+    return lines
+
+
+def driver_off_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
+                     vdd_v: float) -> list[str]:
+    """An output driven by the input edge with its driver off, charge only."""
+    arc = run.arc
+    pin = node(arc.output)
+    levels = run.state.as_dict()
+    fields = dict(cell=plan.cell, arc=arc.name, state=run.state_index, i=run.i, j=run.j, dvth_v="$dvth_v")
+    lines = [run_label(run, number)]
+    for rising in (True, False):
+        times = edge_timeline(run, thresholds, rising)
+        for name in plan.inputs:
+            if name == arc.output:
+                points = edge_sum(0 if rising else 1, [Edge(times.cross_s, run.slew_s, rising)], thresholds, vdd_v)
+                points.append((times.stop_s, points[-1][1]))
+            else:
+                points = [(0.0, levels[name] * vdd_v), (times.stop_s, levels[name] * vdd_v)]
+            lines.append(f"alter @vin_{node(name)}[pwl] = [ {pwl_text(points)} ]")
+        lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
+        edge = "rise" if rising else "fall"
+        label = f"{number}{edge[0]}"
+        window_s = thresholds.charge_window_s(run.slew_s, rising) + CHARGE_AFTER_S
+        swing_v = vdd_v * thresholds.share_after_s(run.slew_s, rising, window_s)
+        lines += [
+            f"meas tran q{label} integ i(vin_{pin}) from={times.start_s:.6e} to={times.start_s + window_s:.6e}",
+            result_echo(kind="charge", edge=edge, first=f"$&q{label}", second=f"{swing_v:.6g}", **fields),
+            "destroy all",
+        ]
+    return lines
+
+
 def run_label(run: DelayRun, number: int) -> str:
     return (f"* run {number}: {run.arc.name} state {run.state_index}, point {run.i},{run.j}, "
             f"slew {run.slew_s * 1e12:.5g} ps, load {run.load_f * 1e15:.5g} fF")
@@ -334,13 +466,22 @@ def run_label(run: DelayRun, number: int) -> str:
 def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
               vdd_v: float) -> list[str]:
     """The rising and the falling input edge, each in a tran of its own."""
+    if run.arc.timing_type in (ENABLE, DISABLE):
+        return three_state_lines(plan, run, number, thresholds, vdd_v)
+    if run.arc.timing_type == DRIVER_OFF:
+        return driver_off_lines(plan, run, number, thresholds, vdd_v)
     levels = run.arc.input_levels(run.state, 0)
     lines = [run_label(run, number)]
     # every output carries the point's load, as signoff's re-simulation loads them
-    for pin in plan.outputs:
-        lines.append(f"alter cload_{node(pin)} = {run.load_f:.6e}")
+    if not plan.own_load_f:
+        for pin in plan.outputs:
+            lines.append(f"alter cload_{node(pin)} = {run.load_f:.6e}")
     for rising_in in (True, False):
         times = edge_timeline(run, thresholds, rising_in)
+        if plan.own_load_f:
+            edge_out = "rise" if rising_in != (run.arc.timing_sense == NEGATIVE_UNATE) else "fall"
+            for pin in plan.outputs:
+                lines.append(f"alter cload_{node(pin)} = {plan.load_f(run, edge_out):.6e}")
         for pin in plan.inputs:
             if pin == run.arc.related_pin:
                 points = edge_sum(0 if rising_in else 1, [Edge(times.cross_s, run.slew_s, rising_in)],
@@ -395,8 +536,18 @@ def render_arc_deck(plan: DeckPlan, kit) -> str:
     runs = plan.runs
     related = [pin for pin in plan.inputs if any(run.arc.related_pin == pin for run in runs)]
     measured = [pin for pin in plan.outputs if any(run.arc.output == pin for run in runs)]
-    saved = " ".join([*(f"v({node(pin)})" for pin in related + measured),
-                      *(f"i(vin_{node(pin)})" for pin in related)])
+    saved_vectors = [*(f"v({node(pin)})" for pin in related + measured), *(f"i(vin_{node(pin)})" for pin in related)]
+
+    # three-state outputs held at their start, or at mid-rail
+    timing_type = plan.timing_type
+    for pin in measured:
+        if timing_type == ENABLE:
+            loads += [f"Rhold_{node(pin)} {node(pin)} hold_{node(pin)} {HOLD_OHM:g}",
+                      f"Vhold_{node(pin)} hold_{node(pin)} 0 pwl(0 0 1 0)"]
+        elif timing_type == DISABLE:
+            loads.append(f"Vhold_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)")
+            saved_vectors.append(f"i(vhold_{node(pin)})")
+    saved = " ".join(saved_vectors)
 
     body, number = [], 0
     for block in plan.blocks:

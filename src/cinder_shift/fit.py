@@ -14,7 +14,7 @@ from collections.abc import Mapping, Sequence
 
 import numpy as np
 
-from . import taylor
+from . import logic, taylor
 
 METHODS = ("linear_anchored", "quadratic_anchored", "quadratic_free")
 
@@ -208,7 +208,7 @@ def residuals(method: str, coefficients: Coefficients,
 # Timing database
 # ----------------------------------------------------------------------
 
-TABLE_KINDS     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TABLE_KINDS     = logic.TABLE_KINDS
 ARC_ERROR_SHARE = 0.05       # arc bound, share of ngspice
 ARC_ERROR_S     = 2e-12      # arc bound floor
 
@@ -238,11 +238,14 @@ def fit_database(sweep: dict, method: str) -> dict:
         groups = []
         for group in record["groups"]:
             arcs = []
+            kinds = logic.table_kinds(group.get("timing_type", logic.COMBINATIONAL))
             for arc in group["arcs"]:
                 fresh, expansion = {}, {}
                 coefficients = {name: {} for name in METHODS}
                 worst = {name: {} for name in METHODS}
-                for kind in TABLE_KINDS:
+                for kind in kinds:
+                    if kind not in arc:
+                        raise FitError(f"{cell} {arc['name']}: sweep.json has no {kind}")
                     values = np.asarray(arc[kind], dtype=float)
                     fitted = fit_series(shifts, values)
                     try:
@@ -261,7 +264,7 @@ def fit_database(sweep: dict, method: str) -> dict:
                 arcs.append({"name": arc["name"], "timing_sense": arc["timing_sense"], "states": arc["states"],
                              "fresh": fresh, "coefficients": coefficients, "taylor": expansion, "fit_error": worst})
             groups.append({key: group[key] for key in ("output", "related_pin", "timing_type", "index_1_s", "index_2_f")}
-                          | {"arcs": arcs})
+                          | {key: group[key] for key in ("own_load_f",) if key in group} | {"arcs": arcs})
 
         # Pin capacitance
         capacitance = {}

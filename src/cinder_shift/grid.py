@@ -12,7 +12,7 @@ import numpy as np
 
 from .cells import ArcGroup, CellJob
 from .deck import Thresholds
-from .fit import TABLE_KINDS, arc_bound
+from .fit import arc_bound
 from .logic import largest_over_states
 from .sessions import CorePool, Point, plan_decks, run_plans
 
@@ -115,12 +115,14 @@ def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[floa
     by_label: dict[int, dict] = {point.i: {} for point in points}
     for result in results:
         if result.kind == "delay" and result.i in by_label:
-            transition = thresholds.table_transition_s(result.second)
             by_label[result.i][(result.arc, result.state, f"cell_{result.edge}", result.dvth_v)] = result.first
-            by_label[result.i][(result.arc, result.state, f"{result.edge}_transition", result.dvth_v)] = transition
+            if f"{result.edge}_transition" in grid.group.kinds:
+                transition = thresholds.table_transition_s(result.second)
+                by_label[result.i][(result.arc, result.state, f"{result.edge}_transition", result.dvth_v)] = transition
     ends = [round(end, 6) for end in ends]
+    kinds = grid.group.kinds
     order = [(arc.name, state, kind, end) for arc in grid.group.arcs
-             for state in range(len(arc.states)) for kind in TABLE_KINDS for end in ends]
+             for state in range(len(arc.states)) for kind in kinds for end in ends]
     written = [timing for timing in grid.group.timings if len(timing.members) > 1]
     for label, found in by_label.items():
         rounded = {(arc, state, kind, round(dvth, 6)): value for (arc, state, kind, dvth), value in found.items()}
@@ -130,16 +132,18 @@ def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[floa
         vector = [rounded[key] for key in order]
         for timing in written:
             states = {kind: [[rounded[(arc, state, kind, end)] for end in ends] for arc, state in timing.members]
-                      for kind in TABLE_KINDS}
+                      for kind in kinds}
             largest = largest_over_states(timing.name, states, timing.member_edges)
-            vector += [value for kind in TABLE_KINDS for value in largest[kind]]
+            vector += [value for kind in kinds for value in largest[kind]]
         grid.values[label] = np.array(vector)
 
 
 def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, pool: CorePool | int,
            decks: dict[str, dict[str, int]], options: str) -> list[GroupGrid]:
     """Adds index points until every midpoint meets half the arc bound, or the rounds run out."""
-    grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f)) for job in jobs for group in job.groups]
+    # a disable takes its enable's index (sweep.disable_index)
+    grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f))
+             for job in jobs for group in job.groups if not group.load_free]
     for number in range(ROUNDS):
 
         # midpoints and centres not simulated yet

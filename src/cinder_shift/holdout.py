@@ -16,7 +16,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import fit, logic, read_json, table, taylor
-from .cells import CellError, capacitance_scale, swept_cell, time_scale
+from .cells import CellError, capacitance_scale, group_label, swept_cell, time_scale
 from .deck import Thresholds
 from .liberty import group_tables, member_states, written_identity
 from .sessions import CorePool, Point, plan_decks, run_plans
@@ -56,7 +56,11 @@ def sources_hash(package: Path = Path(__file__).parent) -> str:
 
 
 def group_name(group: dict) -> str:
-    return f"{group['related_pin']}_to_{group['output']}"
+    return group_label(group["related_pin"], group["output"], group.get("timing_type", logic.COMBINATIONAL))
+
+
+def load_free(group: dict) -> bool:
+    return group.get("timing_type") == logic.DISABLE
 
 
 # ----------------------------------------------------------------------
@@ -115,9 +119,9 @@ def state_swap_centres(swept_group: dict, timings: Sequence[logic.TimingGroup]) 
     for timing in timings:
         if len(timing.members) < 2:
             continue
-        states = member_states(arcs, timing, lambda arc: {kind: np.asarray(arc[kind], dtype=float)
-                                                          for kind in fit.TABLE_KINDS})
-        for kind in fit.TABLE_KINDS:
+        kinds = logic.table_kinds(swept_group.get("timing_type", logic.COMBINATIONAL))
+        states = member_states(arcs, timing, lambda arc: {kind: np.asarray(arc[kind], dtype=float) for kind in kinds})
+        for kind in kinds:
             values = states[kind][logic.driving_states(kind, timing.member_edges)]
             if values.shape[1:3] != (len(index_1), len(index_2)):
                 raise HoldoutError(f"{timing.name}: swept {kind} has shape {values.shape[1:3]}, "
@@ -133,13 +137,19 @@ def state_swap_centres(swept_group: dict, timings: Sequence[logic.TimingGroup]) 
 
 def held_points(cell: str, group: dict, grid_record: dict,
                 swap_centres: Sequence[tuple[float, float]] = ()) -> list[HeldPoint]:
-    """Every grid point, the off-grid points of the group's seed, its worst midpoint and the state-swap centres."""
+    """Every grid point, the off-grid points of the group's seed, its worst midpoint and the state-swap centres.
+
+    A load-free group (a disable) holds every slew of the index at its first
+    load, and has no grid rounds of its own, so no worst midpoint.
+    """
     index_1, index_2 = group["index_1_s"], group["index_2_f"]
     name = group_name(group)
-    places = [("grid", slew, load) for slew in index_1 for load in index_2]
+    loads = index_2[:1] if load_free(group) else index_2
+    places = [("grid", slew, load) for slew in index_1 for load in loads]
     places += [("off_grid", slew, load)
                for slew, load in off_grid_points(index_1, index_2, OFF_GRID_POINTS, group_seed(cell, name))]
-    places.append(("midpoint", *worst_midpoint(grid_record, cell, name)))
+    if not load_free(group):
+        places.append(("midpoint", *worst_midpoint(grid_record, cell, name)))
     taken = {(slew, load) for _, slew, load in places}
     places += [("state_swap", slew, load) for slew, load in swap_centres if (slew, load) not in taken]
     return [HeldPoint(number, kind, slew, load) for number, (kind, slew, load) in enumerate(places)]
@@ -168,20 +178,21 @@ def predictions(group_fit: dict, timing: logic.TimingGroup, method: str, points:
                 shifts: Sequence[float]) -> dict[str, np.ndarray]:
     """(point, shift) arrays per table kind of one written timing group, its table taken as write takes it."""
     arcs = {arc["name"]: arc for arc in group_fit["arcs"]}
-    found = {kind: np.empty((len(points), len(shifts))) for kind in fit.TABLE_KINDS}
+    kinds = logic.table_kinds(group_fit.get("timing_type", logic.COMBINATIONAL))
+    found = {kind: np.empty((len(points), len(shifts))) for kind in kinds}
     for k, shift in enumerate(shifts):
         if method == "taylor":
-            coefficients = {name: {kind: taylor.decode(arcs[name]["taylor"][kind]) for kind in fit.TABLE_KINDS}
+            coefficients = {name: {kind: taylor.decode(arcs[name]["taylor"][kind]) for kind in kinds}
                             for name, _ in timing.members}
             for n, point in enumerate(points):
                 states = member_states(arcs, timing, lambda arc: {
                     kind: taylor.evaluate(coefficients[arc["name"]][kind], point.slew_s, point.load_f, shift)
-                    for kind in fit.TABLE_KINDS})
+                    for kind in kinds})
                 for kind, values in logic.largest_over_states(timing.name, states, timing.member_edges).items():
                     found[kind][n, k] = values
             continue
         tables = group_tables(group_fit, timing, method, shift)
-        for kind in fit.TABLE_KINDS:
+        for kind in kinds:
             for n, point in enumerate(points):
                 found[kind][n, k] = table.interpolate(group_fit["index_1_s"], group_fit["index_2_f"], tables[kind],
                                                       point.slew_s, point.load_f)
@@ -190,7 +201,8 @@ def predictions(group_fit: dict, timing: logic.TimingGroup, method: str, points:
 
 def measured_largest(measured: dict[str, dict[str, np.ndarray]], timing: logic.TimingGroup) -> dict[str, np.ndarray]:
     """ngspice's (point, shift) values per kind of one timing group, each the largest over its member states."""
-    states = member_states(measured, timing, lambda tables: {kind: tables[kind][:, :, 0, :] for kind in fit.TABLE_KINDS})
+    states = member_states(measured, timing, lambda tables: {kind: tables[kind][:, :, 0, :]
+                                                             for kind in fit.TABLE_KINDS if kind in tables})
     return logic.largest_over_states(timing.name, states, timing.member_edges)
 
 
@@ -206,7 +218,7 @@ def worst_point(arcs: list[dict], method: str) -> dict | None:
     """The held-out value with the largest share of the arc bound; ties keep the first found."""
     worst = None
     for arc in arcs:
-        for kind in fit.TABLE_KINDS:
+        for kind in [kind for kind in fit.TABLE_KINDS if kind in arc["measured"]]:
             measured = np.asarray(arc["measured"][kind])
             predicted = np.asarray(arc["predicted"][method][kind])
             shares = share_of_bound(predicted, measured)
@@ -269,6 +281,9 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
             name = group_name(group)
             if name not in groups or name not in swept_groups:
                 raise HoldoutError(f"{cell}: fit.json group {name} is not an arc group of the cell")
+            # the swept index, and the own capacitance its loads were taken less
+            groups[name].index_1_s, groups[name].index_2_f = list(group["index_1_s"]), list(group["index_2_f"])
+            groups[name].own_load_f = dict(group.get("own_load_f", {}))
             centres = state_swap_centres(swept_groups[name], groups[name].timings)
             points = held_points(cell, group, grid_record, centres)
             plans = plan_decks(job, groups[name], [Point(p.number, 0, p.slew_s, p.load_f) for p in points],
@@ -283,13 +298,14 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
         results = [result for plan in plans for result in found[(job.name, plan.name)]]
         measured = collect(arc_group, results, (len(points), 1), shifts, thresholds)
         for name, tables in measured.items():
-            for kind in fit.TABLE_KINDS:
+            for kind in arc_group.kinds:
                 if np.isnan(tables[kind]).any():
                     raise HoldoutError(f"{job.name} {name}: {kind} has held-out points without a result")
         for timing in arc_group.timings:
             arcs.append({
                 "cell": job.name, "group": group_name(group), "arc": timing.name,
-                "timing_sense": timing.timing_sense, "when": timing.when, "dvth_v": shifts,
+                "timing_type": arc_group.timing_type, "timing_sense": timing.timing_sense, "when": timing.when,
+                "own_load_f": arc_group.own_load_f, "dvth_v": shifts,
                 "points": [[p.number, p.kind, p.slew_s, p.load_f] for p in points],
                 "measured": {kind: values.tolist() for kind, values in measured_largest(measured, timing).items()},
                 "predicted": {method: {kind: values.tolist() for kind, values in
@@ -397,16 +413,16 @@ def written_against_held(path: Path, kit, cell_group, cell: str, record: dict, d
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
             identity = written_identity(timing)
-            group = f"{related}_to_{pin.args[0]}"
+            group = group_label(related, str(pin.args[0]).strip('"'), identity[0])
             matches = [arc for (name, _), arc in arcs.items()
-                       if name == group and (arc["timing_sense"], arc["when"]) == identity]
+                       if name == group and (arc["timing_sense"], arc["when"]) == identity[1:]]
             if len(matches) != 1:
-                problems.append(f"{path}: {cell} {group} {identity[0]} when {identity[1]} matches "
+                problems.append(f"{path}: {cell} {group} {identity[1]} when {identity[2]} matches "
                                 f"{len(matches)} held-out timing groups")
                 continue
             arc = matches[0]
             seen.add((arc["group"], arc["arc"]))
-            for kind in fit.TABLE_KINDS:
+            for kind in [kind for kind in fit.TABLE_KINDS if kind in arc["measured"]]:
                 written = timing.get_group(kind)
                 index_1 = written.get_array("index_1")[0] * seconds
                 index_2 = written.get_array("index_2")[0] * capacitance_scale(kit)
@@ -473,12 +489,21 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
         point = _SIGNOFF_POINT.search(item.get("text", ""))
         if not point or not item.get("ngspice_ps"):
             raise HoldoutError(f"signoff item {item.get('name')} gives no point or ngspice value: {item.get('text')!r}")
+        groups = {group_label(name["related"], name["output"], timing_type)
+                  for timing_type in (logic.COMBINATIONAL, logic.ENABLE)}
         arcs = [arc for arc in record["arcs"]
-                if arc["cell"] == name["cell"] and arc["group"] == f"{name['related']}_to_{name['output']}"
+                if arc["cell"] == name["cell"] and arc["group"] in groups
                 and (name["sense"] is None or arc["timing_sense"] == _SIGNOFF_SENSES[name["sense"]])
                 and arc["when"] == name["when"]]
         if not arcs:
             raise HoldoutError(f"signoff item {item['name']}: no held-out timing group")
+
+        # signoff hangs the whole index_2 on a three-state output, where the
+        # project hangs the index point less the output's own capacitance
+        if arcs[0].get("own_load_f"):
+            rows.append({"item": item["name"], "skipped": f"signoff loads {name['output']} with the whole index_2, "
+                         f"the project with index_2 less {name['output']}'s own capacitance"})
+            continue
         matches = [n for n, held in enumerate(arcs[0]["points"])
                    if held[1] == "grid" and same_digits(held[2] * 1e12, point["slew"])
                    and same_digits(held[3] * 1e15, point["load"])]

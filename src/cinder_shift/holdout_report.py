@@ -88,7 +88,7 @@ def errors(record: dict, method: str, cells: Sequence[str] | None = None,
     for arc in record["arcs"]:
         if cells is not None and arc["cell"] not in cells:
             continue
-        for kind in kinds:
+        for kind in [kind for kind in kinds if kind in arc["measured"]]:
             measured = np.asarray(arc["measured"][kind])
             predicted = np.asarray(arc["predicted"][method][kind])
             error = predicted - measured

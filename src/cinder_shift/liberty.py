@@ -58,7 +58,7 @@ def state_tables(arc: dict, method: str, dvth_v: float) -> dict[str, np.ndarray]
     """(state, i, j) arrays of one fitted arc at one shift, per table kind."""
     coefficients = arc["coefficients"][method]
     return {kind: fit.evaluate(method, {name: np.asarray(value) for name, value in coefficients[kind].items()}, dvth_v)
-            for kind in fit.TABLE_KINDS}
+            for kind in fit.TABLE_KINDS if kind in coefficients}
 
 
 def member_states(arcs: dict[str, dict], timing: logic.TimingGroup, tables_of) -> dict[str, np.ndarray]:
@@ -67,8 +67,9 @@ def member_states(arcs: dict[str, dict], timing: logic.TimingGroup, tables_of) -
     if missing:
         raise LibertyError(f"{timing.name}: arcs {missing} were not swept")
     evaluated = {name: tables_of(arcs[name]) for name in dict.fromkeys(name for name, _ in timing.members)}
+    kinds = [kind for kind in fit.TABLE_KINDS if all(kind in tables for tables in evaluated.values())]
     return {kind: np.stack([np.asarray(evaluated[name][kind])[index] for name, index in timing.members])
-            for kind in fit.TABLE_KINDS}
+            for kind in kinds}
 
 
 def group_tables(group: dict, timing: logic.TimingGroup, method: str, dvth_v: float) -> dict[str, np.ndarray]:
@@ -80,9 +81,9 @@ def group_tables(group: dict, timing: logic.TimingGroup, method: str, dvth_v: fl
 
 def written_timings(groupings: dict, cell: str, group: dict) -> list[logic.TimingGroup]:
     """The kit's grouping of one swept arc group (from cells.timing_groups), checked against the arcs swept."""
-    key = (group["output"], group["related_pin"])
+    key = (group["output"], group["related_pin"], group.get("timing_type", logic.COMBINATIONAL))
     if key not in groupings:
-        raise LibertyError(f"{cell}: the kit has no timing group for {key[1]} to {key[0]}")
+        raise LibertyError(f"{cell}: the kit has no {key[2]} timing group for {key[1]} to {key[0]}")
     arcs, timings, _ = groupings[key]
     swept = {arc["name"]: arc["states"] for arc in group["arcs"]}
     derived = {arc.name: [state.when for state in arc.states] for arc in arcs}
@@ -175,17 +176,20 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
     for pg_pin in info.pg_pins:
         groups.append(Group("pg_pin", [pg_pin.name], [Attribute(key, value) for key, value in pg_pin.attributes]))
 
+    def capacitances(pin: str) -> list[Attribute]:
+        values = {edge: capacitance_at(record["capacitance_f"][pin][edge], method, dvth_v) / farads
+                  for edge in ("rise", "fall")}
+        return [Attribute("capacitance", number((values["rise"] + values["fall"]) / 2)),
+                Attribute("rise_capacitance", number(values["rise"])),
+                Attribute("fall_capacitance", number(values["fall"]))]
+
     # Input pins
     slews = [slew for group in record["groups"] for slew in group["index_1_s"]]
     for pin in record["inputs"]:
         kit_pin = info.pins[pin]
-        capacitance = {edge: capacitance_at(record["capacitance_f"][pin][edge], method, dvth_v) / farads
-                       for edge in ("rise", "fall")}
         pin_attributes = [
             Attribute("direction", "input"),
-            Attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2)),
-            Attribute("rise_capacitance", number(capacitance["rise"])),
-            Attribute("fall_capacitance", number(capacitance["fall"])),
+            *capacitances(pin),
             Attribute("max_transition", number(max(slews) / seconds)),
         ]
         if kit_pin.clock:
@@ -204,6 +208,7 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
                           Attribute("function", EscapedString(kit_pin.function))]
         if kit_pin.three_state:
             pin_attributes.append(Attribute("three_state", EscapedString(kit_pin.three_state)))
+            pin_attributes += capacitances(pin)
         pin_attributes += [Attribute("max_capacitance", number(max(loads) / farads)),
                            Attribute("max_transition", number(max(pin_slews) / seconds))]
         pin_attributes += related_supplies(kit_pin)
@@ -217,7 +222,8 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
                 table_groups = [Group(kind, [template_name(shape)], [
                     Attribute("index_1", [row(index_1)]),
                     Attribute("index_2", [row(index_2)]),
-                    Attribute("values", [row(line / seconds) for line in tables[kind]])]) for kind in TABLE_ORDER]
+                    Attribute("values", [row(line / seconds) for line in tables[kind]])]) if kind in tables
+                    else released_transition(kind) for kind in TABLE_ORDER]
                 timing_attributes = [Attribute("related_pin", EscapedString(group["related_pin"]))]
                 if timing.sdf_cond:
                     timing_attributes.append(Attribute("sdf_cond", EscapedString(timing.sdf_cond)))
@@ -228,6 +234,13 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
                 written.append(Group("timing", [], timing_attributes, table_groups))
         groups.append(Group("pin", [pin], pin_attributes, written))
     return Group("cell", [EscapedString(cell)], attributes, groups)
+
+
+def released_transition(kind: str) -> Group:
+    """A disable's transition. Z is released, not driven, so it has none, and the table is a scalar 0 as the kits write it."""
+    if kind not in ("rise_transition", "fall_transition"):
+        raise LibertyError(f"a disable group has no {kind} table written")
+    return Group(kind, ["scalar"], [Attribute("values", [EscapedString("0")])])
 
 
 def related_supplies(kit_pin) -> list[Attribute]:
@@ -286,10 +299,12 @@ def write_library(kit, database: dict, dvth_v: float, command: str, held_out: bo
 # Zero-shift check
 # ----------------------------------------------------------------------
 
-def written_identity(timing: Group) -> tuple[str, str | None]:
-    """(timing_sense, when) of a written timing group, the key among one pin's groups."""
+def written_identity(timing: Group) -> tuple[str, str, str | None]:
+    """(timing_type, timing_sense, when) of a written timing group, the key among one pin's groups."""
     when = timing.get("when")
-    return str(timing["timing_sense"]), str(when).strip('"') if when is not None else None
+    timing_type = timing.get("timing_type")
+    return (str(timing_type) if timing_type is not None else logic.COMBINATIONAL, str(timing["timing_sense"]),
+            str(when).strip('"') if when is not None else None)
 
 
 def written_digits(values) -> np.ndarray:
@@ -336,13 +351,15 @@ def anchor_differences(kit, database: dict, sweep: dict, fit_hash: str) -> list[
                        if str(timing["related_pin"]).strip('"') == group["related_pin"]]
             arcs = {arc["name"]: arc for arc in group["arcs"]}
             for timing in written_timings(groupings, cell, group):
-                matches = [written for written in timings if written_identity(written) == (timing.timing_sense, timing.when)]
+                matches = [written for written in timings if written_identity(written)
+                           == (group.get("timing_type", logic.COMBINATIONAL), timing.timing_sense, timing.when)]
                 if len(matches) != 1:
                     problems.append(f"{cell} {timing.name}: {len(matches)} written timing groups")
                     continue
                 fresh = logic.largest_over_states(timing.name, member_states(arcs, timing, lambda arc: {
-                    kind: np.asarray(arc[kind])[..., zero] for kind in fit.TABLE_KINDS}), timing.member_edges)
-                for kind in fit.TABLE_KINDS:
+                    kind: np.asarray(arc[kind])[..., zero] for kind in fit.TABLE_KINDS if kind in arc}),
+                    timing.member_edges)
+                for kind in fresh:
                     compare(f"{cell} {timing.name} {kind}", matches[0].get_group(kind).get_array("values"),
                             fresh[kind] / seconds)
 

@@ -14,8 +14,21 @@ POSITIVE_UNATE = "positive_unate"
 NEGATIVE_UNATE = "negative_unate"
 NON_UNATE      = "non_unate"
 
+COMBINATIONAL  = "combinational"
+ENABLE         = "three_state_enable"
+DISABLE        = "three_state_disable"
+DRIVER_OFF     = "three_state_off"      # an output's own capacitance, its driver off
+
 TABLE_EDGES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 BOTH_EDGES  = ("rise", "fall")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def table_kinds(timing_type: str) -> tuple[str, ...]:
+    """Tables measured for a timing type; a released output has no transition of its own."""
+    if timing_type == DISABLE:
+        return ("cell_rise", "cell_fall")
+    return TABLE_KINDS
 
 
 # ----------------------------------------------------------------------
@@ -255,10 +268,18 @@ class SideState:
 
 @dataclass(frozen=True)
 class Arc:
-    output: str
-    related_pin: str
+    """One related pin's arc to an output, with the side states it is measured in.
+
+    A three-state arc has one state, and the data pins' levels depend on the
+    output edge (edge_states): an enable drives Z to the level its data
+    gives, and a disable releases Z from it.
+    """
+    output:       str
+    related_pin:  str
     timing_sense: str
-    states: tuple[SideState, ...]
+    states:       tuple[SideState, ...]
+    timing_type:  str = COMBINATIONAL
+    edge_states:  tuple[tuple[str, SideState], ...] = ()
 
     def input_levels(self, state: SideState, related_level: int) -> dict[str, int]:
         if state not in self.states:
@@ -270,14 +291,38 @@ class Arc:
         levels[self.related_pin] = int(related_level)
         return levels
 
+    def edge_levels(self, edge: str) -> dict[str, int]:
+        """The other inputs' levels of a three-state arc's run for one output edge."""
+        found = dict(self.edge_states)
+        if edge not in found:
+            raise ValueError(f"arc {self.name}: no side state drives the output {edge}")
+        return found[edge].as_dict()
+
+    def related_rises(self, output_edge: str) -> bool:
+        """Whether the related pin rises in the run that gives this output edge."""
+        if self.timing_type == COMBINATIONAL:
+            return (output_edge == "rise") != (self.timing_sense == NEGATIVE_UNATE)
+        if self.timing_type == DRIVER_OFF:
+            return output_edge == "rise"
+        # an enable or disable edge moves the related pin one way for both output edges
+        return self.timing_sense == POSITIVE_UNATE
+
     @property
     def name(self) -> str:
-        return f"{self.related_pin}_to_{self.output}_{self.timing_sense}"
+        if self.timing_type == COMBINATIONAL:
+            return f"{self.related_pin}_to_{self.output}_{self.timing_sense}"
+        return f"{self.related_pin}_to_{self.output}_{self.timing_type}"
 
 
-def derive_arcs(output: str, function: str, inputs: Sequence[str]) -> list[Arc]:
-    """Split each related pin of an output into one arc per timing sense."""
+def derive_arcs(output: str, function: str, inputs: Sequence[str],
+                three_state: str | None = None) -> list[Arc]:
+    """Split each related pin of an output into one arc per timing sense.
+
+    A side state in which three_state holds for either level of the related
+    pin leaves the output floating, so it is no state of a combinational arc.
+    """
     expression = parse(function)
+    released = parse(three_state) if three_state else None
     inputs = list(inputs)
 
     # Pin list checks
@@ -285,11 +330,12 @@ def derive_arcs(output: str, function: str, inputs: Sequence[str]) -> list[Arc]:
     if duplicates:
         raise ValueError(f"output {output}: input pins listed twice: {', '.join(duplicates)}")
 
-    unknown = [name for name in expression.inputs if name not in inputs]
-    if unknown:
-        raise ValueError(
-            f"output {output}: function {function!r} names {', '.join(unknown)}, "
-            f"which is not among the inputs {inputs}")
+    for text, used in ((function, expression), (three_state, released)):
+        unknown = [name for name in (used.inputs if used else ()) if name not in inputs]
+        if unknown:
+            raise ValueError(
+                f"output {output}: function {text!r} names {', '.join(unknown)}, "
+                f"which is not among the inputs {inputs}")
 
     # Arcs per related pin
     arcs = []
@@ -301,6 +347,8 @@ def derive_arcs(output: str, function: str, inputs: Sequence[str]) -> list[Arc]:
         # most significant bit.
         for vector in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, vector))
+            if released and (released.evaluate({**side, related_pin: 0}) or released.evaluate({**side, related_pin: 1})):
+                continue
             low = expression.evaluate({**side, related_pin: 0})
             high = expression.evaluate({**side, related_pin: 1})
             if low == high:
@@ -313,6 +361,74 @@ def derive_arcs(output: str, function: str, inputs: Sequence[str]) -> list[Arc]:
                 arcs.append(Arc(output, related_pin, sense, tuple(states[sense])))
 
     return arcs
+
+
+def three_state_arcs(output: str, function: str, three_state: str, inputs: Sequence[str]) -> list[Arc]:
+    """The enable and disable arc of each pin that three_state depends on.
+
+    The enabling edge of a pin is the one that makes three_state false. An
+    enable is written with the sense of that edge (negative_unate for an
+    active-low enable, as the kits write it) and a disable with the other.
+    Each output edge is measured under the one side state whose data sets
+    Z to the level it leaves from (disable) or arrives at (enable).
+    """
+    expression = parse(function)
+    released = parse(three_state)
+    inputs = list(inputs)
+    unknown = [name for name in expression.inputs + released.inputs if name not in inputs]
+    if unknown:
+        raise ValueError(f"output {output}: {', '.join(sorted(set(unknown)))} is not among the inputs {inputs}")
+
+    arcs = []
+    for related_pin in released.inputs:
+        others = [name for name in inputs if name != related_pin]
+        enabling, driven = set(), {"rise": [], "fall": []}
+        for vector in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, vector))
+            low = released.evaluate({**side, related_pin: 0})
+            high = released.evaluate({**side, related_pin: 1})
+            if low == high:
+                continue
+            enabling.add("fall" if high else "rise")
+            edge = "rise" if expression.evaluate({**side, related_pin: 1 - high}) else "fall"
+            driven[edge].append(SideState(tuple(zip(others, vector))))
+        if not enabling:
+            continue
+        if len(enabling) != 1:
+            raise ValueError(f"output {output}: {related_pin} enables it on both of its edges")
+        for edge, states in driven.items():
+            if len(states) != 1:
+                found = ", ".join(state.when for state in states) or "none"
+                raise ValueError(f"output {output}: {len(states)} side states of {related_pin} drive its {edge} "
+                                 f"({found}), where one is measured")
+        enable_sense = NEGATIVE_UNATE if enabling == {"fall"} else POSITIVE_UNATE
+        disable_sense = POSITIVE_UNATE if enable_sense == NEGATIVE_UNATE else NEGATIVE_UNATE
+
+        # An enable's rise arrives at a high Z, and a disable's rise (0 to Z,
+        # as Liberty names it) leaves a low one.
+        arrives = tuple((edge, driven[edge][0]) for edge in BOTH_EDGES)
+        leaves = (("rise", driven["fall"][0]), ("fall", driven["rise"][0]))
+        arcs.append(Arc(output, related_pin, enable_sense, (SideState(()),), ENABLE, arrives))
+        arcs.append(Arc(output, related_pin, disable_sense, (SideState(()),), DISABLE, leaves))
+    return arcs
+
+
+def driver_off_arc(output: str, three_state: str, inputs: Sequence[str]) -> Arc:
+    """Runs that drive an output with its driver off, for its own capacitance.
+
+    Every side state of the inputs that releases the output is a state, and
+    the largest charge over them is the pin's capacitance.
+    """
+    released = parse(three_state)
+    inputs = list(inputs)
+    states = []
+    for vector in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, vector))
+        if released.evaluate({name: levels[name] for name in released.inputs}):
+            states.append(SideState(tuple(levels.items())))
+    if not states:
+        raise ValueError(f"output {output}: three_state {three_state!r} never releases it")
+    return Arc(output, output, POSITIVE_UNATE, tuple(states), DRIVER_OFF)
 
 
 def kit_sense(arcs_for_pin: Sequence[Arc]) -> str:
@@ -347,6 +463,7 @@ class TimingGroup:
     sdf_cond:     str | None
     members:      tuple[tuple[str, int], ...]       # (arc name, side state index)
     drives:       tuple[tuple[str, ...], ...] = ()  # edges each member drives, empty for both
+    timing_type:  str = COMBINATIONAL
 
     @property
     def member_edges(self) -> list[tuple[str, ...]]:
@@ -355,6 +472,8 @@ class TimingGroup:
     @property
     def name(self) -> str:
         label = f"{self.related_pin}_to_{self.output}_{self.timing_sense}"
+        if self.timing_type != COMBINATIONAL:
+            label = f"{self.related_pin}_to_{self.output}_{self.timing_type}"
         return f"{label} when {self.when}" if self.when else label
 
 
@@ -413,7 +532,7 @@ def kit_grouping(arcs: Sequence[Arc], kit_groups: Sequence[tuple[str | None, str
                                  f"but the function makes that state {arc.timing_sense}")
             members = ((arc.name, index),)
             groups.append(TimingGroup(output, related, sense, arc.states[index].when,
-                                      sdf_condition(arc.states[index]), members))
+                                      sdf_condition(arc.states[index]), members, timing_type=arc.timing_type))
 
         # every state of the sense
         else:
@@ -422,7 +541,8 @@ def kit_grouping(arcs: Sequence[Arc], kit_groups: Sequence[tuple[str | None, str
                 raise ValueError(f"{where}: the kit writes a {sense} group, but the function gives "
                                  f"{kit_sense(arcs)}")
             members = tuple((arc.name, index) for arc in chosen for index in range(len(arc.states)))
-            groups.append(TimingGroup(output, related, sense, None, None, members))
+            groups.append(TimingGroup(output, related, sense, None, None, members,
+                                      timing_type=chosen[0].timing_type))
         covered.update(members)
 
     # every side state written somewhere

@@ -258,11 +258,8 @@ class Planned:
     like:        str          # built cell whose grid and sweep per arc-state it follows
 
 
-# Delay arc-states from the kit's Liberty: ebufn_2 has A to Z and TE_B to Z
-# with A at each level.
-PLANNED = (
-    Planned("sky130_fd_sc_hd__ebufn_2", "sky130A", 3, "sky130_fd_sc_hd__inv_8"),
-)
+# every locked combinational cell is built
+PLANNED: tuple[Planned, ...] = ()
 
 # dfrbp_1 measures Q and Q_N in one transient, one arc-state for CLK and
 # one for RESET_B.
@@ -312,7 +309,7 @@ LEVER_STEPS = {
     "interpolated searches":     "with dfrbp_1's constraints in step 8",
     "one-edge probes":           "with dfrbp_1's constraints in step 8",
     "dfrbp_1 shift list":        "with dfrbp_1 in step 7",
-    "CI shift list":             "before ebufn_2 joins CI in step 6",
+    "CI shift list":             "before dfrbp_1 joins CI in step 7",
 }
 
 
@@ -617,8 +614,7 @@ def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, f
     baseline = sum(minutes for _, minutes, _ in budget)
     lines += ["", "The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on",
               "sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in",
-              "the run above. ebufn_2 is estimated from inv_8's grid and sweep transients per",
-              "arc-state and the kit's transient cost. dfrbp_1 is estimated from the mean of its four measured",
+              "the run above. dfrbp_1 is estimated from the mean of its four measured",
               "clock edge transients on the grid that its probe asked for (both in section 2). A cold",
               "constraint search takes 13 probes and a warm one 9, the most that the architecture, section 9,",
               "records for dfrbp_1.", "",

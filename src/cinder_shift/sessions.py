@@ -20,10 +20,11 @@ from tqdm import tqdm
 
 from . import logic
 from .cells import ArcGroup, CellJob
-from .deck import OPTIONS, DeckPlan, DelayRun, ShiftBlock, Thresholds, render_arc_deck
+from .deck import OPTIONS, RELEASE_SHARE, DeckPlan, DelayRun, ShiftBlock, Thresholds, render_arc_deck
 from .spice import Outcome, Result, Session, result_key, run_session
 
 SETTLED_SHARE    = 0.02      # output within this share of a rail
+DRIVEN_LEAST_A   = 1e-6      # a disable's held current before its edge, at least
 DEFAULT_PEAK_MB  = 600       # job cap before any session was measured
 
 
@@ -93,14 +94,44 @@ def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: S
     runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, capacitance and point == light,
                      largest_load_f)
             for arc in group.arcs for state in range(len(arc.states)) for point in points]
+    return split_plans(job, runs, dvth_v, f"{stage}_{group.name}", size, options, group.own_load_f)
+
+
+def split_plans(job: CellJob, runs: Sequence[DelayRun], dvth_v: Sequence[float], stem: str, size: int,
+                options: str, own_load_f: dict[str, float] | None = None,
+                inputs: Sequence[str] | None = None, outputs: Sequence[str] | None = None) -> list[DeckPlan]:
     pairs = [(round(float(shift), 6), run) for shift in dvth_v for run in runs]
     count = -(-len(pairs) // size)
     plans = []
     for number in range(count):
         part = pairs[number * len(pairs) // count:(number + 1) * len(pairs) // count]
-        plans.append(DeckPlan(f"{stage}_{group.name}_{number}", job.name, job.netlist.resolve(), job.ports,
-                              job.inputs, job.outputs, shift_blocks(part), job.supplies, options))
+        plans.append(DeckPlan(f"{stem}_{number}", job.name, job.netlist.resolve(), job.ports,
+                              list(job.inputs if inputs is None else inputs),
+                              list(job.outputs if outputs is None else outputs),
+                              shift_blocks(part), job.supplies, options, dict(own_load_f or {})))
     return plans
+
+
+def plan_driver_off(job: CellJob, output: str, slew_s: float, dvth_v: Sequence[float], size: int,
+                    options: str = OPTIONS) -> list[DeckPlan]:
+    """An output's own capacitance, driven by the input edge with its driver off, in every releasing state.
+
+    The output becomes a driven pin of the deck and carries no load.
+    """
+    info = job.info.pins[output]
+    if not info.three_state:
+        raise SessionError(f"{job.name}: {output} is no three-state output")
+    arc = logic.driver_off_arc(output, info.three_state, job.inputs)
+    runs = [DelayRun(arc, state, 0, 0, slew_s, 0.0, True) for state in range(len(arc.states))]
+    return split_plans(job, runs, dvth_v, f"driver_off_{output}", size, options,
+                       inputs=[*job.inputs, output], outputs=[pin for pin in job.outputs if pin != output])
+
+
+def charge_edges(arc: logic.Arc) -> tuple[str, ...]:
+    """Input edges whose charge a run of this arc measures."""
+    if arc.timing_type in (logic.ENABLE, logic.DISABLE):
+        return ("rise" if arc.related_rises("rise") else "fall",)
+    return ("rise", "fall")
 
 
 def expected_keys(plan: DeckPlan) -> set[tuple]:
@@ -109,12 +140,13 @@ def expected_keys(plan: DeckPlan) -> set[tuple]:
         for dvth in block.dvth_v:
             for run in block.runs:
                 where = (run.arc.name, run.state_index)
-                for edge in ("rise", "fall"):
-                    keys.add(result_key("delay", *where, edge, run.i, run.j, dvth))
-                    keys.add(result_key("settle", *where, edge, run.i, run.j, dvth))
+                if run.arc.timing_type != logic.DRIVER_OFF:
+                    for edge in ("rise", "fall"):
+                        keys.add(result_key("delay", *where, edge, run.i, run.j, dvth))
+                        keys.add(result_key("settle", *where, edge, run.i, run.j, dvth))
                 if run.capacitance:
-                    keys.add(result_key("charge", *where, "rise", run.i, run.j, dvth))
-                    keys.add(result_key("charge", *where, "fall", run.i, run.j, dvth))
+                    for edge in charge_edges(run.arc):
+                        keys.add(result_key("charge", *where, edge, run.i, run.j, dvth))
     return keys
 
 
@@ -137,8 +169,19 @@ def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
     for result in results:
         arc = arcs[result.arc]
 
+        # a disable's held current, driven before the edge and released at the end
+        if arc.timing_type == logic.DISABLE and result.kind == "settle":
+            if abs(result.first) < DRIVEN_LEAST_A:
+                raise SessionError(f"{where}: {result.arc} {result.edge} point {result.i},{result.j} "
+                                   f"dvth {result.dvth_v:g} V: held current {result.first:.4g} A before the "
+                                   f"edge, so the output was not driven")
+            if abs(result.second) > RELEASE_SHARE * abs(result.first):
+                raise SessionError(f"{where}: {result.arc} {result.edge} point {result.i},{result.j} "
+                                   f"dvth {result.dvth_v:g} V: held current {result.second:.4g} A at the end, "
+                                   f"not released below {RELEASE_SHARE:g} of {result.first:.4g} A")
+
         # settled levels, before the input ramp and at the end of its tran
-        if result.kind == "settle":
+        elif result.kind == "settle":
             wanted = (0.0, vdd) if result.edge == "rise" else (vdd, 0.0)
             for measured, target, moment in zip((result.first, result.second), wanted,
                                                 ("before the input edge", "at the end")):
@@ -150,13 +193,13 @@ def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
         # crossings
         elif result.kind == "delay":
             slew = slews[(result.arc, result.state, result.i, result.j)]
-            rising_input = (result.edge == "rise") != (arc.timing_sense == logic.NEGATIVE_UNATE)
+            rising_input = arc.related_rises(result.edge)
             lead = thresholds.edge_lead_s(slew, rising_input)
             if result.first < -lead:
                 raise SessionError(f"{where}: {result.arc} {result.edge} at point {result.i},{result.j}: "
                                    f"output crossed {-result.first:.4g} s before the input threshold, "
                                    f"before the edge began")
-            if result.second <= 0:
+            if arc.timing_type != logic.DISABLE and result.second <= 0:
                 raise SessionError(f"{where}: {result.arc} {result.edge}: transition {result.second:.4g} s "
                                    f"is not positive")
 

@@ -11,11 +11,11 @@ from typing import Sequence
 
 import numpy as np
 
-from .cells import ArcGroup, CellJob, prepare_cell
+from . import logic
+from .cells import ArcGroup, CellJob, prepare_cell, three_state_outputs
 from .deck import OPTIONS, Thresholds
-from .fit import TABLE_KINDS
 from .grid import refine
-from .sessions import CorePool, Point, plan_decks, run_plans
+from .sessions import CorePool, Point, charge_edges, plan_decks, plan_driver_off, run_plans
 from .spice import Result
 
 
@@ -29,12 +29,16 @@ class SweepError(Exception):
 
 def collect(group: ArcGroup, results: list[Result], shape: tuple[int, int], dvth_v: Sequence[float],
             thresholds: Thresholds) -> dict:
-    """Arrays (state, i, j, dvth) per table kind for each arc of a group, in Liberty's terms."""
+    """Arrays (state, i, j, dvth) per table kind for each arc of a group, in Liberty's terms.
+
+    A load-free group (a disable) runs at its first load alone, and its
+    value stands for every load of the row.
+    """
     position = {round(value, 6): k for k, value in enumerate(dvth_v)}
     arcs = {}
     for arc in group.arcs:
         size = (len(arc.states), *shape, len(dvth_v))
-        arcs[arc.name] = {kind: np.full(size, np.nan) for kind in TABLE_KINDS}
+        arcs[arc.name] = {kind: np.full(size, np.nan) for kind in group.kinds}
         arcs[arc.name]["charge_rise"] = np.full((len(arc.states), len(dvth_v)), np.nan)
         arcs[arc.name]["charge_fall"] = np.full((len(arc.states), len(dvth_v)), np.nan)
     for result in results:
@@ -43,22 +47,97 @@ def collect(group: ArcGroup, results: list[Result], shape: tuple[int, int], dvth
         tables = arcs[result.arc]
         k = position[round(result.dvth_v, 6)]
         if result.kind == "delay":
-            tables[f"cell_{result.edge}"][result.state, result.i, result.j, k] = result.first
-            tables[f"{result.edge}_transition"][result.state, result.i, result.j, k] = \
-                thresholds.table_transition_s(result.second)
+            columns = slice(None) if group.load_free else result.j
+            tables[f"cell_{result.edge}"][result.state, result.i, columns, k] = result.first
+            if f"{result.edge}_transition" in tables:
+                tables[f"{result.edge}_transition"][result.state, result.i, columns, k] = \
+                    thresholds.table_transition_s(result.second)
         elif result.kind == "charge":
             tables[f"charge_{result.edge}"][result.state, k] = abs(result.first) / result.second
     return arcs
 
 
-def merge_capacitance(pin: dict[str, np.ndarray], tables: dict, where: str) -> None:
+def merge_capacitance(pin: dict[str, np.ndarray], tables: dict, where: str,
+                      edges: Sequence[str] = ("rise", "fall")) -> None:
     """Largest charge over swing of any side state, per edge and shift."""
-    for edge in ("rise", "fall"):
+    for edge in edges:
         charge = tables[f"charge_{edge}"]
         if np.isnan(charge).any():
             raise SweepError(f"{where}: {edge} input charge missing")
         worst = charge.max(axis=0)
         pin[edge] = worst if edge not in pin else np.maximum(pin[edge], worst)
+
+
+def sweep_points(group: ArcGroup) -> list[Point]:
+    loads = group.index_2_f[:1] if group.load_free else group.index_2_f
+    return [Point(i, j, slew, load) for i, slew in enumerate(group.index_1_s) for j, load in enumerate(loads)]
+
+
+# ----------------------------------------------------------------------
+# Three-state outputs
+# ----------------------------------------------------------------------
+
+def own_capacitance(jobs: Sequence[CellJob], dvth_v: Sequence[float], build: Path, pool: CorePool | int,
+                    options: str) -> dict[str, dict[str, dict[str, np.ndarray]]]:
+    """Each three-state output's capacitance with its driver off, per edge and shift.
+
+    It comes before the grid, because every deck of such an output hangs
+    the index point less the output's own capacitance (cells.external_load_f).
+    The kit's index_2 there counts the kit's own pin capacitance, so it is
+    moved by the difference to the measured one, and the loads simulated
+    are the kit's.
+    """
+    work, asked = [], []
+    for job in jobs:
+        for output in three_state_outputs(job):
+            slew_s = min(slew for group in job.groups if group.output == output for slew in group.index_1_s)
+            plans = plan_driver_off(job, output, slew_s, dvth_v, job.kit.session_transients, options)
+            work += [(job, plan) for plan in plans]
+            asked.append((job, output, plans))
+    if not work:
+        return {}
+    found = run_plans(work, build, pool, f"driver off {jobs[0].kit.name}")
+
+    position = {round(value, 6): k for k, value in enumerate(dvth_v)}
+    zero = position[0.0]
+    measured: dict[str, dict[str, dict[str, np.ndarray]]] = {}
+    for job, output, plans in asked:
+        charges = {edge: {} for edge in ("rise", "fall")}
+        for plan in plans:
+            for result in found[(job.name, plan.name)]:
+                if result.kind == "charge":
+                    charges[result.edge].setdefault(position[round(result.dvth_v, 6)], []).append(
+                        abs(result.first) / result.second)
+        values = {}
+        for edge, by_shift in charges.items():
+            if sorted(by_shift) != list(range(len(dvth_v))):
+                raise SweepError(f"{job.name} {output}: {edge} charge with the driver off missing at some shift")
+            values[edge] = np.array([max(by_shift[k]) for k in range(len(dvth_v))])
+        measured.setdefault(job.name, {})[output] = values
+        own = {edge: float(values[edge][zero]) for edge in values}
+        kit_f = job.info.pins[output].capacitance_f
+        if kit_f is None:
+            raise SweepError(f"{job.name} {output}: the kit gives no capacitance, so its index_2 cannot be "
+                             f"moved to the measured one")
+        moved_f = (own["rise"] + own["fall"]) / 2 - kit_f
+        for group in job.groups:
+            if group.output == output:
+                group.own_load_f = own
+                group.index_2_f = [load + moved_f for load in group.index_2_f]
+    return measured
+
+
+def disable_index(jobs: Sequence[CellJob]) -> None:
+    """A disable's tables take the index its pin's enable group ends the grid with."""
+    for job in jobs:
+        for group in job.groups:
+            if group.timing_type != logic.DISABLE:
+                continue
+            enables = [other for other in job.groups if other.timing_type == logic.ENABLE
+                       and (other.output, other.related_pin) == (group.output, group.related_pin)]
+            if len(enables) != 1:
+                raise SweepError(f"{job.name} {group.name}: {len(enables)} enable groups to take the index from")
+            group.index_1_s, group.index_2_f = list(enables[0].index_1_s), list(enables[0].index_2_f)
 
 
 # ----------------------------------------------------------------------
@@ -75,7 +154,8 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
     jobs = [prepare_cell(kit, kit.cell_name(cell), build) for cell in cells]
     thresholds = Thresholds.from_kit(kit)
 
-    # grid rounds at the ends of the shift range
+    # own capacitance of three-state outputs, then grid rounds at the ends of the shift range
+    own = own_capacitance(jobs, dvth_v, build, pool, options)
     decks: dict[str, dict[str, int]] = {}
     grids = refine(jobs, [0.0, max(dvth_v)], build, pool, decks, options)
     grid_record = {}
@@ -85,13 +165,13 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
             "index_1_s": grid.index_1_s, "index_2_f": grid.index_2_f,
             "added": grid.added, "rounds": grid.rounds}
         grid.group.index_1_s, grid.group.index_2_f = grid.index_1_s, grid.index_2_f
+    disable_index(jobs)
 
     # sweep decks, counted before any runs
     work, plans_of = [], {}
     for job in jobs:
         for group in job.groups:
-            points = [Point(i, j, slew, load) for i, slew in enumerate(group.index_1_s)
-                      for j, load in enumerate(group.index_2_f)]
+            points = sweep_points(group)
             plans = plan_decks(job, group, points, dvth_v, "sweep", True, kit.session_transients, options)
             plans_of[(job.name, group.name)] = plans
             work += [(job, plan) for plan in plans]
@@ -116,20 +196,25 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
             arcs_out = []
             for arc in group.arcs:
                 tables = arrays[arc.name]
-                for kind in TABLE_KINDS:
+                for kind in group.kinds:
                     if np.isnan(tables[kind]).any():
                         raise SweepError(f"{job.name} {arc.name}: {kind} has points without a result")
                 arcs_out.append({
                     "name": arc.name, "timing_sense": arc.timing_sense,
                     "states": [state.when for state in arc.states],
-                    **{kind: tables[kind].tolist() for kind in TABLE_KINDS}})
-                merge_capacitance(capacitance.setdefault(group.related_pin, {}), tables, f"{job.name} {arc.name}")
+                    **{kind: tables[kind].tolist() for kind in group.kinds}})
+                merge_capacitance(capacitance.setdefault(group.related_pin, {}), tables, f"{job.name} {arc.name}",
+                                  charge_edges(arc))
             groups_out.append({
                 "output": group.output, "related_pin": group.related_pin, "timing_type": group.timing_type,
-                "index_1_s": group.index_1_s, "index_2_f": group.index_2_f, "arcs": arcs_out})
-        missing = [pin for pin in job.inputs if pin not in capacitance]
+                "index_1_s": group.index_1_s, "index_2_f": group.index_2_f, "arcs": arcs_out}
+                | ({"own_load_f": group.own_load_f} if group.own_load_f else {}))
+        for output, values in own.get(job.name, {}).items():
+            capacitance[output] = values
+        missing = [pin for pin in job.inputs + three_state_outputs(job)
+                   if sorted(capacitance.get(pin, {})) != ["fall", "rise"]]
         if missing:
-            raise SweepError(f"{job.name}: inputs {missing} have no arc, so no capacitance was measured")
+            raise SweepError(f"{job.name}: pins {missing} lack a rise or fall capacitance")
         cells_out[job.name] = {
             "area_um2": job.info.area_um2,
             "inputs": job.inputs, "outputs": job.outputs,

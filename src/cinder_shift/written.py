@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .logic import NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE
+from .logic import DISABLE, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE
 
 TABLE_KINDS   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIME_UNITS_S  = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}
@@ -161,6 +161,14 @@ def _timing(group, seconds: float, farads: float, templates: dict, where: str) -
         found = group.get_groups(kind)
         if len(found) != 1:
             raise WrittenError(f"{where}: {len(found)} {kind} tables")
+
+        # a disable releases its output, so its transitions are a scalar 0
+        if timing_type == DISABLE and kind.endswith("_transition"):
+            template = _text(found[0].args[0]) if found[0].args else ""
+            values = found[0].get("values")
+            if template != "scalar" or values is None or float(_text(values)) != 0.0:
+                raise WrittenError(f"{where} {kind}: a disable's transition is written as a scalar 0")
+            continue
         tables[kind] = _table(found[0], seconds, farads, templates, f"{where} {kind}")
     return Timing(_text(related), sense, timing_type, _text(when) if when is not None else None, tables)
 
