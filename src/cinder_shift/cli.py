@@ -404,8 +404,46 @@ def command_reference(arguments) -> None:
     defaults = [(load_kit(kit), cell, Path(library)) for kit, cell, library in arguments.default_group]
     write_report([Path(path) for path in arguments.signoff], [Path(path) for path in arguments.capacitance],
                  arguments.window or CHOSEN_WINDOW, Path(arguments.report), defaults,
-                 tuple(arguments.earlier) if arguments.earlier else None)
+                 tuple(arguments.earlier) if arguments.earlier else None,
+                 Path(arguments.disable) if arguments.disable else None)
     print(f"reference: {arguments.report}")
+
+
+def command_disable_study(arguments) -> None:
+    from .disable import TABLE_TEXT, TABLES, load_study, run_study
+
+    kit = load_kit(arguments.kit)
+    path = run_study(kit, Path(arguments.build) / kit.name, arguments.cell, arguments.options)
+    record = load_study(path)
+    for name, rows in record["comparison"].items():
+        for table in TABLES:
+            row = rows[table]
+            print(f"disable-study: {name} {table} ({TABLE_TEXT[table]}): median {row['median_ps']:.1f} ps "
+                  f"({row['median_pct']:.1f}%), worst {row['worst_ps']:.1f} ps ({row['worst_pct']:.1f}%) at slew "
+                  f"{row['worst_slew_s'] * 1e12:.4g} ps")
+    print(f"disable-study: chosen {record['chosen']}")
+    print(f"disable-study: {path}")
+
+
+def command_three_state_check(arguments) -> None:
+    from .disable import AGREEMENT_FLOOR_S, AGREEMENT_SHARE, DisableError, run_check
+
+    kit = load_kit(arguments.kit)
+    try:
+        check = run_check(kit, Path(arguments.build) / kit.name, Path(arguments.library), arguments.cell)
+    except DisableError as error:
+        print(f"three-state-check: FAIL, {error}")
+        raise
+    print(f"three-state-check: {check.cell} in {check.library} at dVth {check.dvth_v * 1000:g} mV")
+    for comparison in check.comparisons:
+        print(f"three-state-check: {comparison.line()}")
+    limit = f"{AGREEMENT_SHARE:.0%} or {AGREEMENT_FLOOR_S * 1e12:g} ps"
+    if check.failed:
+        names = ", ".join(comparison.point.name for comparison in check.failed)
+        print(f"three-state-check: FAIL, {len(check.failed)} of {len(check.comparisons)} values outside {limit}: "
+              f"{names}")
+        raise DisableError(f"{names} outside {limit} of {check.library}")
+    print(f"three-state-check: PASS, {len(check.comparisons)} values within {limit}")
 
 
 def command_waveform_study(arguments) -> None:
@@ -441,6 +479,7 @@ def add_study_commands(commands) -> None:
                            help="a cell whose default timing groups are set beside the kit's, in a written library")
     reference.add_argument("--earlier", nargs=2, metavar=("REVISION", "REASON"),
                            help="set the medians beside those of the report committed at a git revision")
+    reference.add_argument("--disable", metavar="PATH", help="a disable_study.json, whose section joins the report")
     reference.set_defaults(run=command_reference)
 
     waveform = commands.add_parser("waveform-study", help="ramp, real driver and shaped input edges compared")
@@ -449,6 +488,19 @@ def add_study_commands(commands) -> None:
     waveform.add_argument("--report", default="reports/waveform.md")
     waveform.add_argument("--report-only", action="store_true", help="the report from the last study's record")
     waveform.set_defaults(run=command_waveform_study)
+
+    disable = commands.add_parser("disable-study", help="three-state disable definitions against the kit's tables")
+    disable.add_argument("--kit", default="sky130A")
+    disable.add_argument("--cell", default="ebufn_2", help="three-state cell whose netlist is in the build folder")
+    disable.add_argument("--options", default=OPTIONS, help="ngspice options (default: the project's)")
+    disable.set_defaults(run=command_disable_study)
+
+    check = commands.add_parser("three-state-check", help="a written library's three-state values against "
+                                "an own deck")
+    check.add_argument("--kit", required=True)
+    check.add_argument("--cell", default="ebufn_2", help="three-state cell whose netlist is in the build folder")
+    check.add_argument("library", metavar="LIB", help="a library written by cinder-shift write")
+    check.set_defaults(run=command_three_state_check)
 
 
 # ----------------------------------------------------------------------

@@ -20,6 +20,8 @@ from liberty.parser import parse_liberty
 
 from . import PROJECT_ROOT, capacitance, read_json
 from .capacitance import EDGES, SWEEP_SLEW, WINDOWS, CapacitanceError, compare, load_study, pin_values
+from .disable import DisableError, study_lines
+from .disable import load_study as load_disable_study
 from .performance import commit
 from .table import interpolate_grid
 
@@ -437,7 +439,8 @@ def default_group_lines(kit, cell: str, library: Path) -> list[str]:
 # Report
 # ----------------------------------------------------------------------
 
-def run_lines(signoffs: Sequence[Signoff], studies: Sequence[tuple[Path, dict]]) -> list[str]:
+def run_lines(signoffs: Sequence[Signoff], studies: Sequence[tuple[Path, dict]],
+              disable: tuple[Path, dict] | None = None) -> list[str]:
     rows = [("Written (UTC)", datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")),
             ("Commit", commit())]
     for signoff in signoffs:
@@ -447,6 +450,10 @@ def run_lines(signoffs: Sequence[Signoff], studies: Sequence[tuple[Path, dict]])
     for path, study in studies:
         rows.append((f"Capacitance study {study['kit']}", f"{path}, {study['date_utc']} UTC, commit "
                      f"{study.get('commit', 'unknown')}, {study['ngspice']}"))
+    if disable is not None:
+        path, record = disable
+        rows.append((f"Disable study {record['kit']}", f"{path}, {record['date_utc']} UTC, commit "
+                     f"{record.get('commit', 'unknown')}, {record['ngspice']}"))
     lines = ["The report was made by `cinder-shift reference` from the inputs below.", "",
              "| Item | Value |", "|---|---|"]
     return lines + [f"| {name} | {value} |" for name, value in rows]
@@ -519,13 +526,17 @@ def earlier_lines(earlier: Earlier, signoffs: Sequence[Signoff], reason: str) ->
 
 def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: str, out: Path,
                  default_groups: Sequence[tuple[object, str, Path]] = (),
-                 earlier: tuple[str, str] | None = None) -> None:
+                 earlier: tuple[str, str] | None = None, disable: Path | None = None) -> None:
     if not folders:
         raise ReferenceError("no signoff folder given")
     signoffs = [read_signoff(Path(folder)) for folder in folders]
     try:
         studies = [(Path(path), load_study(Path(path))) for path in study_paths]
     except CapacitanceError as error:
+        raise ReferenceError(str(error)) from None
+    try:
+        disable_study = (Path(disable), load_disable_study(Path(disable))) if disable is not None else None
+    except DisableError as error:
         raise ReferenceError(str(error)) from None
 
     before = read_earlier(earlier[0], out) if earlier else None
@@ -549,8 +560,10 @@ def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: s
         "table at the same point and writes each pair to models/reference.tt_fresh.csv. This report reads "
         "that table back and gives the relative error |own - kit| / |kit| in percent per configuration and per "
         "cell, so that a cell far from its kit's tables is seen by name. It also compares the pin capacitance "
-        "windows studied with `cinder-shift capacitance-study` with the kits' rise and fall capacitances.", "",
-        "## 1. Run", "", *run_lines(signoffs, studies), "",
+        "windows studied with `cinder-shift capacitance-study` with the kits' rise and fall capacitances"
+        + (", and the three-state disable definitions studied with `cinder-shift disable-study` with the kit's "
+           "disable tables." if disable_study is not None else "."), "",
+        "## 1. Run", "", *run_lines(signoffs, studies, disable_study), "",
         "## 2. Error by configuration", "",
         f"The median error of each configuration is below beside signoff's own figure. The two must agree to "
         f"{AGREEMENT_PP} percentage points, or the report is not written, because that shows the table was read "
@@ -567,9 +580,13 @@ def write_report(folders: Sequence[Path], study_paths: Sequence[Path], chosen: s
     if before is not None:
         lines[lines.index("## 3. Error by cell"):lines.index("## 3. Error by cell")] = [
             *earlier_lines(before, signoffs, earlier[1]), ""]
+    section = 5
     if default_groups:
-        lines += ["## 5. Default groups", ""]
+        lines += [f"## {section}. Default groups", ""]
         for kit, cell, library in default_groups:
             lines += [*default_group_lines(kit, cell, Path(library)), ""]
+        section += 1
+    if disable_study is not None:
+        lines += [f"## {section}. Three-state disable", "", *study_lines(disable_study[1]), ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines).rstrip() + "\n")
