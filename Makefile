@@ -14,7 +14,8 @@ CONFIGS  := sky130_hd_aged sky130_hd_ci sg13g2_aged sg13g2_ci
 
 .PHONY: all venv netlists waveform waveform-study sweep fit holdout lib ci-sample ci-fit ci-holdout ci-checks ci-write \
         ci-netlist-inv_8 ci-vth-check ci-anchor-check signoff compare-signoff ci-compare-signoff \
-        capacitance-study reference paths ci-paths committed-paths test pending cost performance candidate clean
+        capacitance-study disable-study reference paths ci-paths committed-paths test pending cost performance \
+        candidate clean
 
 # The package of this tree comes first, also in a copy of the project
 # whose virtual environment still points at the original sources.
@@ -93,6 +94,7 @@ lib: holdout paths ci-sample
 	done
 	$(CLI) holdout --check lib/*.lib
 	$(CLI) paths --check 'lib/*.lib'
+	$(CLI) three-state-check --kit sky130A lib/sky130_hd_aged_tt_155mV.lib
 	mkdir -p lib/ci
 	cp build/ci/lib/*.lib lib/ci/
 
@@ -109,6 +111,7 @@ ci-sample: venv
 	$(MAKE) ci-fit ci-checks ci-paths ci-write
 	$(CI_CLI) holdout --check build/ci/lib/*.lib
 	$(CI_CLI) paths --check 'build/ci/lib/*.lib'
+	$(call timed,three-state-check) $(CI_CLI) three-state-check --kit sky130A build/ci/lib/sky130_hd_aged_tt_155mV.lib
 
 # Stages of the CI sample, each alone, for the planted faults' builds
 JOBS ?= 0
@@ -185,11 +188,17 @@ capacitance-study: venv
 waveform-study: netlists waveform
 	$(CLI) waveform-study --report reports/waveform.md --jobs $(HALF)
 
-reference: capacitance-study
+# Release definitions of ebufn_2's disable tables against the kit's, on
+# the fresh netlist of the sweep, into reports/reference.md
+disable-study: netlists
+	$(CLI) disable-study --kit sky130A --cell ebufn_2
+
+reference: capacitance-study disable-study
 	$(CLI) reference --report reports/reference.md \
 	  --signoff build/signoff/sky130_hd_aged --signoff build/signoff/sg13g2_aged \
 	  --capacitance build/sky130A/capacitance_study.json --capacitance build/ihp-sg13g2/capacitance_study.json \
 	  --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib \
+	  --disable build/sky130A/disable_study.json \
 	  --earlier 761f77d "the last one whose sg13g2 tables were taken with a straight input ramp"
 
 # The committed libraries' adder on the full build's netlists
