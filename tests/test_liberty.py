@@ -20,12 +20,14 @@ SHIFTS = [round(0.01 * k, 6) for k in range(21)]
 PS     = 1e-12
 
 
-def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = False, series=None) -> dict:
+def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = False, series=None,
+             given: dict[str, dict] | None = None) -> dict:
     """Every arc of a kit cell on a 3 x 3 grid.
 
     State k's transition is 30 + 10 k ps, and offsets_ps[k] is added to its
     delays at point 0,0 in arcs with that many side states. series(k, shifts)
-    gives state k's delay and transition over the shifts instead.
+    gives state k's delay and transition over the shifts instead. given maps
+    an arc name to tables that replace its own, by kind.
     """
     kit = load_kit("ihp-sg13g2" if cell.startswith("sg13g2_") else "sky130A")
     shifts = np.array(SHIFTS)
@@ -47,12 +49,14 @@ def database(cell: str = CELL, offsets_ps: tuple[float, ...] = (), miss: bool = 
                             "states": [state.when for state in arc.states],
                             "cell_rise": delay.tolist(), "cell_fall": delay.tolist(),
                             "rise_transition": transition.tolist(), "fall_transition": transition.tolist()})
+            records[-1].update((given or {}).get(arc.name, {}))
         groups.append({"output": output, "related_pin": related, "timing_type": timing_type,
                        "index_1_s": [1e-11, 2e-11, 3e-11], "index_2_f": [1e-15, 2e-15, 3e-15], "arcs": records})
     info = kit.cell(cell)
+    pins = info.inputs + [pin for pin in info.outputs if info.pins[pin].three_state]
     sweep = {"kit": kit.name, "hash": "test", "dvth_v": SHIFTS, "cells": {cell: {
         "area_um2": info.area_um2, "inputs": info.inputs, "outputs": info.outputs, "groups": groups,
-        "capacitance_f": {pin: {"rise": [19e-15] * 21, "fall": [18e-15] * 21} for pin in info.inputs}}}}
+        "capacitance_f": {pin: {"rise": [19e-15] * 21, "fall": [18e-15] * 21} for pin in pins}}}}
     built = fit.fit_database(sweep, "quadratic_anchored")
     if miss:
         built["cells"][cell]["groups"][0]["arcs"][0]["fit_error"]["quadratic_anchored"]["cell_rise"]["over_bound"] = 1.01
