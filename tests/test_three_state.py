@@ -11,7 +11,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from cinder_shift import PROJECT_ROOT, holdout, sweep, written
-from cinder_shift.cells import ArcGroup, CellError, cell_job, external_load_f, timing_groups
+from cinder_shift.cells import ArcGroup, cell_job, timing_groups
 from cinder_shift.deck import (OPTIONS, RELEASE_SHARE, DeckError, DeckPlan, DelayRun, ShiftBlock, Thresholds,
                                render_arc_deck)
 from cinder_shift.kit import KitError, load_kit
@@ -118,17 +118,6 @@ def test_driver_off_arc_takes_every_releasing_state():
 # ----------------------------------------------------------------------
 # Loads less the output's own capacitance
 # ----------------------------------------------------------------------
-
-@pytest.mark.parametrize("index_f, shown", [(4.099e-15, "4.099"), (4.1e-15, "4.1")])
-def test_an_index_point_not_above_the_own_capacitance_fails(index_f, shown):
-    words = f"index_2 point {shown} fF is not above the output's own capacitance 4.1 fF"
-    with pytest.raises(CellError, match=re.escape(words)):
-        external_load_f(index_f, 4.1e-15, CELL)
-
-
-def test_an_index_point_just_above_the_own_capacitance_leaves_the_difference():
-    assert external_load_f(4.101e-15, 4.1e-15, CELL) == pytest.approx(1e-18, rel=1e-9)
-
 
 def one_run_plan(arc, load_f: float, own_load_f=None) -> DeckPlan:
     run = DelayRun(arc, 0, 0, 0, 100 * PS, load_f)

@@ -146,20 +146,6 @@ def three_state_outputs(job: CellJob) -> list[str]:
     return [pin for pin in job.outputs if job.info.pins[pin].three_state]
 
 
-def external_load_f(index_2_f: float, own_f: float, where: str) -> float:
-    """The load a deck hangs on an output whose own capacitance the index counts.
-
-    OpenSTA adds a three-state output's own pin capacitance to its net's
-    load, and the kit's index_2 includes it, so the simulated load is the
-    index point less the pin's own capacitance.
-    """
-    load = index_2_f - own_f
-    if load <= 0:
-        raise CellError(f"{where}: index_2 point {index_2_f * 1e15:.4g} fF is not above the output's own "
-                        f"capacitance {own_f * 1e15:.4g} fF, so no load is left to simulate")
-    return load
-
-
 def timing_groups(kit, name: str, inputs: list[str] | None = None) -> dict[tuple[str, str, str], tuple]:
     """(arcs, written timing groups, kit cell_rise table) for each output, related pin and timing type."""
     info = kit.cell(name)

@@ -82,7 +82,7 @@ def own_capacitance(jobs: Sequence[CellJob], dvth_v: Sequence[float], build: Pat
     """Each three-state output's capacitance with its driver off, per edge and shift.
 
     It comes before the grid, because every deck of such an output hangs
-    the index point less the output's own capacitance (cells.external_load_f).
+    the index point less the output's own capacitance (deck.DeckPlan.load_f).
     The kit's index_2 there counts the kit's own pin capacitance, so it is
     moved by the difference to the measured one, and the loads simulated
     are the kit's.

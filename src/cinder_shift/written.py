@@ -166,8 +166,15 @@ def _timing(group, seconds: float, farads: float, templates: dict, where: str) -
         if timing_type == DISABLE and kind.endswith("_transition"):
             template = _text(found[0].args[0]) if found[0].args else ""
             values = found[0].get("values")
-            if template != "scalar" or values is None or float(_text(values)) != 0.0:
-                raise WrittenError(f"{where} {kind}: a disable's transition is written as a scalar 0")
+            if isinstance(values, (list, tuple)) and len(values) == 1:
+                values = values[0]
+            try:
+                zero = values is not None and float(_text(values)) == 0.0
+            except ValueError:
+                zero = False
+            if template != "scalar" or not zero:
+                raise WrittenError(f"{where} {kind}: a disable's transition is written as a scalar 0, "
+                                   f"found {template or 'no template'} {values!r}")
             continue
         tables[kind] = _table(found[0], seconds, farads, templates, f"{where} {kind}")
     return Timing(_text(related), sense, timing_type, _text(when) if when is not None else None, tables)

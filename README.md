@@ -33,9 +33,11 @@ The stages can also be run one at a time.
     cinder-shift holdout --check build/sky130_hd_aged_50mV.lib
     cinder-shift paths --check 'lib/*.lib'
     cinder-shift waveform-study --report reports/waveform.md
+    cinder-shift disable-study --kit sky130A --cell ebufn_2
+    cinder-shift three-state-check --kit sky130A lib/sky130_hd_aged_tt_155mV.lib
 
-The full build characterises inv_8, a21oi_1, mux2_1 and fa_1 of sky130_fd_sc_hd and nand3_1
-and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated and fitted,
+The full build characterises inv_8, a21oi_1, mux2_1, fa_1 and ebufn_2 of sky130_fd_sc_hd and
+nand3_1 and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated and fitted,
 and each of a written timing group's four tables holds, at each point and shift, the largest
 value over the group's side states, taken table by table after each state's fit is evaluated.
 A group's transition can therefore come from another state than its delay, as OpenSTA would
@@ -135,6 +137,29 @@ default group copies the tables of one side state where the written one bounds t
         --signoff build/signoff/sg13g2_aged --capacitance build/sky130A/capacitance_study.json \
         --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib
 
+A three-state output (ebufn_2's Z, three_state "(TE_B)") gets the kit's three groups. A to Z is
+combinational and is measured with TE_B = 0 only, because the other state leaves Z floating.
+TE_B to Z three_state_enable (negative_unate) times TE_B falling from its 50% crossing to Z's
+50% crossing, with Z started at the other rail by a 1 Mohm resistor to a source at that rail,
+A = 1 for cell_rise and A = 0 for cell_fall. TE_B to Z three_state_disable (positive_unate)
+holds Z at VDD/2 by a source and times TE_B rising from its 50% crossing to the last time the
+source's current falls to 10% of its value before the edge, A = 0 for cell_rise (0 to Z) and
+A = 1 for cell_fall (1 to Z). That definition came nearest the kit's disable tables of the four
+that `cinder-shift disable-study` runs (reports/reference.md). Because the source fixes Z, a
+disable does not depend on the load, so it is simulated at each slew at the first load, and the
+value stands for its whole row. Its tables take the index that the enable group ends the grid
+with, and its transitions are written as a scalar 0, because a released output makes no edge.
+Z's own capacitance is measured with TE_B = 1 and Z driven by the input edge, in the window of
+the input pins, as the largest over A's levels, and written as Z's capacitance,
+rise_capacitance and fall_capacitance. OpenSTA adds that capacitance to the load of the net
+that Z drives, so every deck of a Z group hangs the index point less Z's own rise or fall
+capacitance, and the kit's index_2, which counts the kit's own 2.75 fF, is moved by the
+difference to the measured 4.1 fF, so that the loads simulated are the kit's 0.5 to 125.4 fF.
+`cinder-shift three-state-check` runs its own deck on a written library, with Z held through
+a zero-volt source and the crossing found in Python, and compares one 0-to-Z and one 1-to-Z
+disable delay, one enable and one A to Z delay with the tables, within 5% or 2 ps. make runs it
+on lib/sky130_hd_aged_tt_155mV.lib and CI on the CI sample's 155 mV library.
+
 ## 2. Tools
 
 The tools below must be on PATH. They are used as installed on the machine, except make and
@@ -162,7 +187,9 @@ is not built yet or that misses. Only SIGNOFF PASS is signed off, and no release
 while signoff/pending holds a row. sky130_hd_ci also plants the four faults of tests/faults in a
 copy of the project, and each must be caught by the check its entry names. The held-out and
 timed-path gates never stand on the list, and .ci/run fails when a cinder:holdout or
-cinder:timed_paths row is there. A cell or corner left out by a gate stands there instead,
+cinder:timed_paths row is there. signoff's arcs check hangs the whole index_2 on ebufn_2's Z,
+where OpenSTA and the tables count Z's own capacitance in it, so those items stand there as
+'tool:' rows, and three-state-check and the held-out gate stand in for them. A cell or corner left out by a gate stands there instead,
 under a liberty row with its measured error. A corner whose library would hold no cell is given
 no library, because OpenSTA refuses an empty one. The two sg13g2 configurations include
 kits/ihp-sg13g2.waveform.toml, so signoff re-simulates every sg13g2 table with the edge it was
