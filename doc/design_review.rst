@@ -11,8 +11,8 @@ This table holds the findings of the design review held before design work (R1 t
 cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
 R18), those of step 4 (S1 to S7), those of the third review of the plan (R19 to R25) and those of
 steps 4a and 4b (S8 to S12), the repeated-input case of the second review (C5), those of
-step 5 (S13 to S15), those of the fourth review of the plan (R26 to R30) and those of step 5a
-(S16 to S19), with how each is handled and what covers it. Step numbers
+step 5 (S13 to S15), those of the fourth review of the plan (R26 to R30) and those of steps 5a
+and 6 (S16 to S24), with how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -119,7 +119,9 @@ The findings of the design review are listed below with their severity as the re
        accepted. Constraint probes judged by meas find at= are step 8.
      - tests/test_sessions.py::test_crossing_before_the_edge_starts_fails,
        tests/test_sessions.py::test_negative_delay_inside_the_edge_passes and
-       tests/test_sessions.py::test_unsettled_output_fails; steps 6 and 8 for the rest
+       tests/test_sessions.py::test_unsettled_output_fails, and for the disable of step 6
+       tests/test_three_state.py::test_negative_disable_delay_inside_the_edge_passes; step 8 for
+       the rest
    * - R12
      - The anchor-dropped fault cannot fail on a value
      - high
@@ -756,3 +758,84 @@ timed paths (reports/paths.md).
        rest of the locked sample.
      - reports/performance.md, sections 2 and 6, from `taskset -c 0,1` .ci/run on a clean
        clone of 4110f35
+
+
+12. Findings of step 6
+======================
+
+The findings below came from building ebufn_2 on 2026-12-21: a probe library of ebufn_2 read by
+signoff and OpenSTA, the disable study (reports/reference.md), the full build and the CI sample.
+The disable tables are taken with Z held at VDD/2 by a source, timed from TE_B's 50% crossing
+to the last time the source's current falls to 10% of its driven value, because that definition
+came nearest the kit's disable tables of the five studied (median 5.4 ps over both tables).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - S20
+     - signoff's arcs check hangs the whole index_2 on a three-state output
+     - high
+     - OpenSTA adds a three-state driver's own pin capacitance to the load of its net
+       (report_net on one ebufn_2 driving a 1 fF port gave 3.70 fF, of which 2.70 fF was Z's
+       capacitance), and the kit's index_2 counts its own Z capacitance (first point 3.2537 fF
+       = 0.5 + 2.7537 fF), so every deck of a Z group hangs the index point less Z's own rise
+       or fall capacitance. signoff's arcs decks hang the index point itself (``alter cload_z``
+       to 4.609 fF at the first point), about 4 fF heavier, and its items of A to Z and of the
+       enable miss by up to 49% on slews at small loads while those at large loads pass.
+       signoff is not edited or worked round. Its A-Z and TE_B-Z items of ebufn_2 stand on
+       signoff/pending as 'tool:' rows, compare-signoff prints them as not compared, and
+       three-state-check (an own deck, Z through a zero-volt source and its crossings found in
+       Python) and the held-out gate stand in.
+     - the three-state-check step of make lib and of CI, and
+       tests/test_three_state.py::test_signoff_items_of_a_three_state_output_are_skipped
+   * - S21
+     - Z's own capacitance is larger than the kit's, so the kit's first index_2 points leave no
+       load
+     - high
+     - Charge over swing with TE_B = 1 and Z driven by the input edge, in the input pins'
+       window, gave 4.13 fF rising and 4.09 fF falling as the largest over A's levels (3.43 fF
+       rising with A = 1), against the kit's 2.75 fF. A is an inner gate of the output stack,
+       so one of its levels joins an inner node to Z. The kit's points of 3.25 and 4.01 fF are
+       then at or below Z's own capacitance and leave no load to hang. The index_2 of every Z
+       group is moved by the measured capacitance less the kit's (sweep.own_capacitance), so
+       the loads simulated are the kit's 0.5 to 125.4 fF, and a point at or below the own
+       capacitance fails its deck with a message (deck.DeckPlan.load_f).
+     - tests/test_three_state.py::test_own_capacitance_is_the_largest_releasing_state_and_moves_the_index,
+       tests/test_three_state.py::test_a_deck_load_not_above_the_edges_own_capacitance_fails
+   * - S22
+     - Z's capacitance moves with the shift, and the decks subtract its fresh value
+     - low
+     - Z's fall capacitance falls from 4.09 fF fresh to 3.96 fF at 200 mV, and each library
+       writes its own, while every deck hangs the index point less the fresh value, because one
+       deck loops over the shifts with the same loads. At 155 mV the tables therefore carry up
+       to 0.13 fF more load than OpenSTA will add. three-state-check hangs the library's own
+       value and found the A to Z delay 0.33% apart at 282.3 ps and 4.609 fF on the CI sample's
+       155 mV library of the first build. Left as measured.
+     - the three-state-check step of CI, on the 155 mV library
+   * - S23
+     - The kit's disable tables follow no load past their first column
+     - low
+     - From the second load on every row of the kit's disable tables stays within 2.1 ps, but
+       the first load differs from the rest by up to 42.8 ps (1 to Z at 1.5 ns). A source
+       holding Z makes the disable independent of the load, so it is run at each slew at the
+       first load and its value stands for the row, and its worst error against the kit is
+       40.3 ps at 1.5 ns (reports/reference.md). The held-out gate judges the written rows
+       against ngspice at every slew of the index and 16 off-grid points.
+     - tests/test_three_state.py::test_a_disable_result_fills_its_row_and_keeps_its_edge,
+       tests/test_three_state.py::test_disable_holds_out_every_slew_at_the_first_load_and_no_midpoint
+   * - S24
+     - A three-state group's output edges come from different data levels
+     - medium
+     - R24 took the largest over the states that drive a table's edge. ebufn_2's enable and
+       disable arcs have one state each, whose data level follows the output edge (A = 1 for an
+       enable's rise and A = 0 for a disable's rise, 0 to Z), so each run gives both tables of
+       its group and a disable's cell_rise always comes from its 0-to-Z run.
+     - tests/test_three_state.py::test_ebufn_enable_and_disable_arcs,
+       tests/test_three_state.py::test_written_disable_cell_rise_is_the_0_to_z_run
+
