@@ -84,7 +84,7 @@ holdout: fit
 # can leave out the cells of a path that misses; the gate is then run on
 # the libraries written.
 paths: holdout ci-sample
-	$(CLI) paths --report reports/paths.md --also build/ci
+	$(CLI) paths --report reports/paths.md --also build/ci --runs-from build/ci
 
 lib: holdout paths ci-sample
 	for shift in $(SHIFTS); do \
@@ -162,7 +162,7 @@ test: venv
 	$(call timed,ci-sample) $(MAKE) ci-sample
 	$(call timed,signoff) $(MAKE) signoff
 	$(MAKE) ci-compare-signoff
-	$(call timed,committed-paths) $(MAKE) committed-paths
+	$(call timed,committed-paths) $(MAKE) committed-paths PATH_RUNS=build/ci
 
 # Held-out ngspice against signoff's own re-simulation at 155 mV
 compare-signoff:
@@ -192,9 +192,13 @@ reference: capacitance-study
 	  --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib \
 	  --earlier 761f77d "the last one whose sg13g2 tables were taken with a straight input ramp"
 
-# The committed libraries' adder on the full build's netlists
+# The committed libraries' adder on the full build's netlists. A session
+# whose deck and netlist a build in PATH_RUNS already ran is read from
+# that build's cache, so CI reads the CI sample's runs of the same paths.
+PATH_RUNS ?=
+
 committed-paths: netlists
-	$(CLI) paths --check 'lib/*.lib'
+	$(CLI) paths --check 'lib/*.lib' $(addprefix --runs-from ,$(PATH_RUNS))
 
 pending:
 	@cat signoff/pending

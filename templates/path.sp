@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------
 * path.sp  one timed path of the mapped adder
 * ----------------------------------------------------------------------
-* library {{library}}, {{transients}} transients, one a sensitising vector
+* {{transients}} transients, one a sensitising vector
 * path {{path}}
 
 * ----------------------------------------------------------------------

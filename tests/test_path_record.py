@@ -199,7 +199,7 @@ def recorded(tmp_path_factory) -> SimpleNamespace:
     def candidate(kit, kit_folder, dvth_v):
         return FULL_LIB / f"sg13g2_aged_tt_{round(dvth_v * 1000):03d}mV.lib"
 
-    def simulate(kit, timing, build):
+    def simulate(kit, timing, build, read_from=()):
         share = 1.12 if (timing.mapping, timing.library.dvth_v) == (paths.CI_SAMPLE, 0.155) else 1.02
         timing.vectors, timing.worst_vector, timing.edge = len(timing.side_inputs), timing.side_inputs[0], "measured"
         timing.ngspice_ps = timing.fastest_ps = share * timing.sta.arrival_ps

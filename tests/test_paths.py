@@ -16,7 +16,7 @@ from cinder_shift.mapping import HIGH, LOW, Instance, Netlist
 from cinder_shift.netlist import build_netlist
 from cinder_shift.paths import PathError, PathTiming
 from cinder_shift.sessions import Point, plan_decks, session_for
-from cinder_shift.spice import Session, result_key, run_session
+from cinder_shift.spice import Session, cache_key, result_key, run_session
 from cinder_shift.sta import SUM_TOLERANCE_PS, Stage, StaPath
 
 from test_mapping import drop_cells
@@ -354,15 +354,14 @@ ONE_STAGE = hand_path("a", "rise", [("_0_", NAND, "A", "Y", "fall")], "y", arriv
 
 @pytest.fixture(scope="module")
 def tied(kit, library, build) -> SimpleNamespace:
-    text = paths.spice_netlist(kit, library, TIED, build / "netlists")
+    text = paths.spice_netlist(kit, TIED, build / "netlists")
     netlist_file = build / "tied.sp"
     netlist_file.write_text(text)
     return SimpleNamespace(text=text, lines=text.splitlines(), file=netlist_file)
 
 
 def tied_deck(kit, library, tied, level: int) -> tuple[list[str], set]:
-    deck, expected = paths.render_path_deck(kit, library, TIED, ONE_STAGE, [(0, {"b": level})], tied.file,
-                                            "tied_0", SHIFT_V)
+    deck, expected = paths.render_path_deck(kit, TIED, ONE_STAGE, [(0, {"b": level})], SHIFT_V)
     return deck.splitlines(), expected
 
 
@@ -385,7 +384,7 @@ def test_the_path_deck_drives_every_input_and_loads_every_output(kit, library, t
     for line in ["Vsupply_vdd vdd 0 1.2", "Vsupply_vss vss 0 0",
                  "Vin_a a 0 pwl(0 0 1 0)", "Vin_b b 0 pwl(0 0 1 0)",
                  "Cload_y y 0 5.000000e-15", "Cload_z z 0 5.000000e-15",
-                 f'.include "{tied.file.resolve()}"', "foreach dvth_v 0.0500", "alterparam dvth_pmos = $dvth_v"]:
+                 '.include "tied.sp"', "foreach dvth_v 0.0500", "alterparam dvth_pmos = $dvth_v"]:
         assert line in lines, line
 
 
@@ -421,15 +420,14 @@ def one_stage(kit, library, build) -> SimpleNamespace:
     stages = sta.table_sum(library, INVERTER, provisional, paths.INPUT_SLEW_PS * 1e-12, paths.OUTPUT_LOAD_FF * 1e-15)
     path = dataclasses.replace(provisional, arrival_ps=stages[0].delay_s * 1e12)
 
-    # path deck, named and placed by the library's name as simulate_path does
-    folder = build / "paths" / library.name
-    folder.mkdir(parents=True)
-    netlist_file = folder / "inverter.sp"
-    netlist_file.write_text(paths.spice_netlist(kit, library, INVERTER, build / "netlists"))
+    # path deck, its netlist in its run folder as simulate_path places it
     name = f"{library.name}_0"
-    deck, expected = paths.render_path_deck(kit, library, INVERTER, path, [(0, {})], netlist_file, name,
-                                            library.dvth_v)
-    session = Session(name, deck, netlist_file.resolve(), build / "runs" / "paths" / name, expected, 1)
+    run_dir = build / "runs" / "paths" / name
+    run_dir.mkdir(parents=True)
+    netlist_file = run_dir / "inverter.sp"
+    netlist_file.write_text(paths.spice_netlist(kit, INVERTER, build / "netlists"))
+    deck, expected = paths.render_path_deck(kit, INVERTER, path, [(0, {})], library.dvth_v)
+    session = Session(name, deck, netlist_file.resolve(), run_dir, expected, 1)
     path_results = run_session(session, kit, build / "cache").results
 
     # arc deck of the sweep at the same point and shift
@@ -471,17 +469,117 @@ def test_simulate_path_gives_the_path_decks_delay_from_the_cache(kit, library, b
     assert sorted((build / "cache").iterdir()) == cached
 
 
-def test_the_ci_samples_mapping_is_simulated_apart_with_the_same_delay(kit, library, build, one_stage):
+def test_the_ci_samples_mapping_keeps_its_folders_and_reads_the_same_run(kit, library, build, one_stage):
     timing = PathTiming("inverter", library, None, INVERTER, one_stage.path, one_stage.path.arrival_ps,
                         one_stage.path.arrival_ps, 0, [{}], mapping=paths.CI_SAMPLE)
-    folder = build / "paths" / library.name / "ci_sample"
-    folder.mkdir(parents=True)
+    cached = sorted((build / "cache").iterdir())
     paths.simulate_path(kit, timing, build)
     (path_delay,) = [result.first for result in one_stage.path_results if result.kind == "path"]
-    assert (folder / "inverter.sp").is_file()
-    assert (build / "runs" / "paths" / f"{library.name}_ci_sample_0").is_dir()
+    assert (build / "paths" / library.name / "ci_sample" / "inverter.sp").is_file()
+    assert (build / "runs" / "paths" / f"{library.name}_ci_sample_0" / "inverter.sp").is_file()
+    assert timing.sessions == {str(build / "cache"): 1}
+    assert sorted((build / "cache").iterdir()) == cached
     assert timing.ngspice_ps == pytest.approx(path_delay * 1e12, rel=1e-9)
     assert timing.edge == "measured"
+
+
+# ----------------------------------------------------------------------
+# Run keys, by what a session simulates
+# ----------------------------------------------------------------------
+
+def other_build(build: Path, folder: Path, changed: str | None = None) -> Path:
+    """A second build holding the same cell netlists, one of them with a line added."""
+    for cell in (NAND, XOR):
+        text = (build / "netlists" / f"{cell}.sp").read_text()
+        (folder / "netlists").mkdir(parents=True, exist_ok=True)
+        (folder / "netlists" / f"{cell}.sp").write_text(text + ("* edited\n" if cell == changed else ""))
+    return folder
+
+
+def run_keys(kit, library, build: Path, side: dict | None = None, mapping: str = paths.OWN) -> list[str]:
+    timing = PathTiming(library.name, library, None, TIED, ONE_STAGE, 60.0, 60.0, 0, [side or {"b": 0}],
+                        mapping=mapping)
+    return [cache_key(session, kit) for session in paths.path_sessions(kit, timing, build)]
+
+
+def test_two_libraries_and_builds_share_the_run_key_of_one_simulation(kit, library, build, tmp_path):
+    renamed = dataclasses.replace(library, name="sg13g2_other_tt_050mV")
+    elsewhere = other_build(build, tmp_path / "elsewhere")
+    first = run_keys(kit, library, build)
+    assert run_keys(kit, renamed, elsewhere, mapping=paths.CI_SAMPLE) == first
+    assert len(first) == 1
+    assert (elsewhere / "runs" / "paths" / "sg13g2_other_tt_050mV_ci_sample_0" / "tied.sp").is_file()
+
+
+@pytest.mark.parametrize("cell", [NAND, XOR])
+def test_a_cell_netlist_of_other_content_gives_another_key(kit, library, build, tmp_path, cell):
+    assert run_keys(kit, library, other_build(build, tmp_path / "edited", cell)) != run_keys(kit, library, build)
+
+
+@pytest.mark.parametrize("sides", [({"b": 0}, {"b": 1}), ({"b": 1}, {"b": 0})], ids=["0-1", "1-0"])
+def test_another_vector_gives_another_key(kit, library, build, tmp_path, sides):
+    first, second = sides
+    assert run_keys(kit, library, build, first) != run_keys(kit, library, other_build(build, tmp_path / "b"), second)
+
+
+@pytest.mark.parametrize("shifts", [(0.05, 0.155), (0.155, 0.05), (0.05, 0.0501)], ids=["50-155", "155-50", "50-50.1"])
+def test_another_shift_gives_another_key(kit, library, build, tmp_path, shifts):
+    first, second = (dataclasses.replace(library, dvth_v=shift) for shift in shifts)
+    assert run_keys(kit, first, build) != run_keys(kit, second, other_build(build, tmp_path / "shifted"))
+
+
+def test_the_path_deck_names_no_library_and_no_folder(kit, library, build):
+    timing = PathTiming(library.name, library, None, TIED, ONE_STAGE, 60.0, 60.0, 0, [{"b": 0}])
+    (session,) = paths.path_sessions(kit, timing, build)
+    assert library.name not in session.deck and str(build) not in session.deck
+    assert library.name not in session.netlist.read_text()
+    assert session.deck.splitlines()[0] == "* cinder-shift path deck tied a_to_y"
+
+
+# ----------------------------------------------------------------------
+# Runs read from another build
+# ----------------------------------------------------------------------
+
+def test_a_run_of_another_build_is_read_and_never_copied(kit, library, build, one_stage, tmp_path):
+    elsewhere = other_build(build, tmp_path / "elsewhere")
+    timing = PathTiming("inverter", library, None, INVERTER, one_stage.path, one_stage.path.arrival_ps,
+                        one_stage.path.arrival_ps, 0, [{}])
+    paths.simulate_path(kit, timing, elsewhere, [build / "cache"])
+    (path_delay,) = [result.first for result in one_stage.path_results if result.kind == "path"]
+    assert timing.sessions == {str(build / "cache"): 1}
+    assert timing.ngspice_ps == pytest.approx(path_delay * 1e12, rel=1e-9)
+    assert not (elsewhere / "cache").exists()
+    assert paths.session_counts([timing]) == f"path sessions: 1, 0 run in ngspice, 1 read from {build / 'cache'}"
+
+
+def test_the_caches_of_another_build_are_each_kits(tmp_path):
+    for name in ("sky130A", "ihp-sg13g2"):
+        (tmp_path / "ci" / name / "cache").mkdir(parents=True)
+    assert paths.run_caches([tmp_path / "ci"], ["ihp-sg13g2"]) == {"ihp-sg13g2": [tmp_path / "ci" / "ihp-sg13g2" /
+                                                                                   "cache"]}
+
+
+@pytest.mark.parametrize("made, missing", [(None, ""), ("", "sky130A/cache"), ("sky130A", "ihp-sg13g2/cache"),
+                                           ("ihp-sg13g2", "sky130A/cache")],
+                         ids=["no-build", "no-kit", "sky130-only", "sg13g2-only"])
+def test_a_missing_cache_folder_to_read_from_fails_naming_it(tmp_path, made, missing):
+    if made is not None:
+        (tmp_path / "ci" / made / ("cache" if made else "")).mkdir(parents=True)
+    with pytest.raises(PathError, match=f"^{tmp_path / 'ci' / missing} not found, so no path run can be "
+                                        f"read from it; run cinder-shift --build {tmp_path / 'ci'} paths first$"):
+        paths.run_caches([tmp_path / "ci"], ["sky130A", "ihp-sg13g2"])
+
+
+def test_a_missing_build_to_read_from_fails_where_no_kit_is_timed(tmp_path):
+    with pytest.raises(PathError, match=f"^{tmp_path / 'ci'} not found"):
+        paths.run_caches([tmp_path / "ci"], [])
+
+
+def test_the_gate_fails_on_a_missing_cache_folder_before_any_mapping(kit, tmp_path):
+    with pytest.raises(PathError, match="not found, so no path run can be read from it"):
+        paths.check_libraries({kit.name: kit}, [LIB / f"sg13g2_aged_tt_{mv}mV.lib" for mv in ("000", "050", "155")],
+                              tmp_path, 2, [tmp_path / "ci"])
+    assert not (tmp_path / kit.name).exists()
 
 
 # ----------------------------------------------------------------------

@@ -297,7 +297,8 @@ def command_write(arguments) -> None:
 def command_paths(arguments) -> None:
     import glob
 
-    from .paths import PathError, absent_note, check_libraries, gate_problems, load_record, record_paths, write_report
+    from .paths import (PathError, absent_note, check_libraries, gate_problems, load_record, record_paths,
+                        session_counts, write_report)
     from .sessions import default_jobs
 
     build = Path(arguments.build)
@@ -312,7 +313,8 @@ def command_paths(arguments) -> None:
                 raise UsageError(f"no library matches {pattern}")
             libraries += [Path(path) for path in found]
         jobs = arguments.jobs or default_jobs(*(build / name for name in kits))
-        checked = check_libraries(kits, libraries, build, jobs)
+        checked = check_libraries(kits, libraries, build, jobs, arguments.runs_from)
+        print(f"paths: {session_counts(checked.timings)}")
         rows = [timing.row() for timing in checked.timings]
         for row in rows:
             print(f"paths: {row['label']}: OpenSTA {row['sta_ps']:.3f} ps, ngspice {row['ngspice_ps']:.3f} ps "
@@ -333,7 +335,7 @@ def command_paths(arguments) -> None:
     # candidates before write, recorded
     folders = kit_folders(arguments)
     jobs = arguments.jobs or default_jobs(*folders)
-    records = record_paths([kits[folder.name] for folder in folders], build, jobs)
+    records = record_paths([kits[folder.name] for folder in folders], build, jobs, arguments.runs_from)
     rows = [row for record in records for row in record["rows"]]
     absent = [entry for record in records for entry in record["no_ci_sample"]]
     for entry in absent:
@@ -516,6 +518,8 @@ def parser() -> argparse.ArgumentParser:
     paths.add_argument("--report", help="Markdown report of the candidate libraries")
     paths.add_argument("--also", action="append", default=[], metavar="BUILD",
                        help="another build folder whose recorded paths join the report")
+    paths.add_argument("--runs-from", action="append", default=[], metavar="BUILD", type=Path,
+                       help="another build folder whose path runs are read where a deck and its netlist are the same")
     paths.add_argument("--check", nargs="+", metavar="LIB", help="fail when a written library's timed path "
                        "misses the gate; each kit needs libraries at 0, 50 and 155 mV")
     paths.set_defaults(run=command_paths)

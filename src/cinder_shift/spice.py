@@ -14,7 +14,7 @@ import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Iterable
+from typing import Callable, Iterable, Sequence
 
 THREAD_LINE = "set num_threads=1"
 
@@ -236,13 +236,14 @@ class Session:
 
 @dataclass
 class Outcome:
-    name:        str
-    results:     list[Result]
-    cached:      bool
-    wall_s:      float
-    cpu_s:       float
-    peak_mb:     float
-    transients:  int
+    name:         str
+    results:      list[Result]
+    cached:       bool
+    wall_s:       float
+    cpu_s:        float
+    peak_mb:      float
+    transients:   int
+    cache_folder: Path | None = None     # where a cached session was read
 
 
 def kit_environment(kit) -> dict[str, str]:
@@ -299,12 +300,20 @@ def run_ngspice(deck: str, run_dir: Path, spiceinit: str, environment: dict[str,
                usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024)
 
 
+def cache_key(session: Session, kit) -> str:
+    """What the session simulates: its deck, netlist, start-up lines, ngspice and the kit's model files."""
+    return session_key(session.deck, session.netlist, spiceinit_text(kit), list(kit.model_lines),
+                       kit_environment(kit))
+
+
 def run_session(session: Session, kit, cache_dir: Path,
-                on_result: Callable[[Result], None] | None = None, limit: int | None = None) -> Outcome:
+                on_result: Callable[[Result], None] | None = None, limit: int | None = None,
+                read_from: Sequence[Path] = ()) -> Outcome:
     """Runs one deck in its own folder, or reads its raw lines from the cache.
 
     A deck above the kit's session size is refused; only a cost measurement
-    gives its own limit.
+    gives its own limit. The folders of read_from are searched after
+    cache_dir and never written.
     """
     limit = kit.session_transients if limit is None else limit
     if session.transients > limit:
@@ -312,18 +321,20 @@ def run_session(session: Session, kit, cache_dir: Path,
                          f"of {limit} for {kit.name}")
     environment = kit_environment(kit)
     spiceinit = spiceinit_text(kit)
-    key = session_key(session.deck, session.netlist, spiceinit, list(kit.model_lines), environment)
-    cache_file = cache_dir / f"{key}.txt"
+    cache_file = cache_dir / f"{cache_key(session, kit)}.txt"
     deck_path = session.run_dir / "deck.sp"
 
     # cache hit
-    if cache_file.is_file():
-        lines = cache_file.read_text().splitlines()
-        results = judge(lines, 0, f"{deck_path} (cached)", session.expected)
+    found = next((folder / cache_file.name for folder in [cache_dir, *read_from]
+                  if (folder / cache_file.name).is_file()), None)
+    if found is not None:
+        lines = found.read_text().splitlines()
+        where = "cached" if found == cache_file else f"cached in {found.parent}"
+        results = judge(lines, 0, f"{deck_path} ({where})", session.expected)
         if on_result:
             for result in results:
                 on_result(result)
-        return Outcome(session.name, results, True, 0.0, 0.0, 0.0, session.transients)
+        return Outcome(session.name, results, True, 0.0, 0.0, 0.0, session.transients, found.parent)
 
     # ngspice in its own folder
     def stream(line: str) -> None:
