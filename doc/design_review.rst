@@ -753,6 +753,13 @@ timed paths (reports/paths.md).
        most of the growth from 18.4 minutes. Not changed yet. The named lever is a path run
        keyed by its netlist, vectors and shift alone, so the CI sample's mapping of a committed
        library reads the CI sample's runs, and the performance report, section 6, costs the
-       rest of the locked sample.
+       rest of the locked sample. Since 734ff91 a path deck names neither its library nor a
+       folder and includes its netlist from its own run folder, and make test passes
+       `--runs-from build/ci` to committed-paths, but only the 0 mV runs are the same
+       simulation, because at 50 and 155 mV the full and CI fits give OpenSTA arrivals up to
+       0.55 ps apart and the tran window follows the arrival. `taskset -c 0,1` `paths --check
+       'lib/*.lib' --jobs 2` on a copy of the previous build's netlists and build/ci, beside
+       other work on the machine, read 2 of its 12 sessions and took 7.9 minutes against 12.3
+       before (832 against 1214 CPU seconds), every row unchanged.
      - reports/performance.md, sections 2 and 6, from `taskset -c 0,1` .ci/run on a clean
        clone of 4110f35
