@@ -1,6 +1,6 @@
 * cinder-shift three-state check deck, cell {{cell}}
 * ----------------------------------------------------------------------
-* three_state_check.sp  disable, enable and data delays of one cell
+* three_state_check.sp  three-state delays and output capacitance of a cell
 * ----------------------------------------------------------------------
 * kit {{kit}}, dvth {{dvth_v}} V, library {{library}}
 
@@ -46,7 +46,21 @@ Xdata {{data_nodes}} {{cell}}
 Cload_data z_data 0 {{data_load_f}}
 
 * ----------------------------------------------------------------------
-* One run, the disable currents written into the run folder
+* Driver off, Z driven by an edge through a zero-volt source that senses it
+* ----------------------------------------------------------------------
+Vin_off_rise off_rise 0 pwl({{off_rise_pwl}})
+Xoff_0_rise {{off_0_rise_nodes}} {{cell}}
+Vsense_off_0_rise off_rise z_off_0_rise 0
+Xoff_1_rise {{off_1_rise_nodes}} {{cell}}
+Vsense_off_1_rise off_rise z_off_1_rise 0
+Vin_off_fall off_fall 0 pwl({{off_fall_pwl}})
+Xoff_0_fall {{off_0_fall_nodes}} {{cell}}
+Vsense_off_0_fall off_fall z_off_0_fall 0
+Xoff_1_fall {{off_1_fall_nodes}} {{cell}}
+Vsense_off_1_fall off_fall z_off_1_fall 0
+
+* ----------------------------------------------------------------------
+* One run, the disable and driver-off currents written into the run folder
 * ----------------------------------------------------------------------
 .control
 set noaskquit
@@ -54,6 +68,10 @@ save {{saved}}
 tran {{step_s}} {{stop_s}} 0 {{max_step_s}}
 wrdata disable_rise.txt i(vsense_rise)
 wrdata disable_fall.txt i(vsense_fall)
+wrdata off_0_rise.txt i(vsense_off_0_rise)
+wrdata off_1_rise.txt i(vsense_off_1_rise)
+wrdata off_0_fall.txt i(vsense_off_0_fall)
+wrdata off_1_fall.txt i(vsense_off_1_fall)
 {{measures}}
 quit
 .endc

@@ -14,8 +14,11 @@ from cinder_shift import PROJECT_ROOT
 from cinder_shift.cli import main
 from cinder_shift.deck import Thresholds
 from cinder_shift.disable import (
-    Comparison, DisableError, Point, ThreeStateCell, Trace, choose, compare, current_delay, definition,
-    edge_timing, library_shift_v, load_study, read_points, read_trace, study_lines, study_summary, table_errors)
+    CapacitanceComparison, ChargeWindow, Comparison, DisableError, PinCapacitance, Point, ThreeStateCell, Trace,
+    charge_window, choose, compare, compare_capacitances, current_delay, definition, edge_timing, library_shift_v,
+    load_study, own_capacitances, read_capacitances, read_points, read_trace, render_check, study_lines,
+    study_summary, table_errors, trace_capacitance, window_charge)
+from cinder_shift.kit import load_kit
 from cinder_shift.reference import ReferenceError, write_report
 
 CASES      = PROJECT_ROOT / "tests" / "cases" / "disable"
@@ -25,6 +28,7 @@ THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
 VDD_V      = 1.8
 SLEW_S     = 53.1329e-12
 LONG_S     = 1500e-12
+Z_SLEW_S   = 10e-12
 
 # settled values of the traces (README.txt)
 SETTLED = {
@@ -34,9 +38,10 @@ SETTLED = {
     "half_fall_1500ps": 1.06846e-4,
 }
 
-# the check deck's own delays on the case library's netlist at 50 mV (README.txt)
-OWN_S = {"disable_rise": 62.301e-12, "disable_fall": 32.566e-12, "enable_rise": 75.546e-12,
-         "data_fall": 140.122e-12}
+# the check deck's own delays and Z capacitances on the case library's netlist at 50 mV (README.txt)
+OWN_S = {"disable_rise": 62.313e-12, "disable_fall": 32.564e-12, "enable_rise": 75.314e-12,
+         "data_fall": 141.531e-12}
+OWN_F = {"rise": {0: 4.125285e-15, 1: 3.325163e-15}, "fall": {0: 3.989487e-15, 1: 3.976032e-15}}
 
 CELL = ThreeStateCell("sky130_fd_sc_hd__ebufn_2", Path("ebufn_2.sp"), ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"],
                       "A", "TE_B", "Z", False, {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8})
@@ -301,16 +306,16 @@ def test_two_picoseconds_below_forty(own_ps, passed):
 def test_case_library_points():
     dvth_v, points = read_points(CASES / "ebufn_case_tt_050mV.lib", CELL)
     assert dvth_v == 0.05
-    assert points["disable_rise"].value_s == pytest.approx(62.30e-12)
-    assert points["disable_fall"].value_s == pytest.approx(32.57e-12)
-    assert points["enable_rise"].value_s == pytest.approx(75.55e-12)
-    assert points["data_fall"].value_s == pytest.approx(140.12e-12)
+    assert points["disable_rise"].value_s == pytest.approx(62.31e-12)
+    assert points["disable_fall"].value_s == pytest.approx(32.56e-12)
+    assert points["enable_rise"].value_s == pytest.approx(75.31e-12)
+    assert points["data_fall"].value_s == pytest.approx(141.53e-12)
     for found in points.values():
         assert found.slew_s == pytest.approx(53.1329e-12)
-        assert found.load_f == pytest.approx(3.2537e-15)
+        assert found.load_f == pytest.approx(4.6537e-15)
     assert points["disable_rise"].external_f == 0.0
-    assert points["enable_rise"].external_f == pytest.approx(3.2537e-15 - 2.7e-15)
-    assert points["data_fall"].external_f == pytest.approx(3.2537e-15 - 2.8e-15)
+    assert points["enable_rise"].external_f == pytest.approx(4.6537e-15 - 4.125285e-15)
+    assert points["data_fall"].external_f == pytest.approx(4.6537e-15 - 3.989487e-15)
 
 
 @pytest.mark.parametrize("library, failed", [
@@ -352,11 +357,11 @@ def edited(tmp_path: Path, old: str, new: str, name: str = "ebufn_case_tt_050mV.
     ("timing_type : three_state_enable;", "timing_type : combinational;", "0 TE_B to Z three_state_enable groups"),
     ('related_pin : "A";', 'related_pin : "TE_B";', "0 A to Z combinational groups"),
     ("cell_fall (delay_3x3)", "rise_transition (delay_3x3)", "has 0 cell_fall tables"),
-    ("rise_capacitance : 0.0027;\n      fall_capacitance : 0.0028;\n      ", "", None),
-    ('"0.12127, 0.15596, 0.27827"', '"0.12127, 0.15596"', "A to Z combinational cell_fall is not a readable"),
-    ('index_1 ("0.01, 0.0531329, 0.282311");\n          index_2 ("0.0032537, 0.0106732, 0.0527016");\n'
-     '          values ("0.12127', 'index_1 ("0.01, 0.0531329");\n          index_2 ("0.0032537, 0.0106732, '
-     '0.0527016");\n          values ("0.12127', "values of shape \\(3, 3\\) on a 2 by 3 index"),
+    ("rise_capacitance : 0.004125285;\n      fall_capacitance : 0.003989487;\n      ", "", None),
+    ('"0.12267, 0.15674, 0.27884"', '"0.12267, 0.15674"', "A to Z combinational cell_fall is not a readable"),
+    ('index_1 ("0.01, 0.0531329, 0.282311");\n          index_2 ("0.0046537, 0.0120732, 0.0541016");\n'
+     '          values ("0.12267', 'index_1 ("0.01, 0.0531329");\n          index_2 ("0.0046537, 0.0120732, '
+     '0.0541016");\n          values ("0.12267', "values of shape \\(3, 3\\) on a 2 by 3 index"),
     ("time_unit : \"1ns\";", "time_unit : \"1fs\";", "time_unit '1fs' is not understood"),
     ("library (ebufn_case_tt_050mV) {", "library (ebufn_case {", "liberty-parser failed"),
 ])
@@ -365,14 +370,14 @@ def test_library_without_what_the_check_needs_fails(tmp_path, old, new, words):
     if words is None:
         # only capacitance left, which OpenSTA takes for both edges
         _, points = read_points(path, CELL)
-        assert points["enable_rise"].external_f == pytest.approx(3.2537e-15 - 2.75e-15)
+        assert points["enable_rise"].external_f == pytest.approx(4.6537e-15 - 4.057386e-15)
         return
     with pytest.raises(DisableError, match=words):
         read_points(path, CELL)
 
 
 def test_library_with_no_load_above_the_pin_fails(tmp_path):
-    path = edited(tmp_path, "rise_capacitance : 0.0027;", "rise_capacitance : 0.06;")
+    path = edited(tmp_path, "rise_capacitance : 0.004125285;", "rise_capacitance : 0.06;")
     with pytest.raises(DisableError, match="no index_2 point lies above the output's own 60 fF"):
         read_points(path, CELL)
 
@@ -380,6 +385,8 @@ def test_library_with_no_load_above_the_pin_fails(tmp_path):
 def test_missing_library_fails(tmp_path):
     with pytest.raises(DisableError, match="not found"):
         read_points(tmp_path / "missing.lib", CELL)
+    with pytest.raises(DisableError, match="not found"):
+        read_capacitances(tmp_path / "missing.lib", CELL)
 
 
 @pytest.mark.parametrize("name, comment, expected", [
@@ -399,6 +406,180 @@ def test_shift_from_name_or_comment(name, comment, expected):
 def test_shift_missing_or_disagreeing_fails(name, comment, words):
     with pytest.raises(DisableError, match=words):
         library_shift_v(name, comment, "lib")
+
+
+# ----------------------------------------------------------------------
+# Z capacitance with the driver off
+# ----------------------------------------------------------------------
+
+def window(rising: bool) -> ChargeWindow:
+    return charge_window(Z_SLEW_S, rising, THRESHOLDS, VDD_V)
+
+
+def test_window_is_the_sweeps():
+    # from the edge's start to 10 ps past the end of the ramp, over the whole swing
+    for rising in (True, False):
+        assert window(rising) == ChargeWindow(pytest.approx(20e-12), pytest.approx(20e-12 + Z_SLEW_S / 0.6 + 10e-12),
+                                              pytest.approx(VDD_V))
+
+
+@pytest.mark.parametrize("edge, expected_f", [("rise", 4.125285e-15), ("fall", 3.989487e-15)])
+def test_charge_of_the_recorded_traces(edge, expected_f):
+    found = trace_capacitance(trace(f"off_0_{edge}_10ps"), window(edge == "rise"), edge)
+    assert found == pytest.approx(expected_f, rel=1e-6)
+
+
+def test_charge_by_hand_with_interpolated_ends():
+    # 1 mA from 0 to 20 ps, rising to 3 mA at 40 ps: 12 ps at 1 mA, then 1 to 2 mA over 10 ps
+    times = np.array([0, 20, 40]) * 1e-12
+    current = np.array([1, 1, 3]) * 1e-3
+    found = window_charge(Trace(times, current), ChargeWindow(8e-12, 30e-12, 1.0), "hand")
+    assert found == pytest.approx(12e-15 + 15e-15)
+
+
+def test_trace_short_of_the_window_fails():
+    whole = trace("off_0_rise_10ps")
+    end_s = window(True).end_s
+    kept = whole.time_s <= end_s + 0.2e-12
+    assert trace_capacitance(Trace(whole.time_s[kept], whole.value[kept]), window(True), "rise") > 0
+    kept = whole.time_s < end_s - 0.2e-12
+    with pytest.raises(DisableError, match="does not cover the window"):
+        trace_capacitance(Trace(whole.time_s[kept], whole.value[kept]), window(True), "rise")
+
+
+def off_traces(folder: Path, scale: dict[int, float]) -> None:
+    for edge in ("rise", "fall"):
+        whole = trace(f"off_0_{edge}_10ps")
+        for level, factor in scale.items():
+            rows = [f"{time:.8e} {value * factor:.8e}" for time, value in zip(whole.time_s, whole.value)]
+            (folder / f"off_{level}_{edge}.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("scale, largest", [({0: 1.0, 1: 1.1}, 1), ({0: 1.1, 1: 1.0}, 0)])
+def test_largest_over_data_levels_in_both_orders(tmp_path, scale, largest):
+    off_traces(tmp_path, scale)
+    own = own_capacitances(tmp_path, CELL, {"rise": window(True), "fall": window(False)})
+    assert own["rise"][largest] == pytest.approx(1.1 * 4.125285e-15, rel=1e-6)
+    written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    comparisons = compare_capacitances(written, own)
+    assert comparisons[0].largest_f == own["rise"][largest]
+    assert [comparison.passed for comparison in comparisons] == [False, False]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda path: path.unlink(), "Z fall_capacitance at A = 1: trace .* not found"),
+    (lambda path: path.write_text("0 1e-12\n1e-12 garbled\n"), "Z fall_capacitance at A = 1: .* garbled trace line"),
+    (lambda path: path.write_text("0 1e-12\n1e-11 1e-12\n2e-11 1e-12\n"),
+     "Z fall_capacitance at A = 1: .* does not cover the window"),
+])
+def test_missing_or_garbled_off_trace_fails(tmp_path, edit, words):
+    off_traces(tmp_path, {0: 1.0, 1: 1.0})
+    edit(tmp_path / "off_1_fall.txt")
+    with pytest.raises(DisableError, match=words):
+        own_capacitances(tmp_path, CELL, {"rise": window(True), "fall": window(False)})
+
+
+def test_case_library_capacitances():
+    written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    assert written["rise"].value_f == pytest.approx(4.125285e-15)
+    assert written["fall"].value_f == pytest.approx(3.989487e-15)
+    assert [item.slew_s for item in written.values()] == pytest.approx([Z_SLEW_S, Z_SLEW_S])
+    comparisons = compare_capacitances(written, OWN_F)
+    assert [comparison.point.name for comparison in comparisons] == ["Z rise_capacitance", "Z fall_capacitance"]
+    assert all(comparison.passed for comparison in comparisons)
+    heavier = compare_capacitances(written, {"rise": {0: 4.2e-15, 1: 3.3e-15}, "fall": OWN_F["fall"]})
+    assert heavier[0].line() == ("Z rise_capacitance at 10 ps, TE_B = 1: library 4.1253 fF, own 4.2000 fF "
+                                 "(A = 0 4.2000, A = 1 3.3000), +1.81%, limit 0.2063 fF, pass")
+
+
+def capacitance(edge: str, value_ff: float) -> dict[str, PinCapacitance]:
+    return {name: PinCapacitance("Z", "TE_B", "A", name, Z_SLEW_S, (value_ff if name == edge else 4.0) * 1e-15)
+            for name in ("rise", "fall")}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("own_ff, passed", [
+    (4.199, True), (3.801, True), (4.201, False), (3.799, False), (8.0, False), (2.0, False)])
+def test_five_percent_of_the_written_capacitance(edge, own_ff, passed):
+    own = {name: {0: 4.0e-15, 1: 3.0e-15} for name in ("rise", "fall")}
+    own[edge] = {0: 1.0e-15, 1: own_ff * 1e-15}
+    comparisons = compare_capacitances(capacitance(edge, 4.0), own)
+    assert {comparison.point.edge: comparison.passed for comparison in comparisons} == {
+        name: passed if name == edge else True for name in ("rise", "fall")}
+
+
+def test_rise_and_fall_exchanged_fail(tmp_path):
+    apart = CASES / "ebufn_apart_tt_050mV.lib"
+    written = read_capacitances(apart, CELL)
+    assert written["rise"].value_f / written["fall"].value_f > 1.1
+    own = {"rise": {0: 4.6e-15, 1: 4.5e-15}, "fall": {0: 3.9e-15, 1: 4.0e-15}}
+    assert all(comparison.passed for comparison in compare_capacitances(written, own))
+
+    exchanged = {"rise": own["fall"], "fall": own["rise"]}
+    assert not any(comparison.passed for comparison in compare_capacitances(written, exchanged))
+
+    text = apart.read_text().replace("rise_capacitance : 0.0046;", "rise_capacitance : 0.004;", 1)
+    path = tmp_path / "ebufn_apart_tt_050mV.lib"
+    path.write_text(text.replace("fall_capacitance : 0.004;", "fall_capacitance : 0.0046;", 1))
+    assert not any(comparison.passed for comparison in compare_capacitances(read_capacitances(path, CELL), own))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("      capacitance : 0.004057386;\n", "", "pin Z: no capacitance"),
+    ("rise_capacitance : 0.004125285;\n", "", "pin Z: no rise_capacitance"),
+    ("fall_capacitance : 0.003989487;\n", "", "pin Z: no fall_capacitance"),
+    ("rise_capacitance : 0.004125285;", 'rise_capacitance : "small";', "rise_capacitance .small. is not a number"),
+    ('pin ("Z")', 'pin ("Y")', "0 pins named Z"),
+    ("capacitance : 0.004057386;", "capacitance : 0.004057388;", "is not the mean 0.004057386 of"),
+    ("capacitance : 0.004057386;", "capacitance : 0.004057384;", "is not the mean 0.004057386 of"),
+])
+def test_library_without_a_z_capacitance_fails(tmp_path, old, new, words):
+    with pytest.raises(DisableError, match=words):
+        read_capacitances(edited(tmp_path, old, new), CELL)
+
+
+@pytest.mark.parametrize("rise, fall, both", [
+    ("0.004125285", "0.003989487", "0.004057387"),
+    ("0.004125285", "0.003989487", "0.004057385"),
+    ("0.004129856", "0.004088989", "0.004109422"),
+    ("0.004129856", "0.004088989", "0.004109423"),
+])
+def test_capacitance_is_the_mean_within_the_written_digits(tmp_path, rise, fall, both):
+    text = (CASES / "ebufn_case_tt_050mV.lib").read_text()
+    for name, value in (("rise_capacitance", rise), ("fall_capacitance", fall)):
+        text = text.replace(f"{name} : {OWN_F[name[:4]][0] * 1e12:.7g};", f"{name} : {value};", 1)
+    text = text.replace("      capacitance : 0.004057386;", f"      capacitance : {both};", 1)
+    path = tmp_path / "ebufn_case_tt_050mV.lib"
+    path.write_text(text)
+    assert read_capacitances(path, CELL)["rise"].value_f == pytest.approx(float(rise) * 1e-12)
+
+
+def test_missing_own_capacitance_fails():
+    written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    with pytest.raises(DisableError, match="Z fall_capacitance: no own value at each of A = 0 and 1"):
+        compare_capacitances(written, {"rise": OWN_F["rise"], "fall": {0: 3.9e-15}})
+    with pytest.raises(DisableError, match="Z rise_capacitance: a value is not a finite number"):
+        compare_capacitances(written, {"rise": {0: float("nan"), 1: 3.0e-15}, "fall": OWN_F["fall"]})
+
+
+def test_deck_drives_z_with_the_sweeps_edge():
+    kit = load_kit("sky130A")
+    thresholds = Thresholds.from_kit(kit)
+    cell = replace(CELL, netlist=Path("/nonexistent/ebufn_2.sp"))
+    _, points = read_points(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    deck, _ = render_check(kit, cell, points, written, 0.05, CASES / "ebufn_case_tt_050mV.lib", thresholds)
+    lines = deck.splitlines()
+    assert "Xoff_0_rise data_low data_high vgnd vnb vpb vpwr z_off_0_rise sky130_fd_sc_hd__ebufn_2" in lines
+    assert "Xoff_1_fall data_high data_high vgnd vnb vpb vpwr z_off_1_fall sky130_fd_sc_hd__ebufn_2" in lines
+    assert "Vsense_off_1_fall off_fall z_off_1_fall 0" in lines
+    assert "wrdata off_1_fall.txt i(vsense_off_1_fall)" in lines
+    rise = next(line for line in lines if line.startswith("Vin_off_rise off_rise 0 pwl("))
+    assert rise.startswith("Vin_off_rise off_rise 0 pwl(0.000000e+00 0 2.000000e-11 0 3.666667e-11 1.8 ")
+    fall = next(line for line in lines if line.startswith("Vin_off_fall off_fall 0 pwl("))
+    assert fall.startswith("Vin_off_fall off_fall 0 pwl(0.000000e+00 1.8 2.000000e-11 1.8 3.666667e-11 0 ")
+    tran = next(line for line in lines if line.startswith("tran ")).split()
+    assert float(tran[4]) <= Z_SLEW_S / 0.6 / 100 * 1.0001
 
 
 # ----------------------------------------------------------------------

@@ -10,6 +10,7 @@ import json
 import math
 import re
 from dataclasses import asdict, dataclass
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 from typing import Sequence
 
@@ -18,8 +19,8 @@ from liberty.parser import parse_liberty
 
 from . import read_json
 from .cells import CellError, capacitance_scale, time_scale
-from .deck import (LEAD_S, OPTIONS, SETTLE_OHM, SETTLE_S, DeckError, Edge, Thresholds, edge_sum, node, pwl_text,
-                   render_template)
+from .deck import (CHARGE_AFTER_S, LEAD_S, OPTIONS, SETTLE_OHM, SETTLE_S, DeckError, Edge, Thresholds, edge_sum,
+                   node, pwl_text, render_template)
 from .kit import KitError
 from .performance import commit
 from .spice import SpiceError, kit_environment, ngspice_version, run_ngspice, spiceinit_text, trouble
@@ -724,6 +725,8 @@ LOAD_UNITS_F      = {"pf": 1e-12, "ff": 1e-15}
 CHECKS            = ("disable_rise", "disable_fall", "enable_rise", "data_fall")
 CHECK_VALUES      = ("enable_rise", "data_fall", "settled_rise", "settled_fall", "enable_before", "enable_after",
                      "data_before", "data_after")
+EDGES             = ("rise", "fall")
+OFF_DATA          = (0, 1)       # data levels of the driver-off instances
 
 _COMMENT          = re.compile(r"/\*.*?\*/", re.DOTALL)
 _SHIFT_NAME       = re.compile(r"_(\d+)mV$")
@@ -779,18 +782,31 @@ def library_units(library, where: str) -> tuple[float, float]:
     return TIME_UNITS_S[time_unit], farads
 
 
+def written_number(pin_group, name: str, where: str) -> Decimal | None:
+    """A capacitance attribute as written, in the file's unit, or None where the pin has none."""
+    value = pin_group.get(name)
+    if value is None:
+        return None
+    try:
+        found = Decimal(str(value).strip('"'))
+    except InvalidOperation:
+        raise DisableError(f"{where}: {name} {value!r} is not a number") from None
+    if not (found.is_finite() and found >= 0):
+        raise DisableError(f"{where}: {name} {value!r} is not a capacitance")
+    return found
+
+
+def last_digit(value: Decimal) -> Decimal:
+    """One unit of the last written digit."""
+    return Decimal(1).scaleb(value.as_tuple().exponent)
+
+
 def pin_capacitance(pin_group, edge: str, farads: float, where: str) -> float:
     """The pin's own capacitance a rising or falling net sees, as OpenSTA takes it."""
     for name in (f"{edge}_capacitance", "capacitance"):
-        value = pin_group.get(name)
-        if value is not None:
-            try:
-                found = float(str(value).strip('"')) * farads
-            except ValueError:
-                raise DisableError(f"{where}: {name} {value!r} is not a number") from None
-            if not (math.isfinite(found) and found >= 0):
-                raise DisableError(f"{where}: {name} {value!r} is not a capacitance")
-            return found
+        found = written_number(pin_group, name, where)
+        if found is not None:
+            return float(found) * farads
     raise DisableError(f"{where}: no {edge}_capacitance or capacitance")
 
 
@@ -811,8 +827,8 @@ def table_point(group: str, table: str, grid: tuple, seconds: float, farads: flo
                  float(values[i, j] * seconds))
 
 
-def read_points(path: Path, cell: ThreeStateCell) -> tuple[float, dict[str, Point]]:
-    """dVth and the four checked values of a written library."""
+def library_cell(path: Path, cell: ThreeStateCell) -> tuple[float, float, float, object, str]:
+    """dVth, the time and load units, and the cell's group of a written library."""
     path = Path(path)
     if not path.is_file():
         raise DisableError(f"library {path} not found")
@@ -829,16 +845,26 @@ def read_points(path: Path, cell: ThreeStateCell) -> tuple[float, dict[str, Poin
     cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell.name]
     if len(cells) != 1:
         raise DisableError(f"{path}: {len(cells)} cells named {cell.name}, expected one")
-    where = f"{path}: cell {cell.name}"
-    pins = [pin for pin in cells[0].get_groups("pin") if str(pin.args[0]).strip('"') == cell.output]
-    if len(pins) != 1:
-        raise DisableError(f"{where}: {len(pins)} pins named {cell.output}")
-    rise_f = pin_capacitance(pins[0], "rise", farads, f"{where} pin {cell.output}")
-    fall_f = pin_capacitance(pins[0], "fall", farads, f"{where} pin {cell.output}")
+    return dvth_v, seconds, farads, cells[0], f"{path}: cell {cell.name}"
 
-    disable = group_tables(cells[0], cell.output, cell.enable, "three_state_disable", TABLES, where)
-    enable = group_tables(cells[0], cell.output, cell.enable, "three_state_enable", ("cell_rise",), where)
-    data = group_tables(cells[0], cell.output, cell.data, "combinational", ("cell_fall",), where)
+
+def output_pin(cell_group, output: str, where: str):
+    pins = [pin for pin in cell_group.get_groups("pin") if str(pin.args[0]).strip('"') == output]
+    if len(pins) != 1:
+        raise DisableError(f"{where}: {len(pins)} pins named {output}")
+    return pins[0]
+
+
+def read_points(path: Path, cell: ThreeStateCell) -> tuple[float, dict[str, Point]]:
+    """dVth and the four checked values of a written library."""
+    dvth_v, seconds, farads, cell_group, where = library_cell(path, cell)
+    pin = output_pin(cell_group, cell.output, where)
+    rise_f = pin_capacitance(pin, "rise", farads, f"{where} pin {cell.output}")
+    fall_f = pin_capacitance(pin, "fall", farads, f"{where} pin {cell.output}")
+
+    disable = group_tables(cell_group, cell.output, cell.enable, "three_state_disable", TABLES, where)
+    enable = group_tables(cell_group, cell.output, cell.enable, "three_state_enable", ("cell_rise",), where)
+    data = group_tables(cell_group, cell.output, cell.data, "combinational", ("cell_fall",), where)
     released = f"{cell.enable} to {cell.output} three_state_disable"
     points = {
         "disable_rise": table_point(released, "cell_rise", disable["cell_rise"], seconds, farads, None),
@@ -851,6 +877,64 @@ def read_points(path: Path, cell: ThreeStateCell) -> tuple[float, dict[str, Poin
     if points["disable_rise"].slew_s != points["disable_fall"].slew_s:
         raise DisableError(f"{where}: the disable cell_rise and cell_fall tables lie on other index points")
     return dvth_v, points
+
+
+@dataclass(frozen=True)
+class PinCapacitance:
+    """A written capacitance of the three-state output for one edge."""
+    pin:     str
+    enable:  str
+    data:    str
+    edge:    str
+    slew_s:  float      # smallest index_1 of the pin's tables, which the sweep drives the pin with
+    value_f: float
+
+    @property
+    def name(self) -> str:
+        return f"{self.pin} {self.edge}_capacitance"
+
+
+def smallest_slew(pin_group, seconds: float, where: str) -> float:
+    slews = []
+    for timing in pin_group.get_groups("timing"):
+        for table in timing.groups:
+            if table.get("index_1") is None:
+                continue
+            try:
+                slews += np.asarray(table.get_array("index_1"), dtype=float).ravel().tolist()
+            except Exception:
+                raise DisableError(f"{where}: {table.group_name} index_1 is not a row of numbers") from None
+    if not slews:
+        raise DisableError(f"{where}: no table gives an index_1 slew to drive the pin with")
+    slew_s = min(slews) * seconds
+    if not (math.isfinite(slew_s) and slew_s > 0):
+        raise DisableError(f"{where}: smallest index_1 slew {slew_s!r} s is not a slew")
+    return slew_s
+
+
+def read_capacitances(path: Path, cell: ThreeStateCell) -> dict[str, PinCapacitance]:
+    """The output's written rise and fall capacitance, whose mean its capacitance must be."""
+    _, seconds, farads, cell_group, where = library_cell(path, cell)
+    pin = output_pin(cell_group, cell.output, where)
+    where = f"{where} pin {cell.output}"
+    written = {}
+    for name in ("rise_capacitance", "fall_capacitance", "capacitance"):
+        written[name] = written_number(pin, name, where)
+        if written[name] is None:
+            raise DisableError(f"{where}: no {name}")
+
+    # The writer rounds the mean of the unrounded values, so the written
+    # mean may differ by half a last digit of each of the three.
+    rise, fall, both = written["rise_capacitance"], written["fall_capacitance"], written["capacitance"]
+    mean = (rise + fall) / 2
+    allowed = last_digit(both) / 2 + (last_digit(rise) + last_digit(fall)) / 4
+    if abs(both - mean) > allowed:
+        raise DisableError(f"{where}: capacitance {both} is not the mean {mean} of rise_capacitance and "
+                           f"fall_capacitance within the written digits")
+
+    slew_s = smallest_slew(pin, seconds, where)
+    return {edge: PinCapacitance(cell.output, cell.enable, cell.data, edge, slew_s,
+                                 float(written[f"{edge}_capacitance"]) * farads) for edge in EDGES}
 
 
 # ----------------------------------------------------------------------
@@ -870,24 +954,30 @@ def stimulus(slew_s: float, rising: bool, thresholds: Thresholds, vdd_v: float, 
     return Stimulus(pwl_text(points), timing)
 
 
-def check_stop_s(points: dict[str, Point], thresholds: Thresholds) -> float:
+def check_stop_s(points: dict[str, Point], capacitances: dict[str, PinCapacitance], thresholds: Thresholds) -> float:
     """The end of the run: the disable's window, or a loaded output settled."""
     stops = [edge_timing(points["disable_rise"].slew_s, thresholds).stop_s]
+    stops += [edge_timing(item.slew_s, thresholds, item.edge == "rise").stop_s for item in capacitances.values()]
     for key in ("enable_rise", "data_fall"):
         edge_s = thresholds.edge_s(points[key].slew_s, False)
         stops.append(LEAD_S + 2 * edge_s + SETTLE_S + SETTLE_OHM * points[key].external_f)
     return max(stops)
 
 
-def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], dvth_v: float, library: Path,
-                 thresholds: Thresholds, options: str = OPTIONS) -> tuple[str, Timing]:
+def off_instance(level: int, edge: str) -> str:
+    return f"off_{level}_{edge}"
+
+
+def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitances: dict[str, PinCapacitance],
+                 dvth_v: float, library: Path, thresholds: Thresholds, options: str = OPTIONS) -> tuple[str, Timing]:
     vdd_v = kit.vdd_v
-    stop_s = check_stop_s(points, thresholds)
+    stop_s = check_stop_s(points, capacitances, thresholds)
     released = stimulus(points["disable_rise"].slew_s, True, thresholds, vdd_v, stop_s)
     enabled = stimulus(points["enable_rise"].slew_s, False, thresholds, vdd_v, stop_s)
     data_rising = cell.inverting
     data = stimulus(points["data_fall"].slew_s, data_rising, thresholds, vdd_v, stop_s)
-    step_s = min(edge.timing.step_s for edge in (released, enabled, data))
+    driven = {edge: stimulus(capacitances[edge].slew_s, edge == "rise", thresholds, vdd_v, stop_s) for edge in EDGES}
+    step_s = min(edge.timing.step_s for edge in (released, enabled, data, *driven.values()))
 
     # delays from the input thresholds, settled levels before and after
     input_fall, input_rise = thresholds.input_fall * vdd_v, thresholds.input_rise * vdd_v
@@ -907,6 +997,16 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], dvth_v: fl
         f"meas tran data_after find v(z_data) at={after_s:.6e}",
     ]
     measures += [f"echo CHECK {name} $&{name}" for name in CHECK_VALUES]
+
+    # output driven with its driver off, at each data level
+    off = {}
+    for edge in EDGES:
+        off[f"off_{edge}_pwl"] = driven[edge].pwl
+        for level in OFF_DATA:
+            name = off_instance(level, edge)
+            off[f"{name}_nodes"] = cell.ports_with("data_high" if level else "data_low", "data_high", f"z_{name}")
+    sensed = " ".join(f"i(vsense_{off_instance(level, edge)})" for edge in EDGES for level in OFF_DATA)
+
     deck = render_template("three_state_check.sp", {
         **render_values(kit, cell, dvth_v, options),
         "library":            Path(library).name,
@@ -920,7 +1020,9 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], dvth_v: fl
         "data_pwl":           data.pwl,
         "data_nodes":         cell.ports_with("data", "data_low", "z_data"),
         "data_load_f":        f"{points['data_fall'].external_f:.6e}",
-        "saved":              "v(disable) v(enable) v(data) v(z_enable) v(z_data) i(vsense_rise) i(vsense_fall)",
+        **off,
+        "saved":              "v(disable) v(enable) v(data) v(z_enable) v(z_data) i(vsense_rise) i(vsense_fall) "
+                              + sensed,
         "step_s":             f"{step_s / 10:.6e}",
         "stop_s":             f"{stop_s:.6e}",
         "max_step_s":         f"{step_s:.6e}",
@@ -936,14 +1038,66 @@ def settled_levels(values: dict[str, float], vdd_v: float) -> list[str]:
             for name, level in expected.items() if abs(values[name] - level) > LEVEL_SHARE * vdd_v]
 
 
-def own_delays(kit, cell: ThreeStateCell, points: dict[str, Point], dvth_v: float, library: Path,
-               folder: Path, options: str = OPTIONS) -> dict[str, float]:
-    """The four delays of the check from one run of its own deck, in seconds."""
+@dataclass(frozen=True)
+class ChargeWindow:
+    start_s: float
+    end_s:   float
+    swing_v: float     # swing the edge crosses within the window
+
+
+def charge_window(slew_s: float, rising: bool, thresholds: Thresholds, vdd_v: float) -> ChargeWindow:
+    """The sweep's window: from the edge's start to CHARGE_AFTER_S past the end of a ramp of its slew."""
+    window_s = float(thresholds.charge_window_s(slew_s, rising)) + CHARGE_AFTER_S
+    start_s = edge_timing(slew_s, thresholds, rising).start_s
+    return ChargeWindow(start_s, start_s + window_s, vdd_v * thresholds.share_after_s(slew_s, rising, window_s))
+
+
+def window_charge(trace: Trace, window: ChargeWindow, what: str) -> float:
+    """Trapezoid integral of a current over the window, its ends interpolated."""
+    time_s, current_a = checked(trace.time_s, trace.value, what)
+    if time_s[0] > window.start_s or time_s[-1] < window.end_s:
+        raise DisableError(f"{what}: the trace from {time_s[0] * 1e12:.4g} to {time_s[-1] * 1e12:.4g} ps does not "
+                           f"cover the window from {window.start_s * 1e12:.4g} to {window.end_s * 1e12:.4g} ps")
+    inside = (time_s > window.start_s) & (time_s < window.end_s)
+    times = np.concatenate(([window.start_s], time_s[inside], [window.end_s]))
+    return float(np.trapezoid(np.interp(times, time_s, current_a), times))
+
+
+def trace_capacitance(trace: Trace, window: ChargeWindow, what: str) -> float:
+    return abs(window_charge(trace, window, what)) / window.swing_v
+
+
+def own_capacitances(folder: Path, cell: ThreeStateCell, windows: dict[str, ChargeWindow]
+                     ) -> dict[str, dict[int, float]]:
+    """The output's capacitance per edge and data level from the sensed traces, in farads."""
+    found: dict[str, dict[int, float]] = {}
+    for edge, window in windows.items():
+        found[edge] = {}
+        for level in OFF_DATA:
+            what = f"{cell.output} {edge}_capacitance at {cell.data} = {level}"
+            try:
+                trace = read_trace(Path(folder) / f"{off_instance(level, edge)}.txt")
+                found[edge][level] = trace_capacitance(trace, window, what)
+            except DisableError as error:
+                raise DisableError(f"{what}: {error}") from None
+    return found
+
+
+def own_values(kit, cell: ThreeStateCell, points: dict[str, Point], capacitances: dict[str, PinCapacitance],
+               dvth_v: float, library: Path, folder: Path, options: str = OPTIONS
+               ) -> tuple[dict[str, float], dict[str, dict[int, float]]]:
+    """The four delays (s) and the output's capacitances (F) of the check from one run of its own deck."""
     thresholds = Thresholds.from_kit(kit)
     try:
-        deck, timing = render_check(kit, cell, points, dvth_v, library, thresholds, options)
+        deck, timing = render_check(kit, cell, points, capacitances, dvth_v, library, thresholds, options)
     except DeckError as error:
         raise DisableError(str(error)) from None
+
+    # traces of an earlier run must not stand in for missing ones
+    traces = [f"disable_{edge}.txt" for edge in EDGES]
+    traces += [f"{off_instance(level, edge)}.txt" for edge in EDGES for level in OFF_DATA]
+    for name in traces:
+        (Path(folder) / name).unlink(missing_ok=True)
     lines = run_deck(kit, deck, folder)
     where = str(folder / "deck.sp")
     values = {key[0]: value for key, value in tagged(lines, "CHECK", [(name,) for name in CHECK_VALUES],
@@ -962,7 +1116,10 @@ def own_delays(kit, cell: ThreeStateCell, points: dict[str, Point], dvth_v: floa
                                                     far_level(table) * kit.vdd_v)
         except DisableError as error:
             raise DisableError(f"{where}: disable {table}: {error}") from None
-    return found
+
+    windows = {edge: charge_window(capacitances[edge].slew_s, edge == "rise", thresholds, kit.vdd_v)
+               for edge in EDGES}
+    return found, own_capacitances(folder, cell, windows)
 
 
 # ----------------------------------------------------------------------
@@ -1001,15 +1158,56 @@ def compare(points: dict[str, Point], own_s: dict[str, float]) -> list[Compariso
     return [Comparison(points[key], own_s[key]) for key in CHECKS]
 
 
+@dataclass(frozen=True)
+class CapacitanceComparison:
+    point: PinCapacitance
+    own_f: dict[int, float]      # per data level
+
+    @property
+    def largest_f(self) -> float:
+        return max(self.own_f.values())
+
+    @property
+    def limit_f(self) -> float:
+        return AGREEMENT_SHARE * abs(self.point.value_f)
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.largest_f - self.point.value_f) <= self.limit_f
+
+    def line(self) -> str:
+        point = self.point
+        share = (self.largest_f - point.value_f) / abs(point.value_f) if point.value_f else math.inf
+        levels = ", ".join(f"{point.data} = {level} {value * 1e15:.4f}" for level, value in sorted(self.own_f.items()))
+        return (f"{point.name} at {point.slew_s * 1e12:.4g} ps, {point.enable} = 1: library "
+                f"{point.value_f * 1e15:.4f} fF, own {self.largest_f * 1e15:.4f} fF ({levels}), {share:+.2%}, "
+                f"limit {self.limit_f * 1e15:.4f} fF, {'pass' if self.passed else 'outside'}")
+
+
+def compare_capacitances(written: dict[str, PinCapacitance], own_f: dict[str, dict[int, float]]
+                         ) -> list[CapacitanceComparison]:
+    """Each edge's written capacitance against the largest own value over the data levels."""
+    for edge in EDGES:
+        if edge not in written:
+            raise DisableError(f"no written {edge}_capacitance")
+        name = written[edge].name
+        if edge not in own_f or sorted(own_f[edge]) != list(OFF_DATA):
+            raise DisableError(f"{name}: no own value at each of {written[edge].data} = "
+                               f"{' and '.join(str(level) for level in OFF_DATA)}")
+        if not (math.isfinite(written[edge].value_f) and all(math.isfinite(value) for value in own_f[edge].values())):
+            raise DisableError(f"{name}: a value is not a finite number")
+    return [CapacitanceComparison(written[edge], dict(own_f[edge])) for edge in EDGES]
+
+
 @dataclass
 class ThreeStateCheck:
     library:     Path
     cell:        str
     dvth_v:      float
-    comparisons: list[Comparison]
+    comparisons: list[Comparison | CapacitanceComparison]
 
     @property
-    def failed(self) -> list[Comparison]:
+    def failed(self) -> list[Comparison | CapacitanceComparison]:
         return [comparison for comparison in self.comparisons if not comparison.passed]
 
 
@@ -1021,5 +1219,8 @@ def run_check(kit, build: Path, library: Path, cell: str = CELL, options: str = 
     name = kit.cell_name(cell)
     three_state = three_state_cell(kit, name, Path(build) / "netlists" / f"{name}.sp")
     dvth_v, points = read_points(Path(library), three_state)
-    own = own_delays(kit, three_state, points, dvth_v, Path(library), Path(build) / CHECK_RUNS, options)
-    return ThreeStateCheck(Path(library), name, dvth_v, compare(points, own))
+    capacitances = read_capacitances(Path(library), three_state)
+    own_s, own_f = own_values(kit, three_state, points, capacitances, dvth_v, Path(library),
+                              Path(build) / CHECK_RUNS, options)
+    return ThreeStateCheck(Path(library), name, dvth_v,
+                           compare(points, own_s) + compare_capacitances(capacitances, own_f))

@@ -21,7 +21,7 @@ library (ebufn_case_tt_050mV) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.0531329, 0.282311");
-    index_2 ("0.0032537, 0.0106732, 0.0527016");
+    index_2 ("0.0046537, 0.0120732, 0.0541016");
   }
   cell ("sky130_fd_sc_hd__ebufn_2") {
     pin ("A") {
@@ -36,19 +36,19 @@ library (ebufn_case_tt_050mV) {
       direction : output;
       function : "(A)";
       three_state : "(TE_B)";
-      capacitance : 0.00275;
-      rise_capacitance : 0.0027;
-      fall_capacitance : 0.0028;
+      capacitance : 0.004057386;
+      rise_capacitance : 0.004125285;
+      fall_capacitance : 0.003989487;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_fall (delay_3x3) {
           index_1 ("0.01, 0.0531329, 0.282311");
-          index_2 ("0.0032537, 0.0106732, 0.0527016");
-          values ("0.12127, 0.15596, 0.27827", \
-                  "0.14012, 0.17480, 0.29715", \
-                  "0.24970, 0.28432, 0.40709");
+          index_2 ("0.0046537, 0.0120732, 0.0541016");
+          values ("0.12267, 0.15674, 0.27884", \
+                  "0.14153, 0.17558, 0.29772", \
+                  "0.25112, 0.28507, 0.40764");
         }
       }
       timing () {
@@ -57,10 +57,10 @@ library (ebufn_case_tt_050mV) {
         timing_type : three_state_enable;
         cell_rise (delay_3x3) {
           index_1 ("0.01, 0.0531329, 0.282311");
-          index_2 ("0.0032537, 0.0106732, 0.0527016");
-          values ("0.05433, 0.11769, 0.47556", \
-                  "0.07555, 0.13892, 0.49682", \
-                  "0.15938, 0.23604, 0.59513");
+          index_2 ("0.0046537, 0.0120732, 0.0541016");
+          values ("0.05410, 0.11747, 0.47535", \
+                  "0.07531, 0.13871, 0.49661", \
+                  "0.15905, 0.23582, 0.59491");
         }
       }
       timing () {
@@ -69,17 +69,17 @@ library (ebufn_case_tt_050mV) {
         timing_type : three_state_disable;
         cell_rise (delay_3x3) {
           index_1 ("0.01, 0.0531329, 0.282311");
-          index_2 ("0.0032537, 0.0106732, 0.0527016");
+          index_2 ("0.0046537, 0.0120732, 0.0541016");
           values ("0.04658, 0.04658, 0.04658", \
-                  "0.06230, 0.06230, 0.06230", \
-                  "0.10020, 0.10017, 0.10019");
+                  "0.06231, 0.06231, 0.06231", \
+                  "0.10014, 0.10014, 0.10014");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.01, 0.0531329, 0.282311");
-          index_2 ("0.0032537, 0.0106732, 0.0527016");
+          index_2 ("0.0046537, 0.0120732, 0.0541016");
           values ("0.03720, 0.03720, 0.03720", \
-                  "0.03257, 0.03257, 0.03257", \
-                  "0.00183, 0.00183, 0.00183");
+                  "0.03256, 0.03256, 0.03256", \
+                  "0.00177, 0.00177, 0.00177");
         }
       }
     }
