@@ -93,7 +93,7 @@ lib: holdout paths ci-sample
 	  $(CLI) write --kit ihp-sg13g2 --dvth 0.$$shift --out lib/sg13g2_aged_tt_$${shift}mV.lib || exit 1; \
 	done
 	$(CLI) holdout --check lib/*.lib
-	$(CLI) paths --check 'lib/*.lib'
+	$(CLI) paths --check 'lib/*.lib' --runs-from build/ci
 	$(CLI) three-state-check --kit sky130A lib/sky130_hd_aged_tt_155mV.lib
 	mkdir -p lib/ci
 	cp build/ci/lib/*.lib lib/ci/

@@ -445,7 +445,7 @@ def command_three_state_check(arguments) -> None:
     print(f"three-state-check: {check.cell} in {check.library} at dVth {check.dvth_v * 1000:g} mV")
     for comparison in check.comparisons:
         print(f"three-state-check: {comparison.line()}")
-    limit = f"{AGREEMENT_SHARE:.0%} or {AGREEMENT_FLOOR_S * 1e12:g} ps"
+    limit = f"{AGREEMENT_SHARE:.0%} or {AGREEMENT_FLOOR_S * 1e12:g} ps for delays, {AGREEMENT_SHARE:.0%} for capacitance"
     if check.failed:
         names = ", ".join(comparison.point.name for comparison in check.failed)
         print(f"three-state-check: FAIL, {len(check.failed)} of {len(check.comparisons)} values outside {limit}: "

@@ -157,8 +157,10 @@ capacitance, and the kit's index_2, which counts the kit's own 2.75 fF, is moved
 difference to the measured 4.1 fF, so that the loads simulated are the kit's 0.5 to 125.4 fF.
 `cinder-shift three-state-check` runs its own deck on a written library, with Z held through
 a zero-volt source and the crossing found in Python, and compares one 0-to-Z and one 1-to-Z
-disable delay, one enable and one A to Z delay with the tables, within 5% or 2 ps. make runs it
-on lib/sky130_hd_aged_tt_155mV.lib and CI on the CI sample's 155 mV library.
+disable delay, one enable and one A to Z delay with the tables, within 5% or 2 ps. In the same
+run it drives Z with TE_B = 1 through a zero-volt source, integrates that current in Python over
+the sweep's window, and compares Z's rise and fall capacitance with the library's within 5%.
+make runs it on lib/sky130_hd_aged_tt_155mV.lib and CI on the CI sample's 155 mV library.
 
 ## 2. Tools
 
