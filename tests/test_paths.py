@@ -707,3 +707,33 @@ def test_gate_problems_cover_the_ci_samples_mapping(both):
     assert paths.gate_problems([missed]) == [
         "lib/sg13g2_aged_tt_000mV, CI sample's mapping: ngspice 340.000 ps against OpenSTA 300.000 ps, +13.33%, "
         "past 10%"]
+
+
+# ----------------------------------------------------------------------
+# Window of a path run
+# ----------------------------------------------------------------------
+
+RAMP_THRESHOLDS = SimpleNamespace(edge_s=lambda slew_s, rising: 2 * slew_s,
+                                  edge_lead_s=lambda slew_s, rising: slew_s)
+
+
+def test_arrivals_a_fraction_of_a_picosecond_apart_share_one_window():
+    full = paths.path_timeline(RAMP_THRESHOLDS, 100e-12, True, 2336.307e-12)
+    sample = paths.path_timeline(RAMP_THRESHOLDS, 100e-12, True, 2336.854e-12)
+    assert full == sample
+    # 20 ps lead, 200 ps edge, 1 ns settling and three windows of 2.4 ns
+    assert full.stop_s == pytest.approx(20e-12 + 200e-12 + 1e-9 + 3 * 2.4e-9)
+    assert full.step_s == pytest.approx(2.4e-9 / paths.POINTS_PER_PATH)
+
+
+@pytest.mark.parametrize("arrival_ps, window_ps", [(2400.0, 2400.0), (2400.01, 2500.0), (2399.99, 2400.0)])
+def test_window_is_the_arrival_rounded_up_to_its_grid(arrival_ps, window_ps):
+    times = paths.path_timeline(RAMP_THRESHOLDS, 100e-12, False, arrival_ps * 1e-12)
+    assert times.step_s == pytest.approx(window_ps * 1e-12 / paths.POINTS_PER_PATH)
+    assert times.step_s * paths.POINTS_PER_PATH >= arrival_ps * 1e-12
+
+
+@pytest.mark.parametrize("arrival_s", [0.0, -1e-12])
+def test_window_of_no_arrival_fails(arrival_s):
+    with pytest.raises(PathError, match="is not positive"):
+        paths.path_timeline(RAMP_THRESHOLDS, 100e-12, True, arrival_s)

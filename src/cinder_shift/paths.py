@@ -7,6 +7,7 @@ from __future__ import annotations
 import datetime
 import itertools
 import json
+import math
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -38,6 +39,12 @@ PATHS_REPORTED  = 100        # OpenSTA's worst paths searched for a true one
 SETTLE_S        = 1.0e-9
 SETTLE_ARRIVALS = 3.0
 POINTS_PER_PATH = 40         # largest time step, as a share of the arrival
+
+# The window and step follow the arrival rounded up to this grid. The full
+# build's and the CI sample's fits time one mapped path a fraction of a
+# picosecond apart, and a window taken from the bare arrival would make
+# those runs differ, so neither could read the other's from the cache.
+ARRIVAL_GRID_S  = 100e-12
 SETTLED_SHARE   = 0.1        # endpoint within this share of the supply from its rail
 
 # A nand3_1 whose lower inputs are both low leaves the node between its
@@ -208,10 +215,13 @@ class PathTimeline:
 
 
 def path_timeline(thresholds: Thresholds, slew_s: float, rising: bool, arrival_s: float) -> PathTimeline:
+    if not arrival_s > 0:
+        raise PathError(f"OpenSTA arrival {arrival_s * 1e12:.4g} ps is not positive, so no window follows it")
+    window_s = math.ceil(round(arrival_s / ARRIVAL_GRID_S, 9)) * ARRIVAL_GRID_S
     edge = thresholds.edge_s(slew_s, rising)
     cross = LEAD_S + thresholds.edge_lead_s(slew_s, rising)
-    stop = LEAD_S + edge + SETTLE_S + SETTLE_ARRIVALS * arrival_s
-    return PathTimeline(cross, stop, arrival_s / POINTS_PER_PATH)
+    stop = LEAD_S + edge + SETTLE_S + SETTLE_ARRIVALS * window_s
+    return PathTimeline(cross, stop, window_s / POINTS_PER_PATH)
 
 
 def netlist_file(netlist: Netlist) -> str:
