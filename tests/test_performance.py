@@ -200,8 +200,7 @@ def test_step_timed_twice_fails(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_budget_rows_against_a_hand_calculation():
-    # inv_8: 1 arc-state, 600 grid and 1200 sweep transients; nand3_1: 3 arc-states,
-    # 900 grid and 1800 sweep transients
+    # inv_8: 600 grid and 1200 sweep transients; nand3_1: 900 grid and 1800 sweep transients
     sessions = {
         "sky130A": [{"cell": "sky130_fd_sc_hd__inv_8", "deck": "grid0_A_to_Y_0", "transients": 600, "cpu_s": 60.0},
                     {"cell": "sky130_fd_sc_hd__inv_8", "deck": "sweep_A_to_Y_0", "transients": 1200, "cpu_s": 120.0},
@@ -220,11 +219,9 @@ def test_budget_rows_against_a_hand_calculation():
     cells = {"sky130_hd_aged": 1, "sky130_hd_ci": 1, "sg13g2_aged": 1, "sg13g2_ci": 1}
 
     rows = {item: minutes for item, minutes, _ in
-            budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells, 30.0)}
+            budget_rows(sessions, costs, steps, cells, 30.0)}
 
     assert rows["sky130_fd_sc_hd__inv_8"] == pytest.approx(3.0)
-    # ebufn_2: 3 x 1800 = 5400 transients x 0.1 s + 2 loads of 10 s = 560 s
-    assert rows["sky130_fd_sc_hd__ebufn_2"] == pytest.approx(560.0 / 60)
     # dfrbp_1 at 1.5 s a transient on an 8 x 8 grid checked at 15 x 15 points:
     # 2 x (2 x 225 + 64 x 6) = 1668 transients
     assert rows["sg13g2_dfrbp_1"] == pytest.approx(1668 * 1.5 / 60)
@@ -233,27 +230,25 @@ def test_budget_rows_against_a_hand_calculation():
     # signoff: 1 min a cell x (5 + 3 + 2) cells, and sky130_hd_ci's 60 s less 30 s of faults x 3 cells
     assert rows["signoff"] == pytest.approx(11.5)
     assert rows["planted faults"] == pytest.approx(0.5)
-    # holdout: inv_8's 30 s measured; ebufn_2 3 x 3 shifts x (1200 / 6 + 17) points x 0.1 s = 195.3 s,
-    # dfrbp_1 2 x 3 x (64 + 17) x 1.5 s = 729 s
-    assert rows["holdout"] == pytest.approx((30.0 + 195.3 + 729.0) / 60)
+    # holdout: inv_8's 30 s measured, dfrbp_1 2 x 3 x (64 + 17) x 1.5 s = 729 s
+    assert rows["holdout"] == pytest.approx((30.0 + 729.0) / 60)
     assert rows["pytest"] == pytest.approx(2.0)
     # timed paths: 90 s and 30 s of CPU
     assert rows["timed paths"] == pytest.approx(2.0)
 
     levered = {item: minutes for item, minutes, _ in
-               budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells, 30.0,
+               budget_rows(sessions, costs, steps, cells, 30.0,
                            Levers(flop_shifts=3, cold_per_table=True, warm_probes=4, probe_edges=1))}
     # 2 x (450 + 64 x 3) = 1284 transients; 9 cold and 315 warm searches of one-edge probes
     assert levered["sg13g2_dfrbp_1"] == pytest.approx(1284 * 1.5 / 60)
     assert levered["sg13g2_dfrbp_1 constraints"] == pytest.approx((9 * 13 + 315 * 4) * 0.75 / 60)
-    assert levered["sky130_fd_sc_hd__ebufn_2"] == rows["sky130_fd_sc_hd__ebufn_2"]
+    assert levered["sky130_fd_sc_hd__inv_8"] == rows["sky130_fd_sc_hd__inv_8"]
 
     halved = {item: minutes for item, minutes, _ in
-              budget_rows(sessions, {"sky130_fd_sc_hd__inv_8": 1, "sg13g2_nand3_1": 3}, costs, steps, cells, 30.0,
+              budget_rows(sessions, costs, steps, cells, 30.0,
                           Levers(sweep_shifts=3))}
-    # inv_8: 60 s of grid and half of 120 s of sweep; ebufn_2: 3 x (600 + 600) transients x 0.1 s + 1 load
+    # inv_8: 60 s of grid and half of 120 s of sweep
     assert halved["sky130_fd_sc_hd__inv_8"] == pytest.approx(2.0)
-    assert halved["sky130_fd_sc_hd__ebufn_2"] == pytest.approx(370.0 / 60)
 
 
 @pytest.mark.parametrize("baseline, totals, expected", [
@@ -269,7 +264,7 @@ def test_estimate_takes_the_fewest_levers_that_bring_it_under(baseline, totals, 
 
 def test_budget_without_a_signoff_time_fails():
     with pytest.raises(ReportError, match="no time line for signoff sky130_hd_aged"):
-        budget_rows({"sky130A": [], "ihp-sg13g2": []}, {}, {}, {}, {"sky130_hd_aged": 1}, 0.0)
+        budget_rows({"sky130A": [], "ihp-sg13g2": []}, {}, {}, {"sky130_hd_aged": 1}, 0.0)
 
 
 def test_budget_without_flip_flop_corners_fails():

@@ -249,18 +249,6 @@ def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
 # CI budget of the locked sample
 # ----------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Planned:
-    """A locked CI combinational cell not built yet, costed from a built cell of its kit."""
-    cell:        str
-    kit:         str
-    arc_states:  int
-    like:        str          # built cell whose grid and sweep per arc-state it follows
-
-
-# every locked combinational cell is built
-PLANNED: tuple[Planned, ...] = ()
-
 # dfrbp_1 measures Q and Q_N in one transient, one arc-state for CLK and
 # one for RESET_B.
 FLOP                = "sg13g2_dfrbp_1"
@@ -335,16 +323,7 @@ def flop_grid_points(cost: dict) -> tuple[int, int]:
     return (2 * rows - 1) * (2 * columns - 1), rows * columns
 
 
-def per_arc_state(ci_sessions: list[dict], cell: str, arc_states: int) -> tuple[float, float]:
-    """Grid and sweep transients per arc-state of a built CI cell."""
-    grid = sum(row["transients"] for row in ci_sessions if row["cell"] == cell and stage(row["deck"]).startswith("grid"))
-    sweep = sum(row["transients"] for row in ci_sessions if row["cell"] == cell and stage(row["deck"]) == "sweep")
-    if not sweep:
-        raise ReportError(f"the CI build has no sweep sessions of {cell}")
-    return grid / arc_states, sweep / arc_states
-
-
-def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, int], costs: dict[str, dict],
+def budget_rows(ci_sessions: dict[str, list[dict]], costs: dict[str, dict],
                 steps: dict[str, Step], signoff_cells: dict[str, int], faults_s: float,
                 levers: Levers = Levers()) -> list[tuple[str, float, str]]:
     """(item, CPU minutes, basis) of the whole locked CI sample on 2 cores."""
@@ -371,17 +350,6 @@ def budget_rows(ci_sessions: dict[str, list[dict]], built_arc_states: dict[str, 
             held_measured += sum(row["cpu_s"] for row in rows_of_kit
                                  if row["cell"] == cell and stage(row["deck"]) == "holdout")
     holdout += held_measured
-
-    # combinational cells not built, from a built cell's transients per arc-state
-    for plan in PLANNED:
-        grid, sweep = per_arc_state(ci_sessions[plan.kit], plan.like, built_arc_states[plan.like])
-        cost = costs[plan.kit]
-        transients = plan.arc_states * (grid + sweep * scale)
-        load = cost["load_median_s"] * -(-transients // cost["session_transients"])
-        rows.append((plan.cell, (transients * cost["transient_s"] + load) / 60,
-                     f"estimate, {transients:.0f} transients at {cost['transient_s'] * 1000:.0f} ms, "
-                     f"{plan.arc_states} arc-states with the grid and sweep of {plan.like} each"))
-        holdout += plan.arc_states * HOLDOUT_SHIFTS * (sweep / CI_SHIFTS + HOLDOUT_EXTRA) * cost["transient_s"]
 
     # dfrbp_1 delay arcs, on the grid its probe measured
     cost = costs["ihp-sg13g2"]
@@ -677,10 +645,9 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path
     costs = {kit: cost_record(build, kit) for kit in kits}
     steps = timed_steps(ci_log)
     ci_sessions = {kit: session_rows(ci_build, kit) for kit in kits}
-    built_arc_states = {cell: count for kit in kits for cell, count in arc_states(ci_build, kit).items()}
     signoff_cells = {config: len(arc_states(build if which == "full" else ci_build, kit))
                      for config, (which, kit) in SIGNOFF_BUILDS.items()}
-    budget_inputs = (ci_sessions, built_arc_states, costs, steps, signoff_cells, faults_seconds(ci_build))
+    budget_inputs = (ci_sessions, costs, steps, signoff_cells, faults_seconds(ci_build))
     budget = budget_rows(*budget_inputs)
     totals = lever_totals(budget_inputs)
     estimate, _ = chosen_estimate(sum(minutes for _, minutes, _ in budget), totals)
