@@ -199,7 +199,7 @@ reference: capacitance-study disable-study
 	  --capacitance build/sky130A/capacitance_study.json --capacitance build/ihp-sg13g2/capacitance_study.json \
 	  --default-group ihp-sg13g2 sg13g2_xor2_1 lib/sg13g2_aged_tt_000mV.lib \
 	  --disable build/sky130A/disable_study.json \
-	  --earlier 761f77d "the last one whose sg13g2 tables were taken with a straight input ramp"
+	  --earlier 63f46f2 "the last one before ebufn_2 joined the sky130 libraries"
 
 # The committed libraries' adder on the full build's netlists. A session
 # whose deck and netlist a build in PATH_RUNS already ran is read from

@@ -57,6 +57,18 @@ def test_an_item_without_its_values_fails(tmp_path, changes):
         signoff_agreement(report(tmp_path, [broken]))
 
 
+@pytest.mark.parametrize("pending, count, left_out, worst_pct", [
+    ("tool: signoff hangs another load", 1, 1, 0.0),
+    ("a row of the project's own", 2, 0, 50.0),
+])
+def test_items_on_tool_rows_are_counted_and_left_out(tmp_path, pending, count, left_out, worst_pct):
+    items = [item("c/tt_fresh/delay/A-Y/rise", 100.0, [100.0]),
+             {**item("e/tt_fresh/slew/A-Z/rise", 43.9, [87.8]), "status": "fail", "pending": pending}]
+    found = signoff_agreement(report(tmp_path, items))
+    assert (found["count"], found["left_out"]) == (count, left_out)
+    assert found["worst_pct"] == pytest.approx(worst_pct)
+
+
 def test_between_points_and_other_corners_left_out_unless_asked(tmp_path):
     items = [item("c/tt_fresh/delay/A-Y/rise", 100.0, [100.0]),
              item("c/tt_fresh/delay/A-Y/rise/between", 150.0, [100.0]),

@@ -190,13 +190,17 @@ def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
     arcs = data.get("checks", {}).get("arcs")
     if not arcs:
         raise ReportError(f"{report} has no arcs check")
-    errors = []
+    errors, left_out = [], 0
     for item in arcs.get("items", []):
         name = str(item.get("name", ""))
         parts = name.split("/")
         if len(parts) < 3 or parts[2] not in ("delay", "slew") or "/between" in name or "/bend" in name:
             continue
         if not every_corner and parts[1] != "tt_fresh":
+            continue
+        # signoff simulates these at another load than the tables (signoff/pending)
+        if str(item.get("pending", "")).startswith("tool:"):
+            left_out += 1
             continue
         table, states = item.get("table_ps"), item.get("ngspice_ps")
         if not isinstance(table, (int, float)) or not isinstance(states, list) or not states \
@@ -208,7 +212,8 @@ def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
     if not errors:
         raise ReportError(f"{report} has no arcs items at tt_fresh grid points")
     medians = {name: figure for name, figure in data.get("figures", {}).items() if name.startswith("kit_median_error")}
-    return {"medians": medians, "count": len(errors), "median_pct": 100 * statistics.median(error for error, _, _ in errors),
+    return {"medians": medians, "count": len(errors), "left_out": left_out,
+            "median_pct": 100 * statistics.median(error for error, _, _ in errors),
             "worst_pct": 100 * max(errors)[0], "worst_ps": max(error for _, error, _ in errors),
             "worst_item": max(errors)[2]}
 
@@ -519,13 +524,15 @@ def options_section(reports: list[Path], candidates: list[Path], kits: list[str]
              "The options above hold for every deck, chosen by the options comparison report. Each signoff",
              "run below re-simulates grid points with its own options, so the difference at tt_fresh, where",
              "the written table is the swept value itself, measures the project's options against signoff's",
-             "re-simulation.", "",
-             "| Configuration | Grid points | Median difference (%) | Worst (%) | Worst (ps) | Worst item |",
-             "|---------------|------------:|----------------------:|----------:|-----------:|------------|"]
+             "re-simulation. Items that stand on signoff/pending as 'tool:' rows are left out and counted,",
+             "because signoff simulates them at another load than the tables (ebufn_2's Z groups).", "",
+             "| Configuration | Grid points | Left out | Median difference (%) | Worst (%) | Worst (ps) | Worst item |",
+             "|---------------|------------:|---------:|----------------------:|----------:|-----------:|------------|"]
     for report in reports:
         agreement = signoff_agreement(report)
-        lines.append(f"| {report.parent.name} | {agreement['count']} | {agreement['median_pct']:.2f} | "
-                     f"{agreement['worst_pct']:.2f} | {agreement['worst_ps']:.2f} | {agreement['worst_item']} |")
+        lines.append(f"| {report.parent.name} | {agreement['count']} | {agreement['left_out']} | "
+                     f"{agreement['median_pct']:.2f} | {agreement['worst_pct']:.2f} | {agreement['worst_ps']:.2f} | "
+                     f"{agreement['worst_item']} |")
     if candidates:
         lines += ["", "The candidates below were swept in full, written and judged by signoff's arcs check at every",
                   "corner. Their grid-point items compare the library, swept value or fit, with signoff's own",
