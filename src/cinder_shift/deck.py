@@ -352,6 +352,20 @@ def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresh
     return lines
 
 
+def source_lines(pins: Sequence[str], switching: str, levels: dict[str, int], slew_s: float, times: EdgeTimeline,
+                 rising: bool, thresholds: Thresholds, vdd_v: float) -> list[str]:
+    """One tran's sources: the switching pin's edge, every other pin at its level."""
+    lines = []
+    for pin in pins:
+        if pin == switching:
+            points = edge_sum(0 if rising else 1, [Edge(times.cross_s, slew_s, rising)], thresholds, vdd_v)
+            points.append((times.stop_s, points[-1][1]))
+        else:
+            points = [(0.0, levels[pin] * vdd_v), (times.stop_s, levels[pin] * vdd_v)]
+        lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+    return lines
+
+
 def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
                       vdd_v: float) -> list[str]:
     """An enable or disable edge of the related pin for each output edge, each in a tran of its own."""
@@ -366,14 +380,7 @@ def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Th
         levels = arc.edge_levels(edge_out)
 
         # inputs, the related pin from its released or driving level
-        for pin in plan.inputs:
-            if pin == arc.related_pin:
-                points = edge_sum(0 if rising_in else 1, [Edge(times.cross_s, run.slew_s, rising_in)],
-                                  thresholds, vdd_v)
-                points.append((times.stop_s, points[-1][1]))
-            else:
-                points = [(0.0, levels[pin] * vdd_v), (times.stop_s, levels[pin] * vdd_v)]
-            lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+        lines += source_lines(plan.inputs, arc.related_pin, levels, run.slew_s, times, rising_in, thresholds, vdd_v)
 
         # Z starts at the other rail, or is held at mid-rail
         rising_out = edge_out == "rise"
@@ -438,13 +445,7 @@ def driver_off_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thr
     lines = [run_label(run, number)]
     for rising in (True, False):
         times = edge_timeline(run, thresholds, rising)
-        for name in plan.inputs:
-            if name == arc.output:
-                points = edge_sum(0 if rising else 1, [Edge(times.cross_s, run.slew_s, rising)], thresholds, vdd_v)
-                points.append((times.stop_s, points[-1][1]))
-            else:
-                points = [(0.0, levels[name] * vdd_v), (times.stop_s, levels[name] * vdd_v)]
-            lines.append(f"alter @vin_{node(name)}[pwl] = [ {pwl_text(points)} ]")
+        lines += source_lines(plan.inputs, arc.output, levels, run.slew_s, times, rising, thresholds, vdd_v)
         lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
         edge = "rise" if rising else "fall"
         label = f"{number}{edge[0]}"
@@ -482,14 +483,8 @@ def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds
             edge_out = "rise" if rising_in != (run.arc.timing_sense == NEGATIVE_UNATE) else "fall"
             for pin in plan.outputs:
                 lines.append(f"alter cload_{node(pin)} = {plan.load_f(run, edge_out):.6e}")
-        for pin in plan.inputs:
-            if pin == run.arc.related_pin:
-                points = edge_sum(0 if rising_in else 1, [Edge(times.cross_s, run.slew_s, rising_in)],
-                                  thresholds, vdd_v)
-                points.append((times.stop_s, points[-1][1]))
-            else:
-                points = [(0.0, levels[pin] * vdd_v), (times.stop_s, levels[pin] * vdd_v)]
-            lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+        lines += source_lines(plan.inputs, run.arc.related_pin, levels, run.slew_s, times, rising_in,
+                              thresholds, vdd_v)
         lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
         lines += measure_lines(plan, run, number, thresholds, vdd_v, rising_in)
         lines.append("destroy all")

@@ -18,6 +18,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import read_json
+from .capacitance import CapacitanceError, tagged_values
 from .cells import CellError, capacitance_scale, time_scale
 from .deck import (CHARGE_AFTER_S, LEAD_S, OPTIONS, SETTLE_OHM, SETTLE_S, DeckError, Edge, Thresholds, edge_sum,
                    node, pwl_text, render_template)
@@ -302,23 +303,10 @@ def render_values(kit, cell: ThreeStateCell, dvth_v: float, options: str) -> dic
 
 def tagged(lines: Sequence[str], tag: str, keys: Sequence[tuple[str, ...]], where: str) -> dict[tuple, float]:
     """One finite number per key from lines `TAG key... value`."""
-    values: dict[tuple, float] = {}
-    for line in lines:
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        key = tuple(words[1:-1])
-        try:
-            value = float(words[-1])
-        except ValueError:
-            raise DisableError(f"{where}: garbled {tag} line {line.strip()!r}") from None
-        if key not in keys or key in values or not math.isfinite(value):
-            raise DisableError(f"{where}: unexpected, repeated or garbled {tag} line {line.strip()!r}")
-        values[key] = value
-    missing = [key for key in keys if key not in values]
-    if missing:
-        raise DisableError(f"{where}: no {tag} {' '.join(missing[0])} line")
-    return values
+    try:
+        return tagged_values(lines, tag, keys, where)
+    except CapacitanceError as error:
+        raise DisableError(str(error)) from None
 
 
 def run_deck(kit, deck: str, folder: Path) -> list[str]:
