@@ -752,17 +752,15 @@ timed paths (reports/paths.md).
        libraries under another library's name, so none is read from the cache (8.5 minutes in
        that run). The same run also found this machine's transients about 2.2 times slower than
        the machine of step 5 (inv_8 at 92.5 ms against 42.5 ms in make cost), which explains
-       most of the growth from 18.4 minutes. Not changed yet. The named lever is a path run
-       keyed by its netlist, vectors and shift alone, so the CI sample's mapping of a committed
-       library reads the CI sample's runs, and the performance report, section 6, costs the
-       rest of the locked sample. Since 734ff91 a path deck names neither its library nor a
-       folder and includes its netlist from its own run folder, and make test passes
-       `--runs-from build/ci` to committed-paths, but only the 0 mV runs are the same
-       simulation, because at 50 and 155 mV the full and CI fits give OpenSTA arrivals up to
-       0.55 ps apart and the tran window follows the arrival. `taskset -c 0,1` `paths --check
-       'lib/*.lib' --jobs 2` on a copy of the previous build's netlists and build/ci, beside
-       other work on the machine, read 2 of its 12 sessions and took 7.9 minutes against 12.3
-       before (832 against 1214 CPU seconds), every row unchanged.
+       most of the growth from 18.4 minutes. A path deck now names neither its library nor a
+       folder, so a path run is keyed by what it simulates, and make test passes
+       ``--runs-from build/ci`` to committed-paths, which reads the CI sample's runs of the
+       same simulation. At 50 and 155 mV the full and CI fits gave OpenSTA arrivals up to
+       0.55 ps apart, and the run's window followed the arrival, so the window now follows the
+       arrival rounded up to 100 ps (paths.ARRIVAL_GRID_S). Before the rounding,
+       `taskset -c 0,1` ``paths --check 'lib/*.lib' --jobs 2`` on a copy of the previous build,
+       beside other work on the machine, read 2 of its 12 sessions and took 7.9 minutes
+       against 12.3, every row unchanged.
      - reports/performance.md, sections 2 and 6, from `taskset -c 0,1` .ci/run on a clean
        clone of 4110f35
 

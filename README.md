@@ -119,7 +119,10 @@ kit's input edge at the same slew. ngspice must lie within 10% of OpenSTA. The c
 left out of write at that shift and stand on signoff/pending with the error. OpenSTA's arrival
 is also summed from table.py's look-ups along the path, and must agree within 0.05 ps.
 paths --check runs the gate on written libraries, and CI runs it on lib/*.lib and on the CI
-sample's libraries.
+sample's libraries. A path deck names no library, and its window follows OpenSTA's arrival
+rounded up to 100 ps, so a path run is keyed by what it simulates, and `paths --runs-from BUILD`
+reads another build's runs of the same simulation from its cache. CI's check of lib/*.lib reads
+the CI sample's runs that way.
 
 Pin capacitance is the input charge at the lightest grid point, integrated from the start of
 each input edge to 10 ps past the end of a ramp of the same slew and input threshold crossing,
