@@ -449,7 +449,8 @@ _SIGNOFF_ITEM   = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>d
                              r"(?P<related>\w+)-(?P<output>\w+)(?:~(?P<sense>pos|neg))?(?:@(?P<when>[^/]+))?"
                              r"/(?P<edge>rise|fall)(?P<between>/between)?$")
 _SIGNOFF_SENSES = {"pos": logic.POSITIVE_UNATE, "neg": logic.NEGATIVE_UNATE}
-_SIGNOFF_POINT  = re.compile(r"at slew (?P<slew>[0-9.eE+-]+) ps \(.*?\), load (?P<load>[0-9.eE+-]+) fF; ngspice")
+_SIGNOFF_POINT  = re.compile(r"at slew (?P<slew>[0-9.eE+-]+) ps \(.*?\), load (?P<load>[0-9.eE+-]+) fF"
+                             r"(?:, [^;]*)?; ngspice")
 
 
 def same_digits(value: float, text: str) -> bool:
@@ -486,9 +487,6 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
             raise HoldoutError(f"signoff item {item['name']}: name not understood")
         if name["between"]:
             continue
-        point = _SIGNOFF_POINT.search(item.get("text", ""))
-        if not point or not item.get("ngspice_ps"):
-            raise HoldoutError(f"signoff item {item.get('name')} gives no point or ngspice value: {item.get('text')!r}")
         groups = {group_label(name["related"], name["output"], timing_type)
                   for timing_type in (logic.COMBINATIONAL, logic.ENABLE)}
         arcs = [arc for arc in record["arcs"]
@@ -504,6 +502,9 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
             rows.append({"item": item["name"], "skipped": f"signoff loads {name['output']} with the whole index_2, "
                          f"the project with index_2 less {name['output']}'s own capacitance"})
             continue
+        point = _SIGNOFF_POINT.search(item.get("text", ""))
+        if not point or not item.get("ngspice_ps"):
+            raise HoldoutError(f"signoff item {item.get('name')} gives no point or ngspice value: {item.get('text')!r}")
         matches = [n for n, held in enumerate(arcs[0]["points"])
                    if held[1] == "grid" and same_digits(held[2] * 1e12, point["slew"])
                    and same_digits(held[3] * 1e15, point["load"])]
