@@ -10,10 +10,10 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-21 02:37 |
-| Commit | 33881dd with uncommitted changes |
+| Date (UTC) | 2026-12-21 07:07 |
+| Commit | 1c6c179 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| Cores | 8 of 8 |
+| Cores | 6 of 8 |
 | Build folder | build |
 | Kits | ihp-sg13g2, sky130A |
 | Held-out shifts (mV) | 15, 85, 155 |
@@ -30,10 +30,10 @@ The table below gives per kit and method the relative error of every held-out de
 | ihp-sg13g2 | quadratic_anchored | 23652 | 0.108 | 0.647 | 2.860 | 6.274 | 0.572 |
 | ihp-sg13g2 | quadratic_free | 23652 | 0.085 | 0.630 | 2.856 | 6.263 | 0.571 |
 | ihp-sg13g2 | taylor | 23652 | 5.049 | 44.427 | 414.055 | 395.922 | 82.811 |
-| sky130A | linear_anchored | 25248 | 0.263 | 1.543 | 11.731 | 2.802 | 1.401 |
-| sky130A | quadratic_anchored | 25248 | 0.058 | 0.692 | 3.141 | 2.161 | 0.628 |
-| sky130A | quadratic_free | 25248 | 0.044 | 0.686 | 3.137 | 2.158 | 0.627 |
-| sky130A | taylor | 25248 | 5.722 | 135.225 | 1929.888 | 8262.914 | 385.978 |
+| sky130A | linear_anchored | 27228 | 0.260 | 1.563 | 9.909 | 3.778 | 1.889 |
+| sky130A | quadratic_anchored | 27228 | 0.057 | 0.696 | 3.141 | 2.161 | 0.628 |
+| sky130A | quadratic_free | 27228 | 0.043 | 0.688 | 3.137 | 2.158 | 0.627 |
+| sky130A | taylor | 27228 | 5.621 | 128.704 | 1929.888 | 8262.914 | 385.978 |
 
 The 95th percentile is the nearest-rank value.
 
@@ -51,22 +51,22 @@ The table below splits the same values by table kind. A delay is a cell_rise or 
 | ihp-sg13g2 | quadratic_free | transition | 11826 | 0.092 | 0.330 | 0 |
 | ihp-sg13g2 | taylor | delay | 11826 | 5.613 | 82.811 | 6256 |
 | ihp-sg13g2 | taylor | transition | 11826 | 4.516 | 33.745 | 5605 |
-| sky130A | linear_anchored | delay | 12624 | 0.240 | 1.401 | 17 |
-| sky130A | linear_anchored | transition | 12624 | 0.294 | 0.816 | 0 |
-| sky130A | quadratic_anchored | delay | 12624 | 0.045 | 0.482 | 0 |
-| sky130A | quadratic_anchored | transition | 12624 | 0.072 | 0.628 | 0 |
-| sky130A | quadratic_free | delay | 12624 | 0.032 | 0.482 | 0 |
-| sky130A | quadratic_free | transition | 12624 | 0.056 | 0.627 | 0 |
-| sky130A | taylor | delay | 12624 | 4.448 | 385.978 | 6056 |
-| sky130A | taylor | transition | 12624 | 6.811 | 151.936 | 7161 |
+| sky130A | linear_anchored | delay | 13686 | 0.240 | 1.889 | 18 |
+| sky130A | linear_anchored | transition | 13542 | 0.289 | 0.816 | 0 |
+| sky130A | quadratic_anchored | delay | 13686 | 0.044 | 0.604 | 0 |
+| sky130A | quadratic_anchored | transition | 13542 | 0.071 | 0.628 | 0 |
+| sky130A | quadratic_free | delay | 13686 | 0.032 | 0.603 | 0 |
+| sky130A | quadratic_free | transition | 13542 | 0.056 | 0.627 | 0 |
+| sky130A | taylor | delay | 13686 | 4.531 | 385.978 | 6591 |
+| sky130A | taylor | transition | 13542 | 6.537 | 151.936 | 7563 |
 
 ## 4. The thesis's claims
 
 "Timing Degradation of CMOS Logic Gates", section 6.2, keeps a fresh table and, at each condition, a quadratic or linear function of the PMOS threshold shift, and finds a Taylor expansion unsuited. Each claim is set below beside the held-out figures of section 3, over the written cells, against the arc bound of section 5.
 
-1. The quadratic regression characterises the degradation. The anchored quadratic fit holds all 48900 held-out delays and transitions within the arc bound, the worst at 0.63 of the bound (sky130A transition), with medians of 0.05 to 0.11%.
-2. The linear regression "may also be used as a precise abstraction of the slew rate degradation". The anchored linear fit keeps every ihp-sg13g2 transition within the bound, the worst at 0.96 of it, and keeps every sky130A transition within the bound, the worst at 0.82 of it. On delays it passes the bound at 22 of 24450 values, the worst at 1.40 of it (sky130A delay).
-3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, load and dVth about the centre at zero shift passes the bound at 25078 of 48900 held-out values, with medians of 4.45 to 6.81% and a worst of 386 times the bound, which bears the claim out.
+1. The quadratic regression characterises the degradation. The anchored quadratic fit holds all 50880 held-out delays and transitions within the arc bound, the worst at 0.63 of the bound (sky130A transition), with medians of 0.04 to 0.11%.
+2. The linear regression "may also be used as a precise abstraction of the slew rate degradation". The anchored linear fit keeps every ihp-sg13g2 transition within the bound, the worst at 0.96 of it, and keeps every sky130A transition within the bound, the worst at 0.82 of it. On delays it passes the bound at 23 of 25512 values, the worst at 1.89 of it (sky130A delay).
+3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, load and dVth about the centre at zero shift passes the bound at 26015 of 50880 held-out values, with medians of 4.52 to 6.54% and a worst of 386 times the bound, which bears the claim out.
 
 ## 5. Gate
 
@@ -80,6 +80,7 @@ The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, 
 | sky130A | sky130_fd_sc_hd__a21oi_1 | 0.482 | A2_to_Y_negative_unate cell_fall | 1288 | 23.12 | 155 | written |
 | sky130A | sky130_fd_sc_hd__mux2_1 | 0.370 | A1_to_X_positive_unate cell_rise | 202.4 | 0.9124 | 15 | written |
 | sky130A | sky130_fd_sc_hd__fa_1 | 0.628 | CIN_to_COUT_positive_unate fall_transition | 863.1 | 0.9015 | 85 | written |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | 0.604 | TE_B_to_Z_three_state_disable cell_fall | 10 | 4.609 | 155 | written |
 
 No cell missed the gate.
 
@@ -93,7 +94,7 @@ The worst held-out value of each kit and method is given below with its place. T
 | ihp-sg13g2 | quadratic_anchored | sg13g2_xor2_1 | B_to_X_non_unate | cell_fall | state_swap | 116 | 31.2 | 85 | 219.339 | 225.613 |
 | ihp-sg13g2 | quadratic_free | sg13g2_xor2_1 | B_to_X_non_unate | cell_fall | state_swap | 116 | 31.2 | 85 | 219.339 | 225.602 |
 | ihp-sg13g2 | taylor | sg13g2_nand3_1 | A_to_Y_negative_unate | cell_fall | grid | 2507 | 1 | 155 | 95.621 | -300.301 |
-| sky130A | linear_anchored | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 1500 | 10.47 | 85 | -23.886 | -21.084 |
+| sky130A | linear_anchored | sky130_fd_sc_hd__ebufn_2 | TE_B_to_Z_three_state_disable | cell_fall | grid | 10 | 4.609 | 85 | 38.123 | 41.901 |
 | sky130A | quadratic_anchored | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | fall_transition | state_swap | 863.1 | 0.9015 | 85 | 68.795 | 70.956 |
 | sky130A | quadratic_free | sky130_fd_sc_hd__fa_1 | CIN_to_COUT_positive_unate | fall_transition | state_swap | 863.1 | 0.9015 | 85 | 68.795 | 70.953 |
 | sky130A | taylor | sky130_fd_sc_hd__inv_8 | A_to_Y_negative_unate | cell_fall | grid | 10 | 1035 | 15 | 428.155 | -7834.759 |
@@ -118,13 +119,13 @@ The counts of sky130A are below, and drawn in holdout_sky130A.png.
 
 | Relative error (%) | linear_anchored | quadratic_anchored | quadratic_free | taylor |
 |---|---:|---:|---:|---:|
-| 0 to 0.5 | 16867 | 22825 | 22877 | 3084 |
-| 0.5 to 1 | 4339 | 1878 | 1833 | 1854 |
-| 1 to 2 | 3693 | 473 | 464 | 2718 |
-| 2 to 5 | 278 | 67 | 68 | 4322 |
-| 5 to 10 | 34 | 4 | 5 | 3567 |
-| 10 to 20 | 15 | 0 | 0 | 3089 |
-| 20 and above | 22 | 1 | 1 | 6614 |
+| 0 to 0.5 | 18183 | 24629 | 24683 | 3321 |
+| 0.5 to 1 | 4709 | 1974 | 1928 | 1986 |
+| 1 to 2 | 3935 | 525 | 511 | 2929 |
+| 2 to 5 | 322 | 93 | 98 | 4753 |
+| 5 to 10 | 39 | 5 | 6 | 3941 |
+| 10 to 20 | 18 | 1 | 1 | 3337 |
+| 20 and above | 22 | 1 | 1 | 6961 |
 
 ![sky130A histograms](holdout_sky130A.png)
 

@@ -10,15 +10,15 @@ The report was made by `cinder-shift paths` with the tools and settings below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-21 02:52 |
-| Commit | 33881dd with uncommitted changes |
+| Written (UTC) | 2026-12-21 06:48 |
+| Commit | 84b9161 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | OpenSTA | 3.1.0 |
 | Yosys | Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0) |
 | Input slew, every input port | 100 ps |
 | Output load, every output port | 5 fF |
 | OpenSTA paths searched for a true one | 100 |
-| Parallel ngspice runs | 8 |
+| Parallel ngspice runs | 6 |
 
 ## 2. Mapping
 
@@ -55,21 +55,21 @@ The path delay of ngspice must lie within 10% of OpenSTA's at every shift on bot
 |---|---|---:|---:|---:|---:|---|
 | sg13g2_aged_tt_000mV (build) | own | 0 | 813.245 | 790.546 | -2.79 | a[0] fall, xor2_1 A-X, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, cout fall |
 | sg13g2_aged_tt_000mV (build) | CI sample | 0 | 1054.064 | 1035.520 | -1.76 | b[0] rise, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, sum[3] rise |
-| sg13g2_aged_tt_050mV (build) | own | 50 | 854.332 | 831.943 | -2.62 | a[0] fall, xor2_1 A-X, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, cout fall |
+| sg13g2_aged_tt_050mV (build) | own | 50 | 854.332 | 831.944 | -2.62 | a[0] fall, xor2_1 A-X, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, cout fall |
 | sg13g2_aged_tt_050mV (build) | CI sample | 50 | 1100.275 | 1086.830 | -1.22 | b[0] rise, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, sum[3] rise |
 | sg13g2_aged_tt_155mV (build) | own | 155 | 962.300 | 939.479 | -2.37 | a[0] fall, xor2_1 A-X, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, cout fall |
 | sg13g2_aged_tt_155mV (build) | CI sample | 155 | 1229.104 | 1222.840 | -0.51 | b[0] rise, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, sum[3] rise |
-| sky130_hd_aged_tt_000mV (build) | own | 0 | 1859.211 | 1858.430 | -0.04 | a[0] fall, fa_1 A-COUT, fa_1 CIN-COUT, fa_1 CIN-COUT, fa_1 CIN-SUM, sum[3] rise |
+| sky130_hd_aged_tt_000mV (build) | own | 0 | 1859.211 | 1858.420 | -0.04 | a[0] fall, fa_1 A-COUT, fa_1 CIN-COUT, fa_1 CIN-COUT, fa_1 CIN-SUM, sum[3] rise |
 | sky130_hd_aged_tt_000mV (build) | CI sample | 0 | 1938.393 | 1981.740 | +2.24 | b[0] fall, a21oi_1 A2-Y, inv_8 A-Y, a21oi_1 B1-Y, inv_8 A-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A1-Y, inv_8 A-Y, sum[3] rise |
 | sky130_hd_aged_tt_050mV (build) | own | 50 | 1984.671 | 1984.800 | +0.01 | a[0] fall, fa_1 A-COUT, fa_1 CIN-COUT, fa_1 CIN-COUT, fa_1 CIN-SUM, sum[3] rise |
 | sky130_hd_aged_tt_050mV (build) | CI sample | 50 | 2043.058 | 2093.220 | +2.46 | b[0] fall, a21oi_1 A2-Y, inv_8 A-Y, a21oi_1 B1-Y, inv_8 A-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A1-Y, inv_8 A-Y, sum[3] rise |
 | sky130_hd_aged_tt_155mV (build) | own | 155 | 2331.346 | 2325.230 | -0.26 | a[0] fall, fa_1 A-COUT, fa_1 CIN-COUT, fa_1 CIN-COUT, fa_1 CIN-SUM, sum[3] rise |
 | sky130_hd_aged_tt_155mV (build) | CI sample | 155 | 2336.307 | 2393.590 | +2.45 | b[0] fall, a21oi_1 A2-Y, inv_8 A-Y, a21oi_1 B1-Y, inv_8 A-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A1-Y, inv_8 A-Y, sum[3] rise |
 | sg13g2_aged_tt_000mV (build/ci) | own = CI sample | 0 | 1054.064 | 1035.520 | -1.76 | b[0] rise, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, sum[3] rise |
-| sg13g2_aged_tt_050mV (build/ci) | own = CI sample | 50 | 1100.069 | 1086.840 | -1.20 | b[0] rise, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, sum[3] rise |
+| sg13g2_aged_tt_050mV (build/ci) | own = CI sample | 50 | 1100.069 | 1086.830 | -1.20 | b[0] rise, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, sum[3] rise |
 | sg13g2_aged_tt_155mV (build/ci) | own = CI sample | 155 | 1229.369 | 1222.840 | -0.53 | b[0] rise, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, nand3_1 A-Y, nand3_1 B-Y, nand3_1 A-Y, sum[3] rise |
 | sky130_hd_aged_tt_000mV (build/ci) | own = CI sample | 0 | 1938.393 | 1981.740 | +2.24 | b[0] fall, a21oi_1 A2-Y, inv_8 A-Y, a21oi_1 B1-Y, inv_8 A-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A1-Y, inv_8 A-Y, sum[3] rise |
-| sky130_hd_aged_tt_050mV (build/ci) | own = CI sample | 50 | 2042.641 | 2093.210 | +2.48 | b[0] fall, a21oi_1 A2-Y, inv_8 A-Y, a21oi_1 B1-Y, inv_8 A-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A1-Y, inv_8 A-Y, sum[3] rise |
+| sky130_hd_aged_tt_050mV (build/ci) | own = CI sample | 50 | 2042.641 | 2093.220 | +2.48 | b[0] fall, a21oi_1 A2-Y, inv_8 A-Y, a21oi_1 B1-Y, inv_8 A-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A1-Y, inv_8 A-Y, sum[3] rise |
 | sky130_hd_aged_tt_155mV (build/ci) | own = CI sample | 155 | 2336.854 | 2393.590 | +2.43 | b[0] fall, a21oi_1 A2-Y, inv_8 A-Y, a21oi_1 B1-Y, inv_8 A-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A2-Y, a21oi_1 A1-Y, a21oi_1 A1-Y, inv_8 A-Y, sum[3] rise |
 
 Every path delay in ngspice lies within 10% of OpenSTA's.
@@ -109,19 +109,19 @@ A path that no input vector sensitises is false and is passed over. The table be
 |---|---|---:|---:|---:|---:|---:|---:|---|
 | sg13g2_aged_tt_000mV (build) | own | 0 | 1 | 813.245 | 8 | 790.543 | 790.546 | a[1]=1 a[2]=0 a[3]=0 b[0]=0 b[1]=0 b[2]=1 b[3]=1 cin=1 |
 | sg13g2_aged_tt_000mV (build) | CI sample | 0 | 0 | 1054.064 | 8 | 1035.520 | 1035.520 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 |
-| sg13g2_aged_tt_050mV (build) | own | 50 | 1 | 854.332 | 8 | 831.942 | 831.943 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 |
+| sg13g2_aged_tt_050mV (build) | own | 50 | 1 | 854.332 | 8 | 831.942 | 831.944 | a[1]=1 a[2]=1 a[3]=0 b[0]=0 b[1]=0 b[2]=0 b[3]=1 cin=1 |
 | sg13g2_aged_tt_050mV (build) | CI sample | 50 | 0 | 1100.275 | 8 | 1086.820 | 1086.830 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 |
 | sg13g2_aged_tt_155mV (build) | own | 155 | 1 | 962.300 | 8 | 939.478 | 939.479 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 |
 | sg13g2_aged_tt_155mV (build) | CI sample | 155 | 0 | 1229.104 | 8 | 1222.840 | 1222.840 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 |
-| sky130_hd_aged_tt_000mV (build) | own | 0 | 0 | 1859.211 | 16 | 1766.410 | 1858.430 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 |
-| sky130_hd_aged_tt_000mV (build) | CI sample | 0 | 0 | 1938.393 | 8 | 1981.740 | 1981.740 | a[0]=1 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=0 |
+| sky130_hd_aged_tt_000mV (build) | own | 0 | 0 | 1859.211 | 16 | 1766.400 | 1858.420 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 |
+| sky130_hd_aged_tt_000mV (build) | CI sample | 0 | 0 | 1938.393 | 8 | 1981.730 | 1981.740 | a[0]=1 a[1]=0 a[2]=0 a[3]=1 b[1]=1 b[2]=1 b[3]=0 cin=0 |
 | sky130_hd_aged_tt_050mV (build) | own | 50 | 0 | 1984.671 | 16 | 1876.550 | 1984.800 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 |
-| sky130_hd_aged_tt_050mV (build) | CI sample | 50 | 0 | 2043.058 | 8 | 2093.210 | 2093.220 | a[0]=1 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=0 |
-| sky130_hd_aged_tt_155mV (build) | own | 155 | 0 | 2331.346 | 16 | 2176.040 | 2325.230 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 |
-| sky130_hd_aged_tt_155mV (build) | CI sample | 155 | 0 | 2336.307 | 8 | 2393.580 | 2393.590 | a[0]=1 a[1]=1 a[2]=0 a[3]=0 b[1]=0 b[2]=1 b[3]=1 cin=0 |
+| sky130_hd_aged_tt_050mV (build) | CI sample | 50 | 0 | 2043.058 | 8 | 2093.210 | 2093.220 | a[0]=1 a[1]=0 a[2]=1 a[3]=1 b[1]=1 b[2]=0 b[3]=0 cin=0 |
+| sky130_hd_aged_tt_155mV (build) | own | 155 | 0 | 2331.346 | 16 | 2176.030 | 2325.230 | a[1]=0 a[2]=0 a[3]=0 b[0]=0 b[1]=1 b[2]=1 b[3]=1 cin=1 |
+| sky130_hd_aged_tt_155mV (build) | CI sample | 155 | 0 | 2336.307 | 8 | 2393.580 | 2393.590 | a[0]=1 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=0 |
 | sg13g2_aged_tt_000mV (build/ci) | own = CI sample | 0 | 0 | 1054.064 | 8 | 1035.520 | 1035.520 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 |
-| sg13g2_aged_tt_050mV (build/ci) | own = CI sample | 50 | 0 | 1100.069 | 8 | 1086.820 | 1086.840 | a[0]=0 a[1]=1 a[2]=1 a[3]=1 b[1]=0 b[2]=0 b[3]=1 cin=1 |
+| sg13g2_aged_tt_050mV (build/ci) | own = CI sample | 50 | 0 | 1100.069 | 8 | 1086.820 | 1086.830 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 |
 | sg13g2_aged_tt_155mV (build/ci) | own = CI sample | 155 | 0 | 1229.369 | 8 | 1222.840 | 1222.840 | a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1 |
-| sky130_hd_aged_tt_000mV (build/ci) | own = CI sample | 0 | 0 | 1938.393 | 8 | 1981.740 | 1981.740 | a[0]=1 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=0 |
-| sky130_hd_aged_tt_050mV (build/ci) | own = CI sample | 50 | 0 | 2042.641 | 8 | 2093.210 | 2093.210 | a[0]=1 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=0 |
-| sky130_hd_aged_tt_155mV (build/ci) | own = CI sample | 155 | 0 | 2336.854 | 8 | 2393.580 | 2393.590 | a[0]=1 a[1]=1 a[2]=0 a[3]=1 b[1]=0 b[2]=1 b[3]=0 cin=0 |
+| sky130_hd_aged_tt_000mV (build/ci) | own = CI sample | 0 | 0 | 1938.393 | 8 | 1981.730 | 1981.740 | a[0]=1 a[1]=0 a[2]=0 a[3]=1 b[1]=1 b[2]=1 b[3]=0 cin=0 |
+| sky130_hd_aged_tt_050mV (build/ci) | own = CI sample | 50 | 0 | 2042.641 | 8 | 2093.210 | 2093.220 | a[0]=1 a[1]=0 a[2]=1 a[3]=1 b[1]=1 b[2]=0 b[3]=0 cin=0 |
+| sky130_hd_aged_tt_155mV (build/ci) | own = CI sample | 155 | 0 | 2336.854 | 8 | 2393.580 | 2393.590 | a[0]=1 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=1 cin=0 |

@@ -46,10 +46,10 @@ The study was run by `cinder-shift waveform-study` with the tools and settings b
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-21 03:09 |
-| Commit | ba3d4cd with uncommitted changes |
+| Written (UTC) | 2026-12-21 07:11 |
+| Commit | 1c6c179 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| Cores | 4 of 8 |
+| Cores | 6 of 8 |
 | Parallel ngspice runs | 3 |
 | Options | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
 | Study record | build/waveform_study.json |
