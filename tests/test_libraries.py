@@ -21,18 +21,31 @@ KITS = {"sky130_hd": "sky130A", "sg13g2": "ihp-sg13g2"}
 
 
 def tables(path: Path) -> dict:
-    """{(cell, related pin, table kind, output, sense, when): (index_1, index_2, values)} of one library."""
+    """{(cell, related pin, table kind, output, sense, when, timing type): (index_1, index_2, values)}.
+
+    A disable's scalar transitions hold no table and are left out.
+    """
     library = parse_liberty(path.read_text())
     found = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
-                group = (str(pin.args[0]), str(timing["timing_sense"]), str(timing.get("when")))
+                group = (str(pin.args[0]), str(timing["timing_sense"]), str(timing.get("when")),
+                         str(timing.get("timing_type") or "combinational"))
                 for table in timing.groups:
+                    if table.args and str(table.args[0]) == "scalar":
+                        continue
                     found[(str(cell.args[0]).strip('"'), related, table.group_name, *group)] = (
                         table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values"))
     return found
+
+
+def pin_capacitance(path: Path, cell: str, pin: str) -> float:
+    library = parse_liberty(path.read_text())
+    (group,) = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    (found,) = [found for found in group.get_groups("pin") if str(found.args[0]).strip('"') == pin]
+    return float(found["capacitance"])
 
 
 def middle(values: np.ndarray) -> float:
@@ -122,27 +135,46 @@ def test_every_group_slows_on_one_edge_at_the_middle_entry(prefix):
     fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
     aged = tables(LIB / f"{prefix}_aged_tt_155mV.lib")
     for key in fresh:
-        if key[2] != "cell_rise":
+        if key[2] != "cell_rise" or key[-1] == "three_state_disable":
             continue
         fall = (*key[:2], "cell_fall", *key[3:])
         grown = max(middle(aged[key][2]) / middle(fresh[key][2]), middle(aged[fall][2]) / middle(fresh[fall][2])) - 1
         assert grown > 0.03, f"{key}: neither edge grew past 3% from 0 to 155 mV ({grown:.2%})"
 
 
+def test_a_disable_releases_z_sooner_from_1_and_as_soon_from_0_when_aged():
+    # The aged PMOS drives less current, so a 1 to Z release falls to its share
+    # sooner; 0 to Z is released by the NMOS, which the shift leaves alone.
+    key = ("sky130_fd_sc_hd__ebufn_2", "TE_B")
+    group = ("Z", "positive_unate", "None", "three_state_disable")
+    fresh = tables(LIB / "sky130_hd_aged_tt_000mV.lib")
+    aged = tables(LIB / "sky130_hd_aged_tt_155mV.lib")
+    rise = (middle(fresh[(*key, "cell_rise", *group)][2]), middle(aged[(*key, "cell_rise", *group)][2]))
+    fall = (middle(fresh[(*key, "cell_fall", *group)][2]), middle(aged[(*key, "cell_fall", *group)][2]))
+    assert abs(rise[1] / rise[0] - 1) < 0.03
+    assert fall[1] < fall[0] - 0.005
+
+
 @pytest.mark.parametrize("prefix", ["sky130_hd", "sg13g2"])
 def test_no_fresh_table_equals_the_kits(prefix):
     kit = load_kit(KITS[prefix])
-    fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
-    for (cell, related, kind, output, sense, when), (index_1, index_2, values) in fresh.items():
+    path = LIB / f"{prefix}_aged_tt_000mV.lib"
+    fresh = tables(path)
+    for (cell, related, kind, output, sense, when, timing_type), (index_1, index_2, values) in fresh.items():
         timing = next(t for t in kit.cell(cell).timings
-                      if (t.pin, t.related_pin) == (output, related) and kind in t.tables)
+                      if (t.pin, t.related_pin, t.timing_type) == (output, related, timing_type) and kind in t.tables)
         table = timing.tables[kind]
 
-        # the written grid holds the kit's points and more
+        # The written grid holds the kit's points and more. A three-state
+        # output's kit points count the kit's own capacitance, and the written
+        # ones the library's.
+        moved = 0.0
+        if kit.cell(cell).pins[output].three_state:
+            moved = pin_capacitance(path, cell, output) - kit.cell(cell).pins[output].capacitance_f / 1e-12
         rows = [int(np.argmin(np.abs(index_1 - value))) for value in table.index_1]
-        columns = [int(np.argmin(np.abs(index_2 - value))) for value in table.index_2]
+        columns = [int(np.argmin(np.abs(index_2 - value - moved))) for value in table.index_2]
         assert np.allclose(index_1[rows], table.index_1, rtol=1e-6)
-        assert np.allclose(index_2[columns], table.index_2, rtol=1e-6)
+        assert np.allclose(index_2[columns], np.asarray(table.index_2) + moved, rtol=1e-6)
 
         # the kit's own values are read here only to show that none was copied
         shipped = kit_values(kit.liberty_path, cell, related, kind, output, sense)
