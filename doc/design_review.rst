@@ -743,7 +743,7 @@ timed paths (reports/paths.md).
        library. Left as measured.
      - reports/waveform.md, section 3
    * - S19
-     - CI on 2 cores came to 48.4 of its 50 planned minutes
+     - CI on 2 cores came to 48.4 of its 50 planned minutes before ebufn_2 joined it
      - medium
      - The measured edge reaches its rail at 3.5 times its 20 to 80% time where a ramp reaches
        it at 1.67, so every sg13g2 window is longer. make cost put a nand3_1 transient at
@@ -760,9 +760,14 @@ timed paths (reports/paths.md).
        arrival rounded up to 100 ps (paths.ARRIVAL_GRID_S). Before the rounding,
        `taskset -c 0,1` ``paths --check 'lib/*.lib' --jobs 2`` on a copy of the previous build,
        beside other work on the machine, read 2 of its 12 sessions and took 7.9 minutes
-       against 12.3, every row unchanged.
-     - reports/performance.md, sections 2 and 6, from `taskset -c 0,1` .ci/run on a clean
-       clone of 4110f35
+       against 12.3, every row unchanged. The rounding moved the timed paths by at most
+       0.01 ps. `taskset -c 0,1` .ci/run on a clean clone of 1378295, with ebufn_2 in the CI
+       sample, took 40.5 minutes (72.4 CPU-minutes), committed-paths 1.9 of them against 8.5.
+       With every named lever the whole locked sample is still estimated at 122.4 CPU-minutes,
+       over the 120 that 60 minutes on 2 cores allow, so steps 7 and 8 must find the rest.
+     - reports/performance.md, section 6, from that run;
+       tests/test_paths.py::test_arrivals_a_fraction_of_a_picosecond_apart_share_one_window and
+       tests/test_paths.py::test_window_is_the_arrival_rounded_up_to_its_grid
 
 
 12. Findings of step 6

@@ -8,8 +8,8 @@ The figures below come from one run of each command named beside them on this ma
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-21 04:06 UTC |
-| written at      | commit 4110f35 with uncommitted changes |
+| date            | 2026-12-21 08:10 UTC |
+| written at      | commit 1378295 |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
@@ -74,9 +74,9 @@ The figures that step 2 of the build order asks for are gathered below from sect
 | ratio to one ngspice process per transient, inv_8 | 122.5 |
 | model load share of a session, sky130A (%) | 2.43 |
 | model load share of a session, ihp-sg13g2 (%) | 1.60 |
-| CI on 2 cores, wall (min) | 48.4 |
-| CI on 2 cores, CPU (min) | 84.9 |
-| locked CI sample on 2 cores, estimate (CPU min) | 158.0 |
+| CI on 2 cores, wall (min) | 40.5 |
+| CI on 2 cores, CPU (min) | 72.4 |
+| locked CI sample on 2 cores, estimate (CPU min) | 122.4 |
 
 ## 4. Sessions of the full build
 
@@ -94,6 +94,11 @@ both kits' records when one process sweeps both.
 | sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.6 | 35 | 216 | 58 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.1 | 122 | 243 | 50 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 5 | 15771 | 11.1 | 161 | 394 | 42 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | driver | 1 | 42 | 0.2 | 13 | 150 | 310 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid0 | 2 | 676 | 1.3 | 42 | 183 | 115 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid1 | 2 | 156 | 0.6 | 19 | 277 | 219 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | holdout | 3 | 531 | 1.3 | 32 | 197 | 145 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep | 3 | 2667 | 4.3 | 121 | 315 | 97 |
 | sky130A | sky130_fd_sc_hd__fa_1 | grid0 | 6 | 6084 | 21.9 | 301 | 175 | 216 |
 | sky130A | sky130_fd_sc_hd__fa_1 | grid1 | 6 | 1144 | 5.5 | 106 | 216 | 288 |
 | sky130A | sky130_fd_sc_hd__fa_1 | grid2 | 1 | 208 | 0.8 | 50 | 216 | 241 |
@@ -197,6 +202,17 @@ The sessions one by one are listed below.
 | sky130A | sky130_fd_sc_hd__mux2_1 | holdout_S_to_X_0 | 522 | 0.99 | 76 | 239 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A1_to_Y_0 | 402 | 0.41 | 30 | 240 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_A2_to_Y_0 | 315 | 0.42 | 25 | 243 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | driver_off_Z_0 | 42 | 0.22 | 13 | 150 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid0_A_to_Z_0 | 338 | 0.61 | 37 | 183 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid0_TE_B_to_Z_three_state_enable_0 | 338 | 0.68 | 42 | 183 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid1_A_to_Z_0 | 104 | 0.31 | 19 | 277 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid1_TE_B_to_Z_three_state_enable_0 | 52 | 0.26 | 16 | 277 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_A_to_Z_0 | 1323 | 1.97 | 121 | 311 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_TE_B_to_Z_three_state_enable_0 | 1176 | 1.96 | 120 | 315 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_TE_B_to_Z_three_state_disable_0 | 168 | 0.36 | 22 | 315 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | holdout_A_to_Z_0 | 240 | 0.50 | 32 | 197 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | holdout_TE_B_to_Z_three_state_enable_0 | 219 | 0.51 | 32 | 197 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | holdout_TE_B_to_Z_three_state_disable_0 | 72 | 0.27 | 17 | 197 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_4 | 136 | 0.49 | 33 | 96 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid0_B_to_X_4 | 136 | 0.43 | 31 | 96 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid0_A_to_X_0 | 135 | 0.47 | 31 | 96 |
@@ -423,98 +439,104 @@ The sessions one by one are listed below.
 The options above hold for every deck, chosen by the options comparison report. Each signoff
 run below re-simulates grid points with its own options, so the difference at tt_fresh, where
 the written table is the swept value itself, measures the project's options against signoff's
-re-simulation.
+re-simulation. Items that stand on signoff/pending as 'tool:' rows are left out and counted,
+because signoff simulates them at another load than the tables (ebufn_2's Z groups).
 
-| Configuration | Grid points | Median difference (%) | Worst (%) | Worst (ps) | Worst item |
-|---------------|------------:|----------------------:|----------:|-----------:|------------|
-| sky130_hd_aged | 68 | 0.01 | 0.24 | 4.39 | sky130_fd_sc_hd__mux2_1/tt_fresh/slew/S-X~neg/rise |
-| sg13g2_aged | 36 | 0.00 | 0.07 | 0.78 | sg13g2_xor2_1/tt_fresh/slew/A-X@B/rise |
+| Configuration | Grid points | Left out | Median difference (%) | Worst (%) | Worst (ps) | Worst item |
+|---------------|------------:|---------:|----------------------:|----------:|-----------:|------------|
+| sky130_hd_aged | 70 | 6 | 0.01 | 2.71 | 12.98 | sky130_fd_sc_hd__ebufn_2/tt_fresh/slew/TE_B-Z~neg/fall |
+| sg13g2_aged | 36 | 0 | 0.00 | 0.07 | 0.78 | sg13g2_xor2_1/tt_fresh/slew/A-X@B/rise |
 
 signoff's reference check compares the fresh tables with the kit's own at tt_fresh.
 
 | Configuration | Figure | Median error (%) |
 |---------------|--------|-----------------:|
-| sky130_hd_aged | kit_median_error_tt_fresh_extracted_pct | 6.89 |
+| sky130_hd_aged | kit_median_error_tt_fresh_extracted_pct | 7.13 |
 | sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 1.46 |
 
 ## 6. CI on 2 cores
 
-`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 4110f35, pinned to two cores, with an empty HOME.
+`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 1378295, pinned to two cores, with an empty HOME.
 make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.
 
 | Step | Wall (min) | CPU (min) |
 |------|-----------:|----------:|
-| pytest | 4.4 | 5.6 |
-| ci-sweep | 13.1 | 25.5 |
-| ci-paths | 7.2 | 12.9 |
-| ci-sample | 25.5 | 46.9 |
-| signoff sky130_hd_aged | 0.5 | 1.0 |
-| signoff sky130_hd_ci | 8.0 | 15.3 |
-| signoff sg13g2_aged | 0.2 | 0.4 |
+| pytest | 2.9 | 3.8 |
+| ci-sweep | 13.0 | 25.8 |
+| ci-paths | 7.4 | 13.3 |
+| three-state-check | 0.4 | 0.4 |
+| ci-sample | 26.1 | 48.3 |
+| signoff sky130_hd_aged | 0.6 | 1.1 |
+| signoff sky130_hd_ci | 7.8 | 14.8 |
+| signoff sg13g2_aged | 0.2 | 0.3 |
 | signoff sg13g2_ci | 0.1 | 0.2 |
-| signoff | 9.0 | 17.0 |
-| committed-paths | 8.5 | 14.5 |
-| ci | 48.4 | 84.9 |
+| signoff | 8.8 | 16.5 |
+| committed-paths | 1.9 | 3.2 |
+| ci | 40.5 | 72.4 |
 
 The CI sample's sessions in that run are summed below by cell and stage.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes |
 |-----|------|-------|---------:|-----------:|-------------:|
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.7 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.3 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.9 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 1.1 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.6 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.3 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 3.6 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.9 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.4 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.2 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 3.4 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | driver | 1 | 12 | 0.1 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid0 | 2 | 676 | 1.2 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid1 | 2 | 156 | 0.5 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | holdout | 3 | 531 | 1.0 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep | 3 | 762 | 1.3 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.5 |
 | sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.9 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.1 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.8 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.5 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 2.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 2.1 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.9 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.7 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.4 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 2.1 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.7 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 1.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 3 | 228 | 0.5 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 228 | 0.5 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 4 | 320 | 0.8 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 9 | 1179 | 2.8 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 14 | 2052 | 4.7 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 3 | 228 | 0.4 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 228 | 0.4 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 4 | 320 | 0.5 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 9 | 1179 | 2.2 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 14 | 2052 | 4.3 |
 
 The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on
 sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in
-the run above. ebufn_2 is estimated from inv_8's grid and sweep transients per
-arc-state and the kit's transient cost. dfrbp_1 is estimated from the mean of its four measured
+the run above. dfrbp_1 is estimated from the mean of its four measured
 clock edge transients on the grid that its probe asked for (both in section 2). A cold
 constraint search takes 13 probes and a warm one 9, the most that the architecture, section 9,
 records for dfrbp_1.
 
 | Item | CPU (min) | Basis |
 |------|----------:|-------|
-| sky130_fd_sc_hd__a21oi_1 | 8.9 | measured, 10036 transients |
-| sky130_fd_sc_hd__inv_8 | 5.7 | measured, 3898 transients |
-| sg13g2_nand3_1 | 9.8 | measured, 4538 transients |
-| sky130_fd_sc_hd__ebufn_2 | 18.5 | estimate, 11694 transients at 92 ms, 3 arc-states with the grid and sweep of sky130_fd_sc_hd__inv_8 each |
+| sky130_fd_sc_hd__a21oi_1 | 8.0 | measured, 10036 transients |
+| sky130_fd_sc_hd__ebufn_2 | 3.2 | measured, 1606 transients |
+| sky130_fd_sc_hd__inv_8 | 5.1 | measured, 3898 transients |
+| sg13g2_nand3_1 | 8.5 | measured, 4538 transients |
 | sg13g2_dfrbp_1 | 36.5 | estimate, 1264 transients at 1734 ms, 2 arc-states, 169 grid points at 2 shifts and 49 at 6 |
 | sg13g2_dfrbp_1 constraints | 181.0 | estimate, 6264 probes at 1734 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
-| holdout | 22.2 | measured for the built cells (6.5 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
-| signoff | 13.4 | estimate, measured CPU a cell of each configuration times its locked cells |
-| planted faults | 7.9 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
-| timed paths | 27.4 | measured, the CI sample's libraries as write would make them and the committed libraries; the check of the sample's written libraries reads the same runs from the cache |
-| pytest | 5.6 | measured |
-| total | 336.9 | against 120 CPU-minutes, 60 minutes on 2 cores |
+| holdout | 18.2 | measured for the built cells (6.8 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
+| signoff | 9.2 | estimate, measured CPU a cell of each configuration times its locked cells |
+| planted faults | 7.6 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
+| timed paths | 16.5 | measured, the CI sample's libraries as write would make them and the committed libraries; the check of the sample's written libraries reads the same runs from the cache |
+| pytest | 3.8 | measured |
+| total | 297.6 | against 120 CPU-minutes, 60 minutes on 2 cores |
 
 The total is over the limit, so the levers below are costed, each added to those above it.
 None of them drops a cell, a grid point or a held-out point.
 
 | Lever | What it does | Total with it (CPU min) |
 |-------|--------------|------------------------:|
-| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 325.4 |
-| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 233.1 |
-| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 194.5 |
-| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 167.2 |
-| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 158.0 |
+| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 286.2 |
+| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 193.9 |
+| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 155.2 |
+| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 128.0 |
+| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 122.4 |
 
-Even with every lever above the estimate is 158.0 CPU-minutes, over the limit, so CI on 2 cores does not fit the whole locked sample yet.
+Even with every lever above the estimate is 122.4 CPU-minutes, over the limit, so CI on 2 cores does not fit the whole locked sample yet.
 
 ## 7. Cores shared among the kits
 
