@@ -792,8 +792,8 @@ came nearest the kit's disable tables of the five studied (median 5.4 ps over bo
      - signoff's arcs check hangs the whole index_2 on a three-state output
      - high
      - OpenSTA adds a three-state driver's own pin capacitance to the load of its net
-       (report_net on one ebufn_2 driving a 1 fF port gave 3.70 fF, of which 2.70 fF was Z's
-       capacitance), and the kit's index_2 counts its own Z capacitance (first point 3.2537 fF
+       (report_net on a probe library whose ebufn_2 had a Z capacitance of 2.70 fF, driving a
+       1 fF port, gave a net of 3.70 fF), and the kit's index_2 counts its own Z capacitance (first point 3.2537 fF
        = 0.5 + 2.7537 fF), so every deck of a Z group hangs the index point less Z's own rise
        or fall capacitance. signoff's arcs decks hang the index point itself (``alter cload_z``
        to 4.609 fF at the first point), about 4 fF heavier, and its items of A to Z and of the
