@@ -535,22 +535,27 @@ def test_enable_group_takes_each_table_from_its_one_state(kit):
         {kind: value * PS for kind, value in values_ps.items()})
 
 
-POINT_TEXT = "the table gives 1 ps at slew 23.05 ps (a straight ramp), load 22.75 fF; ngspice 1 ps"
-
-
+POINT_TEXT  = "the table gives 1 ps at slew 23.05 ps (a straight ramp), load 22.75 fF; ngspice 1 ps"
 ENABLE_TEXT = ("the table gives 1371 ps at slew 10 ps (a straight ramp), load 129.5 fF, Z starting at 0 V; "
                "ngspice 1403 ps")
 
 
-@pytest.mark.parametrize("text", [ENABLE_TEXT, "no point in this text"])
-def test_a_three_state_item_is_skipped_whatever_its_text(text):
+def enable_item_row(text: str, slew_s: float, load_f: float) -> tuple[dict, str]:
+    """compare-signoff's row for one enable item of a held-out record with Z's own capacitance."""
     measured = {kind: [[30 * PS, 40 * PS]] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     record = {"dvth_v": [0.015, 0.155], "arcs": [{
         "cell": CELL, "group": ENABLE_GROUP, "arc": ENABLE_GROUP, "timing_type": ENABLE,
         "timing_sense": NEGATIVE_UNATE, "when": None, "own_load_f": dict(OWN_F), "dvth_v": [0.015, 0.155],
-        "points": [[0, "grid", 10e-12, 129.5e-15]], "measured": measured}]}
-    items = [{"name": f"{CELL}/tt_aged_155mV/delay/TE_B-Z~neg/rise", "text": text, "ngspice_ps": [1403.0]}]
+        "points": [[0, "grid", slew_s, load_f]], "measured": measured}]}
+    name = f"{CELL}/tt_aged_155mV/delay/TE_B-Z~neg/rise"
+    items = [{"name": name, "text": text, "ngspice_ps": [100.0]}]
     (row,) = holdout.signoff_agreement(record, {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
+    return row, name
+
+
+@pytest.mark.parametrize("text", [ENABLE_TEXT, "no point in this text"])
+def test_a_three_state_item_is_skipped_whatever_its_text(text):
+    row, _ = enable_item_row(text, 10e-12, 129.5e-15)
     assert "skipped" in row
 
 
@@ -560,15 +565,8 @@ def test_an_enable_items_point_is_read_past_its_start_level():
 
 
 def test_signoff_items_of_a_three_state_output_are_skipped():
-    measured = {kind: [[30 * PS, 40 * PS]] for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    record = {"dvth_v": [0.015, 0.155], "arcs": [{
-        "cell": CELL, "group": ENABLE_GROUP, "arc": ENABLE_GROUP, "timing_type": ENABLE,
-        "timing_sense": NEGATIVE_UNATE, "when": None, "own_load_f": dict(OWN_F), "dvth_v": [0.015, 0.155],
-        "points": [[0, "grid", 23.0487e-12, 22.7538e-15]], "measured": measured}]}
-    items = [{"name": f"{CELL}/tt_aged_155mV/delay/TE_B-Z~neg/rise", "text": POINT_TEXT, "ngspice_ps": [100.0]}]
-
-    (row,) = holdout.signoff_agreement(record, {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
-    assert row["item"] == items[0]["name"] and "share" not in row
+    row, name = enable_item_row(POINT_TEXT, 23.0487e-12, 22.7538e-15)
+    assert row["item"] == name and "share" not in row
     assert "index_2 less Z's own capacitance" in row["skipped"]
 
 
