@@ -12,7 +12,7 @@ from typing import Sequence
 import numpy as np
 
 from . import PROJECT_ROOT
-from .logic import COMBINATIONAL, DISABLE, DRIVER_OFF, ENABLE, NEGATIVE_UNATE, Arc, SideState
+from .logic import DISABLE, DRIVER_OFF, ENABLE, NEGATIVE_UNATE, Arc, SideState
 from .spice import result_echo
 from .waveform import RAMP, EdgeShape
 
