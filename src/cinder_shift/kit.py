@@ -67,6 +67,7 @@ KIT_SCHEMA: dict[str, set[str] | None] = {
     "session":  {"transients", "load_s", "transient_s"},
     "supplies": None,
     "driver":   {"cell", "pin", "sides", "stages"},
+    "latches":  None,
 }
 
 
@@ -197,6 +198,7 @@ class Kit:
     supplies: dict[str, float]
     toml_path: Path
     driver: dict[str, Any] = field(default_factory=dict)
+    latches: dict[str, dict[str, str]] = field(default_factory=dict)
     _cells: dict[str, KitCell] = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def cell_name(self, short: str) -> str:
@@ -352,7 +354,19 @@ def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
         supplies=supplies,
         toml_path=toml_path,
         driver=dict(data.get("driver", {})),
+        latches=_latches(reader),
     )
+
+
+def _latches(reader: "_KitFile") -> dict[str, dict[str, str]]:
+    """Storage nodes of each flip-flop's slave and master latch, by cell."""
+    found = {}
+    for cell, nodes in reader.data.get("latches", {}).items():
+        if not isinstance(nodes, dict) or sorted(nodes) != ["master", "slave"] \
+                or not all(isinstance(value, str) and value.isidentifier() for value in nodes.values()):
+            raise KitError(f"{reader.file}: [latches] {cell} must give a master and a slave node name")
+        found[cell] = dict(nodes)
+    return found
 
 
 def _session_transients(reader: "_KitFile") -> int:
