@@ -377,6 +377,26 @@ def command_cost(arguments) -> None:
     print(f"cost: {path}")
 
 
+def command_constraint_cost(arguments) -> None:
+    from .constraint import measure_cost
+
+    kit = load_kit(arguments.kit)
+    record = measure_cost(kit, arguments.cell, Path(arguments.build) / kit.name)
+    print(f"constraint-cost: {record['cell']}, model load {record['load_median_s']:.3f} s CPU "
+          f"(median of {len(record['load_s'])} empty decks)")
+    print(f"constraint-cost: {'point':<28} {'window ns':>9} {'probe s':>8} {'with load s':>11}")
+    for row in record["probe"]:
+        print(f"constraint-cost: {row['point']:<28} {row['window_ns']:>9.3f} {row['analysis_s']:>8.3f} "
+              f"{row['probe_with_load_s']:>11.3f}")
+    print(f"constraint-cost: setup searches at {record['search_point']}, one ngspice process a probe")
+    print(f"constraint-cost: {'dVth mV':>7} {'start':<5} {'probes':>6} {'CPU s':>7} {'analysis s':>10} "
+          f"{'setup ps':>10}")
+    for row in record["searches"]:
+        print(f"constraint-cost: {row['dvth_mv']:>7g} {row['start']:<5} {row['probes']:>6} {row['cpu_s']:>7.2f} "
+              f"{row['analysis_s']:>10.2f} {row['setup_ps']:>10.3f}")
+    print(f"constraint-cost: {record['path']}")
+
+
 def command_performance(arguments) -> None:
     from .performance import write_report
 
@@ -591,6 +611,11 @@ def parser() -> argparse.ArgumentParser:
     cost.add_argument("--jobs", type=int, default=2, help="parallel sessions of the ratio run")
     cost.add_argument("--flop", help="flip-flop whose clock edge transient is measured too")
     cost.set_defaults(run=command_cost)
+
+    constraint = commands.add_parser("constraint-cost", help="constraint probe and setup search CPU of a flip-flop")
+    constraint.add_argument("--kit", required=True)
+    constraint.add_argument("--cell", required=True, help="flip-flop whose kit file names its latch nodes")
+    constraint.set_defaults(run=command_constraint_cost)
 
     performance = commands.add_parser("performance", help="session costs, CI budget and agreement with signoff")
     performance.add_argument("--kit", action="append", required=True)
