@@ -12,7 +12,8 @@ from typing import Sequence
 import numpy as np
 
 from . import PROJECT_ROOT
-from .logic import DISABLE, DRIVER_OFF, ENABLE, NEGATIVE_UNATE, Arc, SideState
+from .logic import (DISABLE, DRIVER_OFF, ENABLE, FLOP_TYPES, INPUT_CHARGE, NEGATIVE_UNATE, RISING_EDGE, Arc,
+                    FlipFlop, SideState)
 from .spice import result_echo
 from .waveform import RAMP, EdgeShape
 
@@ -46,6 +47,21 @@ CHARGE_AFTER_S  = 10e-12
 HOLD_OHM        = 1e6
 RELEASE_LEVEL   = 0.5        # share of VDD at which a disable holds Z
 RELEASE_SHARE   = 0.10       # share of the driven current that ends a disable
+
+
+# Flip-flop decks. Each tran carries one edge of the related pin from a
+# state set by .ic on the latch nodes at its operating point. With klu
+# there, the operating point printed "Dynamic gmin stepping failed" on
+# sg13g2 dfrbp_1, so these decks leave klu off, as the path decks do.
+CLOCK_EDGE_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+
+def clock_edge_options(options: str) -> str:
+    """A flip-flop deck's options: the project's, without klu, at the clock edge deck's trtol."""
+    trtol = next(word for word in CLOCK_EDGE_OPTIONS.split() if word.startswith("trtol="))
+    words = [word for word in options.split() if word != "klu"]
+    words = [trtol if word.startswith("trtol=") else word for word in words]
+    return " ".join(words if trtol in words else [*words, trtol])
 
 
 class DeckError(Exception):
@@ -192,6 +208,7 @@ class DelayRun:
     load_f:         float
     capacitance:    bool  = False
     largest_load_f: float = 0.0
+    partners:       tuple[Arc, ...] = ()     # other outputs' arcs measured in the same trans
 
     @property
     def state(self) -> SideState:
@@ -249,6 +266,8 @@ class DeckPlan:
     supplies:   dict[str, float] = field(default_factory=dict)
     options:    str = OPTIONS
     own_load_f: dict[str, float] = field(default_factory=dict)   # output's own capacitance, per output edge
+    flop:       FlipFlop | None = None
+    latches:    dict[str, str] = field(default_factory=dict)
 
     @property
     def timing_type(self) -> str:
@@ -459,6 +478,132 @@ def driver_off_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thr
     return lines
 
 
+@dataclass(frozen=True)
+class Tran:
+    """One flip-flop tran and the latch levels of its operating point."""
+    latches: tuple[int, int]
+    lines:   tuple[str, ...]
+
+
+def latch_lines(plan: DeckPlan, latches: tuple[int, int], vdd_v: float, saved: str) -> list[str]:
+    """Latch levels of the trans that follow, set by .ic through parameters and a reset.
+
+    A reset costs about a fifth of a second on dfrbp_1, as much as a short
+    tran, so the trans of a loop are grouped by their latch levels.
+    """
+    slave, master = latches
+    # reset rebuilds the circuit, so every alter comes after it and the save list is given again
+    return [f"alterparam slave_v = {slave * vdd_v:.6g}",
+            f"alterparam master_v = {master * vdd_v:.6g}",
+            "reset",
+            f"save {saved}"]
+
+
+def stored_latches(plan: DeckPlan, levels: dict[str, int], stored: int) -> tuple[int, int]:
+    if plan.flop is None or not plan.latches:
+        raise DeckError(f"deck {plan.name}: a flip-flop run needs the cell's ff group and latch nodes")
+    return plan.flop.latch_levels(levels, stored)
+
+
+def partner_runs(run: DelayRun, edge_out: str) -> list[tuple[Arc, int, str]]:
+    """Arcs of the other outputs that the same tran measures: (arc, state index, output edge).
+
+    A flip-flop's Q and Q_N switch in the same tran of a clock or clear
+    edge, so one tran gives both outputs' tables at the point.
+    """
+    arc, found = run.arc, []
+    for partner in run.partners:
+        if partner.related_pin != arc.related_pin or (partner.timing_type == RISING_EDGE) != (arc.timing_type == RISING_EDGE):
+            raise DeckError(f"{partner.name} cannot be measured in the trans of {arc.name}")
+        if arc.timing_type == RISING_EDGE:
+            state = 0
+            edges = [edge for edge in partner.edges if partner.edge_levels(edge) == arc.edge_levels(edge_out)]
+        else:
+            if run.state not in partner.states:
+                raise DeckError(f"{partner.name} has no side state {run.state.when!r} of {arc.name}")
+            state = partner.states.index(run.state)
+            edges = list(partner.edges)
+        edges = [edge for edge in edges if partner.stored_level(edge) == arc.stored_level(edge_out)]
+        if len(edges) != 1:
+            raise DeckError(f"{partner.name}: {len(edges)} output edges match {arc.name} {edge_out}, where one is measured")
+        found.append((partner, state, edges[0]))
+    return found
+
+
+def flop_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds, vdd_v: float) -> list[Tran]:
+    """One edge of the related pin for each output edge, each in a tran of its own from a stored state."""
+    arc = run.arc
+    pin_in = node(arc.related_pin)
+    trans = []
+    for edge_in_run in arc.edges:
+        rising_in = arc.related_rises(edge_in_run)
+        levels = arc.edge_levels(edge_in_run) if arc.timing_type == RISING_EDGE else run.state.as_dict()
+        start = {**levels, arc.related_pin: 0 if rising_in else 1}
+        times = edge_timeline(run, thresholds, rising_in)
+        lines = [run_label(run, number)]
+        lines += source_lines(plan.inputs, arc.related_pin, levels, run.slew_s, times, rising_in, thresholds, vdd_v)
+        for pin in plan.outputs:
+            lines.append(f"alter cload_{node(pin)} = {run.load_f:.6e}")
+        lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
+
+        # delay, slew and settled output of each output measured
+        edge_in = "rise" if rising_in else "fall"
+        level_in = (thresholds.input_rise if rising_in else thresholds.input_fall) * vdd_v
+        measured = [(arc, run.state_index, edge_in_run), *partner_runs(run, edge_in_run)]
+        for count, (measured_arc, state, edge_out) in enumerate(measured):
+            pin_out = node(measured_arc.output)
+            fields = dict(cell=plan.cell, arc=measured_arc.name, state=state, i=run.i, j=run.j, dvth_v="$dvth_v")
+            rising_out = edge_out == "rise"
+            label = f"{number}{edge_in_run[0]}{count}"
+            level_out = (thresholds.output_rise if rising_out else thresholds.output_fall) * vdd_v
+            lower = (thresholds.lower_rise if rising_out else thresholds.lower_fall) * vdd_v
+            upper = (thresholds.upper_rise if rising_out else thresholds.upper_fall) * vdd_v
+            first, second = (lower, upper) if rising_out else (upper, lower)
+            lines += [
+                f"meas tran d{label} trig v({pin_in}) val={level_in:.6g} {edge_in}=1 "
+                f"targ v({pin_out}) val={level_out:.6g} {edge_out}=1",
+                f"meas tran t{label} trig v({pin_out}) val={first:.6g} {edge_out}=1 "
+                f"targ v({pin_out}) val={second:.6g} {edge_out}=1",
+                result_echo(kind="delay", edge=edge_out, first=f"$&d{label}", second=f"$&t{label}", **fields),
+                f"meas tran v{label}a find v({pin_out}) at={times.start_s / 2:.6e}",
+                f"meas tran v{label}b find v({pin_out}) at={times.stop_s - times.step_s:.6e}",
+                result_echo(kind="settle", edge=edge_out, first=f"$&v{label}a", second=f"$&v{label}b", **fields),
+            ]
+        lines.append("destroy all")
+        trans.append(Tran(stored_latches(plan, start, arc.stored_level(edge_in_run)), tuple(lines)))
+    return trans
+
+
+def input_charge_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
+                       vdd_v: float) -> list[Tran]:
+    """A flip-flop input driven alone from a stored state, charge only."""
+    arc = run.arc
+    pin = node(arc.related_pin)
+    levels = run.state.as_dict()
+    stored = levels.pop(plan.flop.state)
+    fields = dict(cell=plan.cell, arc=arc.name, state=run.state_index, i=run.i, j=run.j, dvth_v="$dvth_v")
+    trans = []
+    for rising in (True, False):
+        times = edge_timeline(run, thresholds, rising)
+        lines = [run_label(run, number)]
+        lines += source_lines(plan.inputs, arc.related_pin, levels, run.slew_s, times, rising, thresholds, vdd_v)
+        for output in plan.outputs:
+            lines.append(f"alter cload_{node(output)} = {run.load_f:.6e}")
+        lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
+        edge = "rise" if rising else "fall"
+        label = f"{number}{edge[0]}"
+        window_s = thresholds.charge_window_s(run.slew_s, rising) + CHARGE_AFTER_S
+        swing_v = vdd_v * thresholds.share_after_s(run.slew_s, rising, window_s)
+        lines += [
+            f"meas tran q{label} integ i(vin_{pin}) from={times.start_s:.6e} to={times.start_s + window_s:.6e}",
+            result_echo(kind="charge", edge=edge, first=f"$&q{label}", second=f"{swing_v:.6g}", **fields),
+            "destroy all",
+        ]
+        start = {**levels, arc.related_pin: 0 if rising else 1}
+        trans.append(Tran(stored_latches(plan, start, stored), tuple(lines)))
+    return trans
+
+
 def run_label(run: DelayRun, number: int) -> str:
     return (f"* run {number}: {run.arc.name} state {run.state_index}, point {run.i},{run.j}, "
             f"slew {run.slew_s * 1e12:.5g} ps, load {run.load_f * 1e15:.5g} fF")
@@ -471,6 +616,8 @@ def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds
         return three_state_lines(plan, run, number, thresholds, vdd_v)
     if run.arc.timing_type == DRIVER_OFF:
         return driver_off_lines(plan, run, number, thresholds, vdd_v)
+    if run.arc.timing_type in (*FLOP_TYPES, INPUT_CHARGE):
+        raise DeckError(f"deck {plan.name}: {run.arc.name} runs in trans grouped by latch levels (block_lines)")
     levels = run.arc.input_levels(run.state, 0)
     lines = [run_label(run, number)]
     # every output carries the point's load, as signoff's re-simulation loads them
@@ -494,11 +641,22 @@ def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds
 def block_lines(plan: DeckPlan, block: ShiftBlock, first_number: int, thresholds: Thresholds,
                 vdd_v: float, saved: str) -> list[str]:
     """One loop over the block's shifts, every run inside it."""
-    # reset drops the save list, so it is given again after every reset
     lines = [f"foreach dvth_v {' '.join(shift_text(value) for value in block.dvth_v)}",
-             "alterparam dvth_pmos = $dvth_v",
-             "reset",
-             f"save {saved}"]
+             "alterparam dvth_pmos = $dvth_v"]
+
+    # flip-flop trans, grouped by the latch levels each reset sets
+    if plan.flop is not None:
+        trans = [tran for number, run in enumerate(block.runs, first_number)
+                 for tran in (input_charge_trans if run.arc.timing_type == INPUT_CHARGE else flop_trans)(
+                     plan, run, number, thresholds, vdd_v)]
+        for latches in dict.fromkeys(tran.latches for tran in trans):
+            lines += latch_lines(plan, latches, vdd_v, saved)
+            lines += [line for tran in trans if tran.latches == latches for line in tran.lines]
+        lines.append("end")
+        return lines
+
+    # reset drops the save list, so it is given again after every reset
+    lines += ["reset", f"save {saved}"]
     for number, run in enumerate(block.runs, first_number):
         lines += run_lines(plan, run, number, thresholds, vdd_v)
     lines.append("end")
@@ -530,7 +688,8 @@ def render_arc_deck(plan: DeckPlan, kit) -> str:
     loads = [f"Cload_{node(pin)} {node(pin)} 0 1f" for pin in plan.outputs]
     runs = plan.runs
     related = [pin for pin in plan.inputs if any(run.arc.related_pin == pin for run in runs)]
-    measured = [pin for pin in plan.outputs if any(run.arc.output == pin for run in runs)]
+    measured = [pin for pin in plan.outputs
+                if any(arc.output == pin for run in runs for arc in (run.arc, *run.partners))]
     saved_vectors = [*(f"v({node(pin)})" for pin in related + measured), *(f"i(vin_{node(pin)})" for pin in related)]
 
     # three-state outputs held at their start, or at mid-rail
@@ -543,6 +702,11 @@ def render_arc_deck(plan: DeckPlan, kit) -> str:
             loads.append(f"Vhold_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)")
             saved_vectors.append(f"i(vhold_{node(pin)})")
     saved = " ".join(saved_vectors)
+
+    # latch levels of each flip-flop tran, set at its operating point
+    if timing_type in (*FLOP_TYPES, INPUT_CHARGE):
+        loads += [".param slave_v = 0 master_v = 0",
+                  f".ic v(xdut.{plan.latches['slave']})={{slave_v}} v(xdut.{plan.latches['master']})={{master_v}}"]
 
     body, number = [], 0
     for block in plan.blocks:

@@ -144,17 +144,28 @@ def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, pool: CorePo
     # a disable takes its enable's index (sweep.disable_index)
     grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f))
              for job in jobs for group in job.groups if not group.load_free]
+    # a following group's points are its lead's, labelled alike
+    leads = {(grid.job.name, grid.group.name): grid for grid in grids}
+    for grid in grids:
+        if grid.group.lead:
+            grid.labels = leads[(grid.job.name, grid.group.lead)].labels
     for number in range(ROUNDS):
 
         # midpoints and centres not simulated yet
-        work, asked = [], []
+        work, asked, planned = [], [], {}
         for grid in grids:
+            if grid.group.lead:
+                continue
             points = grid.wanted()
             if points:
                 plans = plan_decks(grid.job, grid.group, points, list(ends), f"grid{number}", False,
                                    grid.job.kit.session_transients, options)
                 work += [(grid.job, plan) for plan in plans]
                 asked.append((grid, points, plans))
+                planned[(grid.job.name, grid.group.name)] = (points, plans)
+        for grid in grids:
+            if grid.group.lead and (grid.job.name, grid.group.lead) in planned:
+                asked.append((grid, *planned[(grid.job.name, grid.group.lead)]))
         for job, plan in work:
             decks.setdefault(job.name, {})[plan.name] = plan.transients
         found = run_plans(work, build, pool, f"grid round {number} {grids[0].job.kit.name}") if work else {}
@@ -162,10 +173,22 @@ def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, pool: CorePo
             results = [result for plan in plans for result in found[(grid.job.name, plan.name)]]
             store(grid, results, points, ends, Thresholds.from_kit(grid.job.kit))
 
-        # checks and new index points
+        # checks and new index points, a lead's taking its followers' too
+        checked = {(grid.job.name, grid.group.name): grid.check() for grid in grids}
+        for grid in grids:
+            if grid.group.lead:
+                lead_1, lead_2, _, _ = checked[(grid.job.name, grid.group.lead)]
+                split_1, split_2, _, _ = checked[(grid.job.name, grid.group.name)]
+                lead_1 |= split_1
+                lead_2 |= split_2
+        for grid in grids:
+            if grid.group.lead:
+                _, _, worst, where = checked[(grid.job.name, grid.group.name)]
+                split_1, split_2, _, _ = checked[(grid.job.name, grid.group.lead)]
+                checked[(grid.job.name, grid.group.name)] = (split_1, split_2, worst, where)
         more = False
         for grid in grids:
-            split_1, split_2, worst, (slew, load) = grid.check()
+            split_1, split_2, worst, (slew, load) = checked[(grid.job.name, grid.group.name)]
             where = point_text(slew, load)
             grid.rounds.append({"round": number, "worst_over_half_bound": round(worst, 3), "at": where,
                                 "at_slew_s": slew, "at_load_f": load,

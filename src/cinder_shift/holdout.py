@@ -136,18 +136,19 @@ def state_swap_centres(swept_group: dict, timings: Sequence[logic.TimingGroup]) 
 
 
 def held_points(cell: str, group: dict, grid_record: dict,
-                swap_centres: Sequence[tuple[float, float]] = ()) -> list[HeldPoint]:
+                swap_centres: Sequence[tuple[float, float]] = (), seed_group: str | None = None) -> list[HeldPoint]:
     """Every grid point, the off-grid points of the group's seed, its worst midpoint and the state-swap centres.
 
     A load-free group (a disable) holds every slew of the index at its first
-    load, and has no grid rounds of its own, so no worst midpoint.
+    load, and has no grid rounds of its own, so no worst midpoint. A group
+    measured in its lead's trans takes the lead's seed (seed_group).
     """
     index_1, index_2 = group["index_1_s"], group["index_2_f"]
     name = group_name(group)
     loads = index_2[:1] if load_free(group) else index_2
     places = [("grid", slew, load) for slew in index_1 for load in loads]
     places += [("off_grid", slew, load)
-               for slew, load in off_grid_points(index_1, index_2, OFF_GRID_POINTS, group_seed(cell, name))]
+               for slew, load in off_grid_points(index_1, index_2, OFF_GRID_POINTS, group_seed(cell, seed_group or name))]
     if not load_free(group):
         places.append(("midpoint", *worst_midpoint(grid_record, cell, name)))
     taken = {(slew, load) for _, slew, load in places}
@@ -277,6 +278,7 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
             raise HoldoutError(str(error)) from None
         groups = {group.name: group for group in job.groups}
         swept_groups = {group_name(group): group for group in sweep["cells"][cell]["groups"]}
+        held = {}
         for group in record["groups"]:
             name = group_name(group)
             if name not in groups or name not in swept_groups:
@@ -285,11 +287,23 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
             groups[name].index_1_s, groups[name].index_2_f = list(group["index_1_s"]), list(group["index_2_f"])
             groups[name].own_load_f = dict(group.get("own_load_f", {}))
             centres = state_swap_centres(swept_groups[name], groups[name].timings)
-            points = held_points(cell, group, grid_record, centres)
+            held[name] = (group, held_points(cell, group, grid_record, centres, groups[name].lead))
+
+        # a lead's trans hold its followers' points too
+        for name, (group, points) in held.items():
+            if groups[name].lead:
+                continue
+            following = [other for other in held if groups[other].lead == name]
+            taken = {(point.slew_s, point.load_f) for point in points}
+            for other in following:
+                for point in held[other][1]:
+                    if (point.slew_s, point.load_f) not in taken:
+                        points.append(HeldPoint(len(points), point.kind, point.slew_s, point.load_f))
+                        taken.add((point.slew_s, point.load_f))
             plans = plan_decks(job, groups[name], [Point(p.number, 0, p.slew_s, p.load_f) for p in points],
                                shifts, "holdout", False, kit.session_transients, sweep["options"])
             work += [(job, plan) for plan in plans]
-            asked.append((job, groups[name], group, points, plans))
+            asked += [(job, groups[member], held[member][0], points, plans) for member in (name, *following)]
     found = run_plans(work, build, pool, f"holdout {kit.name}")
 
     # measured against predicted, per written timing group

@@ -26,6 +26,7 @@ HEADER_ATTRIBUTES = (
 )
 
 TABLE_ORDER       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+FF_ORDER          = ("next_state", "clocked_on", "clear", "preset")
 DIGITS            = 7
 WAVEFORM_TEMPLATE = "driver_waveform_template"
 
@@ -183,6 +184,11 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
                 Attribute("rise_capacitance", number(values["rise"])),
                 Attribute("fall_capacitance", number(values["fall"]))]
 
+    # Flip-flop state, as the kit writes it
+    for ff in info.ffs:
+        groups.append(Group("ff", [EscapedString(name) for name in ff["names"]], [
+            Attribute(key, EscapedString(ff[key])) for key in FF_ORDER if key in ff]))
+
     # Input pins
     slews = [slew for group in record["groups"] for slew in group["index_1_s"]]
     for pin in record["inputs"]:
@@ -223,7 +229,8 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
                     Attribute("index_1", [row(index_1)]),
                     Attribute("index_2", [row(index_2)]),
                     Attribute("values", [row(line / seconds) for line in tables[kind]])]) if kind in tables
-                    else released_transition(kind) for kind in TABLE_ORDER]
+                    else released_transition(kind) for kind in TABLE_ORDER
+                    if kind in tables or group["timing_type"] == logic.DISABLE]
                 timing_attributes = [Attribute("related_pin", EscapedString(group["related_pin"]))]
                 if timing.sdf_cond:
                     timing_attributes.append(Attribute("sdf_cond", EscapedString(timing.sdf_cond)))

@@ -18,6 +18,11 @@ COMBINATIONAL  = "combinational"
 ENABLE         = "three_state_enable"
 DISABLE        = "three_state_disable"
 DRIVER_OFF     = "three_state_off"      # an output's own capacitance, its driver off
+RISING_EDGE    = "rising_edge"
+CLEAR          = "clear"
+PRESET         = "preset"
+INPUT_CHARGE   = "input_charge"         # a flip-flop input's own charge, no output measured
+FLOP_TYPES     = (RISING_EDGE, CLEAR, PRESET)
 
 TABLE_EDGES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 BOTH_EDGES  = ("rise", "fall")
@@ -28,7 +33,16 @@ def table_kinds(timing_type: str) -> tuple[str, ...]:
     """Tables measured for a timing type; a released output has no transition of its own."""
     if timing_type == DISABLE:
         return ("cell_rise", "cell_fall")
+    if timing_type == CLEAR:
+        return ("cell_fall", "fall_transition")
+    if timing_type == PRESET:
+        return ("cell_rise", "rise_transition")
     return TABLE_KINDS
+
+
+def output_edges(timing_type: str) -> tuple[str, ...]:
+    """Output edges a timing type measures."""
+    return tuple(edge for edge in BOTH_EDGES if any(TABLE_EDGES[kind] == edge for kind in table_kinds(timing_type)))
 
 
 # ----------------------------------------------------------------------
@@ -270,9 +284,11 @@ class SideState:
 class Arc:
     """One related pin's arc to an output, with the side states it is measured in.
 
-    A three-state arc has one state, and the data pins' levels depend on the
-    output edge (edge_states): an enable drives Z to the level its data
-    gives, and a disable releases Z from it.
+    A three-state or clock arc has one state, and the data pins' levels
+    depend on the output edge (edge_states): an enable drives Z to the level
+    its data gives, a disable releases Z from it, and a clock edge stores
+    the level D gives. A flip-flop arc starts from a stored state, prepared
+    by the deck (stored, the ff state before the edge, for each output edge).
     """
     output:       str
     related_pin:  str
@@ -280,6 +296,7 @@ class Arc:
     states:       tuple[SideState, ...]
     timing_type:  str = COMBINATIONAL
     edge_states:  tuple[tuple[str, SideState], ...] = ()
+    stored:       tuple[tuple[str, int], ...] = ()
 
     def input_levels(self, state: SideState, related_level: int) -> dict[str, int]:
         if state not in self.states:
@@ -300,12 +317,26 @@ class Arc:
 
     def related_rises(self, output_edge: str) -> bool:
         """Whether the related pin rises in the run that gives this output edge."""
-        if self.timing_type == COMBINATIONAL:
+        if self.timing_type in (COMBINATIONAL, CLEAR, PRESET):
             return (output_edge == "rise") != (self.timing_sense == NEGATIVE_UNATE)
-        if self.timing_type == DRIVER_OFF:
+        if self.timing_type in (DRIVER_OFF, INPUT_CHARGE):
             return output_edge == "rise"
+        if self.timing_type == RISING_EDGE:
+            return True
         # an enable or disable edge moves the related pin one way for both output edges
         return self.timing_sense == POSITIVE_UNATE
+
+    def stored_level(self, edge: str) -> int:
+        """The ff state a flip-flop arc's run for one output edge starts from."""
+        found = dict(self.stored)
+        if edge not in found:
+            raise ValueError(f"arc {self.name}: no stored state for the output {edge}")
+        return found[edge]
+
+    @property
+    def edges(self) -> tuple[str, ...]:
+        """Output edges the arc's runs measure."""
+        return output_edges(self.timing_type)
 
     @property
     def name(self) -> str:
@@ -429,6 +460,134 @@ def driver_off_arc(output: str, three_state: str, inputs: Sequence[str]) -> Arc:
     if not states:
         raise ValueError(f"output {output}: three_state {three_state!r} never releases it")
     return Arc(output, output, POSITIVE_UNATE, tuple(states), DRIVER_OFF)
+
+
+# ----------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class FlipFlop:
+    """One ff group: its state names, clock, data function and active-low clear or preset."""
+    state:      str
+    inverse:    str
+    clock:      str
+    next_state: Expression
+    clear:      str | None
+    preset:     str | None
+
+    @classmethod
+    def from_group(cls, ff: Mapping[str, object], where: str) -> "FlipFlop":
+        names = tuple(ff.get("names", ()))
+        if len(names) != 2:
+            raise ValueError(f"{where}: an ff group names two states, not {names}")
+        clock = str(ff.get("clocked_on", "")).strip()
+        if not clock.isidentifier():
+            raise ValueError(f"{where}: clocked_on {clock!r} is not a rising clock pin")
+        controls = {}
+        for name in ("clear", "preset"):
+            text = str(ff.get(name) or "").strip()
+            if text and not (text.startswith("!") and text[1:].strip().isidentifier()):
+                raise ValueError(f"{where}: {name} {text!r} is not one active-low pin")
+            controls[name] = text[1:].strip() if text else None
+        if set(ff) - {"names", "next_state", "clocked_on", "clear", "preset"}:
+            raise ValueError(f"{where}: ff attributes {sorted(set(ff) - {'names', 'next_state', 'clocked_on', 'clear', 'preset'})} "
+                             f"are not ones this method measures")
+        return cls(names[0], names[1], clock, parse(str(ff["next_state"])), controls["clear"], controls["preset"])
+
+    @property
+    def controls(self) -> tuple[str, ...]:
+        return tuple(pin for pin in (self.clear, self.preset) if pin)
+
+    def level_of(self, output_function: str) -> int:
+        """1 where an output follows the state, 0 where it inverts it."""
+        text = output_function.strip()
+        if text == self.state:
+            return 1
+        if text == self.inverse:
+            return 0
+        raise ValueError(f"output function {output_function!r} is neither {self.state} nor {self.inverse}")
+
+    def latch_levels(self, levels: Mapping[str, int], stored: int) -> tuple[int, int]:
+        """(slave, master) levels settled at an operating point with these inputs and stored state.
+
+        An asserted clear or preset sets both latches. Otherwise the slave
+        holds the state, and the master holds it while the clock is high
+        and follows the data while it is low.
+        """
+        if self.clear and levels[self.clear] == 0:
+            return 0, 0
+        if self.preset and levels[self.preset] == 0:
+            return 1, 1
+        master = stored if levels[self.clock] else self.next_state.evaluate(levels)
+        return stored, master
+
+
+def flop_arcs(output: str, function: str, flop: FlipFlop, inputs: Sequence[str]) -> list[Arc]:
+    """The clock arc and the clear or preset arcs of one flip-flop output.
+
+    A clock edge stores the level the data gives, under the one side state
+    for each output edge with every control released. A clear (or preset)
+    falls on a stored 1 (or 0) under every side state of the other inputs
+    in which the other control is released.
+    """
+    inputs = list(inputs)
+    follows = flop.level_of(function)
+    unknown = [name for name in (flop.clock, *flop.controls, *flop.next_state.inputs) if name not in inputs]
+    if unknown:
+        raise ValueError(f"output {output}: ff pins {', '.join(unknown)} are not among the inputs {inputs}")
+
+    # clock arc, one state per output edge
+    others = [name for name in inputs if name != flop.clock]
+    driven = {"rise": [], "fall": []}
+    for vector in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vector))
+        if any(side[pin] == 0 for pin in flop.controls):
+            continue
+        captured = flop.next_state.evaluate({**side, flop.clock: 0})
+        level = captured if follows else 1 - captured
+        driven["rise" if level else "fall"].append(SideState(tuple(zip(others, vector))))
+    for edge, states in driven.items():
+        if len(states) != 1:
+            found = ", ".join(state.when for state in states) or "none"
+            raise ValueError(f"output {output}: {len(states)} side states of {flop.clock} store its {edge} "
+                             f"({found}), where one is measured")
+    stored_before = {edge: (0 if (edge == "rise") == bool(follows) else 1) for edge in BOTH_EDGES}
+    arcs = [Arc(output, flop.clock, NON_UNATE, (SideState(()),), RISING_EDGE,
+                tuple((edge, driven[edge][0]) for edge in BOTH_EDGES), tuple(stored_before.items()))]
+
+    # clear and preset, each on the state it changes
+    for pin, sets in ((flop.clear, 0), (flop.preset, 1)):
+        if not pin:
+            continue
+        others = [name for name in inputs if name != pin]
+        states = [SideState(tuple(zip(others, vector))) for vector in itertools.product((0, 1), repeat=len(others))
+                  if not any(dict(zip(others, vector)).get(control) == 0 for control in flop.controls if control != pin)]
+        level = sets if follows else 1 - sets
+        edge = "rise" if level else "fall"
+        timing_type = PRESET if level else CLEAR
+        sense = NEGATIVE_UNATE if level else POSITIVE_UNATE
+        arcs.append(Arc(output, pin, sense, tuple(states), timing_type, (), ((edge, 1 - sets),)))
+    return arcs
+
+
+def input_charge_arc(pin: str, flop: FlipFlop, inputs: Sequence[str]) -> Arc:
+    """Runs that drive one flip-flop input alone, for its own capacitance.
+
+    Every side state of the other inputs is a state, with each stored level
+    that the controls allow, and the largest charge over them is the pin's.
+    """
+    others = [name for name in inputs if name != pin]
+    states = []
+    for vector in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, vector))
+        for stored in (0, 1):
+            if flop.clear and side.get(flop.clear) == 0 and stored == 1:
+                continue
+            if flop.preset and side.get(flop.preset) == 0 and stored == 0:
+                continue
+            states.append(SideState((*side.items(), (flop.state, stored))))
+    return Arc(pin, pin, POSITIVE_UNATE, tuple(states), INPUT_CHARGE)
 
 
 def kit_sense(arcs_for_pin: Sequence[Arc]) -> str:

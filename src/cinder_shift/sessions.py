@@ -20,7 +20,8 @@ from tqdm import tqdm
 
 from . import logic
 from .cells import ArcGroup, CellJob
-from .deck import OPTIONS, RELEASE_SHARE, DeckPlan, DelayRun, ShiftBlock, Thresholds, render_arc_deck
+from .deck import (OPTIONS, RELEASE_SHARE, DeckPlan, DelayRun, ShiftBlock, Thresholds, clock_edge_options,
+                   partner_runs, render_arc_deck)
 from .spice import Outcome, Result, Session, result_key, run_session
 
 SETTLED_SHARE    = 0.02      # output within this share of a rail
@@ -85,16 +86,32 @@ def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: S
     """Sessions of one arc group at most size transients each, as even as the count allows.
 
     The split depends on the work and the kit's session size alone, so decks,
-    cache keys and values are the same whatever the number of workers.
+    cache keys and values are the same whatever the number of workers. The
+    groups that follow this one (a flip-flop's other output) are measured in
+    the same trans, and have no decks of their own.
     """
+    if group.lead:
+        raise SessionError(f"{job.name} {group.name}: measured in the decks of {group.lead}, it has none of its own")
+    partners = tuple(arc for other in followers(job, group) for arc in other.arcs)
     if size < 1:
         raise SessionError(f"session size {size} is not a positive transient count")
     light = min(points, key=lambda point: (point.slew_s, point.load_f))
     largest_load_f = max(group.index_2_f)
-    runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, capacitance and point == light,
-                     largest_load_f)
+    # a flip-flop's pins take their charge from runs of their own (plan_input_charge)
+    charged = capacitance and job.flop is None
+    runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, charged and point == light,
+                     largest_load_f, partners)
             for arc in group.arcs for state in range(len(arc.states)) for point in points]
-    return split_plans(job, runs, dvth_v, f"{stage}_{group.name}", size, options, group.own_load_f)
+    return split_plans(job, runs, dvth_v, f"{stage}_{group.name}", size, deck_options(job, options),
+                       group.own_load_f)
+
+
+def followers(job: CellJob, group: ArcGroup) -> list[ArcGroup]:
+    return [other for other in job.groups if other.lead == group.name]
+
+
+def deck_options(job: CellJob, options: str) -> str:
+    return clock_edge_options(options) if job.flop else options
 
 
 def split_plans(job: CellJob, runs: Sequence[DelayRun], dvth_v: Sequence[float], stem: str, size: int,
@@ -108,7 +125,8 @@ def split_plans(job: CellJob, runs: Sequence[DelayRun], dvth_v: Sequence[float],
         plans.append(DeckPlan(f"{stem}_{number}", job.name, job.netlist.resolve(), job.ports,
                               list(job.inputs if inputs is None else inputs),
                               list(job.outputs if outputs is None else outputs),
-                              shift_blocks(part), job.supplies, options, dict(own_load_f or {})))
+                              shift_blocks(part), job.supplies, options, dict(own_load_f or {}),
+                              job.flop, dict(job.latches)))
     return plans
 
 
@@ -127,6 +145,18 @@ def plan_driver_off(job: CellJob, output: str, slew_s: float, dvth_v: Sequence[f
                        inputs=[*job.inputs, output], outputs=[pin for pin in job.outputs if pin != output])
 
 
+def plan_input_charge(job: CellJob, slew_s: float, load_f: float, dvth_v: Sequence[float], size: int,
+                      options: str = OPTIONS) -> list[DeckPlan]:
+    """Each flip-flop input driven alone, in every side and stored state, for its capacitance."""
+    if job.flop is None:
+        raise SessionError(f"{job.name}: has no ff group")
+    runs = []
+    for pin in job.inputs:
+        arc = logic.input_charge_arc(pin, job.flop, job.inputs)
+        runs += [DelayRun(arc, state, 0, 0, slew_s, load_f, True) for state in range(len(arc.states))]
+    return split_plans(job, runs, dvth_v, "input_charge", size, deck_options(job, options))
+
+
 def charge_edges(arc: logic.Arc) -> tuple[str, ...]:
     """Input edges whose charge a run of this arc measures."""
     if arc.timing_type in (logic.ENABLE, logic.DISABLE):
@@ -140,10 +170,11 @@ def expected_keys(plan: DeckPlan) -> set[tuple]:
         for dvth in block.dvth_v:
             for run in block.runs:
                 where = (run.arc.name, run.state_index)
-                if run.arc.timing_type != logic.DRIVER_OFF:
-                    for edge in ("rise", "fall"):
-                        keys.add(result_key("delay", *where, edge, run.i, run.j, dvth))
-                        keys.add(result_key("settle", *where, edge, run.i, run.j, dvth))
+                if run.arc.timing_type not in (logic.DRIVER_OFF, logic.INPUT_CHARGE):
+                    for edge in run.arc.edges:
+                        for arc, state, measured in [(run.arc, run.state_index, edge), *partner_runs(run, edge)]:
+                            keys.add(result_key("delay", arc.name, state, measured, run.i, run.j, dvth))
+                            keys.add(result_key("settle", arc.name, state, measured, run.i, run.j, dvth))
                 if run.capacitance:
                     for edge in charge_edges(run.arc):
                         keys.add(result_key("charge", *where, edge, run.i, run.j, dvth))
@@ -163,8 +194,9 @@ def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
     """Verdicts the deck cannot give: settled outputs and crossings inside the window."""
     thresholds = Thresholds.from_kit(job.kit)
     vdd = job.kit.vdd_v
-    arcs = {run.arc.name: run.arc for run in plan.runs}
-    slews = {(run.arc.name, run.state_index, run.i, run.j): run.slew_s for run in plan.runs}
+    arcs = {arc.name: arc for run in plan.runs for arc in (run.arc, *run.partners)}
+    slews = {(arc.name, state, run.i, run.j): run.slew_s for run in plan.runs for edge in run.arc.edges
+             for arc, state, _ in [(run.arc, run.state_index, edge), *partner_runs(run, edge)]}
     where = f"{job.name} deck {plan.name}"
     for result in results:
         arc = arcs[result.arc]

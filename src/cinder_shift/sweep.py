@@ -15,7 +15,7 @@ from . import logic
 from .cells import ArcGroup, CellJob, prepare_cell, three_state_outputs
 from .deck import OPTIONS, Thresholds
 from .grid import refine
-from .sessions import CorePool, Point, charge_edges, plan_decks, plan_driver_off, run_plans
+from .sessions import CorePool, Point, charge_edges, plan_decks, plan_driver_off, plan_input_charge, run_plans
 from .spice import Result
 
 
@@ -141,6 +141,36 @@ def disable_index(jobs: Sequence[CellJob]) -> None:
 
 
 # ----------------------------------------------------------------------
+# Flip-flop inputs
+# ----------------------------------------------------------------------
+
+def input_charge_plans(job: CellJob, dvth_v: Sequence[float], options: str) -> list:
+    """A flip-flop's input charge runs, at the smallest slew and load of its groups."""
+    slew_s = min(slew for group in job.groups for slew in group.index_1_s)
+    load_f = min(load for group in job.groups for load in group.index_2_f)
+    return plan_input_charge(job, slew_s, load_f, dvth_v, job.kit.session_transients, options)
+
+
+def input_capacitance(job: CellJob, plans: Sequence, results: list[Result],
+                      dvth_v: Sequence[float]) -> dict[str, dict[str, np.ndarray]]:
+    """Largest charge over swing of each flip-flop input over its states, per edge and shift."""
+    position = {round(value, 6): k for k, value in enumerate(dvth_v)}
+    pins = {run.arc.name: run.arc.related_pin for plan in plans for run in plan.runs}
+    found: dict[str, dict[str, np.ndarray]] = {}
+    for result in results:
+        if result.kind != "charge":
+            continue
+        pin = pins[result.arc]
+        values = found.setdefault(pin, {edge: np.full(len(dvth_v), -np.inf) for edge in ("rise", "fall")})
+        k = position[round(result.dvth_v, 6)]
+        values[result.edge][k] = max(values[result.edge][k], abs(result.first) / result.second)
+    for pin in job.inputs:
+        if pin not in found or any(np.isinf(values).any() for values in found[pin].values()):
+            raise SweepError(f"{job.name} {pin}: input charge missing at some shift or edge")
+    return found
+
+
+# ----------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------
 
@@ -171,9 +201,18 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
     work, plans_of = [], {}
     for job in jobs:
         for group in job.groups:
+            if group.lead:
+                continue
             points = sweep_points(group)
             plans = plan_decks(job, group, points, dvth_v, "sweep", True, kit.session_transients, options)
             plans_of[(job.name, group.name)] = plans
+            work += [(job, plan) for plan in plans]
+        for group in job.groups:
+            if group.lead:
+                plans_of[(job.name, group.name)] = plans_of[(job.name, group.lead)]
+        if job.flop:
+            plans = input_charge_plans(job, dvth_v, options)
+            plans_of[(job.name, "input_charge")] = plans
             work += [(job, plan) for plan in plans]
     for job, plan in work:
         decks.setdefault(job.name, {})[plan.name] = plan.transients
@@ -203,14 +242,19 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
                     "name": arc.name, "timing_sense": arc.timing_sense,
                     "states": [state.when for state in arc.states],
                     **{kind: tables[kind].tolist() for kind in group.kinds}})
-                merge_capacitance(capacitance.setdefault(group.related_pin, {}), tables, f"{job.name} {arc.name}",
-                                  charge_edges(arc))
+                if job.flop is None:
+                    merge_capacitance(capacitance.setdefault(group.related_pin, {}), tables,
+                                      f"{job.name} {arc.name}", charge_edges(arc))
             groups_out.append({
                 "output": group.output, "related_pin": group.related_pin, "timing_type": group.timing_type,
                 "index_1_s": group.index_1_s, "index_2_f": group.index_2_f, "arcs": arcs_out}
                 | ({"own_load_f": group.own_load_f} if group.own_load_f else {}))
         for output, values in own.get(job.name, {}).items():
             capacitance[output] = values
+        if job.flop:
+            plans = plans_of[(job.name, "input_charge")]
+            charged = [result for plan in plans for result in found[(job.name, plan.name)]]
+            capacitance.update(input_capacitance(job, plans, charged, dvth_v))
         missing = [pin for pin in job.inputs + three_state_outputs(job)
                    if sorted(capacitance.get(pin, {})) != ["fall", "rise"]]
         if missing:

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .logic import DISABLE, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE
+from .logic import CLEAR, DISABLE, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, PRESET, table_kinds
 
 TABLE_KINDS   = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TIME_UNITS_S  = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}
@@ -159,6 +159,12 @@ def _timing(group, seconds: float, farads: float, templates: dict, where: str) -
     tables = {}
     for kind in TABLE_KINDS:
         found = group.get_groups(kind)
+
+        # a clear or preset moves its output one way, so it has that edge's tables alone
+        if kind not in table_kinds(timing_type) and timing_type in (CLEAR, PRESET):
+            if found:
+                raise WrittenError(f"{where}: a {timing_type} group has a {kind} table")
+            continue
         if len(found) != 1:
             raise WrittenError(f"{where}: {len(found)} {kind} tables")
 
