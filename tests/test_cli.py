@@ -178,7 +178,7 @@ def recorded_sweeps(tmp_path, monkeypatch):
 
     calls = []
 
-    def fake_sweep(kit, cells, shifts, build, pool, options):
+    def fake_sweep(kit, cells, shifts, build, pool, options, cell_shifts):
         calls.append((kit.name, cells, build.name, pool))
         return build / "sweep.json"
 

@@ -20,7 +20,7 @@ def job():
     group = ArcGroup("Y", "A", "combinational", arcs, [1e-11, 1e-10, 1e-9], [1e-15, 1e-14])
     kit = SimpleNamespace(name="sky130A", session_transients=4000)
     return SimpleNamespace(kit=kit, name="sky130_fd_sc_hd__inv_8", netlist=Path("x.sp"), ports=["A", "Y"],
-                           inputs=["A"], outputs=["Y"], supplies={}, groups=[group])
+                           inputs=["A"], outputs=["Y"], supplies={}, groups=[group], flop=None, latches={})
 
 
 def pairs_of(plan) -> list[tuple]:

@@ -78,7 +78,7 @@ def split_job():
     arcs = logic.derive_arcs("Y", "!(A*B*C)", ["A", "B", "C"])
     group = ArcGroup("Y", "A", "combinational", [arcs[0]], [1e-11, 1e-10], [1e-15, 1e-14])
     job = SimpleNamespace(name="sg13g2_nand3_1", netlist=Path("x.sp"), ports=["Y", "A", "B", "C", "VDD", "VSS"],
-                          inputs=["A", "B", "C"], outputs=["Y"], supplies={"VDD": 1.2, "VSS": 0.0})
+                          inputs=["A", "B", "C"], outputs=["Y"], supplies={"VDD": 1.2, "VSS": 0.0}, groups=[group], flop=None, latches={})
     points = [Point(i, j, slew, load) for i, slew in enumerate([1e-11, 2e-11, 3e-11])
               for j, load in enumerate([1e-15, 2e-15, 3e-15, 4e-15])]
     return job, group, points
@@ -209,7 +209,7 @@ def test_decks_are_the_same_for_one_and_eight_workers(inverter, tmp_path, monkey
     kit, arc = inverter[0].kit, inverter[2]
     group = ArcGroup("Y", "A", "combinational", [arc], [1e-11, 1e-10], [1e-15, 1e-14])
     job = SimpleNamespace(kit=kit, name="sky130_fd_sc_hd__inv_8", netlist=Path("x.sp"), ports=["A", "Y"],
-                          inputs=["A"], outputs=["Y"], supplies={})
+                          inputs=["A"], outputs=["Y"], supplies={}, groups=[group], flop=None, latches={})
     points = [Point(i, j, slew, load) for i, slew in enumerate(group.index_1_s)
               for j, load in enumerate(group.index_2_f)]
     seen: dict[int, list[str]] = {}
@@ -286,7 +286,7 @@ def plans_of(inverter, count):
     kit, arc = inverter[0].kit, inverter[2]
     group = ArcGroup("Y", "A", "combinational", [arc], [1e-11 * (k + 1) for k in range(count)], [1e-15])
     job = SimpleNamespace(kit=kit, name="sky130_fd_sc_hd__inv_8", netlist=Path("x.sp"), ports=["A", "Y"],
-                          inputs=["A"], outputs=["Y"], supplies={})
+                          inputs=["A"], outputs=["Y"], supplies={}, groups=[group], flop=None, latches={})
     points = [Point(i, 0, slew, 1e-15) for i, slew in enumerate(group.index_1_s)]
     plans = plan_decks(job, group, points, [0.0], "grid0", False, 1)
     assert len(plans) == count

@@ -410,7 +410,7 @@ def test_own_capacitance_is_the_largest_releasing_state_and_moves_the_index(kit,
     kit_index = [list(group.index_2_f) for group in job.groups]
     monkeypatch.setattr(sweep, "run_plans", charges(order, [0.0, 0.1]))
 
-    measured = sweep.own_capacitance([job], [0.0, 0.1], tmp_path, 1, OPTIONS)
+    measured = sweep.own_capacitance([job], {CELL: [0.0, 0.1]}, tmp_path, 1, OPTIONS)
 
     assert measured[CELL]["Z"]["rise"] == pytest.approx([4.3e-15, 4.5e-15], rel=1e-9)
     assert measured[CELL]["Z"]["fall"] == pytest.approx([4.0e-15, 4.4e-15], rel=1e-9)
@@ -424,7 +424,7 @@ def test_own_capacitance_missing_at_a_shift_fails(kit, tmp_path, monkeypatch):
     job = cell_job(kit, CELL, NETLIST)
     monkeypatch.setattr(sweep, "run_plans", charges((0, 1), [0.0]))
     with pytest.raises(sweep.SweepError, match="charge with the driver off missing at some shift"):
-        sweep.own_capacitance([job], [0.0, 0.1], tmp_path, 1, OPTIONS)
+        sweep.own_capacitance([job], {CELL: [0.0, 0.1]}, tmp_path, 1, OPTIONS)
 
 
 # ----------------------------------------------------------------------

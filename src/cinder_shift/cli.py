@@ -69,10 +69,23 @@ def parse_range(text: str) -> list[float]:
 
 
 def read_cells(path: Path) -> list[str]:
+    return list(read_cell_shifts(path))
+
+
+def read_cell_shifts(path: Path) -> dict[str, list[float] | None]:
+    """Cells of a list, each with its own shift range where the line gives one after the name."""
     if not path.is_file():
         raise UsageError(f"cell list {path} not found")
-    cells = [line.split("#")[0].strip() for line in path.read_text().splitlines()]
-    cells = [cell for cell in cells if cell]
+    cells: dict[str, list[float] | None] = {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) > 2:
+            raise UsageError(f"cell list {path}: {line.strip()!r} is not a cell name and at most one shift range")
+        if words[0] in cells:
+            raise UsageError(f"cell list {path}: {words[0]} is listed twice")
+        cells[words[0]] = parse_range(words[1]) if len(words) == 2 else None
     if not cells:
         raise UsageError(f"cell list {path} names no cell")
     return cells
@@ -92,12 +105,13 @@ def command_sweep(arguments) -> None:
         raise UsageError("a kit is named twice")
     shifts = parse_range(arguments.dvth)
     kits = [load_kit(name) for name in arguments.kit]
-    cells = [read_cells(Path(path)) for path in arguments.cells]
+    cells = [read_cell_shifts(Path(path)) for path in arguments.cells]
     builds = [Path(arguments.build) / kit.name for kit in kits]
     pool = CorePool(arguments.jobs or default_jobs(*builds))
 
     def flow(kit, kit_cells, build):
-        return lambda pool: run_sweep(kit, kit_cells, shifts, build, pool, arguments.options)
+        own = {cell: values for cell, values in kit_cells.items() if values is not None}
+        return lambda pool: run_sweep(kit, list(kit_cells), shifts, build, pool, arguments.options, own)
 
     paths = run_together([(f"sweep {kit.name}", flow(kit, kit_cells, build))
                           for kit, kit_cells, build in zip(kits, cells, builds)], pool)

@@ -230,10 +230,9 @@ def fit_database(sweep: dict, method: str) -> dict:
     """
     if method not in METHODS:
         raise FitError(f"unknown method {method!r}; known: {', '.join(METHODS)}")
-    shifts = np.asarray(sweep["dvth_v"], dtype=float)
-
     cells = {}
     for cell, record in sweep["cells"].items():
+        shifts = np.asarray(record.get("dvth_v", sweep["dvth_v"]), dtype=float)
         # Timing arcs
         groups = []
         for group in record["groups"]:
@@ -274,7 +273,7 @@ def fit_database(sweep: dict, method: str) -> dict:
                 fitted = fit_series(shifts, np.asarray(values, dtype=float))
                 capacitance[pin][edge] = {name: _encode(fitted[name]) for name in METHODS}
 
-        cells[cell] = {"area_um2": record["area_um2"], "inputs": record["inputs"], "outputs": record["outputs"],
+        cells[cell] = {"dvth_v": shifts.tolist(), "area_um2": record["area_um2"], "inputs": record["inputs"], "outputs": record["outputs"],
                        "groups": groups, "capacitance_f": capacitance}
 
     return {"kit": sweep["kit"], "sweep_hash": sweep["hash"], "dvth_v": sweep["dvth_v"],

@@ -38,6 +38,12 @@ class GroupGrid:
     rounds:    list[dict] = field(default_factory=list)
     labels:    dict[tuple[float, float], int] = field(default_factory=dict)
     values:    dict[int, dict] = field(default_factory=dict)
+    results:   dict[int, list] = field(default_factory=dict)    # the runs of each point, for the sweep
+
+    def simulated(self, slew_s: float, load_f: float) -> list:
+        """The results of the rounds at one point, none where it was not simulated."""
+        key = (round(slew_s, 18), round(load_f, 21))
+        return self.results.get(self.labels[key], []) if key in self.labels else []
 
     def label(self, slew_s: float, load_f: float) -> int:
         key = (round(slew_s, 18), round(load_f, 21))
@@ -114,6 +120,8 @@ def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[floa
     """
     by_label: dict[int, dict] = {point.i: {} for point in points}
     for result in results:
+        if result.i in by_label:
+            grid.results.setdefault(result.i, []).append(result)
         if result.kind == "delay" and result.i in by_label:
             by_label[result.i][(result.arc, result.state, f"cell_{result.edge}", result.dvth_v)] = result.first
             if f"{result.edge}_transition" in grid.group.kinds:

@@ -266,7 +266,8 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
     grid_record = json.loads(grid_path.read_text())
     if database["sweep_hash"] != sweep["hash"]:
         raise HoldoutError(f"{fit_path} was fitted on another sweep; run cinder-shift fit again")
-    shifts = held_shifts(shifts, sweep["dvth_v"])
+    swept = sorted({value for record in sweep["cells"].values() for value in record.get("dvth_v", sweep["dvth_v"])})
+    shifts = held_shifts(shifts, swept or sweep["dvth_v"])
     thresholds = Thresholds.from_kit(kit)
 
     # sessions, split as in the sweep

@@ -328,7 +328,6 @@ def anchor_differences(kit, database: dict, sweep: dict, fit_hash: str) -> list[
         return [f"fit.json belongs to sweep {database['sweep_hash']}, sweep.json is {sweep['hash']}"]
     if 0.0 not in sweep["dvth_v"]:
         return ["sweep.json has no zero shift"]
-    zero = sweep["dvth_v"].index(0.0)
     text, cells = write_library(kit, database, 0.0, "cinder-shift anchor-check", False, fit_hash=fit_hash)
     library = parse_liberty(text.split("*/", 1)[1])
     seconds, farads = time_scale(kit), capacitance_scale(kit)
@@ -349,6 +348,11 @@ def anchor_differences(kit, database: dict, sweep: dict, fit_hash: str) -> list[
 
     for cell in cells:
         swept, written = sweep["cells"][cell], written_cells[cell]
+        shifts = swept.get("dvth_v", sweep["dvth_v"])
+        if 0.0 not in shifts:
+            problems.append(f"{cell}: swept with no zero shift")
+            continue
+        zero = shifts.index(0.0)
         groupings = timing_groups(kit, cell)
         pins = {str(pin.args[0]).strip('"'): pin for pin in written.get_groups("pin")}
 

@@ -82,7 +82,8 @@ def shift_blocks(pairs: Sequence[tuple[float, DelayRun]]) -> list[ShiftBlock]:
 
 
 def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: Sequence[float],
-               stage: str, capacitance: bool, size: int, options: str = OPTIONS) -> list[DeckPlan]:
+               stage: str, capacitance: bool, size: int, options: str = OPTIONS,
+               done: Callable[[Point, float], bool] | None = None) -> list[DeckPlan]:
     """Sessions of one arc group at most size transients each, as even as the count allows.
 
     The split depends on the work and the kit's session size alone, so decks,
@@ -102,8 +103,13 @@ def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: S
     runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, charged and point == light,
                      largest_load_f, partners)
             for arc in group.arcs for state in range(len(arc.states)) for point in points]
+    # a point and shift already simulated (done) is not run again, save for a charge run
+    skipped = set()
+    if done is not None:
+        skipped = {(run, round(float(shift), 6)) for run in runs for shift in dvth_v if not run.capacitance
+                   and done(Point(run.i, run.j, run.slew_s, run.load_f), round(float(shift), 6))}
     return split_plans(job, runs, dvth_v, f"{stage}_{group.name}", size, deck_options(job, options),
-                       group.own_load_f)
+                       group.own_load_f, skipped=skipped)
 
 
 def followers(job: CellJob, group: ArcGroup) -> list[ArcGroup]:
@@ -116,8 +122,12 @@ def deck_options(job: CellJob, options: str) -> str:
 
 def split_plans(job: CellJob, runs: Sequence[DelayRun], dvth_v: Sequence[float], stem: str, size: int,
                 options: str, own_load_f: dict[str, float] | None = None,
-                inputs: Sequence[str] | None = None, outputs: Sequence[str] | None = None) -> list[DeckPlan]:
-    pairs = [(round(float(shift), 6), run) for shift in dvth_v for run in runs]
+                inputs: Sequence[str] | None = None, outputs: Sequence[str] | None = None,
+                skipped: set | None = None) -> list[DeckPlan]:
+    pairs = [(round(float(shift), 6), run) for shift in dvth_v for run in runs
+             if (run, round(float(shift), 6)) not in (skipped or set())]
+    if not pairs:
+        return []
     count = -(-len(pairs) // size)
     plans = []
     for number in range(count):

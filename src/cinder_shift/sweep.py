@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import json
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np
 
 from . import logic
 from .cells import ArcGroup, CellJob, prepare_cell, three_state_outputs
-from .deck import OPTIONS, Thresholds
+from .deck import OPTIONS, Thresholds, clock_edge_options
 from .grid import refine
 from .sessions import CorePool, Point, charge_edges, plan_decks, plan_driver_off, plan_input_charge, run_plans
 from .spice import Result
@@ -77,7 +78,7 @@ def sweep_points(group: ArcGroup) -> list[Point]:
 # Three-state outputs
 # ----------------------------------------------------------------------
 
-def own_capacitance(jobs: Sequence[CellJob], dvth_v: Sequence[float], build: Path, pool: CorePool | int,
+def own_capacitance(jobs: Sequence[CellJob], shifts_of: dict[str, Sequence[float]], build: Path, pool: CorePool | int,
                     options: str) -> dict[str, dict[str, dict[str, np.ndarray]]]:
     """Each three-state output's capacitance with its driver off, per edge and shift.
 
@@ -91,17 +92,18 @@ def own_capacitance(jobs: Sequence[CellJob], dvth_v: Sequence[float], build: Pat
     for job in jobs:
         for output in three_state_outputs(job):
             slew_s = min(slew for group in job.groups if group.output == output for slew in group.index_1_s)
-            plans = plan_driver_off(job, output, slew_s, dvth_v, job.kit.session_transients, options)
+            plans = plan_driver_off(job, output, slew_s, shifts_of[job.name], job.kit.session_transients, options)
             work += [(job, plan) for plan in plans]
             asked.append((job, output, plans))
     if not work:
         return {}
     found = run_plans(work, build, pool, f"driver off {jobs[0].kit.name}")
 
-    position = {round(value, 6): k for k, value in enumerate(dvth_v)}
-    zero = position[0.0]
     measured: dict[str, dict[str, dict[str, np.ndarray]]] = {}
     for job, output, plans in asked:
+        dvth_v = shifts_of[job.name]
+        position = {round(value, 6): k for k, value in enumerate(dvth_v)}
+        zero = position[0.0]
         charges = {edge: {} for edge in ("rise", "fall")}
         for plan in plans:
             for result in found[(job.name, plan.name)]:
@@ -175,19 +177,34 @@ def input_capacitance(job: CellJob, plans: Sequence, results: list[Result],
 # ----------------------------------------------------------------------
 
 def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, pool: CorePool | int,
-              options: str = OPTIONS) -> Path:
-    """Netlists, grid, every deck, then build/KIT/sweep.json."""
+              options: str = OPTIONS, cell_shifts: dict[str, Sequence[float]] | None = None) -> Path:
+    """Netlists, grid, every deck, then build/KIT/sweep.json.
+
+    A cell of cell_shifts is swept at its own shifts, which start at 0 V and
+    end at the kit's largest, so that its grid rounds and range are the kit's.
+    """
     dvth_v = [round(float(value), 6) for value in dvth_v]
     if 0.0 not in dvth_v:
         raise SweepError("the shifts must include 0 V, the fresh cell")
     build.mkdir(parents=True, exist_ok=True)
     jobs = [prepare_cell(kit, kit.cell_name(cell), build) for cell in cells]
     thresholds = Thresholds.from_kit(kit)
+    shifts_of = {job.name: dvth_v for job in jobs}
+    for cell, values in (cell_shifts or {}).items():
+        name = kit.cell_name(cell)
+        values = [round(float(value), 6) for value in values]
+        if name not in shifts_of:
+            raise SweepError(f"{name} has its own shifts but is not swept")
+        if values[0] != 0.0 or max(values) != max(dvth_v) or sorted(set(values)) != values:
+            raise SweepError(f"{name}: its own shifts {values} must rise from 0 V to the kit's largest, "
+                             f"{max(dvth_v):g} V")
+        shifts_of[name] = values
 
     # own capacitance of three-state outputs, then grid rounds at the ends of the shift range
-    own = own_capacitance(jobs, dvth_v, build, pool, options)
+    own = own_capacitance(jobs, shifts_of, build, pool, options)
     decks: dict[str, dict[str, int]] = {}
-    grids = refine(jobs, [0.0, max(dvth_v)], build, pool, decks, options)
+    ends = [0.0, max(dvth_v)]
+    grids = refine(jobs, ends, build, pool, decks, options)
     grid_record = {}
     for grid in grids:
         grid_record.setdefault(grid.job.name, {})[grid.group.name] = {
@@ -197,21 +214,40 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
         grid.group.index_1_s, grid.group.index_2_f = grid.index_1_s, grid.index_2_f
     disable_index(jobs)
 
-    # sweep decks, counted before any runs
-    work, plans_of = [], {}
+    # Sweep decks, counted before any runs. A grid point simulated at an
+    # end shift by the last rounds is taken from them, so the sweep runs it
+    # at the other shifts alone.
+    work, plans_of, reused = [], {}, {}
+    grid_of = {(grid.job.name, grid.group.name): grid for grid in grids}
     for job in jobs:
         for group in job.groups:
             if group.lead:
                 continue
+            grid = grid_of.get((job.name, group.name))
             points = sweep_points(group)
-            plans = plan_decks(job, group, points, dvth_v, "sweep", True, kit.session_transients, options)
+            taken = {}
+            for point in points:
+                for result in grid.simulated(point.slew_s, point.load_f) if grid else []:
+                    taken.setdefault((point.i, point.j, round(result.dvth_v, 6)), []).append(
+                        dataclasses.replace(result, i=point.i, j=point.j))
+            skipped = set()
+
+            def done(point: Point, shift: float, taken=taken, skipped=skipped) -> bool:
+                key = (point.i, point.j, shift)
+                if key in taken:
+                    skipped.add(key)
+                return key in taken
+
+            plans = plan_decks(job, group, points, shifts_of[job.name], "sweep", True, kit.session_transients,
+                               options, done=done)
             plans_of[(job.name, group.name)] = plans
+            reused[(job.name, group.name)] = [result for key in sorted(skipped) for result in taken[key]]
             work += [(job, plan) for plan in plans]
         for group in job.groups:
             if group.lead:
                 plans_of[(job.name, group.name)] = plans_of[(job.name, group.lead)]
         if job.flop:
-            plans = input_charge_plans(job, dvth_v, options)
+            plans = input_charge_plans(job, shifts_of[job.name], options)
             plans_of[(job.name, "input_charge")] = plans
             work += [(job, plan) for plan in plans]
     for job, plan in work:
@@ -226,12 +262,15 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
     # tables per cell
     cells_out = {}
     for job in jobs:
+        own_dvth_v = shifts_of[job.name]
         groups_out = []
         capacitance: dict[str, dict[str, np.ndarray]] = {}
         for group in job.groups:
+            lead = group.lead or group.name
             results = [result for plan in plans_of[(job.name, group.name)] for result in found[(job.name, plan.name)]]
+            results += reused[(job.name, lead)]
             shape = (len(group.index_1_s), len(group.index_2_f))
-            arrays = collect(group, results, shape, dvth_v, thresholds)
+            arrays = collect(group, results, shape, own_dvth_v, thresholds)
             arcs_out = []
             for arc in group.arcs:
                 tables = arrays[arc.name]
@@ -254,12 +293,13 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
         if job.flop:
             plans = plans_of[(job.name, "input_charge")]
             charged = [result for plan in plans for result in found[(job.name, plan.name)]]
-            capacitance.update(input_capacitance(job, plans, charged, dvth_v))
+            capacitance.update(input_capacitance(job, plans, charged, own_dvth_v))
         missing = [pin for pin in job.inputs + three_state_outputs(job)
                    if sorted(capacitance.get(pin, {})) != ["fall", "rise"]]
         if missing:
             raise SweepError(f"{job.name}: pins {missing} lack a rise or fall capacitance")
         cells_out[job.name] = {
+            "dvth_v": own_dvth_v,
             "area_um2": job.info.area_um2,
             "inputs": job.inputs, "outputs": job.outputs,
             "groups": groups_out,
@@ -268,7 +308,8 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
         }
 
     # record, hashed
-    record = {"kit": kit.name, "dvth_v": dvth_v, "options": options, "cells": cells_out}
+    record = {"kit": kit.name, "dvth_v": dvth_v, "options": options, "clock_edge_options": clock_edge_options(options),
+              "cells": cells_out}
     record["hash"] = hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()[:16]
     path = build / "sweep.json"
     path.write_text(json.dumps(record, indent=1) + "\n")
