@@ -89,6 +89,15 @@ def test_every_pwl_has_strictly_rising_times(dfrbp, largest):
         assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
+@pytest.mark.parametrize("largest", [False, True])
+def test_every_output_carries_the_points_load(dfrbp, largest):
+    load_f = (max if largest else min)(dfrbp.flop.loads_f)
+    text = render_clock_deck(dfrbp.flop, min(dfrbp.flop.slews_s), load_f, [0.0], 1)
+
+    loads = {match.group(1): float(match.group(2)) for match in re.finditer(r"^Cload_(\w+) \w+ 0 (\S+)$", text, re.MULTILINE)}
+    assert loads == {"q": pytest.approx(load_f), "q_n": pytest.approx(load_f)}
+
+
 def test_template_key_the_deck_does_not_give_fails(dfrbp, tmp_path, monkeypatch):
     text = (deck.TEMPLATES / "clock_edge.sp").read_text()
     (tmp_path / "clock_edge.sp").write_text(text.replace("{{options}}", "{{options}} {{gmin}}"))

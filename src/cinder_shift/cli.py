@@ -489,6 +489,19 @@ def command_waveform_study(arguments) -> None:
     print(f"waveform-study: {report}")
 
 
+def command_clock_edge_study(arguments) -> None:
+    from .clock_edge import STUDY_FILE, clock_edge_section, load_study, run_study
+
+    kit = load_kit(arguments.kit)
+    build = Path(arguments.build) / kit.name
+    path = build / STUDY_FILE
+    if not arguments.report_only:
+        path = run_study(kit, arguments.cell, build, arguments.jobs, Path(arguments.fixture) if arguments.fixture else None)
+    for line in clock_edge_section(load_study(path)):
+        print(line)
+    print(f"clock-edge-study: {path}")
+
+
 def add_study_commands(commands) -> None:
     study = commands.add_parser("capacitance-study", help="input charge windows against the kit's pin capacitances")
     study.add_argument("--kit", required=True)
@@ -522,6 +535,15 @@ def add_study_commands(commands) -> None:
     disable.add_argument("--cell", default="ebufn_2", help="three-state cell whose netlist is in the build folder")
     disable.add_argument("--options", default=OPTIONS, help="ngspice options (default: the project's)")
     disable.set_defaults(run=command_disable_study)
+
+    clock = commands.add_parser("clock-edge-study", help="a flip-flop's one-edge deck against D moving, two "
+                                "edges and looser trtol")
+    clock.add_argument("--kit", required=True)
+    clock.add_argument("--cell", required=True, help="flip-flop whose kit file names its latch nodes")
+    clock.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, 1 or 2 (default 2)")
+    clock.add_argument("--fixture", help="also write the one-edge against two-edge lines here")
+    clock.add_argument("--report-only", action="store_true", help="the tables from the last study's record")
+    clock.set_defaults(run=command_clock_edge_study)
 
     check = commands.add_parser("three-state-check", help="a written library's three-state values against "
                                 "an own deck")

@@ -7,7 +7,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Sequence
+from typing import Callable, Sequence
 
 import numpy as np
 
@@ -321,11 +321,11 @@ class EdgeTimeline:
     step_s:  float
 
 
-def edge_timeline(run: DelayRun, thresholds: Thresholds, rising: bool) -> EdgeTimeline:
+def edge_timeline(run: DelayRun, thresholds: Thresholds, rising: bool, lead_s: float = LEAD_S) -> EdgeTimeline:
     edge = thresholds.edge_s(run.slew_s, rising)
-    cross = LEAD_S + thresholds.edge_lead_s(run.slew_s, rising)
-    stop = LEAD_S + edge + settle_s(run.load_f, run.largest_load_f) + edge
-    return EdgeTimeline(LEAD_S, cross, edge, stop, (stop - cross) / POINTS_PER_EDGE)
+    cross = lead_s + thresholds.edge_lead_s(run.slew_s, rising)
+    stop = lead_s + edge + settle_s(run.load_f, run.largest_load_f) + edge
+    return EdgeTimeline(lead_s, cross, edge, stop, (stop - cross) / POINTS_PER_EDGE)
 
 
 def measure_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
@@ -530,8 +530,12 @@ def partner_runs(run: DelayRun, edge_out: str) -> list[tuple[Arc, int, str]]:
     return found
 
 
-def flop_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds, vdd_v: float) -> list[Tran]:
-    """One edge of the related pin for each output edge, each in a tran of its own from a stored state."""
+def flop_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds, vdd_v: float,
+               lead_s: float = LEAD_S) -> list[Tran]:
+    """One edge of the related pin for each output edge, each in a tran of its own from a stored state.
+
+    lead_s is the quiet time before the edge starts.
+    """
     arc = run.arc
     pin_in = node(arc.related_pin)
     trans = []
@@ -539,7 +543,7 @@ def flop_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Threshold
         rising_in = arc.related_rises(edge_in_run)
         levels = arc.edge_levels(edge_in_run) if arc.timing_type == RISING_EDGE else run.state.as_dict()
         start = {**levels, arc.related_pin: 0 if rising_in else 1}
-        times = edge_timeline(run, thresholds, rising_in)
+        times = edge_timeline(run, thresholds, rising_in, lead_s)
         lines = [run_label(run, number)]
         lines += source_lines(plan.inputs, arc.related_pin, levels, run.slew_s, times, rising_in, thresholds, vdd_v)
         for pin in plan.outputs:
@@ -572,6 +576,9 @@ def flop_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Threshold
         lines.append("destroy all")
         trans.append(Tran(stored_latches(plan, start, arc.stored_level(edge_in_run)), tuple(lines)))
     return trans
+
+
+TransMaker = Callable[[DeckPlan, DelayRun, int, Thresholds, float], list[Tran]]
 
 
 def input_charge_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
@@ -639,15 +646,15 @@ def run_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds
 
 
 def block_lines(plan: DeckPlan, block: ShiftBlock, first_number: int, thresholds: Thresholds,
-                vdd_v: float, saved: str) -> list[str]:
-    """One loop over the block's shifts, every run inside it."""
+                vdd_v: float, saved: str, trans_of: TransMaker = flop_trans) -> list[str]:
+    """One loop over the block's shifts, every run inside it; trans_of gives a flip-flop run's trans."""
     lines = [f"foreach dvth_v {' '.join(shift_text(value) for value in block.dvth_v)}",
              "alterparam dvth_pmos = $dvth_v"]
 
     # flip-flop trans, grouped by the latch levels each reset sets
     if plan.flop is not None:
         trans = [tran for number, run in enumerate(block.runs, first_number)
-                 for tran in (input_charge_trans if run.arc.timing_type == INPUT_CHARGE else flop_trans)(
+                 for tran in (input_charge_trans if run.arc.timing_type == INPUT_CHARGE else trans_of)(
                      plan, run, number, thresholds, vdd_v)]
         for latches in dict.fromkeys(tran.latches for tran in trans):
             lines += latch_lines(plan, latches, vdd_v, saved)
@@ -680,7 +687,7 @@ def render_template(name: str, values: dict[str, object]) -> str:
     return rendered
 
 
-def render_arc_deck(plan: DeckPlan, kit) -> str:
+def render_arc_deck(plan: DeckPlan, kit, trans_of: TransMaker = flop_trans) -> str:
     thresholds = Thresholds.from_kit(kit)
     vdd_v = kit.vdd_v
     supplies = [f"Vsupply_{node(port)} {node(port)} 0 {volts:.6g}" for port, volts in plan.supplies.items()]
@@ -710,7 +717,7 @@ def render_arc_deck(plan: DeckPlan, kit) -> str:
 
     body, number = [], 0
     for block in plan.blocks:
-        body += block_lines(plan, block, number, thresholds, vdd_v, saved)
+        body += block_lines(plan, block, number, thresholds, vdd_v, saved, trans_of)
         number += len(block.runs)
     return render_template("arc.sp", {
         "deck":          plan.name,

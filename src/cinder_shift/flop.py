@@ -215,8 +215,8 @@ def render_clock_deck(flop: Flop, slew_s: float, load_f: float, dvth_v: Sequence
 
     supplies = [f"Vsupply_{node(port)} {node(port)} 0 {volts:.6g}" for port, volts in flop.supplies.items()]
     sources = [f"Vin_{node(pin)} {node(pin)} 0 pwl({pwl_text(pin_points)})" for pin, pin_points in points.items()]
-    loads = [f"Cload_{node(pin)} {node(pin)} 0 {max(load_f if pin == flop.output else 0.0, 1e-18):.6e}"
-             for pin in flop.outputs]
+    # every output carries the point's load, as signoff's re-simulation loads them
+    loads = [f"Cload_{node(pin)} {node(pin)} 0 {load_f:.6e}" for pin in flop.outputs]
     body = []
     for number in range(count):
         body += run_lines(flop, times, thresholds, number)
