@@ -369,6 +369,8 @@ def read_fixture(path: Path) -> tuple[dict[str, str], list[FixtureCorner]]:
                 header[words[1]] = " ".join(words[2:])
             continue
         try:
+            if words[0] not in (CORNER_TAG, "RESULT", TWO_EDGE_TAG):
+                raise ValueError(line)
             if words[0] == CORNER_TAG:
                 if len(words) != 6:
                     raise ValueError(line)
@@ -392,8 +394,6 @@ def read_fixture(path: Path) -> tuple[dict[str, str], list[FixtureCorner]]:
                 if corner.two_edge_s:
                     raise StudyError(f"{where}: two-edge line repeated")
                 corner.two_edge_s = {"rise": float(words[3]), "fall": float(words[4])}
-            else:
-                raise ValueError(line)
         except (ValueError, SpiceError):
             raise StudyError(f"{where}: garbled fixture line: {line.strip()!r}") from None
 
@@ -618,7 +618,7 @@ def signed_ps(value: float, digits: int = 3) -> str:
 
 
 def lead_text(value: float | None) -> str:
-    return "none studied" if value is None else f"{value * 1e9:g} ns"
+    return "none of the leads studied" if value is None else f"{value * 1e9:g} ns"
 
 
 def corner_text(row: dict) -> tuple[str, str]:
@@ -685,15 +685,14 @@ def worst_rows(trtol: dict) -> list[list[str]]:
     rows = []
     for group in dict.fromkeys(row["group"] for row in trtol["rows"]):
         for value in trtol["trtols"]:
-            if value == trtol["reference_trtol"]:
-                continue
-            entries = [(entry["bound_share"], entry, row) for row in trtol["rows"]
-                       if row["group"] == group and row["trtol"] == value for entry in row["values"]]
+            chosen = [row for row in trtol["rows"] if row["group"] == group and row["trtol"] == value]
+            cpu = [row["tran_cpu_s"] for row in chosen]
+            entries = [(entry["bound_share"], entry, row) for row in chosen for entry in row["values"]]
             share, entry, row = max(entries, key=lambda item: item[0])
             slew, load = corner_text(row)
-            rows.append([group, f"{value:g}", f"{share:.3f}",
-                         f"{entry['arc']} {entry['edge']} {entry['quantity']}, {slew} ps, {load} fF, "
-                         f"{entry['dvth_v'] * 1000:g} mV"])
+            where = (f"{entry['arc']} {entry['edge']} {entry['quantity']}, {slew} ps, {load} fF, "
+                     f"{entry['dvth_v'] * 1000:g} mV" if share > 0 else "")
+            rows.append([group, f"{value:g}", f"{share:.3f}", where, f"{min(cpu):.3f} to {max(cpu):.3f}"])
     return rows
 
 
@@ -764,16 +763,18 @@ def clock_edge_section(record: dict, number: str = "5.1") -> list[str]:
                           f"Delay at {reference:g} (ps)", *share_head, f"Transition at {reference:g} (ps)",
                           *share_head), trtol_rows(trtol, group)), ""]
     lines += [
-        "The largest share of the bound of each group and setting is given below.",
+        "The largest share of the bound of each group and setting is given below, with the CPU a tran over the "
+        f"four corners, defined in {number}.4.",
         "",
-        *table(("Group", "trtol", "Largest share", "Where"), worst_rows(trtol)),
+        *table(("Group", "trtol", "Largest share", "Where", "CPU a tran (s)"), worst_rows(trtol)),
         "",
         f"#### {number}.4 CPU a tran",
         "",
         f"The CPU a tran is the deck's less that of the same deck with its latch resets and no tran, over its "
         f"trans, medians of {trtol['repeats']} runs. A reset is that deck's less an empty deck's, over its resets, "
-        f"and is shared by every tran of a session with the same latch levels. The table gives the chosen trtol "
-        f"{chosen:g} and today's {reference:g}.",
+        f"and is shared by every tran of a session with the same latch levels. The table gives "
+        + (f"the chosen trtol, which is today's {reference:g}." if chosen == reference
+           else f"the chosen trtol {chosen:g} and today's {reference:g}."),
         "",
         *table(("Group", "Slew (ps)", "Load (fF)", "trtol", "Trans", "Deck CPU (s)", "Resets only (s)",
                 "CPU a tran (s)", "CPU a reset (s)"), cpu_rows(trtol, sorted({chosen, reference}))),
