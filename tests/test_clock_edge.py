@@ -10,7 +10,7 @@ import pytest
 
 from cinder_shift import clock_edge
 from cinder_shift.cells import prepare_cell
-from cinder_shift.clock_edge import (BOUND_SHARE, SETTLED_S, TWO_EDGE_SHARE, StudyError, choose_trtol,
+from cinder_shift.clock_edge import (BOUND_SHARE, LEAD_LIMIT_S, TWO_EDGE_SHARE, StudyError, choose_trtol,
                                      data_lead_trans, least_lead, read_fixture, two_edge_share)
 from cinder_shift.deck import Thresholds, edge_timeline, flop_trans, render_arc_deck
 from cinder_shift.kit import load_kit
@@ -184,7 +184,7 @@ def leads(changes: dict[float, tuple[float, float]]) -> dict:
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_least_lead_is_the_first_of_the_leads_within_the_limit(sign):
-    inside, past = 0.9 * SETTLED_S, 1.1 * SETTLED_S
+    inside, past = 0.9 * LEAD_LIMIT_S, 1.1 * LEAD_LIMIT_S
     found = leads({0.1e-9: (sign * past, 0.0), 0.2e-9: (0.0, sign * inside), 0.5e-9: (sign * inside, 0.0)})
     assert least_lead(found, SETTLED) == 0.2e-9
     found = leads({0.1e-9: (0.0, 0.0), 0.2e-9: (0.0, sign * past), 0.5e-9: (0.0, 0.0)})
@@ -192,7 +192,7 @@ def test_least_lead_is_the_first_of_the_leads_within_the_limit(sign):
 
 
 def test_no_lead_within_the_limit_gives_none():
-    assert least_lead(leads({1e-9: (0.0, 1.1 * SETTLED_S), 2e-9: (1.1 * SETTLED_S, 0.0)}), SETTLED) is None
+    assert least_lead(leads({1e-9: (0.0, 1.1 * LEAD_LIMIT_S), 2e-9: (1.1 * LEAD_LIMIT_S, 0.0)}), SETTLED) is None
 
 
 def test_least_lead_fails_on_a_missing_edge():
@@ -239,8 +239,7 @@ def test_d_lead_moves_only_d_and_sets_the_master_at_its_old_level(dfrbp):
         middle = next(time for (time, volts), (_, later) in zip(points, points[1:])
                       if (volts - 0.6) * (later - 0.6) <= 0 and volts != later)
         assert cross - middle == pytest.approx(lead_s, abs=2e-12)
-        assert after.latches == (before.latches[0], 1 - new)
-        assert before.latches == (1 - new, new)
+        assert after.latches == before.latches == (1 - new, 1 - new)
 
 
 def test_d_lead_deck_renders_with_the_leads_start(dfrbp):

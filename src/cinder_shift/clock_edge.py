@@ -19,8 +19,8 @@ import numpy as np
 
 from . import logic
 from .cells import ArcGroup, CellJob, prepare_cell
-from .deck import (LEAD_S, OPTIONS, DeckPlan, DelayRun, Edge, Thresholds, Tran, TransMaker, clock_edge_options,
-                   edge_sum, edge_timeline, flop_trans, node, pwl_text, render_arc_deck, run_label)
+from .deck import (CLOCK_DATA_LEAD_S, LEAD_S, OPTIONS, DeckPlan, DelayRun, Edge, Thresholds, Tran, TransMaker,
+                   clock_edge_options, data_lead_start_s, edge_sum, edge_timeline, flop_trans, node, pwl_text, render_arc_deck, run_label)
 from .fit import arc_bound
 from .flop import TAG as TWO_EDGE_TAG
 from .flop import clock_timeline, prepare_flop, read_delays, render_clock_deck
@@ -36,7 +36,7 @@ GENERATOR        = "cinder-shift clock-edge-study"
 WORKERS          = 2            # ngspice processes at once, at most
 
 DATA_LEADS_S     = (0.1e-9, 0.2e-9, 0.5e-9, 1.0e-9, 2.0e-9)
-SETTLED_S        = 0.01e-12     # a lead is long enough once both Q edges are this near the settled value
+LEAD_LIMIT_S     = 0.1e-12      # a lead is long enough once both Q edges stay this near the longest lead's
 
 TWO_EDGE_SHARE   = 0.005        # one-edge against two-edge clock to Q
 CORNER_TAG       = "CORNER"
@@ -173,27 +173,19 @@ def data_pin(job: CellJob) -> str:
     return inputs[0]
 
 
-def data_lead_start_s(thresholds: Thresholds, slew_s: float, data_slew_s: float, lead_s: float) -> float:
-    """Quiet time before the clock edge starts, so that D's edge starts no earlier than LEAD_S."""
-    data_lead = max(thresholds.edge_lead_s(data_slew_s, rising) for rising in (True, False))
-    return LEAD_S + max(0.0, lead_s + data_lead - thresholds.edge_lead_s(slew_s, True))
-
-
 def data_lead_trans(job: CellJob, start_s: float, data_slew_s: float, lead_s: float | None) -> TransMaker:
     """The product's clock edge trans with the clock edge starting at start_s.
 
     With a lead, D starts at the other level and moves to the product's
     level at the kit's smallest slew, lead_s before the clock's input
     threshold crossing, and the master latch starts at D's old level.
-    Without one, D is held as in the product.
+    Without one, D is held at its new level from the operating point.
     """
     data = data_pin(job)
     prefix = f"alter @vin_{node(data)}[pwl]"
 
     def trans_of(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds, vdd_v: float) -> list[Tran]:
         made = flop_trans(plan, run, number, thresholds, vdd_v, start_s)
-        if lead_s is None:
-            return made
         arc = run.arc
         if arc.timing_type != logic.RISING_EDGE or len(made) != len(arc.edges):
             raise StudyError(f"{arc.name}: a D lead applies to one clock edge tran an output edge")
@@ -202,13 +194,16 @@ def data_lead_trans(job: CellJob, start_s: float, data_slew_s: float, lead_s: fl
             levels = arc.edge_levels(edge)
             new = levels[data]
             times = edge_timeline(run, thresholds, arc.related_rises(edge), start_s)
-            points = edge_sum(1 - new, [Edge(times.cross_s - lead_s, data_slew_s, bool(new))], thresholds, vdd_v)
-            points.append((times.stop_s, points[-1][1]))
+            if lead_s is None:
+                points = [(0.0, new * vdd_v), (times.stop_s, new * vdd_v)]
+            else:
+                points = edge_sum(1 - new, [Edge(times.cross_s - lead_s, data_slew_s, bool(new))], thresholds, vdd_v)
+                points.append((times.stop_s, points[-1][1]))
             lines = [f"{prefix} = [ {pwl_text(points)} ]" if line.startswith(prefix) else line
                      for line in tran.lines]
             if sum(line.startswith(prefix) for line in tran.lines) != 1:
                 raise StudyError(f"{arc.name} {edge}: the tran does not set {data}'s source exactly once")
-            start = {**levels, arc.related_pin: 0, data: 1 - new}
+            start = {**levels, arc.related_pin: 0, data: new if lead_s is None else 1 - new}
             moved.append(Tran(plan.flop.latch_levels(start, arc.stored_level(edge)), tuple(lines)))
         return moved
 
@@ -216,8 +211,8 @@ def data_lead_trans(job: CellJob, start_s: float, data_slew_s: float, lead_s: fl
 
 
 def least_lead(leads: Mapping[float, Mapping[str, float]], settled: Mapping[str, float],
-               limit_s: float = SETTLED_S) -> float | None:
-    """Least lead from which every longer lead keeps both edges within limit_s of the settled values."""
+               limit_s: float = LEAD_LIMIT_S) -> float | None:
+    """Least lead from which every longer lead keeps both edges within limit_s of the reference values."""
     if not leads:
         raise StudyError("no D lead was run")
     found = None
@@ -244,7 +239,8 @@ def data_lead_study(job: CellJob, group: ArcGroup, folder: Path, jobs: int) -> l
         start_s = data_lead_start_s(thresholds, corner.slew_s, data_slew_s, max(DATA_LEADS_S))
         plan = corner_plan(job, group, corner, [0.0], f"lead_{corner.name}")
         place = folder / "lead" / corner.name
-        cases = [("settled", flop_trans), ("held", data_lead_trans(job, start_s, data_slew_s, None))]
+        cases = [("product", lambda *arguments, start_s=start_s: flop_trans(*arguments, start_s)),
+                 ("held", data_lead_trans(job, start_s, data_slew_s, None))]
         cases += [(f"{lead_s * 1e9:g}ns", data_lead_trans(job, start_s, data_slew_s, lead_s))
                   for lead_s in DATA_LEADS_S]
         for label, trans_of in cases:
@@ -258,12 +254,13 @@ def data_lead_study(job: CellJob, group: ArcGroup, folder: Path, jobs: int) -> l
         for label in row.pop("cases"):
             values = delay_values(next(runs).results)
             clock_to_q[label] = {edge: values[(arc, 0, edge, row["i"], row["j"], 0.0)][0] for edge in ("rise", "fall")}
-        settled = clock_to_q.pop("settled")
+        product = clock_to_q.pop("product")
         held = clock_to_q.pop("held")
         leads = {lead_s: clock_to_q[f"{lead_s * 1e9:g}ns"] for lead_s in DATA_LEADS_S}
-        row.update(settled_s=settled, held_s=held,
+        longest = leads[max(DATA_LEADS_S)]
+        row.update(product_s=product, held_s=held,
                    leads=[{"lead_s": lead_s, "clock_to_q_s": values} for lead_s, values in leads.items()],
-                   least_lead_s=least_lead(leads, settled), least_lead_held_s=least_lead(leads, held))
+                   least_lead_s=least_lead(leads, longest))
     return rows
 
 
@@ -563,7 +560,8 @@ def run_study(kit, cell: str, build: Path, jobs: int = WORKERS, fixture: Path | 
         "product_options":  deck_options(job, OPTIONS),
         "two_edge_options": OPTIONS,
         "data_leads_s":     list(DATA_LEADS_S),
-        "settled_limit_s":  SETTLED_S,
+        "lead_limit_s":     LEAD_LIMIT_S,
+        "product_lead_s":   CLOCK_DATA_LEAD_S,
         "data_lead":        leads,
         "two_edge_share":   TWO_EDGE_SHARE,
         "edges":            edges,
@@ -629,10 +627,12 @@ def lead_rows(record: dict) -> list[list[str]]:
     rows = []
     for row in record["data_lead"]:
         slew, _ = corner_text(row)
-        settled = row["settled_s"]
-        rows.append([slew, "settled", ps(settled["rise"], 3), "", ps(settled["fall"], 3), ""])
+        settled = row["product_s"]
+        rows.append([slew, f"{record['product_lead_s'] * 1e9:g} ns (decks)", ps(settled["rise"], 3), "",
+                     ps(settled["fall"], 3), ""])
         held = row["held_s"]
-        rows.append([slew, "held, clock late", ps(held["rise"], 3), signed_ps(held["rise"] - settled["rise"]),
+        rows.append([slew, "held from the operating point", ps(held["rise"], 3),
+                     signed_ps(held["rise"] - settled["rise"]),
                      ps(held["fall"], 3), signed_ps(held["fall"] - settled["fall"])])
         for lead in row["leads"]:
             values = lead["clock_to_q_s"]
@@ -712,7 +712,8 @@ def clock_edge_section(record: dict, number: str = "5.1") -> list[str]:
         f"### {number} Clock edge deck",
         "",
         f"The flip-flop decks carry one clock edge a tran. The state is set at the operating point by `.ic` on the "
-        f"latch nodes, D is held at its level from time zero, and both outputs carry the point's load. "
+        f"latch nodes, D moves to its new level {record['product_lead_s'] * 1e9:g} ns before the clock's input "
+        f"threshold crossing, and both outputs carry the point's load. "
         f"The study below was run by `{record['generator']} --kit {record['kit']} --cell "
         f"{record['cell'].removeprefix('sg13g2_')}` at commit {record['commit']} ({record['written']}, "
         f"{record['ngspice']}, {record['machine']}, at most {record['jobs']} ngspice runs at once, one thread each). "
@@ -720,13 +721,13 @@ def clock_edge_section(record: dict, number: str = "5.1") -> list[str]:
         "",
         f"#### {number}.1 D lead",
         "",
-        f"D settled at the operating point was compared with D moving to its level by an edge of "
-        f"{lead_first['data_slew_s'] * 1e12:.1f} ps at a lead before the clock's input threshold crossing, with the "
-        f"master latch set to D's old level. Each such tran starts its clock edge late enough for the longest lead, "
-        f"so the row \"held, clock late\" gives the same late tran with D held. The load is "
-        f"{lead_first['load_f'] * 1e15:.4g} fF, the shift 0 mV, and the differences are from the settled row. "
-        f"The least lead from which both edges stay within {record['settled_limit_s'] * 1e12:g} ps of the "
-        f"settled value was {leads}.",
+        f"D moves to its level by an edge of {lead_first['data_slew_s'] * 1e12:.1f} ps at a lead before the "
+        f"clock's input threshold crossing, with the master latch set to D's old level, or is held at its new "
+        f"level from the operating point. Every tran starts its clock edge late enough for the longest lead. "
+        f"The load is {lead_first['load_f'] * 1e15:.4g} fF, the shift 0 mV, and the differences are from the "
+        f"decks' own lead. Two master latch nodes float while the clock is low, so D held from the operating "
+        f"point starts them elsewhere than any lead does. The least lead from which both edges stay within "
+        f"{record['lead_limit_s'] * 1e12:g} ps of the longest lead's value was {leads}.",
         "",
         *table(("Clock slew (ps)", "D", "Q rise (ps)", "Difference (ps)", "Q fall (ps)", "Difference (ps)"),
                lead_rows(record)),

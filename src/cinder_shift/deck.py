@@ -55,6 +55,12 @@ RELEASE_SHARE   = 0.10       # share of the driven current that ends a disable
 # sg13g2 dfrbp_1, so these decks leave klu off, as the path decks do.
 CLOCK_EDGE_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
+# D moves to its new level this long before the clock's input threshold
+# crossing, at the kit's smallest slew. Two master latch nodes float while
+# the clock is low, so D held from the operating point gave clock to Q up
+# to 0.9 ps off the value of any lead from 0.5 to 2 ns (clock edge study).
+CLOCK_DATA_LEAD_S  = 1.0e-9
+
 
 def clock_edge_options(options: str) -> str:
     """A flip-flop deck's options: the project's, without klu, at the clock edge deck's trtol."""
@@ -209,6 +215,7 @@ class DelayRun:
     capacitance:    bool  = False
     largest_load_f: float = 0.0
     partners:       tuple[Arc, ...] = ()     # other outputs' arcs measured in the same trans
+    side_slew_s:    float = 0.0              # a clock edge's data pins move at this slew
 
     @property
     def state(self) -> SideState:
@@ -530,22 +537,46 @@ def partner_runs(run: DelayRun, edge_out: str) -> list[tuple[Arc, int, str]]:
     return found
 
 
+def data_lead_start_s(thresholds: Thresholds, slew_s: float, data_slew_s: float, lead_s: float) -> float:
+    """Quiet time before the clock edge starts, so that D's edge starts no earlier than LEAD_S."""
+    data_lead = max(thresholds.edge_lead_s(data_slew_s, rising) for rising in (True, False))
+    return LEAD_S + max(0.0, lead_s + data_lead - thresholds.edge_lead_s(slew_s, True))
+
+
 def flop_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds, vdd_v: float,
-               lead_s: float = LEAD_S) -> list[Tran]:
+               lead_s: float | None = None) -> list[Tran]:
     """One edge of the related pin for each output edge, each in a tran of its own from a stored state.
 
-    lead_s is the quiet time before the edge starts.
+    In a clock edge tran the data pins start at the levels of the other
+    output edge and move CLOCK_DATA_LEAD_S before the clock crosses.
+    lead_s is the quiet time before the related edge starts.
     """
     arc = run.arc
     pin_in = node(arc.related_pin)
+    clocked = arc.timing_type == RISING_EDGE
+    if clocked and run.side_slew_s <= 0:
+        raise DeckError(f"deck {plan.name}: {arc.name} has no slew for its data edges")
+    if lead_s is None:
+        lead_s = data_lead_start_s(thresholds, run.slew_s, run.side_slew_s, CLOCK_DATA_LEAD_S) if clocked else LEAD_S
     trans = []
     for edge_in_run in arc.edges:
         rising_in = arc.related_rises(edge_in_run)
-        levels = arc.edge_levels(edge_in_run) if arc.timing_type == RISING_EDGE else run.state.as_dict()
+        levels = arc.edge_levels(edge_in_run) if clocked else run.state.as_dict()
         start = {**levels, arc.related_pin: 0 if rising_in else 1}
         times = edge_timeline(run, thresholds, rising_in, lead_s)
         lines = [run_label(run, number)]
         lines += source_lines(plan.inputs, arc.related_pin, levels, run.slew_s, times, rising_in, thresholds, vdd_v)
+
+        # data pins from the other edge's levels to this one's
+        if clocked:
+            before = arc.edge_levels("fall" if edge_in_run == "rise" else "rise")
+            for pin in [pin for pin in levels if levels[pin] != before[pin]]:
+                points = edge_sum(before[pin], [Edge(times.cross_s - CLOCK_DATA_LEAD_S, run.side_slew_s,
+                                                     bool(levels[pin]))], thresholds, vdd_v)
+                points.append((times.stop_s, points[-1][1]))
+                lines = [line for line in lines if not line.startswith(f"alter @vin_{node(pin)}[pwl]")]
+                lines.append(f"alter @vin_{node(pin)}[pwl] = [ {pwl_text(points)} ]")
+                start[pin] = before[pin]
         for pin in plan.outputs:
             lines.append(f"alter cload_{node(pin)} = {run.load_f:.6e}")
         lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")

@@ -101,7 +101,7 @@ def plan_decks(job: CellJob, group: ArcGroup, points: Sequence[Point], dvth_v: S
     # a flip-flop's pins take their charge from runs of their own (plan_input_charge)
     charged = capacitance and job.flop is None
     runs = [DelayRun(arc, state, point.i, point.j, point.slew_s, point.load_f, charged and point == light,
-                     largest_load_f, partners)
+                     largest_load_f, partners, min(group.index_1_s) if job.flop else 0.0)
             for arc in group.arcs for state in range(len(arc.states)) for point in points]
     # a point and shift already simulated (done) is not run again, save for a charge run
     skipped = set()
