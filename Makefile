@@ -217,10 +217,13 @@ pending:
 # ----------------------------------------------------------------------
 
 # Model load, transient cost and the ratio to one process a transient,
-# into build/KIT/cost.json for the performance report
+# into build/KIT/cost.json, and the flip-flop's clock edge deck study and
+# constraint probe costs, for the performance report
 cost: venv
 	$(CLI) cost --kit sky130A --cell inv_8 --sample 16 --jobs $(HALF)
-	$(CLI) cost --kit ihp-sg13g2 --cell nand3_1 --sample 16 --jobs $(HALF) --flop dfrbp_1
+	$(CLI) cost --kit ihp-sg13g2 --cell nand3_1 --sample 16 --jobs $(HALF)
+	$(CLI) clock-edge-study --kit ihp-sg13g2 --cell dfrbp_1 --fixture tests/cases/clock_edge/corners.txt
+	$(CLI) constraint-cost --kit ihp-sg13g2 --cell dfrbp_1
 
 # reports/performance.md from the full build, make cost, a timed 2-core CI
 # run and the timed runs in reports/timing:

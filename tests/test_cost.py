@@ -2,7 +2,6 @@
 # test_cost.py  cost decks, ratio and their refusals
 # ----------------------------------------------------------------------
 
-import math
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -81,27 +80,3 @@ def test_ratio_is_the_lone_mean_over_the_session_cost_a_transient(job, monkeypat
 # ----------------------------------------------------------------------
 # Flip-flop grid probe
 # ----------------------------------------------------------------------
-
-@pytest.mark.parametrize("bend_ps, splits", [(0.0, (0, 0)), (3.0, (1, 1))])
-def test_flop_grid_splits_only_where_clock_to_q_bends(monkeypatch, tmp_path, bend_ps, splits):
-    # a plane in slew and load interpolates exactly; a bump at the centre of the
-    # first cell, 3 ps against half of a 2 ps floor, splits both axes there
-    flop = SimpleNamespace(slews_s=[1e-11, 1e-10, 1e-9], loads_f=[1e-15, 1e-14], clock="CLK", output="Q")
-
-    def delay(slew_s, load_f):
-        centre = math.isclose(slew_s, 5.5e-11) and math.isclose(load_f, 5.5e-15)
-        bump = bend_ps * 1e-12 if centre else 0.0
-        return 1e-10 + 0.1 * slew_s + 1e3 * load_f + bump
-
-    monkeypatch.setattr(cost, "prepare_flop", lambda *arguments: flop)
-    monkeypatch.setattr(cost, "Thresholds", SimpleNamespace(from_kit=lambda kit: None))
-    monkeypatch.setattr(cost, "clock_timeline", lambda *arguments: SimpleNamespace(stop_s=1.0))
-    monkeypatch.setattr(cost, "render_clock_deck", lambda flop, slew_s, load_f, *rest: f"{slew_s!r} {load_f!r}")
-    monkeypatch.setattr(cost, "run_deck", lambda kit, text, folder: ([text], 0, 2.0))
-    monkeypatch.setattr(cost, "read_delays", lambda lines, *rest: [(delay(*map(float, lines[0].split())),) * 2] * 2)
-
-    found = cost.flop_grid(SimpleNamespace(header=None), "dfrbp_1", tmp_path, 2)
-
-    assert found["points"] == 5 * 3
-    assert found["cpu_s"] == 30.0
-    assert (found["split_index_1"], found["split_index_2"]) == splits

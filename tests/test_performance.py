@@ -8,8 +8,8 @@ import pytest
 
 from cinder_shift import performance
 
-from cinder_shift.performance import (Levers, ReportError, Step, budget_rows, chosen_estimate, cost_record,
-                                      flop_grid_points, flop_transient_s, session_rows, signoff_agreement,
+from cinder_shift.performance import (ReportError, Searches, Step, constraint_record, cost_record,
+                                      probe_budget_ms, session_rows, signoff_agreement, step8_rows, step8_searches,
                                       timed_steps)
 
 
@@ -211,77 +211,63 @@ def test_step_timed_twice_fails(tmp_path):
 # Budget
 # ----------------------------------------------------------------------
 
-def test_budget_rows_against_a_hand_calculation():
-    # inv_8: 600 grid and 1200 sweep transients; nand3_1: 900 grid and 1800 sweep transients
-    sessions = {
-        "sky130A": [{"cell": "sky130_fd_sc_hd__inv_8", "deck": "grid0_A_to_Y_0", "transients": 600, "cpu_s": 60.0},
-                    {"cell": "sky130_fd_sc_hd__inv_8", "deck": "sweep_A_to_Y_0", "transients": 1200, "cpu_s": 120.0},
-                    {"cell": "sky130_fd_sc_hd__inv_8", "deck": "holdout_A_to_Y_0", "transients": 300, "cpu_s": 30.0}],
-        "ihp-sg13g2": [{"cell": "sg13g2_nand3_1", "deck": "grid0_A_to_Y_0", "transients": 900, "cpu_s": 45.0},
-                       {"cell": "sg13g2_nand3_1", "deck": "sweep_A_to_Y_0", "transients": 1800, "cpu_s": 90.0}]}
-    costs = {"sky130A": {"transient_s": 0.1, "load_median_s": 10.0, "session_transients": 4000},
-             "ihp-sg13g2": {"transient_s": 0.05, "load_median_s": 0.5, "session_transients": 100,
-                            "flop": {"corners": [{"transient_median_s": 0.5}, {"transient_median_s": 1.0},
-                                                 {"transient_median_s": 2.0}, {"transient_median_s": 2.5}]},
-                            "flop_grid": {"kit_index_1": 7, "kit_index_2": 7, "split_index_1": 1, "split_index_2": 1}}}
-    steps = {"pytest": Step("pytest", 60.0, 120.0), "ci-paths": Step("ci-paths", 60.0, 90.0),
-             "committed-paths": Step("committed-paths", 30.0, 30.0),
-             **{f"signoff {config}": Step(config, 60.0, 60.0 * cells) for config, cells in
-                (("sky130_hd_aged", 1), ("sky130_hd_ci", 1), ("sg13g2_aged", 1), ("sg13g2_ci", 1))}}
-    cells = {"sky130_hd_aged": 1, "sky130_hd_ci": 1, "sg13g2_aged": 1, "sg13g2_ci": 1}
-
-    rows = {item: minutes for item, minutes, _ in
-            budget_rows(sessions, costs, steps, cells, 30.0)}
-
-    assert rows["sky130_fd_sc_hd__inv_8"] == pytest.approx(3.0)
-    # dfrbp_1 at 1.5 s a transient on an 8 x 8 grid checked at 15 x 15 points:
-    # 2 x (2 x 225 + 64 x 6) = 1668 transients
-    assert rows["sg13g2_dfrbp_1"] == pytest.approx(1668 * 1.5 / 60)
-    # 108 cold searches of 13 probes and 540 warm ones of 9, two-edge probes
-    assert rows["sg13g2_dfrbp_1 constraints"] == pytest.approx((108 * 13 + 540 * 9) * 1.5 / 60)
-    # signoff: 1 min a cell x (5 + 3 + 2) cells, and sky130_hd_ci's 60 s less 30 s of faults x 3 cells
-    assert rows["signoff"] == pytest.approx(11.5)
-    assert rows["planted faults"] == pytest.approx(0.5)
-    # holdout: inv_8's 30 s measured, dfrbp_1 2 x 3 x (64 + 17) x 1.5 s = 729 s
-    assert rows["holdout"] == pytest.approx((30.0 + 729.0) / 60)
-    assert rows["pytest"] == pytest.approx(2.0)
-    # timed paths: 90 s and 30 s of CPU
-    assert rows["timed paths"] == pytest.approx(2.0)
-
-    levered = {item: minutes for item, minutes, _ in
-               budget_rows(sessions, costs, steps, cells, 30.0,
-                           Levers(flop_shifts=3, cold_per_table=True, warm_probes=4, probe_edges=1))}
-    # 2 x (450 + 64 x 3) = 1284 transients; 9 cold and 315 warm searches of one-edge probes
-    assert levered["sg13g2_dfrbp_1"] == pytest.approx(1284 * 1.5 / 60)
-    assert levered["sg13g2_dfrbp_1 constraints"] == pytest.approx((9 * 13 + 315 * 4) * 0.75 / 60)
-    assert levered["sky130_fd_sc_hd__inv_8"] == rows["sky130_fd_sc_hd__inv_8"]
-
-    halved = {item: minutes for item, minutes, _ in
-              budget_rows(sessions, costs, steps, cells, 30.0,
-                          Levers(sweep_shifts=3))}
-    # inv_8: 60 s of grid and half of 120 s of sweep
-    assert halved["sky130_fd_sc_hd__inv_8"] == pytest.approx(2.0)
+CONSTRAINT_RECORD = {
+    "load_median_s": 0.4,
+    "probe": [{"point": "fast", "analysis_s": 0.8}, {"point": "slow", "analysis_s": 1.0}],
+    "searches": [{"dvth_mv": 0, "start": "cold", "probes": 14}, {"dvth_mv": 100, "start": "cold", "probes": 16},
+                 {"dvth_mv": 100, "start": "warm", "probes": 10}, {"dvth_mv": 200, "start": "warm", "probes": 6}],
+}
 
 
-@pytest.mark.parametrize("baseline, totals, expected", [
-    (120.0, [150.0, 100.0], (120.0, [])),
-    (120.1, [120.0, 100.0], (120.0, ["first"])),
-    (130.0, [125.0, 119.9], (119.9, ["first", "second"])),
-    (130.0, [125.0, 120.1], (120.1, ["first", "second"])),
+def test_step8_against_a_hand_calculation():
+    searches = step8_searches(CONSTRAINT_RECORD)
+    # 108 points at 3 shifts, and 3 held-out shifts on 108 points and 9 x 16 off-grid points
+    assert (searches.cold, searches.warm) == (108, 324 + 756 - 108)
+    assert (searches.cold_probes, searches.warm_probes) == (15, 8)
+    probes = 108 * 15 + 972 * 8
+    assert searches.probes == probes
+    assert searches.cpu_s() == pytest.approx(probes * (0.9 + 0.4))
+    assert searches.cpu_s(load_a_search=True) == pytest.approx(probes * 0.9 + 1080 * 0.4)
+
+    # CI ran 40 min of wall on 72 CPU-minutes, 1.8 cores busy
+    steps = {"ci": Step("ci", 2400.0, 4320.0)}
+    rows = step8_rows(searches, steps)
+    assert rows[0][1] == pytest.approx(probes * 1.3 / 60)
+    assert rows[0][2] == pytest.approx(40 + probes * 1.3 / 1.8 / 60)
+    assert rows[1][2] == pytest.approx(40 + (probes * 0.9 + 1080 * 0.4) / 1.8 / 60)
+
+    # 10 minutes left at 1.8 cores: 1080 s of CPU, less 432 s of loads, over the probes
+    assert probe_budget_ms(searches, steps) == pytest.approx(1000 * (1080 - 432) / probes)
+
+
+def write_record(tmp_path, record):
+    (tmp_path / "ihp-sg13g2").mkdir(exist_ok=True)
+    (tmp_path / "ihp-sg13g2" / "constraint_cost.json").write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"load_median_s": None}, "lacks the model load"),
+    ({"probe": []}, "lacks the model load, the probes"),
+    ({"probe": [{"point": "fast", "analysis_s": 0}]}, "probe fast has no analysis time"),
+    ({"searches": [{"start": "cold", "probes": 14}]}, "holds no warm search"),
+    ({"searches": [{"start": "warm", "probes": 4}]}, "holds no cold search"),
 ])
-def test_estimate_takes_the_fewest_levers_that_bring_it_under(baseline, totals, expected):
-    named = [(name, "", total) for name, total in zip(("first", "second"), totals)]
-    assert chosen_estimate(baseline, named) == expected
+def test_constraint_record_without_its_figures_fails(tmp_path, change, message):
+    write_record(tmp_path, {**CONSTRAINT_RECORD, **change})
+    with pytest.raises(ReportError, match=message):
+        constraint_record(tmp_path, "ihp-sg13g2")
 
 
-def test_budget_without_a_signoff_time_fails():
-    with pytest.raises(ReportError, match="no time line for signoff sky130_hd_aged"):
-        budget_rows({"sky130A": [], "ihp-sg13g2": []}, {}, {}, {"sky130_hd_aged": 1}, 0.0)
+def test_missing_constraint_record_fails(tmp_path):
+    with pytest.raises(ReportError, match="run make cost first"):
+        constraint_record(tmp_path, "ihp-sg13g2")
 
 
-def test_budget_without_flip_flop_corners_fails():
-    with pytest.raises(ReportError, match="no flip-flop corners"):
-        flop_transient_s({"kit": "ihp-sg13g2", "flop": {"corners": []}})
+def test_searches_cost_grows_with_the_load_a_probe():
+    light = Searches(1, 1, 10, 5, 1.0, 0.1)
+    heavy = Searches(1, 1, 10, 5, 1.0, 0.5)
+    assert heavy.cpu_s() - light.cpu_s() == pytest.approx(15 * 0.4)
+    assert heavy.cpu_s(load_a_search=True) - light.cpu_s(load_a_search=True) == pytest.approx(2 * 0.4)
 
 
 def test_cost_record_without_a_figure_fails(tmp_path):
@@ -291,8 +277,3 @@ def test_cost_record_without_a_figure_fails(tmp_path):
         cost_record(tmp_path, "sky130A")
     with pytest.raises(ReportError, match="run make cost first"):
         cost_record(tmp_path, "ihp-sg13g2")
-
-
-def test_budget_without_the_flip_flop_grid_probe_fails():
-    with pytest.raises(ReportError, match="no flip-flop grid probe"):
-        flop_grid_points({"kit": "ihp-sg13g2", "flop": {"corners": [{"transient_median_s": 1.0}]}})

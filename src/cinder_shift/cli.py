@@ -387,7 +387,7 @@ def command_cost(arguments) -> None:
 
     kit = load_kit(arguments.kit)
     path = measure(kit, arguments.cell, Path(arguments.build) / kit.name, arguments.transients,
-                   arguments.repeats, arguments.sample, arguments.jobs, arguments.flop)
+                   arguments.repeats, arguments.sample, arguments.jobs)
     print(f"cost: {path}")
 
 
@@ -645,7 +645,6 @@ def parser() -> argparse.ArgumentParser:
     cost.add_argument("--repeats", type=int, default=3, help="runs of the empty deck")
     cost.add_argument("--sample", type=int, default=16, help="lone transients of the ratio run, 0 for none")
     cost.add_argument("--jobs", type=int, default=2, help="parallel sessions of the ratio run")
-    cost.add_argument("--flop", help="flip-flop whose clock edge transient is measured too")
     cost.set_defaults(run=command_cost)
 
     constraint = commands.add_parser("constraint-cost", help="constraint probe and setup search CPU of a flip-flop")

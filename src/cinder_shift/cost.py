@@ -10,20 +10,14 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
-from types import SimpleNamespace
-
-import numpy as np
 
 from .cells import CellJob, prepare_cell
-from .deck import OPTIONS, DeckPlan, Thresholds
-from .flop import clock_timeline, prepare_flop, read_delays, render_clock_deck, run_deck, transient_cost_s
-from .grid import GroupGrid, point_text
+from .deck import OPTIONS, DeckPlan
 from .sessions import Point, load_share, plan_decks, session_for, session_size, shift_blocks
 from .spice import Outcome, Session, run_session
 
 SAMPLE_SEED     = 2026       # lone-process sample of the ratio run
 SHIFT_STEP_V    = 0.001      # shifts that fill a session of the chosen size
-FLOP_GRID_END_V = 0.200      # largest shift, the far end of every grid round
 
 
 class CostError(Exception):
@@ -124,55 +118,7 @@ def solvers(job: CellJob, build: Path, transients: int) -> dict:
 # Command
 # ----------------------------------------------------------------------
 
-def flop_cost(kit, cell: str, build: Path, count: int, repeats: int) -> dict:
-    """Clock edge transients at the kit's smallest and largest slew, each at its smallest and largest load."""
-    flop = prepare_flop(kit, cell, build)
-    corners = []
-    for slew_s in (min(flop.slews_s), max(flop.slews_s)):
-        for load_f in (min(flop.loads_f), max(flop.loads_f)):
-            costs = [transient_cost_s(kit, flop.name, slew_s, load_f, build, count) for _ in range(repeats)]
-            corners.append({
-                "slew_ps": round(slew_s * 1e12, 1), "load_ff": round(load_f * 1e15, 3),
-                "window_ns": round(costs[0].stop_s * 1e9, 3),
-                "transient_s": [round(cost.per_transient_s, 4) for cost in costs],
-                "transient_median_s": round(statistics.median(cost.per_transient_s for cost in costs), 4)})
-    return {"cell": flop.name, "transients_a_deck": count, "corners": corners}
-
-
-def flop_grid(kit, cell: str, build: Path, workers: int) -> dict:
-    """The flip-flop's clock to Q grid check of the first grid round, at zero and the largest shift.
-
-    Every kit grid point, edge midpoint and centre gets one clock edge
-    transient a shift, and the midpoints are judged as grid.py judges them,
-    so the estimate of its grid growth rests on a measurement.
-    """
-    flop = prepare_flop(kit, cell, build)
-    grid = GroupGrid(None, SimpleNamespace(name=f"{flop.clock}_to_{flop.output}"), flop.slews_s, flop.loads_f)
-    shifts = [0.0, FLOP_GRID_END_V]
-    thresholds = Thresholds.from_kit(kit)
-
-    def one(point: Point) -> tuple[Point, list[tuple[float, float]], float]:
-        name = f"grid_{point.i}"
-        folder = build / "cost" / "flop_grid" / name
-        lines, code, cpu = run_deck(kit, render_clock_deck(flop, point.slew_s, point.load_f, shifts, 1, name), folder)
-        stop = clock_timeline(thresholds, point.slew_s, min(flop.slews_s), point.load_f).stop_s
-        return point, read_delays(lines, code, str(folder / "deck.sp"), shifts, 1, stop), cpu
-
-    points = grid.wanted()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(one, points))
-    for point, delays, _ in found:
-        grid.values[point.i] = np.array(delays).ravel()
-    split_1, split_2, worst, (slew, load) = grid.check()
-    return {"points": len(points), "transients": len(points) * len(shifts),
-            "cpu_s": round(sum(cpu for _, _, cpu in found), 1),
-            "kit_index_1": len(flop.slews_s), "kit_index_2": len(flop.loads_f),
-            "split_index_1": len(split_1), "split_index_2": len(split_2),
-            "worst_over_half_bound": round(worst, 3), "at": point_text(slew, load)}
-
-
-def measure(kit, cell: str, build: Path, transients: int, repeats: int, sample: int, workers: int,
-            flop: str | None = None) -> Path:
+def measure(kit, cell: str, build: Path, transients: int, repeats: int, sample: int, workers: int) -> Path:
     """build/KIT/cost.json: load, transient cost, the size rule, and the ratio at the kit's size."""
     job = prepare_cell(kit, kit.cell_name(cell), build)
     loads = load_s(job, build, repeats)
@@ -187,8 +133,6 @@ def measure(kit, cell: str, build: Path, transients: int, repeats: int, sample: 
         "load_share_pct": round(100 * load_share(load, transient, kit.session_transients), 2),
         "ratio": ratio(job, build, kit.session_transients, sample, workers) if sample else None,
         "solvers": solvers(job, build, transients),
-        "flop": flop_cost(kit, flop, build, 5, repeats) if flop else None,
-        "flop_grid": flop_grid(kit, flop, build, workers) if flop else None,
     }
     path = build / "cost.json"
     path.write_text(json.dumps(record, indent=1) + "\n")

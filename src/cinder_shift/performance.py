@@ -29,7 +29,7 @@ SUMMARY_LABELS   = (
     "model load share of a session, ihp-sg13g2 (%)",
     "CI on 2 cores, wall (min)",
     "CI on 2 cores, CPU (min)",
-    "locked CI sample on 2 cores, estimate (CPU min)",
+    "CI with step 8 on 2 cores, one ngspice run a search, estimate (min)",
 )
 
 
@@ -218,16 +218,6 @@ def signoff_agreement(report: Path, every_corner: bool = False) -> dict:
             "worst_item": max(errors)[2]}
 
 
-def arc_states(build: Path, kit: str) -> dict[str, int]:
-    """Side-state arcs of every swept cell, from build/KIT/sweep.json."""
-    path = build / kit / "sweep.json"
-    if not path.is_file():
-        raise ReportError(f"{path} not found")
-    cells = json.loads(path.read_text())["cells"]
-    return {cell: sum(len(arc["states"]) for group in record["groups"] for arc in group["arcs"])
-            for cell, record in cells.items()}
-
-
 def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
     """One table row per kit of a candidate build: options, cost, signoff agreement."""
     rows = []
@@ -251,149 +241,167 @@ def candidate_rows(folder: Path, kits: list[str]) -> list[str]:
 
 
 # ----------------------------------------------------------------------
-# CI budget of the locked sample
+# CI budget of step 8
 # ----------------------------------------------------------------------
 
-# dfrbp_1 measures Q and Q_N in one transient, one arc-state for CLK and
-# one for RESET_B.
-FLOP                = "sg13g2_dfrbp_1"
-FLOP_ARC_STATES     = 2
-CONSTRAINT_POINTS   = 108    # setup, hold, recovery, removal and pulse width points of dfrbp_1
-CONSTRAINT_TABLES   = 9
-PROBES_COLD         = 13     # a search from a cold 2.5 ns bracket
-PROBES_WARM         = 9      # a bisection from a warm bracket, the most seen
-PROBES_INTERPOLATED = 4      # a search on the push-out curve from a neighbouring value
+FLOP               = "sg13g2_dfrbp_1"
+CI_GOAL_MIN        = 50        # the plan's wall time on 2 cores
+FLOP_CI_SHIFTS     = 3         # dfrbp_1's CI shifts, 0, 100 and 200 mV
+CONSTRAINT_POINTS  = 108       # setup, hold, recovery, removal and pulse width points of dfrbp_1
+CONSTRAINT_TABLES  = 9
+OFF_GRID_POINTS    = 16        # held-out off-grid points a table
 
 
 @dataclass(frozen=True)
-class Levers:
-    """How the work not built yet is done in CI."""
-    cold_per_table:   bool = False                # a cold search once a table, not once a point
-    warm_probes:      int  = PROBES_WARM          # probes of a search that is not cold
-    probe_edges:      int  = 2                    # clock edges a constraint probe simulates
-    flop_shifts:      int  = CI_SHIFTS            # shifts of dfrbp_1's sweep and searches
-    sweep_shifts:     int  = CI_SHIFTS            # shifts of every other cell's sweep
+class Searches:
+    """Constraint searches of step 8 in CI, and the measured probes behind them."""
+    cold:          int
+    warm:          int
+    cold_probes:   float
+    warm_probes:   float
+    analysis_s:    float
+    load_s:        float
+
+    @property
+    def probes(self) -> float:
+        return self.cold * self.cold_probes + self.warm * self.warm_probes
+
+    def cpu_s(self, load_a_search: bool = False) -> float:
+        """CPU of every probe, with a model load a probe or, with one ngspice run a search, a search."""
+        loads = self.cold + self.warm if load_a_search else self.probes
+        return self.probes * self.analysis_s + loads * self.load_s
 
 
-def added(*changes: dict) -> list[Levers]:
-    """Each lever with every lever before it."""
-    found, settings = [], {}
-    for change in changes:
-        settings.update(change)
-        found.append(Levers(**settings))
-    return found
+def constraint_record(build: Path, kit: str) -> dict:
+    path = build / kit / "constraint_cost.json"
+    if not path.is_file():
+        raise ReportError(f"{path} not found; run make cost first")
+    record = json.loads(path.read_text())
+    probes, searches = record.get("probe"), record.get("searches")
+    if not isinstance(record.get("load_median_s"), (int, float)) or not probes or not searches:
+        raise ReportError(f"{path} lacks the model load, the probes or the searches")
+    for entry in probes:
+        if not isinstance(entry.get("analysis_s"), (int, float)) or entry["analysis_s"] <= 0:
+            raise ReportError(f"{path}: probe {entry.get('point')} has no analysis time")
+    starts = {entry.get("start") for entry in searches}
+    if not {"cold", "warm"} <= starts:
+        raise ReportError(f"{path} holds no {'warm' if 'cold' in starts else 'cold'} search")
+    return record
 
 
-LEVERS = tuple(zip(
-    ("warm starts across points", "interpolated searches", "one-edge probes", "dfrbp_1 shift list",
-     "CI shift list"),
-    ("each constraint search starts from the previous point's value, so a table has one cold search",
-     f"a search interpolates on the push-out curve, {PROBES_INTERPOLATED} probes in place of {PROBES_WARM}",
-     "a constraint probe simulates one clock edge, half the measured two-edge transient",
-     "dfrbp_1's CI sweep and searches at 0, 100 and 200 mV",
-     "every CI sweep at 0, 100 and 200 mV, lib/ci built the same way"),
-    added({"cold_per_table": True}, {"warm_probes": PROBES_INTERPOLATED}, {"probe_edges": 1},
-          {"flop_shifts": 3}, {"sweep_shifts": 3}),
-))
+def step8_searches(record: dict) -> Searches:
+    """Searches of dfrbp_1's constraints in CI, from the measured probes and searches.
 
-# build order step that builds each lever
-LEVER_STEPS = {
-    "warm starts across points": "with dfrbp_1's constraints in step 8",
-    "interpolated searches":     "with dfrbp_1's constraints in step 8",
-    "one-edge probes":           "with dfrbp_1's constraints in step 8",
-    "dfrbp_1 shift list":        "with dfrbp_1 in step 7",
-    "CI shift list":             "before dfrbp_1 joins CI in step 7",
-}
-
-
-def flop_transient_s(cost: dict) -> float:
-    """Mean of the flip-flop's corner medians, standing for a transient of its grid."""
-    corners = (cost.get("flop") or {}).get("corners")
-    if not corners:
-        raise ReportError(f"{cost.get('kit', 'the kit')}: cost.json has no flip-flop corners")
-    return statistics.mean(corner["transient_median_s"] for corner in corners)
-
-
-def flop_grid_points(cost: dict) -> tuple[int, int]:
-    """Grid points of every checked round and of the final grid, after the measured first-round splits.
-
-    The grid is taken to settle after the rows and columns that the first
-    round asked for.
+    Each point's first search at its first shift starts cold, every later
+    one warm from the previous shift's value, and a held-out search warm
+    from the fitted value, as the measured searches did.
     """
-    grid = cost.get("flop_grid")
-    if not grid:
-        raise ReportError(f"{cost.get('kit', 'the kit')}: cost.json has no flip-flop grid probe")
-    rows = grid["kit_index_1"] + grid["split_index_1"]
-    columns = grid["kit_index_2"] + grid["split_index_2"]
-    return (2 * rows - 1) * (2 * columns - 1), rows * columns
+    swept = CONSTRAINT_POINTS * FLOP_CI_SHIFTS
+    held = HOLDOUT_SHIFTS * (CONSTRAINT_POINTS + CONSTRAINT_TABLES * OFF_GRID_POINTS)
+    cold = [entry["probes"] for entry in record["searches"] if entry["start"] == "cold"]
+    warm = [entry["probes"] for entry in record["searches"] if entry["start"] == "warm"]
+    return Searches(CONSTRAINT_POINTS, swept + held - CONSTRAINT_POINTS, statistics.mean(cold),
+                    statistics.mean(warm), statistics.mean(entry["analysis_s"] for entry in record["probe"]),
+                    float(record["load_median_s"]))
 
 
-def budget_rows(ci_sessions: dict[str, list[dict]], costs: dict[str, dict],
-                steps: dict[str, Step], signoff_cells: dict[str, int], faults_s: float,
-                levers: Levers = Levers()) -> list[tuple[str, float, str]]:
-    """(item, CPU minutes, basis) of the whole locked CI sample on 2 cores."""
+def step8_rows(searches: Searches, steps: dict[str, Step]) -> list[tuple[str, float, float]]:
+    """(setting, CPU minutes, CI wall minutes on 2 cores) of step 8 at CI's measured cores busy."""
+    ci = steps["ci"]
+    busy = ci.cpu_s / ci.wall_s
     rows = []
-
-    # signoff CPU a cell of each configuration, the planted faults apart
-    per_cell = {}
-    for config, cells in signoff_cells.items():
-        step = steps.get(f"signoff {config}")
-        if step is None:
-            raise ReportError(f"no time line for signoff {config}")
-        per_cell[config] = (step.cpu_s - (faults_s if config == "sky130_hd_ci" else 0.0)) / cells
-
-    # built cells, measured, their sweep scaled to the shift list
-    holdout, held_measured = 0.0, 0.0
-    scale = levers.sweep_shifts / CI_SHIFTS
-    for kit, rows_of_kit in ci_sessions.items():
-        for cell in sorted({row["cell"] for row in rows_of_kit}):
-            own = [row for row in rows_of_kit if row["cell"] == cell and stage(row["deck"]) != "holdout"]
-            cpu = sum(row["cpu_s"] * (scale if stage(row["deck"]) == "sweep" else 1.0) for row in own)
-            count = sum(row["transients"] for row in own)
-            rows.append((cell, cpu / 60, f"measured, {count} transients" if scale == 1.0
-                         else f"measured, sweep scaled to {levers.sweep_shifts} shifts"))
-            held_measured += sum(row["cpu_s"] for row in rows_of_kit
-                                 if row["cell"] == cell and stage(row["deck"]) == "holdout")
-    holdout += held_measured
-
-    # dfrbp_1 delay arcs, on the grid its probe measured
-    cost = costs["ihp-sg13g2"]
-    transient = flop_transient_s(cost)
-    checked, final = flop_grid_points(cost)
-    transients = FLOP_ARC_STATES * (2 * checked + final * levers.flop_shifts)
-    rows.append((FLOP, transients * transient / 60,
-                 f"estimate, {transients} transients at {transient * 1000:.0f} ms, {FLOP_ARC_STATES} arc-states, "
-                 f"{checked} grid points at 2 shifts and {final} at {levers.flop_shifts}"))
-    holdout += FLOP_ARC_STATES * HOLDOUT_SHIFTS * (final + HOLDOUT_EXTRA) * transient
-
-    # dfrbp_1 constraint searches
-    searches = CONSTRAINT_POINTS * levers.flop_shifts
-    cold = CONSTRAINT_TABLES if levers.cold_per_table else CONSTRAINT_POINTS
-    probes = cold * PROBES_COLD + (searches - cold) * levers.warm_probes
-    probe = transient * levers.probe_edges / 2
-    rows.append((f"{FLOP} constraints", probes * probe / 60,
-                 f"estimate, {probes} probes at {probe * 1000:.0f} ms, {levers.probe_edges} clock edges each, "
-                 f"{cold} cold searches of {PROBES_COLD} probes and {searches - cold} of {levers.warm_probes}"))
-
-    # holdout, signoff, faults and tests
-    rows.append(("holdout", holdout / 60, f"measured for the built cells ({held_measured / 60:.1f} min), estimate "
-                                          f"for the rest, {HOLDOUT_SHIFTS} shifts on every grid point and "
-                                          f"{HOLDOUT_EXTRA} more points an arc-state"))
-    locked = {"sky130_hd_aged": 5, "sky130_hd_ci": 3, "sg13g2_aged": 3, "sg13g2_ci": 2}
-    signoff = sum(per_cell[config] * locked[config] for config in locked)
-    rows.append(("signoff", signoff / 60, "estimate, measured CPU a cell of each configuration times its locked cells"))
-    rows.append(("planted faults", faults_s / 60,
-                 "measured, wall time of signoff's faults check, whose builds run one job, taken as CPU"))
-    rows.append(("timed paths", (steps["ci-paths"].cpu_s + steps["committed-paths"].cpu_s) / 60,
-                 "measured, the CI sample's libraries as write would make them and the committed libraries; "
-                 "the check of the sample's written libraries reads the same runs from the cache"))
-    rows.append(("pytest", steps["pytest"].cpu_s / 60, "measured"))
+    for name, cpu in (("as measured, one ngspice run a probe", searches.cpu_s()),
+                      ("one ngspice run a search", searches.cpu_s(load_a_search=True))):
+        rows.append((name, cpu / 60, (ci.wall_s + cpu / busy) / 60))
     return rows
 
 
-# ----------------------------------------------------------------------
-# Report
-# ----------------------------------------------------------------------
+def probe_budget_ms(searches: Searches, steps: dict[str, Step]) -> float:
+    """Analysis a probe may take for CI with step 8 to meet the plan, with a model load a search."""
+    ci = steps["ci"]
+    room_s = (CI_GOAL_MIN * 60 - ci.wall_s) * ci.cpu_s / ci.wall_s
+    return 1000 * (room_s - (searches.cold + searches.warm) * searches.load_s) / searches.probes
+
+
+def flop_section(ci_build: Path, build: Path) -> list[str]:
+    """dfrbp_1's grown grid and its measured one-edge transients, full build and CI."""
+    lines = ["### 6.1 dfrbp_1", "",
+             "dfrbp_1's grid rounds run before its sweep. The grids they ended with are listed below, with",
+             "the largest midpoint error of each round as a share of half the arc bound.", "",
+             "| Build | Group | Kit grid | Final grid | Rounds, worst over half the bound |",
+             "|-------|-------|----------|------------|-----------------------------------|"]
+    for label, folder in (("full", build), ("CI", ci_build)):
+        path = folder / "ihp-sg13g2" / "grid.json"
+        if not path.is_file():
+            raise ReportError(f"{path} not found")
+        groups = json.loads(path.read_text()).get(FLOP)
+        if not groups:
+            raise ReportError(f"{path} has no grid of {FLOP}")
+        for name, grid in groups.items():
+            if name == "decks":
+                continue
+            rounds = ", ".join(f"{entry['worst_over_half_bound']:.2f}" for entry in grid["rounds"])
+            lines.append(f"| {label} | {name} | {len(grid['kit_index_1_s'])} by {len(grid['kit_index_2_f'])} | "
+                         f"{len(grid['index_1_s'])} by {len(grid['index_2_f'])} | {rounds} |")
+    lines += ["", "Its sessions in the CI run are summed below by stage. A clock run is two trans, one a Q",
+              "edge, and a clear run one tran, each measuring Q and Q_N. The sweep takes the grid rounds'",
+              "runs at 0 and 200 mV and runs 100 mV alone.", "",
+              "| Stage | Sessions | Transients | Core-minutes | ms a transient |",
+              "|-------|---------:|-----------:|-------------:|---------------:|"]
+    groups = defaultdict(list)
+    for row in session_rows(ci_build, "ihp-sg13g2"):
+        if row["cell"] == FLOP:
+            groups[stage(row["deck"])].append(row)
+    if not groups:
+        raise ReportError(f"{ci_build}: no session of {FLOP}")
+    for name, rows in sorted(groups.items()):
+        transients = sum(row["transients"] for row in rows)
+        cpu = sum(row["cpu_s"] for row in rows)
+        lines.append(f"| {name} | {len(rows)} | {transients} | {cpu / 60:.1f} | {1000 * cpu / transients:.0f} |")
+    return lines + [""]
+
+
+def step8_section(record: dict, steps: dict[str, Step]) -> list[str]:
+    searches = step8_searches(record)
+    rows = step8_rows(searches, steps)
+    lines = ["### 6.2 Step 8 in CI", "",
+             f"The constraint probe deck of step 8 (`cinder-shift constraint-cost`, one clock edge a probe from",
+             f"latches set by `.ic`, options `{record['options']}`, Q at {record['load_ff']:g} fF) was timed at the",
+             "kit's smallest and largest slews, with the model load of an empty deck apart.", "",
+             "| Point | Window (ns) | Probes | Analysis a probe (s) | With the model load (s) |",
+             "|-------|------------:|-------:|---------------------:|------------------------:|"]
+    for entry in record["probe"]:
+        lines.append(f"| {entry['point']} | {entry['window_ns']:.2f} | {entry['probes']} | {entry['analysis_s']:.3f} | "
+                     f"{entry['probe_with_load_s']:.3f} |")
+    lines += ["", f"One setup search at {record['search_point']} ran at 0, 100 and 200 mV, cold and warm from the",
+              "previous shift's value, each probe an ngspice run of its own.", "",
+              "| Shift (mV) | Start | Probes | Cap | CPU (s) | Setup (ps) |",
+              "|-----------:|-------|-------:|----:|--------:|-----------:|"]
+    for entry in record["searches"]:
+        lines.append(f"| {entry['dvth_mv']:g} | {entry['start']} | {entry['probes']} | {entry['cap']} | "
+                     f"{entry['cpu_s']:.1f} | {entry['setup_ps']:.3f} |")
+    measured = steps["ci"]
+    lines += ["", f"Step 8 in CI searches {CONSTRAINT_POINTS} constraint points of {CONSTRAINT_TABLES} tables at "
+              f"{FLOP_CI_SHIFTS} shifts, and holds out {HOLDOUT_SHIFTS} shifts on every point and {OFF_GRID_POINTS} "
+              f"off-grid points a table, {searches.cold + searches.warm} searches. {searches.cold} start cold "
+              f"({searches.cold_probes:.1f} probes, the mean of the cold searches above) and {searches.warm} warm "
+              f"({searches.warm_probes:.1f}), {searches.probes:.0f} probes at {searches.analysis_s:.3f} s of "
+              f"analysis and {searches.load_s:.3f} s of model load. The wall time adds that CPU to the CI run "
+              f"above ({measured.wall_s / 60:.1f} min) at its measured {measured.cpu_s / measured.wall_s:.2f} cores "
+              f"busy.", "",
+              "| Setting | Step 8 CPU (min) | CI wall on 2 cores (min) |",
+              "|---------|-----------------:|-------------------------:|"]
+    lines += [f"| {name} | {cpu:.1f} | {wall:.1f} |" for name, cpu, wall in rows]
+    best = min(wall for _, _, wall in rows)
+    if best > CI_GOAL_MIN:
+        budget = probe_budget_ms(searches, steps)
+        lines += ["", f"Both are over the plan's {CI_GOAL_MIN} minutes. No held-out point is dropped, so the saving "
+                      f"must come from the probe: with one ngspice run a search, CI meets {CI_GOAL_MIN} minutes "
+                      f"only if a probe's analysis takes at most {budget:.0f} ms in place of "
+                      f"{1000 * searches.analysis_s:.0f} ms" + (", which leaves no room at all." if budget <= 0 else
+                      ". The probe window, from the 3 ns reference skew to the failing end, is the part to cut.")]
+    return lines + [""]
+
 
 def run_section() -> list[str]:
     version = ngspice_version().splitlines()
@@ -455,33 +463,6 @@ def cost_section(costs: dict[str, dict]) -> list[str]:
         lines.append(f"| {kit} | {cost['cell']} | {solvers['transients']} | {solvers['klu_cpu_s']:.2f} | "
                      f"{solvers['sparse_cpu_s']:.2f} | {solvers['largest_difference_pct']:.4f} |")
 
-    flops = [(kit, cost["flop"]) for kit, cost in costs.items() if cost.get("flop")]
-    if flops:
-        lines += ["", "The flip-flop transient carries two rising clock edges, at the kit's smallest and largest",
-                  "clock slew and at the smallest and largest load of its clock to Q table, in a window that",
-                  "holds both whole ramps and the settling of Q. The mean of the four corners stands for a",
-                  "transient of the grid in section 6.", "",
-                  "| Kit | Cell | Slew (ps) | Load (fF) | Window (ns) | CPU a transient, runs (s) | Median (s) |",
-                  "|-----|------|----------:|----------:|------------:|---------------------------|-----------:|"]
-        for kit, flop in flops:
-            for corner in flop["corners"]:
-                runs = ", ".join(f"{value:.2f}" for value in corner["transient_s"])
-                lines.append(f"| {kit} | {flop['cell']} | {corner['slew_ps']:g} | {corner['load_ff']:g} | "
-                             f"{corner['window_ns']:.2f} | {runs} | {corner['transient_median_s']:.2f} |")
-
-    grids = [(kit, cost["flop"]["cell"], cost["flop_grid"]) for kit, cost in costs.items() if cost.get("flop_grid")]
-    if grids:
-        lines += ["", "The flip-flop's first grid round was simulated too: clock edge transients at every point,",
-                  "edge midpoint and centre of the kit's clock to Q grid, at 0 and 200 mV, judged as grid.py",
-                  "judges a round. The splits are the rows and columns that round would add.", "",
-                  "| Kit | Cell | Kit grid | Points | Transients | CPU (min) | Rows added | Columns added | "
-                  "Worst over half the bound | At |",
-                  "|-----|------|----------|-------:|-----------:|----------:|-----------:|--------------:|"
-                  "--------------------------:|----|"]
-        for kit, cell, grid in grids:
-            lines.append(f"| {kit} | {cell} | {grid['kit_index_1']} by {grid['kit_index_2']} | {grid['points']} | "
-                         f"{grid['transients']} | {grid['cpu_s'] / 60:.1f} | {grid['split_index_1']} | "
-                         f"{grid['split_index_2']} | {grid['worst_over_half_bound']:.2f} | {grid['at']} |")
     return lines + [""]
 
 
@@ -549,24 +530,8 @@ def options_section(reports: list[Path], candidates: list[Path], kits: list[str]
     return lines + [""]
 
 
-def lever_totals(budget_inputs: tuple) -> list[tuple[str, str, float]]:
-    """(lever, what it does, total CPU minutes) with each lever added to those before it."""
-    return [(name, text, sum(minutes for _, minutes, _ in budget_rows(*budget_inputs, levers=levers)))
-            for name, text, levers in LEVERS]
-
-
-def chosen_estimate(baseline: float, totals: list[tuple[str, str, float]]) -> tuple[float, list[str]]:
-    """The estimate with the fewest levers that bring it under CI's CPU limit, and those levers."""
-    if baseline <= CI_CPU_LIMIT_MIN:
-        return baseline, []
-    for count, (_, _, total) in enumerate(totals, 1):
-        if total <= CI_CPU_LIMIT_MIN:
-            return total, [name for name, _, _ in totals[:count]]
-    return totals[-1][2], [name for name, _, _ in totals]
-
-
-def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, float, str]],
-               totals: list[tuple[str, str, float]]) -> list[str]:
+def ci_section(steps: dict[str, Step], ci_build: Path, build: Path, record: dict) -> list[str]:
+    ci = steps["ci"]
     lines = ["## 6. CI on 2 cores", "",
              f"`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit {commit(ci_build.parent.parent)}, "
              "pinned to two cores, with an empty HOME.",
@@ -574,6 +539,9 @@ def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, f
              "| Step | Wall (min) | CPU (min) |", "|------|-----------:|----------:|"]
     for step in steps.values():
         lines.append(f"| {step.name} | {step.wall_s / 60:.1f} | {step.cpu_s / 60:.1f} |")
+    verdict = "within" if ci.wall_s <= CI_GOAL_MIN * 60 else "over"
+    lines += ["", f"The run took {ci.wall_s / 60:.1f} minutes, {verdict} the plan's {CI_GOAL_MIN} minutes and "
+                  f"{'within' if ci.wall_s <= CI_LIMIT_MIN * 60 else 'over'} the limit of {CI_LIMIT_MIN}."]
 
     lines += ["", "The CI sample's sessions in that run are summed below by cell and stage.", "",
               "| Kit | Cell | Stage | Sessions | Transients | Core-minutes |",
@@ -585,37 +553,10 @@ def ci_section(steps: dict[str, Step], ci_build: Path, budget: list[tuple[str, f
         for (cell, name), rows in sorted(groups.items()):
             lines.append(f"| {kit} | {cell} | {name} | {len(rows)} | {sum(row['transients'] for row in rows)} | "
                          f"{sum(row['cpu_s'] for row in rows) / 60:.1f} |")
-
-    baseline = sum(minutes for _, minutes, _ in budget)
-    lines += ["", "The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on",
-              "sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in",
-              "the run above. dfrbp_1 is estimated from the mean of its four measured",
-              "clock edge transients on the grid that its probe asked for (both in section 2). A cold",
-              "constraint search takes 13 probes and a warm one 9, the most that the architecture, section 9,",
-              "records for dfrbp_1.", "",
-              "| Item | CPU (min) | Basis |", "|------|----------:|-------|"]
-    for item, minutes, basis in budget:
-        lines.append(f"| {item} | {minutes:.1f} | {basis} |")
-    lines.append(f"| total | {baseline:.1f} | against {CI_CPU_LIMIT_MIN} CPU-minutes, {CI_LIMIT_MIN} minutes "
-                 f"on 2 cores |")
-
-    estimate, chosen = chosen_estimate(baseline, totals)
-    if baseline > CI_CPU_LIMIT_MIN:
-        lines += ["", "The total is over the limit, so the levers below are costed, each added to those above it.",
-                  "None of them drops a cell, a grid point or a held-out point.", "",
-                  "| Lever | What it does | Total with it (CPU min) |", "|-------|--------------|------------------------:|"]
-        lines += [f"| {name} | {text} | {total:.1f} |" for name, text, total in totals]
-        if estimate <= CI_CPU_LIMIT_MIN:
-            named = chosen[0] if len(chosen) == 1 else f"{', '.join(chosen[:-1])} and {chosen[-1]}"
-            steps = list(dict.fromkeys(LEVER_STEPS[name] for name in chosen))
-            when = steps[0] if len(steps) == 1 else f"{', '.join(steps[:-1])} and {steps[-1]}"
-            lines += ["", f"With {named}, the estimate is {estimate:.1f} CPU-minutes, under the limit. None of "
-                          f"these levers is built yet. They are to be built {when}, and the budget is measured "
-                          "again on 2 cores there."]
-        else:
-            lines += ["", f"Even with every lever above the estimate is {estimate:.1f} CPU-minutes, over the "
-                          "limit, so CI on 2 cores does not fit the whole locked sample yet."]
-    return lines + [""]
+    lines.append("")
+    lines += flop_section(ci_build, build)
+    lines += step8_section(record, steps)
+    return lines
 
 
 def summary_section(costs: dict[str, dict], steps: dict[str, Step], estimate: float) -> list[str]:
@@ -634,30 +575,22 @@ def summary_section(costs: dict[str, dict], steps: dict[str, Step], estimate: fl
     return lines + [""]
 
 
-SIGNOFF_BUILDS = {"sky130_hd_aged": ("full", "sky130A"), "sky130_hd_ci": ("ci", "sky130A"),
-                  "sg13g2_aged": ("full", "ihp-sg13g2"), "sg13g2_ci": ("ci", "ihp-sg13g2")}
+def clock_edge_lines(build: Path) -> list[str]:
+    """The clock edge deck study of the flip-flop, from its record."""
+    from .clock_edge import STUDY_FILE, clock_edge_section
 
-
-def faults_seconds(ci_build: Path) -> float:
-    """Wall time of signoff's faults check in the CI run of ci_build."""
-    path = ci_build.parent / "signoff" / "sky130_hd_ci" / "report.json"
-    try:
-        return float(json.loads(path.read_text())["checks"]["faults"]["seconds"])
-    except (OSError, KeyError, TypeError, ValueError, json.JSONDecodeError):
-        raise ReportError(f"{path} gives no time of the faults check") from None
+    path = build / "ihp-sg13g2" / STUDY_FILE
+    if not path.is_file():
+        raise ReportError(f"{path} not found; run make cost first")
+    return clock_edge_section(json.loads(path.read_text()), "5.1") + [""]
 
 
 def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path, ci_build: Path, out: Path,
                  candidates: list[Path] = (), build_logs: list[Path] = ()) -> None:
     costs = {kit: cost_record(build, kit) for kit in kits}
     steps = timed_steps(ci_log)
-    ci_sessions = {kit: session_rows(ci_build, kit) for kit in kits}
-    signoff_cells = {config: len(arc_states(build if which == "full" else ci_build, kit))
-                     for config, (which, kit) in SIGNOFF_BUILDS.items()}
-    budget_inputs = (ci_sessions, costs, steps, signoff_cells, faults_seconds(ci_build))
-    budget = budget_rows(*budget_inputs)
-    totals = lever_totals(budget_inputs)
-    estimate, _ = chosen_estimate(sum(minutes for _, minutes, _ in budget), totals)
+    record = constraint_record(build, "ihp-sg13g2")
+    estimate = min(wall for _, _, wall in step8_rows(step8_searches(record), steps))
     lines = ["# cinder-shift performance", "",
              "<!-- Generated by `cinder-shift performance`; do not edit. -->", ""]
     lines += run_section()
@@ -665,7 +598,8 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path
     lines += summary_section(costs, steps, estimate)
     lines += sessions_section(build, kits)
     lines += options_section(reports, list(candidates), kits)
-    lines += ci_section(steps, ci_build, budget, totals)
+    lines += clock_edge_lines(build)
+    lines += ci_section(steps, ci_build, build, record)
     if build_logs:
         lines += builds_section(list(build_logs))
     out.parent.mkdir(parents=True, exist_ok=True)
