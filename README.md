@@ -35,9 +35,12 @@ The stages can also be run one at a time.
     cinder-shift waveform-study --report reports/waveform.md
     cinder-shift disable-study --kit sky130A --cell ebufn_2
     cinder-shift three-state-check --kit sky130A lib/sky130_hd_aged_tt_155mV.lib
+    cinder-shift clock-edge-study --kit ihp-sg13g2 --cell dfrbp_1
+    cinder-shift constraint-cost --kit ihp-sg13g2 --cell dfrbp_1
 
 The full build characterises inv_8, a21oi_1, mux2_1, fa_1 and ebufn_2 of sky130_fd_sc_hd and
-nand3_1 and xor2_1 of sg13g2_stdcell (cells/). Every side state of every arc is simulated and fitted,
+nand3_1, xor2_1 and dfrbp_1 of sg13g2_stdcell (cells/). A line of a cell list may give the
+cell's own shift range after its name, which must run from 0 V to the kit's largest shift. Every side state of every arc is simulated and fitted,
 and each of a written timing group's four tables holds, at each point and shift, the largest
 value over the group's side states, taken table by table after each state's fit is evaluated.
 A group's transition can therefore come from another state than its delay, as OpenSTA would
@@ -158,6 +161,31 @@ rise_capacitance and fall_capacitance. OpenSTA adds that capacitance to the load
 that Z drives, so every deck of a Z group hangs the index point less Z's own rise or fall
 capacitance, and the kit's index_2, which counts the kit's own 2.75 fF, is moved by the
 difference to the measured 4.1 fF, so that the loads simulated are the kit's 0.5 to 125.4 fF.
+A flip-flop (dfrbp_1, ff (IQ,IQN) with next_state "D", clocked_on "CLK" and clear "!RESET_B")
+gets the kit's four delay groups and its ff group, and CLK keeps clock : true. Q and Q_N from CLK
+are rising_edge and non_unate, RESET_B to Q is clear (cell_fall and fall_transition) and RESET_B
+to Q_N is preset (cell_rise and rise_transition). Each tran carries one edge of CLK or RESET_B
+from a stored state, which `.ic` sets at the operating point on the two latch nodes that
+kits/ihp-sg13g2.toml names ([latches]): the slave node holds the state, and the master node
+holds it while CLK is high and follows D while CLK is low. A clock tran starts D at the level of
+the other output edge and moves it 1 ns before the clock crosses its threshold, at the kit's
+smallest slew. A clear tran starts from Q = 1 under each of the four levels of CLK and D, and
+its tables are the largest over them. Q and Q_N switch in the same tran and both carry the
+point's load, so one tran gives both outputs' tables, and the Q_N groups keep the Q groups'
+index through the grid rounds. Each input's capacitance comes from runs of its own that drive
+it alone, in every level of the other inputs and stored state. These decks leave klu off,
+because with klu the `.ic` operating point printed "Dynamic gmin stepping failed", and a reset
+sets the latch levels, so the trans of a loop are grouped by them. `cinder-shift
+clock-edge-study` shows the D lead, compares the one-edge deck with a two-edge deck at the kit's
+four corner points, and compares trtol 0.15, 1 and 7 (performance report, section 5.1).
+`cinder-shift constraint-cost` times the constraint probe deck and a warm setup search, for the
+estimate of step 8 in CI. The setup, hold, recovery, removal and min_pulse_width groups are not
+built yet, and each stands on signoff/pending as a cinder:constraints row.
+
+The sweep takes the runs that the last grid rounds made at 0 V and the largest shift at points
+of the final index, so it runs those points at the other shifts alone. The values are the same
+as a run of the sweep's own, because every tran starts from its own operating point.
+
 `cinder-shift three-state-check` runs its own deck on a written library, with Z held through
 a zero-volt source and the crossing found in Python, and compares one 0-to-Z and one 1-to-Z
 disable delay, one enable and one A to Z delay with the tables, within 5% or 2 ps. In the same
