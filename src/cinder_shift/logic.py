@@ -493,6 +493,8 @@ class FlipFlop:
         if set(ff) - {"names", "next_state", "clocked_on", "clear", "preset"}:
             raise ValueError(f"{where}: ff attributes {sorted(set(ff) - {'names', 'next_state', 'clocked_on', 'clear', 'preset'})} "
                              f"are not ones this method measures")
+        if not str(ff.get("next_state") or "").strip():
+            raise ValueError(f"{where}: the ff group gives no next_state")
         return cls(names[0], names[1], clock, parse(str(ff["next_state"])), controls["clear"], controls["preset"])
 
     @property
@@ -621,12 +623,12 @@ class TimingGroup:
     when:         str | None
     sdf_cond:     str | None
     members:      tuple[tuple[str, int], ...]       # (arc name, side state index)
-    drives:       tuple[tuple[str, ...], ...] = ()  # edges each member drives, empty for both
+    drives:       tuple[tuple[str, ...], ...] = ()  # edges each member drives, empty for its type's own
     timing_type:  str = COMBINATIONAL
 
     @property
     def member_edges(self) -> list[tuple[str, ...]]:
-        return list(self.drives) if self.drives else [BOTH_EDGES] * len(self.members)
+        return list(self.drives) if self.drives else [output_edges(self.timing_type)] * len(self.members)
 
     @property
     def name(self) -> str:
