@@ -6,7 +6,8 @@ import argparse
 
 import pytest
 
-from cinder_shift.cli import MAX_DVTH_V, UsageError, kit_for_output, main, parse_range, parse_shift, read_cells
+from cinder_shift.cli import (MAX_DVTH_V, UsageError, kit_for_output, main, parse_range, parse_shift, read_cell_shifts,
+                              read_cells)
 
 # ----------------------------------------------------------------------
 # Shifts
@@ -94,6 +95,31 @@ def test_cell_list_skips_comments(tmp_path):
     path.write_text("# sky130 sample\n\ninv_8\n  nand3_1   # three inputs\n\n")
 
     assert read_cells(path) == ["inv_8", "nand3_1"]
+
+
+def test_cell_list_line_with_its_own_shift_range(tmp_path):
+    path = tmp_path / "cells.txt"
+    path.write_text("inv_8\ndfrbp_1 0:0.200:0.050   # own shifts\n")
+
+    assert read_cell_shifts(path) == {"inv_8": None, "dfrbp_1": [0.0, 0.05, 0.1, 0.15, 0.2]}
+    assert read_cells(path) == ["inv_8", "dfrbp_1"]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("inv_8\ndfrbp_1\ninv_8\n",                  "inv_8 is listed twice"),
+    ("dfrbp_1 0:0.2:0.1\ndfrbp_1 0:0.2:0.05\n",   "dfrbp_1 is listed twice"),
+    ("dfrbp_1 0:0.200\n",                         "not START:STOP:STEP"),
+    ("dfrbp_1 0:0.200:0.015\n",                   "does not divide"),
+    ("dfrbp_1 0:0.250:0.050\n",                   "past 0.200 V"),
+    ("dfrbp_1 0:0.200:0.050 0.100\n",             "at most one shift range"),
+    ("dfrbp_1 inv_8 nand3_1\n",                   "at most one shift range"),
+])
+def test_cell_list_line_refused(tmp_path, text, words):
+    path = tmp_path / "cells.txt"
+    path.write_text(text)
+
+    with pytest.raises(UsageError, match=words):
+        read_cell_shifts(path)
 
 
 # ----------------------------------------------------------------------
