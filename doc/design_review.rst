@@ -11,8 +11,8 @@ This table holds the findings of the design review held before design work (R1 t
 cases raised against step 1 (C1 to C4), the findings of the second review of the plan (R14 to
 R18), those of step 4 (S1 to S7), those of the third review of the plan (R19 to R25) and those of
 steps 4a and 4b (S8 to S12), the repeated-input case of the second review (C5), those of
-step 5 (S13 to S15), those of the fourth review of the plan (R26 to R30) and those of steps 5a
-and 6 (S16 to S24), with how each is handled and what covers it. Step numbers
+step 5 (S13 to S15), those of the fourth review of the plan (R26 to R30) and those of steps 5a,
+6 and 7 (S16 to S30), with how each is handled and what covers it. Step numbers
 refer to the build order in the cinder-shift architecture, section 16.
 
 2. Design review
@@ -414,9 +414,12 @@ and 7, and R25 to the budgets of step 2.
      - The constraint-search savings were counted at figures the plan's own measurements
        contradict
      - high
-     - Not built. Step 7 measures a warm search at 100 mV steps and one probe of the constraint
-       deck, and the budget counts the held-out searches.
-     - Not covered yet (step 7)
+     - `cinder-shift constraint-cost` times the constraint probe deck of step 8 at the kit's
+       smallest and largest slews and one setup search at 0, 100 and 200 mV, cold and warm. The
+       estimate of step 8 in the performance report, section 6.2, counts the measured probe,
+       model load and probe counts over every swept and held-out search, in CI wall minutes.
+     - make cost (build/ihp-sg13g2/constraint_cost.json) and
+       tests/test_performance.py::test_step8_against_a_hand_calculation
    * - R22
      - holdout.json's keys do not change when the combining rule does
      - medium
@@ -429,9 +432,10 @@ and 7, and R25 to the budgets of step 2.
    * - R23
      - dfrbp_1's delay-arc cost assumed a grid that barely grows
      - medium
-     - Not built. Step 7 runs dfrbp_1's grid rounds first and costs its arcs from the grid they
-       end with.
-     - Not covered yet (step 7)
+     - dfrbp_1's grid rounds run before its sweep like every cell's, and the performance report,
+       section 6.1, gives the grids they end with and the CI run's measured sessions of each
+       stage.
+     - the CI run of the performance report, section 6
    * - R24
      - The table-by-table rule meets groups whose states each drive one output edge
      - low
@@ -609,8 +613,8 @@ libraries as write would make them (reports/paths.md).
 
 The fourth review of the plan, after step 5, changed sections 8, 9.1, 9.2, 11, 13, 14 and 16
 of the architecture for the input edge (step 5a) and for step 8's constraint searches, and
-raised the findings below. R26 belongs to step 8 and is not built yet. R27 to R30 belong to
-step 5a.
+raised the findings below. R26 belongs to step 8, and its search was built in step 7 to time
+it. R27 to R30 belong to step 5a.
 
 .. list-table::
    :header-rows: 1
@@ -628,8 +632,11 @@ step 5a.
        kept twice), a failing probe without a switch counts as failing, removal and
        min_pulse_width are bisected, and the probe cap allows bisection of the whole window to
        0.2 ps.
-     - Not covered yet. Step 8 brings the search and its test on a convex curve whose failing
-       side never switches
+     - constraint.search, built in step 7 to time it, with
+       tests/test_constraint.py::test_cold_search_finds_the_limit_within_the_bracket_and_the_cap,
+       tests/test_constraint.py::test_warm_and_cold_starts_reach_the_same_value and
+       tests/test_constraint.py::test_cap_allows_bisection_of_the_whole_window. The searches of
+       the written tables are step 8's
    * - R27
      - The waveform file cannot be both signoff's include and the generator's record, and the
        normalised points copied into a Liberty header would declare another edge
@@ -849,3 +856,92 @@ came nearest the kit's disable tables of the five studied (median 5.4 ps over bo
      - tests/test_three_state.py::test_ebufn_enable_and_disable_arcs,
        tests/test_three_state.py::test_written_disable_cell_rise_is_the_0_to_z_run
 
+
+13. Findings of step 7
+======================
+
+The findings below came from building dfrbp_1's delay arcs on 2026-12-21: a probe library of
+dfrbp_1 (made-up values) read by signoff, `cinder-shift clock-edge-study` (performance report,
+section 5.1), `cinder-shift constraint-cost` (section 6.2), dfrbp_1 swept alone at 0, 100 and
+200 mV under /tmp, the full build and the CI sample. signoff's re-simulation hangs the point's
+load on both outputs, starts from a DC point with a clear or a first clock edge, and takes a
+clear or preset delay from the slowest of the four levels of CLK and D, which is what the decks
+measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - S25
+     - With klu, the operating point of a latch set by ``.ic`` prints "Dynamic gmin stepping
+       failed"
+     - medium
+     - A probe deck with ``.ic`` on dfrbp_1's slave node (net5) alone printed the warning at
+       every operating point with klu and none with the default solver, and the trouble filter
+       rejects it. The flip-flop decks leave klu off (deck.CLOCK_EDGE_OPTIONS, applied by
+       sessions.deck_options to a cell with an ff group), as the path decks do, and set both
+       latches consistently.
+     - tests/test_flop_arcs.py and tests/test_constraint.py::test_deck_options_leave_klu_off
+   * - S26
+     - With CLK high, the slave node alone does not set the stored state
+     - high
+     - ``.ic`` on net5 = 1.2 V with CLK = 1 and D = 0 left Q at 0 after the operating point,
+       because the transparent slave follows the master, which held 0. kits/ihp-sg13g2.toml
+       names both latch nodes ([latches]), and logic.FlipFlop.latch_levels gives the master the
+       stored level while CLK is high and D's level while it is low. A Q that is not at its
+       stored level before the edge fails the deck's settle check.
+     - tests/test_flop_arcs.py (latch levels of every case, and the verdicts at the smallest and
+       largest slew)
+   * - S27
+     - A reset costs as much as a short tran
+     - medium
+     - The ``.ic`` levels are parameters, and a reset sets them. On dfrbp_1 a reset took 0.1 to
+       0.2 s of CPU (the clock edge study and a deck of 40 input charge trans) against about
+       0.3 s for a tran at the smallest slew and load. deck.block_lines groups each loop's trans by their latch
+       levels, a reset each group.
+     - tests/test_flop_arcs.py (one reset per latch level group)
+   * - S28
+     - D held from the operating point is not D set long before the clock
+     - medium
+     - Two master latch nodes (net7 and net9) float while CLK is low, and their operating point
+       values differ from those a D edge leaves. D held from time zero gave clock to Q up to
+       0.87 ps off the value of any lead from 0.5 to 2 ns. A clock tran moves D 1 ns before the
+       clock crosses its threshold (deck.CLOCK_DATA_LEAD_S), from which every longer lead stays
+       within 0.1 ps at the smallest and largest clock slew, and the one-edge deck then agrees
+       with the two-edge deck of flop.py within 0.051% at the kit's four corner points.
+     - tests/test_clock_edge.py on tests/cases/clock_edge/corners.txt (clock edge study,
+       performance report, section 5.1)
+   * - S29
+     - Q and Q_N switch in the same tran, and measuring each group alone doubles dfrbp_1's cost
+     - medium
+     - The Q_N groups follow the Q groups of the same related pin (cells.lead_groups): their
+       runs measure both outputs (deck.partner_runs), the grid rounds split both groups where
+       either misses, and holdout holds out both groups' points in the same trans.
+     - tests/test_flop_arcs.py (partner keys and the clear deck measuring both outputs)
+   * - S30
+     - The sweep ran again the points that the last grid rounds had run at 0 V and the largest
+       shift
+     - medium
+     - The sweep takes those results from the grid rounds (GroupGrid.simulated) and runs the
+       points at the other shifts alone, the charge point of a cell at every shift. The values
+       are the same as runs of its own, because every tran starts from its own operating point.
+       dfrbp_1 swept alone at 0, 100 and 200 mV gave the same sweep.json tables with and without
+       it, to the last digit. The sweep command, its grid rounds read from the cache, took 3.8
+       CPU-minutes, against 9.1 for the sweep stage without it.
+     - tests/test_flop_arcs.py (a sweep with the rounds' runs equal to one without)
+   * - S31
+     - A looser trtol on the clock edge deck misses a quarter of the bound on transitions
+     - low
+     - The clock edge study ran the one-edge deck at trtol 0.15, 1 and 7 at the kit's four corner
+       points, at 0 and 200 mV, on the clock and clear trans. Delays moved by at most 0.08 of the
+       arc bound at trtol 1 and 0.18 at trtol 7, but transitions at 1 fF, on the 2 ps floor of
+       the bound, moved by up to 0.31 and 1.56 of it. The rule keeps the loosest setting within a
+       quarter of the bound, so the deck keeps trtol 0.15, and the 25 to 50% less CPU a tran of
+       the looser settings is not taken.
+     - clock_edge.choose_trtol and its tests in tests/test_clock_edge.py (performance report,
+       section 5.1.3)
