@@ -461,6 +461,20 @@ def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Th
     return lines
 
 
+def charge_lines(pin: str, run: DelayRun, number: int, rising: bool, times: EdgeTimeline, thresholds: Thresholds,
+                 vdd_v: float, fields: dict) -> list[str]:
+    """Charge of a driven pin over the swing within its window, and the end of the tran."""
+    edge = "rise" if rising else "fall"
+    label = f"{number}{edge[0]}"
+    window_s = thresholds.charge_window_s(run.slew_s, rising) + CHARGE_AFTER_S
+    swing_v = vdd_v * thresholds.share_after_s(run.slew_s, rising, window_s)
+    return [
+        f"meas tran q{label} integ i(vin_{pin}) from={times.start_s:.6e} to={times.start_s + window_s:.6e}",
+        result_echo(kind="charge", edge=edge, first=f"$&q{label}", second=f"{swing_v:.6g}", **fields),
+        "destroy all",
+    ]
+
+
 def driver_off_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thresholds,
                      vdd_v: float) -> list[str]:
     """An output driven by the input edge with its driver off, charge only."""
@@ -473,15 +487,7 @@ def driver_off_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Thr
         times = edge_timeline(run, thresholds, rising)
         lines += source_lines(plan.inputs, arc.output, levels, run.slew_s, times, rising, thresholds, vdd_v)
         lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
-        edge = "rise" if rising else "fall"
-        label = f"{number}{edge[0]}"
-        window_s = thresholds.charge_window_s(run.slew_s, rising) + CHARGE_AFTER_S
-        swing_v = vdd_v * thresholds.share_after_s(run.slew_s, rising, window_s)
-        lines += [
-            f"meas tran q{label} integ i(vin_{pin}) from={times.start_s:.6e} to={times.start_s + window_s:.6e}",
-            result_echo(kind="charge", edge=edge, first=f"$&q{label}", second=f"{swing_v:.6g}", **fields),
-            "destroy all",
-        ]
+        lines += charge_lines(pin, run, number, rising, times, thresholds, vdd_v, fields)
     return lines
 
 
@@ -628,15 +634,7 @@ def input_charge_trans(plan: DeckPlan, run: DelayRun, number: int, thresholds: T
         for output in plan.outputs:
             lines.append(f"alter cload_{node(output)} = {run.load_f:.6e}")
         lines.append(f"tran {times.step_s / 10:.6e} {times.stop_s:.6e} 0 {times.step_s:.6e}")
-        edge = "rise" if rising else "fall"
-        label = f"{number}{edge[0]}"
-        window_s = thresholds.charge_window_s(run.slew_s, rising) + CHARGE_AFTER_S
-        swing_v = vdd_v * thresholds.share_after_s(run.slew_s, rising, window_s)
-        lines += [
-            f"meas tran q{label} integ i(vin_{pin}) from={times.start_s:.6e} to={times.start_s + window_s:.6e}",
-            result_echo(kind="charge", edge=edge, first=f"$&q{label}", second=f"{swing_v:.6g}", **fields),
-            "destroy all",
-        ]
+        lines += charge_lines(pin, run, number, rising, times, thresholds, vdd_v, fields)
         start = {**levels, arc.related_pin: 0 if rising else 1}
         trans.append(Tran(stored_latches(plan, start, stored), tuple(lines)))
     return trans
