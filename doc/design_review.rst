@@ -931,7 +931,8 @@ measure.
        points at the other shifts alone, the charge point of a cell at every shift. The values
        are the same as runs of its own, because every tran starts from its own operating point.
        dfrbp_1 swept alone at 0, 100 and 200 mV gave the same sweep.json tables with and without
-       it, to the last digit. The sweep command, its grid rounds read from the cache, took 3.8
+       it, to the last digit, and so did the full build's 224,280 sky130 table values against the
+       build before it. The sweep command, its grid rounds read from the cache, took 3.8
        CPU-minutes, against 9.1 for the sweep stage without it.
      - tests/test_flop_arcs.py (a sweep with the rounds' runs equal to one without)
    * - S31
