@@ -10,7 +10,7 @@ import pytest
 
 from cinder_shift import clock_edge
 from cinder_shift.cells import prepare_cell
-from cinder_shift.clock_edge import (BOUND_SHARE, LEAD_LIMIT_S, TWO_EDGE_SHARE, StudyError, choose_trtol,
+from cinder_shift.clock_edge import (BOUND_SHARE, LEAD_LIMIT_S, TWO_EDGE_SHARE, StudyError, choose_setting,
                                      data_lead_trans, least_lead, read_fixture, two_edge_share)
 from cinder_shift.deck import Thresholds, edge_timeline, flop_trans, render_arc_deck
 from cinder_shift.kit import load_kit
@@ -135,39 +135,39 @@ ORDERS = [[0.15, 1.0, 7.0], [7.0, 1.0, 0.15]]
 @pytest.mark.parametrize("order", ORDERS)
 def test_rule_keeps_the_loosest_setting_just_inside_a_quarter_of_the_bound(order):
     inside = 0.99 * BOUND_SHARE
-    assert choose_trtol(settings({1.0: (0.0, 0.0), 7.0: (-inside * 5, inside * 2)}, order)) == 7.0
+    assert choose_setting(settings({1.0: (0.0, 0.0), 7.0: (-inside * 5, inside * 2)}, order), 0.15) == 7.0
 
 
 @pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("past", [(1.01 * BOUND_SHARE * 5, 0.0), (0.0, -1.01 * BOUND_SHARE * 2)])
 def test_rule_drops_a_setting_just_past_a_quarter_of_the_bound(order, past):
     inside = 0.99 * BOUND_SHARE
-    assert choose_trtol(settings({1.0: (inside * 5, inside * 2), 7.0: past}, order)) == 1.0
+    assert choose_setting(settings({1.0: (inside * 5, inside * 2), 7.0: past}, order), 0.15) == 1.0
 
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_rule_keeps_the_reference_when_both_looser_settings_miss(order):
     past = 1.01 * BOUND_SHARE
-    assert choose_trtol(settings({1.0: (past * 5, 0.0), 7.0: (0.0, past * 2)}, order)) == 0.15
+    assert choose_setting(settings({1.0: (past * 5, 0.0), 7.0: (0.0, past * 2)}, order), 0.15) == 0.15
 
 
 @pytest.mark.parametrize("order", ORDERS)
 def test_rule_judges_each_setting_alone(order):
     past = 1.01 * BOUND_SHARE
-    assert choose_trtol(settings({1.0: (past * 5, 0.0), 7.0: (0.0, 0.0)}, order)) == 7.0
+    assert choose_setting(settings({1.0: (past * 5, 0.0), 7.0: (0.0, 0.0)}, order), 0.15) == 7.0
 
 
 def test_rule_fails_on_missing_or_broken_values():
     values = settings({1.0: (0.0, 0.0), 7.0: (0.0, 0.0)}, [0.15, 1.0, 7.0])
     del values[7.0][KEY_FAST]
     with pytest.raises(StudyError, match="different values"):
-        choose_trtol(values)
+        choose_setting(values, 0.15)
     values = settings({1.0: (0.0, 0.0), 7.0: (0.0, 0.0)}, [0.15, 1.0, 7.0])
     values[1.0][KEY_SLOW] = math.nan
     with pytest.raises(StudyError, match="finite"):
-        choose_trtol(values)
+        choose_setting(values, 0.15)
     with pytest.raises(StudyError, match="reference"):
-        choose_trtol(settings({1.0: (0.0, 0.0), 7.0: (0.0, 0.0)}, [1.0, 7.0]))
+        choose_setting(settings({1.0: (0.0, 0.0), 7.0: (0.0, 0.0)}, [1.0, 7.0]), 0.15)
 
 
 # ----------------------------------------------------------------------

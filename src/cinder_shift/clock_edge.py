@@ -41,8 +41,10 @@ LEAD_LIMIT_S     = 0.1e-12      # a lead is long enough once both Q edges stay t
 TWO_EDGE_SHARE   = 0.005        # one-edge against two-edge clock to Q
 CORNER_TAG       = "CORNER"
 
-REFERENCE_TRTOL  = 0.15         # the clock edge deck's trtol the study was made against
-TRTOLS           = (0.15, 1.0, 7.0)
+# Each setting is compared with the deck's options before the study, one
+# option changed at a time.
+REFERENCE_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+SETTINGS          = {"trtol": (0.15, 1.0, 7.0), "chgtol": (1e-16, 1e-15)}
 TRTOL_SHIFTS_V   = (0.0, 0.200)
 BOUND_SHARE      = 0.25         # largest change from the reference, as a share of the arc bound
 CPU_REPEATS      = 3
@@ -87,11 +89,18 @@ def lead_group(job: CellJob, timing_type: str) -> ArcGroup:
     return found[0]
 
 
-def trtol_options(trtol: float) -> str:
-    """The clock edge deck's options at another trtol."""
-    words = [f"trtol={trtol:g}" if word.startswith("trtol=") else word
-             for word in clock_edge_options(OPTIONS).split()]
-    return " ".join(words)
+def reference_value(option: str) -> float:
+    found = [word.split("=", 1)[1] for word in REFERENCE_OPTIONS.split() if word.startswith(f"{option}=")]
+    if len(found) != 1:
+        raise StudyError(f"the reference options {REFERENCE_OPTIONS!r} do not set {option} once")
+    return float(found[0])
+
+
+def setting_options(option: str, value: float) -> str:
+    """The reference options with one option at another value."""
+    reference_value(option)
+    return " ".join(f"{option}={value:g}" if word.startswith(f"{option}=") else word
+                    for word in REFERENCE_OPTIONS.split())
 
 
 def corner_plan(job: CellJob, group: ArcGroup, corner: Corner, shifts_v: Sequence[float], name: str,
@@ -428,13 +437,13 @@ def bound_shares(values: Mapping[tuple, float], reference: Mapping[tuple, float]
     return dict(zip(keys, shares.tolist()))
 
 
-def choose_trtol(values: Mapping[float, Mapping[tuple, float]], reference_trtol: float = REFERENCE_TRTOL,
-                 limit: float = BOUND_SHARE) -> float:
-    """The loosest trtol whose every value stays within limit of the arc bound of the reference's."""
-    if reference_trtol not in values:
-        raise StudyError(f"no values at the reference trtol {reference_trtol:g}")
-    passing = [trtol for trtol, found in values.items()
-               if max(bound_shares(found, values[reference_trtol]).values(), default=0.0) <= limit]
+def choose_setting(values: Mapping[float, Mapping[tuple, float]], reference: float,
+                   limit: float = BOUND_SHARE) -> float:
+    """The loosest setting whose every value stays within limit of the arc bound of the reference's."""
+    if reference not in values:
+        raise StudyError(f"no values at the reference setting {reference:g}")
+    passing = [setting for setting, found in values.items()
+               if max(bound_shares(found, values[reference]).values(), default=0.0) <= limit]
     return max(passing)
 
 
@@ -447,8 +456,9 @@ def compared_values(results: Sequence[Result], thresholds: Thresholds) -> dict[t
     return found
 
 
-def trtol_study(job: CellJob, groups: Sequence[ArcGroup], folder: Path, jobs: int) -> dict:
-    """The one-edge deck at each trtol at the four corners, with its CPU a tran."""
+def setting_study(job: CellJob, groups: Sequence[ArcGroup], folder: Path, jobs: int, option: str) -> dict:
+    """The one-edge deck at each setting of one option at the four corners, with its CPU a tran."""
+    settings, reference = SETTINGS[option], reference_value(option)
     kit = job.kit
     thresholds = Thresholds.from_kit(kit)
     outputs = {arc.name: arc.output for group in job.groups for arc in group.arcs}
@@ -471,39 +481,39 @@ def trtol_study(job: CellJob, groups: Sequence[ArcGroup], folder: Path, jobs: in
     for group in groups:
         for corner in group_corners(group):
             for repeat in range(CPU_REPEATS):
-                for trtol in TRTOLS:
-                    name = f"trtol_{group.name}_{corner.name}_{trtol:g}"
-                    plan = corner_plan(job, group, corner, TRTOL_SHIFTS_V, name, trtol_options(trtol))
-                    place = folder / "trtol" / f"{name}_{repeat}"
+                for setting in settings:
+                    name = f"{option}_{group.name}_{corner.name}_{setting:g}"
+                    plan = corner_plan(job, group, corner, TRTOL_SHIFTS_V, name, setting_options(option, setting))
+                    place = folder / option / f"{name}_{repeat}"
                     work.append(lambda plan=plan, place=place: run_plan(job, plan, place))
-                    keys.append((group.name, corner, "deck", trtol, repeat))
+                    keys.append((group.name, corner, "deck", setting, repeat))
                 plan = corner_plan(job, group, corner, TRTOL_SHIFTS_V, f"cost_{group.name}_{corner.name}",
-                                   trtol_options(REFERENCE_TRTOL))
+                                   setting_options(option, reference))
                 for label, trans_of in (("latches", latches_only), ("empty", nothing)):
-                    place = folder / "trtol" / f"{label}_{group.name}_{corner.name}_{repeat}"
+                    place = folder / option / f"{label}_{group.name}_{corner.name}_{repeat}"
                     work.append(lambda plan=plan, place=place, trans_of=trans_of: run_cost_plan(job, plan, place,
                                                                                               trans_of))
                     keys.append((group.name, corner, label, None, repeat))
     found = dict(zip(keys, in_parallel(work, jobs)))
 
     rows = []
-    values: dict[float, dict[tuple, float]] = {trtol: {} for trtol in TRTOLS}
+    values: dict[float, dict[tuple, float]] = {setting: {} for setting in settings}
     for group in groups:
         for corner in group_corners(group):
             plan = corner_plan(job, group, corner, TRTOL_SHIFTS_V, "count")
             trans, resets = counted(plan)
             latches_s = statistics.median(found[(group.name, corner, "latches", None, r)] for r in range(CPU_REPEATS))
             empty_s = statistics.median(found[(group.name, corner, "empty", None, r)] for r in range(CPU_REPEATS))
-            for trtol in TRTOLS:
-                runs = [found[(group.name, corner, "deck", trtol, r)] for r in range(CPU_REPEATS)]
+            for setting in settings:
+                runs = [found[(group.name, corner, "deck", setting, r)] for r in range(CPU_REPEATS)]
                 texts = [[result_text(result) for result in run.results] for run in runs]
                 if any(text != texts[0] for text in texts):
                     raise StudyError(f"{runs[0].folder}: repeated runs of one deck printed different values")
                 deck_s = statistics.median(run.cpu_s for run in runs)
                 compared = compared_values(runs[0].results, thresholds)
-                values[trtol].update({(group.name, *key): value for key, value in compared.items()})
+                values[setting].update({(group.name, *key): value for key, value in compared.items()})
                 rows.append({"group": group.name, "slew_s": corner.slew_s, "load_f": corner.load_f,
-                             "i": corner.i, "j": corner.j, "trtol": trtol, "trans": trans, "resets": resets,
+                             "i": corner.i, "j": corner.j, "setting": setting, "trans": trans, "resets": resets,
                              "deck_cpu_s": [round(run.cpu_s, 4) for run in runs],
                              "latches_cpu_s": round(latches_s, 4), "empty_cpu_s": round(empty_s, 4),
                              "tran_cpu_s": round((deck_s - latches_s) / trans, 4),
@@ -512,19 +522,19 @@ def trtol_study(job: CellJob, groups: Sequence[ArcGroup], folder: Path, jobs: in
                                          "dvth_v": key[5], "quantity": key[6], "value_s": value}
                                         for key, value in compared.items()]})
 
-    shares = {trtol: bound_shares(values[trtol], values[REFERENCE_TRTOL]) for trtol in TRTOLS}
+    shares = {setting: bound_shares(values[setting], values[reference]) for setting in settings}
     for row in rows:
         for entry in row["values"]:
             key = (row["group"], entry["arc"], entry["state"], entry["edge"], row["i"], row["j"], entry["dvth_v"],
                    entry["quantity"])
-            entry["bound_share"] = round(shares[row["trtol"]][key], 5)
+            entry["bound_share"] = round(shares[row["setting"]][key], 5)
     clock = groups[0].name
-    chosen = choose_trtol(values)
-    chosen_clock = choose_trtol({trtol: {key: value for key, value in found.items() if key[0] == clock}
-                                 for trtol, found in values.items()})
-    return {"trtols": list(TRTOLS), "reference_trtol": REFERENCE_TRTOL, "shifts_v": list(TRTOL_SHIFTS_V),
-            "bound_share": BOUND_SHARE, "repeats": CPU_REPEATS, "rows": rows, "chosen_trtol": chosen,
-            "chosen_trtol_clock": chosen_clock}
+    chosen = choose_setting(values, reference)
+    chosen_clock = choose_setting({setting: {key: value for key, value in found.items() if key[0] == clock}
+                                   for setting, found in values.items()}, reference)
+    return {"option": option, "settings": list(settings), "reference": reference,
+            "reference_options": REFERENCE_OPTIONS, "shifts_v": list(TRTOL_SHIFTS_V), "bound_share": BOUND_SHARE,
+            "repeats": CPU_REPEATS, "rows": rows, "chosen": chosen, "chosen_clock": chosen_clock}
 
 
 # ----------------------------------------------------------------------
@@ -545,7 +555,7 @@ def run_study(kit, cell: str, build: Path, jobs: int = WORKERS, fixture: Path | 
 
     leads = data_lead_study(job, clock, folder, jobs)
     edges, lines = edge_study(job, clock, build, folder, jobs)
-    trtol = trtol_study(job, [clock, *controls], folder, jobs)
+    settings = {option: setting_study(job, [clock, *controls], folder, jobs, option) for option in SETTINGS}
 
     record = {
         "generator":        GENERATOR,
@@ -565,7 +575,7 @@ def run_study(kit, cell: str, build: Path, jobs: int = WORKERS, fixture: Path | 
         "data_lead":        leads,
         "two_edge_share":   TWO_EDGE_SHARE,
         "edges":            edges,
-        "trtol":            trtol,
+        "settings":         settings,
     }
     path = build / STUDY_FILE
     path.write_text(json.dumps(record, indent=1) + "\n")
@@ -591,7 +601,7 @@ def load_study(path: Path) -> dict:
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise StudyError(f"{path}: not JSON ({error})") from None
-    missing = [key for key in ("data_lead", "edges", "trtol", "commit", "cell") if key not in record]
+    missing = [key for key in ("data_lead", "edges", "settings", "commit", "cell") if key not in record]
     if missing:
         raise StudyError(f"{path}: keys {missing} missing")
     return record
@@ -642,18 +652,18 @@ def lead_rows(record: dict) -> list[list[str]]:
     return rows
 
 
-def trtol_rows(trtol: dict, group: str) -> list[list[str]]:
-    """Delay and transition of each output edge at the reference trtol, and each other trtol's share of the bound."""
-    reference = trtol["reference_trtol"]
-    others = [value for value in trtol["trtols"] if value != reference]
+def setting_rows(study: dict, group: str) -> list[list[str]]:
+    """Delay and transition of each output edge at the reference setting, and each other setting's share of the bound."""
+    reference = study["reference"]
+    others = [value for value in study["settings"] if value != reference]
     by_key: dict[tuple, dict[float, dict]] = {}
-    for row in trtol["rows"]:
+    for row in study["rows"]:
         if row["group"] != group:
             continue
         for entry in row["values"]:
             key = (row["i"], row["j"], row["slew_s"], row["load_f"], entry["dvth_v"], entry["arc"], entry["state"],
                    entry["edge"])
-            by_key.setdefault(key, {}).setdefault(row["trtol"], {})[entry["quantity"]] = entry
+            by_key.setdefault(key, {}).setdefault(row["setting"], {})[entry["quantity"]] = entry
     rows = []
     for key in sorted(by_key):
         _, _, slew_s, load_f, dvth_v, arc, state, edge = key
@@ -669,23 +679,23 @@ def trtol_rows(trtol: dict, group: str) -> list[list[str]]:
     return rows
 
 
-def cpu_rows(trtol: dict, trtols: Sequence[float]) -> list[list[str]]:
+def cpu_rows(study: dict, settings: Sequence[float]) -> list[list[str]]:
     rows = []
-    for row in trtol["rows"]:
-        if row["trtol"] not in trtols:
+    for row in study["rows"]:
+        if row["setting"] not in settings:
             continue
         slew, load = corner_text(row)
-        rows.append([row["group"], slew, load, f"{row['trtol']:g}", str(row["trans"]),
+        rows.append([row["group"], slew, load, f"{study['option']} {row['setting']:g}", str(row["trans"]),
                      f"{statistics.median(row['deck_cpu_s']):.3f}", f"{row['latches_cpu_s']:.3f}",
                      f"{row['tran_cpu_s']:.3f}", f"{row['reset_cpu_s']:.3f}"])
     return rows
 
 
-def worst_rows(trtol: dict) -> list[list[str]]:
+def worst_rows(study: dict) -> list[list[str]]:
     rows = []
-    for group in dict.fromkeys(row["group"] for row in trtol["rows"]):
-        for value in trtol["trtols"]:
-            chosen = [row for row in trtol["rows"] if row["group"] == group and row["trtol"] == value]
+    for group in dict.fromkeys(row["group"] for row in study["rows"]):
+        for value in study["settings"]:
+            chosen = [row for row in study["rows"] if row["group"] == group and row["setting"] == value]
             cpu = [row["tran_cpu_s"] for row in chosen]
             entries = [(entry["bound_share"], entry, row) for row in chosen for entry in row["values"]]
             share, entry, row = max(entries, key=lambda item: item[0])
@@ -696,18 +706,48 @@ def worst_rows(trtol: dict) -> list[list[str]]:
     return rows
 
 
+def setting_section(study: dict, groups: Sequence[str], heading: str, cpu_heading: str) -> list[str]:
+    option, reference, chosen = study["option"], study["reference"], study["chosen"]
+    others = [value for value in study["settings"] if value != reference]
+    share_head = [f"{option} {value:g} / bound" for value in others]
+    clock, *controls = groups
+    lines = [
+        f"#### {heading} {option}",
+        "",
+        f"The one-edge deck was run at {option} {', '.join(f'{value:g}' for value in study['settings'])}, the other "
+        f"options as `{study['reference_options']}`, at the four corners and at "
+        f"{' and '.join(f'{value * 1000:g}' for value in study['shifts_v'])} mV. Each value is given at {option} "
+        f"{reference:g}, and each other setting by its change as a share of the arc bound (5% of the value or "
+        f"2 ps, whichever is larger). The rule keeps the loosest setting whose every value stays within "
+        f"{study['bound_share']:g} of the bound, and it picked {option} {chosen:g} ({option} "
+        f"{study['chosen_clock']:g} on the clock values alone). The clock edge trans follow.",
+        "",
+        *table(("Slew (ps)", "Load (fF)", "dVth (mV)", "Output", "Edge", f"Delay at {reference:g} (ps)", *share_head,
+                f"Transition at {reference:g} (ps)", *share_head), setting_rows(study, clock)),
+        "",
+    ]
+    for group in controls:
+        lines += [f"The {group} trans, in each of their side states, follow.", "",
+                  *table(("Slew (ps)", "Load (fF)", "dVth (mV)", "State", "Output", "Edge",
+                          f"Delay at {reference:g} (ps)", *share_head, f"Transition at {reference:g} (ps)",
+                          *share_head), setting_rows(study, group)), ""]
+    lines += [
+        "The largest share of the bound of each group and setting is given below, with the CPU a tran over the "
+        f"four corners, defined in {cpu_heading}.",
+        "",
+        *table(("Group", option, "Largest share", "Where", "CPU a tran (s)"), worst_rows(study)),
+        "",
+    ]
+    return lines
+
+
 def clock_edge_section(record: dict, number: str = "5.1") -> list[str]:
     """The study as a section of the performance report."""
-    trtol = record["trtol"]
-    reference = trtol["reference_trtol"]
-    others = [value for value in trtol["trtols"] if value != reference]
-    chosen = trtol["chosen_trtol"]
-    clock, *controls = record["groups"]
+    settings = record["settings"]
     lead_first = record["data_lead"][0]
     leads = ", ".join(f"{row['slew_s'] * 1e12:.1f} ps: {lead_text(row['least_lead_s'])}"
                       for row in record["data_lead"])
     worst_edge = max(row["share"][edge] for row in record["edges"] for edge in row["share"])
-    share_head = [f"trtol {value:g} / bound" for value in others]
     lines = [
         f"### {number} Clock edge deck",
         "",
@@ -745,40 +785,24 @@ def clock_edge_section(record: dict, number: str = "5.1") -> list[str]:
                  f"{100 * row['share']['rise']:.3f}", ps(row["one_edge_s"]["fall"], 3),
                  ps(row["two_edge_s"]["fall"], 3), f"{100 * row['share']['fall']:.3f}"] for row in record["edges"]]),
         "",
-        f"#### {number}.3 trtol",
-        "",
-        f"The one-edge deck was run at trtol {', '.join(f'{value:g}' for value in trtol['trtols'])} with the other "
-        f"options unchanged, at the four corners and at {' and '.join(f'{value * 1000:g}' for value in trtol['shifts_v'])} "
-        f"mV. Each value is given at trtol {reference:g}, and each other setting by its change as a share of the arc "
-        f"bound (5% of the value or 2 ps, whichever is larger). The rule keeps the loosest setting whose every "
-        f"value stays within {trtol['bound_share']:g} of the bound, and it picked trtol {chosen:g} "
-        f"(trtol {trtol['chosen_trtol_clock']:g} on the clock values alone). The clock edge trans follow.",
-        "",
-        *table(("Slew (ps)", "Load (fF)", "dVth (mV)", "Output", "Edge", f"Delay at {reference:g} (ps)", *share_head,
-                f"Transition at {reference:g} (ps)", *share_head), trtol_rows(trtol, clock)),
-        "",
     ]
-    for group in controls:
-        lines += [f"The {group} trans, in each of their side states, follow.", "",
-                  *table(("Slew (ps)", "Load (fF)", "dVth (mV)", "State", "Output", "Edge",
-                          f"Delay at {reference:g} (ps)", *share_head, f"Transition at {reference:g} (ps)",
-                          *share_head), trtol_rows(trtol, group)), ""]
+    cpu_heading = f"{number}.{3 + len(settings)}"
+    for count, study in enumerate(settings.values()):
+        lines += setting_section(study, record["groups"], f"{number}.{3 + count}", cpu_heading)
+    chosen = {option: study["chosen"] for option, study in settings.items()}
     lines += [
-        "The largest share of the bound of each group and setting is given below, with the CPU a tran over the "
-        f"four corners, defined in {number}.4.",
-        "",
-        *table(("Group", "trtol", "Largest share", "Where", "CPU a tran (s)"), worst_rows(trtol)),
-        "",
-        f"#### {number}.4 CPU a tran",
+        f"#### {cpu_heading} CPU a tran",
         "",
         f"The CPU a tran is the deck's less that of the same deck with its latch resets and no tran, over its "
-        f"trans, medians of {trtol['repeats']} runs. A reset is that deck's less an empty deck's, over its resets, "
-        f"and is shared by every tran of a session with the same latch levels. The table gives "
-        + (f"the chosen trtol, which is today's {reference:g}." if chosen == reference
-           else f"the chosen trtol {chosen:g} and today's {reference:g}."),
+        f"trans, medians of {settings['trtol']['repeats']} runs. A reset is that deck's less an empty deck's, over "
+        f"its resets, and is shared by every tran of a session with the same latch levels. The table gives each "
+        f"option at its reference and at its chosen setting ("
+        + ", ".join(f"{option} {value:g}" for option, value in chosen.items()) + ").",
         "",
-        *table(("Group", "Slew (ps)", "Load (fF)", "trtol", "Trans", "Deck CPU (s)", "Resets only (s)",
-                "CPU a tran (s)", "CPU a reset (s)"), cpu_rows(trtol, sorted({chosen, reference}))),
+        *table(("Group", "Slew (ps)", "Load (fF)", "Setting", "Trans", "Deck CPU (s)", "Resets only (s)",
+                "CPU a tran (s)", "CPU a reset (s)"),
+               [row for study in settings.values()
+                for row in cpu_rows(study, sorted({study["chosen"], study["reference"]}))]),
         "",
     ]
     return lines

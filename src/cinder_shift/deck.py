@@ -53,7 +53,9 @@ RELEASE_SHARE   = 0.10       # share of the driven current that ends a disable
 # state set by .ic on the latch nodes at its operating point. With klu
 # there, the operating point printed "Dynamic gmin stepping failed" on
 # sg13g2 dfrbp_1, so these decks leave klu off, as the path decks do.
-CLOCK_EDGE_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# trtol and chgtol are the loosest settings that the clock edge study
+# found within a quarter of the arc bound (performance report, section 5.1).
+CLOCK_EDGE_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-15 trtol=0.15"
 
 # D moves to its new level this long before the clock's input threshold
 # crossing, at the kit's smallest slew. Two master latch nodes float while
@@ -62,12 +64,18 @@ CLOCK_EDGE_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 CLOCK_DATA_LEAD_S  = 1.0e-9
 
 
+CLOCK_EDGE_KEYS = ("trtol", "chgtol")    # taken from CLOCK_EDGE_OPTIONS, the rest from the project's
+
+
 def clock_edge_options(options: str) -> str:
-    """A flip-flop deck's options: the project's, without klu, at the clock edge deck's trtol."""
-    trtol = next(word for word in CLOCK_EDGE_OPTIONS.split() if word.startswith("trtol="))
+    """A flip-flop deck's options: the project's, without klu, at the clock edge deck's trtol and chgtol."""
+    own = {word.split("=", 1)[0]: word for word in CLOCK_EDGE_OPTIONS.split() if "=" in word}
     words = [word for word in options.split() if word != "klu"]
-    words = [trtol if word.startswith("trtol=") else word for word in words]
-    return " ".join(words if trtol in words else [*words, trtol])
+    for key in CLOCK_EDGE_KEYS:
+        words = [own[key] if word.startswith(f"{key}=") else word for word in words]
+        if own[key] not in words:
+            words.append(own[key])
+    return " ".join(words)
 
 
 class DeckError(Exception):
