@@ -8,7 +8,7 @@ import pytest
 
 from cinder_shift import performance
 
-from cinder_shift.performance import (ReportError, Searches, Step, constraint_record, cost_record,
+from cinder_shift.performance import (ReportError, Searches, Step, constraint_record, cost_record, option_scale,
                                       probe_budget_ms, session_rows, signoff_agreement, step8_rows, step8_searches,
                                       timed_steps)
 
@@ -238,6 +238,32 @@ def test_step8_against_a_hand_calculation():
 
     # 10 minutes left at 1.8 cores: 1080 s of CPU, less 432 s of loads, over the probes
     assert probe_budget_ms(searches, steps) == pytest.approx(1000 * (1080 - 432) / probes)
+
+
+def study_rows(option, cpu):
+    return [{"group": group, "i": i, "j": 0, "setting": setting, "tran_cpu_s": value}
+            for (group, i), by_setting in cpu.items() for setting, value in by_setting.items()]
+
+
+def test_option_scale_is_the_median_ratio_of_each_changed_option():
+    study = {"settings": {
+        "trtol": {"reference": 0.15, "chosen": 0.15, "rows": study_rows("trtol", {("clock", 0): {0.15: 1.0, 1.0: 0.5}})},
+        "chgtol": {"reference": 1e-16, "chosen": 1e-15, "rows": study_rows("chgtol", {
+            ("clock", 0): {1e-16: 1.0, 1e-15: 0.8}, ("clock", 1): {1e-16: 2.0, 1e-15: 1.4},
+            ("clear", 0): {1e-16: 0.5, 1e-15: 0.45}})}}}
+    # ratios 0.8, 0.7 and 0.9; trtol kept at its reference counts 1
+    assert option_scale(study) == pytest.approx(0.8)
+
+    steps = {"ci": Step("ci", 2400.0, 4320.0)}
+    searches = step8_searches(CONSTRAINT_RECORD)
+    rows = step8_rows(searches, steps, 0.8)
+    assert rows[2][1] == pytest.approx((searches.probes * 0.9 * 0.8 + 1080 * 0.4) / 60)
+
+
+def test_option_scale_without_cpu_fails():
+    study = {"settings": {"chgtol": {"reference": 1e-16, "chosen": 1e-15, "rows": []}}}
+    with pytest.raises(ReportError, match="no CPU of chgtol"):
+        option_scale(study)
 
 
 def write_record(tmp_path, record):

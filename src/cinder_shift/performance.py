@@ -305,15 +305,38 @@ def step8_searches(record: dict) -> Searches:
                     float(record["load_median_s"]))
 
 
-def step8_rows(searches: Searches, steps: dict[str, Step]) -> list[tuple[str, float, float]]:
-    """(setting, CPU minutes, CI wall minutes on 2 cores) of step 8 at CI's measured cores busy."""
+def step8_rows(searches: Searches, steps: dict[str, Step], option_scale: float | None = None
+               ) -> list[tuple[str, float, float]]:
+    """(setting, CPU minutes, CI wall minutes on 2 cores) of step 8 at CI's measured cores busy.
+
+    option_scale is the clock edge deck's CPU a tran at its chosen options
+    over that at the probe deck's, which the probes would take too.
+    """
     ci = steps["ci"]
     busy = ci.cpu_s / ci.wall_s
-    rows = []
-    for name, cpu in (("as measured, one ngspice run a probe", searches.cpu_s()),
-                      ("one ngspice run a search", searches.cpu_s(load_a_search=True))):
-        rows.append((name, cpu / 60, (ci.wall_s + cpu / busy) / 60))
-    return rows
+    settings = [("as measured, one ngspice run a probe", searches.cpu_s()),
+                ("one ngspice run a search", searches.cpu_s(load_a_search=True))]
+    if option_scale is not None:
+        scaled = Searches(searches.cold, searches.warm, searches.cold_probes, searches.warm_probes,
+                          searches.analysis_s * option_scale, searches.load_s)
+        settings.append(("one ngspice run a search, at the clock edge deck's options", scaled.cpu_s(True)))
+    return [(name, cpu / 60, (ci.wall_s + cpu / busy) / 60) for name, cpu in settings]
+
+
+def option_scale(study: dict) -> float:
+    """Median CPU a tran at the chosen setting of each option over that at its reference, multiplied."""
+    scale = 1.0
+    for option, found in study["settings"].items():
+        if found["chosen"] == found["reference"]:
+            continue
+        pairs = defaultdict(dict)
+        for row in found["rows"]:
+            pairs[(row["group"], row["i"], row["j"])][row["setting"]] = row["tran_cpu_s"]
+        ratios = [cpu[found["chosen"]] / cpu[found["reference"]] for cpu in pairs.values()]
+        if not ratios:
+            raise ReportError(f"the clock edge study has no CPU of {option}")
+        scale *= statistics.median(ratios)
+    return scale
 
 
 def probe_budget_ms(searches: Searches, steps: dict[str, Step]) -> float:
@@ -361,9 +384,9 @@ def flop_section(ci_build: Path, build: Path) -> list[str]:
     return lines + [""]
 
 
-def step8_section(record: dict, steps: dict[str, Step]) -> list[str]:
+def step8_section(record: dict, steps: dict[str, Step], scale: float) -> list[str]:
     searches = step8_searches(record)
-    rows = step8_rows(searches, steps)
+    rows = step8_rows(searches, steps, scale)
     lines = ["### 6.2 Step 8 in CI", "",
              f"The constraint probe deck of step 8 (`cinder-shift constraint-cost`, one clock edge a probe from",
              f"latches set by `.ic`, options `{record['options']}`, Q at {record['load_ff']:g} fF) was timed at the",
@@ -388,7 +411,8 @@ def step8_section(record: dict, steps: dict[str, Step]) -> list[str]:
               f"({searches.warm_probes:.1f}), {searches.probes:.0f} probes at {searches.analysis_s:.3f} s of "
               f"analysis and {searches.load_s:.3f} s of model load. The wall time adds that CPU to the CI run "
               f"above ({measured.wall_s / 60:.1f} min) at its measured {measured.cpu_s / measured.wall_s:.2f} cores "
-              f"busy.", "",
+              f"busy. The last row scales the probe's analysis by {scale:.2f}, the clock edge deck's CPU a tran at "
+              f"its chosen options over that at the probe deck's (section 5.1).", "",
               "| Setting | Step 8 CPU (min) | CI wall on 2 cores (min) |",
               "|---------|-----------------:|-------------------------:|"]
     lines += [f"| {name} | {cpu:.1f} | {wall:.1f} |" for name, cpu, wall in rows]
@@ -530,7 +554,7 @@ def options_section(reports: list[Path], candidates: list[Path], kits: list[str]
     return lines + [""]
 
 
-def ci_section(steps: dict[str, Step], ci_build: Path, build: Path, record: dict) -> list[str]:
+def ci_section(steps: dict[str, Step], ci_build: Path, build: Path, record: dict, scale: float) -> list[str]:
     ci = steps["ci"]
     lines = ["## 6. CI on 2 cores", "",
              f"`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit {commit(ci_build.parent.parent)}, "
@@ -555,7 +579,7 @@ def ci_section(steps: dict[str, Step], ci_build: Path, build: Path, record: dict
                          f"{sum(row['cpu_s'] for row in rows) / 60:.1f} |")
     lines.append("")
     lines += flop_section(ci_build, build)
-    lines += step8_section(record, steps)
+    lines += step8_section(record, steps, scale)
     return lines
 
 
@@ -575,22 +599,29 @@ def summary_section(costs: dict[str, dict], steps: dict[str, Step], estimate: fl
     return lines + [""]
 
 
-def clock_edge_lines(build: Path) -> list[str]:
-    """The clock edge deck study of the flip-flop, from its record."""
-    from .clock_edge import STUDY_FILE, clock_edge_section
+def clock_edge_record(build: Path) -> dict:
+    """The clock edge deck study of the flip-flop."""
+    from .clock_edge import STUDY_FILE
 
     path = build / "ihp-sg13g2" / STUDY_FILE
     if not path.is_file():
         raise ReportError(f"{path} not found; run make cost first")
-    return clock_edge_section(json.loads(path.read_text()), "5.1") + [""]
+    record = json.loads(path.read_text())
+    if "settings" not in record:
+        raise ReportError(f"{path} holds no settings study")
+    return record
+
 
 
 def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path, ci_build: Path, out: Path,
                  candidates: list[Path] = (), build_logs: list[Path] = ()) -> None:
+    from .clock_edge import clock_edge_section
+
     costs = {kit: cost_record(build, kit) for kit in kits}
     steps = timed_steps(ci_log)
     record = constraint_record(build, "ihp-sg13g2")
-    estimate = min(wall for _, _, wall in step8_rows(step8_searches(record), steps))
+    scale = option_scale(clock_edge_record(build))
+    estimate = min(wall for _, _, wall in step8_rows(step8_searches(record), steps, scale))
     lines = ["# cinder-shift performance", "",
              "<!-- Generated by `cinder-shift performance`; do not edit. -->", ""]
     lines += run_section()
@@ -598,8 +629,8 @@ def write_report(build: Path, kits: list[str], reports: list[Path], ci_log: Path
     lines += summary_section(costs, steps, estimate)
     lines += sessions_section(build, kits)
     lines += options_section(reports, list(candidates), kits)
-    lines += clock_edge_lines(build)
-    lines += ci_section(steps, ci_build, build, record)
+    lines += clock_edge_section(clock_edge_record(build), "5.1") + [""]
+    lines += ci_section(steps, ci_build, build, record, scale)
     if build_logs:
         lines += builds_section(list(build_logs))
     out.parent.mkdir(parents=True, exist_ok=True)
