@@ -937,12 +937,15 @@ measure.
      - tests/test_flop_arcs.py (a sweep with the rounds' runs equal to one without)
    * - S31
      - A looser trtol on the clock edge deck misses a quarter of the bound on transitions
-     - low
+     - medium
      - The clock edge study ran the one-edge deck at trtol 0.15, 1 and 7 at the kit's four corner
        points, at 0 and 200 mV, on the clock and clear trans. Delays moved by at most 0.08 of the
        arc bound at trtol 1 and 0.18 at trtol 7, but transitions at 1 fF, on the 2 ps floor of
        the bound, moved by up to 0.31 and 1.56 of it. The rule keeps the loosest setting within a
        quarter of the bound, so the deck keeps trtol 0.15, and the 25 to 50% less CPU a tran of
-       the looser settings is not taken.
-     - clock_edge.choose_trtol and its tests in tests/test_clock_edge.py (performance report,
-       section 5.1.3)
+       the looser settings is not taken. The lever the plan counted on for CI is therefore lost.
+       The same rule over chgtol 1e-16 and 1e-15, at trtol 0.15, keeps 1e-15, about a fifth less
+       CPU a tran (a trial before the study moved no delay by more than 0.04 of the bound and no
+       transition by more than 0.24).
+     - clock_edge.choose_setting and its tests in tests/test_clock_edge.py (performance report,
+       section 5.1)

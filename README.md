@@ -174,10 +174,12 @@ its tables are the largest over them. Q and Q_N switch in the same tran and both
 point's load, so one tran gives both outputs' tables, and the Q_N groups keep the Q groups'
 index through the grid rounds. Each input's capacitance comes from runs of its own that drive
 it alone, in every level of the other inputs and stored state. These decks leave klu off,
-because with klu the `.ic` operating point printed "Dynamic gmin stepping failed", and a reset
-sets the latch levels, so the trans of a loop are grouped by them. `cinder-shift
-clock-edge-study` shows the D lead, compares the one-edge deck with a two-edge deck at the kit's
-four corner points, and compares trtol 0.15, 1 and 7 (performance report, section 5.1).
+because with klu the `.ic` operating point printed "Dynamic gmin stepping failed", and they run
+at chgtol 1e-15 and trtol 0.15. A reset sets the latch levels, so the trans of a loop are grouped
+by them. `cinder-shift clock-edge-study` shows the D lead, compares the one-edge deck with a
+two-edge deck at the kit's four corner points, and compares trtol 0.15, 1 and 7 and chgtol 1e-16
+and 1e-15, keeping the loosest setting within a quarter of the arc bound (performance report,
+section 5.1).
 `cinder-shift constraint-cost` times the constraint probe deck and a warm setup search, for the
 estimate of step 8 in CI. The setup, hold, recovery, removal and min_pulse_width groups are not
 built yet, and each stands on signoff/pending as a cinder:constraints row.
