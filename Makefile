@@ -160,12 +160,20 @@ signoff: netlists
 	    cat build/signoff-$$config.txt; status=1; fi; \
 	done; exit $$status
 
+# CI does not keep both cores busy (performance report, section 6), so
+# pytest runs beside the CI sample's build, and the committed libraries'
+# paths beside signoff, each into a log printed once both have ended.
 test: venv
-	$(call timed,pytest) $(BIN)/pytest
-	$(call timed,ci-sample) $(MAKE) ci-sample
-	$(call timed,signoff) $(MAKE) signoff
+	@mkdir -p build
+	$(call timed,pytest) $(BIN)/pytest > build/pytest.log 2>&1 & tests=$$!; status=0; \
+	  $(call timed,ci-sample) $(MAKE) ci-sample || status=1; \
+	  wait $$tests || status=1; cat build/pytest.log; exit $$status
+	$(MAKE) netlists
+	$(call timed,committed-paths) $(MAKE) committed-paths PATH_RUNS=build/ci > build/committed-paths.log 2>&1 & \
+	  paths=$$!; status=0; \
+	  $(call timed,signoff) $(MAKE) signoff || status=1; \
+	  wait $$paths || status=1; cat build/committed-paths.log; exit $$status
 	$(MAKE) ci-compare-signoff
-	$(call timed,committed-paths) $(MAKE) committed-paths PATH_RUNS=build/ci
 
 # Held-out ngspice against signoff's own re-simulation at 155 mV
 compare-signoff:
