@@ -913,7 +913,8 @@ measure.
        0.87 ps off the value of any lead from 0.5 to 2 ns. A clock tran moves D 1 ns before the
        clock crosses its threshold (deck.CLOCK_DATA_LEAD_S), from which every longer lead stays
        within 0.1 ps at the smallest and largest clock slew, and the one-edge deck then agrees
-       with the two-edge deck of flop.py within 0.051% at the kit's four corner points.
+       with the two-edge deck of flop.py within 0.131% at the kit's four corner points (at the
+       deck's own chgtol of 1e-15, S31).
      - tests/test_clock_edge.py on tests/cases/clock_edge/corners.txt (clock edge study,
        performance report, section 5.1)
    * - S29
