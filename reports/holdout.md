@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-21 11:05 |
-| Commit | 698398f with uncommitted changes |
+| Date (UTC) | 2026-12-21 11:51 |
+| Commit | 9cbe273 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 6 of 8 |
 | Build folder | build |
@@ -27,9 +27,9 @@ The table below gives per kit and method the relative error of every held-out de
 | KIT | METHOD | points | median (%) | 95th percentile (%) | worst (%) | worst (ps) | worst share of the bound |
 |---|---|---:|---:|---:|---:|---:|---:|
 | ihp-sg13g2 | linear_anchored | 27432 | 0.304 | 3.088 | 6.744 | 12.571 | 1.349 |
-| ihp-sg13g2 | quadratic_anchored | 27432 | 0.105 | 0.656 | 2.860 | 6.274 | 0.572 |
+| ihp-sg13g2 | quadratic_anchored | 27432 | 0.106 | 0.656 | 2.860 | 6.274 | 0.572 |
 | ihp-sg13g2 | quadratic_free | 27432 | 0.084 | 0.636 | 2.856 | 6.263 | 0.571 |
-| ihp-sg13g2 | taylor | 27432 | 4.775 | 44.935 | 414.055 | 395.922 | 82.811 |
+| ihp-sg13g2 | taylor | 27432 | 4.876 | 45.150 | 414.055 | 395.922 | 82.811 |
 | sky130A | linear_anchored | 27228 | 0.260 | 1.563 | 9.909 | 3.778 | 1.889 |
 | sky130A | quadratic_anchored | 27228 | 0.057 | 0.696 | 3.141 | 2.161 | 0.628 |
 | sky130A | quadratic_free | 27228 | 0.043 | 0.688 | 3.137 | 2.158 | 0.627 |
@@ -43,14 +43,14 @@ The table below splits the same values by table kind. A delay is a cell_rise or 
 
 | KIT | METHOD | KIND | points | median (%) | worst share of the bound | over the bound |
 |---|---|---|---:|---:|---:|---:|
-| ihp-sg13g2 | linear_anchored | delay | 13716 | 0.424 | 1.349 | 5 |
+| ihp-sg13g2 | linear_anchored | delay | 13716 | 0.426 | 1.349 | 5 |
 | ihp-sg13g2 | linear_anchored | transition | 13716 | 0.213 | 0.958 | 0 |
 | ihp-sg13g2 | quadratic_anchored | delay | 13716 | 0.105 | 0.572 | 0 |
-| ihp-sg13g2 | quadratic_anchored | transition | 13716 | 0.106 | 0.336 | 0 |
+| ihp-sg13g2 | quadratic_anchored | transition | 13716 | 0.107 | 0.336 | 0 |
 | ihp-sg13g2 | quadratic_free | delay | 13716 | 0.078 | 0.571 | 0 |
-| ihp-sg13g2 | quadratic_free | transition | 13716 | 0.091 | 0.330 | 0 |
-| ihp-sg13g2 | taylor | delay | 13716 | 5.343 | 82.811 | 7072 |
-| ihp-sg13g2 | taylor | transition | 13716 | 4.267 | 33.745 | 6285 |
+| ihp-sg13g2 | quadratic_free | transition | 13716 | 0.092 | 0.330 | 0 |
+| ihp-sg13g2 | taylor | delay | 13716 | 5.347 | 82.811 | 7079 |
+| ihp-sg13g2 | taylor | transition | 13716 | 4.423 | 33.745 | 6435 |
 | sky130A | linear_anchored | delay | 13686 | 0.240 | 1.889 | 18 |
 | sky130A | linear_anchored | transition | 13542 | 0.289 | 0.816 | 0 |
 | sky130A | quadratic_anchored | delay | 13686 | 0.044 | 0.604 | 0 |
@@ -66,7 +66,7 @@ The table below splits the same values by table kind. A delay is a cell_rise or 
 
 1. The quadratic regression characterises the degradation. The anchored quadratic fit holds all 54660 held-out delays and transitions within the arc bound, the worst at 0.63 of the bound (sky130A transition), with medians of 0.04 to 0.11%.
 2. The linear regression "may also be used as a precise abstraction of the slew rate degradation". The anchored linear fit keeps every ihp-sg13g2 transition within the bound, the worst at 0.96 of it, and keeps every sky130A transition within the bound, the worst at 0.82 of it. On delays it passes the bound at 23 of 27402 values, the worst at 1.89 of it (sky130A delay).
-3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, load and dVth about the centre at zero shift passes the bound at 27511 of 54660 held-out values, with medians of 4.27 to 6.54% and a worst of 386 times the bound, which bears the claim out.
+3. The Taylor expansion about the table centre is not suitable. The second-order expansion in slew, load and dVth about the centre at zero shift passes the bound at 27668 of 54660 held-out values, with medians of 4.42 to 6.54% and a worst of 386 times the bound, which bears the claim out.
 
 ## 5. Gate
 
@@ -76,7 +76,7 @@ The arc bound is the larger of 5% of ngspice and 2 ps, at every held-out value, 
 |---|---|---:|---|---:|---:|---:|---|
 | ihp-sg13g2 | sg13g2_nand3_1 | 0.448 | B_to_Y_negative_unate cell_rise | 31.93 | 1.893 | 15 | written |
 | ihp-sg13g2 | sg13g2_xor2_1 | 0.572 | B_to_X_non_unate cell_fall | 116 | 31.2 | 85 | written |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 0.408 | CLK_to_Q_N_rising_edge cell_rise | 1885 | 2.4 | 155 | written |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | 0.403 | CLK_to_Q_N_rising_edge cell_rise | 1885 | 2.4 | 155 | written |
 | sky130A | sky130_fd_sc_hd__inv_8 | 0.424 | A_to_Y_negative_unate rise_transition | 34.27 | 8.034 | 15 | written |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | 0.482 | A2_to_Y_negative_unate cell_fall | 1288 | 23.12 | 155 | written |
 | sky130A | sky130_fd_sc_hd__mux2_1 | 0.370 | A1_to_X_positive_unate cell_rise | 202.4 | 0.9124 | 15 | written |
@@ -106,13 +106,13 @@ The counts of ihp-sg13g2 are below, and drawn in holdout_ihp-sg13g2.png.
 
 | Relative error (%) | linear_anchored | quadratic_anchored | quadratic_free | taylor |
 |---|---:|---:|---:|---:|
-| 0 to 0.5 | 15889 | 25113 | 25284 | 3445 |
-| 0.5 to 1 | 4043 | 1915 | 1788 | 2000 |
-| 1 to 2 | 3943 | 385 | 340 | 2875 |
-| 2 to 5 | 3552 | 19 | 20 | 5714 |
-| 5 to 10 | 5 | 0 | 0 | 5084 |
-| 10 to 20 | 0 | 0 | 0 | 4201 |
-| 20 and above | 0 | 0 | 0 | 4113 |
+| 0 to 0.5 | 15893 | 25117 | 25287 | 3410 |
+| 0.5 to 1 | 4034 | 1918 | 1786 | 1944 |
+| 1 to 2 | 3948 | 378 | 339 | 2901 |
+| 2 to 5 | 3552 | 19 | 20 | 5634 |
+| 5 to 10 | 5 | 0 | 0 | 5089 |
+| 10 to 20 | 0 | 0 | 0 | 4252 |
+| 20 and above | 0 | 0 | 0 | 4202 |
 
 ![ihp-sg13g2 histograms](holdout_ihp-sg13g2.png)
 

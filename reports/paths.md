@@ -10,8 +10,8 @@ The report was made by `cinder-shift paths` with the tools and settings below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-21 06:48 |
-| Commit | 84b9161 with uncommitted changes |
+| Written (UTC) | 2026-12-21 12:16 |
+| Commit | 9cbe273 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | OpenSTA | 3.1.0 |
 | Yosys | Yosys 0.69+post (git sha1 v0.69, Release, GNU /usr/bin/c++ 14.2.0) |
