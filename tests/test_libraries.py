@@ -134,12 +134,15 @@ def test_rise_slows_and_fall_holds_at_the_middle_entry(prefix):
 def test_every_group_slows_on_one_edge_at_the_middle_entry(prefix):
     fresh = tables(LIB / f"{prefix}_aged_tt_000mV.lib")
     aged = tables(LIB / f"{prefix}_aged_tt_155mV.lib")
-    for key in fresh:
-        if key[2] != "cell_rise" or key[-1] == "three_state_disable":
+    # a clear or preset group has the one edge it drives
+    groups = {(*key[:2], *key[3:]) for key in fresh if key[2] in ("cell_rise", "cell_fall")}
+    for group in groups:
+        if group[-1] == "three_state_disable":
             continue
-        fall = (*key[:2], "cell_fall", *key[3:])
-        grown = max(middle(aged[key][2]) / middle(fresh[key][2]), middle(aged[fall][2]) / middle(fresh[fall][2])) - 1
-        assert grown > 0.03, f"{key}: neither edge grew past 3% from 0 to 155 mV ({grown:.2%})"
+        edges = [(*group[:2], kind, *group[2:]) for kind in ("cell_rise", "cell_fall")]
+        edges = [key for key in edges if key in fresh]
+        grown = max(middle(aged[key][2]) / middle(fresh[key][2]) for key in edges) - 1
+        assert grown > 0.03, f"{group}: no edge grew past 3% from 0 to 155 mV ({grown:.2%})"
 
 
 def test_a_disable_releases_z_sooner_from_1_and_as_soon_from_0_when_aged():

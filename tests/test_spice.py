@@ -16,7 +16,8 @@ from cinder_shift import PROJECT_ROOT, spice
 from cinder_shift.kit import load_kit
 from cinder_shift.cells import prepare_cell
 from cinder_shift.sessions import Point, plan_decks, session_for
-from cinder_shift.spice import SpiceError, judge, parse_result, result_echo, run_session, session_key, spiceinit_text
+from cinder_shift.spice import (SpiceError, cache_key, former_cache_key, judge, parse_result, result_echo, run_session,
+                                session_key, spiceinit_text)
 
 CASES       = PROJECT_ROOT / "tests" / "cases" / "spice"
 CLEAN_LOG   = CASES / "inv_8_clean.txt"
@@ -244,6 +245,36 @@ def test_second_run_is_cached(inv_8):
 
     assert second.cached
     assert second.results == inv_8.first.results
+
+
+def test_a_copy_of_the_project_elsewhere_finds_the_cache(inv_8, tmp_path):
+    # the same deck and netlist contents at another path, as a planted fault's copy renders them
+    netlist = tmp_path / "copy" / inv_8.session.netlist.name
+    netlist.parent.mkdir()
+    shutil.copy(inv_8.session.netlist, netlist)
+    moved = dataclasses.replace(inv_8.session, deck=inv_8.session.deck.replace(str(inv_8.session.netlist),
+                                                                              str(netlist)),
+                                netlist=netlist, run_dir=tmp_path / "copy" / "run")
+    assert str(netlist) in moved.deck
+    assert cache_key(moved, inv_8.kit) == cache_key(inv_8.session, inv_8.kit)
+
+    found = run_session(moved, inv_8.kit, inv_8.cache)
+    assert found.cached and found.results == inv_8.first.results
+
+    # other netlist contents at the copy's path are another session
+    netlist.write_text(netlist.read_text().replace(".ends", "* changed\n.ends"))
+    assert cache_key(moved, inv_8.kit) != cache_key(inv_8.session, inv_8.kit)
+
+
+def test_a_session_cached_under_the_former_key_is_read(inv_8, tmp_path):
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    (source,) = inv_8.cache.glob("*.txt")
+    shutil.copy(source, cache / f"{former_cache_key(inv_8.session, inv_8.kit)}.txt")
+    assert former_cache_key(inv_8.session, inv_8.kit) != cache_key(inv_8.session, inv_8.kit)
+
+    found = run_session(inv_8.session, inv_8.kit, cache)
+    assert found.cached and found.results == inv_8.first.results
 
 
 def test_cached_lines_are_parsed_afresh(inv_8, tmp_path):

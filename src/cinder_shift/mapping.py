@@ -179,8 +179,9 @@ def ci_sample(kit: str) -> list[str]:
         raise MappingError(f"kit {kit} has no CI sample")
     if not path.is_file():
         raise MappingError(f"CI sample list {path} not found")
-    cells = [line.split("#")[0].strip() for line in path.read_text().splitlines()]
-    cells = [cell for cell in cells if cell]
+    # a line may give the cell's own shift range after its name
+    cells = [line.split("#")[0].split() for line in path.read_text().splitlines()]
+    cells = [words[0] for words in cells if words]
     if not cells:
         raise MappingError(f"CI sample list {path} names no cell")
     return cells

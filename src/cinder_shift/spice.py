@@ -301,7 +301,18 @@ def run_ngspice(deck: str, run_dir: Path, spiceinit: str, environment: dict[str,
 
 
 def cache_key(session: Session, kit) -> str:
-    """What the session simulates: its deck, netlist, start-up lines, ngspice and the kit's model files."""
+    """What the session simulates: its deck, netlist, start-up lines, ngspice and the kit's model files.
+
+    The netlist enters by its contents, so the deck is hashed with the
+    netlist's path cut to its name. A copy of the project at another path,
+    such as a planted fault's build, then finds the cached sessions.
+    """
+    deck = session.deck.replace(str(session.netlist), session.netlist.name)
+    return session_key(deck, session.netlist, spiceinit_text(kit), list(kit.model_lines), kit_environment(kit))
+
+
+def former_cache_key(session: Session, kit) -> str:
+    """The key of a session cached before the netlist's path left the key, read and never written."""
     return session_key(session.deck, session.netlist, spiceinit_text(kit), list(kit.model_lines),
                        kit_environment(kit))
 
@@ -324,12 +335,13 @@ def run_session(session: Session, kit, cache_dir: Path,
     cache_file = cache_dir / f"{cache_key(session, kit)}.txt"
     deck_path = session.run_dir / "deck.sp"
 
-    # cache hit
-    found = next((folder / cache_file.name for folder in [cache_dir, *read_from]
-                  if (folder / cache_file.name).is_file()), None)
+    # cache hit, under the key or the former one
+    names = [cache_file.name, f"{former_cache_key(session, kit)}.txt"]
+    found = next((folder / name for name in names for folder in [cache_dir, *read_from]
+                  if (folder / name).is_file()), None)
     if found is not None:
         lines = found.read_text().splitlines()
-        where = "cached" if found == cache_file else f"cached in {found.parent}"
+        where = "cached" if found.parent == cache_dir else f"cached in {found.parent}"
         results = judge(lines, 0, f"{deck_path} ({where})", session.expected)
         if on_result:
             for result in results:
