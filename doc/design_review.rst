@@ -950,3 +950,30 @@ measure.
        transition by more than 0.24).
      - clock_edge.choose_setting and its tests in tests/test_clock_edge.py (performance report,
        section 5.1)
+   * - S32
+     - A planted fault's copy of the project re-simulated every held-out session
+     - high
+     - Each deck includes its netlist by absolute path, and the cache key hashed the deck, so
+       the copy that signoff's faults check builds in found none of the CI sample's sessions
+       and ran them again with one job. With dfrbp_1 in the sample that is about 16 CPU-minutes
+       a fault whose build runs the holdout, and two do. The key now hashes the deck with the
+       netlist's path cut to its name (the netlist enters by its contents), and a session cached
+       under the former key is still read.
+     - tests/test_spice.py::test_a_copy_of_the_project_elsewhere_finds_the_cache and
+       tests/test_spice.py::test_a_session_cached_under_the_former_key_is_read
+   * - S33
+     - The swapped rise and fall fault broke on a group with one delay table
+     - medium
+     - The patch exchanged the dVth terms of cell_rise and cell_fall on every arc, and a clear or
+       preset group has only one of them, so the fault's build failed in the fit and signoff
+       counted no catch (make all of 2026-12-21). The patch now exchanges them on arcs that have
+       both tables, which leaves inv_8 out of write as before.
+     - signoff's faults check of sky130_hd_ci, in CI
+   * - S34
+     - The CI sample's list was read whole, shift range and all
+     - low
+     - mapping.ci_sample took every line of cells/sg13g2_ci.txt as a cell name, so the line that
+       gives dfrbp_1 its own shift range named no cell, and paths.configuration took the CI
+       sample's sg13g2 library for a full one. It takes the first word of a line. No cell was left
+       out, so no pending row was misnamed.
+     - tests/test_paths.py::test_the_configuration_follows_the_cells_held_or_left_out
