@@ -621,3 +621,22 @@ def test_an_item_name_not_understood_fails():
     items = [{"name": "sg13g2_xor2_1/tt_aged_155mV/delay/A-X#B/rise", "text": POINT_TEXT, "ngspice_ps": [100.0]}]
     with pytest.raises(HoldoutError, match="name not understood"):
         holdout.signoff_agreement(when_record(), {"checks": {"arcs": {"items": items}}}, "tt_aged_155mV")
+
+
+def test_signoff_items_of_clock_and_clear_groups_find_their_held_groups():
+    # dfrbp_1's clock arc holds both edges and its clear group the fall alone
+    flop, point = "sg13g2_dfrbp_1", [[0, "grid", 23.0487e-12, 22.7538e-15]]
+    clock = {kind: [[v * PS, v * PS]] for kind, v in (("cell_rise", 180.0), ("cell_fall", 160.0),
+                                                        ("rise_transition", 20.0), ("fall_transition", 15.0))}
+    clear = {"cell_fall": [[240 * PS, 300 * PS]], "fall_transition": [[18 * PS, 20 * PS]]}
+    record = {"dvth_v": [0.015, 0.155], "arcs": [
+        {"cell": flop, "group": "CLK_to_Q_rising_edge", "arc": "CLK_to_Q_rising_edge", "timing_sense": "non_unate",
+         "when": None, "points": point, "measured": clock},
+        {"cell": flop, "group": "RESET_B_to_Q_clear", "arc": "RESET_B_to_Q_clear",
+         "timing_sense": "positive_unate", "when": None, "points": point, "measured": clear}]}
+    report = {"checks": {"arcs": {"items": [
+        {"name": f"{flop}/tt_aged_155mV/delay/CLK-Q/fall", "text": POINT_TEXT, "ngspice_ps": [160.5]},
+        {"name": f"{flop}/tt_aged_155mV/delay/RESET_B-Q/fall", "text": POINT_TEXT, "ngspice_ps": [299.0, 301.0]}]}}}
+    rows = holdout.signoff_agreement(record, report, "tt_aged_155mV")
+    assert [(row["held_ps"], row["signoff_ps"]) for row in rows] == [(pytest.approx(160.0), 160.5),
+                                                                     (pytest.approx(300.0), 301.0)]

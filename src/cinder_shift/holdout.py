@@ -503,7 +503,7 @@ def signoff_agreement(record: dict, report: dict, corner: str) -> list[dict]:
         if name["between"]:
             continue
         groups = {group_label(name["related"], name["output"], timing_type)
-                  for timing_type in (logic.COMBINATIONAL, logic.ENABLE)}
+                  for timing_type in (logic.COMBINATIONAL, logic.ENABLE, *logic.FLOP_TYPES)}
         arcs = [arc for arc in record["arcs"]
                 if arc["cell"] == name["cell"] and arc["group"] in groups
                 and (name["sense"] is None or arc["timing_sense"] == _SIGNOFF_SENSES[name["sense"]])

@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-21 11:51 |
-| Commit | 9cbe273 with uncommitted changes |
+| Date (UTC) | 2026-12-21 13:15 |
+| Commit | 0e47ea7 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 6 of 8 |
 | Build folder | build |
