@@ -416,14 +416,20 @@ def step8_section(record: dict, steps: dict[str, Step], scale: float) -> list[st
               "| Setting | Step 8 CPU (min) | CI wall on 2 cores (min) |",
               "|---------|-----------------:|-------------------------:|"]
     lines += [f"| {name} | {cpu:.1f} | {wall:.1f} |" for name, cpu, wall in rows]
-    best = min(wall for _, _, wall in rows)
+    best_cpu, best = min(((cpu, wall) for _, cpu, wall in rows), key=lambda item: item[1])
     if best > CI_GOAL_MIN:
+        ci = steps["ci"]
+        over_cpu = (best - CI_GOAL_MIN) * ci.cpu_s / ci.wall_s
         budget = probe_budget_ms(searches, steps)
-        lines += ["", f"Both are over the plan's {CI_GOAL_MIN} minutes. No held-out point is dropped, so the saving "
-                      f"must come from the probe: with one ngspice run a search, CI meets {CI_GOAL_MIN} minutes "
-                      f"only if a probe's analysis takes at most {budget:.0f} ms in place of "
-                      f"{1000 * searches.analysis_s:.0f} ms" + (", which leaves no room at all." if budget <= 0 else
-                      ". The probe window, from the 3 ns reference skew to the failing end, is the part to cut.")]
+        if budget > 0:
+            probe = (f"with one ngspice run a search, a probe's analysis would have to take at most {budget:.0f} ms "
+                     f"against the measured {1000 * searches.analysis_s:.0f} ms.")
+        else:
+            probe = (f"but CI is over {CI_GOAL_MIN} minutes before step 8 is built, so no probe is short enough, "
+                     f"and dfrbp_1's delay arcs must first cost less.")
+        lines += ["", f"Every setting is over the plan's {CI_GOAL_MIN} minutes. With the last one, CI would need "
+                      f"{over_cpu:.1f} CPU-minutes less to meet them, of the {best_cpu:.1f} that step 8 adds. No "
+                      f"held-out point is dropped, so the saving has to come from the cost of a probe, {probe}"]
     return lines + [""]
 
 
