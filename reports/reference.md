@@ -10,13 +10,13 @@ The report was made by `cinder-shift reference` from the inputs below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-21 07:08 |
-| Commit | 1c6c179 with uncommitted changes |
-| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json f40d71bef651f66b, no date in report.json |
-| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict OPEN, report.json 109ce501cabf1bd8, no date in report.json |
-| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-21 07:07 UTC, commit 1c6c179 with uncommitted changes, ngspice-45 : Circuit level simulation program |
-| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-21 07:07 UTC, commit 1c6c179 with uncommitted changes, ngspice-45 : Circuit level simulation program |
-| Disable study sky130A | build/sky130A/disable_study.json, 2026-12-21 07:08 UTC, commit 1c6c179 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Written (UTC) | 2026-12-21 13:17 |
+| Commit | 75d0c81 |
+| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 29894348f646788a, no date in report.json |
+| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict PASS, report.json 173e7d15a9307329, no date in report.json |
+| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-21 13:16 UTC, commit 88f0969, ngspice-45 : Circuit level simulation program |
+| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-21 13:16 UTC, commit 75d0c81, ngspice-45 : Circuit level simulation program |
+| Disable study sky130A | build/sky130A/disable_study.json, 2026-12-21 13:17 UTC, commit 75d0c81, ngspice-45 : Circuit level simulation program |
 
 ## 2. Error by configuration
 
@@ -25,7 +25,7 @@ The median error of each configuration is below beside signoff's own figure. The
 | Configuration | netlists | entries | median (%) | signoff's median (%) | signoff's item |
 |---|---|---:|---:|---:|---|
 | sky130_hd_aged | extracted | 6356 | 7.134 | 7.134 | 7.1336 % (at most 10), the median of 6356 entries; sky130_fd_sc_hd__ebufn_2 is furthest, at 10% |
-| sg13g2_aged | plain | 4800 | 1.456 | 1.456 | 1.4562 % (at most 25), the median of 4800 entries; sg13g2_nand3_1 is furthest, at 2.33% |
+| sg13g2_aged | plain | 5640 | 1.599 | 1.599 | 1.5988 % (at most 25), the median of 5640 entries; sg13g2_dfrbp_1 is furthest, at 3.2% |
 
 The medians of this run are set below beside those of the report committed at 63f46f2 (made at commit 33881dd with uncommitted changes), the last one before ebufn_2 joined the sky130 libraries. A blank earlier figure was not in that report.
 
@@ -37,7 +37,8 @@ The medians of this run are set below beside those of the report committed at 63
 | sky130_hd_aged | sky130_fd_sc_hd__fa_1 | 8.976 | 8.976 |
 | sky130_hd_aged | sky130_fd_sc_hd__inv_8 | 3.775 | 3.775 |
 | sky130_hd_aged | sky130_fd_sc_hd__mux2_1 | 9.534 | 9.534 |
-| sg13g2_aged | all | 1.456 | 1.456 |
+| sg13g2_aged | all | 1.456 | 1.599 |
+| sg13g2_aged | sg13g2_dfrbp_1 |  | 3.200 |
 | sg13g2_aged | sg13g2_nand3_1 | 2.325 | 2.325 |
 | sg13g2_aged | sg13g2_xor2_1 | 1.245 | 1.245 |
 
@@ -52,6 +53,7 @@ The median error of each cell is below with its worst table, the table whose med
 | sky130_hd_aged | sky130_fd_sc_hd__fa_1 | 2128 | 8.976 | CIN-SUM combinational cell_rise | 11.722 | 19.525 (CIN-SUM combinational cell_rise, point 7 0) |
 | sky130_hd_aged | sky130_fd_sc_hd__inv_8 | 1152 | 3.775 | A-Y combinational cell_fall | 7.688 | 689.481 (A-Y combinational cell_fall, point 12 3) |
 | sky130_hd_aged | sky130_fd_sc_hd__mux2_1 | 1120 | 9.534 | S-X combinational rise_transition | 22.867 | 23.835 (S-X combinational rise_transition, point 0 3) |
+| sg13g2_aged | sg13g2_dfrbp_1 | 840 | 3.200 | RESET_B-Q_N preset rise_transition | 5.655 | 36.335 (RESET_B-Q_N preset rise_transition, point 0 0) |
 | sg13g2_aged | sg13g2_nand3_1 | 1368 | 2.325 | A-Y combinational cell_rise | 3.672 | 16.861 (A-Y combinational cell_rise, point 9 2) |
 | sg13g2_aged | sg13g2_xor2_1 | 3432 | 1.245 | A-X@B combinational cell_fall | 1.958 | 13.102 (B-X@A combinational cell_rise, point 10 3) |
 

@@ -46,8 +46,8 @@ The study was run by `cinder-shift waveform-study` with the tools and settings b
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-21 07:11 |
-| Commit | 1c6c179 with uncommitted changes |
+| Written (UTC) | 2026-12-21 13:24 |
+| Commit | 75d0c81 with uncommitted changes |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 6 of 8 |
 | Parallel ngspice runs | 3 |
