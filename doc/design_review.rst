@@ -977,3 +977,17 @@ measure.
        sample's sg13g2 library for a full one. It takes the first word of a line. No cell was left
        out, so no pending row was misnamed.
      - tests/test_paths.py::test_the_configuration_follows_the_cells_held_or_left_out
+   * - S35
+     - CI holds dfrbp_1's delay arcs on 2 cores with no room left for step 8
+     - high
+     - `taskset -c 0,1 bash .ci/run` on a clean clone of 70fe164 with an empty HOME took 49.7
+       minutes of wall and 90.1 CPU-minutes (performance report, section 6). For part of it a
+       CI run on the other six cores and the report builds shared the machine. dfrbp_1's grid
+       rounds, sweep and holdout took 42.1 core-minutes of the CI sample. The faults check took
+       2.3 minutes in place of 7.8 once its copies found the cache (S32), and pytest ran beside
+       the CI sample. That run stopped at its last step, compare-signoff, which could not place
+       dfrbp_1's items; 88f0969 mends it, and its clean-clone run on six cores was green in 25.1
+       minutes. Step 8's estimate from the measured probe and searches adds 85 to 152
+       CPU-minutes, so CI would take 97 to 134 minutes, and the report names no saving that
+       brings it under 50.
+     - the 2-core CI run of the performance report, section 6, and section 6.2

@@ -424,9 +424,13 @@ def step8_section(record: dict, steps: dict[str, Step], scale: float) -> list[st
         if budget > 0:
             probe = (f"with one ngspice run a search, a probe's analysis would have to take at most {budget:.0f} ms "
                      f"against the measured {1000 * searches.analysis_s:.0f} ms.")
-        else:
+        elif ci.wall_s >= CI_GOAL_MIN * 60:
             probe = (f"but CI is over {CI_GOAL_MIN} minutes before step 8 is built, so no probe is short enough, "
-                     f"and dfrbp_1's delay arcs must first cost less.")
+                     f"and the rest of CI must first cost less.")
+        else:
+            probe = (f"but CI leaves {CI_GOAL_MIN - ci.wall_s / 60:.1f} of its {CI_GOAL_MIN} minutes before step 8 "
+                     f"is built, less than the searches' model loads alone would take, so no probe is short enough, "
+                     f"and the rest of CI must first cost less.")
         lines += ["", f"Every setting is over the plan's {CI_GOAL_MIN} minutes. With the last one, CI would need "
                       f"{over_cpu:.1f} CPU-minutes less to meet them, of the {best_cpu:.1f} that step 8 adds. No "
                       f"held-out point is dropped, so the saving has to come from the cost of a probe, {probe}"]

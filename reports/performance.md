@@ -8,8 +8,8 @@ The figures below come from one run of each command named beside them on this ma
 
 | Item            | Value |
 |-----------------|-------|
-| date            | 2026-12-21 08:10 UTC |
-| written at      | commit 1378295 |
+| date            | 2026-12-21 13:50 UTC |
+| written at      | commit 9a1f4f9 with uncommitted changes |
 | ngspice         | ngspice-45 : Circuit level simulation program |
 | cores           | 8 (x86_64) |
 | options         | `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15` |
@@ -45,26 +45,6 @@ is the largest over every delay and slew it printed.
 | sky130A | sky130_fd_sc_hd__inv_8 | 196 | 25.94 | 26.47 | 0.0002 |
 | ihp-sg13g2 | sg13g2_nand3_1 | 196 | 23.92 | 21.44 | 0.1338 |
 
-The flip-flop transient carries two rising clock edges, at the kit's smallest and largest
-clock slew and at the smallest and largest load of its clock to Q table, in a window that
-holds both whole ramps and the settling of Q. The mean of the four corners stands for a
-transient of the grid in section 6.
-
-| Kit | Cell | Slew (ps) | Load (fF) | Window (ns) | CPU a transient, runs (s) | Median (s) |
-|-----|------|----------:|----------:|------------:|---------------------------|-----------:|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 1 | 4.54 | 1.53, 1.32, 1.86 | 1.53 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 18.6 | 300 | 16.50 | 1.68, 1.61, 1.54 | 1.61 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 1 | 50.65 | 1.84, 1.96, 2.08 | 1.96 |
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 2507.4 | 300 | 62.60 | 1.84, 2.19, 1.73 | 1.84 |
-
-The flip-flop's first grid round was simulated too: clock edge transients at every point,
-edge midpoint and centre of the kit's clock to Q grid, at 0 and 200 mV, judged as grid.py
-judges a round. The splits are the rows and columns that round would add.
-
-| Kit | Cell | Kit grid | Points | Transients | CPU (min) | Rows added | Columns added | Worst over half the bound | At |
-|-----|------|----------|-------:|-----------:|----------:|-----------:|--------------:|--------------------------:|----|
-| ihp-sg13g2 | sg13g2_dfrbp_1 | 7 by 7 | 169 | 338 | 11.9 | 0 | 0 | 1.00 | slew 1885 ps, load 12.2 fF |
-
 ## 3. Summary
 
 The figures that step 2 of the build order asks for are gathered below from sections 2 and 6.
@@ -74,9 +54,9 @@ The figures that step 2 of the build order asks for are gathered below from sect
 | ratio to one ngspice process per transient, inv_8 | 122.5 |
 | model load share of a session, sky130A (%) | 2.43 |
 | model load share of a session, ihp-sg13g2 (%) | 1.60 |
-| CI on 2 cores, wall (min) | 40.5 |
-| CI on 2 cores, CPU (min) | 72.4 |
-| locked CI sample on 2 cores, estimate (CPU min) | 122.4 |
+| CI on 2 cores, wall (min) | 49.7 |
+| CI on 2 cores, CPU (min) | 90.1 |
+| CI with step 8 on 2 cores, one ngspice run a search, estimate (min) | 96.6 |
 
 ## 4. Sessions of the full build
 
@@ -93,42 +73,49 @@ both kits' records when one process sweeps both.
 | sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 1.1 | 31 | 216 | 69 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.6 | 35 | 216 | 58 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.1 | 122 | 243 | 50 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 5 | 15771 | 11.1 | 161 | 394 | 42 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 5 | 14279 | 9.5 | 135 | 457 | 40 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | driver | 1 | 42 | 0.2 | 13 | 150 | 310 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | grid0 | 2 | 676 | 1.3 | 42 | 183 | 115 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | grid1 | 2 | 156 | 0.6 | 19 | 277 | 219 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | holdout | 3 | 531 | 1.3 | 32 | 197 | 145 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep | 3 | 2667 | 4.3 | 121 | 315 | 97 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep | 3 | 2433 | 3.6 | 119 | 466 | 90 |
 | sky130A | sky130_fd_sc_hd__fa_1 | grid0 | 6 | 6084 | 21.9 | 301 | 175 | 216 |
 | sky130A | sky130_fd_sc_hd__fa_1 | grid1 | 6 | 1144 | 5.5 | 106 | 216 | 288 |
 | sky130A | sky130_fd_sc_hd__fa_1 | grid2 | 1 | 208 | 0.8 | 50 | 216 | 241 |
 | sky130A | sky130_fd_sc_hd__fa_1 | holdout | 6 | 5454 | 21.8 | 354 | 237 | 240 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep | 9 | 22344 | 79.1 | 604 | 390 | 213 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep | 9 | 20252 | 76.4 | 561 | 456 | 226 |
 | sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.5 | 33 | 203 | 97 |
 | sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.8 | 51 | 216 | 93 |
 | sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.0 | 62 | 216 | 90 |
 | sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 1.0 | 59 | 216 | 97 |
 | sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.3 | 128 | 197 | 86 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 6048 | 8.2 | 254 | 216 | 82 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 2 | 5474 | 6.9 | 217 | 306 | 76 |
 | sky130A | sky130_fd_sc_hd__mux2_1 | grid0 | 3 | 2028 | 3.1 | 76 | 163 | 91 |
 | sky130A | sky130_fd_sc_hd__mux2_1 | grid1 | 3 | 624 | 1.3 | 30 | 216 | 126 |
 | sky130A | sky130_fd_sc_hd__mux2_1 | grid2 | 3 | 312 | 0.9 | 19 | 216 | 171 |
 | sky130A | sky130_fd_sc_hd__mux2_1 | holdout | 3 | 2190 | 3.3 | 115 | 239 | 91 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep | 3 | 8820 | 13.1 | 314 | 327 | 89 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep | 3 | 7992 | 11.6 | 271 | 367 | 87 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0 | 13 | 1690 | 15.8 | 155 | 205 | 560 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid1 | 3 | 260 | 2.1 | 57 | 388 | 493 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid2 | 3 | 260 | 2.2 | 58 | 388 | 505 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid3 | 3 | 260 | 2.2 | 58 | 388 | 510 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout | 14 | 1953 | 16.3 | 164 | 227 | 500 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | input | 3 | 420 | 3.8 | 77 | 388 | 539 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep | 45 | 6650 | 59.7 | 182 | 388 | 539 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.6 | 14 | 102 | 94 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 1.3 | 16 | 108 | 111 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 3 | 228 | 0.3 | 8 | 109 | 89 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 228 | 0.4 | 9 | 109 | 98 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 4 | 320 | 0.5 | 9 | 109 | 95 |
 | ihp-sg13g2 | sg13g2_nand3_1 | holdout | 9 | 1179 | 2.5 | 20 | 267 | 126 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 48 | 7182 | 14.0 | 25 | 402 | 117 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 48 | 6954 | 14.1 | 21 | 542 | 122 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid0 | 10 | 1352 | 4.4 | 35 | 101 | 197 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid1 | 12 | 1536 | 5.1 | 33 | 107 | 199 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid2 | 6 | 624 | 2.0 | 32 | 109 | 192 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid3 | 4 | 320 | 0.9 | 16 | 109 | 165 |
 | ihp-sg13g2 | sg13g2_xor2_1 | grid4 | 3 | 368 | 1.0 | 25 | 109 | 160 |
 | ihp-sg13g2 | sg13g2_xor2_1 | holdout | 22 | 3156 | 10.9 | 39 | 262 | 208 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep | 81 | 12012 | 41.7 | 37 | 402 | 208 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep | 81 | 12063 | 43.3 | 37 | 542 | 215 |
 
 The sessions one by one are listed below.
 
@@ -170,25 +157,25 @@ The sessions one by one are listed below.
 | sky130A | sky130_fd_sc_hd__mux2_1 | grid2_S_to_X_0 | 104 | 0.32 | 19 | 216 |
 | sky130A | sky130_fd_sc_hd__inv_8 | grid3_A_to_Y_0 | 604 | 0.98 | 59 | 216 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | grid3_B1_to_Y_0 | 600 | 0.58 | 35 | 216 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_0 | 3822 | 2.64 | 161 | 216 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_1 | 3822 | 2.63 | 161 | 216 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_2 | 3822 | 2.61 | 159 | 216 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 3024 | 4.19 | 254 | 216 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 3024 | 4.05 | 246 | 216 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A0_to_X_0 | 2940 | 3.92 | 238 | 216 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A1_to_X_0 | 2940 | 4.05 | 246 | 327 |
-| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_S_to_X_0 | 2940 | 5.16 | 314 | 327 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_0 | 2646 | 9.34 | 604 | 327 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_1 | 2646 | 9.25 | 602 | 332 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_0 | 2646 | 8.54 | 555 | 338 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_1 | 2646 | 8.87 | 581 | 338 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A1_to_Y_0 | 2457 | 1.78 | 116 | 338 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_COUT_0 | 2352 | 9.07 | 604 | 338 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_COUT_0 | 2352 | 8.80 | 595 | 338 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_COUT_0 | 2352 | 8.44 | 567 | 381 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_0 | 2352 | 8.16 | 549 | 384 |
-| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_1 | 2352 | 8.65 | 573 | 390 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A2_to_Y_0 | 1848 | 1.42 | 94 | 394 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_0 | 3460 | 2.20 | 135 | 263 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_1 | 3460 | 2.12 | 130 | 263 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_B1_to_Y_2 | 3460 | 2.19 | 134 | 263 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_0 | 2737 | 3.37 | 205 | 304 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep_A_to_Y_1 | 2737 | 3.56 | 217 | 306 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A0_to_X_0 | 2664 | 3.45 | 210 | 367 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_A1_to_X_0 | 2664 | 3.73 | 226 | 367 |
+| sky130A | sky130_fd_sc_hd__mux2_1 | sweep_S_to_X_0 | 2664 | 4.47 | 271 | 367 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_0 | 2398 | 9.26 | 561 | 367 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_SUM_1 | 2398 | 9.02 | 546 | 381 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_0 | 2398 | 8.49 | 515 | 388 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_SUM_1 | 2398 | 8.58 | 520 | 396 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A1_to_Y_0 | 2225 | 1.67 | 102 | 401 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_COUT_0 | 2132 | 9.16 | 556 | 408 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_B_to_COUT_0 | 2132 | 8.61 | 522 | 408 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_CIN_to_COUT_0 | 2132 | 7.87 | 476 | 439 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_0 | 2132 | 7.32 | 442 | 446 |
+| sky130A | sky130_fd_sc_hd__fa_1 | sweep_A_to_SUM_1 | 2132 | 8.15 | 494 | 456 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep_A2_to_Y_0 | 1674 | 1.28 | 78 | 457 |
 | sky130A | sky130_fd_sc_hd__a21oi_1 | holdout_B1_to_Y_0 | 1791 | 1.24 | 122 | 197 |
 | sky130A | sky130_fd_sc_hd__fa_1 | holdout_B_to_SUM_0 | 1260 | 4.72 | 350 | 197 |
 | sky130A | sky130_fd_sc_hd__fa_1 | holdout_A_to_SUM_0 | 1236 | 4.83 | 354 | 197 |
@@ -207,8 +194,8 @@ The sessions one by one are listed below.
 | sky130A | sky130_fd_sc_hd__ebufn_2 | grid0_TE_B_to_Z_three_state_enable_0 | 338 | 0.68 | 42 | 183 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | grid1_A_to_Z_0 | 104 | 0.31 | 19 | 277 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | grid1_TE_B_to_Z_three_state_enable_0 | 52 | 0.26 | 16 | 277 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_A_to_Z_0 | 1323 | 1.97 | 121 | 311 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_TE_B_to_Z_three_state_enable_0 | 1176 | 1.96 | 120 | 315 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_A_to_Z_0 | 1199 | 1.97 | 119 | 461 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_TE_B_to_Z_three_state_enable_0 | 1066 | 1.30 | 79 | 466 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | sweep_TE_B_to_Z_three_state_disable_0 | 168 | 0.36 | 22 | 315 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | holdout_A_to_Z_0 | 240 | 0.50 | 32 | 197 |
 | sky130A | sky130_fd_sc_hd__ebufn_2 | holdout_TE_B_to_Z_three_state_enable_0 | 219 | 0.51 | 32 | 197 |
@@ -273,134 +260,134 @@ The sessions one by one are listed below.
 | ihp-sg13g2 | sg13g2_nand3_1 | grid4_A_to_Y_1 | 80 | 0.12 | 8 | 109 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_0 | 80 | 0.13 | 9 | 109 |
 | ihp-sg13g2 | sg13g2_nand3_1 | grid4_B_to_Y_1 | 80 | 0.15 | 9 | 109 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 150 | 0.28 | 23 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 150 | 0.28 | 22 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 150 | 0.29 | 19 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 150 | 0.29 | 20 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 150 | 0.28 | 20 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 150 | 0.28 | 21 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 150 | 0.29 | 23 | 236 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_2 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_4 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_6 | 144 | 0.30 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_8 | 144 | 0.29 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_10 | 143 | 0.27 | 17 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_12 | 144 | 0.28 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_14 | 144 | 0.28 | 17 | 542 |
 | ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_16 | 150 | 0.27 | 21 | 236 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 150 | 0.32 | 23 | 331 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 150 | 0.35 | 25 | 331 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 150 | 0.33 | 24 | 331 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 150 | 0.35 | 25 | 331 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 150 | 0.33 | 25 | 331 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 150 | 0.34 | 24 | 331 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_2 | 144 | 0.29 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_4 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_6 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_8 | 144 | 0.33 | 20 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_10 | 143 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_12 | 144 | 0.32 | 20 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_14 | 144 | 0.32 | 20 | 542 |
 | ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_16 | 150 | 0.28 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 150 | 0.28 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 150 | 0.28 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 150 | 0.29 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 150 | 0.28 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 150 | 0.26 | 18 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 150 | 0.29 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 150 | 0.29 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 150 | 0.32 | 21 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 150 | 0.32 | 21 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 150 | 0.29 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 150 | 0.31 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 150 | 0.29 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 150 | 0.28 | 19 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_0 | 146 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_1 | 146 | 0.29 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_2 | 146 | 0.30 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_3 | 147 | 0.21 | 12 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_4 | 146 | 0.28 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_5 | 146 | 0.30 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_6 | 147 | 0.26 | 16 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_7 | 146 | 0.30 | 20 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_8 | 146 | 0.30 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_9 | 147 | 0.23 | 14 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_10 | 146 | 0.32 | 20 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_11 | 146 | 0.33 | 21 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_12 | 147 | 0.21 | 13 | 542 |
 | ihp-sg13g2 | sg13g2_nand3_1 | sweep_C_to_Y_13 | 150 | 0.29 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 149 | 0.27 | 18 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 149 | 0.29 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 149 | 0.29 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 149 | 0.26 | 17 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 149 | 0.27 | 17 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 149 | 0.29 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 149 | 0.28 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 149 | 0.28 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 149 | 0.26 | 18 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 149 | 0.26 | 17 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 149 | 0.29 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 149 | 0.29 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 149 | 0.30 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 149 | 0.29 | 19 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 149 | 0.29 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 149 | 0.31 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 149 | 0.29 | 20 | 402 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 149 | 0.26 | 17 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_1 | 149 | 0.45 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_2 | 149 | 0.50 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_3 | 149 | 0.46 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_4 | 149 | 0.51 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_5 | 149 | 0.49 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_6 | 149 | 0.51 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_7 | 149 | 0.53 | 36 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_8 | 149 | 0.53 | 36 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_9 | 149 | 0.47 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_10 | 149 | 0.47 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_12 | 149 | 0.50 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_13 | 149 | 0.51 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_14 | 149 | 0.44 | 29 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_15 | 149 | 0.54 | 37 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_16 | 149 | 0.50 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_17 | 149 | 0.55 | 36 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_18 | 149 | 0.50 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_19 | 149 | 0.56 | 37 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_20 | 149 | 0.51 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_21 | 149 | 0.50 | 30 | 172 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_23 | 149 | 0.54 | 35 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_24 | 149 | 0.48 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_25 | 149 | 0.54 | 35 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_26 | 149 | 0.50 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_27 | 149 | 0.53 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_28 | 149 | 0.52 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_29 | 149 | 0.52 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_30 | 149 | 0.55 | 35 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_31 | 149 | 0.54 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_32 | 149 | 0.54 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_34 | 149 | 0.53 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_35 | 149 | 0.50 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_36 | 149 | 0.55 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_37 | 149 | 0.51 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_38 | 149 | 0.53 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_39 | 149 | 0.49 | 30 | 402 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_0 | 143 | 0.28 | 17 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_1 | 144 | 0.30 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_3 | 144 | 0.29 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_5 | 143 | 0.29 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_7 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_9 | 144 | 0.24 | 15 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_11 | 144 | 0.29 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_13 | 144 | 0.29 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_A_to_Y_15 | 144 | 0.28 | 17 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_0 | 143 | 0.31 | 20 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_1 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_3 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_5 | 143 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_7 | 144 | 0.33 | 20 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_9 | 144 | 0.32 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_11 | 144 | 0.29 | 18 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_13 | 144 | 0.34 | 21 | 542 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep_B_to_Y_15 | 144 | 0.31 | 19 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_1 | 148 | 0.52 | 31 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_2 | 148 | 0.56 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_3 | 149 | 0.53 | 32 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_4 | 148 | 0.49 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_5 | 148 | 0.52 | 31 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_6 | 149 | 0.54 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_7 | 148 | 0.50 | 31 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_8 | 148 | 0.52 | 32 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_9 | 149 | 0.55 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_10 | 148 | 0.49 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_12 | 148 | 0.53 | 32 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_13 | 149 | 0.56 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_14 | 148 | 0.53 | 32 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_15 | 148 | 0.55 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_16 | 149 | 0.50 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_17 | 148 | 0.50 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_18 | 148 | 0.52 | 31 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_19 | 149 | 0.56 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_20 | 148 | 0.49 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_21 | 148 | 0.54 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_23 | 149 | 0.57 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_24 | 148 | 0.46 | 28 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_25 | 148 | 0.52 | 31 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_26 | 149 | 0.53 | 32 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_27 | 148 | 0.53 | 32 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_28 | 148 | 0.55 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_29 | 149 | 0.54 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_30 | 148 | 0.47 | 29 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_31 | 148 | 0.49 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_32 | 148 | 0.52 | 32 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_34 | 148 | 0.43 | 26 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_35 | 148 | 0.55 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_36 | 149 | 0.55 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_37 | 148 | 0.51 | 31 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_38 | 148 | 0.48 | 29 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_39 | 149 | 0.53 | 32 | 542 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_40 | 149 | 0.54 | 33 | 402 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_41 | 149 | 0.51 | 31 | 402 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_42 | 149 | 0.51 | 31 | 402 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_43 | 149 | 0.47 | 28 | 180 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_1 | 148 | 0.52 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_3 | 148 | 0.51 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_5 | 148 | 0.50 | 30 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_7 | 148 | 0.57 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_8 | 148 | 0.52 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_10 | 148 | 0.50 | 30 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_12 | 148 | 0.54 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_14 | 148 | 0.48 | 29 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_15 | 148 | 0.52 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_17 | 148 | 0.50 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_19 | 148 | 0.51 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_21 | 148 | 0.49 | 30 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_22 | 148 | 0.49 | 30 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_24 | 148 | 0.51 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_26 | 148 | 0.51 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_28 | 148 | 0.54 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_29 | 148 | 0.49 | 30 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_31 | 148 | 0.55 | 34 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_1 | 150 | 0.57 | 35 | 521 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_3 | 150 | 0.56 | 34 | 521 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_5 | 149 | 0.57 | 35 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_7 | 150 | 0.59 | 36 | 533 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_8 | 150 | 0.54 | 33 | 533 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_10 | 150 | 0.53 | 32 | 534 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_12 | 150 | 0.56 | 34 | 534 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_14 | 150 | 0.60 | 37 | 534 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_15 | 150 | 0.58 | 36 | 535 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_17 | 150 | 0.58 | 35 | 535 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_19 | 150 | 0.54 | 33 | 536 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_21 | 150 | 0.53 | 33 | 536 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_22 | 149 | 0.56 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_24 | 150 | 0.49 | 30 | 537 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_26 | 150 | 0.45 | 28 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_28 | 150 | 0.49 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_29 | 150 | 0.44 | 27 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_31 | 150 | 0.55 | 33 | 542 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_33 | 148 | 0.53 | 33 | 402 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_35 | 148 | 0.56 | 34 | 402 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_36 | 148 | 0.49 | 30 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_0 | 148 | 0.50 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_11 | 148 | 0.51 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_22 | 148 | 0.46 | 28 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_33 | 148 | 0.46 | 28 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_0 | 147 | 0.55 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_2 | 147 | 0.54 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_4 | 147 | 0.51 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_6 | 147 | 0.54 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_9 | 147 | 0.52 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_11 | 147 | 0.52 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_13 | 147 | 0.52 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_16 | 147 | 0.54 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_18 | 147 | 0.53 | 32 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_20 | 147 | 0.50 | 30 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_23 | 147 | 0.54 | 33 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_25 | 147 | 0.51 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_27 | 147 | 0.51 | 31 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_30 | 147 | 0.57 | 34 | 402 |
-| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_32 | 147 | 0.54 | 33 | 402 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_0 | 148 | 0.54 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_11 | 148 | 0.56 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_22 | 148 | 0.50 | 30 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_B_to_X_33 | 149 | 0.51 | 31 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_0 | 149 | 0.60 | 37 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_2 | 150 | 0.59 | 36 | 521 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_4 | 150 | 0.60 | 37 | 531 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_6 | 150 | 0.56 | 34 | 533 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_9 | 150 | 0.60 | 36 | 534 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_11 | 149 | 0.55 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_13 | 150 | 0.57 | 35 | 534 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_16 | 149 | 0.57 | 34 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_18 | 150 | 0.59 | 37 | 536 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_20 | 150 | 0.58 | 36 | 536 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_23 | 150 | 0.54 | 33 | 537 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_25 | 150 | 0.52 | 32 | 537 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_27 | 149 | 0.55 | 33 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_30 | 150 | 0.59 | 36 | 542 |
+| ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_32 | 150 | 0.58 | 35 | 542 |
 | ihp-sg13g2 | sg13g2_xor2_1 | sweep_A_to_X_34 | 147 | 0.53 | 32 | 402 |
 | ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_0 | 144 | 0.51 | 39 | 230 |
 | ihp-sg13g2 | sg13g2_xor2_1 | holdout_A_to_X_1 | 144 | 0.50 | 32 | 241 |
@@ -433,6 +420,90 @@ The sessions one by one are listed below.
 | ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_0 | 117 | 0.24 | 15 | 267 |
 | ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_1 | 117 | 0.22 | 14 | 267 |
 | ihp-sg13g2 | sg13g2_nand3_1 | holdout_C_to_Y_2 | 117 | 0.26 | 16 | 267 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_4 | 136 | 0.93 | 66 | 144 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_9 | 136 | 0.95 | 67 | 144 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_0 | 135 | 0.83 | 59 | 144 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_1 | 135 | 0.91 | 66 | 144 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_2 | 135 | 0.91 | 65 | 144 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_3 | 135 | 0.90 | 65 | 144 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_5 | 135 | 0.82 | 57 | 192 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_6 | 135 | 0.83 | 55 | 192 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_7 | 135 | 0.84 | 57 | 192 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_RESET_B_to_Q_clear_8 | 135 | 0.87 | 59 | 192 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_CLK_to_Q_rising_edge_1 | 113 | 2.43 | 155 | 192 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_CLK_to_Q_rising_edge_2 | 113 | 2.27 | 145 | 193 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0_CLK_to_Q_rising_edge_0 | 112 | 2.28 | 139 | 205 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid1_RESET_B_to_Q_clear_0 | 104 | 0.60 | 36 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid1_RESET_B_to_Q_clear_1 | 104 | 0.58 | 35 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid1_CLK_to_Q_rising_edge_0 | 52 | 0.95 | 57 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid2_RESET_B_to_Q_clear_0 | 104 | 0.65 | 39 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid2_RESET_B_to_Q_clear_1 | 104 | 0.57 | 34 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid2_CLK_to_Q_rising_edge_0 | 52 | 0.97 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid3_RESET_B_to_Q_clear_0 | 104 | 0.62 | 37 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid3_RESET_B_to_Q_clear_1 | 104 | 0.63 | 38 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid3_CLK_to_Q_rising_edge_0 | 52 | 0.96 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_1 | 148 | 2.99 | 182 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_2 | 148 | 2.96 | 179 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_3 | 148 | 2.98 | 180 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_5 | 148 | 2.80 | 169 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_6 | 148 | 2.84 | 171 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_7 | 148 | 3.00 | 181 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_8 | 148 | 2.90 | 177 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_1 | 148 | 0.90 | 55 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_2 | 148 | 0.83 | 51 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_3 | 148 | 0.92 | 57 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_5 | 148 | 0.97 | 60 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_6 | 148 | 0.99 | 61 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_7 | 148 | 0.96 | 59 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_8 | 148 | 0.94 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_10 | 148 | 1.05 | 65 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_11 | 148 | 0.89 | 54 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_12 | 148 | 0.98 | 61 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_14 | 148 | 0.89 | 55 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_15 | 148 | 0.96 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_16 | 148 | 0.94 | 56 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_17 | 148 | 0.95 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_19 | 148 | 0.92 | 56 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_20 | 148 | 0.91 | 55 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_21 | 148 | 0.95 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_23 | 148 | 0.97 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_24 | 148 | 0.98 | 59 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_25 | 148 | 0.90 | 54 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_26 | 148 | 0.96 | 59 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_28 | 148 | 0.95 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_29 | 148 | 0.96 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_30 | 148 | 0.87 | 53 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_32 | 148 | 0.95 | 57 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_33 | 148 | 0.98 | 59 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_34 | 148 | 0.93 | 56 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_35 | 148 | 0.94 | 56 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_0 | 147 | 2.80 | 169 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_CLK_to_Q_rising_edge_4 | 147 | 2.87 | 173 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_0 | 147 | 0.86 | 52 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_4 | 147 | 0.93 | 56 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_9 | 147 | 0.84 | 51 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_13 | 147 | 0.96 | 58 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_18 | 147 | 0.95 | 57 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_22 | 147 | 0.89 | 54 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_27 | 147 | 0.91 | 55 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep_RESET_B_to_Q_clear_31 | 147 | 0.93 | 56 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | input_charge_0 | 140 | 1.22 | 74 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | input_charge_1 | 140 | 1.28 | 77 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | input_charge_2 | 140 | 1.27 | 77 | 388 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_0 | 141 | 0.90 | 69 | 214 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_1 | 141 | 0.92 | 57 | 214 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_2 | 141 | 0.86 | 53 | 214 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_3 | 141 | 0.90 | 56 | 214 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_4 | 141 | 0.90 | 55 | 214 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_5 | 141 | 0.95 | 58 | 214 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_6 | 141 | 0.86 | 52 | 227 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_7 | 141 | 0.91 | 56 | 227 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_8 | 141 | 0.83 | 50 | 227 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_9 | 141 | 0.93 | 57 | 227 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_10 | 141 | 0.92 | 57 | 227 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_RESET_B_to_Q_clear_11 | 141 | 0.94 | 57 | 227 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_CLK_to_Q_rising_edge_1 | 131 | 2.73 | 164 | 227 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout_CLK_to_Q_rising_edge_0 | 130 | 2.71 | 163 | 227 |
 
 ## 5. Numerical options
 
@@ -445,98 +516,438 @@ because signoff simulates them at another load than the tables (ebufn_2's Z grou
 | Configuration | Grid points | Left out | Median difference (%) | Worst (%) | Worst (ps) | Worst item |
 |---------------|------------:|---------:|----------------------:|----------:|-----------:|------------|
 | sky130_hd_aged | 70 | 6 | 0.01 | 2.71 | 12.98 | sky130_fd_sc_hd__ebufn_2/tt_fresh/slew/TE_B-Z~neg/fall |
-| sg13g2_aged | 36 | 0 | 0.00 | 0.07 | 0.78 | sg13g2_xor2_1/tt_fresh/slew/A-X@B/rise |
+| sg13g2_aged | 48 | 0 | 0.01 | 0.58 | 3.34 | sg13g2_dfrbp_1/tt_fresh/delay/RESET_B-Q/fall |
 
 signoff's reference check compares the fresh tables with the kit's own at tt_fresh.
 
 | Configuration | Figure | Median error (%) |
 |---------------|--------|-----------------:|
 | sky130_hd_aged | kit_median_error_tt_fresh_extracted_pct | 7.13 |
-| sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 1.46 |
+| sg13g2_aged | kit_median_error_tt_fresh_plain_pct | 1.60 |
+
+### 5.1 Clock edge deck
+
+The flip-flop decks carry one clock edge a tran. The state is set at the operating point by `.ic` on the latch nodes, D moves to its new level 1 ns before the clock's input threshold crossing, and both outputs carry the point's load. The study below was run by `cinder-shift clock-edge-study --kit ihp-sg13g2 --cell dfrbp_1` at commit dab8cc9 (2026-12-21 11:25 UTC, ngspice-45 : Circuit level simulation program, vm, Intel(R) Xeon(R) Processor @ 2.00GHz, 8 cores, at most 2 ngspice runs at once, one thread each). The product deck's options were `method=gear reltol=1e-3 chgtol=1e-15 trtol=0.15`.
+
+#### 5.1.1 D lead
+
+D moves to its level by an edge of 18.6 ps at a lead before the clock's input threshold crossing, with the master latch set to D's old level, or is held at its new level from the operating point. Every tran starts its clock edge late enough for the longest lead. The load is 1 fF, the shift 0 mV, and the differences are from the decks' own lead. Two master latch nodes float while the clock is low, so D held from the operating point starts them elsewhere than any lead does. The least lead from which both edges stay within 0.1 ps of the longest lead's value was 18.6 ps: 0.5 ns, 2507.4 ps: 2 ns.
+
+| Clock slew (ps) | D | Q rise (ps) | Difference (ps) | Q fall (ps) | Difference (ps) |
+|---|---|---|---|---|---|
+| 18.6 | 1 ns (decks) | 182.537 |  | 162.596 |  |
+| 18.6 | held from the operating point | 181.703 | -0.834 | 161.879 | -0.717 |
+| 18.6 | 0.1 ns | 240.561 | +58.024 | 245.061 | +82.465 |
+| 18.6 | 0.2 ns | 183.150 | +0.613 | 163.531 | +0.935 |
+| 18.6 | 0.5 ns | 182.563 | +0.026 | 162.607 | +0.011 |
+| 18.6 | 1 ns | 182.537 | +0.000 | 162.596 | +0.000 |
+| 18.6 | 2 ns | 182.496 | -0.041 | 162.576 | -0.020 |
+| 2507.4 | 1 ns (decks) | 502.813 |  | 449.485 |  |
+| 2507.4 | held from the operating point | 503.740 | +0.927 | 449.528 | +0.043 |
+| 2507.4 | 0.1 ns | 498.134 | -4.679 | 454.247 | +4.762 |
+| 2507.4 | 0.2 ns | 501.683 | -1.130 | 450.826 | +1.341 |
+| 2507.4 | 0.5 ns | 502.790 | -0.023 | 449.626 | +0.141 |
+| 2507.4 | 1 ns | 502.813 | +0.000 | 449.485 | +0.000 |
+| 2507.4 | 2 ns | 502.923 | +0.110 | 449.489 | +0.004 |
+
+#### 5.1.2 One edge against two
+
+The table below sets clock to Q of the one-edge deck against flop.py's deck, in which the clear is released, a first clock edge stores 1, D falls and a second edge stores 0, both outputs loaded, at its own options `klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`. The largest difference was 0.131%, against a limit of 0.5%.
+
+| Slew (ps) | Load (fF) | One edge rise (ps) | Two edges rise (ps) | Difference (%) | One edge fall (ps) | Two edges fall (ps) | Difference (%) |
+|---|---|---|---|---|---|---|---|
+| 18.6 | 1 | 182.537 | 182.493 | 0.024 | 162.596 | 162.515 | 0.050 |
+| 18.6 | 300 | 1003.220 | 1003.100 | 0.012 | 821.344 | 820.267 | 0.131 |
+| 2507.4 | 1 | 502.813 | 503.217 | 0.080 | 449.485 | 449.927 | 0.098 |
+| 2507.4 | 300 | 1321.700 | 1322.150 | 0.034 | 1106.830 | 1107.110 | 0.025 |
+
+#### 5.1.3 trtol
+
+The one-edge deck was run at trtol 0.15, 1, 7, the other options as `method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, at the four corners and at 0 and 200 mV. Each value is given at trtol 0.15, and each other setting by its change as a share of the arc bound (5% of the value or 2 ps, whichever is larger). The rule keeps the loosest setting whose every value stays within 0.25 of the bound, and it picked trtol 0.15 (trtol 0.15 on the clock values alone). The clock edge trans follow.
+
+| Slew (ps) | Load (fF) | dVth (mV) | Output | Edge | Delay at 0.15 (ps) | trtol 1 / bound | trtol 7 / bound | Transition at 0.15 (ps) | trtol 1 / bound | trtol 7 / bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 18.6 | 1 | 0 | Q_N | fall | 140.08 | 0.014 | 0.032 | 31.51 | 0.203 | 0.741 |
+| 18.6 | 1 | 0 | Q_N | rise | 126.25 | 0.024 | 0.081 | 24.75 | 0.219 | 0.903 |
+| 18.6 | 1 | 0 | Q | fall | 162.50 | 0.021 | 0.071 | 15.23 | 0.114 | 0.689 |
+| 18.6 | 1 | 0 | Q | rise | 182.49 | 0.006 | 0.011 | 19.32 | 0.105 | 0.864 |
+| 18.6 | 1 | 200 | Q_N | fall | 183.46 | 0.009 | 0.027 | 44.11 | 0.206 | 1.112 |
+| 18.6 | 1 | 200 | Q_N | rise | 164.73 | 0.027 | 0.138 | 30.56 | 0.126 | 0.949 |
+| 18.6 | 1 | 200 | Q | fall | 207.91 | 0.017 | 0.077 | 17.87 | 0.165 | 0.916 |
+| 18.6 | 1 | 200 | Q | rise | 251.20 | 0.008 | 0.007 | 25.18 | 0.198 | 1.012 |
+| 18.6 | 300 | 0 | Q_N | fall | 846.17 | 0.027 | 0.063 | 905.07 | 0.199 | 0.407 |
+| 18.6 | 300 | 0 | Q_N | rise | 973.40 | 0.022 | 0.054 | 1210.61 | 0.138 | 0.709 |
+| 18.6 | 300 | 0 | Q | fall | 820.01 | 0.004 | 0.118 | 902.09 | 0.178 | 0.973 |
+| 18.6 | 300 | 0 | Q | rise | 1003.11 | 0.000 | 0.165 | 1209.00 | 0.141 | 0.454 |
+| 18.6 | 300 | 200 | Q_N | fall | 914.71 | 0.053 | 0.041 | 906.34 | 0.244 | 0.644 |
+| 18.6 | 300 | 200 | Q_N | rise | 1552.17 | 0.015 | 0.077 | 1917.22 | 0.015 | 0.092 |
+| 18.6 | 300 | 200 | Q | fall | 865.91 | 0.018 | 0.105 | 902.68 | 0.170 | 0.498 |
+| 18.6 | 300 | 200 | Q | rise | 1605.99 | 0.017 | 0.068 | 1914.99 | 0.018 | 0.094 |
+| 2507.4 | 1 | 0 | Q_N | fall | 457.86 | 0.013 | 0.082 | 38.50 | 0.258 | 1.560 |
+| 2507.4 | 1 | 0 | Q_N | rise | 413.73 | 0.016 | 0.083 | 24.64 | 0.214 | 1.002 |
+| 2507.4 | 1 | 0 | Q | fall | 449.83 | 0.014 | 0.072 | 15.21 | 0.143 | 0.697 |
+| 2507.4 | 1 | 0 | Q | rise | 503.11 | 0.011 | 0.049 | 20.34 | 0.144 | 0.895 |
+| 2507.4 | 1 | 200 | Q_N | fall | 402.49 | 0.025 | 0.041 | 48.59 | 0.236 | 0.992 |
+| 2507.4 | 1 | 200 | Q_N | rise | 357.23 | 0.025 | 0.058 | 30.61 | 0.073 | 0.710 |
+| 2507.4 | 1 | 200 | Q | fall | 400.42 | 0.023 | 0.057 | 17.88 | 0.137 | 0.759 |
+| 2507.4 | 1 | 200 | Q | rise | 471.92 | 0.009 | 0.002 | 25.46 | 0.200 | 0.803 |
+| 2507.4 | 300 | 0 | Q_N | fall | 1167.58 | 0.003 | 0.013 | 904.30 | 0.065 | 0.089 |
+| 2507.4 | 300 | 0 | Q_N | rise | 1260.07 | 0.010 | 0.033 | 1209.90 | 0.044 | 0.054 |
+| 2507.4 | 300 | 0 | Q | fall | 1106.97 | 0.003 | 0.020 | 899.43 | 0.129 | 0.160 |
+| 2507.4 | 300 | 0 | Q | rise | 1321.48 | 0.006 | 0.003 | 1208.29 | 0.041 | 0.135 |
+| 2507.4 | 300 | 200 | Q_N | fall | 1136.39 | 0.002 | 0.003 | 904.68 | 0.154 | 0.163 |
+| 2507.4 | 300 | 200 | Q_N | rise | 1744.49 | 0.004 | 0.014 | 1917.03 | 0.009 | 0.023 |
+| 2507.4 | 300 | 200 | Q | fall | 1057.81 | 0.005 | 0.012 | 900.58 | 0.072 | 0.072 |
+| 2507.4 | 300 | 200 | Q | rise | 1826.24 | 0.001 | 0.006 | 1914.79 | 0.008 | 0.026 |
+
+The RESET_B_to_Q_clear trans, in each of their side states, follow.
+
+| Slew (ps) | Load (fF) | dVth (mV) | State | Output | Edge | Delay at 0.15 (ps) | trtol 1 / bound | trtol 7 / bound | Transition at 0.15 (ps) | trtol 1 / bound | trtol 7 / bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 18.6 | 1 | 0 | 0 | Q_N | rise | 197.97 | 0.015 | 0.051 | 35.63 | 0.269 | 1.264 |
+| 18.6 | 1 | 0 | 1 | Q_N | rise | 198.25 | 0.011 | 0.068 | 35.60 | 0.271 | 1.277 |
+| 18.6 | 1 | 0 | 2 | Q_N | rise | 197.57 | 0.015 | 0.061 | 24.88 | 0.208 | 1.075 |
+| 18.6 | 1 | 0 | 3 | Q_N | rise | 197.55 | 0.015 | 0.061 | 24.88 | 0.210 | 1.077 |
+| 18.6 | 1 | 0 | 0 | Q | fall | 242.35 | 0.013 | 0.032 | 17.94 | 0.134 | 0.944 |
+| 18.6 | 1 | 0 | 1 | Q | fall | 242.63 | 0.010 | 0.018 | 17.94 | 0.132 | 1.010 |
+| 18.6 | 1 | 0 | 2 | Q | fall | 233.31 | 0.013 | 0.063 | 15.02 | 0.141 | 0.760 |
+| 18.6 | 1 | 0 | 3 | Q | fall | 233.29 | 0.014 | 0.064 | 15.02 | 0.139 | 0.759 |
+| 18.6 | 1 | 200 | 0 | Q_N | rise | 254.85 | 0.024 | 0.070 | 41.21 | 0.159 | 1.224 |
+| 18.6 | 1 | 200 | 1 | Q_N | rise | 255.15 | 0.016 | 0.065 | 41.17 | 0.168 | 1.206 |
+| 18.6 | 1 | 200 | 2 | Q_N | rise | 275.54 | 0.023 | 0.095 | 30.65 | 0.143 | 0.813 |
+| 18.6 | 1 | 200 | 3 | Q_N | rise | 275.54 | 0.022 | 0.092 | 30.65 | 0.145 | 0.858 |
+| 18.6 | 1 | 200 | 0 | Q | fall | 305.58 | 0.015 | 0.027 | 20.64 | 0.175 | 1.228 |
+| 18.6 | 1 | 200 | 1 | Q | fall | 305.87 | 0.009 | 0.024 | 20.65 | 0.171 | 0.793 |
+| 18.6 | 1 | 200 | 2 | Q | fall | 318.08 | 0.018 | 0.083 | 17.55 | 0.147 | 0.888 |
+| 18.6 | 1 | 200 | 3 | Q | fall | 318.08 | 0.018 | 0.079 | 17.55 | 0.147 | 0.970 |
+| 18.6 | 300 | 0 | 0 | Q_N | rise | 1063.44 | 0.042 | 0.024 | 1213.07 | 0.144 | 0.764 |
+| 18.6 | 300 | 0 | 1 | Q_N | rise | 1062.76 | 0.078 | 0.056 | 1213.04 | 0.097 | 0.745 |
+| 18.6 | 300 | 0 | 2 | Q_N | rise | 1041.89 | 0.004 | 0.174 | 1210.46 | 0.147 | 0.277 |
+| 18.6 | 300 | 0 | 3 | Q_N | rise | 1041.72 | 0.051 | 0.176 | 1210.47 | 0.139 | 0.260 |
+| 18.6 | 300 | 0 | 0 | Q | fall | 897.48 | 0.008 | 0.125 | 901.90 | 0.185 | 0.956 |
+| 18.6 | 300 | 0 | 1 | Q | fall | 897.54 | 0.032 | 0.130 | 901.67 | 0.168 | 1.083 |
+| 18.6 | 300 | 0 | 2 | Q | fall | 890.98 | 0.025 | 0.063 | 901.75 | 0.207 | 0.628 |
+| 18.6 | 300 | 0 | 3 | Q | fall | 890.91 | 0.005 | 0.065 | 901.75 | 0.192 | 0.613 |
+| 18.6 | 300 | 200 | 0 | Q_N | rise | 1657.33 | 0.008 | 0.081 | 1920.92 | 0.015 | 0.095 |
+| 18.6 | 300 | 200 | 1 | Q_N | rise | 1657.66 | 0.008 | 0.061 | 1920.90 | 0.015 | 0.086 |
+| 18.6 | 300 | 200 | 2 | Q_N | rise | 1660.11 | 0.013 | 0.028 | 1917.16 | 0.014 | 0.064 |
+| 18.6 | 300 | 200 | 3 | Q_N | rise | 1660.19 | 0.011 | 0.030 | 1917.22 | 0.011 | 0.064 |
+| 18.6 | 300 | 200 | 0 | Q | fall | 960.71 | 0.041 | 0.056 | 902.48 | 0.216 | 0.534 |
+| 18.6 | 300 | 200 | 1 | Q | fall | 961.10 | 0.037 | 0.161 | 902.54 | 0.221 | 0.830 |
+| 18.6 | 300 | 200 | 2 | Q | fall | 975.82 | 0.006 | 0.064 | 902.30 | 0.182 | 0.810 |
+| 18.6 | 300 | 200 | 3 | Q | fall | 975.83 | 0.014 | 0.070 | 902.43 | 0.177 | 0.805 |
+| 2507.4 | 1 | 0 | 0 | Q_N | rise | 537.41 | 0.002 | 0.007 | 37.05 | 0.263 | 1.092 |
+| 2507.4 | 1 | 0 | 1 | Q_N | rise | 537.18 | 0.006 | 0.039 | 36.95 | 0.214 | 1.291 |
+| 2507.4 | 1 | 0 | 2 | Q_N | rise | 675.63 | 0.020 | 0.072 | 28.74 | 0.308 | 1.268 |
+| 2507.4 | 1 | 0 | 3 | Q_N | rise | 675.65 | 0.020 | 0.073 | 28.72 | 0.311 | 1.276 |
+| 2507.4 | 1 | 0 | 0 | Q | fall | 582.32 | 0.002 | 0.005 | 18.10 | 0.118 | 0.725 |
+| 2507.4 | 1 | 0 | 1 | Q | fall | 582.04 | 0.005 | 0.027 | 18.09 | 0.119 | 0.808 |
+| 2507.4 | 1 | 0 | 2 | Q | fall | 712.92 | 0.015 | 0.052 | 15.44 | 0.153 | 0.766 |
+| 2507.4 | 1 | 0 | 3 | Q | fall | 712.94 | 0.016 | 0.053 | 15.44 | 0.155 | 0.771 |
+| 2507.4 | 1 | 200 | 0 | Q_N | rise | 1076.65 | 0.006 | 0.004 | 43.83 | 0.165 | 1.045 |
+| 2507.4 | 1 | 200 | 1 | Q_N | rise | 1076.62 | 0.008 | 0.012 | 43.70 | 0.157 | 0.972 |
+| 2507.4 | 1 | 200 | 2 | Q_N | rise | 1272.24 | 0.009 | 0.046 | 37.26 | 0.248 | 1.386 |
+| 2507.4 | 1 | 200 | 3 | Q_N | rise | 1272.30 | 0.009 | 0.040 | 37.26 | 0.248 | 1.277 |
+| 2507.4 | 1 | 200 | 0 | Q | fall | 1128.30 | 0.006 | 0.007 | 20.94 | 0.176 | 1.118 |
+| 2507.4 | 1 | 200 | 1 | Q | fall | 1128.19 | 0.008 | 0.019 | 20.91 | 0.188 | 1.120 |
+| 2507.4 | 1 | 200 | 2 | Q | fall | 1317.57 | 0.008 | 0.039 | 18.33 | 0.172 | 1.054 |
+| 2507.4 | 1 | 200 | 3 | Q | fall | 1317.62 | 0.008 | 0.036 | 18.33 | 0.172 | 0.801 |
+| 2507.4 | 300 | 0 | 0 | Q_N | rise | 1402.12 | 0.003 | 0.001 | 1212.18 | 0.036 | 0.094 |
+| 2507.4 | 300 | 0 | 1 | Q_N | rise | 1401.74 | 0.001 | 0.006 | 1212.02 | 0.061 | 0.035 |
+| 2507.4 | 300 | 0 | 2 | Q_N | rise | 1521.48 | 0.008 | 0.022 | 1210.32 | 0.070 | 0.101 |
+| 2507.4 | 300 | 0 | 3 | Q_N | rise | 1521.32 | 0.007 | 0.019 | 1210.30 | 0.030 | 0.098 |
+| 2507.4 | 300 | 0 | 0 | Q | fall | 1237.10 | 0.002 | 0.011 | 900.26 | 0.025 | 0.032 |
+| 2507.4 | 300 | 0 | 1 | Q | fall | 1236.83 | 0.002 | 0.022 | 900.66 | 0.016 | 0.027 |
+| 2507.4 | 300 | 0 | 2 | Q | fall | 1369.63 | 0.007 | 0.024 | 900.37 | 0.034 | 0.043 |
+| 2507.4 | 300 | 0 | 3 | Q | fall | 1369.65 | 0.007 | 0.024 | 900.33 | 0.018 | 0.046 |
+| 2507.4 | 300 | 200 | 0 | Q_N | rise | 2480.13 | 0.000 | 0.008 | 1920.73 | 0.007 | 0.030 |
+| 2507.4 | 300 | 200 | 1 | Q_N | rise | 2480.07 | 0.000 | 0.002 | 1920.74 | 0.007 | 0.053 |
+| 2507.4 | 300 | 200 | 2 | Q_N | rise | 2660.55 | 0.002 | 0.004 | 1917.17 | 0.013 | 0.041 |
+| 2507.4 | 300 | 200 | 3 | Q_N | rise | 2660.62 | 0.003 | 0.002 | 1917.14 | 0.013 | 0.041 |
+| 2507.4 | 300 | 200 | 0 | Q | fall | 1782.70 | 0.001 | 0.006 | 900.75 | 0.048 | 0.112 |
+| 2507.4 | 300 | 200 | 1 | Q | fall | 1782.63 | 0.001 | 0.002 | 900.78 | 0.054 | 0.075 |
+| 2507.4 | 300 | 200 | 2 | Q | fall | 1974.75 | 0.006 | 0.000 | 902.28 | 0.056 | 0.091 |
+| 2507.4 | 300 | 200 | 3 | Q | fall | 1974.47 | 0.009 | 0.002 | 902.35 | 0.055 | 0.090 |
+
+The largest share of the bound of each group and setting is given below, with the CPU a tran over the four corners, defined in 5.1.5.
+
+| Group | trtol | Largest share | Where | CPU a tran (s) |
+|---|---|---|---|---|
+| CLK_to_Q_rising_edge | 0.15 | 0.000 |  | 0.691 to 0.860 |
+| CLK_to_Q_rising_edge | 1 | 0.258 | CLK_to_Q_N_rising_edge fall transition, 2507.4 ps, 1 fF, 0 mV | 0.551 to 0.629 |
+| CLK_to_Q_rising_edge | 7 | 1.560 | CLK_to_Q_N_rising_edge fall transition, 2507.4 ps, 1 fF, 0 mV | 0.419 to 0.479 |
+| RESET_B_to_Q_clear | 0.15 | 0.000 |  | 0.471 to 0.549 |
+| RESET_B_to_Q_clear | 1 | 0.311 | RESET_B_to_Q_N_preset rise transition, 2507.4 ps, 1 fF, 0 mV | 0.273 to 0.350 |
+| RESET_B_to_Q_clear | 7 | 1.386 | RESET_B_to_Q_N_preset rise transition, 2507.4 ps, 1 fF, 200 mV | 0.211 to 0.301 |
+
+#### 5.1.4 chgtol
+
+The one-edge deck was run at chgtol 1e-16, 1e-15, the other options as `method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, at the four corners and at 0 and 200 mV. Each value is given at chgtol 1e-16, and each other setting by its change as a share of the arc bound (5% of the value or 2 ps, whichever is larger). The rule keeps the loosest setting whose every value stays within 0.25 of the bound, and it picked chgtol 1e-15 (chgtol 1e-15 on the clock values alone). The clock edge trans follow.
+
+| Slew (ps) | Load (fF) | dVth (mV) | Output | Edge | Delay at 1e-16 (ps) | chgtol 1e-15 / bound | Transition at 1e-16 (ps) | chgtol 1e-15 / bound |
+|---|---|---|---|---|---|---|---|---|
+| 18.6 | 1 | 0 | Q_N | fall | 140.08 | 0.008 | 31.51 | 0.094 |
+| 18.6 | 1 | 0 | Q_N | rise | 126.25 | 0.015 | 24.75 | 0.136 |
+| 18.6 | 1 | 0 | Q | fall | 162.50 | 0.012 | 15.23 | 0.070 |
+| 18.6 | 1 | 0 | Q | rise | 182.49 | 0.005 | 19.32 | 0.080 |
+| 18.6 | 1 | 200 | Q_N | fall | 183.46 | 0.005 | 44.11 | 0.101 |
+| 18.6 | 1 | 200 | Q_N | rise | 164.73 | 0.018 | 30.56 | 0.091 |
+| 18.6 | 1 | 200 | Q | fall | 207.91 | 0.010 | 17.87 | 0.061 |
+| 18.6 | 1 | 200 | Q | rise | 251.20 | 0.004 | 25.18 | 0.108 |
+| 18.6 | 300 | 0 | Q_N | fall | 846.17 | 0.008 | 905.07 | 0.001 |
+| 18.6 | 300 | 0 | Q_N | rise | 973.40 | 0.005 | 1210.61 | 0.005 |
+| 18.6 | 300 | 0 | Q | fall | 820.01 | 0.033 | 902.09 | 0.003 |
+| 18.6 | 300 | 0 | Q | rise | 1003.11 | 0.002 | 1209.00 | 0.003 |
+| 18.6 | 300 | 200 | Q_N | fall | 914.71 | 0.016 | 906.34 | 0.008 |
+| 18.6 | 300 | 200 | Q_N | rise | 1552.17 | 0.003 | 1917.22 | 0.002 |
+| 18.6 | 300 | 200 | Q | fall | 865.91 | 0.031 | 902.68 | 0.006 |
+| 18.6 | 300 | 200 | Q | rise | 1605.99 | 0.002 | 1914.99 | 0.001 |
+| 2507.4 | 1 | 0 | Q_N | fall | 457.86 | 0.015 | 38.50 | 0.194 |
+| 2507.4 | 1 | 0 | Q_N | rise | 413.73 | 0.017 | 24.64 | 0.132 |
+| 2507.4 | 1 | 0 | Q | fall | 449.83 | 0.015 | 15.21 | 0.054 |
+| 2507.4 | 1 | 0 | Q | rise | 503.11 | 0.012 | 20.34 | 0.129 |
+| 2507.4 | 1 | 200 | Q_N | fall | 402.49 | 0.019 | 48.59 | 0.117 |
+| 2507.4 | 1 | 200 | Q_N | rise | 357.23 | 0.016 | 30.61 | 0.096 |
+| 2507.4 | 1 | 200 | Q | fall | 400.42 | 0.017 | 17.88 | 0.053 |
+| 2507.4 | 1 | 200 | Q | rise | 471.92 | 0.011 | 25.46 | 0.130 |
+| 2507.4 | 300 | 0 | Q_N | fall | 1167.58 | 0.002 | 904.30 | 0.017 |
+| 2507.4 | 300 | 0 | Q_N | rise | 1260.07 | 0.014 | 1209.90 | 0.001 |
+| 2507.4 | 300 | 0 | Q | fall | 1106.97 | 0.003 | 899.43 | 0.043 |
+| 2507.4 | 300 | 0 | Q | rise | 1321.48 | 0.003 | 1208.29 | 0.008 |
+| 2507.4 | 300 | 200 | Q_N | fall | 1136.39 | 0.002 | 904.68 | 0.035 |
+| 2507.4 | 300 | 200 | Q_N | rise | 1744.49 | 0.004 | 1917.03 | 0.000 |
+| 2507.4 | 300 | 200 | Q | fall | 1057.81 | 0.003 | 900.58 | 0.012 |
+| 2507.4 | 300 | 200 | Q | rise | 1826.24 | 0.002 | 1914.79 | 0.001 |
+
+The RESET_B_to_Q_clear trans, in each of their side states, follow.
+
+| Slew (ps) | Load (fF) | dVth (mV) | State | Output | Edge | Delay at 1e-16 (ps) | chgtol 1e-15 / bound | Transition at 1e-16 (ps) | chgtol 1e-15 / bound |
+|---|---|---|---|---|---|---|---|---|---|
+| 18.6 | 1 | 0 | 0 | Q_N | rise | 197.97 | 0.007 | 35.63 | 0.160 |
+| 18.6 | 1 | 0 | 1 | Q_N | rise | 198.25 | 0.007 | 35.60 | 0.148 |
+| 18.6 | 1 | 0 | 2 | Q_N | rise | 197.57 | 0.012 | 24.88 | 0.158 |
+| 18.6 | 1 | 0 | 3 | Q_N | rise | 197.55 | 0.012 | 24.88 | 0.174 |
+| 18.6 | 1 | 0 | 0 | Q | fall | 242.35 | 0.004 | 17.94 | 0.084 |
+| 18.6 | 1 | 0 | 1 | Q | fall | 242.63 | 0.003 | 17.94 | 0.084 |
+| 18.6 | 1 | 0 | 2 | Q | fall | 233.31 | 0.010 | 15.02 | 0.071 |
+| 18.6 | 1 | 0 | 3 | Q | fall | 233.29 | 0.010 | 15.02 | 0.071 |
+| 18.6 | 1 | 200 | 0 | Q_N | rise | 254.85 | 0.014 | 41.21 | 0.154 |
+| 18.6 | 1 | 200 | 1 | Q_N | rise | 255.15 | 0.009 | 41.17 | 0.149 |
+| 18.6 | 1 | 200 | 2 | Q_N | rise | 275.54 | 0.015 | 30.65 | 0.111 |
+| 18.6 | 1 | 200 | 3 | Q_N | rise | 275.54 | 0.015 | 30.65 | 0.108 |
+| 18.6 | 1 | 200 | 0 | Q | fall | 305.58 | 0.006 | 20.64 | 0.065 |
+| 18.6 | 1 | 200 | 1 | Q | fall | 305.87 | 0.002 | 20.65 | 0.063 |
+| 18.6 | 1 | 200 | 2 | Q | fall | 318.08 | 0.011 | 17.55 | 0.048 |
+| 18.6 | 1 | 200 | 3 | Q | fall | 318.08 | 0.010 | 17.55 | 0.065 |
+| 18.6 | 300 | 0 | 0 | Q_N | rise | 1063.44 | 0.007 | 1213.07 | 0.008 |
+| 18.6 | 300 | 0 | 1 | Q_N | rise | 1062.76 | 0.008 | 1213.04 | 0.008 |
+| 18.6 | 300 | 0 | 2 | Q_N | rise | 1041.89 | 0.017 | 1210.46 | 0.008 |
+| 18.6 | 300 | 0 | 3 | Q_N | rise | 1041.72 | 0.016 | 1210.47 | 0.007 |
+| 18.6 | 300 | 0 | 0 | Q | fall | 897.48 | 0.016 | 901.90 | 0.011 |
+| 18.6 | 300 | 0 | 1 | Q | fall | 897.54 | 0.014 | 901.67 | 0.010 |
+| 18.6 | 300 | 0 | 2 | Q | fall | 890.98 | 0.032 | 901.75 | 0.014 |
+| 18.6 | 300 | 0 | 3 | Q | fall | 890.91 | 0.026 | 901.75 | 0.012 |
+| 18.6 | 300 | 200 | 0 | Q_N | rise | 1657.33 | 0.002 | 1920.92 | 0.002 |
+| 18.6 | 300 | 200 | 1 | Q_N | rise | 1657.66 | 0.000 | 1920.90 | 0.001 |
+| 18.6 | 300 | 200 | 2 | Q_N | rise | 1660.11 | 0.003 | 1917.16 | 0.001 |
+| 18.6 | 300 | 200 | 3 | Q_N | rise | 1660.19 | 0.002 | 1917.22 | 0.002 |
+| 18.6 | 300 | 200 | 0 | Q | fall | 960.71 | 0.024 | 902.48 | 0.005 |
+| 18.6 | 300 | 200 | 1 | Q | fall | 961.10 | 0.019 | 902.54 | 0.001 |
+| 18.6 | 300 | 200 | 2 | Q | fall | 975.82 | 0.035 | 902.30 | 0.023 |
+| 18.6 | 300 | 200 | 3 | Q | fall | 975.83 | 0.019 | 902.43 | 0.002 |
+| 2507.4 | 1 | 0 | 0 | Q_N | rise | 537.41 | 0.001 | 37.05 | 0.165 |
+| 2507.4 | 1 | 0 | 1 | Q_N | rise | 537.18 | 0.010 | 36.95 | 0.157 |
+| 2507.4 | 1 | 0 | 2 | Q_N | rise | 675.63 | 0.020 | 28.74 | 0.202 |
+| 2507.4 | 1 | 0 | 3 | Q_N | rise | 675.65 | 0.021 | 28.72 | 0.211 |
+| 2507.4 | 1 | 0 | 0 | Q | fall | 582.32 | 0.001 | 18.10 | 0.082 |
+| 2507.4 | 1 | 0 | 1 | Q | fall | 582.04 | 0.008 | 18.09 | 0.078 |
+| 2507.4 | 1 | 0 | 2 | Q | fall | 712.92 | 0.017 | 15.44 | 0.077 |
+| 2507.4 | 1 | 0 | 3 | Q | fall | 712.94 | 0.018 | 15.44 | 0.077 |
+| 2507.4 | 1 | 200 | 0 | Q_N | rise | 1076.65 | 0.004 | 43.83 | 0.114 |
+| 2507.4 | 1 | 200 | 1 | Q_N | rise | 1076.62 | 0.008 | 43.70 | 0.162 |
+| 2507.4 | 1 | 200 | 2 | Q_N | rise | 1272.24 | 0.008 | 37.26 | 0.238 |
+| 2507.4 | 1 | 200 | 3 | Q_N | rise | 1272.30 | 0.010 | 37.26 | 0.226 |
+| 2507.4 | 1 | 200 | 0 | Q | fall | 1128.30 | 0.004 | 20.94 | 0.050 |
+| 2507.4 | 1 | 200 | 1 | Q | fall | 1128.19 | 0.008 | 20.91 | 0.075 |
+| 2507.4 | 1 | 200 | 2 | Q | fall | 1317.57 | 0.007 | 18.33 | 0.049 |
+| 2507.4 | 1 | 200 | 3 | Q | fall | 1317.62 | 0.009 | 18.33 | 0.051 |
+| 2507.4 | 300 | 0 | 0 | Q_N | rise | 1402.12 | 0.001 | 1212.18 | 0.004 |
+| 2507.4 | 300 | 0 | 1 | Q_N | rise | 1401.74 | 0.000 | 1212.02 | 0.004 |
+| 2507.4 | 300 | 0 | 2 | Q_N | rise | 1521.48 | 0.002 | 1210.32 | 0.003 |
+| 2507.4 | 300 | 0 | 3 | Q_N | rise | 1521.32 | 0.000 | 1210.30 | 0.004 |
+| 2507.4 | 300 | 0 | 0 | Q | fall | 1237.10 | 0.005 | 900.26 | 0.003 |
+| 2507.4 | 300 | 0 | 1 | Q | fall | 1236.83 | 0.000 | 900.66 | 0.007 |
+| 2507.4 | 300 | 0 | 2 | Q | fall | 1369.63 | 0.006 | 900.37 | 0.012 |
+| 2507.4 | 300 | 0 | 3 | Q | fall | 1369.65 | 0.006 | 900.33 | 0.010 |
+| 2507.4 | 300 | 200 | 0 | Q_N | rise | 2480.13 | 0.000 | 1920.73 | 0.003 |
+| 2507.4 | 300 | 200 | 1 | Q_N | rise | 2480.07 | 0.002 | 1920.74 | 0.003 |
+| 2507.4 | 300 | 200 | 2 | Q_N | rise | 2660.55 | 0.004 | 1917.17 | 0.000 |
+| 2507.4 | 300 | 200 | 3 | Q_N | rise | 2660.62 | 0.005 | 1917.14 | 0.000 |
+| 2507.4 | 300 | 200 | 0 | Q | fall | 1782.70 | 0.001 | 900.75 | 0.007 |
+| 2507.4 | 300 | 200 | 1 | Q | fall | 1782.63 | 0.000 | 900.78 | 0.021 |
+| 2507.4 | 300 | 200 | 2 | Q | fall | 1974.75 | 0.001 | 902.28 | 0.025 |
+| 2507.4 | 300 | 200 | 3 | Q | fall | 1974.47 | 0.003 | 902.35 | 0.022 |
+
+The largest share of the bound of each group and setting is given below, with the CPU a tran over the four corners, defined in 5.1.5.
+
+| Group | chgtol | Largest share | Where | CPU a tran (s) |
+|---|---|---|---|---|
+| CLK_to_Q_rising_edge | 1e-16 | 0.000 |  | 0.692 to 0.867 |
+| CLK_to_Q_rising_edge | 1e-15 | 0.194 | CLK_to_Q_N_rising_edge fall transition, 2507.4 ps, 1 fF, 0 mV | 0.522 to 0.662 |
+| RESET_B_to_Q_clear | 1e-16 | 0.000 |  | 0.453 to 0.623 |
+| RESET_B_to_Q_clear | 1e-15 | 0.238 | RESET_B_to_Q_N_preset rise transition, 2507.4 ps, 1 fF, 200 mV | 0.396 to 0.445 |
+
+#### 5.1.5 CPU a tran
+
+The CPU a tran is the deck's less that of the same deck with its latch resets and no tran, over its trans, medians of 3 runs. A reset is that deck's less an empty deck's, over its resets, and is shared by every tran of a session with the same latch levels. The table gives each option at its reference and at its chosen setting (trtol 0.15, chgtol 1e-15).
+
+| Group | Slew (ps) | Load (fF) | Setting | Trans | Deck CPU (s) | Resets only (s) | CPU a tran (s) | CPU a reset (s) |
+|---|---|---|---|---|---|---|---|---|
+| CLK_to_Q_rising_edge | 18.6 | 1 | trtol 0.15 | 4 | 4.052 | 0.816 | 0.809 | 0.113 |
+| CLK_to_Q_rising_edge | 18.6 | 300 | trtol 0.15 | 4 | 4.368 | 0.926 | 0.860 | 0.132 |
+| CLK_to_Q_rising_edge | 2507.4 | 1 | trtol 0.15 | 4 | 3.515 | 0.748 | 0.692 | 0.103 |
+| CLK_to_Q_rising_edge | 2507.4 | 300 | trtol 0.15 | 4 | 3.764 | 1.000 | 0.691 | 0.169 |
+| RESET_B_to_Q_clear | 18.6 | 1 | trtol 0.15 | 8 | 4.834 | 0.571 | 0.533 | 0.082 |
+| RESET_B_to_Q_clear | 18.6 | 300 | trtol 0.15 | 8 | 4.604 | 0.838 | 0.471 | 0.129 |
+| RESET_B_to_Q_clear | 2507.4 | 1 | trtol 0.15 | 8 | 5.430 | 1.035 | 0.549 | 0.153 |
+| RESET_B_to_Q_clear | 2507.4 | 300 | trtol 0.15 | 8 | 4.852 | 0.655 | 0.525 | 0.090 |
+| CLK_to_Q_rising_edge | 18.6 | 1 | chgtol 1e-16 | 4 | 3.625 | 0.859 | 0.692 | 0.126 |
+| CLK_to_Q_rising_edge | 18.6 | 1 | chgtol 1e-15 | 4 | 2.948 | 0.859 | 0.522 | 0.126 |
+| CLK_to_Q_rising_edge | 18.6 | 300 | chgtol 1e-16 | 4 | 3.543 | 0.750 | 0.698 | 0.105 |
+| CLK_to_Q_rising_edge | 18.6 | 300 | chgtol 1e-15 | 4 | 2.965 | 0.750 | 0.554 | 0.105 |
+| CLK_to_Q_rising_edge | 2507.4 | 1 | chgtol 1e-16 | 4 | 3.697 | 0.653 | 0.761 | 0.076 |
+| CLK_to_Q_rising_edge | 2507.4 | 1 | chgtol 1e-15 | 4 | 2.916 | 0.653 | 0.566 | 0.076 |
+| CLK_to_Q_rising_edge | 2507.4 | 300 | chgtol 1e-16 | 4 | 4.266 | 0.797 | 0.867 | 0.094 |
+| CLK_to_Q_rising_edge | 2507.4 | 300 | chgtol 1e-15 | 4 | 3.444 | 0.797 | 0.662 | 0.094 |
+| RESET_B_to_Q_clear | 18.6 | 1 | chgtol 1e-16 | 8 | 4.525 | 0.899 | 0.453 | 0.113 |
+| RESET_B_to_Q_clear | 18.6 | 1 | chgtol 1e-15 | 8 | 4.063 | 0.899 | 0.396 | 0.113 |
+| RESET_B_to_Q_clear | 18.6 | 300 | chgtol 1e-16 | 8 | 5.102 | 0.733 | 0.546 | 0.077 |
+| RESET_B_to_Q_clear | 18.6 | 300 | chgtol 1e-15 | 8 | 4.204 | 0.733 | 0.434 | 0.077 |
+| RESET_B_to_Q_clear | 2507.4 | 1 | chgtol 1e-16 | 8 | 4.921 | 0.677 | 0.530 | 0.084 |
+| RESET_B_to_Q_clear | 2507.4 | 1 | chgtol 1e-15 | 8 | 4.014 | 0.677 | 0.417 | 0.084 |
+| RESET_B_to_Q_clear | 2507.4 | 300 | chgtol 1e-16 | 8 | 5.785 | 0.805 | 0.623 | 0.119 |
+| RESET_B_to_Q_clear | 2507.4 | 300 | chgtol 1e-15 | 8 | 4.363 | 0.805 | 0.445 | 0.119 |
+
 
 ## 6. CI on 2 cores
 
-`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 1378295, pinned to two cores, with an empty HOME.
+`taskset -c 0,1 bash .ci/run` ran on a clean clone at commit 70fe164, pinned to two cores, with an empty HOME.
 make test timed each of its steps with /usr/bin/time, and the whole run was timed the same way.
 
 | Step | Wall (min) | CPU (min) |
 |------|-----------:|----------:|
-| pytest | 2.9 | 3.8 |
-| ci-sweep | 13.0 | 25.8 |
-| ci-paths | 7.4 | 13.3 |
-| three-state-check | 0.4 | 0.4 |
-| ci-sample | 26.1 | 48.3 |
-| signoff sky130_hd_aged | 0.6 | 1.1 |
-| signoff sky130_hd_ci | 7.8 | 14.8 |
-| signoff sg13g2_aged | 0.2 | 0.3 |
-| signoff sg13g2_ci | 0.1 | 0.2 |
-| signoff | 8.8 | 16.5 |
-| committed-paths | 1.9 | 3.2 |
-| ci | 40.5 | 72.4 |
+| ci-sweep | 27.8 | 45.7 |
+| ci-paths | 4.9 | 8.8 |
+| three-state-check | 0.3 | 0.3 |
+| ci-sample | 43.7 | 74.3 |
+| pytest | 8.4 | 5.7 |
+| signoff sky130_hd_aged | 0.7 | 0.8 |
+| signoff sky130_hd_ci | 2.3 | 2.2 |
+| signoff sg13g2_aged | 0.9 | 1.6 |
+| signoff sg13g2_ci | 0.8 | 1.5 |
+| signoff | 4.9 | 6.2 |
+| committed-paths | 2.8 | 2.8 |
+| ci | 49.7 | 90.1 |
+
+The run took 49.7 minutes, within the plan's 50 minutes and within the limit of 60.
 
 The CI sample's sessions in that run are summed below by cell and stage.
 
 | Kit | Cell | Stage | Sessions | Transients | Core-minutes |
 |-----|------|-------|---------:|-----------:|-------------:|
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.3 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.9 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 0.9 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.4 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 2.2 |
-| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 4506 | 3.4 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | driver | 1 | 12 | 0.1 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | grid0 | 2 | 676 | 1.2 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | grid1 | 2 | 156 | 0.5 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | holdout | 3 | 531 | 1.0 |
-| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep | 3 | 762 | 1.3 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.5 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.9 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 0.9 |
-| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.7 |
-| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.4 |
-| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1728 | 2.1 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.7 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 1.3 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 3 | 228 | 0.4 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 228 | 0.4 |
-| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 4 | 320 | 0.5 |
-| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 9 | 1179 | 2.2 |
-| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 14 | 2052 | 4.3 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid0 | 3 | 1690 | 1.7 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid1 | 3 | 2248 | 1.6 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid2 | 3 | 992 | 1.0 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | grid3 | 1 | 600 | 0.5 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | holdout | 3 | 2508 | 1.8 |
+| sky130A | sky130_fd_sc_hd__a21oi_1 | sweep | 3 | 3014 | 2.0 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | driver | 1 | 12 | 0.2 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid0 | 2 | 676 | 0.9 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | grid1 | 2 | 156 | 0.4 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | holdout | 3 | 531 | 0.9 |
+| sky130A | sky130_fd_sc_hd__ebufn_2 | sweep | 3 | 528 | 0.9 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid0 | 1 | 338 | 0.6 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid1 | 1 | 544 | 0.7 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid2 | 1 | 684 | 1.0 |
+| sky130A | sky130_fd_sc_hd__inv_8 | grid3 | 1 | 604 | 0.8 |
+| sky130A | sky130_fd_sc_hd__inv_8 | holdout | 1 | 915 | 1.2 |
+| sky130A | sky130_fd_sc_hd__inv_8 | sweep | 1 | 1154 | 1.4 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid0 | 13 | 1690 | 13.0 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid1 | 3 | 260 | 2.1 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid2 | 3 | 260 | 2.4 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | grid3 | 3 | 260 | 1.9 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | holdout | 14 | 1953 | 11.5 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | input | 1 | 60 | 0.6 |
+| ihp-sg13g2 | sg13g2_dfrbp_1 | sweep | 3 | 350 | 3.2 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid0 | 9 | 1014 | 1.8 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid1 | 6 | 696 | 1.5 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid2 | 3 | 228 | 0.5 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid3 | 3 | 228 | 0.5 |
+| ihp-sg13g2 | sg13g2_nand3_1 | grid4 | 4 | 320 | 0.6 |
+| ihp-sg13g2 | sg13g2_nand3_1 | holdout | 9 | 1179 | 2.1 |
+| ihp-sg13g2 | sg13g2_nand3_1 | sweep | 11 | 1374 | 2.6 |
 
-The whole locked CI sample (inv_8, a21oi_1 and ebufn_2 on sky130, nand3_1 and dfrbp_1 on
-sg13g2) is costed below on 2 cores, as the work is planned today. Built cells are measured in
-the run above. dfrbp_1 is estimated from the mean of its four measured
-clock edge transients on the grid that its probe asked for (both in section 2). A cold
-constraint search takes 13 probes and a warm one 9, the most that the architecture, section 9,
-records for dfrbp_1.
+### 6.1 dfrbp_1
 
-| Item | CPU (min) | Basis |
-|------|----------:|-------|
-| sky130_fd_sc_hd__a21oi_1 | 8.0 | measured, 10036 transients |
-| sky130_fd_sc_hd__ebufn_2 | 3.2 | measured, 1606 transients |
-| sky130_fd_sc_hd__inv_8 | 5.1 | measured, 3898 transients |
-| sg13g2_nand3_1 | 8.5 | measured, 4538 transients |
-| sg13g2_dfrbp_1 | 36.5 | estimate, 1264 transients at 1734 ms, 2 arc-states, 169 grid points at 2 shifts and 49 at 6 |
-| sg13g2_dfrbp_1 constraints | 181.0 | estimate, 6264 probes at 1734 ms, 2 clock edges each, 108 cold searches of 13 probes and 540 of 9 |
-| holdout | 18.2 | measured for the built cells (6.8 min), estimate for the rest, 3 shifts on every grid point and 17 more points an arc-state |
-| signoff | 9.2 | estimate, measured CPU a cell of each configuration times its locked cells |
-| planted faults | 7.6 | measured, wall time of signoff's faults check, whose builds run one job, taken as CPU |
-| timed paths | 16.5 | measured, the CI sample's libraries as write would make them and the committed libraries; the check of the sample's written libraries reads the same runs from the cache |
-| pytest | 3.8 | measured |
-| total | 297.6 | against 120 CPU-minutes, 60 minutes on 2 cores |
+dfrbp_1's grid rounds run before its sweep. The grids they ended with are listed below, with
+the largest midpoint error of each round as a share of half the arc bound.
 
-The total is over the limit, so the levers below are costed, each added to those above it.
-None of them drops a cell, a grid point or a held-out point.
+| Build | Group | Kit grid | Final grid | Rounds, worst over half the bound |
+|-------|-------|----------|------------|-----------------------------------|
+| full | CLK_to_Q_rising_edge | 7 by 7 | 7 by 10 | 2.02, 1.70, 0.80, 0.79, 0.79 |
+| full | RESET_B_to_Q_clear | 7 by 7 | 7 by 10 | 1.51, 0.78, 0.47, 0.47, 0.47 |
+| full | CLK_to_Q_N_rising_edge | 7 by 7 | 7 by 10 | 4.14, 3.26, 1.52, 0.91, 0.91 |
+| full | RESET_B_to_Q_N_preset | 7 by 7 | 7 by 10 | 1.97, 1.89, 1.02, 0.53, 0.53 |
+| CI | CLK_to_Q_rising_edge | 7 by 7 | 7 by 10 | 2.02, 1.70, 0.80, 0.79, 0.79 |
+| CI | RESET_B_to_Q_clear | 7 by 7 | 7 by 10 | 1.51, 0.78, 0.47, 0.47, 0.47 |
+| CI | CLK_to_Q_N_rising_edge | 7 by 7 | 7 by 10 | 4.14, 3.26, 1.52, 0.91, 0.91 |
+| CI | RESET_B_to_Q_N_preset | 7 by 7 | 7 by 10 | 1.97, 1.89, 1.02, 0.53, 0.53 |
 
-| Lever | What it does | Total with it (CPU min) |
-|-------|--------------|------------------------:|
-| warm starts across points | each constraint search starts from the previous point's value, so a table has one cold search | 286.2 |
-| interpolated searches | a search interpolates on the push-out curve, 4 probes in place of 9 | 193.9 |
-| one-edge probes | a constraint probe simulates one clock edge, half the measured two-edge transient | 155.2 |
-| dfrbp_1 shift list | dfrbp_1's CI sweep and searches at 0, 100 and 200 mV | 128.0 |
-| CI shift list | every CI sweep at 0, 100 and 200 mV, lib/ci built the same way | 122.4 |
+Its sessions in the CI run are summed below by stage. A clock run is two trans, one a Q
+edge, and a clear run one tran, each measuring Q and Q_N. The sweep takes the grid rounds'
+runs at 0 and 200 mV and runs 100 mV alone.
 
-Even with every lever above the estimate is 122.4 CPU-minutes, over the limit, so CI on 2 cores does not fit the whole locked sample yet.
+| Stage | Sessions | Transients | Core-minutes | ms a transient |
+|-------|---------:|-----------:|-------------:|---------------:|
+| grid0 | 13 | 1690 | 13.0 | 462 |
+| grid1 | 3 | 260 | 2.1 | 482 |
+| grid2 | 3 | 260 | 2.4 | 550 |
+| grid3 | 3 | 260 | 1.9 | 448 |
+| holdout | 14 | 1953 | 11.5 | 353 |
+| input | 1 | 60 | 0.6 | 594 |
+| sweep | 3 | 350 | 3.2 | 556 |
+
+### 6.2 Step 8 in CI
+
+The constraint probe deck of step 8 (`cinder-shift constraint-cost`, one clock edge a probe from
+latches set by `.ic`, options `method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`, Q at 1 fF) was timed at the
+kit's smallest and largest slews, with the model load of an empty deck apart.
+
+| Point | Window (ns) | Probes | Analysis a probe (s) | With the model load (s) |
+|-------|------------:|-------:|---------------------:|------------------------:|
+| d18.6ps_clk18.6ps_rise | 3.03 | 5 | 0.745 | 1.063 |
+| d2507.4ps_clk2507.4ps_rise | 6.86 | 5 | 0.558 | 0.876 |
+
+One setup search at d18.6ps_clk18.6ps_rise ran at 0, 100 and 200 mV, cold and warm from the
+previous shift's value, each probe an ngspice run of its own.
+
+| Shift (mV) | Start | Probes | Cap | CPU (s) | Setup (ps) |
+|-----------:|-------|-------:|----:|--------:|-----------:|
+| 0 | cold | 16 | 31 | 17.0 | 106.357 |
+| 100 | cold | 12 | 31 | 14.6 | 114.902 |
+| 100 | warm | 11 | 40 | 13.2 | 114.826 |
+| 200 | cold | 17 | 31 | 20.0 | 124.970 |
+| 200 | warm | 5 | 40 | 6.0 | 124.966 |
+
+Step 8 in CI searches 108 constraint points of 9 tables at 3 shifts, and holds out 3 shifts on every point and 16 off-grid points a table, 1080 searches. 108 start cold (15.0 probes, the mean of the cold searches above) and 972 warm (8.0), 9396 probes at 0.652 s of analysis and 0.318 s of model load. The wall time adds that CPU to the CI run above (49.7 min) at its measured 1.81 cores busy. The last row scales the probe's analysis by 0.77, the clock edge deck's CPU a tran at its chosen options over that at the probe deck's (section 5.1).
+
+| Setting | Step 8 CPU (min) | CI wall on 2 cores (min) |
+|---------|-----------------:|-------------------------:|
+| as measured, one ngspice run a probe | 151.9 | 133.6 |
+| one ngspice run a search | 107.8 | 109.3 |
+| one ngspice run a search, at the clock edge deck's options | 84.8 | 96.6 |
+
+Every setting is over the plan's 50 minutes. With the last one, CI would need 84.3 CPU-minutes less to meet them, of the 84.8 that step 8 adds. No held-out point is dropped, so the saving has to come from the cost of a probe, but CI leaves 0.3 of its 50 minutes before step 8 is built, less than the searches' model loads alone would take, so no probe is short enough, and the rest of CI must first cost less.
 
 ## 7. Cores shared among the kits
 
