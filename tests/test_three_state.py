@@ -519,9 +519,34 @@ def test_disable_holds_out_every_slew_at_the_first_load_and_no_midpoint():
     grid = [(point.slew_s, point.load_f) for point in points if point.kind == "grid"]
     assert grid == [(slew, LOADS[0]) for slew in SLEWS]
     assert kinds.count("off_grid") == holdout.OFF_GRID_POINTS and "midpoint" not in kinds
-    for point in points[len(SLEWS):]:
+    for point in points[len(SLEWS):len(SLEWS) + holdout.OFF_GRID_POINTS]:
         assert point.slew_s not in SLEWS and point.load_f not in LOADS
-    assert [point.number for point in points] == list(range(len(SLEWS) + holdout.OFF_GRID_POINTS))
+    inside = len(holdout.INTERVAL_SHARE) * (len(SLEWS) - 1)
+    assert [point.number for point in points] == list(range(len(SLEWS) + holdout.OFF_GRID_POINTS + inside))
+
+
+def test_disable_holds_out_three_slews_inside_every_slew_interval():
+    group = {"related_pin": "TE_B", "output": "Z", "timing_type": DISABLE, "index_1_s": SLEWS, "index_2_f": LOADS}
+    inside = [point for point in holdout.held_points(CELL, group, {}) if point.kind == "interval"]
+    expected = [first + share * (second - first) for first, second in zip(SLEWS, SLEWS[1:])
+                for share in (0.15, 0.5, 0.85)]
+    assert [point.slew_s for point in inside] == pytest.approx(expected)
+    assert all(point.load_f == LOADS[0] for point in inside)
+
+
+def test_disable_holds_out_slews_of_the_kits_first_interval():
+    # the 1-to-Z value of the aged cell jumped inside it (design review S36)
+    slews = [10 * PS, 23.0487 * PS, 53.1329 * PS]
+    group = {"related_pin": "TE_B", "output": "Z", "timing_type": DISABLE, "index_1_s": slews, "index_2_f": LOADS}
+    inside = [point.slew_s / PS for point in holdout.held_points(CELL, group, {}) if point.kind == "interval"]
+    assert inside[:2] == pytest.approx([12.0, 16.5], abs=0.05)
+
+
+def test_a_loaded_group_holds_no_interval_points():
+    group = {"related_pin": "TE_B", "output": "Z", "timing_type": ENABLE, "index_1_s": SLEWS, "index_2_f": LOADS}
+    record = {CELL: {ENABLE_GROUP: {"rounds": [{"at_slew_s": 25 * PS, "at_load_f": 7.5e-15}]}}}
+    kinds = [point.kind for point in holdout.held_points(CELL, group, record)]
+    assert "interval" not in kinds and kinds[-1] == "midpoint"
 
 
 def test_enable_group_takes_each_table_from_its_one_state(kit):

@@ -26,6 +26,7 @@ HOLDOUT_DVTH_V  = (0.015, 0.085, 0.155)
 OFF_GRID_POINTS = 16
 SEED            = 2026
 INSIDE_SHARE    = (0.15, 0.85)       # off-grid points keep this far from the index points
+INTERVAL_SHARE  = (0.15, 0.5, 0.85)  # a load-free group's points inside each slew interval
 REPORT_METHODS  = (*fit.METHODS, "taylor")
 
 
@@ -70,7 +71,7 @@ def load_free(group: dict) -> bool:
 @dataclass(frozen=True)
 class HeldPoint:
     number: int
-    kind:   str          # grid, off_grid, midpoint or state_swap
+    kind:   str          # grid, off_grid, interval, midpoint or state_swap
     slew_s: float
     load_f: float
 
@@ -140,8 +141,10 @@ def held_points(cell: str, group: dict, grid_record: dict,
     """Every grid point, the off-grid points of the group's seed, its worst midpoint and the state-swap centres.
 
     A load-free group (a disable) holds every slew of the index at its first
-    load, and has no grid rounds of its own, so no worst midpoint. A group
-    measured in its lead's trans takes the lead's seed (seed_group).
+    load, and has no grid rounds of its own, so no worst midpoint. It holds
+    three slews inside every slew interval instead, because its off-grid
+    points may all miss an interval. A group measured in its lead's trans
+    takes the lead's seed (seed_group).
     """
     index_1, index_2 = group["index_1_s"], group["index_2_f"]
     name = group_name(group)
@@ -149,7 +152,10 @@ def held_points(cell: str, group: dict, grid_record: dict,
     places = [("grid", slew, load) for slew in index_1 for load in loads]
     places += [("off_grid", slew, load)
                for slew, load in off_grid_points(index_1, index_2, OFF_GRID_POINTS, group_seed(cell, seed_group or name))]
-    if not load_free(group):
+    if load_free(group):
+        places += [("interval", first + share * (second - first), index_2[0])
+                   for first, second in zip(index_1, index_1[1:]) for share in INTERVAL_SHARE]
+    else:
         places.append(("midpoint", *worst_midpoint(grid_record, cell, name)))
     taken = {(slew, load) for _, slew, load in places}
     places += [("state_swap", slew, load) for slew, load in swap_centres if (slew, load) not in taken]
