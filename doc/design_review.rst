@@ -783,8 +783,9 @@ timed paths (reports/paths.md).
 The findings below came from building ebufn_2 on 2026-12-21: a probe library of ebufn_2 read by
 signoff and OpenSTA, the disable study (reports/reference.md), the full build and the CI sample.
 The disable tables are taken with Z held at VDD/2 by a source, timed from TE_B's 50% crossing
-to the last time the source's current falls to 10% of its driven value, because that definition
-came nearest the kit's disable tables of the five studied (median 5.4 ps over both tables).
+to the last time the source's current falls to 10% of the fresh cell's driven value, because
+that definition came nearest the kit's disable tables of the five studied on the fresh cell
+(median 5.4 ps over both tables).
 
 .. list-table::
    :header-rows: 1
@@ -855,6 +856,13 @@ came nearest the kit's disable tables of the five studied (median 5.4 ps over bo
        its group and a disable's cell_rise always comes from its 0-to-Z run.
      - tests/test_three_state.py::test_ebufn_enable_and_disable_arcs,
        tests/test_three_state.py::test_written_disable_cell_rise_is_the_0_to_z_run
+   * - S36
+     - Aged ebufn_2's 1-to-Z disable jumped 11 ps where its current lingers near 10% of its own
+       driven value
+     - high
+     - The level is 10% of the fresh cell's held current, and disables are held out inside
+       every slew interval
+     - tests/test_disable.py shoulder traces, the holdout run
 
 
 13. Findings of step 7

@@ -73,6 +73,15 @@ wrdata off_1_rise.txt i(vsense_off_1_rise)
 wrdata off_0_fall.txt i(vsense_off_0_fall)
 wrdata off_1_fall.txt i(vsense_off_1_fall)
 {{measures}}
+
+* the fresh cell's held currents, the disable's release level at every shift
+alterparam dvth_pmos = 0
+reset
+op
+let fresh_rise = i(vsense_rise)
+let fresh_fall = i(vsense_fall)
+echo CHECK fresh_rise $&fresh_rise
+echo CHECK fresh_fall $&fresh_fall
 quit
 .endc
 .end

@@ -14,10 +14,10 @@ from cinder_shift import PROJECT_ROOT
 from cinder_shift.cli import main
 from cinder_shift.deck import Thresholds
 from cinder_shift.disable import (
-    CapacitanceComparison, ChargeWindow, Comparison, DisableError, PinCapacitance, Point, ThreeStateCell, Trace,
+    CHECK_VALUES, CapacitanceComparison, ChargeWindow, Comparison, DisableError, PinCapacitance, Point, ThreeStateCell, Trace,
     charge_window, choose, compare, compare_capacitances, current_delay, definition, edge_timing, library_shift_v,
     load_study, own_capacitances, read_capacitances, read_points, read_trace, render_check, study_lines,
-    study_summary, table_errors, trace_capacitance, window_charge)
+    study_summary, table_errors, tagged, trace_capacitance, window_charge)
 from cinder_shift.kit import load_kit
 from cinder_shift.reference import ReferenceError, write_report
 
@@ -39,7 +39,7 @@ SETTLED = {
 }
 
 # the check deck's own delays and Z capacitances on the case library's netlist at 50 mV (README.txt)
-OWN_S = {"disable_rise": 62.313e-12, "disable_fall": 32.564e-12, "enable_rise": 75.314e-12,
+OWN_S = {"disable_rise": 62.313e-12, "disable_fall": 31.149e-12, "enable_rise": 75.314e-12,
          "data_fall": 141.531e-12}
 OWN_F = {"rise": {0: 4.125285e-15, 1: 3.325163e-15}, "fall": {0: 3.989487e-15, 1: 3.976032e-15}}
 
@@ -89,6 +89,53 @@ def test_current_falling_by_hand():
     for share, expected_ps in ((0.10, 39.0), (0.20, 38.0)):
         found = current_delay(times, current, 25e-12, 2e-4, 50e-12, start_s=20e-12, share=share)
         assert found * 1e12 == pytest.approx(expected_ps - 25.0)
+
+
+def test_current_falling_to_a_share_of_the_fresh_value_by_hand():
+    # settled at 1.5, fresh 2: the level is 0.2, at 38.667 ps on the fall from 1.5 at 30 ps to 0 at 40 ps
+    times = np.array([0, 10, 30, 40, 60]) * 1e-12
+    current = np.array([1.5, 1.5, 1.5, 0, 0]) * 1e-4
+    found = current_delay(times, current, 25e-12, 1.5e-4, 50e-12, start_s=20e-12, share=0.10, fresh_a=2e-4)
+    assert found * 1e12 == pytest.approx(30 + 10 * 1.3 / 1.5 - 25.0)
+
+    # a falling current of either sign
+    negative = current_delay(times, -current, 25e-12, -1.5e-4, 50e-12, start_s=20e-12, share=0.10, fresh_a=-2e-4)
+    assert negative == pytest.approx(found)
+
+
+@pytest.mark.parametrize("fresh_a, words", [(0.0, "fresh current 0.0 A"), (float("nan"), "fresh current nan A"),
+                                            (-2e-4, "differ in sign")])
+def test_fresh_current_zero_garbled_or_of_the_other_sign_fails(fresh_a, words):
+    times = np.array([0, 10, 30, 40, 60]) * 1e-12
+    current = np.array([1.5, 1.5, 1.5, 0, 0]) * 1e-4
+    with pytest.raises(DisableError, match=words):
+        current_delay(times, current, 25e-12, 1.5e-4, 50e-12, start_s=20e-12, share=0.10, fresh_a=fresh_a)
+
+
+# 1-to-Z currents of the aged cell at an 11 ps slew, from the sweep's deck (README.txt)
+SHOULDER = {150: (8.17788e-5, 33.120), 155: (8.09497e-5, 33.049), 160: (8.01217e-5, 32.965)}
+FRESH_A  = 1.06846e-4
+
+
+@pytest.mark.parametrize("shift_mv", sorted(SHOULDER))
+def test_release_at_the_fresh_share_agrees_with_the_decks_own(shift_mv):
+    settled_a, deck_ps = SHOULDER[shift_mv]
+    timing = edge_timing(11e-12, THRESHOLDS)
+    found_ps = definition("D1").delay(trace(f"half_fall_11ps_{shift_mv}mV"), timing, settled_a, VDD_V, FRESH_A) * 1e12
+    assert found_ps == pytest.approx(deck_ps, abs=0.05)
+
+
+def test_release_at_the_fresh_share_does_not_jump_where_the_own_share_did():
+    timing = edge_timing(11e-12, THRESHOLDS)
+    fresh_ps, own_ps = [], []
+    for shift_mv, (settled_a, _) in sorted(SHOULDER.items()):
+        found = trace(f"half_fall_11ps_{shift_mv}mV")
+        fresh_ps.append(definition("D1").delay(found, timing, settled_a, VDD_V, FRESH_A) * 1e12)
+        own_ps.append(definition("D1").delay(found, timing, settled_a, VDD_V) * 1e12)
+
+    # the traces hold the shoulder: a share of each one's own value moves by 7 ps over 10 mV
+    assert max(own_ps) - min(own_ps) > 5.0
+    assert max(fresh_ps) - min(fresh_ps) < 0.3
 
 
 def test_last_fall_is_taken_past_a_kick():
@@ -307,7 +354,7 @@ def test_case_library_points():
     dvth_v, points = read_points(CASES / "ebufn_case_tt_050mV.lib", CELL)
     assert dvth_v == 0.05
     assert points["disable_rise"].value_s == pytest.approx(62.31e-12)
-    assert points["disable_fall"].value_s == pytest.approx(32.56e-12)
+    assert points["disable_fall"].value_s == pytest.approx(31.15e-12)
     assert points["enable_rise"].value_s == pytest.approx(75.31e-12)
     assert points["data_fall"].value_s == pytest.approx(141.53e-12)
     for found in points.values():
@@ -580,6 +627,29 @@ def test_deck_drives_z_with_the_sweeps_edge():
     assert fall.startswith("Vin_off_fall off_fall 0 pwl(0.000000e+00 1.8 2.000000e-11 1.8 3.666667e-11 0 ")
     tran = next(line for line in lines if line.startswith("tran ")).split()
     assert float(tran[4]) <= Z_SLEW_S / 0.6 / 100 * 1.0001
+
+
+def test_check_deck_takes_the_fresh_held_currents_after_its_run():
+    kit = load_kit("sky130A")
+    cell = replace(CELL, netlist=Path("/nonexistent/ebufn_2.sp"))
+    _, points = read_points(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    deck, _ = render_check(kit, cell, points, written, 0.05, CASES / "ebufn_case_tt_050mV.lib",
+                           Thresholds.from_kit(kit))
+    lines = deck.splitlines()
+    assert ".param dvth_pmos = 0.0500" in lines
+    tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    after = [lines.index(line) for line in ("alterparam dvth_pmos = 0", "reset", "op",
+                                            "echo CHECK fresh_rise $&fresh_rise", "echo CHECK fresh_fall $&fresh_fall")]
+    assert tran < after[0] and after == sorted(after)
+    for name in CHECK_VALUES:
+        assert sum(line.startswith(f"echo CHECK {name} ") for line in lines) == 1
+
+
+def test_check_output_without_a_fresh_held_current_fails():
+    lines = [f"CHECK {name} 1e-4" for name in CHECK_VALUES if name != "fresh_fall"]
+    with pytest.raises(DisableError, match="fresh_fall"):
+        tagged(lines, "CHECK", [(name,) for name in CHECK_VALUES], "deck.sp")
 
 
 # ----------------------------------------------------------------------

@@ -214,12 +214,45 @@ def test_disable_holds_z_at_mid_rail_and_times_the_last_crossing_of_its_current(
     rise, fall = trans(lines)
     for tran, edge in ((rise, "r"), (fall, "f")):
         assert levels(tran, "vhold_z") == (0.9, 0.9)
-        assert f"let r0{edge} = {RELEASE_SHARE:g} * i0{edge}a" in tran
+        assert f"let r0{edge} = {RELEASE_SHARE:g} * $fresh0{edge}" in tran
         (delay,) = [line for line in tran if line.startswith(f"meas tran d0{edge} ")]
         assert delay.endswith(f"targ i(vhold_z) val=$&r0{edge} cross=LAST")
 
     # 0 to Z leaves a low Z, 1 to Z a high one
     assert levels(rise, "vin_a") == (0.0, 0.0) and levels(fall, "vin_a") == (1.8, 1.8)
+
+
+def fresh_points(lines: list[str]) -> list[list[str]]:
+    """The lines of each operating point before the first loop over the shifts."""
+    start = lines.index("* fresh cell's held currents, the release level at every shift")
+    found, current = [], []
+    for line in lines[start + 1:next(n for n, line in enumerate(lines) if line.startswith("foreach "))]:
+        current.append(line)
+        if line == "destroy all":
+            found.append(current)
+            current = []
+    return found
+
+
+def test_disable_takes_its_release_level_from_the_fresh_cell_before_any_shift(ebufn):
+    _, _, lines = rendered(ebufn, DISABLE_GROUP)
+    first_loop = next(n for n, line in enumerate(lines) if line.startswith("foreach "))
+    assert lines.index("alterparam dvth_pmos = 0") < lines.index("reset") < first_loop
+    points = fresh_points(lines)
+    assert [point[-3:] for point in points] == [
+        ["let held = i(vhold_z)", f"set fresh0{edge} = $&held", "destroy all"] for edge in ("r", "f")]
+    rise, fall = points
+
+    # the levels before the edge: TE_B enabling, A as the tran's, Z at mid-rail
+    for point in points:
+        assert "op" in point and not any(line.startswith("tran ") for line in point)
+        assert levels(point, "vin_te_b")[0] == 0.0 and levels(point, "vhold_z") == (0.9, 0.9)
+    assert levels(rise, "vin_a") == (0.0, 0.0) and levels(fall, "vin_a") == (1.8, 1.8)
+
+
+def test_an_enable_takes_no_fresh_operating_point(ebufn):
+    _, _, lines = rendered(ebufn, ENABLE_GROUP)
+    assert not any(line.startswith(("op", "set fresh", "alterparam dvth_pmos = 0")) for line in lines)
 
 
 @pytest.mark.parametrize("name, start_v, end_v, edge", [(ENABLE_GROUP, 1.8, 0.0, "fall"),

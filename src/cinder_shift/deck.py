@@ -42,11 +42,14 @@ CHARGE_AFTER_S  = 10e-12
 
 # Three-state outputs. An enable starts Z at the other rail through a
 # resistor large against the driver; a disable holds Z at mid-rail by a
-# source and times its current falling to a share of the driven value
-# (definition chosen by the disable study, reference report).
+# source and times its current falling to a share of the fresh cell's
+# driven value (definition chosen by the disable study, reference report).
+# The level is the fresh cell's at every shift. The 1-to-Z current of the
+# aged ebufn_2 lingers near a tenth of its own driven value before it
+# decays, so a share of the aged value jumped by about 11 ps.
 HOLD_OHM        = 1e6
 RELEASE_LEVEL   = 0.5        # share of VDD at which a disable holds Z
-RELEASE_SHARE   = 0.10       # share of the driven current that ends a disable
+RELEASE_SHARE   = 0.10       # share of the fresh driven current that ends a disable
 
 
 # Flip-flop decks. Each tran carries one edge of the related pin from a
@@ -445,7 +448,7 @@ def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Th
             lines += [
                 f"meas tran i{label}a find i(vhold_{pin_out}) at={times.start_s / 2:.6e}",
                 f"meas tran i{label}b find i(vhold_{pin_out}) at={times.stop_s - times.step_s:.6e}",
-                f"let r{label} = {RELEASE_SHARE:g} * i{label}a",
+                f"let r{label} = {RELEASE_SHARE:g} * ${fresh_name(plan, run, edge_out)}",
                 f"meas tran d{label} {trigger} targ i(vhold_{pin_out}) val=$&r{label} cross=LAST",
                 result_echo(kind="delay", edge=edge_out, first=f"$&d{label}", second=f"$&i{label}a", **fields),
                 result_echo(kind="settle", edge=edge_out, first=f"$&i{label}a", second=f"$&i{label}b", **fields),
@@ -466,6 +469,40 @@ def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Th
                           result_echo(kind="charge", edge=edge_in, first=f"$&q{number}m", second=f"{swing_v:.6g}",
                                       **fields)]
         lines.append("destroy all")
+    return lines
+
+
+def fresh_name(plan: DeckPlan, run: DelayRun, edge_out: str) -> str:
+    """The variable holding the fresh cell's held current of one disable run's output edge."""
+    held = list(dict.fromkeys((item.arc.name, item.state_index) for item in plan.runs))
+    return f"fresh{held.index((run.arc.name, run.state_index))}{edge_out[0]}"
+
+
+def fresh_lines(plan: DeckPlan, thresholds: Thresholds, vdd_v: float) -> list[str]:
+    """Operating points of the fresh cell, its held current before each disable edge.
+
+    The current does not depend on the slew or the load, so the first run
+    of each arc and state stands for the rest.
+    """
+    lines = ["* fresh cell's held currents, the release level at every shift",
+             "alterparam dvth_pmos = 0", "reset"]
+    firsts = {}
+    for run in plan.runs:
+        firsts.setdefault((run.arc.name, run.state_index), run)
+    for run in firsts.values():
+        arc = run.arc
+        rising_in = arc.related_rises("rise")
+        times = edge_timeline(run, thresholds, rising_in)
+        for edge_out in ("rise", "fall"):
+            pin_out = node(arc.output)
+            hold_v = RELEASE_LEVEL * vdd_v
+            lines += source_lines(plan.inputs, arc.related_pin, arc.edge_levels(edge_out), run.slew_s, times,
+                                  rising_in, thresholds, vdd_v)
+            lines += [f"alter @vhold_{pin_out}[pwl] = [ 0 {hold_v:.6g} {times.stop_s:.6e} {hold_v:.6g} ]",
+                      "op",
+                      f"let held = i(vhold_{pin_out})",
+                      f"set {fresh_name(plan, run, edge_out)} = $&held",
+                      "destroy all"]
     return lines
 
 
@@ -753,6 +790,8 @@ def render_arc_deck(plan: DeckPlan, kit, trans_of: TransMaker = flop_trans) -> s
                   f".ic v(xdut.{plan.latches['slave']})={{slave_v}} v(xdut.{plan.latches['master']})={{master_v}}"]
 
     body, number = [], 0
+    if timing_type == DISABLE:
+        body += fresh_lines(plan, thresholds, vdd_v)
     for block in plan.blocks:
         body += block_lines(plan, block, number, thresholds, vdd_v, saved, trans_of)
         number += len(block.runs)

@@ -143,13 +143,21 @@ def release_delay(time_s, remaining, threshold: float, cross_s: float, end_s: fl
 
 
 def current_delay(time_s, current_a, cross_s: float, settled_a: float, end_s: float, *, start_s: float,
-                  share: float) -> float:
-    """Delay to the holding current falling to share of its settled value."""
-    if not (math.isfinite(settled_a) and settled_a != 0):
-        raise DisableError(f"settled current {settled_a!r} A is not a number other than zero")
-    what = f"current to {share:.0%} of {settled_a:.4g} A"
-    return release_delay(time_s, np.asarray(current_a, dtype=float) / settled_a, share, cross_s, end_s, start_s,
-                         what)
+                  share: float, fresh_a: float | None = None) -> float:
+    """Delay to the holding current falling to share of the fresh cell's settled value.
+
+    The trace must start at settled_a, its own settled value. fresh_a is
+    the fresh cell's, and settled_a stands for it when not given.
+    """
+    fresh_a = settled_a if fresh_a is None else fresh_a
+    for name, value in (("settled", settled_a), ("fresh", fresh_a)):
+        if not (math.isfinite(value) and value != 0):
+            raise DisableError(f"{name} current {value!r} A is not a number other than zero")
+    if (fresh_a > 0) != (settled_a > 0):
+        raise DisableError(f"fresh current {fresh_a:.4g} A and settled current {settled_a:.4g} A differ in sign")
+    what = f"current to {share:.0%} of {fresh_a:.4g} A"
+    return release_delay(time_s, np.asarray(current_a, dtype=float) / settled_a, share * fresh_a / settled_a,
+                         cross_s, end_s, start_s, what)
 
 
 def voltage_delay(time_s, volts, cross_s: float, settled_v: float, end_s: float, *, start_s: float,
@@ -187,16 +195,18 @@ class Definition:
     share:   float
     text:    str
 
-    def delay(self, trace: Trace, timing: Timing, settled: float, far_v: float) -> float:
+    def delay(self, trace: Trace, timing: Timing, settled: float, far_v: float, fresh: float | None = None) -> float:
+        """fresh is the fresh cell's settled current, for a held fixture at a shift."""
         if self.fixture == "pull":
             return voltage_delay(trace.time_s, trace.value, timing.cross_s, settled, timing.end_s,
                                  start_s=timing.start_s, far_v=far_v, share=self.share)
         return current_delay(trace.time_s, trace.value, timing.cross_s, settled, timing.end_s,
-                             start_s=timing.start_s, share=self.share)
+                             start_s=timing.start_s, share=self.share, fresh_a=fresh)
 
 
 DEFINITIONS = (
-    Definition("D1", "half", 0.10, "Z held at VDD/2 by a source, its current down to 10% of the driven value"),
+    Definition("D1", "half", 0.10, "Z held at VDD/2 by a source, its current down to 10% of the fresh cell's "
+                                   "driven value"),
     Definition("D2", "far",  0.10, "Z held at the far rail by a source, its current down to 10%"),
     Definition("D3", "half", 0.20, "Z held at VDD/2 by a source, its current down to 20%"),
     Definition("D4", "pull", 0.10, f"Z pulled to the far rail through {PULL_OHM / 1e3:g} kohm with no load "
@@ -711,8 +721,10 @@ LEVEL_SHARE       = 0.05         # enable and data outputs settle within this sh
 TIME_UNITS_S      = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}
 LOAD_UNITS_F      = {"pf": 1e-12, "ff": 1e-15}
 CHECKS            = ("disable_rise", "disable_fall", "enable_rise", "data_fall")
-CHECK_VALUES      = ("enable_rise", "data_fall", "settled_rise", "settled_fall", "enable_before", "enable_after",
+TRAN_VALUES       = ("enable_rise", "data_fall", "settled_rise", "settled_fall", "enable_before", "enable_after",
                      "data_before", "data_after")
+FRESH_VALUES      = ("fresh_rise", "fresh_fall")      # the fresh cell's held currents, echoed by the template
+CHECK_VALUES      = (*TRAN_VALUES, *FRESH_VALUES)
 EDGES             = ("rise", "fall")
 OFF_DATA          = (0, 1)       # data levels of the driver-off instances
 
@@ -984,7 +996,7 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitanc
         f"meas tran data_before find v(z_data) at={before_s:.6e}",
         f"meas tran data_after find v(z_data) at={after_s:.6e}",
     ]
-    measures += [f"echo CHECK {name} $&{name}" for name in CHECK_VALUES]
+    measures += [f"echo CHECK {name} $&{name}" for name in TRAN_VALUES]
 
     # output driven with its driver off, at each data level
     off = {}
@@ -1101,7 +1113,7 @@ def own_values(kit, cell: ThreeStateCell, points: dict[str, Point], capacitances
         trace = read_trace(folder / f"disable_{edge}.txt")
         try:
             found[f"disable_{edge}"] = method.delay(trace, timing, values[f"settled_{edge}"],
-                                                    far_level(table) * kit.vdd_v)
+                                                    far_level(table) * kit.vdd_v, values[f"fresh_{edge}"])
         except DisableError as error:
             raise DisableError(f"{where}: disable {table}: {error}") from None
 

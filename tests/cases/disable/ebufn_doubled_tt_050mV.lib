@@ -77,9 +77,9 @@ library (ebufn_doubled_tt_050mV) {
         cell_fall (delay_3x3) {
           index_1 ("0.01, 0.0531329, 0.282311");
           index_2 ("0.0046537, 0.0120732, 0.0541016");
-          values ("0.03720, 0.03720, 0.03720", \
-                  "0.03256, 0.03256, 0.03256", \
-                  "0.00177, 0.00177, 0.00177");
+          values ("0.03524, 0.03524, 0.03524", \
+                  "0.03115, 0.03115, 0.03115", \
+                  "-0.00200, -0.00200, -0.00200");
         }
       }
     }

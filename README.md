@@ -151,11 +151,15 @@ TE_B to Z three_state_enable (negative_unate) times TE_B falling from its 50% cr
 50% crossing, with Z started at the other rail by a 1 Mohm resistor to a source at that rail,
 A = 1 for cell_rise and A = 0 for cell_fall. TE_B to Z three_state_disable (positive_unate)
 holds Z at VDD/2 by a source and times TE_B rising from its 50% crossing to the last time the
-source's current falls to 10% of its value before the edge, A = 0 for cell_rise (0 to Z) and
-A = 1 for cell_fall (1 to Z). That definition came nearest the kit's disable tables of the four
-that `cinder-shift disable-study` runs (reports/reference.md). Because the source fixes Z, a
-disable does not depend on the load, so it is simulated at each slew at the first load, and the
-value stands for its whole row. Its tables take the index that the enable group ends the grid
+source's current falls to 10% of the fresh cell's value before the edge, A = 0 for cell_rise
+(0 to Z) and A = 1 for cell_fall (1 to Z). That definition came nearest the kit's disable tables
+of those that `cinder-shift disable-study` runs on the fresh cell (reports/reference.md). The
+level stays the fresh cell's at every shift, and each deck takes it from an operating point at
+0 V before its shifts. The 1-to-Z current of the aged cell lingers near a tenth of its own
+driven value for some 20 ps before it decays, so at TE_B slews up to 12 ps and shifts from
+about 110 mV a share of the aged value made the delay jump by about 11 ps. Because the source
+fixes Z, a disable does not depend on the load, so it is simulated at each slew at the first
+load, and the value stands for its whole row. Its tables take the index that the enable group ends the grid
 with, and its transitions are written as a scalar 0, because a released output makes no edge.
 Z's own capacitance is measured with TE_B = 1 and Z driven by the input edge, in the window of
 the input pins, as the largest over A's levels, and written as Z's capacitance,
@@ -192,9 +196,11 @@ as a run of the sweep's own, because every tran starts from its own operating po
 
 `cinder-shift three-state-check` runs its own deck on a written library, with Z held through
 a zero-volt source and the crossing found in Python, and compares one 0-to-Z and one 1-to-Z
-disable delay, one enable and one A to Z delay with the tables, within 5% or 2 ps. In the same
-run it drives Z with TE_B = 1 through a zero-volt source, integrates that current in Python over
-the sweep's window, and compares Z's rise and fall capacitance with the library's within 5%.
+disable delay, one enable and one A to Z delay with the tables, within 5% or 2 ps. Its disable
+level is 10% of the fresh cell's held current, from an operating point at 0 V after its run. In
+the same run it drives Z with TE_B = 1 through a zero-volt source, integrates that current in
+Python over the sweep's window, and compares Z's rise and fall capacitance with the library's
+within 5%.
 make runs it on lib/sky130_hd_aged_tt_155mV.lib and CI on the CI sample's 155 mV library.
 
 ## 2. Tools
