@@ -10,13 +10,13 @@ The report was made by `cinder-shift reference` from the inputs below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-21 13:17 |
-| Commit | 75d0c81 |
-| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 29894348f646788a, no date in report.json |
-| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict PASS, report.json 173e7d15a9307329, no date in report.json |
-| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-21 13:16 UTC, commit 88f0969, ngspice-45 : Circuit level simulation program |
-| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-21 13:16 UTC, commit 75d0c81, ngspice-45 : Circuit level simulation program |
-| Disable study sky130A | build/sky130A/disable_study.json, 2026-12-21 13:17 UTC, commit 75d0c81, ngspice-45 : Circuit level simulation program |
+| Written (UTC) | 2026-12-21 22:36 |
+| Commit | 09399f9 with uncommitted changes |
+| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 41ccb54cf7b567a3, no date in report.json |
+| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict PASS, report.json 2862cc86577ae5fe, no date in report.json |
+| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-21 22:35 UTC, commit 09399f9 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-21 22:36 UTC, commit 09399f9 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Disable study sky130A | build/sky130A/disable_study.json, 2026-12-21 22:36 UTC, commit 09399f9 with uncommitted changes, ngspice-45 : Circuit level simulation program |
 
 ## 2. Error by configuration
 
@@ -138,7 +138,7 @@ The default timing groups of sg13g2_xor2_1 in lib/sg13g2_aged_tt_000mV.lib (zero
 
 The three_state_disable tables of sky130_fd_sc_hd__ebufn_2 (TE_B rising releases Z) were timed on the fresh cell at each of the kit's 7 index_1 slews (10, 23.05, 53.13, 122.5, 282.3, 650.7, 1500 ps), from the TE_B input threshold crossing, under the definitions below. cell_rise is Z going from 0 to Z (A = 0), cell_fall from 1 to Z (A = 1).
 
-- D1: Z held at VDD/2 by a source, its current down to 10% of the driven value.
+- D1: Z held at VDD/2 by a source, its current down to 10% of the fresh cell's driven value.
 - D2: Z held at the far rail by a source, its current down to 10%.
 - D3: Z held at VDD/2 by a source, its current down to 20%.
 - D4: Z pulled to the far rail through 200 kohm with no load capacitor, Z moved 10% of the swing from its driven level.
