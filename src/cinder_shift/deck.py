@@ -489,13 +489,13 @@ def fresh_lines(plan: DeckPlan, thresholds: Thresholds, vdd_v: float) -> list[st
     firsts = {}
     for run in plan.runs:
         firsts.setdefault((run.arc.name, run.state_index), run)
+    hold_v = RELEASE_LEVEL * vdd_v
     for run in firsts.values():
         arc = run.arc
+        pin_out = node(arc.output)
         rising_in = arc.related_rises("rise")
         times = edge_timeline(run, thresholds, rising_in)
         for edge_out in ("rise", "fall"):
-            pin_out = node(arc.output)
-            hold_v = RELEASE_LEVEL * vdd_v
             lines += source_lines(plan.inputs, arc.related_pin, arc.edge_levels(edge_out), run.slew_s, times,
                                   rising_in, thresholds, vdd_v)
             lines += [f"alter @vhold_{pin_out}[pwl] = [ 0 {hold_v:.6g} {times.stop_s:.6e} {hold_v:.6g} ]",
