@@ -10,8 +10,8 @@ The report was made by the run below, with `cinder-shift holdout --report`.
 
 | Item | Value |
 |---|---|
-| Date (UTC) | 2026-12-21 22:26 |
-| Commit | 09399f9 with uncommitted changes |
+| Date (UTC) | 2026-12-21 22:39 |
+| Commit | 1645a30 |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | Cores | 8 of 8 |
 | Build folder | build |
