@@ -122,7 +122,7 @@ def test_release_at_the_fresh_share_agrees_with_the_decks_own(shift_mv):
     settled_a, deck_ps = SHOULDER[shift_mv]
     timing = edge_timing(11e-12, THRESHOLDS)
     found_ps = definition("D1").delay(trace(f"half_fall_11ps_{shift_mv}mV"), timing, settled_a, VDD_V, FRESH_A) * 1e12
-    assert found_ps == pytest.approx(deck_ps, abs=0.05)
+    assert found_ps == pytest.approx(deck_ps, abs=0.002)
 
 
 def test_release_at_the_fresh_share_does_not_jump_where_the_own_share_did():
