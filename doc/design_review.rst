@@ -857,11 +857,9 @@ that definition came nearest the kit's disable tables of the five studied on the
      - tests/test_three_state.py::test_ebufn_enable_and_disable_arcs,
        tests/test_three_state.py::test_written_disable_cell_rise_is_the_0_to_z_run
    * - S36
-     - Aged ebufn_2's 1-to-Z disable jumped 11 ps where its current lingers near 10% of its own
-       driven value
+     - Aged ebufn_2's 1-to-Z disable jumped 11 ps on a current shoulder near 10% of its own value
      - high
-     - The level is 10% of the fresh cell's held current, and disables are held out inside
-       every slew interval
+     - Release at 10% of the fresh held current; disables held out inside every slew interval
      - tests/test_disable.py shoulder traces, the holdout run
 
 
