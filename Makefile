@@ -163,15 +163,17 @@ signoff: netlists
 # CI does not keep both cores busy (performance report, section 6), so
 # pytest runs beside the CI sample's build, and the committed libraries'
 # paths beside signoff, each into a log printed once both have ended.
+# The netlists are made once before that pair; -o netlists keeps either
+# from extracting them again while the other reads them.
 test: venv
 	@mkdir -p build
 	$(call timed,pytest) $(BIN)/pytest > build/pytest.log 2>&1 & tests=$$!; status=0; \
 	  $(call timed,ci-sample) $(MAKE) ci-sample || status=1; \
 	  wait $$tests || status=1; cat build/pytest.log; exit $$status
 	$(MAKE) netlists
-	$(call timed,committed-paths) $(MAKE) committed-paths PATH_RUNS=build/ci > build/committed-paths.log 2>&1 & \
+	$(call timed,committed-paths) $(MAKE) -o netlists committed-paths PATH_RUNS=build/ci > build/committed-paths.log 2>&1 & \
 	  paths=$$!; status=0; \
-	  $(call timed,signoff) $(MAKE) signoff || status=1; \
+	  $(call timed,signoff) $(MAKE) -o netlists signoff || status=1; \
 	  wait $$paths || status=1; cat build/committed-paths.log; exit $$status
 	$(MAKE) ci-compare-signoff
 

@@ -997,3 +997,26 @@ measure.
        CPU-minutes, so CI would take 97 to 134 minutes, and the report names no saving that
        brings it under 50.
      - the 2-core CI run of the performance report, section 6, and section 6.2
+
+
+14. Findings after step 7
+=========================
+
+The findings below came from the project's CI run of d5cafcb on another machine, which failed,
+and from the written sg13g2 libraries read against the specification's list of groups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 42 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - S37
+     - In CI, committed-paths and signoff each extracted the sky130 netlists at once, and Magic
+       failed on mux2_1
+     - high
+     - The pair runs with ``-o netlists`` after one ``make netlists``
+     - clean-clone CI runs
