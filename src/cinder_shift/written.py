@@ -285,3 +285,69 @@ def read_library(path: Path) -> Library:
     waveform = _driver_waveform(library, seconds, templates, str(path))
     return Library(path, _text(library.args[0]), match.group(1), round(float(match.group(5)), 6), cells,
                    match.group(3), left_out, waveform)
+
+
+# ----------------------------------------------------------------------
+# Supply pins
+# ----------------------------------------------------------------------
+
+POWER_TYPES  = ("primary_power", "backup_power", "internal_power")
+GROUND_TYPES = ("primary_ground", "backup_ground", "internal_ground")
+SIGNAL_PINS  = ("input", "output", "inout")
+
+
+def supply_faults(library) -> list[str]:
+    """Every supply a library's cells lack: voltage_map, pg_pin groups and each pin's related supplies.
+
+    library is a liberty-parser library group, read from a file or about to be written.
+    """
+    faults = []
+    mapped = {_text(mapping[0]) for mapping in library.get_attributes("voltage_map")}
+    if not mapped:
+        faults.append("the library declares no voltage_map")
+
+    for cell_group in library.get_groups("cell"):
+        cell = _text(cell_group.args[0])
+
+        # pg_pin groups
+        pg_types = {}
+        for pg_group in cell_group.get_groups("pg_pin"):
+            pg_pin = _text(pg_group.args[0])
+            pg_type, voltage_name = pg_group.get("pg_type"), pg_group.get("voltage_name")
+            if pg_type is not None:
+                pg_types[pg_pin] = _text(pg_type)
+            if pg_type is None or voltage_name is None:
+                faults.append(f"{cell} pg_pin {pg_pin} lacks pg_type or voltage_name")
+            elif _text(voltage_name) not in mapped:
+                faults.append(f"{cell} pg_pin {pg_pin}: voltage_name {_text(voltage_name)} is not in the voltage_map")
+        for primary in ("primary_power", "primary_ground"):
+            if primary not in pg_types.values():
+                faults.append(f"{cell} has no {primary} pg_pin")
+
+        # Related supplies of each signal pin
+        for pin_group in cell_group.get_groups("pin"):
+            pin = _text(pin_group.args[0])
+            if _text(pin_group.get("direction") or "") not in SIGNAL_PINS:
+                continue
+            for attribute, kinds in (("related_power_pin", POWER_TYPES), ("related_ground_pin", GROUND_TYPES)):
+                named = pin_group.get(attribute)
+                if named is None:
+                    faults.append(f"{cell} pin {pin} has no {attribute}")
+                elif pg_types.get(_text(named)) not in kinds:
+                    faults.append(f"{cell} pin {pin}: {attribute} {_text(named)} is not a "
+                                  f"{' or '.join(kinds)} pg_pin of the cell")
+    return faults
+
+
+def library_supply_faults(path: Path) -> list[str]:
+    """supply_faults of a library file; a missing or unreadable file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise WrittenError(f"{path} not found")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise WrittenError(f"{path}: liberty-parser failed: {error}") from None
+    if library.group_name != "library":
+        raise WrittenError(f"{path}: the top group is {library.group_name}, not library")
+    return supply_faults(library)
