@@ -1020,3 +1020,8 @@ and from the written sg13g2 libraries read against the specification's list of g
      - high
      - The pair runs with ``-o netlists`` after one ``make netlists``
      - clean-clone CI runs
+   * - S38
+     - sg13g2 libraries had no pg_pin, voltage_map or related supplies, as the kit's Liberty has none
+     - low
+     - Taken from the kit file's supplies; write refuses a library lacking them
+     - tests/test_supplies.py, tests/test_liberty.py supplies section

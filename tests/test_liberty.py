@@ -220,3 +220,59 @@ def test_swept_arcs_other_than_the_functions_fail(kit):
     group["arcs"][0]["states"] = group["arcs"][0]["states"][:2]
     with pytest.raises(LibertyError, match="differ from the function's"):
         write_library(kit, built, 0.05, "test", False, fit_hash="0123456789abcdef")
+
+
+# ----------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------
+
+def supply_view(text: str) -> tuple[list, dict, dict]:
+    """(voltage_map, {pg_pin: (pg_type, voltage_name)}, {pin: (power, ground)}) of a one-cell library."""
+    library = parse_liberty(text.split("*/", 1)[1])
+    (cell,) = library.get_groups("cell")
+    mapped = [(str(name), float(volts)) for name, volts in library.get_attributes("voltage_map")]
+    pg_pins = {str(group.args[0]): (str(group["pg_type"]), str(group["voltage_name"]))
+               for group in cell.get_groups("pg_pin")}
+    related = {str(pin.args[0]): (str(pin["related_power_pin"]).strip('"'), str(pin["related_ground_pin"]).strip('"'))
+               for pin in cell.get_groups("pin")}
+    return mapped, pg_pins, related
+
+
+def test_sg13g2_supplies_come_from_the_kit_file():
+    kit = load_kit("ihp-sg13g2")
+    assert kit.cell("sg13g2_nand3_1").pg_pins == [] and kit.header.voltage_map == []
+    text, _ = write_library(kit, database("sg13g2_nand3_1"), 0.05, "test", False, fit_hash="0123456789abcdef")
+    mapped, pg_pins, related = supply_view(text)
+    # VDD at the library's nominal 1.2 V
+    assert mapped == [("VDD", 1.2), ("VSS", 0.0)]
+    assert pg_pins == {"VDD": ("primary_power", "VDD"), "VSS": ("primary_ground", "VSS")}
+    assert related == {pin: ("VDD", "VSS") for pin in ("A", "B", "C", "Y")}
+
+
+def test_sky130_supplies_stay_the_kits(kit):
+    text, _ = write_library(kit, database(), 0.05, "test", False, fit_hash="0123456789abcdef")
+    mapped, pg_pins, related = supply_view(text)
+    assert mapped == list(kit.header.voltage_map)
+    assert pg_pins == {pg_pin.name: (pg_pin.pg_type, pg_pin.voltage_name) for pg_pin in kit.cell(CELL).pg_pins}
+    assert related == {"A": ("VPWR", "VGND"), "Y": ("VPWR", "VGND")}
+
+
+def test_a_supply_at_neither_rail_fails():
+    kit = load_kit("ihp-sg13g2")
+    kit.supplies = {"VDD": 1.2, "VSS": 0.0, "VMID": 0.6}
+    with pytest.raises(LibertyError, match="supply VMID at 0.6 V is neither vdd_v nor 0 V"):
+        write_library(kit, database("sg13g2_nand3_1"), 0.05, "test", False, fit_hash="0123456789abcdef")
+
+
+def test_two_primary_supplies_leave_a_pin_without_one():
+    kit = load_kit("ihp-sg13g2")
+    kit.supplies = {"VDD": 1.2, "VDDB": 1.2, "VSS": 0.0}
+    with pytest.raises(LibertyError, match="names no related_power_pin and its cell has 2 primary_power"):
+        write_library(kit, database("sg13g2_nand3_1"), 0.05, "test", False, fit_hash="0123456789abcdef")
+
+
+def test_a_library_without_a_ground_is_not_written():
+    kit = load_kit("ihp-sg13g2")
+    kit.supplies = {"VDD": 1.2}
+    with pytest.raises(LibertyError, match="names no related_ground_pin and its cell has 0 primary_ground"):
+        write_library(kit, database("sg13g2_nand3_1"), 0.05, "test", False, fit_hash="0123456789abcdef")

@@ -11,6 +11,8 @@ from liberty.types import Attribute, EscapedString, Group
 from . import fit, logic
 from .cells import capacitance_scale, time_scale, timing_groups
 from .deck import Thresholds
+from .kit import KitPgPin
+from .written import supply_faults
 
 # Kit header attributes carried over as written; values about cells,
 # wire loads and power are left behind with the kit's tables.
@@ -113,7 +115,7 @@ def header_group(kit, name: str, comment: str, shapes: dict[tuple[int, int], Non
             attributes.append(Attribute(key, written[key]))
     value, unit = header.capacitive_load_unit
     attributes.append(Attribute("capacitive_load_unit", [number(value), unit]))
-    for supply, volts in header.voltage_map:
+    for supply, volts in voltage_map(kit):
         attributes.append(Attribute("voltage_map", [supply, number(volts)]))
 
     # Operating conditions
@@ -174,7 +176,8 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
     if info.cell_footprint:
         attributes.append(Attribute("cell_footprint", EscapedString(info.cell_footprint)))
     groups = []
-    for pg_pin in info.pg_pins:
+    pg_pins = supply_pins(kit, info)
+    for pg_pin in pg_pins:
         groups.append(Group("pg_pin", [pg_pin.name], [Attribute(key, value) for key, value in pg_pin.attributes]))
 
     def capacitances(pin: str) -> list[Attribute]:
@@ -200,7 +203,7 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
         ]
         if kit_pin.clock:
             pin_attributes.append(Attribute("clock", "true"))
-        pin_attributes += related_supplies(kit_pin)
+        pin_attributes += related_supplies(kit_pin, pg_pins)
         groups.append(Group("pin", [pin], pin_attributes))
 
     # Output pins and timing, in the kit's grouping
@@ -217,7 +220,7 @@ def cell_group(kit, cell: str, record: dict, method: str, dvth_v: float) -> Grou
             pin_attributes += capacitances(pin)
         pin_attributes += [Attribute("max_capacitance", number(max(loads) / farads)),
                            Attribute("max_transition", number(max(pin_slews) / seconds))]
-        pin_attributes += related_supplies(kit_pin)
+        pin_attributes += related_supplies(kit_pin, pg_pins)
         written = []
         for group in own:
             index_1 = [slew / seconds for slew in group["index_1_s"]]
@@ -250,12 +253,44 @@ def released_transition(kind: str) -> Group:
     return Group(kind, ["scalar"], [Attribute("values", [EscapedString("0")])])
 
 
-def related_supplies(kit_pin) -> list[Attribute]:
+# ----------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------
+
+def voltage_map(kit) -> list[tuple[str, float]]:
+    """The kit Liberty's voltage_map, or where it has none, the kit file's supplies at their levels."""
+    return kit.header.voltage_map or list(kit.supplies.items())
+
+
+def supply_pins(kit, info) -> list[KitPgPin]:
+    """A cell's pg_pin groups: the kit Liberty's, or where it gives none, one for each supply of the kit file."""
+    if info.pg_pins:
+        return list(info.pg_pins)
     found = []
-    if kit_pin.related_power_pin:
-        found.append(Attribute("related_power_pin", EscapedString(kit_pin.related_power_pin)))
-    if kit_pin.related_ground_pin:
-        found.append(Attribute("related_ground_pin", EscapedString(kit_pin.related_ground_pin)))
+    for supply, volts in kit.supplies.items():
+        if volts == kit.vdd_v:
+            pg_type = "primary_power"
+        elif volts == 0:
+            pg_type = "primary_ground"
+        else:
+            raise LibertyError(f"{info.name}: supply {supply} at {volts:g} V is neither vdd_v nor 0 V, "
+                               f"so it has no pg_type")
+        found.append(KitPgPin(supply, pg_type, supply, (("pg_type", pg_type), ("voltage_name", supply))))
+    return found
+
+
+def related_supplies(kit_pin, pg_pins: list[KitPgPin]) -> list[Attribute]:
+    """A signal pin's related supplies: the kit pin's own, or else the cell's one primary pg_pin of each kind."""
+    found = []
+    for attribute, named, pg_type in (("related_power_pin", kit_pin.related_power_pin, "primary_power"),
+                                      ("related_ground_pin", kit_pin.related_ground_pin, "primary_ground")):
+        if not named:
+            primaries = [pg_pin.name for pg_pin in pg_pins if pg_pin.pg_type == pg_type]
+            if len(primaries) != 1:
+                raise LibertyError(f"pin {kit_pin.name} names no {attribute} and its cell has "
+                                   f"{len(primaries)} {pg_type} pg_pins, not one")
+            named = primaries[0]
+        found.append(Attribute(attribute, EscapedString(named)))
     return found
 
 
@@ -288,6 +323,9 @@ def write_library(kit, database: dict, dvth_v: float, command: str, held_out: bo
             slews.update(group["index_1_s"])
     library = header_group(kit, name, comment, shapes, tuple(sorted(slews)))
     library.groups += [cell_group(kit, cell, database["cells"][cell], method, dvth_v) for cell in cells]
+    faults = supply_faults(library)
+    if faults:
+        raise LibertyError(f"{name}: supplies incomplete: {'; '.join(faults)}")
 
     # Provenance block
     lines = [

@@ -49,6 +49,12 @@ one group per related pin and sense (mux2_1 writes S twice, fa_1 writes SUM twic
 input), and sg13g2 xor2_1 writes a group per side state with when and sdf_cond beside a default
 non_unate group.
 
+Every written cell carries pg_pin groups, every signal pin a related_power_pin and a
+related_ground_pin, and every library a voltage_map. sky130 libraries copy them from the kit's
+Liberty. The sg13g2 kit's Liberty has none, so its libraries take the supplies of
+kits/ihp-sg13g2.toml: VDD as primary_power and VSS as primary_ground, mapped to 1.2 V, the
+library's nom_voltage, and 0 V. write refuses a library that lacks any of them.
+
 Each run of a point, side state and shift simulates the rising and the falling input edge, each
 in a tran of its own from the operating point of the level before it, so no edge depends on the
 internal node levels that another edge left.
