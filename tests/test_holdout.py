@@ -199,6 +199,9 @@ def test_a_cell_over_the_bound_is_missed_with_its_error():
 # Verdicts on file
 # ----------------------------------------------------------------------
 
+NAMED_SLEWS_S = list(load_kit("sky130A").disable_slews_s)
+
+
 def held_folder(tmp_path, **changes) -> object:
     folder = tmp_path / "sky130A"
     folder.mkdir()
@@ -206,7 +209,7 @@ def held_folder(tmp_path, **changes) -> object:
     (folder / "fit.json").write_text("{}\n")
     record = {"kit": "sky130A", "sweep_hash": "sweep1", "fit_hash": holdout.file_hash(folder / "fit.json"),
               "sources_hash": holdout.sources_hash(), "method": "quadratic_anchored", "dvth_v": [0.155],
-              "arcs": [], "worst": {}, "missed": {}}
+              "disable_slews_s": NAMED_SLEWS_S, "arcs": [], "worst": {}, "missed": {}}
     record.update(changes)
     (folder / "holdout.json").write_text(json.dumps(record))
     return folder
@@ -263,6 +266,12 @@ def test_holdout_made_before_a_source_change_is_stale(tmp_path):
         holdout.load_holdout(held_folder(tmp_path, sources_hash=after))
 
 
+@pytest.mark.parametrize("named", [[], NAMED_SLEWS_S[:-1], [*NAMED_SLEWS_S, 40e-12]])
+def test_holdout_made_before_the_kits_named_slews_changed_is_stale(tmp_path, named):
+    with pytest.raises(HoldoutError, match="stale: it holds disables at named slews"):
+        holdout.load_holdout(held_folder(tmp_path, disable_slews_s=named))
+
+
 def test_a_package_without_sources_fails(tmp_path):
     with pytest.raises(HoldoutError, match="holds no Python sources"):
         holdout.sources_hash(tmp_path)
@@ -297,7 +306,7 @@ def library_folder(tmp_path, kit, missed: dict, measured_offset_ps: float = 0.0)
            "predicted": {"quadratic_anchored": {kind: values.tolist() for kind, values in predicted.items()}}}
     record = {"kit": "sky130A", "sweep_hash": built["sweep_hash"], "fit_hash": fit_hash,
               "sources_hash": holdout.sources_hash(), "method": "quadratic_anchored", "dvth_v": [0.155],
-              "arcs": [arc], "worst": {}, "missed": missed}
+              "disable_slews_s": NAMED_SLEWS_S, "arcs": [arc], "worst": {}, "missed": missed}
     (folder / "holdout.json").write_text(json.dumps(record))
     text, _ = write_library(kit, built, 0.155, "test", True, fit_hash=fit_hash)
     library = tmp_path / "sky130_hd_aged_tt_155mV.lib"

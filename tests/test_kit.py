@@ -87,6 +87,7 @@ def test_sky130_kit_file(sky130, pdk_root):
     assert sky130.spiceinit_file is None
     assert sky130.supplies == {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
     assert sky130.toml_path == KITS_DIR / "sky130A.toml"
+    assert sky130.disable_slews_s == pytest.approx((32.95e-12, 35.9e-12, 37.3e-12))
 
 
 def test_sg13g2_kit_file(sg13g2, pdk_root):
@@ -343,6 +344,18 @@ def test_garbled_kit_file(tmp_path):
     copy_kit(tmp_path, "sky130A", "[layout]", "[layout")
     with pytest.raises(KitError, match=r"sky130A\.toml"):
         load_kit("sky130A", tmp_path)
+
+
+@pytest.mark.parametrize("value", ["[]", '["32.95"]', "[-1.0]", "[0]", "[true]", "32.95"])
+def test_garbled_disable_slews(tmp_path, value):
+    copy_kit(tmp_path, "sky130A", "disable_slews_ps = [32.95, 35.9, 37.3]", f"disable_slews_ps = {value}")
+    with pytest.raises(KitError, match=r"\[holdout\] disable_slews_ps"):
+        load_kit("sky130A", tmp_path)
+
+
+def test_kit_without_disable_slews_names_none(tmp_path):
+    copy_kit(tmp_path, "sky130A", "[holdout]\ndisable_slews_ps = [32.95, 35.9, 37.3]", "")
+    assert load_kit("sky130A", tmp_path).disable_slews_s == ()
 
 
 def test_garbled_supply_level(tmp_path):

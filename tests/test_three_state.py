@@ -575,11 +575,34 @@ def test_disable_holds_out_slews_of_the_kits_first_interval():
     assert inside[:2] == pytest.approx([12.0, 16.5], abs=0.05)
 
 
+def test_disable_holds_out_the_kits_named_slews_after_the_interval_points():
+    group = {"related_pin": "TE_B", "output": "Z", "timing_type": DISABLE, "index_1_s": SLEWS, "index_2_f": LOADS}
+    named = [35.9 * PS, 32.95 * PS]
+    points = holdout.held_points(CELL, group, {}, named_slews_s=named)
+    assert [(point.slew_s, point.load_f) for point in points if point.kind == "named"] == \
+        [(slew, LOADS[0]) for slew in named]
+    assert [point.kind for point in points][-2:] == ["named", "named"]
+    assert [point.number for point in points] == list(range(len(points)))
+
+
+@pytest.mark.parametrize("slew_ps", [10.0, 9.99, 640.0, 640.01])
+def test_a_named_disable_slew_on_or_outside_the_index_ends_fails(slew_ps):
+    group = {"related_pin": "TE_B", "output": "Z", "timing_type": DISABLE, "index_1_s": SLEWS, "index_2_f": LOADS}
+    with pytest.raises(holdout.HoldoutError, match=f"named disable slew {slew_ps:g} ps lies outside"):
+        holdout.held_points(CELL, group, {}, named_slews_s=[slew_ps * PS])
+
+
+def test_a_just_inside_named_disable_slew_is_held():
+    group = {"related_pin": "TE_B", "output": "Z", "timing_type": DISABLE, "index_1_s": SLEWS, "index_2_f": LOADS}
+    points = holdout.held_points(CELL, group, {}, named_slews_s=[10.01 * PS, 639.99 * PS])
+    assert [point.slew_s / PS for point in points if point.kind == "named"] == pytest.approx([10.01, 639.99])
+
+
 def test_a_loaded_group_holds_no_interval_points():
     group = {"related_pin": "TE_B", "output": "Z", "timing_type": ENABLE, "index_1_s": SLEWS, "index_2_f": LOADS}
     record = {CELL: {ENABLE_GROUP: {"rounds": [{"at_slew_s": 25 * PS, "at_load_f": 7.5e-15}]}}}
-    kinds = [point.kind for point in holdout.held_points(CELL, group, record)]
-    assert "interval" not in kinds and kinds[-1] == "midpoint"
+    kinds = [point.kind for point in holdout.held_points(CELL, group, record, named_slews_s=[25 * PS])]
+    assert "interval" not in kinds and "named" not in kinds and kinds[-1] == "midpoint"
 
 
 def test_enable_group_takes_each_table_from_its_one_state(kit):

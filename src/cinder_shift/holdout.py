@@ -71,7 +71,7 @@ def load_free(group: dict) -> bool:
 @dataclass(frozen=True)
 class HeldPoint:
     number: int
-    kind:   str          # grid, off_grid, interval, midpoint or state_swap
+    kind:   str          # grid, off_grid, interval, named, midpoint or state_swap
     slew_s: float
     load_f: float
 
@@ -137,14 +137,16 @@ def state_swap_centres(swept_group: dict, timings: Sequence[logic.TimingGroup]) 
 
 
 def held_points(cell: str, group: dict, grid_record: dict,
-                swap_centres: Sequence[tuple[float, float]] = (), seed_group: str | None = None) -> list[HeldPoint]:
+                swap_centres: Sequence[tuple[float, float]] = (), seed_group: str | None = None,
+                named_slews_s: Sequence[float] = ()) -> list[HeldPoint]:
     """Every grid point, the off-grid points of the group's seed, its worst midpoint and the state-swap centres.
 
     A load-free group (a disable) holds every slew of the index at its first
     load, and has no grid rounds of its own, so no worst midpoint. It holds
     three slews inside every slew interval instead, because its off-grid
-    points may all miss an interval. A group measured in its lead's trans
-    takes the lead's seed (seed_group).
+    points may all miss an interval, and the kit's named disable slews
+    (named_slews_s). A group measured in its lead's trans takes the lead's
+    seed (seed_group).
     """
     index_1, index_2 = group["index_1_s"], group["index_2_f"]
     name = group_name(group)
@@ -155,6 +157,11 @@ def held_points(cell: str, group: dict, grid_record: dict,
     if load_free(group):
         places += [("interval", first + share * (second - first), index_2[0])
                    for first, second in zip(index_1, index_1[1:]) for share in INTERVAL_SHARE]
+        outside = [slew for slew in named_slews_s if not min(index_1) < slew < max(index_1)]
+        if outside:
+            raise HoldoutError(f"{cell} {name}: named disable slew {outside[0] * 1e12:g} ps lies outside the index "
+                               f"from {min(index_1) * 1e12:g} to {max(index_1) * 1e12:g} ps")
+        places += [("named", slew, index_2[0]) for slew in named_slews_s]
     else:
         places.append(("midpoint", *worst_midpoint(grid_record, cell, name)))
     taken = {(slew, load) for _, slew, load in places}
@@ -294,7 +301,8 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
             groups[name].index_1_s, groups[name].index_2_f = list(group["index_1_s"]), list(group["index_2_f"])
             groups[name].own_load_f = dict(group.get("own_load_f", {}))
             centres = state_swap_centres(swept_groups[name], groups[name].timings)
-            held[name] = (group, held_points(cell, group, grid_record, centres, groups[name].lead))
+            held[name] = (group, held_points(cell, group, grid_record, centres, groups[name].lead,
+                                             kit.disable_slews_s))
 
         # a lead's trans hold its followers' points too
         for name, (group, points) in held.items():
@@ -336,7 +344,8 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
     worst, missed = verdicts(arcs, database["method"])
     record = {"kit": kit.name, "sweep_hash": sweep["hash"], "fit_hash": file_hash(fit_path),
               "sources_hash": sources_hash(), "method": database["method"], "dvth_v": shifts, "seed": SEED,
-              "off_grid_points": OFF_GRID_POINTS, "arcs": arcs, "worst": worst, "missed": missed}
+              "off_grid_points": OFF_GRID_POINTS, "disable_slews_s": list(kit.disable_slews_s), "arcs": arcs,
+              "worst": worst, "missed": missed}
     path = build / "holdout.json"
     path.write_text(json.dumps(record) + "\n")
     return path
@@ -346,7 +355,8 @@ def run_holdout(kit, build: Path, pool: CorePool | int, shifts: Sequence[float] 
 # Verdicts on file
 # ----------------------------------------------------------------------
 
-REQUIRED_KEYS = ("kit", "sweep_hash", "fit_hash", "sources_hash", "method", "dvth_v", "arcs", "worst", "missed")
+REQUIRED_KEYS = ("kit", "sweep_hash", "fit_hash", "sources_hash", "method", "dvth_v", "disable_slews_s", "arcs",
+                 "worst", "missed")
 ARC_KEYS      = ("cell", "group", "arc", "timing_sense", "when", "dvth_v", "points", "measured", "predicted")
 
 
@@ -372,6 +382,14 @@ def load_holdout(build: Path) -> dict:
     if record["sources_hash"] != sources:
         raise HoldoutError(f"{path} is stale: it belongs to sources {record['sources_hash']}, not {sources}; "
                            f"run cinder-shift holdout again")
+    from .kit import KitError, load_kit
+    try:
+        named = list(load_kit(record["kit"]).disable_slews_s)
+    except KitError as error:
+        raise HoldoutError(f"{path}: {error}") from None
+    if record["disable_slews_s"] != named:
+        raise HoldoutError(f"{path} is stale: it holds disables at named slews {record['disable_slews_s']} s, "
+                           f"not the kit's {named} s; run cinder-shift holdout again")
     return record
 
 

@@ -337,7 +337,8 @@ def write_report(build: Path, kits: list[str], out: Path) -> None:
         "interval of each axis included), the worst midpoint that the grid search recorded and the centre "
         "of every grid cell whose corners disagree at some swept shift on which side state is largest. "
         "A disable, which has no grid search and does not depend on the load, is held at its first load at "
-        "every slew of the index and at 15, 50 and 85% of each slew interval. "
+        "every slew of the index, at 15, 50 and 85% of each slew interval and at the slews that the kit file "
+        "names for disables ([holdout] disable_slews_ps). "
         "Each prediction is the method's written table at that shift, each table the largest over the "
         "group's side states at every grid point as write takes it, interpolated as OpenSTA does. It is "
         "held against the largest ngspice value over the same states at that point, table by table.", "",

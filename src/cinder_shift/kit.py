@@ -68,6 +68,7 @@ KIT_SCHEMA: dict[str, set[str] | None] = {
     "supplies": None,
     "driver":   {"cell", "pin", "sides", "stages"},
     "latches":  None,
+    "holdout":  {"disable_slews_ps"},
 }
 
 
@@ -199,6 +200,7 @@ class Kit:
     toml_path: Path
     driver: dict[str, Any] = field(default_factory=dict)
     latches: dict[str, dict[str, str]] = field(default_factory=dict)
+    disable_slews_s: tuple[float, ...] = ()      # held-out disable slews beside the interval points
     _cells: dict[str, KitCell] = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def cell_name(self, short: str) -> str:
@@ -355,7 +357,19 @@ def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
         toml_path=toml_path,
         driver=dict(data.get("driver", {})),
         latches=_latches(reader),
+        disable_slews_s=_disable_slews(reader),
     )
+
+
+def _disable_slews(reader: "_KitFile") -> tuple[float, ...]:
+    """Slews at which the held-out run holds every disable group, in seconds."""
+    if "holdout" not in reader.data:
+        return ()
+    values = reader.value("holdout", "disable_slews_ps")
+    if not isinstance(values, list) or not values or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
+        raise KitError(f"{reader.file}: [holdout] disable_slews_ps must be a non-empty list of positive numbers")
+    return tuple(float(value) * 1e-12 for value in values)
 
 
 def _latches(reader: "_KitFile") -> dict[str, dict[str, str]]:

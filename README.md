@@ -95,7 +95,8 @@ holdout runs ngspice at 15, 85 and 155 mV, which no sweep uses, on every grid po
 points an arc group, the worst midpoint of the grid search, and the centre of every grid cell
 whose corners disagree at some swept shift on which side state is largest for a table. A
 disable has no grid search and does not depend on the load, so it is held at its first load at
-every slew of the index and at 15, 50 and 85% of each slew interval instead. It
+every slew of the index, at 15, 50 and 85% of each slew interval and at the slews that the kit
+file names in [holdout] disable_slews_ps instead. It
 compares the written table of every method, interpolated as OpenSTA does, with the largest
 ngspice value over the group's side states. A cell with any held-out value past the arc bound,
 the larger of 5% of ngspice and 2 ps, for the anchored quadratic is left out of every library
