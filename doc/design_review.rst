@@ -785,7 +785,7 @@ signoff and OpenSTA, the disable study (reports/reference.md), the full build an
 The disable tables are taken with Z held at VDD/2 by a source, timed from TE_B's 50% crossing
 to the last time the source's current falls to 10% of the fresh cell's driven value, because
 that definition came nearest the kit's disable tables of the five studied on the fresh cell
-(median 5.4 ps over both tables).
+(median 5.4 ps over both tables). S39 moved that timing to the channel current at Z.
 
 .. list-table::
    :header-rows: 1
@@ -1003,7 +1003,8 @@ measure.
 =========================
 
 The findings below came from the project's CI run of d5cafcb on another machine, which failed,
-and from the written sg13g2 libraries read against the specification's list of groups.
+from the written sg13g2 libraries read against the specification's list of groups, and from
+ngspice runs of ebufn_2's disable deck at TE_B slews between the index points.
 
 .. list-table::
    :header-rows: 1
@@ -1025,3 +1026,8 @@ and from the written sg13g2 libraries read against the specification's list of g
      - low
      - Taken from the kit file's supplies; write refuses a library lacking them
      - tests/test_supplies.py, tests/test_liberty.py supplies section
+   * - S39
+     - ebufn_2's 1-to-Z disable, timed on the held source's current, dipped 2.4 ps at TE_B's ramp end
+     - high
+     - Timed on the channel current at Z, free of displacement current, with grid rounds on its slews
+     - named held-out slews, tests/test_disable.py, tests/test_grid.py

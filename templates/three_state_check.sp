@@ -21,14 +21,12 @@ Vdata_low data_low 0 0
 Vdata_high data_high 0 {{vdd_v}}
 
 * ----------------------------------------------------------------------
-* Disable, Z held at mid-rail through a zero-volt source that senses it
+* Disable, Z held at mid-rail, timed on the channel current at Z
 * ----------------------------------------------------------------------
 Vin_disable disable 0 pwl({{disable_pwl}})
 Vhold hold 0 {{hold_v}}
 Xdisable_rise {{disable_rise_nodes}} {{cell}}
-Vsense_rise z_disable_rise hold 0
 Xdisable_fall {{disable_fall_nodes}} {{cell}}
-Vsense_fall z_disable_fall hold 0
 
 * ----------------------------------------------------------------------
 * Enable, Z released and set to 0 V before the edge
@@ -66,20 +64,22 @@ Vsense_off_1_fall off_fall z_off_1_fall 0
 set noaskquit
 save {{saved}}
 tran {{step_s}} {{stop_s}} 0 {{max_step_s}}
-wrdata disable_rise.txt i(vsense_rise)
-wrdata disable_fall.txt i(vsense_fall)
+let conduct_rise = {{conduct_rise}}
+let conduct_fall = {{conduct_fall}}
+wrdata disable_rise.txt conduct_rise
+wrdata disable_fall.txt conduct_fall
 wrdata off_0_rise.txt i(vsense_off_0_rise)
 wrdata off_1_rise.txt i(vsense_off_1_rise)
 wrdata off_0_fall.txt i(vsense_off_0_fall)
 wrdata off_1_fall.txt i(vsense_off_1_fall)
 {{measures}}
 
-* the fresh cell's held currents, the disable's release level at every shift
+* the fresh cell's channel currents, the disable's release level at every shift
 alterparam dvth_pmos = 0
 reset
 op
-let fresh_rise = i(vsense_rise)
-let fresh_fall = i(vsense_fall)
+let fresh_rise = {{conduct_rise}}
+let fresh_fall = {{conduct_fall}}
 echo CHECK fresh_rise $&fresh_rise
 echo CHECK fresh_fall $&fresh_fall
 quit

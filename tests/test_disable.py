@@ -12,16 +12,17 @@ import pytest
 
 from cinder_shift import PROJECT_ROOT
 from cinder_shift.cli import main
-from cinder_shift.deck import Thresholds
+from cinder_shift.deck import DeckError, Thresholds
 from cinder_shift.disable import (
-    CHECK_VALUES, CapacitanceComparison, ChargeWindow, Comparison, DisableError, PinCapacitance, Point, ThreeStateCell, Trace,
-    charge_window, choose, compare, compare_capacitances, current_delay, definition, edge_timing, library_shift_v,
-    load_study, own_capacitances, read_capacitances, read_points, read_trace, render_check, study_lines,
-    study_summary, table_errors, tagged, trace_capacitance, window_charge)
+    CHECK_VALUES, DEFINITIONS, CapacitanceComparison, ChargeWindow, Comparison, DisableError, PinCapacitance, Point,
+    ThreeStateCell, Trace, at_rest, charge_window, choose, compare, compare_capacitances, current_delay, definition,
+    edge_timing, library_shift_v, load_study, own_capacitances, read_capacitances, read_points, read_trace,
+    render_check, study_lines, study_summary, table_errors, tagged, trace_capacitance, window_charge)
 from cinder_shift.kit import load_kit
 from cinder_shift.reference import ReferenceError, write_report
 
 CASES      = PROJECT_ROOT / "tests" / "cases" / "disable"
+NETLIST    = PROJECT_ROOT / "tests" / "cases" / "netlists" / "sky130_fd_sc_hd__ebufn_2.sp"
 CONFIG     = PROJECT_ROOT / "tests" / "cases" / "reference" / "config_case"
 STUDY      = PROJECT_ROOT / "tests" / "cases" / "capacitance" / "study_case.json"
 THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 1.0)
@@ -251,24 +252,54 @@ def test_kit_zero_fails():
         table_errors([1e-12], np.array([[0.0, 1e-12]]), [1e-11], [1e-15, 2e-15])
 
 
-@pytest.mark.parametrize("first, second, chosen", [(3.0, 4.0, "D1"), (4.0, 3.0, "D2")])
+@pytest.mark.parametrize("first, second, chosen", [(3.0, 4.0, "D6"), (4.0, 3.0, "D7")])
 def test_lower_median_is_chosen(first, second, chosen):
-    assert choose({"D1": {"median_ps": first, "worst_ps": 50.0},
-                   "D2": {"median_ps": second, "worst_ps": 10.0}}) == chosen
+    assert choose({"D6": {"median_ps": first, "worst_ps": 50.0},
+                   "D7": {"median_ps": second, "worst_ps": 10.0}}) == chosen
 
 
-@pytest.mark.parametrize("first, second, chosen", [(20.0, 30.0, "D1"), (30.0, 20.0, "D2")])
+@pytest.mark.parametrize("first, second, chosen", [(20.0, 30.0, "D6"), (30.0, 20.0, "D7")])
 def test_equal_medians_fall_to_the_worst(first, second, chosen):
-    assert choose({"D1": {"median_ps": 3.0, "worst_ps": first},
-                   "D2": {"median_ps": 3.0, "worst_ps": second}}) == chosen
+    assert choose({"D6": {"median_ps": 3.0, "worst_ps": first},
+                   "D7": {"median_ps": 3.0, "worst_ps": second}}) == chosen
+
+
+@pytest.mark.parametrize("displaced", ["D1", "D2", "D3", "D5"])
+def test_a_nearer_source_current_definition_is_not_chosen(displaced):
+    assert choose({displaced: {"median_ps": 1.0, "worst_ps": 1.0},
+                   "D6": {"median_ps": 5.0, "worst_ps": 40.0},
+                   "D4": {"median_ps": 190.0, "worst_ps": 230.0}}) == "D6"
+
+
+@pytest.mark.parametrize("held_a, channel_a", [(-318e-6, 318e-6), (106.9e-6, 106.9e-6 * 1.00099),
+                                                (106.9e-6, 106.9e-6 * 0.99901)])
+def test_channel_current_at_rest_within_its_share_of_the_held_passes(held_a, channel_a):
+    at_rest(held_a, channel_a, "deck.sp")
+
+
+@pytest.mark.parametrize("channel_a", [106.9e-6 * 1.00101, 106.9e-6 * 0.99899, 53.45e-6])
+def test_channel_current_at_rest_past_its_share_of_the_held_fails(channel_a):
+    with pytest.raises(DisableError, match="miss a device at the output"):
+        at_rest(106.9e-6, channel_a, "deck.sp")
+
+
+def test_only_source_current_definitions_leave_no_choice():
+    with pytest.raises(DisableError, match="no definition free of displacement current"):
+        choose({"D1": {"median_ps": 1.0, "worst_ps": 1.0}, "D5": {"median_ps": 2.0, "worst_ps": 2.0}})
+
+
+def test_source_currents_are_displaced_and_channel_and_voltage_are_not():
+    assert [item.name for item in DEFINITIONS if item.displaced] == ["D1", "D2", "D3", "D5"]
+    assert [item.name for item in DEFINITIONS if item.fixture == "channel"] == ["D6", "D7", "D8"]
 
 
 def hand_record() -> dict:
-    """A study of two slews and two loads, D1 nearer the kit than D2."""
+    """A study of two slews and two loads, D1 nearest the kit, then D6, then D7."""
     kit_s = {"cell_rise": np.array([[40.0, 40.0], [60.0, 61.0]]) * 1e-12,
              "cell_fall": np.array([[30.0, 31.0], [-20.0, -20.0]]) * 1e-12}
     delays = {"D1": {"cell_rise": [41e-12, 60e-12], "cell_fall": [30e-12, -22e-12]},
-              "D2": {"cell_rise": [45e-12, 70e-12], "cell_fall": [20e-12, -40e-12]}}
+              "D6": {"cell_rise": [42e-12, 62e-12], "cell_fall": [31e-12, -23e-12]},
+              "D7": {"cell_rise": [45e-12, 70e-12], "cell_fall": [20e-12, -40e-12]}}
     record = {"kit": "sky130A", "cell": "sky130_fd_sc_hd__ebufn_2", "data": "A", "enable": "TE_B", "output": "Z",
               "date_utc": "2026-01-01 00:00", "commit": "0000000", "ngspice": "ngspice-45", "vdd_v": 1.8,
               "pull_ohm": 200e3, "settled": {"pull": {"rise": [0.02, 0.02], "fall": [1.75, 1.75]}},
@@ -276,11 +307,12 @@ def hand_record() -> dict:
     return record
 
 
-def test_study_picks_the_nearer_definition():
+def test_study_picks_the_nearer_definition_free_of_displacement_current():
     record = hand_record()
-    assert record["chosen"] == "D1"
-    # D1 errors 1, 1, 0, 1 ps rise and 0, 1, 2, 2 ps fall
+    assert record["chosen"] == "D6"
+    # D1 errors 1, 1, 0, 1 ps rise and 0, 1, 2, 2 ps fall; D6 2, 2, 2, 1 and 1, 0, 3, 3
     assert record["comparison"]["D1"]["both"] == {"median_ps": pytest.approx(1.0), "worst_ps": pytest.approx(2.0)}
+    assert record["comparison"]["D6"]["both"] == {"median_ps": pytest.approx(2.0), "worst_ps": pytest.approx(3.0)}
 
 
 def test_study_section_holds_one_table_and_the_choice():
@@ -289,22 +321,24 @@ def test_study_section_holds_one_table_and_the_choice():
     assert sum(line.startswith("| Definition |") for line in lines) == 1
     # D1 rise errors 1, 1, 0, 1 ps or 2.5, 2.5, 0, 1.6%; D2 fall 10, 11, 20, 20 ps or 33.3, 35.5, 100, 100%
     assert "| D1 | cell_rise (0 to Z) | 1.0 | 2.1 | 1.0 | 2.5 | 10 |" in lines
-    assert "| D2 | cell_fall (1 to Z) | 15.5 | 67.7 | 20.0 | 100.0 | 100 |" in lines
+    assert "| D7 | cell_fall (1 to Z) | 15.5 | 67.7 | 20.0 | 100.0 | 100 |" in lines
     assert "compared with all 2 values of the row" in text
     assert "within 2.8% of VDD from its rail" in text
-    assert lines[-1].startswith("D1 is chosen for the sweep's disable tables, because its median error over both "
-                                "tables, 1.0 ps, is the lowest of the 2 definitions (next D2 with")
+    assert "D6 and D7 add the magnitudes of the channel currents" in text
+    assert lines[-1].startswith("D1 time a source's own current, which also carries the displacement current")
+    assert "so the choice is among D6, D7. D6 is chosen for the sweep's disable tables, because its median error " \
+           "over both tables, 2.0 ps, is the lowest of those 2 definitions (next D7 with 10.0 ps)" in lines[-1]
 
 
 def test_study_file_round_trip_and_garbled_study(tmp_path):
     path = tmp_path / "disable_study.json"
     path.write_text(json.dumps(hand_record()))
-    assert load_study(path)["chosen"] == "D1"
+    assert load_study(path)["chosen"] == "D6"
 
     record = hand_record()
-    record["definitions"]["D2"]["delay_s"]["cell_rise"] = [45e-12]
+    record["definitions"]["D7"]["delay_s"]["cell_rise"] = [45e-12]
     path.write_text(json.dumps(record))
-    with pytest.raises(DisableError, match="D2 cell_rise does not hold a number a slew"):
+    with pytest.raises(DisableError, match="D7 cell_rise does not hold a number a slew"):
         load_study(path)
 
     del record["comparison"]
@@ -612,7 +646,7 @@ def test_missing_own_capacitance_fails():
 def test_deck_drives_z_with_the_sweeps_edge():
     kit = load_kit("sky130A")
     thresholds = Thresholds.from_kit(kit)
-    cell = replace(CELL, netlist=Path("/nonexistent/ebufn_2.sp"))
+    cell = replace(CELL, netlist=NETLIST)
     _, points = read_points(CASES / "ebufn_case_tt_050mV.lib", CELL)
     written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
     deck, _ = render_check(kit, cell, points, written, 0.05, CASES / "ebufn_case_tt_050mV.lib", thresholds)
@@ -629,9 +663,9 @@ def test_deck_drives_z_with_the_sweeps_edge():
     assert float(tran[4]) <= Z_SLEW_S / 0.6 / 100 * 1.0001
 
 
-def test_check_deck_takes_the_fresh_held_currents_after_its_run():
+def test_check_deck_takes_the_fresh_channel_currents_after_its_run():
     kit = load_kit("sky130A")
-    cell = replace(CELL, netlist=Path("/nonexistent/ebufn_2.sp"))
+    cell = replace(CELL, netlist=NETLIST)
     _, points = read_points(CASES / "ebufn_case_tt_050mV.lib", CELL)
     written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
     deck, _ = render_check(kit, cell, points, written, 0.05, CASES / "ebufn_case_tt_050mV.lib",
@@ -644,6 +678,26 @@ def test_check_deck_takes_the_fresh_held_currents_after_its_run():
     assert tran < after[0] and after == sorted(after)
     for name in CHECK_VALUES:
         assert sum(line.startswith(f"echo CHECK {name} ") for line in lines) == 1
+
+    # X0 and X1 (PMOS) and X8 and X10 (NMOS) have a drain or source on Z
+    devices = ("x0.msky130_fd_pr__pfet_01v8_hvt", "x1.msky130_fd_pr__pfet_01v8_hvt", "x8.msky130_fd_pr__nfet_01v8",
+               "x10.msky130_fd_pr__nfet_01v8")
+    for edge in ("rise", "fall"):
+        total = " + ".join(f"abs(@m.xdisable_{edge}.{device}[id])" for device in devices)
+        assert lines.index(f"let conduct_{edge} = {total}") < lines.index(f"wrdata disable_{edge}.txt conduct_{edge}")
+        assert f"let fresh_{edge} = {total}" in lines[after[2]:]
+        assert f"meas tran settled_{edge} find conduct_{edge} at=1.000000e-11" in lines
+        assert all(f"@m.xdisable_{edge}.{device}[id]" in lines[lines.index(next(
+            line for line in lines if line.startswith("save ")))].split() for device in devices)
+
+
+def test_check_deck_without_its_netlist_fails():
+    kit = load_kit("sky130A")
+    cell = replace(CELL, netlist=Path("/nonexistent/ebufn_2.sp"))
+    _, points = read_points(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    written = read_capacitances(CASES / "ebufn_case_tt_050mV.lib", CELL)
+    with pytest.raises(DeckError, match="netlist of sky130_fd_sc_hd__ebufn_2: .*No such file"):
+        render_check(kit, cell, points, written, 0.05, CASES / "ebufn_case_tt_050mV.lib", Thresholds.from_kit(kit))
 
 
 def test_check_output_without_a_fresh_held_current_fails():

@@ -57,6 +57,32 @@ def test_centre_alone_splits_both_axes():
     assert worst == pytest.approx(2.5 / 2.4375, rel=1e-9)
 
 
+def slew_grid_with(values: dict[float, float]) -> GroupGrid:
+    """A disable's grid, its slews at one load, 100 ps unless given."""
+    grid = GroupGrid(None, SimpleNamespace(name="TE_B_to_Z_three_state_disable"), list(SLEWS), LOADS[:1])
+    for point in grid.wanted():
+        grid.values[point.i] = np.array([values.get(point.slew_s, 100 * PS)])
+    return grid
+
+
+def test_a_one_load_grid_wants_slew_midpoints_alone():
+    wanted = [(point.slew_s, point.load_f) for point in slew_grid_with({}).wanted()]
+    assert wanted == []
+    grid = GroupGrid(None, SimpleNamespace(name="TE_B_to_Z_three_state_disable"), list(SLEWS), LOADS[:1])
+    points = grid.wanted()
+    assert [point.slew_s for point in points] == pytest.approx([10e-12, 60e-12, 110e-12, 160e-12, 210e-12])
+    assert {point.load_f for point in points} == {1e-15}
+
+
+@pytest.mark.parametrize("measured_ps, split", [(97.6, set()), (97.55, {1})])
+def test_a_one_load_grid_splits_the_slew_interval_past_half_the_bound(measured_ps, split):
+    # the second interval's midpoint, 160 ps; no load axis to split
+    split_1, split_2, worst, where = slew_grid_with({160e-12: measured_ps * PS}).check()
+    assert (split_1, split_2) == (split, set())
+    assert worst == pytest.approx((100 - measured_ps) / (0.025 * measured_ps), rel=1e-9)
+    assert where == pytest.approx((160e-12, 1e-15))
+
+
 def test_floor_of_2_ps_holds_for_short_delays():
     # at 10 ps the bound is the 2 ps floor, so half of it is 1 ps
     values = {point: 10 * PS for point in [(s, l) for s in (10e-12, 60e-12, 110e-12, 160e-12, 210e-12)

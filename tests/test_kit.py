@@ -88,6 +88,7 @@ def test_sky130_kit_file(sky130, pdk_root):
     assert sky130.supplies == {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
     assert sky130.toml_path == KITS_DIR / "sky130A.toml"
     assert sky130.disable_slews_s == pytest.approx((32.95e-12, 35.9e-12, 37.3e-12))
+    assert sky130.channel_current == "@m.{instance}.m{model}[id]"
 
 
 def test_sg13g2_kit_file(sg13g2, pdk_root):
@@ -104,6 +105,7 @@ def test_sg13g2_kit_file(sg13g2, pdk_root):
     assert sg13g2.spiceinit_file == pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     assert sg13g2.spiceinit_lines == ["set ng_nomodcheck"]
     assert sg13g2.supplies == {"VDD": 1.2, "VSS": 0.0}
+    assert sg13g2.channel_current is None and sg13g2.disable_slews_s == ()
 
 
 def test_cell_name_adds_prefix_once(sky130, sg13g2):
@@ -350,6 +352,14 @@ def test_garbled_kit_file(tmp_path):
 def test_garbled_disable_slews(tmp_path, value):
     copy_kit(tmp_path, "sky130A", "disable_slews_ps = [32.95, 35.9, 37.3]", f"disable_slews_ps = {value}")
     with pytest.raises(KitError, match=r"\[holdout\] disable_slews_ps"):
+        load_kit("sky130A", tmp_path)
+
+
+@pytest.mark.parametrize("value", ['"@m.{instance}[id]"', '"@m.{instance}.m{model}[id]{x}"',
+                                   '"m.{instance}.m{model}[id]"', '""', "7"])
+def test_garbled_channel_current(tmp_path, value):
+    copy_kit(tmp_path, "sky130A", 'channel_current = "@m.{instance}.m{model}[id]"', f"channel_current = {value}")
+    with pytest.raises(KitError, match=r"\[spice\] channel_current"):
         load_kit("sky130A", tmp_path)
 
 

@@ -18,6 +18,7 @@ from cinder_shift.netlist import (
     extract_magic,
     kit_subckt,
     pmos_gate_count,
+    terminal_devices,
 )
 
 # ----------------------------------------------------------------------
@@ -269,3 +270,33 @@ def test_capacitors_in_either_order_give_one_text():
 def test_garbled_capacitor_line_fails():
     with pytest.raises(NetlistError, match="is not NAME NODE NODE VALUE"):
         canonical_capacitors(".subckt inv A Y\nC0 Y A\n.ends")
+
+
+# ----------------------------------------------------------------------
+# Devices at a node
+# ----------------------------------------------------------------------
+
+EBUFN_2 = "sky130_fd_sc_hd__ebufn_2"
+
+
+def test_devices_with_drain_or_source_on_z_whichever_way_round():
+    text = (CASES / f"{EBUFN_2}.sp").read_text()
+    # X0 has Z as its source, X1 as its drain
+    assert terminal_devices(text, EBUFN_2, "Z", SKY_PMOS + SKY_NMOS) == [
+        ("X0", "sky130_fd_pr__pfet_01v8_hvt"), ("X1", "sky130_fd_pr__pfet_01v8_hvt"),
+        ("X8", "sky130_fd_pr__nfet_01v8"), ("X10", "sky130_fd_pr__nfet_01v8")]
+    assert terminal_devices(text, EBUFN_2, "Z", SKY_NMOS) == [
+        ("X8", "sky130_fd_pr__nfet_01v8"), ("X10", "sky130_fd_pr__nfet_01v8")]
+
+
+@pytest.mark.parametrize("node", ["TE_B", "VPB", "nowhere"])
+def test_a_node_on_no_drain_or_source_fails(node):
+    # TE_B reaches gates alone, VPB bulks alone
+    text = (CASES / f"{EBUFN_2}.sp").read_text()
+    with pytest.raises(NetlistError, match=f"no kit device has its drain or source on {node}"):
+        terminal_devices(text, EBUFN_2, node, SKY_PMOS + SKY_NMOS)
+
+
+def test_devices_of_a_missing_cell_fail():
+    with pytest.raises(NetlistError, match="has no .subckt"):
+        terminal_devices((CASES / f"{EBUFN_2}.sp").read_text(), "nokit_cell", "Z", SKY_PMOS)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import re
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -204,27 +205,59 @@ def test_enable_holds_z_at_the_other_rail_and_hangs_the_index_less_its_own(ebufn
     assert any(line.endswith("targ v(z) val=0.9 fall=1") for line in fall)
 
 
-def test_disable_holds_z_at_mid_rail_and_times_the_last_crossing_of_its_current(ebufn):
+# X0 and X1 (PMOS) and X8 and X10 (NMOS) have a drain or source on Z
+Z_DEVICES = ("x0.msky130_fd_pr__pfet_01v8_hvt", "x1.msky130_fd_pr__pfet_01v8_hvt", "x8.msky130_fd_pr__nfet_01v8",
+             "x10.msky130_fd_pr__nfet_01v8")
+CONDUCT   = " + ".join(f"abs(@m.xdut.{device}[id])" for device in Z_DEVICES)
+
+
+def test_disable_holds_z_at_mid_rail_and_times_the_last_crossing_of_its_channel_current(ebufn):
     _, _, lines = rendered(ebufn, DISABLE_GROUP)
     assert "Vhold_z z 0 pwl(0 0 1 0)" in lines
     assert not any(line.startswith("Rhold_") for line in lines)
     saves = [line for line in lines if line.startswith("save ")]
-    assert saves and all("i(vhold_z)" in line.split() for line in saves)
+    assert saves and all({"i(vhold_z)", *(f"@m.xdut.{device}[id]" for device in Z_DEVICES)} <= set(line.split())
+                         for line in saves)
 
     rise, fall = trans(lines)
     for tran, edge in ((rise, "r"), (fall, "f")):
         assert levels(tran, "vhold_z") == (0.9, 0.9)
+        assert tran.index(f"let conduct_z = {CONDUCT}") == tran.index(next(
+            line for line in tran if line.startswith("tran "))) + 1
         assert f"let r0{edge} = {RELEASE_SHARE:g} * $fresh0{edge}" in tran
         (delay,) = [line for line in tran if line.startswith(f"meas tran d0{edge} ")]
-        assert delay.endswith(f"targ i(vhold_z) val=$&r0{edge} cross=LAST")
+        assert delay.endswith(f"targ conduct_z val=$&r0{edge} cross=LAST")
+        assert any(line.startswith(f"meas tran i0{edge}a find conduct_z at=") for line in tran)
 
     # 0 to Z leaves a low Z, 1 to Z a high one
     assert levels(rise, "vin_a") == (0.0, 0.0) and levels(fall, "vin_a") == (1.8, 1.8)
 
 
+def test_a_disable_in_a_kit_without_channel_current_fails(ebufn):
+    job = replace(ebufn, kit=replace(ebufn.kit, channel_current=None))
+    group = next(group for group in job.groups if group.name == DISABLE_GROUP)
+    point = Point(0, LOAD_J, group.index_1_s[0], group.index_2_f[LOAD_J])
+    with pytest.raises(SessionError, match=r"\[spice\] channel_current is not given, which the disable of"):
+        plan_decks(job, group, [point], [0.0], "test", True, job.kit.session_transients)
+
+
+def test_an_enable_in_a_kit_without_channel_current_needs_none(ebufn):
+    job = replace(ebufn, kit=replace(ebufn.kit, channel_current=None))
+    group = next(group for group in job.groups if group.name == ENABLE_GROUP)
+    point = Point(0, LOAD_J, group.index_1_s[0], group.index_2_f[LOAD_J])
+    (plan,) = plan_decks(job, group, [point], [0.0], "test", True, job.kit.session_transients)
+    assert plan.channel == {}
+
+
+def test_a_disable_plan_without_channel_vectors_fails_to_render(ebufn):
+    plan, _, _ = rendered(ebufn, DISABLE_GROUP)
+    with pytest.raises(DeckError, match="no channel current vectors of Z, which its disable needs"):
+        render_arc_deck(replace(plan, channel={}), ebufn.kit)
+
+
 def fresh_points(lines: list[str]) -> list[list[str]]:
     """The lines of each operating point before the first loop over the shifts."""
-    start = lines.index("* fresh cell's held currents, the release level at every shift")
+    start = lines.index("* fresh cell's channel currents at the output, the release level at every shift")
     found, current = [], []
     for line in lines[start + 1:next(n for n, line in enumerate(lines) if line.startswith("foreach "))]:
         current.append(line)
@@ -240,7 +273,7 @@ def test_disable_takes_its_release_level_from_the_fresh_cell_before_any_shift(eb
     assert lines.index("alterparam dvth_pmos = 0") < lines.index("reset") < first_loop
     points = fresh_points(lines)
     assert [point[-3:] for point in points] == [
-        ["let held = i(vhold_z)", f"set fresh0{edge} = $&held", "destroy all"] for edge in ("r", "f")]
+        [f"let held = {CONDUCT}", f"set fresh0{edge} = $&held", "destroy all"] for edge in ("r", "f")]
     rise, fall = points
 
     # the levels before the edge: TE_B enabling, A as the tran's, Z at mid-rail
@@ -341,7 +374,7 @@ def test_held_current_at_the_end_just_over_and_under_the_release_share(disabled,
 
 
 def test_negative_disable_delay_inside_the_edge_passes(disabled):
-    # TE_B rises; a disable's second value is the held current, of either sign
+    # TE_B rises; a disable's second value is the driven current, of either sign
     job, plan, arc = disabled
     lead_s = Thresholds.from_kit(job.kit).edge_lead_s(100 * PS, True)
     check_results(job, plan, [held(arc, "delay", "rise", -(lead_s - 1 * PS), -60e-6),
@@ -403,16 +436,25 @@ def test_disable_charge_is_tes_rising_edge_alone():
         sweep.merge_capacitance({}, found, DISABLE_GROUP)
 
 
-def test_a_disable_sweeps_its_first_load_alone_on_its_enables_index():
+def test_a_disable_keeps_its_own_slews_and_sweeps_the_first_of_its_enables_loads():
     enable = ArcGroup("Z", "TE_B", ENABLE, [ebufn_arcs()[0]], [10 * PS, 50 * PS], [5e-15, 9e-15, 20e-15])
-    disable = disable_group([10 * PS], [1e-15])
+    disable = disable_group([10 * PS, 30 * PS, 50 * PS], [5e-15])
     job = SimpleNamespace(name=CELL, groups=[enable, disable])
 
     sweep.disable_index([job])
-    assert (disable.index_1_s, disable.index_2_f) == (enable.index_1_s, enable.index_2_f)
-    assert [(point.i, point.j, point.load_f) for point in sweep.sweep_points(disable)] == [(0, 0, 5e-15), (1, 0, 5e-15)]
-    with pytest.raises(sweep.SweepError, match="0 enable groups to take the index from"):
+    assert (disable.index_1_s, disable.index_2_f) == ([10 * PS, 30 * PS, 50 * PS], enable.index_2_f)
+    assert [(point.i, point.j, point.load_f) for point in sweep.sweep_points(disable)] == \
+        [(0, 0, 5e-15), (1, 0, 5e-15), (2, 0, 5e-15)]
+    with pytest.raises(sweep.SweepError, match="0 enable groups to take the loads from"):
         sweep.disable_index([SimpleNamespace(name=CELL, groups=[disable])])
+
+
+@pytest.mark.parametrize("first_f", [4.999e-15, 5.001e-15])
+def test_a_disable_whose_first_load_is_not_its_enables_fails(first_f):
+    enable = ArcGroup("Z", "TE_B", ENABLE, [ebufn_arcs()[0]], [10 * PS, 50 * PS], [5e-15, 9e-15, 20e-15])
+    disable = disable_group([10 * PS, 50 * PS], [first_f])
+    with pytest.raises(sweep.SweepError, match="is not the enable group's 5 fF"):
+        sweep.disable_index([SimpleNamespace(name=CELL, groups=[enable, disable])])
 
 
 # ----------------------------------------------------------------------

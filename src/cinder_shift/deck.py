@@ -14,6 +14,7 @@ import numpy as np
 from . import PROJECT_ROOT
 from .logic import (DISABLE, DRIVER_OFF, ENABLE, FLOP_TYPES, INPUT_CHARGE, NEGATIVE_UNATE, RISING_EDGE, Arc,
                     FlipFlop, SideState)
+from .netlist import NetlistError, terminal_devices
 from .spice import result_echo
 from .waveform import RAMP, EdgeShape
 
@@ -41,15 +42,17 @@ POINTS_PER_EDGE = 40         # largest time step, as a share of a half window
 CHARGE_AFTER_S  = 10e-12
 
 # Three-state outputs. An enable starts Z at the other rail through a
-# resistor large against the driver; a disable holds Z at mid-rail by a
-# source and times its current falling to a share of the fresh cell's
-# driven value (definition chosen by the disable study, reference report).
-# The level is the fresh cell's at every shift. The 1-to-Z current of the
-# aged ebufn_2 lingers near a tenth of its own driven value before it
-# decays, so a share of the aged value jumped by about 11 ps.
+# resistor large against the driver. A disable holds Z at mid-rail by a
+# source and times the channel current of the transistors at Z falling to
+# a share of the fresh cell's driven value (definition chosen by the
+# disable study, reference report). The source's own current also carries
+# the displacement current of the cell's inner nodes, which steps where the
+# enable pin's ramp ends. The level is the fresh cell's at every shift,
+# because a share of the aged value jumped by about 11 ps.
 HOLD_OHM        = 1e6
 RELEASE_LEVEL   = 0.5        # share of VDD at which a disable holds Z
 RELEASE_SHARE   = 0.10       # share of the fresh driven current that ends a disable
+DUT_INSTANCE    = "xdut"     # the cell's instance in arc.sp
 
 
 # Flip-flop decks. Each tran carries one edge of the related pin from a
@@ -286,6 +289,7 @@ class DeckPlan:
     own_load_f: dict[str, float] = field(default_factory=dict)   # output's own capacitance, per output edge
     flop:       FlipFlop | None = None
     latches:    dict[str, str] = field(default_factory=dict)
+    channel:    dict[str, tuple[str, ...]] = field(default_factory=dict)  # a disabled output's channel currents
 
     @property
     def timing_type(self) -> str:
@@ -293,6 +297,11 @@ class DeckPlan:
         if len(kinds) != 1:
             raise DeckError(f"deck {self.name} mixes timing types {sorted(kinds)}")
         return kinds.pop()
+
+    def channel_of(self, pin: str) -> tuple[str, ...]:
+        if not self.channel.get(pin):
+            raise DeckError(f"deck {self.name}: no channel current vectors of {pin}, which its disable needs")
+        return self.channel[pin]
 
     def load_f(self, run: DelayRun, edge: str) -> float:
         """The load hung on the output for one output edge of a run."""
@@ -445,11 +454,13 @@ def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Th
             ]
         else:
             # the last crossing, so that a kick of the released current does not end it early
+            conduct = f"conduct_{pin_out}"
             lines += [
-                f"meas tran i{label}a find i(vhold_{pin_out}) at={times.start_s / 2:.6e}",
-                f"meas tran i{label}b find i(vhold_{pin_out}) at={times.stop_s - times.step_s:.6e}",
+                f"let {conduct} = {channel_sum(plan.channel_of(arc.output))}",
+                f"meas tran i{label}a find {conduct} at={times.start_s / 2:.6e}",
+                f"meas tran i{label}b find {conduct} at={times.stop_s - times.step_s:.6e}",
                 f"let r{label} = {RELEASE_SHARE:g} * ${fresh_name(plan, run, edge_out)}",
-                f"meas tran d{label} {trigger} targ i(vhold_{pin_out}) val=$&r{label} cross=LAST",
+                f"meas tran d{label} {trigger} targ {conduct} val=$&r{label} cross=LAST",
                 result_echo(kind="delay", edge=edge_out, first=f"$&d{label}", second=f"$&i{label}a", **fields),
                 result_echo(kind="settle", edge=edge_out, first=f"$&i{label}a", second=f"$&i{label}b", **fields),
             ]
@@ -472,19 +483,41 @@ def three_state_lines(plan: DeckPlan, run: DelayRun, number: int, thresholds: Th
     return lines
 
 
+def channel_vectors(kit, netlist: Path, cell: str, pin: str, instance: str) -> tuple[str, ...]:
+    """ngspice vectors of the channel currents of a cell's devices at pin, in one instance of it."""
+    if kit.channel_current is None:
+        raise DeckError(f"kit {kit.name}: [spice] channel_current is not given, which the disable of {cell} "
+                        f"needs")
+    try:
+        devices = terminal_devices(Path(netlist).read_text(), cell, pin, (*kit.pmos_models, *kit.nmos_models))
+    except OSError as error:
+        raise DeckError(f"netlist of {cell}: {error}") from None
+    except NetlistError as error:
+        raise DeckError(str(error)) from None
+    return tuple(kit.channel_current.format(instance=f"{instance}.{name}", model=model).lower()
+                 for name, model in devices)
+
+
+def channel_sum(vectors: Sequence[str]) -> str:
+    """Magnitudes added, as ngspice's [id] of a BSIM4 device keeps its sign whichever terminal leads."""
+    if not vectors:
+        raise DeckError("no channel current vectors to add")
+    return " + ".join(f"abs({vector})" for vector in vectors)
+
+
 def fresh_name(plan: DeckPlan, run: DelayRun, edge_out: str) -> str:
-    """The variable holding the fresh cell's held current of one disable run's output edge."""
+    """The variable holding the fresh cell's channel current of one disable run's output edge."""
     held = list(dict.fromkeys((item.arc.name, item.state_index) for item in plan.runs))
     return f"fresh{held.index((run.arc.name, run.state_index))}{edge_out[0]}"
 
 
 def fresh_lines(plan: DeckPlan, thresholds: Thresholds, vdd_v: float) -> list[str]:
-    """Operating points of the fresh cell, its held current before each disable edge.
+    """Operating points of the fresh cell, its channel current at the output before each disable edge.
 
     The current does not depend on the slew or the load, so the first run
     of each arc and state stands for the rest.
     """
-    lines = ["* fresh cell's held currents, the release level at every shift",
+    lines = ["* fresh cell's channel currents at the output, the release level at every shift",
              "alterparam dvth_pmos = 0", "reset"]
     firsts = {}
     for run in plan.runs:
@@ -500,7 +533,7 @@ def fresh_lines(plan: DeckPlan, thresholds: Thresholds, vdd_v: float) -> list[st
                                   rising_in, thresholds, vdd_v)
             lines += [f"alter @vhold_{pin_out}[pwl] = [ 0 {hold_v:.6g} {times.stop_s:.6e} {hold_v:.6g} ]",
                       "op",
-                      f"let held = i(vhold_{pin_out})",
+                      f"let held = {channel_sum(plan.channel_of(arc.output))}",
                       f"set {fresh_name(plan, run, edge_out)} = $&held",
                       "destroy all"]
     return lines
@@ -781,7 +814,7 @@ def render_arc_deck(plan: DeckPlan, kit, trans_of: TransMaker = flop_trans) -> s
                       f"Vhold_{node(pin)} hold_{node(pin)} 0 pwl(0 0 1 0)"]
         elif timing_type == DISABLE:
             loads.append(f"Vhold_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)")
-            saved_vectors.append(f"i(vhold_{node(pin)})")
+            saved_vectors += [f"i(vhold_{node(pin)})", *plan.channel_of(pin)]
     saved = " ".join(saved_vectors)
 
     # latch levels of each flip-flop tran, set at its operating point

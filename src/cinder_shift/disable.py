@@ -20,8 +20,8 @@ from liberty.parser import parse_liberty
 from . import read_json
 from .capacitance import CapacitanceError, tagged_values
 from .cells import CellError, capacitance_scale, time_scale
-from .deck import (CHARGE_AFTER_S, LEAD_S, OPTIONS, SETTLE_OHM, SETTLE_S, DeckError, Edge, Thresholds, edge_sum,
-                   node, pwl_text, render_template)
+from .deck import (CHARGE_AFTER_S, LEAD_S, OPTIONS, SETTLE_OHM, SETTLE_S, DeckError, Edge, Thresholds,
+                   channel_sum, channel_vectors, edge_sum, node, pwl_text, render_template)
 from .kit import KitError
 from .performance import commit
 from .spice import SpiceError, kit_environment, ngspice_version, run_ngspice, spiceinit_text, trouble
@@ -45,10 +45,15 @@ TIE_PS            = 0.01         # medians equal to this resolution tie
 # the cell's own capacitance alone.
 PULL_OHM          = 200e3
 
+# At rest no displacement current flows, so the channel currents at Z carry
+# the whole of the source's current. A device missing from the channel
+# vectors shows as a larger gap.
+REST_SHARE        = 1e-3
+
 AGREEMENT_SHARE   = 0.05
 AGREEMENT_FLOOR_S = 2e-12
 
-FIXTURES          = ("half", "far", "pull")
+FIXTURES          = ("half", "far", "pull", "channel")
 TABLES            = ("cell_rise", "cell_fall")
 TABLE_TEXT        = {"cell_rise": "0 to Z", "cell_fall": "1 to Z"}
 
@@ -191,9 +196,14 @@ def edge_timing(slew_s: float, thresholds: Thresholds, rising: bool = True) -> T
 @dataclass(frozen=True)
 class Definition:
     name:    str
-    fixture: str      # half, far or pull
+    fixture: str      # half, far, pull or channel
     share:   float
     text:    str
+
+    @property
+    def displaced(self) -> bool:
+        """A source current, which carries the displacement current of the cell's inner nodes."""
+        return self.fixture in ("half", "far")
 
     def delay(self, trace: Trace, timing: Timing, settled: float, far_v: float, fresh: float | None = None) -> float:
         """fresh is the fresh cell's settled current, for a held fixture at a shift."""
@@ -212,6 +222,10 @@ DEFINITIONS = (
     Definition("D4", "pull", 0.10, f"Z pulled to the far rail through {PULL_OHM / 1e3:g} kohm with no load "
                                    f"capacitor, Z moved 10% of the swing from its driven level"),
     Definition("D5", "half", 0.05, "Z held at VDD/2 by a source, its current down to 5%"),
+    Definition("D6", "channel", 0.10, "Z held at VDD/2 by a source, the channel current of the transistors at "
+                                      "Z down to 10% of the fresh cell's driven value"),
+    Definition("D7", "channel", 0.20, "Z held at VDD/2 by a source, the channel current at Z down to 20%"),
+    Definition("D8", "channel", 0.05, "Z held at VDD/2 by a source, the channel current at Z down to 5%"),
 )
 
 
@@ -358,9 +372,9 @@ def instance(fixture: str, table: str) -> str:
 
 
 def probe(fixture: str, table: str) -> str:
-    """The traced vector of one fixture: the holding current, or Z."""
+    """The traced vector of one fixture: the holding current, Z, or the channel current at Z."""
     name = instance(fixture, table)
-    return f"v(z_{name})" if fixture == "pull" else f"i(vhold_{name})"
+    return {"pull": f"v(z_{name})", "channel": f"conduct_{name}"}.get(fixture, f"i(vhold_{name})")
 
 
 def fixture_lines(kit, cell: ThreeStateCell, enable_node: str) -> list[str]:
@@ -374,16 +388,26 @@ def fixture_lines(kit, cell: ThreeStateCell, enable_node: str) -> list[str]:
                 rail = "data_high" if far_level(table) else "0"
                 lines.append(f"Rpull_{name} z_{name} {rail} {PULL_OHM:.6g}")
             else:
-                hold_v = HALF_SHARE * kit.vdd_v if fixture == "half" else far_level(table) * kit.vdd_v
+                hold_v = far_level(table) * kit.vdd_v if fixture == "far" else HALF_SHARE * kit.vdd_v
                 lines.append(f"Vhold_{name} z_{name} 0 {hold_v:.6g}")
     return lines
+
+
+def study_channels(kit, cell: ThreeStateCell) -> dict[str, tuple[str, ...]]:
+    """The channel current vectors at Z of the channel fixture's instance of each table."""
+    try:
+        return {table: channel_vectors(kit, cell.netlist, cell.name, cell.output, f"x{instance('channel', table)}")
+                for table in TABLES}
+    except DeckError as error:
+        raise DisableError(str(error)) from None
 
 
 def trace_name(slew_index: int, fixture: str, table: str) -> str:
     return f"slew{slew_index}_{instance(fixture, table)}.txt"
 
 
-def study_runs(slews_s: Sequence[float], thresholds: Thresholds, vdd_v: float, enable_node: str) -> list[str]:
+def study_runs(slews_s: Sequence[float], thresholds: Thresholds, vdd_v: float, enable_node: str,
+               channels: dict[str, Sequence[str]]) -> list[str]:
     lines = []
     for k, slew_s in enumerate(slews_s):
         timing = edge_timing(slew_s, thresholds)
@@ -392,6 +416,7 @@ def study_runs(slews_s: Sequence[float], thresholds: Thresholds, vdd_v: float, e
         lines += [f"* slew {k}: {slew_s * 1e12:.5g} ps",
                   f"alter @vin_{enable_node}[pwl] = [ {pwl_text(points)} ]",
                   f"tran {timing.step_s / 10:.6e} {timing.stop_s:.6e} 0 {timing.step_s:.6e}"]
+        lines += [f"let {probe('channel', table)} = {channel_sum(channels[table])}" for table in TABLES]
         for fixture in FIXTURES:
             for table in TABLES:
                 label = f"s{k}_{instance(fixture, table)}"
@@ -405,14 +430,17 @@ def study_runs(slews_s: Sequence[float], thresholds: Thresholds, vdd_v: float, e
 def render_study(kit, cell: ThreeStateCell, slews_s: Sequence[float], thresholds: Thresholds,
                  options: str = OPTIONS) -> str:
     enable_node = node(cell.enable)
-    saved = [f"v({enable_node})"] + [probe(fixture, table) for fixture in FIXTURES for table in TABLES]
+    channels = study_channels(kit, cell)
+    saved = [f"v({enable_node})"] + [probe(fixture, table) for fixture in FIXTURES for table in TABLES
+                                     if fixture != "channel"]
+    saved += [vector for table in TABLES for vector in channels[table]]
     return render_template("disable_study.sp", {
         **render_values(kit, cell, 0.0, options),
         "transients": len(slews_s),
         "enable":     enable_node,
         "fixtures":   "\n".join(fixture_lines(kit, cell, enable_node)),
         "saved":      " ".join(saved),
-        "runs":       "\n".join(study_runs(slews_s, thresholds, kit.vdd_v, enable_node)),
+        "runs":       "\n".join(study_runs(slews_s, thresholds, kit.vdd_v, enable_node, channels)),
     })
 
 
@@ -518,10 +546,12 @@ def both_tables(rows: dict[str, dict]) -> dict:
 
 
 def choose(overall: dict[str, dict]) -> str:
-    """The definition with the lowest median error over both tables; at a tie the lower worst."""
-    if not overall:
-        raise DisableError("no definition to choose from")
-    return min(overall, key=lambda name: (round(overall[name]["median_ps"] / TIE_PS), overall[name]["worst_ps"]))
+    """The definition free of displacement current with the lowest median error over both tables; at a tie
+    the lower worst."""
+    free = {name: rows for name, rows in overall.items() if not definition(name).displaced}
+    if not free:
+        raise DisableError("no definition free of displacement current to choose from")
+    return min(free, key=lambda name: (round(free[name]["median_ps"] / TIE_PS), free[name]["worst_ps"]))
 
 
 def study_summary(delays: dict[str, dict[str, Sequence[float]]], kit_s: dict[str, np.ndarray],
@@ -550,6 +580,14 @@ def netlist_hash(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
+def at_rest(held_a: float, channel_a: float, where: str) -> None:
+    """Fails unless the channel currents at Z carry the held source's current before the edge."""
+    if abs(abs(channel_a) - abs(held_a)) > REST_SHARE * abs(held_a):
+        raise DisableError(f"{where}: channel current {abs(channel_a):.6g} A at rest is not the held source's "
+                           f"{abs(held_a):.6g} A within {REST_SHARE:.1%}, so the channel vectors miss a device "
+                           f"at the output or name another")
+
+
 def study_delays(folder: Path, lines: list[str], slews_s: Sequence[float], thresholds: Thresholds,
                  vdd_v: float) -> tuple[dict, dict]:
     """Each definition's delay per table and slew, and the settled value of each fixture."""
@@ -557,6 +595,10 @@ def study_delays(folder: Path, lines: list[str], slews_s: Sequence[float], thres
     keys = [(str(k), fixture, edge_of(table)) for k in range(len(slews_s)) for fixture in FIXTURES
             for table in TABLES]
     settled = tagged(lines, "SETTLED", keys, where)
+    for k, slew_s in enumerate(slews_s):
+        for table in TABLES:
+            at_rest(settled[(str(k), "half", edge_of(table))], settled[(str(k), "channel", edge_of(table))],
+                    f"{where}: {table} at slew {slew_s * 1e12:.4g} ps")
     delays = {item.name: {table: [] for table in TABLES} for item in DEFINITIONS}
     for k, slew_s in enumerate(slews_s):
         timing = edge_timing(slew_s, thresholds)
@@ -659,11 +701,17 @@ def row_spreads(record: dict) -> tuple[float, float, str, float]:
 
 def reason(record: dict, chosen: str) -> str:
     both = {name: rows["both"] for name, rows in record["comparison"].items()}
-    ranked = sorted(both, key=lambda name: (round(both[name]["median_ps"] / TIE_PS), both[name]["worst_ps"]))
+    displaced = [name for name in both if definition(name).displaced]
+    free = [name for name in both if name not in displaced]
+    ranked = sorted(free, key=lambda name: (round(both[name]["median_ps"] / TIE_PS), both[name]["worst_ps"]))
     runner = next(name for name in ranked if name != chosen)
     tied = round(both[chosen]["median_ps"] / TIE_PS) == round(both[runner]["median_ps"] / TIE_PS)
-    return (f"{chosen} is chosen for the sweep's disable tables, because its median error over both tables, "
-            f"{both[chosen]['median_ps']:.1f} ps, is the lowest of the {len(both)} definitions"
+    return (f"{', '.join(displaced)} time a source's own current, which also carries the displacement current "
+            f"of the cell's inner nodes. That current steps where the {record['enable']} ramp ends, and where "
+            f"the step carries the current through its level the delay follows the ramp's end, so the choice is "
+            f"among {', '.join(free)}. "
+            f"{chosen} is chosen for the sweep's disable tables, because its median error over both tables, "
+            f"{both[chosen]['median_ps']:.1f} ps, is the lowest of those {len(free)} definitions"
             + (f" and ties with {runner}'s, whose worst error is larger "
                f"({both[runner]['worst_ps']:.1f} ps against {both[chosen]['worst_ps']:.1f} ps)." if tied else
                f" (next {runner} with {both[runner]['median_ps']:.1f} ps), with a worst error of "
@@ -674,6 +722,8 @@ def study_lines(record: dict) -> list[str]:
     """reports/reference.md lines of the disable study."""
     slews = record["index_1_s"]
     spread_ps, step_ps, step_table, step_slew_s = row_spreads(record)
+    named = [name for name in record["definitions"] if definition(name).fixture == "channel"]
+    channel_names = " and ".join([", ".join(named[:-1]), named[-1]] if len(named) > 1 else named)
     lines = [
         f"The three_state_disable tables of {record['cell']} ({record['enable']} rising releases "
         f"{record['output']}) were timed on the fresh cell at each of the kit's {len(slews)} index_1 slews "
@@ -688,7 +738,9 @@ def study_lines(record: dict) -> list[str]:
         f"kit's values do not follow the load, which no pull resistor with the load reproduces. The first load "
         f"differs from the second by up to {step_ps:.1f} ps ({step_table} at {step_slew_s * 1e12:.4g} ps). "
         f"The resistor of D4 is {record['pull_ohm'] / 1e3:g} kohm, large against the driver, so the enabled "
-        f"level sits within {pull_offset_pct(record):.1f}% of VDD from its rail.", "",
+        f"level sits within {pull_offset_pct(record):.1f}% of VDD from its rail. {channel_names} add the magnitudes "
+        f"of the channel currents ([id]) of the transistors whose drain or source is {record['output']}, in a "
+        f"copy of the held fixture.", "",
         "The errors against the kit's fresh tables are below, as |own - kit|, with the slew of the worst "
         "error.", "",
         "| Definition | Table | median (ps) | median (%) | worst (ps) | worst (%) | worst at slew (ps) |",
@@ -715,15 +767,15 @@ def pull_offset_pct(record: dict) -> float:
 # Written library
 # ----------------------------------------------------------------------
 
-# The sweep's decks time a disable by D1, which this check repeats its own way
-SWEEP_DEFINITION  = "D1"
+# The sweep's decks time a disable by D6, which this check repeats its own way
+SWEEP_DEFINITION  = "D6"
 LEVEL_SHARE       = 0.05         # enable and data outputs settle within this share of their rails
 TIME_UNITS_S      = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}
 LOAD_UNITS_F      = {"pf": 1e-12, "ff": 1e-15}
 CHECKS            = ("disable_rise", "disable_fall", "enable_rise", "data_fall")
 TRAN_VALUES       = ("enable_rise", "data_fall", "settled_rise", "settled_fall", "enable_before", "enable_after",
                      "data_before", "data_after")
-FRESH_VALUES      = ("fresh_rise", "fresh_fall")      # the fresh cell's held currents, echoed by the template
+FRESH_VALUES      = ("fresh_rise", "fresh_fall")      # the fresh cell's channel currents, echoed by the template
 CHECK_VALUES      = (*TRAN_VALUES, *FRESH_VALUES)
 EDGES             = ("rise", "fall")
 OFF_DATA          = (0, 1)       # data levels of the driver-off instances
@@ -989,8 +1041,8 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitanc
         f"val={output_rise:.6g} rise=1",
         f"meas tran data_fall trig v(data) val={data_level:.6g} {data_edge}=1 targ v(z_data) "
         f"val={output_fall:.6g} fall=1",
-        f"meas tran settled_rise find i(vsense_rise) at={before_s:.6e}",
-        f"meas tran settled_fall find i(vsense_fall) at={before_s:.6e}",
+        f"meas tran settled_rise find conduct_rise at={before_s:.6e}",
+        f"meas tran settled_fall find conduct_fall at={before_s:.6e}",
         f"meas tran enable_before find v(z_enable) at={before_s:.6e}",
         f"meas tran enable_after find v(z_enable) at={after_s:.6e}",
         f"meas tran data_before find v(z_data) at={before_s:.6e}",
@@ -1006,14 +1058,15 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitanc
             name = off_instance(level, edge)
             off[f"{name}_nodes"] = cell.ports_with("data_high" if level else "data_low", "data_high", f"z_{name}")
     sensed = " ".join(f"i(vsense_{off_instance(level, edge)})" for edge in EDGES for level in OFF_DATA)
+    channel = {edge: channel_vectors(kit, cell.netlist, cell.name, cell.output, f"xdisable_{edge}") for edge in EDGES}
 
     deck = render_template("three_state_check.sp", {
         **render_values(kit, cell, dvth_v, options),
         "library":            Path(library).name,
         "disable_pwl":        released.pwl,
         "hold_v":             f"{HALF_SHARE * vdd_v:.6g}",
-        "disable_rise_nodes": cell.ports_with(cell.data_node(False), "disable", "z_disable_rise"),
-        "disable_fall_nodes": cell.ports_with(cell.data_node(True), "disable", "z_disable_fall"),
+        "disable_rise_nodes": cell.ports_with(cell.data_node(False), "disable", "hold"),
+        "disable_fall_nodes": cell.ports_with(cell.data_node(True), "disable", "hold"),
         "enable_pwl":         enabled.pwl,
         "enable_nodes":       cell.ports_with(cell.data_node(True), "enable", "z_enable"),
         "enable_load_f":      f"{points['enable_rise'].external_f:.6e}",
@@ -1021,8 +1074,10 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitanc
         "data_nodes":         cell.ports_with("data", "data_low", "z_data"),
         "data_load_f":        f"{points['data_fall'].external_f:.6e}",
         **off,
-        "saved":              "v(disable) v(enable) v(data) v(z_enable) v(z_data) i(vsense_rise) i(vsense_fall) "
-                              + sensed,
+        "saved":              " ".join(["v(disable) v(enable) v(data) v(z_enable) v(z_data)", *channel["rise"],
+                                            *channel["fall"], sensed]),
+        "conduct_rise":       channel_sum(channel["rise"]),
+        "conduct_fall":       channel_sum(channel["fall"]),
         "step_s":             f"{step_s / 10:.6e}",
         "stop_s":             f"{stop_s:.6e}",
         "max_step_s":         f"{step_s:.6e}",

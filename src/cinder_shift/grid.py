@@ -148,10 +148,14 @@ def store(grid: GroupGrid, results, points: Sequence[Point], ends: Sequence[floa
 
 def refine(jobs: list[CellJob], ends: Sequence[float], build: Path, pool: CorePool | int,
            decks: dict[str, dict[str, int]], options: str) -> list[GroupGrid]:
-    """Adds index points until every midpoint meets half the arc bound, or the rounds run out."""
-    # a disable takes its enable's index (sweep.disable_index)
-    grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f))
-             for job in jobs for group in job.groups if not group.load_free]
+    """Adds index points until every midpoint meets half the arc bound, or the rounds run out.
+
+    A load-free group (a disable) is searched along its slews alone, at its
+    first load, and takes its enable's loads afterwards (sweep.disable_index).
+    """
+    grids = [GroupGrid(job, group, list(group.index_1_s), list(group.index_2_f[:1] if group.load_free
+                                                                 else group.index_2_f))
+             for job in jobs for group in job.groups]
     # a following group's points are its lead's, labelled alike
     leads = {(grid.job.name, grid.group.name): grid for grid in grids}
     for grid in grids:

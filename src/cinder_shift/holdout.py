@@ -142,11 +142,11 @@ def held_points(cell: str, group: dict, grid_record: dict,
     """Every grid point, the off-grid points of the group's seed, its worst midpoint and the state-swap centres.
 
     A load-free group (a disable) holds every slew of the index at its first
-    load, and has no grid rounds of its own, so no worst midpoint. It holds
-    three slews inside every slew interval instead, because its off-grid
-    points may all miss an interval, and the kit's named disable slews
-    (named_slews_s). A group measured in its lead's trans takes the lead's
-    seed (seed_group).
+    load. Its grid rounds search its slews alone, and instead of their worst
+    midpoint it holds three slews inside every slew interval, because its
+    off-grid points may all miss an interval, and the kit's named disable
+    slews (named_slews_s). A group measured in its lead's trans takes the
+    lead's seed (seed_group).
     """
     index_1, index_2 = group["index_1_s"], group["index_2_f"]
     name = group_name(group)

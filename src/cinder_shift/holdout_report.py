@@ -336,7 +336,7 @@ def write_report(build: Path, kits: list[str], out: Path) -> None:
         "sweep, at every grid point, 16 off-grid points an arc group (both axes off the grid, the last "
         "interval of each axis included), the worst midpoint that the grid search recorded and the centre "
         "of every grid cell whose corners disagree at some swept shift on which side state is largest. "
-        "A disable, which has no grid search and does not depend on the load, is held at its first load at "
+        "A disable, which does not depend on the load, is held at its first load at "
         "every slew of the index, at 15, 50 and 85% of each slew interval and at the slews that the kit file "
         "names for disables ([holdout] disable_slews_ps). "
         "Each prediction is the method's written table at that shift, each table the largest over the "

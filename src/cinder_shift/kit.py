@@ -63,7 +63,7 @@ KIT_SCHEMA: dict[str, set[str] | None] = {
     "corner":   {"process", "vdd_v", "temperature_c", "liberty"},
     "layout":   {"lef"},
     "netlist":  {"source", "mag_dir", "magicrc", "spice", "pmos_models", "nmos_models"},
-    "spice":    {"environment", "models", "spiceinit", "spiceinit_file"},
+    "spice":    {"environment", "models", "spiceinit", "spiceinit_file", "channel_current"},
     "session":  {"transients", "load_s", "transient_s"},
     "supplies": None,
     "driver":   {"cell", "pin", "sides", "stages"},
@@ -201,6 +201,7 @@ class Kit:
     driver: dict[str, Any] = field(default_factory=dict)
     latches: dict[str, dict[str, str]] = field(default_factory=dict)
     disable_slews_s: tuple[float, ...] = ()      # held-out disable slews beside the interval points
+    channel_current: str | None = None           # ngspice vector of a device's channel current
     _cells: dict[str, KitCell] = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def cell_name(self, short: str) -> str:
@@ -358,7 +359,20 @@ def load_kit(name: str, kits_dir: Path | None = None) -> Kit:
         driver=dict(data.get("driver", {})),
         latches=_latches(reader),
         disable_slews_s=_disable_slews(reader),
+        channel_current=_channel_current(reader),
     )
+
+
+def _channel_current(reader: "_KitFile") -> str | None:
+    """The vector of one device's channel current, with {instance} and {model} to fill in."""
+    if "channel_current" not in reader.section("spice"):
+        return None
+    text = reader.text("spice", "channel_current")
+    fields = set(re.findall(r"\{(\w*)\}", text))
+    if fields != {"instance", "model"} or not text.startswith("@"):
+        raise KitError(f"{reader.file}: [spice] channel_current {text!r} must be an @ vector naming {{instance}} "
+                       f"and {{model}} and nothing else in braces")
+    return text
 
 
 def _disable_slews(reader: "_KitFile") -> tuple[float, ...]:

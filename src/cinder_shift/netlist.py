@@ -7,7 +7,7 @@ from __future__ import annotations
 import os
 import subprocess
 from pathlib import Path
-from typing import Any
+from typing import Any, Sequence
 
 from cinder_shift import PROJECT_ROOT
 
@@ -232,6 +232,26 @@ def age_subckt(text: str, pmos_models: list[str],
     # Sources just above .ends
     aged[end:end] = sources
     return "\n".join(aged) + "\n", len(sources)
+
+
+def terminal_devices(text: str, cell: str, node: str, models: Sequence[str]) -> list[tuple[str, str]]:
+    """(instance, model) of each kit device of a cell whose drain or source is the node."""
+    block = _subckt_block(cell, text, f"the netlist of {cell}")
+    known = {model.lower() for model in models}
+    found = []
+    for line in block.splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or fields[0][0].lower() not in "xm":
+            continue
+        nodes_and_model = [field for field in fields if "=" not in field]
+        if len(nodes_and_model) < DEVICE_FIELDS or nodes_and_model[5].lower() not in known:
+            continue
+        drain, source = nodes_and_model[1], nodes_and_model[3]
+        if node in (drain, source):
+            found.append((fields[0], nodes_and_model[5]))
+    if not found:
+        raise NetlistError(f"cell {cell}: no kit device has its drain or source on {node}")
+    return found
 
 
 def pmos_gate_count(text: str) -> int:

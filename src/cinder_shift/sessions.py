@@ -20,12 +20,12 @@ from tqdm import tqdm
 
 from . import logic
 from .cells import ArcGroup, CellJob
-from .deck import (OPTIONS, RELEASE_SHARE, DeckPlan, DelayRun, ShiftBlock, Thresholds, clock_edge_options,
-                   partner_runs, render_arc_deck)
+from .deck import (DUT_INSTANCE, OPTIONS, RELEASE_SHARE, DeckError, DeckPlan, DelayRun, ShiftBlock, Thresholds,
+                   channel_vectors, clock_edge_options, partner_runs, render_arc_deck)
 from .spice import Outcome, Result, Session, result_key, run_session
 
 SETTLED_SHARE    = 0.02      # output within this share of a rail
-DRIVEN_LEAST_A   = 1e-6      # a disable's held current before its edge, at least
+DRIVEN_LEAST_A   = 1e-6      # a disable's channel current before its edge, at least
 DEFAULT_PEAK_MB  = 600       # job cap before any session was measured
 
 
@@ -129,6 +129,11 @@ def split_plans(job: CellJob, runs: Sequence[DelayRun], dvth_v: Sequence[float],
     if not pairs:
         return []
     count = -(-len(pairs) // size)
+    released = sorted({run.arc.output for run in runs if run.arc.timing_type == logic.DISABLE})
+    try:
+        channel = {pin: channel_vectors(job.kit, job.netlist, job.name, pin, DUT_INSTANCE) for pin in released}
+    except DeckError as error:
+        raise SessionError(f"{job.name}: {error}") from None
     plans = []
     for number in range(count):
         part = pairs[number * len(pairs) // count:(number + 1) * len(pairs) // count]
@@ -136,7 +141,7 @@ def split_plans(job: CellJob, runs: Sequence[DelayRun], dvth_v: Sequence[float],
                               list(job.inputs if inputs is None else inputs),
                               list(job.outputs if outputs is None else outputs),
                               shift_blocks(part), job.supplies, options, dict(own_load_f or {}),
-                              job.flop, dict(job.latches)))
+                              job.flop, dict(job.latches), dict(channel)))
     return plans
 
 
@@ -211,15 +216,15 @@ def check_results(job: CellJob, plan: DeckPlan, results: list[Result]) -> None:
     for result in results:
         arc = arcs[result.arc]
 
-        # a disable's held current, driven before the edge and released at the end
+        # a disable's channel current, driven before the edge and released at the end
         if arc.timing_type == logic.DISABLE and result.kind == "settle":
             if abs(result.first) < DRIVEN_LEAST_A:
                 raise SessionError(f"{where}: {result.arc} {result.edge} point {result.i},{result.j} "
-                                   f"dvth {result.dvth_v:g} V: held current {result.first:.4g} A before the "
+                                   f"dvth {result.dvth_v:g} V: channel current {result.first:.4g} A before the "
                                    f"edge, so the output was not driven")
             if abs(result.second) > RELEASE_SHARE * abs(result.first):
                 raise SessionError(f"{where}: {result.arc} {result.edge} point {result.i},{result.j} "
-                                   f"dvth {result.dvth_v:g} V: held current {result.second:.4g} A at the end, "
+                                   f"dvth {result.dvth_v:g} V: channel current {result.second:.4g} A at the end, "
                                    f"not released below {RELEASE_SHARE:g} of {result.first:.4g} A")
 
         # settled levels, before the input ramp and at the end of its tran

@@ -130,7 +130,7 @@ def own_capacitance(jobs: Sequence[CellJob], shifts_of: dict[str, Sequence[float
 
 
 def disable_index(jobs: Sequence[CellJob]) -> None:
-    """A disable's tables take the index its pin's enable group ends the grid with."""
+    """A disable keeps the slews of its own grid rounds and takes the loads its pin's enable group ends with."""
     for job in jobs:
         for group in job.groups:
             if group.timing_type != logic.DISABLE:
@@ -138,8 +138,11 @@ def disable_index(jobs: Sequence[CellJob]) -> None:
             enables = [other for other in job.groups if other.timing_type == logic.ENABLE
                        and (other.output, other.related_pin) == (group.output, group.related_pin)]
             if len(enables) != 1:
-                raise SweepError(f"{job.name} {group.name}: {len(enables)} enable groups to take the index from")
-            group.index_1_s, group.index_2_f = list(enables[0].index_1_s), list(enables[0].index_2_f)
+                raise SweepError(f"{job.name} {group.name}: {len(enables)} enable groups to take the loads from")
+            if enables[0].index_2_f[0] != group.index_2_f[0]:
+                raise SweepError(f"{job.name} {group.name}: first load {group.index_2_f[0] * 1e15:.6g} fF is not "
+                                 f"the enable group's {enables[0].index_2_f[0] * 1e15:.6g} fF")
+            group.index_2_f = list(enables[0].index_2_f)
 
 
 # ----------------------------------------------------------------------
@@ -213,6 +216,8 @@ def run_sweep(kit, cells: Sequence[str], dvth_v: Sequence[float], build: Path, p
             "added": grid.added, "rounds": grid.rounds}
         grid.group.index_1_s, grid.group.index_2_f = grid.index_1_s, grid.index_2_f
     disable_index(jobs)
+    for grid in grids:
+        grid_record[grid.job.name][grid.group.name]["index_2_f"] = grid.group.index_2_f
 
     # Sweep decks, counted before any runs. A grid point simulated at an
     # end shift by the last rounds is taken from them, so the sweep runs it

@@ -94,9 +94,9 @@ and takes the kit from the file name when it names one fitted kit (sky130 or sg1
 holdout runs ngspice at 15, 85 and 155 mV, which no sweep uses, on every grid point, 16 off-grid
 points an arc group, the worst midpoint of the grid search, and the centre of every grid cell
 whose corners disagree at some swept shift on which side state is largest for a table. A
-disable has no grid search and does not depend on the load, so it is held at its first load at
-every slew of the index, at 15, 50 and 85% of each slew interval and at the slews that the kit
-file names in [holdout] disable_slews_ps instead. It
+disable does not depend on the load, so it is held at its first load at every slew of the index,
+and instead of a worst midpoint at 15, 50 and 85% of each slew interval and at the slews that
+the kit file names in [holdout] disable_slews_ps. It
 compares the written table of every method, interpolated as OpenSTA does, with the largest
 ngspice value over the group's side states. A cell with any held-out value past the arc bound,
 the larger of 5% of ngspice and 2 ps, for the anchored quadratic is left out of every library
@@ -158,16 +158,22 @@ TE_B to Z three_state_enable (negative_unate) times TE_B falling from its 50% cr
 50% crossing, with Z started at the other rail by a 1 Mohm resistor to a source at that rail,
 A = 1 for cell_rise and A = 0 for cell_fall. TE_B to Z three_state_disable (positive_unate)
 holds Z at VDD/2 by a source and times TE_B rising from its 50% crossing to the last time the
-source's current falls to 10% of the fresh cell's value before the edge, A = 0 for cell_rise
-(0 to Z) and A = 1 for cell_fall (1 to Z). That definition came nearest the kit's disable tables
-of those that `cinder-shift disable-study` runs on the fresh cell (reports/reference.md). The
-level stays the fresh cell's at every shift, and each deck takes it from an operating point at
-0 V before its shifts. The 1-to-Z current of the aged cell lingers near a tenth of its own
-driven value for some 20 ps before it decays, so at TE_B slews up to 12 ps and shifts from
-about 110 mV a share of the aged value made the delay jump by about 11 ps. Because the source
+channel current of the transistors at Z falls to 10% of the fresh cell's value before the edge,
+A = 0 for cell_rise (0 to Z) and A = 1 for cell_fall (1 to Z). The channel current is the sum of
+the magnitudes of ngspice's [id] of each transistor whose drain or source is Z, named by the kit
+file's [spice] channel_current. The source's own current also carries the displacement current
+of the cell's inner nodes, which steps where TE_B's ramp ends, so a delay timed on it follows
+the ramp's end wherever that step crosses the level. Of the definitions that `cinder-shift
+disable-study` runs on the fresh cell, this one came nearest the kit's disable tables among
+those free of displacement current (reports/reference.md). The level stays the fresh cell's at
+every shift, and each deck takes it from an operating point at 0 V before its shifts. The
+1-to-Z current of the aged cell lingers near a tenth of its own driven value for some 20 ps
+before it decays, so at TE_B slews up to 12 ps and shifts from about 110 mV a share of the aged
+value made the delay jump by about 11 ps. Because the source
 fixes Z, a disable does not depend on the load, so it is simulated at each slew at the first
-load, and the value stands for its whole row. Its tables take the index that the enable group ends the grid
-with, and its transitions are written as a scalar 0, because a released output makes no edge.
+load, and the value stands for its whole row. Its grid rounds add slews at that load alone, where
+interpolation between slews misses, and its tables take the loads that the enable group ends the
+grid with. Its transitions are written as a scalar 0, because a released output makes no edge.
 Z's own capacitance is measured with TE_B = 1 and Z driven by the input edge, in the window of
 the input pins, as the largest over A's levels, and written as Z's capacitance,
 rise_capacitance and fall_capacitance. OpenSTA adds that capacitance to the load of the net
@@ -201,13 +207,13 @@ The sweep takes the runs that the last grid rounds made at 0 V and the largest s
 of the final index, so it runs those points at the other shifts alone. The values are the same
 as a run of the sweep's own, because every tran starts from its own operating point.
 
-`cinder-shift three-state-check` runs its own deck on a written library, with Z held through
-a zero-volt source and the crossing found in Python, and compares one 0-to-Z and one 1-to-Z
-disable delay, one enable and one A to Z delay with the tables, within 5% or 2 ps. Its disable
-level is 10% of the fresh cell's held current, from an operating point at 0 V after its run. In
-the same run it drives Z with TE_B = 1 through a zero-volt source, integrates that current in
-Python over the sweep's window, and compares Z's rise and fall capacitance with the library's
-within 5%.
+`cinder-shift three-state-check` runs its own deck on a written library, with Z held by a
+source, the channel current at Z written out and its crossing found in Python, and compares one
+0-to-Z and one 1-to-Z disable delay, one enable and one A to Z delay with the tables, within 5%
+or 2 ps. Its disable level is 10% of the fresh cell's channel current, from an operating point
+at 0 V after its run. In the same run it drives Z with TE_B = 1 through a zero-volt source,
+integrates that current in Python over the sweep's window, and compares Z's rise and fall
+capacitance with the library's within 5%.
 make runs it on lib/sky130_hd_aged_tt_155mV.lib and CI on the CI sample's 155 mV library.
 
 ## 2. Tools
