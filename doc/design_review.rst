@@ -843,7 +843,7 @@ that definition came nearest the kit's disable tables of the five studied on the
        the first load differs from the rest by up to 42.8 ps (1 to Z at 1.5 ns). A source
        holding Z makes the disable independent of the load, so it is run at each slew at the
        first load and its value stands for the row, and its worst error against the kit is
-       40.3 ps at 1.5 ns (reports/reference.md). The held-out gate judges the written rows
+       40.2 ps at 1.5 ns (reports/reference.md). The held-out gate judges the written rows
        against ngspice at every slew of the index and 16 off-grid points.
      - tests/test_three_state.py::test_a_disable_result_fills_its_row_and_keeps_its_edge,
        tests/test_three_state.py::test_disable_holds_out_every_slew_at_the_first_load_and_no_midpoint

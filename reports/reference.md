@@ -10,13 +10,13 @@ The report was made by `cinder-shift reference` from the inputs below.
 
 | Item | Value |
 |---|---|
-| Written (UTC) | 2026-12-21 22:36 |
-| Commit | 09399f9 with uncommitted changes |
-| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 41ccb54cf7b567a3, no date in report.json |
-| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict PASS, report.json 2862cc86577ae5fe, no date in report.json |
-| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-21 22:35 UTC, commit 09399f9 with uncommitted changes, ngspice-45 : Circuit level simulation program |
-| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-21 22:36 UTC, commit 09399f9 with uncommitted changes, ngspice-45 : Circuit level simulation program |
-| Disable study sky130A | build/sky130A/disable_study.json, 2026-12-21 22:36 UTC, commit 09399f9 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Written (UTC) | 2026-12-22 02:46 |
+| Commit | eb24068 with uncommitted changes |
+| Signoff sky130_hd_aged | build/signoff/sky130_hd_aged, signoff 1.6c, verdict OPEN, report.json 56c11aa3a49e5c21, no date in report.json |
+| Signoff sg13g2_aged | build/signoff/sg13g2_aged, signoff 1.6c, verdict PASS, report.json d8c7e437079f8285, no date in report.json |
+| Capacitance study sky130A | build/sky130A/capacitance_study.json, 2026-12-22 02:45 UTC, commit eb24068 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Capacitance study ihp-sg13g2 | build/ihp-sg13g2/capacitance_study.json, 2026-12-22 02:46 UTC, commit eb24068 with uncommitted changes, ngspice-45 : Circuit level simulation program |
+| Disable study sky130A | build/sky130A/disable_study.json, 2026-12-22 02:46 UTC, commit eb24068 with uncommitted changes, ngspice-45 : Circuit level simulation program |
 
 ## 2. Error by configuration
 
@@ -143,8 +143,11 @@ The three_state_disable tables of sky130_fd_sc_hd__ebufn_2 (TE_B rising releases
 - D3: Z held at VDD/2 by a source, its current down to 20%.
 - D4: Z pulled to the far rail through 200 kohm with no load capacitor, Z moved 10% of the swing from its driven level.
 - D5: Z held at VDD/2 by a source, its current down to 5%.
+- D6: Z held at VDD/2 by a source, the channel current of the transistors at Z down to 10% of the fresh cell's driven value.
+- D7: Z held at VDD/2 by a source, the channel current at Z down to 20%.
+- D8: Z held at VDD/2 by a source, the channel current at Z down to 5%.
 
-A held definition does not depend on the load, because the source fixes Z, so it was run once per slew and that value is compared with all 7 values of the row of the kit's table. D4 hangs no load capacitor and is compared in the same way. From the second load on, each row of the kit's tables stays within 2.1 ps, so past the first load the kit's values do not follow the load, which no pull resistor with the load reproduces. The first load differs from the second by up to 42.8 ps (cell_fall at 1500 ps). The resistor of D4 is 200 kohm, large against the driver, so the enabled level sits within 2.1% of VDD from its rail.
+A held definition does not depend on the load, because the source fixes Z, so it was run once per slew and that value is compared with all 7 values of the row of the kit's table. D4 hangs no load capacitor and is compared in the same way. From the second load on, each row of the kit's tables stays within 2.1 ps, so past the first load the kit's values do not follow the load, which no pull resistor with the load reproduces. The first load differs from the second by up to 42.8 ps (cell_fall at 1500 ps). The resistor of D4 is 200 kohm, large against the driver, so the enabled level sits within 2.1% of VDD from its rail. D6, D7 and D8 add the magnitudes of the channel currents ([id]) of the transistors whose drain or source is Z, in a copy of the held fixture.
 
 The errors against the kit's fresh tables are below, as |own - kit|, with the slew of the worst error.
 
@@ -160,5 +163,11 @@ The errors against the kit's fresh tables are below, as |own - kit|, with the sl
 | D4 | cell_fall (1 to Z) | 157.6 | 541.2 | 229.3 | 613.6 | 10 |
 | D5 | cell_rise (0 to Z) | 8.8 | 12.0 | 20.3 | 12.7 | 1500 |
 | D5 | cell_fall (1 to Z) | 29.0 | 78.6 | 105.0 | 101.2 | 1500 |
+| D6 | cell_rise (0 to Z) | 5.8 | 7.0 | 38.4 | 24.1 | 1500 |
+| D6 | cell_fall (1 to Z) | 5.6 | 16.2 | 40.2 | 66.0 | 1500 |
+| D7 | cell_rise (0 to Z) | 14.7 | 20.5 | 58.2 | 36.5 | 1500 |
+| D7 | cell_fall (1 to Z) | 30.6 | 88.9 | 179.2 | 294.2 | 1500 |
+| D8 | cell_rise (0 to Z) | 6.4 | 9.4 | 22.1 | 13.9 | 1500 |
+| D8 | cell_fall (1 to Z) | 24.5 | 71.1 | 113.6 | 109.5 | 1500 |
 
-D1 is chosen for the sweep's disable tables, because its median error over both tables, 5.4 ps, is the lowest of the 5 definitions (next D2 with 9.2 ps), with a worst error of 40.3 ps.
+D1, D2, D3, D5 time a source's own current, which also carries the displacement current of the cell's inner nodes. That current steps where the TE_B ramp ends, and where the step carries the current through its level the delay follows the ramp's end, so the choice is among D4, D6, D7, D8. D6 is chosen for the sweep's disable tables, because its median error over both tables, 5.8 ps, is the lowest of those 4 definitions (next D7 with 19.0 ps), with a worst error of 40.2 ps.
