@@ -21,12 +21,15 @@ Vdata_low data_low 0 0
 Vdata_high data_high 0 {{vdd_v}}
 
 * ----------------------------------------------------------------------
-* Disable, Z held at mid-rail, timed on the channel current at Z
+* Disable, Z held at mid-rail through a zero-volt source, timed on the
+* channel current at Z
 * ----------------------------------------------------------------------
 Vin_disable disable 0 pwl({{disable_pwl}})
 Vhold hold 0 {{hold_v}}
 Xdisable_rise {{disable_rise_nodes}} {{cell}}
+Vsense_rise z_disable_rise hold 0
 Xdisable_fall {{disable_fall_nodes}} {{cell}}
+Vsense_fall z_disable_fall hold 0
 
 * ----------------------------------------------------------------------
 * Enable, Z released and set to 0 V before the edge

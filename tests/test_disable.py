@@ -687,6 +687,8 @@ def test_check_deck_takes_the_fresh_channel_currents_after_its_run():
         assert lines.index(f"let conduct_{edge} = {total}") < lines.index(f"wrdata disable_{edge}.txt conduct_{edge}")
         assert f"let fresh_{edge} = {total}" in lines[after[2]:]
         assert f"meas tran settled_{edge} find conduct_{edge} at=1.000000e-11" in lines
+        assert f"meas tran held_{edge} find i(vsense_{edge}) at=1.000000e-11" in lines
+        assert f"Vsense_{edge} z_disable_{edge} hold 0" in lines
         assert all(f"@m.xdisable_{edge}.{device}[id]" in lines[lines.index(next(
             line for line in lines if line.startswith("save ")))].split() for device in devices)
 

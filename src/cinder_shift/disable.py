@@ -773,7 +773,8 @@ LEVEL_SHARE       = 0.05         # enable and data outputs settle within this sh
 TIME_UNITS_S      = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}
 LOAD_UNITS_F      = {"pf": 1e-12, "ff": 1e-15}
 CHECKS            = ("disable_rise", "disable_fall", "enable_rise", "data_fall")
-TRAN_VALUES       = ("enable_rise", "data_fall", "settled_rise", "settled_fall", "enable_before", "enable_after",
+TRAN_VALUES       = ("enable_rise", "data_fall", "settled_rise", "settled_fall", "held_rise", "held_fall",
+                     "enable_before", "enable_after",
                      "data_before", "data_after")
 FRESH_VALUES      = ("fresh_rise", "fresh_fall")      # the fresh cell's channel currents, echoed by the template
 CHECK_VALUES      = (*TRAN_VALUES, *FRESH_VALUES)
@@ -1043,6 +1044,8 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitanc
         f"val={output_fall:.6g} fall=1",
         f"meas tran settled_rise find conduct_rise at={before_s:.6e}",
         f"meas tran settled_fall find conduct_fall at={before_s:.6e}",
+        f"meas tran held_rise find i(vsense_rise) at={before_s:.6e}",
+        f"meas tran held_fall find i(vsense_fall) at={before_s:.6e}",
         f"meas tran enable_before find v(z_enable) at={before_s:.6e}",
         f"meas tran enable_after find v(z_enable) at={after_s:.6e}",
         f"meas tran data_before find v(z_data) at={before_s:.6e}",
@@ -1065,8 +1068,8 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitanc
         "library":            Path(library).name,
         "disable_pwl":        released.pwl,
         "hold_v":             f"{HALF_SHARE * vdd_v:.6g}",
-        "disable_rise_nodes": cell.ports_with(cell.data_node(False), "disable", "hold"),
-        "disable_fall_nodes": cell.ports_with(cell.data_node(True), "disable", "hold"),
+        "disable_rise_nodes": cell.ports_with(cell.data_node(False), "disable", "z_disable_rise"),
+        "disable_fall_nodes": cell.ports_with(cell.data_node(True), "disable", "z_disable_fall"),
         "enable_pwl":         enabled.pwl,
         "enable_nodes":       cell.ports_with(cell.data_node(True), "enable", "z_enable"),
         "enable_load_f":      f"{points['enable_rise'].external_f:.6e}",
@@ -1074,8 +1077,8 @@ def render_check(kit, cell: ThreeStateCell, points: dict[str, Point], capacitanc
         "data_nodes":         cell.ports_with("data", "data_low", "z_data"),
         "data_load_f":        f"{points['data_fall'].external_f:.6e}",
         **off,
-        "saved":              " ".join(["v(disable) v(enable) v(data) v(z_enable) v(z_data)", *channel["rise"],
-                                            *channel["fall"], sensed]),
+        "saved":              " ".join(["v(disable) v(enable) v(data) v(z_enable) v(z_data) i(vsense_rise)",
+                                            "i(vsense_fall)", *channel["rise"], *channel["fall"], sensed]),
         "conduct_rise":       channel_sum(channel["rise"]),
         "conduct_fall":       channel_sum(channel["fall"]),
         "step_s":             f"{step_s / 10:.6e}",
@@ -1165,6 +1168,7 @@ def own_values(kit, cell: ThreeStateCell, points: dict[str, Point], capacitances
     method = definition(SWEEP_DEFINITION)
     for table in TABLES:
         edge = edge_of(table)
+        at_rest(values[f"held_{edge}"], values[f"settled_{edge}"], f"{where}: disable {table}")
         trace = read_trace(folder / f"disable_{edge}.txt")
         try:
             found[f"disable_{edge}"] = method.delay(trace, timing, values[f"settled_{edge}"],

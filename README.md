@@ -207,11 +207,13 @@ The sweep takes the runs that the last grid rounds made at 0 V and the largest s
 of the final index, so it runs those points at the other shifts alone. The values are the same
 as a run of the sweep's own, because every tran starts from its own operating point.
 
-`cinder-shift three-state-check` runs its own deck on a written library, with Z held by a
-source, the channel current at Z written out and its crossing found in Python, and compares one
-0-to-Z and one 1-to-Z disable delay, one enable and one A to Z delay with the tables, within 5%
-or 2 ps. Its disable level is 10% of the fresh cell's channel current, from an operating point
-at 0 V after its run. In the same run it drives Z with TE_B = 1 through a zero-volt source,
+`cinder-shift three-state-check` runs its own deck on a written library, with Z held through
+a zero-volt source, the channel current at Z written out and its crossing found in Python, and
+compares one 0-to-Z and one 1-to-Z disable delay, one enable and one A to Z delay with the
+tables, within 5% or 2 ps. Before the edge the channel current must carry the source's current
+within 0.1%, or a transistor at Z is missing from the channel sum. Its disable level is 10% of
+the fresh cell's channel current, from an operating point at 0 V after its run. In the same run
+it drives Z with TE_B = 1 through a zero-volt source,
 integrates that current in Python over the sweep's window, and compares Z's rise and fall
 capacitance with the library's within 5%.
 make runs it on lib/sky130_hd_aged_tt_155mV.lib and CI on the CI sample's 155 mV library.
