@@ -113,13 +113,14 @@ def test_fresh_current_zero_garbled_or_of_the_other_sign_fails(fresh_a, words):
         current_delay(times, current, 25e-12, 1.5e-4, 50e-12, start_s=20e-12, share=0.10, fresh_a=fresh_a)
 
 
-# 1-to-Z currents of the aged cell at an 11 ps slew, from the sweep's deck (README.txt)
+# 1-to-Z held currents of the aged cell at an 11 ps slew, from the sweep's deck
+# before design review S39, when it timed D1 (README.txt)
 SHOULDER = {150: (8.17788e-5, 33.120), 155: (8.09497e-5, 33.049), 160: (8.01217e-5, 32.965)}
 FRESH_A  = 1.06846e-4
 
 
 @pytest.mark.parametrize("shift_mv", sorted(SHOULDER))
-def test_release_at_the_fresh_share_agrees_with_the_decks_own(shift_mv):
+def test_release_at_the_fresh_share_agrees_with_the_earlier_decks_own(shift_mv):
     settled_a, deck_ps = SHOULDER[shift_mv]
     timing = edge_timing(11e-12, THRESHOLDS)
     found_ps = definition("D1").delay(trace(f"half_fall_11ps_{shift_mv}mV"), timing, settled_a, VDD_V, FRESH_A) * 1e12
